@@ -1,0 +1,250 @@
+import datetime
+import json
+import os
+import subprocess
+from pathlib import Path
+
+from . import decks
+from .cache import write_atomic
+from .cells import ROOT, load_cell
+from .errors import InputError, UnitError
+from .runner import ngspice_version, run_units
+
+SECONDS_PER_NS = 1e-9
+FARADS_PER_PF = 1e-12
+
+
+def first_middle_last(values):
+    values = list(values)
+    if len(values) <= 3:
+        return values
+    return [values[0], values[len(values) // 2], values[-1]]
+
+
+def kit_timing(kit, lib, cell, arc):
+    for timing in kit.cell_timing(lib, cell.name):
+        if (timing.pin, timing.related_pin, timing.timing_type) == (arc.pin, arc.related_pin, arc.timing_type):
+            return timing
+    raise InputError(f"{cell.path}: the reference Liberty {lib.name} has no {arc.timing_type} group "
+                     f"on {arc.pin} related to {arc.related_pin}")
+
+
+def arc_grid(kit, lib, cell, arc):
+    """Index values of our table: the kit's own index of this arc, thinned for delays."""
+    timing = kit_timing(kit, lib, cell, arc)
+    table = timing.tables[0]
+    index_1 = timing.index_1[table]
+    index_2 = timing.index_2[table]
+    default = (lambda values: list(values)) if arc.is_constraint else first_middle_last
+    return (_take(index_1, arc.kit_points_1, default, cell, arc, 1),
+            _take(index_2, arc.kit_points_2, default, cell, arc, 2))
+
+
+def _take(values, positions, default, cell, arc, axis):
+    if positions is None:
+        return default(values)
+    if positions[-1] >= len(values):
+        raise InputError(f"{cell.path}: arc {arc.label} kit_points_{axis} names position {positions[-1]}, "
+                         f"but the kit's index_{axis} has {len(values)} values")
+    return [values[position] for position in positions]
+
+
+def constraint_load(kit, lib, cell, arc):
+    """The smallest load of the kit's delay index on the observed output."""
+    for timing in kit.cell_timing(lib, cell.name):
+        if timing.pin == arc.output and timing.index_2.get(timing.tables[0]):
+            return min(timing.index_2[timing.tables[0]])
+    raise InputError(f"{cell.path}: no delay table on {arc.output} in {lib.name} to take a load from")
+
+
+def rest_state(cell):
+    state = {}
+    for arc in cell.arcs:
+        for pin, level in arc.state.items():
+            state.setdefault(pin, level)
+    return state
+
+
+def plain_netlist(kit, cell_name, build):
+    subckt = kit.subckt(cell_name)
+    path = Path(build) / "netlists" / "plain" / f"{cell_name}.spice"
+    text = (f"* {cell_name} from {subckt.source} sha256 {subckt.sha256}\n"
+            + subckt.text.rstrip("\n") + "\n")
+    if not path.is_file() or path.read_text() != text:
+        write_atomic(path, text)
+    return path, subckt.ports
+
+
+def build_units(kit, config, cell, build, arc_label=None, point=None, netlist=None, ports=None):
+    """Every deck of one cell at one config, or of one table and point when selected."""
+    lib = kit.reference_liberty(config) if _has_reference(kit, config) else kit.typical_liberty()
+    header = kit.header(lib)
+    if netlist is None:
+        if config.netlist != "plain":
+            raise InputError(f"{config.path}: netlist {config.netlist} is not built yet; only plain")
+        netlist, ports = plain_netlist(kit, cell.name, build)
+    levels = decks.Levels.from_header(header, config.vdd)
+    bench = decks.Bench(config=config, levels=levels, netlist=Path(netlist), ports=tuple(ports),
+                        model_files=tuple(kit.model_files(config.models_path, config.section)))
+
+    table = None
+    arcs = list(cell.arcs)
+    if arc_label is not None:
+        parts = arc_label.split(":")
+        if len(parts) not in (2, 3):
+            raise InputError(f"--arc {arc_label}: expected PIN:TIMING_TYPE or PIN:TIMING_TYPE:TABLE")
+        arcs = [cell.arc(":".join(parts[:2]))]
+        table = parts[2] if len(parts) == 3 else None
+
+    units, grids = [], {}
+    for arc in arcs:
+        index_1, index_2 = arc_grid(kit, lib, cell, arc)
+        grids[arc.label] = (index_1, index_2)
+        rows = columns = None
+        if point is not None:
+            i, j = point
+            if not (0 <= i < len(index_1) and 0 <= j < len(index_2)):
+                raise InputError(f"--point {i},{j} is outside the {len(index_1)} by {len(index_2)} grid "
+                                 f"of {arc.label}")
+            rows, columns = [i], [j]
+        if arc.is_constraint:
+            load = constraint_load(kit, lib, cell, arc)
+            made = decks.constraint_units(bench, cell, arc, index_1, index_2, load, rows=rows, points=columns)
+            if table is not None:
+                if table not in ("rise_constraint", "fall_constraint"):
+                    raise InputError(f"--arc {arc_label}: {table} is not rise_constraint or fall_constraint")
+                made = [unit for unit in made if unit.meta["table"] == table]
+            units += made
+        else:
+            slews = index_1 if rows is None else [index_1[i] for i in rows]
+            loads = index_2 if columns is None else [index_2[j] for j in columns]
+            units.append(decks.delay_unit(bench, cell, arc, slews, loads, fastest=min(index_1)))
+
+    if arc_label is None and point is None:
+        state = rest_state(cell)
+        slew = _capacitance_slew(kit, lib, cell)
+        for pin in cell.inputs:
+            unit = decks.capacitance_unit(bench, cell, pin, slew, state)
+            units.append(unit)
+    return units, grids, lib
+
+
+def _has_reference(kit, config):
+    try:
+        kit.reference_liberty(config)
+    except InputError:
+        return False
+    return True
+
+
+def _capacitance_slew(kit, lib, cell):
+    for arc in cell.arcs:
+        if not arc.is_constraint:
+            index_1, _ = arc_grid(kit, lib, cell, arc)
+            return index_1[len(index_1) // 2]
+    raise InputError(f"{cell.path}: no delay arc to take a capacitance slew from")
+
+
+def assemble(cell, units, values, grids, keys):
+    """Per-cell result: every table in Liberty units (ns, pF), both criteria for constraints."""
+    arcs = []
+    for arc in cell.arcs:
+        if arc.label not in grids:
+            continue
+        index_1, index_2 = grids[arc.label]
+        record = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+                  "index_1": index_1, "index_2": index_2, "tables": {}}
+        if arc.timing_sense:
+            record["timing_sense"] = arc.timing_sense
+        if arc.is_constraint:
+            record.update({"output": arc.output, "event": arc.event,
+                           "criterion": "glitch" if arc.event == "still" else "pushout",
+                           "pass_fail": {}, "relaxed_delay": {}})
+        for unit in units:
+            if unit.meta.get("arc") != arc.label:
+                continue
+            result = values[unit.name]
+            if unit.kind == "delay":
+                slews, loads = unit.meta["slews"], unit.meta["loads"]
+                for table in unit.meta["tables"]:
+                    grid = record["tables"].setdefault(table, _empty(index_1, index_2))
+                    for number, point in enumerate(result["points"]):
+                        i = index_1.index(slews[number // len(loads)])
+                        j = index_2.index(loads[number % len(loads)])
+                        grid[i][j] = point[table] / SECONDS_PER_NS
+            else:
+                table = unit.meta["table"]
+                row = unit.meta["row"]
+                record["load"] = unit.meta["load"]
+                for name, field in (("tables", "second"), ("pass_fail", "pass_fail"),
+                                    ("relaxed_delay", "relaxed_delay")):
+                    grid = record[name].setdefault(table, _empty(index_1, index_2))
+                    for column, point in zip(unit.meta["columns"], result["points"]):
+                        grid[row][column] = point[field] / SECONDS_PER_NS
+        arcs.append(record)
+
+    pins = {}
+    for unit in units:
+        if unit.kind == "capacitance":
+            result = values[unit.name]
+            pins[unit.meta["pin"]] = {key: result[key] / FARADS_PER_PF for key in result}
+    return {"cell": cell.name, "arcs": arcs, "pins": pins,
+            "unit_keys": {unit.name: keys[unit.name] for unit in units}}
+
+
+def _empty(index_1, index_2):
+    return [[None] * len(index_2) for _ in index_1]
+
+
+def git_state(root=ROOT):
+    def git(*args):
+        result = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True, check=False)
+        return result.stdout.strip() if result.returncode == 0 else ""
+    commit = git("rev-parse", "--short=12", "HEAD") or "none"
+    dirty = bool(git("status", "--porcelain", "--untracked-files=no"))
+    return commit, dirty
+
+
+def new_run_id(root=ROOT):
+    commit, dirty = git_state(root)
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
+    return f"{stamp}-{commit}{'-dirty' if dirty else ''}", commit, dirty
+
+
+def characterize(kit, config, cell_names, build, jobs=None, arc_label=None, point=None, use_cache=True,
+                 root=ROOT):
+    """Run the cells at one config and write build/results/<config>/<run id>/."""
+    build = Path(build)
+    cells = [load_cell(name, root) for name in cell_names]
+    if arc_label is not None and len(cells) != 1:
+        raise InputError("--arc selects a table of one cell; give a cell list of one cell")
+    all_units, plans = [], []
+    for cell in cells:
+        units, grids, lib = build_units(kit, config, cell, build, arc_label=arc_label, point=point)
+        all_units += units
+        plans.append((cell, units, grids, lib))
+
+    values, keys, failures = run_units(all_units, kit, build, jobs=jobs, use_cache=use_cache)
+    if failures:
+        raise UnitError("\n".join(failures))
+
+    run_id, commit, dirty = new_run_id(root)
+    folder = build / "results" / config.name / run_id
+    for cell, units, grids, lib in plans:
+        record = assemble(cell, units, values, grids, keys)
+        record.update({"config": config.name, "run_id": run_id, "reference_liberty": str(lib)})
+        write_atomic(folder / f"{cell.name}.json", json.dumps(record, indent=1))
+    run = {"run_id": run_id, "commit": commit, "dirty": dirty, "ngspice": ngspice_version(),
+           "config": config.name, "config_text": config.text, "cells": [cell.name for cell in cells],
+           "partial": arc_label is not None or point is not None,
+           "arc": arc_label, "point": list(point) if point else None,
+           "utc": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")}
+    write_atomic(folder / "run.json", json.dumps(run, indent=1))
+    if run["partial"]:
+        return folder
+    latest = build / "results" / config.name / "latest"
+    temporary = latest.with_name(f".latest.{os.getpid()}")
+    temporary.unlink(missing_ok=True)
+    temporary.symlink_to(run_id)
+    os.replace(temporary, latest)
+    return folder

@@ -1,0 +1,70 @@
+import argparse
+import sys
+from pathlib import Path
+
+from .cells import ROOT, read_cell_list
+from .config import load_config
+from .errors import InputError, UnitError
+from .kit import Kit
+
+DEFAULT_CELLS = ROOT / "tests" / "cases" / "seq6.txt"
+
+
+def _point(text):
+    try:
+        i, j = (int(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected I,J, found {text!r}") from None
+    return i, j
+
+
+def command_run(args):
+    from .characterize import characterize
+    kit = Kit()
+    config = load_config(args.config, kit)
+    cells = read_cell_list(args.cells)
+    folder = characterize(kit, config, cells, args.build, jobs=args.jobs, arc_label=args.arc,
+                          point=args.point)
+    print(f"results in {folder}")
+
+
+def command_liberty(args):
+    from .liberty import write_libraries
+    kit = Kit()
+    config = load_config(args.config, kit)
+    for path in write_libraries(kit, config, args.build, args.output):
+        print(f"wrote {path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="etalon-drift")
+    parser.add_argument("--build", type=Path, default=ROOT / "build", help="build folder")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("run", help="characterise cells at one config")
+    run.add_argument("--config", required=True)
+    run.add_argument("--cells", type=Path, default=DEFAULT_CELLS)
+    run.add_argument("--arc", help="PIN:TIMING_TYPE[:TABLE] of one cell")
+    run.add_argument("--point", type=_point, help="grid point I,J")
+    run.add_argument("-j", "--jobs", type=int)
+    run.set_defaults(handler=command_run)
+
+    liberty = commands.add_parser("liberty", help="write Liberty from the latest run of a config")
+    liberty.add_argument("--config", required=True)
+    liberty.add_argument("-o", "--output", type=Path, required=True)
+    liberty.set_defaults(handler=command_liberty)
+
+    args = parser.parse_args(argv)
+    try:
+        args.handler(args)
+    except InputError as error:
+        print(f"etalon-drift: {error}", file=sys.stderr)
+        return 2
+    except UnitError as error:
+        print(f"etalon-drift: failed:\n{error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

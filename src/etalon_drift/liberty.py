@@ -1,0 +1,201 @@
+import json
+from pathlib import Path
+
+from .cache import write_atomic
+from .cells import ROOT, load_cell
+from .errors import InputError
+
+DELAY_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINT_ORDER = ("rise_constraint", "fall_constraint")
+PG_PINS = (("VGND", "primary_ground", 0), ("VNB", "pwell", 0), ("VPB", "nwell", 1), ("VPWR", "primary_power", 1))
+
+
+def number(value):
+    if value is None:
+        raise InputError("a table holds an empty entry")
+    text = f"{value:.6g}"
+    return "0" if text == "-0" else text
+
+
+def quoted_list(values):
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def latest_run(build, config_name):
+    latest = Path(build) / "results" / config_name / "latest"
+    if not latest.exists():
+        raise InputError(f"{config_name} has no complete run under {latest.parent}")
+    folder = latest.resolve()
+    run = json.loads((folder / "run.json").read_text())
+    if run.get("partial"):
+        raise InputError(f"{folder}: run {run['run_id']} is partial and cannot make a library")
+    return folder, run
+
+
+def template_name(kind, rows, columns):
+    return f"{kind}_{rows}x{columns}"
+
+
+class Writer:
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+
+    def line(self, text):
+        self.lines.append("  " * self.depth + text)
+
+    def open(self, text):
+        self.line(text + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def attribute(self, name, value, quote=False):
+        self.line(f'{name} : "{value}";' if quote else f"{name} : {value};")
+
+    def table(self, name, template, index_1, index_2, values):
+        self.open(f'{name} ("{template}")')
+        self.line(f"index_1 ({quoted_list(index_1)});")
+        self.line(f"index_2 ({quoted_list(index_2)});")
+        rows = [quoted_list(row) for row in values]
+        self.line("values (" + ", \\\n".join(("  " * (self.depth + 4) if n else "") + row
+                                              for n, row in enumerate(rows)) + ");")
+        self.close()
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+def cell_library(result, run, header, config, cell, area, generator="etalon-drift liberty"):
+    """One whole library holding one cell, in a fixed order."""
+    writer = Writer()
+    library = f"etalon_{config.name.replace('-', '_')}_{cell.name}"
+    writer.line(f"/* Written by {generator} (src/etalon_drift/liberty.py) from run {run['run_id']} "
+                f"of config {config.name}. Do not edit. */")
+    writer.open(f'library ("{library}")')
+    writer.attribute("delay_model", "table_lookup", quote=True)
+    writer.attribute("time_unit", header.time_unit, quote=True)
+    writer.attribute("voltage_unit", header.voltage_unit, quote=True)
+    writer.attribute("current_unit", header.current_unit, quote=True)
+    writer.attribute("leakage_power_unit", header.leakage_power_unit, quote=True)
+    writer.attribute("pulling_resistance_unit", header.pulling_resistance_unit, quote=True)
+    scale, unit = header.capacitive_load_unit
+    writer.line(f'capacitive_load_unit ({number(scale)}, "{unit}");')
+    for name in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                 "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                 "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
+                 "nom_process", "nom_temperature", "nom_voltage"):
+        writer.attribute(name, number(getattr(header, name)))
+    for pin, _, high in PG_PINS:
+        writer.line(f'voltage_map ("{pin}", {number(config.vdd if high else 0)});')
+    conditions = header.operating_conditions
+    writer.open(f'operating_conditions ("{conditions.name}")')
+    writer.attribute("process", number(conditions.process))
+    writer.attribute("temperature", number(conditions.temperature))
+    writer.attribute("voltage", number(conditions.voltage))
+    writer.attribute("tree_type", conditions.tree_type, quote=True)
+    writer.close()
+    writer.attribute("default_operating_conditions", conditions.name, quote=True)
+
+    # TEMPLATES
+    templates = {}
+    for arc in result["arcs"]:
+        kind = "constraint" if arc["timing_type"].startswith(("setup", "hold")) else "delay"
+        name = template_name(kind, len(arc["index_1"]), len(arc["index_2"]))
+        templates[name] = kind
+    for name in sorted(templates):
+        kind = templates[name]
+        rows, columns = (int(part) for part in name.split("_")[-1].split("x"))
+        writer.open(f'lu_table_template ("{name}")')
+        if kind == "delay":
+            writer.attribute("variable_1", "input_net_transition")
+            writer.attribute("variable_2", "total_output_net_capacitance")
+        else:
+            writer.attribute("variable_1", "related_pin_transition")
+            writer.attribute("variable_2", "constrained_pin_transition")
+        writer.line(f'index_1 ("{", ".join(str(n + 1) for n in range(rows))}");')
+        writer.line(f'index_2 ("{", ".join(str(n + 1) for n in range(columns))}");')
+        writer.close()
+
+    # CELL
+    writer.open(f'cell ("{cell.name}")')
+    writer.attribute("area", number(area))
+    for pin, pg_type, _ in PG_PINS:
+        writer.open(f'pg_pin ("{pin}")')
+        writer.attribute("pg_type", pg_type)
+        writer.attribute("voltage_name", pin, quote=True)
+        writer.close()
+    group = cell.storage_group
+    if cell.storage == "ff":
+        variables = ", ".join(f'"{name}"' for name in group["variables"])
+        writer.open(f"ff ({variables})")
+        for key in ("clear", "clear_preset_var1", "clear_preset_var2", "clocked_on", "next_state", "preset"):
+            if key in group:
+                writer.attribute(key, group[key], quote=True)
+        writer.close()
+    else:
+        raise InputError(f"{cell.path}: Liberty for storage {cell.storage} is not written yet")
+
+    for pin_name in sorted(cell.pins):
+        pin = cell.pins[pin_name]
+        writer.open(f'pin ("{pin_name}")')
+        writer.attribute("direction", pin["direction"])
+        if pin["direction"] == "input":
+            capacitance = result["pins"].get(pin_name)
+            if capacitance is None:
+                raise InputError(f"run {run['run_id']}: no capacitance for {cell.name} pin {pin_name}")
+            rise, fall = capacitance["rise_capacitance"], capacitance["fall_capacitance"]
+            writer.attribute("capacitance", number((rise + fall) / 2))
+            writer.attribute("rise_capacitance", number(rise))
+            writer.attribute("fall_capacitance", number(fall))
+            if pin.get("clock"):
+                writer.attribute("clock", "true")
+        else:
+            writer.attribute("function", pin["function"], quote=True)
+            loads = [max(arc["index_2"]) for arc in result["arcs"] if arc["pin"] == pin_name]
+            if loads:
+                writer.attribute("max_capacitance", number(max(loads)))
+        writer.attribute("related_power_pin", "VPWR", quote=True)
+        writer.attribute("related_ground_pin", "VGND", quote=True)
+        for arc in result["arcs"]:
+            if arc["pin"] != pin_name:
+                continue
+            constraint = arc["timing_type"].startswith(("setup", "hold"))
+            kind = "constraint" if constraint else "delay"
+            template = template_name(kind, len(arc["index_1"]), len(arc["index_2"]))
+            writer.open("timing ()")
+            writer.attribute("related_pin", arc["related_pin"], quote=True)
+            if "timing_sense" in arc:
+                writer.attribute("timing_sense", arc["timing_sense"])
+            writer.attribute("timing_type", arc["timing_type"])
+            order = CONSTRAINT_ORDER if constraint else DELAY_ORDER
+            for table in order:
+                if table in arc["tables"]:
+                    writer.table(table, template, arc["index_1"], arc["index_2"], arc["tables"][table])
+            writer.close()
+        writer.close()
+    writer.close()
+    writer.close()
+    return writer.text()
+
+
+def write_libraries(kit, config, build, out_dir, cells=None, root=ROOT):
+    """Write OUT/<config>/<cell>.lib for every cell of the config's latest complete run."""
+    folder, run = latest_run(build, config.name)
+    names = cells or run["cells"]
+    written = []
+    for name in names:
+        path = folder / f"{name}.json"
+        if not path.is_file():
+            raise InputError(f"run {run['run_id']} has no result for {name}")
+        result = json.loads(path.read_text())
+        header = kit.header(kit.reference_liberty(config))
+        cell = load_cell(name, root)
+        width, height = kit.lef_size(name)
+        text = cell_library(result, run, header, config, cell, width * height)
+        target = Path(out_dir) / config.name / f"{name}.lib"
+        write_atomic(target, text)
+        written.append(target)
+    return written

@@ -1,0 +1,164 @@
+import math
+import re
+
+from .errors import UnitError
+
+FAILURE = re.compile(r"error|abort|failed|timestep too small|singular|no convergence", re.IGNORECASE)
+FIELD = re.compile(r"(\w+)=(\S*)")
+RESOLUTION = 1e-12
+SETTLED_SHARE = 0.10
+
+
+def _number(unit, line, key, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise UnitError(f"{unit}: {key}={text!r} is not a number in: {line.strip()}") from None
+    if not math.isfinite(value):
+        raise UnitError(f"{unit}: {key} is not finite in: {line.strip()}")
+    return value
+
+
+def _fields(unit, line, keys):
+    found = {}
+    for key, text in FIELD.findall(line):
+        if key in found:
+            raise UnitError(f"{unit}: {key} appears twice in: {line.strip()}")
+        found[key] = text
+    missing = [key for key in keys if key not in found or found[key] == ""]
+    if missing:
+        raise UnitError(f"{unit}: {', '.join(missing)} missing in: {line.strip()}")
+    return found
+
+
+def check_log(unit, text):
+    """Fail on any line that reports an ngspice error, abort or failed measurement."""
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise UnitError(f"{unit}: ngspice reported: {line.strip()}")
+
+
+def _check_step_end(unit, line, fields):
+    tlast = _number(unit, line, "tlast", fields["tlast"])
+    tstop = _number(unit, line, "tstop", fields["tstop"])
+    if tlast < tstop * (1 - 1e-6):
+        raise UnitError(f"{unit}: a step stopped at {tlast:.6g} s short of {tstop:.6g} s")
+
+
+def parse_constraint(unit, text, points, wide):
+    """Per point: the pass-fail and second-criterion results and the relaxed delay, in seconds."""
+    check_log(unit, text)
+    results = {}
+    steps = 0
+    wide_lo, wide_hi = wide
+    for line in text.splitlines():
+        if line.startswith("step "):
+            fields = _fields(unit, line, ["point", "phase", "t", "tlast", "tstop", "defined", "pass", "second", "qend"])
+            _check_step_end(unit, line, fields)
+            for key in ("point", "phase", "t", "pass", "second", "qend"):
+                _number(unit, line, key, fields[key])
+            if _number(unit, line, "defined", fields["defined"]) != 1:
+                raise UnitError(f"{unit}: a measurement is undefined in: {line.strip()}")
+            steps += 1
+        elif line.startswith("point "):
+            fields = _fields(unit, line, ["index", "pass_fail", "second", "relaxed_delay"])
+            index = int(_number(unit, line, "index", fields["index"]))
+            if index in results:
+                raise UnitError(f"{unit}: point {index} reported twice")
+            pass_fail = _number(unit, line, "pass_fail", fields["pass_fail"])
+            second = _number(unit, line, "second", fields["second"])
+            relaxed = _number(unit, line, "relaxed_delay", fields["relaxed_delay"])
+            for key, value in (("pass_fail", pass_fail), ("second", second)):
+                if not wide_lo <= value <= wide_hi:
+                    raise UnitError(f"{unit}: point {index} {key} {value:.6g} s lies outside the bracket "
+                                    f"{wide_lo:.6g} to {wide_hi:.6g} s")
+            if second < pass_fail - RESOLUTION:
+                raise UnitError(f"{unit}: point {index} second criterion {second:.6g} s is below "
+                                f"pass-fail {pass_fail:.6g} s")
+            results[index] = {"pass_fail": pass_fail, "second": second, "relaxed_delay": relaxed}
+    missing = [index for index in range(points) if index not in results]
+    if missing:
+        raise UnitError(f"{unit}: no result for point {', '.join(map(str, missing))}")
+    extra = sorted(set(results) - set(range(points)))
+    if extra:
+        raise UnitError(f"{unit}: unexpected point {extra[0]}")
+    if steps == 0:
+        raise UnitError(f"{unit}: no step was reported")
+    return [results[index] for index in range(points)], steps
+
+
+def parse_delay(unit, text, points, events, vdd):
+    """Per point: each event's delay and transition (seconds), with the output's levels checked."""
+    check_log(unit, text)
+    results = {}
+    keys = ["index", "tlast", "tstop"]
+    for event in events:
+        name = event["table"]
+        keys += [name, event["slew_table"], f"{name}_start", f"{name}_settled"]
+    for line in text.splitlines():
+        if not line.startswith("point "):
+            continue
+        fields = _fields(unit, line, keys)
+        _check_step_end(unit, line, fields)
+        index = int(_number(unit, line, "index", fields["index"]))
+        if index in results:
+            raise UnitError(f"{unit}: point {index} reported twice")
+        values = {}
+        for event in events:
+            name = event["table"]
+            delay = _number(unit, line, name, fields[name])
+            slew = _number(unit, line, event["slew_table"], fields[event["slew_table"]])
+            start = _number(unit, line, f"{name}_start", fields[f"{name}_start"])
+            settled = _number(unit, line, f"{name}_settled", fields[f"{name}_settled"])
+            if slew <= 0:
+                raise UnitError(f"{unit}: point {index} {event['slew_table']} {slew:.6g} s is not positive")
+            if delay <= 0:
+                raise UnitError(f"{unit}: point {index} {name} {delay:.6g} s is not positive")
+            start_rail, end_rail = (0.0, vdd) if event["rising"] else (vdd, 0.0)
+            if abs(start - start_rail) > SETTLED_SHARE * vdd:
+                raise UnitError(f"{unit}: point {index} output starts at {start:.4g} V, not at its rail "
+                                f"{start_rail:.4g} V, before {name}")
+            if abs(settled - end_rail) > SETTLED_SHARE * vdd:
+                raise UnitError(f"{unit}: point {index} output at {settled:.4g} V has not settled to "
+                                f"{end_rail:.4g} V after {name}")
+            values[name] = delay
+            values[event["slew_table"]] = slew
+        results[index] = values
+    missing = [index for index in range(points) if index not in results]
+    if missing:
+        raise UnitError(f"{unit}: no result for point {', '.join(map(str, missing))}")
+    extra = sorted(set(results) - set(range(points)))
+    if extra:
+        raise UnitError(f"{unit}: unexpected point {extra[0]}")
+    return [results[index] for index in range(points)]
+
+
+def parse_capacitance(unit, text, pin, swing):
+    """Input capacitance in farads for the rising and falling ramps, charge over swing."""
+    check_log(unit, text)
+    found = None
+    for line in text.splitlines():
+        if line.startswith("capacitance "):
+            if found is not None:
+                raise UnitError(f"{unit}: capacitance reported twice")
+            found = line
+    if found is None:
+        raise UnitError(f"{unit}: no capacitance line")
+    fields = _fields(unit, found, ["pin", "tlast", "tstop", "first", "charge_first", "second", "charge_second"])
+    _check_step_end(unit, found, fields)
+    if fields["pin"] != pin:
+        raise UnitError(f"{unit}: capacitance line names pin {fields['pin']}, expected {pin}")
+    result = {}
+    for order in ("first", "second"):
+        edge = fields[order]
+        if edge not in ("rise", "fall"):
+            raise UnitError(f"{unit}: edge {edge!r} is neither rise nor fall")
+        charge = _number(unit, found, f"charge_{order}", fields[f"charge_{order}"])
+        # the source's branch current is negative while it drives charge into the pin
+        drawn = -charge if edge == "rise" else charge
+        if drawn <= 0:
+            raise UnitError(f"{unit}: the {edge} ramp drew {drawn:.4g} C from the source, expected a positive charge")
+        result[f"{edge}_capacitance"] = drawn / swing
+    if set(result) != {"rise_capacitance", "fall_capacitance"}:
+        raise UnitError(f"{unit}: expected one rising and one falling ramp")
+    return result

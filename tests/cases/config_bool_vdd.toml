@@ -1,0 +1,6 @@
+models = "combined/sky130.lib.spice"
+section = "tt"
+vdd = true
+temp = 25
+options = ""
+netlist = "plain"

@@ -1,0 +1,6 @@
+models = "combined/sky130.lib.spice"
+section = "tt"
+vdd = inf
+temp = 25
+options = ""
+netlist = "plain"

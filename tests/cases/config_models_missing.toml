@@ -1,0 +1,6 @@
+models = "combined/nokit.lib.spice"
+section = "tt"
+vdd = 1.80
+temp = 25
+options = ""
+netlist = "plain"

@@ -1,0 +1,2 @@
+.param vth_shift = 0
+.include "nokit.spice"

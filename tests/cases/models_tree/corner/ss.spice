@@ -1,0 +1,1 @@
+.param vth_shift = 0.05

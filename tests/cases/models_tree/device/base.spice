@@ -1,0 +1,1 @@
+.param base_level = 1

@@ -1,0 +1,1 @@
+.param fet_width = 1

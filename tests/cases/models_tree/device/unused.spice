@@ -1,0 +1,1 @@
+.param unused_level = 1

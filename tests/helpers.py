@@ -1,0 +1,26 @@
+from pathlib import Path
+from types import SimpleNamespace
+
+from etalon_drift import decks
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
+
+
+def kit_like_header():
+    """Thresholds of the kind every sky130 Liberty header carries: 50 % delays, 20/80 slews."""
+    return SimpleNamespace(
+        input_threshold_pct_rise=50.0, input_threshold_pct_fall=50.0,
+        output_threshold_pct_rise=50.0, output_threshold_pct_fall=50.0,
+        slew_lower_threshold_pct_rise=20.0, slew_upper_threshold_pct_rise=80.0,
+        slew_lower_threshold_pct_fall=20.0, slew_upper_threshold_pct_fall=80.0,
+        slew_derate_from_library=1.0)
+
+
+def ideal_bench(netlist, vdd=1.8):
+    models = CASES / "ideal_models.lib"
+    config = SimpleNamespace(name="ideal", models_path=models, section="ideal", temp=25.0, options="",
+                             vdd=vdd, netlist="plain")
+    return decks.Bench(config=config, levels=decks.Levels.from_header(kit_like_header(), vdd),
+                       netlist=CASES / netlist, ports=PORTS, model_files=(models,))

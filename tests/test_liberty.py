@@ -1,0 +1,164 @@
+import json
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from etalon_drift.cells import load_cell
+from etalon_drift.config import load_config
+from etalon_drift.errors import InputError
+from etalon_drift.kit import Kit
+from etalon_drift.liberty import cell_library
+
+CASES = Path(__file__).resolve().parent / "cases"
+DFRTP = "sky130_fd_sc_hd__dfrtp_1"
+RUN = {"run_id": "writer-test", "config": "tt-nominal-plain", "cells": [DFRTP], "partial": False}
+DELAY_ORDER = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+
+
+@pytest.fixture(scope="module")
+def setting():
+    kit = Kit()
+    config = load_config("tt-nominal-plain", kit)
+    width, height = kit.lef_size(DFRTP)
+    return {"header": kit.header(kit.reference_liberty(config)), "config": config, "cell": load_cell(DFRTP),
+            "area": width * height}
+
+
+@pytest.fixture
+def result():
+    return json.loads((CASES / "result_dfrtp_1.json").read_text())
+
+
+def write(result, setting):
+    return cell_library(result, RUN, setting["header"], setting["config"], setting["cell"], setting["area"])
+
+
+def parsed_cell(text):
+    return parse_liberty(text).get_group("cell", DFRTP)
+
+
+def rounded(values):
+    if isinstance(values, list):
+        return [rounded(value) for value in values]
+    return float(f"{values:.6g}")
+
+
+def timing_group(cell_group, arc):
+    groups = [timing for timing in cell_group.get_group("pin", arc["pin"]).get_groups("timing")
+              if timing["related_pin"] == arc["related_pin"] and timing["timing_type"] == arc["timing_type"]]
+    assert len(groups) == 1
+    return groups[0]
+
+
+# WHOLE LIBRARY
+
+def test_repeatable(result, setting):
+    assert write(result, setting).encode() == write(result, setting).encode()
+
+
+def test_first_line(result, setting):
+    first = write(result, setting).splitlines()[0]
+    assert first.startswith("/* Written by etalon-drift liberty ")
+    assert "run writer-test of config tt-nominal-plain" in first
+
+
+def test_header(result, setting):
+    library = parse_liberty(write(result, setting))
+    assert library["time_unit"] == "1ns"
+    assert library["capacitive_load_unit"] == [1, "pf"]
+    assert library["default_operating_conditions"] == "tt_025C_1v80"
+    assert library.get_attributes("voltage_map") == [["VGND", 0], ["VNB", 0], ["VPB", 1.8], ["VPWR", 1.8]]
+
+
+# CELL GROUP
+
+def test_area_and_power_pins(result, setting):
+    cell_group = parsed_cell(write(result, setting))
+    assert cell_group["area"] == rounded(setting["area"])
+    pg_pins = [(group.args[0].value, group["pg_type"], group["voltage_name"]) for group in cell_group.get_groups("pg_pin")]
+    assert pg_pins == [("VGND", "primary_ground", "VGND"), ("VNB", "pwell", "VNB"),
+                       ("VPB", "nwell", "VPB"), ("VPWR", "primary_power", "VPWR")]
+
+
+def test_ff_group(result, setting):
+    ff = parsed_cell(write(result, setting)).get_group("ff")
+    assert ff.args == ["IQ", "IQ_N"]
+    assert (ff["clocked_on"], ff["next_state"], ff["clear"]) == ("CLK", "D", "!RESET_B")
+
+
+def test_pins(result, setting):
+    cell_group = parsed_cell(write(result, setting))
+    pins = {group.args[0].value: group for group in cell_group.get_groups("pin")}
+    assert {name: pin["direction"] for name, pin in pins.items()} == {
+        "CLK": "input", "D": "input", "Q": "output", "RESET_B": "input"}
+    for name, capacitance in result["pins"].items():
+        rise, fall = capacitance["rise_capacitance"], capacitance["fall_capacitance"]
+        assert pins[name]["rise_capacitance"] == rounded(rise)
+        assert pins[name]["fall_capacitance"] == rounded(fall)
+        assert pins[name]["capacitance"] == rounded((rise + fall) / 2)
+    assert [name for name, pin in pins.items() if pin["clock"] == "true"] == ["CLK"]
+    assert pins["Q"]["function"] == "IQ"
+
+
+def test_missing_capacitance(result, setting):
+    del result["pins"]["RESET_B"]
+    with pytest.raises(InputError, match="no capacitance for .* pin RESET_B"):
+        write(result, setting)
+
+
+# TIMING GROUPS
+
+def test_tables_read_back(result, setting):
+    cell_group = parsed_cell(write(result, setting))
+    for arc in result["arcs"]:
+        timing = timing_group(cell_group, arc)
+        assert timing.get("timing_sense") == arc.get("timing_sense")
+        for name, values in arc["tables"].items():
+            table = timing.get_group(name)
+            assert table.get_array("index_1").tolist() == [rounded(arc["index_1"])]
+            assert table.get_array("index_2").tolist() == [rounded(arc["index_2"])]
+            assert table.get_array("values").tolist() == rounded(values)
+
+
+def test_long_values_rounded(result, setting):
+    text = write(result, setting)
+    assert '"0.371935, 0.56, 1.16"' in text
+    assert '"-0.12, -0.0123457, 0.03"' in text
+
+
+def test_table_order(result, setting):
+    cell_group = parsed_cell(write(result, setting))
+    orders = {arc["timing_type"]: [group.group_name for group in timing_group(cell_group, arc).groups]
+              for arc in result["arcs"]}
+    assert orders == {"rising_edge": DELAY_ORDER, "clear": ["cell_fall", "fall_transition"],
+                      "setup_rising": ["rise_constraint", "fall_constraint"],
+                      "hold_rising": ["rise_constraint", "fall_constraint"]}
+
+
+def test_table_templates(result, setting):
+    library = parse_liberty(write(result, setting))
+    templates = {group.args[0].value: group for group in library.get_groups("lu_table_template")}
+    assert sorted(templates) == ["constraint_3x3", "delay_3x3", "delay_5x3"]
+    assert templates["constraint_3x3"]["variable_1"] == "related_pin_transition"
+    assert templates["delay_5x3"]["variable_2"] == "total_output_net_capacitance"
+    timing = timing_group(library.get_group("cell", DFRTP), result["arcs"][0])
+    assert timing.get_group("cell_rise").args == ["delay_5x3"]
+
+
+def test_empty_entry(result, setting):
+    result["arcs"][0]["tables"]["cell_fall"][2][1] = None
+    with pytest.raises(InputError, match="empty entry"):
+        write(result, setting)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["file order", "reversed"])
+@pytest.mark.parametrize("rising_load, clear_load", [(0.3, 0.5), (0.5, 0.3)])
+def test_max_capacitance(result, setting, reverse, rising_load, clear_load):
+    rising, clear = result["arcs"][:2]
+    rising["index_2"][-1] = rising_load
+    clear["index_2"][-1] = clear_load
+    if reverse:
+        result["arcs"][:2] = [clear, rising]
+    pin = parsed_cell(write(result, setting)).get_group("pin", "Q")
+    assert pin["max_capacitance"] == 0.5

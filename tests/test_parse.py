@@ -1,0 +1,198 @@
+import pytest
+
+from etalon_drift.errors import UnitError
+from etalon_drift.parse import parse_capacitance, parse_constraint, parse_delay
+
+WIDE = (-1e-9, 1e-9)
+VDD = 1.8
+EVENTS = [{"table": "cell_rise", "slew_table": "rise_transition", "rising": True},
+          {"table": "cell_fall", "slew_table": "fall_transition", "rising": False}]
+
+
+# CONSTRAINT LOGS
+
+def step(point, **changes):
+    fields = {"point": point, "phase": 0, "t": "1e-09", "tlast": "6e-09", "tstop": "6e-09", "defined": 1,
+              "pass": 1, "second": 1, "qend": "1.79"}
+    fields.update(changes)
+    return "step " + " ".join(f"{key}={value}" for key, value in fields.items() if value is not None)
+
+
+def point(index, pass_fail="-5e-11", second="-4e-11", relaxed="3e-10"):
+    return f"point index={index} pass_fail={pass_fail} second={second} relaxed_delay={relaxed}"
+
+
+def constraint_log(*lines):
+    return "\n".join(["Circuit: * etalon-drift setup_rising", *lines, ""])
+
+
+GOOD_CONSTRAINT = constraint_log(step(0), point(0), step(1), point(1, "-6e-11", "-6e-11", "3.1e-10"))
+
+
+def test_constraint_good():
+    points, steps = parse_constraint("unit", GOOD_CONSTRAINT, 2, WIDE)
+    assert steps == 2
+    assert points == [{"pass_fail": -5e-11, "second": -4e-11, "relaxed_delay": 3e-10},
+                      {"pass_fail": -6e-11, "second": -6e-11, "relaxed_delay": 3.1e-10}]
+
+
+@pytest.mark.parametrize("pass_fail, second", [
+    ("-9.99e-10", "-9.99e-10"),
+    ("9.99e-10", "9.99e-10"),
+    ("2e-10", "1.99e-10"),
+], ids=["inside low end", "inside high end", "second exactly 1 ps below"])
+def test_constraint_edges_pass(pass_fail, second):
+    points, _ = parse_constraint("unit", constraint_log(step(0), point(0, pass_fail, second)), 1, WIDE)
+    assert points[0]["pass_fail"] == float(pass_fail)
+
+
+@pytest.mark.parametrize("pass_fail, second, words", [
+    ("-1.001e-09", "-1.001e-09", "pass_fail .* outside the bracket"),
+    ("1.001e-09", "1.001e-09", "pass_fail .* outside the bracket"),
+    ("-1e-09", "-1.0005e-09", "second .* outside the bracket"),
+    ("9e-10", "1.001e-09", "second .* outside the bracket"),
+    ("2e-10", "1.989e-10", "below pass-fail"),
+    ("abc", "-4e-11", "'abc' is not a number"),
+    ("nan", "-4e-11", "not finite"),
+], ids=["pass-fail past low end", "pass-fail past high end", "second past low end",
+        "second past high end", "second 1.1 ps below", "not a number", "nan"])
+def test_constraint_point_fails(pass_fail, second, words):
+    with pytest.raises(UnitError, match=words):
+        parse_constraint("unit", constraint_log(step(0), point(0, pass_fail, second)), 1, WIDE)
+
+
+@pytest.mark.parametrize("lines, words", [
+    ([step(0), point(0)], "no result for point 1"),
+    ([step(0), point(0), point(1), point(1)], "point 1 reported twice"),
+    ([step(0), point(0), point(1), point(2)], "unexpected point 2"),
+    ([point(0), point(1)], "no step"),
+    ([step(0, defined=0), point(0), point(1)], "undefined"),
+    ([step(0, tlast="5.999993e-09"), point(0), point(1)], "short of"),
+    ([step(0, qend=None), point(0), point(1)], "qend missing"),
+    ([step(0, t="x"), point(0), point(1)], "'x' is not a number"),
+    ([step(0), "point index=0 pass_fail=-5e-11 second=-4e-11", point(1)], "relaxed_delay missing"),
+    (["Error: no such vector qend", step(0), point(0), point(1)], "ngspice reported"),
+    (["simulation aborted", step(0), point(0), point(1)], "ngspice reported"),
+    (["measure delay_relaxed failed", step(0), point(0), point(1)], "ngspice reported"),
+    (["error point=0 relaxed end t=1e-09 fails", point(1)], "ngspice reported"),
+    (["doAnalyses: TRAN:  Timestep too small", step(0), point(0), point(1)], "ngspice reported"),
+], ids=["point missing", "point twice", "extra point", "no step", "undefined", "short step",
+        "step field missing", "step not a number", "point field missing", "error", "aborted",
+        "failed", "template error", "timestep too small"])
+def test_constraint_log_fails(lines, words):
+    with pytest.raises(UnitError, match=words):
+        parse_constraint("unit", constraint_log(*lines), 2, WIDE)
+
+
+def test_constraint_step_rounding_passes():
+    # 5 fs short of 6 ns is within the 1e-6 share allowed for a printed stop time
+    points, _ = parse_constraint("unit", constraint_log(step(0, tlast="5.999995e-09"), point(0)), 1, WIDE)
+    assert len(points) == 1
+
+
+# DELAY LOGS
+
+def delay_line(index, **changes):
+    fields = {"index": index, "tlast": "8e-09", "tstop": "8e-09",
+              "cell_rise": "3e-10", "rise_transition": "6e-11", "cell_rise_start": "0.001",
+              "cell_rise_settled": "1.799",
+              "cell_fall": "3.2e-10", "fall_transition": "5e-11", "cell_fall_start": "1.799",
+              "cell_fall_settled": "0.001"}
+    fields.update(changes)
+    return "point " + " ".join(f"{key}={value}" for key, value in fields.items() if value is not None)
+
+
+def delay_log(*lines):
+    return "\n".join(["Circuit: * etalon-drift delay", *lines, ""])
+
+
+def test_delay_good():
+    text = delay_log(delay_line(0), delay_line(1, cell_rise="4e-10"))
+    points = parse_delay("unit", text, 2, EVENTS, VDD)
+    assert [point["cell_rise"] for point in points] == [3e-10, 4e-10]
+    assert points[0] == {"cell_rise": 3e-10, "rise_transition": 6e-11, "cell_fall": 3.2e-10,
+                         "fall_transition": 5e-11}
+
+
+@pytest.mark.parametrize("changes", [
+    {"cell_rise_start": "0.179"},
+    {"cell_rise_start": "-0.179"},
+    {"cell_fall_start": "1.621"},
+    {"cell_rise_settled": "1.621"},
+    {"cell_fall_settled": "0.179"},
+], ids=["rise start high", "rise start low", "fall start", "rise settled", "fall settled"])
+def test_delay_level_just_inside_passes(changes):
+    assert parse_delay("unit", delay_log(delay_line(0, **changes)), 1, EVENTS, VDD)
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"cell_rise": "abc"}, "'abc' is not a number"),
+    ({"cell_rise": "0"}, "cell_rise .* not positive"),
+    ({"cell_fall": "-1e-12"}, "cell_fall .* not positive"),
+    ({"rise_transition": "0"}, "rise_transition .* not positive"),
+    ({"fall_transition": "-1e-12"}, "fall_transition .* not positive"),
+    ({"cell_rise_start": "0.181"}, "starts at"),
+    ({"cell_rise_start": "-0.181"}, "starts at"),
+    ({"cell_fall_start": "1.619"}, "starts at"),
+    ({"cell_rise_settled": "1.619"}, "not settled"),
+    ({"cell_fall_settled": "0.181"}, "not settled"),
+    ({"tlast": "7.9e-09"}, "short of"),
+    ({"cell_fall_settled": None}, "cell_fall_settled missing"),
+], ids=["not a number", "zero delay", "negative delay", "zero transition", "negative transition",
+        "rise start high", "rise start low", "fall start", "rise not settled", "fall not settled",
+        "short step", "field missing"])
+def test_delay_point_fails(changes, words):
+    with pytest.raises(UnitError, match=words):
+        parse_delay("unit", delay_log(delay_line(0, **changes)), 1, EVENTS, VDD)
+
+
+@pytest.mark.parametrize("lines, words", [
+    ([delay_line(0)], "no result for point 1"),
+    ([delay_line(0), delay_line(1), delay_line(1)], "point 1 reported twice"),
+    ([delay_line(0), delay_line(1), delay_line(2)], "unexpected point 2"),
+    ([delay_line(0), "Error: measure cell_fall failed", delay_line(1)], "ngspice reported"),
+], ids=["point missing", "point twice", "extra point", "error"])
+def test_delay_log_fails(lines, words):
+    with pytest.raises(UnitError, match=words):
+        parse_delay("unit", delay_log(*lines), 2, EVENTS, VDD)
+
+
+# CAPACITANCE LOGS
+
+def capacitance_line(pin="D", first="rise", charge_first="-3.6e-15", second="fall", charge_second="3.42e-15",
+                     tlast="2e-08"):
+    return (f"capacitance pin={pin} tlast={tlast} tstop=2e-08 first={first} charge_first={charge_first} "
+            f"second={second} charge_second={charge_second}")
+
+
+def test_capacitance_rise_first():
+    result = parse_capacitance("unit", capacitance_line(), "D", VDD)
+    assert result["rise_capacitance"] == pytest.approx(3.6e-15 / 1.8, rel=1e-12)
+    assert result["fall_capacitance"] == pytest.approx(1.9e-15, rel=1e-12)
+
+
+def test_capacitance_fall_first():
+    # a pin at rest high (RESET_B) falls first, so the signs swap places
+    text = capacitance_line("RESET_B", "fall", "3.6e-15", "rise", "-3.42e-15")
+    result = parse_capacitance("unit", text, "RESET_B", VDD)
+    assert result == pytest.approx({"fall_capacitance": 2e-15, "rise_capacitance": 1.9e-15}, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("capacitance pin=D tlast=2e-08 tstop=2e-08 first=rise", "charge_first, second, charge_second missing"),
+    (capacitance_line(charge_first="-3.6e-15.2"), "not a number"),
+    ("Circuit: * etalon-drift input capacitance", "no capacitance line"),
+    (capacitance_line() + "\n" + capacitance_line(), "reported twice"),
+    (capacitance_line(pin="CLK"), "names pin CLK, expected D"),
+    (capacitance_line(first="up"), "'up' is neither rise nor fall"),
+    (capacitance_line(second="rise", charge_second="-3.42e-15"), "one rising and one falling"),
+    (capacitance_line(charge_first="3.6e-15"), "rise ramp drew"),
+    (capacitance_line(charge_second="-3.42e-15"), "fall ramp drew"),
+    (capacitance_line(charge_first="0"), "rise ramp drew"),
+    (capacitance_line(tlast="1.9e-08"), "short of"),
+    (capacitance_line() + "\nmeasure charge_first failed", "ngspice reported"),
+], ids=["garbled", "charge not a number", "missing", "twice", "wrong pin", "neither edge", "two rises",
+        "rise charge positive", "fall charge negative", "zero charge", "short step", "failed"])
+def test_capacitance_fails(text, words):
+    with pytest.raises(UnitError, match=words):
+        parse_capacitance("unit", text, "D", VDD)

@@ -1,0 +1,111 @@
+import subprocess
+import time
+from pathlib import Path
+
+import pytest
+
+from etalon_drift import decks
+from etalon_drift.cache import Cache, unit_key
+from etalon_drift.cells import load_cell
+from etalon_drift.config import load_config
+from etalon_drift.characterize import build_units
+from etalon_drift.kit import Kit
+from etalon_drift.runner import THREADS_LINE, ngspice_version, run_units, spiceinit_text
+
+from helpers import CASES, ideal_bench
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+def capacitor_delay_unit():
+    cell = load_cell("known_capacitor", root=CASES)
+    bench = ideal_bench("known_capacitor.spice")
+    return cell, bench
+
+
+def test_known_capacitor_charge_over_swing(kit, tmp_path):
+    cell, bench = capacitor_delay_unit()
+    units = [decks.capacitance_unit(bench, cell, pin, 0.1, {}) for pin in ("CLK", "D")]
+    values, _, failures = run_units(units, kit, tmp_path, use_cache=False)
+    assert failures == []
+    # C = Q / V for a linear capacitor: 2 fF on CLK and 3 fF on D, rising and falling
+    for unit, farads in zip(units, (2e-15, 3e-15)):
+        for edge in ("rise_capacitance", "fall_capacitance"):
+            assert values[unit.name][edge] == pytest.approx(farads, rel=0.01)
+
+
+def test_planted_abort_fails_and_is_not_cached(kit, tmp_path):
+    cell, bench = capacitor_delay_unit()
+    unit = decks.capacitance_unit(bench, cell, "CLK", 0.1, {})
+    # a deliberate test fault: the transient is interrupted half way, which ngspice survives with exit 0
+    planted = unit.deck.replace("tran ", "stop when time > 1.5e-9\ntran ", 1)
+    assert planted != unit.deck
+    aborting = decks.Unit(name=unit.name + ".aborting", cell=unit.cell, kind=unit.kind, deck=planted,
+                          options_line=unit.options_line, includes=unit.includes, meta=unit.meta)
+    values, keys, failures = run_units([aborting], kit, tmp_path)
+    assert aborting.name not in values
+    assert len(failures) == 1
+    assert "interrupted" in failures[0] or "short of" in failures[0]
+    assert Cache(tmp_path / "cache").get(keys[aborting.name]) is None
+
+
+def test_cache_hit_runs_nothing(kit, tmp_path, monkeypatch):
+    cell, bench = capacitor_delay_unit()
+    unit = decks.capacitance_unit(bench, cell, "D", 0.1, {})
+    first, keys, failures = run_units([unit], kit, tmp_path)
+    assert failures == []
+    key = keys[unit.name]
+    assert Cache(tmp_path / "cache").get(key)["values"] == first[unit.name]
+
+    def no_ngspice(*args, **kwargs):
+        raise AssertionError("a cached unit ran ngspice")
+
+    monkeypatch.setattr("etalon_drift.runner._work", no_ngspice)
+    second, _, failures = run_units([unit], kit, tmp_path)
+    assert failures == [] and second == first
+
+
+def test_spiceinit_is_in_the_key(kit):
+    cell, bench = capacitor_delay_unit()
+    unit = decks.capacitance_unit(bench, cell, "D", 0.1, {})
+    spiceinit = spiceinit_text(kit)
+    version = ngspice_version()
+    key = unit_key(unit.deck, unit.options_line, unit.includes, version, spiceinit)
+    changed = spiceinit.replace("set ngbehavior=hsa", "set ngbehavior=hs")
+    assert changed != spiceinit
+    assert unit_key(unit.deck, unit.options_line, unit.includes, version, changed) != key
+
+
+def _peak_threads(folder, spiceinit, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit)
+    (folder / "deck.sp").write_text(deck)
+    process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.DEVNULL,
+                               stderr=subprocess.STDOUT, env={"HOME": str(folder), "PATH": "/usr/bin:/bin:/usr/local/bin"})
+    peak = 0
+    status = Path(f"/proc/{process.pid}/status")
+    while process.poll() is None:
+        try:
+            for line in status.read_text().splitlines():
+                if line.startswith("Threads:"):
+                    peak = max(peak, int(line.split()[1]))
+        except (FileNotFoundError, ProcessLookupError):
+            break
+        time.sleep(0.02)
+    assert process.wait() == 0
+    return peak
+
+
+def test_live_ngspice_runs_one_thread(kit, tmp_path):
+    config = load_config("tt-nominal-plain", kit)
+    cell = load_cell("sky130_fd_sc_hd__dfrtp_1")
+    units, _, _ = build_units(kit, config, cell, tmp_path, arc_label="Q:rising_edge", point=(2, 2))
+    spiceinit = spiceinit_text(kit)
+    assert spiceinit.rstrip().endswith(THREADS_LINE)
+    assert _peak_threads(tmp_path / "one", spiceinit, units[0].deck) == 1
+    # the control: the kit's spinit alone lets ngspice 45 start more threads
+    bare = kit.spinit.read_text()
+    assert _peak_threads(tmp_path / "bare", bare, units[0].deck) > 1
