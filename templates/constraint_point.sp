@@ -105,6 +105,10 @@ while phase < 6
       let steps = 0
       let t = (lo + hi) / 2
     else
+      if t > whi - resolution
+        echo "error point={{index}} second criterion fails at the relaxed end t=$&t"
+        let phase = 7
+      end
       let lo = t
       let width = 2 * width
       let t = lo + width
@@ -191,6 +195,10 @@ while phase < 6
       echo "error point={{index}} relaxed end t=$&t fails"
       let phase = 7
     end
+  end
+  if steps > 64
+    echo "error point={{index}} bracket search past 64 steps"
+    let phase = 7
   end
   if phase = 3
     if steps > budget

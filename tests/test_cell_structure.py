@@ -10,16 +10,6 @@ CELL_FILES = sorted((Path(__file__).resolve().parents[1] / "cells").glob("*.toml
 DFRTP = "sky130_fd_sc_hd__dfrtp_1"
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
-@pytest.fixture(scope="module")
-def typical(kit):
-    return kit.typical_liberty()
-
-
 def read_cell(name):
     return tomllib.loads((CELL_FILES[0].parent / f"{name}.toml").read_text())
 

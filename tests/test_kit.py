@@ -10,16 +10,6 @@ CASES = Path(__file__).resolve().parent / "cases"
 DFRTP = "sky130_fd_sc_hd__dfrtp_1"
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
-@pytest.fixture(scope="module")
-def typical(kit):
-    return kit.typical_liberty()
-
-
 def corner(section, vdd, temp):
     return SimpleNamespace(section=section, vdd=vdd, temp=temp)
 

@@ -162,3 +162,16 @@ def test_max_capacitance(result, setting, reverse, rising_load, clear_load):
         result["arcs"][:2] = [clear, rising]
     pin = parsed_cell(write(result, setting)).get_group("pin", "Q")
     assert pin["max_capacitance"] == 0.5
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), True], ids=["nan", "inf", "bool"])
+def test_non_finite_entry(result, setting, value):
+    result["arcs"][0]["tables"]["cell_fall"][0][0] = value
+    with pytest.raises(InputError, match="not a finite number"):
+        write(result, setting)
+
+
+def test_missing_table(result, setting):
+    del result["arcs"][0]["tables"]["cell_rise"]
+    with pytest.raises(InputError, match="expected cell_rise"):
+        write(result, setting)

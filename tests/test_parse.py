@@ -196,3 +196,29 @@ def test_capacitance_fall_first():
 def test_capacitance_fails(text, words):
     with pytest.raises(UnitError, match=words):
         parse_capacitance("unit", text, "D", VDD)
+
+
+# CHECKS ADDED AFTER THE FIRST ROUND OF TESTS
+
+@pytest.mark.parametrize("text, words", [
+    (constraint_log(step(0), point("0.7")), "not a point number"),
+    (constraint_log(step(0, **{"pass": 7}), point(0)), "neither 0 nor 1"),
+    (constraint_log(step(0, second=-1), point(0)), "neither 0 nor 1"),
+    (constraint_log(step(0), point(0, relaxed="0")), "relaxed delay .* not positive"),
+    (constraint_log(step(0), point(0, relaxed="-1e-12")), "relaxed delay .* not positive"),
+], ids=["fractional index", "pass flag 7", "second flag -1", "zero relaxed delay", "negative relaxed delay"])
+def test_constraint_garbled_fields_fail(text, words):
+    with pytest.raises(UnitError, match=words):
+        parse_constraint("unit", text, 1, WIDE)
+
+
+def test_still_arc_has_no_relaxed_delay():
+    points, _ = parse_constraint("unit", constraint_log(step(0), point(0, relaxed="0")), 1, WIDE, edge=False)
+    assert points[0]["relaxed_delay"] == 0
+
+
+def test_capacitance_needs_a_swing():
+    line = ("capacitance pin=CLK tlast=4e-09 tstop=4e-09 first=rise charge_first=-2e-15 "
+            "second=fall charge_second=2e-15")
+    with pytest.raises(UnitError, match="swing"):
+        parse_capacitance("unit", line, "CLK", 0.0)

@@ -15,11 +15,6 @@ from etalon_drift.runner import THREADS_LINE, ngspice_version, run_units, spicei
 from helpers import CASES, ideal_bench
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
 def capacitor_delay_unit():
     cell = load_cell("known_capacitor", root=CASES)
     bench = ideal_bench("known_capacitor.spice")

@@ -56,8 +56,14 @@ class Cache:
         path = self.path(key)
         if not path.is_file():
             return None
-        entry = json.loads(path.read_text())
-        if entry.get("key") != key or entry.get("complete") is not True:
+        # an unreadable or incomplete entry is a miss, so the unit runs again and overwrites it
+        try:
+            entry = json.loads(path.read_text())
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError):
+            return None
+        if not isinstance(entry, dict) or entry.get("key") != key or entry.get("complete") is not True:
+            return None
+        if not isinstance(entry.get("values"), dict):
             return None
         return entry
 

@@ -71,9 +71,11 @@ def load_cell(name, root=ROOT):
     path = Path(root) / "cells" / f"{name}.toml"
     if not path.is_file():
         raise InputError(f"unknown cell {name}: {path} does not exist")
-    text = path.read_text()
     try:
+        text = path.read_text()
         data = tomllib.loads(text)
+    except UnicodeDecodeError as error:
+        _fail(path, f"not UTF-8 text ({error})")
     except tomllib.TOMLDecodeError as error:
         _fail(path, f"not valid TOML ({error})")
 
@@ -120,6 +122,9 @@ def load_cell(name, root=ROOT):
         for key in ("pin", "related_pin", "timing_type"):
             if key not in raw:
                 _fail(path, f"{where}: {key} is missing")
+        for key in ("pin", "related_pin", "timing_type"):
+            if not isinstance(raw[key], str):
+                _fail(path, f"{where}: {key} must be a string")
         for key in ("pin", "related_pin"):
             if raw[key] not in pins:
                 _fail(path, f"{where}: {key} {raw[key]} is not a pin of the cell")
@@ -138,10 +143,12 @@ def load_cell(name, root=ROOT):
             _fail(path, f"{where}: timing_type {timing_type} is not one of "
                         f"{', '.join(sorted(DELAY_TYPES | CONSTRAINT_TYPES))}")
         state = raw.get("state", {})
+        if not isinstance(state, dict):
+            _fail(path, f"{where}: state must be a table of pin = 0 or 1")
         for pin_name, level in state.items():
-            if pin_name not in pins or level not in (0, 1):
+            if pin_name not in pins or isinstance(level, bool) or level not in (0, 1):
                 _fail(path, f"{where}: state {pin_name} = {level!r} must name a pin and 0 or 1")
-        if raw.get("start") not in (None, 0, 1):
+        if isinstance(raw.get("start"), bool) or raw.get("start") not in (None, 0, 1):
             _fail(path, f"{where}: start must be 0 or 1")
         for key in ("kit_points_1", "kit_points_2"):
             points = raw.get(key)
@@ -155,7 +162,13 @@ def load_cell(name, root=ROOT):
                         kit_points_1=tuple(raw["kit_points_1"]) if "kit_points_1" in raw else None,
                         kit_points_2=tuple(raw["kit_points_2"]) if "kit_points_2" in raw else None))
 
-    later = tuple(data.get("later", {}).get("timing_types", ()))
+    later = data.get("later", {})
+    if not isinstance(later, dict) or set(later) - {"timing_types"}:
+        _fail(path, "later may hold only timing_types")
+    later = later.get("timing_types", [])
+    if not isinstance(later, list) or any(not isinstance(name, str) for name in later):
+        _fail(path, "later.timing_types must be a list of timing_type names")
+    later = tuple(later)
     return Cell(name=name, path=path, text=text, pins=pins, storage=storage,
                 storage_group=dict(data[storage]), arcs=tuple(arcs), later=later)
 

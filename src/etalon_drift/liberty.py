@@ -1,4 +1,5 @@
 import json
+import math
 from pathlib import Path
 
 from .cache import write_atomic
@@ -7,12 +8,15 @@ from .errors import InputError
 
 DELAY_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 CONSTRAINT_ORDER = ("rise_constraint", "fall_constraint")
+EXPECTED = {"clear": ("cell_fall", "fall_transition"), "preset": ("cell_rise", "rise_transition")}
 PG_PINS = (("VGND", "primary_ground", 0), ("VNB", "pwell", 0), ("VPB", "nwell", 1), ("VPWR", "primary_power", 1))
 
 
 def number(value):
     if value is None:
         raise InputError("a table holds an empty entry")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise InputError(f"{value!r} is not a finite number")
     text = f"{value:.6g}"
     return "0" if text == "-0" else text
 
@@ -171,9 +175,13 @@ def cell_library(result, run, header, config, cell, area, generator="etalon-drif
                 writer.attribute("timing_sense", arc["timing_sense"])
             writer.attribute("timing_type", arc["timing_type"])
             order = CONSTRAINT_ORDER if constraint else DELAY_ORDER
-            for table in order:
-                if table in arc["tables"]:
-                    writer.table(table, template, arc["index_1"], arc["index_2"], arc["tables"][table])
+            expected = [table for table in order if table in EXPECTED.get(arc["timing_type"], order)]
+            missing = [table for table in expected if table not in arc["tables"]]
+            if missing or set(arc["tables"]) - set(expected):
+                raise InputError(f"run {run['run_id']}: {cell.name} {arc['pin']} {arc['timing_type']} has tables "
+                                 f"{', '.join(sorted(arc['tables']))}, expected {', '.join(expected)}")
+            for table in expected:
+                writer.table(table, template, arc["index_1"], arc["index_2"], arc["tables"][table])
             writer.close()
         writer.close()
     writer.close()
@@ -191,6 +199,8 @@ def write_libraries(kit, config, build, out_dir, cells=None, root=ROOT):
         if not path.is_file():
             raise InputError(f"run {run['run_id']} has no result for {name}")
         result = json.loads(path.read_text())
+        if result.get("cell") != name:
+            raise InputError(f"{path}: holds cell {result.get('cell')!r}, expected {name}")
         header = kit.header(kit.reference_liberty(config))
         cell = load_cell(name, root)
         width, height = kit.lef_size(name)

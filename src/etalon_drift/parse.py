@@ -38,6 +38,29 @@ def check_log(unit, text):
             raise UnitError(f"{unit}: ngspice reported: {line.strip()}")
 
 
+def _index(unit, line, fields):
+    value = _number(unit, line, "index", fields["index"])
+    if value != int(value) or value < 0:
+        raise UnitError(f"{unit}: index {fields['index']!r} is not a point number in: {line.strip()}")
+    return int(value)
+
+
+def _flag(unit, line, key, text):
+    value = _number(unit, line, key, text)
+    if value not in (0, 1):
+        raise UnitError(f"{unit}: {key}={text!r} is neither 0 nor 1 in: {line.strip()}")
+    return int(value)
+
+
+def _check_points(unit, results, points):
+    missing = [index for index in range(points) if index not in results]
+    if missing:
+        raise UnitError(f"{unit}: no result for point {', '.join(map(str, missing))}")
+    extra = sorted(set(results) - set(range(points)))
+    if extra:
+        raise UnitError(f"{unit}: unexpected point {extra[0]}")
+
+
 def _check_step_end(unit, line, fields):
     tlast = _number(unit, line, "tlast", fields["tlast"])
     tstop = _number(unit, line, "tstop", fields["tstop"])
@@ -45,7 +68,7 @@ def _check_step_end(unit, line, fields):
         raise UnitError(f"{unit}: a step stopped at {tlast:.6g} s short of {tstop:.6g} s")
 
 
-def parse_constraint(unit, text, points, wide):
+def parse_constraint(unit, text, points, wide, edge=True):
     """Per point: the pass-fail and second-criterion results and the relaxed delay, in seconds."""
     check_log(unit, text)
     results = {}
@@ -55,14 +78,16 @@ def parse_constraint(unit, text, points, wide):
         if line.startswith("step "):
             fields = _fields(unit, line, ["point", "phase", "t", "tlast", "tstop", "defined", "pass", "second", "qend"])
             _check_step_end(unit, line, fields)
-            for key in ("point", "phase", "t", "pass", "second", "qend"):
+            for key in ("point", "phase", "t", "qend"):
                 _number(unit, line, key, fields[key])
+            for key in ("pass", "second"):
+                _flag(unit, line, key, fields[key])
             if _number(unit, line, "defined", fields["defined"]) != 1:
                 raise UnitError(f"{unit}: a measurement is undefined in: {line.strip()}")
             steps += 1
         elif line.startswith("point "):
             fields = _fields(unit, line, ["index", "pass_fail", "second", "relaxed_delay"])
-            index = int(_number(unit, line, "index", fields["index"]))
+            index = _index(unit, line, fields)
             if index in results:
                 raise UnitError(f"{unit}: point {index} reported twice")
             pass_fail = _number(unit, line, "pass_fail", fields["pass_fail"])
@@ -72,16 +97,13 @@ def parse_constraint(unit, text, points, wide):
                 if not wide_lo <= value <= wide_hi:
                     raise UnitError(f"{unit}: point {index} {key} {value:.6g} s lies outside the bracket "
                                     f"{wide_lo:.6g} to {wide_hi:.6g} s")
+            if edge and relaxed <= 0:
+                raise UnitError(f"{unit}: point {index} relaxed delay {relaxed:.6g} s is not positive")
             if second < pass_fail - RESOLUTION:
                 raise UnitError(f"{unit}: point {index} second criterion {second:.6g} s is below "
                                 f"pass-fail {pass_fail:.6g} s")
             results[index] = {"pass_fail": pass_fail, "second": second, "relaxed_delay": relaxed}
-    missing = [index for index in range(points) if index not in results]
-    if missing:
-        raise UnitError(f"{unit}: no result for point {', '.join(map(str, missing))}")
-    extra = sorted(set(results) - set(range(points)))
-    if extra:
-        raise UnitError(f"{unit}: unexpected point {extra[0]}")
+    _check_points(unit, results, points)
     if steps == 0:
         raise UnitError(f"{unit}: no step was reported")
     return [results[index] for index in range(points)], steps
@@ -100,7 +122,7 @@ def parse_delay(unit, text, points, events, vdd):
             continue
         fields = _fields(unit, line, keys)
         _check_step_end(unit, line, fields)
-        index = int(_number(unit, line, "index", fields["index"]))
+        index = _index(unit, line, fields)
         if index in results:
             raise UnitError(f"{unit}: point {index} reported twice")
         values = {}
@@ -124,18 +146,15 @@ def parse_delay(unit, text, points, events, vdd):
             values[name] = delay
             values[event["slew_table"]] = slew
         results[index] = values
-    missing = [index for index in range(points) if index not in results]
-    if missing:
-        raise UnitError(f"{unit}: no result for point {', '.join(map(str, missing))}")
-    extra = sorted(set(results) - set(range(points)))
-    if extra:
-        raise UnitError(f"{unit}: unexpected point {extra[0]}")
+    _check_points(unit, results, points)
     return [results[index] for index in range(points)]
 
 
 def parse_capacitance(unit, text, pin, swing):
     """Input capacitance in farads for the rising and falling ramps, charge over swing."""
     check_log(unit, text)
+    if not swing > 0:
+        raise UnitError(f"{unit}: swing {swing!r} V is not positive")
     found = None
     for line in text.splitlines():
         if line.startswith("capacitance "):

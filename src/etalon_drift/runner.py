@@ -31,7 +31,8 @@ def spiceinit_text(kit):
 def parse_unit(unit, text):
     meta = unit.meta
     if unit.kind == "constraint":
-        points, steps = parse.parse_constraint(unit.name, text, len(meta["columns"]), meta["wide"])
+        points, steps = parse.parse_constraint(unit.name, text, len(meta["columns"]), meta["wide"],
+                                               edge=meta["criterion"] == "pushout")
         return {"points": points, "steps": steps}
     if unit.kind == "delay":
         count = len(meta["slews"]) * len(meta["loads"])

@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed once before any design work (findings R1 to R12) and a second time by
+reading the plan and the specification (cases S1 to S4). Each row gives the failing case, how
+serious it is, what the design does about it, and the test or run that covers it. "Not built yet"
+means the part is not in the repository; its row in signoff/pending says so too.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Arcs whose right outcome is no output edge (clock-gate GATE setup and hold, DE setup and
+       hold, latch hold) have no clock-to-Q to push out, so the relaxed end fails and the unit
+       fails.
+     - high
+     - Every constraint arc names its event in its cell file. ``edge`` arcs use a 10 % pushout of
+       the named delay, ``still`` arcs a glitch bound of 10 % of the swing. Both are reported with
+       the pass-fail result.
+     - tests/test_ideal_sampler.py runs an ``edge`` and a ``still`` sampler through the setup and
+       hold templates. No ``still`` arc of a kit cell is built yet (dlclkp_1, edfxtp_1, dlxtp_1).
+   * - R2
+     - ngspice exits 0 after an aborted ``tran``, ``meas`` on partial data returns a number, and a
+       failed ``meas`` leaves its vector undefined, so a wrong result could be cached.
+     - high
+     - Every step prints its last simulated time, its stop time and a defined-flag. The runner
+       fails the unit on any error, abort or failed line, a short step, an undefined flag or a
+       missing, doubled, non-numeric or out-of-bracket value, and caches nothing then.
+     - tests/test_parse.py; tests/test_runner.py plants an interrupted step and finds no cache
+       entry.
+   * - R3
+     - The 3 by 3 constraint grid is 9.4 ps off a straight line for dfxtp_4 D setup, and the
+       plan's interior unseen point does not show it.
+     - high
+     - Grids gain points where the bound needs them (kit points, then midpoints of our own).
+     - Not built yet (issue 5). The unseen-point gate is not built either.
+   * - R4
+     - ``[[rebuilt]]`` compares whole files, so a two-cell sample never equals a six-cell library.
+     - high
+     - One whole library a cell under lib/<config>/, and ``make lib`` merges them for users.
+     - signoff's rebuilt check passes on both sample cells; tests/test_merge.py.
+   * - R5
+     - The dfxtp_4 fault diffs against results that are never committed.
+     - high
+     - Results are kept per run id with ``latest``; diff will take a committed Liberty file.
+     - Runs are kept per id. diff and the fault are not built yet (issues 6 and 8).
+   * - R6
+     - sdfxtp_2 SCE setup is 74 ps storing 1 and 173 ps storing 0; one stored level writes the
+       smaller.
+     - high
+     - Select and enable pins are measured at both stored levels and the larger is written.
+     - Not built yet (issue 4).
+   * - R7
+     - kitcheck would judge the committed lib/ and every corner.
+     - medium
+     - The signoff configs take ``libroot`` from ``[vars]``, so kitcheck can pass ``build/lib``.
+     - ``[vars] libroot`` is in signoff/seq-plain.toml. kitcheck is not built yet (issue 7).
+   * - R8
+     - ff_n40C_1v95 matches two kit files (with its ``_ccsnoise`` twin), and two runs started
+       together share a run folder.
+     - medium
+     - ``_ccsnoise`` files are excluded and a match must be unique. Run folders are
+       build/runs/<pid>/w<worker pid>/.
+     - tests/test_kit.py (the ff match and the two-file case). No test starts two runs at once yet.
+   * - R9
+     - ngspice 45 ignores OMP_NUM_THREADS and runs two threads, so eight decks run at a quarter of
+       the throughput.
+     - high
+     - .spiceinit is the kit's spinit plus ``set num_threads=1``.
+     - tests/test_runner.py reads one thread from a live ngspice, and more than one without the
+       line.
+   * - R10
+     - At 7 by 7 one tt config took 60 minutes on 8 cores.
+     - high
+     - Initialising cycle at the fastest slew, neighbour brackets of 32 ps, pushout started from
+       the pass-fail result, units split by grid row, grids refined only where needed.
+     - Built for tt; the timings are in doc/method.md. The ss benchmark is not built yet.
+   * - R11
+     - CI reruns dfxtp_4 whole for the gear test and each fault.
+     - high
+     - ``run --arc`` and ``--point`` select one table and one grid point.
+     - The selection is built and used in tests/test_runner.py. The gear test and its fault are not
+       built yet.
+   * - R12
+     - Items 4 and 5 of the plan need 75 to 114 minutes of flow runs.
+     - medium
+     - Work is split by corner pair in the issues.
+     - Issue sizes.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The cache key leaves out .spiceinit, so a changed ngspice setting in the kit's spinit would
+       be served from the cache and reported as no drift.
+     - high
+     - The key holds the full text of the .spiceinit as written.
+     - tests/test_runner.py (a changed spinit line changes the key) and tests/test_cache.py.
+   * - S2
+     - Unseen points only in the first and last interval miss a middle interval where setup bends
+       (a parabola through dfxtp_4's three setup values is 2.4 ps off the table at 0.75 ns).
+     - high
+     - Unseen points are to go in the middle of every interval of both axes along the edge rows
+       and columns, with one interior point, and grids are refined until all pass.
+     - Not built yet (issue 5); the rule is in doc/method.md.
+   * - S3
+     - CI re-simulates setup and hold only for the sample cells, so a committed table that is too
+       large for another cell or corner would pass signoff's "works at the written setup".
+     - medium
+     - CI is to simulate a fixed list of unseen setup and hold points for every committed cell
+       and config and fail beyond 2 ps.
+     - Not built yet (issue 5); the rule is in doc/method.md. At present every committed library
+       is rebuilt in CI, because the sample is both committed cells.
+   * - S4
+     - After a failed LVS or a kit update, ``run`` goes on with the old extracted netlist.
+     - high
+     - ``extract`` is to remove the old netlist when LVS fails, and ``run`` is to exit 2 when the
+       recorded GDS sha256 differs from the kit's.
+     - Not built yet (issue 3); the row etalon-drift:stale-extraction is in signoff/pending.

@@ -1,0 +1,51 @@
+import re
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PENDING = ROOT / "signoff" / "pending"
+CORNER_CONFIGS = {"tt_025C_1v80": "tt-nominal-plain", "ss_100C_1v60": "ss-hot-plain",
+                  "ff_n40C_1v95": "ff-cold-plain"}
+GATES = re.compile(r":(reference|arcs|unseen|timed|median)", re.IGNORECASE)
+
+
+def rows(text):
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        assert len(parts) == 2 and parts[1].strip(), f"pending:{number}: a row is a key and a reason"
+        assert parts[0] not in found, f"pending:{number}: {parts[0]} is listed twice"
+        found[parts[0]] = parts[1]
+    return found
+
+
+def gate_rows(found):
+    return [key for key in found if GATES.search(key)]
+
+
+def test_no_accuracy_gate_is_pending():
+    assert gate_rows(rows(PENDING.read_text())) == []
+
+
+def test_gate_rows_are_caught():
+    sample = "seq-plain:reference:tt_025C_1v80  missed\netalon-drift:unseen:dfrtp_1  missed\nx:liberty:a  ok\n"
+    assert gate_rows(rows(sample)) == ["seq-plain:reference:tt_025C_1v80", "etalon-drift:unseen:dfrtp_1"]
+
+
+def test_left_out_cells_match_the_libraries():
+    limits = tomllib.loads((ROOT / "signoff" / "seq-plain.limits.toml").read_text())
+    cells = limits["library"]["cells"]
+    found = rows(PENDING.read_text())
+    for corner, config in CORNER_CONFIGS.items():
+        folder = ROOT / "lib" / config
+        corner_row = f"seq-plain:liberty:{corner}/present"
+        if not folder.is_dir():
+            assert corner_row in found, f"corner {corner} has no library and no pending row"
+            continue
+        assert corner_row not in found, f"{corner_row} is pending, but {folder} exists"
+        for cell in cells:
+            row = f"seq-plain:liberty:{cell}/{corner}/present"
+            written = (folder / f"{cell}.lib").is_file()
+            assert written != (row in found), f"{cell} at {corner}: written {written}, pending row {row in found}"

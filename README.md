@@ -1,0 +1,44 @@
+# etalon-drift
+
+etalon-drift is a regression bench for the sequential cells of the sky130 kit
+(sky130_fd_sc_hd). When a model file, an ngspice option or a corner changes, it tells whether
+flip-flop, latch and clock-gate timing moved, on which arc and by how much. It measures
+clock-to-Q, setup and hold with ngspice, writes Liberty that OpenSTA and Yosys read, and has
+signoff judge that Liberty against fresh simulations and the kit's own tables.
+
+The method, its figures and the runs that made them are in doc/method.md. The design-review
+findings and what covers each are in doc/design_review.rst.
+
+## Use
+
+On a fresh machine of the project's kind (ngspice 45 on PATH, the kit at `$PDK_ROOT/sky130A`,
+Python 3.11), the main job is
+
+    make run
+
+which makes a virtual environment in build/venv, characterises the cells of
+tests/cases/seq6.txt at the default config (configs/tt-nominal-plain.toml), and writes their
+Liberty to build/lib/tt-nominal-plain/, one library a cell and a merged etalon_tt-nominal-plain.lib.
+Another config or cell list is given as `make run CONFIG=NAME CELLS=FILE`.
+
+The tests are run with
+
+    make test
+
+`make check` is what CI runs (.ci/run): the sample cells characterised afresh, the tests, and
+signoff on the committed libraries.
+
+| command | what it does |
+| --- | --- |
+| `etalon-drift run --config C [--cells FILE] [--arc PIN:TIMING_TYPE[:TABLE]] [--point I,J] [-j N]` | characterises into build/results/C/<run id>/ |
+| `etalon-drift liberty --config C -o DIR` | writes DIR/C/<cell>.lib from the latest complete run of C |
+
+Both exit 2 on unusable input (naming the file, key or line) and 1 when a simulation unit fails.
+
+## signoff
+
+The project needs the `signoff` command of the chip machines (`signoff help`). It is the project's
+sign-off: `signoff run signoff/seq-plain.toml` reads the committed Liberty with OpenSTA and Yosys,
+simulates its arcs again, compares them with the kit's tables, and plants the faults of
+tests/faults/. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
+that failed stands in signoff/pending, the list of what is not built yet, which CI prints.
