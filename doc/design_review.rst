@@ -70,7 +70,8 @@ First review
      - medium
      - ``_ccsnoise`` files are excluded and a match must be unique. Run folders are
        build/runs/<pid>/w<worker pid>/.
-     - tests/test_kit.py (the ff match and the two-file case). No test starts two runs at once yet.
+     - tests/test_kit.py (the ff match and the two-file case); tests/test_runner.py starts two runs
+       at once on one build folder.
    * - R9
      - ngspice 45 ignores OMP_NUM_THREADS and runs two threads, so eight decks run at a quarter of
        the throughput.

@@ -160,3 +160,20 @@ def test_put_unserialisable(tmp_path):
         cache.put(KEY, "unit", {"points": [object()]})
     assert [path for path in tmp_path.rglob("*") if path.is_file()] == []
     assert cache.get(KEY) is None
+
+
+def test_key_follows_the_project_root(tmp_path):
+    # a copy of the project at another place gives the same key; a changed file does not
+    keys = []
+    for place in ("original", "copy"):
+        root = tmp_path / place
+        netlist = root / "build" / "netlists" / "cell.spice"
+        netlist.parent.mkdir(parents=True)
+        netlist.write_text(".subckt cell a b\n.ends\n")
+        deck = f'* title\n.include "{netlist}"\n* options none\n.end\n'
+        keys.append(unit_key(deck, "* options none", [netlist], "ngspice-45", "set num_threads=1\n", root=root))
+    assert keys[0] == keys[1]
+    netlist.write_text(".subckt cell a b c\n.ends\n")
+    changed = unit_key(deck, "* options none", [netlist], "ngspice-45", "set num_threads=1\n", root=tmp_path / "copy")
+    assert changed != keys[1]
+    assert unit_key(deck, "* options none", [netlist], "ngspice-45", "set num_threads=1\n") != keys[1]

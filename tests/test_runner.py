@@ -104,3 +104,27 @@ def test_live_ngspice_runs_one_thread(kit, tmp_path):
     # the control: the kit's spinit alone lets ngspice 45 start more threads
     bare = kit.spinit.read_text()
     assert _peak_threads(tmp_path / "bare", bare, units[0].deck) > 1
+
+
+def _run_in_process(build, pin, queue):
+    cell, bench = capacitor_delay_unit()
+    unit = decks.capacitance_unit(bench, cell, pin, 0.1, {})
+    values, _, failures = run_units([unit], Kit(), build, jobs=1, use_cache=False)
+    queue.put((pin, failures, values.get(unit.name)))
+
+
+def test_two_runs_at_once_share_a_build_folder(tmp_path):
+    import multiprocessing
+    context = multiprocessing.get_context("spawn")
+    queue = context.Queue()
+    processes = [context.Process(target=_run_in_process, args=(tmp_path, pin, queue)) for pin in ("CLK", "D")]
+    for process in processes:
+        process.start()
+    results = dict((pin, (failures, values)) for pin, failures, values in (queue.get(timeout=120) for _ in processes))
+    for process in processes:
+        process.join(timeout=60)
+        assert process.exitcode == 0
+    for pin, farads in (("CLK", 2e-15), ("D", 3e-15)):
+        failures, values = results[pin]
+        assert failures == []
+        assert values["rise_capacitance"] == pytest.approx(farads, rel=0.01)

@@ -12,10 +12,19 @@ UMASK = os.umask(0o022)
 os.umask(UMASK)
 
 
-def unit_key(deck, options_line, includes, ngspice_version, spiceinit):
-    """sha256 over everything that can change what ngspice computes for a deck."""
+def unit_key(deck, options_line, includes, ngspice_version, spiceinit, root=None):
+    """sha256 over everything that can change what ngspice computes for a deck.
+
+    Paths under root are keyed relative to it, so a copy of the project (as signoff makes for a
+    fault) finds the entries of the original. Their content is in the key either way.
+    """
     if deck.count(options_line) < 1:
         raise ValueError("the options line is not in the deck")
+    prefix = str(Path(root).resolve()) + "/" if root is not None else None
+
+    def relative(text):
+        return text.replace(prefix, "$ROOT/") if prefix else text
+
     digest = hashlib.sha256()
 
     def add(label, data):
@@ -24,10 +33,10 @@ def unit_key(deck, options_line, includes, ngspice_version, spiceinit):
         digest.update(f"{label} {len(data)}\n".encode())
         digest.update(data)
 
-    add("deck", deck.replace(options_line, "", 1))
+    add("deck", relative(deck.replace(options_line, "", 1)))
     add("options", options_line)
     for path in includes:
-        add(f"file {path}", file_digest(Path(path)))
+        add(f"file {relative(str(path))}", file_digest(Path(path)))
     add("ngspice", ngspice_version)
     add("spiceinit", spiceinit)
     return digest.hexdigest()

@@ -9,6 +9,7 @@ from tqdm import tqdm
 
 from . import parse
 from .cache import Cache, unit_key
+from .cells import ROOT
 from .errors import UnitError
 
 THREADS_LINE = "set num_threads=1"
@@ -85,7 +86,7 @@ def run_units(units, kit, build, jobs=None, use_cache=True):
 
     results, pending, keys = {}, [], {}
     for unit in units:
-        key = unit_key(unit.deck, unit.options_line, unit.includes, version, spiceinit)
+        key = unit_key(unit.deck, unit.options_line, unit.includes, version, spiceinit, root=ROOT)
         keys[unit.name] = key
         entry = cache.get(key) if use_cache else None
         if entry is not None:

@@ -1,0 +1,72 @@
+from types import SimpleNamespace
+
+import pytest
+
+from etalon_drift import decks
+from etalon_drift.characterize import constraint_load, first_middle_last
+from etalon_drift.errors import InputError
+
+from helpers import kit_like_header
+
+VDD = 1.8
+
+
+def levels():
+    return decks.Levels.from_header(kit_like_header(), VDD)
+
+
+def test_ramp_is_slew_over_the_slew_share():
+    # 10 ps between 20 % and 80 % is a 16.67 ps rail-to-rail ramp
+    assert levels().ramp(0.01, True) == pytest.approx(0.01e-9 / 0.6)
+    assert levels().ramp(1.5, False) == pytest.approx(2.5e-9)
+
+
+def test_ramp_follows_derate_and_thresholds():
+    header = kit_like_header()
+    header.slew_derate_from_library = 0.5
+    header.slew_lower_threshold_pct_fall = 10.0
+    header.slew_upper_threshold_pct_fall = 90.0
+    own = decks.Levels.from_header(header, VDD)
+    assert own.ramp(0.1, False) == pytest.approx(0.1e-9 * 0.5 / 0.8)
+    assert own.ramp(0.1, True) == pytest.approx(0.1e-9 * 0.5 / 0.6)
+
+
+def test_wave_crosses_its_threshold_on_time():
+    wave = decks.Wave(0.0).edge(1e-9, VDD, 100e-12, 0.5).edge(2e-9, 0.0, 50e-12, 0.5)
+    expected = [(0.0, 0.0), (0.95e-9, 0.0), (1e-9, 0.9), (1.05e-9, VDD),
+                (1.975e-9, VDD), (2e-9, 0.9), (2.025e-9, 0.0)]
+    assert wave.points == [pytest.approx(point, abs=1e-18) for point in expected]
+
+
+def test_wave_refuses_overlapping_edges():
+    wave = decks.Wave(0.0).edge(1e-9, VDD, 100e-12, 0.5)
+    with pytest.raises(ValueError):
+        wave.edge(1.04e-9, 0.0, 100e-12, 0.5)
+
+
+@pytest.mark.parametrize("time, expected", [(44.8851e-9, 44.89e-9), (44.89e-9, 44.89e-9), (44.8901e-9, 44.9e-9)])
+def test_stop_time_is_a_whole_number_of_steps(time, expected):
+    assert decks.stop_time(time) == pytest.approx(expected, abs=1e-18)
+
+
+def test_first_middle_last():
+    assert first_middle_last([1, 2, 3, 4, 5, 6, 7]) == [1, 4, 7]
+    assert first_middle_last([1, 2, 3]) == [1, 2, 3]
+
+
+def _kit_with_loads(loads):
+    timing = SimpleNamespace(pin="Q", tables=("cell_rise",), index_2={"cell_rise": loads})
+    return SimpleNamespace(cell_timing=lambda lib, cell: [timing])
+
+
+@pytest.mark.parametrize("loads", [[0.0005, 0.0093, 0.17], [0.17, 0.0093, 0.0005]], ids=["rising", "falling"])
+def test_constraint_load_is_the_least_kit_load(loads):
+    cell = SimpleNamespace(name="nokit_cell", path="nokit_cell.toml")
+    arc = SimpleNamespace(output="Q")
+    assert constraint_load(_kit_with_loads(loads), None, cell, arc) == 0.0005
+
+
+def test_constraint_load_needs_a_delay_table():
+    cell = SimpleNamespace(name="nokit_cell", path="nokit_cell.toml")
+    with pytest.raises(InputError, match="no delay table"):
+        constraint_load(_kit_with_loads([]), SimpleNamespace(name="nokit.lib"), cell, SimpleNamespace(output="Q"))

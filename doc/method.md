@@ -1,0 +1,132 @@
+# Method
+
+We characterise each cell with ngspice from the same netlist that signoff simulates (for the plain
+configs, the cell's subcircuit in the kit SPICE), using the kit's combined models and the
+thresholds of the reference Liberty. This note gives the stimulus, the measurements, the grids
+and the figures, each with the run that made it.
+
+## Stimulus and thresholds
+
+All thresholds come from the header of the reference Liberty, the one kit file whose
+operating conditions and process letters match the config (tt_025C_1v80 for tt-nominal-plain).
+Its delays run from 50 % to 50 %, its slews from 20 % to 80 % with a derate of 1.
+
+- An input edge is a straight rail-to-rail ramp lasting s x derate / 0.6 for an index value s. The
+  PWL holds a point at the threshold crossing, so ngspice places a time step there.
+- The load is a capacitor on the measured output. Constraint decks use the smallest load of the
+  kit's delay index on the observed output (0.5 fF for Q of both flops).
+- State is set by an initialising clock cycle at the fastest slew of the grid. No `.ic` is used.
+- Every deck carries `.options reltol=1e-5 abstol=1e-15 vntol=1e-8` ahead of the config's own
+  options line. With ngspice's defaults, dfxtp_4's rise_transition at 10 ps and 0.5 fF came out as
+  19.1 ps, where signoff's own run gives 16.2 ps, and the ideal sampler was up to 1.2 ps off its
+  closed form. With these options the figures are 16.5 ps and 0.64 ps, and a deck takes 10 to 20 %
+  longer (single decks compared on this machine before run 20261219T212347Z-43a37ef4b551).
+
+## Delay decks
+
+One deck holds one arc over its whole grid. Each grid point is a block that alters the sources and
+the load and runs one transient. For rising_edge the block clocks in a 1 and then a 0, so cell_rise,
+rise_transition, cell_fall and fall_transition come from one transient. The clear arc of dfrtp_1
+stores a 1 and then pulls RESET_B low. Each block also reads the output just before each measured
+edge and at the end of its settling window, and the parser refuses a point whose output was not at
+its rail within 10 % of the swing at either time. Stop times are whole numbers of the 10 ps step,
+because ngspice 45 aborted with "timestep too small" at a stop time of 44.8851 ns.
+
+## Setup and hold
+
+A constraint deck covers one pin, kind, data edge and row of the grid: one related-pin
+(clock) transition over all the data transitions. The data edge is placed t before the clock edge
+for setup and reverts t after it for hold, threshold to threshold, so a positive setup means data
+before the clock.
+
+| criterion | passes when |
+| --- | --- |
+| pass-fail | the output ends past its threshold on the right side after a 4 ns settling window |
+| pushout (`edge` arcs) | the output is past its threshold by 1.10 times the relaxed clock-to-Q after the clock edge |
+| glitch (`still` arcs) | the output stays within 10 % of the swing from its rail |
+
+Liberty takes the second criterion, and the results keep both. Each point runs in a `.control`
+loop:
+
+1. the relaxed end of a wide bracket (0.4 ns plus both ramps on either side) must pass both
+   criteria, and gives the relaxed clock-to-Q;
+2. from the second point of a row on, the bracket starts at the neighbour's result plus and minus
+   32 ps and doubles until it brackets;
+3. the tight end must fail;
+4. pass-fail is bisected to 1 ps and the midpoint of the last bracket is reported;
+5. the second criterion is bracketed upward from the pass-fail result and bisected the same way.
+
+Each bisection is bounded by ceil(log2(bracket / 1 ps)) + 2 steps and each bracket search by 64.
+Every step prints its last simulated time, its stop time and a defined-flag for each measurement,
+and the runner fails the unit on any error, abort or failed line, a short step or a missing,
+doubled, non-numeric or out-of-bracket value. Nothing of a failed unit is cached.
+
+The templates are tested on an ideal sampler (tests/cases/ideal_sampler.spice): a switch and
+10 fF master, a comparator at 30 % of the supply and a switch and 20 fF slave. Its setup and hold
+are known in closed form from the RC response to a ramp. Because the comparator is not at 50 %,
+rising and falling data differ by hundreds of picoseconds, so a swapped edge or sense, or a factor
+of 2, shows. All 32 results (setup and hold, both data edges, data slews of 10 ps and 500 ps, an
+`edge` and a `still` arc, both criteria) lie within 0.64 ps of the closed form, and
+tests/test_ideal_sampler.py requires 1 ps.
+
+## Grids
+
+Delay tables take the first, middle and last of the kit's seven index values on each axis,
+constraint tables the kit's three. A table gains kit points where signoff's between-points run
+misses.
+
+| cell | table | index_1 | index_2 | why |
+| --- | --- | --- | --- | --- |
+| dfrtp_1 | rising_edge (CLK to Q) | kit points 1, 4, 5, 6, 7 | kit points 1, 4, 7 | signoff's between-points run missed by 9.8 % at 811 ps and 4.9 fF with three points (run 20261219T210147Z-none) |
+| dfxtp_4 | rising_edge | kit points 1, 4, 7 | kit points 1, 4, 7 | |
+| both | setup_rising, hold_rising | 0.01, 0.5, 1.5 ns | 0.01, 0.5, 1.5 ns | |
+
+Two rules are set for the unseen-point gate, which is not built yet: an unseen point goes in the
+middle of every interval of both axes along the edge rows and columns, with one interior point, and
+grids are refined until all lie within 2 ps; and CI simulates a fixed list of such points for every
+committed cell and config and fails beyond 2 ps.
+
+## Figures at tt-nominal-plain
+
+Run 20261219T212347Z-43a37ef4b551 (commit 43a37ef, clean tree). Setup and hold at the middle grid
+point (CLK and D transitions 0.5 ns), in ps.
+
+| cell | timing_type | table | pass-fail | pushout (written) | relaxed clock-to-Q |
+| --- | --- | --- | --- | --- | --- |
+| dfxtp_4 | setup_rising | rise_constraint | 72.3 | 75.3 | 285.8 |
+| dfxtp_4 | setup_rising | fall_constraint | 206.1 | 215.1 | 278.3 |
+| dfxtp_4 | hold_rising | rise_constraint | -67.4 | -64.4 | 278.3 |
+| dfxtp_4 | hold_rising | fall_constraint | -184.1 | -170.1 | 285.8 |
+| dfrtp_1 | setup_rising | rise_constraint | 72.3 | 80.3 | 249.3 |
+| dfrtp_1 | setup_rising | fall_constraint | 209.8 | 219.6 | 263.1 |
+| dfrtp_1 | hold_rising | rise_constraint | -70.1 | -67.3 | 263.1 |
+| dfrtp_1 | hold_rising | fall_constraint | -188.8 | -163.6 | 249.3 |
+
+signoff on the libraries of that run (lib/tt-nominal-plain/): the median error of delays and slews
+against the kit's tt tables is 23.3 % over 114 entries, against a limit of 25 % for plain netlists,
+with dfrtp_1 furthest at 23.4 %. All 51 arcs items pass. The constraints are 32 % from the kit's at
+the median, which signoff notes and does not judge.
+
+From a 0.5 ns to a 1.5 ns clock transition, setup grows and hold falls for both flops, where the
+kit's setup tables fall steadily with clock transition. For dfrtp_1 D at 10 ps data the
+rise_constraint of setup goes from 11.8 ps to 43.9 ps and that of hold from -4.9 ps to -44.9 ps.
+Both moving by about the same amount is what a capture before the clock's 50 % crossing gives, as
+when the first clock inverter of the plain netlist switches below half the supply. This is a
+reading of the figures, not a simulation of the inverter. signoff finds the cells working at the
+written values.
+
+## Run times
+
+Measured on this machine (8 cores) from a clean cache.
+
+| step | 8 cores | 2 cores (estimate) |
+| --- | --- | --- |
+| characterisation of dfxtp_4 and dfrtp_1 at tt-nominal-plain (32 decks) | 2 min 3 s (run 20261219T212347Z-43a37ef4b551) | 8 min |
+| signoff run signoff/seq-plain.toml, whole | 1 min 25 s, of which the fault build takes 76 s | 5 min |
+| unit tests | 15 s | 30 s |
+| .ci/run from a fresh clone with an empty HOME | see below | see below |
+
+The 2-core figures scale the CPU time: the characterisation used 15 min 18 s of CPU, so about
+7.7 minutes of work for two cores, plus the longest row deck (about 40 s) at the end. The fault
+build reruns all 17 dfrtp_1 decks, because the cache key holds the absolute path of each included
+file and the copy lies elsewhere.
