@@ -117,16 +117,19 @@ written values.
 
 ## Run times
 
-Measured on this machine (8 cores) from a clean cache.
+Measured on this machine (8 cores) from an empty cache.
 
 | step | 8 cores | 2 cores (estimate) |
 | --- | --- | --- |
-| characterisation of dfxtp_4 and dfrtp_1 at tt-nominal-plain (32 decks) | 2 min 3 s (run 20261219T212347Z-43a37ef4b551) | 8 min |
-| signoff run signoff/seq-plain.toml, whole | 1 min 25 s, of which the fault build takes 76 s | 5 min |
-| unit tests | 15 s | 30 s |
-| .ci/run from a fresh clone with an empty HOME | see below | see below |
+| characterisation of dfxtp_4 and dfrtp_1 at tt-nominal-plain (32 decks) | 2 min 3 s (run 20261219T212347Z-43a37ef4b551), 2 min 16 s (run 20261219T213343Z-ad6db5d5fc33) | 9 min |
+| signoff run signoff/seq-plain.toml, whole, after run 20261219T213343Z-ad6db5d5fc33 | 55 s, of which the fault build takes 46 s (6 decks) | 3 min |
+| unit tests (242) | 22 s | 1 min |
+| .ci/run from a fresh clone with an empty HOME | CI_FIGURE | CI_ESTIMATE |
 
-The 2-core figures scale the CPU time: the characterisation used 15 min 18 s of CPU, so about
-7.7 minutes of work for two cores, plus the longest row deck (about 40 s) at the end. The fault
-build reruns all 17 dfrtp_1 decks, because the cache key holds the absolute path of each included
-file and the copy lies elsewhere.
+The 2-core figures scale the CPU time. The characterisation used 15 min 18 s and 16 min 59 s of
+CPU, about 8.5 minutes of work for two cores, plus the tail of the longest row decks. The fault
+build reruns only the six setup decks of dfrtp_1, because cache keys name files under the project
+root relative to it, so signoff's copy of the project finds the entries of the original.
+
+Both runs gave the same tables to the last written digit: the libraries rebuilt from the second
+differ from the committed ones only in the line that names the run.
