@@ -124,7 +124,7 @@ Measured on this machine (8 cores) from an empty cache.
 | characterisation of dfxtp_4 and dfrtp_1 at tt-nominal-plain (32 decks) | 2 min 3 s (run 20261219T212347Z-43a37ef4b551), 2 min 16 s (run 20261219T213343Z-ad6db5d5fc33) | 9 min |
 | signoff run signoff/seq-plain.toml, whole, after run 20261219T213343Z-ad6db5d5fc33 | 55 s, of which the fault build takes 46 s (6 decks) | 3 min |
 | unit tests (242) | 22 s | 1 min |
-| .ci/run from a fresh clone with an empty HOME | CI_FIGURE | CI_ESTIMATE |
+| .ci/run from a fresh clone with an empty HOME | 3 min 57 s at commit a25c960850fb (20 min 20 s of CPU) | 13 min |
 
 The 2-core figures scale the CPU time. The characterisation used 15 min 18 s and 16 min 59 s of
 CPU, about 8.5 minutes of work for two cores, plus the tail of the longest row decks. The fault
