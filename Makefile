@@ -20,7 +20,7 @@ run: $(VENV)/installed
 
 lib: $(VENV)/installed
 	$(ETALON) liberty --config $(CONFIG) -o build/lib
-	$(PYTHON) -m etalon_drift.merge build/lib/$(CONFIG) build/lib/$(CONFIG)/etalon_$(CONFIG).lib
+	$(ETALON) merge build/lib/$(CONFIG) build/lib/$(CONFIG)/etalon_$(CONFIG).lib
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider

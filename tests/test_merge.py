@@ -40,3 +40,9 @@ def test_merge_refuses_garbled(tmp_path, text):
 def test_merge_needs_a_library(tmp_path):
     with pytest.raises(InputError, match="no cell library"):
         merge(tmp_path, tmp_path / "merged.lib")
+
+
+def test_merge_command_exits_2_on_an_empty_folder(tmp_path, capsys):
+    from etalon_drift.cli import main
+    assert main(["merge", str(tmp_path), str(tmp_path / "merged.lib")]) == 2
+    assert "no cell library" in capsys.readouterr().err

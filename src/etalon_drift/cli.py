@@ -36,6 +36,11 @@ def command_liberty(args):
         print(f"wrote {path}")
 
 
+def command_merge(args):
+    from .merge import merge
+    print(f"wrote {merge(args.folder, args.target)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="etalon-drift")
     parser.add_argument("--build", type=Path, default=ROOT / "build", help="build folder")
@@ -53,6 +58,11 @@ def main(argv=None):
     liberty.add_argument("--config", required=True)
     liberty.add_argument("-o", "--output", type=Path, required=True)
     liberty.set_defaults(handler=command_liberty)
+
+    merge = commands.add_parser("merge", help="merge one-cell libraries into one library")
+    merge.add_argument("folder", type=Path)
+    merge.add_argument("target", type=Path)
+    merge.set_defaults(handler=command_merge)
 
     args = parser.parse_args(argv)
     try:

@@ -1,5 +1,4 @@
 import re
-import sys
 from pathlib import Path
 
 from .cache import write_atomic
@@ -64,19 +63,3 @@ def merge(folder, target):
     write_atomic(target, "\n".join(lines) + "\n")
     return target
 
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m etalon_drift.merge FOLDER TARGET.lib", file=sys.stderr)
-        return 2
-    try:
-        merge(Path(argv[0]), Path(argv[1]))
-    except InputError as error:
-        print(f"etalon-drift merge: {error}", file=sys.stderr)
-        return 2
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -17,10 +17,11 @@ Its delays run from 50 % to 50 %, its slews from 20 % to 80 % with a derate of 1
   kit's delay index on the observed output (0.5 fF for Q of both flops).
 - State is set by an initialising clock cycle at the fastest slew of the grid. No `.ic` is used.
 - Every deck carries `.options reltol=1e-5 abstol=1e-15 vntol=1e-8` ahead of the config's own
-  options line. With ngspice's defaults, dfxtp_4's rise_transition at 10 ps and 0.5 fF came out as
-  19.1 ps, where signoff's own run gives 16.2 ps, and the ideal sampler was up to 1.2 ps off its
-  closed form. With these options the figures are 16.5 ps and 0.64 ps, and a deck takes 10 to 20 %
-  longer (single decks compared on this machine before run 20261219T212347Z-43a37ef4b551).
+  options line. With ngspice's defaults, dfxtp_4's rise_transition at 10 ps and 0.5 fF was
+  19.17 ps in run 20261219T210147Z-none, where signoff's own simulation of that library gave
+  16.18 ps. With these options it is 16.5 ps in run 20261219T212347Z-43a37ef4b551. A probe of the
+  ideal-sampler decks before commit 498141a, not kept as a run, put the defaults up to 1.2 ps off
+  the closed form. The extra run time of the options was not measured on a recorded run.
 
 ## Delay decks
 
@@ -30,7 +31,8 @@ rise_transition, cell_fall and fall_transition come from one transient. The clea
 stores a 1 and then pulls RESET_B low. Each block also reads the output just before each measured
 edge and at the end of its settling window, and the parser refuses a point whose output was not at
 its rail within 10 % of the swing at either time. Stop times are whole numbers of the 10 ps step,
-because ngspice 45 aborted with "timestep too small" at a stop time of 44.8851 ns.
+because ngspice 45 aborted with "timestep too small" at a stop time of 44.8851 ns in the first
+full dfrtp_1 run, which failed on it and so has no run id.
 
 ## Setup and hold
 
@@ -66,8 +68,9 @@ The templates are tested on an ideal sampler (tests/cases/ideal_sampler.spice): 
 are known in closed form from the RC response to a ramp. Because the comparator is not at 50 %,
 rising and falling data differ by hundreds of picoseconds, so a swapped edge or sense, or a factor
 of 2, shows. All 32 results (setup and hold, both data edges, data slews of 10 ps and 500 ps, an
-`edge` and a `still` arc, both criteria) lie within 0.64 ps of the closed form, and
-tests/test_ideal_sampler.py requires 1 ps.
+`edge` and a `still` arc, both criteria) lay within 0.64 ps of the closed form in a probe of the
+test's decks at commit 43a37ef, not kept as a run. tests/test_ideal_sampler.py requires 1 ps on
+every CI run.
 
 ## Grids
 
@@ -123,7 +126,7 @@ Measured on this machine (8 cores) from an empty cache.
 | --- | --- | --- |
 | characterisation of dfxtp_4 and dfrtp_1 at tt-nominal-plain (32 decks) | 2 min 3 s (run 20261219T212347Z-43a37ef4b551), 2 min 16 s (run 20261219T213343Z-ad6db5d5fc33) | 9 min |
 | signoff run signoff/seq-plain.toml, whole, after run 20261219T213343Z-ad6db5d5fc33 | 55 s, of which the fault build takes 46 s (6 decks) | 3 min |
-| unit tests (242) | 22 s | 1 min |
+| unit tests (242) at commit ad6db5d | 22 s | 1 min |
 | .ci/run from a fresh clone with an empty HOME | 3 min 57 s at commit a25c960850fb (20 min 20 s of CPU) | 13 min |
 
 The 2-core figures scale the CPU time. The characterisation used 15 min 18 s and 16 min 59 s of
