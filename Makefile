@@ -1,12 +1,12 @@
 CONFIG ?= tt-nominal-plain
-CELLS ?= tests/cases/seq6.txt
+CELLS ?= tests/cases/seq2.txt
 JOBS ?=
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 ETALON = $(PYTHON) -m etalon_drift.cli
 SAMPLE = tests/cases/seq2.txt
 
-.PHONY: run lib test check sample signoff pending
+.PHONY: run extract lib test check sample signoff pending
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -14,7 +14,10 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install -q -e ".[test]"
 	touch $@
 
-run: $(VENV)/installed
+extract: $(VENV)/installed
+	$(ETALON) extract --cells tests/cases/seq6.txt
+
+run: extract
 	$(ETALON) run --config $(CONFIG) --cells $(CELLS) $(if $(JOBS),-j $(JOBS))
 	$(MAKE) lib CONFIG=$(CONFIG)
 
@@ -26,11 +29,18 @@ test: $(VENV)/installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
 # CI: the sample afresh and its Liberty, the tests, then signoff whole on the committed libraries
-sample: $(VENV)/installed
+sample: extract
 	$(ETALON) run --config tt-nominal-plain --cells $(SAMPLE) $(if $(JOBS),-j $(JOBS))
+	$(ETALON) run --config tt-nominal --cells $(SAMPLE) $(if $(JOBS),-j $(JOBS))
 	$(ETALON) liberty --config tt-nominal-plain -o build/lib
+	$(ETALON) liberty --config tt-nominal -o build/lib
 
+# both configurations run, and either failing fails the target
 signoff: $(VENV)/installed
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/seq-plain.toml
+	status=0; \
+	for name in seq-plain seq-extracted; do \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/$$name.toml || status=1; \
+	done; \
+	exit $$status
 
 check: sample test signoff

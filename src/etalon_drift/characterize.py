@@ -8,6 +8,7 @@ from . import decks
 from .cache import write_atomic
 from .cells import ROOT, load_cell
 from .errors import InputError, UnitError
+from .extract import checked_netlist
 from .runner import ngspice_version, run_units
 
 SECONDS_PER_NS = 1e-9
@@ -79,10 +80,10 @@ def build_units(kit, config, cell, build, arc_label=None, point=None, netlist=No
     """Every deck of one cell at one config, or of one table and point when selected."""
     lib = kit.reference_liberty(config) if _has_reference(kit, config) else kit.typical_liberty()
     header = kit.header(lib)
-    if netlist is None:
-        if config.netlist != "plain":
-            raise InputError(f"{config.path}: netlist {config.netlist} is not built yet; only plain")
+    if netlist is None and config.netlist == "plain":
         netlist, ports = plain_netlist(kit, cell.name, build)
+    elif netlist is None:
+        netlist, ports = checked_netlist(kit, cell.name, build)
     levels = decks.Levels.from_header(header, config.vdd)
     bench = decks.Bench(config=config, levels=levels, netlist=Path(netlist), ports=tuple(ports),
                         model_files=tuple(kit.model_files(config.models_path, config.section)))

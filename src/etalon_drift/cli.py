@@ -28,6 +28,14 @@ def command_run(args):
     print(f"results in {folder}")
 
 
+def command_extract(args):
+    from .extract import extract_cells
+    kit = Kit()
+    cells = args.cell or read_cell_list(args.cells)
+    for done in extract_cells(kit, cells, args.build):
+        print(f"{done.cell}: LVS unique match, wiring capacitance {done.wiring_ff:.4g} fF, wrote {done.path}")
+
+
 def command_liberty(args):
     from .liberty import write_libraries
     kit = Kit()
@@ -53,6 +61,11 @@ def main(argv=None):
     run.add_argument("--point", type=_point, help="grid point I,J")
     run.add_argument("-j", "--jobs", type=int)
     run.set_defaults(handler=command_run)
+
+    extract = commands.add_parser("extract", help="extract cells from the kit GDS and LVS them against the CDL")
+    extract.add_argument("cell", nargs="*", help="full cell names (default: the cells of --cells)")
+    extract.add_argument("--cells", type=Path, default=DEFAULT_CELLS)
+    extract.set_defaults(handler=command_extract)
 
     liberty = commands.add_parser("liberty", help="write Liberty from the latest run of a config")
     liberty.add_argument("--config", required=True)

@@ -340,6 +340,8 @@ class Kit:
         self.gds_file = reference / "gds" / f"{self.library}.gds"
         self.lef_file = reference / "lef" / f"{self.library}.lef"
         self.spinit = self.libs_tech / "combined" / "spinit"
+        self.magicrc = self.libs_tech / "magic" / f"{self.pdk}.magicrc"
+        self.netgen_setup = self.libs_tech / "netgen" / f"{self.pdk}_setup.tcl"
 
     def __repr__(self) -> str:
         return f"Kit({str(self.root)!r})"
@@ -591,6 +593,9 @@ class Kit:
 
         return Subckt(name=cell, ports=ports, text=body, source=self.spice_file,
                       sha256=_digest(self.spice_file))
+
+    def sha256(self, path: Path) -> str:
+        return _digest(path)
 
     # MODEL FILES
 
