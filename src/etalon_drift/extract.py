@@ -211,7 +211,7 @@ def extract_cells(kit, cells, build, cdl=None, work=None):
     """Extract and LVS each cell; write build/extracted/CELL.spice for each unique match.
 
     A cell that does not match has its old netlist removed, and UnitError lists every such cell
-    once all are done.
+    once all are done. A work folder given by the caller is kept.
     """
     for cell in cells:
         kit.subckt(cell)
@@ -219,7 +219,8 @@ def extract_cells(kit, cells, build, cdl=None, work=None):
     cdl_text = cdl.read_text(errors="replace") if cdl.is_file() else None
     if cdl_text is None:
         raise InputError(f"{cdl}: CDL netlist not found")
-    work = Path(work) if work is not None else Path(build) / "extract" / str(os.getpid())
+    keep = work is not None
+    work = Path(work) if keep else Path(build) / "extract" / str(os.getpid())
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
@@ -239,7 +240,8 @@ def extract_cells(kit, cells, build, cdl=None, work=None):
             failures.append(str(error))
     if failures:
         raise UnitError("\n".join(failures) + f"\n(Magic and netgen files in {work})")
-    shutil.rmtree(work)
+    if not keep:
+        shutil.rmtree(work)
     return done
 
 
