@@ -1,4 +1,5 @@
 import datetime
+import hashlib
 import json
 import os
 import subprocess
@@ -8,7 +9,7 @@ from . import decks
 from .cache import write_atomic
 from .cells import ROOT, load_cell
 from .errors import InputError, UnitError
-from .extract import checked_netlist
+from .extract import checked_netlist, read_records
 from .runner import ngspice_version, run_units
 
 SECONDS_PER_NS = 1e-9
@@ -197,6 +198,14 @@ def _empty(index_1, index_2):
     return [[None] * len(index_2) for _ in index_1]
 
 
+def netlist_record(kit, units):
+    """The cell netlist the units read, by its digest and the records it carries."""
+    path = Path(units[0].includes[0])
+    text = path.read_text()
+    return {"path": str(path), "sha256": hashlib.sha256(text.encode()).hexdigest(),
+            "records": read_records(text)}
+
+
 def git_state(root=ROOT):
     def git(*args):
         result = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True, check=False)
@@ -219,21 +228,23 @@ def characterize(kit, config, cell_names, build, jobs=None, arc_label=None, poin
     cells = [load_cell(name, root) for name in cell_names]
     if arc_label is not None and len(cells) != 1:
         raise InputError("--arc selects a table of one cell; give a cell list of one cell")
+    # the run is named by the tree it started from
+    run_id, commit, dirty = new_run_id(root)
     all_units, plans = [], []
     for cell in cells:
         units, grids, lib = build_units(kit, config, cell, build, arc_label=arc_label, point=point)
         all_units += units
-        plans.append((cell, units, grids, lib))
+        plans.append((cell, units, grids, lib, netlist_record(kit, units)))
 
     values, keys, failures = run_units(all_units, kit, build, jobs=jobs, use_cache=use_cache)
     if failures:
         raise UnitError("\n".join(failures))
 
-    run_id, commit, dirty = new_run_id(root)
     folder = build / "results" / config.name / run_id
-    for cell, units, grids, lib in plans:
+    for cell, units, grids, lib, netlist in plans:
         record = assemble(cell, units, values, grids, keys)
-        record.update({"config": config.name, "run_id": run_id, "reference_liberty": str(lib)})
+        record.update({"config": config.name, "run_id": run_id, "reference_liberty": str(lib),
+                       "netlist": netlist})
         write_atomic(folder / f"{cell.name}.json", json.dumps(record, indent=1))
     run = {"run_id": run_id, "commit": commit, "dirty": dirty, "ngspice": ngspice_version(),
            "config": config.name, "config_text": config.text, "cells": [cell.name for cell in cells],

@@ -44,6 +44,16 @@ def command_liberty(args):
         print(f"wrote {path}")
 
 
+def command_report(args):
+    from .cache import write_atomic
+    from .report import plain_vs_extracted
+    cells = read_cell_list(args.cells)
+    command = (f"etalon-drift report --plain {args.plain} --extracted {args.extracted} "
+               f"--cells {args.cells} -o {args.output}")
+    write_atomic(args.output, plain_vs_extracted(args.build, args.plain, args.extracted, cells, command))
+    print(f"wrote {args.output}")
+
+
 def command_merge(args):
     from .merge import merge
     print(f"wrote {merge(args.folder, args.target)}")
@@ -71,6 +81,13 @@ def main(argv=None):
     liberty.add_argument("--config", required=True)
     liberty.add_argument("-o", "--output", type=Path, required=True)
     liberty.set_defaults(handler=command_liberty)
+
+    report = commands.add_parser("report", help="plain against extracted clock-to-Q and setup, as Markdown")
+    report.add_argument("--plain", required=True)
+    report.add_argument("--extracted", required=True)
+    report.add_argument("--cells", type=Path, default=DEFAULT_CELLS)
+    report.add_argument("-o", "--output", type=Path, required=True)
+    report.set_defaults(handler=command_report)
 
     merge = commands.add_parser("merge", help="merge one-cell libraries into one library")
     merge.add_argument("folder", type=Path)

@@ -13,7 +13,8 @@ from .errors import InputError, UnitError
 
 TCL = ROOT / "tcl"
 RECORD = re.compile(r"^\* etalon-drift (\w+) (\S+)$", re.M)
-CAPACITOR = re.compile(r"^C\S*\s+\S+\s+\S+\s+(\S+)\s*$")
+CAPACITOR = re.compile(r"^[Cc]\S*\s+\S+\s+\S+\s+(\S+)\s*$")
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnu]?)[fF]?")
 SUFFIX = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}     # to fF
 UNIQUE = "Circuits match uniquely."
 FAULT_LINES = ("Property errors were found", "do not match", "failed pin matching",
@@ -98,7 +99,7 @@ def capacitance_ff(lines):
     """Sum of the capacitor values of a netlist, in fF."""
     total = 0.0
     for line in lines:
-        if not line[:1] in "Cc":
+        if not line.startswith(("C", "c")):
             continue
         match = CAPACITOR.match(line)
         if match is None:
@@ -108,11 +109,30 @@ def capacitance_ff(lines):
 
 
 def _farads(text, line):
-    number = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)([afpnu]?)[fF]?", text)
+    number = VALUE.fullmatch(text)
     if number is None:
         raise InputError(f"capacitor value {text!r} not understood in {line!r}")
     scale = SUFFIX[number.group(2)] if number.group(2) else 1e15
     return float(number.group(1)) * scale
+
+
+def canonical_capacitors(lines):
+    """Capacitors renumbered in order of their node pairs.
+
+    ext2spice writes the same capacitors in a different order and orientation from one Magic
+    process to the next, so they are sorted to make the netlist, and the cache keys that hold it,
+    the same for the same GDS.
+    """
+    others, capacitors = [], []
+    for line in lines:
+        if line.startswith(("C", "c")):
+            words = line.split()
+            capacitors.append((*sorted(words[1:3]), words[3]))
+        else:
+            others.append(line)
+    capacitors.sort()
+    numbered = [f"C{number} {first} {second} {value}" for number, (first, second, value) in enumerate(capacitors)]
+    return others[:-1] + numbered + others[-1:]
 
 
 def lvs_verdict(report):
@@ -136,16 +156,17 @@ def written_netlist(kit, cell, cap_lines, lvs_lines, records):
         raise UnitError(f"{cell}: extracted ports {' '.join(ports)} are not the kit's "
                         f"{' '.join(kit_subckt.ports)}")
 
-    devices = [line for line in cap_lines[1:-1] if line[:1] in "Xx"]
-    if sorted(devices) != sorted(line for line in lvs_lines[1:-1] if line[:1] in "Xx"):
+    devices = [line for line in cap_lines[1:-1] if line.startswith(("X", "x"))]
+    if sorted(devices) != sorted(line for line in lvs_lines[1:-1] if line.startswith(("X", "x"))):
         raise UnitError(f"{cell}: the capacitance netlist and the LVS netlist hold different devices")
     models = Counter(line.split()[5] for line in devices)
-    kit_models = Counter(line.split()[5] for line in joined_lines(kit_subckt.text) if line[:1] in "Xx")
+    kit_models = Counter(line.split()[5] for line in joined_lines(kit_subckt.text) if line.startswith(("X", "x")))
     if models != kit_models:
         raise UnitError(f"{cell}: extracted device models {dict(models)} differ from the kit SPICE's "
                         f"{dict(kit_models)}")
 
     wiring = capacitance_ff(cap_lines)
+    cap_lines = canonical_capacitors(cap_lines)
     head = [f"* {cell} extracted from the kit GDS by Magic {records['magic']}, wiring capacitance only, "
             f"LVS against the kit CDL by netgen {records['netgen']}: {UNIQUE}"]
     head += [f"* etalon-drift {key} {value}" for key, value in records.items()]
