@@ -2,10 +2,15 @@ import re
 import tomllib
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 PENDING = ROOT / "signoff" / "pending"
-CORNER_CONFIGS = {"tt_025C_1v80": "tt-nominal-plain", "ss_100C_1v60": "ss-hot-plain",
-                  "ff_n40C_1v95": "ff-cold-plain"}
+CORNER_CONFIGS = {
+    "seq-plain": {"tt_025C_1v80": "tt-nominal-plain", "ss_100C_1v60": "ss-hot-plain",
+                  "ff_n40C_1v95": "ff-cold-plain"},
+    "seq-extracted": {"tt_025C_1v80": "tt-nominal", "ss_100C_1v60": "ss-hot", "ff_n40C_1v95": "ff-cold"},
+}
 GATES = re.compile(r":(reference|arcs|unseen|timed|median)", re.IGNORECASE)
 
 
@@ -34,18 +39,19 @@ def test_gate_rows_are_caught():
     assert gate_rows(rows(sample)) == ["seq-plain:reference:tt_025C_1v80", "etalon-drift:unseen:dfrtp_1"]
 
 
-def test_left_out_cells_match_the_libraries():
-    limits = tomllib.loads((ROOT / "signoff" / "seq-plain.limits.toml").read_text())
+@pytest.mark.parametrize("name", sorted(CORNER_CONFIGS))
+def test_left_out_cells_match_the_libraries(name):
+    limits = tomllib.loads((ROOT / "signoff" / f"{name}.limits.toml").read_text())
     cells = limits["library"]["cells"]
     found = rows(PENDING.read_text())
-    for corner, config in CORNER_CONFIGS.items():
+    for corner, config in CORNER_CONFIGS[name].items():
         folder = ROOT / "lib" / config
-        corner_row = f"seq-plain:liberty:{corner}/present"
+        corner_row = f"{name}:liberty:{corner}/present"
         if not folder.is_dir():
             assert corner_row in found, f"corner {corner} has no library and no pending row"
             continue
         assert corner_row not in found, f"{corner_row} is pending, but {folder} exists"
         for cell in cells:
-            row = f"seq-plain:liberty:{cell}/{corner}/present"
+            row = f"{name}:liberty:{cell}/{corner}/present"
             written = (folder / f"{cell}.lib").is_file()
             assert written != (row in found), f"{cell} at {corner}: written {written}, pending row {row in found}"
