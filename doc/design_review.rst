@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed once before any design work (findings R1 to R12) and a second time by
-reading the plan and the specification (cases S1 to S4). Each row gives the failing case, how
+reading the plan and the specification (cases S1 to S4). Cases E1 to E4 came up while extraction
+was built. Each row gives the failing case, how
 serious it is, what the design does about it, and the test or run that covers it. "Not built yet"
 means the part is not in the repository; its row in signoff/pending says so too.
 
@@ -133,6 +134,57 @@ Second review
    * - S4
      - After a failed LVS or a kit update, ``run`` goes on with the old extracted netlist.
      - high
-     - ``extract`` is to remove the old netlist when LVS fails, and ``run`` is to exit 2 when the
-       recorded GDS sha256 differs from the kit's.
-     - Not built yet (issue 3); the row etalon-drift:stale-extraction is in signoff/pending.
+     - ``extract`` removes the old netlist of a cell whose LVS fails, and ``run`` exits 2 when the
+       netlist is missing or its recorded GDS, CDL or SPICE sha256 differs from the kit file's.
+     - tests/test_extract.py (an altered CDL and a CDL without the cell each remove a stand-in
+       netlist; a changed or missing record is refused with a message naming ``etalon-drift
+       extract``).
+
+Extraction
+----------
+
+Cases found while extraction and LVS were built (issue 3). They were not part of a review of the
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The kit CDL gives each transistor as an M device of the short model name (nfet_01v8), while
+       Magic writes X calls of sky130_fd_pr__nfet_01v8. netgen with the kit's setup took both as
+       black boxes with unlike pins, and dfrtp_1 failed pin matching on RESET_B although its
+       devices and nets agree.
+     - high
+     - Each M line of the CDL cell is rewritten as an X call of its sky130_fd_pr__ model with its
+       parameters unchanged, the form that the kit's setup pairs and permutes. Nothing else in the
+       cell changes, and only a unique match with no property error counts.
+     - tests/test_extract.py: the rewrite, all six cells matching, and a CDL copy with one width
+       changed failing on a property error.
+   * - E2
+     - ext2spice writes the same capacitors in another order and orientation from one Magic
+       process to the next, so the same GDS gave another netlist text and new cache keys.
+     - medium
+     - Capacitors are sorted by node pair and renumbered before the netlist is written.
+     - tests/test_extract.py: the order of two turned lists, and two extractions of dfrtp_1 giving
+       the same bytes.
+   * - E3
+     - ext2spice writes a capacitor below 1 aF as 0, so the netlist lacks 2.3 aF to 11.4 aF a cell
+       of the capacitance in Magic's .ext file.
+     - low
+     - Kept as Magic writes it, and stated in doc/method.md. The second reading of the wiring
+       capacitance applies the same rule.
+     - tests/test_extract.py: the record against the .ext total for all six cells, and the lost
+       share under 0.1 % of it.
+   * - E4
+     - Magic's ``load`` of a name that the GDS does not hold makes an empty cell, which would
+       extract to an empty netlist.
+     - medium
+     - tcl/extract.tcl checks the name against the cells read from the GDS and writes nothing for
+       it, and ``extract`` then fails the cell.
+     - tests/test_extract.py runs Magic on a made-up cell name.

@@ -10,7 +10,7 @@ from etalon_drift.cells import read_cell_list
 from etalon_drift.cli import main
 from etalon_drift.errors import InputError, UnitError
 from etalon_drift.extract import (canonical_capacitors, capacitance_ff, checked_netlist, extract_cells,
-                                  lvs_verdict, netgen_schematic, subckt_lines)
+                                  lvs_verdict, netgen_schematic, run_magic, subckt_lines)
 
 from helpers import CASES
 
@@ -293,3 +293,9 @@ def test_capacitor_order_is_canonical():
 def test_same_gds_same_netlist(kit, extracted, tmp_path):
     extract_cells(kit, [DFRTP], tmp_path / "build", work=tmp_path / "work")
     assert netlist(tmp_path / "build", DFRTP).read_bytes() == netlist(extracted.build, DFRTP).read_bytes()
+
+
+def test_magic_refuses_a_cell_the_gds_lacks(kit, tmp_path):
+    log = run_magic(kit, [NOKIT], tmp_path)
+    assert f"etalon-drift: cell {NOKIT} is not in" in log
+    assert not (tmp_path / f"{NOKIT}.cap.spice").exists()

@@ -11,34 +11,46 @@ findings and what covers each are in doc/design_review.rst.
 
 ## Use
 
-On a fresh machine of the project's kind (ngspice 45 on PATH, the kit at `$PDK_ROOT/sky130A`,
-Python 3.11), the main job is
+On a fresh machine of the project's kind (ngspice 45, Magic and netgen on PATH, the kit at
+`$PDK_ROOT/sky130A`, Python 3.11), the main job is
 
     make run
 
-which makes a virtual environment in build/venv, characterises the cells of
-tests/cases/seq6.txt at the default config (configs/tt-nominal-plain.toml), and writes their
-Liberty to build/lib/tt-nominal-plain/, one library a cell and a merged etalon_tt-nominal-plain.lib.
-Another config or cell list is given as `make run CONFIG=NAME CELLS=FILE`.
+which makes a virtual environment in build/venv, extracts the six cells of tests/cases/seq6.txt
+from the kit GDS, characterises the cells of tests/cases/seq2.txt at the default config
+(configs/tt-nominal-plain.toml), and writes their Liberty to build/lib/tt-nominal-plain/, one
+library a cell and a merged etalon_tt-nominal-plain.lib. Another config or cell list is given as
+`make run CONFIG=NAME CELLS=FILE`. Only dfxtp_4 and dfrtp_1 have cell files so far, so a cell
+list that names the other four is refused.
+
+| config | netlist | corner |
+| --- | --- | --- |
+| tt-nominal-plain | the cell's subcircuit in the kit SPICE | tt, 1.80 V, 25 C |
+| tt-nominal | extracted from the kit GDS, wiring capacitance only | tt, 1.80 V, 25 C |
 
 The tests are run with
 
     make test
 
-`make check` is what CI runs (.ci/run): the sample cells characterised afresh, the tests, and
-signoff on the committed libraries.
+`make check` is what CI runs (.ci/run): extraction, the sample cells characterised afresh at both
+configs, the tests, and signoff on the committed libraries.
 
 | command | what it does |
 | --- | --- |
+| `etalon-drift extract [CELL ...] [--cells FILE]` | extracts the cells with Magic, compares each with the kit CDL by netgen LVS, and writes build/extracted/CELL.spice for a unique match |
 | `etalon-drift run --config C [--cells FILE] [--arc PIN:TIMING_TYPE[:TABLE]] [--point I,J] [-j N]` | characterises into build/results/C/<run id>/ |
 | `etalon-drift liberty --config C -o DIR` | writes DIR/C/<cell>.lib from the latest complete run of C |
+| `etalon-drift report --plain C --extracted C -o FILE` | writes clock-to-Q and setup of both runs side by side, as in reports/ |
 
-Both exit 2 on unusable input (naming the file, key or line) and 1 when a simulation unit fails.
+Each exits 2 on unusable input (naming the file, key or line) and 1 when a simulation unit or an
+LVS fails. `run` refuses an extracted netlist that is missing or was made from other kit files
+than the ones installed.
 
 ## signoff
 
 The project needs the `signoff` command of the chip machines (`signoff help`). It is the project's
-sign-off: `signoff run signoff/seq-plain.toml` reads the committed Liberty with OpenSTA and Yosys,
-simulates its arcs again, compares them with the kit's tables, and plants the faults of
-tests/faults/. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
-that failed stands in signoff/pending, the list of what is not built yet, which CI prints.
+sign-off. `signoff run signoff/seq-plain.toml` and `signoff run signoff/seq-extracted.toml` read the
+committed Liberty with OpenSTA and Yosys, simulate its arcs again on the same netlists, compare them
+with the kit's tables, and plant the faults of tests/faults/. Only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that all that failed stands in signoff/pending, the list of what
+is not built yet, which CI prints.

@@ -1,8 +1,9 @@
 # Method
 
-We characterise each cell with ngspice from the same netlist that signoff simulates (for the plain
-configs, the cell's subcircuit in the kit SPICE), using the kit's combined models and the
-thresholds of the reference Liberty. This note gives the stimulus, the measurements, the grids
+We characterise each cell with ngspice from the same netlist that signoff simulates, using the
+kit's combined models and the thresholds of the reference Liberty. The plain configs take the
+cell's subcircuit in the kit SPICE, and the extracted configs take the netlist that `etalon-drift
+extract` writes from the kit GDS. This note gives the stimulus, the measurements, the grids
 and the figures, each with the run that made it.
 
 ## Stimulus and thresholds
@@ -88,6 +89,51 @@ Two rules are set for the unseen-point gate, which is not built yet: an unseen p
 middle of every interval of both axes along the edge rows and columns, with one interior point, and
 grids are refined until all lie within 2 ps; and CI simulates a fixed list of such points for every
 committed cell and config and fails beyond 2 ps.
+
+## Extraction
+
+`etalon-drift extract` reads the kit GDS once per call in Magic (tcl/extract.tcl with the kit's
+sky130A.magicrc) and extracts each cell flat. Two netlists are written from the same .ext file, one
+for LVS (`ext2spice lvs`) and one with the wiring capacitance and no resistance (`ext2spice
+cthresh 0`, `extresist off`). netgen compares the LVS netlist with the cell in the kit CDL
+(tcl/lvs.tcl with the kit's sky130A_setup.tcl). Only "Circuits match uniquely." with no property
+error counts. Otherwise the command exits 1 with netgen's summary and removes any earlier netlist
+of the cell.
+
+The CDL gives each transistor as an M device of the short model name (nfet_01v8), where Magic
+writes an X call of the sky130_fd_pr__ model, and the kit's setup file pairs and permutes devices
+by the sky130_fd_pr__ names. Read as they are, the two netlists of dfrtp_1 failed pin matching on
+RESET_B in a probe at commit 4df8f9a, although their devices and nets agree. So each M line of
+the CDL cell is rewritten as an X call of its sky130_fd_pr__ model, with its parameters unchanged,
+before netgen reads it.
+
+The netlist written to build/extracted/CELL.spice is the capacitance netlist in the kit SPICE's
+port order, checked to hold the kit SPICE's count of each device model. Its devices carry the
+diffusion area and perimeter (ad, as, pd, ps) that the plain netlist lacks. Its capacitors are
+sorted by node pair, because ext2spice writes them in another order and orientation from one
+Magic process to the next. Comment records give the sha256 of the GDS, CDL and SPICE files, the
+Magic and netgen versions and the total capacitance, and `run` refuses a netlist whose records do
+not match the kit files installed.
+
+ext2spice writes a capacitor below 1 aF as 0, so the netlists lack 2.3 aF (dlclkp_1) to 11.4 aF
+(edfxtp_1) of the capacitance in Magic's .ext files, at most 0.065 % of a cell's total. The total
+in each record is compared on every test run with a sum over the .ext file that applies the same
+rule (tests/test_extract.py).
+
+Extraction at commit 468bff8 (Magic 8.3.629, netgen 1.5.321), whose netlists run
+20261219T223833Z-ee35aab84158 simulated:
+
+| cell | LVS against the kit CDL | devices | capacitance (fF) |
+| --- | --- | --- | --- |
+| dfxtp_4 | unique match | 30 | 12.81 |
+| dfrtp_1 | unique match | 28 | 14.78 |
+| sdfxtp_2 | unique match | 34 | 15.57 |
+| edfxtp_1 | unique match | 34 | 17.68 |
+| dlxtp_1 | unique match | 18 | 8.028 |
+| dlclkp_1 | unique match | 20 | 9.345 |
+
+The capacitance is every capacitor Magic writes. It includes the n-well junction between VPB and
+VNB (1.85 fF for dfrtp_1), which sits between two supplies and loads no signal.
 
 ## Figures at tt-nominal-plain
 
