@@ -1,3 +1,4 @@
+import hashlib
 import re
 import subprocess
 import sys
@@ -7,6 +8,7 @@ from types import SimpleNamespace
 import pytest
 
 from etalon_drift.cells import read_cell_list
+from etalon_drift.characterize import netlist_record
 from etalon_drift.cli import main
 from etalon_drift.errors import InputError, UnitError
 from etalon_drift.extract import (canonical_capacitors, capacitance_ff, checked_netlist, extract_cells,
@@ -299,3 +301,13 @@ def test_magic_refuses_a_cell_the_gds_lacks(kit, tmp_path):
     log = run_magic(kit, [NOKIT], tmp_path)
     assert f"etalon-drift: cell {NOKIT} is not in" in log
     assert not (tmp_path / f"{NOKIT}.cap.spice").exists()
+
+
+# RESULTS NAME THEIR NETLIST
+
+def test_results_name_the_netlist(kit, extracted):
+    path = netlist(extracted.build, DFRTP)
+    record_ = netlist_record(kit, [SimpleNamespace(includes=(str(path), str(kit.spice_file)))])
+    assert record_["sha256"] == hashlib.sha256(path.read_bytes()).hexdigest()
+    assert record_["records"]["gds_sha256"] == kit.sha256(kit.gds_file)
+    assert float(record_["records"]["wiring_fF"]) > 0

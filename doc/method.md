@@ -164,6 +164,50 @@ when the first clock inverter of the plain netlist switches below half the suppl
 reading of the figures, not a simulation of the inverter. signoff finds the cells working at the
 written values.
 
+## Figures at tt-nominal
+
+Run 20261219T223833Z-ee35aab84158 (commit ee35aab, clean tree) on the extracted netlists, beside
+run 20261219T223831Z-ee35aab84158 on the plain ones, whose tables equal those of run
+20261219T212347Z-43a37ef4b551 to the last written digit. reports/tt-plain-vs-extracted.md gives
+clock-to-Q, setup and hold of both runs at every grid point.
+
+signoff on lib/tt-nominal/ puts the median error of delays and slews against the kit's tt tables
+at 5.1 % over 114 entries, against a limit of 10 % for extracted netlists, with dfrtp_1 furthest
+at 7.05 %. The plain libraries are at 23.3 %. The constraints are 12.3 % from the kit's at the
+median (31.7 % for plain), which signoff notes and does not judge. All 39 arcs items pass.
+
+Clock-to-Q at the first grid point (CLK 10 ps, 0.5 fF), in ps:
+
+| cell | table | plain | extracted |
+| --- | --- | --- | --- |
+| dfxtp_4 | cell_rise | 199.3 | 302.1 |
+| dfxtp_4 | cell_fall | 196.4 | 324.1 |
+| dfrtp_1 | cell_rise | 163.1 | 300.2 |
+| dfrtp_1 | cell_fall | 181.7 | 346.4 |
+
+At the largest load the extracted delay is 9 to 33 % above the plain one. The added delay changes
+little with load (dfrtp_1 cell_rise at CLK 10 ps is 137 ps longer at 0.5 fF and 141 ps longer at
+175 fF), which is what capacitance on the inner nodes rather than on Q gives.
+
+Setup and hold at the middle grid point (CLK and D transitions 0.5 ns), in ps:
+
+| cell | timing_type | table | pass-fail | pushout (written) | relaxed clock-to-Q |
+| --- | --- | --- | --- | --- | --- |
+| dfxtp_4 | setup_rising | rise_constraint | 79.5 | 99.2 | 427.1 |
+| dfxtp_4 | setup_rising | fall_constraint | 212.2 | 224.2 | 446.7 |
+| dfxtp_4 | hold_rising | rise_constraint | -71.2 | -68.5 | 446.7 |
+| dfxtp_4 | hold_rising | fall_constraint | -184.7 | -145.0 | 427.1 |
+| dfrtp_1 | setup_rising | rise_constraint | 84.4 | 105.6 | 429.6 |
+| dfrtp_1 | setup_rising | fall_constraint | 210.4 | 224.4 | 472.9 |
+| dfrtp_1 | hold_rising | rise_constraint | -78.7 | -75.0 | 472.9 |
+| dfrtp_1 | hold_rising | fall_constraint | -165.4 | -125.1 | 429.7 |
+
+The extracted netlist turns the slow-clock trend of the plain one around. For dfrtp_1 D at 10 ps
+data, the rise_constraint of setup goes from 76.8 ps to 1.8 ps and -3.9 ps as the clock transition
+goes from 0.01 ns to 0.5 ns and 1.5 ns, and that of hold from -37.4 ps to 20.7 ps and 24.9 ps. Both
+now move the way the kit's tables do (the plan gives the kit's hold as rising over the same
+range), where the plain netlist's setup rose and its hold fell.
+
 ## Run times
 
 Measured on this machine (8 cores) from an empty cache.
@@ -171,9 +215,12 @@ Measured on this machine (8 cores) from an empty cache.
 | step | 8 cores | 2 cores (estimate) |
 | --- | --- | --- |
 | characterisation of dfxtp_4 and dfrtp_1 at tt-nominal-plain (32 decks) | 2 min 3 s (run 20261219T212347Z-43a37ef4b551), 2 min 16 s (run 20261219T213343Z-ad6db5d5fc33) | 9 min |
+| the same at tt-nominal (32 decks) | 3 min 29 s (run 20261219T223833Z-ee35aab84158, 23 min 25 s of CPU) | 12 min |
+| extraction and LVS of the six cells | 6.2 s, the median of 5 whole-process runs at commit ee35aab (one core) | 6 s |
 | signoff run signoff/seq-plain.toml, whole, after run 20261219T213343Z-ad6db5d5fc33 | 55 s, of which the fault build takes 46 s (6 decks) | 3 min |
-| unit tests (242) at commit ad6db5d | 22 s | 1 min |
-| .ci/run from a fresh clone with an empty HOME | 3 min 57 s at commit a25c960850fb (20 min 20 s of CPU) | 13 min |
+| signoff run signoff/seq-extracted.toml, whole, on the libraries of run 20261219T223833Z-ee35aab84158 | 13 s | 1 min |
+| unit tests (310) at commit 104049d | 46 s | 2 min |
+| .ci/run from a fresh clone with an empty HOME | 3 min 57 s at commit a25c960850fb (20 min 20 s of CPU); 9 min 32 s at commit 104049d (54 min 8 s of CPU) | 28 min |
 
 The 2-core figures scale the CPU time. The characterisation used 15 min 18 s and 16 min 59 s of
 CPU, about 8.5 minutes of work for two cores, plus the tail of the longest row decks. The fault
