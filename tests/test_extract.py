@@ -12,7 +12,7 @@ from etalon_drift.characterize import netlist_record
 from etalon_drift.cli import main
 from etalon_drift.errors import InputError, UnitError
 from etalon_drift.extract import (canonical_capacitors, capacitance_ff, checked_netlist, extract_cells,
-                                  lvs_verdict, netgen_schematic, run_magic, subckt_lines)
+                                  lvs_verdict, netgen_schematic, run_magic, subckt_lines, tool_versions)
 
 from helpers import CASES
 
@@ -307,7 +307,17 @@ def test_magic_refuses_a_cell_the_gds_lacks(kit, tmp_path):
 
 def test_results_name_the_netlist(kit, extracted):
     path = netlist(extracted.build, DFRTP)
-    record_ = netlist_record(kit, [SimpleNamespace(includes=(str(path), str(kit.spice_file)))])
+    record_ = netlist_record([SimpleNamespace(includes=(str(path), str(kit.spice_file)))])
     assert record_["sha256"] == hashlib.sha256(path.read_bytes()).hexdigest()
     assert record_["records"]["gds_sha256"] == kit.sha256(kit.gds_file)
     assert float(record_["records"]["wiring_fF"]) > 0
+
+
+def test_missing_tool_fails(kit, tmp_path, monkeypatch):
+    tool_versions.cache_clear()
+    monkeypatch.setenv("PATH", str(tmp_path))
+    try:
+        with pytest.raises(UnitError, match="magic is not on PATH"):
+            extract_cells(kit, [DFRTP], tmp_path / "build", work=tmp_path / "work")
+    finally:
+        tool_versions.cache_clear()

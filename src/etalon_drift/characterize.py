@@ -198,12 +198,12 @@ def _empty(index_1, index_2):
     return [[None] * len(index_2) for _ in index_1]
 
 
-def netlist_record(kit, units):
+def netlist_record(units):
     """The cell netlist the units read, by its digest and the records it carries."""
     path = Path(units[0].includes[0])
-    text = path.read_text()
-    return {"path": str(path), "sha256": hashlib.sha256(text.encode()).hexdigest(),
-            "records": read_records(text)}
+    data = path.read_bytes()
+    return {"path": str(path), "sha256": hashlib.sha256(data).hexdigest(),
+            "records": read_records(data.decode(errors="replace"))}
 
 
 def git_state(root=ROOT):
@@ -234,7 +234,7 @@ def characterize(kit, config, cell_names, build, jobs=None, arc_label=None, poin
     for cell in cells:
         units, grids, lib = build_units(kit, config, cell, build, arc_label=arc_label, point=point)
         all_units += units
-        plans.append((cell, units, grids, lib, netlist_record(kit, units)))
+        plans.append((cell, units, grids, lib, netlist_record(units)))
 
     values, keys, failures = run_units(all_units, kit, build, jobs=jobs, use_cache=use_cache)
     if failures:

@@ -33,6 +33,9 @@ class Extracted:
 
 @lru_cache(maxsize=1)
 def tool_versions():
+    for tool in ("magic", "netgen"):
+        if shutil.which(tool) is None:
+            raise UnitError(f"{tool} is not on PATH, so no cell can be extracted")
     magic = subprocess.run(["magic", "--version"], capture_output=True, text=True, check=False)
     netgen = subprocess.run(["netgen", "-batch", "quit"], capture_output=True, text=True, check=False,
                             stdin=subprocess.DEVNULL)

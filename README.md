@@ -40,7 +40,7 @@ configs, the tests, and signoff on the committed libraries.
 | `etalon-drift extract [CELL ...] [--cells FILE]` | extracts the cells with Magic, compares each with the kit CDL by netgen LVS, and writes build/extracted/CELL.spice for a unique match |
 | `etalon-drift run --config C [--cells FILE] [--arc PIN:TIMING_TYPE[:TABLE]] [--point I,J] [-j N]` | characterises into build/results/C/<run id>/ |
 | `etalon-drift liberty --config C -o DIR` | writes DIR/C/<cell>.lib from the latest complete run of C |
-| `etalon-drift report --plain C --extracted C -o FILE` | writes clock-to-Q and setup of both runs side by side, as in reports/ |
+| `etalon-drift report --plain C --extracted C -o FILE` | writes clock-to-Q, setup and hold of both runs side by side, as in reports/ |
 
 Each exits 2 on unusable input (naming the file, key or line) and 1 when a simulation unit or an
 LVS fails. `run` refuses an extracted netlist that is missing or was made from other kit files
