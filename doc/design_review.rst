@@ -180,7 +180,8 @@ plan.
      - Kept as Magic writes it, and stated in doc/method.md. The second reading of the wiring
        capacitance applies the same rule.
      - tests/test_extract.py: the record against the .ext total for all six cells, and the lost
-       share under 0.1 % of it.
+       share under 0.1 % of it. The first case, the record against every .ext capacitor within
+       1 aF, fails on all six cells and is kept as an expected failure.
    * - E4
      - Magic's ``load`` of a name that the GDS does not hold makes an empty cell, which would
        extract to an empty netlist.

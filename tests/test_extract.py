@@ -12,7 +12,8 @@ from etalon_drift.characterize import netlist_record
 from etalon_drift.cli import main
 from etalon_drift.errors import InputError, UnitError
 from etalon_drift.extract import (canonical_capacitors, capacitance_ff, checked_netlist, extract_cells,
-                                  lvs_verdict, netgen_schematic, run_magic, subckt_lines, tool_versions)
+                                  lvs_verdict, netgen_schematic, run_magic, subckt_lines, tool_versions,
+                                  written_netlist)
 
 from helpers import CASES
 
@@ -118,6 +119,17 @@ def test_wiring_matches_ext(extracted, cell):
     assert tolerance < ext.smallest / 2
     wiring = float(record(netlist(extracted.build, cell).read_text(), "wiring_fF"))
     assert wiring == pytest.approx(ext.printed, abs=tolerance)
+
+
+# The case as first written: the record against every capacitor of the .ext file. It fails on
+# every cell, because ext2spice writes a capacitor below 1 aF as 0, and stays as a listed miss.
+@pytest.mark.xfail(strict=True, reason="miss: ext2spice writes capacitors below 1 aF as 0, "
+                   "2.3 aF to 11.4 aF a cell")
+@pytest.mark.parametrize("cell", CELLS)
+def test_wiring_matches_every_ext_capacitor(extracted, cell):
+    ext = ext_capacitance(extracted.work / f"{cell}.ext")
+    wiring = float(record(netlist(extracted.build, cell).read_text(), "wiring_fF"))
+    assert wiring == pytest.approx(ext.printed + ext.lost, abs=1e-3)
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -321,3 +333,10 @@ def test_missing_tool_fails(kit, tmp_path, monkeypatch):
             extract_cells(kit, [DFRTP], tmp_path / "build", work=tmp_path / "work")
     finally:
         tool_versions.cache_clear()
+
+
+def test_netlist_without_capacitors_is_refused(kit, extracted):
+    lines = subckt_lines(netlist(extracted.build, DFRTP).read_text(), DFRTP)
+    bare = [line for line in lines if not line.startswith("C")]
+    with pytest.raises(UnitError, match="holds no capacitor"):
+        written_netlist(kit, DFRTP, bare, bare, {"magic": "8.3.629", "netgen": "1.5.321"})

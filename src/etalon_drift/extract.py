@@ -168,6 +168,9 @@ def written_netlist(kit, cell, cap_lines, lvs_lines, records):
         raise UnitError(f"{cell}: extracted device models {dict(models)} differ from the kit SPICE's "
                         f"{dict(kit_models)}")
 
+    # a netlist with no capacitor at all would pass for a plain one
+    if not any(line.startswith(("C", "c")) for line in cap_lines):
+        raise UnitError(f"{cell}: Magic's capacitance netlist holds no capacitor")
     wiring = capacitance_ff(cap_lines)
     cap_lines = canonical_capacitors(cap_lines)
     head = [f"* {cell} extracted from the kit GDS by Magic {records['magic']}, wiring capacitance only, "

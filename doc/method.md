@@ -118,7 +118,8 @@ not match the kit files installed.
 ext2spice writes a capacitor below 1 aF as 0, so the netlists lack 2.3 aF (dlclkp_1) to 11.4 aF
 (edfxtp_1) of the capacitance in Magic's .ext files, at most 0.065 % of a cell's total. The total
 in each record is compared on every test run with a sum over the .ext file that applies the same
-rule (tests/test_extract.py).
+rule (tests/test_extract.py). The comparison with every capacitor of the .ext file within 1 aF
+fails on all six cells for this reason, and the tests keep it as an expected failure.
 
 Extraction at commit 468bff8 (Magic 8.3.629, netgen 1.5.321), whose netlists run
 20261219T223833Z-ee35aab84158 simulated:
