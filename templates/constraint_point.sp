@@ -23,7 +23,7 @@ while phase < 6
   tran $&tstep $&tstop
   let tlast = time[length(time) - 1]
   meas tran qend find v({{output}}) at=$&tend
-  let deadline = tc + pushout * relaxed
+  let deadline = {{delay_base}} + pushout * relaxed
   meas tran qlate find v({{output}}) at=$&deadline
   meas tran qmax max v({{output}}) from=$&tearly to=$&tend
   meas tran qmin min v({{output}}) from=$&tearly to=$&tend

@@ -3,13 +3,19 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import InputError
+from .logic import Function, Statetable
 
 ROOT = Path(__file__).resolve().parents[2]
 
-CELL_KEYS = {"cell", "pin", "ff", "latch", "statetable", "arc", "later"}
-PIN_KEYS = {"direction", "clock", "function"}
+CELL_KEYS = {"cell", "pin", "ff", "latch", "statetable", "arc", "later", "clock_gating_integrated_cell"}
+PIN_KEYS = {"direction", "clock", "function", "state_function", "internal_node", "nextstate_type",
+            "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin"}
 ARC_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "output", "event", "state", "start",
-            "kit_points_1", "kit_points_2"}
+            "data", "kit_points_1", "kit_points_2"}
+STORAGE_KEYS = {"ff": ("variables", "clocked_on", "next_state"),
+                "latch": ("variables", "enable", "data_in"),
+                "statetable": ("input_nodes", "internal_nodes", "table")}
+EDGES = ("rise", "fall")
 DELAY_TYPES = {"rising_edge", "falling_edge", "combinational", "clear", "preset"}
 CONSTRAINT_TYPES = {"setup_rising", "setup_falling", "hold_rising", "hold_falling"}
 SENSES = {"positive_unate", "negative_unate", "non_unate"}
@@ -22,9 +28,10 @@ class Arc:
     timing_type: str
     timing_sense: str | None = None
     output: str | None = None
-    event: str | None = None
-    state: dict = field(default_factory=dict)
+    event: dict | None = None             # rise and fall data edges: edge or still
+    states: tuple = ({},)                 # side states; the larger constraint is written
     start: int | None = None
+    data: str | None = None               # the input a clock-to-Q deck toggles
     kit_points_1: tuple | None = None     # positions in the kit's index_1 that our table takes
     kit_points_2: tuple | None = None
 
@@ -35,6 +42,10 @@ class Arc:
     @property
     def label(self):
         return f"{self.pin}:{self.timing_type}"
+
+    @property
+    def state(self):
+        return self.states[0]
 
 
 @dataclass(frozen=True)
@@ -47,6 +58,7 @@ class Cell:
     storage_group: dict
     arcs: tuple
     later: tuple
+    attributes: dict = field(default_factory=dict)
 
     @property
     def inputs(self):
@@ -55,6 +67,63 @@ class Cell:
     @property
     def outputs(self):
         return [name for name, pin in self.pins.items() if pin["direction"] == "output"]
+
+    @property
+    def clock(self):
+        """The input whose edge stores: clocked_on, the latch enable, or the gating cell's clock."""
+        if self.storage == "ff":
+            return self.storage_group["clocked_on"]
+        if self.storage == "latch":
+            return self.storage_group["enable"]
+        clocks = [name for name, pin in self.pins.items() if pin.get("clock_gate_clock_pin")]
+        if len(clocks) != 1:
+            raise InputError(f"{self.path}: a statetable cell needs one pin with clock_gate_clock_pin")
+        return clocks[0]
+
+    def _output(self, output, levels):
+        pin = self.pins[output]
+        return Function(pin.get("function") or pin["state_function"])(levels)
+
+    def _variables(self, stored):
+        first, second = self.storage_group["variables"]
+        return {first: stored, second: 1 - stored}
+
+    def next_state(self, levels, stored):
+        """The stored variable after the clock's active edge, for input levels held at the edge."""
+        group = self.storage_group
+        known = {**levels, **self._variables(stored)}
+        if self.storage == "ff":
+            clear = Function(group["clear"])(known) if "clear" in group else 0
+            preset = Function(group["preset"])(known) if "preset" in group else 0
+            if clear or preset:
+                return 0 if clear else 1
+            return Function(group["next_state"])(known)
+        if self.storage == "latch":
+            return Function(group["data_in"])(known)
+        raise InputError(f"{self.path}: a statetable cell stores no ff or latch variable")
+
+    def output_around_edge(self, output, before, at_edge, stored):
+        """Output levels just before and after the active edge, with the stored variable before it."""
+        if self.storage == "ff":
+            after_state = self.next_state(at_edge, stored)
+            return (self._output(output, {**before, **self._variables(stored)}),
+                    self._output(output, {**at_edge, **self._variables(after_state)}))
+        if self.storage == "latch":
+            # open before its closing edge, so the output follows data_in
+            open_state = self.next_state(before, stored)
+            closed_state = self.next_state(at_edge, stored)
+            return (self._output(output, {**before, **self._variables(open_state)}),
+                    self._output(output, {**at_edge, **self._variables(closed_state)}))
+        table = Statetable(self.storage_group["input_nodes"], self.storage_group["internal_nodes"],
+                           self.storage_group["table"])
+        clock, node = self.clock, table.internal[0]
+        low = table.next_state({**before, clock: 0}, stored)
+        held = table.next_state({**at_edge, clock: 0}, stored)
+        held = table.next_state({**at_edge, clock: 1}, held)
+        if low is None or held is None:
+            raise InputError(f"{self.path}: the statetable has no row for these inputs")
+        return (self._output(output, {**before, clock: 0, node: low}),
+                self._output(output, {**at_edge, clock: 1, node: held}))
 
     def arc(self, label):
         for arc in self.arcs:
@@ -92,23 +161,36 @@ def load_cell(name, root=ROOT):
     for pin_name, pin in pins.items():
         if not isinstance(pin, dict) or set(pin) - PIN_KEYS:
             _fail(path, f"pin.{pin_name} may hold only {', '.join(sorted(PIN_KEYS))}")
-        if pin.get("direction") not in ("input", "output"):
-            _fail(path, f"pin.{pin_name}.direction must be input or output")
-        if pin["direction"] == "output" and not isinstance(pin.get("function"), str):
-            _fail(path, f"pin.{pin_name}.function must be a string for an output")
+        if pin.get("direction") not in ("input", "output", "internal"):
+            _fail(path, f"pin.{pin_name}.direction must be input, output or internal")
+        if pin["direction"] == "output":
+            functions = [key for key in ("function", "state_function") if isinstance(pin.get(key), str)]
+            if len(functions) != 1:
+                _fail(path, f"pin.{pin_name} is an output and needs one string function or state_function")
+            _parse_function(path, f"pin.{pin_name}.{functions[0]}", pin[functions[0]])
 
     # STORAGE
     storages = [key for key in ("ff", "latch", "statetable") if key in data]
     if len(storages) != 1:
         _fail(path, "exactly one of ff, latch or statetable is required")
     storage = storages[0]
-    if storage == "ff":
-        group = data["ff"]
-        for key in ("variables", "clocked_on", "next_state"):
-            if key not in group:
-                _fail(path, f"ff.{key} is missing")
-        if group["clocked_on"] not in pins:
-            _fail(path, f"ff.clocked_on names {group['clocked_on']}, which is not a pin")
+    group = data[storage]
+    for key in STORAGE_KEYS[storage]:
+        if not isinstance(group.get(key), (str, list)):
+            _fail(path, f"{storage}.{key} is missing")
+    if storage in ("ff", "latch"):
+        pin_key = "clocked_on" if storage == "ff" else "enable"
+        if group[pin_key] not in pins:
+            _fail(path, f"{storage}.{pin_key} names {group[pin_key]}, which is not a pin")
+        data_key = "next_state" if storage == "ff" else "data_in"
+        _parse_function(path, f"{storage}.{data_key}", group[data_key])
+    else:
+        try:
+            Statetable(group["input_nodes"], group["internal_nodes"], group["table"])
+        except InputError as error:
+            _fail(path, f"statetable: {error}")
+    if "clock_gating_integrated_cell" in data and storage != "statetable":
+        _fail(path, "clock_gating_integrated_cell needs a statetable group")
 
     # ARCS
     raw_arcs = data.get("arc")
@@ -135,19 +217,32 @@ def load_cell(name, root=ROOT):
             if pins[raw["pin"]]["direction"] != "output":
                 _fail(path, f"{where}: a delay arc ends on an output pin")
         elif timing_type in CONSTRAINT_TYPES:
-            if raw.get("event") not in ("edge", "still"):
-                _fail(path, f"{where}: event must be edge or still")
+            event = raw.get("event")
+            if isinstance(event, str):
+                event = {edge: event for edge in EDGES}
+            if not isinstance(event, dict) or set(event) != set(EDGES) \
+                    or any(value not in ("edge", "still") for value in event.values()):
+                _fail(path, f"{where}: event must be edge or still, or a table of both for rise and fall")
             if raw.get("output") not in pins or pins[raw["output"]]["direction"] != "output":
                 _fail(path, f"{where}: output must name an output pin")
         else:
             _fail(path, f"{where}: timing_type {timing_type} is not one of "
                         f"{', '.join(sorted(DELAY_TYPES | CONSTRAINT_TYPES))}")
-        state = raw.get("state", {})
-        if not isinstance(state, dict):
-            _fail(path, f"{where}: state must be a table of pin = 0 or 1")
-        for pin_name, level in state.items():
-            if pin_name not in pins or isinstance(level, bool) or level not in (0, 1):
-                _fail(path, f"{where}: state {pin_name} = {level!r} must name a pin and 0 or 1")
+        states = raw.get("state", {})
+        states = [states] if isinstance(states, dict) else states
+        if not isinstance(states, list) or not states or any(not isinstance(state, dict) for state in states):
+            _fail(path, f"{where}: state must be a table of pin = 0 or 1, or a list of such tables")
+        for state in states:
+            for pin_name, level in state.items():
+                if pin_name not in pins or isinstance(level, bool) or level not in (0, 1):
+                    _fail(path, f"{where}: state {pin_name} = {level!r} must name a pin and 0 or 1")
+                if pins[pin_name]["direction"] == "output" and pin_name != raw.get("output"):
+                    _fail(path, f"{where}: state may give only the observed output's level before the edge")
+        if len(states) > 1 and timing_type not in CONSTRAINT_TYPES:
+            _fail(path, f"{where}: only a constraint arc takes more than one state")
+        if "data" in raw and (timing_type in CONSTRAINT_TYPES or raw["data"] not in pins
+                              or pins[raw["data"]]["direction"] != "input"):
+            _fail(path, f"{where}: data must name the input pin that a delay deck toggles")
         if isinstance(raw.get("start"), bool) or raw.get("start") not in (None, 0, 1):
             _fail(path, f"{where}: start must be 0 or 1")
         for key in ("kit_points_1", "kit_points_2"):
@@ -158,7 +253,8 @@ def load_cell(name, root=ROOT):
                 _fail(path, f"{where}: {key} must be a rising list of positions in the kit's index")
         arcs.append(Arc(pin=raw["pin"], related_pin=raw["related_pin"], timing_type=timing_type,
                         timing_sense=raw.get("timing_sense"), output=raw.get("output"),
-                        event=raw.get("event"), state=dict(state), start=raw.get("start"),
+                        event=event if timing_type in CONSTRAINT_TYPES else None,
+                        states=tuple(dict(state) for state in states), start=raw.get("start"), data=raw.get("data"),
                         kit_points_1=tuple(raw["kit_points_1"]) if "kit_points_1" in raw else None,
                         kit_points_2=tuple(raw["kit_points_2"]) if "kit_points_2" in raw else None))
 
@@ -170,7 +266,17 @@ def load_cell(name, root=ROOT):
         _fail(path, "later.timing_types must be a list of timing_type names")
     later = tuple(later)
     return Cell(name=name, path=path, text=text, pins=pins, storage=storage,
-                storage_group=dict(data[storage]), arcs=tuple(arcs), later=later)
+                storage_group=dict(group), arcs=tuple(arcs), later=later,
+                attributes={key: data[key] for key in ("clock_gating_integrated_cell",) if key in data})
+
+
+def _parse_function(path, where, text):
+    if not isinstance(text, str):
+        _fail(path, f"{where} must be a string")
+    try:
+        return Function(text)
+    except InputError as error:
+        _fail(path, f"{where}: {error}")
 
 
 def read_cell_list(path):

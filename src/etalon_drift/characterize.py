@@ -2,7 +2,9 @@ import datetime
 import hashlib
 import json
 import os
+import shutil
 import subprocess
+import time
 from pathlib import Path
 
 from . import decks
@@ -147,6 +149,12 @@ def _capacitance_slew(kit, lib, cell):
     raise InputError(f"{cell.path}: no delay arc to take a capacitance slew from")
 
 
+def larger(first, second):
+    """Entry by entry, the larger of two tables; an empty entry on either side stays empty."""
+    return [[None if a is None or b is None else max(a, b) for a, b in zip(row_a, row_b)]
+            for row_a, row_b in zip(first, second)]
+
+
 def assemble(cell, units, values, grids, keys):
     """Per-cell result: every table in Liberty units (ns, pF), both criteria for constraints."""
     arcs = []
@@ -159,9 +167,10 @@ def assemble(cell, units, values, grids, keys):
         if arc.timing_sense:
             record["timing_sense"] = arc.timing_sense
         if arc.is_constraint:
-            record.update({"output": arc.output, "event": arc.event,
-                           "criterion": "glitch" if arc.event == "still" else "pushout",
-                           "pass_fail": {}, "relaxed_delay": {}})
+            record.update({"output": arc.output, "event": dict(arc.event), "criterion": {},
+                           "delay_from": {}, "pass_fail": {}, "relaxed_delay": {}})
+            per_state = [{"state": dict(state), "stores": {}, "tables": {}, "pass_fail": {}, "relaxed_delay": {}}
+                         for state in arc.states]
         for unit in units:
             if unit.meta.get("arc") != arc.label:
                 continue
@@ -178,11 +187,27 @@ def assemble(cell, units, values, grids, keys):
                 table = unit.meta["table"]
                 row = unit.meta["row"]
                 record["load"] = unit.meta["load"]
+                record["criterion"][table] = unit.meta["criterion"]
+                record["delay_from"][table] = unit.meta["delay_from"]
+                target = per_state[unit.meta["state"] or 0]
+                target["stores"][table] = unit.meta["stores"]
                 for name, field in (("tables", "second"), ("pass_fail", "pass_fail"),
                                     ("relaxed_delay", "relaxed_delay")):
-                    grid = record[name].setdefault(table, _empty(index_1, index_2))
+                    grid = target[name].setdefault(table, _empty(index_1, index_2))
                     for column, point in zip(unit.meta["columns"], result["points"]):
                         grid[row][column] = point[field] / SECONDS_PER_NS
+        if arc.is_constraint:
+            # every side state must hold, so each entry takes the larger value of the states
+            for name in ("tables", "pass_fail"):
+                for table in per_state[0][name]:
+                    grid = per_state[0][name][table]
+                    for other in per_state[1:]:
+                        grid = larger(grid, other[name][table])
+                    record[name][table] = grid
+            record["relaxed_delay"] = per_state[0]["relaxed_delay"]
+            if len(per_state) > 1:
+                record["states"] = per_state
+                record["relaxed_delay"] = {}
         arcs.append(record)
 
     pins = {}
@@ -221,6 +246,22 @@ def new_run_id(root=ROOT):
     return f"{stamp}-{commit}{'-dirty' if dirty else ''}", commit, dirty
 
 
+def _claim_run(build, config_name, root, attempts=5):
+    """A new run id, named by the tree the run starts from, with its results folder made for it alone."""
+    for _ in range(attempts):
+        run_id, commit, dirty = new_run_id(root)
+        folder = Path(build) / "results" / config_name / run_id
+        folder.parent.mkdir(parents=True, exist_ok=True)
+        try:
+            folder.mkdir()
+        except FileExistsError:
+            # two runs started within one second of each other
+            time.sleep(1)
+            continue
+        return run_id, commit, dirty, folder
+    raise InputError(f"no free run id under {folder.parent} after {attempts} attempts")
+
+
 def characterize(kit, config, cell_names, build, jobs=None, arc_label=None, point=None, use_cache=True,
                  root=ROOT):
     """Run the cells at one config and write build/results/<config>/<run id>/."""
@@ -228,24 +269,27 @@ def characterize(kit, config, cell_names, build, jobs=None, arc_label=None, poin
     cells = [load_cell(name, root) for name in cell_names]
     if arc_label is not None and len(cells) != 1:
         raise InputError("--arc selects a table of one cell; give a cell list of one cell")
-    # the run is named by the tree it started from
-    run_id, commit, dirty = new_run_id(root)
-    all_units, plans = [], []
-    for cell in cells:
-        units, grids, lib = build_units(kit, config, cell, build, arc_label=arc_label, point=point)
-        all_units += units
-        plans.append((cell, units, grids, lib, netlist_record(units)))
+    run_id, commit, dirty, folder = _claim_run(build, config.name, root)
+    try:
+        all_units, plans = [], []
+        for cell in cells:
+            units, grids, lib = build_units(kit, config, cell, build, arc_label=arc_label, point=point)
+            all_units += units
+            plans.append((cell, units, grids, lib, netlist_record(units)))
 
-    values, keys, failures = run_units(all_units, kit, build, jobs=jobs, use_cache=use_cache)
-    if failures:
-        raise UnitError("\n".join(failures))
+        values, keys, failures = run_units(all_units, kit, build, jobs=jobs, use_cache=use_cache)
+        if failures:
+            raise UnitError("\n".join(failures))
 
-    folder = build / "results" / config.name / run_id
-    for cell, units, grids, lib, netlist in plans:
-        record = assemble(cell, units, values, grids, keys)
-        record.update({"config": config.name, "run_id": run_id, "reference_liberty": str(lib),
-                       "netlist": netlist})
-        write_atomic(folder / f"{cell.name}.json", json.dumps(record, indent=1))
+        for cell, units, grids, lib, netlist in plans:
+            record = assemble(cell, units, values, grids, keys)
+            record.update({"config": config.name, "run_id": run_id, "reference_liberty": str(lib),
+                           "netlist": netlist})
+            write_atomic(folder / f"{cell.name}.json", json.dumps(record, indent=1))
+    except BaseException:
+        # a failed run leaves no folder behind
+        shutil.rmtree(folder, ignore_errors=True)
+        raise
     run = {"run_id": run_id, "commit": commit, "dirty": dirty, "ngspice": ngspice_version(),
            "config": config.name, "config_text": config.text, "cells": [cell.name for cell in cells],
            "partial": arc_label is not None or point is not None,

@@ -1,3 +1,4 @@
+import itertools
 import math
 import re
 from dataclasses import dataclass, field
@@ -184,10 +185,15 @@ def side_levels(cell, arc, exclude, vdd):
     return levels
 
 
-def clock_pin(cell):
-    if cell.storage != "ff":
-        raise InputError(f"{cell.path}: decks for storage {cell.storage} are not written yet")
-    return cell.storage_group["clocked_on"]
+def data_pin(cell, arc):
+    """The input a clock-to-Q deck toggles: the arc's data key, else next_state or data_in when it is one pin."""
+    if arc.data is not None:
+        return arc.data
+    key = {"ff": "next_state", "latch": "data_in"}.get(cell.storage)
+    name = cell.storage_group.get(key, "").strip() if key else ""
+    if name not in cell.pins:
+        raise InputError(f"{cell.path}: arc {arc.label} must name the input it toggles (data)")
+    return name
 
 
 # DELAY
@@ -196,7 +202,7 @@ def delay_unit(bench, cell, arc, slews, loads, fastest=None):
     """One deck over the slew-by-load grid of a delay arc; the initialising cycle runs at the fastest slew."""
     levels = bench.levels
     vdd = levels.vdd
-    clock = clock_pin(cell)
+    clock = cell.clock
     fast = levels.ramp(min(slews) if fastest is None else fastest, True)
     output = arc.pin
 
@@ -234,11 +240,11 @@ def delay_unit(bench, cell, arc, slews, loads, fastest=None):
 def _delay_stimulus(cell, arc, clock, slew, window, fast, levels):
     vdd = levels.vdd
     ramp = levels.ramp(slew, True)
-    dc = side_levels(cell, arc, {clock, arc.related_pin, cell.storage_group["next_state"]}, vdd)
-    data = cell.storage_group["next_state"]
     events = []
 
     if arc.timing_type == "rising_edge" and arc.related_pin == clock:
+        data = data_pin(cell, arc)
+        dc = side_levels(cell, arc, {clock, arc.related_pin, data}, vdd)
         clk = Wave(0.0)
         d = Wave(0.0)
         clk.edge(T_INIT, vdd, fast, levels.crossing(True))
@@ -278,6 +284,31 @@ def _delay_stimulus(cell, arc, clock, slew, window, fast, levels):
                        "settled_at": t_stop - PS, "start_at": t_first - start - PS})
         return {clock: clk, arc.related_pin: reset}, dc, events, t_stop
 
+    if arc.timing_type == "combinational":
+        # the related input rises, then falls, with every other input held at its state
+        if arc.timing_sense not in ("positive_unate", "negative_unate"):
+            raise InputError(f"{cell.path}: combinational arc {arc.label} must be positive_unate or negative_unate")
+        follows = arc.timing_sense == "positive_unate"
+        fall_ramp = levels.ramp(slew, False)
+        dc = side_levels(cell, arc, {arc.related_pin}, vdd)
+        related = Wave(0.0)
+        t_first = T_INIT + ramp
+        related.edge(t_first, vdd, ramp, levels.crossing(True))
+        t_second = t_first + window + fall_ramp
+        related.edge(t_second, 0.0, fall_ramp, levels.crossing(False))
+        t_stop = stop_time(t_second + window)
+        first_start = t_first - levels.crossing(True) * ramp - PS
+        second_start = t_second - levels.crossing(False) * fall_ramp - PS
+        events.append({"table": "cell_rise" if follows else "cell_fall",
+                       "slew_table": "rise_transition" if follows else "fall_transition", "rising": follows,
+                       "related_rising": True, "from": first_start, "settled_at": second_start,
+                       "start_at": first_start})
+        events.append({"table": "cell_fall" if follows else "cell_rise",
+                       "slew_table": "fall_transition" if follows else "rise_transition", "rising": not follows,
+                       "related_rising": False, "from": second_start, "settled_at": t_stop - PS,
+                       "start_at": second_start})
+        return {arc.related_pin: related}, dc, events, t_stop
+
     raise InputError(f"{cell.path}: no delay stimulus for {arc.timing_type} from {arc.related_pin}")
 
 
@@ -315,42 +346,114 @@ def _delay_measures(arc, output, events, levels):
 # CONSTRAINT
 
 def constraint_units(bench, cell, arc, related_slews, data_slews, load, rows=None, points=None):
-    """One deck a data edge and row: a fixed related-pin transition over the data transitions."""
+    """One deck a data edge, side state and row: a fixed related-pin transition over the data transitions."""
     units = []
     for data_rising in (True, False):
-        for row, related_slew in enumerate(related_slews):
-            if rows is not None and row not in rows:
-                continue
-            columns = list(range(len(data_slews))) if points is None else list(points)
-            units.append(_constraint_unit(bench, cell, arc, related_slews, row, related_slew,
-                                          [data_slews[j] for j in columns], columns,
-                                          load, data_rising, points is not None))
+        for number, state in enumerate(arc.states):
+            for row, related_slew in enumerate(related_slews):
+                if rows is not None and row not in rows:
+                    continue
+                columns = list(range(len(data_slews))) if points is None else list(points)
+                units.append(_constraint_unit(bench, cell, arc, related_slews, row, related_slew,
+                                              [data_slews[j] for j in columns], columns,
+                                              load, data_rising, points is not None,
+                                              number if len(arc.states) > 1 else None, state))
     return units
 
 
+@dataclass(frozen=True)
+class Plan:
+    """Logic levels around the measured edge of one constraint deck."""
+
+    initial: dict                 # inputs during the initialising cycle, the clock excepted
+    side: dict                    # side inputs at the measured edge
+    before: int                   # data before and after its edge
+    after: int
+    out_before: int               # output just before and after the measured edge
+    out_after: int
+
+
+def constraint_plan(cell, arc, kind, data_rising, state):
+    """Levels of a constraint deck, from the cell's function, checked against the arc's event."""
+    clock = cell.clock
+    output = arc.output
+    edge = "rise" if data_rising else "fall"
+    after = 1 if data_rising else 0
+    before = 1 - after
+    captured = after if kind == "setup" else before
+    side = {pin: level for pin, level in state.items() if pin != output}
+    missing = [pin for pin in cell.inputs if pin not in side and pin not in (clock, arc.pin)]
+    if missing:
+        raise InputError(f"{cell.path}: arc {arc.label} must give the state of input {missing[0]}")
+
+    declared = arc.event[edge]
+    levels_before = {**side, arc.pin: before}
+    at_edge = {**side, arc.pin: captured}
+    found = {}
+    for stored in (0, 1):
+        out_before, out_after = cell.output_around_edge(output, levels_before, at_edge, stored)
+        if output in state and out_before != state[output]:
+            continue
+        if (out_after != out_before) != (declared == "edge"):
+            continue
+        found.setdefault((out_before, out_after), stored)
+    if not found:
+        raise InputError(f"{cell.path}: arc {arc.label} with {edge} data and state {state}: the cell's "
+                         f"function gives no {declared} outcome on {output}")
+    if len(found) > 1:
+        raise InputError(f"{cell.path}: arc {arc.label} with {edge} data: give the level of {output} "
+                         "before the edge in its state")
+    (out_before, out_after), stored = next(iter(found.items()))
+    initial = dict(levels_before)
+    if cell.storage == "ff":
+        initial = _initialising_levels(cell, levels_before, stored)
+    return Plan(initial=initial, side=side, before=before, after=after, out_before=out_before,
+                out_after=out_after)
+
+
+def _initialising_levels(cell, wanted, stored):
+    """Inputs nearest the measurement's own that store the level whatever the flip-flop held before."""
+    pins = [pin for pin in cell.inputs if pin != cell.clock]
+    best = None
+    for values in itertools.product((0, 1), repeat=len(pins)):
+        levels = dict(zip(pins, values))
+        if any(cell.next_state(levels, held) != stored for held in (0, 1)):
+            continue
+        distance = sum(levels[pin] != wanted[pin] for pin in pins)
+        if best is None or distance < best[0]:
+            best = (distance, levels)
+    if best is None:
+        raise InputError(f"{cell.path}: no input levels store {stored} at the initialising clock edge")
+    return best[1]
+
+
 def _constraint_unit(bench, cell, arc, related_slews, row, related_slew, data_slews, columns, load,
-                     data_rising, selected):
+                     data_rising, selected, state_number, state):
     levels = bench.levels
     vdd = levels.vdd
-    clock = clock_pin(cell)
+    clock = cell.clock
     if arc.related_pin != clock:
         raise InputError(f"{cell.path}: arc {arc.label} is not related to the clock {clock}")
     kind, clock_edge = arc.timing_type.split("_")
     clock_rising = clock_edge == "rising"
-    if not clock_rising:
-        raise InputError(f"{cell.path}: {arc.timing_type} on a flip-flop clocked on {clock} rising")
-    still = arc.event == "still"
+    if clock_rising != (cell.storage != "latch"):
+        raise InputError(f"{cell.path}: {arc.timing_type} does not fit a {cell.storage} stored on {clock}")
+    edge = "rise" if data_rising else "fall"
+    still = arc.event[edge] == "still"
+    plan = constraint_plan(cell, arc, kind, data_rising, state)
+    # the latch's setup pushes out D to Q, because Q follows D while GATE is high
+    from_data = cell.storage == "latch" and not still
+    if cell.storage == "latch" and kind == "hold" and not still:
+        raise InputError(f"{cell.path}: {arc.label} on a latch needs a still event")
 
-    # levels of the data pin: start (captured by the initialising cycle), before and after the edge
-    after = vdd if data_rising else 0.0
-    before = vdd - after
-    captured = after if kind == "setup" else before
-    start = captured if still else vdd - captured
-    out_end = captured
-    out_rail = start
+    start = vdd * plan.initial[arc.pin]
+    before = vdd * plan.before
+    after = vdd * plan.after
+    out_end = vdd * plan.out_after
+    out_rail = vdd * plan.out_before
 
     fast = levels.ramp(min(related_slews), True)
-    clock_ramp = levels.ramp(related_slew, True)
+    clock_ramp = levels.ramp(related_slew, clock_rising)
     data_ramps = [levels.ramp(slew, data_rising) for slew in data_slews]
     widest = max(data_ramps)
     span = 0.4 * NS + clock_ramp + widest
@@ -360,37 +463,56 @@ def _constraint_unit(bench, cell, arc, related_slews, row, related_slew, data_sl
     t_clock = t_early + fast + 0.1 * NS + max(span + widest, clock_ramp)
     t_stop = stop_time(t_clock + max(clock_ramp, span + widest) + CONSTRAINT_SETTLE)
 
+    # a flip-flop or gating cell stores at a clock pulse, a latch follows D from its opening edge
     clk = Wave(0.0)
     clk.edge(T_INIT, vdd, fast, levels.crossing(True))
-    clk.edge(T_INIT + 0.4 * NS, 0.0, fast, levels.crossing(False))
-    clk.edge(t_clock, vdd, clock_ramp, levels.crossing(True))
+    if clock_rising:
+        clk.edge(T_INIT + 0.4 * NS, 0.0, fast, levels.crossing(False))
+        clk.edge(t_clock, vdd, clock_ramp, levels.crossing(True))
+    else:
+        clk.edge(t_clock, 0.0, clock_ramp, levels.crossing(False))
     data = Wave(start)
-    dc = side_levels(cell, arc, {clock, arc.pin}, vdd)
+    waves = {clock: clk, arc.pin: data}
+    dc = {}
+    for pin, level in plan.side.items():
+        if plan.initial[pin] == level:
+            dc[pin] = vdd * level
+        else:
+            waves[pin] = Wave(vdd * plan.initial[pin]).edge(T_INIT + 0.5 * NS, vdd * level, fast,
+                                                             levels.crossing(level == 1))
 
     out_rising = out_end > out_rail or (still and out_end > vdd / 2)
     v_out_threshold = levels.output_volts(out_end > vdd / 2)
 
     values = bench.common(cell)
     points = []
+    direction = 1 if kind == "setup" else -1
     for index, (column, ramp) in enumerate(zip(columns, data_ramps)):
+        if from_data:
+            relaxed_edge = t_clock - direction * wide_hi
+            trigger = {"related_pin": arc.pin.lower(), "v_in_related": spice_number(levels.input_volts(data_rising)),
+                       "related_dir": edge,
+                       "t_related_start": spice_number(relaxed_edge - levels.crossing(data_rising) * ramp - PS)}
+        else:
+            trigger = {"related_pin": arc.related_pin.lower(),
+                       "v_in_related": spice_number(levels.input_volts(clock_rising)),
+                       "related_dir": "rise" if clock_rising else "fall",
+                       "t_related_start": spice_number(t_clock - levels.crossing(clock_rising) * clock_ramp - PS)}
         points.append(render("constraint_point.sp", {
             "index": index, "r_data": spice_number(ramp), "data_source": arc.pin.lower(),
-            "output": arc.output.lower(), "event": arc.event, "still": 1 if still else 0,
-            "related_pin": arc.related_pin.lower(),
-            "v_in_related": spice_number(levels.input_volts(clock_rising)),
-            "related_dir": "rise" if clock_rising else "fall",
-            "output_dir": "rise" if out_rising else "fall",
-            "t_related_start": spice_number(t_clock - levels.crossing(True) * clock_ramp - PS)}))
+            "output": arc.output.lower(), "event": arc.event[edge], "still": 1 if still else 0,
+            "output_dir": "rise" if out_rising else "fall", "delay_base": "te" if from_data else "tc",
+            **trigger}))
 
     values.update({
-        "kind": kind, "pin": arc.pin, "data_edge": "rise" if data_rising else "fall",
+        "kind": kind, "pin": arc.pin, "data_edge": edge,
         "related_pin": arc.related_pin, "clock_edge": clock_edge, "row": row,
         "supplies": bench.supplies(),
-        "sources": source_lines({clock: clk, arc.pin: data}, dc),
+        "sources": source_lines(waves, dc),
         "output": arc.output.lower(), "load": spice_number(load * 1e-12),
         "t_clock": spice_number(t_clock), "t_early": spice_number(t_early), "t_stop": spice_number(t_stop),
         "t_step": spice_number(T_STEP), "wide_lo": spice_number(wide_lo), "wide_hi": spice_number(wide_hi),
-        "direction": 1 if kind == "setup" else -1,
+        "direction": direction,
         "p_in": spice_number(levels.crossing(data_rising)),
         "v_start": spice_number(start), "v_before": spice_number(before), "v_after": spice_number(after),
         "r_fast": spice_number(fast),
@@ -398,9 +520,14 @@ def _constraint_unit(bench, cell, arc, related_slews, row, related_slew, data_sl
         "v_out_rail": spice_number(out_rail), "glitch_bound": spice_number(GLITCH_SHARE * vdd),
         "pushout_ratio": spice_number(PUSHOUT_RATIO), "points": "".join(points)})
     deck = render("constraint.sp", values)
-    edge = "rise" if data_rising else "fall"
+    if state_number is not None:
+        deck = deck.replace("\n", f"\n* side state {state_number}: "
+                            + " ".join(f"{pin}={level}" for pin, level in sorted(state.items())) + "\n", 1)
     steps = math.ceil(math.log2((wide_hi - wide_lo) / PS)) + 2
-    name = f"{cell.name}.{arc.pin}.{arc.timing_type}.{edge}.row{row}"
+    name = f"{cell.name}.{arc.pin}.{arc.timing_type}.{edge}"
+    if state_number is not None:
+        name += f".state{state_number}"
+    name += f".row{row}"
     if selected:
         name += ".point" + "_".join(map(str, columns))
     return Unit(name=name, cell=cell.name, kind="constraint",
@@ -408,7 +535,9 @@ def _constraint_unit(bench, cell, arc, related_slews, row, related_slew, data_sl
                 meta={"arc": arc.label, "table": f"{edge}_constraint", "row": row,
                       "columns": columns, "related_slew": related_slew, "data_slews": list(data_slews),
                       "wide": [wide_lo, wide_hi], "t_stop": t_stop, "load": load,
-                      "criterion": "glitch" if still else "pushout"},
+                      "criterion": "glitch" if still else "pushout",
+                      "delay_from": arc.pin if from_data else arc.related_pin,
+                      "state": state_number, "state_levels": dict(state), "stores": plan.out_after},
                 cost=2 * steps + 14 * (len(columns) - 1))
 
 
