@@ -1,10 +1,10 @@
 CONFIG ?= tt-nominal-plain
-CELLS ?= tests/cases/seq2.txt
+CELLS ?= tests/cases/seq6.txt
 JOBS ?=
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 ETALON = $(PYTHON) -m etalon_drift.cli
-SAMPLE = tests/cases/seq2.txt
+SAMPLE = tests/cases/sample.txt
 
 .PHONY: run extract lib test check sample signoff pending
 

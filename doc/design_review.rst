@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed once before any design work (findings R1 to R12) and a second time by
 reading the plan and the specification (cases S1 to S4). Cases E1 to E4 came up while extraction
-was built. Each row gives the failing case, how
+was built, and C1 to C5 while the scan, enable, latch and clock-gate cells were built. Each row gives the failing case, how
 serious it is, what the design does about it, and the test or run that covers it. "Not built yet"
 means the part is not in the repository; its row in signoff/pending says so too.
 
@@ -28,7 +28,9 @@ First review
        the named delay, ``still`` arcs a glitch bound of 10 % of the swing. Both are reported with
        the pass-fail result.
      - tests/test_ideal_sampler.py runs an ``edge`` and a ``still`` sampler through the setup and
-       hold templates. No ``still`` arc of a kit cell is built yet (dlclkp_1, edfxtp_1, dlxtp_1).
+       hold templates, both data edges, against the closed form. tests/test_plans.py checks every
+       declared event of the six cell files against the cell's function. dlclkp_1, whose GATE
+       fall setup and rise hold are ``still`` arcs, is in CI's sample.
    * - R2
      - ngspice exits 0 after an aborted ``tran``, ``meas`` on partial data returns a number, and a
        failed ``meas`` leaves its vector undefined, so a wrong result could be cached.
@@ -59,7 +61,8 @@ First review
        smaller.
      - high
      - Select and enable pins are measured at both stored levels and the larger is written.
-     - Not built yet (issue 4).
+     - tests/test_plans.py picks the larger with unequal values in both orders and keeps both in
+       the results. SCE and DE run at both levels in every config.
    * - R7
      - kitcheck would judge the committed lib/ and every corner.
      - medium
@@ -129,8 +132,9 @@ Second review
      - medium
      - CI is to simulate a fixed list of unseen setup and hold points for every committed cell
        and config and fail beyond 2 ps.
-     - Not built yet (issue 5); the rule is in doc/method.md. At present every committed library
-       is rebuilt in CI, because the sample is both committed cells.
+     - Not built yet (issue 5); the rule is in doc/method.md. CI rebuilds dfrtp_1 and dlclkp_1
+       only, so a wrong table of the other four committed cells is caught only by signoff's own
+       run at one grid point.
    * - S4
      - After a failed LVS or a kit update, ``run`` goes on with the old extracted netlist.
      - high
@@ -189,3 +193,60 @@ plan.
      - tcl/extract.tcl checks the name against the cells read from the GDS and writes nothing for
        it, and ``extract`` then fails the cell.
      - tests/test_extract.py runs Magic on a made-up cell name.
+
+Scan, enable, latch and clock-gate cells
+----------------------------------------
+
+Cases found while the four remaining cells were built (issue 4). They were not part of a review of
+the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The next_state of sdfxtp_2 and edfxtp_1 is an expression, and the decks took next_state as
+       the name of the data pin, so neither cell could be rendered.
+     - high
+     - The decks plan their levels from the cell's function. Liberty's functions and the clock
+       gate's statetable are evaluated, a clock-to-Q arc names the input it toggles (``data``),
+       and each constraint deck derives the output before and after the measured edge.
+     - tests/test_logic.py; tests/test_plans.py over every constraint of the six cells.
+   * - C2
+     - For edfxtp_1 DE the outcome depends on the level already stored, which a side state of the
+       inputs alone does not fix. Held DC through the initialising edge, DE low leaves Q at its
+       power-up level, and DE high with D unlike Q stores the wrong level.
+     - high
+     - The state of a DE arc gives Q before the edge, and a state that leaves it open is refused.
+       The initialising edge takes the inputs nearest the measurement's own that store the level
+       whatever Q held, and side pins move to their levels after the clock falls.
+     - tests/test_plans.py (DE with D high and Q low initialises with D low and DE high; a state
+       without Q is refused).
+   * - C3
+     - A declared event that contradicts the cell (``still`` where the output must switch) would
+       run and report a glitch bound on a switching output.
+     - medium
+     - The planner refuses the arc, naming it and the expected outcome.
+     - tests/test_plans.py (dlclkp_1 GATE rise setup declared ``still``).
+   * - C4
+     - Two runs of one config started within the same second took the same run id and wrote into
+       one results folder, and the second run.json replaced the first (seen in two probes of
+       dlclkp_1 and dlxtp_1).
+     - medium
+     - A run claims its folder when it starts and takes the next second's id if the folder exists,
+       within five attempts. A failed run removes its folder.
+     - tests/test_run_ids.py.
+   * - C5
+     - The Liberty comment that names each table's second criterion takes the 1.10 pushout ratio
+       and the 10 % glitch share from the deck constants when the library is written, not from the
+       results, so a change of those constants between a run and its library would be described
+       wrongly.
+     - low
+     - Kept. The constants are not config keys, and a change of them changes every deck and so
+       every cache key and run.
+     - Not covered by a test.

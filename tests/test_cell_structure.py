@@ -62,3 +62,24 @@ def test_later_types_needed(kit, typical):
     cell_file["later"]["timing_types"].remove("recovery_rising")
     misses = structure_misses(cell_file, kit.cell_structure(typical, DFRTP))
     assert misses == ["kit timing recovery_rising on pin RESET_B from CLK missing from the cell file"]
+
+
+@pytest.mark.parametrize("cell_name, pin, timing_type, related", [
+    ("sky130_fd_sc_hd__dlclkp_1", "GATE", "hold_rising", "CLK"),
+    ("sky130_fd_sc_hd__dlxtp_1", "Q", "combinational", "D"),
+    ("sky130_fd_sc_hd__sdfxtp_2", "SCE", "setup_rising", "CLK"),
+    ("sky130_fd_sc_hd__edfxtp_1", "DE", "hold_rising", "CLK"),
+])
+def test_new_cell_missing_timing_type(kit, typical, cell_name, pin, timing_type, related):
+    cell_file = read_cell(cell_name)
+    cell_file["arc"] = [arc for arc in cell_file["arc"]
+                        if (arc["pin"], arc["timing_type"], arc["related_pin"]) != (pin, timing_type, related)]
+    misses = structure_misses(cell_file, kit.cell_structure(typical, cell_name))
+    assert misses == [f"kit timing {timing_type} on pin {pin} from {related} missing from the cell file"]
+
+
+def test_clock_gate_internal_pin_needed(kit, typical):
+    cell_file = read_cell("sky130_fd_sc_hd__dlclkp_1")
+    del cell_file["pin"]["M0"]
+    misses = structure_misses(cell_file, kit.cell_structure(typical, "sky130_fd_sc_hd__dlclkp_1"))
+    assert misses == ["pin M0 (internal) missing from the cell file"]

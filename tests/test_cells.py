@@ -98,3 +98,61 @@ def test_list_fails(tmp_path, text, words):
 def test_list_missing(tmp_path):
     with pytest.raises(InputError, match="does not exist"):
         read_cell_list(tmp_path / "nokit.txt")
+
+
+# NEW CELLS
+
+def test_scan_flop_states():
+    cell = load_cell("sky130_fd_sc_hd__sdfxtp_2")
+    arc = cell.arc("SCE:setup_rising")
+    assert arc.states == ({"D": 0, "SCD": 1}, {"D": 1, "SCD": 0})
+    assert arc.event == {"rise": "edge", "fall": "edge"}
+    assert cell.arc("Q:rising_edge").data == "D"
+
+
+def test_latch_and_clock_gate():
+    latch = load_cell("sky130_fd_sc_hd__dlxtp_1")
+    assert (latch.storage, latch.clock) == ("latch", "GATE")
+    gate = load_cell("sky130_fd_sc_hd__dlclkp_1")
+    assert (gate.storage, gate.clock, gate.outputs) == ("statetable", "CLK", ["GCLK"])
+    assert gate.attributes == {"clock_gating_integrated_cell": "latch_posedge"}
+    assert gate.arc("GATE:hold_rising").event == {"rise": "still", "fall": "edge"}
+
+
+# MADE-UP VARIANTS OF nokit_good
+
+@pytest.mark.parametrize("old, new, words", [
+    ('event = "edge"', 'event = { rise = "edge" }', "event must be edge or still, or a table"),
+    ('event = "edge"', 'event = { rise = "edge", fall = "stay" }', "event must be edge or still, or a table"),
+    ("state = { D = 1 }", "state = [{ D = 1 }, { D = 0 }]", "only a constraint arc takes more than one state"),
+    ("state = { D = 1 }", "state = []", "state must be a table"),
+    ("state = { D = 1 }", "state = { Q = 1 }", "state may give only the observed output"),
+    ("state = { D = 1 }", 'data = "Q"', "data must name the input pin"),
+    ('next_state = "D"', 'next_state = "D &"', r"ff.next_state: function 'D &'"),
+    ('function = "IQ"', 'state_function = "IQ"\nfunction = "IQ"', "needs one string function or state_function"),
+    ('[ff]\nvariables = ["IQ", "IQ_N"]\nclocked_on = "CLK"\nnext_state = "D"',
+     '[latch]\nvariables = ["IQ", "IQ_N"]\ndata_in = "D"', "latch.enable is missing"),
+    ('[ff]\nvariables = ["IQ", "IQ_N"]\nclocked_on = "CLK"\nnext_state = "D"',
+     '[statetable]\ninput_nodes = "CLK D"\ninternal_nodes = "M0"\ntable = "L L : -"', "statetable: statetable row"),
+    ('cell = "nokit_good"', 'cell = "nokit_good"\nclock_gating_integrated_cell = "latch_posedge"',
+     "clock_gating_integrated_cell needs a statetable"),
+])
+def test_bad_variant(tmp_path, old, new, words):
+    text = (CASES / "cells" / "nokit_good.toml").read_text()
+    assert old in text
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "nokit_good.toml").write_text(text.replace(old, new, 1))
+    with pytest.raises(InputError, match=words):
+        load_cell("nokit_good", root=tmp_path)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('variables = ["IQ", "IQ_N"]', 'variables = "IQ"', "ff.variables must be a list of two names"),
+    ('next_state = "D"', 'next_state = "D"\nenable = "CLK"', "ff has an unknown key enable"),
+    ('[ff]\nvariables = ["IQ", "IQ_N"]\nclocked_on = "CLK"\nnext_state = "D"',
+     '[statetable]\ninput_nodes = ["CLK", "D"]\ninternal_nodes = "M0"\ntable = "L L : - : L"',
+     "statetable.input_nodes must be a string"),
+    ('next_state = "D"', 'next_state = "D"\nclear = "!"', "ff.clear: function"),
+])
+def test_bad_storage_group(tmp_path, old, new, words):
+    test_bad_variant(tmp_path, old, new, words)

@@ -16,7 +16,7 @@ def run(capsys, *args):
     (["run", "--config", "nokit"], "nokit"),
     (["run", "--config", str(CASES / "config_unknown_key.toml")], "config_unknown_key.toml"),
     (["run", "--config", "tt-nominal-plain", "--cells", str(CASES / "nokit.txt")], "nokit.txt"),
-    (["run", "--config", "tt-nominal-plain", "--cells", str(CASES / "seq2.txt"), "--arc", "D:setup_rising"],
+    (["run", "--config", "tt-nominal-plain", "--cells", str(CASES / "sample.txt"), "--arc", "D:setup_rising"],
      "one cell"),
     (["run", "--config", "tt-nominal-plain", "--cells", str(ONE_CELL), "--arc", "D:nokit"], "no arc D:nokit"),
     (["run", "--config", "tt-nominal-plain", "--cells", str(ONE_CELL), "--arc", "D:setup_rising:nokit"],

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import pytest
@@ -106,3 +107,78 @@ def test_closed_form_tells_edges_and_kinds_apart():
         assert abs(rise - fall) > 100e-12
     assert abs(closed_form("setup", True, 0.5, "pass_fail")
                - 2 * closed_form("setup", True, 0.5, "pass_fail")) > 10e-12
+
+
+# IDEAL LATCH
+
+LATCH_PORTS = ("D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q")
+TAU_OUTPUT = 10e3 * 50e-15         # comparator to Q
+
+
+def latch_pushout(data_rising, slew):
+    """Setup of the ideal latch by pushout of D to Q, threshold to threshold, in seconds."""
+    ramp = slew * 1e-9 / 0.6
+    crossing = 0.5 * ramp
+    level = THRESHOLD if data_rising else VDD - THRESHOLD
+    # the comparator switches this long after D crosses, and Q follows through its RC
+    lead = time_to_reach(level, ramp) - crossing
+    relaxed = lead + math.log(2) * TAU_OUTPUT
+    window = PUSHOUT * relaxed - lead
+    share = 0.5 / (1 - math.exp(-window / TAU_OUTPUT))
+    offset = WIDTH * math.atanh(2 * share - 1)
+    bound = THRESHOLD + offset if data_rising else THRESHOLD - offset
+    return time_to_reach(bound if data_rising else VDD - bound, ramp) - crossing
+
+
+@pytest.fixture(scope="module")
+def latch_results(tmp_path_factory):
+    found = {}
+
+    def results(step):
+        if step not in found:
+            cell = load_cell("ideal_latch", root=CASES)
+            bench = dataclasses.replace(ideal_bench("ideal_latch.spice"), ports=LATCH_PORTS)
+            default, decks.T_STEP = decks.T_STEP, step
+            try:
+                units = []
+                for arc in cell.arcs:
+                    units += decks.constraint_units(bench, cell, arc, RELATED, DATA, load=0.0005)
+            finally:
+                decks.T_STEP = default
+            values, _, failures = run_units(units, Kit(), tmp_path_factory.mktemp("build"), use_cache=False)
+            assert failures == []
+            found[step] = units, values
+        return found[step]
+    return results
+
+
+# At the decks' own 10 ps largest step, ngspice puts the 10 ps master of rising data 1.1 ps late at
+# a 0.5 ns data edge, because the ideal switch opens between two steps; at a 1 ps step it is within
+# 0.2 ps. That case is kept as a listed miss.
+STEP_MISS = pytest.mark.xfail(strict=True, reason="10 ps step, rising data at 0.5 ns: 1.1 ps off the closed form")
+
+
+@pytest.mark.parametrize("step", [decks.T_STEP, 1e-12], ids=["deck_step", "1ps_step"])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("data_rising", [True, False])
+@pytest.mark.parametrize("column", [0, 1], ids=["10ps_data", "500ps_data"])
+def test_latch_matches_closed_form(latch_results, request, step, kind, data_rising, column):
+    # the master freezes where GATE falls through half the supply, as the sampler's does where CLK
+    # rises, so pass-fail and the glitch bound share the sampler's closed form
+    if step == decks.T_STEP and data_rising and column == 1:
+        request.applymarker(STEP_MISS)
+    units, values = latch_results(step)
+    edge = "rise" if data_rising else "fall"
+    unit = next(u for u in units if f".{kind}_falling.{edge}." in u.name)
+    point = values[unit.name]["points"][unit.meta["columns"].index(column)]
+    slew = DATA[column]
+    expected = {"pass_fail": closed_form(kind, data_rising, slew, "pass_fail"),
+                "second": (latch_pushout(data_rising, slew) if kind == "setup"
+                           else closed_form(kind, data_rising, slew, "glitch"))}
+    for field in ("pass_fail", "second"):
+        assert point[field] == pytest.approx(expected[field], abs=TOLERANCE), (
+            f"latch {kind} {edge} {slew} ns {field}: {point[field]:.4g} s, closed form {expected[field]:.4g} s")
+
+
+def test_latch_pushout_tells_edges_apart():
+    assert abs(latch_pushout(True, 0.5) - latch_pushout(False, 0.5)) > 100e-12

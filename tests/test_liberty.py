@@ -22,7 +22,7 @@ def setting():
     config = load_config("tt-nominal-plain", kit)
     width, height = kit.lef_size(DFRTP)
     return {"header": kit.header(kit.reference_liberty(config)), "config": config, "cell": load_cell(DFRTP),
-            "area": width * height}
+            "area": width * height, "kit": kit}
 
 
 @pytest.fixture
@@ -34,8 +34,29 @@ def write(result, setting):
     return cell_library(result, RUN, setting["header"], setting["config"], setting["cell"], setting["area"])
 
 
-def parsed_cell(text):
-    return parse_liberty(text).get_group("cell", DFRTP)
+def write_other(short, setting):
+    name = f"sky130_fd_sc_hd__{short}"
+    width, height = setting["kit"].lef_size(name)
+    result = json.loads((CASES / f"result_{short}.json").read_text())
+    return cell_library(result, RUN, setting["header"], setting["config"], load_cell(name), width * height)
+
+
+def parsed_cell(text, name=DFRTP):
+    return parse_liberty(text).get_group("cell", name)
+
+
+def pins_of(cell_group):
+    return {group.args[0].value: group for group in cell_group.get_groups("pin")}
+
+
+def timing_kinds(pin):
+    return {(timing["related_pin"].value, timing["timing_type"]) for timing in pin.get_groups("timing")}
+
+
+def criterion_line(text, timing_type):
+    lines = [line.strip() for line in text.splitlines()]
+    assert lines.count(f"timing_type : {timing_type};") == 1
+    return lines[lines.index(f"timing_type : {timing_type};") + 1]
 
 
 def rounded(values):
@@ -175,3 +196,69 @@ def test_missing_table(result, setting):
     del result["arcs"][0]["tables"]["cell_rise"]
     with pytest.raises(InputError, match="expected cell_rise"):
         write(result, setting)
+
+
+@pytest.mark.parametrize("criterion", [None, {"rise_constraint": "pushout", "fall_constraint": "slope"}, "pushout"],
+                         ids=["missing", "unknown", "string"])
+def test_criterion_refused(result, setting, criterion):
+    arc = result["arcs"][3]
+    if criterion is None:
+        del arc["criterion"]
+    else:
+        arc["criterion"] = criterion
+    with pytest.raises(InputError, match=f"{DFRTP} D hold_rising has criterion"):
+        write(result, setting)
+
+
+def test_side_states_ignored(result, setting):
+    before = write(result, setting)
+    result["arcs"][2]["states"] = [{"state": {"RESET_B": 1}, "stores": {"rise_constraint": 1},
+                                    "tables": result["arcs"][2]["tables"], "pass_fail": {}}]
+    assert write(result, setting) == before
+
+
+# NEW CELLS
+
+@pytest.mark.parametrize("short", ["dlclkp_1", "dlxtp_1"])
+def test_new_cells_repeatable(setting, short):
+    assert write_other(short, setting).encode() == write_other(short, setting).encode()
+
+
+def test_clock_gate_cell(setting):
+    name = "sky130_fd_sc_hd__dlclkp_1"
+    cell_group = parsed_cell(write_other("dlclkp_1", setting), name)
+    assert cell_group["clock_gating_integrated_cell"] == "latch_posedge"
+    statetable = cell_group.get_group("statetable")
+    assert statetable.args == ["CLK GATE", "M0"]
+    assert statetable["table"] == load_cell(name).storage_group["table"]
+
+    pins = pins_of(cell_group)
+    assert (pins["GCLK"]["state_function"], pins["GCLK"]["clock_gate_out_pin"]) == ("(CLK*M0)", "true")
+    assert pins["CLK"]["clock_gate_clock_pin"] == "true"
+    assert pins["GATE"]["clock_gate_enable_pin"] == "true"
+    assert (pins["M0"]["direction"], pins["M0"]["internal_node"]) == ("internal", "M0")
+    assert pins["M0"].get("capacitance") is None
+
+    (timing,) = pins["GCLK"].get_groups("timing")
+    assert (timing["related_pin"], timing["timing_type"], timing["timing_sense"]) == \
+        ("CLK", "combinational", "positive_unate")
+    assert [group.group_name for group in timing.groups] == DELAY_ORDER
+    assert timing_kinds(pins["GATE"]) == {("CLK", "setup_rising"), ("CLK", "hold_rising")}
+
+
+def test_clock_gate_criterion_comments(setting):
+    text = write_other("dlclkp_1", setting)
+    setup, hold = criterion_line(text, "setup_rising"), criterion_line(text, "hold_rising")
+    assert setup.startswith("/* second criterion: rise_constraint pushout ") and "fall_constraint glitch" in setup
+    assert hold.startswith("/* second criterion: rise_constraint glitch ") and "fall_constraint pushout" in hold
+
+
+def test_latch_cell(setting):
+    cell_group = parsed_cell(write_other("dlxtp_1", setting), "sky130_fd_sc_hd__dlxtp_1")
+    latch = cell_group.get_group("latch")
+    assert latch.args == ["IQ", "IQ_N"]
+    assert (latch["data_in"], latch["enable"]) == ("D", "GATE")
+
+    pins = pins_of(cell_group)
+    assert timing_kinds(pins["Q"]) == {("GATE", "rising_edge"), ("D", "combinational")}
+    assert timing_kinds(pins["D"]) == {("GATE", "setup_falling"), ("GATE", "hold_falling")}

@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -6,9 +7,14 @@ from etalon_drift.cli import main
 from etalon_drift.errors import InputError
 from etalon_drift.report import plain_vs_extracted
 
+CASES = Path(__file__).resolve().parent / "cases"
 CELL = "sky130_fd_sc_hd__dfrtp_1"
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+ENABLE = "sky130_fd_sc_hd__edfxtp_1"
 RECORDS = {"gds_sha256": "4cecc30f5c586ec904d7dc9c56d5b48f90a9af72ddcc5ccc6d5fc2691c420e8b",
            "wiring_fF": "14.7765"}
+PUSHOUT = {"output": "Q", "criterion": {"rise_constraint": "pushout", "fall_constraint": "pushout"},
+           "delay_from": {"rise_constraint": "CLK", "fall_constraint": "CLK"}}
 
 
 def arcs(scale):
@@ -23,18 +29,33 @@ def arcs(scale):
         {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "index_1": [0.01, 1.5],
          "index_2": [0.0005, 0.174876], "tables": delay},
         {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "index_1": [0.01, 1.5],
-         "index_2": [0.01, 1.5], "tables": setup},
+         "index_2": [0.01, 1.5], "tables": setup, **PUSHOUT},
         {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising", "index_1": [0.01, 1.5],
-         "index_2": [0.01, 1.5], "tables": hold},
+         "index_2": [0.01, 1.5], "tables": hold, **PUSHOUT},
     ]
 
 
-def write_run(build, config, run_id, result):
+def write_run(build, config, run_id, result, cell=CELL):
     folder = build / "results" / config / run_id
     folder.mkdir(parents=True)
     (folder / "run.json").write_text(json.dumps({"run_id": run_id, "partial": False}))
-    (folder / f"{CELL}.json").write_text(result if isinstance(result, str) else json.dumps(result))
+    (folder / f"{cell}.json").write_text(result if isinstance(result, str) else json.dumps(result))
     (build / "results" / config / "latest").symlink_to(run_id)
+
+
+def write_case(build, cell, short, change=None):
+    case = json.loads((CASES / f"report_{short}.json").read_text())
+    if change:
+        change(case)
+    write_run(build, "plain", "run-plain", case["plain"], cell)
+    write_run(build, "extracted", "run-extracted", case["extracted"], cell)
+    return build
+
+
+def section(text, heading):
+    """Tables of one section, each as its list of lines."""
+    block = text.split(f"\n## {heading}\n")[1].split("\n## ")[0]
+    return [part.splitlines() for part in block.strip().split("\n\n") if part.startswith("|")]
 
 
 @pytest.fixture
@@ -97,3 +118,78 @@ def test_report_bad_result_exits_2(tmp_path, capsys, result):
     assert code == 2
     assert not (tmp_path / "report.md").exists()
     assert "extracted" in capsys.readouterr().err
+
+
+def test_report_latch_arcs(tmp_path):
+    write_case(tmp_path, LATCH, "dlxtp_1")
+    text = plain_vs_extracted(tmp_path, "plain", "extracted", [LATCH], "etalon-drift report")
+    assert text == plain_vs_extracted(tmp_path, "plain", "extracted", [LATCH], "etalon-drift report")
+    assert f"| {LATCH} | 9.43 | 9b1f03c2d7e4 |" in text
+
+    # D to Q: 200 ps to 250 ps is +25 %, 220 ps to 242 ps is +10 %
+    combinational = section(text, f"{LATCH} combinational delay (Q combinational from D)")
+    assert combinational == [[
+        "| D transition (ns) | load (pF) | cell_rise plain | cell_rise extracted | change % "
+        "| cell_fall plain | cell_fall extracted | change % |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+        "| 0.01 | 0.0005 | 200.0 | 250.0 | +25.0 | 220.0 | 242.0 | +10.0 |",
+        "| 0.01 | 0.16 | 350.0 | 400.0 | +14.3 | 360.0 | 380.0 | +5.6 |",
+        "| 1.5 | 0.0005 | 280.0 | 330.0 | +17.9 | 300.0 | 330.0 | +10.0 |",
+        "| 1.5 | 0.16 | 450.0 | 500.0 | +11.1 | 470.0 | 500.0 | +6.4 |"]]
+
+    # the latch's setup times pushout from D, its hold a glitch bound
+    setup = f"{LATCH} setup (D setup_falling from GATE)"
+    assert (f"## {setup}\n\nAs second criterion, rise_constraint used pushout (the delay from D to Q stays "
+            "within 1.10 times its relaxed value) and fall_constraint used pushout (the delay from D to Q stays "
+            "within 1.10 times its relaxed value).\n") in text
+    assert section(text, setup)[0][0].startswith("| GATE transition (ns) | D transition (ns) | rise_constraint plain")
+    assert section(text, setup)[0][2] == "| 0.01 | 0.01 | 120.0 | 135.0 | +15.0 | 150.0 | 160.0 | +10.0 |"
+    assert ("As second criterion, rise_constraint used the glitch bound (Q stays within 10 % of the swing from "
+            "its rail) and fall_constraint used the glitch bound (Q stays within 10 % of the swing from its rail)."
+            in text)
+    assert f"## {LATCH} clock-to-Q (Q rising_edge from GATE)" in text
+    assert f"## {LATCH} hold (D hold_falling from GATE)" in text
+
+
+def test_report_side_states(tmp_path):
+    write_case(tmp_path, ENABLE, "edfxtp_1")
+    text = plain_vs_extracted(tmp_path, "plain", "extracted", [ENABLE], "etalon-drift report")
+    written, states = section(text, f"{ENABLE} setup (DE setup_rising from CLK)")
+    assert "the delay from CLK to Q stays within 1.10 times" in text
+    assert "fall_constraint used the glitch bound (Q stays within 10 %" in text
+    assert "The written value is the larger of the states at each point." in text
+
+    # state 0 is the larger at the first corner, state 1 at the second
+    assert written[2] == "| 0.01 | 0.01 | 190.0 | 200.0 | +10.0 | -40.0 | -30.0 | +10.0 |"
+    assert states[0] == ("| CLK transition (ns) | DE transition (ns) "
+                         "| rise_constraint D=1 Q=0 stores 1 | rise_constraint D=0 Q=1 stores 0 "
+                         "| rise_constraint written "
+                         "| fall_constraint D=1 Q=0 stores 0 | fall_constraint D=0 Q=1 stores 1 "
+                         "| fall_constraint written |")
+    assert states[2:] == ["| 0.01 | 0.01 | 200.0 | 180.0 | 200.0 | -50.0 | -30.0 | -30.0 |",
+                          "| 0.01 | 1.5 | 110.0 | 130.0 | 130.0 | 20.0 | 10.0 | 20.0 |",
+                          "| 1.5 | 0.01 | 150.0 | 170.0 | 170.0 | 40.0 | 60.0 | 60.0 |",
+                          "| 1.5 | 1.5 | 300.0 | 250.0 | 300.0 | 90.0 | 80.0 | 90.0 |"]
+
+
+def drop_criterion(case):
+    del case["extracted"]["arcs"][2]["criterion"]
+
+
+def drop_combinational(case):
+    del case["extracted"]["arcs"][1]
+
+
+def lower_written(case):
+    case["extracted"]["arcs"][0]["tables"]["rise_constraint"][0][0] = 0.18
+
+
+@pytest.mark.parametrize("short, cell, change, message", [
+    ("dlxtp_1", LATCH, drop_criterion, "D setup_falling from GATE has criterion None"),
+    ("dlxtp_1", LATCH, drop_combinational, r"\(extracted\) has no .*dlxtp_1 Q combinational from D arc"),
+    ("edfxtp_1", ENABLE, lower_written, "written rise_constraint at 0.01, 0.01 is not the larger"),
+], ids=["no-criterion", "missing-arc", "written-not-larger"])
+def test_report_refuses_incomplete_arcs(tmp_path, short, cell, change, message):
+    write_case(tmp_path, cell, short, change)
+    with pytest.raises(InputError, match=message):
+        plain_vs_extracted(tmp_path, "plain", "extracted", [cell], "etalon-drift report")

@@ -175,9 +175,22 @@ def load_cell(name, root=ROOT):
         _fail(path, "exactly one of ff, latch or statetable is required")
     storage = storages[0]
     group = data[storage]
+    if set(group) - set(STORAGE_KEYS[storage]) - {"clear", "preset"}:
+        _fail(path, f"{storage} has an unknown key {sorted(set(group) - set(STORAGE_KEYS[storage]))[0]}")
     for key in STORAGE_KEYS[storage]:
-        if not isinstance(group.get(key), (str, list)):
+        if key not in group:
             _fail(path, f"{storage}.{key} is missing")
+        if key == "variables":
+            if not isinstance(group[key], list) or len(group[key]) != 2 \
+                    or any(not isinstance(name, str) for name in group[key]):
+                _fail(path, f"{storage}.variables must be a list of two names")
+        elif not isinstance(group[key], str):
+            _fail(path, f"{storage}.{key} must be a string")
+    for key in ("clear", "preset"):
+        if key in group:
+            if storage != "ff":
+                _fail(path, f"{storage}.{key} is a key of ff only")
+            _parse_function(path, f"ff.{key}", group[key])
     if storage in ("ff", "latch"):
         pin_key = "clocked_on" if storage == "ff" else "enable"
         if group[pin_key] not in pins:

@@ -82,7 +82,7 @@ def main(argv=None):
     liberty.add_argument("-o", "--output", type=Path, required=True)
     liberty.set_defaults(handler=command_liberty)
 
-    report = commands.add_parser("report", help="plain against extracted clock-to-Q, setup and hold, as Markdown")
+    report = commands.add_parser("report", help="every arc of a plain and an extracted run side by side, as Markdown")
     report.add_argument("--plain", required=True)
     report.add_argument("--extracted", required=True)
     report.add_argument("--cells", type=Path, default=DEFAULT_CELLS)

@@ -3,13 +3,24 @@ import math
 from pathlib import Path
 
 from .cache import write_atomic
-from .cells import ROOT, load_cell
+from .cells import CONSTRAINT_TYPES, DELAY_TYPES, ROOT, load_cell
+from .decks import GLITCH_SHARE, PUSHOUT_RATIO
 from .errors import InputError
 
 DELAY_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 CONSTRAINT_ORDER = ("rise_constraint", "fall_constraint")
 EXPECTED = {"clear": ("cell_fall", "fall_transition"), "preset": ("cell_rise", "rise_transition")}
 PG_PINS = (("VGND", "primary_ground", 0), ("VNB", "pwell", 0), ("VPB", "nwell", 1), ("VPWR", "primary_power", 1))
+STORAGE_ARGUMENTS = {"ff": ("variables",), "latch": ("variables",), "statetable": ("input_nodes", "internal_nodes")}
+STORAGE_ATTRIBUTES = {
+    "ff": ("clear", "clear_preset_var1", "clear_preset_var2", "clocked_on", "next_state", "preset"),
+    "latch": ("clear", "clear_preset_var1", "clear_preset_var2", "data_in", "enable", "preset"),
+    "statetable": ("table",),
+}
+PIN_FLAGS = ("clock", "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin")
+NEXTSTATE_TYPES = ("clear", "data", "load", "preset", "scan_enable", "scan_in")
+SECOND_CRITERIA = {"pushout": f"pushout ({PUSHOUT_RATIO:.2f} x relaxed delay)",
+                   "glitch": f"glitch bound ({GLITCH_SHARE * 100:g} % of swing)"}
 
 
 def number(value):
@@ -38,6 +49,23 @@ def latest_run(build, config_name):
 
 def template_name(kind, rows, columns):
     return f"{kind}_{rows}x{columns}"
+
+
+def arc_kind(arc, cell, run):
+    timing_type = arc["timing_type"]
+    if timing_type not in DELAY_TYPES | CONSTRAINT_TYPES:
+        raise InputError(f"run {run['run_id']}: {cell.name} {arc['pin']} has unknown timing_type {timing_type}")
+    return "constraint" if timing_type in CONSTRAINT_TYPES else "delay"
+
+
+def criterion_comment(arc, cell, run):
+    criterion = arc.get("criterion")
+    if not isinstance(criterion, dict) or set(criterion) != set(CONSTRAINT_ORDER) \
+            or any(value not in SECOND_CRITERIA for value in criterion.values()):
+        raise InputError(f"run {run['run_id']}: {cell.name} {arc['pin']} {arc['timing_type']} has criterion "
+                         f"{criterion!r}, expected pushout or glitch for each of {', '.join(CONSTRAINT_ORDER)}")
+    named = ", ".join(f"{table} {SECOND_CRITERIA[criterion[table]]}" for table in CONSTRAINT_ORDER)
+    return f"/* second criterion: {named} */"
 
 
 class Writer:
@@ -106,7 +134,10 @@ def cell_library(result, run, header, config, cell, area, generator="etalon-drif
     # TEMPLATES
     templates = {}
     for arc in result["arcs"]:
-        kind = "constraint" if arc["timing_type"].startswith(("setup", "hold")) else "delay"
+        if arc["pin"] not in cell.pins:
+            raise InputError(f"run {run['run_id']}: {cell.name} has no pin {arc['pin']} for a "
+                             f"{arc['timing_type']} arc")
+        kind = arc_kind(arc, cell, run)
         name = template_name(kind, len(arc["index_1"]), len(arc["index_2"]))
         templates[name] = kind
     for name in sorted(templates):
@@ -126,27 +157,45 @@ def cell_library(result, run, header, config, cell, area, generator="etalon-drif
     # CELL
     writer.open(f'cell ("{cell.name}")')
     writer.attribute("area", number(area))
+    if "clock_gating_integrated_cell" in cell.attributes:
+        writer.attribute("clock_gating_integrated_cell", cell.attributes["clock_gating_integrated_cell"], quote=True)
     for pin, pg_type, _ in PG_PINS:
         writer.open(f'pg_pin ("{pin}")')
         writer.attribute("pg_type", pg_type)
         writer.attribute("voltage_name", pin, quote=True)
         writer.close()
+
+    # STORAGE
     group = cell.storage_group
-    if cell.storage == "ff":
-        variables = ", ".join(f'"{name}"' for name in group["variables"])
-        writer.open(f"ff ({variables})")
-        for key in ("clear", "clear_preset_var1", "clear_preset_var2", "clocked_on", "next_state", "preset"):
-            if key in group:
-                writer.attribute(key, group[key], quote=True)
-        writer.close()
-    else:
+    if cell.storage not in STORAGE_ATTRIBUTES:
         raise InputError(f"{cell.path}: Liberty for storage {cell.storage} is not written yet")
+    attributes = STORAGE_ATTRIBUTES[cell.storage]
+    unknown = sorted(set(group) - set(attributes) - set(STORAGE_ARGUMENTS[cell.storage]))
+    if unknown:
+        raise InputError(f"{cell.path}: {cell.storage}.{unknown[0]} is not written to Liberty")
+    if cell.storage == "statetable":
+        arguments = [group["input_nodes"], group["internal_nodes"]]
+    else:
+        arguments = group["variables"]
+    if not isinstance(arguments, list) or len(arguments) != 2 \
+            or any(not isinstance(name, str) or not name for name in arguments):
+        raise InputError(f"{cell.path}: {cell.storage} needs two names for its group, found {arguments!r}")
+    quoted = ", ".join(f'"{name}"' for name in arguments)
+    writer.open(f"{cell.storage} ({quoted})")
+    for key in attributes:
+        if key in group:
+            writer.attribute(key, group[key], quote=True)
+    writer.close()
 
     for pin_name in sorted(cell.pins):
         pin = cell.pins[pin_name]
         writer.open(f'pin ("{pin_name}")')
         writer.attribute("direction", pin["direction"])
-        if pin["direction"] == "input":
+        if pin["direction"] == "internal":
+            if not isinstance(pin.get("internal_node"), str):
+                raise InputError(f"{cell.path}: internal pin {pin_name} needs an internal_node")
+            writer.attribute("internal_node", pin["internal_node"], quote=True)
+        elif pin["direction"] == "input":
             capacitance = result["pins"].get(pin_name)
             if capacitance is None:
                 raise InputError(f"run {run['run_id']}: no capacitance for {cell.name} pin {pin_name}")
@@ -154,26 +203,45 @@ def cell_library(result, run, header, config, cell, area, generator="etalon-drif
             writer.attribute("capacitance", number((rise + fall) / 2))
             writer.attribute("rise_capacitance", number(rise))
             writer.attribute("fall_capacitance", number(fall))
-            if pin.get("clock"):
-                writer.attribute("clock", "true")
         else:
-            writer.attribute("function", pin["function"], quote=True)
+            functions = [key for key in ("function", "state_function") if key in pin]
+            if len(functions) != 1:
+                raise InputError(f"{cell.path}: output {pin_name} needs exactly one of function and state_function")
+            writer.attribute(functions[0], pin[functions[0]], quote=True)
             loads = [max(arc["index_2"]) for arc in result["arcs"] if arc["pin"] == pin_name]
             if loads:
                 writer.attribute("max_capacitance", number(max(loads)))
-        writer.attribute("related_power_pin", "VPWR", quote=True)
+        for flag in PIN_FLAGS:
+            if not isinstance(pin.get(flag, False), bool):
+                raise InputError(f"{cell.path}: pin {pin_name} {flag} must be true or false")
+            if pin.get(flag):
+                writer.attribute(flag, "true")
+        if "nextstate_type" in pin:
+            if pin["nextstate_type"] not in NEXTSTATE_TYPES:
+                raise InputError(f"{cell.path}: pin {pin_name} nextstate_type {pin['nextstate_type']!r} is not "
+                                 f"one of {', '.join(NEXTSTATE_TYPES)}")
+            writer.attribute("nextstate_type", pin["nextstate_type"])
+
+        # an internal pin takes only the ground pin, as in the kit
+        if pin["direction"] != "internal":
+            writer.attribute("related_power_pin", "VPWR", quote=True)
         writer.attribute("related_ground_pin", "VGND", quote=True)
         for arc in result["arcs"]:
             if arc["pin"] != pin_name:
                 continue
-            constraint = arc["timing_type"].startswith(("setup", "hold"))
-            kind = "constraint" if constraint else "delay"
+            if pin["direction"] == "internal":
+                raise InputError(f"run {run['run_id']}: {cell.name} has a {arc['timing_type']} arc on "
+                                 f"internal pin {pin_name}")
+            kind = arc_kind(arc, cell, run)
+            constraint = kind == "constraint"
             template = template_name(kind, len(arc["index_1"]), len(arc["index_2"]))
             writer.open("timing ()")
             writer.attribute("related_pin", arc["related_pin"], quote=True)
             if "timing_sense" in arc:
                 writer.attribute("timing_sense", arc["timing_sense"])
             writer.attribute("timing_type", arc["timing_type"])
+            if constraint:
+                writer.line(criterion_comment(arc, cell, run))
             order = CONSTRAINT_ORDER if constraint else DELAY_ORDER
             expected = [table for table in order if table in EXPECTED.get(arc["timing_type"], order)]
             missing = [table for table in expected if table not in arc["tables"]]

@@ -1,12 +1,18 @@
 import json
+import math
 
+from .decks import GLITCH_SHARE, PUSHOUT_RATIO
 from .errors import InputError
 from .liberty import latest_run
 
 PS_PER_NS = 1000.0
-COMPARED = (("rising_edge", ("cell_rise", "cell_fall"), "clock-to-Q"),
-            ("setup_rising", ("rise_constraint", "fall_constraint"), "setup"),
-            ("hold_rising", ("rise_constraint", "fall_constraint"), "hold"))
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+DELAY_TABLES = ("cell_rise", "cell_fall")
+SINGLE_EDGE = {"clear": ("cell_fall",), "preset": ("cell_rise",)}
+KINDS = {"rising_edge": "clock-to-Q", "falling_edge": "clock-to-Q", "clear": "clear", "preset": "preset",
+         "combinational": "combinational delay", "setup_rising": "setup", "setup_falling": "setup",
+         "hold_rising": "hold", "hold_falling": "hold"}
+ARC_KEYS = ("pin", "related_pin", "timing_type")
 
 
 def _result(folder, run, cell):
@@ -14,46 +20,224 @@ def _result(folder, run, cell):
     if not path.is_file():
         raise InputError(f"run {run['run_id']} has no result for {cell}")
     try:
-        return json.loads(path.read_text())
+        result = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise InputError(f"{path}: not a result file ({error})") from None
+    if not isinstance(result, dict) or not isinstance(result.get("arcs"), list):
+        raise InputError(f"{path}: not a result file (no list of arcs)")
+    if result.get("cell") != cell:
+        raise InputError(f"{path}: holds cell {result.get('cell')!r}, expected {cell}")
+    return result
 
 
-def _arc(result, timing_type, pin=None):
-    found = [arc for arc in result["arcs"] if arc["timing_type"] == timing_type
-             and (pin is None or arc["pin"] == pin)]
-    if len(found) != 1:
-        raise InputError(f"{result['cell']}: {len(found)} {timing_type} arcs in run {result.get('run_id')}, "
-                         "expected one")
-    return found[0]
+def _label(cell, arc):
+    return f"{cell} {arc['pin']} {arc['timing_type']} from {arc['related_pin']}"
+
+
+def _arcs(result, run, cell):
+    found = {}
+    for arc in result["arcs"]:
+        if not isinstance(arc, dict) or any(not isinstance(arc.get(key), str) for key in ARC_KEYS):
+            raise InputError(f"run {run['run_id']}: {cell} has an arc without pin, related_pin and timing_type")
+        key = tuple(arc[key] for key in ARC_KEYS)
+        if key in found:
+            raise InputError(f"run {run['run_id']}: {_label(cell, arc)} appears twice")
+        found[key] = arc
+    return found
+
+
+def _number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def _grid(arc, tables, table, where):
+    """One table checked against the arc's grid, every entry a finite number."""
+    grid = tables.get(table) if isinstance(tables, dict) else None
+    if grid is None:
+        raise InputError(f"{where} has no {table} table")
+    rows, columns = len(arc["index_1"]), len(arc["index_2"])
+    if not isinstance(grid, list) or len(grid) != rows \
+            or any(not isinstance(row, list) or len(row) != columns for row in grid):
+        raise InputError(f"{where}: {table} is not {rows} by {columns}")
+    for i, row in enumerate(grid):
+        for j, value in enumerate(row):
+            if not _number(value):
+                raise InputError(f"{where}: {table} has no value at {arc['index_1'][i]:g}, "
+                                 f"{arc['index_2'][j]:g} (found {value!r})")
+    return grid
 
 
 def _ps(value):
     return f"{value * PS_PER_NS:.1f}"
 
 
-def _change(plain, extracted, constraint):
+def _change(plain, extracted, constraint, where):
     if constraint:
         return f"{(extracted - plain) * PS_PER_NS:+.1f}"
+    if plain == 0:
+        raise InputError(f"{where}: a plain delay of zero has no change in %")
     return f"{100 * (extracted - plain) / plain:+.1f}"
 
 
 def _netlist_records(result, run):
     records = result.get("netlist", {}).get("records")
-    if not records or "wiring_fF" not in records:
+    if not records or "wiring_fF" not in records or "gds_sha256" not in records:
         raise InputError(f"run {run['run_id']}: {result['cell']} has no extracted netlist records")
-    return records
+    try:
+        wiring = float(records["wiring_fF"])
+    except (TypeError, ValueError):
+        wiring = math.nan
+    if not math.isfinite(wiring) or not isinstance(records["gds_sha256"], str):
+        raise InputError(f"run {run['run_id']}: {result['cell']} netlist records are garbled")
+    return wiring, records["gds_sha256"]
+
+
+def _criterion(arc, where):
+    criterion, delay_from = arc.get("criterion"), arc.get("delay_from")
+    if not isinstance(delay_from, dict):
+        delay_from = {}
+    if not isinstance(criterion, dict) or set(criterion) != set(CONSTRAINT_TABLES) \
+            or any(value not in ("pushout", "glitch") for value in criterion.values()):
+        raise InputError(f"{where} has criterion {criterion!r}, expected pushout or glitch for each of "
+                         f"{', '.join(CONSTRAINT_TABLES)}")
+    for table in CONSTRAINT_TABLES:
+        if criterion[table] == "pushout" and not isinstance(delay_from.get(table), str):
+            raise InputError(f"{where}: {table} uses pushout but names no delay_from pin")
+    return {table: (criterion[table], delay_from.get(table) if criterion[table] == "pushout" else None)
+            for table in CONSTRAINT_TABLES}
+
+
+def _criterion_sentence(criterion, output):
+    parts = []
+    for table in CONSTRAINT_TABLES:
+        name, start = criterion[table]
+        if name == "pushout":
+            parts.append(f"{table} used pushout (the delay from {start} to {output} stays within "
+                         f"{PUSHOUT_RATIO:.2f} times its relaxed value)")
+        else:
+            parts.append(f"{table} used the glitch bound ({output} stays within {GLITCH_SHARE * 100:g} % of "
+                         "the swing from its rail)")
+    return "As second criterion, " + " and ".join(parts) + "."
+
+
+def _states(arc, where):
+    """Per-state tables, each checked, and the written table checked as their larger value."""
+    states = arc["states"]
+    if not isinstance(states, list) or not states:
+        raise InputError(f"{where}: states is not a list of side states")
+    for number, state in enumerate(states):
+        at = f"{where} side state {number}"
+        if not isinstance(state, dict) or not isinstance(state.get("state"), dict) \
+                or not isinstance(state.get("stores"), dict):
+            raise InputError(f"{at} has no state levels or stored levels")
+        for table in CONSTRAINT_TABLES:
+            if state["stores"].get(table) not in (0, 1):
+                raise InputError(f"{at}: {table} stores {state['stores'].get(table)!r}, expected 0 or 1")
+            _grid(arc, state.get("tables"), table, at)
+    for table in CONSTRAINT_TABLES:
+        for i, row in enumerate(arc["tables"][table]):
+            for j, value in enumerate(row):
+                if value != max(state["tables"][table][i][j] for state in states):
+                    raise InputError(f"{where}: written {table} at {arc['index_1'][i]:g}, {arc['index_2'][j]:g} "
+                                     "is not the larger of the side states")
+    return states
+
+
+def _levels(state):
+    return " ".join(f"{pin}={level}" for pin, level in sorted(state["state"].items()))
+
+
+def _table(axes, headings, rows):
+    lines = ["| " + " | ".join(axes + headings) + " |", "| " + " | ".join("---" for _ in axes + headings) + " |"]
+    return lines + ["| " + " | ".join(row) + " |" for row in rows]
+
+
+def _section(cell, plain_arc, extracted_arc, plain_run, extracted_run):
+    label = _label(cell, plain_arc)
+    kind = KINDS.get(plain_arc["timing_type"])
+    if kind is None:
+        raise InputError(f"{label}: timing_type {plain_arc['timing_type']} is not reported")
+    if (plain_arc.get("index_1"), plain_arc.get("index_2")) != (extracted_arc.get("index_1"),
+                                                                extracted_arc.get("index_2")):
+        raise InputError(f"{label}: the two runs have different grids")
+    for index in ("index_1", "index_2"):
+        values = plain_arc.get(index)
+        if not isinstance(values, list) or not values or any(not _number(value) for value in values):
+            raise InputError(f"{label}: {index} is not a list of numbers")
+    plain_where = f"run {plain_run['run_id']}: {label}"
+    extracted_where = f"run {extracted_run['run_id']}: {label}"
+    constraint = kind in ("setup", "hold")
+    if constraint:
+        tables = CONSTRAINT_TABLES
+    else:
+        tables = SINGLE_EDGE.get(plain_arc["timing_type"], DELAY_TABLES)
+    plain_tables = {table: _grid(plain_arc, plain_arc.get("tables"), table, plain_where) for table in tables}
+    extracted_tables = {table: _grid(extracted_arc, extracted_arc.get("tables"), table, extracted_where)
+                        for table in tables}
+    axes = [f"{plain_arc['related_pin']} transition (ns)",
+            f"{plain_arc['pin']} transition (ns)" if constraint else "load (pF)"]
+    points = [(i, j, first, second) for i, first in enumerate(plain_arc["index_1"])
+              for j, second in enumerate(plain_arc["index_2"])]
+    lines = ["", f"## {cell} {kind} ({plain_arc['pin']} {plain_arc['timing_type']} from "
+             f"{plain_arc['related_pin']})", ""]
+
+    # second criterion, the same in both runs
+    if constraint:
+        criterion = _criterion(plain_arc, plain_where)
+        if _criterion(extracted_arc, extracted_where) != criterion:
+            raise InputError(f"{label}: the two runs used different second criteria")
+        lines += [_criterion_sentence(criterion, plain_arc.get("output", "the output")), ""]
+
+    # written values
+    unit = "ps" if constraint else "%"
+    headings = []
+    for table in tables:
+        headings += [f"{table} plain", f"{table} extracted", f"change {unit}"]
+    rows = []
+    for i, j, first, second in points:
+        row = [f"{first:g}", f"{second:g}"]
+        for table in tables:
+            before, after = plain_tables[table][i][j], extracted_tables[table][i][j]
+            row += [_ps(before), _ps(after), _change(before, after, constraint, label)]
+        rows.append(row)
+    lines += _table(axes, headings, rows)
+
+    # side states
+    if "states" in plain_arc or "states" in extracted_arc:
+        if not constraint:
+            raise InputError(f"{label}: a delay arc has side states")
+        if "states" not in plain_arc or "states" not in extracted_arc:
+            raise InputError(f"{label}: only one run has side states")
+        plain_states = _states(plain_arc, plain_where)
+        states = _states(extracted_arc, extracted_where)
+        if [state["state"] for state in plain_states] != [state["state"] for state in states]:
+            raise InputError(f"{label}: the two runs have different side states")
+        headings = []
+        for table in tables:
+            headings += [f"{table} {_levels(state)} stores {state['stores'][table]}" for state in states]
+            headings.append(f"{table} written")
+        rows = []
+        for i, j, first, second in points:
+            row = [f"{first:g}", f"{second:g}"]
+            for table in tables:
+                row += [_ps(state["tables"][table][i][j]) for state in states]
+                row.append(_ps(extracted_tables[table][i][j]))
+            rows.append(row)
+        lines += ["", f"The extracted run holds {len(states)} side states. The written value is the larger "
+                  "of the states at each point.", ""]
+        lines += _table(axes, headings, rows)
+    return lines
 
 
 def plain_vs_extracted(build, plain_name, extracted_name, cells, command):
-    """Markdown table of clock-to-Q and setup, plain and extracted, at every grid point."""
+    """Markdown tables of every arc, plain and extracted, at every grid point."""
     plain_folder, plain_run = latest_run(build, plain_name)
     extracted_folder, extracted_run = latest_run(build, extracted_name)
     lines = [f"# Plain against extracted netlists, {plain_name} and {extracted_name}", "",
              f"Generated by `{command}` from run {plain_run['run_id']} ({plain_name}) and run "
              f"{extracted_run['run_id']} ({extracted_name}). Do not edit.", "",
              "Values are in ps, as characterised by etalon-drift. The change is extracted less plain, in % "
-             "for clock-to-Q and in ps for setup and hold.",
+             "for delays and in ps for setup and hold.",
              "", "## Wiring capacitance", "",
              "| cell | wiring capacitance (fF) | GDS sha256 |", "| --- | --- | --- |"]
 
@@ -61,30 +245,19 @@ def plain_vs_extracted(build, plain_name, extracted_name, cells, command):
     for cell in cells:
         plain = _result(plain_folder, plain_run, cell)
         extracted = _result(extracted_folder, extracted_run, cell)
-        records = _netlist_records(extracted, extracted_run)
-        lines.append(f"| {cell} | {float(records['wiring_fF']):.2f} | {records['gds_sha256'][:12]} |")
+        wiring, digest = _netlist_records(extracted, extracted_run)
+        lines.append(f"| {cell} | {wiring:.2f} | {digest[:12]} |")
         pairs.append((cell, plain, extracted))
 
+    # every arc of the plain run, matched by pin, related pin and timing type
     for cell, plain, extracted in pairs:
-        for timing_type, tables, title in COMPARED:
-            plain_arc = _arc(plain, timing_type)
-            extracted_arc = _arc(extracted, timing_type, plain_arc["pin"])
-            if (plain_arc["index_1"], plain_arc["index_2"]) != (extracted_arc["index_1"], extracted_arc["index_2"]):
-                raise InputError(f"{cell} {timing_type}: the two runs have different grids")
-            axis_1, axis_2 = (("CLK transition (ns)", "load (pF)") if timing_type == "rising_edge"
-                              else ("CLK transition (ns)", f"{plain_arc['pin']} transition (ns)"))
-            constraint = timing_type != "rising_edge"
-            unit = "ps" if constraint else "%"
-            lines += ["", f"## {cell} {title} ({plain_arc['pin']} {timing_type})", "",
-                      f"| {axis_1} | {axis_2} | "
-                      + " | ".join(f"{table} plain | {table} extracted | change {unit}" for table in tables) + " |",
-                      "| --- | --- | " + " | ".join("--- | --- | ---" for _ in tables) + " |"]
-            for i, first in enumerate(plain_arc["index_1"]):
-                for j, second in enumerate(plain_arc["index_2"]):
-                    cells_text = []
-                    for table in tables:
-                        before = plain_arc["tables"][table][i][j]
-                        after = extracted_arc["tables"][table][i][j]
-                        cells_text += [_ps(before), _ps(after), _change(before, after, constraint)]
-                    lines.append(f"| {first:g} | {second:g} | " + " | ".join(cells_text) + " |")
+        plain_arcs = _arcs(plain, plain_run, cell)
+        extracted_arcs = _arcs(extracted, extracted_run, cell)
+        for key, arc in plain_arcs.items():
+            if key not in extracted_arcs:
+                raise InputError(f"run {extracted_run['run_id']} ({extracted_name}) has no {_label(cell, arc)} arc")
+            lines += _section(cell, arc, extracted_arcs[key], plain_run, extracted_run)
+        for key, arc in extracted_arcs.items():
+            if key not in plain_arcs:
+                raise InputError(f"run {plain_run['run_id']} ({plain_name}) has no {_label(cell, arc)} arc")
     return "\n".join(lines) + "\n"

@@ -1,0 +1,174 @@
+import dataclasses
+import re
+
+import pytest
+
+from etalon_drift import decks
+from etalon_drift.cells import load_cell
+from etalon_drift.characterize import assemble, larger
+from etalon_drift.errors import InputError
+
+from helpers import ideal_bench
+
+CELLS = ["sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__sdfxtp_2",
+         "sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_1"]
+EDFXTP = "sky130_fd_sc_hd__edfxtp_1"
+SDFXTP = "sky130_fd_sc_hd__sdfxtp_2"
+DLXTP = "sky130_fd_sc_hd__dlxtp_1"
+DLCLKP = "sky130_fd_sc_hd__dlclkp_1"
+
+
+def plan(cell_name, label, data_rising, state_number=0, **changes):
+    cell = load_cell(cell_name)
+    arc = dataclasses.replace(cell.arc(label), **changes)
+    kind = arc.timing_type.split("_")[0]
+    return decks.constraint_plan(cell, arc, kind, data_rising, arc.states[state_number])
+
+
+# EVERY CONSTRAINT OF THE CELL FILES
+
+@pytest.mark.parametrize("cell_name", CELLS)
+def test_declared_events_fit_the_functions(cell_name):
+    cell = load_cell(cell_name)
+    for arc in cell.arcs:
+        if not arc.is_constraint:
+            continue
+        for data_rising in (True, False):
+            edge = "rise" if data_rising else "fall"
+            for state in arc.states:
+                found = decks.constraint_plan(cell, arc, arc.timing_type.split("_")[0], data_rising, state)
+                assert (found.out_before != found.out_after) == (arc.event[edge] == "edge")
+
+
+# LEVELS OF ONE DECK
+
+def test_enable_pin_rising_setup_stores_d():
+    found = plan(EDFXTP, "DE:setup_rising", True, 0)
+    assert (found.before, found.after, found.out_before, found.out_after) == (0, 1, 0, 1)
+    assert found.side == {"D": 1}
+    # the initialising edge must store 0 whatever Q held, so DE is high and D low through it
+    assert found.initial == {"D": 0, "DE": 1}
+
+
+def test_enable_pin_falling_setup_holds_q():
+    found = plan(EDFXTP, "DE:setup_rising", False, 1)
+    assert (found.out_before, found.out_after) == (1, 1)
+    assert found.initial == {"D": 1, "DE": 1}
+
+
+def test_scan_enable_both_stored_levels():
+    storing_one = plan(SDFXTP, "SCE:setup_rising", True, 0)
+    storing_zero = plan(SDFXTP, "SCE:setup_rising", True, 1)
+    assert (storing_one.out_before, storing_one.out_after) == (0, 1)
+    assert (storing_zero.out_before, storing_zero.out_after) == (1, 0)
+    assert storing_one.initial == {"D": 0, "SCD": 1, "SCE": 0}
+
+
+def test_latch_levels():
+    setup = plan(DLXTP, "D:setup_falling", False)
+    hold = plan(DLXTP, "D:hold_falling", True)
+    assert (setup.out_before, setup.out_after) == (1, 0)
+    assert (hold.out_before, hold.out_after) == (0, 0)
+
+
+def test_clock_gate_levels():
+    assert (plan(DLCLKP, "GATE:setup_rising", True).out_after, plan(DLCLKP, "GATE:setup_rising", False).out_after) == (1, 0)
+    assert (plan(DLCLKP, "GATE:hold_rising", True).out_after, plan(DLCLKP, "GATE:hold_rising", False).out_after) == (0, 1)
+    assert plan(DLCLKP, "GATE:hold_rising", False).out_before == 0
+
+
+# ARCS THAT CONTRADICT THE FUNCTION
+
+def test_event_against_the_function_fails():
+    with pytest.raises(InputError, match="no still outcome on GCLK"):
+        plan(DLCLKP, "GATE:setup_rising", True, event={"rise": "still", "fall": "still"})
+
+
+def test_enable_pin_needs_the_stored_level():
+    with pytest.raises(InputError, match="give the level of Q"):
+        plan(EDFXTP, "DE:setup_rising", False, states=({"D": 1},))
+
+
+def test_missing_side_state_fails():
+    with pytest.raises(InputError, match="state of input SCE"):
+        plan(SDFXTP, "D:setup_rising", True, states=({"SCD": 0},))
+
+
+# DECKS
+
+def bench_for(cell):
+    ports = tuple(cell.inputs) + ("VGND", "VNB", "VPB", "VPWR") + tuple(cell.outputs)
+    return dataclasses.replace(ideal_bench("ideal_sampler.spice"), ports=ports)
+
+
+def source(deck, pin):
+    return re.search(rf"^V{pin} \S+ 0 (.*)$", deck, re.M).group(1)
+
+
+def test_latch_setup_deck_closes_gate_and_pushes_out_d_to_q():
+    cell = load_cell(DLXTP)
+    unit = next(unit for unit in decks.constraint_units(bench_for(cell), cell, cell.arc("D:setup_falling"),
+                                                      [0.01], [0.01, 0.5], 0.0005) if ".rise." in unit.name)
+    gate = source(unit.deck, "GATE")
+    assert gate.startswith("pwl(") and gate.rstrip(")").split()[-1] == "0"
+    assert "let deadline = te + pushout * relaxed" in unit.deck
+    assert "trig v(d) val=0.9 rise=1" in unit.deck
+    assert unit.meta["delay_from"] == "D"
+
+
+def test_clock_gate_still_deck_keeps_the_clock_deadline():
+    cell = load_cell(DLCLKP)
+    units = decks.constraint_units(bench_for(cell), cell, cell.arc("GATE:setup_rising"), [0.01], [0.01], 0.0005)
+    assert [unit.meta["criterion"] for unit in units] == ["pushout", "glitch"]
+    assert all("let deadline = tc + pushout * relaxed" in unit.deck for unit in units)
+
+
+def test_side_pin_moves_after_the_initialising_edge():
+    cell = load_cell(EDFXTP)
+    units = decks.constraint_units(bench_for(cell), cell, cell.arc("DE:setup_rising"), [0.01], [0.01], 0.0005)
+    assert [unit.name.split(".", 1)[1] for unit in units] == [
+        "DE.setup_rising.rise.state0.row0", "DE.setup_rising.rise.state1.row0",
+        "DE.setup_rising.fall.state0.row0", "DE.setup_rising.fall.state1.row0"]
+    first = units[0].deck
+    assert source(first, "D").startswith("pwl(0 0 ")
+    assert "* side state 0: D=1 Q=0" in first.splitlines()[1]
+
+
+def test_combinational_stimulus_follows_sense():
+    cell = load_cell(DLCLKP)
+    arc = cell.arc("GCLK:combinational")
+    unit = decks.delay_unit(bench_for(cell), cell, arc, [0.01], [0.0005])
+    assert [event["table"] for event in unit.meta["events"]] == ["cell_rise", "cell_fall"]
+    assert source(unit.deck, "GATE") == "1.8"
+    inverted = decks.delay_unit(bench_for(cell), cell, dataclasses.replace(arc, timing_sense="negative_unate"),
+                                [0.01], [0.0005])
+    assert [event["table"] for event in inverted.meta["events"]] == ["cell_fall", "cell_rise"]
+
+
+# THE LARGER STORED LEVEL
+
+def test_larger_entry_by_entry():
+    assert larger([[1.0, 4.0]], [[2.0, 3.0]]) == [[2.0, 4.0]]
+    assert larger([[2.0, 3.0]], [[1.0, 4.0]]) == [[2.0, 4.0]]
+    assert larger([[None, 1.0]], [[2.0, 0.5]]) == [[None, 1.0]]
+
+
+@pytest.mark.parametrize("first, second", [(0.170, 0.145), (0.145, 0.170)], ids=["state0", "state1"])
+def test_written_value_is_the_larger_state(first, second):
+    cell = load_cell(EDFXTP)
+    arc = cell.arc("DE:setup_rising")
+    units, values = [], {}
+    for number, value in enumerate((first, second)):
+        name = f"unit{number}"
+        units.append(decks.Unit(name=name, cell=cell.name, kind="constraint", deck="", options_line="",
+                                includes=(), meta={"arc": arc.label, "table": "rise_constraint", "row": 0,
+                                                   "columns": [0], "load": 0.0005, "criterion": "pushout",
+                                                   "delay_from": "CLK", "state": number, "stores": 1 - number}))
+        values[name] = {"points": [{"second": value * 1e-9, "pass_fail": value * 0.9e-9,
+                                    "relaxed_delay": 0.3e-9}]}
+    record = assemble(cell, units, values, {arc.label: ([0.01], [0.01])}, {"unit0": "k0", "unit1": "k1"})["arcs"][0]
+    assert record["tables"]["rise_constraint"] == [[pytest.approx(max(first, second))]]
+    assert record["pass_fail"]["rise_constraint"] == [[pytest.approx(0.9 * max(first, second))]]
+    kept = [state["tables"]["rise_constraint"][0][0] for state in record["states"]]
+    assert kept == [pytest.approx(first), pytest.approx(second)]
+    assert [state["stores"]["rise_constraint"] for state in record["states"]] == [1, 0]

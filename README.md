@@ -17,11 +17,19 @@ On a fresh machine of the project's kind (ngspice 45, Magic and netgen on PATH, 
     make run
 
 which makes a virtual environment in build/venv, extracts the six cells of tests/cases/seq6.txt
-from the kit GDS, characterises the cells of tests/cases/seq2.txt at the default config
-(configs/tt-nominal-plain.toml), and writes their Liberty to build/lib/tt-nominal-plain/, one
-library a cell and a merged etalon_tt-nominal-plain.lib. Another config or cell list is given as
-`make run CONFIG=NAME CELLS=FILE`. Only dfxtp_4 and dfrtp_1 have cell files so far, so a cell
-list that names the other four is refused.
+from the kit GDS, characterises them at the default config (configs/tt-nominal-plain.toml), and
+writes their Liberty to build/lib/tt-nominal-plain/, one library a cell and a merged
+etalon_tt-nominal-plain.lib. Another config or cell list is given as
+`make run CONFIG=NAME CELLS=FILE`.
+
+| cell | storage | arcs |
+| --- | --- | --- |
+| dfxtp_4 | ff | CLK to Q, D setup and hold |
+| dfrtp_1 | ff with clear | CLK to Q, RESET_B to Q, D setup and hold |
+| sdfxtp_2 | ff with scan mux | CLK to Q, setup and hold of D, SCD and SCE |
+| edfxtp_1 | ff with enable | CLK to Q, setup and hold of D and DE |
+| dlxtp_1 | latch | GATE to Q, D to Q, D setup and hold against the closing GATE edge |
+| dlclkp_1 | statetable, latch_posedge clock gate | CLK to GCLK, GATE setup and hold |
 
 | config | netlist | corner |
 | --- | --- | --- |
@@ -32,15 +40,16 @@ The tests are run with
 
     make test
 
-`make check` is what CI runs (.ci/run): extraction, the sample cells characterised afresh at both
-configs, the tests, and signoff on the committed libraries.
+`make check` is what CI runs (.ci/run): extraction, the sample cells of tests/cases/sample.txt
+(dfrtp_1 and dlclkp_1) characterised afresh at both configs, the tests, and signoff on the
+committed libraries.
 
 | command | what it does |
 | --- | --- |
 | `etalon-drift extract [CELL ...] [--cells FILE]` | extracts the cells with Magic, compares each with the kit CDL by netgen LVS, and writes build/extracted/CELL.spice for a unique match |
 | `etalon-drift run --config C [--cells FILE] [--arc PIN:TIMING_TYPE[:TABLE]] [--point I,J] [-j N]` | characterises into build/results/C/<run id>/ |
 | `etalon-drift liberty --config C -o DIR` | writes DIR/C/<cell>.lib from the latest complete run of C |
-| `etalon-drift report --plain C --extracted C -o FILE` | writes clock-to-Q, setup and hold of both runs side by side, as in reports/ |
+| `etalon-drift report --plain C --extracted C [--cells FILE] -o FILE` | writes every arc of both runs side by side, with the second criterion of each constraint, as in reports/ |
 
 Each exits 2 on unusable input (naming the file, key or line) and 1 when a simulation unit or an
 LVS fails. `run` refuses an extracted netlist that is missing or was made from other kit files

@@ -15,7 +15,7 @@ Its delays run from 50 % to 50 %, its slews from 20 % to 80 % with a derate of 1
 - An input edge is a straight rail-to-rail ramp lasting s x derate / 0.6 for an index value s. The
   PWL holds a point at the threshold crossing, so ngspice places a time step there.
 - The load is a capacitor on the measured output. Constraint decks use the smallest load of the
-  kit's delay index on the observed output (0.5 fF for Q of both flops).
+  kit's delay index on the observed output (0.5 fF for Q and GCLK of all six cells).
 - State is set by an initialising clock cycle at the fastest slew of the grid. No `.ic` is used.
 - Every deck carries `.options reltol=1e-5 abstol=1e-15 vntol=1e-8` ahead of the config's own
   options line. With ngspice's defaults, dfxtp_4's rise_transition at 10 ps and 0.5 fF was
@@ -29,7 +29,10 @@ Its delays run from 50 % to 50 %, its slews from 20 % to 80 % with a derate of 1
 One deck holds one arc over its whole grid. Each grid point is a block that alters the sources and
 the load and runs one transient. For rising_edge the block clocks in a 1 and then a 0, so cell_rise,
 rise_transition, cell_fall and fall_transition come from one transient. The clear arc of dfrtp_1
-stores a 1 and then pulls RESET_B low. Each block also reads the output just before each measured
+stores a 1 and then pulls RESET_B low. The latch's rising_edge arc opens GATE on a new D the same
+way. A combinational arc (D to Q of dlxtp_1 with GATE high, CLK to GCLK of dlclkp_1 with GATE high)
+raises and then lowers its input with the others held at their state, so a positive_unate arc
+gives cell_rise first. Each block also reads the output just before each measured
 edge and at the end of its settling window, and the parser refuses a point whose output was not at
 its rail within 10 % of the swing at either time. Stop times are whole numbers of the 10 ps step,
 because ngspice 45 aborted with "timestep too small" at a stop time of 44.8851 ns in the first
@@ -45,14 +48,14 @@ before the clock.
 | criterion | passes when |
 | --- | --- |
 | pass-fail | the output ends past its threshold on the right side after a 4 ns settling window |
-| pushout (`edge` arcs) | the output is past its threshold by 1.10 times the relaxed clock-to-Q after the clock edge |
+| pushout (`edge` arcs) | the output is past its threshold by 1.10 times the relaxed delay after the edge that starts it |
 | glitch (`still` arcs) | the output stays within 10 % of the swing from its rail |
 
 Liberty takes the second criterion, and the results keep both. Each point runs in a `.control`
 loop:
 
 1. the relaxed end of a wide bracket (0.4 ns plus both ramps on either side) must pass both
-   criteria, and gives the relaxed clock-to-Q;
+   criteria, and gives the relaxed delay;
 2. from the second point of a row on, the bracket starts at the neighbour's result plus and minus
    32 ps and doubles until it brackets;
 3. the tight end must fail;
@@ -64,6 +67,40 @@ Every step prints its last simulated time, its stop time and a defined-flag for 
 and the runner fails the unit on any error, abort or failed line, a short step or a missing,
 doubled, non-numeric or out-of-bracket value. Nothing of a failed unit is cached.
 
+The delay that pushout times is clock to Q for the flip-flops and CLK to GCLK for the clock gate,
+both from the clock edge. For the latch's setup it is D to Q, from the data edge, because Q follows
+D while GATE is high and has no clock-to-Q of its own. The latch is constrained against its closing
+(falling) GATE edge, the clock gate's GATE against the rising CLK edge.
+
+### Levels from the cell's function
+
+Each constraint deck takes its levels from the cell file. The function of the output, next_state
+or data_in, and the clock gate's statetable are evaluated for the data level captured (the new
+level for setup, the old one for hold) and the side state. This gives the output just before and
+after the measured edge, and the arc's declared event must agree (an output that switches is an
+`edge` arc, one that holds is a `still` arc), or the arc is refused.
+
+| cell | pin | side state | event, rise / fall data |
+| --- | --- | --- | --- |
+| sdfxtp_2 | D | SCE low, SCD low | edge / edge |
+| sdfxtp_2 | SCD | SCE high, D low | edge / edge |
+| sdfxtp_2 | SCE | D unlike SCD, both ways | edge / edge |
+| edfxtp_1 | D | DE high | edge / edge |
+| edfxtp_1 | DE | D unlike Q, both ways | setup edge / still, hold still / edge |
+| dlxtp_1 | D | GATE closing | setup edge / edge, hold still / still |
+| dlclkp_1 | GATE | CLK rising | setup edge / still, hold still / edge |
+
+For a flip-flop the initialising clock edge must store the output's level before the measured edge
+whatever the cell held at power-up. The inputs nearest the measurement's own levels that do so are
+found by trying every combination, and any side pin that differs from its measurement level moves
+there 0.1 ns after the clock falls. For edfxtp_1 DE with D high and Q low, the initialising edge
+runs with D low and DE high, and D rises after it. The latch is open from the initialising edge to
+the measured one, so Q follows D throughout.
+
+SCE and DE run in both side states, one deck each, and the larger value of the two is written at
+every entry, because the cell must work storing either level. The results keep both with the
+level each stores, and the report shows both.
+
 The templates are tested on an ideal sampler (tests/cases/ideal_sampler.spice): a switch and
 10 fF master, a comparator at 30 % of the supply and a switch and 20 fF slave. Its setup and hold
 are known in closed form from the RC response to a ramp. Because the comparator is not at 50 %,
@@ -72,6 +109,14 @@ of 2, shows. All 32 results (setup and hold, both data edges, data slews of 10 p
 `edge` and a `still` arc, both criteria) lay within 0.64 ps of the closed form in a probe of the
 test's decks at commit 43a37ef, not kept as a run. tests/test_ideal_sampler.py requires 1 ps on
 every CI run.
+
+An ideal latch (tests/cases/ideal_latch.spice) does the same for the falling GATE edge and the D
+to Q pushout: the sampler's master and comparator with a 500 ps RC from the comparator to Q, so D to
+Q is positive for a slow data edge. Its setup and hold pass-fail and its glitch bound share the
+sampler's closed form, and its pushout adds the RC. At the decks' own 10 ps step, rising data at a
+0.5 ns edge comes out 1.1 ps late in pass-fail and in the hold of the same edge, because the ideal
+switch opens between two steps of a 10 ps master. At a 1 ps step every result of the latch lies
+within 1 ps. The test keeps the two 10 ps cases as expected failures.
 
 ## Grids
 
