@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed once before any design work (findings R1 to R12) and a second time by
 reading the plan and the specification (cases S1 to S4). Cases E1 to E4 came up while extraction
-was built, and C1 to C5 while the scan, enable, latch and clock-gate cells were built. Each row gives the failing case, how
+was built, and C1 to C6 while the scan, enable, latch and clock-gate cells were built. Each row gives the failing case, how
 serious it is, what the design does about it, and the test or run that covers it. "Not built yet"
 means the part is not in the repository; its row in signoff/pending says so too.
 
@@ -250,3 +250,13 @@ the plan.
      - Kept. The constants are not config keys, and a change of them changes every deck and so
        every cache key and run.
      - Not covered by a test.
+   * - C6
+     - The clock-to-Q deck moved D 0.3 ns before the second measured clock edge. That lies inside
+       the setup window of edfxtp_1 on its extracted netlist, so cell_fall at 10 ps and 0.5 fF was
+       pushed out to 351.6 ps where signoff's own run gave 325.7 ps, and signoff's arcs check
+       failed (libraries of run 20261220T001338Z-5e98eb62ffa8).
+     - high
+     - D settles 1 ns before each measured clock edge (DATA_LEAD in decks.py). A probe of the same
+       point then gave 324.6 ps. dfxtp_4 and dfrtp_1 were characterised again with it.
+     - tests/test_plans.py reads the data and clock crossings of every point of the dfxtp_4 and
+       edfxtp_1 decks, and fails on the old stimulus.

@@ -172,3 +172,32 @@ def test_written_value_is_the_larger_state(first, second):
     kept = [state["tables"]["rise_constraint"][0][0] for state in record["states"]]
     assert kept == [pytest.approx(first), pytest.approx(second)]
     assert [state["stores"]["rise_constraint"] for state in record["states"]] == [1, 0]
+
+
+def pwl_points(text):
+    values = [float(value) for value in text[text.index("(") + 1:text.rindex(")")].split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def crossings(points, level):
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0 or (v1 == level and v0 != level):
+            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+@pytest.mark.parametrize("cell_name", [EDFXTP, "sky130_fd_sc_hd__dfxtp_4"])
+def test_clock_to_q_data_settles_a_nanosecond_before_the_edge(cell_name):
+    # the deck once moved D 0.3 ns before the second edge, inside edfxtp_1's setup window
+    cell = load_cell(cell_name)
+    unit = decks.delay_unit(bench_for(cell), cell, cell.arc("Q:rising_edge"), [0.01, 1.5], [0.0005])
+    for block in unit.deck.split("* POINT ")[1:]:
+        clock = pwl_points(re.search(r"alter @VCLK\[pwl\] = \[ (.*) \]", block).group(0).replace("[ ", "(").replace(" ]", ")"))
+        data = pwl_points(re.search(r"alter @VD\[pwl\] = \[ (.*) \]", block).group(0).replace("[ ", "(").replace(" ]", ")"))
+        clock_edges = crossings(clock, 0.9)
+        data_edges = crossings(data, 0.9)
+        measured = [clock_edges[2], clock_edges[4]]     # initialising pulse first
+        assert len(data_edges) == 2
+        for data_edge, clock_edge in zip(data_edges, measured):
+            assert clock_edge - data_edge >= decks.DATA_LEAD

@@ -16,6 +16,7 @@ T_INIT = 0.3 * NS                     # initialising clock edge
 CONSTRAINT_SETTLE = 4 * NS            # output settling window after the last edge
 WINDOW_BASE = 1 * NS                  # delay decks: settling window at no load
 WINDOW_PER_PF = 40 * NS               # and its growth with load
+DATA_LEAD = 1 * NS                    # clock-to-Q decks: data edge to clock edge
 GLITCH_SHARE = 0.10                   # still arcs: bound on the output's excursion
 PUSHOUT_RATIO = 1.10                  # edge arcs: delay bound against the relaxed delay
 
@@ -249,12 +250,13 @@ def _delay_stimulus(cell, arc, clock, slew, window, fast, levels):
         d = Wave(0.0)
         clk.edge(T_INIT, vdd, fast, levels.crossing(True))
         clk.edge(T_INIT + 0.4 * NS, 0.0, fast, levels.crossing(False))
+        # data settles DATA_LEAD before each measured edge, far outside any setup window
         d.edge(T_INIT + 0.6 * NS, vdd, fast, levels.crossing(True))
-        t_first = T_INIT + max(0.9 * NS, window) + ramp
+        t_first = T_INIT + 0.6 * NS + max(DATA_LEAD, window - 0.3 * NS) + ramp
         clk.edge(t_first, vdd, ramp, levels.crossing(True))
         clk.edge(t_first + window, 0.0, fast, levels.crossing(False))
-        d.edge(t_first + window + 0.3 * NS, 0.0, fast, levels.crossing(False))
-        t_second = t_first + window + 0.6 * NS + ramp
+        d.edge(t_first + window + 0.1 * NS, 0.0, fast, levels.crossing(False))
+        t_second = t_first + window + 0.1 * NS + DATA_LEAD + ramp
         clk.edge(t_second, vdd, ramp, levels.crossing(True))
         t_stop = stop_time(t_second + window)
         start = levels.crossing(True) * ramp
