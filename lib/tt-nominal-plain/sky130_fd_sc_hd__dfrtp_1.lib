@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261219T212347Z-43a37ef4b551 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T001811Z-f3c74678e5b0 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -90,6 +90,7 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
+        /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint pushout (1.10 x relaxed delay) */
         rise_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
@@ -108,6 +109,7 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
+        /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint pushout (1.10 x relaxed delay) */
         rise_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
@@ -137,38 +139,38 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
         cell_rise ("delay_5x3") {
           index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.163076, 0.238053, 1.45814", \
-                  "0.19888, 0.273821, 1.49396", \
-                  "0.227106, 0.302008, 1.5222", \
-                  "0.259428, 0.334333, 1.55459", \
-                  "0.280844, 0.355707, 1.57608");
+          values ("0.163079, 0.238041, 1.45814", \
+                  "0.198873, 0.273815, 1.49396", \
+                  "0.227106, 0.302008, 1.52221", \
+                  "0.259432, 0.334336, 1.55459", \
+                  "0.280849, 0.355712, 1.57608");
         }
         rise_transition ("delay_5x3") {
           index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.0201684, 0.107672, 1.84195", \
-                  "0.0201543, 0.107823, 1.84195", \
-                  "0.0198124, 0.107847, 1.84195", \
-                  "0.0201739, 0.107841, 1.84195", \
-                  "0.0195008, 0.107851, 1.84195");
+          values ("0.0200177, 0.107668, 1.84195", \
+                  "0.0201541, 0.107823, 1.84195", \
+                  "0.0198123, 0.107847, 1.84195", \
+                  "0.0201733, 0.107841, 1.84195", \
+                  "0.0195006, 0.107851, 1.84195");
         }
         cell_fall ("delay_5x3") {
           index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.181715, 0.232055, 0.770873", \
-                  "0.216821, 0.267407, 0.806205", \
-                  "0.243172, 0.293622, 0.832539", \
-                  "0.271727, 0.322335, 0.861168", \
-                  "0.284637, 0.335255, 0.874103");
+          values ("0.181805, 0.232195, 0.770966", \
+                  "0.216974, 0.267398, 0.806257", \
+                  "0.243217, 0.293711, 0.832516", \
+                  "0.27174, 0.322353, 0.861191", \
+                  "0.284652, 0.33527, 0.874121");
         }
         fall_transition ("delay_5x3") {
           index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.0188435, 0.056669, 0.744282", \
-                  "0.0194317, 0.056623, 0.744285", \
-                  "0.0191439, 0.05664, 0.744298", \
-                  "0.0193732, 0.0565544, 0.744285", \
-                  "0.0193647, 0.0565992, 0.744299");
+          values ("0.0188356, 0.0567222, 0.744291", \
+                  "0.0189689, 0.0567602, 0.744277", \
+                  "0.019136, 0.0566512, 0.744299", \
+                  "0.019382, 0.0565542, 0.744285", \
+                  "0.0193686, 0.0566002, 0.744299");
         }
       }
       timing () {

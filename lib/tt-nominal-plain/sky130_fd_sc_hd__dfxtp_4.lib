@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261219T212347Z-43a37ef4b551 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T001811Z-f3c74678e5b0 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfxtp_4") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -83,6 +83,7 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfxtp_4") {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
+        /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint pushout (1.10 x relaxed delay) */
         rise_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
@@ -101,6 +102,7 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfxtp_4") {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
+        /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint pushout (1.10 x relaxed delay) */
         rise_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
@@ -130,30 +132,30 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfxtp_4") {
         cell_rise ("delay_3x3") {
           index_1 ("0.01, 0.122474, 1.5");
           index_2 ("0.0005, 0.0165315, 0.54658");
-          values ("0.199338, 0.237845, 1.21639", \
-                  "0.235245, 0.273773, 1.25243", \
-                  "0.3182, 0.356778, 1.3356");
+          values ("0.199237, 0.23784, 1.21639", \
+                  "0.235244, 0.273771, 1.25243", \
+                  "0.318205, 0.356783, 1.3356");
         }
         rise_transition ("delay_3x3") {
           index_1 ("0.01, 0.122474, 1.5");
           index_2 ("0.0005, 0.0165315, 0.54658");
-          values ("0.0165196, 0.0549274, 1.44134", \
-                  "0.0169762, 0.0549019, 1.44134", \
-                  "0.0164319, 0.0549292, 1.44134");
+          values ("0.0166727, 0.0549297, 1.44134", \
+                  "0.0169772, 0.0549013, 1.44134", \
+                  "0.016432, 0.0549296, 1.44134");
         }
         cell_fall ("delay_3x3") {
           index_1 ("0.01, 0.122474, 1.5");
           index_2 ("0.0005, 0.0165315, 0.54658");
-          values ("0.196422, 0.229418, 0.67117", \
-                  "0.231692, 0.264742, 0.706519", \
-                  "0.300436, 0.333492, 0.775294");
+          values ("0.196473, 0.229477, 0.671284", \
+                  "0.231692, 0.264743, 0.706541", \
+                  "0.300437, 0.333502, 0.775297");
         }
         fall_transition ("delay_3x3") {
           index_1 ("0.01, 0.122474, 1.5");
           index_2 ("0.0005, 0.0165315, 0.54658");
-          values ("0.018987, 0.0391822, 0.584787", \
-                  "0.0192965, 0.0392781, 0.58478", \
-                  "0.019274, 0.0392861, 0.584776");
+          values ("0.019011, 0.0393248, 0.584789", \
+                  "0.0191235, 0.0393355, 0.584784", \
+                  "0.019275, 0.0392915, 0.584776");
         }
       }
     }

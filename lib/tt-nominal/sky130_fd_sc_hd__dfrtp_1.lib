@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261219T223833Z-ee35aab84158 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T001835Z-f3c74678e5b0 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -90,6 +90,7 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
+        /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint pushout (1.10 x relaxed delay) */
         rise_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
@@ -108,6 +109,7 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
+        /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint pushout (1.10 x relaxed delay) */
         rise_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
@@ -137,38 +139,38 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
         cell_rise ("delay_5x3") {
           index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.300211, 0.377164, 1.59908", \
-                  "0.341514, 0.418377, 1.64017", \
-                  "0.387986, 0.464844, 1.68657", \
-                  "0.451267, 0.52813, 1.74979", \
-                  "0.524092, 0.600949, 1.82262");
+          values ("0.300428, 0.377236, 1.59909", \
+                  "0.341557, 0.41841, 1.64017", \
+                  "0.388004, 0.46486, 1.68659", \
+                  "0.451273, 0.528137, 1.7498", \
+                  "0.524095, 0.600952, 1.82262");
         }
         rise_transition ("delay_5x3") {
           index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.0334572, 0.11919, 1.85057", \
-                  "0.0334459, 0.119131, 1.85057", \
-                  "0.0337453, 0.119268, 1.85057", \
-                  "0.0335701, 0.119289, 1.85057", \
+          values ("0.0333779, 0.119187, 1.85057", \
+                  "0.0334538, 0.119131, 1.85057", \
+                  "0.0337476, 0.11927, 1.85057", \
+                  "0.0335696, 0.119289, 1.85057", \
                   "0.0339038, 0.119365, 1.85056");
         }
         cell_fall ("delay_5x3") {
           index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.346419, 0.402088, 0.950079", \
-                  "0.38772, 0.443388, 0.991435", \
-                  "0.432662, 0.488428, 1.03645", \
-                  "0.493491, 0.549198, 1.09722", \
-                  "0.561874, 0.617592, 1.16566");
+          values ("0.347222, 0.403038, 0.951045", \
+                  "0.387716, 0.443394, 0.991465", \
+                  "0.432651, 0.488428, 1.03646", \
+                  "0.493495, 0.549206, 1.09724", \
+                  "0.561874, 0.617596, 1.16566");
         }
         fall_transition ("delay_5x3") {
           index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.0310186, 0.0698809, 0.748682", \
-                  "0.031035, 0.0698935, 0.748682", \
-                  "0.030871, 0.0699141, 0.748684", \
-                  "0.0309944, 0.0699177, 0.748667", \
-                  "0.0309483, 0.069984, 0.748661");
+          values ("0.0302722, 0.0699497, 0.748683", \
+                  "0.031049, 0.069901, 0.748683", \
+                  "0.0308835, 0.0699198, 0.748684", \
+                  "0.0310015, 0.0699223, 0.748667", \
+                  "0.030952, 0.0699866, 0.748661");
         }
       }
       timing () {

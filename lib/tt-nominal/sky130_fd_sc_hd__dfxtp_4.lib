@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261219T223833Z-ee35aab84158 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T001835Z-f3c74678e5b0 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dfxtp_4") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -83,6 +83,7 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfxtp_4") {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
+        /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint pushout (1.10 x relaxed delay) */
         rise_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
@@ -101,6 +102,7 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfxtp_4") {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
+        /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint pushout (1.10 x relaxed delay) */
         rise_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
@@ -130,30 +132,30 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfxtp_4") {
         cell_rise ("delay_3x3") {
           index_1 ("0.01, 0.122474, 1.5");
           index_2 ("0.0005, 0.0165315, 0.54658");
-          values ("0.302118, 0.34138, 1.32167", \
-                  "0.342875, 0.382008, 1.36217", \
-                  "0.515815, 0.554815, 1.53486");
+          values ("0.302411, 0.34143, 1.32167", \
+                  "0.342922, 0.382034, 1.36217", \
+                  "0.515818, 0.554818, 1.53486");
         }
         rise_transition ("delay_3x3") {
           index_1 ("0.01, 0.122474, 1.5");
           index_2 ("0.0005, 0.0165315, 0.54658");
-          values ("0.0259314, 0.0629441, 1.44678", \
-                  "0.0259189, 0.0627654, 1.44678", \
-                  "0.0266287, 0.062868, 1.44678");
+          values ("0.0264826, 0.0629465, 1.44678", \
+                  "0.0259343, 0.0627641, 1.44678", \
+                  "0.0266282, 0.0628684, 1.44678");
         }
         cell_fall ("delay_3x3") {
           index_1 ("0.01, 0.122474, 1.5");
           index_2 ("0.0005, 0.0165315, 0.54658");
-          values ("0.324093, 0.357543, 0.806569", \
-                  "0.365135, 0.398622, 0.847652", \
-                  "0.529454, 0.563035, 1.01203");
+          values ("0.324757, 0.358327, 0.807251", \
+                  "0.36511, 0.398602, 0.847628", \
+                  "0.52945, 0.563033, 1.01203");
         }
         fall_transition ("delay_3x3") {
           index_1 ("0.01, 0.122474, 1.5");
           index_2 ("0.0005, 0.0165315, 0.54658");
-          values ("0.0281588, 0.0477538, 0.588897", \
-                  "0.0279043, 0.0478162, 0.588894", \
-                  "0.0272408, 0.0479143, 0.58888");
+          values ("0.0273434, 0.0478591, 0.588894", \
+                  "0.0279054, 0.0478201, 0.588894", \
+                  "0.0272416, 0.0479138, 0.58888");
         }
       }
     }

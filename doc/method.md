@@ -183,24 +183,42 @@ VNB (1.85 fF for dfrtp_1), which sits between two supplies and loads no signal.
 
 ## Figures at tt-nominal-plain
 
-Run 20261219T212347Z-43a37ef4b551 (commit 43a37ef, clean tree). Setup and hold at the middle grid
-point (CLK and D transitions 0.5 ns), in ps.
+Run 20261220T001811Z-f3c74678e5b0 (commit f3c7467, clean tree) holds all six cells. Its setup and
+hold decks come from the cache entries of run 20261219T234222Z-e428bcdaaf4c (commit e428bcd) and,
+for dfxtp_4 and dfrtp_1, of run 20261219T212347Z-43a37ef4b551, whose deck texts are the same. The
+delay and capacitance decks were run afresh, because the clock-to-Q stimulus changed (case C6 of
+doc/design_review.rst).
 
-| cell | timing_type | table | pass-fail | pushout (written) | relaxed clock-to-Q |
-| --- | --- | --- | --- | --- | --- |
-| dfxtp_4 | setup_rising | rise_constraint | 72.3 | 75.3 | 285.8 |
-| dfxtp_4 | setup_rising | fall_constraint | 206.1 | 215.1 | 278.3 |
-| dfxtp_4 | hold_rising | rise_constraint | -67.4 | -64.4 | 278.3 |
-| dfxtp_4 | hold_rising | fall_constraint | -184.1 | -170.1 | 285.8 |
-| dfrtp_1 | setup_rising | rise_constraint | 72.3 | 80.3 | 249.3 |
-| dfrtp_1 | setup_rising | fall_constraint | 209.8 | 219.6 | 263.1 |
-| dfrtp_1 | hold_rising | rise_constraint | -70.1 | -67.3 | 263.1 |
-| dfrtp_1 | hold_rising | fall_constraint | -188.8 | -163.6 | 249.3 |
+Setup and hold at the middle grid point (related and constrained transitions 0.5 ns), in ps. The
+written value is that of the second criterion. For SCE and DE it is the larger of the two side
+states.
 
-signoff on the libraries of that run (lib/tt-nominal-plain/): the median error of delays and slews
-against the kit's tt tables is 23.3 % over 114 entries, against a limit of 25 % for plain netlists,
-with dfrtp_1 furthest at 23.4 %. All 51 arcs items pass. The constraints are 32 % from the kit's at
-the median, which signoff notes and does not judge.
+| cell | pin | timing_type | rise: criterion | pass-fail | written | fall: criterion | pass-fail | written |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| dfxtp_4 | D | setup_rising | pushout | 72.3 | 75.3 | pushout | 206.1 | 215.1 |
+| dfxtp_4 | D | hold_rising | pushout | -67.4 | -64.4 | pushout | -184.1 | -170.1 |
+| dfrtp_1 | D | setup_rising | pushout | 72.3 | 80.3 | pushout | 209.8 | 219.6 |
+| dfrtp_1 | D | hold_rising | pushout | -70.1 | -67.3 | pushout | -188.8 | -163.6 |
+| sdfxtp_2 | D | setup_rising | pushout | 121.7 | 125.7 | pushout | 240.6 | 249.6 |
+| sdfxtp_2 | D | hold_rising | pushout | -116.6 | -112.9 | pushout | -216.6 | -199.6 |
+| sdfxtp_2 | SCD | setup_rising | pushout | 156.6 | 160.6 | pushout | 282.4 | 292.2 |
+| sdfxtp_2 | SCD | hold_rising | pushout | -152.8 | -149.8 | pushout | -255.2 | -238.2 |
+| sdfxtp_2 | SCE | setup_rising | pushout | 143.8 | 151.2 | pushout | 233.7 | 242.7 |
+| sdfxtp_2 | SCE | hold_rising | pushout | -121.3 | -106.5 | pushout | -208.8 | -192.8 |
+| edfxtp_1 | D | setup_rising | pushout | 149.2 | 152.2 | pushout | 264.0 | 289.0 |
+| edfxtp_1 | D | hold_rising | pushout | -135.1 | -132.1 | pushout | -252.8 | -244.8 |
+| edfxtp_1 | DE | setup_rising | pushout | 145.7 | 171.7 | glitch | 251.4 | 251.4 |
+| edfxtp_1 | DE | hold_rising | glitch | -142.2 | -142.2 | pushout | -231.1 | -228.1 |
+| dlxtp_1 | D | setup_falling | pushout | 91.5 | 109.5 | pushout | 22.1 | 24.3 |
+| dlxtp_1 | D | hold_falling | glitch | -91.5 | -91.5 | glitch | -22.1 | -22.1 |
+| dlclkp_1 | GATE | setup_rising | pushout | 100.4 | 164.1 | glitch | 196.1 | 214.1 |
+| dlclkp_1 | GATE | hold_rising | glitch | -100.4 | -100.4 | pushout | -196.1 | -196.1 |
+
+signoff on lib/tt-nominal-plain/ puts the median error of delays and slews against the kit's tt
+tables at 20.1 % over 414 entries, against a limit of 25 % for plain netlists, with edfxtp_1
+furthest at 23.6 %. All 136 arcs items pass, including every setup and hold at one grid point and
+the select and enable pins at both stored levels. The constraints are 29 % from the kit's at the
+median, which signoff notes and does not judge.
 
 From a 0.5 ns to a 1.5 ns clock transition, setup grows and hold falls for both flops, where the
 kit's setup tables fall steadily with clock transition. For dfrtp_1 D at 10 ps data the
@@ -212,41 +230,73 @@ written values.
 
 ## Figures at tt-nominal
 
-Run 20261219T223833Z-ee35aab84158 (commit ee35aab, clean tree) on the extracted netlists, beside
-run 20261219T223831Z-ee35aab84158 on the plain ones, whose tables equal those of run
-20261219T212347Z-43a37ef4b551 to the last written digit. reports/tt-plain-vs-extracted.md gives
-clock-to-Q, setup and hold of both runs at every grid point.
+Run 20261220T001835Z-f3c74678e5b0 (commit f3c7467, clean tree) on the extracted netlists, with its
+setup and hold decks from the cache entries of run 20261219T235641Z-e428bcdaaf4c and, for dfxtp_4
+and dfrtp_1, of run 20261219T223833Z-ee35aab84158. reports/tt-plain-vs-extracted.md gives every
+arc of both runs at every grid point, the side states of SCE and DE, and the second criterion of
+every constraint table.
 
 signoff on lib/tt-nominal/ puts the median error of delays and slews against the kit's tt tables
-at 5.1 % over 114 entries, against a limit of 10 % for extracted netlists, with dfrtp_1 furthest
-at 7.05 %. The plain libraries are at 23.3 %. The constraints are 12.3 % from the kit's at the
-median (31.7 % for plain), which signoff notes and does not judge. All 39 arcs items pass.
+at 5.7 % over 414 entries, against a limit of 10 % for extracted netlists, with dfrtp_1 furthest
+at 7.09 %. The constraints are 14 % from the kit's at the median, which signoff notes and does not
+judge. All 124 arcs items pass.
 
-Clock-to-Q at the first grid point (CLK 10 ps, 0.5 fF), in ps:
+Delays at the first grid point (related transition 10 ps, 0.5 fF), in ps:
 
-| cell | table | plain | extracted |
-| --- | --- | --- | --- |
-| dfxtp_4 | cell_rise | 199.3 | 302.1 |
-| dfxtp_4 | cell_fall | 196.4 | 324.1 |
-| dfrtp_1 | cell_rise | 163.1 | 300.2 |
-| dfrtp_1 | cell_fall | 181.7 | 346.4 |
-
-At the largest load the extracted delay is 9 to 33 % above the plain one. The added delay changes
-little with load (dfrtp_1 cell_rise at CLK 10 ps is 137 ps longer at 0.5 fF and 141 ps longer at
-175 fF), which is what capacitance on the inner nodes rather than on Q gives.
-
-Setup and hold at the middle grid point (CLK and D transitions 0.5 ns), in ps:
-
-| cell | timing_type | table | pass-fail | pushout (written) | relaxed clock-to-Q |
+| cell | arc | cell_rise plain | cell_rise extracted | cell_fall plain | cell_fall extracted |
 | --- | --- | --- | --- | --- | --- |
-| dfxtp_4 | setup_rising | rise_constraint | 79.5 | 99.2 | 427.1 |
-| dfxtp_4 | setup_rising | fall_constraint | 212.2 | 224.2 | 446.7 |
-| dfxtp_4 | hold_rising | rise_constraint | -71.2 | -68.5 | 446.7 |
-| dfxtp_4 | hold_rising | fall_constraint | -184.7 | -145.0 | 427.1 |
-| dfrtp_1 | setup_rising | rise_constraint | 84.4 | 105.6 | 429.6 |
-| dfrtp_1 | setup_rising | fall_constraint | 210.4 | 224.4 | 472.9 |
-| dfrtp_1 | hold_rising | rise_constraint | -78.7 | -75.0 | 472.9 |
-| dfrtp_1 | hold_rising | fall_constraint | -165.4 | -125.1 | 429.7 |
+| dfxtp_4 | CLK to Q | 199.2 | 302.4 | 196.5 | 324.8 |
+| dfrtp_1 | CLK to Q | 163.1 | 300.4 | 181.8 | 347.2 |
+| sdfxtp_2 | CLK to Q | 178.9 | 279.5 | 165.7 | 299.8 |
+| edfxtp_1 | CLK to Q | 141.6 | 303.7 | 216.2 | 324.6 |
+| dlxtp_1 | GATE to Q | 187.3 | 284.1 | 146.9 | 259.4 |
+| dlxtp_1 | D to Q | 211.1 | 310.7 | 138.4 | 211.0 |
+| dlclkp_1 | CLK to GCLK | 61.8 | 93.1 | 65.2 | 95.3 |
+
+At the largest load the extracted clock-to-Q of the four flops is 8 to 33 % above the plain one. The added
+delay changes little with load (dfrtp_1 cell_rise at CLK 10 ps is 137 ps longer at 0.5 fF and
+141 ps longer at 175 fF), which is what capacitance on the inner nodes rather than on Q gives.
+
+Setup and hold at the middle grid point, in ps:
+
+| cell | pin | timing_type | rise: criterion | pass-fail | written | fall: criterion | pass-fail | written |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| dfxtp_4 | D | setup_rising | pushout | 79.5 | 99.2 | pushout | 212.2 | 224.2 |
+| dfxtp_4 | D | hold_rising | pushout | -71.2 | -68.5 | pushout | -184.7 | -145.0 |
+| dfrtp_1 | D | setup_rising | pushout | 84.4 | 105.6 | pushout | 210.4 | 224.4 |
+| dfrtp_1 | D | hold_rising | pushout | -78.7 | -75.0 | pushout | -165.4 | -125.1 |
+| sdfxtp_2 | D | setup_rising | pushout | 159.5 | 182.5 | pushout | 285.6 | 298.6 |
+| sdfxtp_2 | D | hold_rising | pushout | -152.1 | -149.1 | pushout | -254.6 | -202.6 |
+| sdfxtp_2 | SCD | setup_rising | pushout | 182.9 | 203.9 | pushout | 331.3 | 345.3 |
+| sdfxtp_2 | SCD | hold_rising | pushout | -175.5 | -173.5 | pushout | -292.9 | -234.9 |
+| sdfxtp_2 | SCE | setup_rising | pushout | 237.0 | 250.0 | pushout | 296.2 | 316.2 |
+| sdfxtp_2 | SCE | hold_rising | pushout | -168.7 | -156.0 | pushout | -239.8 | -187.8 |
+| edfxtp_1 | D | setup_rising | pushout | 201.8 | 203.5 | pushout | 333.0 | 395.0 |
+| edfxtp_1 | D | hold_rising | pushout | -190.7 | -185.7 | pushout | -313.0 | -304.0 |
+| edfxtp_1 | DE | setup_rising | pushout | 247.7 | 309.7 | glitch | 305.1 | 305.1 |
+| edfxtp_1 | DE | hold_rising | glitch | -181.8 | -181.8 | pushout | -303.8 | -297.1 |
+| dlxtp_1 | D | setup_falling | pushout | 148.9 | 168.9 | pushout | 8.2 | 14.2 |
+| dlxtp_1 | D | hold_falling | glitch | -148.9 | -145.9 | glitch | -8.2 | -8.2 |
+| dlclkp_1 | GATE | setup_rising | pushout | 114.8 | 207.6 | glitch | 204.9 | 260.9 |
+| dlclkp_1 | GATE | hold_rising | glitch | -114.8 | -114.8 | pushout | -204.9 | -204.9 |
+
+Three features of the new cells stand out.
+
+- The two stored levels of a select or enable pin differ by tens of picoseconds. sdfxtp_2 SCE
+  rising setup at 10 ps edges is 74.7 ps storing 1 and 172.7 ps storing 0 in the plain run, as the
+  design review found, and edfxtp_1 DE rising setup at the middle point is 183.8 ps storing 1 and
+  309.7 ps storing 0 in the extracted run. The larger is written.
+- The pushout of dlclkp_1 GATE rising setup lies 93 ps beyond its pass-fail point at the middle
+  point. GCLK rises only once the latch has passed GATE to the AND stage, so a late GATE delays
+  GCLK itself, and 10 % of a 200 ps CLK to GCLK delay allows little of it.
+- For the latch and the clock gate, the pass-fail hold of a data edge is the negative of its
+  pass-fail setup to the last written digit (dlxtp_1 D rise: 148.9 ps and -148.9 ps). Both mark the
+  one instant at which that edge is still caught or no longer. The glitch bound of the `still`
+  holds adds at most 3.8 ps to it over the whole table, because the output of a closed latch hardly
+  moves.
+- The glitch bound matters for the `still` setup of the clock gate. With GATE falling shortly
+  before CLK rises, GCLK ends low but first pulses part way up, so dlclkp_1 GATE fall setup is up
+  to 70.8 ps above its pass-fail point in the extracted run (56 ps at the middle point).
 
 The extracted netlist turns the slow-clock trend of the plain one around. For dfrtp_1 D at 10 ps
 data, the rise_constraint of setup goes from 76.8 ps to 1.8 ps and -3.9 ps as the clock transition
@@ -262,13 +312,17 @@ Measured on this machine (8 cores) from an empty cache.
 | --- | --- | --- |
 | characterisation of dfxtp_4 and dfrtp_1 at tt-nominal-plain (32 decks) | 2 min 3 s (run 20261219T212347Z-43a37ef4b551), 2 min 16 s (run 20261219T213343Z-ad6db5d5fc33) | 9 min |
 | the same at tt-nominal (32 decks) | 3 min 29 s (run 20261219T223833Z-ee35aab84158, 23 min 25 s of CPU) | 12 min |
+| sdfxtp_2, edfxtp_1, dlxtp_1 and dlclkp_1 at tt-nominal-plain (124 decks, dfxtp_4 and dfrtp_1 from the cache) | 14 min 14 s (run 20261219T234222Z-e428bcdaaf4c) | under 57 min |
+| the same at tt-nominal (124 decks) | 16 min 6 s (run 20261219T235641Z-e428bcdaaf4c) | under 65 min |
 | extraction and LVS of the six cells | 6.2 s, the median of 5 whole-process runs at commit ee35aab (one core) | 6 s |
 | signoff run signoff/seq-plain.toml, whole, after run 20261219T213343Z-ad6db5d5fc33 | 55 s, of which the fault build takes 46 s (6 decks) | 3 min |
 | signoff run signoff/seq-extracted.toml, whole, on the libraries of run 20261219T223833Z-ee35aab84158 | 13 s | 1 min |
 | unit tests (310) at commit 104049d | 46 s | 2 min |
 | .ci/run from a fresh clone with an empty HOME | 3 min 57 s at commit a25c960850fb (20 min 20 s of CPU); 9 min 32 s at commit 104049d (54 min 8 s of CPU) | 28 min |
 
-The 2-core figures scale the CPU time. The characterisation used 15 min 18 s and 16 min 59 s of
+The 2-core figures scale the CPU time. The CPU time of the two runs of the new cells was not
+recorded, so their 2-core figures are four times the wall time, a bound that assumes all eight
+cores busy throughout. The characterisation used 15 min 18 s and 16 min 59 s of
 CPU, about 8.5 minutes of work for two cores, plus the tail of the longest row decks. The fault
 build reruns only the six setup decks of dfrtp_1, because cache keys name files under the project
 root relative to it, so signoff's copy of the project finds the entries of the original.
