@@ -256,7 +256,8 @@ the plan.
        pushed out to 351.6 ps where signoff's own run gave 325.7 ps, and signoff's arcs check
        failed (libraries of run 20261220T001338Z-5e98eb62ffa8).
      - high
-     - D settles 1 ns before each measured clock edge (DATA_LEAD in decks.py). A probe of the same
-       point then gave 324.6 ps. dfxtp_4 and dfrtp_1 were characterised again with it.
+     - D settles 1 ns before each measured clock edge (DATA_LEAD in decks.py). The same point is
+       324.6 ps in run 20261220T001835Z-f3c74678e5b0, and signoff's arcs check passes. The clock-to-Q
+       tables of dfxtp_4 and dfrtp_1 moved by under 1 ps with it.
      - tests/test_plans.py reads the data and clock crossings of every point of the dfxtp_4 and
        edfxtp_1 decks, and fails on the old stimulus.

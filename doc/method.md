@@ -97,6 +97,12 @@ there 0.1 ns after the clock falls. For edfxtp_1 DE with D high and Q low, the i
 runs with D low and DE high, and D rises after it. The latch is open from the initialising edge to
 the measured one, so Q follows D throughout.
 
+The clock gate carries clock_gating_integrated_cell "latch_posedge", clock_gate_clock_pin on CLK,
+clock_gate_enable_pin on GATE, and clock_gate_out_pin and state_function on GCLK, with the
+statetable and the internal pin M0. tests/test_sta_gating.py times a dlclkp_1 gating a dfxtp_4 with
+OpenSTA (tcl/sta/clock_gate.tcl) on both tt libraries, where GATE is reported as a clock gating-check
+endpoint for setup and hold, and a copy without those attributes as a flip-flop endpoint.
+
 SCE and DE run in both side states, one deck each, and the larger value of the two is written at
 every entry, because the cell must work storing either level. The results keep both with the
 level each stores, and the report shows both.
@@ -113,7 +119,7 @@ every CI run.
 An ideal latch (tests/cases/ideal_latch.spice) does the same for the falling GATE edge and the D
 to Q pushout: the sampler's master and comparator with a 500 ps RC from the comparator to Q, so D to
 Q is positive for a slow data edge. Its setup and hold pass-fail and its glitch bound share the
-sampler's closed form, and its pushout adds the RC. At the decks' own 10 ps step, rising data at a
+sampler's closed form, and its pushout adds the RC. In tests/test_ideal_sampler.py at the decks' own 10 ps step, rising data at a
 0.5 ns edge comes out 1.1 ps late in pass-fail and in the hold of the same edge, because the ideal
 switch opens between two steps of a 10 ps master. At a 1 ps step every result of the latch lies
 within 1 ps. The test keeps the two 10 ps cases as expected failures.
