@@ -1,4 +1,3 @@
-# OpenSTA: a dlclkp_1 gating the clock of a dfxtp_4, with the gating checks on GATE reported
 foreach library $env(ETALON_LIBERTY) {
   read_liberty $library
 }
