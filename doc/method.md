@@ -324,7 +324,8 @@ Measured on this machine (8 cores) from an empty cache.
 | signoff run signoff/seq-plain.toml, whole, after run 20261219T213343Z-ad6db5d5fc33 | 55 s, of which the fault build takes 46 s (6 decks) | 3 min |
 | signoff run signoff/seq-extracted.toml, whole, on the libraries of run 20261219T223833Z-ee35aab84158 | 13 s | 1 min |
 | unit tests (310) at commit 104049d | 46 s | 2 min |
-| .ci/run from a fresh clone with an empty HOME | 3 min 57 s at commit a25c960850fb (20 min 20 s of CPU); 9 min 32 s at commit 104049d (54 min 8 s of CPU) | 28 min |
+| unit tests (422 and 8 expected failures) at commit f127d33 | 47 s (1 min 6 s of CPU) | 1 min |
+| .ci/run from a fresh clone with an empty HOME | 3 min 57 s at commit a25c960850fb (20 min 20 s of CPU); 9 min 32 s at commit 104049d (54 min 8 s of CPU); 7 min 15 s at commit f127d33, with the sample dfrtp_1 and dlclkp_1 (38 min 35 s of CPU) | 20 min |
 
 The 2-core figures scale the CPU time. The CPU time of the two runs of the new cells was not
 recorded, so their 2-core figures are four times the wall time, a bound that assumes all eight
