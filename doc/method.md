@@ -103,6 +103,11 @@ statetable and the internal pin M0. tests/test_sta_gating.py times a dlclkp_1 ga
 OpenSTA (tcl/sta/clock_gate.tcl) on both tt libraries, where GATE is reported as a clock gating-check
 endpoint for setup and hold, and a copy without those attributes as a flip-flop endpoint.
 
+The clock-to-Q of sdfxtp_2 is measured through D with SCE low. A probe through SCD with SCE high,
+at commit 0ce2f04 and not kept as a run, gave delays within 0.15 ps and transitions within 0.6 ps
+of it at every grid point of both tt configs, so the D path stands for the slowest side state that
+signoff asks for.
+
 SCE and DE run in both side states, one deck each, and the larger value of the two is written at
 every entry, because the cell must work storing either level. The results keep both with the
 level each stores, and the report shows both.
@@ -134,7 +139,12 @@ misses.
 | --- | --- | --- | --- | --- |
 | dfrtp_1 | rising_edge (CLK to Q) | kit points 1, 4, 5, 6, 7 | kit points 1, 4, 7 | signoff's between-points run missed by 9.8 % at 811 ps and 4.9 fF with three points (run 20261219T210147Z-none) |
 | dfxtp_4 | rising_edge | kit points 1, 4, 7 | kit points 1, 4, 7 | |
-| both | setup_rising, hold_rising | 0.01, 0.5, 1.5 ns | 0.01, 0.5, 1.5 ns | |
+| sdfxtp_2, edfxtp_1 | rising_edge | kit points 1, 4, 5, 6, 7 | kit points 1, 4, 7 | signoff's between-points run at 811 ps missed by 10.8 % on both (libraries of run 20261219T234222Z-e428bcdaaf4c) |
+| dlxtp_1 | rising_edge (GATE to Q), combinational (D to Q) | kit points 1, 4, 5, 6, 7 | kit points 1, 4, 7 | missed by 7.8 % and 7.7 % at 811 ps (same libraries) |
+| dlclkp_1 | combinational (CLK to GCLK) | kit points 1, 4, 5, 6, 7 | kit points 1, 4, 7 | missed by 16.6 % (cell_rise) and 12.6 % (cell_fall) at 811 ps (same libraries) |
+| all six | setup and hold, rising or falling | 0.01, 0.5, 1.5 ns | 0.01, 0.5, 1.5 ns | |
+
+With the five kit points every between-points item of signoff passes on both tt libraries.
 
 Two rules are set for the unseen-point gate, which is not built yet: an unseen point goes in the
 middle of every interval of both axes along the edge rows and columns, with one interior point, and
