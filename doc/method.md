@@ -299,12 +299,13 @@ Setup and hold at the middle grid point, in ps:
 Three features of the new cells stand out.
 
 - The two stored levels of a select or enable pin differ by tens of picoseconds. sdfxtp_2 SCE
-  rising setup at 10 ps edges is 74.7 ps storing 1 and 172.7 ps storing 0 in the plain run, as the
+  rising setup at 10 ps edges is 74.7 ps storing 1 and 172.7 ps storing 0 in plain run 20261220T001811Z-f3c74678e5b0, as the
   design review found, and edfxtp_1 DE rising setup at the middle point is 183.8 ps storing 1 and
   309.7 ps storing 0 in the extracted run. The larger is written.
 - The pushout of dlclkp_1 GATE rising setup lies 93 ps beyond its pass-fail point at the middle
   point. GCLK rises only once the latch has passed GATE to the AND stage, so a late GATE delays
-  GCLK itself, and 10 % of a 200 ps CLK to GCLK delay allows little of it.
+  GCLK itself, and 10 % of a 200 ps CLK to GCLK delay allows little of it. This is a reading
+  of the figures, not a simulation of the cell's inner nodes.
 - For the latch and the clock gate, the pass-fail hold of a data edge is the negative of its
   pass-fail setup to the last written digit (dlxtp_1 D rise: 148.9 ps and -148.9 ps). Both mark the
   one instant at which that edge is still caught or no longer. The glitch bound of the `still`
