@@ -26,14 +26,19 @@ def constraint_log(*lines):
     return "\n".join(["Circuit: * etalon-drift setup_rising", *lines, ""])
 
 
-GOOD_CONSTRAINT = constraint_log(step(0), point(0), step(1), point(1, "-6e-11", "-6e-11", "3.1e-10"))
+GOOD_CONSTRAINT = constraint_log(step(0), point(0), step(1), step(1), step(1), point(1, "-6e-11", "-6e-11", "3.1e-10"))
 
 
 def test_constraint_good():
     points, steps = parse_constraint("unit", GOOD_CONSTRAINT, 2, WIDE)
-    assert steps == 2
-    assert points == [{"pass_fail": -5e-11, "second": -4e-11, "relaxed_delay": 3e-10},
-                      {"pass_fail": -6e-11, "second": -6e-11, "relaxed_delay": 3.1e-10}]
+    assert steps == 4
+    assert points == [{"pass_fail": -5e-11, "second": -4e-11, "relaxed_delay": 3e-10, "transients": 1},
+                      {"pass_fail": -6e-11, "second": -6e-11, "relaxed_delay": 3.1e-10, "transients": 3}]
+
+
+def test_point_without_a_step_fails():
+    with pytest.raises(UnitError, match="without a step"):
+        parse_constraint("unit", constraint_log(step(0), point(0), point(1), step(2), point(2)), 3, WIDE)
 
 
 @pytest.mark.parametrize("pass_fail, second", [

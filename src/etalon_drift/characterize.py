@@ -8,11 +8,13 @@ import time
 from pathlib import Path
 
 from . import decks
+from . import grids as grids_file
 from .cache import write_atomic
 from .cells import ROOT, load_cell
 from .errors import InputError, UnitError
 from .extract import checked_netlist, read_records
 from .runner import ngspice_version, run_units
+from .unseen import judge, unseen_points
 
 SECONDS_PER_NS = 1e-9
 FARADS_PER_PF = 1e-12
@@ -79,8 +81,10 @@ def plain_netlist(kit, cell_name, build):
     return path, subckt.ports
 
 
-def build_units(kit, config, cell, build, arc_label=None, point=None, netlist=None, ports=None):
-    """Every deck of one cell at one config, or of one table and point when selected."""
+def build_units(kit, config, cell, build, arc_label=None, point=None, netlist=None, ports=None, refined=None):
+    """Every deck of one cell at one config with the unseen points of its constraint tables, or of one
+    table and point when selected."""
+    refined = {} if refined is None else refined
     lib = kit.reference_liberty(config) if _has_reference(kit, config) else kit.typical_liberty()
     header = kit.header(lib)
     if netlist is None and config.netlist == "plain":
@@ -100,26 +104,27 @@ def build_units(kit, config, cell, build, arc_label=None, point=None, netlist=No
         arcs = [cell.arc(":".join(parts[:2]))]
         table = parts[2] if len(parts) == 3 else None
 
+    if table is not None and table not in grids_file.TABLES:
+        raise InputError(f"--arc {arc_label}: {table} is not rise_constraint or fall_constraint")
     units, grids = [], {}
     for arc in arcs:
         index_1, index_2 = arc_grid(kit, lib, cell, arc)
         grids[arc.label] = (index_1, index_2)
-        rows = columns = None
-        if point is not None:
-            i, j = point
-            if not (0 <= i < len(index_1) and 0 <= j < len(index_2)):
-                raise InputError(f"--point {i},{j} is outside the {len(index_1)} by {len(index_2)} grid "
-                                 f"of {arc.label}")
-            rows, columns = [i], [j]
         if arc.is_constraint:
             load = constraint_load(kit, lib, cell, arc)
-            made = decks.constraint_units(bench, cell, arc, index_1, index_2, load, rows=rows, points=columns)
-            if table is not None:
-                if table not in ("rise_constraint", "fall_constraint"):
-                    raise InputError(f"--arc {arc_label}: {table} is not rise_constraint or fall_constraint")
-                made = [unit for unit in made if unit.meta["table"] == table]
-            units += made
+            for name, data_rising in (("rise_constraint", True), ("fall_constraint", False)):
+                if table is not None and table != name:
+                    continue
+                table_1, table_2 = grids_file.table_grid(refined, cell, arc, name, index_1, index_2)
+                grids[(arc.label, name)] = (table_1, table_2)
+                rows, columns = _selected(point, table_1, table_2, f"{arc.label} {name}")
+                units += decks.constraint_units(bench, cell, arc, table_1, table_2, load, rows=rows,
+                                                points=columns, data_edges=(data_rising,))
+                if point is None:
+                    located = [(x1, x2) for x1, x2, _ in unseen_points(table_1, table_2)]
+                    units += decks.unseen_units(bench, cell, arc, table_1, load, data_rising, located)
         else:
+            rows, columns = _selected(point, index_1, index_2, arc.label)
             slews = index_1 if rows is None else [index_1[i] for i in rows]
             loads = index_2 if columns is None else [index_2[j] for j in columns]
             units.append(decks.delay_unit(bench, cell, arc, slews, loads, fastest=min(index_1)))
@@ -131,6 +136,15 @@ def build_units(kit, config, cell, build, arc_label=None, point=None, netlist=No
             unit = decks.capacitance_unit(bench, cell, pin, slew, state)
             units.append(unit)
     return units, grids, lib
+
+
+def _selected(point, index_1, index_2, where):
+    if point is None:
+        return None, None
+    i, j = point
+    if not (0 <= i < len(index_1) and 0 <= j < len(index_2)):
+        raise InputError(f"--point {i},{j} is outside the {len(index_1)} by {len(index_2)} grid of {where}")
+    return [i], [j]
 
 
 def _has_reference(kit, config):
@@ -168,8 +182,10 @@ def assemble(cell, units, values, grids, keys):
             record["timing_sense"] = arc.timing_sense
         if arc.is_constraint:
             record.update({"output": arc.output, "event": dict(arc.event), "criterion": {},
-                           "delay_from": {}, "pass_fail": {}, "relaxed_delay": {}})
-            per_state = [{"state": dict(state), "stores": {}, "tables": {}, "pass_fail": {}, "relaxed_delay": {}}
+                           "delay_from": {}, "pass_fail": {}, "relaxed_delay": {}, "grids": {},
+                           "unseen": {}, "transients": {}})
+            per_state = [{"state": dict(state), "stores": {}, "tables": {}, "pass_fail": {}, "relaxed_delay": {},
+                          "transients": {}, "unseen": {}}
                          for state in arc.states]
         for unit in units:
             if unit.meta.get("arc") != arc.label:
@@ -183,19 +199,28 @@ def assemble(cell, units, values, grids, keys):
                         i = index_1.index(slews[number // len(loads)])
                         j = index_2.index(loads[number % len(loads)])
                         grid[i][j] = point[table] / SECONDS_PER_NS
+            elif unit.meta.get("unseen"):
+                target = per_state[unit.meta["state"] or 0]["unseen"].setdefault(unit.meta["table"], {})
+                for data_slew, point in zip(unit.meta["data_slews"], result["points"]):
+                    target[(unit.meta["related_slew"], data_slew)] = point["second"] / SECONDS_PER_NS
             else:
                 table = unit.meta["table"]
                 row = unit.meta["row"]
+                table_1, table_2 = grids.get((arc.label, table), grids[arc.label])
+                record["grids"][table] = {"index_1": table_1, "index_2": table_2}
                 record["load"] = unit.meta["load"]
                 record["criterion"][table] = unit.meta["criterion"]
                 record["delay_from"][table] = unit.meta["delay_from"]
                 target = per_state[unit.meta["state"] or 0]
                 target["stores"][table] = unit.meta["stores"]
                 for name, field in (("tables", "second"), ("pass_fail", "pass_fail"),
-                                    ("relaxed_delay", "relaxed_delay")):
-                    grid = target[name].setdefault(table, _empty(index_1, index_2))
+                                    ("relaxed_delay", "relaxed_delay"), ("transients", "transients")):
+                    grid = target[name].setdefault(table, _empty(table_1, table_2))
                     for column, point in zip(unit.meta["columns"], result["points"]):
-                        grid[row][column] = point[field] / SECONDS_PER_NS
+                        value = point.get(field)
+                        if field != "transients" and value is not None:
+                            value /= SECONDS_PER_NS
+                        grid[row][column] = value
         if arc.is_constraint:
             # every side state must hold, so each entry takes the larger value of the states
             for name in ("tables", "pass_fail"):
@@ -205,6 +230,14 @@ def assemble(cell, units, values, grids, keys):
                         grid = larger(grid, other[name][table])
                     record[name][table] = grid
             record["relaxed_delay"] = per_state[0]["relaxed_delay"]
+            record["transients"] = {table: [state["transients"][table] for state in per_state]
+                                    for table in per_state[0]["transients"]}
+            for table in record["tables"]:
+                ran = any(table in state["unseen"] for state in per_state)
+                grid = grids.get((arc.label, table), grids[arc.label])
+                record["unseen"][table] = _judge_table(record, per_state, table, grid) if ran else None
+            for state in per_state:
+                del state["transients"], state["unseen"]
             if len(per_state) > 1:
                 record["states"] = per_state
                 record["relaxed_delay"] = {}
@@ -217,6 +250,17 @@ def assemble(cell, units, values, grids, keys):
             pins[unit.meta["pin"]] = {key: result[key] / FARADS_PER_PF for key in result}
     return {"cell": cell.name, "arcs": arcs, "pins": pins,
             "unit_keys": {unit.name: keys[unit.name] for unit in units}}
+
+
+def _judge_table(record, per_state, table, grid):
+    """Unseen points of one written table; every side state must have run each point."""
+    index_1, index_2 = grid
+    direct = []
+    for x1, x2, axis in unseen_points(index_1, index_2):
+        values = [state["unseen"].get(table, {}).get((x1, x2)) for state in per_state]
+        value = None if any(value is None for value in values) else max(values)
+        direct.append((x1, x2, axis, value))
+    return judge(index_1, index_2, record["tables"][table], direct)
 
 
 def _empty(index_1, index_2):
@@ -269,11 +313,14 @@ def characterize(kit, config, cell_names, build, jobs=None, arc_label=None, poin
     cells = [load_cell(name, root) for name in cell_names]
     if arc_label is not None and len(cells) != 1:
         raise InputError("--arc selects a table of one cell; give a cell list of one cell")
+    refined = grids_file.load(config.name, root)
+    grids_file.check_names(refined, cells)
     run_id, commit, dirty, folder = _claim_run(build, config.name, root)
     try:
         all_units, plans = [], []
         for cell in cells:
-            units, grids, lib = build_units(kit, config, cell, build, arc_label=arc_label, point=point)
+            units, grids, lib = build_units(kit, config, cell, build, arc_label=arc_label, point=point,
+                                            refined=refined)
             all_units += units
             plans.append((cell, units, grids, lib, netlist_record(units)))
 

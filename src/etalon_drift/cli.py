@@ -40,8 +40,37 @@ def command_liberty(args):
     from .liberty import write_libraries
     kit = Kit()
     config = load_config(args.config, kit)
-    for path in write_libraries(kit, config, args.build, args.output):
+    written, left_out = write_libraries(kit, config, args.build, args.output)
+    for path in written:
         print(f"wrote {path}")
+    for name, miss in left_out:
+        print(f"left out {name} at {config.name}: {miss}")
+
+
+def command_refine(args):
+    import json
+    from . import grids
+    from .liberty import latest_run
+    from .unseen import refine_run
+    kit = Kit()
+    config = load_config(args.config, kit)
+    folder, run = latest_run(args.build, config.name)
+    results = [json.loads((folder / f"{name}.json").read_text()) for name in run["cells"]]
+    found = grids.load(config.name)
+    changes, capped = refine_run(results, run["run_id"], found)
+    for (cell, arc, table), old, new, worst in changes:
+        axes = [f"{axis} gains {', '.join(f'{value:g}' for value in sorted(set(new[n]) - set(old[axis])))}"
+                for n, axis in enumerate(("index_1", "index_2")) if new[n] != old[axis]]
+        print(f"{cell} {arc} {table}: {abs(worst['error']) * 1000:.2f} ps at {worst['index_1']:g}, "
+              f"{worst['index_2']:g} ns; {'; '.join(axes)}")
+    for (cell, arc, table), worst in capped:
+        print(f"{cell} {arc} {table}: {abs(worst['error']) * 1000:.2f} ps at {worst['index_1']:g}, "
+              f"{worst['index_2']:g} ns, and the grid is at its cap")
+    if changes:
+        grids.save(config.name, found)
+        print(f"wrote {grids.path_of(config.name)} from run {run['run_id']}")
+    elif not capped:
+        print(f"every table of run {run['run_id']} holds its unseen points")
 
 
 def command_report(args):
@@ -81,6 +110,10 @@ def main(argv=None):
     liberty.add_argument("--config", required=True)
     liberty.add_argument("-o", "--output", type=Path, required=True)
     liberty.set_defaults(handler=command_liberty)
+
+    refine = commands.add_parser("refine", help="add grid points where the latest run's unseen points miss")
+    refine.add_argument("--config", required=True)
+    refine.set_defaults(handler=command_refine)
 
     report = commands.add_parser("report", help="every arc of a plain and an extracted run side by side, as Markdown")
     report.add_argument("--plain", required=True)

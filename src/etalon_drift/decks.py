@@ -347,10 +347,11 @@ def _delay_measures(arc, output, events, levels):
 
 # CONSTRAINT
 
-def constraint_units(bench, cell, arc, related_slews, data_slews, load, rows=None, points=None):
+def constraint_units(bench, cell, arc, related_slews, data_slews, load, rows=None, points=None,
+                     data_edges=(True, False)):
     """One deck a data edge, side state and row: a fixed related-pin transition over the data transitions."""
     units = []
-    for data_rising in (True, False):
+    for data_rising in data_edges:
         for number, state in enumerate(arc.states):
             for row, related_slew in enumerate(related_slews):
                 if rows is not None and row not in rows:
@@ -360,6 +361,22 @@ def constraint_units(bench, cell, arc, related_slews, data_slews, load, rows=Non
                                               [data_slews[j] for j in columns], columns,
                                               load, data_rising, points is not None,
                                               number if len(arc.states) > 1 else None, state))
+    return units
+
+
+def unseen_units(bench, cell, arc, related_slews, load, data_rising, points):
+    """Direct runs at points off a table's grid, one deck a side state and related-pin transition."""
+    by_related = {}
+    for related_slew, data_slew in points:
+        by_related.setdefault(related_slew, set()).add(data_slew)
+    units = []
+    for number, state in enumerate(arc.states):
+        for tag, related_slew in enumerate(sorted(by_related)):
+            data_slews = sorted(by_related[related_slew])
+            units.append(_constraint_unit(bench, cell, arc, related_slews, None, related_slew, data_slews,
+                                          list(range(len(data_slews))), load, data_rising, False,
+                                          number if len(arc.states) > 1 else None, state,
+                                          tag=f"unseen{tag}"))
     return units
 
 
@@ -430,7 +447,7 @@ def _initialising_levels(cell, wanted, stored):
 
 
 def _constraint_unit(bench, cell, arc, related_slews, row, related_slew, data_slews, columns, load,
-                     data_rising, selected, state_number, state):
+                     data_rising, selected, state_number, state, tag=None):
     levels = bench.levels
     vdd = levels.vdd
     clock = cell.clock
@@ -508,7 +525,7 @@ def _constraint_unit(bench, cell, arc, related_slews, row, related_slew, data_sl
 
     values.update({
         "kind": kind, "pin": arc.pin, "data_edge": edge,
-        "related_pin": arc.related_pin, "clock_edge": clock_edge, "row": row,
+        "related_pin": arc.related_pin, "clock_edge": clock_edge, "row": row if tag is None else tag,
         "supplies": bench.supplies(),
         "sources": source_lines(waves, dc),
         "output": arc.output.lower(), "load": spice_number(load * 1e-12),
@@ -529,12 +546,12 @@ def _constraint_unit(bench, cell, arc, related_slews, row, related_slew, data_sl
     name = f"{cell.name}.{arc.pin}.{arc.timing_type}.{edge}"
     if state_number is not None:
         name += f".state{state_number}"
-    name += f".row{row}"
+    name += f".row{row}" if tag is None else f".{tag}"
     if selected:
         name += ".point" + "_".join(map(str, columns))
     return Unit(name=name, cell=cell.name, kind="constraint",
                 deck=deck, options_line=values["options_line"], includes=bench.includes(),
-                meta={"arc": arc.label, "table": f"{edge}_constraint", "row": row,
+                meta={"arc": arc.label, "table": f"{edge}_constraint", "row": row, "unseen": tag is not None,
                       "columns": columns, "related_slew": related_slew, "data_slews": list(data_slews),
                       "wide": [wide_lo, wide_hi], "t_stop": t_stop, "load": load,
                       "criterion": "glitch" if still else "pushout",

@@ -138,8 +138,9 @@ def cell_library(result, run, header, config, cell, area, generator="etalon-drif
             raise InputError(f"run {run['run_id']}: {cell.name} has no pin {arc['pin']} for a "
                              f"{arc['timing_type']} arc")
         kind = arc_kind(arc, cell, run)
-        name = template_name(kind, len(arc["index_1"]), len(arc["index_2"]))
-        templates[name] = kind
+        for table in (CONSTRAINT_ORDER if kind == "constraint" else DELAY_ORDER[:1]):
+            index_1, index_2 = table_grid(arc, table)
+            templates[template_name(kind, len(index_1), len(index_2))] = kind
     for name in sorted(templates):
         kind = templates[name]
         rows, columns = (int(part) for part in name.split("_")[-1].split("x"))
@@ -234,7 +235,6 @@ def cell_library(result, run, header, config, cell, area, generator="etalon-drif
                                  f"internal pin {pin_name}")
             kind = arc_kind(arc, cell, run)
             constraint = kind == "constraint"
-            template = template_name(kind, len(arc["index_1"]), len(arc["index_2"]))
             writer.open("timing ()")
             writer.attribute("related_pin", arc["related_pin"], quote=True)
             if "timing_sense" in arc:
@@ -249,7 +249,9 @@ def cell_library(result, run, header, config, cell, area, generator="etalon-drif
                 raise InputError(f"run {run['run_id']}: {cell.name} {arc['pin']} {arc['timing_type']} has tables "
                                  f"{', '.join(sorted(arc['tables']))}, expected {', '.join(expected)}")
             for table in expected:
-                writer.table(table, template, arc["index_1"], arc["index_2"], arc["tables"][table])
+                index_1, index_2 = table_grid(arc, table)
+                writer.table(table, template_name(kind, len(index_1), len(index_2)), index_1, index_2,
+                             arc["tables"][table])
             writer.close()
         writer.close()
     writer.close()
@@ -257,11 +259,61 @@ def cell_library(result, run, header, config, cell, area, generator="etalon-drif
     return writer.text()
 
 
+def table_grid(arc, table):
+    """A table's own index values; constraint tables may hold more points than their arc's kit grid."""
+    grid = arc.get("grids", {}).get(table)
+    if grid is None:
+        return arc["index_1"], arc["index_2"]
+    return grid["index_1"], grid["index_2"]
+
+
+def unseen_miss(result, run):
+    """None when every constraint table holds its unseen points, else the worst miss in words.
+
+    A table whose direct runs are missing cannot be judged, and stops the library."""
+    worst = None
+    for arc in result["arcs"]:
+        if arc["timing_type"] not in CONSTRAINT_TYPES:
+            continue
+        for table in CONSTRAINT_ORDER:
+            judged = arc.get("unseen", {}).get(table)
+            where = f"{result['cell']} {arc['pin']} {arc['timing_type']} {table}"
+            if not isinstance(judged, dict) or judged.get("missing") or judged.get("worst") is None:
+                raise InputError(f"run {run['run_id']}: {where} has no complete set of unseen-point runs")
+            point = judged["worst"]
+            if judged["passed"]:
+                continue
+            if worst is None or abs(point["error"]) > abs(worst[1]["error"]):
+                worst = (where, point, judged["bound"])
+    if worst is None:
+        return None
+    where, point, bound = worst
+    return (f"unseen points: {where} is {abs(point['error']) * 1000:.2f} ps off a direct run at "
+            f"{point['index_1']:g} ns, {point['index_2']:g} ns, past {bound * 1000:g} ps (run {run['run_id']})")
+
+
+def check_grids(result, run, refined, cell):
+    """The run's constraint grids are those of the grids file, so a library is never written on a stale grid."""
+    for arc in result["arcs"]:
+        if arc["timing_type"] not in CONSTRAINT_TYPES:
+            continue
+        label = f"{arc['pin']}:{arc['timing_type']}"
+        for table in CONSTRAINT_ORDER:
+            entry = refined.get((cell.name, label, table))
+            expected = (arc["index_1"], arc["index_2"]) if entry is None else (entry["index_1"], entry["index_2"])
+            if tuple(table_grid(arc, table)) != tuple(expected):
+                raise InputError(f"run {run['run_id']}: {cell.name} {label} {table} ran on another grid than "
+                                 "the grids file gives; run the config again")
+
+
 def write_libraries(kit, config, build, out_dir, cells=None, root=ROOT):
-    """Write OUT/<config>/<cell>.lib for every cell of the config's latest complete run."""
+    """Write OUT/<config>/<cell>.lib for every cell of the config's latest complete run whose unseen
+    points hold; return the files written and the cells left out with their miss."""
+    from . import grids as grids_file
     folder, run = latest_run(build, config.name)
     names = cells or run["cells"]
-    written = []
+    refined = grids_file.load(config.name, root)
+    written, left_out = [], []
     for name in names:
         path = folder / f"{name}.json"
         if not path.is_file():
@@ -272,8 +324,14 @@ def write_libraries(kit, config, build, out_dir, cells=None, root=ROOT):
         header = kit.header(kit.reference_liberty(config))
         cell = load_cell(name, root)
         width, height = kit.lef_size(name)
-        text = cell_library(result, run, header, config, cell, width * height)
+        check_grids(result, run, refined, cell)
         target = Path(out_dir) / config.name / f"{name}.lib"
+        miss = unseen_miss(result, run)
+        if miss is not None:
+            target.unlink(missing_ok=True)
+            left_out.append((name, miss))
+            continue
+        text = cell_library(result, run, header, config, cell, width * height)
         write_atomic(target, text)
         written.append(target)
-    return written
+    return written, left_out

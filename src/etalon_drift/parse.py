@@ -69,10 +69,11 @@ def _check_step_end(unit, line, fields):
 
 
 def parse_constraint(unit, text, points, wide, edge=True):
-    """Per point: the pass-fail and second-criterion results and the relaxed delay, in seconds."""
+    """Per point: the pass-fail and second-criterion results, the relaxed delay in seconds and the transients run."""
     check_log(unit, text)
     results = {}
     steps = 0
+    per_point = {}
     wide_lo, wide_hi = wide
     for line in text.splitlines():
         if line.startswith("step "):
@@ -85,6 +86,8 @@ def parse_constraint(unit, text, points, wide, edge=True):
             if _number(unit, line, "defined", fields["defined"]) != 1:
                 raise UnitError(f"{unit}: a measurement is undefined in: {line.strip()}")
             steps += 1
+            point = _number(unit, line, "point", fields["point"])
+            per_point[point] = per_point.get(point, 0) + 1
         elif line.startswith("point "):
             fields = _fields(unit, line, ["index", "pass_fail", "second", "relaxed_delay"])
             index = _index(unit, line, fields)
@@ -106,6 +109,10 @@ def parse_constraint(unit, text, points, wide, edge=True):
     _check_points(unit, results, points)
     if steps == 0:
         raise UnitError(f"{unit}: no step was reported")
+    for index in range(points):
+        if index not in per_point:
+            raise UnitError(f"{unit}: point {index} is reported without a step")
+        results[index]["transients"] = per_point[index]
     return [results[index] for index in range(points)], steps
 
 
