@@ -6,7 +6,7 @@ PYTHON = $(VENV)/bin/python
 ETALON = $(PYTHON) -m etalon_drift.cli
 SAMPLE = tests/cases/sample.txt
 
-.PHONY: run extract lib test check sample signoff pending
+.PHONY: run extract lib test check sample signoff pending unseen refine
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -24,6 +24,14 @@ run: extract
 lib: $(VENV)/installed
 	$(ETALON) liberty --config $(CONFIG) -o build/lib
 	$(ETALON) merge build/lib/$(CONFIG) build/lib/$(CONFIG)/etalon_$(CONFIG).lib
+
+# the unseen-point verdict of the config's latest run, committed with its libraries
+unseen: $(VENV)/installed
+	$(ETALON) unseen --config $(CONFIG) -o reports/unseen-$(CONFIG).md
+
+# one round: grid points where the latest run's unseen points miss, into grids/$(CONFIG).toml
+refine: $(VENV)/installed
+	$(ETALON) refine --config $(CONFIG) $(if $(REFINE),--cells $(REFINE))
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed once before any design work (findings R1 to R12) and a second time by
 reading the plan and the specification (cases S1 to S4). Cases E1 to E4 came up while extraction
-was built, and C1 to C6 while the scan, enable, latch and clock-gate cells were built. Each row gives the failing case, how
+was built, and C1 to C6 while the scan, enable, latch and clock-gate cells were built. U1 to U12
+come from a review of the plan and the work item for unseen points, grid refinement and the fine
+sweep (issue 5), made before that part was built. Each row gives the failing case, how
 serious it is, what the design does about it, and the test or run that covers it. "Not built yet"
 means the part is not in the repository; its row in signoff/pending says so too.
 
@@ -261,3 +263,117 @@ the plan.
        tables of dfxtp_4 and dfrtp_1 moved by under 1 ps with it.
      - tests/test_plans.py reads the data and clock crossings of every point of the dfxtp_4 and
        edfxtp_1 decks, and fails on the old stimulus.
+
+Unseen points, refinement and the fine sweep
+--------------------------------------------
+
+A review of the plan and the work item for issue 5, given only those two texts, looked for cases
+where the gate could pass wrongly, fail to run or not fit its budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Unseen points in the first and last interval only leave the middle intervals of a refined
+       axis unchecked. With dfxtp_4 D setup refined to 0.01, 0.5, 1.0 and 1.5 ns, the interval
+       from 0.5 to 1.0 ns, where most of the bend lies, is never run. The middle row and column
+       of the grid are reached only by the interior point.
+     - high
+     - Unseen points lie in the middle of every interval of both axes along the edge rows and
+       columns, plus the interior point. The middle rows and columns are still reached only by the
+       interior point, as the specification places them.
+     - tests/test_unseen.py (a refined axis keeps its middle intervals). The middle rows are
+       not covered.
+   * - U2
+     - A fine sweep whose 40 ps window holds no transition would pass vacuously. With the planted
+       setup on the falling clock edge, the bisection is about 1 ns off and every step of the
+       window fails.
+     - high
+     - The judge fails a window with no transition, or with a transition more than 1 ps from the
+       bisection, and reports more than one. Each criterion has its own window when their results
+       lie more than 36 ps apart. The grid point is taken by the kit's index values (0.5 ns, 0.5 ns),
+       so a refined grid does not move it.
+     - tests/test_fine_sweep.py (no transition, two transitions, 1 ps either side). A second
+       ``[[fault]]`` of signoff/seq-plain.toml runs the dfrtp_1 sweep on the patched copy and needs
+       "fine sweep disagrees".
+   * - U3
+     - For SCE and DE the written table is the larger of two stored levels. Judging each level
+       against its own direct runs misses the error of the larger value where the two cross inside
+       an interval, and "larger" taken by magnitude picks the more negative of two holds.
+     - high
+     - Both levels share one grid per table, each unseen point runs at both levels, and the
+       numerically larger direct value is compared with the written table.
+     - tests/test_unseen.py (two states in both orders, also two negative values).
+   * - U4
+     - Grid points and direct runs are each bisected to 1 ps, so each lies up to 0.5 ps from its
+       transition, and up to 1 ps of the 2 ps bound is bisection noise.
+     - medium
+     - Kept, and stated in the method note. The bisection loop ends only when its bracket is at most
+       1 ps wide, and its step bound is computed after the bracket is found, so a widened bracket
+       still ends at 1 ps.
+     - tests/test_ideal_sampler.py holds the bisection within 1 ps of the closed form. The noise is
+       not measured separately.
+   * - U5
+     - Refinement has no stop rule, and a step in a table (two neighbouring points locking onto
+       different transitions) would never reach 2 ps.
+     - high
+     - One refinement round is one call of ``etalon-drift refine``, and rounds are counted by the
+       caller. An axis stops at 12 points, where the table stays a miss and its cell is left out.
+       "Kit index values" are the kit's own values of that constraint table.
+     - tests/test_unseen.py (a grid at its cap stays a miss, a table that holds gains no points).
+   * - U6
+     - A missing direct run could lower the worst error or read as 0 ps, and ``liberty`` could judge
+       an older run that used another grid.
+     - high
+     - The expected points are derived from each table's grid, and a table without all of them
+       stops ``liberty`` with exit 2 and is never a left-out cell. ``liberty`` refuses a run whose
+       grids differ from grids/CONFIG.toml.
+     - tests/test_unseen.py (a missing or garbled run fails the gate, a table without its runs
+       stops the library, a stale grid is refused).
+   * - U7
+     - The refined grids and the direct runs do not fit 20 minutes a tt config on 8 cores. About
+       7 points per axis and 9 unseen points per table come to 17 to 37 minutes by the plan's own
+       figures, and every round reruns whole tables.
+     - high
+     - Refinement is a step of its own whose grids are committed, and ``run`` and CI take them as
+       they are. Direct runs start from a wide bracket. The measured cost is in doc/method.md.
+     - doc/method.md, run times. The budget is missed (see there).
+   * - U8
+     - Grids that differ between configs of one corner make ``diff`` compare tables on different
+       index values, and a grid chosen afresh in CI would differ from the committed one.
+     - medium
+     - Grids are kept per config in grids/CONFIG.toml, as the work item says, and CI never refines.
+       ``diff`` is not built yet (issue 6), which must compare only the index values both tables
+       hold, or refuse.
+     - Not covered until ``diff`` is built.
+   * - U9
+     - A pass region with a pocket lets the bisection settle on an inner transition, and a sweep
+       centred on it agrees.
+     - medium
+     - The sweep fails on more than one transition in its window. Nothing else looks for pockets.
+     - tests/test_fine_sweep.py (two transitions). Pockets outside the two swept points are not
+       covered.
+   * - U10
+     - A pending row's error could drift from the measured one, or name a cell that is written.
+     - medium
+     - ``etalon-drift unseen`` writes reports/unseen-CONFIG.md with each cell's verdict and miss
+       from the run that made the library, and each left-out row must carry exactly that miss.
+     - tests/test_pending.py (rows against the libraries and the committed reports).
+   * - U11
+     - The unseen-point error is measured against our own lookup, and a comparison point on the
+       diagonal of a table with equal axes would not show swapped axes.
+     - medium
+     - The lookup follows OpenSTA's table lookup and is compared with OpenSTA at four points on a
+       table whose two axes differ, inside and outside the grid.
+     - tests/test_interpolation.py (swapped axes, clamping and swapped tables each miss OpenSTA).
+   * - U12
+     - A worst error picked by sign would pass +1.5 ps against -2.5 ps.
+     - low
+     - The worst is the largest magnitude.
+     - tests/test_unseen.py (unequal errors in both orders, one negative; -2.001 ps fails).

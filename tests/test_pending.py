@@ -51,7 +51,39 @@ def test_left_out_cells_match_the_libraries(name):
             assert corner_row in found, f"corner {corner} has no library and no pending row"
             continue
         assert corner_row not in found, f"{corner_row} is pending, but {folder} exists"
+        verdicts = unseen_verdicts(ROOT / "reports" / f"unseen-{config}.md")
         for cell in cells:
             row = f"{name}:liberty:{cell}/{corner}/present"
             written = (folder / f"{cell}.lib").is_file()
             assert written != (row in found), f"{cell} at {corner}: written {written}, pending row {row in found}"
+            assert cell in verdicts, f"reports/unseen-{config}.md gives no verdict for {cell}"
+            if written:
+                assert verdicts[cell] == "written", f"{cell} is written at {corner}, but its unseen points miss"
+            else:
+                assert verdicts[cell] == f"left out: {found[row]}", \
+                    f"{row} does not give the miss of reports/unseen-{config}.md"
+
+
+def unseen_verdicts(path):
+    """Cell to verdict, from the first table of a committed unseen-point report."""
+    assert path.is_file(), f"{path} is missing"
+    verdicts = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\| (sky130_\w+) \| (written|left out: .+) \|", line)
+        if match:
+            assert match.group(1) not in verdicts, f"{path}: {match.group(1)} has two verdicts"
+            verdicts[match.group(1)] = match.group(2)
+    return verdicts
+
+
+def test_verdicts_are_read_and_garbled_ones_fail(tmp_path):
+    report = tmp_path / "unseen.md"
+    report.write_text("| cell | verdict |\n| --- | --- |\n| sky130_fd_sc_hd__dfrtp_1 | written |\n"
+                      "| sky130_fd_sc_hd__dlclkp_1 | left out: unseen points: a miss |\n")
+    assert unseen_verdicts(report) == {"sky130_fd_sc_hd__dfrtp_1": "written",
+                                       "sky130_fd_sc_hd__dlclkp_1": "left out: unseen points: a miss"}
+    report.write_text("| sky130_fd_sc_hd__dfrtp_1 | written |\n| sky130_fd_sc_hd__dfrtp_1 | written |\n")
+    with pytest.raises(AssertionError):
+        unseen_verdicts(report)
+    with pytest.raises(AssertionError):
+        unseen_verdicts(tmp_path / "nokit.md")

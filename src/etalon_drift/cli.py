@@ -55,7 +55,11 @@ def command_refine(args):
     kit = Kit()
     config = load_config(args.config, kit)
     folder, run = latest_run(args.build, config.name)
-    results = [json.loads((folder / f"{name}.json").read_text()) for name in run["cells"]]
+    names = read_cell_list(args.cells) if args.cells else run["cells"]
+    missing = [name for name in names if name not in run["cells"]]
+    if missing:
+        raise InputError(f"run {run['run_id']} has no result for {missing[0]}")
+    results = [json.loads((folder / f"{name}.json").read_text()) for name in names]
     found = grids.load(config.name)
     changes, capped = refine_run(results, run["run_id"], found)
     for (cell, arc, table), old, new, worst in changes:
@@ -80,6 +84,15 @@ def command_report(args):
     command = (f"etalon-drift report --plain {args.plain} --extracted {args.extracted} "
                f"--cells {args.cells} -o {args.output}")
     write_atomic(args.output, plain_vs_extracted(args.build, args.plain, args.extracted, cells, command))
+    print(f"wrote {args.output}")
+
+
+def command_unseen(args):
+    from .cache import write_atomic
+    from .report import unseen_report
+    cells = read_cell_list(args.cells)
+    command = f"etalon-drift unseen --config {args.config} --cells {args.cells} -o {args.output}"
+    write_atomic(args.output, unseen_report(args.build, args.config, cells, command))
     print(f"wrote {args.output}")
 
 
@@ -113,6 +126,7 @@ def main(argv=None):
 
     refine = commands.add_parser("refine", help="add grid points where the latest run's unseen points miss")
     refine.add_argument("--config", required=True)
+    refine.add_argument("--cells", type=Path, help="refine only these cells of the run")
     refine.set_defaults(handler=command_refine)
 
     report = commands.add_parser("report", help="every arc of a plain and an extracted run side by side, as Markdown")
@@ -121,6 +135,12 @@ def main(argv=None):
     report.add_argument("--cells", type=Path, default=DEFAULT_CELLS)
     report.add_argument("-o", "--output", type=Path, required=True)
     report.set_defaults(handler=command_report)
+
+    unseen = commands.add_parser("unseen", help="the unseen-point verdict of a config's latest run, as Markdown")
+    unseen.add_argument("--config", required=True)
+    unseen.add_argument("--cells", type=Path, default=DEFAULT_CELLS)
+    unseen.add_argument("-o", "--output", type=Path, required=True)
+    unseen.set_defaults(handler=command_unseen)
 
     merge = commands.add_parser("merge", help="merge one-cell libraries into one library")
     merge.add_argument("folder", type=Path)

@@ -5,6 +5,7 @@ from .interpolate import lookup
 
 BOUND_NS = 0.002                      # setup and hold within 2 ps of a direct run
 FIGURES = 4                           # significant figures of a new index value
+TARGET_SHARE = 0.75                   # a split aims at this share of the bound
 
 
 def midpoint(low, high):
@@ -91,39 +92,43 @@ def worst_of(judged_tables):
 
 
 def refined(index_1, index_2, judged, kit_1=(), kit_2=()):
-    """A grid that splits, on each axis with a miss, the interval of its worst miss.
+    """A grid that splits every interval where an unseen point misses, on the axis the point lies off.
 
-    Kit index values inside that interval come first (the one nearest its middle), then its midpoint.
-    Returns None when nothing misses."""
+    Kit index values inside such an interval come first. Otherwise the interval is halved k times, with
+    k the least that brings its error to TARGET_SHARE of the bound, taking the error of a straight line
+    to fall fourfold with each halving. Returns None when nothing misses."""
     bound = judged["bound"]
-    worst = {1: None, 2: None}
+    grids = {1: list(index_1), 2: list(index_2)}
+    misses = {1: {}, 2: {}}
     for point in judged["points"]:
         if point["direct"] is None:
             raise InputError(f"an unseen point at {point['index_1']:g}, {point['index_2']:g} has no direct run, "
                              "so the grid cannot be refined from it")
-        if abs(point["error"]) <= bound:
+        error = abs(point["error"])
+        if error <= bound:
             continue
         for axis in ((1, 2) if point["axis"] == 0 else (point["axis"],)):
-            if worst[axis] is None or abs(point["error"]) > abs(worst[axis]["error"]):
-                worst[axis] = point
-    if worst[1] is None and worst[2] is None:
+            interval = _interval_of(grids[axis], point[f"index_{axis}"])
+            misses[axis][interval] = max(misses[axis].get(interval, 0.0), error)
+    if not misses[1] and not misses[2]:
         return None
-    grids = {1: list(index_1), 2: list(index_2)}
     for axis, kit in ((1, kit_1), (2, kit_2)):
-        point = worst[axis]
-        if point is None:
-            continue
-        x = point[f"index_{axis}"]
-        index = grids[axis]
-        low, high = _interval_of(index, x)
-        inside = [value for value in kit if low < value < high]
-        if inside:
-            added = min(inside, key=lambda value: (abs(value - (low + high) / 2), value))
-        else:
-            added = midpoint(low, high)
-        if not low < added < high:
-            raise InputError(f"index_{axis} interval {low:g} to {high:g} is too narrow to split")
-        grids[axis] = sorted(index + [added])
+        added = []
+        for (low, high), error in sorted(misses[axis].items()):
+            inside = [value for value in kit if low < value < high and value not in grids[axis]]
+            if inside:
+                added += inside
+                continue
+            levels = 1
+            while error / 4 ** levels > TARGET_SHARE * bound:
+                levels += 1
+            parts = 2 ** levels
+            for step in range(1, parts):
+                value = float(f"{low + (high - low) * step / parts:.{FIGURES}g}")
+                if not low < value < high:
+                    raise InputError(f"index_{axis} interval {low:g} to {high:g} is too narrow to split")
+                added.append(value)
+        grids[axis] = sorted(set(grids[axis] + added))
     return grids[1], grids[2]
 
 
@@ -136,7 +141,7 @@ def _interval_of(index, x):
 
 # REFINEMENT
 
-MAX_POINTS = 9                        # per axis; a table at its cap stays a miss
+MAX_POINTS = 12                       # per axis; a table at its cap stays a miss
 
 
 def refine_run(results, run_id, found):

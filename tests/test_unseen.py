@@ -1,0 +1,263 @@
+import json
+
+import pytest
+
+from etalon_drift import decks, grids
+from etalon_drift.cells import load_cell
+from etalon_drift.characterize import assemble
+from etalon_drift.errors import InputError
+from etalon_drift.liberty import check_grids, unseen_miss
+from etalon_drift.unseen import MAX_POINTS, judge, refine_run, refined, unseen_points
+
+from helpers import ideal_bench
+
+KIT = [0.01, 0.5, 1.5]
+RUN = {"run_id": "20261220T000000Z-test"}
+
+
+def plane(x1, x2):
+    """A table that bilinear lookup reproduces exactly, in ns."""
+    return 0.1 + 0.02 * x1 - 0.03 * x2
+
+
+PLANE = [[plane(x1, x2) for x2 in KIT] for x1 in KIT]
+
+
+def direct_at(errors_ps):
+    """Direct runs on the plane at the 3x3 unseen points, each off by its error in ps."""
+    points = unseen_points(KIT, KIT)
+    return [(x1, x2, axis, plane(x1, x2) + errors_ps.get((x1, x2), 0.0) / 1000) for x1, x2, axis in points]
+
+
+# PLACEMENT
+
+def test_points_of_a_three_by_three_grid():
+    assert unseen_points(KIT, KIT) == [
+        (0.01, 0.255, 2), (0.01, 1.0, 2), (1.5, 0.255, 2), (1.5, 1.0, 2),
+        (0.255, 0.01, 1), (1.0, 0.01, 1), (0.255, 1.5, 1), (1.0, 1.5, 1), (1.0, 1.0, 0)]
+
+
+def test_a_refined_axis_keeps_its_middle_intervals():
+    found = unseen_points(KIT, [0.01, 0.5, 1.0, 1.5])
+    assert [(x1, x2) for x1, x2, axis in found if axis == 2 and x1 == 0.01] == [(0.01, 0.255), (0.01, 0.75),
+                                                                                  (0.01, 1.25)]
+
+
+@pytest.mark.parametrize("index", [[], [0.5, 0.5, 1.5], [1.5, 0.5], [0.01, float("nan")]])
+def test_garbled_index_fails(index):
+    with pytest.raises(InputError):
+        unseen_points(index, KIT)
+
+
+# GATE
+
+@pytest.mark.parametrize("error_ps, passed", [(1.999, True), (2.001, False), (-1.999, True), (-2.001, False)])
+def test_bound_is_two_ps(error_ps, passed):
+    judged = judge(KIT, KIT, PLANE, direct_at({(0.01, 1.0): error_ps}))
+    assert judged["passed"] is passed
+    assert judged["worst"]["error"] == pytest.approx(error_ps / 1000)
+
+
+@pytest.mark.parametrize("first, second", [(1.5, -2.5), (-2.5, 1.5), (2.5, 1.5), (1.5, 2.5)])
+def test_worst_is_the_largest_magnitude_in_either_order(first, second):
+    judged = judge(KIT, KIT, PLANE, direct_at({(0.01, 0.255): first, (1.5, 1.0): second}))
+    larger = first if abs(first) > abs(second) else second
+    assert judged["worst"]["error"] == pytest.approx(larger / 1000)
+    assert judged["passed"] is False
+
+
+def test_a_missing_direct_run_fails_the_gate():
+    direct = direct_at({})
+    direct[3] = direct[3][:3] + (None,)
+    judged = judge(KIT, KIT, PLANE, direct)
+    assert judged["missing"] == 1 and judged["passed"] is False
+
+
+def test_a_garbled_direct_value_counts_as_missing():
+    direct = direct_at({})
+    direct[0] = direct[0][:3] + (float("nan"),)
+    assert judge(KIT, KIT, PLANE, direct)["passed"] is False
+
+
+def test_no_direct_run_at_all_fails():
+    with pytest.raises(InputError):
+        judge(KIT, KIT, PLANE, [])
+
+
+# REFINEMENT
+
+def test_a_table_that_holds_gains_no_points():
+    assert refined(KIT, KIT, judge(KIT, KIT, PLANE, direct_at({(0.01, 1.0): 1.9}))) is None
+
+
+def test_a_miss_splits_its_interval_on_its_own_axis():
+    judged = judge(KIT, KIT, PLANE, direct_at({(1.5, 1.0): 3.0}))
+    assert refined(KIT, KIT, judged, KIT, KIT) == (KIT, [0.01, 0.5, 1.0, 1.5])
+
+
+def test_a_large_miss_halves_its_interval_twice():
+    judged = judge(KIT, KIT, PLANE, direct_at({(0.255, 0.01): 15.0}))
+    assert refined(KIT, KIT, judged, KIT, KIT) == ([0.01, 0.1325, 0.255, 0.3775, 0.5, 1.5], KIT)
+
+
+def test_kit_values_come_before_midpoints():
+    judged = judge(KIT, KIT, PLANE, direct_at({(1.5, 1.0): 15.0}))
+    assert refined(KIT, KIT, judged, KIT, [0.01, 0.5, 0.8, 1.5]) == (KIT, [0.01, 0.5, 0.8, 1.5])
+
+
+def test_an_interior_miss_splits_both_axes():
+    judged = judge(KIT, KIT, PLANE, direct_at({(1.0, 1.0): 3.0}))
+    assert refined(KIT, KIT, judged, KIT, KIT) == ([0.01, 0.5, 1.0, 1.5], [0.01, 0.5, 1.0, 1.5])
+
+
+def test_refinement_needs_every_direct_run():
+    direct = direct_at({(1.5, 1.0): 3.0})
+    direct[0] = direct[0][:3] + (None,)
+    with pytest.raises(InputError):
+        refined(KIT, KIT, judge(KIT, KIT, PLANE, direct))
+
+
+def result_with(judged, index):
+    return {"cell": "sky130_fd_sc_hd__dfrtp_1", "arcs": [{
+        "pin": "D", "timing_type": "setup_rising", "index_1": KIT, "index_2": KIT,
+        "grids": {"rise_constraint": {"index_1": index, "index_2": KIT}},
+        "unseen": {"rise_constraint": judged}}]}
+
+
+def test_a_grid_at_its_cap_stays_a_miss():
+    index = [0.01 + 0.1 * n for n in range(MAX_POINTS - 1)] + [1.5]
+    judged = judge(index, KIT, [[plane(x1, x2) for x2 in KIT] for x1 in index], [
+        (x1, x2, axis, plane(x1, x2) + (0.01 if axis == 1 else 0.0)) for x1, x2, axis in unseen_points(index, KIT)])
+    found = {}
+    changes, capped = refine_run([result_with(judged, index)], RUN["run_id"], found)
+    assert changes == [] and len(capped) == 1 and found == {}
+
+
+def test_refine_records_the_run_that_showed_the_need():
+    found = {}
+    changes, capped = refine_run([result_with(judge(KIT, KIT, PLANE, direct_at({(1.5, 1.0): 3.0})), KIT)],
+                                 RUN["run_id"], found)
+    assert capped == [] and len(changes) == 1
+    assert found == {("sky130_fd_sc_hd__dfrtp_1", "D:setup_rising", "rise_constraint"):
+                     {"index_1": KIT, "index_2": [0.01, 0.5, 1.0, 1.5], "runs": [RUN["run_id"]]}}
+
+
+# GRIDS FILE
+
+def test_grids_file_round_trip(tmp_path):
+    found = {("sky130_fd_sc_hd__dfrtp_1", "D:setup_rising", "rise_constraint"):
+             {"index_1": [0.01, 0.255, 0.5, 1.5], "index_2": KIT, "runs": ["a", "b"]}}
+    grids.save("tt-nominal-plain", found, tmp_path)
+    assert grids.load("tt-nominal-plain", tmp_path) == found
+    assert grids.load("nokit-config", tmp_path) == {}
+
+
+@pytest.mark.parametrize("text", [
+    '[[table]]\ncell = "c"\narc = "D:setup_rising"\ntable = "rise_constraint"\nindex_1 = [0.5, 0.01]\n'
+    'index_2 = [0.01]\nruns = ["a"]\n',
+    '[[table]]\ncell = "c"\narc = "D:setup_rising"\ntable = "cell_rise"\nindex_1 = [0.01]\n'
+    'index_2 = [0.01]\nruns = ["a"]\n',
+    '[[table]]\ncell = "c"\narc = "D:setup_rising"\ntable = "rise_constraint"\nindex_1 = [0.01]\n'
+    'index_2 = [0.01]\nruns = []\n',
+    '[[table]]\ncell = "c"\n',
+    'index_1 = [0.01',
+], ids=["decreasing", "not a constraint table", "no run", "keys missing", "not TOML"])
+def test_garbled_grids_file_fails(tmp_path, text):
+    (tmp_path / "grids").mkdir()
+    (tmp_path / "grids" / "tt-nominal-plain.toml").write_text(text)
+    with pytest.raises(InputError):
+        grids.load("tt-nominal-plain", tmp_path)
+
+
+def test_a_refined_grid_must_hold_the_kit_points():
+    cell = load_cell("sky130_fd_sc_hd__dfrtp_1")
+    arc = cell.arc("D:setup_rising")
+    found = {(cell.name, arc.label, "rise_constraint"): {"index_1": [0.01, 1.5], "index_2": KIT, "runs": ["a"]}}
+    with pytest.raises(InputError, match="lacks the kit's 0.5"):
+        grids.table_grid(found, cell, arc, "rise_constraint", KIT, KIT)
+
+
+def test_liberty_refuses_a_run_on_a_stale_grid():
+    cell = load_cell("sky130_fd_sc_hd__dfrtp_1")
+    result = result_with(None, KIT)
+    result["arcs"][0]["grids"]["fall_constraint"] = {"index_1": KIT, "index_2": KIT}
+    found = {(cell.name, "D:setup_rising", "rise_constraint"):
+             {"index_1": [0.01, 0.255, 0.5, 1.5], "index_2": KIT, "runs": ["a"]}}
+    with pytest.raises(InputError, match="another grid"):
+        check_grids(result, RUN, found, cell)
+    check_grids(result, RUN, {}, cell)
+
+
+# LIBERTY GATE
+
+def gated(rise, fall):
+    return {"cell": "sky130_fd_sc_hd__dfrtp_1", "arcs": [
+        {"pin": "Q", "timing_type": "rising_edge"},
+        {"pin": "D", "timing_type": "setup_rising", "unseen": {"rise_constraint": rise, "fall_constraint": fall}}]}
+
+
+def test_a_cell_whose_points_hold_is_written():
+    holds = judge(KIT, KIT, PLANE, direct_at({(0.01, 1.0): 1.0}))
+    assert unseen_miss(gated(holds, holds), RUN) is None
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_miss_names_the_worst_table(order):
+    small = judge(KIT, KIT, PLANE, direct_at({(0.01, 1.0): 2.5}))
+    large = judge(KIT, KIT, PLANE, direct_at({(1.5, 0.255): -4.25}))
+    tables = (small, large) if order == 0 else (large, small)
+    miss = unseen_miss(gated(*tables), RUN)
+    worst_table = "fall_constraint" if order == 0 else "rise_constraint"
+    assert miss.startswith(f"unseen points: sky130_fd_sc_hd__dfrtp_1 D setup_rising {worst_table} is 4.25 ps "
+                           "off a direct run at 1.5 ns, 0.255 ns")
+
+
+@pytest.mark.parametrize("judged", [None, {"missing": 1, "worst": None, "passed": False}])
+def test_a_table_without_its_runs_stops_the_library(judged):
+    holds = judge(KIT, KIT, PLANE, direct_at({}))
+    with pytest.raises(InputError, match="no complete set"):
+        unseen_miss(gated(holds, judged), RUN)
+
+
+# SIDE STATES
+
+@pytest.mark.parametrize("first, second", [(3.0, 1.0), (1.0, 3.0), (-5.0, -3.0), (-3.0, -5.0)])
+def test_the_direct_value_of_two_states_is_the_larger(first, second):
+    cell = load_cell("sky130_fd_sc_hd__edfxtp_1")
+    arc = cell.arc("DE:setup_rising")
+    units, values = [], {}
+    located = unseen_points(KIT, KIT)
+    for number, extra in enumerate((first, second)):
+        for row in range(3):
+            name = f"grid{number}.{row}"
+            units.append(decks.Unit(name=name, cell=cell.name, kind="constraint", deck="", options_line="",
+                                    includes=(), meta={"arc": arc.label, "table": "rise_constraint", "row": row,
+                                                       "columns": [0, 1, 2], "load": 0.0005, "criterion": "pushout",
+                                                       "delay_from": "CLK", "state": number, "stores": number}))
+            values[name] = {"points": [{"second": plane(KIT[row], x2) * 1e-9, "pass_fail": 0.0,
+                                        "relaxed_delay": 3e-10} for x2 in KIT]}
+        for tag, (x1, x2, _) in enumerate(located):
+            name = f"unseen{number}.{tag}"
+            # each state runs off the plane by its own amount at the first unseen point only
+            offset_ps = extra if tag == 0 else 0.0
+            units.append(decks.Unit(name=name, cell=cell.name, kind="constraint", deck="", options_line="",
+                                    includes=(), meta={"arc": arc.label, "table": "rise_constraint", "row": None,
+                                                       "unseen": True, "related_slew": x1, "data_slews": [x2],
+                                                       "columns": [0], "state": number}))
+            values[name] = {"points": [{"second": (plane(x1, x2) + offset_ps / 1000) * 1e-9}]}
+    record = assemble(cell, units, values, {arc.label: (KIT, KIT)}, {unit.name: "k" for unit in units})["arcs"][0]
+    judged = record["unseen"]["rise_constraint"]
+    assert judged["points"][0]["error"] * 1000 == pytest.approx(max(first, second))
+    assert judged["points"][1]["error"] * 1000 == pytest.approx(0.0, abs=1e-9)
+    assert json.dumps(record)
+
+
+def test_unseen_decks_group_points_by_related_transition():
+    cell = load_cell("sky130_fd_sc_hd__dfxtp_4")
+    bench = ideal_bench("ideal_sampler.spice")
+    located = [(x1, x2) for x1, x2, _ in unseen_points(KIT, KIT)]
+    units = decks.unseen_units(bench, cell, cell.arc("D:setup_rising"), KIT, 0.0005, True, located)
+    assert [(unit.meta["related_slew"], unit.meta["data_slews"]) for unit in units] == [
+        (0.01, [0.255, 1.0]), (0.255, [0.01, 1.5]), (1.0, [0.01, 1.0, 1.5]), (1.5, [0.255, 1.0])]
+    assert all(unit.meta["unseen"] and unit.name.endswith(f".unseen{n}") for n, unit in enumerate(units))
+    assert len({unit.name for unit in units}) == 4
