@@ -100,6 +100,11 @@ def test_a_large_miss_halves_its_interval_twice():
     assert refined(KIT, KIT, judged, KIT, KIT) == ([0.01, 0.1325, 0.255, 0.3775, 0.5, 1.5], KIT)
 
 
+def test_one_round_halves_an_interval_at_most_twice():
+    judged = judge(KIT, KIT, PLANE, direct_at({(0.255, 0.01): 40.0}))
+    assert refined(KIT, KIT, judged, KIT, KIT) == ([0.01, 0.1325, 0.255, 0.3775, 0.5, 1.5], KIT)
+
+
 def test_kit_values_come_before_midpoints():
     judged = judge(KIT, KIT, PLANE, direct_at({(1.5, 1.0): 15.0}))
     assert refined(KIT, KIT, judged, KIT, [0.01, 0.5, 0.8, 1.5]) == (KIT, [0.01, 0.5, 0.8, 1.5])

@@ -6,6 +6,7 @@ from .interpolate import lookup
 BOUND_NS = 0.002                      # setup and hold within 2 ps of a direct run
 FIGURES = 4                           # significant figures of a new index value
 TARGET_SHARE = 0.75                   # a split aims at this share of the bound
+MAX_LEVELS = 2                        # halvings of one interval in one round
 
 
 def midpoint(low, high):
@@ -96,7 +97,7 @@ def refined(index_1, index_2, judged, kit_1=(), kit_2=()):
 
     Kit index values inside such an interval come first. Otherwise the interval is halved k times, with
     k the least that brings its error to TARGET_SHARE of the bound, taking the error of a straight line
-    to fall fourfold with each halving. Returns None when nothing misses."""
+    to fall fourfold with each halving, and at most MAX_LEVELS. Returns None when nothing misses."""
     bound = judged["bound"]
     grids = {1: list(index_1), 2: list(index_2)}
     misses = {1: {}, 2: {}}
@@ -120,7 +121,7 @@ def refined(index_1, index_2, judged, kit_1=(), kit_2=()):
                 added += inside
                 continue
             levels = 1
-            while error / 4 ** levels > TARGET_SHARE * bound:
+            while error / 4 ** levels > TARGET_SHARE * bound and levels < MAX_LEVELS:
                 levels += 1
             parts = 2 ** levels
             for step in range(1, parts):

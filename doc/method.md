@@ -146,10 +146,70 @@ misses.
 
 With the five kit points every between-points item of signoff passes on both tt libraries.
 
-Two rules are set for the unseen-point gate, which is not built yet: an unseen point goes in the
-middle of every interval of both axes along the edge rows and columns, with one interior point, and
-grids are refined until all lie within 2 ps; and CI simulates a fixed list of such points for every
-committed cell and config and fails beyond 2 ps.
+Constraint tables start from the kit's three index values on both axes and gain points where
+their unseen points miss (next section). grids/CONFIG.toml holds each refined table with the runs
+that showed the need, and every run and CI take those grids as they stand.
+
+## Unseen points and refinement
+
+Every full run also simulates each constraint table at points it does not hold, with the same
+decks and bisection, and compares the result with the written table read as OpenSTA reads it
+(bilinear inside the grid, linear from the edge interval outside it). The points lie off the grid
+one axis at a time, in the middle of every interval of both axes along the first and last row and
+column, plus one interior point in the middle of the interval that holds the centre of each axis.
+A 3x3 grid gets nine. For SCE and DE each point runs at both stored levels and the larger value is
+compared, as it is written.
+
+A table holds when every point lies within 2 ps of the written table. A cell with any table that
+misses is left out of its Liberty by `etalon-drift liberty`, which prints the worst miss, and
+stands in signoff/pending as `seq-KIND:liberty:CELL/CORNER/present` with that miss.
+`etalon-drift unseen` writes the verdicts and each table's worst point to reports/unseen-CONFIG.md,
+and tests/test_pending.py requires the rows, the libraries and the report to agree. A table
+without all its direct runs stops `liberty` with exit 2. Both the grid point and the direct run
+lie up to 0.5 ps from the transition they bisect, so up to 1 ps of the bound is bisection noise.
+
+`etalon-drift refine` makes one round from a config's latest run. In every interval where a point
+misses, on the axis that the point lies off (both axes for the interior point), it adds a kit
+index value if one lies inside, and otherwise halves the interval k times, with k the least that
+brings the miss to 1.5 ps if the error of a straight line falls fourfold with each halving. An axis
+stops at 12 points, and a table at that cap stays a miss. Splitting every missing interval in one
+round gives the grid that splitting the worst interval round by round would reach, because the
+error inside one interval of an edge row does not depend on points added in another. The kit's
+constraint index holds only the three values that every table starts from, so every point added
+at tt is a midpoint.
+
+## Fine sweep
+
+A second deck, templates/fine_sweep.sp with its stimulus built by src/etalon_drift/sweep.py apart
+from the constraint templates, steps the data edge 1 ps at a time over 41 offsets and prints for
+each the pass-fail outcome and the second criterion from the raw measurement (the delay against
+1.10 times a relaxed run of the same deck, or the output's excursion from its rail). The window is
+centred on the bisection result of our own deck at the same point. When the pass-fail and second
+results lie more than 36 ps apart each gets its own window, so that neither transition can fall
+just outside. A window must hold exactly one transition per criterion, within 1 ps of the
+bisection.
+
+tests/test_fine_sweep.py runs it on every CI run at tt-nominal-plain and tt-nominal, on dfrtp_1 D
+setup_rising with rising data at related and constrained transitions of 0.5 ns, and on dlxtp_1 D
+hold_falling with falling data at 0.01 ns. The planted setup on the falling clock edge puts the
+bisection near -960 ps, where every offset of the window fails, and the test fails with "fine sweep
+disagrees". The sweep shares the thresholds and ramps of the kit header, the accuracy options,
+the 10 ps step, the 4 ns settling time and the runner with the constraint decks, so a fault in
+those would not show.
+
+## Table lookup
+
+src/etalon_drift/interpolate.py reads a table as OpenSTA 3.1.0 does: the interval on each axis is
+found by bisection of the index, a point below the first or above the last index uses the edge
+interval, and the same bilinear formula then extrapolates linearly. An axis of one point is
+constant. tests/test_interpolation.py checks it against values worked by hand off the grid in
+each axis, in both, in the last interval and outside on every side, on a table whose entries and
+corners all differ, and against OpenSTA's own lookup (tcl/sta/lookup.tcl, `report_checks
+-digits 6` on a flip-flop in tests/cases/lookup_dff.lib) at one point inside and two outside the
+grid, where swapped axes, a clamped lookup and swapped rise and fall tables each miss. The clock
+transition of a check reaches OpenSTA through `set_clock_transition`, the data transition through
+`set_input_transition`. The table in tests/cases/lookup_dff.lib is made up for the arithmetic and is
+not a characterised cell.
 
 ## Extraction
 
