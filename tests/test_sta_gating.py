@@ -40,7 +40,7 @@ def checks(text):
 
 @pytest.mark.parametrize("config", ["tt-nominal-plain", "tt-nominal"])
 def test_gate_is_a_clock_gating_check(config, tmp_path):
-    libraries = [ROOT / "lib" / config / f"sky130_fd_sc_hd__{cell}.lib" for cell in ("dlclkp_1", "dfxtp_4")]
+    libraries = [ROOT / "lib" / config / f"sky130_fd_sc_hd__{cell}.lib" for cell in ("dlclkp_1", "dfrtp_1")]
     assert checks(report(libraries, tmp_path)) == [(GATING_END, "setup"), (GATING_END, "hold")]
 
 
@@ -49,7 +49,7 @@ def test_without_gating_attributes_gate_is_a_flop_end(tmp_path):
     bare = tmp_path / "bare.lib"
     bare.write_text("\n".join(line for line in text.splitlines()
                               if "clock_gating_integrated_cell" not in line and "clock_gate_" not in line))
-    found = checks(report([bare, ROOT / "lib" / "tt-nominal" / "sky130_fd_sc_hd__dfxtp_4.lib"], tmp_path))
+    found = checks(report([bare, ROOT / "lib" / "tt-nominal" / "sky130_fd_sc_hd__dfrtp_1.lib"], tmp_path))
     assert [endpoint for endpoint, _ in found] == [
         "Endpoint: gate (rising edge-triggered flip-flop clocked by clk)"] * 2
 

@@ -47,8 +47,10 @@ committed libraries.
 | command | what it does |
 | --- | --- |
 | `etalon-drift extract [CELL ...] [--cells FILE]` | extracts the cells with Magic, compares each with the kit CDL by netgen LVS, and writes build/extracted/CELL.spice for a unique match |
-| `etalon-drift run --config C [--cells FILE] [--arc PIN:TIMING_TYPE[:TABLE]] [--point I,J] [-j N]` | characterises into build/results/C/<run id>/ |
-| `etalon-drift liberty --config C -o DIR` | writes DIR/C/<cell>.lib from the latest complete run of C |
+| `etalon-drift run --config C [--cells FILE] [--arc PIN:TIMING_TYPE[:TABLE]] [--point I,J] [-j N]` | characterises into build/results/C/<run id>/, on the grids of grids/C.toml, with the unseen points of every constraint table unless a point is selected |
+| `etalon-drift liberty --config C -o DIR` | writes DIR/C/<cell>.lib from the latest complete run of C, leaving out and naming every cell whose unseen points miss 2 ps |
+| `etalon-drift unseen --config C [--cells FILE] -o FILE` | writes the unseen-point verdict of each cell and the worst point of each constraint table, as in reports/unseen-C.md |
+| `etalon-drift refine --config C [--cells FILE]` | adds grid points to grids/C.toml where the latest run's unseen points miss (one round) |
 | `etalon-drift report --plain C --extracted C [--cells FILE] -o FILE` | writes every arc of both runs side by side, with the second criterion of each constraint, as in reports/ |
 
 Each exits 2 on unusable input (naming the file, key or line) and 1 when a simulation unit or an

@@ -99,7 +99,7 @@ the measured one, so Q follows D throughout.
 
 The clock gate carries clock_gating_integrated_cell "latch_posedge", clock_gate_clock_pin on CLK,
 clock_gate_enable_pin on GATE, and clock_gate_out_pin and state_function on GCLK, with the
-statetable and the internal pin M0. tests/test_sta_gating.py times a dlclkp_1 gating a dfxtp_4 with
+statetable and the internal pin M0. tests/test_sta_gating.py times a dlclkp_1 gating a dfrtp_1 with
 OpenSTA (tcl/sta/clock_gate.tcl) on both tt libraries, where GATE is reported as a clock gating-check
 endpoint for setup and hold, and a copy without those attributes as a flip-flop endpoint.
 
