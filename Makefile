@@ -36,10 +36,12 @@ refine: $(VENV)/installed
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
-# CI: the sample afresh and its Liberty, the tests, then signoff whole on the committed libraries
+# CI: the sample afresh and its Liberty, the tests, then signoff whole on the committed libraries.
+# The two configs run side by side, so that the last long decks of one overlap the other's.
 sample: extract
-	$(ETALON) run --config tt-nominal-plain --cells $(SAMPLE) $(if $(JOBS),-j $(JOBS))
-	$(ETALON) run --config tt-nominal --cells $(SAMPLE) $(if $(JOBS),-j $(JOBS))
+	$(ETALON) run --config tt-nominal-plain --cells $(SAMPLE) $(if $(JOBS),-j $(JOBS)) & plain=$$!; \
+	$(ETALON) run --config tt-nominal --cells $(SAMPLE) $(if $(JOBS),-j $(JOBS)) & extracted=$$!; \
+	status=0; wait $$plain || status=1; wait $$extracted || status=1; exit $$status
 	$(ETALON) liberty --config tt-nominal-plain -o build/lib
 	$(ETALON) liberty --config tt-nominal -o build/lib
 
@@ -51,4 +53,9 @@ signoff: $(VENV)/installed
 	done; \
 	exit $$status
 
-check: sample test signoff
+# the tests run beside the sample, and signoff only after both have passed
+check: extract
+	$(MAKE) test > build/test.log 2>&1 & tests=$$!; \
+	status=0; $(MAKE) sample || status=1; \
+	wait $$tests || status=1; cat build/test.log; exit $$status
+	$(MAKE) signoff
