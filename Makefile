@@ -4,7 +4,8 @@ JOBS ?=
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 ETALON = $(PYTHON) -m etalon_drift.cli
-SAMPLE = tests/cases/sample.txt
+SAMPLE_PLAIN = tests/cases/dfrtp_1.txt
+SAMPLE_EXTRACTED = tests/cases/dlclkp_1.txt
 
 .PHONY: run extract lib test check sample signoff pending unseen refine
 
@@ -37,10 +38,11 @@ test: $(VENV)/installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
 # CI: the sample afresh and its Liberty, the tests, then signoff whole on the committed libraries.
-# The two configs run side by side, so that the last long decks of one overlap the other's.
+# One cell a config, because refined grids made both cells at both configs too long for CI. The two
+# configs run side by side, so that the last long decks of one overlap the other's.
 sample: extract
-	$(ETALON) run --config tt-nominal-plain --cells $(SAMPLE) $(if $(JOBS),-j $(JOBS)) & plain=$$!; \
-	$(ETALON) run --config tt-nominal --cells $(SAMPLE) $(if $(JOBS),-j $(JOBS)) & extracted=$$!; \
+	$(ETALON) run --config tt-nominal-plain --cells $(SAMPLE_PLAIN) $(if $(JOBS),-j $(JOBS)) & plain=$$!; \
+	$(ETALON) run --config tt-nominal --cells $(SAMPLE_EXTRACTED) $(if $(JOBS),-j $(JOBS)) & extracted=$$!; \
 	status=0; wait $$plain || status=1; wait $$extracted || status=1; exit $$status
 	$(ETALON) liberty --config tt-nominal-plain -o build/lib
 	$(ETALON) liberty --config tt-nominal -o build/lib

@@ -5,7 +5,8 @@ The plan was reviewed once before any design work (findings R1 to R12) and a sec
 reading the plan and the specification (cases S1 to S4). Cases E1 to E4 came up while extraction
 was built, and C1 to C6 while the scan, enable, latch and clock-gate cells were built. U1 to U12
 come from a review of the plan and the work item for unseen points, grid refinement and the fine
-sweep (issue 5), made before that part was built. Each row gives the failing case, how
+sweep (issue 5), made before that part was built, and V1 to V6 from a review of the change to CI's
+sample that the refined grids forced. Each row gives the failing case, how
 serious it is, what the design does about it, and the test or run that covers it. "Not built yet"
 means the part is not in the repository; its row in signoff/pending says so too.
 
@@ -377,3 +378,67 @@ where the gate could pass wrongly, fail to run or not fit its budget.
      - low
      - The worst is the largest magnitude.
      - tests/test_unseen.py (unequal errors in both orders, one negative; -2.001 ps fails).
+
+CI's sample
+-----------
+
+With refined grids, dfrtp_1 and dlclkp_1 took 8958 s of CPU at tt-nominal-plain (run
+20261220T014018Z-605efbfdfac7) and 10312 s at tt-nominal (run 20261220T020820Z-d58a69d7a042) before
+their second round, so the plan's sample (both cells at both tt configs) with the tests and signoff
+came to about an hour on 8 cores. The change: CI characterises dfrtp_1 at tt-nominal-plain and
+dlclkp_1 at tt-nominal, the two configs side by side and the tests beside them, and each signoff
+configuration keeps the ``[[rebuilt]]`` of its own sample cell. A review given the plan and this
+change looked for what CI would stop catching.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - No flop is characterised on the extracted netlist in CI. A template change that shortens
+       the settling window after the clock edge could still fit plain dfrtp_1 (clock-to-Q about
+       180 ps) but not extracted dfrtp_1 (about 300 ps), and CI would not see it.
+     - high
+     - Single points of the other netlist kind are run on every CI run and compared with the
+       committed libraries: dfrtp_1 D setup rise, clock-to-Q and clear at tt-nominal, and dlclkp_1
+       GATE fall setup (a ``still`` arc) at tt-nominal-plain. A constraint must lie within 1 ps of
+       the committed value (each bisection within half a picosecond of its transition), a delay
+       within 1e-5 of it.
+     - tests/test_sample_cross.py. No planted fault of the settling window was made.
+   * - V2
+     - Two refined cells already cost more than the plan gives six cells at tt (20 minutes on 8
+       cores), so regenerating a whole config is far outside the budget.
+     - high
+     - Grids are committed inputs and a run refines nothing. The measured cost is stated in
+       doc/method.md, and the budget is missed.
+     - doc/method.md, run times. Not met.
+   * - V3
+     - The planted setup on the falling clock edge reruns all of dfrtp_1's setup decks, not one
+       table at one point, and finds CI's cache only because signoff copies the build folder.
+     - medium
+     - Kept. signoff's arcs check needs a whole Liberty of dfrtp_1. The fine-sweep ``[[fault]]`` on
+       the same patch runs two decks.
+     - signoff's faults check. The build's time is in doc/method.md.
+   * - V4
+     - Refinement rounds have no cap and could run on in CI.
+     - medium
+     - CI never refines. An axis stops at 12 points and a round is one command (U5).
+     - tests/test_unseen.py.
+   * - V5
+     - Tests run beside the sample could move the sample's ``latest`` or share its run folder.
+     - medium
+     - No test writes a results folder under the project's build (test_run_ids and the fine sweep
+       use their own folders or only the cache), and run folders are per process. A later test
+       that runs a whole config must take its own build root.
+     - Not covered by a test.
+   * - V6
+     - The estimate behind the cut is arithmetic, not a timed CI run.
+     - medium
+     - The CI time of the landing commit is measured from a fresh clone and stated with its
+       steps in doc/method.md.
+     - doc/method.md, run times.

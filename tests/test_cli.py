@@ -22,9 +22,9 @@ def run(capsys, *args):
     (["run", "--config", "tt-nominal-plain", "--cells", str(ONE_CELL), "--arc", "D:setup_rising:nokit"],
      "rise_constraint or fall_constraint"),
     (["run", "--config", "tt-nominal-plain", "--cells", str(ONE_CELL), "--arc", "D:setup_rising",
-      "--point", "3,0"], "outside the 3 by 3 grid"),
+      "--point", "40,0"], "is outside the"),
     (["run", "--config", "tt-nominal-plain", "--cells", str(ONE_CELL), "--arc", "D:setup_rising",
-      "--point", "0,3"], "outside the 3 by 3 grid"),
+      "--point", "0,40"], "is outside the"),
     (["liberty", "--config", "nokit", "-o", "build/nokit"], "nokit"),
 ], ids=["unknown config", "unknown config key", "missing cell list", "arc with two cells", "unknown arc",
         "unknown table", "point past the first axis", "point past the second axis", "liberty unknown config"])

@@ -1,0 +1,66 @@
+import pytest
+from liberty.parser import parse_liberty
+
+from etalon_drift import grids
+from etalon_drift.cells import load_cell
+from etalon_drift.characterize import build_units
+from etalon_drift.config import load_config
+from etalon_drift.runner import run_units
+
+from helpers import ROOT
+
+BUILD = ROOT / "build"
+DFRTP = "sky130_fd_sc_hd__dfrtp_1"
+DLCLKP = "sky130_fd_sc_hd__dlclkp_1"
+BISECTION_PS = 1.0                # each result lies within half a picosecond of its transition
+
+# CI characterises dfrtp_1 only at tt-nominal-plain and dlclkp_1 only at tt-nominal, so single
+# points of the other netlist kind are run again here against the committed libraries
+POINTS = {
+    "dfrtp_1 setup, extracted": ("tt-nominal", DFRTP, "D", "setup_rising", "rise_constraint", 0.5, 0.5),
+    "dfrtp_1 clock-to-Q, extracted": ("tt-nominal", DFRTP, "Q", "rising_edge", "cell_rise", None, None),
+    "dfrtp_1 clear, extracted": ("tt-nominal", DFRTP, "Q", "clear", "cell_fall", None, None),
+    "dlclkp_1 still setup, plain": ("tt-nominal-plain", DLCLKP, "GATE", "setup_rising", "fall_constraint", 0.5, 0.5),
+}
+
+
+def committed_table(config_name, cell_name, pin_name, timing_type, table_name):
+    path = ROOT / "lib" / config_name / f"{cell_name}.lib"
+    assert path.is_file(), f"{path} is missing"
+    cell = parse_liberty(path.read_text()).get_group("cell", cell_name)
+    pin = next(group for group in cell.get_groups("pin") if group.args[0].value == pin_name)
+    timing = next(group for group in pin.get_groups("timing") if group["timing_type"] == timing_type)
+    table = timing.get_group(table_name)
+    return (table.get_array("index_1")[0].tolist(), table.get_array("index_2")[0].tolist(),
+            table.get_array("values").tolist())
+
+
+@pytest.mark.parametrize("name", list(POINTS))
+def test_one_point_of_the_other_netlist_kind(kit, name):
+    config_name, cell_name, pin, timing_type, table, x1, x2 = POINTS[name]
+    index_1, index_2, values = committed_table(config_name, cell_name, pin, timing_type, table)
+    # a delay table is taken at its middle slew and smallest load
+    i = index_1.index(x1) if x1 is not None else len(index_1) // 2
+    j = index_2.index(x2) if x2 is not None else 0
+    config = load_config(config_name, kit)
+    constraint = table.endswith("constraint")
+    label = f"{pin}:{timing_type}:{table}" if constraint else f"{pin}:{timing_type}"
+    units, _, _ = build_units(kit, config, load_cell(cell_name), BUILD, arc_label=label, point=(i, j),
+                              refined=grids.load(config_name))
+    assert len(units) == 1
+    meta = units[0].meta
+    if constraint:
+        assert (meta["related_slew"], meta["data_slews"]) == (index_1[i], [index_2[j]]), \
+            f"{name}: grids/{config_name}.toml and the committed library differ"
+    else:
+        assert (meta["slews"], meta["loads"]) == ([index_1[i]], [index_2[j]])
+    found, _, failures = run_units(units, kit, BUILD, jobs=1)
+    assert not failures, failures
+    point = found[units[0].name]["points"][0]
+    written = values[i][j]
+    if constraint:
+        assert abs(point["second"] * 1e9 - written) * 1000 <= BISECTION_PS, \
+            f"{name}: {point['second'] * 1e12:.2f} ps against the committed {written * 1000:.2f} ps"
+    else:
+        assert point[table] * 1e9 == pytest.approx(written, rel=1e-5), \
+            f"{name}: {point[table] * 1e12:.2f} ps against the committed {written * 1000:.2f} ps"
