@@ -257,7 +257,12 @@ Extraction at commit 468bff8 (Magic 8.3.629, netgen 1.5.321), whose netlists run
 The capacitance is every capacitor Magic writes. It includes the n-well junction between VPB and
 VNB (1.85 fF for dfrtp_1), which sits between two supplies and loads no signal.
 
-## Figures at tt-nominal-plain
+## Figures at tt-nominal-plain on the kit's grids
+
+These figures come from the runs that made the six-cell libraries of commit 403efb2, on the kit's
+3x3 constraint grids, before the unseen-point gate existed. Those libraries are no longer
+committed, because every cell misses the gate on that grid (see Unseen-point figures). The delay
+tables and the setup and hold at the kit's grid points are unchanged by refinement.
 
 Run 20261220T001811Z-f3c74678e5b0 (commit f3c7467, clean tree) holds all six cells. Its setup and
 hold decks come from the cache entries of run 20261219T234222Z-e428bcdaaf4c (commit e428bcd) and,
@@ -304,7 +309,9 @@ when the first clock inverter of the plain netlist switches below half the suppl
 reading of the figures, not a simulation of the inverter. signoff finds the cells working at the
 written values.
 
-## Figures at tt-nominal
+## Figures at tt-nominal on the kit's grids
+
+As for tt-nominal-plain, these are the runs behind the libraries of commit 403efb2.
 
 Run 20261220T001835Z-f3c74678e5b0 (commit f3c7467, clean tree) on the extracted netlists, with its
 setup and hold decks from the cache entries of run 20261219T235641Z-e428bcdaaf4c and, for dfxtp_4
