@@ -91,7 +91,9 @@ def command_unseen(args):
     from .cache import write_atomic
     from .report import unseen_report
     cells = read_cell_list(args.cells)
-    command = f"etalon-drift unseen --config {args.config} --cells {args.cells} -o {args.output}"
+    shown = args.cells.relative_to(ROOT) if args.cells.is_absolute() and args.cells.is_relative_to(ROOT) \
+        else args.cells
+    command = f"etalon-drift unseen --config {args.config} --cells {shown} -o {args.output}"
     write_atomic(args.output, unseen_report(args.build, args.config, cells, command))
     print(f"wrote {args.output}")
 

@@ -322,9 +322,9 @@ def unseen_report(build, config_name, cells, command):
                         neighbour += row[1:]
     lines += ["", "| cell | pin | timing_type | table | grid | unseen points | worst error (ps) | at (ns) | |",
               "| --- | --- | --- | --- | --- | --- | --- | --- | --- |", *tables, ""]
-    lines += ["Transients per grid point of this run's own decks (points taken from the cache are not counted). "
-              "The first point of each row starts from the wide bracket, every later one from its neighbour's "
-              "result plus and minus 32 ps.", "",
+    lines += ["Transients per grid point, as each deck's log counted them (cache entries made before the "
+              "count was kept carry none and are left out). The first point of each row starts from the wide "
+              "bracket, every later one from its neighbour's result plus and minus 32 ps.", "",
               "| start of the bracket | points | transients, mean |", "| --- | --- | --- |"]
     for name, counts in (("wide bracket", wide), ("neighbour's result", neighbour)):
         mean = f"{sum(counts) / len(counts):.1f}" if counts else "none counted"

@@ -257,6 +257,28 @@ Extraction at commit 468bff8 (Magic 8.3.629, netgen 1.5.321), whose netlists run
 The capacitance is every capacitor Magic writes. It includes the n-well junction between VPB and
 VNB (1.85 fF for dfrtp_1), which sits between two supplies and loads no signal.
 
+## Unseen-point figures
+
+On the kit's 3x3 grids every constraint table of every cell misses, at both tt configs. The worst
+point of each cell, direct run less the written table:
+
+| cell | tt-nominal-plain (ps) | at (ns) | tt-nominal (ps) | at (ns) |
+| --- | --- | --- | --- | --- |
+| dfxtp_4 | -20.0, D setup_rising rise | 0.255, 1.5 | -24.8, D setup_rising rise | 0.255, 1.5 |
+| dfrtp_1 | -22.6, D setup_rising rise | 0.255, 1.5 | -23.9, D setup_rising rise | 0.255, 1.5 |
+| sdfxtp_2 | -20.9, D setup_rising rise | 0.255, 1.5 | -27.0, SCE setup_rising fall | 0.255, 0.01 |
+| edfxtp_1 | -25.6, DE hold_rising rise | 0.01, 1.0 | -27.2, DE hold_rising fall | 1.5, 1.0 |
+| dlxtp_1 | -19.5, D setup_falling rise | 0.255, 0.01 | -20.3, D setup_falling rise | 0.255, 0.01 |
+| dlclkp_1 | -25.4, GATE setup_rising rise | 0.255, 1.5 | -27.5, GATE setup_rising rise | 0.255, 0.01 |
+
+The runs are 20261220T012343Z-eede434c9829 (tt-nominal-plain) and 20261220T013854Z-eede434c9829
+(tt-nominal), whose grid decks came from the cache of the runs behind the figures below. Every
+table misses by 11 to 28 ps, most in the first interval of the related-pin axis, where setup and
+hold bend between 0.01 and 0.5 ns. At each cell's worst point the direct run lies below the table,
+so the straight line between grid points is pessimistic there.
+
+GRIDS_PLACEHOLDER
+
 ## Figures at tt-nominal-plain on the kit's grids
 
 These figures come from the runs that made the six-cell libraries of commit 403efb2, on the kit's
