@@ -404,11 +404,11 @@ change looked for what CI would stop catching.
        the settling window after the clock edge could still fit plain dfrtp_1 (clock-to-Q about
        180 ps) but not extracted dfrtp_1 (about 300 ps), and CI would not see it.
      - high
-     - Single points of the other netlist kind are run on every CI run and compared with the
-       committed libraries: dfrtp_1 D setup rise, clock-to-Q and clear at tt-nominal, and dlclkp_1
-       GATE fall setup (a ``still`` arc) at tt-nominal-plain. A constraint must lie within 1 ps of
-       the committed value (each bisection within half a picosecond of its transition), a delay
-       within 1e-5 of it.
+     - Points of the other netlist kind are run on every CI run and compared with the committed
+       libraries within 1e-5: dfrtp_1 D setup rise, clock-to-Q and clear at tt-nominal, and
+       dlclkp_1 GATE fall setup (a ``still`` arc) at tt-nominal-plain. A constraint point runs its
+       whole row, because a deck of the point alone has other edge times and gave 214.77 ps where
+       the committed row holds 213.65 ps.
      - tests/test_sample_cross.py. No planted fault of the settling window was made.
    * - V2
      - Two refined cells already cost more than the plan gives six cells at tt (20 minutes on 8
@@ -420,10 +420,15 @@ change looked for what CI would stop catching.
    * - V3
      - The planted setup on the falling clock edge reruns all of dfrtp_1's setup decks, not one
        table at one point, and finds CI's cache only because signoff copies the build folder.
+       With refined grids the patched setup tables also miss their own unseen points (26.73 ps at
+       0.04062 ns, 1.5 ns in signoff's copy), so ``liberty`` leaves dfrtp_1 out and signoff's arcs
+       check, which the fault named, had no dfrtp_1 left to fail on ("no item of arcs went from
+       pass to fail").
      - medium
-     - Kept. signoff's arcs check needs a whole Liberty of dfrtp_1. The fine-sweep ``[[fault]]`` on
-       the same patch runs two decks.
-     - signoff's faults check. The build's time is in doc/method.md.
+     - The fault now needs dfrtp_1's presence item of signoff's liberty check to fail, which the
+       unseen-point gate causes. The fine-sweep ``[[fault]]`` on the same patch runs two decks and
+       needs "fine sweep disagrees". signoff's arcs check no longer sees this fault.
+     - signoff's faults check on every CI run.
    * - V4
      - Refinement rounds have no cap and could run on in CI.
      - medium
@@ -439,6 +444,6 @@ change looked for what CI would stop catching.
    * - V6
      - The estimate behind the cut is arithmetic, not a timed CI run.
      - medium
-     - The CI time of the landing commit is measured from a fresh clone and stated with its
-       steps in doc/method.md.
-     - doc/method.md, run times.
+     - doc/method.md gives the CPU time of each characterisation step, from which the sample's
+       share follows, and .ci/run is run whole from a fresh clone before each landing.
+     - Not covered by a test. .ci/run prints its own time.

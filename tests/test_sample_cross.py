@@ -12,7 +12,6 @@ from helpers import ROOT
 BUILD = ROOT / "build"
 DFRTP = "sky130_fd_sc_hd__dfrtp_1"
 DLCLKP = "sky130_fd_sc_hd__dlclkp_1"
-BISECTION_PS = 1.0                # each result lies within half a picosecond of its transition
 
 # CI characterises dfrtp_1 only at tt-nominal-plain and dlclkp_1 only at tt-nominal, so single
 # points of the other netlist kind are run again here against the committed libraries
@@ -43,24 +42,25 @@ def test_one_point_of_the_other_netlist_kind(kit, name):
     i = index_1.index(x1) if x1 is not None else len(index_1) // 2
     j = index_2.index(x2) if x2 is not None else 0
     config = load_config(config_name, kit)
-    constraint = table.endswith("constraint")
-    label = f"{pin}:{timing_type}:{table}" if constraint else f"{pin}:{timing_type}"
-    units, _, _ = build_units(kit, config, load_cell(cell_name), BUILD, arc_label=label, point=(i, j),
-                              refined=grids.load(config_name))
-    assert len(units) == 1
-    meta = units[0].meta
-    if constraint:
-        assert (meta["related_slew"], meta["data_slews"]) == (index_1[i], [index_2[j]]), \
+    cell = load_cell(cell_name)
+    refined = grids.load(config_name)
+    if table.endswith("constraint"):
+        # the whole row, so that the deck is the one the library came from and the bisection ends alike
+        units, _, _ = build_units(kit, config, cell, BUILD, arc_label=f"{pin}:{timing_type}:{table}",
+                                  refined=refined)
+        units = [unit for unit in units if not unit.meta["unseen"] and unit.meta["row"] == i]
+        assert len(units) == 1
+        assert (units[0].meta["related_slew"], units[0].meta["data_slews"]) == (index_1[i], index_2), \
             f"{name}: grids/{config_name}.toml and the committed library differ"
+        field, position = "second", j
     else:
-        assert (meta["slews"], meta["loads"]) == ([index_1[i]], [index_2[j]])
+        units, _, _ = build_units(kit, config, cell, BUILD, arc_label=f"{pin}:{timing_type}", point=(i, j),
+                                  refined=refined)
+        assert len(units) == 1
+        assert (units[0].meta["slews"], units[0].meta["loads"]) == ([index_1[i]], [index_2[j]])
+        field, position = table, 0
     found, _, failures = run_units(units, kit, BUILD, jobs=1)
     assert not failures, failures
-    point = found[units[0].name]["points"][0]
-    written = values[i][j]
-    if constraint:
-        assert abs(point["second"] * 1e9 - written) * 1000 <= BISECTION_PS, \
-            f"{name}: {point['second'] * 1e12:.2f} ps against the committed {written * 1000:.2f} ps"
-    else:
-        assert point[table] * 1e9 == pytest.approx(written, rel=1e-5), \
-            f"{name}: {point[table] * 1e12:.2f} ps against the committed {written * 1000:.2f} ps"
+    value = found[units[0].name]["points"][position][field] * 1e9
+    assert value == pytest.approx(values[i][j], rel=1e-5, abs=1e-6), \
+        f"{name}: {value * 1000:.3f} ps against the committed {values[i][j] * 1000:.3f} ps"

@@ -277,7 +277,62 @@ table misses by 11 to 28 ps, most in the first interval of the related-pin axis,
 hold bend between 0.01 and 0.5 ns. At each cell's worst point the direct run lies below the table,
 so the straight line between grid points is pessimistic there.
 
-GRIDS_PLACEHOLDER
+Refinement ran three rounds on dfrtp_1 and dlclkp_1 at each config. Their grids, with the runs
+whose unseen points showed the need:
+
+| run | config | grids |
+| --- | --- | --- |
+| A 20261220T012343Z-eede434c9829 | tt-nominal-plain | kit 3x3 |
+| B 20261220T014018Z-605efbfdfac7 | tt-nominal-plain | after round 1 |
+| C 20261220T023313Z-1db9dbabb93d | tt-nominal-plain | after round 2 |
+| D 20261220T013854Z-eede434c9829 | tt-nominal | kit 3x3 |
+| E 20261220T020820Z-d58a69d7a042 | tt-nominal | after round 1 |
+| F 20261220T024832Z-d6718536cf4f | tt-nominal | after round 2 |
+
+| cell | table | config | index_1, related transition (ns) | index_2, constrained transition (ns) | runs |
+| --- | --- | --- | --- | --- | --- |
+| dfrtp_1 | D setup_rising rise | tt-nominal-plain | 0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5 | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | A, B, C |
+| dfrtp_1 | D setup_rising fall | tt-nominal-plain | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | A, B |
+| dfrtp_1 | D hold_rising rise | tt-nominal-plain | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5 | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | A, B |
+| dfrtp_1 | D hold_rising fall | tt-nominal-plain | 0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | A, B, C |
+| dlclkp_1 | GATE setup_rising rise | tt-nominal-plain | 0.01, 0.07125, 0.1325, 0.1938, 0.255, 0.3163, 0.3775, 0.4387, 0.5, 1, 1.5 | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | A |
+| dlclkp_1 | GATE setup_rising fall | tt-nominal-plain | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | A, B |
+| dlclkp_1 | GATE hold_rising rise | tt-nominal-plain | 0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5 | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | A, B, C |
+| dlclkp_1 | GATE hold_rising fall | tt-nominal-plain | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | A |
+| dfrtp_1 | D setup_rising rise | tt-nominal | 0.01, 0.07125, 0.1325, 0.1938, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | D, E |
+| dfrtp_1 | D setup_rising fall | tt-nominal | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | D, E |
+| dfrtp_1 | D hold_rising rise | tt-nominal | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | D, E |
+| dfrtp_1 | D hold_rising fall | tt-nominal | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | D, E |
+| dlclkp_1 | GATE setup_rising rise | tt-nominal | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | D, E |
+| dlclkp_1 | GATE setup_rising fall | tt-nominal | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.25, 1.5 | D, E |
+| dlclkp_1 | GATE hold_rising rise | tt-nominal | 0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | D, E, F |
+| dlclkp_1 | GATE hold_rising fall | tt-nominal | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.25, 1.5 | D, E |
+
+The first round at tt-nominal-plain ran before an interval was limited to two halvings a round, so
+dlclkp_1 GATE setup rise took three in the first interval of index_1 (run A, 25.4 ps). Run again
+from run A, `refine` would now give it three points fewer there. Its unseen points hold either way.
+
+The refined tables hold at every unseen point. The worst point of each cell:
+
+| cell | config | unseen points | worst (ps) | table | at (ns) | run |
+| --- | --- | --- | --- | --- | --- | --- |
+| dfrtp_1 | tt-nominal-plain | 142 | +1.94 | D setup_rising fall | 0.01, 0.625 | 20261220T031333Z-642aeb11636a |
+| dlclkp_1 | tt-nominal-plain | 138 | +1.78 | GATE setup_rising fall | 1.5, 0.07125 | 20261220T031333Z-642aeb11636a |
+| dfrtp_1 | tt-nominal | 140 | +2.00 (1.998) | D setup_rising rise | 0.01, 0.07125 | 20261220T032744Z-912b5152b7ba |
+| dlclkp_1 | tt-nominal | 136 | +1.78 | GATE hold_rising rise | 0.1938, 1.5 | 20261220T032744Z-912b5152b7ba |
+
+At the kit's nine grid points the refined tables differ from the 3x3 ones by at most 0.75 ps at
+either config (dfrtp_1 D hold rise at 1.5 ns, 1.5 ns plain, dlclkp_1 GATE fall setup at 0.01 ns,
+1.5 ns extracted), within the bisection's resolution, because a row's points now start from
+other neighbours. The other four cells were not refined at this issue (run times below), so they
+are left out of both tt libraries and stand in signoff/pending with the misses of runs
+20261220T031333Z-642aeb11636a and 20261220T032744Z-912b5152b7ba, which are their 3x3 misses of the
+table above.
+
+With neighbour brackets a grid point takes 14.7 transients at tt-nominal-plain and 15.4 at
+tt-nominal on average (544 and 522 points of runs B and E), where the first point of each row,
+which starts from the wide bracket as every point would without them, takes 20.6 and 20.7 (68
+and 72 points). Over a row of ten points this is a quarter fewer transients.
 
 ## Figures at tt-nominal-plain on the kit's grids
 
@@ -426,6 +481,32 @@ Measured on this machine (8 cores) from an empty cache.
 | unit tests (310) at commit 104049d | 46 s | 2 min |
 | unit tests (422 and 8 expected failures) at commit f127d33 | 47 s (1 min 6 s of CPU) | 1 min |
 | .ci/run from a fresh clone with an empty HOME | 3 min 57 s at commit a25c960850fb (20 min 20 s of CPU); 9 min 32 s at commit 104049d (54 min 8 s of CPU); 7 min 15 s at commit f127d33, with the sample dfrtp_1 and dlclkp_1 (38 min 35 s of CPU) | 20 min |
+
+The unseen points and the refinement of issue 5 took the following, each run with the cache of the
+ones before, so that a row counts only the decks it ran. Runs marked "beside" shared the machine
+with another run, so their wall time is longer than the machine alone would take, while their CPU
+time is their own.
+
+| step | decks | 8 cores, wall | CPU | 2 cores (CPU / 2) |
+| --- | --- | --- | --- | --- |
+| unseen points of the six cells on 3x3 grids, tt-nominal-plain (run A), 7 jobs | 176 | 15 min 11 s | 1 h 42 min | 51 min |
+| the same at tt-nominal (run D), 7 jobs, beside | 176 | 25 min 45 s | 2 h 9 min | 64 min |
+| dfrtp_1 and dlclkp_1 on round-1 grids, tt-nominal-plain (run B), 4 jobs, beside | 144 | 49 min 4 s | 2 h 29 min | 75 min |
+| the same at tt-nominal (run E), 6 jobs, beside | 152 | 36 min 24 s | 2 h 52 min | 86 min |
+| round 2, tt-nominal-plain (run C), 4 jobs, beside | 108 | 39 min 2 s | 2 h 1 min | 61 min |
+| round 2, tt-nominal (run F), 6 jobs, beside | 150 | 38 min 57 s | 2 h 58 min | 89 min |
+| round 3, tt-nominal-plain (run 20261220T031333Z-642aeb11636a), 4 jobs | 57 | 19 min 52 s | 1 h 5 min | 32 min |
+| round 3, tt-nominal (run 20261220T032744Z-912b5152b7ba), 4 jobs | 15 | 4 min 10 s | 15 min | 7 min |
+
+Rounds 2 and 3 reran more decks than the points they added, because a deck's title names its row
+and an inserted row renumbers every later row of the table, so their decks miss the cache. Round 1
+ran every grid and unseen deck of the two refined cells afresh, 8958 s of CPU at tt-nominal-plain
+and 10312 s at tt-nominal for eight tables, about 1120 s and 1290 s a table, and the later rounds
+added about a tenth more points. With 44 tables like them (the four other cells, with SCE and DE at
+both stored levels), one config of all six cells would take about 15 h of CPU at tt-nominal-plain
+and 17 h at tt-nominal, about 2 h on 8 cores and 8 h on 2. That is six times the plan's 20
+minutes. This is arithmetic from the runs above. No single run of a whole config on refined grids
+was timed, and the four other cells were not refined.
 
 The 2-core figures scale the CPU time. The CPU time of the two runs of the new cells was not
 recorded, so their 2-core figures are four times the wall time, a bound that assumes all eight
