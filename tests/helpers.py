@@ -1,3 +1,7 @@
+import os
+import re
+import shutil
+import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -24,3 +28,15 @@ def ideal_bench(netlist, vdd=1.8):
                              vdd=vdd, netlist="plain")
     return decks.Bench(config=config, levels=decks.Levels.from_header(kit_like_header(), vdd),
                        netlist=CASES / netlist, ports=PORTS, model_files=(models,))
+
+
+def run_sta(script, environment, folder):
+    """OpenSTA's output for a Tcl script, which must end without an error or a warning."""
+    sta = shutil.which("sta")
+    assert sta is not None, "OpenSTA (sta) is not on PATH"
+    result = subprocess.run([sta, "-no_init", "-exit", str(script)], cwd=folder, env=dict(os.environ, **environment),
+                            capture_output=True, text=True, timeout=120)
+    text = result.stdout + result.stderr
+    assert result.returncode == 0, text
+    assert not re.search(r"^(Error|Warning)", text, re.M), text
+    return text

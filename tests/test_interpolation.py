@@ -1,8 +1,5 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,6 +7,8 @@ from liberty.parser import parse_liberty
 
 from etalon_drift.errors import InputError
 from etalon_drift.interpolate import lookup, lookup_1d
+
+from helpers import run_sta
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -130,16 +129,8 @@ def test_garbled_1d_table_fails(index, values, x):
 
 # OPENSTA COMPARISON
 def sta_report(library, clock_slew, data_slew, tmp_path):
-    sta = shutil.which("sta")
-    assert sta is not None, "OpenSTA (sta) is not on PATH"
-    environment = dict(os.environ, ETALON_LIBERTY=str(library), ETALON_NETLIST=str(NETLIST),
-                       ETALON_CLOCK_SLEW=repr(clock_slew), ETALON_DATA_SLEW=repr(data_slew))
-    result = subprocess.run([sta, "-no_init", "-exit", str(SCRIPT)], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    text = result.stdout + result.stderr
-    assert result.returncode == 0, text
-    assert not re.search(r"^(Error|Warning)", text, re.M), text
-    return text
+    return run_sta(SCRIPT, {"ETALON_LIBERTY": str(library), "ETALON_NETLIST": str(NETLIST),
+                            "ETALON_CLOCK_SLEW": repr(clock_slew), "ETALON_DATA_SLEW": repr(data_slew)}, tmp_path)
 
 
 def setup_times(text):

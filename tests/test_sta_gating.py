@@ -1,10 +1,9 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from helpers import run_sta
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tcl" / "sta" / "clock_gate.tcl"
@@ -13,16 +12,8 @@ GATING_END = "Endpoint: gate (rising clock gating-check end-point clocked by clk
 
 
 def report(libraries, tmp_path):
-    sta = shutil.which("sta")
-    assert sta is not None, "OpenSTA (sta) is not on PATH"
-    environment = dict(os.environ, ETALON_LIBERTY=" ".join(str(path) for path in libraries),
-                       ETALON_NETLIST=str(NETLIST))
-    result = subprocess.run([sta, "-no_init", "-exit", str(SCRIPT)], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    text = result.stdout + result.stderr
-    assert result.returncode == 0, text
-    assert not re.search(r"^(Error|Warning)", text, re.M), text
-    return text
+    return run_sta(SCRIPT, {"ETALON_LIBERTY": " ".join(str(path) for path in libraries),
+                            "ETALON_NETLIST": str(NETLIST)}, tmp_path)
 
 
 def checks(text):

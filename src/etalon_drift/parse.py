@@ -9,7 +9,7 @@ RESOLUTION = 1e-12
 SETTLED_SHARE = 0.10
 
 
-def _number(unit, line, key, text):
+def number(unit, line, key, text):
     try:
         value = float(text)
     except ValueError:
@@ -39,14 +39,14 @@ def check_log(unit, text):
 
 
 def _index(unit, line, fields):
-    value = _number(unit, line, "index", fields["index"])
+    value = number(unit, line, "index", fields["index"])
     if value != int(value) or value < 0:
         raise UnitError(f"{unit}: index {fields['index']!r} is not a point number in: {line.strip()}")
     return int(value)
 
 
 def _flag(unit, line, key, text):
-    value = _number(unit, line, key, text)
+    value = number(unit, line, key, text)
     if value not in (0, 1):
         raise UnitError(f"{unit}: {key}={text!r} is neither 0 nor 1 in: {line.strip()}")
     return int(value)
@@ -62,8 +62,8 @@ def _check_points(unit, results, points):
 
 
 def _check_step_end(unit, line, fields):
-    tlast = _number(unit, line, "tlast", fields["tlast"])
-    tstop = _number(unit, line, "tstop", fields["tstop"])
+    tlast = number(unit, line, "tlast", fields["tlast"])
+    tstop = number(unit, line, "tstop", fields["tstop"])
     if tlast < tstop * (1 - 1e-6):
         raise UnitError(f"{unit}: a step stopped at {tlast:.6g} s short of {tstop:.6g} s")
 
@@ -80,22 +80,22 @@ def parse_constraint(unit, text, points, wide, edge=True):
             fields = _fields(unit, line, ["point", "phase", "t", "tlast", "tstop", "defined", "pass", "second", "qend"])
             _check_step_end(unit, line, fields)
             for key in ("point", "phase", "t", "qend"):
-                _number(unit, line, key, fields[key])
+                number(unit, line, key, fields[key])
             for key in ("pass", "second"):
                 _flag(unit, line, key, fields[key])
-            if _number(unit, line, "defined", fields["defined"]) != 1:
+            if number(unit, line, "defined", fields["defined"]) != 1:
                 raise UnitError(f"{unit}: a measurement is undefined in: {line.strip()}")
             steps += 1
-            point = _number(unit, line, "point", fields["point"])
+            point = number(unit, line, "point", fields["point"])
             per_point[point] = per_point.get(point, 0) + 1
         elif line.startswith("point "):
             fields = _fields(unit, line, ["index", "pass_fail", "second", "relaxed_delay"])
             index = _index(unit, line, fields)
             if index in results:
                 raise UnitError(f"{unit}: point {index} reported twice")
-            pass_fail = _number(unit, line, "pass_fail", fields["pass_fail"])
-            second = _number(unit, line, "second", fields["second"])
-            relaxed = _number(unit, line, "relaxed_delay", fields["relaxed_delay"])
+            pass_fail = number(unit, line, "pass_fail", fields["pass_fail"])
+            second = number(unit, line, "second", fields["second"])
+            relaxed = number(unit, line, "relaxed_delay", fields["relaxed_delay"])
             for key, value in (("pass_fail", pass_fail), ("second", second)):
                 if not wide_lo <= value <= wide_hi:
                     raise UnitError(f"{unit}: point {index} {key} {value:.6g} s lies outside the bracket "
@@ -135,10 +135,10 @@ def parse_delay(unit, text, points, events, vdd):
         values = {}
         for event in events:
             name = event["table"]
-            delay = _number(unit, line, name, fields[name])
-            slew = _number(unit, line, event["slew_table"], fields[event["slew_table"]])
-            start = _number(unit, line, f"{name}_start", fields[f"{name}_start"])
-            settled = _number(unit, line, f"{name}_settled", fields[f"{name}_settled"])
+            delay = number(unit, line, name, fields[name])
+            slew = number(unit, line, event["slew_table"], fields[event["slew_table"]])
+            start = number(unit, line, f"{name}_start", fields[f"{name}_start"])
+            settled = number(unit, line, f"{name}_settled", fields[f"{name}_settled"])
             if slew <= 0:
                 raise UnitError(f"{unit}: point {index} {event['slew_table']} {slew:.6g} s is not positive")
             if delay <= 0:
@@ -179,7 +179,7 @@ def parse_capacitance(unit, text, pin, swing):
         edge = fields[order]
         if edge not in ("rise", "fall"):
             raise UnitError(f"{unit}: edge {edge!r} is neither rise nor fall")
-        charge = _number(unit, found, f"charge_{order}", fields[f"charge_{order}"])
+        charge = number(unit, found, f"charge_{order}", fields[f"charge_{order}"])
         # the source's branch current is negative while it drives charge into the pin
         drawn = -charge if edge == "rise" else charge
         if drawn <= 0:

@@ -11,7 +11,7 @@ from .characterize import build_units
 from .errors import InputError, UnitError
 from .extract import checked_netlist
 from .logic import Function
-from .parse import check_log
+from .parse import check_log, number
 from .runner import run_deck, run_units, spiceinit_text
 
 NS = 1e-9
@@ -266,16 +266,6 @@ class Step:
     excursion: float
 
 
-def _number(name, line, key, text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise UnitError(f"{name}: {key}={text!r} is not a number in: {line.strip()}") from None
-    if not math.isfinite(value):
-        raise UnitError(f"{name}: {key} is not finite in: {line.strip()}")
-    return value
-
-
 def _near(value, expected):
     return abs(value - expected) <= 1e-5 * abs(expected) + TIME_SLACK
 
@@ -289,7 +279,7 @@ def _step(deck, line):
     missing = [key for key in STEP_FIELDS if not fields.get(key)]
     if missing:
         raise UnitError(f"{deck.name}: {', '.join(missing)} missing in: {line.strip()}")
-    value = {key: _number(deck.name, line, key, fields[key]) for key in STEP_FIELDS}
+    value = {key: number(deck.name, line, key, fields[key]) for key in STEP_FIELDS}
     for key in ("index", "defined", "pass", "second", "measured"):
         if value[key] != int(value[key]) or (key != "index" and value[key] not in (0, 1)):
             raise UnitError(f"{deck.name}: {key}={fields[key]!r} is not a flag or count in: {line.strip()}")

@@ -202,7 +202,7 @@ those would not show.
 src/etalon_drift/interpolate.py reads a table as OpenSTA 3.1.0 does: the interval on each axis is
 found by bisection of the index, a point below the first or above the last index uses the edge
 interval, and the same bilinear formula then extrapolates linearly. An axis of one point is
-constant. tests/test_interpolation.py checks it against values worked by hand off the grid in
+constant. tests/test_interpolation.py checks it against values written out from the bilinear formula off the grid in
 each axis, in both, in the last interval and outside on every side, on a table whose entries and
 corners all differ, and against OpenSTA's own lookup (tcl/sta/lookup.tcl, `report_checks
 -digits 6` on a flip-flop in tests/cases/lookup_dff.lib) at one point inside and two outside the
