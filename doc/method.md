@@ -171,12 +171,13 @@ lie up to 0.5 ps from the transition they bisect, so up to 1 ps of the bound is 
 `etalon-drift refine` makes one round from a config's latest run. In every interval where a point
 misses, on the axis that the point lies off (both axes for the interior point), it adds a kit
 index value if one lies inside, and otherwise halves the interval k times, with k the least that
-brings the miss to 1.5 ps if the error of a straight line falls fourfold with each halving. An axis
-stops at 12 points, and a table at that cap stays a miss. Splitting every missing interval in one
-round gives the grid that splitting the worst interval round by round would reach, because the
-error inside one interval of an edge row does not depend on points added in another. The kit's
-constraint index holds only the three values that every table starts from, so every point added
-at tt is a midpoint.
+brings the miss to 1.5 ps if the error of a straight line falls fourfold with each halving, and at
+most 2 in one round. An axis stops at 12 points, and a table at that cap stays a miss. Splitting
+every missing interval in one round gives the grid that splitting the worst interval round by
+round would reach, because the error inside one interval of an edge row does not depend on points
+added in another. The kit's constraint index holds only the three values that every table starts
+from, so every point added at tt is a midpoint. A deck's title names its row, so a row inserted
+into a table renumbers the later rows and their decks miss the cache.
 
 ## Fine sweep
 
@@ -329,6 +330,12 @@ are left out of both tt libraries and stand in signoff/pending with the misses o
 20261220T031333Z-642aeb11636a and 20261220T032744Z-912b5152b7ba, which are their 3x3 misses of the
 table above.
 
+signoff on the committed libraries of dfrtp_1 and dlclkp_1 (from the two runs above, at commit
+6cf9812) passes 39 of 39 arcs items at each config. The median error of delays and slews against
+the kit's tt tables is 19.4 % for tt-nominal-plain (limit 25 %) and 5.68 % for tt-nominal (limit
+10 %), and the constraints are 26 % and 19 % from the kit's at the median, which signoff notes and
+does not judge. Both end OPEN, on the corners not built yet and the four cells left out.
+
 With neighbour brackets a grid point takes 14.7 transients at tt-nominal-plain and 15.4 at
 tt-nominal on average (544 and 522 points of runs B and E), where the first point of each row,
 which starts from the wide bracket as every point would without them, takes 20.6 and 20.7 (68
@@ -339,7 +346,8 @@ and 72 points). Over a row of ten points this is a quarter fewer transients.
 These figures come from the runs that made the six-cell libraries of commit 403efb2, on the kit's
 3x3 constraint grids, before the unseen-point gate existed. Those libraries are no longer
 committed, because every cell misses the gate on that grid (see Unseen-point figures). The delay
-tables and the setup and hold at the kit's grid points are unchanged by refinement.
+tables are the same decks in the refined runs, and the setup and hold at the kit's grid points
+moved by at most 0.75 ps with refinement.
 
 Run 20261220T001811Z-f3c74678e5b0 (commit f3c7467, clean tree) holds all six cells. Its setup and
 hold decks come from the cache entries of run 20261219T234222Z-e428bcdaaf4c (commit e428bcd) and,
