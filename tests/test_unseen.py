@@ -7,6 +7,7 @@ from etalon_drift.cells import load_cell
 from etalon_drift.characterize import assemble
 from etalon_drift.errors import InputError
 from etalon_drift.liberty import check_grids, unseen_miss
+from etalon_drift.report import unseen_report
 from etalon_drift.unseen import MAX_POINTS, judge, refine_run, refined, unseen_points
 
 from helpers import ideal_bench
@@ -266,3 +267,53 @@ def test_unseen_decks_group_points_by_related_transition():
         (0.01, [0.255, 1.0]), (0.255, [0.01, 1.5]), (1.0, [0.01, 1.0, 1.5]), (1.5, [0.255, 1.0])]
     assert all(unit.meta["unseen"] and unit.name.endswith(f".unseen{n}") for n, unit in enumerate(units))
     assert len({unit.name for unit in units}) == 4
+
+
+# REPORT
+
+def report_build(tmp_path, cells):
+    folder = tmp_path / "results" / "tt-nominal" / "20261220T000000Z-test"
+    folder.mkdir(parents=True)
+    (folder / "run.json").write_text(json.dumps({"run_id": "20261220T000000Z-test", "partial": False}))
+    for name, result in cells.items():
+        (folder / f"{name}.json").write_text(json.dumps(result))
+    (tmp_path / "results" / "tt-nominal" / "latest").symlink_to(folder.name)
+    return tmp_path
+
+
+def reported(judged_rise, judged_fall, cell="sky130_fd_sc_hd__dfrtp_1"):
+    result = gated(judged_rise, judged_fall)
+    result["cell"] = cell
+    for arc in result["arcs"]:
+        if "unseen" in arc:
+            arc["grids"] = {table: {"index_1": KIT, "index_2": KIT} for table in ("rise_constraint", "fall_constraint")}
+            arc["transients"] = {"rise_constraint": [[[21, 14, 15]] * 3], "fall_constraint": [[[None] * 3] * 3]}
+    return result
+
+
+def test_report_gives_each_verdict_and_the_transients(tmp_path):
+    holds = judge(KIT, KIT, PLANE, direct_at({(0.01, 1.0): 1.0}))
+    misses = judge(KIT, KIT, PLANE, direct_at({(1.5, 0.255): -4.25}))
+    build = report_build(tmp_path, {"sky130_fd_sc_hd__dfrtp_1": reported(holds, holds),
+                                    "sky130_fd_sc_hd__dlclkp_1": reported(holds, misses, "sky130_fd_sc_hd__dlclkp_1")})
+    text = unseen_report(build, "tt-nominal", ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dlclkp_1"], "cmd")
+    lines = text.splitlines()
+    assert "| sky130_fd_sc_hd__dfrtp_1 | written |" in lines
+    assert ("| sky130_fd_sc_hd__dlclkp_1 | left out: " + unseen_miss(reported(holds, misses, "sky130_fd_sc_hd__dlclkp_1"),
+                                                                     {"run_id": "20261220T000000Z-test"}) + " |") in lines
+    # the rows of 21, 14 and 15 transients are counted, the uncounted table is left out
+    assert "| wide bracket | 6 | 21.0 |" in lines
+    assert "| neighbour's result | 12 | 14.5 |" in lines
+
+
+@pytest.mark.parametrize("cells", [{}, {"sky130_fd_sc_hd__dfrtp_1": {"cell": "sky130_fd_sc_hd__dlclkp_1", "arcs": []}}],
+                         ids=["missing result", "result of another cell"])
+def test_report_fails_on_a_missing_or_garbled_result(tmp_path, cells):
+    build = report_build(tmp_path, cells)
+    with pytest.raises(InputError):
+        unseen_report(build, "tt-nominal", ["sky130_fd_sc_hd__dfrtp_1"], "cmd")
+
+
+def test_report_fails_without_a_run(tmp_path):
+    with pytest.raises(InputError, match="no complete run"):
+        unseen_report(tmp_path, "tt-nominal", ["sky130_fd_sc_hd__dfrtp_1"], "cmd")

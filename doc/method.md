@@ -489,6 +489,7 @@ Measured on this machine (8 cores) from an empty cache.
 | unit tests (310) at commit 104049d | 46 s | 2 min |
 | unit tests (422 and 8 expected failures) at commit f127d33 | 47 s (1 min 6 s of CPU) | 1 min |
 | .ci/run from a fresh clone with an empty HOME | 3 min 57 s at commit a25c960850fb (20 min 20 s of CPU); 9 min 32 s at commit 104049d (54 min 8 s of CPU); 7 min 15 s at commit f127d33, with the sample dfrtp_1 and dlclkp_1 (38 min 35 s of CPU) | 20 min |
+| .ci/run from a fresh clone with an empty HOME, refined grids, dfrtp_1 at tt-nominal-plain and dlclkp_1 at tt-nominal | 36 min 57 s at commit 30af563 (4 h 39 min of CPU), of which the sample with the tests beside it took about 31 min and signoff's faults 6 min 13 s | 2 h 20 min |
 
 The unseen points and the refinement of issue 5 took the following, each run with the cache of the
 ones before, so that a row counts only the decks it ran. Runs marked "beside" shared the machine
