@@ -80,18 +80,6 @@ def judge(index_1, index_2, values, direct, bound=BOUND_NS):
     return {"points": points, "worst": worst, "missing": len(missing), "passed": passed, "bound": bound}
 
 
-def worst_of(judged_tables):
-    """The table and point with the largest error over several judged tables, missing runs first."""
-    worst = None
-    for name, judged in judged_tables:
-        if judged is None or judged["missing"]:
-            return name, None
-        point = judged["worst"]
-        if worst is None or abs(point["error"]) > abs(worst[1]["error"]):
-            worst = (name, point)
-    return worst
-
-
 def refined(index_1, index_2, judged, kit_1=(), kit_2=()):
     """A grid that splits every interval where an unseen point misses, on the axis the point lies off.
 
