@@ -1,27 +1,90 @@
 
 * POINT {{index}}
 let rd = {{r_data}}
-let phase = 0
-let steps = 0
-let t = whi
-if {{index}} = 0
-  let lo = wlo
-  let hi = whi
-else
-  let width = neighbour
-  let lo = prev - width
-  let hi = prev + width
+let nwide = {{n_wide}}
+let hint = {{hint}}
+let hint_pf = {{hint_pass_fail}}
+let hint_sc = {{hint_second}}
+let relaxed_run = {{relaxed_run}}
+let phase = 1
+if relaxed_run = 1
+  let phase = 0
 end
+let steps = 0
+let gsteps = 0
+let haspos = 0
+let hasneg = 0
+let lo_known = 0
+
+* PREDICTION: a table value, else the line through the row's two previous results, else none
+* (a hint of -1 starts from the wide bracket whatever the row holds)
+let start = 0
+if hint = 1
+  let start = 2
+  let ppf = hint_pf
+  let psc = hint_sc
+end
+if hint = 0
+  if nprev > 0
+    let start = 1
+    let ppf = prev_pf1
+    let psc = prev_sc1
+    if nprev > 1
+      if prev_x1 > prev_x2
+        let ppf = prev_pf1 + (prev_pf1 - prev_pf2) * (rd - prev_x1) / (prev_x1 - prev_x2)
+        let psc = prev_sc1 + (prev_sc1 - prev_sc2) * (rd - prev_x1) / (prev_x1 - prev_x2)
+      end
+    end
+  end
+end
+* the second criterion is predicted as a gap above the pass-fail result
+let gap = psc - ppf
+let width = 2
+if start = 0
+  let ncentre = 0
+  let nhi = nwide
+  let nlo = 0 - nwide
+else
+  let ncentre = floor(ppf / lattice + 0.5)
+  let nhi = ncentre + width
+  let nlo = ncentre - width
+end
+if nhi > nwide
+  let nhi = nwide
+end
+if nlo < 0 - nwide
+  let nlo = 0 - nwide
+end
+if nlo > nhi - 1
+  let nlo = nhi - 1
+end
+if nhi < nlo + 1
+  let nhi = nlo + 1
+end
+let ncur = nhi
+
 while phase < 6
-  * data edge placed t before (setup) or after (hold) the clock
+  * data edge placed t before (setup) or after (hold) the clock's threshold crossing
+  let t = ncur * lattice
+  let ramp = rd
+  if phase = 0
+    let t = {{n_relaxed}} * lattice
+    let ramp = {{r_relaxed}}
+  end
+  if phase > 3
+    let t = mcur * fine
+  end
   let te = tc - direction * t
-  let t1 = te - pin * rd
-  let t2 = te + (1 - pin) * rd
-  let t3 = tearly + rfast
-  let vmid = vb + pin * (vc - vb)
-  alter @V{{data_source}}[pwl] = [ 0 $&va $&tearly $&va $&t3 $&vb $&t1 $&vb $&te $&vmid $&t2 $&vc ]
+  let pwl_data[6] = te - pin * ramp
+  let pwl_data[8] = te
+  let pwl_data[10] = te + (1 - pin) * ramp
+  alter @V{{data_source}}[pwl] = pwl_data
   tran $&tstep $&tstop
   let tlast = time[length(time) - 1]
+  if phase = 0
+    meas tran delay_relaxed trig v({{related_pin}}) val={{v_in_related}} {{related_dir}}=1 td={{t_related_start}} targ v({{output}}) val=$&vout_th {{output_dir}}=1 td={{t_related_start}}
+    let relaxed = delay_relaxed
+  end
   meas tran qend find v({{output}}) at=$&tend
   let deadline = {{delay_base}} + pushout * relaxed
   meas tran qlate find v({{output}}) at=$&deadline
@@ -39,181 +102,320 @@ while phase < 6
   end
 
   * pass-fail: the output ends on the right side of its threshold
+  let margin_end = qend - vout_th
+  if vout_end < vout_th
+    let margin_end = vout_th - qend
+  end
   let pass = 0
-  if vout_end > vout_th
-    if qend > vout_th
-      let pass = 1
-    end
-  else
-    if qend < vout_th
-      let pass = 1
-    end
+  if margin_end > 0
+    let pass = 1
   end
 
-  * second criterion, pushout ({{event}} = edge) or glitch bound (still)
-  let second = 0
+  * second criterion as a quantity, positive where it passes: the margin at the pushout deadline
+  * ({{event}} = edge) or the glitch bound less the excursion (still), never above the pass-fail margin
   if {{still}} = 1
     let deviation = qmax - vout_rail
     if vout_rail > vout_th
       let deviation = vout_rail - qmin
     end
-    if deviation < glitch
-      let second = pass
-    end
+    let quantity = glitch - deviation
   else
-    if phase = 0
-      meas tran delay_relaxed trig v({{related_pin}}) val={{v_in_related}} {{related_dir}}=1 td={{t_related_start}} targ v({{output}}) val=$&vout_th {{output_dir}}=1 td={{t_related_start}}
-      let relaxed = delay_relaxed
-      let second = pass
-    else
-      if vout_end > vout_th
-        if qlate > vout_th
-          let second = pass
-        end
-      else
-        if qlate < vout_th
-          let second = pass
-        end
-      end
+    let quantity = qlate - vout_th
+    if vout_end < vout_th
+      let quantity = vout_th - qlate
     end
   end
-  echo "step point={{index}} phase=$&phase t=$&t tlast=$&tlast tstop=$&tstop defined=$&dflag pass=$&pass second=$&second qend=$&qend"
+  if margin_end < quantity
+    let quantity = margin_end
+  end
+  echo "step point={{index}} phase=$&phase t=$&t tlast=$&tlast tstop=$&tstop defined=$&dflag pass=$&pass q=$&quantity qend=$&qend"
   destroy all
   let steps = steps + 1
 
-  * PHASES
-  * 0 relaxed end, 1 neighbour's upper end, 2 lower end, 3 bisect pass-fail,
-  * 4 upper end of the second criterion, 5 bisect the second criterion
-  if phase = 5
-    if second = 1
-      let hi = t
-    else
-      let lo = t
-    end
-    if hi - lo > resolution
-      let t = (lo + hi) / 2
-    else
-      let tsecond = (lo + hi) / 2
-      let phase = 6
-    end
-  end
-  if phase = 4
-    if second = 1
-      let hi = t
-      let phase = 5
-      let budget = ceil(log10((hi - lo) / resolution) / log10(2)) + 2
-      let steps = 0
-      let t = (lo + hi) / 2
-    else
-      if t > whi - resolution
-        echo "error point={{index}} second criterion fails at the relaxed end t=$&t"
-        let phase = 7
-      end
-      let lo = t
-      let width = 2 * width
-      let t = lo + width
-      if t > whi
-        let t = whi
-      end
-    end
-  end
-  if phase = 3
-    if pass = 1
-      let hi = t
-      let second_hi = second
-    else
-      let lo = t
-    end
-    if hi - lo > resolution
-      let t = (lo + hi) / 2
-    else
-      let tpf = (lo + hi) / 2
-      if second_hi = 1
-        let tsecond = tpf
-        let phase = 6
-      else
-        let lo = hi
-        let width = neighbour
-        let t = lo + width
-        let phase = 4
-      end
-    end
-  end
-  if phase = 2
-    if pass = 0
-      let phase = 3
-      let budget = ceil(log10((hi - lo) / resolution) / log10(2)) + 2
-      let steps = 0
-      let t = (lo + hi) / 2
-    else
-      if lo > wlo
-        let hi = lo
-        let second_hi = second
-        let width = 2 * width
-        let lo = prev - width
-        if lo < wlo
-          let lo = wlo
+  * passing lattice points of the pass-fail search that bound the second criterion from either side
+  if phase > 0
+    if phase < 4
+      if pass = 1
+        if quantity > 0
+          if haspos = 0
+            let haspos = 1
+            let mpos = 10 * ncur
+            let qpos = quantity
+          end
+          if 10 * ncur < mpos
+            let mpos = 10 * ncur
+            let qpos = quantity
+          end
+        else
+          if hasneg = 0
+            let hasneg = 1
+            let mneg = 10 * ncur
+            let qneg = quantity
+          end
+          if 10 * ncur > mneg
+            let mneg = 10 * ncur
+            let qneg = quantity
+          end
         end
-        let t = lo
-      else
-        echo "error point={{index}} tight end t=$&t passes"
-        let phase = 7
       end
     end
   end
-  if phase = 1
-    if pass = 1
-      let second_hi = second
-      let t = lo
-      let phase = 2
-    else
-      let lo = hi
-      let width = 2 * width
-      let hi = prev + width
-      if hi > whi
-        let hi = whi
-      end
-      let t = hi
-    end
-  end
+
+  * PHASES
+  * 0 relaxed delay, 1 upper end, 2 lower end, 3 bisect pass-fail on the 1 ps lattice,
+  * 4 grow the second criterion's bracket upward, 5 root of the second criterion on the 0.1 ps lattice
+  let skip = 0
   if phase = 0
     if pass = 1
-      if second = 1
-        if {{index}} = 0
-          let second_hi = second
-          let t = lo
-          let phase = 2
-        else
-          let t = hi
-          let phase = 1
+      let phase = 1
+      let skip = 1
+      * a relaxed run at the upper end of a wide bracket is that end's transient too
+      if {{relaxed_is_end}} = 1
+        if start = 0
+          let skip = 0
         end
-      else
-        echo "error point={{index}} relaxed end t=$&t fails the second criterion"
-        let phase = 7
       end
     else
-      echo "error point={{index}} relaxed end t=$&t fails"
+      echo "error point={{index}} relaxed run t=$&t fails"
       let phase = 7
     end
   end
-  if steps > 64
-    echo "error point={{index}} bracket search past 64 steps"
-    let phase = 7
+  if phase = 5
+    let rsteps = rsteps + 1
+    let mprev = mlast
+    let qprev = qlast
+    let mlast = mcur
+    let qlast = quantity
+    if quantity > 0
+      let mb = mcur
+      let qb = quantity
+      let fb = quantity
+      if lastside = 1
+        let fa = fa / 2
+      end
+      let lastside = 1
+    else
+      let ma = mcur
+      let qa = quantity
+      let fa = quantity
+      if lastside = -1
+        let fb = fb / 2
+      end
+      let lastside = -1
+    end
+  end
+  if phase = 4
+    let gsteps = gsteps + 1
+    if quantity > 0
+      let mb = mcur
+      let qb = quantity
+      let phase = 5
+      let enter_root = 1
+    else
+      if mcur > 10 * nwide - 0.5
+        echo "error point={{index}} second criterion fails at the relaxed end t=$&t"
+        let phase = 7
+      else
+        let ma = mcur
+        let qa = quantity
+        let mcur = ma + wsecond
+        let wsecond = 2 * wsecond
+        if mcur > 10 * nwide
+          let mcur = 10 * nwide
+        end
+      end
+    end
   end
   if phase = 3
-    if steps > budget
+    let bsteps = bsteps + 1
+    if pass = 1
+      let nhi = ncur
+      let qhi = quantity
+    else
+      let nlo = ncur
+      let qlo = quantity
+    end
+    if bsteps > budget
       echo "error point={{index}} pass-fail bisection past its step bound"
       let phase = 7
     end
   end
+  if phase = 2
+    let gsteps = gsteps + 1
+    if pass = 0
+      let nlo = ncur
+      let qlo = quantity
+      let phase = 3
+      let enter_bisect = 1
+    else
+      if nlo < 1 - nwide
+        echo "error point={{index}} tight end t=$&t passes"
+        let phase = 7
+      else
+        let nhi = nlo
+        let qhi = quantity
+        let width = 2 * width
+        let nlo = ncentre - width
+        if nlo < 0 - nwide
+          let nlo = 0 - nwide
+        end
+        let ncur = nlo
+      end
+    end
+  end
+  if phase = 1
+    if skip = 0
+      let gsteps = gsteps + 1
+      if pass = 1
+        let qhi = quantity
+        let phase = 2
+        let ncur = nlo
+        if lo_known = 1
+          let phase = 3
+          let enter_bisect = 1
+        end
+      else
+        if nhi > nwide - 1
+          echo "error point={{index}} relaxed end t=$&t fails"
+          let phase = 7
+        else
+          let nlo = nhi
+          let qlo = quantity
+          let lo_known = 1
+          let width = 2 * width
+          let nhi = ncentre + width
+          if nhi > nwide
+            let nhi = nwide
+          end
+          let ncur = nhi
+        end
+      end
+    end
+  end
+
+  * NEXT STEP
+  if enter_bisect = 1
+    let enter_bisect = 0
+    let bsteps = 0
+    let budget = ceil(log10(nhi - nlo) / log10(2)) + 2
+  end
+  if phase = 3
+    if nhi - nlo < 1.5
+      let tpf = (nlo + 0.5) * lattice
+      * the second criterion starts from the pass-fail bracket and the passing points already run
+      let ma = 10 * nhi
+      let qa = qhi
+      if qhi > 0
+        let ma = 10 * nlo
+        let qa = qlo
+        let mb = 10 * nhi
+        let qb = qhi
+        let phase = 5
+        let enter_root = 1
+      else
+        if hasneg = 1
+          if mneg > ma
+            let ma = mneg
+            let qa = qneg
+          end
+        end
+        let phase = 4
+        if haspos = 1
+          if mpos > ma
+            let mb = mpos
+            let qb = qpos
+            let phase = 5
+            let enter_root = 1
+          end
+        end
+      end
+      if phase = 4
+        let wsecond = 20
+        let mcur = ma + wsecond
+        if start > 0
+          let mcur = floor((tpf + gap) / fine + 0.5)
+          if mcur < ma + 1
+            let mcur = ma + wsecond
+          end
+        end
+        let wsecond = 2 * wsecond
+        if mcur > 10 * nwide
+          let mcur = 10 * nwide
+        end
+        if ma > 10 * nwide - 0.5
+          echo "error point={{index}} second criterion fails at the relaxed end"
+          let phase = 7
+        end
+      end
+    else
+      let ncur = floor((nlo + nhi) / 2)
+    end
+  end
+  if enter_root = 1
+    let enter_root = 0
+    let fa = qa
+    let fb = qb
+    let lastside = 0
+    let rsteps = 0
+    let mprev = ma
+    let qprev = qa
+    let mlast = mb
+    let qlast = qb
+  end
   if phase = 5
-    if steps > budget
-      echo "error point={{index}} second-criterion bisection past its step bound"
+    if mb - ma < 1.5
+      let tsecond = (ma + (0 - qa) / (qb - qa)) * fine
+      let phase = 6
+    end
+  end
+  if phase = 5
+    if rsteps > root_steps - 1
+      echo "error point={{index}} second-criterion root past its step bound of $&root_steps"
       let phase = 7
     end
   end
+  if phase = 5
+    if mb - ma > 1.5
+      * a secant through the last two iterates where they lie within 2 ps of each other, else the
+      * previous point's slope at its root, and the Illinois step where either leaves the bracket
+      let estimate = ma + (mb - ma) * (0 - fa) / (fb - fa)
+      let slope = prev_slope
+      if abs(mlast - mprev) < 20.5
+        let slope = 0
+        if abs(mlast - mprev) > 0
+          let slope = (qlast - qprev) / (mlast - mprev)
+        end
+      end
+      if slope > 0
+        let secant = mlast - qlast / slope
+        if secant > ma
+          if secant < mb
+            let estimate = secant
+          end
+        end
+      end
+      let mcur = floor(estimate + 0.5)
+      if mcur < ma + 1
+        let mcur = ma + 1
+      end
+      if mcur > mb - 1
+        let mcur = mb - 1
+      end
+    end
+  end
+  if gsteps > 64
+    echo "error point={{index}} bracket search past 64 steps"
+    let phase = 7
+  end
 end
 if phase = 6
-  echo "point index={{index}} pass_fail=$&tpf second=$&tsecond relaxed_delay=$&relaxed"
-  let prev = tpf
+  echo "point index={{index}} pass_fail=$&tpf second=$&tsecond relaxed_delay=$&relaxed start=$&start"
+  let prev_pf2 = prev_pf1
+  let prev_sc2 = prev_sc1
+  let prev_x2 = prev_x1
+  let prev_pf1 = tpf
+  let prev_sc1 = tsecond
+  let prev_x1 = rd
+  let nprev = nprev + 1
+  let prev_slope = qb - qa
 end

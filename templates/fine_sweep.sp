@@ -57,13 +57,23 @@ let defined = 0
 let pass = 0
 let second = 0
 
+* The measured edge is written into a vector, because $& substitution keeps six digits and would
+* round an edge near 2 ns to 10 fs, a tenth of a 0.1 ps step.
+compose wave values {{data_prefix}} 0 0 0 0 0 0
+
 * the first offset is the relaxed run that gives the delay the pushout bound scales
 foreach offset {{offsets}}
   let t = $offset
   let te = tclock - direction * t
   let t1 = te - share * ramp
   let t2 = t1 + ramp
-  alter @V{{data}}[pwl] = [ {{data_prefix}} $&t1 $&vb $&te $&vx $&t2 $&vc ]
+  let wave[{{edge_first}}] = t1
+  let wave[{{edge_first}} + 1] = vb
+  let wave[{{edge_first}} + 2] = te
+  let wave[{{edge_first}} + 3] = vx
+  let wave[{{edge_first}} + 4] = t2
+  let wave[{{edge_first}} + 5] = vc
+  alter @V{{data}}[pwl] = wave
   tran {{max_step}} {{t_stop}}
 
   * raw quantities

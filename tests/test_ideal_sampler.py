@@ -99,6 +99,52 @@ def test_sampler_matches_closed_form(sampler_results, cell_name, kind, data_risi
                 f"closed form {expected:.4g} s")
 
 
+# SECOND CRITERION ON THE 0.1 PS LATTICE
+
+ROOT_TOLERANCE = 0.2e-12
+FINE_STEP = 1e-12                  # largest transient step, so that the step does not hide the search's error
+
+# At a 1 ps step the glitch bound of a 0.5 ns data edge lies 0.33 to 0.41 ps from the closed form for three
+# of the four cases, while pass-fail and pushout at the same edges lie within 0.2 ps. Kept as listed misses.
+GLITCH_MISS = {("setup", True): 0.337, ("hold", True): -0.330, ("hold", False): -0.411}
+
+
+@pytest.fixture(scope="module")
+def fine_results(tmp_path_factory):
+    default, decks.T_STEP = decks.T_STEP, FINE_STEP
+    try:
+        units = []
+        for name in ("ideal_sampler", "ideal_sampler_still"):
+            cell = load_cell(name, root=CASES)
+            bench = ideal_bench("ideal_sampler.spice")
+            for arc in cell.arcs:
+                units += decks.constraint_units(bench, cell, arc, RELATED, DATA, load=0.0005)
+    finally:
+        decks.T_STEP = default
+    values, _, failures = run_units(units, Kit(), tmp_path_factory.mktemp("build"), use_cache=False)
+    assert failures == []
+    return units, values
+
+
+@pytest.mark.parametrize("cell_name", ["ideal_sampler", "ideal_sampler_still"])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("data_rising", [True, False])
+@pytest.mark.parametrize("column", [0, 1], ids=["10ps_data", "500ps_data"])
+def test_root_of_second_criterion_within_tenths(fine_results, request, cell_name, kind, data_rising, column):
+    still = cell_name.endswith("still")
+    if still and column == 1 and (kind, data_rising) in GLITCH_MISS:
+        miss = GLITCH_MISS[(kind, data_rising)]
+        request.applymarker(pytest.mark.xfail(strict=True, reason=f"glitch bound {miss:+.3f} ps off at 1 ps steps"))
+    units, values = fine_results
+    edge = "rise" if data_rising else "fall"
+    unit = next(u for u in units if u.cell == cell_name and f".{kind}_rising.{edge}." in u.name)
+    point = values[unit.name]["points"][unit.meta["columns"].index(column)]
+    expected = closed_form(kind, data_rising, DATA[column], "glitch" if still else "pushout")
+    assert point["second"] == pytest.approx(expected, abs=ROOT_TOLERANCE), (
+        f"{cell_name} {kind} {edge} {DATA[column]} ns: {point['second'] / 1e-12:.3f} ps, closed form "
+        f"{expected / 1e-12:.3f} ps")
+
+
 def test_closed_form_tells_edges_and_kinds_apart():
     # the comparator sits at 30 % of the supply, so a swapped edge moves the result by far more than 1 ps
     for kind in ("setup", "hold"):

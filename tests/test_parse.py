@@ -13,27 +13,30 @@ EVENTS = [{"table": "cell_rise", "slew_table": "rise_transition", "rising": True
 
 def step(point, **changes):
     fields = {"point": point, "phase": 0, "t": "1e-09", "tlast": "6e-09", "tstop": "6e-09", "defined": 1,
-              "pass": 1, "second": 1, "qend": "1.79"}
+              "pass": 1, "q": "0.31", "qend": "1.79"}
     fields.update(changes)
     return "step " + " ".join(f"{key}={value}" for key, value in fields.items() if value is not None)
 
 
-def point(index, pass_fail="-5e-11", second="-4e-11", relaxed="3e-10"):
-    return f"point index={index} pass_fail={pass_fail} second={second} relaxed_delay={relaxed}"
+def point(index, pass_fail="-5e-11", second="-4e-11", relaxed="3e-10", start="1"):
+    return f"point index={index} pass_fail={pass_fail} second={second} relaxed_delay={relaxed} start={start}"
 
 
 def constraint_log(*lines):
     return "\n".join(["Circuit: * etalon-drift setup_rising", *lines, ""])
 
 
-GOOD_CONSTRAINT = constraint_log(step(0), point(0), step(1), step(1), step(1), point(1, "-6e-11", "-6e-11", "3.1e-10"))
+GOOD_CONSTRAINT = constraint_log(step(0), point(0, start="0"), step(1), step(1), step(1),
+                                 point(1, "-6e-11", "-6e-11", "3.1e-10", start="2"))
 
 
 def test_constraint_good():
     points, steps = parse_constraint("unit", GOOD_CONSTRAINT, 2, WIDE)
     assert steps == 4
-    assert points == [{"pass_fail": -5e-11, "second": -4e-11, "relaxed_delay": 3e-10, "transients": 1},
-                      {"pass_fail": -6e-11, "second": -6e-11, "relaxed_delay": 3.1e-10, "transients": 3}]
+    assert points == [{"pass_fail": -5e-11, "second": -4e-11, "relaxed_delay": 3e-10, "start": "wide",
+                       "transients": 1},
+                      {"pass_fail": -6e-11, "second": -6e-11, "relaxed_delay": 3.1e-10, "start": "table",
+                       "transients": 3}]
 
 
 def test_point_without_a_step_fails():
@@ -75,14 +78,18 @@ def test_constraint_point_fails(pass_fail, second, words):
     ([step(0, tlast="5.999993e-09"), point(0), point(1)], "short of"),
     ([step(0, qend=None), point(0), point(1)], "qend missing"),
     ([step(0, t="x"), point(0), point(1)], "'x' is not a number"),
-    ([step(0), "point index=0 pass_fail=-5e-11 second=-4e-11", point(1)], "relaxed_delay missing"),
+    ([step(0), "point index=0 pass_fail=-5e-11 second=-4e-11 start=1", point(1)], "relaxed_delay missing"),
+    ([step(0), "point index=0 pass_fail=-5e-11 second=-4e-11 relaxed_delay=3e-10", point(1)], "start missing"),
+    ([step(0, q=None), point(0), point(1)], "q missing"),
+    ([step(0, q="nan"), point(0), point(1)], "q is not finite"),
     (["Error: no such vector qend", step(0), point(0), point(1)], "ngspice reported"),
     (["simulation aborted", step(0), point(0), point(1)], "ngspice reported"),
     (["measure delay_relaxed failed", step(0), point(0), point(1)], "ngspice reported"),
     (["error point=0 relaxed end t=1e-09 fails", point(1)], "ngspice reported"),
     (["doAnalyses: TRAN:  Timestep too small", step(0), point(0), point(1)], "ngspice reported"),
 ], ids=["point missing", "point twice", "extra point", "no step", "undefined", "short step",
-        "step field missing", "step not a number", "point field missing", "error", "aborted",
+        "step field missing", "step not a number", "point field missing", "start missing",
+        "quantity missing", "quantity not finite", "error", "aborted",
         "failed", "template error", "timestep too small"])
 def test_constraint_log_fails(lines, words):
     with pytest.raises(UnitError, match=words):
@@ -208,10 +215,13 @@ def test_capacitance_fails(text, words):
 @pytest.mark.parametrize("text, words", [
     (constraint_log(step(0), point("0.7")), "not a point number"),
     (constraint_log(step(0, **{"pass": 7}), point(0)), "neither 0 nor 1"),
-    (constraint_log(step(0, second=-1), point(0)), "neither 0 nor 1"),
+    (constraint_log(step(0), point(0, start="3")), "start '3' is not one of"),
+    (constraint_log(step(0), point(0, start="-1")), "start '-1' is not one of"),
+    (constraint_log(step(0), point(0, start="1.5")), "start '1.5' is not one of"),
     (constraint_log(step(0), point(0, relaxed="0")), "relaxed delay .* not positive"),
     (constraint_log(step(0), point(0, relaxed="-1e-12")), "relaxed delay .* not positive"),
-], ids=["fractional index", "pass flag 7", "second flag -1", "zero relaxed delay", "negative relaxed delay"])
+], ids=["fractional index", "pass flag 7", "start 3", "start -1", "start 1.5", "zero relaxed delay",
+        "negative relaxed delay"])
 def test_constraint_garbled_fields_fail(text, words):
     with pytest.raises(UnitError, match=words):
         parse_constraint("unit", text, 1, WIDE)

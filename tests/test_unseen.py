@@ -288,6 +288,10 @@ def reported(judged_rise, judged_fall, cell="sky130_fd_sc_hd__dfrtp_1"):
         if "unseen" in arc:
             arc["grids"] = {table: {"index_1": KIT, "index_2": KIT} for table in ("rise_constraint", "fall_constraint")}
             arc["transients"] = {"rise_constraint": [[[21, 14, 15]] * 3], "fall_constraint": [[[None] * 3] * 3]}
+            arc["starts"] = {"rise_constraint": [[["wide", "row", "row"]] * 3],
+                             "fall_constraint": [[[None] * 3] * 3]}
+            arc["unseen_transients"] = {"rise_constraint": [[[6, "table"], [9, "table"]]]}
+            arc["cpu_seconds"] = {"rise_constraint": 120.0, "fall_constraint": 80.0}
     return result
 
 
@@ -302,8 +306,11 @@ def test_report_gives_each_verdict_and_the_transients(tmp_path):
     assert ("| sky130_fd_sc_hd__dlclkp_1 | left out: " + unseen_miss(reported(holds, misses, "sky130_fd_sc_hd__dlclkp_1"),
                                                                      {"run_id": "20261220T000000Z-test"}) + " |") in lines
     # the rows of 21, 14 and 15 transients are counted, the uncounted table is left out
-    assert "| wide bracket | 6 | 21.0 |" in lines
-    assert "| neighbour's result | 12 | 14.5 |" in lines
+    assert "| grid | wide bracket | 6 | 21.0 | 21 |" in lines
+    assert "| grid | row line | 12 | 14.5 | 15 |" in lines
+    assert "| unseen | table | 4 | 7.5 | 9 |" in lines
+    assert "| all | | 22 | 15.0 | 21 |" in lines
+    assert any("4 tables, mean 100 s, largest 120 s" in line for line in lines)
 
 
 @pytest.mark.parametrize("cells", [{}, {"sky130_fd_sc_hd__dfrtp_1": {"cell": "sky130_fd_sc_hd__dlclkp_1", "arcs": []}}],

@@ -13,6 +13,7 @@ from .cache import write_atomic
 from .cells import ROOT, load_cell
 from .errors import InputError, UnitError
 from .extract import checked_netlist, read_records
+from .interpolate import lookup
 from .runner import ngspice_version, run_units
 from .unseen import judge, unseen_points
 
@@ -183,14 +184,19 @@ def assemble(cell, units, values, grids, keys):
         if arc.is_constraint:
             record.update({"output": arc.output, "event": dict(arc.event), "criterion": {},
                            "delay_from": {}, "pass_fail": {}, "relaxed_delay": {}, "grids": {},
-                           "unseen": {}, "transients": {}})
+                           "unseen": {}, "transients": {}, "starts": {}, "unseen_transients": {},
+                           "cpu_seconds": {}})
             per_state = [{"state": dict(state), "stores": {}, "tables": {}, "pass_fail": {}, "relaxed_delay": {},
-                          "transients": {}, "unseen": {}}
+                          "transients": {}, "starts": {}, "unseen": {}, "unseen_transients": {}}
                          for state in arc.states]
         for unit in units:
             if unit.meta.get("arc") != arc.label:
                 continue
             result = values[unit.name]
+            if unit.kind == "constraint":
+                cpu = record["cpu_seconds"]
+                cpu[unit.meta["table"]] = round(cpu.get(unit.meta["table"], 0.0) + result.get("cpu_seconds", 0.0), 3)
+
             if unit.kind == "delay":
                 slews, loads = unit.meta["slews"], unit.meta["loads"]
                 for table in unit.meta["tables"]:
@@ -200,9 +206,12 @@ def assemble(cell, units, values, grids, keys):
                         j = index_2.index(loads[number % len(loads)])
                         grid[i][j] = point[table] / SECONDS_PER_NS
             elif unit.meta.get("unseen"):
-                target = per_state[unit.meta["state"] or 0]["unseen"].setdefault(unit.meta["table"], {})
+                state = per_state[unit.meta["state"] or 0]
+                target = state["unseen"].setdefault(unit.meta["table"], {})
+                counts = state["unseen_transients"].setdefault(unit.meta["table"], [])
                 for data_slew, point in zip(unit.meta["data_slews"], result["points"]):
                     target[(unit.meta["related_slew"], data_slew)] = point["second"] / SECONDS_PER_NS
+                    counts.append([point.get("transients"), point.get("start")])
             else:
                 table = unit.meta["table"]
                 row = unit.meta["row"]
@@ -214,11 +223,12 @@ def assemble(cell, units, values, grids, keys):
                 target = per_state[unit.meta["state"] or 0]
                 target["stores"][table] = unit.meta["stores"]
                 for name, field in (("tables", "second"), ("pass_fail", "pass_fail"),
-                                    ("relaxed_delay", "relaxed_delay"), ("transients", "transients")):
+                                    ("relaxed_delay", "relaxed_delay"), ("transients", "transients"),
+                                    ("starts", "start")):
                     grid = target[name].setdefault(table, _empty(table_1, table_2))
                     for column, point in zip(unit.meta["columns"], result["points"]):
                         value = point.get(field)
-                        if field != "transients" and value is not None:
+                        if field not in ("transients", "start") and value is not None:
                             value /= SECONDS_PER_NS
                         grid[row][column] = value
         if arc.is_constraint:
@@ -230,14 +240,16 @@ def assemble(cell, units, values, grids, keys):
                         grid = larger(grid, other[name][table])
                     record[name][table] = grid
             record["relaxed_delay"] = per_state[0]["relaxed_delay"]
-            record["transients"] = {table: [state["transients"][table] for state in per_state]
-                                    for table in per_state[0]["transients"]}
+            for name in ("transients", "starts"):
+                record[name] = {table: [state[name][table] for state in per_state] for table in per_state[0][name]}
+            record["unseen_transients"] = {table: [state["unseen_transients"].get(table, []) for state in per_state]
+                                           for table in per_state[0]["unseen_transients"]}
             for table in record["tables"]:
                 ran = any(table in state["unseen"] for state in per_state)
                 grid = grids.get((arc.label, table), grids[arc.label])
                 record["unseen"][table] = _judge_table(record, per_state, table, grid) if ran else None
             for state in per_state:
-                del state["transients"], state["unseen"]
+                del state["transients"], state["starts"], state["unseen"], state["unseen_transients"]
             if len(per_state) > 1:
                 record["states"] = per_state
                 record["relaxed_delay"] = {}
@@ -265,6 +277,88 @@ def _judge_table(record, per_state, table, grid):
 
 def _empty(index_1, index_2):
     return [[None] * len(index_2) for _ in index_1]
+
+
+# PREDICTIONS
+
+def _table_key(unit):
+    return (unit.cell, unit.meta["arc"], unit.meta["table"], unit.meta["state"] or 0)
+
+
+def grid_tables(units, values):
+    """Pass-fail and second-criterion tables in seconds from the grid decks that ran, by arc, table and state."""
+    tables = {}
+    for unit in units:
+        meta = unit.meta
+        if unit.kind != "constraint" or meta["unseen"] or meta["row"] is None or unit.name not in values:
+            continue
+        row = tables.setdefault(_table_key(unit), {}).setdefault(meta["related_slew"], {})
+        for data_slew, point in zip(meta["data_slews"], values[unit.name]["points"]):
+            row[data_slew] = (point["pass_fail"], point["second"])
+    return tables
+
+
+def prior_tables(folder, cell):
+    """The same tables from an earlier run's results (ns there), for predictions only."""
+    path = Path(folder) / f"{cell}.json" if folder is not None else None
+    if path is None or not path.is_file():
+        return {}
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError):
+        return {}
+    tables = {}
+    for arc in record.get("arcs", []):
+        if "grids" not in arc:
+            continue
+        label = f"{arc['pin']}:{arc['timing_type']}"
+        states = arc.get("states") or [arc]
+        for number, state in enumerate(states):
+            for table, grid in arc["grids"].items():
+                second = state.get("tables", {}).get(table)
+                pass_fail = state.get("pass_fail", {}).get(table)
+                if second is None or pass_fail is None:
+                    continue
+                rows = {}
+                for x1, row_second, row_pass in zip(grid["index_1"], second, pass_fail):
+                    rows[x1] = {x2: (pf * SECONDS_PER_NS, sc * SECONDS_PER_NS)
+                                for x2, sc, pf in zip(grid["index_2"], row_second, row_pass)
+                                if sc is not None and pf is not None}
+                tables[(cell, label, table, number)] = rows
+    return tables
+
+
+def predict(tables, unit, data_slew):
+    """Pass-fail and second criterion at one point, read off a whole table as OpenSTA would, else None."""
+    rows = tables.get(_table_key(unit))
+    if not rows:
+        return None
+    index_1 = sorted(rows)
+    index_2 = sorted({x2 for row in rows.values() for x2 in row})
+    if any(len(rows[x1]) != len(index_2) for x1 in index_1):
+        return None
+    try:
+        return tuple(lookup(index_1, index_2, [[rows[x1][x2][k] for x2 in index_2] for x1 in index_1],
+                            unit.meta["related_slew"], data_slew) for k in (0, 1))
+    except InputError:
+        return None
+
+
+def hinted(units, tables, first_only):
+    """Units whose points without a row neighbour start from the table."""
+    result = []
+    for unit in units:
+        if unit.kind != "constraint":
+            result.append(unit)
+            continue
+        slews = unit.meta["data_slews"][:1] if first_only else unit.meta["data_slews"]
+        hints = {}
+        for index, data_slew in enumerate(slews):
+            found = predict(tables, unit, data_slew)
+            if found is not None:
+                hints[index] = found
+        result.append(decks.with_hints(unit, hints) if hints else unit)
+    return result
 
 
 def netlist_record(units):
@@ -324,9 +418,23 @@ def characterize(kit, config, cell_names, build, jobs=None, arc_label=None, poin
             all_units += units
             plans.append((cell, units, grids, lib, netlist_record(units)))
 
-        values, keys, failures = run_units(all_units, kit, build, jobs=jobs, use_cache=use_cache)
+        # the grid decks first, each row starting from an earlier run's table where one exists, then the
+        # unseen points, each starting from the table just measured
+        previous = build / "results" / config.name / "latest"
+        prior = {}
+        for cell in cells:
+            prior.update(prior_tables(previous if previous.is_dir() else None, cell.name))
+        grid_units = hinted([unit for unit in all_units if not unit.meta.get("unseen")], prior, first_only=True)
+        values, keys, failures = run_units(grid_units, kit, build, jobs=jobs, use_cache=use_cache)
         if failures:
             raise UnitError("\n".join(failures))
+        measured = grid_tables(grid_units, values)
+        unseen = hinted([unit for unit in all_units if unit.meta.get("unseen")], measured, first_only=False)
+        more, more_keys, failures = run_units(unseen, kit, build, jobs=jobs, use_cache=use_cache)
+        if failures:
+            raise UnitError("\n".join(failures))
+        values.update(more)
+        keys.update(more_keys)
 
         for cell, units, grids, lib, netlist in plans:
             record = assemble(cell, units, values, grids, keys)

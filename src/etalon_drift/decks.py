@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import math
 import re
@@ -19,6 +20,11 @@ WINDOW_PER_PF = 40 * NS               # and its growth with load
 DATA_LEAD = 1 * NS                    # clock-to-Q decks: data edge to clock edge
 GLITCH_SHARE = 0.10                   # still arcs: bound on the output's excursion
 PUSHOUT_RATIO = 1.10                  # edge arcs: delay bound against the relaxed delay
+RELAXED_GAP = 0.4 * NS                # relaxed end: data this far outside both ramps
+LATTICE = 1 * PS                      # pass-fail lattice
+ROOT_STEPS = 16                       # bound of the second criterion's root search
+TRANSIENTS_A_POINT = 8                # expected, for ordering units
+HINT = re.compile(r"^let hint(_pf|_sc)? = .*\n", re.M)
 
 
 def render(name, values):
@@ -35,6 +41,39 @@ def render(name, values):
 
 def spice_number(value):
     return f"{value:.6g}"
+
+
+def lattice_count(t):
+    """Whole lattice steps that cover a time, so a bracket end lies on the lattice."""
+    return math.ceil(t / LATTICE - 1e-6)
+
+
+def with_hints(unit, hints):
+    """The unit with predicted results (seconds) for some of its points, {index: (pass_fail, second)}, where
+    None starts that point from the wide bracket.
+
+    A prediction only decides where a search starts, so it is left out of the cache key."""
+    deck = unit.deck
+    for index, hint in sorted(hints.items()):
+        pass_fail, second = (None, None) if hint is None else hint
+        head = f"\n* POINT {index}\n"
+        at = deck.index(head)
+        block_end = deck.find("\n* POINT ", at + len(head))
+        block_end = len(deck) if block_end < 0 else block_end
+        block = deck[at:block_end]
+        old = "let hint = 0\nlet hint_pf = 0\nlet hint_sc = 0\n"
+        if block.count(old) != 1:
+            raise ValueError(f"{unit.name}: point {index} has no hint lines to fill")
+        if pass_fail is None:
+            block = block.replace(old, "let hint = -1\nlet hint_pf = 0\nlet hint_sc = 0\n")
+        else:
+            block = block.replace(old, f"let hint = 1\nlet hint_pf = {pass_fail:.9e}\nlet hint_sc = {second:.9e}\n")
+        deck = deck[:at] + block + deck[block_end:]
+    return dataclasses.replace(unit, deck=deck)
+
+
+def without_hints(deck):
+    return HINT.sub("", deck)
 
 
 def stop_time(t):
@@ -475,7 +514,7 @@ def _constraint_unit(bench, cell, arc, related_slews, row, related_slew, data_sl
     clock_ramp = levels.ramp(related_slew, clock_rising)
     data_ramps = [levels.ramp(slew, data_rising) for slew in data_slews]
     widest = max(data_ramps)
-    span = 0.4 * NS + clock_ramp + widest
+    span = lattice_count(RELAXED_GAP + clock_ramp + widest) * LATTICE
     wide_lo, wide_hi = -span, span
 
     t_early = T_INIT + 0.6 * NS
@@ -503,22 +542,33 @@ def _constraint_unit(bench, cell, arc, related_slews, row, related_slew, data_sl
     out_rising = out_end > out_rail or (still and out_end > vdd / 2)
     v_out_threshold = levels.output_volts(out_end > vdd / 2)
 
+    # the relaxed delay from the clock is measured once a deck, at the fastest data edge of the table
+    relaxed_ramp = levels.ramp(min(related_slews), data_rising)
     values = bench.common(cell)
     points = []
     direction = 1 if kind == "setup" else -1
     for index, (column, ramp) in enumerate(zip(columns, data_ramps)):
+        n_wide = lattice_count(RELAXED_GAP + clock_ramp + ramp)
         if from_data:
-            relaxed_edge = t_clock - direction * wide_hi
+            n_relaxed, r_relaxed = n_wide, ramp
+            relaxed_edge = t_clock - direction * n_wide * LATTICE
             trigger = {"related_pin": arc.pin.lower(), "v_in_related": spice_number(levels.input_volts(data_rising)),
                        "related_dir": edge,
                        "t_related_start": spice_number(relaxed_edge - levels.crossing(data_rising) * ramp - PS)}
         else:
+            n_relaxed = lattice_count(RELAXED_GAP + clock_ramp + relaxed_ramp)
+            r_relaxed = relaxed_ramp
             trigger = {"related_pin": arc.related_pin.lower(),
                        "v_in_related": spice_number(levels.input_volts(clock_rising)),
                        "related_dir": "rise" if clock_rising else "fall",
                        "t_related_start": spice_number(t_clock - levels.crossing(clock_rising) * clock_ramp - PS)}
         points.append(render("constraint_point.sp", {
-            "index": index, "r_data": spice_number(ramp), "data_source": arc.pin.lower(),
+            "index": index, "r_data": spice_number(ramp), "n_wide": n_wide,
+            "hint": 0, "hint_pass_fail": 0, "hint_second": 0,
+            "relaxed_run": int(not still and (from_data or index == 0)),
+            "n_relaxed": n_relaxed, "r_relaxed": spice_number(r_relaxed),
+            "relaxed_is_end": int(n_relaxed == n_wide and spice_number(r_relaxed) == spice_number(ramp)),
+            "data_source": arc.pin.lower(),
             "output": arc.output.lower(), "event": arc.event[edge], "still": 1 if still else 0,
             "output_dir": "rise" if out_rising else "fall", "delay_base": "te" if from_data else "tc",
             **trigger}))
@@ -530,7 +580,7 @@ def _constraint_unit(bench, cell, arc, related_slews, row, related_slew, data_sl
         "sources": source_lines(waves, dc),
         "output": arc.output.lower(), "load": spice_number(load * 1e-12),
         "t_clock": spice_number(t_clock), "t_early": spice_number(t_early), "t_stop": spice_number(t_stop),
-        "t_step": spice_number(T_STEP), "wide_lo": spice_number(wide_lo), "wide_hi": spice_number(wide_hi),
+        "t_step": spice_number(T_STEP), "root_steps": ROOT_STEPS,
         "direction": direction,
         "p_in": spice_number(levels.crossing(data_rising)),
         "v_start": spice_number(start), "v_before": spice_number(before), "v_after": spice_number(after),
@@ -542,7 +592,6 @@ def _constraint_unit(bench, cell, arc, related_slews, row, related_slew, data_sl
     if state_number is not None:
         deck = deck.replace("\n", f"\n* side state {state_number}: "
                             + " ".join(f"{pin}={level}" for pin, level in sorted(state.items())) + "\n", 1)
-    steps = math.ceil(math.log2((wide_hi - wide_lo) / PS)) + 2
     name = f"{cell.name}.{arc.pin}.{arc.timing_type}.{edge}"
     if state_number is not None:
         name += f".state{state_number}"
@@ -557,7 +606,7 @@ def _constraint_unit(bench, cell, arc, related_slews, row, related_slew, data_sl
                       "criterion": "glitch" if still else "pushout",
                       "delay_from": arc.pin if from_data else arc.related_pin,
                       "state": state_number, "state_levels": dict(state), "stores": plan.out_after},
-                cost=2 * steps + 14 * (len(columns) - 1))
+                cost=TRANSIENTS_A_POINT * len(columns))
 
 
 # CAPACITANCE

@@ -7,6 +7,7 @@ FAILURE = re.compile(r"error|abort|failed|timestep too small|singular|no converg
 FIELD = re.compile(r"(\w+)=(\S*)")
 RESOLUTION = 1e-12
 SETTLED_SHARE = 0.10
+STARTS = {0: "wide", 1: "row", 2: "table"}  # how a point's search found its first bracket
 
 
 def number(unit, line, key, text):
@@ -77,25 +78,28 @@ def parse_constraint(unit, text, points, wide, edge=True):
     wide_lo, wide_hi = wide
     for line in text.splitlines():
         if line.startswith("step "):
-            fields = _fields(unit, line, ["point", "phase", "t", "tlast", "tstop", "defined", "pass", "second", "qend"])
+            fields = _fields(unit, line, ["point", "phase", "t", "tlast", "tstop", "defined", "pass", "q", "qend"])
             _check_step_end(unit, line, fields)
-            for key in ("point", "phase", "t", "qend"):
+            for key in ("point", "phase", "t", "q", "qend"):
                 number(unit, line, key, fields[key])
-            for key in ("pass", "second"):
-                _flag(unit, line, key, fields[key])
+            _flag(unit, line, "pass", fields["pass"])
             if number(unit, line, "defined", fields["defined"]) != 1:
                 raise UnitError(f"{unit}: a measurement is undefined in: {line.strip()}")
             steps += 1
             point = number(unit, line, "point", fields["point"])
             per_point[point] = per_point.get(point, 0) + 1
         elif line.startswith("point "):
-            fields = _fields(unit, line, ["index", "pass_fail", "second", "relaxed_delay"])
+            fields = _fields(unit, line, ["index", "pass_fail", "second", "relaxed_delay", "start"])
             index = _index(unit, line, fields)
             if index in results:
                 raise UnitError(f"{unit}: point {index} reported twice")
             pass_fail = number(unit, line, "pass_fail", fields["pass_fail"])
             second = number(unit, line, "second", fields["second"])
             relaxed = number(unit, line, "relaxed_delay", fields["relaxed_delay"])
+            start = number(unit, line, "start", fields["start"])
+            if start not in STARTS:
+                raise UnitError(f"{unit}: point {index} start {fields['start']!r} is not one of "
+                                f"{', '.join(map(str, STARTS))} in: {line.strip()}")
             for key, value in (("pass_fail", pass_fail), ("second", second)):
                 if not wide_lo <= value <= wide_hi:
                     raise UnitError(f"{unit}: point {index} {key} {value:.6g} s lies outside the bracket "
@@ -105,7 +109,8 @@ def parse_constraint(unit, text, points, wide, edge=True):
             if second < pass_fail - RESOLUTION:
                 raise UnitError(f"{unit}: point {index} second criterion {second:.6g} s is below "
                                 f"pass-fail {pass_fail:.6g} s")
-            results[index] = {"pass_fail": pass_fail, "second": second, "relaxed_delay": relaxed}
+            results[index] = {"pass_fail": pass_fail, "second": second, "relaxed_delay": relaxed,
+                              "start": STARTS[start]}
     _check_points(unit, results, points)
     if steps == 0:
         raise UnitError(f"{unit}: no step was reported")

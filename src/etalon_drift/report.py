@@ -290,7 +290,7 @@ def plain_vs_extracted(build, plain_name, extracted_name, cells, command):
 
 def unseen_report(build, config_name, cells, command):
     """Markdown: each cell's verdict, each constraint table's worst unseen point, and the transients a
-    grid point took from a wide bracket and from its neighbour's."""
+    point took by how its search started."""
     from .liberty import unseen_miss
     folder, run = latest_run(build, config_name)
     lines = [f"# Unseen points at {config_name}", "",
@@ -300,7 +300,8 @@ def unseen_report(build, config_name, cells, command):
              "OpenSTA's lookup of the written table, and a cell whose tables miss 2 ps anywhere is left out of "
              "the Liberty.", "", "| cell | verdict |", "| --- | --- |"]
     tables = []
-    wide, neighbour = [], []
+    counts = {}
+    cpu = []
     for cell in cells:
         result = _result(folder, run, cell)
         miss = unseen_miss(result, run)
@@ -313,20 +314,37 @@ def unseen_report(build, config_name, cells, command):
                               f"{len(grid['index_1'])}x{len(grid['index_2'])} | {len(judged['points'])} | "
                               f"{worst['error'] * PS_PER_NS:+.2f} | {worst['index_1']:g}, {worst['index_2']:g} | "
                               f"{'holds' if judged['passed'] else 'misses'} |")
-            for per_state in arc.get("transients", {}).values():
-                for grid in per_state:
-                    for row in grid:
-                        if any(count is None for count in row):
-                            continue
-                        wide.append(row[0])
-                        neighbour += row[1:]
+            for table, per_state in arc.get("transients", {}).items():
+                starts = arc.get("starts", {}).get(table, [None] * len(per_state))
+                for grid, start_grid in zip(per_state, starts):
+                    for number, row in enumerate(grid):
+                        for column, count in enumerate(row):
+                            start = start_grid[number][column] if start_grid else None
+                            if count is not None:
+                                counts.setdefault(("grid", start), []).append(count)
+            for per_state in arc.get("unseen_transients", {}).values():
+                for points in per_state:
+                    for count, start in points:
+                        if count is not None:
+                            counts.setdefault(("unseen", start), []).append(count)
+            cpu += [seconds for seconds in arc.get("cpu_seconds", {}).values() if seconds]
     lines += ["", "| cell | pin | timing_type | table | grid | unseen points | worst error (ps) | at (ns) | |",
               "| --- | --- | --- | --- | --- | --- | --- | --- | --- |", *tables, ""]
-    lines += ["Transients per grid point, as each deck's log counted them (cache entries made before the "
-              "count was kept carry none and are left out). The first point of each row starts from the wide "
-              "bracket, every later one from its neighbour's result plus and minus 32 ps.", "",
-              "| start of the bracket | points | transients, mean |", "| --- | --- | --- |"]
-    for name, counts in (("wide bracket", wide), ("neighbour's result", neighbour)):
-        mean = f"{sum(counts) / len(counts):.1f}" if counts else "none counted"
-        lines.append(f"| {name} | {len(counts)} | {mean} |")
+    lines += ["Transients a point, as each deck's log counted them, by how the point's search found its first "
+              "bracket: the wide bracket, the line through the row's two previous results (or the one previous "
+              "result), or the table (an earlier run's, or for an unseen point the table just written).", "",
+              "| points | start of the search | count | transients, mean | largest |",
+              "| --- | --- | --- | --- | --- |"]
+    names = {"wide": "wide bracket", "row": "row line", "table": "table", None: "not recorded"}
+    for (kind, start), found in sorted(counts.items(), key=lambda item: (item[0][0], str(item[0][1]))):
+        lines.append(f"| {kind} | {names.get(start, start)} | {len(found)} | {sum(found) / len(found):.1f} | "
+                     f"{max(found)} |")
+    every = [count for found in counts.values() for count in found]
+    if every:
+        lines.append(f"| all | | {len(every)} | {sum(every) / len(every):.1f} | {max(every)} |")
+    else:
+        lines.append("| all | none counted | 0 | | |")
+    if cpu:
+        lines += ["", f"CPU of the constraint decks, a table with its unseen points: {len(cpu)} tables, mean "
+                  f"{sum(cpu) / len(cpu):.0f} s, largest {max(cpu):.0f} s."]
     return "\n".join(lines) + "\n"

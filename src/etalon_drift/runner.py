@@ -1,4 +1,5 @@
 import os
+import resource
 import shutil
 import subprocess
 from functools import lru_cache
@@ -10,6 +11,7 @@ from tqdm import tqdm
 from . import parse
 from .cache import Cache, unit_key
 from .cells import ROOT
+from .decks import without_hints
 from .errors import UnitError
 
 THREADS_LINE = "set num_threads=1"
@@ -64,8 +66,11 @@ def run_deck(unit, folder, spiceinit):
 def _work(unit, key, runs_root, cache_root, spiceinit):
     folder = Path(runs_root) / f"w{os.getpid()}"
     try:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         text = run_deck(unit, folder, spiceinit)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
         values = parse_unit(unit, text)
+        values["cpu_seconds"] = round(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, 3)
     except UnitError as error:
         # keep the deck and its log of a failed unit for the report
         kept = Path(runs_root).parent.parent / "failed" / unit.name
@@ -86,7 +91,7 @@ def run_units(units, kit, build, jobs=None, use_cache=True):
 
     results, pending, keys = {}, [], {}
     for unit in units:
-        key = unit_key(unit.deck, unit.options_line, unit.includes, version, spiceinit, root=ROOT)
+        key = unit_key(without_hints(unit.deck), unit.options_line, unit.includes, version, spiceinit, root=ROOT)
         keys[unit.name] = key
         entry = cache.get(key) if use_cache else None
         if entry is not None:

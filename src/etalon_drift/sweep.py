@@ -10,7 +10,7 @@ from .cells import ROOT, load_cell
 from .characterize import build_units
 from .errors import InputError, UnitError
 from .extract import checked_netlist
-from .logic import Function
+from .logic import Function, Statetable
 from .parse import check_log, number
 from .runner import run_deck, run_units, spiceinit_text
 
@@ -19,6 +19,8 @@ PS = 1e-12
 STEP = 1 * PS                     # between two offsets of a window
 HALF_WIDTH = 20                   # steps either side of a window's centre, 41 offsets in all
 AGREEMENT = 1 * PS                # largest distance of a sweep transition from the bisection
+SECOND_STEP = 0.1 * PS            # second-criterion sweep on the bisection's 0.1 ps lattice
+SECOND_AGREEMENT = 0.2 * PS
 SHARED_LIMIT = 36 * PS            # both criteria in one window up to this distance apart
 MAX_STEP = 10 * PS                # largest transient step
 SETTLE = 4 * NS                   # pass-fail is read this long after the last edge
@@ -60,24 +62,24 @@ def _output_level(cell, output, stored):
 
 
 def arc_levels(cell, arc, data_rising):
-    """Levels of one constraint arc worked out from the cell's own function, for flip-flops and latches."""
+    """Levels of one constraint arc worked out from the cell's own function, for flip-flops, latches and
+    the latch_posedge clock gate."""
     kind, clock_edge = arc.timing_type.split("_")
-    if cell.storage not in ("ff", "latch"):
-        raise InputError(f"{cell.path}: the fine sweep runs flip-flops and latches, not {cell.storage}")
+    if cell.storage not in ("ff", "latch", "statetable"):
+        raise InputError(f"{cell.path}: the fine sweep runs flip-flops, latches and clock gates, not {cell.storage}")
     if len(arc.states) != 1:
         raise InputError(f"{cell.path}: the fine sweep runs arcs with one side state, {arc.label} has "
                          f"{len(arc.states)}")
     clock_rising = clock_edge == "rising"
+    if cell.storage == "statetable":
+        return _gate_levels(cell, arc, kind, clock_rising, data_rising)
     if clock_rising != (cell.storage == "ff"):
         raise InputError(f"{cell.path}: the fine sweep times a flip-flop on its rising clock and a latch on "
                          f"its closing edge, not {arc.timing_type}")
     output = arc.output
     if not cell.pins.get(output, {}).get("function"):
         raise InputError(f"{cell.path}: output {output} of {arc.label} has no function")
-    side = {pin: level for pin, level in arc.state.items() if pin in cell.inputs}
-    for pin in cell.inputs:
-        if pin not in side and pin not in (cell.clock, arc.pin):
-            raise InputError(f"{cell.path}: arc {arc.label} must give the state of input {pin}")
+    side = _side_state(cell, arc)
 
     before, after = (0, 1) if data_rising else (1, 0)
     captured = after if kind == "setup" else before
@@ -106,6 +108,71 @@ def arc_levels(cell, arc, data_rising):
     return ArcLevels(kind=kind, clock_rising=clock_rising, data_rising=data_rising, initial=initial,
                      before=before, after=after, out_before=out_before, out_after=out_after,
                      still=event == "still", from_data=cell.storage == "latch" and event == "edge")
+
+
+def _side_state(cell, arc):
+    side = {pin: level for pin, level in arc.state.items() if pin in cell.inputs}
+    for pin in cell.inputs:
+        if pin not in side and pin not in (cell.clock, arc.pin):
+            raise InputError(f"{cell.path}: arc {arc.label} must give the state of input {pin}")
+    return side
+
+
+def _gate_levels(cell, arc, kind, clock_rising, data_rising):
+    """Levels of a latch_posedge clock gate, from its statetable and the output's state_function."""
+    style = cell.attributes.get("clock_gating_integrated_cell")
+    if style != "latch_posedge":
+        raise InputError(f"{cell.path}: the fine sweep runs a statetable cell only as the clock gate "
+                         f"latch_posedge, this one is {style or 'no clock gate'}")
+    clock = cell.clock
+    if not clock_rising or arc.related_pin != clock:
+        raise InputError(f"{cell.path}: a latch_posedge gate is timed on the rising edge of {clock}, "
+                         f"not {arc.related_pin} {arc.timing_type}")
+    output = arc.output
+    state_function = cell.pins.get(output, {}).get("state_function")
+    if not state_function:
+        raise InputError(f"{cell.path}: output {output} of {arc.label} has no state_function")
+    side = _side_state(cell, arc)
+    group = cell.storage_group
+    table = Statetable(group["input_nodes"], group["internal_nodes"], group["table"])
+    node = table.internal[0]
+    missing = [pin for pin in table.inputs if pin not in {**side, clock: 0, arc.pin: 0}]
+    if missing:
+        raise InputError(f"{cell.path}: statetable input {missing[0]} is neither the clock, {arc.pin} "
+                         f"nor in the state of {arc.label}")
+
+    before, after = (0, 1) if data_rising else (1, 0)
+    captured = after if kind == "setup" else before
+
+    # transparent while the clock is low
+    for level in (before, captured):
+        for held in (0, 1):
+            if table.next_state({**side, clock: 0, arc.pin: level}, held) != level:
+                raise InputError(f"{cell.path}: the statetable does not pass {arc.pin}={level} to {node} "
+                                 f"while {clock} is low")
+
+    # opaque while the clock is high
+    for level in (captured, after):
+        if table.next_state({**side, clock: 1, arc.pin: level}, captured) != captured:
+            raise InputError(f"{cell.path}: the statetable does not hold {node}={captured} while {clock} "
+                             f"is high and {arc.pin}={level}")
+
+    try:
+        function = Function(state_function)
+        out_quiet = function({**side, clock: 0, arc.pin: before, node: before})
+        out_before = function({**side, clock: 0, arc.pin: captured, node: captured})
+        out_after = function({**side, clock: 1, arc.pin: after, node: captured})
+    except InputError as error:
+        raise InputError(f"{cell.path}: {output}: {error}") from None
+    if out_quiet != out_before:
+        raise InputError(f"{cell.path}: {output} follows {arc.pin} while {clock} is low, so the gate "
+                         "has no quiet level before the measured edge")
+    event = arc.event["rise" if data_rising else "fall"]
+    if (out_before != out_after) != (event == "edge"):
+        raise InputError(f"{cell.path}: {arc.label} declares {event}, the gate's statetable gives the other")
+    return ArcLevels(kind=kind, clock_rising=True, data_rising=data_rising, initial=before,
+                     before=before, after=after, out_before=out_before, out_after=out_after,
+                     still=event == "still", from_data=False)
 
 
 # KIT LOOKUPS
@@ -234,6 +301,7 @@ def sweep_deck(kit, config, cell, arc_label, point, offsets, build):
         "still": int(plan.still), "from_data": int(plan.from_data),
         "glitch": number(GLITCH_SHARE * vdd), "pushout": number(PUSHOUT_RATIO),
         "output_edge": "rise" if high_end else "fall", "data_prefix": data_prefix,
+        "edge_first": len(data_prefix.split()),
         "max_step": number(MAX_STEP), "offsets": " ".join(f"{offset:.9e}" for offset in every)})
     text = decks.render("fine_sweep.sp", values)
     name = f"{config.name}.{cell.name}.{arc.pin}.{arc.timing_type}.{table}.point{point[0]}_{point[1]}.sweep"
@@ -377,8 +445,8 @@ class Window:
     offsets: tuple
 
 
-def _offsets(centre):
-    return tuple(centre + step * STEP for step in range(-HALF_WIDTH, HALF_WIDTH + 1))
+def _offsets(centre, step=STEP):
+    return tuple(centre + position * step for position in range(-HALF_WIDTH, HALF_WIDTH + 1))
 
 
 def plan_windows(pass_fail, second):
@@ -408,10 +476,21 @@ class Verdict:
     message: str
 
 
-def judge(outcomes, bisection):
-    """Verdict on one criterion's window: (offset in s, outcome 0 or 1) pairs against the bisection result."""
-    if isinstance(bisection, bool) or not isinstance(bisection, (int, float)) or not math.isfinite(bisection):
-        raise UnitError(f"bisection result {bisection!r} is not a number")
+def second_window(second):
+    """The second criterion's window on its own, 0.1 ps steps around the bisection result."""
+    _check_bisection(second)
+    return Window(("second",), second, _offsets(second, SECOND_STEP))
+
+
+def _check_bisection(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise UnitError(f"bisection result {value!r} is not a number")
+
+
+def judge(outcomes, bisection, step=STEP, agreement=AGREEMENT, single=False):
+    """Verdict on one criterion's window: (offset in s, outcome 0 or 1) pairs step apart against the
+    bisection result; with single set, exactly one transition may be found."""
+    _check_bisection(bisection)
     outcomes = list(outcomes)
     if len(outcomes) < 2:
         raise UnitError(f"a window needs two offsets or more, got {len(outcomes)}")
@@ -424,8 +503,8 @@ def judge(outcomes, bisection):
         if isinstance(flag, float) or flag not in (0, 1):
             raise UnitError(f"outcome {flag!r} at {offset!r} is neither 0 nor 1")
     for (first, _), (second, _) in zip(outcomes, outcomes[1:]):
-        if abs(second - first - STEP) > TIME_SLACK:
-            raise UnitError(f"offsets {first / PS:.4f} ps and {second / PS:.4f} ps are not {STEP / PS:g} ps apart")
+        if abs(second - first - step) > TIME_SLACK:
+            raise UnitError(f"offsets {first / PS:.4f} ps and {second / PS:.4f} ps are not {step / PS:g} ps apart")
 
     transitions = tuple(Transition((first + second) / 2, bool(after))
                         for (first, before), (second, after) in zip(outcomes, outcomes[1:]) if before != after)
@@ -435,10 +514,12 @@ def judge(outcomes, bisection):
     else:
         if outcomes[0][1] or not outcomes[-1][1]:
             problems.append("the window does not run from fail to pass")
-        far = [found for found in transitions if abs(found.at - bisection) > AGREEMENT * (1 + 1e-9)]
+        if single and len(transitions) > 1:
+            problems.append(f"{len(transitions)} transitions where exactly one is allowed")
+        far = [found for found in transitions if abs(found.at - bisection) > agreement * (1 + 1e-9)]
         if far:
             problems.append(", ".join(f"{(found.at - bisection) / PS:+.3f} ps" for found in far)
-                            + f" from the bisection, past {AGREEMENT / PS:g} ps")
+                            + f" from the bisection, past {agreement / PS:g} ps")
     listed = ", ".join(f"{found.at / PS:.3f} ps ({'fail to pass' if found.rising else 'pass to fail'})"
                        for found in transitions) or "none"
     window = (outcomes[0][0], outcomes[-1][0])
@@ -490,10 +571,7 @@ class SweepResult:
         return "\n".join(lines)
 
 
-def fine_sweep(kit, config, cell_name, arc_label, point, build, root=ROOT):
-    cell = load_cell(cell_name, root)
-    bisection = bisection_result(kit, config, cell, arc_label, point, build)
-    windows = plan_windows(bisection["pass_fail"], bisection["second"])
+def _matched_deck(kit, config, cell, arc_label, point, windows, bisection, build):
     deck = sweep_deck(kit, config, cell, arc_label, point, [offset for window in windows
                                                             for offset in window.offsets], build)
     # both decks must sit at the same grid point and load
@@ -501,6 +579,14 @@ def fine_sweep(kit, config, cell_name, arc_label, point, build, root=ROOT):
         if not math.isclose(bisection[key], deck.point[key], rel_tol=1e-9):
             raise UnitError(f"{deck.name}: {key} {deck.point[key]:g} differs from the bisection deck's "
                             f"{bisection[key]:g}")
+    return deck
+
+
+def fine_sweep(kit, config, cell_name, arc_label, point, build, root=ROOT):
+    cell = load_cell(cell_name, root)
+    bisection = bisection_result(kit, config, cell, arc_label, point, build)
+    windows = plan_windows(bisection["pass_fail"], bisection["second"])
+    deck = _matched_deck(kit, config, cell, arc_label, point, windows, bisection, build)
     relaxed, steps = run_sweep(deck, kit)
 
     verdicts = {}
@@ -514,3 +600,21 @@ def fine_sweep(kit, config, cell_name, arc_label, point, build, root=ROOT):
                                         bisection[criterion])
     return SweepResult(name=deck.name, bisection=bisection, relaxed=relaxed, windows=tuple(windows),
                        verdicts=verdicts)
+
+
+def second_sweep(kit, config, cell_name, arc_label, point, build, root=ROOT):
+    """The second criterion alone in 0.1 ps steps around its bisection result, which exactly one
+    transition must lie within 0.2 ps of."""
+    cell = load_cell(cell_name, root)
+    bisection = bisection_result(kit, config, cell, arc_label, point, build)
+    missing = [key for key in ("second", "relaxed_delay", "related_slew", "data_slew", "load")
+               if key not in bisection]
+    if missing:
+        raise UnitError(f"{arc_label} at {point}: the bisection gave no {', '.join(missing)}")
+    window = second_window(bisection["second"])
+    deck = _matched_deck(kit, config, cell, arc_label, point, [window], bisection, build)
+    relaxed, steps = run_sweep(deck, kit)
+    verdict = judge([(step.offset, step.second) for step in steps], bisection["second"], step=SECOND_STEP,
+                    agreement=SECOND_AGREEMENT, single=True)
+    return SweepResult(name=deck.name, bisection=bisection, relaxed=relaxed, windows=(window,),
+                       verdicts={"second": verdict})
