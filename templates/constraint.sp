@@ -117,6 +117,8 @@ let secant = 0
 let slope = 0
 let prev_slope = 0
 let gap = 0
+let width_old = 0
+let width_mid = 0
 let nprev = 0
 let prev_pf1 = 0
 let prev_pf2 = 0

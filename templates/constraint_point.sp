@@ -361,6 +361,8 @@ while phase < 6
     let qprev = qa
     let mlast = mb
     let qlast = qb
+    let width_old = mb - ma
+    let width_mid = mb - ma
   end
   if phase = 5
     if mb - ma < 1.5
@@ -376,12 +378,16 @@ while phase < 6
   end
   if phase = 5
     if mb - ma > 1.5
-      * a secant through the last two iterates where they lie within 2 ps of each other, else the
-      * previous point's slope at its root, and the Illinois step where either leaves the bracket
+      * the first step follows the previous point's slope at its root, later ones the secant through
+      * the last two iterates where these lie within 2 ps of each other, and the Illinois step where
+      * neither applies or lands outside the bracket. A bracket that two steps have not halved is
+      * bisected, because near a saturated end the secant creeps.
       let estimate = ma + (mb - ma) * (0 - fa) / (fb - fa)
-      let slope = prev_slope
+      let slope = 0
+      if rsteps = 0
+        let slope = prev_slope
+      end
       if abs(mlast - mprev) < 20.5
-        let slope = 0
         if abs(mlast - mprev) > 0
           let slope = (qlast - qprev) / (mlast - mprev)
         end
@@ -394,6 +400,13 @@ while phase < 6
           end
         end
       end
+      if rsteps > 1
+        if mb - ma > width_old / 2
+          let estimate = (ma + mb) / 2
+        end
+      end
+      let width_old = width_mid
+      let width_mid = mb - ma
       let mcur = floor(estimate + 0.5)
       if mcur < ma + 1
         let mcur = ma + 1

@@ -22,7 +22,7 @@ GLITCH_SHARE = 0.10                   # still arcs: bound on the output's excurs
 PUSHOUT_RATIO = 1.10                  # edge arcs: delay bound against the relaxed delay
 RELAXED_GAP = 0.4 * NS                # relaxed end: data this far outside both ramps
 LATTICE = 1 * PS                      # pass-fail lattice
-ROOT_STEPS = 16                       # bound of the second criterion's root search
+ROOT_STEPS = 24                       # bound of the second criterion's root search
 TRANSIENTS_A_POINT = 8                # expected, for ordering units
 HINT = re.compile(r"^let hint(_pf|_sc)? = .*\n", re.M)
 
