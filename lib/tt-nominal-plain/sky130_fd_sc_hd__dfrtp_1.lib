@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T031333Z-642aeb11636a of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T184605Z-fda7668682e8 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -112,30 +112,30 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
         rise_constraint ("constraint_10x10") {
           index_1 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.0426573, 0.0623012, 0.0785512, 0.101051, 0.117801, 0.129301, 0.145051, 0.154301, 0.158801, 0.159301", \
-                  "0.0317106, 0.0513484, 0.0678484, 0.0905984, 0.105348, 0.116848, 0.133348, 0.142098, 0.146598, 0.147098", \
-                  "0.025188, 0.0458195, 0.0603195, 0.0815695, 0.0963195, 0.107069, 0.122069, 0.130819, 0.135319, 0.135819", \
-                  "0.0184527, 0.0383217, 0.0530717, 0.0725717, 0.0860717, 0.0960717, 0.109322, 0.116822, 0.119572, 0.120072", \
-                  "0.0136177, 0.0324618, 0.0459618, 0.0644618, 0.0767118, 0.0864618, 0.0982118, 0.103962, 0.106712, 0.105212", \
-                  "0.0113929, 0.0302121, 0.0432121, 0.0609621, 0.0734621, 0.0822121, 0.0927121, 0.0984621, 0.100462, 0.0989621", \
-                  "0.0117917, 0.0300859, 0.0428359, 0.0603359, 0.0718359, 0.0803359, 0.0908359, 0.0958359, 0.0978359, 0.0958359", \
-                  "0.0151516, 0.0333983, 0.0461483, 0.0628983, 0.0741483, 0.0823983, 0.0918983, 0.0973983, 0.0981483, 0.0956483", \
-                  "0.0225684, 0.0407896, 0.0532896, 0.0695396, 0.0805396, 0.0880396, 0.0977896, 0.10204, 0.10304, 0.10054", \
-                  "0.0439375, 0.0613579, 0.0736079, 0.0893579, 0.0998579, 0.107108, 0.116108, 0.119858, 0.119608, 0.118108");
+          values ("0.0424968, 0.0623432, 0.0787048, 0.101423, 0.117384, 0.129107, 0.145034, 0.154119, 0.158541, 0.159646", \
+                  "0.03148, 0.051476, 0.0676604, 0.0900206, 0.105741, 0.117226, 0.13301, 0.141773, 0.146049, 0.147112", \
+                  "0.0252835, 0.0453816, 0.0604002, 0.0815645, 0.0964534, 0.107477, 0.122325, 0.130705, 0.134776, 0.135447", \
+                  "0.0188002, 0.0383748, 0.0528136, 0.0723318, 0.0859563, 0.0959597, 0.109391, 0.116716, 0.119879, 0.119988", \
+                  "0.0132136, 0.0323022, 0.0461254, 0.0644378, 0.0769621, 0.0861867, 0.0982084, 0.104328, 0.106447, 0.105634", \
+                  "0.0112608, 0.0300155, 0.0434496, 0.061156, 0.0731287, 0.0818682, 0.0931612, 0.0987035, 0.100329, 0.0990567", \
+                  "0.0113542, 0.0298496, 0.0429955, 0.0603265, 0.0720295, 0.0804067, 0.0911527, 0.0963179, 0.0976413, 0.0961125", \
+                  "0.0155454, 0.0334893, 0.0462987, 0.0630991, 0.0743075, 0.0822418, 0.0923142, 0.0969524, 0.0978833, 0.096059", \
+                  "0.0230534, 0.0408452, 0.0533197, 0.0697846, 0.0804972, 0.0881648, 0.0977135, 0.101966, 0.102623, 0.100596", \
+                  "0.0441352, 0.0613675, 0.0736331, 0.0897558, 0.100049, 0.107294, 0.116133, 0.119829, 0.120087, 0.117783");
         }
         fall_constraint ("constraint_10x9") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.083844, 0.140488, 0.195738, 0.245488, 0.288988, 0.367488, 0.435988, 0.496488, 0.552988", \
-                  "0.063775, 0.119656, 0.175656, 0.225156, 0.268656, 0.346156, 0.414656, 0.475156, 0.532656", \
-                  "0.0516795, 0.107549, 0.163549, 0.212549, 0.255799, 0.333299, 0.401799, 0.463299, 0.520799", \
-                  "0.0351001, 0.0916942, 0.146444, 0.195694, 0.238944, 0.316444, 0.384944, 0.447444, 0.504944", \
-                  "0.0247323, 0.0813015, 0.135551, 0.184551, 0.227801, 0.305301, 0.373801, 0.436301, 0.494801", \
-                  "0.017526, 0.0740703, 0.12832, 0.17632, 0.21957, 0.29707, 0.36657, 0.42907, 0.48657", \
-                  "0.00875, 0.0657467, 0.118497, 0.166747, 0.209747, 0.286997, 0.356497, 0.418997, 0.477497", \
-                  "0.00459782, 0.0618191, 0.115319, 0.163069, 0.205319, 0.282819, 0.352319, 0.414819, 0.473319", \
-                  "0.0048501, 0.0625459, 0.115046, 0.162546, 0.205046, 0.282546, 0.351046, 0.414546, 0.473046", \
-                  "0.00818164, 0.0648521, 0.117352, 0.165102, 0.207602, 0.285102, 0.353602, 0.417102, 0.475602");
+          values ("0.0842914, 0.140089, 0.195821, 0.245589, 0.289387, 0.367501, 0.435535, 0.496676, 0.553162", \
+                  "0.063804, 0.119733, 0.175669, 0.22495, 0.268603, 0.346229, 0.414239, 0.47561, 0.532233", \
+                  "0.0516497, 0.107465, 0.163079, 0.21233, 0.255696, 0.333507, 0.401663, 0.463396, 0.520346", \
+                  "0.0354761, 0.0914849, 0.146572, 0.195529, 0.238743, 0.316628, 0.385197, 0.447413, 0.504967", \
+                  "0.0250338, 0.0812935, 0.135666, 0.184481, 0.22752, 0.305415, 0.374146, 0.43664, 0.494544", \
+                  "0.0177375, 0.0740962, 0.128093, 0.176575, 0.219549, 0.297388, 0.366243, 0.42891, 0.487012", \
+                  "0.00860689, 0.0654619, 0.118831, 0.166944, 0.209738, 0.287432, 0.356305, 0.419127, 0.477469", \
+                  "0.0049811, 0.0619843, 0.11512, 0.162992, 0.205659, 0.283163, 0.352013, 0.414849, 0.473308", \
+                  "0.00514047, 0.0621251, 0.115001, 0.162717, 0.205342, 0.282762, 0.351551, 0.414443, 0.472969", \
+                  "0.00801436, 0.0648531, 0.117548, 0.165053, 0.207716, 0.284922, 0.353701, 0.416695, 0.475201");
         }
       }
       timing () {
@@ -145,29 +145,29 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
         rise_constraint ("constraint_8x10") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5");
           index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.0217106, -0.0418167, -0.0555667, -0.0733167, -0.0850667, -0.0923167, -0.100817, -0.103317, -0.101567, -0.0963167", \
-                  "-0.011503, -0.0311215, -0.0441215, -0.0603715, -0.0708715, -0.0783715, -0.0858715, -0.0888715, -0.0871215, -0.0821215", \
-                  "-0.00764306, -0.026024, -0.038774, -0.054774, -0.065274, -0.072524, -0.079774, -0.082774, -0.081024, -0.076024", \
-                  "-0.00343237, -0.0225883, -0.0348383, -0.0500883, -0.0605883, -0.0670883, -0.0750883, -0.0768383, -0.0750883, -0.0710883", \
-                  "-0.00341968, -0.0211005, -0.0338505, -0.0493505, -0.0596005, -0.0658505, -0.0733505, -0.0758505, -0.0743505, -0.0701005", \
-                  "-0.0048802, -0.0223359, -0.0350859, -0.0505859, -0.0598359, -0.0673359, -0.0740859, -0.0765859, -0.0748359, -0.0705859", \
-                  "-0.0207982, -0.0378269, -0.0500769, -0.0655769, -0.0750769, -0.0815769, -0.0880769, -0.0905769, -0.0893269, -0.0855769", \
-                  "-0.0448926, -0.0619722, -0.0734722, -0.0887222, -0.0982222, -0.103722, -0.111222, -0.112722, -0.112222, -0.107722");
+          values ("-0.0219376, -0.0419244, -0.055541, -0.0733653, -0.0846645, -0.092257, -0.10065, -0.102938, -0.101124, -0.0964503", \
+                  "-0.0114604, -0.0309735, -0.0438786, -0.0604079, -0.0710619, -0.0782638, -0.0862345, -0.0885569, -0.0868407, -0.0823369", \
+                  "-0.00722543, -0.0261984, -0.0388747, -0.0549964, -0.0653778, -0.0723872, -0.0802027, -0.0823762, -0.080726, -0.0763039", \
+                  "-0.00365722, -0.0222121, -0.0346596, -0.0503631, -0.0604115, -0.0672343, -0.0748889, -0.0770245, -0.075445, -0.0711622", \
+                  "-0.00336849, -0.021497, -0.0338805, -0.0493828, -0.0592772, -0.0659848, -0.0735201, -0.0756614, -0.0741581, -0.0699626", \
+                  "-0.00488788, -0.0227554, -0.0350801, -0.0504611, -0.0602354, -0.0668646, -0.0743265, -0.0764784, -0.0750326, -0.070935", \
+                  "-0.0208281, -0.0380136, -0.0499761, -0.0651308, -0.07471, -0.0811572, -0.0884273, -0.0905667, -0.0892722, -0.0854098", \
+                  "-0.0446447, -0.0615246, -0.0733814, -0.0884081, -0.0978046, -0.10412, -0.111172, -0.113214, -0.111912, -0.108155");
         }
         fall_constraint ("constraint_11x9") {
           index_1 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.0361404, -0.0922464, -0.142746, -0.183996, -0.220496, -0.283246, -0.337996, -0.386246, -0.431746", \
-                  "-0.0270439, -0.0824062, -0.133906, -0.176156, -0.212656, -0.277156, -0.333656, -0.383906, -0.429406", \
-                  "-0.019298, -0.0746665, -0.125916, -0.168666, -0.206166, -0.273666, -0.330916, -0.382916, -0.431416", \
-                  "-0.00792917, -0.0635601, -0.11456, -0.15831, -0.19581, -0.26431, -0.32431, -0.37781, -0.42806", \
-                  "0.00794702, -0.0474589, -0.0989589, -0.142209, -0.180959, -0.250459, -0.310959, -0.366459, -0.417959", \
-                  "0.0193616, -0.0378192, -0.0888192, -0.132319, -0.171069, -0.240319, -0.301819, -0.358319, -0.409819", \
-                  "0.0268646, -0.0300912, -0.0813412, -0.124841, -0.163591, -0.233091, -0.295591, -0.352091, -0.404591", \
-                  "0.0364939, -0.0210094, -0.0720094, -0.115259, -0.154259, -0.224009, -0.286509, -0.343009, -0.396509", \
-                  "0.0401056, -0.0169231, -0.0681731, -0.111173, -0.149673, -0.219423, -0.281923, -0.339423, -0.392923", \
-                  "0.0402243, -0.0160798, -0.0663298, -0.10958, -0.14883, -0.21883, -0.28133, -0.33883, -0.39233", \
-                  "0.0375938, -0.0182358, -0.0682358, -0.111236, -0.149986, -0.219486, -0.281986, -0.339486, -0.392986");
+          values ("-0.0361803, -0.0920487, -0.142446, -0.184026, -0.220058, -0.283322, -0.337365, -0.385712, -0.431207", \
+                  "-0.0265776, -0.0826103, -0.133502, -0.175862, -0.212578, -0.277466, -0.333295, -0.38341, -0.42981", \
+                  "-0.0190758, -0.0748444, -0.125809, -0.168647, -0.206311, -0.273458, -0.331152, -0.383202, -0.431256", \
+                  "-0.00791993, -0.0635777, -0.114604, -0.157908, -0.196297, -0.264567, -0.324146, -0.377995, -0.427832", \
+                  "0.00832185, -0.0477665, -0.0988107, -0.142434, -0.181057, -0.250113, -0.310888, -0.36623, -0.417686", \
+                  "0.0192163, -0.0377043, -0.0888177, -0.132218, -0.170964, -0.240708, -0.302157, -0.358232, -0.410245", \
+                  "0.0271051, -0.0302869, -0.0814797, -0.124833, -0.16356, -0.233429, -0.295224, -0.351742, -0.404257", \
+                  "0.036497, -0.0210354, -0.0720714, -0.115423, -0.154009, -0.224094, -0.286272, -0.343193, -0.396259", \
+                  "0.0402451, -0.0169591, -0.0678223, -0.111134, -0.149761, -0.219836, -0.282168, -0.339288, -0.392653", \
+                  "0.0403083, -0.0164185, -0.0668128, -0.11003, -0.148657, -0.218725, -0.281109, -0.338346, -0.391863", \
+                  "0.0378332, -0.0184085, -0.0683523, -0.11136, -0.149858, -0.219765, -0.28213, -0.339412, -0.393019");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T031333Z-642aeb11636a of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T184605Z-fda7668682e8 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -101,31 +101,31 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
         rise_constraint ("constraint_11x9") {
           index_1 ("0.01, 0.07125, 0.1325, 0.1938, 0.255, 0.3163, 0.3775, 0.4387, 0.5, 1, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.0914143, 0.123308, 0.146808, 0.164308, 0.177558, 0.196308, 0.207808, 0.215308, 0.219808", \
-                  "0.071717, 0.104098, 0.127848, 0.144598, 0.157598, 0.176348, 0.187848, 0.194598, 0.199098", \
-                  "0.063453, 0.0965721, 0.119322, 0.136072, 0.148322, 0.166822, 0.177322, 0.183822, 0.187572", \
-                  "0.0634009, 0.0950074, 0.116757, 0.133257, 0.145757, 0.163257, 0.173757, 0.179507, 0.182757", \
-                  "0.0653472, 0.0969413, 0.118441, 0.134441, 0.146191, 0.163691, 0.173691, 0.179941, 0.182441", \
-                  "0.0693817, 0.100213, 0.121963, 0.137463, 0.149213, 0.165963, 0.175963, 0.181463, 0.183963", \
-                  "0.0739646, 0.104784, 0.125784, 0.141784, 0.153784, 0.170534, 0.180284, 0.185784, 0.188284", \
-                  "0.0797337, 0.11029, 0.13079, 0.14654, 0.15804, 0.17454, 0.18529, 0.18979, 0.19229", \
-                  "0.0856041, 0.116148, 0.136648, 0.152148, 0.163648, 0.180148, 0.189898, 0.195398, 0.196898", \
-                  "0.143395, 0.173116, 0.192616, 0.208116, 0.219616, 0.235366, 0.244866, 0.250366, 0.251866", \
-                  "0.207036, 0.235707, 0.256207, 0.271707, 0.282207, 0.299207, 0.307957, 0.313207, 0.315207");
+          values ("0.0918302, 0.124107, 0.147829, 0.164973, 0.177966, 0.196467, 0.208379, 0.215741, 0.219867", \
+                  "0.0718488, 0.104618, 0.128376, 0.145483, 0.158523, 0.176786, 0.18835, 0.195439, 0.199296", \
+                  "0.0643271, 0.0967237, 0.119579, 0.136385, 0.148965, 0.166863, 0.177931, 0.184454, 0.187922", \
+                  "0.0639067, 0.0956339, 0.117734, 0.13445, 0.146614, 0.163955, 0.174496, 0.180553, 0.183761", \
+                  "0.0660868, 0.0972057, 0.11927, 0.135219, 0.147053, 0.164135, 0.174442, 0.180486, 0.18324", \
+                  "0.0702568, 0.101043, 0.122748, 0.138518, 0.150571, 0.167089, 0.177248, 0.182862, 0.185438", \
+                  "0.0750285, 0.105606, 0.126886, 0.142716, 0.154523, 0.170992, 0.18095, 0.186338, 0.188871", \
+                  "0.0805225, 0.110754, 0.132085, 0.147817, 0.159485, 0.175923, 0.185659, 0.190709, 0.193204", \
+                  "0.0863496, 0.116743, 0.137608, 0.15279, 0.164571, 0.180956, 0.190443, 0.195787, 0.198224", \
+                  "0.144316, 0.173382, 0.193655, 0.208504, 0.220396, 0.236329, 0.245735, 0.250931, 0.253047", \
+                  "0.207869, 0.236666, 0.256911, 0.271761, 0.282943, 0.299237, 0.308613, 0.313701, 0.315806");
         }
         fall_constraint ("constraint_10x9") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.115546, 0.15894, 0.19794, 0.23369, 0.26544, 0.32494, 0.37944, 0.42994, 0.47744", \
-                  "0.101151, 0.143782, 0.184282, 0.219282, 0.251532, 0.310032, 0.363532, 0.412032, 0.457532", \
-                  "0.0914541, 0.133573, 0.173323, 0.209823, 0.241323, 0.300823, 0.354323, 0.402823, 0.449323", \
-                  "0.077759, 0.119853, 0.160603, 0.196353, 0.228853, 0.288353, 0.341853, 0.391353, 0.436853", \
-                  "0.0680004, 0.11107, 0.15057, 0.18707, 0.22057, 0.28007, 0.33357, 0.38307, 0.42957", \
-                  "0.0616041, 0.104898, 0.145398, 0.181148, 0.213648, 0.274398, 0.328648, 0.378148, 0.424648", \
-                  "0.0536521, 0.0981488, 0.138649, 0.175149, 0.207649, 0.268399, 0.322399, 0.372149, 0.418649", \
-                  "0.0513727, 0.096094, 0.136594, 0.173094, 0.206594, 0.267094, 0.321594, 0.370844, 0.417594", \
-                  "0.0513409, 0.0967867, 0.138287, 0.175037, 0.207537, 0.269037, 0.323537, 0.372787, 0.419537", \
-                  "0.0550498, 0.10047, 0.14197, 0.17847, 0.21197, 0.27247, 0.32697, 0.37622, 0.42297");
+          values ("0.115415, 0.158525, 0.198302, 0.233726, 0.265937, 0.325497, 0.379992, 0.430191, 0.477291", \
+                  "0.100952, 0.144, 0.183834, 0.219209, 0.251373, 0.310439, 0.363225, 0.411981, 0.457893", \
+                  "0.0910034, 0.133769, 0.17372, 0.209344, 0.241801, 0.301038, 0.354187, 0.403053, 0.448902", \
+                  "0.0773712, 0.120075, 0.16022, 0.195953, 0.228695, 0.288424, 0.341786, 0.391045, 0.43721", \
+                  "0.0682359, 0.11123, 0.151063, 0.187354, 0.220193, 0.280027, 0.33386, 0.383252, 0.42944", \
+                  "0.0616628, 0.105133, 0.144907, 0.181293, 0.214151, 0.274545, 0.328461, 0.377957, 0.424268", \
+                  "0.0538074, 0.0982401, 0.138353, 0.175192, 0.208097, 0.268622, 0.322624, 0.372168, 0.418488", \
+                  "0.0509969, 0.0959366, 0.136525, 0.173475, 0.206781, 0.267418, 0.321488, 0.371046, 0.417343", \
+                  "0.0514097, 0.097109, 0.138385, 0.174886, 0.207896, 0.268865, 0.323203, 0.372983, 0.419468", \
+                  "0.0551883, 0.100684, 0.142102, 0.178889, 0.212163, 0.272745, 0.326645, 0.376347, 0.42309");
         }
       }
       timing () {
@@ -135,28 +135,28 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
         rise_constraint ("constraint_9x9") {
           index_1 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.0388082, -0.0713082, -0.0938082, -0.110308, -0.121808, -0.137308, -0.146808, -0.151308, -0.152808", \
-                  "-0.0322419, -0.0637419, -0.0862419, -0.100742, -0.112492, -0.127742, -0.136242, -0.141742, -0.143242", \
-                  "-0.0298485, -0.0603485, -0.0810985, -0.0955985, -0.106848, -0.121348, -0.130098, -0.134598, -0.136098", \
-                  "-0.0285721, -0.0578221, -0.0763221, -0.0908221, -0.100322, -0.114822, -0.122572, -0.127072, -0.127572", \
-                  "-0.0304413, -0.0579413, -0.0754413, -0.0876913, -0.0971913, -0.109941, -0.117441, -0.120941, -0.121441", \
-                  "-0.0340337, -0.0612837, -0.0767837, -0.0890337, -0.0975337, -0.109784, -0.117284, -0.119784, -0.120284", \
-                  "-0.0396484, -0.0661484, -0.0816484, -0.0921484, -0.100648, -0.112398, -0.118898, -0.121398, -0.121898", \
-                  "-0.0666159, -0.0921159, -0.106616, -0.116116, -0.123866, -0.133366, -0.138866, -0.141366, -0.140866", \
-                  "-0.0992065, -0.123707, -0.138207, -0.148707, -0.155207, -0.163457, -0.167957, -0.169457, -0.169957");
+          values ("-0.0390095, -0.0714095, -0.0941095, -0.109809, -0.121509, -0.137309, -0.146409, -0.151209, -0.153009", \
+                  "-0.0320099, -0.0640099, -0.0857099, -0.10091, -0.11231, -0.12771, -0.13661, -0.14121, -0.14291", \
+                  "-0.0298099, -0.0604099, -0.0810099, -0.0957099, -0.10661, -0.12151, -0.13011, -0.13451, -0.13601", \
+                  "-0.0287099, -0.0577099, -0.0766099, -0.0904099, -0.10071, -0.11481, -0.12281, -0.12671, -0.12791", \
+                  "-0.0304099, -0.0580099, -0.0750099, -0.0874099, -0.0969099, -0.10991, -0.11731, -0.12081, -0.12151", \
+                  "-0.0342099, -0.0611099, -0.0771099, -0.0888099, -0.0976099, -0.10991, -0.11681, -0.12001, -0.12051", \
+                  "-0.0392099, -0.0656099, -0.0812099, -0.0922099, -0.10061, -0.11221, -0.11881, -0.12181, -0.12211", \
+                  "-0.0665099, -0.0918099, -0.10671, -0.11661, -0.12371, -0.13351, -0.13881, -0.14121, -0.14111", \
+                  "-0.09931, -0.12371, -0.13861, -0.14821, -0.15491, -0.16351, -0.16801, -0.16981, -0.16951");
         }
         fall_constraint ("constraint_9x9") {
           index_1 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.104584, -0.14794, -0.18744, -0.22119, -0.25244, -0.30994, -0.36044, -0.40594, -0.44944", \
-                  "-0.0765731, -0.119823, -0.160323, -0.197823, -0.230323, -0.289823, -0.341323, -0.389823, -0.434323", \
-                  "-0.0588531, -0.102103, -0.142853, -0.180353, -0.213853, -0.276353, -0.329853, -0.379353, -0.424853", \
-                  "-0.0478196, -0.0910696, -0.13157, -0.16907, -0.20357, -0.26507, -0.32057, -0.37107, -0.41757", \
-                  "-0.0396484, -0.0838984, -0.124648, -0.162148, -0.196648, -0.258148, -0.314648, -0.365148, -0.411648", \
-                  "-0.0306488, -0.0761488, -0.117649, -0.154149, -0.188649, -0.251149, -0.306649, -0.357149, -0.405649", \
-                  "-0.027594, -0.073094, -0.114594, -0.152094, -0.186594, -0.248094, -0.303594, -0.355094, -0.402594", \
-                  "-0.0282867, -0.0747867, -0.116537, -0.154037, -0.187537, -0.250037, -0.305537, -0.356037, -0.404537", \
-                  "-0.0319702, -0.0784702, -0.12097, -0.15747, -0.19197, -0.25347, -0.30897, -0.36047, -0.40697");
+          values ("-0.104709, -0.147825, -0.187105, -0.221519, -0.252766, -0.309678, -0.360127, -0.406277, -0.449601", \
+                  "-0.0768224, -0.119921, -0.159919, -0.197508, -0.230784, -0.289466, -0.341755, -0.389676, -0.434601", \
+                  "-0.0590324, -0.102132, -0.14263, -0.180324, -0.21402, -0.276008, -0.330335, -0.379036, -0.424628", \
+                  "-0.0476344, -0.0912339, -0.131733, -0.169429, -0.203425, -0.265417, -0.321007, -0.371334, -0.417227", \
+                  "-0.0398348, -0.0838348, -0.124833, -0.162331, -0.196228, -0.25852, -0.314112, -0.365104, -0.411956", \
+                  "-0.030834, -0.0758341, -0.117133, -0.154631, -0.188528, -0.250623, -0.306317, -0.357409, -0.405202", \
+                  "-0.0276317, -0.0734318, -0.115031, -0.152529, -0.186326, -0.248422, -0.304016, -0.355209, -0.403002", \
+                  "-0.0283292, -0.0746292, -0.116628, -0.154026, -0.187724, -0.249719, -0.305314, -0.356407, -0.404211", \
+                  "-0.0321256, -0.0785261, -0.120624, -0.157922, -0.19162, -0.253515, -0.30901, -0.360202, -0.40737");
         }
       }
     }

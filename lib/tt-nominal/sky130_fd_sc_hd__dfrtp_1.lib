@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T032744Z-912b5152b7ba of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T184605Z-fda7668682e8 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -106,31 +106,31 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
         rise_constraint ("constraint_11x9") {
           index_1 ("0.01, 0.07125, 0.1325, 0.1938, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.076785, 0.116429, 0.148179, 0.171679, 0.190179, 0.219429, 0.240179, 0.255679, 0.267679", \
-                  "0.053243, 0.0938745, 0.124874, 0.147624, 0.167124, 0.196124, 0.216874, 0.231374, 0.242874", \
-                  "0.0362623, 0.0776313, 0.107131, 0.129881, 0.147631, 0.175131, 0.195631, 0.210381, 0.221131", \
-                  "0.0261555, 0.0667621, 0.0960121, 0.117262, 0.134762, 0.161512, 0.181012, 0.195512, 0.205762", \
-                  "0.0189353, 0.0595294, 0.0877794, 0.108779, 0.125279, 0.151779, 0.170279, 0.183779, 0.194279", \
-                  "0.00860709, 0.0481763, 0.0769263, 0.0974263, 0.113926, 0.138426, 0.156426, 0.169176, 0.178676", \
-                  "0.00182814, 0.0413724, 0.0698724, 0.0898724, 0.105872, 0.130622, 0.148122, 0.159622, 0.169122", \
-                  "-0.00577686, 0.0329698, 0.0604698, 0.0809698, 0.0964698, 0.12022, 0.13672, 0.14922, 0.15772", \
-                  "-0.00747056, 0.0302507, 0.0570007, 0.0772507, 0.0925007, 0.115751, 0.132251, 0.143751, 0.152251", \
-                  "-0.00722435, 0.0304715, 0.0569715, 0.0767215, 0.0922215, 0.115971, 0.131721, 0.143221, 0.150721", \
-                  "-0.00393457, 0.0324858, 0.0597358, 0.0792358, 0.0947358, 0.117486, 0.132986, 0.144736, 0.151986");
+          values ("0.076489, 0.116744, 0.147948, 0.171375, 0.190197, 0.219431, 0.240381, 0.255873, 0.267366", \
+                  "0.0528995, 0.0934661, 0.124629, 0.147991, 0.166701, 0.19556, 0.216291, 0.231465, 0.242732", \
+                  "0.0366167, 0.0774006, 0.107264, 0.129593, 0.147585, 0.175448, 0.195477, 0.210242, 0.221096", \
+                  "0.0260796, 0.0667174, 0.0957771, 0.117326, 0.134618, 0.161483, 0.180756, 0.194947, 0.205349", \
+                  "0.0187293, 0.059138, 0.0877503, 0.108805, 0.125605, 0.151648, 0.170295, 0.18396, 0.193912", \
+                  "0.00870932, 0.0486686, 0.0767929, 0.0973355, 0.113602, 0.13863, 0.156417, 0.169301, 0.178549", \
+                  "0.00218885, 0.0416534, 0.069532, 0.0898149, 0.105783, 0.130244, 0.147555, 0.16, 0.168833", \
+                  "-0.00535311, 0.0333003, 0.0607628, 0.0808875, 0.0965011, 0.120252, 0.136963, 0.148901, 0.157304", \
+                  "-0.00796299, 0.0300575, 0.0571998, 0.0772522, 0.0927181, 0.11605, 0.132397, 0.14403, 0.152187", \
+                  "-0.00732058, 0.0301508, 0.0570298, 0.077039, 0.0924436, 0.115521, 0.131563, 0.142971, 0.150942", \
+                  "-0.00437104, 0.0326508, 0.0592825, 0.0792759, 0.0946537, 0.11753, 0.133394, 0.144619, 0.152446");
         }
         fall_constraint ("constraint_10x8") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.11263, 0.224274, 0.281024, 0.334274, 0.431774, 0.517274, 0.595774, 0.668274", \
-                  "0.0911479, 0.203779, 0.260029, 0.313029, 0.409279, 0.494779, 0.572279, 0.644779", \
-                  "0.0739299, 0.186549, 0.242049, 0.294049, 0.390299, 0.475799, 0.552299, 0.624799", \
-                  "0.0467207, 0.158065, 0.212815, 0.264065, 0.359565, 0.444315, 0.521815, 0.593315", \
-                  "0.0264242, 0.136993, 0.191493, 0.241993, 0.337243, 0.421243, 0.498493, 0.569993", \
-                  "0.00985417, 0.120398, 0.173898, 0.224398, 0.319148, 0.403148, 0.479898, 0.551398", \
-                  "-0.0163757, 0.095121, 0.147871, 0.198371, 0.291621, 0.375121, 0.451871, 0.523371", \
-                  "-0.0343262, 0.0771451, 0.129145, 0.178645, 0.272145, 0.354895, 0.431395, 0.502645", \
-                  "-0.048115, 0.0638308, 0.115831, 0.164831, 0.257331, 0.339831, 0.416081, 0.486831", \
-                  "-0.0573047, 0.0538657, 0.105866, 0.154616, 0.247116, 0.329366, 0.404866, 0.475616");
+          values ("0.112529, 0.224675, 0.281003, 0.334196, 0.431712, 0.517741, 0.595896, 0.66801", \
+                  "0.0916189, 0.204015, 0.260276, 0.312942, 0.409544, 0.494911, 0.572641, 0.644585", \
+                  "0.0741919, 0.186199, 0.242058, 0.294272, 0.390418, 0.475345, 0.552658, 0.624359", \
+                  "0.0465397, 0.157691, 0.212628, 0.264196, 0.359643, 0.444188, 0.521408, 0.593052", \
+                  "0.0261612, 0.136925, 0.191267, 0.242326, 0.337127, 0.421383, 0.498442, 0.570084", \
+                  "0.00964296, 0.120398, 0.174174, 0.224818, 0.319222, 0.403187, 0.480037, 0.551569", \
+                  "-0.0161848, 0.0950874, 0.148058, 0.19805, 0.291653, 0.375115, 0.451722, 0.523103", \
+                  "-0.0346507, 0.0769958, 0.129473, 0.179068, 0.271996, 0.355049, 0.431322, 0.502501", \
+                  "-0.0479624, 0.0637028, 0.115827, 0.165064, 0.257606, 0.340245, 0.416277, 0.487248", \
+                  "-0.057442, 0.0539666, 0.105787, 0.154814, 0.246952, 0.329348, 0.405084, 0.475896");
         }
       }
       timing () {
@@ -140,30 +140,30 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
         rise_constraint ("constraint_10x9") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.0373763, -0.0777324, -0.104482, -0.123982, -0.138482, -0.159982, -0.174232, -0.183232, -0.188482", \
-                  "-0.019347, -0.0607155, -0.0864655, -0.104965, -0.119965, -0.140465, -0.154215, -0.163215, -0.168215", \
-                  "-0.00792882, -0.0485598, -0.0743098, -0.0923098, -0.10681, -0.12706, -0.14056, -0.14931, -0.15431", \
-                  "0.00574707, -0.0334088, -0.0594088, -0.0774088, -0.0909088, -0.111409, -0.124159, -0.132659, -0.138159", \
-                  "0.0148126, -0.0238682, -0.0493682, -0.0673682, -0.0813682, -0.101368, -0.114118, -0.123118, -0.127368", \
-                  "0.0207292, -0.0177266, -0.0427266, -0.0612266, -0.0747266, -0.0947266, -0.107477, -0.115977, -0.120977", \
-                  "0.027323, -0.0099303, -0.0356803, -0.0534303, -0.0676803, -0.0869303, -0.10018, -0.10818, -0.11368", \
-                  "0.0295078, -0.0070209, -0.0325209, -0.0512709, -0.0647709, -0.0845209, -0.0972709, -0.105771, -0.110771", \
-                  "0.0284076, -0.00764654, -0.0333965, -0.0516465, -0.0651465, -0.0853965, -0.0981465, -0.106647, -0.111647", \
-                  "0.0249121, -0.0114175, -0.0361675, -0.0544175, -0.0681675, -0.0881675, -0.101417, -0.109417, -0.114417");
+          values ("-0.0372167, -0.0773403, -0.104239, -0.123714, -0.13862, -0.160266, -0.17428, -0.183218, -0.188383", \
+                  "-0.0197816, -0.0602354, -0.0862937, -0.105001, -0.119483, -0.140615, -0.154408, -0.16318, -0.16832", \
+                  "-0.00836279, -0.0484525, -0.0741752, -0.0924652, -0.106573, -0.127228, -0.14073, -0.14938, -0.154443", \
+                  "0.0058175, -0.0335959, -0.0592148, -0.0772302, -0.0910493, -0.111238, -0.124462, -0.132962, -0.137971", \
+                  "0.0146788, -0.0240711, -0.049681, -0.067618, -0.0813365, -0.101323, -0.114407, -0.122841, -0.127837", \
+                  "0.0206613, -0.0175997, -0.043205, -0.0611435, -0.0748112, -0.0946988, -0.107708, -0.116111, -0.121113", \
+                  "0.0273523, -0.0100715, -0.0356471, -0.0536472, -0.0673123, -0.0871139, -0.100036, -0.108411, -0.113432", \
+                  "0.0293818, -0.0074067, -0.0329167, -0.0510215, -0.0647424, -0.0845339, -0.0974269, -0.105784, -0.110828", \
+                  "0.0283238, -0.00802574, -0.0334002, -0.051605, -0.0653928, -0.085228, -0.0981144, -0.106466, -0.111518", \
+                  "0.0249805, -0.011044, -0.0362106, -0.0544973, -0.0683568, -0.0882749, -0.101174, -0.109524, -0.114584");
         }
         fall_constraint ("constraint_10x9") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.0270266, -0.0803826, -0.134633, -0.182133, -0.224633, -0.298633, -0.361133, -0.415383, -0.464133", \
-                  "-0.00829797, -0.0606665, -0.113666, -0.161916, -0.205416, -0.280416, -0.344666, -0.401166, -0.451666", \
-                  "0.0104043, -0.0432267, -0.0962267, -0.144477, -0.187727, -0.264977, -0.332227, -0.390977, -0.445227", \
-                  "0.0389941, -0.0159117, -0.0691617, -0.117662, -0.161162, -0.239662, -0.308162, -0.370662, -0.427662", \
-                  "0.0599333, 0.00450245, -0.0487476, -0.0972476, -0.141248, -0.220498, -0.289748, -0.352248, -0.411248", \
-                  "0.0770729, 0.0206171, -0.0326329, -0.0816329, -0.125133, -0.204383, -0.274633, -0.338133, -0.396633", \
-                  "0.101423, 0.0451696, -0.00783044, -0.0568304, -0.10058, -0.18008, -0.25058, -0.31508, -0.37458", \
-                  "0.118135, 0.0628566, 0.00935659, -0.0391434, -0.0826434, -0.162143, -0.233643, -0.298143, -0.357643", \
-                  "0.130481, 0.0751764, 0.0226764, -0.0258236, -0.0700736, -0.149824, -0.220324, -0.284824, -0.345324", \
-                  "0.138583, 0.0842534, 0.0320034, -0.0164966, -0.0604966, -0.140247, -0.210747, -0.275247, -0.335747");
+          values ("-0.0266847, -0.0806837, -0.13424, -0.181882, -0.224163, -0.298319, -0.360826, -0.41509, -0.464054", \
+                  "-0.00786838, -0.0604903, -0.11408, -0.162246, -0.204945, -0.280421, -0.34477, -0.401067, -0.451455", \
+                  "0.0100369, -0.0430841, -0.0961743, -0.144593, -0.187917, -0.265113, -0.331777, -0.391199, -0.444891", \
+                  "0.0388593, -0.0159214, -0.0688832, -0.117506, -0.160992, -0.239401, -0.308128, -0.370212, -0.42728", \
+                  "0.0600438, 0.00434444, -0.048774, -0.0974581, -0.141085, -0.220037, -0.289668, -0.352745, -0.410988", \
+                  "0.0766775, 0.0206844, -0.0326412, -0.0813866, -0.125081, -0.204245, -0.274288, -0.337945, -0.396845", \
+                  "0.10131, 0.0455672, -0.00795383, -0.0567867, -0.10062, -0.180078, -0.250545, -0.314788, -0.374425", \
+                  "0.118248, 0.063134, 0.00969496, -0.0390124, -0.0829158, -0.16255, -0.233211, -0.297727, -0.357695", \
+                  "0.130176, 0.0756382, 0.0224834, -0.0259985, -0.0698806, -0.149537, -0.220339, -0.285055, -0.345232", \
+                  "0.138426, 0.0844784, 0.0316561, -0.0165324, -0.0603059, -0.139854, -0.210662, -0.27548, -0.335799");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T032744Z-912b5152b7ba of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T184605Z-fda7668682e8 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -35,12 +35,6 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
-  }
-  lu_table_template ("constraint_10x9") {
-    variable_1 : related_pin_transition;
-    variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
   lu_table_template ("constraint_11x9") {
     variable_1 : related_pin_transition;
@@ -104,33 +98,34 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
         related_pin : "CLK";
         timing_type : setup_rising;
         /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint glitch bound (10 % of swing) */
-        rise_constraint ("constraint_10x9") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
+        rise_constraint ("constraint_11x9") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.1938, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.144216, 0.17911, 0.20886, 0.23136, 0.25086, 0.28036, 0.30086, 0.31711, 0.32886", \
-                  "0.121772, 0.157403, 0.186903, 0.209653, 0.228153, 0.257653, 0.279153, 0.294653, 0.306153", \
-                  "0.107786, 0.143406, 0.173156, 0.196156, 0.215406, 0.244156, 0.264656, 0.280156, 0.291656", \
-                  "0.0961619, 0.132506, 0.161256, 0.184506, 0.203006, 0.231506, 0.251256, 0.266756, 0.277256", \
-                  "0.0973484, 0.132918, 0.161418, 0.183918, 0.202418, 0.229918, 0.250418, 0.264668, 0.275918", \
-                  "0.103021, 0.138565, 0.167065, 0.189315, 0.207065, 0.234565, 0.255065, 0.269565, 0.280065", \
-                  "0.122882, 0.157629, 0.186129, 0.207879, 0.225129, 0.252629, 0.272129, 0.286629, 0.296129", \
-                  "0.147735, 0.182456, 0.210956, 0.231706, 0.248956, 0.276456, 0.294956, 0.309456, 0.319456", \
-                  "0.175124, 0.20982, 0.23732, 0.25882, 0.27557, 0.30307, 0.32157, 0.33507, 0.34607", \
-                  "0.20453, 0.238201, 0.265701, 0.287201, 0.304701, 0.331201, 0.349951, 0.364201, 0.373701");
+          values ("0.144862, 0.18002, 0.209728, 0.232739, 0.251746, 0.280964, 0.302187, 0.318104, 0.330184", \
+                  "0.122323, 0.15748, 0.187264, 0.210174, 0.228977, 0.258091, 0.279254, 0.295014, 0.307047", \
+                  "0.108011, 0.143575, 0.173597, 0.196746, 0.215621, 0.244593, 0.265513, 0.280952, 0.292695", \
+                  "0.100395, 0.136144, 0.165913, 0.188799, 0.207506, 0.236219, 0.256918, 0.272265, 0.283718", \
+                  "0.0971054, 0.132758, 0.162154, 0.184979, 0.203325, 0.231697, 0.252084, 0.267148, 0.278435", \
+                  "0.098238, 0.133717, 0.162631, 0.18511, 0.203146, 0.231041, 0.250998, 0.265659, 0.276461", \
+                  "0.104333, 0.139631, 0.168141, 0.190396, 0.208249, 0.235932, 0.255669, 0.270188, 0.280819", \
+                  "0.123979, 0.158902, 0.186845, 0.208647, 0.226408, 0.253503, 0.272948, 0.287127, 0.297484", \
+                  "0.149018, 0.18366, 0.211075, 0.232664, 0.25019, 0.277136, 0.296463, 0.310489, 0.32069", \
+                  "0.175992, 0.21039, 0.237788, 0.259498, 0.276461, 0.303296, 0.32242, 0.336333, 0.346378", \
+                  "0.204948, 0.23922, 0.266485, 0.287555, 0.305135, 0.331673, 0.350665, 0.364475, 0.374508");
         }
         fall_constraint ("constraint_10x8") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.171052, 0.215196, 0.255946, 0.332696, 0.400196, 0.460196, 0.516946, 0.568446", \
-                  "0.154105, 0.198236, 0.238986, 0.314486, 0.381986, 0.443486, 0.498986, 0.551486", \
-                  "0.139836, 0.184455, 0.224955, 0.300705, 0.369205, 0.429955, 0.486455, 0.538955", \
-                  "0.121994, 0.165589, 0.206089, 0.282589, 0.351089, 0.412089, 0.467839, 0.521339", \
-                  "0.109367, 0.152936, 0.193686, 0.270436, 0.338186, 0.398936, 0.455686, 0.508186", \
-                  "0.0993385, 0.142633, 0.183383, 0.260633, 0.329133, 0.390133, 0.446883, 0.499383", \
-                  "0.08479, 0.128537, 0.169287, 0.246787, 0.315287, 0.377287, 0.434037, 0.486537", \
-                  "0.0754193, 0.120141, 0.161391, 0.239141, 0.307641, 0.369141, 0.426641, 0.480141", \
-                  "0.0699666, 0.114912, 0.156662, 0.234162, 0.303662, 0.365162, 0.421662, 0.475162", \
-                  "0.0672041, 0.112875, 0.154625, 0.232125, 0.301625, 0.363125, 0.420625, 0.474125");
+          values ("0.171187, 0.215455, 0.256114, 0.33236, 0.399856, 0.46058, 0.516532, 0.568919", \
+                  "0.153762, 0.197985, 0.238636, 0.314904, 0.382391, 0.443191, 0.499093, 0.551482", \
+                  "0.140056, 0.184257, 0.224791, 0.301141, 0.369086, 0.429932, 0.485983, 0.538627", \
+                  "0.12233, 0.165881, 0.206204, 0.282753, 0.350804, 0.41202, 0.468334, 0.52104", \
+                  "0.10922, 0.152961, 0.193402, 0.270015, 0.338061, 0.399307, 0.455732, 0.508549", \
+                  "0.0988869, 0.142875, 0.183457, 0.260437, 0.328698, 0.39012, 0.446614, 0.499436", \
+                  "0.0844479, 0.128955, 0.169325, 0.246871, 0.315518, 0.377141, 0.433802, 0.486968", \
+                  "0.0749683, 0.120271, 0.160979, 0.238738, 0.307582, 0.369536, 0.426494, 0.479716", \
+                  "0.069998, 0.11529, 0.15629, 0.234179, 0.303344, 0.365321, 0.422109, 0.475587", \
+                  "0.067413, 0.113105, 0.154383, 0.232136, 0.301554, 0.363506, 0.420566, 0.474211");
         }
       }
       timing () {
@@ -140,30 +135,30 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
         rise_constraint ("constraint_11x9") {
           index_1 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.0566102, -0.0923602, -0.12186, -0.14436, -0.16186, -0.18836, -0.20686, -0.22036, -0.22986", \
-                  "-0.0467326, -0.0829826, -0.112483, -0.133983, -0.151483, -0.177983, -0.196483, -0.209983, -0.219483", \
-                  "-0.0409035, -0.0764035, -0.105153, -0.126653, -0.143153, -0.169653, -0.188153, -0.201653, -0.211153", \
-                  "-0.0339055, -0.0696555, -0.0961555, -0.116406, -0.132656, -0.158156, -0.175656, -0.188156, -0.197656", \
-                  "-0.028006, -0.062506, -0.088006, -0.106506, -0.122006, -0.145756, -0.162256, -0.174756, -0.183506", \
-                  "-0.0254176, -0.0589176, -0.0834176, -0.101918, -0.117418, -0.139918, -0.156418, -0.167918, -0.176168", \
-                  "-0.0250651, -0.0585651, -0.0830651, -0.100565, -0.115065, -0.137565, -0.153065, -0.164565, -0.172315", \
-                  "-0.029129, -0.061629, -0.085129, -0.102629, -0.116129, -0.137629, -0.152129, -0.162629, -0.170379", \
-                  "-0.0359558, -0.0674558, -0.0909558, -0.108456, -0.121956, -0.141456, -0.155956, -0.166456, -0.173706", \
-                  "-0.0453196, -0.0758196, -0.0993196, -0.11607, -0.12957, -0.14907, -0.16357, -0.17307, -0.18032", \
-                  "-0.0557007, -0.0862007, -0.108701, -0.126201, -0.139701, -0.159201, -0.172701, -0.182201, -0.188701");
+          values ("-0.0569094, -0.0924094, -0.121509, -0.143909, -0.161609, -0.188509, -0.207209, -0.220709, -0.230309", \
+                  "-0.0470099, -0.0830099, -0.11211, -0.13411, -0.15161, -0.17821, -0.19691, -0.21021, -0.21981", \
+                  "-0.0408099, -0.0767099, -0.10501, -0.12641, -0.14351, -0.16961, -0.18801, -0.20121, -0.21061", \
+                  "-0.0338099, -0.0694099, -0.0961099, -0.11651, -0.13281, -0.15791, -0.17571, -0.18841, -0.19751", \
+                  "-0.02771, -0.06221, -0.08751, -0.10661, -0.12201, -0.14581, -0.16271, -0.17471, -0.18331", \
+                  "-0.02551, -0.05931, -0.08391, -0.10221, -0.11701, -0.13991, -0.15611, -0.16781, -0.17611", \
+                  "-0.02541, -0.05851, -0.08271, -0.10061, -0.11501, -0.13711, -0.15291, -0.16421, -0.17221", \
+                  "-0.02901, -0.06121, -0.08491, -0.10231, -0.11611, -0.13721, -0.15211, -0.16291, -0.17051", \
+                  "-0.03601, -0.06741, -0.09081, -0.10801, -0.12151, -0.14191, -0.15631, -0.16661, -0.17381", \
+                  "-0.04511, -0.07591, -0.09901, -0.11611, -0.12951, -0.14951, -0.16341, -0.17341, -0.18031", \
+                  "-0.05581, -0.08601, -0.10891, -0.12601, -0.13931, -0.15901, -0.17261, -0.18231, -0.18901");
         }
         fall_constraint ("constraint_9x8") {
           index_1 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.144196, -0.188446, -0.229196, -0.306696, -0.377196, -0.436696, -0.490946, -0.541446", \
-                  "-0.100955, -0.145455, -0.186205, -0.264705, -0.334205, -0.397955, -0.455455, -0.509955", \
-                  "-0.0750885, -0.118589, -0.159089, -0.236589, -0.307089, -0.370339, -0.428839, -0.483339", \
-                  "-0.0564357, -0.100186, -0.140936, -0.218436, -0.288936, -0.352186, -0.409686, -0.464186", \
-                  "-0.0423828, -0.0866328, -0.127133, -0.204633, -0.275133, -0.338383, -0.396883, -0.450383", \
-                  "-0.0220367, -0.0667867, -0.107287, -0.185787, -0.255287, -0.318537, -0.377037, -0.431537", \
-                  "-0.00864055, -0.0543905, -0.0956405, -0.173141, -0.243641, -0.306141, -0.364641, -0.418141", \
-                  "-0.000912475, -0.0471625, -0.0886625, -0.166162, -0.235662, -0.298162, -0.356662, -0.411162", \
-                  "0.00362549, -0.0431245, -0.0846245, -0.162125, -0.231625, -0.294125, -0.351625, -0.406125");
+          values ("-0.144121, -0.188422, -0.229221, -0.307115, -0.377302, -0.436694, -0.490777, -0.541191", \
+                  "-0.101133, -0.145233, -0.186133, -0.264231, -0.334527, -0.397723, -0.455818, -0.510311", \
+                  "-0.0750373, -0.118637, -0.159137, -0.237036, -0.307335, -0.370533, -0.428831, -0.483429", \
+                  "-0.0564389, -0.100239, -0.140839, -0.218739, -0.288938, -0.352037, -0.410136, -0.464634", \
+                  "-0.0423403, -0.0864399, -0.12704, -0.20504, -0.27524, -0.338339, -0.396438, -0.450737", \
+                  "-0.021841, -0.066741, -0.107641, -0.185641, -0.255641, -0.318741, -0.37684, -0.431139", \
+                  "-0.0087413, -0.0544414, -0.0955414, -0.173441, -0.243341, -0.306241, -0.36424, -0.41854", \
+                  "-0.000741199, -0.0470411, -0.0882412, -0.166041, -0.235741, -0.298541, -0.35644, -0.41064", \
+                  "0.00355942, -0.0431406, -0.0843406, -0.162041, -0.231541, -0.29424, -0.35194, -0.40614");
         }
       }
     }
