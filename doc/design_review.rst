@@ -6,9 +6,10 @@ reading the plan and the specification (cases S1 to S4). Cases E1 to E4 came up 
 was built, and C1 to C6 while the scan, enable, latch and clock-gate cells were built. U1 to U12
 come from a review of the plan and the work item for unseen points, grid refinement and the fine
 sweep (issue 5), made before that part was built, and V1 to V6 from a review of the change to CI's
-sample that the refined grids forced. Each row gives the failing case, how
-serious it is, what the design does about it, and the test or run that covers it. "Not built yet"
-means the part is not in the repository; its row in signoff/pending says so too.
+sample that the refined grids forced. W1, W4 and L1 to L6 belong to the lattice search (issue 17).
+Each row gives the failing case, how serious it is, what the design does about it, and the test or
+run that covers it. "Not built yet" means the part is not in the repository; its row in
+signoff/pending says so too.
 
 First review
 ------------
@@ -447,3 +448,110 @@ change looked for what CI would stop catching.
      - doc/method.md gives the CPU time of each characterisation step, from which the sample's
        share follows, and .ci/run is run whole from a fresh clone before each landing.
      - Not covered by a test. .ci/run prints its own time.
+
+Lattice pass-fail and the root search
+-------------------------------------
+
+The plan's review of the cheaper constraint search (the section "Review of the cheaper constraint
+search" of the architecture's design review, W1 to W5) was held on the plan before this step was
+built. W1 and W4 belong to this step (issue 17), W2 and W3 to the next, and W5 to the grids. L1 to
+L6 are cases found while the step was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The second criterion's result depended on its starting bracket, so a rerun on other
+       neighbours (CI's fresh run against the committed library) differed in the last digits and
+       ``[[rebuilt]]`` failed.
+     - high
+     - Pass-fail ends at a failing n and a passing n + 1 ps. The second criterion ends at two
+       adjacent points of a 0.1 ps lattice and reports the root of the line through them. Both
+       lattices count from the clock edge's threshold crossing, and there is no voltage stop. A
+       prediction stays out of the cache key.
+     - tests/test_search.py: dfrtp_1 D setup_rising at one grid point from the wide bracket and
+       from predictions 7 ps below, 9 ps above and 400 ps off gives the same pass-fail and written
+       value; an ideal-sampler row whose results jump past their predicted bracket gives the values
+       of the same row searched from the wide bracket. Runs 20261220T174225Z-c4995a02248b and
+       20261220T184605Z-fda7668682e8 of tt-nominal-plain started the first row points of dfrtp_1
+       and dlclkp_1 from the wide bracket and from the earlier table, with a changed root search
+       in the second, and gave every grid and unseen value the same. Each point still takes its
+       clock time from its deck's widest ramp (W3, next step).
+   * - W4
+     - A point without a row neighbour starts from the wide bracket (22 to 26 transients), the
+       second criterion's bracket spans the wide bracket, and every point runs its own relaxed
+       transient, so 7 transients a point cannot be met.
+     - high
+     - A point without a row neighbour is read off a table (the config's latest run for the first
+       point of a row deck, the table just written for an unseen point). The second criterion's
+       bracket starts from the passing pass-fail point and the passing points already run, and
+       grows upward from the predicted gap. The relaxed delay is measured once a deck where it
+       starts at the clock.
+     - tests/test_predict.py (the table lookup off the grid in both axes and in the last interval,
+       on a table whose entries all differ, and no prediction from a missing, garbled or holed
+       table), tests/test_search.py (one relaxed transient a deck from the clock, none for
+       ``still`` arcs, one a point for the latch's setup). The transients a point are in
+       doc/method.md with their runs, and miss the target of 7.
+   * - L1
+     - ``$&`` in a ``.control`` block prints six significant digits, so a PWL breakpoint written
+       through it at 10 ns lies up to 0.05 ps off, a quarter of the second criterion's lattice step.
+     - medium
+     - The data edge's breakpoints are assigned to a vector and ``alter`` takes the vector, which
+       keeps double precision. The sweep deck does the same.
+     - tests/test_ideal_sampler.py at a 1 ps step (second criterion within 0.2 ps of the closed
+       form). Not covered by a test of its own.
+   * - L2
+     - The root search's step bound was checked after a step, so a search that needed one step
+       more than its bound still finished.
+     - medium
+     - The bound is checked before a step is run.
+     - tests/test_search.py (the bound set to the steps a search needs passes, one fewer fails
+       with its error line).
+   * - L3
+     - The runner files its results by cache key. Two units in one call whose decks differ only in
+       their predictions have one key, so one result stands for both.
+     - low
+     - No command builds two such units in one call (each row and unseen deck has its own title).
+       The test that runs one point from several starts calls the runner once a start.
+     - Not covered by a test.
+   * - L4
+     - The row deck and the unseen deck of the same clock transition place the clock at different
+       times (each from its widest ramp), so their relaxed delays, and the pushout deadlines, can
+       differ in the last digits.
+     - low
+     - Each point is to place its own clock edge (W3, next step).
+     - Not covered yet.
+   * - L5
+     - On the ideal sampler at a 1 ps largest step, the glitch bound at a 0.5 ns data edge lies
+       0.33 to 0.41 ps from the closed form for three of four cases.
+     - low
+     - Kept as expected failures. The search ends within 0.1 ps of a sign change of the simulated
+       quantity, so the rest lies between the simulated sampler and its closed form.
+     - tests/test_ideal_sampler.py (strict expected failures).
+   * - L6
+     - The root search fed the previous point's slope into every step where the last two points lay
+       more than 2 ps apart. From an end where the quantity is saturated (0.87 V above the
+       threshold) it crept toward the root in 0.38 ps steps and passed its bound of 16 on sdfxtp_2 D
+       setup fall and edfxtp_1 DE setup rise at tt-nominal-plain.
+     - high
+     - The previous point's slope is taken for the first step only, a bracket that two steps have
+       not halved is bisected, and the bound is 24 steps.
+     - The runs of the six cells at both tt configs in doc/method.md. Not covered by a test of its
+       own.
+   * - L7
+     - The relaxed delay is not fully relaxed 0.4 ns ahead of the clock. For dlclkp_1 GATE setup
+       rise at the middle grid point (tt-nominal-plain), CLK to GCLK is 133.430, 133.523 and
+       133.657 ps with GATE 0.4, 1.0 and 3.0 ns plus both ramps ahead, and the written setup
+       164.572, 164.419 and 163.793 ps. The old search ran its relaxed transient at the deck's
+       widest ramp, so that table moved up by 0.73 ps on average (0.03 to 1.48 ps) against the
+       committed library, where the other tables moved by less than 0.05 ps on average.
+     - medium
+     - Not fixed. The relaxed end stays 0.4 ns plus both ramps, as the plan gives it, with the
+       relaxed run at the table's fastest data edge.
+     - doc/method.md. Probe of one point, not kept as a run.

@@ -69,17 +69,26 @@ def closed_form(kind, data_rising, slew, criterion):
     return u - crossing if kind == "setup" else crossing - u
 
 
-@pytest.fixture(scope="module")
-def sampler_results(tmp_path_factory):
-    units = []
-    for name in ("ideal_sampler", "ideal_sampler_still"):
-        cell = load_cell(name, root=CASES)
-        bench = ideal_bench("ideal_sampler.spice")
-        for arc in cell.arcs:
-            units += decks.constraint_units(bench, cell, arc, RELATED, DATA, load=0.0005)
+def sampler_run(tmp_path_factory, step):
+    """Both samplers through the setup and hold decks at a given largest transient step."""
+    default, decks.T_STEP = decks.T_STEP, step
+    try:
+        units = []
+        for name in ("ideal_sampler", "ideal_sampler_still"):
+            cell = load_cell(name, root=CASES)
+            bench = ideal_bench("ideal_sampler.spice")
+            for arc in cell.arcs:
+                units += decks.constraint_units(bench, cell, arc, RELATED, DATA, load=0.0005)
+    finally:
+        decks.T_STEP = default
     values, _, failures = run_units(units, Kit(), tmp_path_factory.mktemp("build"), use_cache=False)
     assert failures == []
     return units, values
+
+
+@pytest.fixture(scope="module")
+def sampler_results(tmp_path_factory):
+    return sampler_run(tmp_path_factory, decks.T_STEP)
 
 
 @pytest.mark.parametrize("cell_name", ["ideal_sampler", "ideal_sampler_still"])
@@ -111,19 +120,7 @@ GLITCH_MISS = {("setup", True): 0.337, ("hold", True): -0.330, ("hold", False): 
 
 @pytest.fixture(scope="module")
 def fine_results(tmp_path_factory):
-    default, decks.T_STEP = decks.T_STEP, FINE_STEP
-    try:
-        units = []
-        for name in ("ideal_sampler", "ideal_sampler_still"):
-            cell = load_cell(name, root=CASES)
-            bench = ideal_bench("ideal_sampler.spice")
-            for arc in cell.arcs:
-                units += decks.constraint_units(bench, cell, arc, RELATED, DATA, load=0.0005)
-    finally:
-        decks.T_STEP = default
-    values, _, failures = run_units(units, Kit(), tmp_path_factory.mktemp("build"), use_cache=False)
-    assert failures == []
-    return units, values
+    return sampler_run(tmp_path_factory, FINE_STEP)
 
 
 @pytest.mark.parametrize("cell_name", ["ideal_sampler", "ideal_sampler_still"])

@@ -52,20 +52,47 @@ before the clock.
 | glitch (`still` arcs) | the output stays within 10 % of the swing from its rail |
 
 Liberty takes the second criterion, and the results keep both. Each point runs in a `.control`
-loop:
+loop that places the data edge on a lattice counted from the clock edge's threshold crossing:
 
-1. the relaxed end of a wide bracket (0.4 ns plus both ramps on either side) must pass both
-   criteria, and gives the relaxed delay;
-2. from the second point of a row on, the bracket starts at the neighbour's result plus and minus
-   32 ps and doubles until it brackets;
-3. the tight end must fail;
-4. pass-fail is bisected to 1 ps and the midpoint of the last bracket is reported;
-5. the second criterion is bracketed upward from the pass-fail result and bisected the same way.
+1. A deck whose pushout delay starts at the clock runs one relaxed transient for all its points,
+   with the data edge at the table's fastest data transition and 0.4 ns plus both ramps ahead of
+   the clock. The latch's setup, whose delay starts at the data edge, runs its relaxed transient at
+   every point, at the point's own relaxed end. `still` arcs need none.
+2. The search starts from a prediction rounded to the 1 ps lattice, plus and minus 2 ps, doubled
+   until the upper end passes and the lower end fails. The prediction is the line through the
+   row's two previous results (the previous result alone for the second point). A point without a
+   row neighbour is read off a table: the first point of a row deck off the latest run of the
+   config, and an unseen point off the table just written by the same run. A point with neither
+   starts from the wide bracket (0.4 ns plus both of its own ramps either side of the clock). A
+   bracket that reaches the relaxed end while failing, or the tight end while passing, stops the
+   unit.
+3. Pass-fail is bisected on the 1 ps lattice to a failing n and a passing n + 1 ps, and reported as
+   n + 0.5 ps.
+4. The second criterion is the root of a continuous quantity on a 0.1 ps lattice. For `edge` arcs
+   it is the output's margin past its threshold at the pushout deadline, for `still` arcs the glitch
+   bound less the output's excursion from its rail, and for both it is capped by the pass-fail
+   margin at the end of the settling window. The bracket's lower end is the passing pass-fail point,
+   and its upper end the nearest passing point already run whose quantity is positive. Where there
+   is none, the bracket grows upward from the predicted gap above pass-fail. The first step follows
+   the previous point's slope at its root, later steps the secant through the last two points where
+   they lie within 2 ps of each other, and the Illinois step of regula falsi where neither applies
+   or the step leaves the bracket. A bracket that two steps have not halved is bisected. Each step is
+   rounded to the lattice, and the search ends at two adjacent lattice points of opposite sign and
+   reports the root of the line through them.
 
-Each bisection is bounded by ceil(log2(bracket / 1 ps)) + 2 steps and each bracket search by 64.
-Every step prints its last simulated time, its stop time and a defined-flag for each measurement,
-and the runner fails the unit on any error, abort or failed line, a short step or a missing,
-doubled, non-numeric or out-of-bracket value. Nothing of a failed unit is cached.
+The bisection is bounded by ceil(log2(bracket / 1 ps)) + 2 steps, the root search by 24 and each
+bracket search by 64. The bisection fallback was added after the secant, fed the previous point's
+slope at every step, crept down from a saturated end in steps of 0.38 ps on sdfxtp_2 D setup fall
+and edfxtp_1 DE setup rise and passed its first bound of 16 steps (a run at commit 9d503d2 that
+failed on it, so it left no results). Because both searches end on a lattice, a point gives the same
+result from any starting bracket (tests/test_search.py). Every step prints its last simulated time,
+its stop time, a defined-flag for its measurements and the quantity, and the runner fails the unit
+on any error, abort or failed line, a short step or a missing, doubled, non-numeric or
+out-of-bracket value. Nothing of a failed unit is cached. A prediction lies outside the cache key,
+because it decides only where a search starts.
+
+The data edge's breakpoints go to `alter` as a vector. Written through `$&`, ngspice prints six
+significant digits, which puts a breakpoint at 10 ns up to 0.05 ps off the lattice.
 
 The delay that pushout times is clock to Q for the flip-flops and CLK to GCLK for the clock gate,
 both from the clock edge. For the latch's setup it is D to Q, from the data edge, because Q follows
@@ -119,7 +146,13 @@ rising and falling data differ by hundreds of picoseconds, so a swapped edge or 
 of 2, shows. All 32 results (setup and hold, both data edges, data slews of 10 ps and 500 ps, an
 `edge` and a `still` arc, both criteria) lay within 0.64 ps of the closed form in a probe of the
 test's decks at commit 43a37ef, not kept as a run. tests/test_ideal_sampler.py requires 1 ps on
-every CI run.
+every CI run. It also runs the sampler at a 1 ps largest step, where the step does not hide the
+search's own error, and requires the second criterion within 0.2 ps of the closed form. Pushout holds
+in all eight cases. The glitch bound holds at 10 ps data edges, and at 0.5 ns it lies 0.337 ps
+(setup, rising data), -0.330 ps and -0.411 ps (hold, both edges) from the closed form, which the test
+keeps as expected failures. The search ends at two points 0.1 ps apart on either side of a sign
+change of the simulated quantity, so at most 0.1 ps of each miss is the search's. The rest lies
+between the simulated sampler and its closed form, which the test does not separate.
 
 An ideal latch (tests/cases/ideal_latch.spice) does the same for the falling GATE edge and the D
 to Q pushout: the sampler's master and comparator with a 500 ps RC from the comparator to Q, so D to
@@ -165,8 +198,9 @@ misses is left out of its Liberty by `etalon-drift liberty`, which prints the wo
 stands in signoff/pending as `seq-KIND:liberty:CELL/CORNER/present` with that miss.
 `etalon-drift unseen` writes the verdicts and each table's worst point to reports/unseen-CONFIG.md,
 and tests/test_pending.py requires the rows, the libraries and the report to agree. A table
-without all its direct runs stops `liberty` with exit 2. Both the grid point and the direct run
-lie up to 0.5 ps from the transition they bisect, so up to 1 ps of the bound is bisection noise.
+without all its direct runs stops `liberty` with exit 2. The written value of both the grid point and
+the direct run is the root of a line between two points 0.1 ps apart, so the search adds a few
+hundredths of a picosecond to the error, where the midpoint of a 1 ps bisection added up to 1 ps.
 
 `etalon-drift refine` makes one round from a config's latest run. In every interval where a point
 misses, on the axis that the point lies off (both axes for the interior point), it adds a kit
@@ -197,6 +231,15 @@ bisection near -960 ps, where every offset of the window fails, and the test fai
 disagrees". The sweep shares the thresholds and ramps of the kit header, the accuracy options,
 the 10 ps step, the 4 ns settling time and the runner with the constraint decks, so a fault in
 those would not show.
+
+The written value is checked more finely by a second sweep of the same deck
+(tests/test_second_sweep.py), 41 offsets 0.1 ps apart centred on our result, of which exactly one
+transition of the second criterion must lie within 0.2 ps. It runs at the middle grid point of
+dfrtp_1 D setup_rising with rising data (pushout) and of dlclkp_1 GATE hold_rising with rising data
+(glitch bound), at both tt configs. The clock gate's levels in the sweep come from its statetable
+and the state_function of GCLK, apart from the constraint decks. With a window centred on our value
+the transition can only lie at 0.05, 0.15 or 0.25 ps from it, so the test asks for the transition in
+the two 0.1 ps steps either side.
 
 ## Table lookup
 
@@ -289,6 +332,7 @@ whose unseen points showed the need:
 | D 20261220T013854Z-eede434c9829 | tt-nominal | kit 3x3 |
 | E 20261220T020820Z-d58a69d7a042 | tt-nominal | after round 1 |
 | F 20261220T024832Z-d6718536cf4f | tt-nominal | after round 2 |
+| G 20261220T174225Z-c4995a02248b | tt-nominal | lattice search, round-3 grids |
 
 | cell | table | config | index_1, related transition (ns) | index_2, constrained transition (ns) | runs |
 | --- | --- | --- | --- | --- | --- |
@@ -304,7 +348,7 @@ whose unseen points showed the need:
 | dfrtp_1 | D setup_rising fall | tt-nominal | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | D, E |
 | dfrtp_1 | D hold_rising rise | tt-nominal | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | D, E |
 | dfrtp_1 | D hold_rising fall | tt-nominal | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | D, E |
-| dlclkp_1 | GATE setup_rising rise | tt-nominal | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | D, E |
+| dlclkp_1 | GATE setup_rising rise | tt-nominal | 0.01, 0.07125, 0.1325, 0.1938, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | D, E, G |
 | dlclkp_1 | GATE setup_rising fall | tt-nominal | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.25, 1.5 | D, E |
 | dlclkp_1 | GATE hold_rising rise | tt-nominal | 0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | D, E, F |
 | dlclkp_1 | GATE hold_rising fall | tt-nominal | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.25, 1.5 | D, E |
@@ -313,33 +357,125 @@ The first round at tt-nominal-plain ran before an interval was limited to two ha
 dlclkp_1 GATE setup rise took three in the first interval of index_1 (run A, 25.4 ps). Run again
 from run A, `refine` would now give it three points fewer there. Its unseen points hold either way.
 
-The refined tables hold at every unseen point. The worst point of each cell:
+The refined tables held at every unseen point in runs 20261220T031333Z-642aeb11636a and
+20261220T032744Z-912b5152b7ba, at most +1.94 ps (dfrtp_1 D setup fall, plain) and +2.00 ps (1.998,
+dfrtp_1 D setup rise, extracted). At the kit's nine grid points the refined tables differed from the
+3x3 ones by at most 0.75 ps at either config, within that bisection's resolution.
 
-| cell | config | unseen points | worst (ps) | table | at (ns) | run |
-| --- | --- | --- | --- | --- | --- | --- |
-| dfrtp_1 | tt-nominal-plain | 142 | +1.94 | D setup_rising fall | 0.01, 0.625 | 20261220T031333Z-642aeb11636a |
-| dlclkp_1 | tt-nominal-plain | 138 | +1.78 | GATE setup_rising fall | 1.5, 0.07125 | 20261220T031333Z-642aeb11636a |
-| dfrtp_1 | tt-nominal | 140 | +2.00 (1.998) | D setup_rising rise | 0.01, 0.07125 | 20261220T032744Z-912b5152b7ba |
-| dlclkp_1 | tt-nominal | 136 | +1.78 | GATE hold_rising rise | 0.1938, 1.5 | 20261220T032744Z-912b5152b7ba |
+With the lattice search (runs 20261220T184605Z-fda7668682e8), the worst point of each cell:
 
-At the kit's nine grid points the refined tables differ from the 3x3 ones by at most 0.75 ps at
-either config (dfrtp_1 D hold rise at 1.5 ns, 1.5 ns plain, dlclkp_1 GATE fall setup at 0.01 ns,
-1.5 ns extracted), within the bisection's resolution, because a row's points now start from
-other neighbours. The other four cells were not refined at this issue (run times below), so they
-are left out of both tt libraries and stand in signoff/pending with the misses of runs
-20261220T031333Z-642aeb11636a and 20261220T032744Z-912b5152b7ba, which are their 3x3 misses of the
-table above.
+| cell | config | unseen points | worst (ps) | table | at (ns) |
+| --- | --- | --- | --- | --- | --- |
+| dfrtp_1 | tt-nominal-plain | 142 | -1.70 | D setup_rising rise | 0.1938, 1.5 |
+| dlclkp_1 | tt-nominal-plain | 138 | -1.81 | GATE setup_rising rise | 0.75, 1.5 |
+| dfrtp_1 | tt-nominal | 140 | +1.93 | D setup_rising fall | 0.01, 0.625 |
+| dlclkp_1 | tt-nominal | 138 | -1.50 | GATE hold_rising rise | 1.5, 0.07125 |
+| dfxtp_4 | tt-nominal-plain | 36 | -20.53 | D setup_rising rise | 0.255, 1.5 |
+| sdfxtp_2 | tt-nominal-plain | 108 | -21.08 | D setup_rising rise | 0.255, 1.5 |
+| edfxtp_1 | tt-nominal-plain | 72 | -25.05 | DE hold_rising rise | 0.01, 1 |
+| dlxtp_1 | tt-nominal-plain | 36 | -19.29 | D setup_falling rise | 0.255, 0.01 |
+| dfxtp_4 | tt-nominal | 36 | -24.66 | D setup_rising rise | 0.255, 1.5 |
+| sdfxtp_2 | tt-nominal | 108 | -27.22 | SCE setup_rising fall | 0.255, 0.01 |
+| edfxtp_1 | tt-nominal | 72 | -26.55 | DE hold_rising fall | 1.5, 1 |
+| dlxtp_1 | tt-nominal | 36 | -20.88 | D setup_falling rise | 0.255, 0.01 |
 
-signoff on the committed libraries of dfrtp_1 and dlclkp_1 (from the two runs above, at commit
-6cf9812) passes 39 of 39 arcs items at each config. The median error of delays and slews against
-the kit's tt tables is 19.4 % for tt-nominal-plain (limit 25 %) and 5.68 % for tt-nominal (limit
-10 %), and the constraints are 26 % and 19 % from the kit's at the median, which signoff notes and
-does not judge. Both end OPEN, on the corners not built yet and the four cells left out.
+dlclkp_1 GATE setup rise at tt-nominal missed first, by -2.16 ps at 0.1938, 0.01 ns in run
+20261220T174225Z-c4995a02248b, after that table had moved up (see the cost of a constraint point
+below). One round of `refine` added 0.1938 ns to its clock axis, and the run above holds. The other
+four cells are still on the kit's 3x3 grids, so they are left out of both tt libraries and stand in
+signoff/pending with the misses of the table above.
+
+signoff on the committed libraries of dfrtp_1 and dlclkp_1 (runs 20261220T184605Z-fda7668682e8, in
+the CI run of commit 39325e2 from a fresh clone) passes 39 of 39 arcs items at each config and both
+faults. The median error of delays and slews against the kit's tt tables is 19.4 % for
+tt-nominal-plain (limit 25 %) and 5.68 % for tt-nominal (limit 10 %), and the constraints are 25 % and
+19 % from the kit's at the median, which signoff notes and does not judge. Both end OPEN, on the
+corners not built yet and the four cells left out.
 
 With neighbour brackets a grid point takes 14.7 transients at tt-nominal-plain and 15.4 at
 tt-nominal on average (544 and 522 points of runs B and E), where the first point of each row,
 which starts from the wide bracket as every point would without them, takes 20.6 and 20.7 (68
 and 72 points). Over a row of ten points this is a quarter fewer transients.
+
+## Cost of a constraint point
+
+Before the lattice search, pass-fail and the second criterion were each bisected to 1 ps and a row
+started from its neighbour's result plus and minus 32 ps. A grid point took 14.7 transients at
+tt-nominal-plain and 15.4 at tt-nominal (runs B and E above), and round 1 of dfrtp_1 and dlclkp_1
+took 8958 s and 10312 s of CPU for eight tables with their unseen points, about 1120 s and 1290 s a
+table.
+
+The lattice search ran the six cells at both tt configs from an empty cache in runs
+20261220T184605Z-fda7668682e8 (four jobs a config, the two side by side on 8 cores), dfrtp_1 and
+dlclkp_1 on their committed grids and the other four on the kit's 3x3 grids. The first point of each
+row of dfrtp_1 and dlclkp_1 was read off the earlier runs 20261220T174225Z-c4995a02248b, which had
+no run before them and so started those points from the wide bracket. Those ran the root search of
+commit c4995a0, before its bisection fallback (below). Transients a point, by how
+its search started (points in parentheses):
+
+| config | cell | wide bracket | table, grid | row line | table, unseen | all | largest |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt-nominal-plain | dfrtp_1, run 174225Z | 17.4 (39) | | 10.1 (330) | 8.1 (142) | 10.1 (511) | 22 |
+| tt-nominal-plain | dlclkp_1, run 174225Z | 18.3 (39) | | 10.0 (312) | 8.4 (138) | 10.2 (489) | 25 |
+| tt-nominal | dfrtp_1, run 174225Z | 17.2 (41) | | 10.7 (318) | 8.1 (140) | 10.5 (499) | 20 |
+| tt-nominal | dlclkp_1, run 174225Z | 18.7 (40) | | 10.2 (301) | 8.1 (136) | 10.3 (477) | 30 |
+| tt-nominal-plain | dfrtp_1 | | 7.6 (39) | 10.1 (330) | 8.1 (142) | 9.4 (511) | 19 |
+| tt-nominal-plain | dlclkp_1 | | 7.7 (39) | 9.9 (312) | 8.4 (138) | 9.3 (489) | 21 |
+| tt-nominal | dfrtp_1 | | 7.6 (41) | 10.7 (318) | 8.1 (140) | 9.7 (499) | 17 |
+| tt-nominal | dlclkp_1 | | 7.6 (41) | 10.2 (309) | 8.1 (138) | 9.4 (488) | 18 |
+| tt-nominal-plain | four cells, 3x3 | 17.4 (108) | | 19.1 (216) | 10.6 (324) | 14.5 (648) | 25 |
+| tt-nominal | four cells, 3x3 | 17.8 (108) | | 19.5 (216) | 11.1 (324) | 15.0 (648) | 25 |
+
+The target of 7 transients a point is missed. On the refined grids a point takes 9.3 to 9.7, and
+one that starts from a table 7.6 to 8.4. The line through the row's two previous results misses the
+next point by 4 to 10 ps where setup bends along a row (dfrtp_1 D setup rise at CLK 0.04062 ns is
+21.5, 41.5, 56.5 and 76.5 ps at data transitions 0.01, 0.07125, 0.1325 and 0.255 ns, and the line
+through the second and third puts the fourth at 86.5 ps), and the bracket of plus and minus 2 ps
+then doubles two or three times. In that row, logged while the search was built and not kept as a
+run, pass-fail took 4 to 9 transients at the row points and the second criterion 3 to 6. On the
+kit's 3x3 grids the line is worse than no prediction. The second point of a row takes the first
+point's result, which lies 44 to 221 ps away at a data transition of 0.5 ns, and a row point costs
+19 to 20 transients, more than the 17 to 18 of the wide bracket.
+
+CPU of a table with its unseen points, from the decks' own CPU time, against about 1120 s
+(tt-nominal-plain) and 1290 s (tt-nominal) before:
+
+| config | dfrtp_1, four tables | dlclkp_1, four tables | a table of the two, mean | run |
+| --- | --- | --- | --- | --- |
+| tt-nominal-plain | 876 to 1169 s | 592 to 837 s | 872 s | 20261220T174225Z-c4995a02248b |
+| tt-nominal | 1050 to 1327 s | 620 to 863 s | 951 s | 20261220T174225Z-c4995a02248b |
+| tt-nominal-plain | 729 to 1064 s | 533 to 763 s | 769 s | 20261220T184605Z-fda7668682e8 |
+| tt-nominal | 781 to 1163 s | 574 to 814 s | 843 s | 20261220T184605Z-fda7668682e8 |
+
+A transient takes 0.6 to 0.9 s of CPU with eight decks on eight cores, against the 0.25 s that the
+next step aims for, so the plan's 250 s for a table of 130 points is missed about threefold.
+
+Both searches end on a lattice, so a point's result does not depend on where its search started.
+Runs 20261220T174225Z-c4995a02248b and 20261220T184605Z-fda7668682e8 of tt-nominal-plain started the
+first points of dfrtp_1's and dlclkp_1's rows from the wide bracket and from the earlier table, and
+the second also ran a changed root search (commit fda7668). Every grid and unseen value of both cells
+came out the same to the last printed digit.
+
+Against the committed libraries of runs 20261220T031333Z-642aeb11636a and
+20261220T032744Z-912b5152b7ba, the written constraint values moved as follows (new less old, at the
+grid points that both hold):
+
+| config | cell | table | mean | range |
+| --- | --- | --- | --- | --- |
+| tt-nominal-plain | dfrtp_1 | D setup rise, setup fall, hold rise, hold fall | +0.01 to +0.04 ps | -0.58 to +0.63 ps |
+| tt-nominal-plain | dlclkp_1 | GATE setup rise | +0.73 ps | +0.03 to +1.48 ps |
+| tt-nominal-plain | dlclkp_1 | GATE setup fall, hold rise, hold fall | -0.03 to +0.04 ps | -0.49 to +0.56 ps |
+| tt-nominal | dfrtp_1 | the four tables | -0.05 to +0.07 ps | -0.58 to +0.49 ps |
+| tt-nominal | dlclkp_1 | GATE setup rise | +0.78 ps | +0.08 to +1.51 ps |
+| tt-nominal | dlclkp_1 | GATE setup fall, hold rise, hold fall | -0.02 to +0.02 ps | -0.49 to +0.54 ps |
+
+Up to 0.5 ps either way is the old midpoint of a 1 ps bisection. dlclkp_1 GATE setup rise moved up
+because its relaxed delay depends on how far ahead of the clock GATE switched. At the middle grid
+point (tt-nominal-plain), CLK to GCLK is 133.430, 133.523 and 133.657 ps with GATE 0.4, 1.0 and
+3.0 ns plus both ramps ahead, and the written setup 164.572, 164.419 and 163.793 ps, in a probe not
+kept as a run. The old search ran its relaxed transient at the deck's widest ramp, about 3 ns
+ahead at a slow data edge, and the new one at the table's fastest data edge, 0.4 ns plus both
+ramps ahead, as the plan gives the relaxed end.
 
 ## Figures at tt-nominal-plain on the kit's grids
 
@@ -490,6 +626,7 @@ Measured on this machine (8 cores) from an empty cache.
 | unit tests (422 and 8 expected failures) at commit f127d33 | 47 s (1 min 6 s of CPU) | 1 min |
 | .ci/run from a fresh clone with an empty HOME | 3 min 57 s at commit a25c960850fb (20 min 20 s of CPU); 9 min 32 s at commit 104049d (54 min 8 s of CPU); 7 min 15 s at commit f127d33, with the sample dfrtp_1 and dlclkp_1 (38 min 35 s of CPU) | 20 min |
 | .ci/run from a fresh clone with an empty HOME, refined grids, dfrtp_1 at tt-nominal-plain and dlclkp_1 at tt-nominal | 36 min 57 s at commit 30af563 (4 h 39 min of CPU), of which the sample with the tests beside it took about 31 min and signoff's faults 6 min 13 s | 2 h 20 min |
+| the same with the lattice search | 26 min 18 s at commit 39325e2 (3 h 3 min of CPU), of which signoff's faults took 5 min 47 s; 690 tests passed and 11 are expected failures | 92 min |
 
 The unseen points and the refinement of issue 5 took the following, each run with the cache of the
 ones before, so that a row counts only the decks it ran. Runs marked "beside" shared the machine
@@ -506,6 +643,10 @@ time is their own.
 | round 2, tt-nominal (run F), 6 jobs, beside | 150 | 38 min 57 s | 2 h 58 min | 89 min |
 | round 3, tt-nominal-plain (run 20261220T031333Z-642aeb11636a), 4 jobs | 57 | 19 min 52 s | 1 h 5 min | 32 min |
 | round 3, tt-nominal (run 20261220T032744Z-912b5152b7ba), 4 jobs | 15 | 4 min 10 s | 15 min | 7 min |
+| lattice search, dfrtp_1 and dlclkp_1 on round-3 grids, tt-nominal-plain (run 20261220T174225Z-c4995a02248b), 4 jobs, beside | 86 grid and 86 unseen | 30 min 17 s | 1 h 58 min | 59 min |
+| the same at tt-nominal (run 20261220T174225Z-c4995a02248b), 4 jobs, beside | 89 and 89 | 33 min 2 s | 2 h 9 min | 64 min |
+| lattice search, six cells, the four others on 3x3 grids, tt-nominal-plain (run 20261220T184605Z-fda7668682e8), 4 jobs, beside | 186 and 230 | 61 min 34 s | 4 h 4 min | 2 h 2 min |
+| the same at tt-nominal (run 20261220T184605Z-fda7668682e8), 4 jobs, beside | 190 and 234 | 68 min 3 s | 4 h 30 min | 2 h 15 min |
 
 Rounds 2 and 3 reran more decks than the points they added, because a deck's title names its row
 and an inserted row renumbers every later row of the table, so their decks miss the cache. Round 1
@@ -515,7 +656,10 @@ added about a tenth more points. With 44 tables like them (the four other cells,
 both stored levels), one config of all six cells would take about 15 h of CPU at tt-nominal-plain
 and 17 h at tt-nominal, about 2 h on 8 cores and 8 h on 2. That is six times the plan's 20
 minutes. This is arithmetic from the runs above. No single run of a whole config on refined grids
-was timed, and the four other cells were not refined.
+was timed, and the four other cells were not refined. With the lattice search a table of dfrtp_1 or dlclkp_1 takes
+about 770 s at tt-nominal-plain and 840 s at tt-nominal (runs 20261220T184605Z-fda7668682e8), so the
+same arithmetic gives about 11 h and 12 h of CPU for a config of six refined cells, 1.5 h on 8 cores
+and 6 h on 2, still more than four times the plan's 20 minutes.
 
 The 2-core figures scale the CPU time. The CPU time of the two runs of the new cells was not
 recorded, so their 2-core figures are four times the wall time, a bound that assumes all eight
