@@ -479,9 +479,10 @@ L6 are cases found while the step was built.
        from predictions 7 ps below, 9 ps above and 400 ps off gives the same pass-fail and written
        value; an ideal-sampler row whose results jump past their predicted bracket gives the values
        of the same row searched from the wide bracket. Runs 20261220T174225Z-c4995a02248b and
-       20261220T184605Z-fda7668682e8 of tt-nominal-plain started the first row points of dfrtp_1
+       20261220T184605Z-fda7668682e8 of both tt configs started the first row points of dfrtp_1
        and dlclkp_1 from the wide bracket and from the earlier table, with a changed root search
-       in the second, and gave every grid and unseen value the same. Each point still takes its
+       in the second, and gave every grid and unseen value the same (the one table that gained a
+       row in between, the same in its other rows). Each point still takes its
        clock time from its deck's widest ramp (W3, next step).
    * - W4
      - A point without a row neighbour starts from the wide bracket (22 to 26 transients), the

@@ -239,7 +239,19 @@ dfrtp_1 D setup_rising with rising data (pushout) and of dlclkp_1 GATE hold_risi
 (glitch bound), at both tt configs. The clock gate's levels in the sweep come from its statetable
 and the state_function of GCLK, apart from the constraint decks. With a window centred on our value
 the transition can only lie at 0.05, 0.15 or 0.25 ps from it, so the test asks for the transition in
-the two 0.1 ps steps either side.
+the two 0.1 ps steps either side. At commit 9818485 (run by the test, not kept as runs):
+
+| config | point | written value | sweep transition | difference | relaxed delay, ours and the sweep's |
+| --- | --- | --- | --- | --- | --- |
+| tt-nominal-plain | dfrtp_1 D setup rise, 0.5 ns, 0.5 ns | 80.407 ps | 80.357 ps | -0.05 ps | 249.28 and 249.30 ps |
+| tt-nominal-plain | dlclkp_1 GATE hold rise, 0.5 ns, 0.5 ns | -100.610 ps | -100.660 ps | -0.05 ps | glitch bound |
+| tt-nominal | dfrtp_1 D setup rise, 0.5 ns, 0.5 ns | 105.788 ps | 105.838 ps | +0.05 ps | 429.61 and 429.54 ps |
+| tt-nominal | dlclkp_1 GATE hold rise, 0.5 ns, 0.5 ns | -115.010 ps | -115.060 ps | -0.05 ps | glitch bound |
+
+The sweep runs its relaxed transient 0.5 ns plus both ramps ahead of the clock and ours 0.4 ns, so
+the two relaxed delays differ by a few hundredths of a picosecond at dfrtp_1. At dlclkp_1 GATE setup
+rise, which the test does not run, they differ by 0.12 ps (133.43 and 133.55 ps) and the sweep's
+transition lies 0.15 ps below our value (164.422 against 164.572 ps, tt-nominal-plain, one probe).
 
 ## Table lookup
 
@@ -451,10 +463,11 @@ A transient takes 0.6 to 0.9 s of CPU with eight decks on eight cores, against t
 next step aims for, so the plan's 250 s for a table of 130 points is missed about threefold.
 
 Both searches end on a lattice, so a point's result does not depend on where its search started.
-Runs 20261220T174225Z-c4995a02248b and 20261220T184605Z-fda7668682e8 of tt-nominal-plain started the
+Runs 20261220T174225Z-c4995a02248b and 20261220T184605Z-fda7668682e8 of both tt configs started the
 first points of dfrtp_1's and dlclkp_1's rows from the wide bracket and from the earlier table, and
 the second also ran a changed root search (commit fda7668). Every grid and unseen value of both cells
-came out the same to the last printed digit.
+came out the same to the last printed digit, except where dlclkp_1 GATE setup rise at tt-nominal
+gained a row, whose other rows are the same too.
 
 Against the committed libraries of runs 20261220T031333Z-642aeb11636a and
 20261220T032744Z-912b5152b7ba, the written constraint values moved as follows (new less old, at the
