@@ -6,7 +6,7 @@ reading the plan and the specification (cases S1 to S4). Cases E1 to E4 came up 
 was built, and C1 to C6 while the scan, enable, latch and clock-gate cells were built. U1 to U12
 come from a review of the plan and the work item for unseen points, grid refinement and the fine
 sweep (issue 5), made before that part was built, and V1 to V6 from a review of the change to CI's
-sample that the refined grids forced. W1, W4 and L1 to L6 belong to the lattice search (issue 17).
+sample that the refined grids forced. W1, W4 and L1 to L7 belong to the lattice search (issue 17).
 Each row gives the failing case, how serious it is, what the design does about it, and the test or
 run that covers it. "Not built yet" means the part is not in the repository; its row in
 signoff/pending says so too.
@@ -455,7 +455,7 @@ Lattice pass-fail and the root search
 The plan's review of the cheaper constraint search (the section "Review of the cheaper constraint
 search" of the architecture's design review, W1 to W5) was held on the plan before this step was
 built. W1 and W4 belong to this step (issue 17), W2 and W3 to the next, and W5 to the grids. L1 to
-L6 are cases found while the step was built.
+L7 are cases found while the step was built.
 
 .. list-table::
    :header-rows: 1
@@ -482,8 +482,8 @@ L6 are cases found while the step was built.
        20261220T184605Z-fda7668682e8 of both tt configs started the first row points of dfrtp_1
        and dlclkp_1 from the wide bracket and from the earlier table, with a changed root search
        in the second, and gave every grid and unseen value the same (the one table that gained a
-       row in between, the same in its other rows). Each point still takes its
-       clock time from its deck's widest ramp (W3, next step).
+       row in between, the same in its other rows). Each point still takes its clock time from
+       its deck's widest ramp (W3, next step).
    * - W4
      - A point without a row neighbour starts from the wide bracket (22 to 26 transients), the
        second criterion's bracket spans the wide bracket, and every point runs its own relaxed
@@ -501,7 +501,7 @@ L6 are cases found while the step was built.
        doc/method.md with their runs, and miss the target of 7.
    * - L1
      - ``$&`` in a ``.control`` block prints six significant digits, so a PWL breakpoint written
-       through it at 10 ns lies up to 0.05 ps off, a quarter of the second criterion's lattice step.
+       through it at 10 ns lies up to 0.05 ps off, half the second criterion's lattice step.
      - medium
      - The data edge's breakpoints are assigned to a vector and ``alter`` takes the vector, which
        keeps double precision. The sweep deck does the same.

@@ -84,8 +84,8 @@ The bisection is bounded by ceil(log2(bracket / 1 ps)) + 2 steps, the root searc
 bracket search by 64. The bisection fallback was added after the secant, fed the previous point's
 slope at every step, crept down from a saturated end in steps of 0.38 ps on sdfxtp_2 D setup fall
 and edfxtp_1 DE setup rise and passed its first bound of 16 steps (a run at commit 9d503d2 that
-failed on it, so it left no results). Because both searches end on a lattice, a point gives the same
-result from any starting bracket (tests/test_search.py). Every step prints its last simulated time,
+failed on it, so it left no results). Because both searches end on a lattice, a point whose outcome
+changes once near its result gives the same result from any starting bracket (tests/test_search.py). Every step prints its last simulated time,
 its stop time, a defined-flag for its measurements and the quantity, and the runner fails the unit
 on any error, abort or failed line, a short step or a missing, doubled, non-numeric or
 out-of-bracket value. Nothing of a failed unit is cached. A prediction lies outside the cache key,
