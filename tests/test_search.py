@@ -178,3 +178,16 @@ def test_hints_stay_out_of_the_key():
 def test_hint_for_a_point_the_deck_lacks_fails():
     with pytest.raises(ValueError):
         decks.with_hints(sampler_unit(data=[0.01]), {3: (1e-11, 2e-11)})
+
+
+def test_relaxed_run_takes_the_fastest_data_edge_of_the_table():
+    # clock axis starting at 0.05 ns and data axis at 0.01 ns, so a swapped axis shows in the ramp
+    cell = load_cell("ideal_sampler", root=CASES)
+    arc = next(arc for arc in cell.arcs if arc.timing_type == "setup_rising")
+    bench = ideal_bench("ideal_sampler.spice")
+    row = decks.constraint_units(bench, cell, arc, [0.05, 0.5], [0.01, 0.5], load=0.0005, rows={1},
+                                 data_edges=(True,))[0]
+    unseen = decks.unseen_units(bench, cell, arc, [0.05, 0.5], 0.0005, True, [(0.5, 0.25)], data_index=[0.01, 0.5])[0]
+    expected = decks.spice_number(bench.levels.ramp(0.01, True))
+    for unit in (row, unseen):
+        assert f"let ramp = {expected}\n" in unit.deck, unit.name

@@ -123,7 +123,8 @@ def build_units(kit, config, cell, build, arc_label=None, point=None, netlist=No
                                                 points=columns, data_edges=(data_rising,))
                 if point is None:
                     located = [(x1, x2) for x1, x2, _ in unseen_points(table_1, table_2)]
-                    units += decks.unseen_units(bench, cell, arc, table_1, load, data_rising, located)
+                    units += decks.unseen_units(bench, cell, arc, table_1, load, data_rising, located,
+                                                data_index=table_2)
         else:
             rows, columns = _selected(point, index_1, index_2, arc.label)
             slews = index_1 if rows is None else [index_1[i] for i in rows]

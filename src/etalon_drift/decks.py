@@ -399,12 +399,15 @@ def constraint_units(bench, cell, arc, related_slews, data_slews, load, rows=Non
                 units.append(_constraint_unit(bench, cell, arc, related_slews, row, related_slew,
                                               [data_slews[j] for j in columns], columns,
                                               load, data_rising, points is not None,
-                                              number if len(arc.states) > 1 else None, state))
+                                              number if len(arc.states) > 1 else None, state,
+                                              fastest_data=min(data_slews)))
     return units
 
 
-def unseen_units(bench, cell, arc, related_slews, load, data_rising, points):
-    """Direct runs at points off a table's grid, one deck a side state and related-pin transition."""
+def unseen_units(bench, cell, arc, related_slews, load, data_rising, points, data_index=None):
+    """Direct runs at points off a table's grid, one deck a side state and related-pin transition.
+
+    data_index is the table's own data axis, whose fastest edge the relaxed run takes, as the grid decks do."""
     by_related = {}
     for related_slew, data_slew in points:
         by_related.setdefault(related_slew, set()).add(data_slew)
@@ -415,7 +418,7 @@ def unseen_units(bench, cell, arc, related_slews, load, data_rising, points):
             units.append(_constraint_unit(bench, cell, arc, related_slews, None, related_slew, data_slews,
                                           list(range(len(data_slews))), load, data_rising, False,
                                           number if len(arc.states) > 1 else None, state,
-                                          tag=f"unseen{tag}"))
+                                          tag=f"unseen{tag}", fastest_data=min(data_index or data_slews)))
     return units
 
 
@@ -486,7 +489,7 @@ def _initialising_levels(cell, wanted, stored):
 
 
 def _constraint_unit(bench, cell, arc, related_slews, row, related_slew, data_slews, columns, load,
-                     data_rising, selected, state_number, state, tag=None):
+                     data_rising, selected, state_number, state, tag=None, fastest_data=None):
     levels = bench.levels
     vdd = levels.vdd
     clock = cell.clock
@@ -543,7 +546,7 @@ def _constraint_unit(bench, cell, arc, related_slews, row, related_slew, data_sl
     v_out_threshold = levels.output_volts(out_end > vdd / 2)
 
     # the relaxed delay from the clock is measured once a deck, at the fastest data edge of the table
-    relaxed_ramp = levels.ramp(min(related_slews), data_rising)
+    relaxed_ramp = levels.ramp(min(data_slews) if fastest_data is None else fastest_data, data_rising)
     values = bench.common(cell)
     points = []
     direction = 1 if kind == "setup" else -1

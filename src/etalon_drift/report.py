@@ -346,5 +346,6 @@ def unseen_report(build, config_name, cells, command):
         lines.append("| all | none counted | 0 | | |")
     if cpu:
         lines += ["", f"CPU of the constraint decks, a table with its unseen points: {len(cpu)} tables, mean "
-                  f"{sum(cpu) / len(cpu):.0f} s, largest {max(cpu):.0f} s."]
+                  f"{sum(cpu) / len(cpu):.0f} s, largest {max(cpu):.0f} s. A deck served from the cache "
+                  "counts the CPU of the run that made its entry."]
     return "\n".join(lines) + "\n"

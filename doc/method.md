@@ -150,7 +150,7 @@ every CI run. It also runs the sampler at a 1 ps largest step, where the step do
 search's own error, and requires the second criterion within 0.2 ps of the closed form. Pushout holds
 in all eight cases. The glitch bound holds at 10 ps data edges, and at 0.5 ns it lies 0.337 ps
 (setup, rising data), -0.330 ps and -0.411 ps (hold, both edges) from the closed form, which the test
-keeps as expected failures. The search ends at two points 0.1 ps apart on either side of a sign
+keeps as expected failures (the test's decks at commit eb94306, not kept as runs). The search ends at two points 0.1 ps apart on either side of a sign
 change of the simulated quantity, so at most 0.1 ps of each miss is the search's. The rest lies
 between the simulated sampler and its closed form, which the test does not separate.
 

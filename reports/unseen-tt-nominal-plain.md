@@ -62,4 +62,4 @@ Transients a point, as each deck's log counted them, by how the point's search f
 | unseen | table | 604 | 9.5 | 18 |
 | all | | 1648 | 11.4 | 25 |
 
-CPU of the constraint decks, a table with its unseen points: 36 tables, mean 405 s, largest 1064 s.
+CPU of the constraint decks, a table with its unseen points: 36 tables, mean 405 s, largest 1064 s. A deck served from the cache counts the CPU of the run that made its entry.

@@ -62,4 +62,4 @@ Transients a point, as each deck's log counted them, by how the point's search f
 | unseen | table | 602 | 9.7 | 17 |
 | all | | 1635 | 11.7 | 25 |
 
-CPU of the constraint decks, a table with its unseen points: 36 tables, mean 448 s, largest 1163 s.
+CPU of the constraint decks, a table with its unseen points: 36 tables, mean 448 s, largest 1163 s. A deck served from the cache counts the CPU of the run that made its entry.
