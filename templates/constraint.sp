@@ -1,4 +1,4 @@
-* etalon-drift {{kind}} {{cell}} {{pin}} {{data_edge}} against {{related_pin}} {{clock_edge}}, row {{row}}
+* etalon-drift {{kind}} {{cell}} {{pin}} {{data_edge}} against {{related_pin}} {{clock_edge}}, {{part}}
 .lib "{{models}}" {{section}}
 .include "{{netlist}}"
 .temp {{temp}}
@@ -18,14 +18,13 @@ CLOAD {{output}} 0 {{load}}
 .control
 set noaskquit
 
-* ROW CONSTANTS
-let tc = {{t_clock}}
+* TABLE CONSTANTS
 let tearly = {{t_early}}
-let tstop = {{t_stop}}
+let tready = {{t_ready}}
 let tstep = {{t_step}}
-let tend = tstop - 1e-12
 let direction = {{direction}}
 let pin = {{p_in}}
+let pclk = {{p_clock}}
 let va = {{v_start}}
 let vb = {{v_before}}
 let vc = {{v_after}}
@@ -36,12 +35,15 @@ let vout_end = {{v_out_end}}
 let vout_rail = {{v_out_rail}}
 let glitch = {{glitch_bound}}
 let pushout = {{pushout_ratio}}
+let multiple = {{window_multiple}}
+let wlong = {{window_long}}
+let band = {{decided_band}}
 let lattice = 1e-12
 let fine = 1e-13
 let root_steps = {{root_steps}}
 
-* DATA SOURCE
-* the breakpoints go to alter as a vector, because $& prints only six digits (0.1 ps at 10 ns)
+* SOURCES ALTERED EACH STEP
+* the breakpoints go to alter as vectors, because $& prints only six digits (0.1 ps at 10 ns)
 let pwl_data = vector(12)
 let pwl_data[0] = 0
 let pwl_data[1] = va
@@ -52,17 +54,23 @@ let pwl_data[5] = vb
 let pwl_data[7] = vb
 let pwl_data[9] = vb + pin * (vc - vb)
 let pwl_data[11] = vc
+{{clock_vector}}
+
+* UNIT STATE
+let res_pf = vector({{points_in_unit}}) * 0
+let res_sc = vector({{points_in_unit}}) * 0
+let relaxed_of = vector({{groups_in_unit}}) * 0
 
 * LOOP STATE
 let rd = 0
+let rc = 0
 let nwide = 0
-let hint = 0
-let hint_pf = 0
-let hint_sc = 0
 let relaxed_run = 0
+let group = 0
 let phase = 0
 let steps = 0
 let gsteps = 0
+let psteps = 0
 let bsteps = 0
 let budget = 0
 let haspos = 0
@@ -78,14 +86,30 @@ let nlo = 0
 let ncur = 0
 let qhi = 0
 let qlo = 0
+let shi = 0
+let slo = 0
 let tpf = 0
 let t = 0
 let ramp = 0
+let lead = 0
+let tc = 0
 let te = 0
+let tedges = 0
+let window = 0
+let long = 0
+let tstop = 0
+let tend = 0
+let ttrig = 0
 let tlast = 0
 let relaxed = 0
 let deadline = 0
 let dflag = 0
+let undecided = 0
+let rerun = 0
+let relaxed_out = 0
+let railend = 0
+let tsettle = 0
+let settle = 0
 let margin_end = 0
 let pass = 0
 let deviation = 0
@@ -119,13 +143,6 @@ let prev_slope = 0
 let gap = 0
 let width_old = 0
 let width_mid = 0
-let nprev = 0
-let prev_pf1 = 0
-let prev_pf2 = 0
-let prev_sc1 = 0
-let prev_sc2 = 0
-let prev_x1 = 0
-let prev_x2 = 0
 {{points}}
 .endc
 .end

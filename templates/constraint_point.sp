@@ -1,42 +1,27 @@
 
 * POINT {{index}}
 let rd = {{r_data}}
+let rc = {{r_clock}}
 let nwide = {{n_wide}}
-let hint = {{hint}}
-let hint_pf = {{hint_pass_fail}}
-let hint_sc = {{hint_second}}
 let relaxed_run = {{relaxed_run}}
+let group = {{group}}
 let phase = 1
 if relaxed_run = 1
   let phase = 0
+else
+  let relaxed = relaxed_of[group]
 end
 let steps = 0
 let gsteps = 0
 let haspos = 0
 let hasneg = 0
 let lo_known = 0
+let long = 0
 
-* PREDICTION: a table value, else the line through the row's two previous results, else none
-* (a hint of -1 starts from the wide bracket whatever the row holds)
-let start = 0
-if hint = 1
-  let start = 2
-  let ppf = hint_pf
-  let psc = hint_sc
-end
-if hint = 0
-  if nprev > 0
-    let start = 1
-    let ppf = prev_pf1
-    let psc = prev_sc1
-    if nprev > 1
-      if prev_x1 > prev_x2
-        let ppf = prev_pf1 + (prev_pf1 - prev_pf2) * (rd - prev_x1) / (prev_x1 - prev_x2)
-        let psc = prev_sc1 + (prev_sc1 - prev_sc2) * (rd - prev_x1) / (prev_x1 - prev_x2)
-      end
-    end
-  end
-end
+* PREDICTION
+let start = {{start}}
+let ppf = {{predict_pass_fail}}
+let psc = {{predict_second}}
 * the second criterion is predicted as a gap above the pass-fail result
 let gap = psc - ppf
 let width = 2
@@ -64,25 +49,52 @@ end
 let ncur = nhi
 
 while phase < 6
-  * data edge placed t before (setup) or after (hold) the clock's threshold crossing
+  * data edge placed t before (setup) or after (hold) the clock's threshold crossing, and the clock
+  * edge placed so that the earlier ramp starts right after the initialising cycle
   let t = ncur * lattice
   let ramp = rd
   if phase = 0
-    let t = {{n_relaxed}} * lattice
+    let t = {{relaxed_sign}} * {{n_relaxed}} * lattice
     let ramp = {{r_relaxed}}
   end
   if phase > 3
     let t = mcur * fine
   end
+  let lead = direction * t + pin * ramp
+  if lead < pclk * rc
+    let lead = pclk * rc
+  end
+  let tc = tready + lead
   let te = tc - direction * t
   let pwl_data[6] = te - pin * ramp
   let pwl_data[8] = te
   let pwl_data[10] = te + (1 - pin) * ramp
+  let pwl_clock[{{clock_at}}] = tc - pclk * rc
+  let pwl_clock[{{clock_cross}}] = tc
+  let pwl_clock[{{clock_end}}] = tc + (1 - pclk) * rc
   alter @V{{data_source}}[pwl] = pwl_data
+  alter @V{{clock_source}}[pwl] = pwl_clock
+
+  * settling window from the end of both ramps, a multiple of the relaxed delay once that is known
+  let tedges = tc + (1 - pclk) * rc
+  if te + (1 - pin) * ramp > tedges
+    let tedges = te + (1 - pin) * ramp
+  end
+  let window = wlong
+  if phase > 0
+    if long = 0
+      if multiple > 0
+        let window = multiple * relaxed
+      end
+    end
+  end
+  let tstop = ceil((tedges + window) / tstep - 1e-6) * tstep
+  let tend = tstop - 1e-12
+  let ttrig = {{trigger_start}} - 1e-12
   tran $&tstep $&tstop
   let tlast = time[length(time) - 1]
   if phase = 0
-    meas tran delay_relaxed trig v({{related_pin}}) val={{v_in_related}} {{related_dir}}=1 td={{t_related_start}} targ v({{output}}) val=$&vout_th {{output_dir}}=1 td={{t_related_start}}
+    meas tran delay_relaxed trig v({{trigger_pin}}) val={{v_trigger}} {{trigger_dir}}=1 td=$&ttrig targ v({{output}}) val=$&vout_th {{relaxed_output_dir}}=1 td=$&ttrig
     let relaxed = delay_relaxed
   end
   meas tran qend find v({{output}}) at=$&tend
@@ -128,9 +140,38 @@ while phase < 6
   if margin_end < quantity
     let quantity = margin_end
   end
-  echo "step point={{index}} phase=$&phase t=$&t tlast=$&tlast tstop=$&tstop defined=$&dflag pass=$&pass q=$&quantity qend=$&qend"
+
+  * an output between the decision levels at the window's end is never judged
+  let undecided = 0
+  if qend > band
+    if qend < vdd - band
+      let undecided = 1
+    end
+  end
+  let railend = 0
+  if qend > vdd / 2
+    let railend = vdd
+  end
+  let tsettle = vecmax(time * (abs(v({{output}}) - railend) gt band))
+  let settle = (tsettle - tedges) / relaxed
+  if settle < 0
+    let settle = 0
+  end
+  echo "step point={{index}} phase=$&phase t=$&t tlast=$&tlast tstop=$&tstop window=$&window defined=$&dflag undecided=$&undecided pass=$&pass q=$&quantity qend=$&qend settle=$&settle"
   destroy all
   let steps = steps + 1
+  let rerun = 0
+  if undecided = 1
+    if window < wlong
+      let rerun = 1
+      let long = 1
+    else
+      echo "error point={{index}} output undecided at the end of the long window t=$&t"
+      let phase = 7
+    end
+  end
+  if rerun = 0
+    let long = 0
 
   * passing lattice points of the pass-fail search that bound the second criterion from either side
   if phase > 0
@@ -166,18 +207,27 @@ while phase < 6
   * 4 grow the second criterion's bracket upward, 5 root of the second criterion on the 0.1 ps lattice
   let skip = 0
   if phase = 0
-    if pass = 1
-      let phase = 1
-      let skip = 1
-      * a relaxed run at the upper end of a wide bracket is that end's transient too
-      if {{relaxed_is_end}} = 1
-        if start = 0
-          let skip = 0
-        end
+    let relaxed_of[group] = relaxed
+    let phase = 1
+    let skip = 1
+    if {{still}} = 1
+      * a still arc's relaxed run lies at the tight end, where the output must switch
+      if pass = 1
+        echo "error point={{index}} tight end t=$&t passes at the relaxed run"
+        let phase = 7
       end
     else
-      echo "error point={{index}} relaxed run t=$&t fails"
-      let phase = 7
+      if pass = 1
+        * a relaxed run at the upper end of a wide bracket is that end's transient too
+        if {{relaxed_is_end}} = 1
+          if start = 0
+            let skip = 0
+          end
+        end
+      else
+        echo "error point={{index}} relaxed run t=$&t fails"
+        let phase = 7
+      end
     end
   end
   if phase = 5
@@ -218,8 +268,19 @@ while phase < 6
       else
         let ma = mcur
         let qa = quantity
+        let psteps = psteps + 1
         let mcur = ma + wsecond
         let wsecond = 2 * wsecond
+        * a first miss steps along the previous point's slope to just past the root
+        if psteps = 1
+          if prev_slope > 0
+            let mcur = ceil(ma - qa / prev_slope - 1e-6)
+            let wsecond = wsecond / 2
+            if mcur < ma + 1
+              let mcur = ma + 1
+            end
+          end
+        end
         if mcur > 10 * nwide
           let mcur = 10 * nwide
         end
@@ -231,9 +292,11 @@ while phase < 6
     if pass = 1
       let nhi = ncur
       let qhi = quantity
+      let shi = settle
     else
       let nlo = ncur
       let qlo = quantity
+      let slo = settle
     end
     if bsteps > budget
       echo "error point={{index}} pass-fail bisection past its step bound"
@@ -245,6 +308,7 @@ while phase < 6
     if pass = 0
       let nlo = ncur
       let qlo = quantity
+      let slo = settle
       let phase = 3
       let enter_bisect = 1
     else
@@ -254,6 +318,7 @@ while phase < 6
       else
         let nhi = nlo
         let qhi = quantity
+        let shi = settle
         let width = 2 * width
         let nlo = ncentre - width
         if nlo < 0 - nwide
@@ -268,6 +333,7 @@ while phase < 6
       let gsteps = gsteps + 1
       if pass = 1
         let qhi = quantity
+        let shi = settle
         let phase = 2
         let ncur = nlo
         if lo_known = 1
@@ -281,6 +347,7 @@ while phase < 6
         else
           let nlo = nhi
           let qlo = quantity
+          let slo = settle
           let lo_known = 1
           let width = 2 * width
           let nhi = ncentre + width
@@ -330,10 +397,11 @@ while phase < 6
         end
       end
       if phase = 4
+        let psteps = 0
         let wsecond = 20
         let mcur = ma + wsecond
         if start > 0
-          let mcur = floor((tpf + gap) / fine + 0.5)
+          let mcur = ceil((tpf + gap) / fine - 1e-6)
           if mcur < ma + 1
             let mcur = ma + wsecond
           end
@@ -407,7 +475,12 @@ while phase < 6
       end
       let width_old = width_mid
       let width_mid = mb - ma
-      let mcur = floor(estimate + 0.5)
+      * the step lands just past the estimated root from the last iterate, so that a good estimate
+      * closes the bracket at once
+      let mcur = ceil(estimate - 1e-6)
+      if qlast > 0
+        let mcur = floor(estimate + 1e-6)
+      end
       if mcur < ma + 1
         let mcur = ma + 1
       end
@@ -420,15 +493,23 @@ while phase < 6
     echo "error point={{index}} bracket search past 64 steps"
     let phase = 7
   end
+  end
+end
+* a failed point ends the deck, because later points may predict from it
+if phase = 7
+  quit
 end
 if phase = 6
-  echo "point index={{index}} pass_fail=$&tpf second=$&tsecond relaxed_delay=$&relaxed start=$&start"
-  let prev_pf2 = prev_pf1
-  let prev_sc2 = prev_sc1
-  let prev_x2 = prev_x1
-  let prev_pf1 = tpf
-  let prev_sc1 = tsecond
-  let prev_x1 = rd
-  let nprev = nprev + 1
+  let settle = shi
+  if slo > shi
+    let settle = slo
+  end
+  let relaxed_out = relaxed
+  if {{still}} = 1
+    let relaxed_out = 0
+  end
+  echo "point index={{index}} pass_fail=$&tpf second=$&tsecond relaxed_delay=$&relaxed_out scale=$&relaxed start=$&start settle=$&settle"
+  let res_pf[{{index}}] = tpf
+  let res_sc[{{index}}] = tsecond
   let prev_slope = qb - qa
 end

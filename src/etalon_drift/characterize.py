@@ -9,12 +9,12 @@ from pathlib import Path
 
 from . import decks
 from . import grids as grids_file
-from .cache import write_atomic
+from .cache import Cache, write_atomic
 from .cells import ROOT, load_cell
 from .errors import InputError, UnitError
 from .extract import checked_netlist, read_records
 from .interpolate import lookup
-from .runner import ngspice_version, run_units
+from .runner import ngspice_version, point_key, run_units, spiceinit_text
 from .unseen import judge, unseen_points
 
 SECONDS_PER_NS = 1e-9
@@ -83,8 +83,16 @@ def plain_netlist(kit, cell_name, build):
 
 
 def build_units(kit, config, cell, build, arc_label=None, point=None, netlist=None, ports=None, refined=None):
-    """Every deck of one cell at one config with the unseen points of its constraint tables, or of one
-    table and point when selected."""
+    """Every deck of one cell at one config, a constraint table with its unseen points as one deck each."""
+    units, tables, grids, lib = build_work(kit, config, cell, build, arc_label=arc_label, point=point,
+                                           netlist=netlist, ports=ports, refined=refined)
+    return units + [decks.table_unit(table, points, "all", decks.predictions(table, points, {}))
+                    for table, points in tables], grids, lib
+
+
+def build_work(kit, config, cell, build, arc_label=None, point=None, netlist=None, ports=None, refined=None):
+    """The delay and capacitance decks of one cell at one config, and its constraint tables, each with the
+    points to run: the grid and unseen points, or one grid point when selected."""
     refined = {} if refined is None else refined
     lib = kit.reference_liberty(config) if _has_reference(kit, config) else kit.typical_liberty()
     header = kit.header(lib)
@@ -107,7 +115,7 @@ def build_units(kit, config, cell, build, arc_label=None, point=None, netlist=No
 
     if table is not None and table not in grids_file.TABLES:
         raise InputError(f"--arc {arc_label}: {table} is not rise_constraint or fall_constraint")
-    units, grids = [], {}
+    units, tables, grids = [], [], {}
     for arc in arcs:
         index_1, index_2 = arc_grid(kit, lib, cell, arc)
         grids[arc.label] = (index_1, index_2)
@@ -119,12 +127,13 @@ def build_units(kit, config, cell, build, arc_label=None, point=None, netlist=No
                 table_1, table_2 = grids_file.table_grid(refined, cell, arc, name, index_1, index_2)
                 grids[(arc.label, name)] = (table_1, table_2)
                 rows, columns = _selected(point, table_1, table_2, f"{arc.label} {name}")
-                units += decks.constraint_units(bench, cell, arc, table_1, table_2, load, rows=rows,
-                                                points=columns, data_edges=(data_rising,))
-                if point is None:
-                    located = [(x1, x2) for x1, x2, _ in unseen_points(table_1, table_2)]
-                    units += decks.unseen_units(bench, cell, arc, table_1, load, data_rising, located,
-                                                data_index=table_2)
+                located = [] if point is not None else [(x1, x2) for x1, x2, _ in unseen_points(table_1, table_2)]
+                for number, state in enumerate(arc.states):
+                    found = decks.constraint_table(bench, cell, arc, table_1, table_2, load, data_rising,
+                                                   number if len(arc.states) > 1 else None, state, unseen=located)
+                    chosen = [p for p in found.points
+                              if point is None or (p.row in rows and p.column in columns)]
+                    tables.append((found, chosen))
         else:
             rows, columns = _selected(point, index_1, index_2, arc.label)
             slews = index_1 if rows is None else [index_1[i] for i in rows]
@@ -137,7 +146,7 @@ def build_units(kit, config, cell, build, arc_label=None, point=None, netlist=No
         for pin in cell.inputs:
             unit = decks.capacitance_unit(bench, cell, pin, slew, state)
             units.append(unit)
-    return units, grids, lib
+    return units, tables, grids, lib
 
 
 def _selected(point, index_1, index_2, where):
@@ -172,7 +181,9 @@ def larger(first, second):
 
 
 def assemble(cell, units, values, grids, keys):
-    """Per-cell result: every table in Liberty units (ns, pF), both criteria for constraints."""
+    """Per-cell result: every table in Liberty units (ns, pF), both criteria for constraints.
+
+    values holds a delay or capacitance deck's results by its name and a constraint point's by the point's."""
     arcs = []
     for arc in cell.arcs:
         if arc.label not in grids:
@@ -186,19 +197,15 @@ def assemble(cell, units, values, grids, keys):
             record.update({"output": arc.output, "event": dict(arc.event), "criterion": {},
                            "delay_from": {}, "pass_fail": {}, "relaxed_delay": {}, "grids": {},
                            "unseen": {}, "transients": {}, "starts": {}, "unseen_transients": {},
-                           "cpu_seconds": {}})
+                           "cpu_seconds": {}, "settle": {}, "reruns": {}})
             per_state = [{"state": dict(state), "stores": {}, "tables": {}, "pass_fail": {}, "relaxed_delay": {},
                           "transients": {}, "starts": {}, "unseen": {}, "unseen_transients": {}}
                          for state in arc.states]
         for unit in units:
             if unit.meta.get("arc") != arc.label:
                 continue
-            result = values[unit.name]
-            if unit.kind == "constraint":
-                cpu = record["cpu_seconds"]
-                cpu[unit.meta["table"]] = round(cpu.get(unit.meta["table"], 0.0) + result.get("cpu_seconds", 0.0), 3)
-
             if unit.kind == "delay":
+                result = values[unit.name]
                 slews, loads = unit.meta["slews"], unit.meta["loads"]
                 for table in unit.meta["tables"]:
                     grid = record["tables"].setdefault(table, _empty(index_1, index_2))
@@ -206,32 +213,37 @@ def assemble(cell, units, values, grids, keys):
                         i = index_1.index(slews[number // len(loads)])
                         j = index_2.index(loads[number % len(loads)])
                         grid[i][j] = point[table] / SECONDS_PER_NS
-            elif unit.meta.get("unseen"):
-                state = per_state[unit.meta["state"] or 0]
-                target = state["unseen"].setdefault(unit.meta["table"], {})
-                counts = state["unseen_transients"].setdefault(unit.meta["table"], [])
-                for data_slew, point in zip(unit.meta["data_slews"], result["points"]):
-                    target[(unit.meta["related_slew"], data_slew)] = point["second"] / SECONDS_PER_NS
-                    counts.append([point.get("transients"), point.get("start")])
-            else:
-                table = unit.meta["table"]
-                row = unit.meta["row"]
-                table_1, table_2 = grids.get((arc.label, table), grids[arc.label])
-                record["grids"][table] = {"index_1": table_1, "index_2": table_2}
-                record["load"] = unit.meta["load"]
-                record["criterion"][table] = unit.meta["criterion"]
-                record["delay_from"][table] = unit.meta["delay_from"]
-                target = per_state[unit.meta["state"] or 0]
-                target["stores"][table] = unit.meta["stores"]
+                continue
+            if unit.kind != "constraint":
+                continue
+            table = unit.meta["table"]
+            table_1, table_2 = grids.get((arc.label, table), grids[arc.label])
+            record["grids"][table] = {"index_1": table_1, "index_2": table_2}
+            record["load"] = unit.meta["load"]
+            record["criterion"][table] = unit.meta["criterion"]
+            record["delay_from"][table] = unit.meta["delay_from"]
+            target = per_state[unit.meta["state"] or 0]
+            target["stores"][table] = unit.meta["stores"]
+            cpu = record["cpu_seconds"]
+            for point in unit.meta["points"]:
+                result = values[point.name]
+                cpu[table] = round(cpu.get(table, 0.0) + result.get("cpu_seconds", 0.0), 3)
+                record["settle"][table] = max(record["settle"].get(table, 0.0), result.get("settle", 0.0))
+                record["reruns"][table] = record["reruns"].get(table, 0) + result.get("reruns", 0)
+                if point.row is None:
+                    target["unseen"].setdefault(table, {})[(point.related_slew, point.data_slew)] = \
+                        result["second"] / SECONDS_PER_NS
+                    target["unseen_transients"].setdefault(table, []).append([result.get("transients"),
+                                                                              result.get("start")])
+                    continue
                 for name, field in (("tables", "second"), ("pass_fail", "pass_fail"),
                                     ("relaxed_delay", "relaxed_delay"), ("transients", "transients"),
                                     ("starts", "start")):
                     grid = target[name].setdefault(table, _empty(table_1, table_2))
-                    for column, point in zip(unit.meta["columns"], result["points"]):
-                        value = point.get(field)
-                        if field not in ("transients", "start") and value is not None:
-                            value /= SECONDS_PER_NS
-                        grid[row][column] = value
+                    value = result.get(field)
+                    if field not in ("transients", "start") and value is not None:
+                        value /= SECONDS_PER_NS
+                    grid[point.row][point.column] = value
         if arc.is_constraint:
             # every side state must hold, so each entry takes the larger value of the states
             for name in ("tables", "pass_fail"):
@@ -260,9 +272,11 @@ def assemble(cell, units, values, grids, keys):
     for unit in units:
         if unit.kind == "capacitance":
             result = values[unit.name]
-            pins[unit.meta["pin"]] = {key: result[key] / FARADS_PER_PF for key in result}
+            pins[unit.meta["pin"]] = {key: result[key] / FARADS_PER_PF for key in result if key != "cpu_seconds"}
+    names = [unit.name for unit in units if unit.kind != "constraint"]
+    names += [point.name for unit in units if unit.kind == "constraint" for point in unit.meta["points"]]
     return {"cell": cell.name, "arcs": arcs, "pins": pins,
-            "unit_keys": {unit.name: keys[unit.name] for unit in units}}
+            "unit_keys": {name: keys[name] for name in names if name in keys}}
 
 
 def _judge_table(record, per_state, table, grid):
@@ -282,25 +296,9 @@ def _empty(index_1, index_2):
 
 # PREDICTIONS
 
-def _table_key(unit):
-    return (unit.cell, unit.meta["arc"], unit.meta["table"], unit.meta["state"] or 0)
-
-
-def grid_tables(units, values):
-    """Pass-fail and second-criterion tables in seconds from the grid decks that ran, by arc, table and state."""
-    tables = {}
-    for unit in units:
-        meta = unit.meta
-        if unit.kind != "constraint" or meta["unseen"] or meta["row"] is None or unit.name not in values:
-            continue
-        row = tables.setdefault(_table_key(unit), {}).setdefault(meta["related_slew"], {})
-        for data_slew, point in zip(meta["data_slews"], values[unit.name]["points"]):
-            row[data_slew] = (point["pass_fail"], point["second"])
-    return tables
-
-
 def prior_tables(folder, cell):
-    """The same tables from an earlier run's results (ns there), for predictions only."""
+    """Pass-fail and second-criterion tables (seconds) of an earlier run, by cell, arc, table and state, for
+    predictions only."""
     path = Path(folder) / f"{cell}.json" if folder is not None else None
     if path is None or not path.is_file():
         return {}
@@ -329,37 +327,23 @@ def prior_tables(folder, cell):
     return tables
 
 
-def predict(tables, unit, data_slew):
-    """Pass-fail and second criterion at one point, read off a whole table as OpenSTA would, else None."""
-    rows = tables.get(_table_key(unit))
+def prior_reader(tables, table):
+    """A function that reads an earlier run's table at (x1, x2) as OpenSTA would, else gives None."""
+    rows = tables.get((table.cell, table.meta["arc"], table.meta["table"], table.meta["state"] or 0))
     if not rows:
         return None
     index_1 = sorted(rows)
     index_2 = sorted({x2 for row in rows.values() for x2 in row})
     if any(len(rows[x1]) != len(index_2) for x1 in index_1):
         return None
-    try:
-        return tuple(lookup(index_1, index_2, [[rows[x1][x2][k] for x2 in index_2] for x1 in index_1],
-                            unit.meta["related_slew"], data_slew) for k in (0, 1))
-    except InputError:
-        return None
 
-
-def hinted(units, tables, first_only):
-    """Units whose points without a row neighbour start from the table."""
-    result = []
-    for unit in units:
-        if unit.kind != "constraint":
-            result.append(unit)
-            continue
-        slews = unit.meta["data_slews"][:1] if first_only else unit.meta["data_slews"]
-        hints = {}
-        for index, data_slew in enumerate(slews):
-            found = predict(tables, unit, data_slew)
-            if found is not None:
-                hints[index] = found
-        result.append(decks.with_hints(unit, hints) if hints else unit)
-    return result
+    def read(x1, x2):
+        try:
+            return tuple(lookup(index_1, index_2, [[rows[a][b][k] for b in index_2] for a in index_1], x1, x2)
+                         for k in (0, 1))
+        except InputError:
+            return None
+    return read
 
 
 def netlist_record(units):
@@ -412,30 +396,53 @@ def characterize(kit, config, cell_names, build, jobs=None, arc_label=None, poin
     grids_file.check_names(refined, cells)
     run_id, commit, dirty, folder = _claim_run(build, config.name, root)
     try:
-        all_units, plans = [], []
+        all_units, all_tables, plans = [], [], []
         for cell in cells:
-            units, grids, lib = build_units(kit, config, cell, build, arc_label=arc_label, point=point,
-                                            refined=refined)
+            units, tables, grids, lib = build_work(kit, config, cell, build, arc_label=arc_label, point=point,
+                                                   refined=refined)
             all_units += units
-            plans.append((cell, units, grids, lib, netlist_record(units)))
+            all_tables += tables
+            whole = [decks.table_unit(table, points, "all") for table, points in tables]
+            plans.append((cell, units + whole, grids, lib, netlist_record(units + whole)))
 
-        # the grid decks first, each row starting from an earlier run's table where one exists, then the
-        # unseen points, each starting from the table just measured
+        # points already cached are read back; the rest run in units of whole rows, each point starting from
+        # its neighbours in the deck or the cache, else from the latest earlier run's table
+        version = ngspice_version()
+        spiceinit = spiceinit_text(kit)
+        cache = Cache(build / "cache")
         previous = build / "results" / config.name / "latest"
         prior = {}
         for cell in cells:
             prior.update(prior_tables(previous if previous.is_dir() else None, cell.name))
-        grid_units = hinted([unit for unit in all_units if not unit.meta.get("unseen")], prior, first_only=True)
-        values, keys, failures = run_units(grid_units, kit, build, jobs=jobs, use_cache=use_cache)
+        values, keys, waiting = {}, {}, {}
+        for table, points in all_tables:
+            for located in points:
+                keys[located.name] = point_key(table, located, version, spiceinit)
+                entry = cache.get(keys[located.name]) if use_cache else None
+                if entry is not None:
+                    values[located.name] = entry["values"]
+                else:
+                    waiting.setdefault(table.name, []).append(located)
+        parts = decks.parts_for(waiting, jobs or os.cpu_count() or 1)
+        known = {name: (result["pass_fail"], result["second"]) for name, result in values.items()}
+        to_run = list(all_units)
+        for table, points in all_tables:
+            if table.name not in waiting:
+                continue
+            for rows, chosen in decks.row_blocks(table, waiting[table.name], parts[table.name]):
+                part = f"rows{rows[0]}-{rows[-1]}"
+                to_run.append(decks.table_unit(table, chosen, part, decks.predictions(
+                    table, chosen, known, prior_reader(prior, table))))
+        ran, more_keys, failures = run_units(to_run, kit, build, jobs=jobs, use_cache=use_cache)
         if failures:
             raise UnitError("\n".join(failures))
-        measured = grid_tables(grid_units, values)
-        unseen = hinted([unit for unit in all_units if unit.meta.get("unseen")], measured, first_only=False)
-        more, more_keys, failures = run_units(unseen, kit, build, jobs=jobs, use_cache=use_cache)
-        if failures:
-            raise UnitError("\n".join(failures))
-        values.update(more)
         keys.update(more_keys)
+        for unit in to_run:
+            if unit.kind == "constraint":
+                for located, result in zip(unit.meta["points"], ran[unit.name]["points"]):
+                    values[located.name] = result
+            else:
+                values[unit.name] = ran[unit.name]
 
         for cell, units, grids, lib, netlist in plans:
             record = assemble(cell, units, values, grids, keys)

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import InputError
+from .interpolate import interval
 
 TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
@@ -14,7 +15,11 @@ NS = 1e-9
 PS = 1e-12
 T_STEP = 10 * PS                      # largest transient step
 T_INIT = 0.3 * NS                     # initialising clock edge
-CONSTRAINT_SETTLE = 4 * NS            # output settling window after the last edge
+WINDOW_LONG = 4 * NS                  # settling window of a relaxed run and of a rerun
+DECIDED_SHARE = 0.10                  # an output this near a rail at the window's end is decided
+SETTLE_MULTIPLE = {}                  # pass-fail window over the relaxed delay, by model section
+MIN_POINTS_A_UNIT = 32                # model loading under 10 % of a unit's CPU
+START_WIDE, START_ROW, START_TABLE, START_COLUMN = 0, 1, 2, 3
 WINDOW_BASE = 1 * NS                  # delay decks: settling window at no load
 WINDOW_PER_PF = 40 * NS               # and its growth with load
 DATA_LEAD = 1 * NS                    # clock-to-Q decks: data edge to clock edge
@@ -24,7 +29,7 @@ RELAXED_GAP = 0.4 * NS                # relaxed end: data this far outside both 
 LATTICE = 1 * PS                      # pass-fail lattice
 ROOT_STEPS = 24                       # bound of the second criterion's root search
 TRANSIENTS_A_POINT = 8                # expected, for ordering units
-HINT = re.compile(r"^let hint(_pf|_sc)? = .*\n", re.M)
+PREDICTION = re.compile(r"^let (start|ppf|psc) = .*\n", re.M)
 
 
 def render(name, values):
@@ -46,34 +51,6 @@ def spice_number(value):
 def lattice_count(t):
     """Whole lattice steps that cover a time, so a bracket end lies on the lattice."""
     return math.ceil(t / LATTICE - 1e-6)
-
-
-def with_hints(unit, hints):
-    """The unit with predicted results (seconds) for some of its points, {index: (pass_fail, second)}, where
-    None starts that point from the wide bracket.
-
-    A prediction only decides where a search starts, so it is left out of the cache key."""
-    deck = unit.deck
-    for index, hint in sorted(hints.items()):
-        pass_fail, second = (None, None) if hint is None else hint
-        head = f"\n* POINT {index}\n"
-        at = deck.index(head)
-        block_end = deck.find("\n* POINT ", at + len(head))
-        block_end = len(deck) if block_end < 0 else block_end
-        block = deck[at:block_end]
-        old = "let hint = 0\nlet hint_pf = 0\nlet hint_sc = 0\n"
-        if block.count(old) != 1:
-            raise ValueError(f"{unit.name}: point {index} has no hint lines to fill")
-        if pass_fail is None:
-            block = block.replace(old, "let hint = -1\nlet hint_pf = 0\nlet hint_sc = 0\n")
-        else:
-            block = block.replace(old, f"let hint = 1\nlet hint_pf = {pass_fail:.9e}\nlet hint_sc = {second:.9e}\n")
-        deck = deck[:at] + block + deck[block_end:]
-    return dataclasses.replace(unit, deck=deck)
-
-
-def without_hints(deck):
-    return HINT.sub("", deck)
 
 
 def stop_time(t):
@@ -386,42 +363,6 @@ def _delay_measures(arc, output, events, levels):
 
 # CONSTRAINT
 
-def constraint_units(bench, cell, arc, related_slews, data_slews, load, rows=None, points=None,
-                     data_edges=(True, False)):
-    """One deck a data edge, side state and row: a fixed related-pin transition over the data transitions."""
-    units = []
-    for data_rising in data_edges:
-        for number, state in enumerate(arc.states):
-            for row, related_slew in enumerate(related_slews):
-                if rows is not None and row not in rows:
-                    continue
-                columns = list(range(len(data_slews))) if points is None else list(points)
-                units.append(_constraint_unit(bench, cell, arc, related_slews, row, related_slew,
-                                              [data_slews[j] for j in columns], columns,
-                                              load, data_rising, points is not None,
-                                              number if len(arc.states) > 1 else None, state,
-                                              fastest_data=min(data_slews)))
-    return units
-
-
-def unseen_units(bench, cell, arc, related_slews, load, data_rising, points, data_index=None):
-    """Direct runs at points off a table's grid, one deck a side state and related-pin transition.
-
-    data_index is the table's own data axis, whose fastest edge the relaxed run takes, as the grid decks do."""
-    by_related = {}
-    for related_slew, data_slew in points:
-        by_related.setdefault(related_slew, set()).add(data_slew)
-    units = []
-    for number, state in enumerate(arc.states):
-        for tag, related_slew in enumerate(sorted(by_related)):
-            data_slews = sorted(by_related[related_slew])
-            units.append(_constraint_unit(bench, cell, arc, related_slews, None, related_slew, data_slews,
-                                          list(range(len(data_slews))), load, data_rising, False,
-                                          number if len(arc.states) > 1 else None, state,
-                                          tag=f"unseen{tag}", fastest_data=min(data_index or data_slews)))
-    return units
-
-
 @dataclass(frozen=True)
 class Plan:
     """Logic levels around the measured edge of one constraint deck."""
@@ -488,8 +429,51 @@ def _initialising_levels(cell, wanted, stored):
     return best[1]
 
 
-def _constraint_unit(bench, cell, arc, related_slews, row, related_slew, data_slews, columns, load,
-                     data_rising, selected, state_number, state, tag=None, fastest_data=None):
+
+@dataclass(frozen=True)
+class ConstraintPoint:
+    """One grid or unseen point of a constraint table, with what decides its result."""
+
+    name: str
+    related_slew: float
+    data_slew: float
+    row: object                   # grid row and column, None for an unseen point
+    column: object
+    group: tuple                  # points that share one relaxed run
+    values: dict                  # template values that decide the result
+    wide: tuple                   # wide bracket in seconds
+    relaxed_is_end: bool          # the relaxed run is this point's own upper end
+    key_text: str
+
+
+@dataclass(frozen=True)
+class ConstraintTable:
+    """A constraint table of one side state with its unseen points; units are cut from it."""
+
+    name: str
+    cell: str
+    head: dict
+    points: tuple
+    index_1: tuple
+    index_2: tuple
+    options_line: str
+    includes: tuple
+    meta: dict
+
+    def grid(self):
+        return {(point.row, point.column): point for point in self.points if point.row is not None}
+
+
+def window_multiple(config):
+    """Pass-fail settling window over the relaxed delay for the config's corner, 0 for the long window."""
+    multiple = SETTLE_MULTIPLE.get(config.section, 0)
+    if multiple and multiple < PUSHOUT_RATIO:
+        raise InputError(f"settling multiple {multiple} at {config.section} lies below the pushout ratio")
+    return multiple
+
+
+def constraint_table(bench, cell, arc, index_1, index_2, load, data_rising, state_number, state, unseen=()):
+    """Grid points of one table and its unseen points (x1, x2), each timed from its own transitions."""
     levels = bench.levels
     vdd = levels.vdd
     clock = cell.clock
@@ -502,36 +486,31 @@ def _constraint_unit(bench, cell, arc, related_slews, row, related_slew, data_sl
     edge = "rise" if data_rising else "fall"
     still = arc.event[edge] == "still"
     plan = constraint_plan(cell, arc, kind, data_rising, state)
-    # the latch's setup pushes out D to Q, because Q follows D while GATE is high
-    from_data = cell.storage == "latch" and not still
-    if cell.storage == "latch" and kind == "hold" and not still:
+    # the latch's delays start at D, because Q follows D while GATE is high
+    from_data = cell.storage == "latch"
+    if from_data and kind == "hold" and not still:
         raise InputError(f"{cell.path}: {arc.label} on a latch needs a still event")
 
     start = vdd * plan.initial[arc.pin]
-    before = vdd * plan.before
-    after = vdd * plan.after
     out_end = vdd * plan.out_after
     out_rail = vdd * plan.out_before
-
-    fast = levels.ramp(min(related_slews), True)
-    clock_ramp = levels.ramp(related_slew, clock_rising)
-    data_ramps = [levels.ramp(slew, data_rising) for slew in data_slews]
-    widest = max(data_ramps)
-    span = lattice_count(RELAXED_GAP + clock_ramp + widest) * LATTICE
-    wide_lo, wide_hi = -span, span
-
+    fast = levels.ramp(min(index_1), True)
     t_early = T_INIT + 0.6 * NS
-    t_clock = t_early + fast + 0.1 * NS + max(span + widest, clock_ramp)
-    t_stop = stop_time(t_clock + max(clock_ramp, span + widest) + CONSTRAINT_SETTLE)
+    t_ready = t_early + fast + 0.1 * NS
 
-    # a flip-flop or gating cell stores at a clock pulse, a latch follows D from its opening edge
+    # initialising cycle, then the measured clock edge that each step moves
     clk = Wave(0.0)
     clk.edge(T_INIT, vdd, fast, levels.crossing(True))
     if clock_rising:
         clk.edge(T_INIT + 0.4 * NS, 0.0, fast, levels.crossing(False))
-        clk.edge(t_clock, vdd, clock_ramp, levels.crossing(True))
+        clk.edge(t_ready + fast, vdd, fast, levels.crossing(True))
     else:
-        clk.edge(t_clock, 0.0, clock_ramp, levels.crossing(False))
+        clk.edge(t_ready + fast, 0.0, fast, levels.crossing(False))
+    last = len(clk.points) - 1
+    clock_vector = [f"let pwl_clock = vector({2 * len(clk.points)})"]
+    for number, (t, v) in enumerate(clk.points):
+        clock_vector.append(f"let pwl_clock[{2 * number}] = {spice_number(t)}")
+        clock_vector.append(f"let pwl_clock[{2 * number + 1}] = {spice_number(v)}")
     data = Wave(start)
     waves = {clock: clk, arc.pin: data}
     dc = {}
@@ -544,73 +523,304 @@ def _constraint_unit(bench, cell, arc, related_slews, row, related_slew, data_sl
 
     out_rising = out_end > out_rail or (still and out_end > vdd / 2)
     v_out_threshold = levels.output_volts(out_end > vdd / 2)
-
-    # the relaxed delay from the clock is measured once a deck, at the fastest data edge of the table
-    relaxed_ramp = levels.ramp(min(data_slews) if fastest_data is None else fastest_data, data_rising)
-    values = bench.common(cell)
-    points = []
-    direction = 1 if kind == "setup" else -1
-    for index, (column, ramp) in enumerate(zip(columns, data_ramps)):
-        n_wide = lattice_count(RELAXED_GAP + clock_ramp + ramp)
-        if from_data:
-            n_relaxed, r_relaxed = n_wide, ramp
-            relaxed_edge = t_clock - direction * n_wide * LATTICE
-            trigger = {"related_pin": arc.pin.lower(), "v_in_related": spice_number(levels.input_volts(data_rising)),
-                       "related_dir": edge,
-                       "t_related_start": spice_number(relaxed_edge - levels.crossing(data_rising) * ramp - PS)}
-        else:
-            n_relaxed = lattice_count(RELAXED_GAP + clock_ramp + relaxed_ramp)
-            r_relaxed = relaxed_ramp
-            trigger = {"related_pin": arc.related_pin.lower(),
-                       "v_in_related": spice_number(levels.input_volts(clock_rising)),
-                       "related_dir": "rise" if clock_rising else "fall",
-                       "t_related_start": spice_number(t_clock - levels.crossing(clock_rising) * clock_ramp - PS)}
-        points.append(render("constraint_point.sp", {
-            "index": index, "r_data": spice_number(ramp), "n_wide": n_wide,
-            "hint": 0, "hint_pass_fail": 0, "hint_second": 0,
-            "relaxed_run": int(not still and (from_data or index == 0)),
-            "n_relaxed": n_relaxed, "r_relaxed": spice_number(r_relaxed),
-            "relaxed_is_end": int(n_relaxed == n_wide and spice_number(r_relaxed) == spice_number(ramp)),
-            "data_source": arc.pin.lower(),
-            "output": arc.output.lower(), "event": arc.event[edge], "still": 1 if still else 0,
-            "output_dir": "rise" if out_rising else "fall", "delay_base": "te" if from_data else "tc",
-            **trigger}))
-
-    values.update({
-        "kind": kind, "pin": arc.pin, "data_edge": edge,
-        "related_pin": arc.related_pin, "clock_edge": clock_edge, "row": row if tag is None else tag,
-        "supplies": bench.supplies(),
-        "sources": source_lines(waves, dc),
+    head = bench.common(cell)
+    head.update({
+        "kind": kind, "pin": arc.pin, "data_edge": edge, "related_pin": arc.related_pin,
+        "clock_edge": clock_edge, "supplies": bench.supplies(), "sources": source_lines(waves, dc),
         "output": arc.output.lower(), "load": spice_number(load * 1e-12),
-        "t_clock": spice_number(t_clock), "t_early": spice_number(t_early), "t_stop": spice_number(t_stop),
-        "t_step": spice_number(T_STEP), "root_steps": ROOT_STEPS,
-        "direction": direction,
-        "p_in": spice_number(levels.crossing(data_rising)),
-        "v_start": spice_number(start), "v_before": spice_number(before), "v_after": spice_number(after),
-        "r_fast": spice_number(fast),
+        "t_early": spice_number(t_early), "t_ready": spice_number(t_ready), "t_step": spice_number(T_STEP),
+        "root_steps": ROOT_STEPS, "direction": 1 if kind == "setup" else -1,
+        "p_in": spice_number(levels.crossing(data_rising)), "p_clock": spice_number(levels.crossing(clock_rising)),
+        "v_start": spice_number(start), "v_before": spice_number(vdd * plan.before),
+        "v_after": spice_number(vdd * plan.after), "r_fast": spice_number(fast),
         "v_out_threshold": spice_number(v_out_threshold), "v_out_end": spice_number(out_end),
         "v_out_rail": spice_number(out_rail), "glitch_bound": spice_number(GLITCH_SHARE * vdd),
-        "pushout_ratio": spice_number(PUSHOUT_RATIO), "points": "".join(points)})
-    deck = render("constraint.sp", values)
-    if state_number is not None:
-        deck = deck.replace("\n", f"\n* side state {state_number}: "
-                            + " ".join(f"{pin}={level}" for pin, level in sorted(state.items())) + "\n", 1)
+        "pushout_ratio": spice_number(PUSHOUT_RATIO),
+        "window_multiple": spice_number(window_multiple(bench.config)),
+        "window_long": spice_number(WINDOW_LONG), "decided_band": spice_number(DECIDED_SHARE * vdd),
+        "clock_vector": "\n".join(clock_vector)})
     name = f"{cell.name}.{arc.pin}.{arc.timing_type}.{edge}"
     if state_number is not None:
         name += f".state{state_number}"
-    name += f".row{row}" if tag is None else f".{tag}"
-    if selected:
-        name += ".point" + "_".join(map(str, columns))
-    return Unit(name=name, cell=cell.name, kind="constraint",
-                deck=deck, options_line=values["options_line"], includes=bench.includes(),
-                meta={"arc": arc.label, "table": f"{edge}_constraint", "row": row, "unseen": tag is not None,
-                      "columns": columns, "related_slew": related_slew, "data_slews": list(data_slews),
-                      "wide": [wide_lo, wide_hi], "t_stop": t_stop, "load": load,
-                      "criterion": "glitch" if still else "pushout",
-                      "delay_from": arc.pin if from_data else arc.related_pin,
-                      "state": state_number, "state_levels": dict(state), "stores": plan.out_after},
-                cost=TRANSIENTS_A_POINT * len(columns))
+        head["sources"] = (f"* side state {state_number}: "
+                           + " ".join(f"{pin}={level}" for pin, level in sorted(state.items())) + "\n"
+                           + head["sources"])
+    canonical_head = render("constraint.sp", {**head, "part": "one point", "points_in_unit": 2,
+                                              "groups_in_unit": 2, "points": ""})
 
+    # the relaxed delay from the clock is measured once a clock transition, at the table's fastest data edge;
+    # the latch's D to Q at each point's own edge; a still arc's at the tight end, where the output switches
+    fastest = levels.ramp(min(index_2), data_rising)
+    common = {
+        "data_source": arc.pin.lower(), "clock_source": clock.lower(), "output": arc.output.lower(),
+        "event": arc.event[edge], "still": int(still), "delay_base": "te" if from_data and not still else "tc",
+        "relaxed_sign": -1 if still else 1,
+        "relaxed_output_dir": ("rise" if out_rail < vdd / 2 else "fall") if still else ("rise" if out_rising else "fall"),
+        "clock_at": 2 * (last - 2), "clock_cross": 2 * (last - 1), "clock_end": 2 * last}
+    if from_data:
+        common.update({"trigger_pin": arc.pin.lower(), "v_trigger": spice_number(levels.input_volts(data_rising)),
+                       "trigger_dir": edge, "trigger_start": "te - pin * ramp"})
+    else:
+        common.update({"trigger_pin": clock.lower(), "v_trigger": spice_number(levels.input_volts(clock_rising)),
+                       "trigger_dir": "rise" if clock_rising else "fall", "trigger_start": "tc - pclk * rc"})
+
+    located = [(x1, x2, i, j) for i, x1 in enumerate(index_1) for j, x2 in enumerate(index_2)]
+    located += [(x1, x2, None, None) for x1, x2 in unseen]
+    points = []
+    for x1, x2, row, column in located:
+        clock_ramp = levels.ramp(x1, clock_rising)
+        ramp = levels.ramp(x2, data_rising)
+        n_wide = lattice_count(RELAXED_GAP + clock_ramp + ramp)
+        if from_data and not still:
+            n_relaxed, r_relaxed, group = n_wide, ramp, (x1, x2)
+        else:
+            n_relaxed, r_relaxed, group = lattice_count(RELAXED_GAP + clock_ramp + fastest), fastest, (x1,)
+        values = {**common, "r_data": spice_number(ramp), "r_clock": spice_number(clock_ramp), "n_wide": n_wide,
+                  "n_relaxed": n_relaxed, "r_relaxed": spice_number(r_relaxed)}
+        at_end = not still and n_relaxed == n_wide and spice_number(r_relaxed) == spice_number(ramp)
+        key_block = render("constraint_point.sp", {**values, **_POINT_PLACEHOLDERS})
+        label = f"r{row}c{column}" if row is not None else f"at{x1:g}x{x2:g}"
+        points.append(ConstraintPoint(name=f"{name}.{label}", related_slew=x1, data_slew=x2, row=row,
+                                      column=column, group=group, values=values,
+                                      wide=(-n_wide * LATTICE, n_wide * LATTICE), relaxed_is_end=at_end,
+                                      key_text=canonical_head + key_block))
+    meta = {"arc": arc.label, "table": f"{edge}_constraint", "load": load,
+            "criterion": "glitch" if still else "pushout",
+            "delay_from": arc.pin if from_data and not still else arc.related_pin,
+            "state": state_number, "state_levels": dict(state), "stores": plan.out_after}
+    return ConstraintTable(name=name, cell=cell.name, head=head, points=tuple(points), index_1=tuple(index_1),
+                           index_2=tuple(index_2), options_line=head["options_line"], includes=bench.includes(),
+                           meta=meta)
+
+
+# a point's key text holds these in place of what only decides where and how cheaply its search runs
+_POINT_PLACEHOLDERS = {"index": "N", "relaxed_run": "R", "group": "G", "relaxed_is_end": "E",
+                       "start": "S", "predict_pass_fail": "P", "predict_second": "Q"}
+
+
+def table_unit(table, points, part, predictions=None):
+    """One deck over some points of a table, in the order given; predictions, by point name, are
+    (start, pass-fail expression, second expression)."""
+    predictions = predictions or {}
+    groups = {}
+    blocks = []
+    for index, point in enumerate(points):
+        first = point.group not in groups
+        groups.setdefault(point.group, len(groups))
+        start, pass_fail, second = predictions.get(point.name, (START_WIDE, "0", "0"))
+        blocks.append(render("constraint_point.sp", {
+            **point.values, "index": index, "relaxed_run": int(first), "group": groups[point.group],
+            "relaxed_is_end": int(first and point.relaxed_is_end), "start": start,
+            "predict_pass_fail": pass_fail, "predict_second": second}))
+    # a vector of one entry is a scalar to nutmeg and cannot be indexed
+    deck = render("constraint.sp", {**table.head, "part": part, "points_in_unit": max(2, len(points)),
+                                    "groups_in_unit": max(2, len(groups)), "points": "".join(blocks)})
+    rows = sorted({point.row for point in points if point.row is not None})
+    return Unit(name=f"{table.name}.{part}", cell=table.cell, kind="constraint", deck=deck,
+                options_line=table.options_line, includes=table.includes,
+                meta={**table.meta, "points": tuple(points), "table_name": table.name,
+                      "row": rows[0] if len(rows) == 1 else None,
+                      "unseen": all(point.row is None for point in points),
+                      "columns": [point.column for point in points],
+                      "related_slew": points[0].related_slew,
+                      "data_slews": [point.data_slew for point in points],
+                      "wide": [list(point.wide) for point in points]},
+                cost=TRANSIENTS_A_POINT * len(points))
+
+
+# PREDICTIONS
+
+def _line(x, x1, x2):
+    """Weights on the values at x1 and x2 of the line through them, at x."""
+    share = (x - x1) / (x2 - x1)
+    return 1 - share, share
+
+
+def predictions(table, order, known, prior=None):
+    """Where each point's search starts: (start, pass-fail expression, second expression) by point name.
+
+    known holds cached results (seconds) by point name; a point earlier in order gives its result in the
+    deck; prior reads an earlier run's table at (x1, x2)."""
+    grid = table.grid()
+    at = {point.name: index for index, point in enumerate(order)}
+    found = {}
+    for index, point in enumerate(order):
+        def source(other):
+            if other is None:
+                return None
+            if other.name in known:
+                return known[other.name]
+            if at.get(other.name, index) < index:
+                return ("res_pf[%d]" % at[other.name], "res_sc[%d]" % at[other.name])
+            return None
+
+        found[point.name] = _predict(table, grid, point, source, prior)
+    return found
+
+
+def _predict(table, grid, point, source, prior):
+    index_1, index_2 = table.index_1, table.index_2
+    if point.row is not None:
+        r, c = point.row, point.column
+
+        def near(dr, dc):
+            return source(grid.get((r + dr, c + dc)))
+
+        choices = []
+        if near(-1, 0) and near(1, 0):
+            choices.append((START_TABLE, [(near(-1, 0), _line(index_1[r], index_1[r - 1], index_1[r + 1])[0]),
+                                          (near(1, 0), _line(index_1[r], index_1[r - 1], index_1[r + 1])[1])]))
+        if near(0, -1) and near(0, 1):
+            choices.append((START_TABLE, [(near(0, -1), _line(index_2[c], index_2[c - 1], index_2[c + 1])[0]),
+                                          (near(0, 1), _line(index_2[c], index_2[c - 1], index_2[c + 1])[1])]))
+        if near(0, -1) and near(-1, 0) and near(-1, -1):
+            choices.append((START_ROW, [(near(0, -1), 1.0), (near(-1, 0), 1.0), (near(-1, -1), -1.0)]))
+        if near(0, -1) and near(0, -2):
+            w1, w2 = _line(index_2[c], index_2[c - 1], index_2[c - 2])
+            choices.append((START_ROW, [(near(0, -1), w1), (near(0, -2), w2)]))
+        if near(-1, 0) and near(-2, 0):
+            w1, w2 = _line(index_1[r], index_1[r - 1], index_1[r - 2])
+            choices.append((START_COLUMN, [(near(-1, 0), w1), (near(-2, 0), w2)]))
+        if near(0, -1):
+            choices.append((START_ROW, [(near(0, -1), 1.0)]))
+        if near(-1, 0):
+            choices.append((START_COLUMN, [(near(-1, 0), 1.0)]))
+        if choices:
+            return _expressions(*choices[0])
+    else:
+        # an unseen point reads the table around it as OpenSTA does, from the corners at hand
+        i, f1 = interval(list(index_1), point.related_slew)
+        j, f2 = interval(list(index_2), point.data_slew)
+        corners = []
+        for di, w1 in ((0, 1 - f1), (1, f1)):
+            for dj, w2 in ((0, 1 - f2), (1, f2)):
+                if w1 * w2 != 0:
+                    corners.append((grid.get((i + di, j + dj)), w1 * w2))
+        have = [(source(corner), weight) for corner, weight in corners if source(corner)]
+        if len(have) == len(corners):
+            return _expressions(START_TABLE, have)
+        if prior is None or prior(point.related_slew, point.data_slew) is None:
+            if have:
+                total = sum(weight for _, weight in have)
+                return _expressions(START_TABLE, [(value, weight / total) for value, weight in have])
+    if prior is not None:
+        found = prior(point.related_slew, point.data_slew)
+        if found is not None:
+            return _expressions(START_TABLE, [(found, 1.0)])
+    return START_WIDE, "0", "0"
+
+
+def _expressions(start, terms):
+    def term(value, weight):
+        text = value if isinstance(value, str) else f"{value:.9e}"
+        return f"({weight:.12g}) * ({text})"
+    pass_fail = " + ".join(term(values[0], weight) for values, weight in terms)
+    second = " + ".join(term(values[1], weight) for values, weight in terms)
+    return start, pass_fail, second
+
+
+def row_blocks(table, points, parts):
+    """Points cut into at most parts units of whole rows, each unseen point with the row at or below it."""
+    index_1 = list(table.index_1)
+
+    def row_of(point):
+        return point.row if point.row is not None else interval(index_1, point.related_slew)[0]
+
+    rows = sorted({row_of(point) for point in points})
+    parts = max(1, min(parts, len(rows)))
+    counts = {row: sum(row_of(point) == row for point in points) for row in rows}
+    total = sum(counts.values())
+    blocks, current, taken = [], [], 0
+    for row in rows:
+        current.append(row)
+        taken += counts[row]
+        if len(blocks) < parts - 1 and taken >= total * (len(blocks) + 1) / parts:
+            blocks.append(current)
+            current = []
+    if current:
+        blocks.append(current)
+    result = []
+    for block in blocks:
+        grid = sorted((point for point in points if point.row in block), key=lambda point: (point.row, point.column))
+        off = sorted((point for point in points if point.row is None and row_of(point) in block),
+                     key=lambda point: (point.related_slew, point.data_slew))
+        result.append((block, grid + off))
+    return result
+
+
+def parts_for(tables_points, jobs, least=MIN_POINTS_A_UNIT):
+    """Units a table is cut into, so that a run keeps its cores busy and each unit holds enough points
+    for the model loading to stay a small share of its CPU."""
+    total = sum(len(points) for points in tables_points.values())
+    parts = {}
+    for name, points in tables_points.items():
+        wanted = round(jobs * len(points) / total) if total else 1
+        parts[name] = max(1, min(wanted, len(points) // least))
+    return parts
+
+
+# ROW DECKS
+
+def constraint_units(bench, cell, arc, related_slews, data_slews, load, rows=None, points=None,
+                     data_edges=(True, False)):
+    """One deck a data edge, side state and row, each point starting from the row before it."""
+    units = []
+    for data_rising in data_edges:
+        for number, state in enumerate(arc.states):
+            tag = number if len(arc.states) > 1 else None
+            table = constraint_table(bench, cell, arc, related_slews, data_slews, load, data_rising, tag, state)
+            grid = table.grid()
+            for row in range(len(related_slews)):
+                if rows is not None and row not in rows:
+                    continue
+                columns = list(range(len(data_slews))) if points is None else list(points)
+                chosen = [grid[(row, column)] for column in columns]
+                part = f"row{row}" + ("" if points is None else ".point" + "_".join(map(str, columns)))
+                units.append(table_unit(table, chosen, part, predictions(table, chosen, {})))
+    return units
+
+
+def unseen_units(bench, cell, arc, related_slews, load, data_rising, points, data_index=None):
+    """Direct runs at points off a table's grid, one deck a side state and related-pin transition.
+
+    data_index is the table's own data axis, whose fastest edge the relaxed run takes, as the grid decks do."""
+    index_2 = list(data_index) if data_index else sorted({x2 for _, x2 in points})
+    units = []
+    for number, state in enumerate(arc.states):
+        tag = number if len(arc.states) > 1 else None
+        table = constraint_table(bench, cell, arc, related_slews, index_2, load, data_rising, tag, state,
+                                 unseen=points)
+        off = [point for point in table.points if point.row is None]
+        for count, related_slew in enumerate(sorted({point.related_slew for point in off})):
+            chosen = sorted((point for point in off if point.related_slew == related_slew),
+                            key=lambda point: point.data_slew)
+            units.append(table_unit(table, chosen, f"unseen{count}", predictions(table, chosen, {})))
+    return units
+
+
+def with_hints(unit, hints):
+    """The unit with predicted results (seconds) for some of its points, {index: (pass_fail, second)}, where
+    None starts that point from the wide bracket. A prediction only decides where a search starts."""
+    deck = unit.deck
+    for index, hint in sorted(hints.items()):
+        head = f"\n* POINT {index}\n"
+        if head not in deck:
+            raise ValueError(f"{unit.name}: no point {index} to predict")
+        at = deck.index(head)
+        block_end = deck.find("\n* POINT ", at + len(head))
+        block_end = len(deck) if block_end < 0 else block_end
+        block = PREDICTION.sub("", deck[at:block_end])
+        if hint is None:
+            lines = f"let start = {START_WIDE}\nlet ppf = 0\nlet psc = 0\n"
+        else:
+            lines = f"let start = {START_TABLE}\nlet ppf = {hint[0]:.9e}\nlet psc = {hint[1]:.9e}\n"
+        block = block.replace("* PREDICTION\n", "* PREDICTION\n" + lines, 1)
+        deck = deck[:at] + block + deck[block_end:]
+    return dataclasses.replace(unit, deck=deck)
+
+
+def without_hints(deck):
+    return PREDICTION.sub("", deck)
 
 # CAPACITANCE
 

@@ -7,7 +7,7 @@ FAILURE = re.compile(r"error|abort|failed|timestep too small|singular|no converg
 FIELD = re.compile(r"(\w+)=(\S*)")
 RESOLUTION = 1e-12
 SETTLED_SHARE = 0.10
-STARTS = {0: "wide", 1: "row", 2: "table"}  # how a point's search found its first bracket
+STARTS = {0: "wide", 1: "row", 2: "table", 3: "column"}  # how a point's search found its first bracket
 
 
 def number(unit, line, key, text):
@@ -69,56 +69,91 @@ def _check_step_end(unit, line, fields):
         raise UnitError(f"{unit}: a step stopped at {tlast:.6g} s short of {tstop:.6g} s")
 
 
-def parse_constraint(unit, text, points, wide, edge=True):
-    """Per point: the pass-fail and second-criterion results, the relaxed delay in seconds and the transients run."""
-    check_log(unit, text)
-    results = {}
+def parse_points(unit, text, points, wides, edge=True):
+    """Points of a constraint deck in order, up to the first step that fails, and that failure.
+
+    Each point holds its pass-fail and second-criterion results, relaxed delay and window scale in seconds,
+    how its search started, the longest settling over the scale in its final bracket, its transients and
+    its reruns with the long window. A failure is None when every point came through."""
+    results = []
     steps = 0
-    per_point = {}
+    counts = {}
+    reruns = {}
+    lines = text.splitlines()
+    try:
+        for line in lines:
+            if FAILURE.search(line):
+                raise UnitError(f"{unit}: ngspice reported: {line.strip()}")
+            if line.startswith("step "):
+                fields = _fields(unit, line, ["point", "phase", "t", "tlast", "tstop", "window", "defined",
+                                              "undecided", "pass", "q", "qend", "settle"])
+                _check_step_end(unit, line, fields)
+                for key in ("phase", "t", "q", "qend", "settle", "window"):
+                    number(unit, line, key, fields[key])
+                _flag(unit, line, "pass", fields["pass"])
+                if number(unit, line, "defined", fields["defined"]) != 1:
+                    raise UnitError(f"{unit}: a measurement is undefined in: {line.strip()}")
+                point = _index(unit, line, {"index": fields["point"]})
+                if point != len(results):
+                    raise UnitError(f"{unit}: a step of point {point} while point {len(results)} is open")
+                steps += 1
+                counts[point] = counts.get(point, 0) + 1
+                reruns[point] = reruns.get(point, 0) + _flag(unit, line, "undecided", fields["undecided"])
+            elif line.startswith("point "):
+                fields = _fields(unit, line, ["index", "pass_fail", "second", "relaxed_delay", "scale", "start",
+                                              "settle"])
+                index = _index(unit, line, fields)
+                if index != len(results):
+                    raise UnitError(f"{unit}: point {index} reported where point {len(results)} was due")
+                if index >= points:
+                    raise UnitError(f"{unit}: unexpected point {index}")
+                if index not in counts:
+                    raise UnitError(f"{unit}: point {index} is reported without a step")
+                results.append(_point(unit, line, fields, index, wides[index], edge, counts[index],
+                                      reruns[index]))
+        if len(results) < points:
+            raise UnitError(f"{unit}: no result for point {', '.join(map(str, range(len(results), points)))}")
+    except UnitError as error:
+        return results, steps, str(error)
+    return results, steps, None
+
+
+def _point(unit, line, fields, index, wide, edge, transients, reruns):
+    pass_fail = number(unit, line, "pass_fail", fields["pass_fail"])
+    second = number(unit, line, "second", fields["second"])
+    relaxed = number(unit, line, "relaxed_delay", fields["relaxed_delay"])
+    scale = number(unit, line, "scale", fields["scale"])
+    settle = number(unit, line, "settle", fields["settle"])
+    start = number(unit, line, "start", fields["start"])
+    if start not in STARTS:
+        raise UnitError(f"{unit}: point {index} start {fields['start']!r} is not one of "
+                        f"{', '.join(map(str, STARTS))} in: {line.strip()}")
     wide_lo, wide_hi = wide
-    for line in text.splitlines():
-        if line.startswith("step "):
-            fields = _fields(unit, line, ["point", "phase", "t", "tlast", "tstop", "defined", "pass", "q", "qend"])
-            _check_step_end(unit, line, fields)
-            for key in ("point", "phase", "t", "q", "qend"):
-                number(unit, line, key, fields[key])
-            _flag(unit, line, "pass", fields["pass"])
-            if number(unit, line, "defined", fields["defined"]) != 1:
-                raise UnitError(f"{unit}: a measurement is undefined in: {line.strip()}")
-            steps += 1
-            point = number(unit, line, "point", fields["point"])
-            per_point[point] = per_point.get(point, 0) + 1
-        elif line.startswith("point "):
-            fields = _fields(unit, line, ["index", "pass_fail", "second", "relaxed_delay", "start"])
-            index = _index(unit, line, fields)
-            if index in results:
-                raise UnitError(f"{unit}: point {index} reported twice")
-            pass_fail = number(unit, line, "pass_fail", fields["pass_fail"])
-            second = number(unit, line, "second", fields["second"])
-            relaxed = number(unit, line, "relaxed_delay", fields["relaxed_delay"])
-            start = number(unit, line, "start", fields["start"])
-            if start not in STARTS:
-                raise UnitError(f"{unit}: point {index} start {fields['start']!r} is not one of "
-                                f"{', '.join(map(str, STARTS))} in: {line.strip()}")
-            for key, value in (("pass_fail", pass_fail), ("second", second)):
-                if not wide_lo <= value <= wide_hi:
-                    raise UnitError(f"{unit}: point {index} {key} {value:.6g} s lies outside the bracket "
-                                    f"{wide_lo:.6g} to {wide_hi:.6g} s")
-            if edge and relaxed <= 0:
-                raise UnitError(f"{unit}: point {index} relaxed delay {relaxed:.6g} s is not positive")
-            if second < pass_fail - RESOLUTION:
-                raise UnitError(f"{unit}: point {index} second criterion {second:.6g} s is below "
-                                f"pass-fail {pass_fail:.6g} s")
-            results[index] = {"pass_fail": pass_fail, "second": second, "relaxed_delay": relaxed,
-                              "start": STARTS[start]}
-    _check_points(unit, results, points)
+    for key, value in (("pass_fail", pass_fail), ("second", second)):
+        if not wide_lo <= value <= wide_hi:
+            raise UnitError(f"{unit}: point {index} {key} {value:.6g} s lies outside the bracket "
+                            f"{wide_lo:.6g} to {wide_hi:.6g} s")
+    if edge and relaxed <= 0:
+        raise UnitError(f"{unit}: point {index} relaxed delay {relaxed:.6g} s is not positive")
+    if scale <= 0:
+        raise UnitError(f"{unit}: point {index} window scale {scale:.6g} s is not positive")
+    if settle < 0:
+        raise UnitError(f"{unit}: point {index} settling {settle:.6g} is negative")
+    if second < pass_fail - RESOLUTION:
+        raise UnitError(f"{unit}: point {index} second criterion {second:.6g} s is below "
+                        f"pass-fail {pass_fail:.6g} s")
+    return {"pass_fail": pass_fail, "second": second, "relaxed_delay": relaxed, "scale": scale,
+            "start": STARTS[start], "settle": settle, "transients": transients, "reruns": reruns}
+
+
+def parse_constraint(unit, text, points, wides, edge=True):
+    """Every point of a constraint deck, or UnitError at the first that failed."""
+    results, steps, error = parse_points(unit, text, points, wides, edge)
+    if error is not None:
+        raise UnitError(error)
     if steps == 0:
         raise UnitError(f"{unit}: no step was reported")
-    for index in range(points):
-        if index not in per_point:
-            raise UnitError(f"{unit}: point {index} is reported without a step")
-        results[index]["transients"] = per_point[index]
-    return [results[index] for index in range(points)], steps
+    return results, steps
 
 
 def parse_delay(unit, text, points, events, vdd):

@@ -11,7 +11,6 @@ from tqdm import tqdm
 from . import parse
 from .cache import Cache, unit_key
 from .cells import ROOT
-from .decks import without_hints
 from .errors import UnitError
 
 THREADS_LINE = "set num_threads=1"
@@ -31,12 +30,13 @@ def spiceinit_text(kit):
     return kit.spinit.read_text().rstrip("\n") + "\n" + THREADS_LINE + "\n"
 
 
+def point_key(table_or_unit, point, version, spiceinit):
+    """Key of one constraint point: its own text and the files, options and ngspice that run it."""
+    return unit_key(point.key_text, table_or_unit.options_line, table_or_unit.includes, version, spiceinit, root=ROOT)
+
+
 def parse_unit(unit, text):
     meta = unit.meta
-    if unit.kind == "constraint":
-        points, steps = parse.parse_constraint(unit.name, text, len(meta["columns"]), meta["wide"],
-                                               edge=meta["criterion"] == "pushout")
-        return {"points": points, "steps": steps}
     if unit.kind == "delay":
         count = len(meta["slews"]) * len(meta["loads"])
         return {"points": parse.parse_delay(unit.name, text, count, meta["events"], meta["vdd"])}
@@ -54,8 +54,12 @@ def run_deck(unit, folder, spiceinit):
     (folder / ".spiceinit").write_text(spiceinit)
     (folder / "deck.sp").write_text(unit.deck)
     env = dict(os.environ, HOME=str(folder), OMP_NUM_THREADS="1")
+    # line-buffered output keeps ngspice's error lines in order with the steps they belong to
+    stdbuf = shutil.which("stdbuf")
+    if stdbuf is None:
+        raise UnitError(f"{unit.name}: stdbuf is not on PATH")
     with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+        result = subprocess.run([stdbuf, "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, env=env, check=False)
     text = (folder / "ngspice.log").read_text(errors="replace")
     if result.returncode != 0:
@@ -65,34 +69,62 @@ def run_deck(unit, folder, spiceinit):
 
 def _work(unit, key, runs_root, cache_root, spiceinit):
     folder = Path(runs_root) / f"w{os.getpid()}"
+    cache = Cache(cache_root)
+    error = None
     try:
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         text = run_deck(unit, folder, spiceinit)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        values = parse_unit(unit, text)
-        values["cpu_seconds"] = round(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, 3)
+        cpu = round(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, 3)
+        if unit.kind == "constraint":
+            meta = unit.meta
+            points, steps, error = parse.parse_points(unit.name, text, len(meta["points"]), meta["wide"],
+                                                      edge=meta["criterion"] == "pushout")
+            # each point that came through is cached with its share of the deck's CPU, whatever follows it
+            for point, result, point_key_ in zip(meta["points"], points, key):
+                result["cpu_seconds"] = round(cpu * result["transients"] / steps, 3) if steps else 0.0
+                result["unit"] = unit.name
+                cache.put(point_key_, point.name, result)
+            values = {"points": points, "steps": steps, "cpu_seconds": cpu}
+            if error is not None:
+                raise UnitError(error)
+        else:
+            values = parse_unit(unit, text)
+            values["cpu_seconds"] = cpu
+            cache.put(key, unit.name, values)
     except UnitError as error:
         # keep the deck and its log of a failed unit for the report
         kept = Path(runs_root).parent.parent / "failed" / unit.name
         shutil.rmtree(kept, ignore_errors=True)
-        shutil.copytree(folder, kept)
-        return key, None, f"{error} (deck and log in {kept})"
-    Cache(cache_root).put(key, unit.name, values)
-    return key, values, None
+        if folder.exists():
+            shutil.copytree(folder, kept)
+        return unit.name, None, f"{error} (deck and log in {kept})"
+    return unit.name, values, None
 
 
 def run_units(units, kit, build, jobs=None, use_cache=True):
-    """Run every unit not cached; return {unit name: values} and a list of failures."""
+    """Run every unit not cached; return {unit name: values}, the keys of units and constraint points, and a
+    list of failures. A constraint unit is cached point by point and runs unless every point is cached."""
     build = Path(build)
     cache = Cache(build / "cache")
     spiceinit = spiceinit_text(kit)
     version = ngspice_version()
     runs_root = build / "runs" / str(os.getpid())
 
-    results, pending, keys = {}, [], {}
+    results, pending, keys, unit_keys = {}, [], {}, {}
     for unit in units:
-        key = unit_key(without_hints(unit.deck), unit.options_line, unit.includes, version, spiceinit, root=ROOT)
-        keys[unit.name] = key
+        if unit.kind == "constraint":
+            point_keys = [point_key(unit, point, version, spiceinit) for point in unit.meta["points"]]
+            keys.update({point.name: key for point, key in zip(unit.meta["points"], point_keys)})
+            unit_keys[unit.name] = point_keys
+            entries = [cache.get(key) if use_cache else None for key in point_keys]
+            if all(entry is not None for entry in entries):
+                results[unit.name] = {"points": [entry["values"] for entry in entries], "cached": True}
+            else:
+                pending.append(unit)
+            continue
+        key = unit_key(unit.deck, unit.options_line, unit.includes, version, spiceinit, root=ROOT)
+        keys[unit.name] = unit_keys[unit.name] = key
         entry = cache.get(key) if use_cache else None
         if entry is not None:
             results[unit.name] = entry["values"]
@@ -103,14 +135,13 @@ def run_units(units, kit, build, jobs=None, use_cache=True):
     failures = []
     if pending:
         jobs = jobs or os.cpu_count() or 1
-        names = {keys[unit.name]: unit.name for unit in pending}
-        tasks = (delayed(_work)(unit, keys[unit.name], runs_root, build / "cache", spiceinit)
+        tasks = (delayed(_work)(unit, unit_keys[unit.name], runs_root, build / "cache", spiceinit)
                  for unit in pending)
         outputs = Parallel(n_jobs=min(jobs, len(pending)), backend="loky", return_as="generator_unordered")(tasks)
-        for key, values, error in tqdm(outputs, total=len(pending), unit="deck", leave=False):
+        for name, values, error in tqdm(outputs, total=len(pending), unit="deck", leave=False):
             if error is not None:
                 failures.append(error)
             else:
-                results[names[key]] = values
+                results[name] = values
     shutil.rmtree(runs_root, ignore_errors=True)
     return results, keys, failures
