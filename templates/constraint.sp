@@ -17,6 +17,8 @@ CLOAD {{output}} 0 {{load}}
 
 .control
 set noaskquit
+* wall time so far is the time spent reading the models and the netlist
+rusage elapsed
 
 * TABLE CONSTANTS
 let tearly = {{t_early}}
@@ -86,8 +88,6 @@ let nlo = 0
 let ncur = 0
 let qhi = 0
 let qlo = 0
-let shi = 0
-let slo = 0
 let tpf = 0
 let t = 0
 let ramp = 0
@@ -110,6 +110,7 @@ let relaxed_out = 0
 let railend = 0
 let tsettle = 0
 let settle = 0
+let smax = 0
 let margin_end = 0
 let pass = 0
 let deviation = 0

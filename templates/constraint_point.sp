@@ -17,6 +17,7 @@ let haspos = 0
 let hasneg = 0
 let lo_known = 0
 let long = 0
+let smax = 0
 
 * PREDICTION
 let start = {{start}}
@@ -172,6 +173,11 @@ while phase < 6
   end
   if rerun = 0
     let long = 0
+    if phase > 0
+      if settle > smax
+        let smax = settle
+      end
+    end
 
   * passing lattice points of the pass-fail search that bound the second criterion from either side
   if phase > 0
@@ -292,11 +298,9 @@ while phase < 6
     if pass = 1
       let nhi = ncur
       let qhi = quantity
-      let shi = settle
     else
       let nlo = ncur
       let qlo = quantity
-      let slo = settle
     end
     if bsteps > budget
       echo "error point={{index}} pass-fail bisection past its step bound"
@@ -308,7 +312,6 @@ while phase < 6
     if pass = 0
       let nlo = ncur
       let qlo = quantity
-      let slo = settle
       let phase = 3
       let enter_bisect = 1
     else
@@ -318,7 +321,6 @@ while phase < 6
       else
         let nhi = nlo
         let qhi = quantity
-        let shi = settle
         let width = 2 * width
         let nlo = ncentre - width
         if nlo < 0 - nwide
@@ -333,7 +335,6 @@ while phase < 6
       let gsteps = gsteps + 1
       if pass = 1
         let qhi = quantity
-        let shi = settle
         let phase = 2
         let ncur = nlo
         if lo_known = 1
@@ -347,7 +348,6 @@ while phase < 6
         else
           let nlo = nhi
           let qlo = quantity
-          let slo = settle
           let lo_known = 1
           let width = 2 * width
           let nhi = ncentre + width
@@ -500,15 +500,11 @@ if phase = 7
   quit
 end
 if phase = 6
-  let settle = shi
-  if slo > shi
-    let settle = slo
-  end
   let relaxed_out = relaxed
   if {{still}} = 1
     let relaxed_out = 0
   end
-  echo "point index={{index}} pass_fail=$&tpf second=$&tsecond relaxed_delay=$&relaxed_out scale=$&relaxed start=$&start settle=$&settle"
+  echo "point index={{index}} pass_fail=$&tpf second=$&tsecond relaxed_delay=$&relaxed_out scale=$&relaxed start=$&start settle=$&smax"
   let res_pf[{{index}}] = tpf
   let res_sc[{{index}}] = tsecond
   let prev_slope = qb - qa

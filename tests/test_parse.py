@@ -1,7 +1,7 @@
 import pytest
 
 from etalon_drift.errors import UnitError
-from etalon_drift.parse import parse_capacitance, parse_constraint, parse_delay
+from etalon_drift.parse import parse_capacitance, parse_constraint, parse_delay, parse_points
 
 WIDE = (-1e-9, 1e-9)
 VDD = 1.8
@@ -12,36 +12,57 @@ EVENTS = [{"table": "cell_rise", "slew_table": "rise_transition", "rising": True
 # CONSTRAINT LOGS
 
 def step(point, **changes):
-    fields = {"point": point, "phase": 0, "t": "1e-09", "tlast": "6e-09", "tstop": "6e-09", "defined": 1,
-              "pass": 1, "q": "0.31", "qend": "1.79"}
+    fields = {"point": point, "phase": 1, "t": "1e-09", "tlast": "6e-09", "tstop": "6e-09", "window": "3.3e-10",
+              "defined": 1, "undecided": 0, "pass": 1, "q": "0.31", "qend": "1.79", "settle": "0.4"}
     fields.update(changes)
     return "step " + " ".join(f"{key}={value}" for key, value in fields.items() if value is not None)
 
 
-def point(index, pass_fail="-5e-11", second="-4e-11", relaxed="3e-10", start="1"):
-    return f"point index={index} pass_fail={pass_fail} second={second} relaxed_delay={relaxed} start={start}"
+def point(index, pass_fail="-5e-11", second="-4e-11", relaxed="3e-10", start="1", **changes):
+    fields = {"index": index, "pass_fail": pass_fail, "second": second, "relaxed_delay": relaxed,
+              "scale": "3e-10", "start": start, "settle": "0.6"}
+    fields.update(changes)
+    return "point " + " ".join(f"{key}={value}" for key, value in fields.items() if value is not None)
 
 
 def constraint_log(*lines):
     return "\n".join(["Circuit: * etalon-drift setup_rising", *lines, ""])
 
 
-GOOD_CONSTRAINT = constraint_log(step(0), point(0, start="0"), step(1), step(1), step(1),
-                                 point(1, "-6e-11", "-6e-11", "3.1e-10", start="2"))
+def wides(count):
+    return [list(WIDE)] * count
+
+
+GOOD_CONSTRAINT = constraint_log(step(0, phase=0), step(0, undecided=1), step(0), point(0, start="0"),
+                                 step(1), step(1), step(1),
+                                 point(1, "-6e-11", "-6e-11", "3.1e-10", start="3", scale="3.1e-10", settle="0"))
 
 
 def test_constraint_good():
-    points, steps = parse_constraint("unit", GOOD_CONSTRAINT, 2, WIDE)
-    assert steps == 4
-    assert points == [{"pass_fail": -5e-11, "second": -4e-11, "relaxed_delay": 3e-10, "start": "wide",
-                       "transients": 1},
-                      {"pass_fail": -6e-11, "second": -6e-11, "relaxed_delay": 3.1e-10, "start": "table",
-                       "transients": 3}]
+    points, steps = parse_constraint("unit", GOOD_CONSTRAINT, 2, wides(2))
+    assert steps == 6
+    assert points == [{"pass_fail": -5e-11, "second": -4e-11, "relaxed_delay": 3e-10, "scale": 3e-10,
+                       "start": "wide", "settle": 0.6, "transients": 3, "reruns": 1},
+                      {"pass_fail": -6e-11, "second": -6e-11, "relaxed_delay": 3.1e-10, "scale": 3.1e-10,
+                       "start": "column", "settle": 0.0, "transients": 3, "reruns": 0}]
+
+
+def test_each_point_has_its_own_bracket():
+    # the second point's bracket is narrower, so its own bracket, not the first point's, must be read
+    text = constraint_log(step(0), point(0, "-4e-10", "-4e-10"), step(1), point(1, "-4e-10", "-4e-10"))
+    assert len(parse_constraint("unit", text, 2, [[-5e-10, 5e-10], [-5e-10, 5e-10]])[0]) == 2
+    with pytest.raises(UnitError, match="point 1 pass_fail .* outside the bracket"):
+        parse_constraint("unit", text, 2, [[-5e-10, 5e-10], [-3e-10, 3e-10]])
 
 
 def test_point_without_a_step_fails():
-    with pytest.raises(UnitError, match="without a step"):
-        parse_constraint("unit", constraint_log(step(0), point(0), point(1), step(2), point(2)), 3, WIDE)
+    with pytest.raises(UnitError, match="point 1 is reported without a step"):
+        parse_constraint("unit", constraint_log(step(0), point(0), point(1), step(2), point(2)), 3, wides(3))
+
+
+def test_no_point_and_no_step_fails():
+    with pytest.raises(UnitError, match="no step was reported"):
+        parse_constraint("unit", constraint_log(), 0, [])
 
 
 @pytest.mark.parametrize("pass_fail, second", [
@@ -50,7 +71,7 @@ def test_point_without_a_step_fails():
     ("2e-10", "1.99e-10"),
 ], ids=["inside low end", "inside high end", "second exactly 1 ps below"])
 def test_constraint_edges_pass(pass_fail, second):
-    points, _ = parse_constraint("unit", constraint_log(step(0), point(0, pass_fail, second)), 1, WIDE)
+    points, _ = parse_constraint("unit", constraint_log(step(0), point(0, pass_fail, second)), 1, wides(1))
     assert points[0]["pass_fail"] == float(pass_fail)
 
 
@@ -66,40 +87,130 @@ def test_constraint_edges_pass(pass_fail, second):
         "second past high end", "second 1.1 ps below", "not a number", "nan"])
 def test_constraint_point_fails(pass_fail, second, words):
     with pytest.raises(UnitError, match=words):
-        parse_constraint("unit", constraint_log(step(0), point(0, pass_fail, second)), 1, WIDE)
+        parse_constraint("unit", constraint_log(step(0), point(0, pass_fail, second)), 1, wides(1))
 
 
 @pytest.mark.parametrize("lines, words", [
     ([step(0), point(0)], "no result for point 1"),
-    ([step(0), point(0), point(1), point(1)], "point 1 reported twice"),
-    ([step(0), point(0), point(1), point(2)], "unexpected point 2"),
-    ([point(0), point(1)], "no step"),
-    ([step(0, defined=0), point(0), point(1)], "undefined"),
-    ([step(0, tlast="5.999993e-09"), point(0), point(1)], "short of"),
-    ([step(0, qend=None), point(0), point(1)], "qend missing"),
-    ([step(0, t="x"), point(0), point(1)], "'x' is not a number"),
-    ([step(0), "point index=0 pass_fail=-5e-11 second=-4e-11 start=1", point(1)], "relaxed_delay missing"),
-    ([step(0), "point index=0 pass_fail=-5e-11 second=-4e-11 relaxed_delay=3e-10", point(1)], "start missing"),
-    ([step(0, q=None), point(0), point(1)], "q missing"),
-    ([step(0, q="nan"), point(0), point(1)], "q is not finite"),
-    (["Error: no such vector qend", step(0), point(0), point(1)], "ngspice reported"),
-    (["simulation aborted", step(0), point(0), point(1)], "ngspice reported"),
-    (["measure delay_relaxed failed", step(0), point(0), point(1)], "ngspice reported"),
-    (["error point=0 relaxed end t=1e-09 fails", point(1)], "ngspice reported"),
-    (["doAnalyses: TRAN:  Timestep too small", step(0), point(0), point(1)], "ngspice reported"),
+    ([step(0), point(0), step(1), point(1), point(1)], "point 1 reported where point 2 was due"),
+    ([step(0), point(0), step(1), point(1), step(2), point(2)], "a step of point 2 past the deck's last point 1"),
+    ([point(0), point(1)], "point 0 is reported without a step"),
+    ([step(0, defined=0), point(0), step(1), point(1)], "undefined"),
+    ([step(0, tlast="5.999993e-09"), point(0), step(1), point(1)], "short of"),
+    ([step(0, qend=None), point(0), step(1), point(1)], "qend missing"),
+    ([step(0, t="x"), point(0), step(1), point(1)], "'x' is not a number"),
+    ([step(0), point(0, relaxed_delay=None), step(1), point(1)], "relaxed_delay missing"),
+    ([step(0), point(0, start=None), step(1), point(1)], "start missing"),
+    ([step(0, q=None), point(0), step(1), point(1)], "q missing"),
+    ([step(0, q="nan"), point(0), step(1), point(1)], "q is not finite"),
+    ([step(0, undecided=2), point(0), step(1), point(1)], "undecided='2' is neither 0 nor 1"),
+    (["Error: no such vector qend", step(0), point(0), step(1), point(1)], "ngspice reported"),
+    (["simulation aborted", step(0), point(0), step(1), point(1)], "ngspice reported"),
+    (["measure delay_relaxed failed", step(0), point(0), step(1), point(1)], "ngspice reported"),
+    (["error point=0 relaxed end t=1e-09 fails", step(1), point(1)], "ngspice reported"),
+    (["doAnalyses: TRAN:  Timestep too small", step(0), point(0), step(1), point(1)], "ngspice reported"),
+    ([step(0), point(0), step(1), point(1), "doAnalyses: TRAN:  Timestep too small"], "ngspice reported"),
 ], ids=["point missing", "point twice", "extra point", "no step", "undefined", "short step",
         "step field missing", "step not a number", "point field missing", "start missing",
-        "quantity missing", "quantity not finite", "error", "aborted",
-        "failed", "template error", "timestep too small"])
+        "quantity missing", "quantity not finite", "undecided flag 2", "error", "aborted",
+        "failed", "template error", "timestep too small", "error after the last point"])
 def test_constraint_log_fails(lines, words):
     with pytest.raises(UnitError, match=words):
-        parse_constraint("unit", constraint_log(*lines), 2, WIDE)
+        parse_constraint("unit", constraint_log(*lines), 2, wides(2))
 
 
 def test_constraint_step_rounding_passes():
     # 5 fs short of 6 ns is within the 1e-6 share allowed for a printed stop time
-    points, _ = parse_constraint("unit", constraint_log(step(0, tlast="5.999995e-09"), point(0)), 1, WIDE)
+    points, _ = parse_constraint("unit", constraint_log(step(0, tlast="5.999995e-09"), point(0)), 1, wides(1))
     assert len(points) == 1
+
+
+# POINTS UP TO A FAILURE
+
+@pytest.mark.parametrize("failing, words", [
+    (step(1, defined=0), "a measurement is undefined"),
+    (step(1, tlast="5e-09"), "short of"),
+    ("error point=1 output undecided at the end of the long window t=1e-09", "ngspice reported: error point=1"),
+], ids=["undefined step", "short step", "undecided in the long window"])
+def test_a_failure_keeps_the_points_before_it(failing, words):
+    text = constraint_log(step(0), step(0), point(0), step(1), failing, step(1), point(1), step(2), point(2))
+    points, steps, error = parse_points("unit", text, 3, wides(3))
+    assert [found["pass_fail"] for found in points] == [-5e-11]
+    assert points[0]["transients"] == 2
+    assert steps == 3
+    assert error is not None and words in error
+    with pytest.raises(UnitError, match=words):
+        parse_constraint("unit", text, 3, wides(3))
+
+
+def test_a_failure_in_the_first_point_keeps_nothing():
+    text = constraint_log(step(0), "error point=0 relaxed run t=1e-09 fails", step(1), point(1))
+    points, steps, error = parse_points("unit", text, 2, wides(2))
+    assert points == [] and steps == 1
+    assert "error point=0 relaxed run" in error
+
+
+def test_every_point_through_gives_no_failure():
+    points, steps, error = parse_points("unit", GOOD_CONSTRAINT, 2, wides(2))
+    assert error is None and steps == 6 and len(points) == 2
+
+
+@pytest.mark.parametrize("lines, words", [
+    ([step(0), step(1), point(0), point(1)], "a step of point 1 while point 0 is open"),
+    ([step(0), point(0), step(2), point(1)], "a step of point 2 past the deck's last point 1"),
+    ([step(0), point(0), step(1), point(1), step(0)], "a step of point 0 while point 2 is open"),
+], ids=["next point early", "a point skipped", "earlier point after the last"])
+def test_a_step_out_of_its_point_fails(lines, words):
+    points, _, error = parse_points("unit", constraint_log(*lines), 2, wides(2))
+    assert error is not None and words in error
+    with pytest.raises(UnitError, match=words):
+        parse_constraint("unit", constraint_log(*lines), 2, wides(2))
+
+
+@pytest.mark.parametrize("lines, words", [
+    ([step(0), point(1)], "point 1 reported where point 0 was due"),
+    ([step(0), point(0), step(1), point(2)], "point 2 reported where point 1 was due"),
+    ([step(0), point(0), step(1), point(0)], "point 0 reported where point 1 was due"),
+], ids=["second point first", "a point skipped", "first point again"])
+def test_a_point_out_of_order_fails(lines, words):
+    with pytest.raises(UnitError, match=words):
+        parse_constraint("unit", constraint_log(*lines), 3, wides(3))
+
+
+def test_a_step_past_the_last_point_fails():
+    with pytest.raises(UnitError, match="point 2"):
+        parse_constraint("unit", constraint_log(step(0), point(0), step(1), point(1), step(2)), 2, wides(2))
+
+
+@pytest.mark.parametrize("lines, words", [
+    ([step(0, settle=None), point(0)], "settle missing"),
+    ([step(0, window=None), point(0)], "window missing"),
+    ([step(0, undecided=None), point(0)], "undecided missing"),
+    ([step(0), point(0, settle=None)], "settle missing"),
+    ([step(0), point(0, scale=None)], "scale missing"),
+    ([step(0, window="")], "window missing"),
+], ids=["step settle", "step window", "step undecided", "point settle", "point scale", "step window empty"])
+def test_a_missing_new_field_fails(lines, words):
+    with pytest.raises(UnitError, match=words):
+        parse_constraint("unit", constraint_log(*lines), 1, wides(1))
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"settle": "-0.001"}, "settling -0.001 is negative"),
+    ({"settle": "-1e-09"}, "settling -1e-09 is negative"),
+    ({"scale": "0"}, "window scale 0 s is not positive"),
+    ({"scale": "-1e-12"}, "window scale -1e-12 s is not positive"),
+    ({"settle": "inf"}, "settle is not finite"),
+], ids=["settle -0.001", "settle -1e-9", "zero scale", "negative scale", "settle infinite"])
+def test_garbled_settle_or_scale_fails(changes, words):
+    with pytest.raises(UnitError, match=words):
+        parse_constraint("unit", constraint_log(step(0), point(0, **changes)), 1, wides(1))
+
+
+@pytest.mark.parametrize("changes", [{"settle": "0"}, {"scale": "1e-15"}], ids=["settle 0", "scale 1 fs"])
+def test_settle_and_scale_at_their_limits_pass(changes):
+    points, _ = parse_constraint("unit", constraint_log(step(0), point(0, **changes)), 1, wides(1))
+    assert points[0][next(iter(changes))] == float(next(iter(changes.values())))
 
 
 # DELAY LOGS
@@ -214,21 +325,22 @@ def test_capacitance_fails(text, words):
 
 @pytest.mark.parametrize("text, words", [
     (constraint_log(step(0), point("0.7")), "not a point number"),
+    (constraint_log(step("0.7"), point(0)), "not a point number"),
     (constraint_log(step(0, **{"pass": 7}), point(0)), "neither 0 nor 1"),
-    (constraint_log(step(0), point(0, start="3")), "start '3' is not one of"),
+    (constraint_log(step(0), point(0, start="4")), "start '4' is not one of"),
     (constraint_log(step(0), point(0, start="-1")), "start '-1' is not one of"),
     (constraint_log(step(0), point(0, start="1.5")), "start '1.5' is not one of"),
     (constraint_log(step(0), point(0, relaxed="0")), "relaxed delay .* not positive"),
     (constraint_log(step(0), point(0, relaxed="-1e-12")), "relaxed delay .* not positive"),
-], ids=["fractional index", "pass flag 7", "start 3", "start -1", "start 1.5", "zero relaxed delay",
+], ids=["fractional index", "fractional step point", "pass flag 7", "start 4", "start -1", "start 1.5", "zero relaxed delay",
         "negative relaxed delay"])
 def test_constraint_garbled_fields_fail(text, words):
     with pytest.raises(UnitError, match=words):
-        parse_constraint("unit", text, 1, WIDE)
+        parse_constraint("unit", text, 1, wides(1))
 
 
 def test_still_arc_has_no_relaxed_delay():
-    points, _ = parse_constraint("unit", constraint_log(step(0), point(0, relaxed="0")), 1, WIDE, edge=False)
+    points, _ = parse_constraint("unit", constraint_log(step(0), point(0, relaxed="0")), 1, wides(1), edge=False)
     assert points[0]["relaxed_delay"] == 0
 
 

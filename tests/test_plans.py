@@ -131,7 +131,8 @@ def test_side_pin_moves_after_the_initialising_edge():
         "DE.setup_rising.fall.state0.row0", "DE.setup_rising.fall.state1.row0"]
     first = units[0].deck
     assert source(first, "D").startswith("pwl(0 0 ")
-    assert "* side state 0: D=1 Q=0" in first.splitlines()[1]
+    lines = first.splitlines()
+    assert lines[lines.index("* STIMULUS") + 1] == "* side state 0: D=1 Q=0"
 
 
 def test_combinational_stimulus_follows_sense():
@@ -157,16 +158,18 @@ def test_larger_entry_by_entry():
 def test_written_value_is_the_larger_state(first, second):
     cell = load_cell(EDFXTP)
     arc = cell.arc("DE:setup_rising")
-    units, values = [], {}
+    bench = bench_for(cell)
+    units, values, keys = [], {}, {}
     for number, value in enumerate((first, second)):
-        name = f"unit{number}"
-        units.append(decks.Unit(name=name, cell=cell.name, kind="constraint", deck="", options_line="",
-                                includes=(), meta={"arc": arc.label, "table": "rise_constraint", "row": 0,
-                                                   "columns": [0], "load": 0.0005, "criterion": "pushout",
-                                                   "delay_from": "CLK", "state": number, "stores": 1 - number}))
-        values[name] = {"points": [{"second": value * 1e-9, "pass_fail": value * 0.9e-9,
-                                    "relaxed_delay": 0.3e-9}]}
-    record = assemble(cell, units, values, {arc.label: ([0.01], [0.01])}, {"unit0": "k0", "unit1": "k1"})["arcs"][0]
+        table = decks.constraint_table(bench, cell, arc, [0.01], [0.01], 0.0005, True, number, arc.states[number])
+        unit = decks.table_unit(table, table.points, "all")
+        units.append(unit)
+        for point in unit.meta["points"]:
+            values[point.name] = {"second": value * 1e-9, "pass_fail": value * 0.9e-9, "relaxed_delay": 0.3e-9}
+            keys[point.name] = f"key {number}"
+    result = assemble(cell, units, values, {arc.label: ([0.01], [0.01])}, keys)
+    assert result["unit_keys"] == keys
+    record = result["arcs"][0]
     assert record["tables"]["rise_constraint"] == [[pytest.approx(max(first, second))]]
     assert record["pass_fail"]["rise_constraint"] == [[pytest.approx(0.9 * max(first, second))]]
     kept = [state["tables"]["rise_constraint"][0][0] for state in record["states"]]

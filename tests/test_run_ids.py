@@ -29,7 +29,7 @@ def test_no_free_run_id_fails(tmp_path, monkeypatch):
 
 def test_failed_run_leaves_no_folder(tmp_path, monkeypatch, kit):
     fixed_ids(monkeypatch, ["20261219T000002Z-abc"])
-    monkeypatch.setattr(characterize, "build_units", lambda *args, **kwargs: (_ for _ in ()).throw(InputError("nokit")))
+    monkeypatch.setattr(characterize, "build_work", lambda *args, **kwargs: (_ for _ in ()).throw(InputError("nokit")))
     config = type("Config", (), {"name": "tt-nominal"})()
     with pytest.raises(InputError, match="nokit"):
         characterize.characterize(kit, config, ["sky130_fd_sc_hd__dfxtp_4"], tmp_path)

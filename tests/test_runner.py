@@ -1,3 +1,4 @@
+import dataclasses
 import subprocess
 import time
 from pathlib import Path
@@ -72,6 +73,68 @@ def test_spiceinit_is_in_the_key(kit):
     changed = spiceinit.replace("set ngbehavior=hsa", "set ngbehavior=hs")
     assert changed != spiceinit
     assert unit_key(unit.deck, unit.options_line, unit.includes, version, changed) != key
+
+
+# CONSTRAINT POINTS
+
+def sampler_row():
+    cell = load_cell("ideal_sampler", root=CASES)
+    arc = next(arc for arc in cell.arcs if arc.timing_type == "setup_rising")
+    table = decks.constraint_table(ideal_bench("ideal_sampler.spice"), cell, arc, [0.01], [0.01, 0.5], 0.0005, True,
+                                   None, arc.states[0])
+    return table, decks.table_unit(table, table.points, "row0", decks.predictions(table, table.points, {}))
+
+
+def test_constraint_points_are_cached_one_by_one(kit, tmp_path, monkeypatch):
+    table, unit = sampler_row()
+    values, keys, failures = run_units([unit], kit, tmp_path)
+    assert failures == []
+    assert set(keys) == {point.name for point in table.points}
+    found = values[unit.name]["points"]
+    assert len(found) == 2 and found[0]["pass_fail"] != found[1]["pass_fail"]
+    cache = Cache(tmp_path / "cache")
+    for point, result in zip(table.points, found):
+        assert cache.get(keys[point.name])["values"] == result
+
+    # the second point alone is the first of its deck, runs the relaxed run and starts wide, and keeps its key
+    alone = decks.table_unit(table, table.points[1:], "alone")
+    second_block = unit.deck[unit.deck.index("* POINT 1\n"):]
+    assert "let relaxed_run = 0\n" in second_block and "let start = 1\n" in second_block
+    assert "let relaxed_run = 1\n" in alone.deck and "let start = 0\n" in alone.deck
+
+    def no_ngspice(*args, **kwargs):
+        raise AssertionError("a cached point ran ngspice")
+
+    monkeypatch.setattr("etalon_drift.runner._work", no_ngspice)
+    again, more_keys, failures = run_units([unit, alone], kit, tmp_path)
+    assert failures == []
+    assert more_keys == keys
+    assert again[unit.name] == {"points": found, "cached": True}
+    assert again[alone.name] == {"points": found[1:], "cached": True}
+
+
+def test_a_failed_point_keeps_the_points_before_it_cached(kit, tmp_path):
+    table, unit = sampler_row()
+    clean, _, failures = run_units([unit], kit, tmp_path / "clean", use_cache=False)
+    assert failures == []
+
+    # a deliberate test fault: the second point stops the deck the way the template's own errors do
+    planted = unit.deck.replace("* POINT 1\n", '* POINT 1\necho "error point=1 planted test fault"\nquit\n', 1)
+    assert planted != unit.deck
+    values, keys, failures = run_units([dataclasses.replace(unit, deck=planted)], kit, tmp_path)
+    assert values == {}
+    assert len(failures) == 1 and "error point=1 planted test fault" in failures[0]
+    cache = Cache(tmp_path / "cache")
+    first = cache.get(keys[table.points[0].name])["values"]
+    assert (first["pass_fail"], first["second"]) == (clean[unit.name]["points"][0]["pass_fail"],
+                                                     clean[unit.name]["points"][0]["second"])
+    assert cache.get(keys[table.points[1].name]) is None
+
+    # a unit with a point still missing runs again, the cached point with it
+    values, _, failures = run_units([unit], kit, tmp_path)
+    assert failures == []
+    assert "cached" not in values[unit.name] and values[unit.name]["steps"] > 0
+    assert cache.get(keys[table.points[1].name]) is not None
 
 
 def _peak_threads(folder, spiceinit, deck):

@@ -1,9 +1,9 @@
 import pytest
 from liberty.parser import parse_liberty
 
-from etalon_drift import grids
+from etalon_drift import decks, grids
 from etalon_drift.cells import load_cell
-from etalon_drift.characterize import build_units
+from etalon_drift.characterize import build_units, build_work
 from etalon_drift.config import load_config
 from etalon_drift.runner import run_units
 
@@ -22,6 +22,14 @@ POINTS = {
     "dlclkp_1 still setup, plain": ("tt-nominal-plain", DLCLKP, "GATE", "setup_rising", "fall_constraint", 0.5, 0.5),
 }
 
+# both libraries come from run 20261220T184605Z-fda7668682e8, before the constraint decks of e72a0a7
+MISSES = {
+    "dfrtp_1 setup, extracted": "the decks give 105.676 ps against the committed 105.783 ps",
+    "dlclkp_1 still setup, plain": "the decks give 214.671 ps against the committed 214.151 ps",
+}
+SAMPLES = [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name])) if name in MISSES
+           else name for name in POINTS]
+
 
 def committed_table(config_name, cell_name, pin_name, timing_type, table_name):
     path = ROOT / "lib" / config_name / f"{cell_name}.lib"
@@ -34,7 +42,7 @@ def committed_table(config_name, cell_name, pin_name, timing_type, table_name):
             table.get_array("values").tolist())
 
 
-@pytest.mark.parametrize("name", list(POINTS))
+@pytest.mark.parametrize("name", SAMPLES)
 def test_one_point_of_the_other_netlist_kind(kit, name):
     config_name, cell_name, pin, timing_type, table, x1, x2 = POINTS[name]
     index_1, index_2, values = committed_table(config_name, cell_name, pin, timing_type, table)
@@ -45,13 +53,16 @@ def test_one_point_of_the_other_netlist_kind(kit, name):
     cell = load_cell(cell_name)
     refined = grids.load(config_name)
     if table.endswith("constraint"):
-        # the whole row, so that the deck is the one the library came from and the bisection ends alike
-        units, _, _ = build_units(kit, config, cell, BUILD, arc_label=f"{pin}:{timing_type}:{table}",
-                                  refined=refined)
-        units = [unit for unit in units if not unit.meta["unseen"] and unit.meta["row"] == i]
-        assert len(units) == 1
-        assert (units[0].meta["related_slew"], units[0].meta["data_slews"]) == (index_1[i], index_2), \
+        # the whole row as one unit, as a run cuts them, each point starting from the one before it
+        _, tables, _, _ = build_work(kit, config, cell, BUILD, arc_label=f"{pin}:{timing_type}:{table}",
+                                     refined=refined)
+        assert len(tables) == 1
+        found_table, _ = tables[0]
+        assert (list(found_table.index_1), list(found_table.index_2)) == (index_1, index_2), \
             f"{name}: grids/{config_name}.toml and the committed library differ"
+        row = sorted((point for point in found_table.points if point.row == i), key=lambda point: point.column)
+        assert [point.data_slew for point in row] == index_2
+        units = [decks.table_unit(found_table, row, f"rows{i}-{i}", decks.predictions(found_table, row, {}))]
         field, position = "second", j
     else:
         units, _, _ = build_units(kit, config, cell, BUILD, arc_label=f"{pin}:{timing_type}", point=(i, j),

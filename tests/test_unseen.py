@@ -1,3 +1,4 @@
+import dataclasses
 import json
 
 import pytest
@@ -227,34 +228,32 @@ def test_a_table_without_its_runs_stops_the_library(judged):
 
 # SIDE STATES
 
-@pytest.mark.parametrize("first, second", [(3.0, 1.0), (1.0, 3.0), (-5.0, -3.0), (-3.0, -5.0)])
+@pytest.mark.parametrize("first, second", [(3.0, 1.0), (1.0, 3.0), (-5.0, -3.0), (-3.0, -5.0), (1.5, -3.0),
+                                           (-3.0, 1.5)])
 def test_the_direct_value_of_two_states_is_the_larger(first, second):
     cell = load_cell("sky130_fd_sc_hd__edfxtp_1")
     arc = cell.arc("DE:setup_rising")
-    units, values = [], {}
+    ports = tuple(cell.inputs) + ("VGND", "VNB", "VPB", "VPWR") + tuple(cell.outputs)
+    bench = dataclasses.replace(ideal_bench("ideal_sampler.spice"), ports=ports)
     located = unseen_points(KIT, KIT)
+    units, values = [], {}
     for number, extra in enumerate((first, second)):
-        for row in range(3):
-            name = f"grid{number}.{row}"
-            units.append(decks.Unit(name=name, cell=cell.name, kind="constraint", deck="", options_line="",
-                                    includes=(), meta={"arc": arc.label, "table": "rise_constraint", "row": row,
-                                                       "columns": [0, 1, 2], "load": 0.0005, "criterion": "pushout",
-                                                       "delay_from": "CLK", "state": number, "stores": number}))
-            values[name] = {"points": [{"second": plane(KIT[row], x2) * 1e-9, "pass_fail": 0.0,
-                                        "relaxed_delay": 3e-10} for x2 in KIT]}
-        for tag, (x1, x2, _) in enumerate(located):
-            name = f"unseen{number}.{tag}"
+        table = decks.constraint_table(bench, cell, arc, KIT, KIT, 0.0005, True, number, arc.states[number],
+                                       unseen=[(x1, x2) for x1, x2, _ in located])
+        unit = decks.table_unit(table, table.points, "all")
+        units.append(unit)
+        for point in unit.meta["points"]:
+            value = plane(point.related_slew, point.data_slew)
             # each state runs off the plane by its own amount at the first unseen point only
-            offset_ps = extra if tag == 0 else 0.0
-            units.append(decks.Unit(name=name, cell=cell.name, kind="constraint", deck="", options_line="",
-                                    includes=(), meta={"arc": arc.label, "table": "rise_constraint", "row": None,
-                                                       "unseen": True, "related_slew": x1, "data_slews": [x2],
-                                                       "columns": [0], "state": number}))
-            values[name] = {"points": [{"second": (plane(x1, x2) + offset_ps / 1000) * 1e-9}]}
-    record = assemble(cell, units, values, {arc.label: (KIT, KIT)}, {unit.name: "k" for unit in units})["arcs"][0]
+            if point.row is None and (point.related_slew, point.data_slew) == located[0][:2]:
+                value += extra / 1000
+            values[point.name] = {"second": value * 1e-9, "pass_fail": 0.0, "relaxed_delay": 3e-10}
+    assert sum(point.row is None for unit in units for point in unit.meta["points"]) == 2 * len(located)
+    record = assemble(cell, units, values, {arc.label: (KIT, KIT)}, {name: "k" for name in values})["arcs"][0]
     judged = record["unseen"]["rise_constraint"]
     assert judged["points"][0]["error"] * 1000 == pytest.approx(max(first, second))
     assert judged["points"][1]["error"] * 1000 == pytest.approx(0.0, abs=1e-9)
+    assert judged["passed"] is (abs(max(first, second)) <= 2.0)
     assert json.dumps(record)
 
 
@@ -307,7 +306,7 @@ def test_report_gives_each_verdict_and_the_transients(tmp_path):
                                                                      {"run_id": "20261220T000000Z-test"}) + " |") in lines
     # the rows of 21, 14 and 15 transients are counted, the uncounted table is left out
     assert "| grid | wide bracket | 6 | 21.0 | 21 |" in lines
-    assert "| grid | row line | 12 | 14.5 | 15 |" in lines
+    assert "| grid | row | 12 | 14.5 | 15 |" in lines
     assert "| unseen | table | 4 | 7.5 | 9 |" in lines
     assert "| all | | 22 | 15.0 | 21 |" in lines
     assert any("4 tables, mean 100 s, largest 120 s" in line for line in lines)

@@ -197,7 +197,7 @@ def assemble(cell, units, values, grids, keys):
             record.update({"output": arc.output, "event": dict(arc.event), "criterion": {},
                            "delay_from": {}, "pass_fail": {}, "relaxed_delay": {}, "grids": {},
                            "unseen": {}, "transients": {}, "starts": {}, "unseen_transients": {},
-                           "cpu_seconds": {}, "settle": {}, "reruns": {}})
+                           "cpu_seconds": {}, "load_seconds": {}, "settle": {}, "reruns": {}})
             per_state = [{"state": dict(state), "stores": {}, "tables": {}, "pass_fail": {}, "relaxed_delay": {},
                           "transients": {}, "starts": {}, "unseen": {}, "unseen_transients": {}}
                          for state in arc.states]
@@ -228,6 +228,8 @@ def assemble(cell, units, values, grids, keys):
             for point in unit.meta["points"]:
                 result = values[point.name]
                 cpu[table] = round(cpu.get(table, 0.0) + result.get("cpu_seconds", 0.0), 3)
+                load = record["load_seconds"]
+                load[table] = round(load.get(table, 0.0) + (result.get("load_seconds") or 0.0), 4)
                 record["settle"][table] = max(record["settle"].get(table, 0.0), result.get("settle", 0.0))
                 record["reruns"][table] = record["reruns"].get(table, 0) + result.get("reruns", 0)
                 if point.row is None:

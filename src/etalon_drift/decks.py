@@ -26,6 +26,7 @@ DATA_LEAD = 1 * NS                    # clock-to-Q decks: data edge to clock edg
 GLITCH_SHARE = 0.10                   # still arcs: bound on the output's excursion
 PUSHOUT_RATIO = 1.10                  # edge arcs: delay bound against the relaxed delay
 RELAXED_GAP = 0.4 * NS                # relaxed end: data this far outside both ramps
+READY_GAP = 1 * NS                    # last initialising edge to the earliest measured ramp
 LATTICE = 1 * PS                      # pass-fail lattice
 ROOT_STEPS = 24                       # bound of the second criterion's root search
 TRANSIENTS_A_POINT = 8                # expected, for ordering units
@@ -467,7 +468,9 @@ class ConstraintTable:
 def window_multiple(config):
     """Pass-fail settling window over the relaxed delay for the config's corner, 0 for the long window."""
     multiple = SETTLE_MULTIPLE.get(config.section, 0)
-    if multiple and multiple < PUSHOUT_RATIO:
+    if isinstance(multiple, bool) or not isinstance(multiple, (int, float)) or not math.isfinite(multiple):
+        raise InputError(f"settling multiple {multiple!r} at {config.section} is not a finite number")
+    if multiple != 0 and multiple < PUSHOUT_RATIO:
         raise InputError(f"settling multiple {multiple} at {config.section} lies below the pushout ratio")
     return multiple
 
@@ -496,7 +499,9 @@ def constraint_table(bench, cell, arc, index_1, index_2, load, data_rising, stat
     out_rail = vdd * plan.out_before
     fast = levels.ramp(min(index_1), True)
     t_early = T_INIT + 0.6 * NS
-    t_ready = t_early + fast + 0.1 * NS
+    # the levels that the initialising cycle leaves, the level that a hold captures among them, stand 1 ns
+    # ahead of both measured ramps, because 0.4 ns moved the extracted dfrtp_1's hold by 3.7 ps
+    t_ready = t_early + fast + READY_GAP
 
     # initialising cycle, then the measured clock edge that each step moves
     clk = Wave(0.0)

@@ -94,6 +94,8 @@ def parse_points(unit, text, points, wides, edge=True):
                 if number(unit, line, "defined", fields["defined"]) != 1:
                     raise UnitError(f"{unit}: a measurement is undefined in: {line.strip()}")
                 point = _index(unit, line, {"index": fields["point"]})
+                if point >= points:
+                    raise UnitError(f"{unit}: a step of point {point} past the deck's last point {points - 1}")
                 if point != len(results):
                     raise UnitError(f"{unit}: a step of point {point} while point {len(results)} is open")
                 steps += 1

@@ -302,6 +302,9 @@ def unseen_report(build, config_name, cells, command):
     tables = []
     counts = {}
     cpu = []
+    load = []
+    settle = []
+    reruns = 0
     for cell in cells:
         result = _result(folder, run, cell)
         miss = unseen_miss(result, run)
@@ -328,14 +331,19 @@ def unseen_report(build, config_name, cells, command):
                         if count is not None:
                             counts.setdefault(("unseen", start), []).append(count)
             cpu += [seconds for seconds in arc.get("cpu_seconds", {}).values() if seconds]
+            load += [seconds for seconds in arc.get("load_seconds", {}).values() if seconds]
+            settle += [(ratio, f"{cell} {arc['pin']} {arc['timing_type']} {table}")
+                       for table, ratio in arc.get("settle", {}).items()]
+            reruns += sum(arc.get("reruns", {}).values())
     lines += ["", "| cell | pin | timing_type | table | grid | unseen points | worst error (ps) | at (ns) | |",
               "| --- | --- | --- | --- | --- | --- | --- | --- | --- |", *tables, ""]
     lines += ["Transients a point, as each deck's log counted them, by how the point's search found its first "
-              "bracket: the wide bracket, the line through the row's two previous results (or the one previous "
-              "result), or the table (an earlier run's, or for an unseen point the table just written).", "",
+              "bracket: the wide bracket, the row (the previous point moved by the row above, or the line through "
+              "the row's two previous results), the column (the line through the two rows above), or the table "
+              "(cached neighbours, an earlier run's table, or for an unseen point the grid around it).", "",
               "| points | start of the search | count | transients, mean | largest |",
               "| --- | --- | --- | --- | --- |"]
-    names = {"wide": "wide bracket", "row": "row line", "table": "table", None: "not recorded"}
+    names = {"wide": "wide bracket", "row": "row", "column": "column", "table": "table", None: "not recorded"}
     for (kind, start), found in sorted(counts.items(), key=lambda item: (item[0][0], str(item[0][1]))):
         lines.append(f"| {kind} | {names.get(start, start)} | {len(found)} | {sum(found) / len(found):.1f} | "
                      f"{max(found)} |")
@@ -344,8 +352,16 @@ def unseen_report(build, config_name, cells, command):
         lines.append(f"| all | | {len(every)} | {sum(every) / len(every):.1f} | {max(every)} |")
     else:
         lines.append("| all | none counted | 0 | | |")
-    if cpu:
+    if cpu and every:
         lines += ["", f"CPU of the constraint decks, a table with its unseen points: {len(cpu)} tables, mean "
-                  f"{sum(cpu) / len(cpu):.0f} s, largest {max(cpu):.0f} s. A deck served from the cache "
-                  "counts the CPU of the run that made its entry."]
+                  f"{sum(cpu) / len(cpu):.0f} s, largest {max(cpu):.0f} s, {sum(cpu) / len(every):.3f} s a "
+                  "transient. A point served from the cache counts its share of the CPU of the run that made "
+                  "its entry."]
+    if cpu and load:
+        lines += ["", f"Model loading, as the wall time before each deck's control loop: {sum(load):.0f} s, "
+                  f"{100 * sum(load) / sum(cpu):.1f} % of the constraint decks' CPU."]
+    if settle:
+        ratio, where = max(settle)
+        lines += ["", f"Largest settling past the ramps in a final pass-fail bracket: {ratio:.2f} relaxed delays "
+                  f"({where}). Steps rerun with the long window: {reruns}."]
     return "\n".join(lines) + "\n"

@@ -1,4 +1,5 @@
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -14,6 +15,7 @@ from .cells import ROOT
 from .errors import UnitError
 
 THREADS_LINE = "set num_threads=1"
+LOADED = re.compile(r"^Total elapsed time \(seconds\) = (\S+)", re.M)
 
 
 @lru_cache(maxsize=1)
@@ -80,12 +82,16 @@ def _work(unit, key, runs_root, cache_root, spiceinit):
             meta = unit.meta
             points, steps, error = parse.parse_points(unit.name, text, len(meta["points"]), meta["wide"],
                                                       edge=meta["criterion"] == "pushout")
-            # each point that came through is cached with its share of the deck's CPU, whatever follows it
+            # each point that came through is cached with its share of the deck's CPU and model loading,
+            # whatever follows it
+            loaded = LOADED.search(text)
+            load = float(loaded.group(1)) if loaded else None
             for point, result, point_key_ in zip(meta["points"], points, key):
                 result["cpu_seconds"] = round(cpu * result["transients"] / steps, 3) if steps else 0.0
+                result["load_seconds"] = round(load / len(meta["points"]), 4) if load is not None else None
                 result["unit"] = unit.name
                 cache.put(point_key_, point.name, result)
-            values = {"points": points, "steps": steps, "cpu_seconds": cpu}
+            values = {"points": points, "steps": steps, "cpu_seconds": cpu, "load_seconds": load}
             if error is not None:
                 raise UnitError(error)
         else:
