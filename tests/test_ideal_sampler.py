@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 
 import pytest
 
@@ -13,7 +14,7 @@ from helpers import CASES, ideal_bench
 VDD = 1.8
 TAU_MASTER = 1e3 * 10e-15          # switch on-resistance times the master capacitor
 THRESHOLD = 0.54                   # comparator threshold, 30 % of the supply
-WIDTH = 1e-3                       # comparator tanh width
+WIDTH = 1e-5                       # comparator tanh width, as in both netlists
 PUSHOUT = 1.10
 GLITCH = 0.10
 RELATED = [0.01]                   # ns
@@ -113,11 +114,6 @@ def test_sampler_matches_closed_form(sampler_results, cell_name, kind, data_risi
 ROOT_TOLERANCE = 0.2e-12
 FINE_STEP = 1e-12                  # largest transient step, so that the step does not hide the search's error
 
-# At a 1 ps step the glitch bound of a 0.5 ns data edge lies 0.33 to 0.41 ps from the closed form for three
-# of the four cases, while pass-fail and pushout at the same edges lie within 0.2 ps. Kept as listed misses.
-GLITCH_MISS = {("setup", True): 0.337, ("hold", True): -0.330, ("hold", False): -0.411}
-
-
 @pytest.fixture(scope="module")
 def fine_results(tmp_path_factory):
     return sampler_run(tmp_path_factory, FINE_STEP)
@@ -127,11 +123,8 @@ def fine_results(tmp_path_factory):
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("data_rising", [True, False])
 @pytest.mark.parametrize("column", [0, 1], ids=["10ps_data", "500ps_data"])
-def test_root_of_second_criterion_within_tenths(fine_results, request, cell_name, kind, data_rising, column):
+def test_root_of_second_criterion_within_tenths(fine_results, cell_name, kind, data_rising, column):
     still = cell_name.endswith("still")
-    if still and column == 1 and (kind, data_rising) in GLITCH_MISS:
-        miss = GLITCH_MISS[(kind, data_rising)]
-        request.applymarker(pytest.mark.xfail(strict=True, reason=f"glitch bound {miss:+.3f} ps off at 1 ps steps"))
     units, values = fine_results
     edge = "rise" if data_rising else "fall"
     unit = next(u for u in units if u.cell == cell_name and f".{kind}_rising.{edge}." in u.name)
@@ -150,6 +143,14 @@ def test_closed_form_tells_edges_and_kinds_apart():
         assert abs(rise - fall) > 100e-12
     assert abs(closed_form("setup", True, 0.5, "pass_fail")
                - 2 * closed_form("setup", True, 0.5, "pass_fail")) > 10e-12
+
+
+@pytest.mark.parametrize("netlist", ["ideal_sampler.spice", "ideal_latch.spice"])
+def test_closed_form_uses_the_netlist_comparator(netlist):
+    text = (CASES / netlist).read_text()
+    found = re.search(r"^\.param vdd=(\S+) threshold=(\S+) width=(\S+)$", text, re.M)
+    assert found, f"{netlist}: no comparator parameters"
+    assert [float(value) for value in found.groups()] == [VDD, THRESHOLD, WIDTH]
 
 
 # IDEAL LATCH
@@ -195,21 +196,13 @@ def latch_results(tmp_path_factory):
     return results
 
 
-# At the decks' own 10 ps largest step, ngspice puts the 10 ps master of rising data 1.1 ps late at
-# a 0.5 ns data edge, because the ideal switch opens between two steps; at a 1 ps step it is within
-# 0.2 ps. That case is kept as a listed miss.
-STEP_MISS = pytest.mark.xfail(strict=True, reason="10 ps step, rising data at 0.5 ns: 1.1 ps off the closed form")
-
-
 @pytest.mark.parametrize("step", [decks.T_STEP, 1e-12], ids=["deck_step", "1ps_step"])
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("data_rising", [True, False])
 @pytest.mark.parametrize("column", [0, 1], ids=["10ps_data", "500ps_data"])
-def test_latch_matches_closed_form(latch_results, request, step, kind, data_rising, column):
+def test_latch_matches_closed_form(latch_results, step, kind, data_rising, column):
     # the master freezes where GATE falls through half the supply, as the sampler's does where CLK
     # rises, so pass-fail and the glitch bound share the sampler's closed form
-    if step == decks.T_STEP and data_rising and column == 1:
-        request.applymarker(STEP_MISS)
     units, values = latch_results(step)
     edge = "rise" if data_rising else "fall"
     unit = next(u for u in units if f".{kind}_falling.{edge}." in u.name)

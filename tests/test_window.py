@@ -96,33 +96,22 @@ def test_late_flip_settles_many_relaxed_delays(late_runs):
     assert late_runs["multiple"] > SHORT_MULTIPLE * 10
 
 
-def test_point_settle_is_the_larger_end_of_its_bracket(late_runs):
-    # on the edge arc a late flip lies at the failing end for rising data, at the passing end for falling
-    larger = set()
+def test_point_settle_is_the_largest_of_its_judged_steps(late_runs):
+    # the root search steps nearer the capture time than the pass-fail bracket, so its steps count too
+    beyond_bracket = 0
     for case, (text, points) in late_runs["long"].items():
         for index, point in enumerate(points):
+            steps = [step for step in step_lines(text)
+                     if int(step["point"]) == index and int(step["phase"]) > 0 and step["undecided"] == "0"]
+            assert point["settle"] == max(float(step["settle"]) for step in steps), f"{case_id(case)} point {index}"
             low, high = bracket(point)
-            steps = judged(text, index)
-            fail, passed = steps[low], steps[high]
-            assert (fail["pass"], passed["pass"]) == ("0", "1"), f"{case_id(case)} point {index}"
-            fail_settle, pass_settle = float(fail["settle"]), float(passed["settle"])
-            assert point["settle"] == max(fail_settle, pass_settle), f"{case_id(case)} point {index}"
-            if fail_settle != pass_settle:
-                larger.add("fail" if fail_settle > pass_settle else "pass")
-    assert larger == {"fail", "pass"}
+            ends = judged(text, index)
+            assert (ends[low]["pass"], ends[high]["pass"]) == ("0", "1"), f"{case_id(case)} point {index}"
+            beyond_bracket += point["settle"] > max(float(ends[low]["settle"]), float(ends[high]["settle"]))
+    assert beyond_bracket > 0
 
 
-# At the rule's multiple (1.25 times 76.85 relaxed delays) the second criterion of the 10 ps rising edge
-# comes out 0.11 fs low. Its failing root step at 8.1 ps flips 92.66 relaxed delays after the ramps, past
-# the point's own settle of 27.66, because settle covers the pass-fail bracket only. Q is then 17 mV off its
-# rail at the window's end, and the root interpolates on that margin. At 1.25 times 92.66 all four tables
-# match the long window. Kept as a listed miss.
-RULE_MISS = pytest.mark.xfail(strict=True, reason="second 8.19394 ps at the rule's multiple, 8.19405 ps at 4 ns")
-
-
-@pytest.mark.parametrize("case", [pytest.param(case, id=case_id(case),
-                                               marks=[RULE_MISS] if case == ("ideal_sampler", True) else [])
-                                  for case in LATE_CASES])
+@pytest.mark.parametrize("case", [pytest.param(case, id=case_id(case)) for case in LATE_CASES])
 def test_window_from_largest_settle_matches_long_window(late_runs, case):
     long, rule = late_runs["long"][case][1], late_runs["rule"][case][1]
     for index, (expected, found) in enumerate(zip(long, rule)):
@@ -232,13 +221,7 @@ def test_multiple_at_the_pushout_ratio_is_accepted_and_below_it_fails(monkeypatc
     assert decks.window_multiple(config) == 0
 
 
-# window_multiple returns NaN and infinity as they are, and the deck then fails only at nutmeg's
-# 'Error: RHS "nan" invalid' (or "inf"). A string raises TypeError. Kept as listed misses.
-@pytest.mark.parametrize("value", [
-    pytest.param(math.nan, marks=pytest.mark.xfail(strict=True, reason="NaN is returned")),
-    pytest.param(math.inf, marks=pytest.mark.xfail(strict=True, reason="infinity is returned")),
-    pytest.param("3", marks=pytest.mark.xfail(strict=True, reason="TypeError, not InputError")),
-], ids=["nan", "inf", "string"])
+@pytest.mark.parametrize("value", [math.nan, math.inf, "3", None, True], ids=["nan", "inf", "string", "none", "bool"])
 def test_garbled_multiple_fails(monkeypatch, value):
     monkeypatch.setattr(decks, "SETTLE_MULTIPLE", {"ideal": value})
     with pytest.raises(InputError):

@@ -705,7 +705,8 @@ def _predict(table, grid, point, source, prior):
         if len(have) == len(corners):
             return _expressions(START_TABLE, have)
         if prior is None or prior(point.related_slew, point.data_slew) is None:
-            if have:
+            # inside the grid every weight is positive, so the corners at hand can stand for the rest
+            if have and all(weight > 0 for _, weight in have):
                 total = sum(weight for _, weight in have)
                 return _expressions(START_TABLE, [(value, weight / total) for value, weight in have])
     if prior is not None:
