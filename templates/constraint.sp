@@ -17,8 +17,8 @@ CLOAD {{output}} 0 {{load}}
 
 .control
 set noaskquit
-* wall time so far is the time spent reading the models and the netlist
-rusage elapsed
+* the wall time so far is the time spent reading the models and the netlist
+rusage all
 
 * TABLE CONSTANTS
 let tearly = {{t_early}}

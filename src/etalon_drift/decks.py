@@ -17,7 +17,10 @@ T_STEP = 10 * PS                      # largest transient step
 T_INIT = 0.3 * NS                     # initialising clock edge
 WINDOW_LONG = 4 * NS                  # settling window of a relaxed run and of a rerun
 DECIDED_SHARE = 0.10                  # an output this near a rail at the window's end is decided
-SETTLE_MULTIPLE = {}                  # pass-fail window over the relaxed delay, by model section
+# Pass-fail window over the relaxed delay, by model section: 1.5 times the longest settling past the
+# ramps over the relaxed delay, 7.27 (dlclkp_1 GATE hold rise at tt-nominal), in runs
+# 20261220T224346Z-07c50c525b41 of dfrtp_1 and dlclkp_1 at both tt configs with the 4 ns window.
+SETTLE_MULTIPLE = {"tt": 11}
 MIN_POINTS_A_UNIT = 32                # model loading under 10 % of a unit's CPU
 START_WIDE, START_ROW, START_TABLE, START_COLUMN = 0, 1, 2, 3
 WINDOW_BASE = 1 * NS                  # delay decks: settling window at no load
