@@ -76,7 +76,8 @@ while phase < 6
   alter @V{{data_source}}[pwl] = pwl_data
   alter @V{{clock_source}}[pwl] = pwl_clock
 
-  * settling window from the end of both ramps, a multiple of the relaxed delay once that is known
+  * settling window from the end of both ramps, a multiple of the relaxed delay once that is known,
+  * never longer than the long window
   let tedges = tc + (1 - pclk) * rc
   if te + (1 - pin) * ramp > tedges
     let tedges = te + (1 - pin) * ramp
@@ -85,7 +86,9 @@ while phase < 6
   if phase > 0
     if long = 0
       if multiple > 0
-        let window = multiple * relaxed
+        if multiple * relaxed < wlong
+          let window = multiple * relaxed
+        end
       end
     end
   end
