@@ -4,8 +4,8 @@ JOBS ?=
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 ETALON = $(PYTHON) -m etalon_drift.cli
-SAMPLE_PLAIN = tests/cases/dfrtp_1.txt
-SAMPLE_EXTRACTED = tests/cases/dlclkp_1.txt
+SAMPLE_PLAIN = tests/cases/sample.txt
+SAMPLE_EXTRACTED = tests/cases/sample.txt
 
 .PHONY: run extract lib test check sample signoff pending unseen refine
 
@@ -38,8 +38,7 @@ test: $(VENV)/installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
 # CI: the sample afresh and its Liberty, the tests, then signoff whole on the committed libraries.
-# One cell a config, because refined grids made both cells at both configs too long for CI. The two
-# configs run side by side, so that the last long decks of one overlap the other's.
+# The two configs run side by side, so that the last long units of one overlap the other's.
 sample: extract
 	$(ETALON) run --config tt-nominal-plain --cells $(SAMPLE_PLAIN) $(if $(JOBS),-j $(JOBS)) & plain=$$!; \
 	$(ETALON) run --config tt-nominal --cells $(SAMPLE_EXTRACTED) $(if $(JOBS),-j $(JOBS)) & extracted=$$!; \

@@ -6,7 +6,8 @@ reading the plan and the specification (cases S1 to S4). Cases E1 to E4 came up 
 was built, and C1 to C6 while the scan, enable, latch and clock-gate cells were built. U1 to U12
 come from a review of the plan and the work item for unseen points, grid refinement and the fine
 sweep (issue 5), made before that part was built, and V1 to V6 from a review of the change to CI's
-sample that the refined grids forced. W1, W4 and L1 to L7 belong to the lattice search (issue 17).
+sample that the refined grids forced. W1, W4 and L1 to L7 belong to the lattice search (issue 17), and
+W2, W3 and M1 to M9 to the point-timed transients and the point cache (issue 18).
 Each row gives the failing case, how serious it is, what the design does about it, and the test or
 run that covers it. "Not built yet" means the part is not in the repository; its row in
 signoff/pending says so too.
@@ -515,26 +516,30 @@ L7 are cases found while the step was built.
      - tests/test_search.py (the bound set to the steps a search needs passes, one fewer fails
        with its error line).
    * - L3
-     - The runner files its results by cache key. Two units in one call whose decks differ only in
-       their predictions have one key, so one result stands for both.
+     - The runner filed its results by cache key. Two units in one call whose decks differ only in
+       their predictions had one key, so one result stood for both.
      - low
-     - No command builds two such units in one call (each row and unseen deck has its own title).
-       The test that runs one point from several starts calls the runner once a start.
-     - Not covered by a test.
+     - Results are filed by unit name, and a constraint unit's points by their own names. A unit
+       and a copy of it with other predictions keep one name, so they must still not go into one
+       call (tests/test_search.py calls the runner once a start).
+     - Not covered by a test of its own.
    * - L4
-     - The row deck and the unseen deck of the same clock transition place the clock at different
-       times (each from its widest ramp), so their relaxed delays, and the pushout deadlines, can
+     - The row deck and the unseen deck of the same clock transition placed the clock at different
+       times (each from its widest ramp), so their relaxed delays, and the pushout deadlines, could
        differ in the last digits.
      - low
-     - Each point is to place its own clock edge (W3, next step).
-     - Not covered yet.
+     - Each transient places its own clock edge, and the relaxed run of a clock transition has the
+       same timing whichever point runs it (W3).
+     - tests/test_point_cache.py (a point's key, which holds its relaxed run, is the same in every
+       unit and place).
    * - L5
-     - On the ideal sampler at a 1 ps largest step, the glitch bound at a 0.5 ns data edge lies
+     - On the ideal sampler at a 1 ps largest step, the glitch bound at a 0.5 ns data edge lay
        0.33 to 0.41 ps from the closed form for three of four cases.
      - low
-     - Kept as expected failures. The search ends within 0.1 ps of a sign change of the simulated
-       quantity, so the rest lies between the simulated sampler and its closed form.
-     - tests/test_ideal_sampler.py (strict expected failures).
+     - The sampler's switches turned at 0.9 V, exactly where the deck places a time step, so
+       rounding decided whether the master froze at that step. They now turn at 0.8999999 V (M3),
+       and the three cases lie within 0.07 ps.
+     - tests/test_ideal_sampler.py.
    * - L6
      - The root search fed the previous point's slope into every step where the last two points lay
        more than 2 ps apart. From an end where the quantity is saturated (0.87 V above the
@@ -556,3 +561,126 @@ L7 are cases found while the step was built.
      - Not fixed. The relaxed end stays 0.4 ns plus both ramps, as the plan gives it, with the
        relaxed run at the table's fastest data edge.
      - doc/method.md. Probe of one point, not kept as a run.
+
+Point-timed transients and the point cache
+------------------------------------------
+
+W2 and W3 of the plan's review of the cheaper constraint search belong to this step (issue 18). M1
+to M9 are cases found while it was built. The runs named are those of dfrtp_1 and dlclkp_1 at both
+tt configs from empty caches: 20261220T222138Z-e72a0a77b1d7 (first placement, long window),
+20261220T224346Z-07c50c525b41 (long window, the runs the settling multiple comes from) and
+RUN_FINAL (the settling rule).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W2
+     - One settling window per corner is too short for a slower netlist at the same corner, and an
+       output still at its first rail at the window's end is judged, so a late flip on a ``still``
+       arc passes. A clean clone has no full run to take a window from.
+     - high
+     - The window is a stated multiple (11 at tt) of the point's own relaxed delay, from the end of
+       both ramps, and never longer than the 4 ns long window. The multiple is 1.5 times the
+       longest settling over relaxed delay (7.27, dlclkp_1 GATE hold rise at tt-nominal) in runs
+       20261220T224346Z-07c50c525b41 with the long window, and stands in decks.py, so a clean
+       clone has it. An output between 10 % and 90 % of the swing at a short window's end reruns
+       with the long window and fails the unit if still undecided. A ``still`` arc takes its
+       window's scale from a relaxed run at the tight end.
+     - tests/test_window.py: a sampler whose output shows the captured level at once and flips up
+       to 1 ns later (76.85 relaxed delays) gives the long window's values at 1.25 times its
+       longest settling and wrong ones at 5 relaxed delays; a slow output reruns and then matches
+       the long window; an output that stays between the levels fails and caches nothing. Every
+       grid and unseen value of RUN_FINAL equals that of 20261220T224346Z-07c50c525b41 with the long
+       window.
+   * - W3
+     - A deck altered only the data source, so its clock edge sat where the slowest point of its
+       row needed it (6.4 ns into every transient of a tt row at CLK 0.01 ns), and units could not
+       leave their row, so model loading took 15 to 27 % of the CPU.
+     - high
+     - Each transient alters the clock source too and places its clock edge from its own data
+       edge. A point is parsed and cached by itself, keyed without its place, prediction or
+       relaxed-run flag, and a unit holds whole rows of a table with their unseen points, at least
+       32 points. A deck quits at its first failing point, and the points before it stay cached.
+     - tests/test_point_cache.py (a new row runs only its points, counted in transients; an
+       options change reruns every point; no neighbour's result enters a key; a failing step
+       keeps the points before it; a partly cached run writes the same Liberty). Transients,
+       CPU and model-load share in doc/method.md.
+   * - M1
+     - With the measured ramps 0.4 ns after the initialising edges, the level that a hold
+       captures had not settled. The extracted dfrtp_1's D hold rise came out up to 206 ps above
+       the committed library in the first grid row, and its unseen points missed by up to
+       82.88 ps (run 20261220T222138Z-e72a0a77b1d7).
+     - high
+     - The measured ramps start 1 ns after the last initialising edge. At the first grid point
+       the hold is -33.50 ps at 0.4 ns, -37.23 ps at 1 ns and -37.24 ps at 2 and 4 ns.
+     - The unseen points of run 20261220T224346Z-07c50c525b41 and later (all within 2 ps). Probe
+       of one point, not kept as a run.
+   * - M2
+     - Some values drift slowly with the time since the initialising cycle. dlclkp_1 GATE fall
+       setup (glitch bound) at CLK and GATE 0.5 ns, tt-nominal-plain, is 214.671, 214.535,
+       214.437, 214.322, 214.250, 214.169 and 214.100 ps with 0.1, 0.5, 1, 2, 3, 5 and 8 ns
+       between the last initialising edge and the measured ramps. Without the initialising clock
+       pulse it is 214.272 and 214.265 ps at 0.1 and 3 ns. dfrtp_1 D hold fall at CLK 1.5 ns and
+       D 1.25 ns, tt-nominal-plain, is -391.549, -391.979, -392.568 and -393.220 ps at 1, 2, 4
+       and 8 ns.
+     - medium
+     - Not fixed. No gap of a few nanoseconds settles it, so the gap stays 1 ns and the written
+       values carry the history that it gives. This is why they moved by up to 1.47 ps against the
+       libraries of the lattice search (doc/method.md).
+     - Probes of one point each, not kept as runs.
+   * - M3
+     - The ideal sampler had no regeneration. Within about 0.5 ps of its capture time at a 0.5 ns
+       data edge its output stayed between 10 % and 90 % for good, and the rule failed 7 of its 8
+       decks. Its switches also turned exactly at the deck's half-supply time step.
+     - medium
+     - The test sampler's comparator is 10 uV wide (1 mV before), and its switches turn at
+       0.8999999 V. With a near-binary comparator, pushout and the glitch bound of the ideal
+       sampler and latch lie within 0.01 ps of pass-fail, so these benches no longer tell a wrong
+       pushout ratio or glitch share apart (a ratio of 1.5 moved the old sampler's answer by about
+       0.34 ps). tests/test_window.py keeps samplers whose outputs settle late.
+     - tests/test_ideal_sampler.py. The weaker check of the second criterion is not covered.
+   * - M4
+     - Settling taken over the final pass-fail bracket missed the root search's steps, which lie
+       nearer the capture time. On the late-flipping sampler a root step settled 92.66 relaxed
+       delays after the ramps where the point reported 27.66.
+     - medium
+     - A point reports the largest settling of all its judged steps. That figure depends on the
+       steps its search happened to run (2.69868 and 2.71702 for one point from two starts), so
+       it is a figure for the rule, never a written value.
+     - tests/test_window.py; tests/test_point_cache.py (strict expected failure for the settling
+       figure of a partly cached run).
+   * - M5
+     - After an error a deck went on to its later points, which predicted from a result never
+       written (nutmeg's vector() fills a vector with 0, 1, 2 and so on) and ran for many minutes.
+     - medium
+     - A deck quits at a point's error, and the result vectors start at zero.
+     - tests/test_point_cache.py, tests/test_runner.py (a planted error keeps earlier points).
+   * - M6
+     - A step of a point past the deck's last point was parsed and counted.
+     - low
+     - It fails the unit.
+     - tests/test_parse.py.
+   * - M7
+     - A settling multiple given as NaN, infinity, a string or None passed to the deck.
+     - low
+     - decks.window_multiple refuses it, and a multiple below the pushout ratio.
+     - tests/test_window.py.
+   * - M8
+     - A new row or column faster than the table's fastest changes every point's key, because the
+       initialising cycle runs at the fastest clock transition and the relaxed run at the fastest
+       data transition.
+     - low
+     - Not changed. Refinement only adds points between existing ones.
+     - Not covered by a test.
+   * - M9
+     - A nutmeg vector of one entry is a scalar and cannot be indexed, so a unit of one point
+       failed on its result vectors.
+     - low
+     - The unit's vectors hold at least two entries.
+     - tests/test_search.py (one-point units).

@@ -280,7 +280,7 @@ def report_build(tmp_path, cells):
     return tmp_path
 
 
-def reported(judged_rise, judged_fall, cell="sky130_fd_sc_hd__dfrtp_1"):
+def reported(judged_rise, judged_fall, cell="sky130_fd_sc_hd__dfrtp_1", settle=3.5):
     result = gated(judged_rise, judged_fall)
     result["cell"] = cell
     for arc in result["arcs"]:
@@ -291,6 +291,9 @@ def reported(judged_rise, judged_fall, cell="sky130_fd_sc_hd__dfrtp_1"):
                              "fall_constraint": [[[None] * 3] * 3]}
             arc["unseen_transients"] = {"rise_constraint": [[[6, "table"], [9, "table"]]]}
             arc["cpu_seconds"] = {"rise_constraint": 120.0, "fall_constraint": 80.0}
+            arc["load_seconds"] = {"rise_constraint": 6.0, "fall_constraint": 4.0}
+            arc["settle"] = {"rise_constraint": settle, "fall_constraint": 1.25}
+            arc["reruns"] = {"rise_constraint": 1, "fall_constraint": 0}
     return result
 
 
@@ -310,6 +313,23 @@ def test_report_gives_each_verdict_and_the_transients(tmp_path):
     assert "| unseen | table | 4 | 7.5 | 9 |" in lines
     assert "| all | | 22 | 15.0 | 21 |" in lines
     assert any("4 tables, mean 100 s, largest 120 s" in line for line in lines)
+    # 400 s over 2 x (3 x 50 + 15) transients, 20 s of loading in 400 s
+    assert any("1.212 s a transient" in line for line in lines)
+    assert any("20 s, 5.0 % of the constraint decks' CPU" in line for line in lines)
+
+
+@pytest.mark.parametrize("first, second, where", [(3.5, 4.25, "sky130_fd_sc_hd__dlclkp_1"),
+                                                  (4.25, 3.5, "sky130_fd_sc_hd__dfrtp_1")],
+                         ids=["second larger", "first larger"])
+def test_report_names_the_longest_settling(tmp_path, first, second, where):
+    holds = judge(KIT, KIT, PLANE, direct_at({(0.01, 1.0): 1.0}))
+    build = report_build(tmp_path, {"sky130_fd_sc_hd__dfrtp_1": reported(holds, holds, settle=first),
+                                    "sky130_fd_sc_hd__dlclkp_1": reported(holds, holds, "sky130_fd_sc_hd__dlclkp_1",
+                                                                          settle=second)})
+    text = unseen_report(build, "tt-nominal", ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dlclkp_1"], "cmd")
+    line = next(line for line in text.splitlines() if line.startswith("Largest settling"))
+    assert line.startswith("Largest settling past the ramps in a judged step: 4.25 relaxed delays (" + where)
+    assert line.endswith("Steps rerun with the long window: 2.")
 
 
 @pytest.mark.parametrize("cells", [{}, {"sky130_fd_sc_hd__dfrtp_1": {"cell": "sky130_fd_sc_hd__dlclkp_1", "arcs": []}}],

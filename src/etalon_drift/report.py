@@ -354,7 +354,7 @@ def unseen_report(build, config_name, cells, command):
         lines.append("| all | none counted | 0 | | |")
     if cpu and every:
         lines += ["", f"CPU of the constraint decks, a table with its unseen points: {len(cpu)} tables, mean "
-                  f"{sum(cpu) / len(cpu):.0f} s, largest {max(cpu):.0f} s, {sum(cpu) / len(every):.3f} s a "
+                  f"{sum(cpu) / len(cpu):.0f} s, largest {max(cpu):.0f} s, {sum(cpu) / sum(every):.3f} s a "
                   "transient. A point served from the cache counts its share of the CPU of the run that made "
                   "its entry."]
     if cpu and load:
@@ -362,6 +362,6 @@ def unseen_report(build, config_name, cells, command):
                   f"{100 * sum(load) / sum(cpu):.1f} % of the constraint decks' CPU."]
     if settle:
         ratio, where = max(settle)
-        lines += ["", f"Largest settling past the ramps in a final pass-fail bracket: {ratio:.2f} relaxed delays "
+        lines += ["", f"Largest settling past the ramps in a judged step: {ratio:.2f} relaxed delays "
                   f"({where}). Steps rerun with the long window: {reruns}."]
     return "\n".join(lines) + "\n"

@@ -41,7 +41,7 @@ The tests are run with
     make test
 
 `make check` is what CI runs (.ci/run): extraction, a sample characterised afresh with its unseen
-points (dfrtp_1 at tt-nominal-plain and dlclkp_1 at tt-nominal), the tests beside it, and signoff
+points (dfrtp_1 and dlclkp_1 at both tt configs), the tests beside it, and signoff
 on the committed libraries.
 
 | command | what it does |
