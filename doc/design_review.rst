@@ -569,7 +569,7 @@ W2 and W3 of the plan's review of the cheaper constraint search belong to this s
 to M9 are cases found while it was built. The runs named are those of dfrtp_1 and dlclkp_1 at both
 tt configs from empty caches: 20261220T222138Z-e72a0a77b1d7 (first placement, long window),
 20261220T224346Z-07c50c525b41 (long window, the runs the settling multiple comes from) and
-RUN_FINAL (the settling rule).
+20261220T231342Z-a7b6af48a9fb (the settling rule).
 
 .. list-table::
    :header-rows: 1
@@ -596,7 +596,7 @@ RUN_FINAL (the settling rule).
        to 1 ns later (76.85 relaxed delays) gives the long window's values at 1.25 times its
        longest settling and wrong ones at 5 relaxed delays; a slow output reruns and then matches
        the long window; an output that stays between the levels fails and caches nothing. Every
-       grid and unseen value of RUN_FINAL equals that of 20261220T224346Z-07c50c525b41 with the long
+       grid and unseen value of 20261220T231342Z-a7b6af48a9fb equals that of 20261220T224346Z-07c50c525b41 with the long
        window.
    * - W3
      - A deck altered only the data source, so its clock edge sat where the slowest point of its

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T184605Z-fda7668682e8 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T232855Z-9e130575f403 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -112,30 +112,30 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
         rise_constraint ("constraint_10x10") {
           index_1 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.0424968, 0.0623432, 0.0787048, 0.101423, 0.117384, 0.129107, 0.145034, 0.154119, 0.158541, 0.159646", \
-                  "0.03148, 0.051476, 0.0676604, 0.0900206, 0.105741, 0.117226, 0.13301, 0.141773, 0.146049, 0.147112", \
-                  "0.0252835, 0.0453816, 0.0604002, 0.0815645, 0.0964534, 0.107477, 0.122325, 0.130705, 0.134776, 0.135447", \
-                  "0.0188002, 0.0383748, 0.0528136, 0.0723318, 0.0859563, 0.0959597, 0.109391, 0.116716, 0.119879, 0.119988", \
-                  "0.0132136, 0.0323022, 0.0461254, 0.0644378, 0.0769621, 0.0861867, 0.0982084, 0.104328, 0.106447, 0.105634", \
-                  "0.0112608, 0.0300155, 0.0434496, 0.061156, 0.0731287, 0.0818682, 0.0931612, 0.0987035, 0.100329, 0.0990567", \
-                  "0.0113542, 0.0298496, 0.0429955, 0.0603265, 0.0720295, 0.0804067, 0.0911527, 0.0963179, 0.0976413, 0.0961125", \
-                  "0.0155454, 0.0334893, 0.0462987, 0.0630991, 0.0743075, 0.0822418, 0.0923142, 0.0969524, 0.0978833, 0.096059", \
-                  "0.0230534, 0.0408452, 0.0533197, 0.0697846, 0.0804972, 0.0881648, 0.0977135, 0.101966, 0.102623, 0.100596", \
-                  "0.0441352, 0.0613675, 0.0736331, 0.0897558, 0.100049, 0.107294, 0.116133, 0.119829, 0.120087, 0.117783");
+          values ("0.0423809, 0.0622436, 0.0786135, 0.101353, 0.117282, 0.128973, 0.144925, 0.154026, 0.158438, 0.159545", \
+                  "0.0315089, 0.0514568, 0.0676219, 0.0899796, 0.105696, 0.117176, 0.132954, 0.141711, 0.14597, 0.147049", \
+                  "0.0253193, 0.0453739, 0.060392, 0.0815573, 0.0964481, 0.107466, 0.122314, 0.130688, 0.134757, 0.135435", \
+                  "0.0187987, 0.0383733, 0.0528127, 0.0723268, 0.0859525, 0.0959576, 0.109383, 0.116712, 0.119875, 0.119977", \
+                  "0.0132123, 0.0323023, 0.0461254, 0.0644378, 0.0769636, 0.0861899, 0.0982084, 0.104332, 0.106451, 0.105634", \
+                  "0.0113025, 0.0300125, 0.0434503, 0.061157, 0.0731296, 0.0818708, 0.093161, 0.0987065, 0.100333, 0.0990566", \
+                  "0.011353, 0.0298484, 0.0429941, 0.0603251, 0.072028, 0.0804057, 0.0911526, 0.0963151, 0.0976382, 0.0961126", \
+                  "0.0155119, 0.033489, 0.0462987, 0.0630991, 0.0743075, 0.0822418, 0.0923142, 0.0969546, 0.0978858, 0.0960591", \
+                  "0.0230539, 0.0408459, 0.0533204, 0.0697854, 0.0804981, 0.0881659, 0.0977149, 0.101968, 0.102625, 0.100596", \
+                  "0.0441352, 0.0613675, 0.0736331, 0.0897558, 0.100049, 0.107294, 0.116133, 0.11983, 0.120087, 0.117783");
         }
         fall_constraint ("constraint_10x9") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.0842914, 0.140089, 0.195821, 0.245589, 0.289387, 0.367501, 0.435535, 0.496676, 0.553162", \
-                  "0.063804, 0.119733, 0.175669, 0.22495, 0.268603, 0.346229, 0.414239, 0.47561, 0.532233", \
-                  "0.0516497, 0.107465, 0.163079, 0.21233, 0.255696, 0.333507, 0.401663, 0.463396, 0.520346", \
-                  "0.0354761, 0.0914849, 0.146572, 0.195529, 0.238743, 0.316628, 0.385197, 0.447413, 0.504967", \
-                  "0.0250338, 0.0812935, 0.135666, 0.184481, 0.22752, 0.305415, 0.374146, 0.43664, 0.494544", \
-                  "0.0177375, 0.0740962, 0.128093, 0.176575, 0.219549, 0.297388, 0.366243, 0.42891, 0.487012", \
-                  "0.00860689, 0.0654619, 0.118831, 0.166944, 0.209738, 0.287432, 0.356305, 0.419127, 0.477469", \
-                  "0.0049811, 0.0619843, 0.11512, 0.162992, 0.205659, 0.283163, 0.352013, 0.414849, 0.473308", \
-                  "0.00514047, 0.0621251, 0.115001, 0.162717, 0.205342, 0.282762, 0.351551, 0.414443, 0.472969", \
-                  "0.00801436, 0.0648531, 0.117548, 0.165053, 0.207716, 0.284922, 0.353701, 0.416695, 0.475201");
+          values ("0.0842832, 0.140046, 0.195774, 0.245552, 0.289351, 0.367459, 0.435501, 0.496644, 0.55313", \
+                  "0.0637799, 0.11971, 0.175652, 0.224933, 0.268515, 0.346216, 0.41423, 0.475603, 0.532228", \
+                  "0.0516248, 0.107442, 0.163053, 0.212307, 0.255677, 0.333484, 0.401648, 0.463383, 0.520334", \
+                  "0.0354347, 0.0914549, 0.146544, 0.195505, 0.238719, 0.31661, 0.385183, 0.447402, 0.504957", \
+                  "0.0250712, 0.0812607, 0.135635, 0.184448, 0.227493, 0.305394, 0.374126, 0.436623, 0.494531", \
+                  "0.0177058, 0.0740626, 0.128059, 0.176538, 0.219518, 0.29736, 0.366221, 0.428888, 0.486994", \
+                  "0.00858666, 0.0654268, 0.118795, 0.166904, 0.209697, 0.287399, 0.356274, 0.419101, 0.477443", \
+                  "0.0049446, 0.0619463, 0.115083, 0.162954, 0.20562, 0.283126, 0.35198, 0.414819, 0.473283", \
+                  "0.00510267, 0.0620861, 0.114963, 0.162679, 0.205313, 0.282722, 0.351513, 0.41441, 0.472942", \
+                  "0.00792058, 0.0648125, 0.117507, 0.165013, 0.207678, 0.284887, 0.353661, 0.416659, 0.47517");
         }
       }
       timing () {
@@ -145,29 +145,29 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
         rise_constraint ("constraint_8x10") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5");
           index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.0219376, -0.0419244, -0.055541, -0.0733653, -0.0846645, -0.092257, -0.10065, -0.102938, -0.101124, -0.0964503", \
-                  "-0.0114604, -0.0309735, -0.0438786, -0.0604079, -0.0710619, -0.0782638, -0.0862345, -0.0885569, -0.0868407, -0.0823369", \
-                  "-0.00722543, -0.0261984, -0.0388747, -0.0549964, -0.0653778, -0.0723872, -0.0802027, -0.0823762, -0.080726, -0.0763039", \
-                  "-0.00365722, -0.0222121, -0.0346596, -0.0503631, -0.0604115, -0.0672343, -0.0748889, -0.0770245, -0.075445, -0.0711622", \
-                  "-0.00336849, -0.021497, -0.0338805, -0.0493828, -0.0592772, -0.0659848, -0.0735201, -0.0756614, -0.0741581, -0.0699626", \
-                  "-0.00488788, -0.0227554, -0.0350801, -0.0504611, -0.0602354, -0.0668646, -0.0743265, -0.0764784, -0.0750326, -0.070935", \
-                  "-0.0208281, -0.0380136, -0.0499761, -0.0651308, -0.07471, -0.0811572, -0.0884273, -0.0905667, -0.0892722, -0.0854098", \
-                  "-0.0446447, -0.0615246, -0.0733814, -0.0884081, -0.0978046, -0.10412, -0.111172, -0.113214, -0.111912, -0.108155");
+          values ("-0.0218445, -0.0417761, -0.0553704, -0.0731546, -0.0844025, -0.0919701, -0.10033, -0.102558, -0.100747, -0.0959828", \
+                  "-0.0113196, -0.030793, -0.0436719, -0.0601478, -0.0708252, -0.0779691, -0.085981, -0.0882631, -0.0865424, -0.0820261", \
+                  "-0.00705673, -0.0259934, -0.0386889, -0.0547958, -0.0651523, -0.0721424, -0.0799371, -0.0820989, -0.0804432, -0.0760189", \
+                  "-0.00349448, -0.0220035, -0.034451, -0.050142, -0.0601761, -0.0669881, -0.0746248, -0.0767546, -0.0751496, -0.0708885", \
+                  "-0.00320144, -0.0213123, -0.0336698, -0.0491555, -0.0590389, -0.0657344, -0.0732562, -0.0753819, -0.0738838, -0.0696927", \
+                  "-0.00471478, -0.0225634, -0.0348877, -0.0502385, -0.0599942, -0.0666106, -0.0740619, -0.0762094, -0.0747666, -0.0706656", \
+                  "-0.0206625, -0.0378321, -0.0497901, -0.0649367, -0.074497, -0.0809316, -0.0881744, -0.0902976, -0.0890031, -0.0851357", \
+                  "-0.0444929, -0.061364, -0.0732124, -0.0882268, -0.0976102, -0.103914, -0.110945, -0.112964, -0.111643, -0.10788");
         }
         fall_constraint ("constraint_11x9") {
           index_1 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.0361803, -0.0920487, -0.142446, -0.184026, -0.220058, -0.283322, -0.337365, -0.385712, -0.431207", \
-                  "-0.0265776, -0.0826103, -0.133502, -0.175862, -0.212578, -0.277466, -0.333295, -0.38341, -0.42981", \
-                  "-0.0190758, -0.0748444, -0.125809, -0.168647, -0.206311, -0.273458, -0.331152, -0.383202, -0.431256", \
-                  "-0.00791993, -0.0635777, -0.114604, -0.157908, -0.196297, -0.264567, -0.324146, -0.377995, -0.427832", \
-                  "0.00832185, -0.0477665, -0.0988107, -0.142434, -0.181057, -0.250113, -0.310888, -0.36623, -0.417686", \
-                  "0.0192163, -0.0377043, -0.0888177, -0.132218, -0.170964, -0.240708, -0.302157, -0.358232, -0.410245", \
-                  "0.0271051, -0.0302869, -0.0814797, -0.124833, -0.16356, -0.233429, -0.295224, -0.351742, -0.404257", \
-                  "0.036497, -0.0210354, -0.0720714, -0.115423, -0.154009, -0.224094, -0.286272, -0.343193, -0.396259", \
-                  "0.0402451, -0.0169591, -0.0678223, -0.111134, -0.149761, -0.219836, -0.282168, -0.339288, -0.392653", \
-                  "0.0403083, -0.0164185, -0.0668128, -0.11003, -0.148657, -0.218725, -0.281109, -0.338346, -0.391863", \
-                  "0.0378332, -0.0184085, -0.0683523, -0.11136, -0.149858, -0.219765, -0.28213, -0.339412, -0.393019");
+          values ("-0.0357002, -0.0915774, -0.141859, -0.183393, -0.219372, -0.282444, -0.336362, -0.385182, -0.430422", \
+                  "-0.0261258, -0.0820373, -0.133004, -0.175204, -0.212045, -0.276829, -0.33264, -0.382774, -0.429431", \
+                  "-0.018775, -0.0743136, -0.125122, -0.167947, -0.205522, -0.272614, -0.330252, -0.382322, -0.430417", \
+                  "-0.0073307, -0.0628013, -0.113867, -0.157069, -0.195416, -0.263618, -0.323168, -0.377029, -0.42686", \
+                  "0.00900555, -0.0471092, -0.0980363, -0.141606, -0.180159, -0.249132, -0.309877, -0.365219, -0.416645", \
+                  "0.0198793, -0.0370383, -0.0879553, -0.131373, -0.170033, -0.239674, -0.301152, -0.357137, -0.409201", \
+                  "0.0277181, -0.0296973, -0.0807329, -0.123931, -0.162615, -0.232361, -0.294165, -0.350576, -0.403102", \
+                  "0.0369422, -0.0204915, -0.0713804, -0.11457, -0.153055, -0.222969, -0.285122, -0.341926, -0.394979", \
+                  "0.0405242, -0.0165124, -0.0672046, -0.110378, -0.148838, -0.218681, -0.280908, -0.337961, -0.391278", \
+                  "0.0405141, -0.0160365, -0.0662493, -0.109317, -0.147841, -0.217634, -0.279824, -0.336977, -0.390431", \
+                  "0.0379243, -0.018115, -0.067864, -0.110695, -0.149061, -0.21874, -0.280882, -0.338005, -0.391549");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T184605Z-fda7668682e8 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T232855Z-9e130575f403 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -101,31 +101,31 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
         rise_constraint ("constraint_11x9") {
           index_1 ("0.01, 0.07125, 0.1325, 0.1938, 0.255, 0.3163, 0.3775, 0.4387, 0.5, 1, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.0918302, 0.124107, 0.147829, 0.164973, 0.177966, 0.196467, 0.208379, 0.215741, 0.219867", \
-                  "0.0718488, 0.104618, 0.128376, 0.145483, 0.158523, 0.176786, 0.18835, 0.195439, 0.199296", \
-                  "0.0643271, 0.0967237, 0.119579, 0.136385, 0.148965, 0.166863, 0.177931, 0.184454, 0.187922", \
-                  "0.0639067, 0.0956339, 0.117734, 0.13445, 0.146614, 0.163955, 0.174496, 0.180553, 0.183761", \
-                  "0.0660868, 0.0972057, 0.11927, 0.135219, 0.147053, 0.164135, 0.174442, 0.180486, 0.18324", \
-                  "0.0702568, 0.101043, 0.122748, 0.138518, 0.150571, 0.167089, 0.177248, 0.182862, 0.185438", \
-                  "0.0750285, 0.105606, 0.126886, 0.142716, 0.154523, 0.170992, 0.18095, 0.186338, 0.188871", \
-                  "0.0805225, 0.110754, 0.132085, 0.147817, 0.159485, 0.175923, 0.185659, 0.190709, 0.193204", \
-                  "0.0863496, 0.116743, 0.137608, 0.15279, 0.164571, 0.180956, 0.190443, 0.195787, 0.198224", \
-                  "0.144316, 0.173382, 0.193655, 0.208504, 0.220396, 0.236329, 0.245735, 0.250931, 0.253047", \
-                  "0.207869, 0.236666, 0.256911, 0.271761, 0.282943, 0.299237, 0.308613, 0.313701, 0.315806");
+          values ("0.0916, 0.123816, 0.147493, 0.16468, 0.177694, 0.196305, 0.208191, 0.21561, 0.219704", \
+                  "0.0717842, 0.104554, 0.128324, 0.145421, 0.158442, 0.176706, 0.188273, 0.195354, 0.199189", \
+                  "0.0643083, 0.0967015, 0.119564, 0.136377, 0.148935, 0.166839, 0.177914, 0.184438, 0.187886", \
+                  "0.0638974, 0.0956457, 0.117723, 0.134446, 0.146622, 0.163941, 0.174491, 0.180548, 0.183788", \
+                  "0.0660833, 0.0972006, 0.119264, 0.135221, 0.147037, 0.164126, 0.174448, 0.180491, 0.183226", \
+                  "0.0703055, 0.101058, 0.122746, 0.138537, 0.150552, 0.167084, 0.177227, 0.182839, 0.185435", \
+                  "0.0750641, 0.10562, 0.126884, 0.14273, 0.154536, 0.170989, 0.180964, 0.186345, 0.188867", \
+                  "0.0805083, 0.110747, 0.132061, 0.147802, 0.159478, 0.175911, 0.185639, 0.19069, 0.193201", \
+                  "0.0863398, 0.116732, 0.137597, 0.152776, 0.164565, 0.180956, 0.190426, 0.195767, 0.198223", \
+                  "0.144297, 0.173362, 0.193637, 0.208486, 0.220374, 0.236329, 0.245712, 0.250909, 0.253047", \
+                  "0.207868, 0.236662, 0.256906, 0.271755, 0.282937, 0.299232, 0.308608, 0.31367, 0.315801");
         }
         fall_constraint ("constraint_10x9") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.115415, 0.158525, 0.198302, 0.233726, 0.265937, 0.325497, 0.379992, 0.430191, 0.477291", \
-                  "0.100952, 0.144, 0.183834, 0.219209, 0.251373, 0.310439, 0.363225, 0.411981, 0.457893", \
-                  "0.0910034, 0.133769, 0.17372, 0.209344, 0.241801, 0.301038, 0.354187, 0.403053, 0.448902", \
-                  "0.0773712, 0.120075, 0.16022, 0.195953, 0.228695, 0.288424, 0.341786, 0.391045, 0.43721", \
-                  "0.0682359, 0.11123, 0.151063, 0.187354, 0.220193, 0.280027, 0.33386, 0.383252, 0.42944", \
-                  "0.0616628, 0.105133, 0.144907, 0.181293, 0.214151, 0.274545, 0.328461, 0.377957, 0.424268", \
-                  "0.0538074, 0.0982401, 0.138353, 0.175192, 0.208097, 0.268622, 0.322624, 0.372168, 0.418488", \
-                  "0.0509969, 0.0959366, 0.136525, 0.173475, 0.206781, 0.267418, 0.321488, 0.371046, 0.417343", \
-                  "0.0514097, 0.097109, 0.138385, 0.174886, 0.207896, 0.268865, 0.323203, 0.372983, 0.419468", \
-                  "0.0551883, 0.100684, 0.142102, 0.178889, 0.212163, 0.272745, 0.326645, 0.376347, 0.42309");
+          values ("0.115557, 0.158684, 0.198453, 0.233842, 0.266044, 0.325497, 0.379992, 0.430191, 0.477291", \
+                  "0.101139, 0.14409, 0.183939, 0.219313, 0.25155, 0.310551, 0.363345, 0.412096, 0.457973", \
+                  "0.0912119, 0.133963, 0.17389, 0.2095, 0.241955, 0.301144, 0.354293, 0.403156, 0.448993", \
+                  "0.0776089, 0.120431, 0.160444, 0.196126, 0.228869, 0.288589, 0.341927, 0.391168, 0.437321", \
+                  "0.0684971, 0.1116, 0.151323, 0.187577, 0.22041, 0.280253, 0.334016, 0.3834, 0.429578", \
+                  "0.0619396, 0.105412, 0.145173, 0.181675, 0.214437, 0.274736, 0.328642, 0.378126, 0.424428", \
+                  "0.0541256, 0.0985408, 0.138654, 0.175442, 0.20834, 0.26885, 0.322841, 0.372374, 0.418684", \
+                  "0.0512212, 0.0962262, 0.136825, 0.173727, 0.207003, 0.267651, 0.321714, 0.371262, 0.41755", \
+                  "0.0517698, 0.0973458, 0.138617, 0.175166, 0.208067, 0.269045, 0.323385, 0.373158, 0.419637", \
+                  "0.0553695, 0.100844, 0.142287, 0.179072, 0.212358, 0.272967, 0.32689, 0.376472, 0.42321");
         }
       }
       timing () {
@@ -135,28 +135,28 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
         rise_constraint ("constraint_9x9") {
           index_1 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.0390095, -0.0714095, -0.0941095, -0.109809, -0.121509, -0.137309, -0.146409, -0.151209, -0.153009", \
+          values ("-0.0389095, -0.0713095, -0.0940095, -0.109809, -0.121409, -0.137209, -0.146409, -0.151209, -0.152909", \
                   "-0.0320099, -0.0640099, -0.0857099, -0.10091, -0.11231, -0.12771, -0.13661, -0.14121, -0.14291", \
                   "-0.0298099, -0.0604099, -0.0810099, -0.0957099, -0.10661, -0.12151, -0.13011, -0.13451, -0.13601", \
                   "-0.0287099, -0.0577099, -0.0766099, -0.0904099, -0.10071, -0.11481, -0.12281, -0.12671, -0.12791", \
                   "-0.0304099, -0.0580099, -0.0750099, -0.0874099, -0.0969099, -0.10991, -0.11731, -0.12081, -0.12151", \
                   "-0.0342099, -0.0611099, -0.0771099, -0.0888099, -0.0976099, -0.10991, -0.11681, -0.12001, -0.12051", \
                   "-0.0392099, -0.0656099, -0.0812099, -0.0922099, -0.10061, -0.11221, -0.11881, -0.12181, -0.12211", \
-                  "-0.0665099, -0.0918099, -0.10671, -0.11661, -0.12371, -0.13351, -0.13881, -0.14121, -0.14111", \
+                  "-0.06651, -0.0918099, -0.10671, -0.11661, -0.12371, -0.13351, -0.13881, -0.14121, -0.14111", \
                   "-0.09931, -0.12371, -0.13861, -0.14821, -0.15491, -0.16351, -0.16801, -0.16981, -0.16951");
         }
         fall_constraint ("constraint_9x9") {
           index_1 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.104709, -0.147825, -0.187105, -0.221519, -0.252766, -0.309678, -0.360127, -0.406277, -0.449601", \
-                  "-0.0768224, -0.119921, -0.159919, -0.197508, -0.230784, -0.289466, -0.341755, -0.389676, -0.434601", \
-                  "-0.0590324, -0.102132, -0.14263, -0.180324, -0.21402, -0.276008, -0.330335, -0.379036, -0.424628", \
-                  "-0.0476344, -0.0912339, -0.131733, -0.169429, -0.203425, -0.265417, -0.321007, -0.371334, -0.417227", \
-                  "-0.0398348, -0.0838348, -0.124833, -0.162331, -0.196228, -0.25852, -0.314112, -0.365104, -0.411956", \
-                  "-0.030834, -0.0758341, -0.117133, -0.154631, -0.188528, -0.250623, -0.306317, -0.357409, -0.405202", \
-                  "-0.0276317, -0.0734318, -0.115031, -0.152529, -0.186326, -0.248422, -0.304016, -0.355209, -0.403002", \
-                  "-0.0283292, -0.0746292, -0.116628, -0.154026, -0.187724, -0.249719, -0.305314, -0.356407, -0.404211", \
-                  "-0.0321256, -0.0785261, -0.120624, -0.157922, -0.19162, -0.253515, -0.30901, -0.360202, -0.40737");
+          values ("-0.104923, -0.147945, -0.187245, -0.221606, -0.252843, -0.309721, -0.360146, -0.406259, -0.449534", \
+                  "-0.0769228, -0.119921, -0.15992, -0.197508, -0.23089, -0.289512, -0.341803, -0.389689, -0.434599", \
+                  "-0.0590325, -0.102132, -0.142631, -0.180325, -0.21412, -0.275909, -0.330413, -0.379085, -0.424653", \
+                  "-0.0476347, -0.0912343, -0.131733, -0.16943, -0.203426, -0.265418, -0.321008, -0.371419, -0.417287", \
+                  "-0.0398351, -0.0838351, -0.124834, -0.162331, -0.196228, -0.258521, -0.314113, -0.365104, -0.412028", \
+                  "-0.0308343, -0.0759342, -0.117133, -0.154631, -0.188529, -0.250623, -0.306317, -0.35741, -0.405202", \
+                  "-0.0276321, -0.073432, -0.115031, -0.152529, -0.186427, -0.248422, -0.304016, -0.355209, -0.403003", \
+                  "-0.0283295, -0.0746294, -0.116628, -0.154026, -0.187724, -0.249719, -0.305314, -0.356407, -0.404292", \
+                  "-0.0321259, -0.0785263, -0.120625, -0.157922, -0.191621, -0.253516, -0.30901, -0.360203, -0.407439");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T184605Z-fda7668682e8 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T232855Z-9e130575f403 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -106,31 +106,31 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
         rise_constraint ("constraint_11x9") {
           index_1 ("0.01, 0.07125, 0.1325, 0.1938, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.076489, 0.116744, 0.147948, 0.171375, 0.190197, 0.219431, 0.240381, 0.255873, 0.267366", \
-                  "0.0528995, 0.0934661, 0.124629, 0.147991, 0.166701, 0.19556, 0.216291, 0.231465, 0.242732", \
-                  "0.0366167, 0.0774006, 0.107264, 0.129593, 0.147585, 0.175448, 0.195477, 0.210242, 0.221096", \
-                  "0.0260796, 0.0667174, 0.0957771, 0.117326, 0.134618, 0.161483, 0.180756, 0.194947, 0.205349", \
-                  "0.0187293, 0.059138, 0.0877503, 0.108805, 0.125605, 0.151648, 0.170295, 0.18396, 0.193912", \
-                  "0.00870932, 0.0486686, 0.0767929, 0.0973355, 0.113602, 0.13863, 0.156417, 0.169301, 0.178549", \
-                  "0.00218885, 0.0416534, 0.069532, 0.0898149, 0.105783, 0.130244, 0.147555, 0.16, 0.168833", \
-                  "-0.00535311, 0.0333003, 0.0607628, 0.0808875, 0.0965011, 0.120252, 0.136963, 0.148901, 0.157304", \
-                  "-0.00796299, 0.0300575, 0.0571998, 0.0772522, 0.0927181, 0.11605, 0.132397, 0.14403, 0.152187", \
-                  "-0.00732058, 0.0301508, 0.0570298, 0.077039, 0.0924436, 0.115521, 0.131563, 0.142971, 0.150942", \
-                  "-0.00437104, 0.0326508, 0.0592825, 0.0792759, 0.0946537, 0.11753, 0.133394, 0.144619, 0.152446");
+          values ("0.0764538, 0.116787, 0.148013, 0.17145, 0.190278, 0.219509, 0.24049, 0.255981, 0.267517", \
+                  "0.0528374, 0.0934285, 0.124621, 0.147993, 0.166702, 0.195576, 0.216323, 0.231511, 0.242785", \
+                  "0.0366013, 0.0773899, 0.10726, 0.129595, 0.147594, 0.175472, 0.195543, 0.210282, 0.221149", \
+                  "0.0260685, 0.0667148, 0.095771, 0.117323, 0.134623, 0.161493, 0.180779, 0.194978, 0.205379", \
+                  "0.0187203, 0.0591281, 0.0877433, 0.108801, 0.125603, 0.151654, 0.170311, 0.183983, 0.193932", \
+                  "0.00871511, 0.0486567, 0.0767852, 0.0973294, 0.113601, 0.138629, 0.156426, 0.169313, 0.178564", \
+                  "0.00218288, 0.0416458, 0.0695247, 0.0898069, 0.105777, 0.130243, 0.147556, 0.160005, 0.168844", \
+                  "-0.00535606, 0.0332963, 0.0607595, 0.0808838, 0.0964977, 0.12025, 0.136961, 0.148903, 0.157312", \
+                  "-0.00796671, 0.0300514, 0.0571946, 0.0772461, 0.0927109, 0.116042, 0.132391, 0.144026, 0.152187", \
+                  "-0.00732379, 0.0301478, 0.0570272, 0.077036, 0.0924401, 0.115518, 0.131559, 0.142968, 0.15094", \
+                  "-0.00436936, 0.0326519, 0.0592833, 0.0792777, 0.0946548, 0.117532, 0.133396, 0.14462, 0.152449");
         }
         fall_constraint ("constraint_10x8") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.112529, 0.224675, 0.281003, 0.334196, 0.431712, 0.517741, 0.595896, 0.66801", \
-                  "0.0916189, 0.204015, 0.260276, 0.312942, 0.409544, 0.494911, 0.572641, 0.644585", \
-                  "0.0741919, 0.186199, 0.242058, 0.294272, 0.390418, 0.475345, 0.552658, 0.624359", \
-                  "0.0465397, 0.157691, 0.212628, 0.264196, 0.359643, 0.444188, 0.521408, 0.593052", \
-                  "0.0261612, 0.136925, 0.191267, 0.242326, 0.337127, 0.421383, 0.498442, 0.570084", \
-                  "0.00964296, 0.120398, 0.174174, 0.224818, 0.319222, 0.403187, 0.480037, 0.551569", \
-                  "-0.0161848, 0.0950874, 0.148058, 0.19805, 0.291653, 0.375115, 0.451722, 0.523103", \
-                  "-0.0346507, 0.0769958, 0.129473, 0.179068, 0.271996, 0.355049, 0.431322, 0.502501", \
-                  "-0.0479624, 0.0637028, 0.115827, 0.165064, 0.257606, 0.340245, 0.416277, 0.487248", \
-                  "-0.057442, 0.0539666, 0.105787, 0.154814, 0.246952, 0.329348, 0.405084, 0.475896");
+          values ("0.112584, 0.224724, 0.281052, 0.334244, 0.431765, 0.517803, 0.595949, 0.668066", \
+                  "0.09163, 0.204014, 0.260272, 0.312939, 0.409543, 0.494907, 0.572638, 0.644583", \
+                  "0.0741894, 0.186198, 0.242055, 0.29427, 0.390416, 0.475342, 0.552655, 0.624357", \
+                  "0.0465397, 0.157691, 0.212626, 0.264195, 0.359643, 0.444186, 0.521406, 0.593052", \
+                  "0.0261973, 0.136925, 0.191267, 0.242324, 0.337127, 0.421381, 0.498439, 0.570083", \
+                  "0.0096413, 0.120396, 0.174175, 0.224816, 0.319221, 0.403185, 0.480034, 0.551569", \
+                  "-0.0161846, 0.0950875, 0.148058, 0.19805, 0.291653, 0.375116, 0.451723, 0.523103", \
+                  "-0.0346522, 0.0769943, 0.129471, 0.179066, 0.271995, 0.355047, 0.43132, 0.5025", \
+                  "-0.0479638, 0.0637014, 0.115826, 0.165062, 0.257604, 0.340243, 0.416275, 0.487248", \
+                  "-0.0574406, 0.0539681, 0.105788, 0.154816, 0.246953, 0.329349, 0.405087, 0.475897");
         }
       }
       timing () {
@@ -140,30 +140,30 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
         rise_constraint ("constraint_10x9") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.0372167, -0.0773403, -0.104239, -0.123714, -0.13862, -0.160266, -0.17428, -0.183218, -0.188383", \
-                  "-0.0197816, -0.0602354, -0.0862937, -0.105001, -0.119483, -0.140615, -0.154408, -0.16318, -0.16832", \
-                  "-0.00836279, -0.0484525, -0.0741752, -0.0924652, -0.106573, -0.127228, -0.14073, -0.14938, -0.154443", \
-                  "0.0058175, -0.0335959, -0.0592148, -0.0772302, -0.0910493, -0.111238, -0.124462, -0.132962, -0.137971", \
-                  "0.0146788, -0.0240711, -0.049681, -0.067618, -0.0813365, -0.101323, -0.114407, -0.122841, -0.127837", \
-                  "0.0206613, -0.0175997, -0.043205, -0.0611435, -0.0748112, -0.0946988, -0.107708, -0.116111, -0.121113", \
-                  "0.0273523, -0.0100715, -0.0356471, -0.0536472, -0.0673123, -0.0871139, -0.100036, -0.108411, -0.113432", \
-                  "0.0293818, -0.0074067, -0.0329167, -0.0510215, -0.0647424, -0.0845339, -0.0974269, -0.105784, -0.110828", \
-                  "0.0283238, -0.00802574, -0.0334002, -0.051605, -0.0653928, -0.085228, -0.0981144, -0.106466, -0.111518", \
-                  "0.0249805, -0.011044, -0.0362106, -0.0544973, -0.0683568, -0.0882749, -0.101174, -0.109524, -0.114584");
+          values ("-0.0372324, -0.0773291, -0.104227, -0.123703, -0.138606, -0.16025, -0.174262, -0.183196, -0.188357", \
+                  "-0.0197903, -0.0602315, -0.0862892, -0.104998, -0.11948, -0.140612, -0.15439, -0.163177, -0.168317", \
+                  "-0.00835835, -0.0484471, -0.0741716, -0.0924623, -0.10657, -0.127224, -0.140728, -0.149378, -0.15444", \
+                  "0.00581915, -0.0335937, -0.0592122, -0.0772284, -0.0910472, -0.111237, -0.124461, -0.132961, -0.13797", \
+                  "0.0146802, -0.0240692, -0.0496783, -0.0676156, -0.0813351, -0.101322, -0.114405, -0.122839, -0.127836", \
+                  "0.0206609, -0.0175999, -0.0432037, -0.0611418, -0.0748096, -0.0946974, -0.107707, -0.116111, -0.121112", \
+                  "0.0273526, -0.0100713, -0.0356468, -0.0536468, -0.0673119, -0.0871134, -0.100036, -0.108411, -0.113432", \
+                  "0.0293821, -0.00740651, -0.0329164, -0.0510212, -0.064742, -0.0845336, -0.0974266, -0.105784, -0.110827", \
+                  "0.0283241, -0.00802548, -0.0334, -0.0516057, -0.0653926, -0.0852278, -0.0981141, -0.106466, -0.111517", \
+                  "0.0249791, -0.0110448, -0.0362114, -0.0544981, -0.0683576, -0.0882757, -0.101175, -0.109525, -0.114585");
         }
         fall_constraint ("constraint_10x9") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.0266847, -0.0806837, -0.13424, -0.181882, -0.224163, -0.298319, -0.360826, -0.41509, -0.464054", \
-                  "-0.00786838, -0.0604903, -0.11408, -0.162246, -0.204945, -0.280421, -0.34477, -0.401067, -0.451455", \
-                  "0.0100369, -0.0430841, -0.0961743, -0.144593, -0.187917, -0.265113, -0.331777, -0.391199, -0.444891", \
-                  "0.0388593, -0.0159214, -0.0688832, -0.117506, -0.160992, -0.239401, -0.308128, -0.370212, -0.42728", \
-                  "0.0600438, 0.00434444, -0.048774, -0.0974581, -0.141085, -0.220037, -0.289668, -0.352745, -0.410988", \
-                  "0.0766775, 0.0206844, -0.0326412, -0.0813866, -0.125081, -0.204245, -0.274288, -0.337945, -0.396845", \
-                  "0.10131, 0.0455672, -0.00795383, -0.0567867, -0.10062, -0.180078, -0.250545, -0.314788, -0.374425", \
-                  "0.118248, 0.063134, 0.00969496, -0.0390124, -0.0829158, -0.16255, -0.233211, -0.297727, -0.357695", \
-                  "0.130176, 0.0756382, 0.0224834, -0.0259985, -0.0698806, -0.149537, -0.220339, -0.285055, -0.345232", \
-                  "0.138426, 0.0844784, 0.0316561, -0.0165324, -0.0603059, -0.139854, -0.210662, -0.27548, -0.335799");
+          values ("-0.026658, -0.0806088, -0.134162, -0.181756, -0.224081, -0.298128, -0.360563, -0.414606, -0.463575", \
+                  "-0.00782867, -0.060406, -0.113971, -0.162117, -0.204789, -0.280202, -0.344448, -0.400637, -0.450934", \
+                  "0.0101011, -0.0430003, -0.0960893, -0.144474, -0.187777, -0.264925, -0.331529, -0.390883, -0.444502", \
+                  "0.0389302, -0.015851, -0.0688087, -0.117418, -0.160896, -0.239287, -0.307964, -0.370014, -0.427053", \
+                  "0.0601241, 0.00442089, -0.0486969, -0.0973738, -0.14099, -0.21992, -0.289531, -0.352583, -0.410792", \
+                  "0.0767543, 0.0207612, -0.0325644, -0.0813068, -0.124972, -0.204138, -0.274174, -0.337813, -0.396688", \
+                  "0.1014, 0.0456534, -0.00786513, -0.0566939, -0.100527, -0.179975, -0.250429, -0.314658, -0.374275", \
+                  "0.118334, 0.0632192, 0.00978319, -0.0389223, -0.0828267, -0.162456, -0.233106, -0.297613, -0.357565", \
+                  "0.130273, 0.0757325, 0.0225767, -0.025899, -0.0697802, -0.149445, -0.220227, -0.284923, -0.345132", \
+                  "0.138527, 0.0845777, 0.0317559, -0.0164278, -0.0601977, -0.139727, -0.210545, -0.275383, -0.33567");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T184605Z-fda7668682e8 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T232855Z-9e130575f403 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -101,31 +101,31 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
         rise_constraint ("constraint_11x9") {
           index_1 ("0.01, 0.07125, 0.1325, 0.1938, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.144862, 0.18002, 0.209728, 0.232739, 0.251746, 0.280964, 0.302187, 0.318104, 0.330184", \
-                  "0.122323, 0.15748, 0.187264, 0.210174, 0.228977, 0.258091, 0.279254, 0.295014, 0.307047", \
-                  "0.108011, 0.143575, 0.173597, 0.196746, 0.215621, 0.244593, 0.265513, 0.280952, 0.292695", \
-                  "0.100395, 0.136144, 0.165913, 0.188799, 0.207506, 0.236219, 0.256918, 0.272265, 0.283718", \
-                  "0.0971054, 0.132758, 0.162154, 0.184979, 0.203325, 0.231697, 0.252084, 0.267148, 0.278435", \
-                  "0.098238, 0.133717, 0.162631, 0.18511, 0.203146, 0.231041, 0.250998, 0.265659, 0.276461", \
-                  "0.104333, 0.139631, 0.168141, 0.190396, 0.208249, 0.235932, 0.255669, 0.270188, 0.280819", \
-                  "0.123979, 0.158902, 0.186845, 0.208647, 0.226408, 0.253503, 0.272948, 0.287127, 0.297484", \
-                  "0.149018, 0.18366, 0.211075, 0.232664, 0.25019, 0.277136, 0.296463, 0.310489, 0.32069", \
-                  "0.175992, 0.21039, 0.237788, 0.259498, 0.276461, 0.303296, 0.32242, 0.336333, 0.346378", \
-                  "0.204948, 0.23922, 0.266485, 0.287555, 0.305135, 0.331673, 0.350665, 0.364475, 0.374508");
+          values ("0.144802, 0.179915, 0.209652, 0.232668, 0.251662, 0.280898, 0.302141, 0.318071, 0.330145", \
+                  "0.1222, 0.157408, 0.187143, 0.210065, 0.228878, 0.257981, 0.279096, 0.294912, 0.306986", \
+                  "0.107994, 0.14359, 0.173564, 0.196716, 0.215556, 0.244529, 0.26536, 0.280921, 0.292654", \
+                  "0.100389, 0.136118, 0.165906, 0.188778, 0.207487, 0.236209, 0.256897, 0.272244, 0.283706", \
+                  "0.0971027, 0.13277, 0.162151, 0.184983, 0.203335, 0.231692, 0.252089, 0.267153, 0.278412", \
+                  "0.0982269, 0.133727, 0.162631, 0.18512, 0.203135, 0.231041, 0.251011, 0.265672, 0.276461", \
+                  "0.104326, 0.139623, 0.168133, 0.190379, 0.208241, 0.235934, 0.255663, 0.270176, 0.280821", \
+                  "0.123999, 0.158902, 0.186844, 0.208647, 0.226395, 0.253502, 0.272962, 0.287142, 0.297484", \
+                  "0.149026, 0.183646, 0.211061, 0.232648, 0.250171, 0.277138, 0.296452, 0.310469, 0.320692", \
+                  "0.175994, 0.21041, 0.237808, 0.259517, 0.276482, 0.303321, 0.322445, 0.336341, 0.346377", \
+                  "0.204941, 0.239213, 0.266478, 0.287548, 0.305128, 0.331665, 0.350657, 0.364447, 0.374505");
         }
         fall_constraint ("constraint_10x8") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.171187, 0.215455, 0.256114, 0.33236, 0.399856, 0.46058, 0.516532, 0.568919", \
-                  "0.153762, 0.197985, 0.238636, 0.314904, 0.382391, 0.443191, 0.499093, 0.551482", \
-                  "0.140056, 0.184257, 0.224791, 0.301141, 0.369086, 0.429932, 0.485983, 0.538627", \
-                  "0.12233, 0.165881, 0.206204, 0.282753, 0.350804, 0.41202, 0.468334, 0.52104", \
-                  "0.10922, 0.152961, 0.193402, 0.270015, 0.338061, 0.399307, 0.455732, 0.508549", \
-                  "0.0988869, 0.142875, 0.183457, 0.260437, 0.328698, 0.39012, 0.446614, 0.499436", \
-                  "0.0844479, 0.128955, 0.169325, 0.246871, 0.315518, 0.377141, 0.433802, 0.486968", \
-                  "0.0749683, 0.120271, 0.160979, 0.238738, 0.307582, 0.369536, 0.426494, 0.479716", \
-                  "0.069998, 0.11529, 0.15629, 0.234179, 0.303344, 0.365321, 0.422109, 0.475587", \
-                  "0.067413, 0.113105, 0.154383, 0.232136, 0.301554, 0.363506, 0.420566, 0.474211");
+          values ("0.171399, 0.215673, 0.256307, 0.33252, 0.400004, 0.460706, 0.516639, 0.569017", \
+                  "0.15406, 0.198259, 0.238897, 0.315068, 0.382569, 0.443335, 0.499278, 0.551578", \
+                  "0.140334, 0.184496, 0.225092, 0.301381, 0.369259, 0.43009, 0.486108, 0.538742", \
+                  "0.122654, 0.166226, 0.206424, 0.282992, 0.351008, 0.412204, 0.468552, 0.521194", \
+                  "0.10955, 0.153398, 0.193725, 0.27029, 0.338296, 0.399522, 0.455931, 0.508731", \
+                  "0.0992039, 0.143194, 0.183814, 0.260746, 0.328954, 0.390357, 0.446832, 0.499637", \
+                  "0.0848309, 0.129307, 0.169705, 0.24724, 0.315843, 0.377442, 0.434082, 0.487167", \
+                  "0.0753054, 0.12061, 0.161352, 0.239108, 0.307906, 0.369836, 0.426772, 0.479977", \
+                  "0.070345, 0.115718, 0.156504, 0.234533, 0.303706, 0.3656, 0.422442, 0.475808", \
+                  "0.0677916, 0.113428, 0.15471, 0.232466, 0.3019, 0.363871, 0.420805, 0.474434");
         }
       }
       timing () {
@@ -137,12 +137,12 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
           index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           values ("-0.0569094, -0.0924094, -0.121509, -0.143909, -0.161609, -0.188509, -0.207209, -0.220709, -0.230309", \
                   "-0.0470099, -0.0830099, -0.11211, -0.13411, -0.15161, -0.17821, -0.19691, -0.21021, -0.21981", \
-                  "-0.0408099, -0.0767099, -0.10501, -0.12641, -0.14351, -0.16961, -0.18801, -0.20121, -0.21061", \
-                  "-0.0338099, -0.0694099, -0.0961099, -0.11651, -0.13281, -0.15791, -0.17571, -0.18841, -0.19751", \
+                  "-0.0408099, -0.0767099, -0.10491, -0.12641, -0.14351, -0.16961, -0.18801, -0.20121, -0.21061", \
+                  "-0.0338099, -0.0694099, -0.0961099, -0.11641, -0.13281, -0.15791, -0.17561, -0.18841, -0.19751", \
                   "-0.02771, -0.06221, -0.08751, -0.10661, -0.12201, -0.14581, -0.16271, -0.17471, -0.18331", \
                   "-0.02551, -0.05931, -0.08391, -0.10221, -0.11701, -0.13991, -0.15611, -0.16781, -0.17611", \
                   "-0.02541, -0.05851, -0.08271, -0.10061, -0.11501, -0.13711, -0.15291, -0.16421, -0.17221", \
-                  "-0.02901, -0.06121, -0.08491, -0.10231, -0.11611, -0.13721, -0.15211, -0.16291, -0.17051", \
+                  "-0.02911, -0.06121, -0.08491, -0.10231, -0.11611, -0.13721, -0.15211, -0.16291, -0.17051", \
                   "-0.03601, -0.06741, -0.09081, -0.10801, -0.12151, -0.14191, -0.15631, -0.16661, -0.17381", \
                   "-0.04511, -0.07591, -0.09901, -0.11611, -0.12951, -0.14951, -0.16341, -0.17341, -0.18031", \
                   "-0.05581, -0.08601, -0.10891, -0.12601, -0.13931, -0.15901, -0.17261, -0.18231, -0.18901");
@@ -150,15 +150,15 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
         fall_constraint ("constraint_9x8") {
           index_1 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.144121, -0.188422, -0.229221, -0.307115, -0.377302, -0.436694, -0.490777, -0.541191", \
+          values ("-0.144222, -0.188322, -0.229121, -0.307114, -0.377302, -0.436679, -0.490722, -0.541085", \
                   "-0.101133, -0.145233, -0.186133, -0.264231, -0.334527, -0.397723, -0.455818, -0.510311", \
-                  "-0.0750373, -0.118637, -0.159137, -0.237036, -0.307335, -0.370533, -0.428831, -0.483429", \
-                  "-0.0564389, -0.100239, -0.140839, -0.218739, -0.288938, -0.352037, -0.410136, -0.464634", \
-                  "-0.0423403, -0.0864399, -0.12704, -0.20504, -0.27524, -0.338339, -0.396438, -0.450737", \
-                  "-0.021841, -0.066741, -0.107641, -0.185641, -0.255641, -0.318741, -0.37684, -0.431139", \
-                  "-0.0087413, -0.0544414, -0.0955414, -0.173441, -0.243341, -0.306241, -0.36424, -0.41854", \
-                  "-0.000741199, -0.0470411, -0.0882412, -0.166041, -0.235741, -0.298541, -0.35644, -0.41064", \
-                  "0.00355942, -0.0431406, -0.0843406, -0.162041, -0.231541, -0.29424, -0.35194, -0.40614");
+                  "-0.0750374, -0.118637, -0.159137, -0.237037, -0.307335, -0.370533, -0.428831, -0.483429", \
+                  "-0.0565391, -0.100239, -0.140839, -0.218739, -0.288938, -0.352037, -0.410136, -0.464634", \
+                  "-0.0423402, -0.0864399, -0.12704, -0.20504, -0.275239, -0.338338, -0.396438, -0.450737", \
+                  "-0.0218411, -0.0668409, -0.107641, -0.185641, -0.255641, -0.318741, -0.37684, -0.431139", \
+                  "-0.00874132, -0.0545414, -0.0955413, -0.173441, -0.243341, -0.306241, -0.36424, -0.41864", \
+                  "-0.000741148, -0.0470411, -0.0882412, -0.166041, -0.235741, -0.298541, -0.35644, -0.41064", \
+                  "0.00355944, -0.0431406, -0.0843406, -0.162041, -0.231541, -0.29424, -0.35194, -0.40614");
         }
       }
     }

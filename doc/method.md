@@ -275,8 +275,8 @@ most 2 in one round. An axis stops at 12 points, and a table at that cap stays a
 every missing interval in one round gives the grid that splitting the worst interval round by
 round would reach, because the error inside one interval of an edge row does not depend on points
 added in another. The kit's constraint index holds only the three values that every table starts
-from, so every point added at tt is a midpoint. A deck's title names its row, so a row inserted
-into a table renumbers the later rows and their decks miss the cache.
+from, so every point added at tt is a midpoint. Points are cached one by one under keys that name
+no row, so a round reruns only the points that it adds (tests/test_point_cache.py).
 
 ## Fine sweep
 
@@ -462,6 +462,29 @@ below). One round of `refine` added 0.1938 ns to its clock axis, and the run abo
 four cells are still on the kit's 3x3 grids, so they are left out of both tt libraries and stand in
 signoff/pending with the misses of the table above.
 
+With the point-timed search (runs 20261220T232855Z-9e130575f403, whose dfrtp_1 and dlclkp_1 points
+came from the cache of runs 20261220T231342Z-a7b6af48a9fb), the worst point of each cell:
+
+| cell | config | unseen points | worst (ps) | table | at (ns) |
+| --- | --- | --- | --- | --- | --- |
+| dfrtp_1 | tt-nominal-plain | 142 | -1.70 | D setup_rising rise | 0.1938, 1.5 |
+| dlclkp_1 | tt-nominal-plain | 138 | -1.81 | GATE setup_rising rise | 0.75, 1.5 |
+| dfrtp_1 | tt-nominal | 140 | +1.90 | D setup_rising fall | 0.01, 0.625 |
+| dlclkp_1 | tt-nominal | 138 | -1.50 | GATE hold_rising rise | 1.5, 0.07125 |
+| dfxtp_4 | tt-nominal-plain | 36 | -20.51 | D setup_rising rise | 0.255, 1.5 |
+| sdfxtp_2 | tt-nominal-plain | 108 | -21.15 | D setup_rising rise | 0.255, 1.5 |
+| edfxtp_1 | tt-nominal-plain | 72 | -25.30 | DE hold_rising rise | 0.01, 1 |
+| dlxtp_1 | tt-nominal-plain | 36 | -19.25 | D setup_falling rise | 0.255, 0.01 |
+| dfxtp_4 | tt-nominal | 36 | -24.69 | D setup_rising rise | 0.255, 1.5 |
+| sdfxtp_2 | tt-nominal | 108 | -27.22 | SCE setup_rising fall | 0.255, 0.01 |
+| edfxtp_1 | tt-nominal | 72 | -26.34 | DE hold_rising fall | 1.5, 1 |
+| dlxtp_1 | tt-nominal | 36 | -20.93 | D setup_falling rise | 0.255, 0.01 |
+
+The four cells on the kit's 3x3 grids ran with the settling rule but were not in the runs that the
+multiple comes from. Their largest settling over the relaxed delay in any judged step was 2.75
+(sdfxtp_2 SCE hold fall at tt-nominal), below the 7.27 of those runs, and no step of theirs reran
+with the long window.
+
 signoff on the committed libraries of dfrtp_1 and dlclkp_1 (runs 20261220T184605Z-fda7668682e8, in
 the CI run of commit 39325e2 from a fresh clone) passes 39 of 39 arcs items at each config and both
 faults. The median error of delays and slews against the kit's tt tables is 19.4 % for
@@ -554,6 +577,104 @@ point (tt-nominal-plain), CLK to GCLK is 133.430, 133.523 and 133.657 ps with GA
 kept as a run. The old search ran its relaxed transient at the deck's widest ramp, about 3 ns
 ahead at a slow data edge, and the new one at the table's fastest data edge, 0.4 ns plus both
 ramps ahead, as the plan gives the relaxed end.
+
+### Point-timed transients
+
+Each transient now places its own clock edge 1 ns after the initialising cycle plus its own lead,
+ends a settling window after its ramps, and a table runs as a few units of whole rows. Runs of
+dfrtp_1 and dlclkp_1 at both tt configs from empty caches, four jobs a config with the two side by
+side on 8 cores:
+
+| run | commit | window |
+| --- | --- | --- |
+| 20261220T184605Z-fda7668682e8 | fda7668 | lattice search, a deck a row, 4 ns (before) |
+| 20261220T224346Z-07c50c525b41 | 07c50c5 | point-timed, 4 ns |
+| 20261220T231342Z-a7b6af48a9fb | a7b6af4 | point-timed, 11 relaxed delays up to 4 ns (after) |
+
+| config | cell | run | transients a point | CPU a transient | model loading | CPU a table, range | CPU for 130 points |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt-nominal-plain | dfrtp_1 | before | 9.37 | 0.77 s | 21 % | 729 to 1064 s | 932 s |
+| tt-nominal-plain | dlclkp_1 | before | 9.27 | 0.55 s | 31 % | 533 to 763 s | 661 s |
+| tt-nominal | dfrtp_1 | before | 9.70 | 0.82 s | 20 % | 781 to 1163 s | 1039 s |
+| tt-nominal | dlclkp_1 | before | 9.37 | 0.60 s | 30 % | 574 to 814 s | 733 s |
+| tt-nominal-plain | dfrtp_1 | 224346Z | 7.88 | 0.33 s | | 301 to 372 s | 337 s |
+| tt-nominal-plain | dlclkp_1 | 224346Z | 8.26 | 0.24 s | | 216 to 259 s | 260 s |
+| tt-nominal | dfrtp_1 | 224346Z | 7.86 | 0.35 s | | 296 to 391 s | 359 s |
+| tt-nominal | dlclkp_1 | 224346Z | 8.19 | 0.26 s | | 222 to 292 s | 272 s |
+| tt-nominal-plain | dfrtp_1 | after | 7.88 | 0.27 s | 3.5 % | 218 to 296 s | 272 s |
+| tt-nominal-plain | dlclkp_1 | after | 8.26 | 0.19 s | 5.0 % | 176 to 217 s | 201 s |
+| tt-nominal | dfrtp_1 | after | 7.86 | 0.38 s | 2.5 % | 343 to 399 s | 389 s |
+| tt-nominal | dlclkp_1 | after | 8.19 | 0.23 s | 4.3 % | 207 to 249 s | 243 s |
+
+CPU a transient is a table's CPU, model loading included, over its transients, and CPU for 130
+points scales the cell's tables to the plan's table of 130 points with its unseen points. Model
+loading is the wall time before each unit's control loop (9.2 to 9.9 s a unit in the run after, the
+machine busy). The runs before had one deck a row and an unseen deck a clock transition (82 to 86
+decks a cell), and their share takes 9.5 s a deck, the mean of the run after. The run 224346Z did
+not record its model loading.
+
+Against the plan's targets, model loading (at most 10 %) is met. CPU a transient (0.25 s) and CPU a
+table (250 s) are met by dlclkp_1 at both configs and missed by dfrtp_1, by 6 % and 52 % a
+transient and 9 % and 56 % a table. Transients a point (7) are missed by 0.9 to 1.3. The extracted
+dfrtp_1 gains little from the settling rule, because its relaxed delay (CLK to Q, 0.30 to 0.56 ns)
+times 11 passes the 4 ns long window at most points, so their window stays 4 ns. The multiple is the
+corner's, and dlclkp_1's short CLK to GCLK delay and long settling near the capture time set it. A
+transient's CPU also rises by about a third with eight decks on eight cores against an idle
+machine.
+
+How the searches started, in the run after (points, transients a point, the two configs
+together):
+
+| start | dfrtp_1 | dlclkp_1 |
+| --- | --- | --- |
+| wide bracket | 8, 17.2 | 8, 18.2 |
+| column | 72, 10.3 | 72, 11.0 |
+| row | 648, 7.5 | 621, 7.9 |
+| table, unseen points | 282, 7.7 | 276, 8.0 |
+
+A row point takes about 4 transients for pass-fail (both bracket ends and two halvings, where the
+prediction lands within 2 ps) and 2 to 4 for the second criterion. The first row of a unit has no row
+above it, so its points fall back on the line through the row's two previous results, which misses
+by 4 to 10 ps where the row bends and costs two more transients.
+
+Every grid and unseen value of the run after equals that of run 20261220T224346Z-07c50c525b41 with
+the 4 ns window, at both configs, and no step of either reran with the long window. The largest
+settling past the ramps over the relaxed delay in any judged step was 2.88 (dfrtp_1) and 5.26
+(dlclkp_1) at tt-nominal-plain and 2.35 and 7.27 at tt-nominal, against the multiple of 11.
+
+Against the libraries of the lattice search (run 20261220T184605Z-fda7668682e8), the written
+constraint values moved as follows (new less old, at every grid point; the delay tables did not
+move):
+
+| config | cell | table | mean | range |
+| --- | --- | --- | --- | --- |
+| tt-nominal-plain | dfrtp_1 | D hold fall | +0.82 ps | +0.09 to +1.47 ps |
+| tt-nominal-plain | dfrtp_1 | D hold rise | +0.24 ps | +0.09 to +0.47 ps |
+| tt-nominal-plain | dfrtp_1 | D setup fall | -0.03 ps | -0.09 to +0.04 ps |
+| tt-nominal-plain | dfrtp_1 | D setup rise | -0.02 ps | -0.13 to +0.04 ps |
+| tt-nominal-plain | dlclkp_1 | GATE hold fall | -0.02 ps | -0.21 to +0.10 ps |
+| tt-nominal-plain | dlclkp_1 | GATE hold rise | +0.01 ps | 0.00 to +0.10 ps |
+| tt-nominal-plain | dlclkp_1 | GATE setup fall | +0.19 ps | +0.00 to +0.38 ps |
+| tt-nominal-plain | dlclkp_1 | GATE setup rise | -0.03 ps | -0.34 to +0.05 ps |
+| tt-nominal | dfrtp_1 | D hold fall | +0.14 ps | +0.03 to +0.52 ps |
+| tt-nominal | dfrtp_1 | D hold rise | +0.00 ps | -0.02 to +0.03 ps |
+| tt-nominal | dfrtp_1 | D setup fall | +0.00 ps | 0.00 to +0.06 ps |
+| tt-nominal | dfrtp_1 | D setup rise | +0.01 ps | -0.06 to +0.15 ps |
+| tt-nominal | dlclkp_1 | GATE hold fall | 0.00 ps | -0.10 to +0.11 ps |
+| tt-nominal | dlclkp_1 | GATE hold rise | +0.00 ps | -0.10 to +0.10 ps |
+| tt-nominal | dlclkp_1 | GATE setup fall | +0.26 ps | +0.10 to +0.44 ps |
+| tt-nominal | dlclkp_1 | GATE setup rise | -0.02 ps | -0.16 to +0.02 ps |
+
+Probes of the two tables that moved most point at the time the cell has rested since the
+initialising cycle, which the old decks set per row at about 5 ns and the new ones at 1 ns plus each
+point's own lead. dfrtp_1 D hold fall at
+CLK 1.5 ns and D 1.25 ns (tt-nominal-plain) comes out -391.549, -391.979, -392.568 and -393.220 ps
+with 1, 2, 4 and 8 ns between the last initialising edge and the measured ramps, and dlclkp_1 GATE
+fall setup at the middle point 214.437, 214.322 and 214.100 ps at 1, 2 and 8 ns (probes of one point
+each, not kept as runs). Without the initialising clock pulse the second stays at 214.27 ps from
+0.1 to 3 ns, so the drift comes from the pulse and settles far more slowly than any gap a
+transient can afford. The written values carry the history that the 1 ns gap gives (case M2 of
+doc/design_review.rst).
 
 ## Figures at tt-nominal-plain on the kit's grids
 
@@ -725,6 +846,10 @@ time is their own.
 | the same at tt-nominal (run 20261220T174225Z-c4995a02248b), 4 jobs, beside | 89 and 89 | 33 min 2 s | 2 h 9 min | 64 min |
 | lattice search, six cells, the four others on 3x3 grids, tt-nominal-plain (run 20261220T184605Z-fda7668682e8), 4 jobs, beside | 186 and 230 | 61 min 34 s | 4 h 4 min | 2 h 2 min |
 | the same at tt-nominal (run 20261220T184605Z-fda7668682e8), 4 jobs, beside | 190 and 234 | 68 min 3 s | 4 h 30 min | 2 h 15 min |
+| point-timed search, dfrtp_1 and dlclkp_1, 4 ns window, tt-nominal-plain (run 20261220T224346Z-07c50c525b41), 4 jobs, beside | 16 | 14 min 5 s | 40 min 33 s | 20 min |
+| the same at tt-nominal, 4 jobs, beside | 16 | 13 min 34 s | 42 min 7 s | 21 min |
+| point-timed search with the settling rule, tt-nominal-plain (run 20261220T231342Z-a7b6af48a9fb), 4 jobs, beside | 16 | 9 min 53 s | 32 min 49 s | 16 min |
+| the same at tt-nominal, 4 jobs, beside | 16 | 11 min 13 s | 42 min 19 s | 21 min |
 
 Rounds 2 and 3 reran more decks than the points they added, because a deck's title names its row
 and an inserted row renumbers every later row of the table, so their decks miss the cache. Round 1
