@@ -13,8 +13,7 @@ BUILD = ROOT / "build"
 DFRTP = "sky130_fd_sc_hd__dfrtp_1"
 DLCLKP = "sky130_fd_sc_hd__dlclkp_1"
 
-# CI characterises dfrtp_1 only at tt-nominal-plain and dlclkp_1 only at tt-nominal, so single
-# points of the other netlist kind are run again here against the committed libraries
+# single points of both cells, each at one netlist kind, run again here against the committed libraries
 POINTS = {
     "dfrtp_1 setup, extracted": ("tt-nominal", DFRTP, "D", "setup_rising", "rise_constraint", 0.5, 0.5),
     "dfrtp_1 clock-to-Q, extracted": ("tt-nominal", DFRTP, "Q", "rising_edge", "cell_rise", None, None),
@@ -22,13 +21,7 @@ POINTS = {
     "dlclkp_1 still setup, plain": ("tt-nominal-plain", DLCLKP, "GATE", "setup_rising", "fall_constraint", 0.5, 0.5),
 }
 
-# both libraries come from run 20261220T184605Z-fda7668682e8, before the constraint decks of e72a0a7
-MISSES = {
-    "dfrtp_1 setup, extracted": "the decks give 105.676 ps against the committed 105.783 ps",
-    "dlclkp_1 still setup, plain": "the decks give 214.671 ps against the committed 214.151 ps",
-}
-SAMPLES = [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name])) if name in MISSES
-           else name for name in POINTS]
+SAMPLES = list(POINTS)
 
 
 def committed_table(config_name, cell_name, pin_name, timing_type, table_name):

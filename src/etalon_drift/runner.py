@@ -72,7 +72,6 @@ def run_deck(unit, folder, spiceinit):
 def _work(unit, key, runs_root, cache_root, spiceinit):
     folder = Path(runs_root) / f"w{os.getpid()}"
     cache = Cache(cache_root)
-    error = None
     try:
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         text = run_deck(unit, folder, spiceinit)
@@ -86,11 +85,11 @@ def _work(unit, key, runs_root, cache_root, spiceinit):
             # whatever follows it
             loaded = LOADED.search(text)
             load = float(loaded.group(1)) if loaded else None
-            for point, result, point_key_ in zip(meta["points"], points, key):
+            for point, result, entry_key in zip(meta["points"], points, key):
                 result["cpu_seconds"] = round(cpu * result["transients"] / steps, 3) if steps else 0.0
                 result["load_seconds"] = round(load / len(meta["points"]), 4) if load is not None else None
                 result["unit"] = unit.name
-                cache.put(point_key_, point.name, result)
+                cache.put(entry_key, point.name, result)
             values = {"points": points, "steps": steps, "cpu_seconds": cpu, "load_seconds": load}
             if error is not None:
                 raise UnitError(error)
