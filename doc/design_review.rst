@@ -7,7 +7,7 @@ was built, and C1 to C6 while the scan, enable, latch and clock-gate cells were 
 come from a review of the plan and the work item for unseen points, grid refinement and the fine
 sweep (issue 5), made before that part was built, and V1 to V6 from a review of the change to CI's
 sample that the refined grids forced. W1, W4 and L1 to L7 belong to the lattice search (issue 17), and
-W2, W3 and M1 to M9 to the point-timed transients and the point cache (issue 18).
+W2, W3 and M1 to M10 to the point-timed transients and the point cache (issue 18).
 Each row gives the failing case, how serious it is, what the design does about it, and the test or
 run that covers it. "Not built yet" means the part is not in the repository; its row in
 signoff/pending says so too.
@@ -566,7 +566,7 @@ Point-timed transients and the point cache
 ------------------------------------------
 
 W2 and W3 of the plan's review of the cheaper constraint search belong to this step (issue 18). M1
-to M9 are cases found while it was built. The runs named are those of dfrtp_1 and dlclkp_1 at both
+to M10 are cases found while it was built. The runs named are those of dfrtp_1 and dlclkp_1 at both
 tt configs from empty caches: 20261220T222138Z-e72a0a77b1d7 (first placement, long window),
 20261220T224346Z-07c50c525b41 (long window, the runs the settling multiple comes from) and
 20261220T231342Z-a7b6af48a9fb (the settling rule).
@@ -684,3 +684,13 @@ tt configs from empty caches: 20261220T222138Z-e72a0a77b1d7 (first placement, lo
      - low
      - The unit's vectors hold at least two entries.
      - tests/test_search.py (one-point units).
+   * - M10
+     - ngspice 45 aborted one transient with "Timestep too small; time = 7.34e-09, timestep = 0" at
+       its own stop time, in the planted fault's build (dfrtp_1 D setup fall at CLK and D 1.25 ns,
+       tt-nominal-plain, with the data edge 200 ps early). The unit failed, so the fault's build
+       failed and signoff counted no catch. None of the product runs of this step hit it.
+     - medium
+     - Not fixed in the product, where such a unit fails and the run stops, as it must. The
+       planted fault now places the data edge 150 ps early, which builds. A stop time half a step
+       later ran the same deck through, a single trial that is not enough to change the rule.
+     - signoff's faults in CI. Not covered by a test of its own.

@@ -291,11 +291,12 @@ bisection.
 
 tests/test_fine_sweep.py runs it on every CI run at tt-nominal-plain and tt-nominal, on dfrtp_1 D
 setup_rising with rising data at related and constrained transitions of 0.5 ns, and on dlxtp_1 D
-hold_falling with falling data at 0.01 ns. The planted setup on the falling clock edge puts the
-bisection near -960 ps, where every offset of the window fails, and the test fails with "fine sweep
-disagrees". The sweep shares the thresholds and ramps of the kit header, the accuracy options,
-the 10 ps step, the 4 ns settling time and the runner with the constraint decks, so a fault in
-those would not show.
+hold_falling with falling data at 0.01 ns. The planted fault that places the setup decks' data edge
+150 ps early (tests/faults/setup_data_early.patch) puts the bisection at -77.5 ps, where every offset
+of the window fails, and the test fails with "fine sweep disagrees" (a pytest run of that test on a
+patched copy of commit c779028, not kept as a run). The sweep shares the thresholds and ramps of the kit header, the accuracy
+options, the 10 ps step and the runner with the constraint decks, so a fault in those would not
+show. It keeps a 4 ns settling time of its own, so it does not share the settling rule.
 
 The written value is checked more finely by a second sweep of the same deck
 (tests/test_second_sweep.py), 41 offsets 0.1 ps apart centred on our result, of which exactly one
@@ -869,7 +870,9 @@ recorded, so their 2-core figures are four times the wall time, a bound that ass
 cores busy throughout. The characterisation used 15 min 18 s and 16 min 59 s of
 CPU, about 8.5 minutes of work for two cores, plus the tail of the longest row decks. The fault
 build reruns only the six setup decks of dfrtp_1, because cache keys name files under the project
-root relative to it, so signoff's copy of the project finds the entries of the original.
+root relative to it, so signoff's copy of the project finds the entries of the original. Since the
+point-timed search the planted fault patches the point template, which every constraint point of
+dfrtp_1 shares, so the fault build reruns all four of its tables.
 
 Both runs gave the same tables to the last written digit: the libraries rebuilt from the second
 differ from the committed ones only in the line that names the run.
