@@ -691,6 +691,9 @@ tt configs from empty caches: 20261220T222138Z-e72a0a77b1d7 (first placement, lo
        failed and signoff counted no catch. None of the product runs of this step hit it.
      - medium
      - Not fixed in the product, where such a unit fails and the run stops, as it must. The
-       planted fault now places the data edge 150 ps early, which builds. A stop time half a step
-       later ran the same deck through, a single trial that is not enough to change the rule.
+       planted fault now places the data edge of grid points only 150 ps early, which builds, and
+       its unseen points, placed right, miss by up to 151.52 ps, so `liberty` leaves dfrtp_1 out
+       (a uniform shift of grid and unseen points passed the unseen gate, and signoff did not
+       catch it). A stop time half a step later ran the aborting deck through, a single trial that
+       is not enough to change the rule.
      - signoff's faults in CI. Not covered by a test of its own.

@@ -291,10 +291,12 @@ bisection.
 
 tests/test_fine_sweep.py runs it on every CI run at tt-nominal-plain and tt-nominal, on dfrtp_1 D
 setup_rising with rising data at related and constrained transitions of 0.5 ns, and on dlxtp_1 D
-hold_falling with falling data at 0.01 ns. The planted fault that places the setup decks' data edge
-150 ps early (tests/faults/setup_data_early.patch) puts the bisection at -77.5 ps, where every offset
-of the window fails, and the test fails with "fine sweep disagrees" (a pytest run of that test on a
-patched copy of commit c779028, not kept as a run). The sweep shares the thresholds and ramps of the kit header, the accuracy
+hold_falling with falling data at 0.01 ns. The planted fault that places the data edge of every
+setup grid point 150 ps early (tests/faults/setup_data_early.patch) puts the bisection at -77.5 ps,
+where every offset of the window fails, and the test fails with "fine sweep disagrees" (a pytest run
+of that test on a patched copy of commit ac7435d, not kept as a run). Its unseen points, placed
+right, miss the written table by up to 151.52 ps, so `liberty` leaves dfrtp_1 out, which is how
+signoff sees the fault. The sweep shares the thresholds and ramps of the kit header, the accuracy
 options, the 10 ps step and the runner with the constraint decks, so a fault in those would not
 show. It keeps a 4 ns settling time of its own, so it does not share the settling rule.
 
