@@ -495,6 +495,13 @@ tt-nominal-plain (limit 25 %) and 5.68 % for tt-nominal (limit 10 %), and the co
 19 % from the kit's at the median, which signoff notes and does not judge. Both end OPEN, on the
 corners not built yet and the four cells left out.
 
+signoff on the libraries of the point-timed runs (the CI run of commit 261edd0 from a fresh clone,
+whose sample of both cells at both configs rebuilt them to the last written digit) passes 39 of 39
+arcs items at each config and both faults. The median error of delays and slews against the kit's
+tt tables is 19.43 % for tt-nominal-plain (limit 25 %) and 5.68 % for tt-nominal (limit 10 %), and
+the constraints are 26 % and 19 % from the kit's at the median, which signoff notes and does not
+judge. Both end OPEN, on the corners not built yet and the four cells left out.
+
 With neighbour brackets a grid point takes 14.7 transients at tt-nominal-plain and 15.4 at
 tt-nominal on average (544 and 522 points of runs B and E), where the first point of each row,
 which starts from the wide bracket as every point would without them, takes 20.6 and 20.7 (68
@@ -829,6 +836,7 @@ Measured on this machine (8 cores) from an empty cache.
 | .ci/run from a fresh clone with an empty HOME | 3 min 57 s at commit a25c960850fb (20 min 20 s of CPU); 9 min 32 s at commit 104049d (54 min 8 s of CPU); 7 min 15 s at commit f127d33, with the sample dfrtp_1 and dlclkp_1 (38 min 35 s of CPU) | 20 min |
 | .ci/run from a fresh clone with an empty HOME, refined grids, dfrtp_1 at tt-nominal-plain and dlclkp_1 at tt-nominal | 36 min 57 s at commit 30af563 (4 h 39 min of CPU), of which the sample with the tests beside it took about 31 min and signoff's faults 6 min 13 s | 2 h 20 min |
 | the same with the lattice search | 26 min 18 s at commit 39325e2 (3 h 3 min of CPU), of which signoff's faults took 5 min 47 s; 690 tests passed and 11 are expected failures | 92 min |
+| the same with the point-timed search and the sample back to dfrtp_1 and dlclkp_1 at both tt configs | 18 min 11 s at commit 261edd0 (1 h 53 min of CPU), of which signoff's faults took 4 min 28 s; 783 tests passed and 7 are expected failures | 57 min |
 
 The unseen points and the refinement of issue 5 took the following, each run with the cache of the
 ones before, so that a row counts only the decks it ran. Runs marked "beside" shared the machine
