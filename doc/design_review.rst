@@ -643,7 +643,7 @@ tt configs from empty caches: 20261220T222138Z-e72a0a77b1d7 (first placement, lo
        0.8999999 V. With a near-binary comparator, pushout and the glitch bound of the ideal
        sampler and latch lie within 0.01 ps of pass-fail, so these benches no longer tell a wrong
        pushout ratio or glitch share apart (a ratio of 1.5 moved the old sampler's answer by about
-       0.34 ps). tests/test_window.py keeps samplers whose outputs settle late.
+       0.34 ps, in a probe not kept as a run). tests/test_window.py keeps samplers whose outputs settle late.
      - tests/test_ideal_sampler.py. The weaker check of the second criterion is not covered.
    * - M4
      - Settling taken over the final pass-fail bracket missed the root search's steps, which lie

@@ -165,7 +165,9 @@ def test_written_value_is_the_larger_state(first, second):
         unit = decks.table_unit(table, table.points, "all")
         units.append(unit)
         for point in unit.meta["points"]:
-            values[point.name] = {"second": value * 1e-9, "pass_fail": value * 0.9e-9, "relaxed_delay": 0.3e-9}
+            values[point.name] = {"second": value * 1e-9, "pass_fail": value * 0.9e-9, "relaxed_delay": 0.3e-9,
+                                  "transients": 8, "start": "row", "settle": 1.0, "reruns": 0, "cpu_seconds": 2.0,
+                                  "load_seconds": 0.1}
             keys[point.name] = f"key {number}"
     result = assemble(cell, units, values, {arc.label: ([0.01], [0.01])}, keys)
     assert result["unit_keys"] == keys

@@ -137,6 +137,18 @@ def test_a_failed_point_keeps_the_points_before_it_cached(kit, tmp_path):
     assert cache.get(keys[table.points[1].name]) is not None
 
 
+def test_a_deck_without_its_load_time_fails(kit, tmp_path):
+    table, unit = sampler_row()
+    # a deliberate test fault: the copy of the deck no longer prints ngspice's timing
+    unprinted = unit.deck.replace("rusage all\n", "", 1)
+    assert unprinted != unit.deck
+    values, keys, failures = run_units([dataclasses.replace(unit, deck=unprinted)], kit, tmp_path)
+    assert values == {}
+    assert len(failures) == 1 and "no elapsed time before the control loop" in failures[0]
+    cache = Cache(tmp_path / "cache")
+    assert all(cache.get(keys[point.name]) is None for point in table.points)
+
+
 def _peak_threads(folder, spiceinit, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit)

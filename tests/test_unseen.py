@@ -247,7 +247,9 @@ def test_the_direct_value_of_two_states_is_the_larger(first, second):
             # each state runs off the plane by its own amount at the first unseen point only
             if point.row is None and (point.related_slew, point.data_slew) == located[0][:2]:
                 value += extra / 1000
-            values[point.name] = {"second": value * 1e-9, "pass_fail": 0.0, "relaxed_delay": 3e-10}
+            values[point.name] = {"second": value * 1e-9, "pass_fail": 0.0, "relaxed_delay": 3e-10,
+                                  "transients": 8, "start": "row", "settle": 1.0, "reruns": 0, "cpu_seconds": 2.0,
+                                  "load_seconds": 0.1}
     assert sum(point.row is None for unit in units for point in unit.meta["points"]) == 2 * len(located)
     record = assemble(cell, units, values, {arc.label: (KIT, KIT)}, {name: "k" for name in values})["arcs"][0]
     judged = record["unseen"]["rise_constraint"]

@@ -227,16 +227,16 @@ def assemble(cell, units, values, grids, keys):
             cpu = record["cpu_seconds"]
             for point in unit.meta["points"]:
                 result = values[point.name]
-                cpu[table] = round(cpu.get(table, 0.0) + result.get("cpu_seconds", 0.0), 3)
+                cpu[table] = round(cpu.get(table, 0.0) + result["cpu_seconds"], 3)
                 load = record["load_seconds"]
-                load[table] = round(load.get(table, 0.0) + (result.get("load_seconds") or 0.0), 4)
-                record["settle"][table] = max(record["settle"].get(table, 0.0), result.get("settle", 0.0))
-                record["reruns"][table] = record["reruns"].get(table, 0) + result.get("reruns", 0)
+                load[table] = round(load.get(table, 0.0) + result["load_seconds"], 4)
+                record["settle"][table] = max(record["settle"].get(table, 0.0), result["settle"])
+                record["reruns"][table] = record["reruns"].get(table, 0) + result["reruns"]
                 if point.row is None:
                     target["unseen"].setdefault(table, {})[(point.related_slew, point.data_slew)] = \
                         result["second"] / SECONDS_PER_NS
-                    target["unseen_transients"].setdefault(table, []).append([result.get("transients"),
-                                                                              result.get("start")])
+                    target["unseen_transients"].setdefault(table, []).append([result["transients"],
+                                                                              result["start"]])
                     continue
                 for name, field in (("tables", "second"), ("pass_fail", "pass_fail"),
                                     ("relaxed_delay", "relaxed_delay"), ("transients", "transients"),

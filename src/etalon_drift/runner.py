@@ -84,10 +84,12 @@ def _work(unit, key, runs_root, cache_root, spiceinit):
             # each point that came through is cached with its share of the deck's CPU and model loading,
             # whatever follows it
             loaded = LOADED.search(text)
-            load = float(loaded.group(1)) if loaded else None
+            if loaded is None:
+                raise UnitError(f"{unit.name}: ngspice printed no elapsed time before the control loop")
+            load = parse.number(unit.name, loaded.group(0), "elapsed time", loaded.group(1))
             for point, result, entry_key in zip(meta["points"], points, key):
                 result["cpu_seconds"] = round(cpu * result["transients"] / steps, 3) if steps else 0.0
-                result["load_seconds"] = round(load / len(meta["points"]), 4) if load is not None else None
+                result["load_seconds"] = round(load / len(meta["points"]), 4)
                 result["unit"] = unit.name
                 cache.put(entry_key, point.name, result)
             values = {"points": points, "steps": steps, "cpu_seconds": cpu, "load_seconds": load}

@@ -215,7 +215,7 @@ decision levels, which the settling rule refuses. Its comparator is therefore 10
 switches turn at 0.8999999 V rather than at 0.9 V, where the deck places a time step at the
 clock's half-supply crossing and rounding decided whether the master froze at that step. With
 these, pass-fail lies within 0.33 ps of the closed form (the 1 ps lattice's own half step) and the
-second criterion within 0.07 ps, at both steps. With a comparator this sharp, pushout and the glitch
+second criterion within 0.07 ps, at both steps (tests/test_ideal_sampler.py as of commit 85c5282). With a comparator this sharp, pushout and the glitch
 bound lie within 0.01 ps of pass-fail, so the sampler no longer tells a wrong pushout ratio or
 glitch share apart. The samplers of tests/test_window.py (an output that shows the captured level
 at once and flips up to 1 ns later, one that settles slowly, one that never decides) test the
@@ -628,9 +628,7 @@ table (250 s) are met by dlclkp_1 at both configs and missed by dfrtp_1, by 6 % 
 transient and 9 % and 56 % a table. Transients a point (7) are missed by 0.9 to 1.3. The extracted
 dfrtp_1 gains little from the settling rule, because its relaxed delay (CLK to Q, 0.30 to 0.56 ns)
 times 11 passes the 4 ns long window at most points, so their window stays 4 ns. The multiple is the
-corner's, and dlclkp_1's short CLK to GCLK delay and long settling near the capture time set it. A
-transient's CPU also rises by about a third with eight decks on eight cores against an idle
-machine.
+corner's, and dlclkp_1's short CLK to GCLK delay and long settling near the capture time set it.
 
 How the searches started, in the run after (points, transients a point, the two configs
 together):
