@@ -6,10 +6,11 @@ import pytest
 from etalon_drift import decks, grids
 from etalon_drift.cells import load_cell
 from etalon_drift.characterize import assemble
+from etalon_drift.cli import main
 from etalon_drift.errors import InputError
 from etalon_drift.liberty import check_grids, unseen_miss
 from etalon_drift.report import unseen_report
-from etalon_drift.unseen import MAX_POINTS, judge, refine_run, refined, unseen_points
+from etalon_drift.unseen import MAX_POINTS, judge, parts_for, refine_run, refined, unseen_points
 
 from helpers import ideal_bench
 
@@ -89,27 +90,61 @@ def test_no_direct_run_at_all_fails():
 # REFINEMENT
 
 def test_a_table_that_holds_gains_no_points():
-    assert refined(KIT, KIT, judge(KIT, KIT, PLANE, direct_at({(0.01, 1.0): 1.9}))) is None
+    assert refined(KIT, KIT, judge(KIT, KIT, PLANE, direct_at({(0.01, 1.0): 1.499}))) is None
 
 
-def test_a_miss_splits_its_interval_on_its_own_axis():
-    judged = judge(KIT, KIT, PLANE, direct_at({(1.5, 1.0): 3.0}))
-    assert refined(KIT, KIT, judged, KIT, KIT) == (KIT, [0.01, 0.5, 1.0, 1.5])
+def test_a_miss_just_past_the_target_splits_its_interval_on_its_own_axis():
+    judged = judge(KIT, KIT, PLANE, direct_at({(1.5, 1.0): 1.501}))
+    assert judged["passed"] is True
+    index_1, index_2 = refined(KIT, KIT, judged, KIT, KIT)
+    assert index_1 == KIT and len(index_2) == 4 and 0.5 < index_2[2] < 1.5
 
 
-def test_a_large_miss_halves_its_interval_twice():
-    judged = judge(KIT, KIT, PLANE, direct_at({(0.255, 0.01): 15.0}))
-    assert refined(KIT, KIT, judged, KIT, KIT) == ([0.01, 0.1325, 0.255, 0.3775, 0.5, 1.5], KIT)
+@pytest.mark.parametrize("error_ps, parts", [(6.0, 2), (6.001, 3), (13.5, 3), (13.501, 4)])
+def test_parts_grow_with_the_square_root_of_the_miss(error_ps, parts):
+    assert parts_for(error_ps / 1000) == parts
+    judged = judge(KIT, KIT, PLANE, direct_at({(1.5, 1.0): error_ps}))
+    assert len(refined(KIT, KIT, judged, KIT, KIT)[1]) == len(KIT) + parts - 1
 
 
-def test_one_round_halves_an_interval_at_most_twice():
-    judged = judge(KIT, KIT, PLANE, direct_at({(0.255, 0.01): 40.0}))
-    assert refined(KIT, KIT, judged, KIT, KIT) == ([0.01, 0.1325, 0.255, 0.3775, 0.5, 1.5], KIT)
-
-
-def test_kit_values_come_before_midpoints():
+def test_kit_values_come_before_our_own_points():
     judged = judge(KIT, KIT, PLANE, direct_at({(1.5, 1.0): 15.0}))
     assert refined(KIT, KIT, judged, KIT, [0.01, 0.5, 0.8, 1.5]) == (KIT, [0.01, 0.5, 0.8, 1.5])
+
+
+@pytest.mark.parametrize("first, second", [(6.0, 14.0), (14.0, 6.0)])
+def test_each_interval_is_split_by_its_own_miss(first, second):
+    judged = judge(KIT, KIT, PLANE, direct_at({(0.01, 0.255): first, (0.01, 1.0): second}))
+    index_2 = refined(KIT, KIT, judged, KIT, KIT)[1]
+    inside = [len([x for x in index_2 if low < x < high]) for low, high in ((0.01, 0.5), (0.5, 1.5))]
+    assert inside == [parts_for(first / 1000) - 1, parts_for(second / 1000) - 1]
+
+
+EVEN = [0.01, 0.75, 1.49]
+
+
+@pytest.mark.parametrize("first, second", [(12.0, 3.0), (3.0, 12.0)])
+def test_parts_are_shortened_toward_the_greater_bend(first, second):
+    values = [[plane(x1, x2) for x2 in EVEN] for x1 in EVEN]
+    misses = {(0.01, 0.38): first, (0.01, 1.12): second}
+    direct = [(x1, x2, axis, plane(x1, x2) + misses.get((x1, x2), 0.0) / 1000)
+              for x1, x2, axis in unseen_points(EVEN, EVEN)]
+    index_2 = refined(EVEN, EVEN, judge(EVEN, EVEN, values, direct))[1]
+    for (low, high), miss in (((0.01, 0.75), first), ((0.75, 1.49), second)):
+        ends = [low] + [x for x in index_2 if low < x < high] + [high]
+        widths = [b - a for a, b in zip(ends, ends[1:])]
+        assert len(widths) == parts_for(miss / 1000)
+        # every part is shorter than the one beside it on the side that bends less
+        pairs = list(zip(widths, widths[1:]))
+        assert all(near < far for near, far in pairs) if first > second else all(near > far for near, far in pairs)
+
+
+def test_an_axis_of_one_interval_is_split_evenly():
+    index = [0.01, 1.5]
+    values = [[plane(x1, x2) for x2 in index] for x1 in index]
+    direct = [(x1, x2, axis, plane(x1, x2) + (0.006 if (x1, axis) == (0.01, 2) else 0.0))
+              for x1, x2, axis in unseen_points(index, index)]
+    assert refined(index, index, judge(index, index, values, direct)) == (index, [0.01, 0.755, 1.5])
 
 
 def test_an_interior_miss_splits_both_axes():
@@ -131,22 +166,77 @@ def result_with(judged, index):
         "unseen": {"rise_constraint": judged}}]}
 
 
-def test_a_grid_at_its_cap_stays_a_miss():
+@pytest.mark.parametrize("error_ns, row", [(0.01, True), (0.0019, False)], ids=["misses", "holds the gate"])
+def test_a_grid_at_its_cap_keeps_its_grid_and_gives_its_pending_row(error_ns, row):
     index = [0.01 + 0.1 * n for n in range(MAX_POINTS - 1)] + [1.5]
     judged = judge(index, KIT, [[plane(x1, x2) for x2 in KIT] for x1 in index], [
-        (x1, x2, axis, plane(x1, x2) + (0.01 if axis == 1 else 0.0)) for x1, x2, axis in unseen_points(index, KIT)])
+        (x1, x2, axis, plane(x1, x2) + (error_ns if axis == 1 else 0.0)) for x1, x2, axis in unseen_points(index, KIT)])
     found = {}
-    changes, capped = refine_run([result_with(judged, index)], RUN["run_id"], found)
-    assert changes == [] and len(capped) == 1 and found == {}
+    result = result_with(judged, index)
+    result["arcs"][0]["grids"]["fall_constraint"] = {"index_1": KIT, "index_2": KIT}
+    result["arcs"][0]["unseen"]["fall_constraint"] = judge(KIT, KIT, PLANE, direct_at({}))
+    changes, capped = refine_run([result], RUN["run_id"], found)
+    assert changes == [] and found == {} and len(capped) == 1
+    assert capped[0][2] == (unseen_miss(result, RUN) if row else None)
+    if row:
+        assert capped[0][2].startswith("unseen points: sky130_fd_sc_hd__dfrtp_1 D setup_rising rise_constraint")
+
+
+def test_a_grid_just_under_its_cap_is_refined():
+    index = [0.01 + 0.1 * n for n in range(MAX_POINTS - 2)] + [1.5]
+    judged = judge(index, KIT, [[plane(x1, x2) for x2 in KIT] for x1 in index], [
+        (x1, x2, axis, plane(x1, x2) + (0.002 if (axis, x2) == (1, 1.5) and x1 > 0.9 else 0.0))
+        for x1, x2, axis in unseen_points(index, KIT)])
+    changes, capped = refine_run([result_with(judged, index)], RUN["run_id"], {})
+    assert capped == [] and len(changes[0][2][0]) == MAX_POINTS
+
+
+@pytest.mark.parametrize("garble", ["none", "no points", "no error", "text index", "no direct run", "bad axis",
+                                    "no grid"])
+def test_a_missing_or_garbled_unseen_result_stops_refine(garble):
+    judged = judge(KIT, KIT, PLANE, direct_at({(1.5, 1.0): 3.0}))
+    result = result_with(judged, KIT)
+    point = judged["points"][0]
+    if garble == "none":
+        result["arcs"][0]["unseen"]["rise_constraint"] = None
+    elif garble == "no points":
+        judged["points"] = []
+    elif garble == "no error":
+        del point["error"]
+    elif garble == "text index":
+        point["index_1"] = "0.01"
+    elif garble == "no direct run":
+        point["direct"] = None
+    elif garble == "bad axis":
+        point["axis"] = 3
+    else:
+        del result["arcs"][0]["grids"]["rise_constraint"]
+    with pytest.raises(InputError):
+        refine_run([result], RUN["run_id"], {})
+
+
+@pytest.mark.parametrize("garble", ["missing", "not JSON", "another cell"])
+def test_refine_exits_2_on_a_missing_or_garbled_result(tmp_path, capsys, garble):
+    name = "sky130_fd_sc_hd__dfrtp_1"
+    folder = tmp_path / "results" / "tt-nominal-plain" / RUN["run_id"]
+    folder.mkdir(parents=True)
+    (folder / "run.json").write_text(json.dumps({"run_id": RUN["run_id"], "partial": False, "cells": [name]}))
+    (tmp_path / "results" / "tt-nominal-plain" / "latest").symlink_to(folder.name)
+    if garble == "not JSON":
+        (folder / f"{name}.json").write_text('{"cell": ')
+    elif garble == "another cell":
+        (folder / f"{name}.json").write_text(json.dumps({"cell": "sky130_fd_sc_hd__dlclkp_1", "arcs": []}))
+    assert main(["--build", str(tmp_path), "refine", "--config", "tt-nominal-plain"]) == 2
+    assert name in capsys.readouterr().err
 
 
 def test_refine_records_the_run_that_showed_the_need():
     found = {}
-    changes, capped = refine_run([result_with(judge(KIT, KIT, PLANE, direct_at({(1.5, 1.0): 3.0})), KIT)],
-                                 RUN["run_id"], found)
+    judged = judge(KIT, KIT, PLANE, direct_at({(1.0, 1.0): 3.0}))
+    changes, capped = refine_run([result_with(judged, KIT)], RUN["run_id"], found)
     assert capped == [] and len(changes) == 1
     assert found == {("sky130_fd_sc_hd__dfrtp_1", "D:setup_rising", "rise_constraint"):
-                     {"index_1": KIT, "index_2": [0.01, 0.5, 1.0, 1.5], "runs": [RUN["run_id"]]}}
+                     {"index_1": [0.01, 0.5, 1.0, 1.5], "index_2": [0.01, 0.5, 1.0, 1.5], "runs": [RUN["run_id"]]}}
 
 
 # GRIDS FILE

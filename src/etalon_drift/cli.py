@@ -51,7 +51,7 @@ def command_refine(args):
     import json
     from . import grids
     from .liberty import latest_run
-    from .unseen import refine_run
+    from .unseen import MAX_POINTS, refine_run
     kit = Kit()
     config = load_config(args.config, kit)
     folder, run = latest_run(args.build, config.name)
@@ -59,7 +59,16 @@ def command_refine(args):
     missing = [name for name in names if name not in run["cells"]]
     if missing:
         raise InputError(f"run {run['run_id']} has no result for {missing[0]}")
-    results = [json.loads((folder / f"{name}.json").read_text()) for name in names]
+    results = []
+    for name in names:
+        path = folder / f"{name}.json"
+        try:
+            results.append(json.loads(path.read_text()))
+        except (OSError, json.JSONDecodeError) as error:
+            raise InputError(f"run {run['run_id']}: the result of {name} cannot be read ({error})") from None
+        if not isinstance(results[-1], dict) or results[-1].get("cell") != name \
+                or not isinstance(results[-1].get("arcs"), list):
+            raise InputError(f"{path}: is not the result of {name}")
     found = grids.load(config.name)
     changes, capped = refine_run(results, run["run_id"], found)
     for (cell, arc, table), old, new, worst in changes:
@@ -67,9 +76,11 @@ def command_refine(args):
                 for n, axis in enumerate(("index_1", "index_2")) if new[n] != old[axis]]
         print(f"{cell} {arc} {table}: {abs(worst['error']) * 1000:.2f} ps at {worst['index_1']:g}, "
               f"{worst['index_2']:g} ns; {'; '.join(axes)}")
-    for (cell, arc, table), worst in capped:
+    for (cell, arc, table), worst, row in capped:
         print(f"{cell} {arc} {table}: {abs(worst['error']) * 1000:.2f} ps at {worst['index_1']:g}, "
-              f"{worst['index_2']:g} ns, and the grid is at its cap")
+              f"{worst['index_2']:g} ns, and the grid is at its cap of {MAX_POINTS} points an axis")
+        if row:
+            print(f"  pending for {cell} at {config.name}: {row}")
     if changes:
         grids.save(config.name, found)
         print(f"wrote {grids.path_of(config.name)} from run {run['run_id']}")

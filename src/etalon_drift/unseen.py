@@ -5,8 +5,9 @@ from .interpolate import lookup
 
 BOUND_NS = 0.002                      # setup and hold within 2 ps of a direct run
 FIGURES = 4                           # significant figures of a new index value
-TARGET_SHARE = 0.75                   # a split aims at this share of the bound
-MAX_LEVELS = 2                        # halvings of one interval in one round
+TARGET_NS = 0.0015                    # the bound less the written values' precision
+BEND_FLOOR_NS = 0.0001                # a miss below this reads as this when comparing curvatures
+BEND_RATIO = 16.0                     # largest curvature ratio across one interval
 
 
 def midpoint(low, high):
@@ -81,12 +82,12 @@ def judge(index_1, index_2, values, direct, bound=BOUND_NS):
 
 
 def refined(index_1, index_2, judged, kit_1=(), kit_2=()):
-    """A grid that splits every interval where an unseen point misses, on the axis the point lies off.
+    """A grid that splits every interval whose unseen points miss the target, on the axis each point lies off.
 
-    Kit index values inside such an interval come first. Otherwise the interval is halved k times, with
-    k the least that brings its error to TARGET_SHARE of the bound, taking the error of a straight line
-    to fall fourfold with each halving, and at most MAX_LEVELS. Returns None when nothing misses."""
-    bound = judged["bound"]
+    Kit index values inside such an interval come first. Otherwise an interval that misses by e is cut
+    into ceil(sqrt(e / target)) parts, because a straight line's error falls with the square of its
+    width, and the parts are shortened toward the end where the table bends most. Returns None when
+    every interval holds."""
     grids = {1: list(index_1), 2: list(index_2)}
     misses = {1: {}, 2: {}}
     for point in judged["points"]:
@@ -94,31 +95,82 @@ def refined(index_1, index_2, judged, kit_1=(), kit_2=()):
             raise InputError(f"an unseen point at {point['index_1']:g}, {point['index_2']:g} has no direct run, "
                              "so the grid cannot be refined from it")
         error = abs(point["error"])
-        if error <= bound:
+        if error <= TARGET_NS:
             continue
         for axis in ((1, 2) if point["axis"] == 0 else (point["axis"],)):
             interval = _interval_of(grids[axis], point[f"index_{axis}"])
             misses[axis][interval] = max(misses[axis].get(interval, 0.0), error)
     if not misses[1] and not misses[2]:
         return None
+
     for axis, kit in ((1, kit_1), (2, kit_2)):
+        bends = _misses_off(grids[axis], judged["points"], axis)
         added = []
         for (low, high), error in sorted(misses[axis].items()):
             inside = [value for value in kit if low < value < high and value not in grids[axis]]
             if inside:
                 added += inside
                 continue
-            levels = 1
-            while error / 4 ** levels > TARGET_SHARE * bound and levels < MAX_LEVELS:
-                levels += 1
-            parts = 2 ** levels
-            for step in range(1, parts):
-                value = float(f"{low + (high - low) * step / parts:.{FIGURES}g}")
-                if not low < value < high:
+            for value in _cuts(low, high, parts_for(error), *_end_bends(grids[axis], bends, low, high)):
+                rounded = float(f"{value:.{FIGURES}g}")
+                if not low < rounded < high or rounded in added:
                     raise InputError(f"index_{axis} interval {low:g} to {high:g} is too narrow to split")
-                added.append(value)
+                added.append(rounded)
         grids[axis] = sorted(set(grids[axis] + added))
     return grids[1], grids[2]
+
+
+def parts_for(error):
+    """Parts that bring an interval's miss to the target; the ratio is rounded so that 4 targets give 2."""
+    return math.ceil(math.sqrt(round(error / TARGET_NS, 9)))
+
+
+def _misses_off(index, points, axis):
+    """Largest miss in each interval of an axis, from the points off that axis alone."""
+    found = {}
+    for point in points:
+        if point["axis"] == axis:
+            interval = _interval_of(index, point[f"index_{axis}"])
+            found[interval] = max(found.get(interval, 0.0), abs(point["error"]))
+    return found
+
+
+def _end_bends(index, misses, low, high):
+    """Curvature at both ends of an interval, log-linear through the curvatures 8 e / h**2 of the
+    interval centres around it.
+
+    An interval at the end of its axis takes the trend of its one neighbour. One alone, or one whose
+    edge rows do not miss (only the interior point does), bends evenly."""
+    if misses.get((low, high), 0.0) <= BEND_FLOOR_NS:
+        return 1.0, 1.0
+    centres = [((a + b) / 2, math.log(8 * max(misses[a, b], BEND_FLOOR_NS) / (b - a) ** 2))
+               for a, b in zip(index, index[1:]) if (a, b) in misses]
+    if len(centres) < 2:
+        return 1.0, 1.0
+
+    def at(x):
+        below = [centre for centre in centres if centre[0] < x]
+        above = [centre for centre in centres if centre[0] > x]
+        (x0, y0), (x1, y1) = (below[-1], above[0]) if below and above else (below[-2:] or above[:2])
+        return math.exp(y0 + (y1 - y0) * (x - x0) / (x1 - x0))
+
+    return at(low), at(high)
+
+
+def _cuts(low, high, parts, bend_low, bend_high):
+    """Inner ends of parts that share a straight line's error, for a curvature that changes
+    geometrically from bend_low to bend_high; widths then go as curvature to the power -1/2."""
+    ratio = min(max(bend_high / bend_low, 1 / BEND_RATIO), BEND_RATIO)
+    rate = math.log(ratio) / 2
+    cuts = []
+    for step in range(1, parts):
+        share = step / parts
+        if abs(rate) < 1e-9:
+            fraction = share
+        else:
+            fraction = math.log(1 + share * math.expm1(rate)) / rate
+        cuts.append(low + (high - low) * fraction)
+    return cuts
 
 
 def _interval_of(index, x):
@@ -134,24 +186,50 @@ MAX_POINTS = 12                       # per axis; a table at its cap stays a mis
 
 
 def refine_run(results, run_id, found):
-    """New grids for every table of a run whose unseen points miss; returns (changes, tables at their cap)."""
+    """New grids for every table of a run whose unseen points miss the target.
+
+    Returns (changes, capped); a table at its cap keeps its grid, and its cell's pending row
+    (the miss that leaves it out of the library) comes with it."""
+    from .liberty import unseen_miss
     changes, capped = [], []
     for result in results:
         for arc in result["arcs"]:
             for table, judged in sorted(arc.get("unseen", {}).items()):
-                if judged is None:
-                    raise InputError(f"run {run_id}: {result['cell']} {arc['pin']} {arc['timing_type']} {table} "
-                                     "has no unseen-point runs")
-                grid = arc["grids"][table]
+                where = f"run {run_id}: {result['cell']} {arc['pin']} {arc['timing_type']} {table}"
+                grid = arc.get("grids", {}).get(table)
+                _check_judged(judged, grid, where)
                 new = refined(grid["index_1"], grid["index_2"], judged, arc["index_1"], arc["index_2"])
                 if new is None:
                     continue
                 label = f"{arc['pin']}:{arc['timing_type']}"
                 key = (result["cell"], label, table)
                 if max(len(new[0]), len(new[1])) > MAX_POINTS:
-                    capped.append((key, judged["worst"]))
+                    row = unseen_miss(result, {"run_id": run_id}) if not judged["passed"] else None
+                    capped.append((key, judged["worst"], row))
                     continue
                 runs = found.get(key, {}).get("runs", []) + [run_id]
                 found[key] = {"index_1": new[0], "index_2": new[1], "runs": runs}
                 changes.append((key, grid, new, judged["worst"]))
     return changes, capped
+
+
+def _check_judged(judged, grid, where):
+    if judged is None:
+        raise InputError(f"{where} has no unseen-point runs")
+    if not isinstance(judged, dict) or not isinstance(judged.get("points"), list) or not judged["points"] \
+            or not isinstance(judged.get("passed"), bool):
+        raise InputError(f"{where}: the unseen-point result is garbled")
+    for point in judged["points"]:
+        fields = [point.get(name) if isinstance(point, dict) else None for name in ("index_1", "index_2", "error")]
+        if point is None or not isinstance(point, dict) or point.get("axis") not in (0, 1, 2) \
+                or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                       for value in fields[:2]):
+            raise InputError(f"{where}: the unseen point {point!r} is garbled")
+        if point.get("direct") is None:
+            raise InputError(f"{where}: the unseen point at {fields[0]:g}, {fields[1]:g} has no direct run")
+        if isinstance(fields[2], bool) or not isinstance(fields[2], (int, float)) or not math.isfinite(fields[2]):
+            raise InputError(f"{where}: the unseen point at {fields[0]:g}, {fields[1]:g} has no error")
+    for axis in ("index_1", "index_2"):
+        check = grid.get(axis) if isinstance(grid, dict) else None
+        if not isinstance(check, list) or len(check) < 2:
+            raise InputError(f"{where}: the grid's {axis} is garbled")
