@@ -404,6 +404,7 @@ def test_report_gives_each_verdict_and_the_transients(tmp_path):
     assert "| grid | row | 12 | 14.5 | 15 |" in lines
     assert "| unseen | table | 4 | 7.5 | 9 |" in lines
     assert "| all | | 22 | 15.0 | 21 |" in lines
+    assert "Grid points a table: 4 tables, mean 9.0, largest 9." in lines
     assert any("4 tables, mean 100 s, largest 120 s" in line for line in lines)
     # 400 s over 2 x (3 x 50 + 15) transients, 20 s of loading in 400 s
     assert any("1.212 s a transient" in line for line in lines)
@@ -435,3 +436,13 @@ def test_report_fails_on_a_missing_or_garbled_result(tmp_path, cells):
 def test_report_fails_without_a_run(tmp_path):
     with pytest.raises(InputError, match="no complete run"):
         unseen_report(tmp_path, "tt-nominal", ["sky130_fd_sc_hd__dfrtp_1"], "cmd")
+
+
+@pytest.mark.parametrize("larger", ["rise_constraint", "fall_constraint"])
+def test_report_gives_the_mean_and_largest_grid(tmp_path, larger):
+    holds = judge(KIT, KIT, PLANE, direct_at({}))
+    result = reported(holds, holds)
+    result["arcs"][1]["grids"][larger] = {"index_1": [0.01, 0.255, 0.5, 1.5], "index_2": KIT}
+    build = report_build(tmp_path, {"sky130_fd_sc_hd__dfrtp_1": result})
+    lines = unseen_report(build, "tt-nominal", ["sky130_fd_sc_hd__dfrtp_1"], "cmd").splitlines()
+    assert "Grid points a table: 2 tables, mean 10.5, largest 12." in lines

@@ -48,9 +48,9 @@ def command_liberty(args):
 
 
 def command_refine(args):
-    import json
     from . import grids
     from .liberty import latest_run
+    from .report import read_result
     from .unseen import MAX_POINTS, refine_run
     kit = Kit()
     config = load_config(args.config, kit)
@@ -59,16 +59,7 @@ def command_refine(args):
     missing = [name for name in names if name not in run["cells"]]
     if missing:
         raise InputError(f"run {run['run_id']} has no result for {missing[0]}")
-    results = []
-    for name in names:
-        path = folder / f"{name}.json"
-        try:
-            results.append(json.loads(path.read_text()))
-        except (OSError, json.JSONDecodeError) as error:
-            raise InputError(f"run {run['run_id']}: the result of {name} cannot be read ({error})") from None
-        if not isinstance(results[-1], dict) or results[-1].get("cell") != name \
-                or not isinstance(results[-1].get("arcs"), list):
-            raise InputError(f"{path}: is not the result of {name}")
+    results = [read_result(folder, run, name) for name in names]
     found = grids.load(config.name)
     changes, capped = refine_run(results, run["run_id"], found)
     for (cell, arc, table), old, new, worst in changes:

@@ -15,7 +15,7 @@ KINDS = {"rising_edge": "clock-to-Q", "falling_edge": "clock-to-Q", "clear": "cl
 ARC_KEYS = ("pin", "related_pin", "timing_type")
 
 
-def _result(folder, run, cell):
+def read_result(folder, run, cell):
     path = folder / f"{cell}.json"
     if not path.is_file():
         raise InputError(f"run {run['run_id']} has no result for {cell}")
@@ -266,8 +266,8 @@ def plain_vs_extracted(build, plain_name, extracted_name, cells, command):
 
     pairs = []
     for cell in cells:
-        plain = _result(plain_folder, plain_run, cell)
-        extracted = _result(extracted_folder, extracted_run, cell)
+        plain = read_result(plain_folder, plain_run, cell)
+        extracted = read_result(extracted_folder, extracted_run, cell)
         wiring, digest = _netlist_records(extracted, extracted_run)
         lines.append(f"| {cell} | {wiring:.2f} | {digest[:12]} |")
         pairs.append((cell, plain, extracted))
@@ -300,18 +300,20 @@ def unseen_report(build, config_name, cells, command):
              "OpenSTA's lookup of the written table, and a cell whose tables miss 2 ps anywhere is left out of "
              "the Liberty.", "", "| cell | verdict |", "| --- | --- |"]
     tables = []
+    sizes = []
     counts = {}
     cpu = []
     load = []
     settle = []
     reruns = 0
     for cell in cells:
-        result = _result(folder, run, cell)
+        result = read_result(folder, run, cell)
         miss = unseen_miss(result, run)
         lines.append(f"| {cell} | {'written' if miss is None else 'left out: ' + miss} |")
         for arc in result["arcs"]:
             for table, judged in sorted(arc.get("unseen", {}).items()):
                 grid = arc["grids"][table]
+                sizes.append(len(grid["index_1"]) * len(grid["index_2"]))
                 worst = judged["worst"]
                 tables.append(f"| {cell} | {arc['pin']} | {arc['timing_type']} | {table} | "
                               f"{len(grid['index_1'])}x{len(grid['index_2'])} | {len(judged['points'])} | "
@@ -337,6 +339,9 @@ def unseen_report(build, config_name, cells, command):
             reruns += sum(arc.get("reruns", {}).values())
     lines += ["", "| cell | pin | timing_type | table | grid | unseen points | worst error (ps) | at (ns) | |",
               "| --- | --- | --- | --- | --- | --- | --- | --- | --- |", *tables, ""]
+    if sizes:
+        lines += [f"Grid points a table: {len(sizes)} tables, mean {sum(sizes) / len(sizes):.1f}, "
+                  f"largest {max(sizes)}.", ""]
     lines += ["Transients a point, as each deck's log counted them, by how the point's search found its first "
               "bracket: the wide bracket, the row (the previous point moved by the row above, or the line through "
               "the row's two previous results), the column (the line through the two rows above), or the table "
