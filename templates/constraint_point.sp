@@ -92,7 +92,8 @@ while phase < 6
       end
     end
   end
-  let tstop = ceil((tedges + window) / tstep - 1e-6) * tstep
+  * half a step past a whole number of steps, where ngspice 45 can end just short and abort
+  let tstop = (ceil((tedges + window) / tstep - 1e-6) + 0.5) * tstep
   let tend = tstop - 1e-12
   let ttrig = {{trigger_start}} - 1e-12
   tran $&tstep $&tstop

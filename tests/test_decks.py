@@ -44,8 +44,8 @@ def test_wave_refuses_overlapping_edges():
         wave.edge(1.04e-9, 0.0, 100e-12, 0.5)
 
 
-@pytest.mark.parametrize("time, expected", [(44.8851e-9, 44.89e-9), (44.89e-9, 44.89e-9), (44.8901e-9, 44.9e-9)])
-def test_stop_time_is_a_whole_number_of_steps(time, expected):
+@pytest.mark.parametrize("time, expected", [(44.8851e-9, 44.895e-9), (44.89e-9, 44.895e-9), (44.8901e-9, 44.905e-9)])
+def test_stop_time_is_half_a_step_past_a_whole_number(time, expected):
     assert decks.stop_time(time) == pytest.approx(expected, abs=1e-18)
 
 

@@ -58,9 +58,10 @@ def lattice_count(t):
 
 
 def stop_time(t):
-    # ngspice 45 can abort with "timestep too small" right at a stop time that is not a whole
-    # number of steps, so every stop time is rounded up to one
-    return math.ceil(t / T_STEP - 1e-9) * T_STEP
+    # ngspice 45 aborts with "timestep too small" when its last natural step lands just short of the
+    # stop time, and at the largest step those land near whole numbers of steps, so every stop time
+    # lies half a step past one
+    return (math.ceil(t / T_STEP - 1e-9) + 0.5) * T_STEP
 
 
 @dataclass(frozen=True)

@@ -225,7 +225,7 @@ class SweepDeck:
 
 
 def _stop(t):
-    return math.ceil(t / MAX_STEP - 1e-9) * MAX_STEP
+    return (math.ceil(t / MAX_STEP - 1e-9) + 0.5) * MAX_STEP
 
 
 def sweep_deck(kit, config, cell, arc_label, point, offsets, build):

@@ -267,119 +267,30 @@ without all its direct runs stops `liberty` with exit 2. The written value of bo
 the direct run is the root of a line between two points 0.1 ps apart, so the search adds a few
 hundredths of a picosecond to the error, where the midpoint of a 1 ps bisection added up to 1 ps.
 
-`etalon-drift refine` makes one round from a config's latest run. In every interval where a point
-misses, on the axis that the point lies off (both axes for the interior point), it adds a kit
-index value if one lies inside, and otherwise halves the interval k times, with k the least that
-brings the miss to 1.5 ps if the error of a straight line falls fourfold with each halving, and at
-most 2 in one round. An axis stops at 12 points, and a table at that cap stays a miss. Splitting
-every missing interval in one round gives the grid that splitting the worst interval round by
-round would reach, because the error inside one interval of an edge row does not depend on points
-added in another. The kit's constraint index holds only the three values that every table starts
-from, so every point added at tt is a midpoint. Points are cached one by one under keys that name
-no row, so a round reruns only the points that it adds (tests/test_point_cache.py).
+`etalon-drift refine` makes one round from a config's latest run. Every interval whose unseen
+points miss by more than 1.5 ps is split, on the axis that each point lies off (both axes for the
+interior point). The 1.5 ps target is the 2 ps bound less the written values' precision, and the
+gate itself stays at 2 ps, so that a table which passes keeps room for a change of options that
+moves it by a fraction of a picosecond. A kit index value inside the interval is added first.
+Otherwise an interval that misses by e is cut into ceil(sqrt(e / 1.5 ps)) parts, because the error
+of a straight line falls with the square of its width.
 
-## Fine sweep
+The parts are not equal. Each interval's curvature is taken as 8 e / h² from its largest miss off
+that axis (width h), and the curvature at the ends of a missing interval is read log-linearly
+through the centres of the intervals beside it. The parts then share the interval's error as they
+would for a curvature that changes geometrically between the two ends, so their widths go as the
+curvature to the power -1/2 and are shortest toward the end that bends most. The ratio of the two
+end curvatures is held within 1/16 to 16, a miss below 0.1 ps counts as 0.1 ps, and an interval
+whose edge rows hold (only the interior point misses) is cut evenly. New index values keep four
+significant figures.
 
-A second deck, templates/fine_sweep.sp with its stimulus built by src/etalon_drift/sweep.py apart
-from the constraint templates, steps the data edge 1 ps at a time over 41 offsets and prints for
-each the pass-fail outcome and the second criterion from the raw measurement (the delay against
-1.10 times a relaxed run of the same deck, or the output's excursion from its rail). The window is
-centred on the bisection result of our own deck at the same point. When the pass-fail and second
-results lie more than 36 ps apart each gets its own window, so that neither transition can fall
-just outside. A window must hold exactly one transition per criterion, within 1 ps of the
-bisection.
-
-tests/test_fine_sweep.py runs it on every CI run at tt-nominal-plain and tt-nominal, on dfrtp_1 D
-setup_rising with rising data at related and constrained transitions of 0.5 ns, and on dlxtp_1 D
-hold_falling with falling data at 0.01 ns. The planted fault that places the data edge of every
-setup grid point 150 ps early (tests/faults/setup_data_early.patch) puts the bisection at -77.5 ps,
-where every offset of the window fails, and the test fails with "fine sweep disagrees" (a pytest run
-of that test on a patched copy of commit ac7435d, not kept as a run). Its unseen points, placed
-right, miss the written table by up to 151.52 ps, so `liberty` leaves dfrtp_1 out, which is how
-signoff sees the fault. The sweep shares the thresholds and ramps of the kit header, the accuracy
-options, the 10 ps step and the runner with the constraint decks, so a fault in those would not
-show. It keeps a 4 ns settling time of its own, so it does not share the settling rule.
-
-The written value is checked more finely by a second sweep of the same deck
-(tests/test_second_sweep.py), 41 offsets 0.1 ps apart centred on our result, of which exactly one
-transition of the second criterion must lie within 0.2 ps. It runs at the middle grid point of
-dfrtp_1 D setup_rising with rising data (pushout) and of dlclkp_1 GATE hold_rising with rising data
-(glitch bound), at both tt configs. The clock gate's levels in the sweep come from its statetable
-and the state_function of GCLK, apart from the constraint decks. With a window centred on our value
-the transition can only lie at 0.05, 0.15 or 0.25 ps from it, so the test asks for the transition in
-the two 0.1 ps steps either side. At commit 9818485 (run by the test, not kept as runs):
-
-| config | point | written value | sweep transition | difference | relaxed delay, ours and the sweep's |
-| --- | --- | --- | --- | --- | --- |
-| tt-nominal-plain | dfrtp_1 D setup rise, 0.5 ns, 0.5 ns | 80.407 ps | 80.357 ps | -0.05 ps | 249.28 and 249.30 ps |
-| tt-nominal-plain | dlclkp_1 GATE hold rise, 0.5 ns, 0.5 ns | -100.610 ps | -100.660 ps | -0.05 ps | glitch bound |
-| tt-nominal | dfrtp_1 D setup rise, 0.5 ns, 0.5 ns | 105.788 ps | 105.838 ps | +0.05 ps | 429.61 and 429.54 ps |
-| tt-nominal | dlclkp_1 GATE hold rise, 0.5 ns, 0.5 ns | -115.010 ps | -115.060 ps | -0.05 ps | glitch bound |
-
-The sweep runs its relaxed transient 0.5 ns plus both ramps ahead of the clock and ours 0.4 ns, so
-the two relaxed delays differ by a few hundredths of a picosecond at dfrtp_1. At dlclkp_1 GATE setup
-rise, which the test does not run, they differ by 0.12 ps (133.43 and 133.55 ps) and the sweep's
-transition lies 0.15 ps below our value (164.422 against 164.572 ps, tt-nominal-plain, one probe).
-
-## Table lookup
-
-src/etalon_drift/interpolate.py reads a table as OpenSTA 3.1.0 does: the interval on each axis is
-found by bisection of the index, a point below the first or above the last index uses the edge
-interval, and the same bilinear formula then extrapolates linearly. An axis of one point is
-constant. tests/test_interpolation.py checks it against values written out from the bilinear formula off the grid in
-each axis, in both, in the last interval and outside on every side, on a table whose entries and
-corners all differ, and against OpenSTA's own lookup (tcl/sta/lookup.tcl, `report_checks
--digits 6` on a flip-flop in tests/cases/lookup_dff.lib) at one point inside and two outside the
-grid, where swapped axes, a clamped lookup and swapped rise and fall tables each miss. The clock
-transition of a check reaches OpenSTA through `set_clock_transition`, the data transition through
-`set_input_transition`. The table in tests/cases/lookup_dff.lib is made up for the arithmetic and is
-not a characterised cell.
-
-## Extraction
-
-`etalon-drift extract` reads the kit GDS once per call in Magic (tcl/extract.tcl with the kit's
-sky130A.magicrc) and extracts each cell flat. Two netlists are written from the same .ext file, one
-for LVS (`ext2spice lvs`) and one with the wiring capacitance and no resistance (`ext2spice
-cthresh 0`, `extresist off`). netgen compares the LVS netlist with the cell in the kit CDL
-(tcl/lvs.tcl with the kit's sky130A_setup.tcl). Only "Circuits match uniquely." with no property
-error counts. Otherwise the command exits 1 with netgen's summary and removes any earlier netlist
-of the cell.
-
-The CDL gives each transistor as an M device of the short model name (nfet_01v8), where Magic
-writes an X call of the sky130_fd_pr__ model, and the kit's setup file pairs and permutes devices
-by the sky130_fd_pr__ names. Read as they are, the two netlists of dfrtp_1 failed pin matching on
-RESET_B in a probe at commit 4df8f9a, although their devices and nets agree. So each M line of
-the CDL cell is rewritten as an X call of its sky130_fd_pr__ model, with its parameters unchanged,
-before netgen reads it.
-
-The netlist written to build/extracted/CELL.spice is the capacitance netlist in the kit SPICE's
-port order, checked to hold the kit SPICE's count of each device model. Its devices carry the
-diffusion area and perimeter (ad, as, pd, ps) that the plain netlist lacks. Its capacitors are
-sorted by node pair, because ext2spice writes them in another order and orientation from one
-Magic process to the next. Comment records give the sha256 of the GDS, CDL and SPICE files, the
-Magic and netgen versions and the total capacitance, and `run` refuses a netlist whose records do
-not match the kit files installed.
-
-ext2spice writes a capacitor below 1 aF as 0, so the netlists lack 2.3 aF (dlclkp_1) to 11.4 aF
-(edfxtp_1) of the capacitance in Magic's .ext files, at most 0.065 % of a cell's total. The total
-in each record is compared on every test run with a sum over the .ext file that applies the same
-rule (tests/test_extract.py). The comparison with every capacitor of the .ext file within 1 aF
-fails on all six cells for this reason, and the tests keep it as an expected failure.
-
-Extraction at commit 468bff8 (Magic 8.3.629, netgen 1.5.321), whose netlists run
-20261219T223833Z-ee35aab84158 simulated:
-
-| cell | LVS against the kit CDL | devices | capacitance (fF) |
-| --- | --- | --- | --- |
-| dfxtp_4 | unique match | 30 | 12.81 |
-| dfrtp_1 | unique match | 28 | 14.78 |
-| sdfxtp_2 | unique match | 34 | 15.57 |
-| edfxtp_1 | unique match | 34 | 17.68 |
-| dlxtp_1 | unique match | 18 | 8.028 |
-| dlclkp_1 | unique match | 20 | 9.345 |
-
-The capacitance is every capacitor Magic writes. It includes the n-well junction between VPB and
-VNB (1.85 fF for dfrtp_1), which sits between two supplies and loads no signal.
+An axis stops at 12 points. A table that would pass the cap keeps its grid, and refine prints it
+with its cell's pending row when it also misses the 2 ps gate. Splitting every missing interval in
+one round gives the grid that splitting the worst interval round by round would reach, because the
+error inside one interval of an edge row does not depend on points added in another. The kit's
+constraint index at tt holds only the three values that every table starts from, so every point
+added at tt is our own. Points are cached one by one under keys that name no row, so a round reruns
+only the points that it adds (tests/test_point_cache.py).
 
 ## Unseen-point figures
 
