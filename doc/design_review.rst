@@ -6,8 +6,9 @@ reading the plan and the specification (cases S1 to S4). Cases E1 to E4 came up 
 was built, and C1 to C6 while the scan, enable, latch and clock-gate cells were built. U1 to U12
 come from a review of the plan and the work item for unseen points, grid refinement and the fine
 sweep (issue 5), made before that part was built, and V1 to V6 from a review of the change to CI's
-sample that the refined grids forced. W1, W4 and L1 to L7 belong to the lattice search (issue 17), and
-W2, W3 and M1 to M10 to the point-timed transients and the point cache (issue 18).
+sample that the refined grids forced. W1, W4 and L1 to L7 belong to the lattice search (issue 17),
+W2, W3 and M1 to M11 to the point-timed transients and the point cache (issue 18, M11 found in the
+runs of issue 19), and W5 and G1 to G5 to the grids placed by the measured error (issue 19).
 Each row gives the failing case, how serious it is, what the design does about it, and the test or
 run that covers it. "Not built yet" means the part is not in the repository; its row in
 signoff/pending says so too.
@@ -697,3 +698,83 @@ tt configs from empty caches: 20261220T222138Z-e72a0a77b1d7 (first placement, lo
        catch it). A stop time half a step later ran the aborting deck through, a single trial that
        is not enough to change the rule.
      - signoff's faults in CI. Not covered by a test of its own.
+   * - M11
+     - Found in the first refinement round of issue 19: two units of edfxtp_1 at tt-nominal-plain
+       (D hold rise and DE hold rise, state 1) aborted with "Timestep too small; time = 7.41e-09,
+       timestep = 0" at the transient's own whole-step stop time, and every later transient of the
+       deck with that stop time aborted the same way. Run on its own, the transient ended 8.5e-23 s
+       short of its stop time. Over 80 stop times of whole steps (7.00 to 7.79 ns) the same transient
+       ended 7.5e-23 to 9.3e-23 s short every time and aborted 13 times. With stop times half a step
+       past a whole number of steps it ended within 8.3e-25 s and never aborted, in 80 stop times of
+       that transient and 40 each of four other clock and data transitions. Two of those four also
+       ended short at every whole-step stop time. This points at the last natural step landing just
+       short of a stop time that lies on the grid of the largest step, after which ngspice takes a
+       step of 0, and matches M10.
+     - high
+     - Every stop time, in the constraint, delay, capacitance and fine-sweep decks, lies half a step
+       past a whole number of 10 ps steps. The runner still fails a unit on any abort.
+     - tests/test_stop_time.py runs the aborting transient at its whole-step stop time, which must
+       still abort, and at the stop time that ``decks.stop_time`` gives, which must run through. The
+       full runs of issue 19 at both tt configs.
+
+Grids placed by the measured error
+----------------------------------
+
+W5 of the plan's review of the cheaper constraint search belongs to this step (issue 19). G1 to G5
+are cases found while refine was rebuilt and its rounds were run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W5
+     - Intervals were split only where an unseen point missed 2 ps, so a table that passed might
+       pass by 2 fs. tt-gear starts from tt-nominal's grids, a change of method moves values by a
+       fraction of a picosecond, and dfrtp_1 would leave tt-gear for nothing that moved 2 ps.
+     - high
+     - refine splits every interval whose unseen point is past 1.5 ps, the 2 ps bound less the
+       written values' precision, and the gate stays at 2 ps. Every grid of this step was refined
+       until refine changed nothing, so every unseen point of both tt libraries lies within 1.5 ps.
+     - tests/test_unseen.py: a miss of 1.501 ps is split while the table still passes the gate, and
+       one of 1.499 ps is not; the gate passes 1.999 ps and fails 2.001 ps. RUNS_PLACEHOLDER
+       The tt-gear half of the case needs tt-gear, which is not built yet (issue 6).
+   * - G1
+     - The curvature of an interval is read from its largest miss over its width squared. An interval
+       whose edge rows hold and whose interior point misses reads both neighbours at the 0.1 ps
+       floor, so the narrower one looked more bent by its width alone, and the cuts crowded toward
+       it for no measured reason.
+     - low
+     - An interval whose own edge rows do not miss is cut evenly.
+     - tests/test_unseen.py (an interior miss on the kit's grid cuts both axes at 1.0 ns).
+   * - G2
+     - A miss of exactly four targets is 6.0 ps, and 0.006 / 0.0015 need not be exactly 4 in floating
+       point, so the interval could be cut in three.
+     - low
+     - The ratio is rounded to nine decimals before its square root.
+     - tests/test_unseen.py (6.0 ps gives two parts, 6.001 ps three, 13.5 ps three and 13.501 ps four).
+   * - G3
+     - A table at the 12-point cap whose worst unseen point lies between 1.5 and 2 ps passes the gate.
+       Leaving its cell out for it would ease nothing but would drop a cell that holds.
+     - low
+     - The capped table keeps its grid and is printed, and a pending row comes with it only when the
+       table also misses 2 ps.
+     - tests/test_unseen.py (a capped table at 10 ps gives the cell's pending row, one at 1.9 ps
+       none, and a grid one point under the cap is refined to the cap).
+   * - G4
+     - The kit's constraint index at tt (0.01, 0.5 and 1.5 ns) is the grid every table starts from,
+       so "kit values first" adds nothing at tt, and every point of the tt grids is our own.
+     - low
+     - Not changed. The rule takes effect where a kit index holds values inside an interval.
+     - tests/test_unseen.py with a kit index of 0.01, 0.5, 0.8 and 1.5 ns.
+   * - G5
+     - The ends of an interval are graded from the curvature of the intervals beside it. On the
+       kit's 3x3 grid an axis has two intervals, so the bend inside the first clock interval (most
+       of it between 0.01 and 0.07 ns) cannot be seen, and round 1 places its first point near 0.1 ns.
+     - medium
+     - Not changed. GRADE_PLACEHOLDER
+     - The rounds of this step in doc/method.md.

@@ -34,9 +34,11 @@ way. A combinational arc (D to Q of dlxtp_1 with GATE high, CLK to GCLK of dlclk
 raises and then lowers its input with the others held at their state, so a positive_unate arc
 gives cell_rise first. Each block also reads the output just before each measured
 edge and at the end of its settling window, and the parser refuses a point whose output was not at
-its rail within 10 % of the swing at either time. Stop times are whole numbers of the 10 ps step,
-because ngspice 45 aborted with "timestep too small" at a stop time of 44.8851 ns in the first
-full dfrtp_1 run, which failed on it and so has no run id.
+its rail within 10 % of the swing at either time. Every stop time lies half a step past a whole number of
+10 ps steps. ngspice 45 aborted with "timestep too small" at a stop time of 44.8851 ns in the first
+full dfrtp_1 run, which failed on it and so has no run id, and stop times were then rounded to whole
+steps. At the largest step, though, ngspice's last natural step can land about 1e-22 s short
+of a whole-step stop time and then abort there with a step of 0 (M11 in the design review).
 
 ## Setup and hold
 
