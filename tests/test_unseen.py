@@ -89,8 +89,13 @@ def test_no_direct_run_at_all_fails():
 
 # REFINEMENT
 
-def test_a_table_that_holds_gains_no_points():
-    assert refined(KIT, KIT, judge(KIT, KIT, PLANE, direct_at({(0.01, 1.0): 1.499}))) is None
+@pytest.mark.parametrize("error_ns", [0.001499, 0.0015, 0.0015000000000000013, -0.0015000000000000013])
+def test_a_table_within_the_target_gains_no_points(error_ns):
+    direct = [(x1, x2, axis, plane(x1, x2) + (error_ns if (x1, x2) == (0.01, 1.0) else 0.0))
+              for x1, x2, axis in unseen_points(KIT, KIT)]
+    judged = judge(KIT, KIT, PLANE, direct)
+    assert abs(judged["worst"]["error"]) >= 0.0014989
+    assert refined(KIT, KIT, judged) is None
 
 
 def test_a_miss_just_past_the_target_splits_its_interval_on_its_own_axis():

@@ -95,7 +95,7 @@ def refined(index_1, index_2, judged, kit_1=(), kit_2=()):
             raise InputError(f"an unseen point at {point['index_1']:g}, {point['index_2']:g} has no direct run, "
                              "so the grid cannot be refined from it")
         error = abs(point["error"])
-        if error <= TARGET_NS:
+        if parts_for(error) < 2:
             continue
         for axis in ((1, 2) if point["axis"] == 0 else (point["axis"],)):
             interval = _interval_of(grids[axis], point[f"index_{axis}"])
@@ -121,7 +121,8 @@ def refined(index_1, index_2, judged, kit_1=(), kit_2=()):
 
 
 def parts_for(error):
-    """Parts that bring an interval's miss to the target; the ratio is rounded so that 4 targets give 2."""
+    """Parts that bring an interval's miss to the target. The ratio is rounded, because a miss is the
+    difference of two written values, so one of exactly the target may come out a few ulps past it."""
     return math.ceil(math.sqrt(round(error / TARGET_NS, 9)))
 
 
