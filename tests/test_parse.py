@@ -349,3 +349,44 @@ def test_capacitance_needs_a_swing():
             "second=fall charge_second=2e-15")
     with pytest.raises(UnitError, match="swing"):
         parse_capacitance("unit", line, "CLK", 0.0)
+
+
+# ABORTS AT THE STOP TIME
+
+ABORT = 'doAnalyses: TRAN:  Timestep too small; time = {at}, timestep = {step}: trouble with node "vd#branch"'
+
+
+def aborted_log(at="6e-09", zero_step="0", aborted=True, tlast="6e-09", after=True):
+    lines = [step(0, phase=0), " Reference value :  5.9e-09" + ABORT.format(at=at, step=zero_step), ""]
+    lines += ["tran simulation(s) aborted"] if aborted else []
+    lines += ["qend                =  1.79e+00"]
+    lines += [step(0, tlast=tlast), step(0), point(0, start="0")] if after else []
+    return constraint_log(*lines)
+
+
+def test_an_abort_at_the_stop_time_with_a_step_of_zero_is_dropped():
+    points, steps = parse_constraint("unit", aborted_log(), 1, wides(1))
+    assert steps == 3 and points[0]["transients"] == 3
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"at": "5.99e-09"}, "Timestep too small"),
+    ({"at": "6.01e-09"}, "Timestep too small"),
+    ({"zero_step": "1.25e-16"}, "Timestep too small"),
+    ({"aborted": False}, "Timestep too small"),
+    ({"tlast": "5.98e-09"}, "Timestep too small"),
+    ({"after": False}, "Timestep too small"),
+], ids=["before the stop time", "past the stop time", "a step above zero", "no aborted line", "short of the stop",
+        "no step after it"])
+def test_every_other_abort_fails(changes, words):
+    with pytest.raises(UnitError, match=words):
+        parse_constraint("unit", aborted_log(**changes), 1, wides(1))
+
+
+def test_a_delay_log_drops_the_same_abort():
+    line = ("point index=0 tlast=8e-09 tstop=8e-09 cell_rise=1e-10 rise_transition=5e-11 cell_rise_start=0 "
+            "cell_rise_settled=1.8 cell_fall=1e-10 fall_transition=5e-11 cell_fall_start=1.8 cell_fall_settled=0")
+    good = "\n".join([ABORT.format(at="8e-09", step="0"), "", "tran simulation(s) aborted", line])
+    assert len(parse_delay("unit", good, 1, EVENTS, VDD)) == 1
+    with pytest.raises(UnitError, match="Timestep too small"):
+        parse_delay("unit", good.replace("time = 8e-09", "time = 7e-09"), 1, EVENTS, VDD)

@@ -5,6 +5,7 @@ from .errors import UnitError
 
 FAILURE = re.compile(r"error|abort|failed|timestep too small|singular|no convergence", re.IGNORECASE)
 FIELD = re.compile(r"(\w+)=(\S*)")
+STOP_ABORT = re.compile(r"doAnalyses: TRAN:\s+Timestep too small; time = (\S+), timestep = 0:")
 RESOLUTION = 1e-12
 SETTLED_SHARE = 0.10
 STARTS = {0: "wide", 1: "row", 2: "table", 3: "column"}  # how a point's search found its first bracket
@@ -34,9 +35,38 @@ def _fields(unit, line, keys):
 
 def check_log(unit, text):
     """Fail on any line that reports an ngspice error, abort or failed measurement."""
-    for line in text.splitlines():
+    for line in without_stop_aborts(text).splitlines():
         if FAILURE.search(line):
             raise UnitError(f"{unit}: ngspice reported: {line.strip()}")
+
+
+def without_stop_aborts(text):
+    """The log less every abort that ngspice 45 makes at a transient's own stop time.
+
+    Its last natural step can land about 1e-22 s short of the stop time, and it then takes a step of 0
+    and aborts. Such an abort is dropped only when it reports a step of 0 at a time equal to the stop
+    time of the next reported step, is followed by ngspice's "aborted" line, and that step's last time
+    point reaches its stop time. Every other abort stays and fails the unit."""
+    lines = text.splitlines()
+    dropped = set()
+    for number_, line in enumerate(lines):
+        found = STOP_ABORT.search(line)
+        if not found:
+            continue
+        rest = [(at, text_) for at, text_ in enumerate(lines[number_ + 1:], number_ + 1) if text_.strip()]
+        if not rest or rest[0][1].strip() != "tran simulation(s) aborted":
+            continue
+        step = next((text_ for _, text_ in rest[1:] if " tstop=" in text_ and " tlast=" in text_), None)
+        if step is None:
+            continue
+        fields = dict(FIELD.findall(step))
+        try:
+            at, tstop, tlast = float(found.group(1)), float(fields["tstop"]), float(fields["tlast"])
+        except (KeyError, ValueError):
+            continue
+        if abs(at - tstop) <= 1e-5 * tstop and tlast >= tstop * (1 - 1e-6):
+            dropped.update((number_, rest[0][0]))
+    return "\n".join(line for number_, line in enumerate(lines) if number_ not in dropped)
 
 
 def _index(unit, line, fields):
@@ -79,7 +109,7 @@ def parse_points(unit, text, points, wides, edge=True):
     steps = 0
     counts = {}
     reruns = {}
-    lines = text.splitlines()
+    lines = without_stop_aborts(text).splitlines()
     try:
         for line in lines:
             if FAILURE.search(line):
