@@ -704,18 +704,24 @@ tt configs from empty caches: 20261220T222138Z-e72a0a77b1d7 (first placement, lo
        timestep = 0" at the transient's own whole-step stop time, and every later transient of the
        deck with that stop time aborted the same way. Run on its own, the transient ended 8.5e-23 s
        short of its stop time. Over 80 stop times of whole steps (7.00 to 7.79 ns) the same transient
-       ended 7.5e-23 to 9.3e-23 s short every time and aborted 13 times. With stop times half a step
-       past a whole number of steps it ended within 8.3e-25 s and never aborted, in 80 stop times of
-       that transient and 40 each of four other clock and data transitions. Two of those four also
-       ended short at every whole-step stop time. This points at the last natural step landing just
-       short of a stop time that lies on the grid of the largest step, after which ngspice takes a
-       step of 0, and matches M10.
+       ended 7.5e-23 to 9.3e-23 s short every time and aborted 13 times, while 80 stop times half a
+       step later ended within 8.3e-25 s and never aborted, nor did 40 each of four other clock and
+       data transitions. Stop times were then moved half a step past whole steps, and the next round
+       at tt-nominal still aborted three units the same way at 7.315, 7.325 and 7.425 ns (sdfxtp_2
+       SCE setup rise, dfxtp_4 D setup fall, sdfxtp_2 SCD hold fall). The last natural step lands
+       just short of the stop time, within the minimum step, and ngspice then takes a step of 0. The
+       waveform reaches the stop time, and every measurement ends 1 ps before it. M10 matches.
      - high
-     - Every stop time, in the constraint, delay, capacitance and fine-sweep decks, lies half a step
-       past a whole number of 10 ps steps. The runner still fails a unit on any abort.
-     - tests/test_stop_time.py runs the aborting transient at its whole-step stop time, which must
-       still abort, and at the stop time that ``decks.stop_time`` gives, which must run through. The
-       full runs of issue 19 at both tt configs.
+     - Stop times stay half a step past a whole number of 10 ps steps, which made the abort rarer
+       on the plain netlist but not on the extracted one. The parser drops an abort only when it
+       reports a step of 0 at a time equal to the stop time of the next step reported, is followed by
+       ngspice's "aborted" line, and that step's last time point reaches its stop time. Every other
+       abort, and any other ngspice error, still fails the unit.
+     - tests/test_parse.py: such an abort is dropped from a constraint and a delay log, and one a
+       little before or past the stop time, with a step above zero, without the "aborted" line,
+       short of its stop time or with no step after it fails. tests/test_stop_time.py runs the first
+       aborting transient at its whole-step stop time, where it must abort, and at the stop time
+       that ``decks.stop_time`` gives, where it must run through.
 
 Grids placed by the measured error
 ----------------------------------
