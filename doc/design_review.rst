@@ -8,7 +8,7 @@ come from a review of the plan and the work item for unseen points, grid refinem
 sweep (issue 5), made before that part was built, and V1 to V6 from a review of the change to CI's
 sample that the refined grids forced. W1, W4 and L1 to L7 belong to the lattice search (issue 17),
 W2, W3 and M1 to M11 to the point-timed transients and the point cache (issue 18, M11 found in the
-runs of issue 19), and W5 and G1 to G5 to the grids placed by the measured error (issue 19).
+runs of issue 19), and W5 and G1 to G8 to the grids placed by the measured error (issue 19).
 Each row gives the failing case, how serious it is, what the design does about it, and the test or
 run that covers it. "Not built yet" means the part is not in the repository; its row in
 signoff/pending says so too.
@@ -726,7 +726,7 @@ tt configs from empty caches: 20261220T222138Z-e72a0a77b1d7 (first placement, lo
 Grids placed by the measured error
 ----------------------------------
 
-W5 of the plan's review of the cheaper constraint search belongs to this step (issue 19). G1 to G5
+W5 of the plan's review of the cheaper constraint search belongs to this step (issue 19). G1 to G8
 are cases found while refine was rebuilt and its rounds were run.
 
 .. list-table::
@@ -745,9 +745,12 @@ are cases found while refine was rebuilt and its rounds were run.
      - high
      - refine splits every interval whose unseen point is past 1.5 ps, the 2 ps bound less the
        written values' precision, and the gate stays at 2 ps. Every grid of this step was refined
-       until refine changed nothing, so every unseen point of both tt libraries lies within 1.5 ps.
+       until refine changed nothing. Every unseen point then lies within 1.5 ps, except in three
+       tables at tt-nominal that reached the 12-point cap (G7).
      - tests/test_unseen.py: a miss of 1.501 ps is split while the table still passes the gate, and
-       one of 1.499 ps is not; the gate passes 1.999 ps and fails 2.001 ps. RUNS_PLACEHOLDER
+       one of 1.499 ps, or of 1.5 ps a few ulps past it, is not; the gate passes 1.999 ps and fails
+       2.001 ps. Runs 20261221T041943Z-41cf1eed8be4 (tt-nominal-plain) and
+       20261221T044232Z-3595e27257c1 (tt-nominal), after which refine changed nothing.
        The tt-gear half of the case needs tt-gear, which is not built yet (issue 6).
    * - G1
      - The curvature of an interval is read from its largest miss over its width squared. An interval
@@ -782,5 +785,41 @@ are cases found while refine was rebuilt and its rounds were run.
        kit's 3x3 grid an axis has two intervals, so the bend inside the first clock interval (most
        of it between 0.01 and 0.07 ns) cannot be seen, and round 1 places its first point near 0.1 ns.
      - medium
-     - Not changed. GRADE_PLACEHOLDER
+     - Not changed. Round 2 found the largest misses, 2 to 4.3 ps at tt-nominal-plain, at 0.05 to
+       0.08 ns and added a point there in nearly every table, so a table took three rounds and
+       ended at 82 points on average at tt-nominal-plain and 86 at tt-nominal, against the plan's
+       aim of 60 (signoff/pending).
      - The rounds of this step in doc/method.md.
+   * - G6
+     - A miss is the difference of two written values, so one of exactly 1.5 ps came out as
+       1.5000000000000013 ps (dlxtp_1 D hold fall at tt-nominal-plain, run
+       20261221T031516Z-ce608cc24c78). It counted as past the target, cut the interval into one part,
+       and refine recorded a change that added no point.
+     - low
+     - A miss counts only when it calls for two parts or more, with the ratio to the target rounded
+       as in G2.
+     - tests/test_unseen.py (1.499 ps, 1.5 ps and 1.5 ps plus a few ulps of either sign add nothing).
+   * - G7
+     - Three tables of tt-nominal reached 12 values on their data axis. edfxtp_1 DE hold fall bends
+       in that axis at CLK 1.5 ns, where its slope goes from -309 ps/ns between 0.84 and 1.03 ns to
+       -181 ps/ns between 1.25 and 1.5 ns, and its unseen point at 1.5, 1.196 ns still misses by
+       2.38 ps on an interval 0.113 ns wide. sdfxtp_2 SCE setup rise (1.51 ps) and edfxtp_1 DE setup
+       fall (1.71 ps) hold the gate but not the target.
+     - medium
+     - Not changed: the cap stays. edfxtp_1 is left out of tt-nominal and stands in signoff/pending
+       with its miss, and the other two tables are written with less margin than W5 asks.
+     - Run 20261221T044232Z-3595e27257c1 and reports/unseen-tt-nominal.md.
+   * - G8
+     - A point should give the same written value whatever bracket its search starts from (W1), and
+       its cache key names no row. Yet 3 of the 4,170 written values of tt-nominal-plain differ
+       between the run whose points came from the cache of the rounds
+       (20261221T041943Z-41cf1eed8be4) and the run from an empty cache
+       (20261221T044930Z-3274299a1e90): dlclkp_1 GATE setup rise at 0.5, 0.1446 ns (118.872 and
+       119.006 ps), edfxtp_1 D hold fall at 0.03389, 0.01 ns (-100.233 and -99.938 ps) and dlxtp_1
+       D setup fall rise at 1.5, 0.04928 ns (40.565 and 40.352 ps).
+     - medium
+     - Not found yet. The differences lie within signoff's 1 % for ``[[rebuilt]]``, and the plain
+       libraries are written from the run from an empty cache, as CI builds its sample. The cause
+       is open.
+     - Not covered by a test; tests/test_point_cache.py holds the one case of a path-dependent
+       settling figure, as an expected failure.

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T232855Z-9e130575f403 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T044930Z-3274299a1e90 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -36,23 +36,23 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
-  lu_table_template ("constraint_10x9") {
+  lu_table_template ("constraint_7x9") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    index_1 ("1, 2, 3, 4, 5, 6, 7");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
-  lu_table_template ("constraint_11x9") {
-    variable_1 : related_pin_transition;
-    variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
-  }
-  lu_table_template ("constraint_8x10") {
+  lu_table_template ("constraint_8x9") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+  }
+  lu_table_template ("constraint_9x8") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
   lu_table_template ("delay_3x3") {
     variable_1 : input_net_transition;
@@ -110,64 +110,59 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
         timing_type : setup_rising;
         /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint pushout (1.10 x relaxed delay) */
         rise_constraint ("constraint_10x10") {
-          index_1 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
-          index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.0423809, 0.0622436, 0.0786135, 0.101353, 0.117282, 0.128973, 0.144925, 0.154026, 0.158438, 0.159545", \
-                  "0.0315089, 0.0514568, 0.0676219, 0.0899796, 0.105696, 0.117176, 0.132954, 0.141711, 0.14597, 0.147049", \
-                  "0.0253193, 0.0453739, 0.060392, 0.0815573, 0.0964481, 0.107466, 0.122314, 0.130688, 0.134757, 0.135435", \
-                  "0.0187987, 0.0383733, 0.0528127, 0.0723268, 0.0859525, 0.0959576, 0.109383, 0.116712, 0.119875, 0.119977", \
-                  "0.0132123, 0.0323023, 0.0461254, 0.0644378, 0.0769636, 0.0861899, 0.0982084, 0.104332, 0.106451, 0.105634", \
-                  "0.0113025, 0.0300125, 0.0434503, 0.061157, 0.0731296, 0.0818708, 0.093161, 0.0987065, 0.100333, 0.0990566", \
-                  "0.011353, 0.0298484, 0.0429941, 0.0603251, 0.072028, 0.0804057, 0.0911526, 0.0963151, 0.0976382, 0.0961126", \
-                  "0.0155119, 0.033489, 0.0462987, 0.0630991, 0.0743075, 0.0822418, 0.0923142, 0.0969546, 0.0978858, 0.0960591", \
-                  "0.0230539, 0.0408459, 0.0533204, 0.0697854, 0.0804981, 0.0881659, 0.0977149, 0.101968, 0.102625, 0.100596", \
-                  "0.0441352, 0.0613675, 0.0736331, 0.0897558, 0.100049, 0.107294, 0.116133, 0.11983, 0.120087, 0.117783");
+          index_1 ("0.01, 0.04844, 0.09806, 0.1433, 0.2027, 0.3317, 0.5, 0.7075, 1, 1.5");
+          index_2 ("0.01, 0.05455, 0.1068, 0.2173, 0.346, 0.5, 0.7154, 1.013, 1.243, 1.5");
+          values ("0.0423809, 0.0573855, 0.0723531, 0.0953004, 0.113445, 0.128973, 0.143257, 0.154272, 0.158365, 0.159545", \
+                  "0.0294005, 0.0443842, 0.0591152, 0.0813862, 0.0992223, 0.11402, 0.127946, 0.13871, 0.142586, 0.143568", \
+                  "0.021912, 0.0369037, 0.0508127, 0.0714297, 0.0876648, 0.101555, 0.114288, 0.12404, 0.127335, 0.128012", \
+                  "0.0181141, 0.0327914, 0.0464635, 0.0661701, 0.0816593, 0.0947101, 0.106574, 0.115455, 0.118243, 0.118248", \
+                  "0.0149559, 0.0295361, 0.0428301, 0.0619055, 0.0769006, 0.0892632, 0.100388, 0.1084, 0.110679, 0.110222", \
+                  "0.0116975, 0.0260015, 0.0388881, 0.0572284, 0.0714178, 0.0830384, 0.0933774, 0.100466, 0.102036, 0.100923", \
+                  "0.011353, 0.0254372, 0.0379675, 0.0559037, 0.0693323, 0.0804057, 0.0900482, 0.0964676, 0.0976435, 0.0961126", \
+                  "0.0145015, 0.0282558, 0.0405019, 0.0580085, 0.0710486, 0.0815809, 0.0907248, 0.0965998, 0.0974695, 0.0956605", \
+                  "0.0230539, 0.0365976, 0.0484535, 0.0655389, 0.0781087, 0.0881659, 0.096764, 0.10208, 0.102647, 0.100596", \
+                  "0.0441352, 0.0573431, 0.0688803, 0.0856475, 0.0977446, 0.107294, 0.115268, 0.119918, 0.120119, 0.117783");
         }
-        fall_constraint ("constraint_10x9") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.0842832, 0.140046, 0.195774, 0.245552, 0.289351, 0.367459, 0.435501, 0.496644, 0.55313", \
-                  "0.0637799, 0.11971, 0.175652, 0.224933, 0.268515, 0.346216, 0.41423, 0.475603, 0.532228", \
-                  "0.0516248, 0.107442, 0.163053, 0.212307, 0.255677, 0.333484, 0.401648, 0.463383, 0.520334", \
-                  "0.0354347, 0.0914549, 0.146544, 0.195505, 0.238719, 0.31661, 0.385183, 0.447402, 0.504957", \
-                  "0.0250712, 0.0812607, 0.135635, 0.184448, 0.227493, 0.305394, 0.374126, 0.436623, 0.494531", \
-                  "0.0177058, 0.0740626, 0.128059, 0.176538, 0.219518, 0.29736, 0.366221, 0.428888, 0.486994", \
-                  "0.00858666, 0.0654268, 0.118795, 0.166904, 0.209697, 0.287399, 0.356274, 0.419101, 0.477443", \
-                  "0.0049446, 0.0619463, 0.115083, 0.162954, 0.20562, 0.283126, 0.35198, 0.414819, 0.473283", \
-                  "0.00510267, 0.0620861, 0.114963, 0.162679, 0.205313, 0.282722, 0.351513, 0.41441, 0.472942", \
-                  "0.00792058, 0.0648125, 0.117507, 0.165013, 0.207678, 0.284887, 0.353661, 0.416659, 0.47517");
+        fall_constraint ("constraint_9x8") {
+          index_1 ("0.01, 0.04903, 0.1044, 0.2134, 0.3422, 0.5, 0.7075, 1, 1.5");
+          index_2 ("0.01, 0.1554, 0.3174, 0.5, 0.6922, 0.9143, 1.177, 1.5");
+          values ("0.0842832, 0.150799, 0.221994, 0.289351, 0.350444, 0.413014, 0.479429, 0.55313", \
+                  "0.0698332, 0.136367, 0.207789, 0.274809, 0.33572, 0.398319, 0.464778, 0.538602", \
+                  "0.0566853, 0.123346, 0.194297, 0.26092, 0.321755, 0.384329, 0.450949, 0.525072", \
+                  "0.039988, 0.106895, 0.177077, 0.243613, 0.304475, 0.367336, 0.43447, 0.509447", \
+                  "0.0276201, 0.0945221, 0.163997, 0.230339, 0.291205, 0.354182, 0.421689, 0.497202", \
+                  "0.0177058, 0.0846908, 0.153393, 0.219518, 0.280312, 0.343408, 0.411122, 0.486994", \
+                  "0.00978199, 0.0770227, 0.145168, 0.210962, 0.271613, 0.33469, 0.402506, 0.478664", \
+                  "0.0049446, 0.072431, 0.140093, 0.20562, 0.266165, 0.329151, 0.396976, 0.473283", \
+                  "0.00792058, 0.0752253, 0.142365, 0.207678, 0.267942, 0.330842, 0.39878, 0.47517");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint pushout (1.10 x relaxed delay) */
-        rise_constraint ("constraint_8x10") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5");
-          index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.0218445, -0.0417761, -0.0553704, -0.0731546, -0.0844025, -0.0919701, -0.10033, -0.102558, -0.100747, -0.0959828", \
-                  "-0.0113196, -0.030793, -0.0436719, -0.0601478, -0.0708252, -0.0779691, -0.085981, -0.0882631, -0.0865424, -0.0820261", \
-                  "-0.00705673, -0.0259934, -0.0386889, -0.0547958, -0.0651523, -0.0721424, -0.0799371, -0.0820989, -0.0804432, -0.0760189", \
-                  "-0.00349448, -0.0220035, -0.034451, -0.050142, -0.0601761, -0.0669881, -0.0746248, -0.0767546, -0.0751496, -0.0708885", \
-                  "-0.00320144, -0.0213123, -0.0336698, -0.0491555, -0.0590389, -0.0657344, -0.0732562, -0.0753819, -0.0738838, -0.0696927", \
-                  "-0.00471478, -0.0225634, -0.0348877, -0.0502385, -0.0599942, -0.0666106, -0.0740619, -0.0762094, -0.0747666, -0.0706656", \
-                  "-0.0206625, -0.0378321, -0.0497901, -0.0649367, -0.074497, -0.0809316, -0.0881744, -0.0902976, -0.0890031, -0.0851357", \
-                  "-0.0444929, -0.061364, -0.0732124, -0.0882268, -0.0976102, -0.103914, -0.110945, -0.112964, -0.111643, -0.10788");
+        rise_constraint ("constraint_7x9") {
+          index_1 ("0.01, 0.05974, 0.1329, 0.2883, 0.5, 0.839, 1.5");
+          index_2 ("0.01, 0.05303, 0.1049, 0.2142, 0.343, 0.5, 0.7075, 1, 1.5");
+          values ("-0.0218445, -0.0363004, -0.0498203, -0.0681957, -0.0816914, -0.0919701, -0.0994483, -0.102558, -0.0959828", \
+                  "-0.012544, -0.0268099, -0.0398402, -0.0570008, -0.0699072, -0.0797903, -0.086952, -0.0900689, -0.0838083", \
+                  "-0.00698812, -0.0210492, -0.0336955, -0.0502333, -0.0625903, -0.0721133, -0.0790535, -0.0820666, -0.0759925", \
+                  "-0.003213, -0.0167716, -0.0290332, -0.045253, -0.0571704, -0.0663576, -0.073118, -0.0760825, -0.0702565", \
+                  "-0.00471478, -0.0179014, -0.0298974, -0.0459787, -0.0576357, -0.0666106, -0.0732374, -0.0762094, -0.0706656", \
+                  "-0.014309, -0.0271589, -0.0388231, -0.054685, -0.0662118, -0.0750249, -0.0814998, -0.0844601, -0.0792347", \
+                  "-0.0444929, -0.0570726, -0.0682901, -0.0841615, -0.0953369, -0.103914, -0.110169, -0.112964, -0.10788");
         }
-        fall_constraint ("constraint_11x9") {
-          index_1 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.0357002, -0.0915774, -0.141859, -0.183393, -0.219372, -0.282444, -0.336362, -0.385182, -0.430422", \
-                  "-0.0261258, -0.0820373, -0.133004, -0.175204, -0.212045, -0.276829, -0.33264, -0.382774, -0.429431", \
-                  "-0.018775, -0.0743136, -0.125122, -0.167947, -0.205522, -0.272614, -0.330252, -0.382322, -0.430417", \
-                  "-0.0073307, -0.0628013, -0.113867, -0.157069, -0.195416, -0.263618, -0.323168, -0.377029, -0.42686", \
-                  "0.00900555, -0.0471092, -0.0980363, -0.141606, -0.180159, -0.249132, -0.309877, -0.365219, -0.416645", \
-                  "0.0198793, -0.0370383, -0.0879553, -0.131373, -0.170033, -0.239674, -0.301152, -0.357137, -0.409201", \
-                  "0.0277181, -0.0296973, -0.0807329, -0.123931, -0.162615, -0.232361, -0.294165, -0.350576, -0.403102", \
-                  "0.0369422, -0.0204915, -0.0713804, -0.11457, -0.153055, -0.222969, -0.285122, -0.341926, -0.394979", \
-                  "0.0405242, -0.0165124, -0.0672046, -0.110378, -0.148838, -0.218681, -0.280908, -0.337961, -0.391278", \
-                  "0.0405141, -0.0160365, -0.0662493, -0.109317, -0.147841, -0.217634, -0.279824, -0.336977, -0.390431", \
-                  "0.0379243, -0.018115, -0.067864, -0.110695, -0.149061, -0.21874, -0.280882, -0.338005, -0.391549");
+        fall_constraint ("constraint_8x9") {
+          index_1 ("0.01, 0.06656, 0.1412, 0.2997, 0.5, 0.713, 1.009, 1.5");
+          index_2 ("0.01, 0.1099, 0.2222, 0.3505, 0.5, 0.7281, 1.034, 1.25, 1.5");
+          values ("-0.0357002, -0.0809266, -0.129454, -0.17478, -0.219372, -0.27754, -0.343236, -0.385182, -0.430422", \
+                  "-0.0196284, -0.064661, -0.113399, -0.160016, -0.206459, -0.267316, -0.337773, -0.382034, -0.429662", \
+                  "-0.00593712, -0.0511463, -0.10009, -0.146731, -0.194123, -0.2566, -0.329548, -0.376, -0.426302", \
+                  "0.013306, -0.0328376, -0.0817174, -0.128603, -0.176374, -0.239986, -0.314658, -0.362459, -0.414184", \
+                  "0.0277181, -0.0192842, -0.0678342, -0.114865, -0.162615, -0.226617, -0.30211, -0.350576, -0.403102", \
+                  "0.0359905, -0.0110004, -0.0596632, -0.106618, -0.15408, -0.218308, -0.294162, -0.342974, -0.395956", \
+                  "0.0405759, -0.00614041, -0.0542422, -0.101241, -0.148753, -0.212835, -0.288838, -0.337879, -0.391198", \
+                  "0.0379243, -0.00803727, -0.0551749, -0.101705, -0.149061, -0.212984, -0.288902, -0.338005, -0.391549");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T232855Z-9e130575f403 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T044930Z-3274299a1e90 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -30,17 +30,23 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
     tree_type : "balanced_tree";
   }
   default_operating_conditions : "tt_025C_1v80";
-  lu_table_template ("constraint_10x9") {
+  lu_table_template ("constraint_10x7") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    index_2 ("1, 2, 3, 4, 5, 6, 7");
   }
-  lu_table_template ("constraint_11x9") {
+  lu_table_template ("constraint_8x8") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
+  }
+  lu_table_template ("constraint_9x8") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
   lu_table_template ("constraint_9x9") {
     variable_1 : related_pin_transition;
@@ -98,65 +104,62 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
         related_pin : "CLK";
         timing_type : setup_rising;
         /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint glitch bound (10 % of swing) */
-        rise_constraint ("constraint_11x9") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.1938, 0.255, 0.3163, 0.3775, 0.4387, 0.5, 1, 1.5");
-          index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.0916, 0.123816, 0.147493, 0.16468, 0.177694, 0.196305, 0.208191, 0.21561, 0.219704", \
-                  "0.0717842, 0.104554, 0.128324, 0.145421, 0.158442, 0.176706, 0.188273, 0.195354, 0.199189", \
-                  "0.0643083, 0.0967015, 0.119564, 0.136377, 0.148935, 0.166839, 0.177914, 0.184438, 0.187886", \
-                  "0.0638974, 0.0956457, 0.117723, 0.134446, 0.146622, 0.163941, 0.174491, 0.180548, 0.183788", \
-                  "0.0660833, 0.0972006, 0.119264, 0.135221, 0.147037, 0.164126, 0.174448, 0.180491, 0.183226", \
-                  "0.0703055, 0.101058, 0.122746, 0.138537, 0.150552, 0.167084, 0.177227, 0.182839, 0.185435", \
-                  "0.0750641, 0.10562, 0.126884, 0.14273, 0.154536, 0.170989, 0.180964, 0.186345, 0.188867", \
-                  "0.0805083, 0.110747, 0.132061, 0.147802, 0.159478, 0.175911, 0.185639, 0.19069, 0.193201", \
-                  "0.0863398, 0.116732, 0.137597, 0.152776, 0.164565, 0.180956, 0.190426, 0.195767, 0.198223", \
-                  "0.144297, 0.173362, 0.193637, 0.208486, 0.220374, 0.236329, 0.245712, 0.250909, 0.253047", \
-                  "0.207868, 0.236662, 0.256906, 0.271755, 0.282937, 0.299232, 0.308608, 0.31367, 0.315801");
+        rise_constraint ("constraint_9x9") {
+          index_1 ("0.01, 0.07417, 0.109, 0.149, 0.2387, 0.3507, 0.5, 0.839, 1.5");
+          index_2 ("0.01, 0.07493, 0.1446, 0.2202, 0.3041, 0.5, 0.724, 1.027, 1.5");
+          values ("0.0916, 0.109358, 0.126671, 0.141685, 0.15507, 0.177694, 0.194792, 0.209177, 0.219704", \
+                  "0.0713493, 0.0894168, 0.106886, 0.121984, 0.135408, 0.157888, 0.174611, 0.188741, 0.198652", \
+                  "0.0658132, 0.0838902, 0.101143, 0.11612, 0.129223, 0.151455, 0.168057, 0.181703, 0.191105", \
+                  "0.0637016, 0.0814778, 0.0983847, 0.113267, 0.125919, 0.147732, 0.163965, 0.177269, 0.186189", \
+                  "0.0652702, 0.0828107, 0.098985, 0.11301, 0.125587, 0.146717, 0.162341, 0.175042, 0.18299", \
+                  "0.0725237, 0.0899621, 0.105815, 0.119415, 0.13126, 0.152261, 0.167555, 0.179788, 0.187035", \
+                  "0.0863398, 0.103577, 0.119006, 0.132129, 0.144094, 0.164565, 0.179633, 0.191157, 0.198223", \
+                  "0.12442, 0.141363, 0.156545, 0.169234, 0.180841, 0.201295, 0.215562, 0.227487, 0.234061", \
+                  "0.207868, 0.224514, 0.239132, 0.25199, 0.263131, 0.282937, 0.297854, 0.309351, 0.315801");
         }
-        fall_constraint ("constraint_10x9") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.115557, 0.158684, 0.198453, 0.233842, 0.266044, 0.325497, 0.379992, 0.430191, 0.477291", \
-                  "0.101139, 0.14409, 0.183939, 0.219313, 0.25155, 0.310551, 0.363345, 0.412096, 0.457973", \
-                  "0.0912119, 0.133963, 0.17389, 0.2095, 0.241955, 0.301144, 0.354293, 0.403156, 0.448993", \
-                  "0.0776089, 0.120431, 0.160444, 0.196126, 0.228869, 0.288589, 0.341927, 0.391168, 0.437321", \
-                  "0.0684971, 0.1116, 0.151323, 0.187577, 0.22041, 0.280253, 0.334016, 0.3834, 0.429578", \
-                  "0.0619396, 0.105412, 0.145173, 0.181675, 0.214437, 0.274736, 0.328642, 0.378126, 0.424428", \
-                  "0.0541256, 0.0985408, 0.138654, 0.175442, 0.20834, 0.26885, 0.322841, 0.372374, 0.418684", \
-                  "0.0512212, 0.0962262, 0.136825, 0.173727, 0.207003, 0.267651, 0.321714, 0.371262, 0.41755", \
-                  "0.0517698, 0.0973458, 0.138617, 0.175166, 0.208067, 0.269045, 0.323385, 0.373158, 0.419637", \
-                  "0.0553695, 0.100844, 0.142287, 0.179072, 0.212358, 0.272967, 0.32689, 0.376472, 0.42321");
+        fall_constraint ("constraint_10x7") {
+          index_1 ("0.01, 0.04714, 0.1053, 0.2149, 0.3437, 0.5, 0.7094, 1.003, 1.243, 1.5");
+          index_2 ("0.01, 0.1505, 0.3115, 0.5, 0.7445, 1.059, 1.5");
+          values ("0.115557, 0.164619, 0.2152, 0.266044, 0.324198, 0.392191, 0.477291", \
+                  "0.106247, 0.155212, 0.205851, 0.256611, 0.314222, 0.380171, 0.464592", \
+                  "0.0951254, 0.144044, 0.194828, 0.245824, 0.30372, 0.369693, 0.452405", \
+                  "0.0814104, 0.130234, 0.181138, 0.232467, 0.290833, 0.357358, 0.440577", \
+                  "0.0705827, 0.119685, 0.170873, 0.222505, 0.281077, 0.347849, 0.4314", \
+                  "0.0619396, 0.111336, 0.162786, 0.214437, 0.273485, 0.340666, 0.424428", \
+                  "0.0548882, 0.105041, 0.157062, 0.208893, 0.268146, 0.335352, 0.419158", \
+                  "0.0512189, 0.102484, 0.155101, 0.207004, 0.266401, 0.333765, 0.417559", \
+                  "0.0516806, 0.103638, 0.156452, 0.208013, 0.267723, 0.335427, 0.419552", \
+                  "0.0553695, 0.106943, 0.160357, 0.212358, 0.271716, 0.33889, 0.42321");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         /* second criterion: rise_constraint glitch bound (10 % of swing), fall_constraint pushout (1.10 x relaxed delay) */
-        rise_constraint ("constraint_9x9") {
-          index_1 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5");
-          index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.0389095, -0.0713095, -0.0940095, -0.109809, -0.121409, -0.137209, -0.146409, -0.151209, -0.152909", \
-                  "-0.0320099, -0.0640099, -0.0857099, -0.10091, -0.11231, -0.12771, -0.13661, -0.14121, -0.14291", \
-                  "-0.0298099, -0.0604099, -0.0810099, -0.0957099, -0.10661, -0.12151, -0.13011, -0.13451, -0.13601", \
-                  "-0.0287099, -0.0577099, -0.0766099, -0.0904099, -0.10071, -0.11481, -0.12281, -0.12671, -0.12791", \
-                  "-0.0304099, -0.0580099, -0.0750099, -0.0874099, -0.0969099, -0.10991, -0.11731, -0.12081, -0.12151", \
-                  "-0.0342099, -0.0611099, -0.0771099, -0.0888099, -0.0976099, -0.10991, -0.11681, -0.12001, -0.12051", \
-                  "-0.0392099, -0.0656099, -0.0812099, -0.0922099, -0.10061, -0.11221, -0.11881, -0.12181, -0.12211", \
-                  "-0.06651, -0.0918099, -0.10671, -0.11661, -0.12371, -0.13351, -0.13881, -0.14121, -0.14111", \
-                  "-0.09931, -0.12371, -0.13861, -0.14821, -0.15491, -0.16351, -0.16801, -0.16981, -0.16951");
+        rise_constraint ("constraint_9x8") {
+          index_1 ("0.01, 0.04743, 0.09834, 0.2032, 0.3322, 0.5, 0.839, 1.123, 1.5");
+          index_2 ("0.01, 0.1077, 0.2187, 0.3472, 0.5, 0.7189, 1.019, 1.5");
+          values ("-0.0389095, -0.0655095, -0.0882095, -0.106409, -0.121409, -0.135709, -0.146909, -0.152909", \
+                  "-0.0312099, -0.0575099, -0.0788099, -0.0962099, -0.11061, -0.12451, -0.13521, -0.14101", \
+                  "-0.0291099, -0.0539099, -0.0734099, -0.0897099, -0.10341, -0.11641, -0.12661, -0.13171", \
+                  "-0.0293099, -0.0528099, -0.0704099, -0.0851099, -0.0977099, -0.10981, -0.11911, -0.12331", \
+                  "-0.0326099, -0.0553099, -0.0718099, -0.0853099, -0.0970099, -0.10831, -0.11701, -0.12051", \
+                  "-0.0392099, -0.0614099, -0.0772099, -0.0898099, -0.10061, -0.11111, -0.11911, -0.12211", \
+                  "-0.05681, -0.07831, -0.09371, -0.10541, -0.11501, -0.12431, -0.13131, -0.13361", \
+                  "-0.0742099, -0.09511, -0.11051, -0.12181, -0.13091, -0.13941, -0.14571, -0.14751", \
+                  "-0.09931, -0.11961, -0.13491, -0.14611, -0.15491, -0.16271, -0.16831, -0.16951");
         }
-        fall_constraint ("constraint_9x9") {
-          index_1 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.104923, -0.147945, -0.187245, -0.221606, -0.252843, -0.309721, -0.360146, -0.406259, -0.449534", \
-                  "-0.0769228, -0.119921, -0.15992, -0.197508, -0.23089, -0.289512, -0.341803, -0.389689, -0.434599", \
-                  "-0.0590325, -0.102132, -0.142631, -0.180325, -0.21412, -0.275909, -0.330413, -0.379085, -0.424653", \
-                  "-0.0476347, -0.0912343, -0.131733, -0.16943, -0.203426, -0.265418, -0.321008, -0.371419, -0.417287", \
-                  "-0.0398351, -0.0838351, -0.124834, -0.162331, -0.196228, -0.258521, -0.314113, -0.365104, -0.412028", \
-                  "-0.0308343, -0.0759342, -0.117133, -0.154631, -0.188529, -0.250623, -0.306317, -0.35741, -0.405202", \
-                  "-0.0276321, -0.073432, -0.115031, -0.152529, -0.186427, -0.248422, -0.304016, -0.355209, -0.403003", \
-                  "-0.0283295, -0.0746294, -0.116628, -0.154026, -0.187724, -0.249719, -0.305314, -0.356407, -0.404292", \
-                  "-0.0321259, -0.0785263, -0.120625, -0.157922, -0.191621, -0.253516, -0.30901, -0.360203, -0.407439");
+        fall_constraint ("constraint_8x8") {
+          index_1 ("0.01, 0.142, 0.2159, 0.3008, 0.5, 0.7156, 1.014, 1.5");
+          index_2 ("0.01, 0.1505, 0.3115, 0.5, 0.7446, 1.059, 1.272, 1.5");
+          values ("-0.104923, -0.153917, -0.203624, -0.252843, -0.308634, -0.371307, -0.410218, -0.449534", \
+                  "-0.0752237, -0.124123, -0.176515, -0.229501, -0.287196, -0.352418, -0.39281, -0.43366", \
+                  "-0.0637307, -0.11303, -0.165624, -0.218815, -0.279202, -0.345316, -0.386132, -0.427414", \
+                  "-0.0542333, -0.103633, -0.156429, -0.209822, -0.270512, -0.338885, -0.379965, -0.421527", \
+                  "-0.0398351, -0.0900349, -0.142932, -0.196228, -0.257321, -0.326511, -0.369503, -0.412028", \
+                  "-0.0316345, -0.0827343, -0.135932, -0.189129, -0.250123, -0.319415, -0.362409, -0.405902", \
+                  "-0.0274319, -0.0796318, -0.133129, -0.186327, -0.247122, -0.316415, -0.359509, -0.403002", \
+                  "-0.0321259, -0.0849257, -0.138523, -0.191621, -0.252216, -0.321409, -0.364502, -0.407439");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T232855Z-9e130575f403 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T044232Z-3595e27257c1 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -36,16 +36,16 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
-  lu_table_template ("constraint_10x9") {
+  lu_table_template ("constraint_9x10") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
-  lu_table_template ("constraint_11x9") {
+  lu_table_template ("constraint_9x9") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
   lu_table_template ("delay_3x3") {
@@ -103,67 +103,63 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
         related_pin : "CLK";
         timing_type : setup_rising;
         /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint pushout (1.10 x relaxed delay) */
-        rise_constraint ("constraint_11x9") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.1938, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.0764538, 0.116787, 0.148013, 0.17145, 0.190278, 0.219509, 0.24049, 0.255981, 0.267517", \
-                  "0.0528374, 0.0934285, 0.124621, 0.147993, 0.166702, 0.195576, 0.216323, 0.231511, 0.242785", \
-                  "0.0366013, 0.0773899, 0.10726, 0.129595, 0.147594, 0.175472, 0.195543, 0.210282, 0.221149", \
-                  "0.0260685, 0.0667148, 0.095771, 0.117323, 0.134623, 0.161493, 0.180779, 0.194978, 0.205379", \
-                  "0.0187203, 0.0591281, 0.0877433, 0.108801, 0.125603, 0.151654, 0.170311, 0.183983, 0.193932", \
-                  "0.00871511, 0.0486567, 0.0767852, 0.0973294, 0.113601, 0.138629, 0.156426, 0.169313, 0.178564", \
-                  "0.00218288, 0.0416458, 0.0695247, 0.0898069, 0.105777, 0.130243, 0.147556, 0.160005, 0.168844", \
-                  "-0.00535606, 0.0332963, 0.0607595, 0.0808838, 0.0964977, 0.12025, 0.136961, 0.148903, 0.157312", \
-                  "-0.00796671, 0.0300514, 0.0571946, 0.0772461, 0.0927109, 0.116042, 0.132391, 0.144026, 0.152187", \
-                  "-0.00732379, 0.0301478, 0.0570272, 0.077036, 0.0924401, 0.115518, 0.131559, 0.142968, 0.15094", \
-                  "-0.00436936, 0.0326519, 0.0592833, 0.0792777, 0.0946548, 0.117532, 0.133396, 0.14462, 0.152449");
+        rise_constraint ("constraint_9x9") {
+          index_1 ("0.01, 0.08105, 0.1616, 0.2547, 0.3649, 0.5, 0.7075, 1, 1.5");
+          index_2 ("0.01, 0.1097, 0.222, 0.3503, 0.5, 0.7275, 1.033, 1.25, 1.5");
+          values ("0.0764538, 0.110194, 0.140673, 0.166717, 0.190278, 0.217294, 0.2428, 0.255981, 0.267517", \
+                  "0.0498327, 0.0837773, 0.114042, 0.139931, 0.163279, 0.189811, 0.214952, 0.227814, 0.238984", \
+                  "0.031079, 0.065266, 0.0943178, 0.11873, 0.140773, 0.166076, 0.190037, 0.202321, 0.212982", \
+                  "0.0187691, 0.0527173, 0.0810296, 0.104589, 0.125644, 0.149704, 0.172393, 0.184027, 0.193996", \
+                  "0.00954859, 0.043188, 0.0710231, 0.0941441, 0.11461, 0.137785, 0.159518, 0.170504, 0.179814", \
+                  "0.00218288, 0.0353633, 0.0628703, 0.0857481, 0.105777, 0.128376, 0.149444, 0.160005, 0.168844", \
+                  "-0.00449863, 0.0281012, 0.0552101, 0.0779308, 0.0976019, 0.119616, 0.140061, 0.150248, 0.158715", \
+                  "-0.00796671, 0.0240087, 0.0506713, 0.0732832, 0.0927109, 0.114323, 0.134162, 0.144026, 0.152187", \
+                  "-0.00436936, 0.0267488, 0.0528504, 0.0753214, 0.0946548, 0.11582, 0.135099, 0.14462, 0.152449");
         }
-        fall_constraint ("constraint_10x8") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          index_2 ("0.01, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.112584, 0.224724, 0.281052, 0.334244, 0.431765, 0.517803, 0.595949, 0.668066", \
-                  "0.09163, 0.204014, 0.260272, 0.312939, 0.409543, 0.494907, 0.572638, 0.644583", \
-                  "0.0741894, 0.186198, 0.242055, 0.29427, 0.390416, 0.475342, 0.552655, 0.624357", \
-                  "0.0465397, 0.157691, 0.212626, 0.264195, 0.359643, 0.444186, 0.521406, 0.593052", \
-                  "0.0261973, 0.136925, 0.191267, 0.242324, 0.337127, 0.421381, 0.498439, 0.570083", \
-                  "0.0096413, 0.120396, 0.174175, 0.224816, 0.319221, 0.403185, 0.480034, 0.551569", \
-                  "-0.0161846, 0.0950875, 0.148058, 0.19805, 0.291653, 0.375116, 0.451723, 0.523103", \
-                  "-0.0346522, 0.0769943, 0.129471, 0.179066, 0.271995, 0.355047, 0.43132, 0.5025", \
-                  "-0.0479638, 0.0637014, 0.115826, 0.165062, 0.257604, 0.340243, 0.416275, 0.487248", \
-                  "-0.0574406, 0.0539681, 0.105788, 0.154816, 0.246953, 0.329349, 0.405087, 0.475897");
+        fall_constraint ("constraint_9x10") {
+          index_1 ("0.01, 0.1077, 0.2187, 0.3473, 0.5, 0.719, 1.019, 1.24, 1.5");
+          index_2 ("0.01, 0.1286, 0.2494, 0.375, 0.5, 0.6143, 0.733, 0.9767, 1.232, 1.5");
+          values ("0.112584, 0.165192, 0.222063, 0.279957, 0.334244, 0.380676, 0.425608, 0.51013, 0.590539, 0.668066", \
+                  "0.0808268, 0.133346, 0.190545, 0.248167, 0.301567, 0.347416, 0.391748, 0.475395, 0.555018, 0.63214", \
+                  "0.053772, 0.105785, 0.162464, 0.219183, 0.272041, 0.317473, 0.361546, 0.444771, 0.524209, 0.601212", \
+                  "0.0307345, 0.0827233, 0.138954, 0.194924, 0.247162, 0.292199, 0.336049, 0.418916, 0.498174, 0.57517", \
+                  "0.0096413, 0.0621127, 0.117852, 0.173113, 0.224816, 0.26958, 0.313193, 0.395658, 0.474695, 0.551569", \
+                  "-0.0134253, 0.0398311, 0.0952551, 0.149782, 0.200902, 0.24528, 0.288553, 0.370632, 0.449416, 0.526147", \
+                  "-0.0357994, 0.0180163, 0.0733371, 0.127263, 0.177855, 0.221831, 0.264791, 0.346344, 0.424719, 0.501191", \
+                  "-0.0475264, 0.00634037, 0.0616775, 0.115268, 0.165537, 0.20932, 0.25216, 0.333346, 0.41147, 0.487739", \
+                  "-0.0574406, -0.00369023, 0.0515201, 0.104762, 0.154816, 0.198395, 0.241023, 0.321962, 0.399826, 0.475897");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint pushout (1.10 x relaxed delay) */
-        rise_constraint ("constraint_10x9") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.0372324, -0.0773291, -0.104227, -0.123703, -0.138606, -0.16025, -0.174262, -0.183196, -0.188357", \
-                  "-0.0197903, -0.0602315, -0.0862892, -0.104998, -0.11948, -0.140612, -0.15439, -0.163177, -0.168317", \
-                  "-0.00835835, -0.0484471, -0.0741716, -0.0924623, -0.10657, -0.127224, -0.140728, -0.149378, -0.15444", \
-                  "0.00581915, -0.0335937, -0.0592122, -0.0772284, -0.0910472, -0.111237, -0.124461, -0.132961, -0.13797", \
-                  "0.0146802, -0.0240692, -0.0496783, -0.0676156, -0.0813351, -0.101322, -0.114405, -0.122839, -0.127836", \
-                  "0.0206609, -0.0175999, -0.0432037, -0.0611418, -0.0748096, -0.0946974, -0.107707, -0.116111, -0.121112", \
-                  "0.0273526, -0.0100713, -0.0356468, -0.0536468, -0.0673119, -0.0871134, -0.100036, -0.108411, -0.113432", \
-                  "0.0293821, -0.00740651, -0.0329164, -0.0510212, -0.064742, -0.0845336, -0.0974266, -0.105784, -0.110827", \
-                  "0.0283241, -0.00802548, -0.0334, -0.0516057, -0.0653926, -0.0852278, -0.0981141, -0.106466, -0.111517", \
-                  "0.0249791, -0.0110448, -0.0362114, -0.0544981, -0.0683576, -0.0882757, -0.101175, -0.109525, -0.114585");
+        rise_constraint ("constraint_9x9") {
+          index_1 ("0.01, 0.05253, 0.1022, 0.2098, 0.3388, 0.5, 0.7075, 1, 1.5");
+          index_2 ("0.01, 0.1075, 0.2185, 0.3471, 0.5, 0.7184, 1.018, 1.241, 1.5");
+          values ("-0.0372324, -0.0701355, -0.0972319, -0.119358, -0.138606, -0.158029, -0.175077, -0.182944, -0.188357", \
+                  "-0.0243402, -0.0577625, -0.0842619, -0.105798, -0.124631, -0.14376, -0.160631, -0.168464, -0.173858", \
+                  "-0.0133831, -0.0468263, -0.0728564, -0.0938371, -0.11221, -0.13093, -0.147518, -0.155219, -0.160561", \
+                  "0.00140703, -0.0314293, -0.0572829, -0.0778913, -0.0957993, -0.114003, -0.130159, -0.137706, -0.142961", \
+                  "0.0122457, -0.0200289, -0.0457619, -0.066285, -0.0840104, -0.101965, -0.117918, -0.125383, -0.130626", \
+                  "0.0206609, -0.0109715, -0.0366453, -0.0571703, -0.0748096, -0.092631, -0.108447, -0.115872, -0.121112", \
+                  "0.0266115, -0.00446691, -0.029905, -0.0505204, -0.0681609, -0.08591, -0.101647, -0.109049, -0.114305", \
+                  "0.0293821, -0.000998832, -0.0262503, -0.0470223, -0.064742, -0.0824781, -0.09816, -0.105546, -0.110827", \
+                  "0.0249791, -0.00485513, -0.0295172, -0.0504536, -0.0683576, -0.0862167, -0.101908, -0.109288, -0.114585");
         }
-        fall_constraint ("constraint_10x9") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.026658, -0.0806088, -0.134162, -0.181756, -0.224081, -0.298128, -0.360563, -0.414606, -0.463575", \
-                  "-0.00782867, -0.060406, -0.113971, -0.162117, -0.204789, -0.280202, -0.344448, -0.400637, -0.450934", \
-                  "0.0101011, -0.0430003, -0.0960893, -0.144474, -0.187777, -0.264925, -0.331529, -0.390883, -0.444502", \
-                  "0.0389302, -0.015851, -0.0688087, -0.117418, -0.160896, -0.239287, -0.307964, -0.370014, -0.427053", \
-                  "0.0601241, 0.00442089, -0.0486969, -0.0973738, -0.14099, -0.21992, -0.289531, -0.352583, -0.410792", \
-                  "0.0767543, 0.0207612, -0.0325644, -0.0813068, -0.124972, -0.204138, -0.274174, -0.337813, -0.396688", \
-                  "0.1014, 0.0456534, -0.00786513, -0.0566939, -0.100527, -0.179975, -0.250429, -0.314658, -0.374275", \
-                  "0.118334, 0.0632192, 0.00978319, -0.0389223, -0.0828267, -0.162456, -0.233106, -0.297613, -0.357565", \
-                  "0.130273, 0.0757325, 0.0225767, -0.025899, -0.0697802, -0.149445, -0.220227, -0.284923, -0.345132", \
-                  "0.138527, 0.0845777, 0.0317559, -0.0164278, -0.0601977, -0.139727, -0.210545, -0.275383, -0.33567");
+        fall_constraint ("constraint_10x8") {
+          index_1 ("0.01, 0.05394, 0.1094, 0.2214, 0.3498, 0.5, 0.7261, 1.031, 1.247, 1.5");
+          index_2 ("0.01, 0.1597, 0.3223, 0.5, 0.7051, 0.935, 1.197, 1.5");
+          values ("-0.026658, -0.0927482, -0.161258, -0.224081, -0.285827, -0.345253, -0.40371, -0.463575", \
+                  "-0.01305, -0.0780838, -0.146668, -0.210042, -0.272513, -0.333046, -0.39297, -0.453916", \
+                  "0.00360783, -0.0613382, -0.129858, -0.193853, -0.25746, -0.319976, -0.382806, -0.446977", \
+                  "0.0319943, -0.034424, -0.102796, -0.167408, -0.232269, -0.296849, -0.362916, -0.431975", \
+                  "0.0557856, -0.0118721, -0.0802579, -0.145118, -0.210591, -0.276091, -0.343432, -0.414344", \
+                  "0.0767543, 0.00851137, -0.059995, -0.124972, -0.190733, -0.256666, -0.324759, -0.396688", \
+                  "0.0993745, 0.0313043, -0.0372993, -0.102566, -0.168509, -0.234755, -0.303397, -0.376158", \
+                  "0.120093, 0.0527742, -0.0156538, -0.0809452, -0.147095, -0.213594, -0.282569, -0.355816", \
+                  "0.130151, 0.063413, -0.004704, -0.0699161, -0.136014, -0.20262, -0.271763, -0.345239", \
+                  "0.138527, 0.0724847, 0.00475344, -0.0601977, -0.126187, -0.192787, -0.262028, -0.33567");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261220T232855Z-9e130575f403 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T044232Z-3595e27257c1 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -36,17 +36,17 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
-  lu_table_template ("constraint_11x9") {
+  lu_table_template ("constraint_8x9") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
-  lu_table_template ("constraint_9x8") {
+  lu_table_template ("constraint_9x9") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
   lu_table_template ("delay_5x3") {
     variable_1 : input_net_transition;
@@ -98,67 +98,63 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
         related_pin : "CLK";
         timing_type : setup_rising;
         /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint glitch bound (10 % of swing) */
-        rise_constraint ("constraint_11x9") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.1938, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.144802, 0.179915, 0.209652, 0.232668, 0.251662, 0.280898, 0.302141, 0.318071, 0.330145", \
-                  "0.1222, 0.157408, 0.187143, 0.210065, 0.228878, 0.257981, 0.279096, 0.294912, 0.306986", \
-                  "0.107994, 0.14359, 0.173564, 0.196716, 0.215556, 0.244529, 0.26536, 0.280921, 0.292654", \
-                  "0.100389, 0.136118, 0.165906, 0.188778, 0.207487, 0.236209, 0.256897, 0.272244, 0.283706", \
-                  "0.0971027, 0.13277, 0.162151, 0.184983, 0.203335, 0.231692, 0.252089, 0.267153, 0.278412", \
-                  "0.0982269, 0.133727, 0.162631, 0.18512, 0.203135, 0.231041, 0.251011, 0.265672, 0.276461", \
-                  "0.104326, 0.139623, 0.168133, 0.190379, 0.208241, 0.235934, 0.255663, 0.270176, 0.280821", \
-                  "0.123999, 0.158902, 0.186844, 0.208647, 0.226395, 0.253502, 0.272962, 0.287142, 0.297484", \
-                  "0.149026, 0.183646, 0.211061, 0.232648, 0.250171, 0.277138, 0.296452, 0.310469, 0.320692", \
-                  "0.175994, 0.21041, 0.237808, 0.259517, 0.276482, 0.303321, 0.322445, 0.336341, 0.346377", \
-                  "0.204941, 0.239213, 0.266478, 0.287548, 0.305128, 0.331665, 0.350657, 0.364447, 0.374505");
+        rise_constraint ("constraint_10x8") {
+          index_1 ("0.01, 0.04177, 0.07826, 0.1566, 0.2484, 0.3595, 0.5, 0.7075, 1, 1.5");
+          index_2 ("0.01, 0.149, 0.2257, 0.3096, 0.5, 0.7391, 1.051, 1.5");
+          values ("0.144802, 0.184363, 0.203229, 0.220615, 0.251662, 0.279799, 0.305605, 0.330145", \
+                  "0.131982, 0.171565, 0.190404, 0.207654, 0.238705, 0.266864, 0.293049, 0.317252", \
+                  "0.120402, 0.159962, 0.178785, 0.196157, 0.227136, 0.25511, 0.280792, 0.304813", \
+                  "0.104137, 0.144333, 0.163391, 0.180789, 0.211658, 0.239491, 0.264948, 0.288473", \
+                  "0.0971651, 0.137367, 0.156083, 0.173198, 0.20349, 0.230895, 0.255833, 0.27872", \
+                  "0.0973516, 0.137319, 0.155778, 0.172628, 0.202471, 0.229398, 0.253853, 0.276101", \
+                  "0.104326, 0.143914, 0.161959, 0.178606, 0.208241, 0.234905, 0.259014, 0.280821", \
+                  "0.120762, 0.159889, 0.177501, 0.193919, 0.222866, 0.249181, 0.272895, 0.294357", \
+                  "0.149026, 0.187815, 0.205401, 0.221425, 0.250171, 0.276164, 0.299705, 0.320692", \
+                  "0.204941, 0.243296, 0.260606, 0.276569, 0.305128, 0.330684, 0.353842, 0.374505");
         }
-        fall_constraint ("constraint_10x8") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          index_2 ("0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("0.171399, 0.215673, 0.256307, 0.33252, 0.400004, 0.460706, 0.516639, 0.569017", \
-                  "0.15406, 0.198259, 0.238897, 0.315068, 0.382569, 0.443335, 0.499278, 0.551578", \
-                  "0.140334, 0.184496, 0.225092, 0.301381, 0.369259, 0.43009, 0.486108, 0.538742", \
-                  "0.122654, 0.166226, 0.206424, 0.282992, 0.351008, 0.412204, 0.468552, 0.521194", \
-                  "0.10955, 0.153398, 0.193725, 0.27029, 0.338296, 0.399522, 0.455931, 0.508731", \
-                  "0.0992039, 0.143194, 0.183814, 0.260746, 0.328954, 0.390357, 0.446832, 0.499637", \
-                  "0.0848309, 0.129307, 0.169705, 0.24724, 0.315843, 0.377442, 0.434082, 0.487167", \
-                  "0.0753054, 0.12061, 0.161352, 0.239108, 0.307906, 0.369836, 0.426772, 0.479977", \
-                  "0.070345, 0.115718, 0.156504, 0.234533, 0.303706, 0.3656, 0.422442, 0.475808", \
-                  "0.0677916, 0.113428, 0.15471, 0.232466, 0.3019, 0.363871, 0.420805, 0.474434");
+        fall_constraint ("constraint_8x9") {
+          index_1 ("0.01, 0.06767, 0.142, 0.3008, 0.5, 0.7155, 1.014, 1.5");
+          index_2 ("0.01, 0.1196, 0.2428, 0.3651, 0.5, 0.6379, 0.7904, 1.12, 1.5");
+          values ("0.171399, 0.21127, 0.252236, 0.291957, 0.33252, 0.370779, 0.410166, 0.488028, 0.569017", \
+                  "0.154889, 0.194777, 0.235732, 0.275475, 0.315975, 0.354303, 0.393744, 0.47146, 0.552531", \
+                  "0.13863, 0.17839, 0.21932, 0.259005, 0.29966, 0.338116, 0.377638, 0.455828, 0.537063", \
+                  "0.117396, 0.156829, 0.197318, 0.23681, 0.277711, 0.316235, 0.355997, 0.434379, 0.516233", \
+                  "0.0992039, 0.138872, 0.17994, 0.219574, 0.260746, 0.299301, 0.339284, 0.417989, 0.499637", \
+                  "0.0863481, 0.126397, 0.1676, 0.207307, 0.248722, 0.287511, 0.327649, 0.406654, 0.488563", \
+                  "0.0749565, 0.115512, 0.15722, 0.197103, 0.238771, 0.277684, 0.318025, 0.397388, 0.479656", \
+                  "0.0677916, 0.108692, 0.150571, 0.190489, 0.232466, 0.27194, 0.312332, 0.391714, 0.474434");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         /* second criterion: rise_constraint glitch bound (10 % of swing), fall_constraint pushout (1.10 x relaxed delay) */
-        rise_constraint ("constraint_11x9") {
-          index_1 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          index_2 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.0569094, -0.0924094, -0.121509, -0.143909, -0.161609, -0.188509, -0.207209, -0.220709, -0.230309", \
-                  "-0.0470099, -0.0830099, -0.11211, -0.13411, -0.15161, -0.17821, -0.19691, -0.21021, -0.21981", \
-                  "-0.0408099, -0.0767099, -0.10491, -0.12641, -0.14351, -0.16961, -0.18801, -0.20121, -0.21061", \
-                  "-0.0338099, -0.0694099, -0.0961099, -0.11641, -0.13281, -0.15791, -0.17561, -0.18841, -0.19751", \
-                  "-0.02771, -0.06221, -0.08751, -0.10661, -0.12201, -0.14581, -0.16271, -0.17471, -0.18331", \
-                  "-0.02551, -0.05931, -0.08391, -0.10221, -0.11701, -0.13991, -0.15611, -0.16781, -0.17611", \
-                  "-0.02541, -0.05851, -0.08271, -0.10061, -0.11501, -0.13711, -0.15291, -0.16421, -0.17221", \
-                  "-0.02911, -0.06121, -0.08491, -0.10231, -0.11611, -0.13721, -0.15211, -0.16291, -0.17051", \
-                  "-0.03601, -0.06741, -0.09081, -0.10801, -0.12151, -0.14191, -0.15631, -0.16661, -0.17381", \
-                  "-0.04511, -0.07591, -0.09901, -0.11611, -0.12951, -0.14951, -0.16341, -0.17341, -0.18031", \
-                  "-0.05581, -0.08601, -0.10891, -0.12601, -0.13931, -0.15901, -0.17261, -0.18231, -0.18901");
+        rise_constraint ("constraint_9x9") {
+          index_1 ("0.01, 0.0497, 0.1011, 0.2079, 0.337, 0.5, 0.7075, 1, 1.5");
+          index_2 ("0.01, 0.07581, 0.1479, 0.2237, 0.3083, 0.5, 0.7354, 1.045, 1.5");
+          values ("-0.0569094, -0.0765094, -0.0966094, -0.114809, -0.131909, -0.161609, -0.187109, -0.210009, -0.230309", \
+                  "-0.0449099, -0.0647099, -0.0851099, -0.10321, -0.12001, -0.14901, -0.17421, -0.19681, -0.21691", \
+                  "-0.0368099, -0.0571099, -0.0765099, -0.0937099, -0.10971, -0.13751, -0.16191, -0.18381, -0.20341", \
+                  "-0.02941, -0.04941, -0.06801, -0.08421, -0.09911, -0.12521, -0.14821, -0.16911, -0.18761", \
+                  "-0.02591, -0.04551, -0.06351, -0.07911, -0.09341, -0.11831, -0.14031, -0.16031, -0.17801", \
+                  "-0.02541, -0.04451, -0.06201, -0.07731, -0.09111, -0.11501, -0.13601, -0.15521, -0.17221", \
+                  "-0.02811, -0.04691, -0.06391, -0.07891, -0.09241, -0.11551, -0.13571, -0.15411, -0.17041", \
+                  "-0.03601, -0.05421, -0.07071, -0.08551, -0.09881, -0.12151, -0.14091, -0.15841, -0.17381", \
+                  "-0.05581, -0.07341, -0.08921, -0.10371, -0.11701, -0.13931, -0.15811, -0.17461, -0.18901");
         }
-        fall_constraint ("constraint_9x8") {
-          index_1 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-          index_2 ("0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.25, 1.5");
-          values ("-0.144222, -0.188322, -0.229121, -0.307114, -0.377302, -0.436679, -0.490722, -0.541085", \
-                  "-0.101133, -0.145233, -0.186133, -0.264231, -0.334527, -0.397723, -0.455818, -0.510311", \
-                  "-0.0750374, -0.118637, -0.159137, -0.237037, -0.307335, -0.370533, -0.428831, -0.483429", \
-                  "-0.0565391, -0.100239, -0.140839, -0.218739, -0.288938, -0.352037, -0.410136, -0.464634", \
-                  "-0.0423402, -0.0864399, -0.12704, -0.20504, -0.275239, -0.338338, -0.396438, -0.450737", \
-                  "-0.0218411, -0.0668409, -0.107641, -0.185641, -0.255641, -0.318741, -0.37684, -0.431139", \
-                  "-0.00874132, -0.0545414, -0.0955413, -0.173441, -0.243341, -0.306241, -0.36424, -0.41864", \
-                  "-0.000741148, -0.0470411, -0.0882412, -0.166041, -0.235741, -0.298541, -0.35644, -0.41064", \
-                  "0.00355944, -0.0431406, -0.0843406, -0.162041, -0.231541, -0.29424, -0.35194, -0.40614");
+        fall_constraint ("constraint_10x8") {
+          index_1 ("0.01, 0.1061, 0.1589, 0.2161, 0.3448, 0.5, 0.7123, 1.008, 1.234, 1.5");
+          index_2 ("0.01, 0.1127, 0.2445, 0.5, 0.6438, 0.7959, 1.126, 1.5");
+          values ("-0.144222, -0.181622, -0.225621, -0.307114, -0.348608, -0.389161, -0.464418, -0.541085", \
+                  "-0.109331, -0.146831, -0.190831, -0.272429, -0.313926, -0.354623, -0.435515, -0.518201", \
+                  "-0.0946344, -0.131434, -0.175534, -0.257233, -0.298731, -0.33963, -0.420625, -0.503517", \
+                  "-0.082336, -0.119136, -0.162836, -0.244335, -0.285834, -0.326833, -0.40793, -0.490825", \
+                  "-0.0609383, -0.0979387, -0.141738, -0.223138, -0.264537, -0.305337, -0.386135, -0.469033", \
+                  "-0.0423402, -0.0797398, -0.12364, -0.20504, -0.246439, -0.287239, -0.368138, -0.450737", \
+                  "-0.0244407, -0.0624407, -0.106641, -0.187941, -0.229341, -0.27004, -0.35094, -0.433639", \
+                  "-0.00834114, -0.0473412, -0.0918411, -0.173141, -0.214341, -0.255041, -0.33574, -0.41824", \
+                  "-0.00114136, -0.0405412, -0.085141, -0.166441, -0.207541, -0.248141, -0.32864, -0.41104", \
+                  "0.00355944, -0.0362406, -0.0808408, -0.162041, -0.203041, -0.243541, -0.32384, -0.40614");
         }
       }
     }

@@ -298,9 +298,10 @@ only the points that it adds (tests/test_point_cache.py).
 ## Grids placed by the measured error
 
 Every constraint table of the six cells started again from the kit's 3x3 grid at both tt configs,
-dfrtp_1 and dlclkp_1 included, and `refine` ran until it changed nothing, so every unseen point of
-both tt libraries lies within 1.5 ps of the written table. The rounds, with the runs whose unseen
-points placed them:
+dfrtp_1 and dlclkp_1 included, and `refine` ran until it changed nothing. Every unseen point then
+lies within 1.5 ps of the written table, except in three tables at tt-nominal that reached the
+12-point cap (below). Each run in the table was judged on the grids of the round named, and its
+unseen points placed the next round:
 
 | config | run judged | grids it ran on | tables | points a table, mean | largest | what refine did |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -313,16 +314,17 @@ points placed them:
 | tt-nominal | 20261221T031151Z-ece8c2f43224 | kit 3x3, dfrtp_1 and dlclkp_1 | 8 | 9 | 9 | round 1 of the two |
 | tt-nominal | 20261221T041302Z-153fe9907454 | round 1 | 36 | 59.9 | 81 | round 2, 36 tables |
 | tt-nominal | 20261221T041943Z-41cf1eed8be4 | round 2 | 36 | 83.6 | 132 | round 3, 3 tables; 2 tables of edfxtp_1 at the cap |
-EXTRACTED_LAST
+| tt-nominal | 20261221T044232Z-3595e27257c1 | round 3 | 36 | 86.1 | 144 | nothing, but 3 tables at the cap (G7) |
 
 Run 20261220T232855Z-9e130575f403 ran with whole-step stop times, and every later run with stop
-times half a step past them (M11 in the design review). At the grid points that run 20261220T232855Z-9e130575f403
-shares with the next run of each config, the written values are equal at tt-nominal-plain (405
-values) and differ by at most 0.40 ps at tt-nominal (dfxtp_4 D hold fall at 0.01, 1.5 ns). The plain and extracted runs of 20261221T041943Z share an id because both
-started in the same second from the same commit, and their results lie in separate folders.
-
-The grids run of a round is the run that was judged, and its grids are those the round before
-placed. grids/CONFIG.toml lists every table's index values with these runs.
+times half a step past them (M11 in the design review). At the grid points that it shares with
+the next run of each config, the written values are equal at tt-nominal-plain (405 values) and
+differ by at most 0.40 ps at tt-nominal (dfxtp_4 D hold fall at 0.01, 1.5 ns). The plain and
+extracted runs of 20261221T041943Z share an id because both started in the same second from the
+same commit, and their results lie in separate folders. grids/CONFIG.toml lists every table's
+index values with these runs. The tt-nominal-plain libraries come from run
+20261221T044930Z-3274299a1e90 on the final grids from an empty cache, and the tt-nominal ones
+from run 20261221T044232Z-3595e27257c1.
 
 Round 1 cut the first clock interval (0.01 to 0.5 ns) into four parts for misses of 13 to 27 ps,
 at about 0.1, 0.2 and 0.33 ns. The grading from two intervals cannot see that most of the bend
@@ -330,8 +332,9 @@ lies below 0.07 ns, so round 2 found the largest misses, 2 to 4.3 ps, at 0.05 to
 one point there in nearly every table, and the last clock interval (1.0 to 1.5 ns) gained one as
 well. Each index value added on one axis adds a whole row or column, so the tables reached 82
 points on average at tt-nominal-plain, against the plan's aim of at most 60 (signoff/pending). The
-grids of dfrtp_1 and dlclkp_1 came down from 90 points a table on average under the halving rule
-(run 20261220T232855Z-9e130575f403) to 76.8 and 71.8. By cell at tt-nominal-plain:
+grids of dfrtp_1 and dlclkp_1 came down from 90.0 points a table on average under the halving rule
+(run 20261220T232855Z-9e130575f403) to 76.8 and 71.8 at tt-nominal-plain, and from 88.6 to 83.0
+and 78.2 at tt-nominal. By cell at tt-nominal-plain:
 
 | cell | tables | points a table, mean | largest |
 | --- | --- | --- | --- |
@@ -341,7 +344,41 @@ grids of dfrtp_1 and dlclkp_1 came down from 90 points a table on average under 
 | edfxtp_1 | 8 | 95.5 | 121 |
 | dlxtp_1 | 4 | 70.0 | 81 |
 | dlclkp_1 | 4 | 71.8 | 81 |
-WORST_TABLE
+The refined tables at tt-nominal the same way (run 20261221T044232Z-3595e27257c1):
+
+| cell | tables | points a table, mean | largest |
+| --- | --- | --- | --- |
+| dfxtp_4 | 4 | 80.8 | 81 |
+| dfrtp_1 | 4 | 83.0 | 90 |
+| sdfxtp_2 | 12 | 83.5 | 144 |
+| edfxtp_1 | 8 | 103.1 | 144 |
+| dlxtp_1 | 4 | 75.8 | 88 |
+| dlclkp_1 | 4 | 78.2 | 81 |
+
+The worst unseen point of each cell on the placed grids, direct run less the written table, in the
+runs 20261221T044930Z-3274299a1e90 (tt-nominal-plain, from an empty cache) and 20261221T044232Z-3595e27257c1
+(tt-nominal):
+
+| cell | config | unseen points | worst (ps) | table | at (ns) |
+| --- | --- | --- | --- | --- | --- |
+| dfxtp_4 | tt-nominal-plain | 126 | +1.49 | D setup_rising rise | 0.01, 1.254 |
+| dfrtp_1 | tt-nominal-plain | 128 | +1.49 | D setup_rising fall | 0.01, 0.4087 |
+| sdfxtp_2 | tt-nominal-plain | 404 | +1.50 | SCE hold_rising fall | 0.0382, 1.5 |
+| edfxtp_1 | tt-nominal-plain | 288 | +1.49 | D hold_rising rise | 0.03398, 0.01 |
+| dlxtp_1 | tt-nominal-plain | 122 | +1.50 | D hold_falling fall | 0.1601, 1.5 |
+| dlclkp_1 | tt-nominal-plain | 124 | +1.45 | GATE hold_rising fall | 0.076, 1.5 |
+| dfxtp_4 | tt-nominal | 132 | +1.47 | D setup_rising rise | 1.5, 0.05965 |
+| dfrtp_1 | tt-nominal | 134 | -1.38 | D setup_rising rise | 1.25, 1.5 |
+| sdfxtp_2 | tt-nominal | 400 | -1.51 | SCE setup_rising rise | 0.01, 1.078 |
+| edfxtp_1 | tt-nominal | 300 | -2.38 | DE hold_rising fall | 1.5, 1.196 |
+| dlxtp_1 | tt-nominal | 128 | -1.50 | D hold_falling fall | 0.01, 1.262 |
+| dlclkp_1 | tt-nominal | 130 | -1.47 | GATE hold_rising rise | 0.01, 1.272 |
+
+All six cells are written at tt-nominal-plain. At tt-nominal three tables reached the 12-point cap
+on their data axis: sdfxtp_2 SCE setup rise and edfxtp_1 DE setup fall hold the 2 ps gate at 1.51
+and 1.71 ps, and edfxtp_1 DE hold fall misses it by 2.38 ps at CLK 1.5 ns, where the table bends
+near 1.2 ns of data transition (G7 in the design review). edfxtp_1 is therefore left out of
+tt-nominal and stands in signoff/pending with that miss; the other five cells are written.
 
 ## Unseen-point figures
 
@@ -799,8 +836,9 @@ Measured on this machine (8 cores) from an empty cache.
 | the same with the lattice search | 26 min 18 s at commit 39325e2 (3 h 3 min of CPU), of which signoff's faults took 5 min 47 s; 690 tests passed and 11 are expected failures | 92 min |
 | the same with the point-timed search and the sample back to dfrtp_1 and dlclkp_1 at both tt configs | 18 min 11 s at commit 261edd0 (1 h 53 min of CPU), of which signoff's faults took 4 min 28 s; 783 tests passed and 7 are expected failures | 57 min |
 
-The unseen points and the refinement of issue 5 took the following, each run with the cache of the
-ones before, so that a row counts only the decks it ran. Runs marked "beside" shared the machine
+The unseen points and the refinement of issues 5 and 19 took the following, each run with the cache
+of the ones before, so that a row counts only the decks it ran, except where a row says it started
+from an empty cache. Runs marked "beside" shared the machine
 with another run, so their wall time is longer than the machine alone would take, while their CPU
 time is their own.
 
@@ -822,6 +860,15 @@ time is their own.
 | the same at tt-nominal, 4 jobs, beside | 16 | 13 min 34 s | 42 min 7 s | 21 min |
 | point-timed search with the settling rule, tt-nominal-plain (run 20261220T231342Z-a7b6af48a9fb), 4 jobs, beside | 16 | 9 min 53 s | 32 min 49 s | 16 min |
 | the same at tt-nominal, 4 jobs, beside | 16 | 11 min 13 s | 42 min 19 s | 21 min |
+| placed grids: dfrtp_1 and dlclkp_1 on the kit's 3x3 grids, tt-nominal-plain (run 20261221T031152Z-ece8c2f43224), 4 jobs, beside | 16 | 2 min 47 s | 10 min 28 s | 5 min |
+| the same at tt-nominal (run 20261221T031151Z-ece8c2f43224), 4 jobs, beside | 16 | 3 min 17 s | 12 min 19 s | 6 min |
+| placed grids, round-1 grids of the six cells, tt-nominal-plain (run 20261221T031516Z-ce608cc24c78), 4 jobs, beside | 60 | 40 min 42 s | 2 h 35 min | 78 min |
+| the same at tt-nominal, 4 jobs, beside, stopped by three aborts at the stop time (M11), then resumed from the cache (run 20261221T041302Z-153fe9907454) | 60 | 53 min 11 s and 4 min 20 s | 3 h 26 min and 10 min 40 s | 1 h 48 min |
+| round-2 grids, tt-nominal-plain (run 20261221T035957Z-029bad29258a), 4 jobs, beside | 43 | 18 min 30 s | 1 h 8 min | 34 min |
+| round-2 grids, tt-nominal (run 20261221T041943Z-41cf1eed8be4), 4 jobs, beside | 44 | 21 min 57 s | 1 h 22 min | 41 min |
+| round-3 grids, tt-nominal-plain (run 20261221T041943Z-41cf1eed8be4), 4 jobs, beside | 43 | 3 min 59 s | 11 min 30 s | 6 min |
+| round-3 grids, tt-nominal (run 20261221T044232Z-3595e27257c1), 8 jobs | 5 | 4 min 39 s | 14 min 25 s | 7 min |
+| one config of six cells on their placed grids, tt-nominal-plain, from an empty cache (run 20261221T044930Z-3274299a1e90), 8 jobs, alone | 68 | 29 min 29 s | 3 h 31 min | 1 h 46 min |
 
 Rounds 2 and 3 reran more decks than the points they added, because a deck's title names its row
 and an inserted row renumbers every later row of the table, so their decks miss the cache. Round 1
@@ -835,6 +882,17 @@ was timed, and the four other cells were not refined. With the lattice search a 
 about 770 s at tt-nominal-plain and 840 s at tt-nominal (runs 20261220T184605Z-fda7668682e8), so the
 same arithmetic gives about 11 h and 12 h of CPU for a config of six refined cells, 1.5 h on 8 cores
 and 6 h on 2, still more than four times the plan's 20 minutes.
+
+One config of the six cells on their placed grids was timed alone from an empty cache:
+tt-nominal-plain in run 20261221T044930Z-3274299a1e90 took 29 min 29 s on 8 cores (8 jobs) and
+12,682 s of CPU, so about 1 h 46 min on 2 cores. The plan allows 20 minutes, and the miss stands in
+signoff/pending. The run took 8.0 transients a constraint point at 0.291 s a transient, and a table
+with its unseen points 339 s of CPU on average (1072 s for the largest, edfxtp_1 DE at both stored
+levels). Its figures are whole-process figures of one run. tt-nominal was not timed alone; its
+rounds above add up to about 5 h of CPU with the cache, and its tables take 0.395 s a transient.
+At the grid points of the run before (20261221T041943Z-41cf1eed8be4, whose points came from the
+cache of the rounds), 3 of the 4,170 written values of the fresh run differ, by 0.13 to 0.30 ps
+(G8 in the design review).
 
 The 2-core figures scale the CPU time. The CPU time of the two runs of the new cells was not
 recorded, so their 2-core figures are four times the wall time, a bound that assumes all eight
