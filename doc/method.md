@@ -502,6 +502,14 @@ tt tables is 19.43 % for tt-nominal-plain (limit 25 %) and 5.68 % for tt-nominal
 the constraints are 26 % and 19 % from the kit's at the median, which signoff notes and does not
 judge. Both end OPEN, on the corners not built yet and the four cells left out.
 
+signoff on the libraries of the placed grids (the CI run of commit d9d8e5c from a fresh clone with
+an empty HOME, whose sample of dfrtp_1 and dlclkp_1 at both configs passed `rebuilt` 2 of 2 at each)
+passes 136 of 136 arcs items at tt-nominal-plain with both faults caught, and 99 of 99 at
+tt-nominal. The median error of delays and slews against the kit's tt tables is 20.15 % for
+tt-nominal-plain (limit 25 %) and 5.54 % for tt-nominal (limit 10 %), and the constraints are 25.9 %
+and 11.7 % from the kit's at the median, which signoff notes and does not judge. Both end OPEN:
+seq-plain on the corners not built yet, seq-extracted on those and on edfxtp_1.
+
 With neighbour brackets a grid point takes 14.7 transients at tt-nominal-plain and 15.4 at
 tt-nominal on average (544 and 522 points of runs B and E), where the first point of each row,
 which starts from the wide bracket as every point would without them, takes 20.6 and 20.7 (68
@@ -835,6 +843,7 @@ Measured on this machine (8 cores) from an empty cache.
 | .ci/run from a fresh clone with an empty HOME, refined grids, dfrtp_1 at tt-nominal-plain and dlclkp_1 at tt-nominal | 36 min 57 s at commit 30af563 (4 h 39 min of CPU), of which the sample with the tests beside it took about 31 min and signoff's faults 6 min 13 s | 2 h 20 min |
 | the same with the lattice search | 26 min 18 s at commit 39325e2 (3 h 3 min of CPU), of which signoff's faults took 5 min 47 s; 690 tests passed and 11 are expected failures | 92 min |
 | the same with the point-timed search and the sample back to dfrtp_1 and dlclkp_1 at both tt configs | 18 min 11 s at commit 261edd0 (1 h 53 min of CPU), of which signoff's faults took 4 min 28 s; 783 tests passed and 7 are expected failures | 57 min |
+| the same with the grids placed by the measured error and half-step stop times | 18 min 25 s at commit d9d8e5c (1 h 54 min of CPU), of which signoff's faults took 3 min 54 s; 817 tests passed and 7 are expected failures | 57 min |
 
 The unseen points and the refinement of issues 5 and 19 took the following, each run with the cache
 of the ones before, so that a row counts only the decks it ran, except where a row says it started
