@@ -703,14 +703,18 @@ tt configs from empty caches: 20261220T222138Z-e72a0a77b1d7 (first placement, lo
        (D hold rise and DE hold rise, state 1) aborted with "Timestep too small; time = 7.41e-09,
        timestep = 0" at the transient's own whole-step stop time, and every later transient of the
        deck with that stop time aborted the same way. Run on its own, the transient ended 8.5e-23 s
-       short of its stop time. Over 80 stop times of whole steps (7.00 to 7.79 ns) the same transient
-       ended 7.5e-23 to 9.3e-23 s short every time and aborted 13 times, while 80 stop times half a
-       step later ended within 8.3e-25 s and never aborted, nor did 40 each of four other clock and
-       data transitions. Stop times were then moved half a step past whole steps, and the next round
-       at tt-nominal still aborted three units the same way at 7.315, 7.325 and 7.425 ns (sdfxtp_2
-       SCE setup rise, dfxtp_4 D setup fall, sdfxtp_2 SCD hold fall). The last natural step lands
-       just short of the stop time, within the minimum step, and ngspice then takes a step of 0. The
-       waveform reaches the stop time, and every measurement ends 1 ps before it. M10 matches.
+       short of its stop time. A sweep of that transient's deck (the deck of tests/cases/stop_time_abort.sp,
+       run with ngspice 45 outside the project's runs, so it has no run id) over 80 stop times of
+       whole steps (7.00 to 7.79 ns) ended 7.5e-23 to 9.3e-23 s short every time and aborted 13
+       times, while 80 stop times half a step later ended within 8.3e-25 s and never aborted, nor
+       did 40 each of four other clock and data transitions swept the same way. Stop times were then
+       moved half a step past whole steps, and the first attempt of the round that run
+       20261221T041302Z-153fe9907454 finished from the cache still aborted three units the same way
+       at 7.315, 7.325 and 7.425 ns (sdfxtp_2 SCE setup rise, dfxtp_4 D setup fall, sdfxtp_2 SCD
+       hold fall). The logs point at a last natural step that lands within the minimum step short
+       of the stop time, after which ngspice takes a step of 0; ngspice's source was not read for
+       this. The waveform reaches the stop time, and every measurement ends 1 ps before it. M10
+       reads the same way.
      - high
      - Stop times stay half a step past a whole number of 10 ps steps, which made the abort rarer
        on the plain netlist but not on the extracted one. The parser drops an abort only when it

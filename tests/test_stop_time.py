@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 
@@ -22,7 +23,7 @@ def run(tmp_path, stop):
                                                              stop=f"{stop:.6e}")
     (tmp_path / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=300, env={"HOME": str(tmp_path), "PATH": "/usr/bin:/bin:/usr/local/bin"})
+                            timeout=300, env=dict(os.environ, HOME=str(tmp_path)))
     return result.stdout + result.stderr
 
 

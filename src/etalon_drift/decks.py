@@ -58,9 +58,8 @@ def lattice_count(t):
 
 
 def stop_time(t):
-    # ngspice 45 aborts with "timestep too small" when its last natural step lands just short of the
-    # stop time, and at the largest step those land near whole numbers of steps, so every stop time
-    # lies half a step past one
+    # ngspice 45 can end a step about 1e-22 s short of a stop time and abort there with a step of 0;
+    # half a step past a whole number of steps made that rarer, and parse drops the abort that remains
     return (math.ceil(t / T_STEP - 1e-9) + 0.5) * T_STEP
 
 

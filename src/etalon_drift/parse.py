@@ -49,14 +49,14 @@ def without_stop_aborts(text):
     point reaches its stop time. Every other abort stays and fails the unit."""
     lines = text.splitlines()
     dropped = set()
-    for number_, line in enumerate(lines):
+    for at_line, line in enumerate(lines):
         found = STOP_ABORT.search(line)
         if not found:
             continue
-        rest = [(at, text_) for at, text_ in enumerate(lines[number_ + 1:], number_ + 1) if text_.strip()]
-        if not rest or rest[0][1].strip() != "tran simulation(s) aborted":
+        later = [(index, text) for index, text in enumerate(lines[at_line + 1:], at_line + 1) if text.strip()]
+        if not later or later[0][1].strip() != "tran simulation(s) aborted":
             continue
-        step = next((text_ for _, text_ in rest[1:] if " tstop=" in text_ and " tlast=" in text_), None)
+        step = next((text for _, text in later[1:] if " tstop=" in text and " tlast=" in text), None)
         if step is None:
             continue
         fields = dict(FIELD.findall(step))
@@ -65,8 +65,8 @@ def without_stop_aborts(text):
         except (KeyError, ValueError):
             continue
         if abs(at - tstop) <= 1e-5 * tstop and tlast >= tstop * (1 - 1e-6):
-            dropped.update((number_, rest[0][0]))
-    return "\n".join(line for number_, line in enumerate(lines) if number_ not in dropped)
+            dropped.update((at_line, later[0][0]))
+    return "\n".join(line for index, line in enumerate(lines) if index not in dropped)
 
 
 def _index(unit, line, fields):

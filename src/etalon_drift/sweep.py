@@ -224,10 +224,6 @@ class SweepDeck:
     point: dict                   # related and data transitions in ns, load in pF
 
 
-def _stop(t):
-    return (math.ceil(t / MAX_STEP - 1e-9) + 0.5) * MAX_STEP
-
-
 def sweep_deck(kit, config, cell, arc_label, point, offsets, build):
     """The fine-sweep deck of one arc, table and grid point, over offsets in seconds after a relaxed run."""
     pin, timing_type, table = _split_label(arc_label)
@@ -264,7 +260,7 @@ def sweep_deck(kit, config, cell, arc_label, point, offsets, build):
     starts = [-direction * offset - data_share * data_ramp for offset in every] + [-clock_share * clock_ramp]
     ends = [-direction * offset + (1 - data_share) * data_ramp for offset in every] + [(1 - clock_share) * clock_ramp]
     t_clock = QUIET + LEAD - min(starts)
-    t_stop = _stop(t_clock + max(ends) + SETTLE)
+    t_stop = decks.stop_time(t_clock + max(ends) + SETTLE)
 
     clock = decks.Wave(0.0)
     clock.edge(INIT_RISE, vdd, INIT_RAMP, levels.crossing(True))

@@ -214,6 +214,10 @@ def refine_run(results, run_id, found):
     return changes, capped
 
 
+def _finite(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
 def _check_judged(judged, grid, where):
     if judged is None:
         raise InputError(f"{where} has no unseen-point runs")
@@ -221,16 +225,15 @@ def _check_judged(judged, grid, where):
             or not isinstance(judged.get("passed"), bool):
         raise InputError(f"{where}: the unseen-point result is garbled")
     for point in judged["points"]:
-        fields = [point.get(name) if isinstance(point, dict) else None for name in ("index_1", "index_2", "error")]
-        if point is None or not isinstance(point, dict) or point.get("axis") not in (0, 1, 2) \
-                or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
-                       for value in fields[:2]):
+        if not isinstance(point, dict) or point.get("axis") not in (0, 1, 2) \
+                or not _finite(point.get("index_1")) or not _finite(point.get("index_2")):
             raise InputError(f"{where}: the unseen point {point!r} is garbled")
+        at = f"{point['index_1']:g}, {point['index_2']:g}"
         if point.get("direct") is None:
-            raise InputError(f"{where}: the unseen point at {fields[0]:g}, {fields[1]:g} has no direct run")
-        if isinstance(fields[2], bool) or not isinstance(fields[2], (int, float)) or not math.isfinite(fields[2]):
-            raise InputError(f"{where}: the unseen point at {fields[0]:g}, {fields[1]:g} has no error")
+            raise InputError(f"{where}: the unseen point at {at} has no direct run")
+        if not _finite(point.get("error")):
+            raise InputError(f"{where}: the unseen point at {at} has no error")
     for axis in ("index_1", "index_2"):
-        check = grid.get(axis) if isinstance(grid, dict) else None
-        if not isinstance(check, list) or len(check) < 2:
+        index = grid.get(axis) if isinstance(grid, dict) else None
+        if not isinstance(index, list) or len(index) < 2:
             raise InputError(f"{where}: the grid's {axis} is garbled")

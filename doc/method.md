@@ -36,9 +36,9 @@ gives cell_rise first. Each block also reads the output just before each measure
 edge and at the end of its settling window, and the parser refuses a point whose output was not at
 its rail within 10 % of the swing at either time. Every stop time lies half a step past a whole number of
 10 ps steps. ngspice 45 aborted with "timestep too small" at a stop time of 44.8851 ns in the first
-full dfrtp_1 run, which failed on it and so has no run id. At the largest step its last natural step
-can land about 1e-22 s short of the stop time, and it then takes a step of 0 and aborts there, with
-the waveform complete. The parser drops exactly that abort, at the stop time of the step that
+full dfrtp_1 run, which failed on it and so has no run id. Its logs in issue 19 show a last time
+point about 1e-22 s short of the stop time and then a step of 0 and an abort there, with the
+waveform complete. The parser drops exactly that abort, at the stop time of the step that
 follows it and with a step of 0, and fails a unit on any other (M11 in the design review).
 
 ## Setup and hold
