@@ -78,6 +78,7 @@ let budget = 0
 let haspos = 0
 let hasneg = 0
 let lo_known = 0
+let mstep = 10
 let start = 0
 let ppf = 0
 let psc = 0

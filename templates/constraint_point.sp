@@ -214,7 +214,7 @@ while phase < 6
 
   * PHASES
   * 0 relaxed delay, 1 upper end, 2 lower end, 3 bisect pass-fail on the 1 ps lattice,
-  * 4 grow the second criterion's bracket upward, 5 root of the second criterion on the 0.1 ps lattice
+  * 4 grow the second criterion's bracket upward, 5 root of the second criterion on its lattice (mstep)
   let skip = 0
   if phase = 0
     let relaxed_of[group] = relaxed
@@ -284,10 +284,10 @@ while phase < 6
         * a first miss steps along the previous point's slope to just past the root
         if psteps = 1
           if prev_slope > 0
-            let mcur = ceil(ma - qa / prev_slope - 1e-6)
+            let mcur = mstep * ceil((ma - qa / prev_slope) / mstep - 1e-6)
             let wsecond = wsecond / 2
-            if mcur < ma + 1
-              let mcur = ma + 1
+            if mcur < ma + mstep
+              let mcur = ma + mstep
             end
           end
         end
@@ -376,7 +376,12 @@ while phase < 6
       * the second criterion starts from the pass-fail bracket and the passing points already run
       let ma = 10 * nhi
       let qa = qhi
+      * above the passing point the second criterion ends on the 1 ps lattice, because the quantity ripples
+      * by a few mV from one 0.1 ps step to the next and the bracket found there depended on the start;
+      * a root below it lies where the quantity jumps from the pass-fail margin, which 0.1 ps resolves
+      let mstep = 10
       if qhi > 0
+        let mstep = 1
         let ma = 10 * nlo
         let qa = qlo
         let mb = 10 * nhi
@@ -405,8 +410,8 @@ while phase < 6
         let wsecond = 20
         let mcur = ma + wsecond
         if start > 0
-          let mcur = ceil((tpf + gap) / fine - 1e-6)
-          if mcur < ma + 1
+          let mcur = mstep * ceil((tpf + gap) / (mstep * fine) - 1e-6)
+          if mcur < ma + mstep
             let mcur = ma + wsecond
           end
         end
@@ -437,8 +442,8 @@ while phase < 6
     let width_mid = mb - ma
   end
   if phase = 5
-    if mb - ma < 1.5
-      let tsecond = (ma + (0 - qa) / (qb - qa)) * fine
+    if mb - ma < mstep + 0.5
+      let tsecond = (ma + (mb - ma) * (0 - qa) / (qb - qa)) * fine
       let phase = 6
     end
   end
@@ -449,7 +454,7 @@ while phase < 6
     end
   end
   if phase = 5
-    if mb - ma > 1.5
+    if mb - ma > mstep + 0.5
       * the first step follows the previous point's slope at its root, later ones the secant through
       * the last two iterates where these lie within 2 ps of each other, and the Illinois step where
       * neither applies or lands outside the bracket. A bracket that two steps have not halved is
@@ -481,15 +486,15 @@ while phase < 6
       let width_mid = mb - ma
       * the step lands just past the estimated root from the last iterate, so that a good estimate
       * closes the bracket at once
-      let mcur = ceil(estimate - 1e-6)
+      let mcur = mstep * ceil(estimate / mstep - 1e-6)
       if qlast > 0
-        let mcur = floor(estimate + 1e-6)
+        let mcur = mstep * floor(estimate / mstep + 1e-6)
       end
-      if mcur < ma + 1
-        let mcur = ma + 1
+      if mcur < ma + mstep
+        let mcur = ma + mstep
       end
-      if mcur > mb - 1
-        let mcur = mb - 1
+      if mcur > mb - mstep
+        let mcur = mb - mstep
       end
     end
   end
@@ -511,5 +516,5 @@ if phase = 6
   echo "point index={{index}} pass_fail=$&tpf second=$&tsecond relaxed_delay=$&relaxed_out scale=$&relaxed start=$&start settle=$&smax"
   let res_pf[{{index}}] = tpf
   let res_sc[{{index}}] = tsecond
-  let prev_slope = qb - qa
+  let prev_slope = (qb - qa) / (mb - ma)
 end
