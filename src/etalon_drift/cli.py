@@ -62,14 +62,19 @@ def command_refine(args):
     results = [read_result(folder, run, name) for name in names]
     found = grids.load(config.name)
     changes, capped = refine_run(results, run["run_id"], found)
-    for (cell, arc, table), old, new, worst in changes:
-        axes = [f"{axis} gains {', '.join(f'{value:g}' for value in sorted(set(new[n]) - set(old[axis])))}"
-                for n, axis in enumerate(("index_1", "index_2")) if new[n] != old[axis]]
+    for (cell, arc, table), old, new, worst, cuts in changes:
+        axes = []
+        for n, axis in enumerate(("index_1", "index_2")):
+            gains = sorted(set(new[n]) - set(old[axis]) - set(cuts[n + 1]))
+            said = ([f"gains {', '.join(f'{value:g}' for value in gains)}"] if gains else []) \
+                + ([f"cuts at the crossing {', '.join(f'{value:g}' for value in cuts[n + 1])}"] if cuts[n + 1] else [])
+            if said:
+                axes.append(f"{axis} {' and '.join(said)}")
         print(f"{cell} {arc} {table}: {abs(worst['error']) * 1000:.2f} ps at {worst['index_1']:g}, "
               f"{worst['index_2']:g} ns; {'; '.join(axes)}")
     for (cell, arc, table), worst, row in capped:
         print(f"{cell} {arc} {table}: {abs(worst['error']) * 1000:.2f} ps at {worst['index_1']:g}, "
-              f"{worst['index_2']:g} ns, and the grid is at its cap of {MAX_POINTS} points an axis")
+              f"{worst['index_2']:g} ns, and the grid is at its cap of {MAX_POINTS} points an axis, crease cuts aside")
         if row:
             print(f"  pending for {cell} at {config.name}: {row}")
     if changes:

@@ -1,7 +1,8 @@
 import math
 
+from .cells import ROOT, load_cell
 from .errors import InputError
-from .interpolate import lookup
+from .interpolate import interval as interval_at, lookup
 
 BOUND_NS = 0.002                      # setup and hold within 2 ps of a direct run
 FIGURES = 4                           # significant figures of a new index value
@@ -81,32 +82,36 @@ def judge(index_1, index_2, values, direct, bound=BOUND_NS):
     return {"points": points, "worst": worst, "missing": len(missing), "passed": passed, "bound": bound}
 
 
-def refined(index_1, index_2, judged, kit_1=(), kit_2=()):
+def refined(index_1, index_2, judged, kit_1=(), kit_2=(), creases=None):
     """A grid that splits every interval whose unseen points miss the target, on the axis each point lies off.
 
-    Kit index values inside such an interval come first. Otherwise an interval that misses by e is cut
-    into ceil(sqrt(e / target)) parts, because a straight line's error falls with the square of its
-    width, and the parts are shortened toward the end where the table bends most. Returns None when
-    every interval holds."""
+    An interval of creases ({axis: {(low, high): cut}}, from crease_cuts) is cut at the crossing of its
+    two stored levels alone, and the next round's unseen points judge the two parts. The interior
+    point, which lies off both axes, splits neither axis when its interval on the other axis is cut at
+    a crossing, since the crease explains its miss. Kit index values inside an interval come next.
+    Otherwise an interval that misses by e is cut into ceil(sqrt(e / target)) parts, because a straight
+    line's error falls with the square of its width, and the parts are shortened toward the end where
+    the table bends most. Returns None when every interval holds."""
     grids = {1: list(index_1), 2: list(index_2)}
+    creases = creases or {1: {}, 2: {}}
     misses = {1: {}, 2: {}}
-    for point in judged["points"]:
-        if point["direct"] is None:
-            raise InputError(f"an unseen point at {point['index_1']:g}, {point['index_2']:g} has no direct run, "
-                             "so the grid cannot be refined from it")
-        error = abs(point["error"])
-        if parts_for(error) < 2:
-            continue
-        for axis in ((1, 2) if point["axis"] == 0 else (point["axis"],)):
-            interval = _interval_of(grids[axis], point[f"index_{axis}"])
-            misses[axis][interval] = max(misses[axis].get(interval, 0.0), error)
-    if not misses[1] and not misses[2]:
+    for axis, found in _missing(grids, judged).items():
+        for interval, points in found.items():
+            errors = [abs(point["error"]) for point in points if point["axis"] != 0
+                      or _interval_of(grids[3 - axis], point[f"index_{3 - axis}"]) not in creases[3 - axis]]
+            if errors:
+                misses[axis][interval] = max(errors)
+    if not any(misses[axis] or creases[axis] for axis in (1, 2)):
         return None
 
     for axis, kit in ((1, kit_1), (2, kit_2)):
         bends = _misses_off(grids[axis], judged["points"], axis)
         added = []
-        for (low, high), error in sorted(misses[axis].items()):
+        for low, high in sorted(set(misses[axis]) | set(creases[axis])):
+            if (low, high) in creases[axis]:
+                added.append(creases[axis][low, high])
+                continue
+            error = misses[axis][low, high]
             inside = [value for value in kit if low < value < high and value not in grids[axis]]
             if inside:
                 added += inside
@@ -118,6 +123,87 @@ def refined(index_1, index_2, judged, kit_1=(), kit_2=()):
                 added.append(rounded)
         grids[axis] = sorted(set(grids[axis] + added))
     return grids[1], grids[2]
+
+
+def _missing(grids, judged):
+    """The points that miss the target in each interval, by the axis they lie off (both for the interior
+    point)."""
+    found = {1: {}, 2: {}}
+    for point in judged["points"]:
+        if point["direct"] is None:
+            raise InputError(f"an unseen point at {point['index_1']:g}, {point['index_2']:g} has no direct run, "
+                             "so the grid cannot be refined from it")
+        if parts_for(abs(point["error"])) < 2:
+            continue
+        for axis in ((1, 2) if point["axis"] == 0 else (point["axis"],)):
+            interval = _interval_of(grids[axis], point[f"index_{axis}"])
+            found[axis].setdefault(interval, []).append(point)
+    return found
+
+
+def crease_cuts(index_1, index_2, judged, levels, where="the table"):
+    """Where the two stored levels cross inside an interval that refine would split: {axis: {(low, high): cut}}.
+
+    The written table is the larger of the two levels, so where they cross it has a crease, and a
+    straight line's error there falls only with the first power of the interval's width. Each missing
+    point of the interval is read on the line through it along the axis it lies off, from the two
+    levels' own tables (levels[k][i][j] at index_1[i] and index_2[j]): a point of an edge row or column
+    reads that grid line, and the interior point reads the line through itself, each level taken
+    linearly between the grid lines either side of it. A line crosses when the levels' difference
+    changes sign strictly between the interval's two ends, and the crossing is where the straight line
+    through those two differences meets zero. Of the lines that cross, the one of the largest miss gives
+    the cut, rounded to FIGURES significant figures and kept strictly inside the interval. Every line
+    of a missing point is read, and an empty entry on one is an InputError."""
+    cuts = {1: {}, 2: {}}
+    for axis, found in _missing({1: list(index_1), 2: list(index_2)}, judged).items():
+        for (low, high), points in sorted(found.items()):
+            crossing = []
+            for point in points:
+                other = point[f"index_{3 - axis}"]
+                ends = []
+                for x in (low, high):
+                    x1, x2 = (x, other) if axis == 1 else (other, x)
+                    first, second = (_level(index_1, index_2, table, x1, x2, number, where)
+                                     for number, table in enumerate(levels))
+                    ends.append(first - second)
+                if ends[0] < 0 < ends[1] or ends[1] < 0 < ends[0]:
+                    crossing.append((abs(point["error"]), low + (high - low) * ends[0] / (ends[0] - ends[1])))
+            if crossing:
+                cuts[axis][low, high] = _strictly_inside(max(crossing)[1], low, high, axis)
+    return cuts
+
+
+def _level(index_1, index_2, table, x1, x2, number, where):
+    """One level at (x1, x2), a point on a grid line of at least one axis, linear between the grid
+    lines either side along the other."""
+    weights = []
+    for index, x in ((index_1, x1), (index_2, x2)):
+        if x in index:
+            weights.append([(index.index(x), 1.0)])
+        else:
+            lower, fraction = interval_at(index, x)
+            weights.append([(lower, 1 - fraction), (lower + 1, fraction)])
+    value = 0.0
+    for i, weight_1 in weights[0]:
+        for j, weight_2 in weights[1]:
+            entry = table[i][j]
+            if not _finite(entry):
+                raise InputError(f"{where}: side state {number} has no value at {index_1[i]:g}, {index_2[j]:g} ns, "
+                                 "where the crossing of its two levels is read")
+            value += weight_1 * weight_2 * entry
+    return value
+
+
+def _strictly_inside(value, low, high, axis):
+    """A cut at FIGURES significant figures, moved inward by one unit of its last figure when rounding
+    lands it on an end of its interval."""
+    rounded = float(f"{value:.{FIGURES}g}")
+    if not low < rounded < high and rounded:
+        unit = 10.0 ** (math.floor(math.log10(abs(rounded))) - FIGURES + 1)
+        rounded = float(f"{(rounded + unit if rounded <= low else rounded - unit):.{FIGURES}g}")
+    if not low < rounded < high:
+        raise InputError(f"index_{axis} interval {low:g} to {high:g} is too narrow to cut at its crossing")
+    return rounded
 
 
 def parts_for(error):
@@ -183,35 +269,78 @@ def _interval_of(index, x):
 
 # REFINEMENT
 
-MAX_POINTS = 12                       # per axis; a table at its cap stays a miss
+MAX_POINTS = 12                       # per axis, crease cuts aside; a table at its cap stays a miss
 
 
-def refine_run(results, run_id, found):
+def refine_run(results, run_id, found, root=ROOT):
     """New grids for every table of a run whose unseen points miss the target.
 
-    Returns (changes, capped); a table at its cap keeps its grid, and its cell's pending row
-    (the miss that leaves it out of the library) comes with it."""
+    Returns (changes, capped). A change is (key, old grid, new grid, worst point, crease cuts by axis),
+    and found gains the new grid with its crease cuts. Crease cuts do not count against the cap. A
+    table at its cap keeps its grid but for its crease cuts, and its cell's pending row (the miss that
+    leaves it out of the library) comes with it."""
     from .liberty import unseen_miss
     changes, capped = [], []
     for result in results:
+        cell = load_cell(result["cell"], root)
         for arc in result["arcs"]:
             for table, judged in sorted(arc.get("unseen", {}).items()):
                 where = f"run {run_id}: {result['cell']} {arc['pin']} {arc['timing_type']} {table}"
                 grid = arc.get("grids", {}).get(table)
                 _check_judged(judged, grid, where)
-                new = refined(grid["index_1"], grid["index_2"], judged, arc["index_1"], arc["index_2"])
+                label = f"{arc['pin']}:{arc['timing_type']}"
+                levels = _levels(arc, table, grid, len(cell.arc(label).states), where)
+                cuts = crease_cuts(grid["index_1"], grid["index_2"], judged, levels, where) if levels \
+                    else {1: {}, 2: {}}
+                new = refined(grid["index_1"], grid["index_2"], judged, arc["index_1"], arc["index_2"], cuts)
                 if new is None:
                     continue
-                label = f"{arc['pin']}:{arc['timing_type']}"
                 key = (result["cell"], label, table)
-                if max(len(new[0]), len(new[1])) > MAX_POINTS:
+                old = {axis: _creases_of(found.get(key, {}), grid, axis, where) for axis in (1, 2)}
+                creases = {axis: sorted(old[axis] + list(cuts[axis].values())) for axis in (1, 2)}
+                if any(len(new[axis - 1]) - len(creases[axis]) > MAX_POINTS for axis in (1, 2)):
                     row = unseen_miss(result, {"run_id": run_id}) if not judged["passed"] else None
                     capped.append((key, judged["worst"], row))
-                    continue
+                    if not cuts[1] and not cuts[2]:
+                        continue
+                    new = tuple(sorted(grid[f"index_{axis}"] + list(cuts[axis].values())) for axis in (1, 2))
                 runs = found.get(key, {}).get("runs", []) + [run_id]
                 found[key] = {"index_1": new[0], "index_2": new[1], "runs": runs}
-                changes.append((key, grid, new, judged["worst"]))
+                found[key].update({f"creases_{axis}": creases[axis] for axis in (1, 2) if creases[axis]})
+                changes.append((key, grid, new, judged["worst"],
+                                {axis: sorted(cuts[axis].values()) for axis in (1, 2)}))
     return changes, capped
+
+
+def _levels(arc, table, grid, count, where):
+    """The two stored levels' own tables of an arc measured at two side states, else None."""
+    if count == 1:
+        return None
+    if count != 2:
+        raise InputError(f"{where}: refine reads the crossing of two stored levels, the cell has {count}")
+    states = arc.get("states")
+    if not isinstance(states, list) or len(states) != count:
+        held = len(states) if isinstance(states, list) else 0
+        raise InputError(f"{where}: the cell has {count} side states and the result holds the levels of {held}")
+    levels = []
+    for number, state in enumerate(states):
+        values = state.get("tables") if isinstance(state, dict) else None
+        values = values.get(table) if isinstance(values, dict) else None
+        if not isinstance(values, list) or len(values) != len(grid["index_1"]) \
+                or any(not isinstance(row, list) or len(row) != len(grid["index_2"]) for row in values):
+            raise InputError(f"{where}: side state {number} has no table on the run's grid")
+        levels.append(values)
+    return levels
+
+
+def _creases_of(entry, grid, axis, where):
+    """Crease cuts of the grids file's entry, which must lie on the grid the run used."""
+    creases = list(entry.get(f"creases_{axis}", []))
+    lost = [value for value in creases if value not in grid[f"index_{axis}"]]
+    if lost:
+        raise InputError(f"{where}: the grids file's crease cut {lost[0]:g} is not on the run's index_{axis}; "
+                         "run the config again")
+    return creases
 
 
 def _finite(value):
