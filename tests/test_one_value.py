@@ -13,15 +13,14 @@ from helpers import ROOT
 PS = 1e-12
 
 # The three points whose written value differed between runs 20261221T041943Z-41cf1eed8be4 and
-# 20261221T044930Z-3274299a1e90 of tt-nominal-plain, each with the value that the second run wrote
-# (lib/tt-nominal-plain before commit b93aeda) in ns.
+# 20261221T044930Z-3274299a1e90 of tt-nominal-plain, with the value each of the two wrote (ns)
 POINTS = {
     "dlclkp_1 GATE setup rise": ("sky130_fd_sc_hd__dlclkp_1", "GATE:setup_rising:rise_constraint", 0.5, 0.1446,
-                                 0.119006),
+                                 (0.118872, 0.119006)),
     "edfxtp_1 D hold fall": ("sky130_fd_sc_hd__edfxtp_1", "D:hold_rising:fall_constraint", 0.03389, 0.01,
-                             -0.0999381),
+                             (-0.100233, -0.0999381)),
     "dlxtp_1 D setup rise": ("sky130_fd_sc_hd__dlxtp_1", "D:setup_falling:rise_constraint", 1.5, 0.04928,
-                             0.0403521),
+                             (0.0405654, 0.0403521)),
 }
 SHIFTS = {"7 ps below": -7 * PS, "9 ps above": 9 * PS, "400 ps above": 400 * PS}
 
@@ -46,10 +45,10 @@ def test_one_value_from_every_start(kit, tmp_path, name):
     cold = values[unit.name]["points"][0]
     assert cold["start"] == "wide"
 
-    # starts around the cold result, far from it, and at the value the earlier library holds
+    # starts around the cold result, far from it, and at the value each of the two runs wrote
     gap = cold["second"] - cold["pass_fail"]
     starts = {label: cold["pass_fail"] + shift for label, shift in SHIFTS.items()}
-    starts["earlier library"] = earlier * 1e-9 - gap
+    starts.update({f"run {number}": value * 1e-9 - gap for number, value in enumerate(earlier, 1)})
     hinted = [dataclasses.replace(decks.with_hints(unit, {0: (start, start + gap)}), name=f"{unit.name}.{label}")
               for label, start in starts.items()]
     values, _, failures = run_units(hinted, kit, tmp_path / "hinted", use_cache=False)
