@@ -116,7 +116,7 @@ edge's threshold crossing:
    unit.
 3. Pass-fail is bisected on the 1 ps lattice to a failing n and a passing n + 1 ps, and reported as
    n + 0.5 ps.
-4. The second criterion is the root of a continuous quantity on a 0.1 ps lattice. For `edge` arcs
+4. The second criterion is the root of a continuous quantity on the 1 ps lattice. For `edge` arcs
    it is the output's margin past its threshold at the pushout deadline, for `still` arcs the glitch
    bound less the output's excursion from its rail, and for both it is capped by the pass-fail
    margin at the end of the settling window. The bracket's lower end is the passing pass-fail point,
@@ -128,7 +128,9 @@ edge's threshold crossing:
    applies or the step leaves the bracket. A step lands on the lattice point just past the
    estimated root as seen from the last point, so that a good estimate closes the bracket at once.
    A bracket that two steps have not halved is bisected. The search ends at two adjacent lattice
-   points of opposite sign and reports the root of the line through them.
+   points of opposite sign and reports the root of the line through them. Where the passing
+   pass-fail point already meets the second criterion, the root lies in the 1 ps below it, where
+   the quantity jumps from the pass-fail margin, and that bracket is searched on a 0.1 ps lattice.
 
 The bisection is bounded by ceil(log2(bracket / 1 ps)) + 2 steps, the root search by 24 and each
 bracket search by 64. The bisection fallback was added after the secant, fed the previous point's
@@ -138,6 +140,22 @@ failed on it, so it left no results). Because both searches end on a lattice and
 timing follows from its own lattice point, a point whose outcome changes once near its result gives
 the same result from any starting bracket and in any unit (tests/test_search.py,
 tests/test_point_cache.py).
+
+The second criterion's lattice was 0.1 ps until commit b93aeda, and there the quantity does not
+change sign once. A transient's largest step is 10 ps, and the output's value at the deadline
+ripples by a few mV as the data edge moves in 0.1 ps steps, which is as much as the quantity's
+own change over a step. At edfxtp_1 D hold fall (0.03389, 0.01 ns) on the plain netlist the
+quantity was -8.1, +4.0, +3.5, -2.8, +1.7 and +16.2 mV from -100.3 to -99.8 ps, so a cold start
+ended on the first crossing (-100.233 ps) and a start 9 ps high on the last (-99.938 ps). This was
+the cause of G8 in the design review. The transient at one lattice point gives the same quantity to
+every printed digit whatever ran before it in the deck, so the control loop's history plays no part.
+A breakpoint forced at the deadline and `.options trtol=1` left the ripple, and a 2 ps largest step
+removed it at 4.5 times the CPU of a transient. Over 1 ps the same quantities change by 8 to 47 mV,
+always in one direction, at the three points of G8 (probe sweeps at commit 66b0218, not kept as
+runs). On the 1 ps lattice every start ends on the same pair (tests/test_one_value.py). The
+written value still carries the ripple over the local slope, up to about 0.35 ps where the slope is
+14 mV/ps (dlclkp_1 GATE setup rise at 0.5, 0.1446 ns), which the 0.5 ps between the 1.5 ps refine
+target and the 2 ps gate covers.
 
 Every step prints its last simulated time, its stop time, its window, a defined-flag for its
 measurements, the undecided flag and the quantity. The runner fails the unit on any error, abort or
@@ -267,8 +285,9 @@ stands in signoff/pending as `seq-KIND:liberty:CELL/CORNER/present` with that mi
 `etalon-drift unseen` writes the verdicts and each table's worst point to reports/unseen-CONFIG.md,
 and tests/test_pending.py requires the rows, the libraries and the report to agree. A table
 without all its direct runs stops `liberty` with exit 2. The written value of both the grid point and
-the direct run is the root of a line between two points 0.1 ps apart, so the search adds a few
-hundredths of a picosecond to the error, where the midpoint of a 1 ps bisection added up to 1 ps.
+the direct run is the root of a line between two points 1 ps apart, so its error is the transient's
+ripple over the quantity's slope (up to about 0.35 ps, see Search), where the midpoint of a 1 ps
+bisection added up to 0.5 ps.
 
 `etalon-drift refine` makes one round from a config's latest run. Every interval whose unseen
 points miss by more than 1.5 ps is split, on the axis that each point lies off (both axes for the
