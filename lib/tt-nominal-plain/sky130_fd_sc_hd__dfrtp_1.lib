@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T044930Z-3274299a1e90 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T084032Z-aacedf93bebb of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -112,29 +112,29 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
         rise_constraint ("constraint_10x10") {
           index_1 ("0.01, 0.04844, 0.09806, 0.1433, 0.2027, 0.3317, 0.5, 0.7075, 1, 1.5");
           index_2 ("0.01, 0.05455, 0.1068, 0.2173, 0.346, 0.5, 0.7154, 1.013, 1.243, 1.5");
-          values ("0.0423809, 0.0573855, 0.0723531, 0.0953004, 0.113445, 0.128973, 0.143257, 0.154272, 0.158365, 0.159545", \
-                  "0.0294005, 0.0443842, 0.0591152, 0.0813862, 0.0992223, 0.11402, 0.127946, 0.13871, 0.142586, 0.143568", \
-                  "0.021912, 0.0369037, 0.0508127, 0.0714297, 0.0876648, 0.101555, 0.114288, 0.12404, 0.127335, 0.128012", \
-                  "0.0181141, 0.0327914, 0.0464635, 0.0661701, 0.0816593, 0.0947101, 0.106574, 0.115455, 0.118243, 0.118248", \
-                  "0.0149559, 0.0295361, 0.0428301, 0.0619055, 0.0769006, 0.0892632, 0.100388, 0.1084, 0.110679, 0.110222", \
-                  "0.0116975, 0.0260015, 0.0388881, 0.0572284, 0.0714178, 0.0830384, 0.0933774, 0.100466, 0.102036, 0.100923", \
-                  "0.011353, 0.0254372, 0.0379675, 0.0559037, 0.0693323, 0.0804057, 0.0900482, 0.0964676, 0.0976435, 0.0961126", \
-                  "0.0145015, 0.0282558, 0.0405019, 0.0580085, 0.0710486, 0.0815809, 0.0907248, 0.0965998, 0.0974695, 0.0956605", \
-                  "0.0230539, 0.0365976, 0.0484535, 0.0655389, 0.0781087, 0.0881659, 0.096764, 0.10208, 0.102647, 0.100596", \
-                  "0.0441352, 0.0573431, 0.0688803, 0.0856475, 0.0977446, 0.107294, 0.115268, 0.119918, 0.120119, 0.117783");
+          values ("0.0423957, 0.0573413, 0.0723852, 0.0953302, 0.113492, 0.128974, 0.143245, 0.154339, 0.158361, 0.159542", \
+                  "0.0294318, 0.0445067, 0.059102, 0.0814138, 0.0990842, 0.114022, 0.127947, 0.138723, 0.142585, 0.143493", \
+                  "0.021925, 0.0368954, 0.0508524, 0.0714606, 0.0876973, 0.10154, 0.11434, 0.124042, 0.127343, 0.128015", \
+                  "0.0181129, 0.0328373, 0.046462, 0.0661741, 0.0816688, 0.0947123, 0.106585, 0.115462, 0.118237, 0.118302", \
+                  "0.0149501, 0.0295159, 0.0428358, 0.0619089, 0.0769086, 0.089243, 0.100413, 0.108437, 0.110694, 0.110189", \
+                  "0.0117313, 0.0260017, 0.0388914, 0.0572538, 0.0714307, 0.0830401, 0.0933914, 0.100475, 0.102064, 0.100923", \
+                  "0.0114271, 0.0254642, 0.0379685, 0.0559097, 0.0693443, 0.0803831, 0.0900501, 0.0964756, 0.097663, 0.0961153", \
+                  "0.014576, 0.0282964, 0.0405435, 0.0580096, 0.0710542, 0.0816095, 0.090744, 0.0966204, 0.0974778, 0.0956698", \
+                  "0.0230675, 0.0366652, 0.0484902, 0.0655924, 0.0781283, 0.0881868, 0.0967935, 0.102088, 0.102677, 0.100626", \
+                  "0.0441867, 0.0573784, 0.0689024, 0.0857032, 0.0977811, 0.10734, 0.115315, 0.119929, 0.120136, 0.117802");
         }
         fall_constraint ("constraint_9x8") {
           index_1 ("0.01, 0.04903, 0.1044, 0.2134, 0.3422, 0.5, 0.7075, 1, 1.5");
           index_2 ("0.01, 0.1554, 0.3174, 0.5, 0.6922, 0.9143, 1.177, 1.5");
-          values ("0.0842832, 0.150799, 0.221994, 0.289351, 0.350444, 0.413014, 0.479429, 0.55313", \
-                  "0.0698332, 0.136367, 0.207789, 0.274809, 0.33572, 0.398319, 0.464778, 0.538602", \
-                  "0.0566853, 0.123346, 0.194297, 0.26092, 0.321755, 0.384329, 0.450949, 0.525072", \
-                  "0.039988, 0.106895, 0.177077, 0.243613, 0.304475, 0.367336, 0.43447, 0.509447", \
-                  "0.0276201, 0.0945221, 0.163997, 0.230339, 0.291205, 0.354182, 0.421689, 0.497202", \
-                  "0.0177058, 0.0846908, 0.153393, 0.219518, 0.280312, 0.343408, 0.411122, 0.486994", \
-                  "0.00978199, 0.0770227, 0.145168, 0.210962, 0.271613, 0.33469, 0.402506, 0.478664", \
-                  "0.0049446, 0.072431, 0.140093, 0.20562, 0.266165, 0.329151, 0.396976, 0.473283", \
-                  "0.00792058, 0.0752253, 0.142365, 0.207678, 0.267942, 0.330842, 0.39878, 0.47517");
+          values ("0.0843017, 0.150827, 0.221994, 0.289357, 0.350437, 0.413019, 0.479409, 0.553133", \
+                  "0.0698556, 0.136418, 0.207814, 0.274813, 0.335755, 0.398334, 0.464792, 0.538637", \
+                  "0.0566882, 0.123366, 0.194303, 0.260924, 0.321761, 0.384345, 0.450952, 0.525073", \
+                  "0.0399888, 0.106904, 0.177085, 0.243598, 0.304485, 0.367347, 0.434479, 0.509455", \
+                  "0.0276611, 0.0945474, 0.163997, 0.230357, 0.291236, 0.354188, 0.421703, 0.497212", \
+                  "0.0177206, 0.0846894, 0.153414, 0.219533, 0.280326, 0.343422, 0.41113, 0.486994", \
+                  "0.00976529, 0.0770248, 0.145184, 0.210962, 0.271619, 0.334697, 0.402512, 0.478663", \
+                  "0.00495001, 0.0724535, 0.140101, 0.20563, 0.266168, 0.329147, 0.396975, 0.473295", \
+                  "0.00798239, 0.0752134, 0.142363, 0.207682, 0.267944, 0.33085, 0.398787, 0.475236");
         }
       }
       timing () {
@@ -144,25 +144,25 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
         rise_constraint ("constraint_7x9") {
           index_1 ("0.01, 0.05974, 0.1329, 0.2883, 0.5, 0.839, 1.5");
           index_2 ("0.01, 0.05303, 0.1049, 0.2142, 0.343, 0.5, 0.7075, 1, 1.5");
-          values ("-0.0218445, -0.0363004, -0.0498203, -0.0681957, -0.0816914, -0.0919701, -0.0994483, -0.102558, -0.0959828", \
-                  "-0.012544, -0.0268099, -0.0398402, -0.0570008, -0.0699072, -0.0797903, -0.086952, -0.0900689, -0.0838083", \
-                  "-0.00698812, -0.0210492, -0.0336955, -0.0502333, -0.0625903, -0.0721133, -0.0790535, -0.0820666, -0.0759925", \
-                  "-0.003213, -0.0167716, -0.0290332, -0.045253, -0.0571704, -0.0663576, -0.073118, -0.0760825, -0.0702565", \
-                  "-0.00471478, -0.0179014, -0.0298974, -0.0459787, -0.0576357, -0.0666106, -0.0732374, -0.0762094, -0.0706656", \
-                  "-0.014309, -0.0271589, -0.0388231, -0.054685, -0.0662118, -0.0750249, -0.0814998, -0.0844601, -0.0792347", \
-                  "-0.0444929, -0.0570726, -0.0682901, -0.0841615, -0.0953369, -0.103914, -0.110169, -0.112964, -0.10788");
+          values ("-0.0217395, -0.0362117, -0.0497743, -0.0681665, -0.0816558, -0.0919669, -0.0994316, -0.102545, -0.0959842", \
+                  "-0.0125141, -0.0267855, -0.039793, -0.0570007, -0.0698995, -0.0797721, -0.0869504, -0.0900607, -0.0837998", \
+                  "-0.0069813, -0.0210447, -0.0336486, -0.0502177, -0.0625685, -0.0721061, -0.0790499, -0.0820625, -0.0759921", \
+                  "-0.00318455, -0.0167703, -0.0290306, -0.0452367, -0.0571585, -0.0663369, -0.073116, -0.0760865, -0.0702586", \
+                  "-0.00466464, -0.0178855, -0.0298831, -0.0459762, -0.0576034, -0.0665789, -0.0732195, -0.0761944, -0.0706444", \
+                  "-0.0142481, -0.0271399, -0.0387913, -0.0546563, -0.0661888, -0.0750192, -0.0814721, -0.0844353, -0.079223", \
+                  "-0.0444598, -0.0570693, -0.0682539, -0.0841426, -0.0953043, -0.103896, -0.11016, -0.112958, -0.107875");
         }
         fall_constraint ("constraint_8x9") {
           index_1 ("0.01, 0.06656, 0.1412, 0.2997, 0.5, 0.713, 1.009, 1.5");
           index_2 ("0.01, 0.1099, 0.2222, 0.3505, 0.5, 0.7281, 1.034, 1.25, 1.5");
-          values ("-0.0357002, -0.0809266, -0.129454, -0.17478, -0.219372, -0.27754, -0.343236, -0.385182, -0.430422", \
-                  "-0.0196284, -0.064661, -0.113399, -0.160016, -0.206459, -0.267316, -0.337773, -0.382034, -0.429662", \
-                  "-0.00593712, -0.0511463, -0.10009, -0.146731, -0.194123, -0.2566, -0.329548, -0.376, -0.426302", \
-                  "0.013306, -0.0328376, -0.0817174, -0.128603, -0.176374, -0.239986, -0.314658, -0.362459, -0.414184", \
-                  "0.0277181, -0.0192842, -0.0678342, -0.114865, -0.162615, -0.226617, -0.30211, -0.350576, -0.403102", \
-                  "0.0359905, -0.0110004, -0.0596632, -0.106618, -0.15408, -0.218308, -0.294162, -0.342974, -0.395956", \
-                  "0.0405759, -0.00614041, -0.0542422, -0.101241, -0.148753, -0.212835, -0.288838, -0.337879, -0.391198", \
-                  "0.0379243, -0.00803727, -0.0551749, -0.101705, -0.149061, -0.212984, -0.288902, -0.338005, -0.391549");
+          values ("-0.0356952, -0.0809382, -0.129527, -0.17489, -0.219395, -0.277459, -0.343207, -0.385095, -0.430418", \
+                  "-0.019585, -0.0646571, -0.113405, -0.160014, -0.206457, -0.267311, -0.337769, -0.382038, -0.429707", \
+                  "-0.0059678, -0.0511223, -0.100094, -0.146751, -0.194128, -0.256599, -0.329539, -0.376, -0.426299", \
+                  "0.0133077, -0.0328473, -0.0815958, -0.128586, -0.176366, -0.239986, -0.314654, -0.362454, -0.414182", \
+                  "0.0276807, -0.0192713, -0.0678349, -0.114864, -0.162608, -0.226613, -0.302109, -0.350573, -0.4031", \
+                  "0.0359874, -0.0110003, -0.0596486, -0.106585, -0.154138, -0.218303, -0.29416, -0.342974, -0.395955", \
+                  "0.0405974, -0.00609299, -0.0542355, -0.10124, -0.148736, -0.212832, -0.288835, -0.337885, -0.391196", \
+                  "0.0379308, -0.00803649, -0.055168, -0.10171, -0.149059, -0.212984, -0.2889, -0.338005, -0.391545");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T044930Z-3274299a1e90 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T084032Z-aacedf93bebb of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfxtp_4") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -30,11 +30,11 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfxtp_4") {
     tree_type : "balanced_tree";
   }
   default_operating_conditions : "tt_025C_1v80";
-  lu_table_template ("constraint_10x9") {
+  lu_table_template ("constraint_10x10") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
   lu_table_template ("constraint_7x9") {
     variable_1 : related_pin_transition;
@@ -102,32 +102,32 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfxtp_4") {
         related_pin : "CLK";
         timing_type : setup_rising;
         /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint pushout (1.10 x relaxed delay) */
-        rise_constraint ("constraint_10x9") {
+        rise_constraint ("constraint_10x10") {
           index_1 ("0.01, 0.04983, 0.09752, 0.1434, 0.2018, 0.3308, 0.5, 0.839, 1.12, 1.5");
-          index_2 ("0.01, 0.05376, 0.1061, 0.2162, 0.3449, 0.5, 0.7126, 1.009, 1.5");
-          values ("0.0342177, 0.0488265, 0.0638791, 0.0859888, 0.103449, 0.117785, 0.130471, 0.13981, 0.142627", \
-                  "0.0238586, 0.0386642, 0.0529122, 0.0735362, 0.0900876, 0.103701, 0.115895, 0.124852, 0.127167", \
-                  "0.0178908, 0.0325093, 0.0463201, 0.0656689, 0.0808737, 0.0934818, 0.104531, 0.112454, 0.113764", \
-                  "0.0143167, 0.0288119, 0.0422601, 0.0610141, 0.0756284, 0.0876349, 0.0979788, 0.105035, 0.105326", \
-                  "0.0115303, 0.0258422, 0.0389642, 0.0572992, 0.0714224, 0.0829949, 0.0928604, 0.0993419, 0.0987407", \
-                  "0.0086298, 0.0226527, 0.0354141, 0.0531268, 0.0666391, 0.0775825, 0.08684, 0.0926738, 0.0912189", \
-                  "0.00870366, 0.0224138, 0.034944, 0.0523643, 0.0653178, 0.0757905, 0.0845643, 0.0899491, 0.0879792", \
-                  "0.0158446, 0.0291505, 0.0412439, 0.0581631, 0.0706808, 0.0806346, 0.0888337, 0.0936893, 0.0912862", \
-                  "0.025911, 0.0390566, 0.0508346, 0.0675526, 0.0796984, 0.0893453, 0.0972441, 0.10182, 0.099224", \
-                  "0.0428257, 0.0557853, 0.0673537, 0.0838877, 0.0958131, 0.105155, 0.11271, 0.116942, 0.114079");
+          index_2 ("0.01, 0.05376, 0.1061, 0.2162, 0.3449, 0.5, 0.7126, 1.009, 1.235, 1.5");
+          values ("0.0342241, 0.048839, 0.0638736, 0.0859899, 0.103445, 0.117814, 0.130441, 0.13978, 0.142655, 0.142601", \
+                  "0.0239176, 0.0386764, 0.052935, 0.0735504, 0.0900871, 0.103732, 0.115898, 0.124826, 0.127488, 0.127168", \
+                  "0.0179121, 0.0325525, 0.0463579, 0.0656959, 0.0809045, 0.0935273, 0.104559, 0.112468, 0.114531, 0.113758", \
+                  "0.0144027, 0.0288429, 0.0423027, 0.0610176, 0.0756788, 0.0876826, 0.0979807, 0.105043, 0.106615, 0.105337", \
+                  "0.0116055, 0.0258764, 0.0389708, 0.0573292, 0.0714723, 0.0829955, 0.0928724, 0.099372, 0.100465, 0.0987636", \
+                  "0.0086948, 0.0227, 0.0355082, 0.053152, 0.0667028, 0.0776507, 0.0868573, 0.0927006, 0.0934111, 0.0912157", \
+                  "0.00875431, 0.0225072, 0.0349479, 0.0524298, 0.0653641, 0.0758153, 0.0845966, 0.0899523, 0.090413, 0.0879801", \
+                  "0.0158522, 0.02922, 0.0413295, 0.0582288, 0.0707146, 0.0806717, 0.0888499, 0.0937224, 0.0938965, 0.0913295", \
+                  "0.0258793, 0.0391113, 0.0507985, 0.0676099, 0.0797165, 0.0894274, 0.0972975, 0.101829, 0.101894, 0.0992528", \
+                  "0.0427626, 0.0557295, 0.067487, 0.0838377, 0.0957744, 0.105273, 0.11272, 0.116932, 0.116847, 0.114112");
         }
         fall_constraint ("constraint_9x8") {
           index_1 ("0.01, 0.04986, 0.1047, 0.2138, 0.3427, 0.5, 0.7075, 1, 1.5");
           index_2 ("0.01, 0.1549, 0.3167, 0.5, 0.6906, 0.9117, 1.175, 1.5");
-          values ("0.0813249, 0.147535, 0.218432, 0.285218, 0.34511, 0.406623, 0.472241, 0.545468", \
-                  "0.0668484, 0.133225, 0.204022, 0.270509, 0.330261, 0.391776, 0.45749, 0.530793", \
-                  "0.0537945, 0.120214, 0.190573, 0.256769, 0.316473, 0.378093, 0.444098, 0.517727", \
-                  "0.0369038, 0.103557, 0.173269, 0.239345, 0.299166, 0.361165, 0.427758, 0.502359", \
-                  "0.0242782, 0.0909041, 0.159951, 0.225931, 0.285741, 0.347877, 0.414879, 0.490108", \
-                  "0.0141251, 0.0809002, 0.149236, 0.21495, 0.274711, 0.336997, 0.40426, 0.479898", \
-                  "0.0059041, 0.0730459, 0.14074, 0.206177, 0.26579, 0.328079, 0.395456, 0.471367", \
-                  "0.000926183, 0.0682082, 0.135492, 0.200683, 0.26009, 0.322329, 0.389757, 0.465831", \
-                  "0.00364757, 0.0705356, 0.137337, 0.202314, 0.261534, 0.32368, 0.391158, 0.467362");
+          values ("0.0813416, 0.147572, 0.218444, 0.285214, 0.345122, 0.406635, 0.472254, 0.545493", \
+                  "0.0668266, 0.133228, 0.204023, 0.270489, 0.330242, 0.391763, 0.4575, 0.530803", \
+                  "0.0537464, 0.12019, 0.19059, 0.256775, 0.316479, 0.378115, 0.444097, 0.517729", \
+                  "0.0369011, 0.103559, 0.173283, 0.239359, 0.299176, 0.361169, 0.427757, 0.502374", \
+                  "0.0243015, 0.0909103, 0.159954, 0.225935, 0.285747, 0.347882, 0.414883, 0.490113", \
+                  "0.0141343, 0.0809024, 0.149253, 0.214951, 0.274722, 0.336998, 0.404265, 0.479897", \
+                  "0.00591802, 0.073063, 0.140757, 0.206188, 0.2658, 0.328079, 0.395462, 0.471375", \
+                  "0.000887146, 0.0682249, 0.135502, 0.200697, 0.260094, 0.322349, 0.389766, 0.465834", \
+                  "0.00365521, 0.0705616, 0.137358, 0.20232, 0.261555, 0.32369, 0.391167, 0.467376");
         }
       }
       timing () {
@@ -137,25 +137,25 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfxtp_4") {
         rise_constraint ("constraint_7x9") {
           index_1 ("0.01, 0.05882, 0.1329, 0.2883, 0.5, 0.839, 1.5");
           index_2 ("0.01, 0.05273, 0.1048, 0.2141, 0.3429, 0.5, 0.7075, 1, 1.5");
-          values ("-0.021019, -0.0353364, -0.0487515, -0.0667517, -0.0799536, -0.0898072, -0.0967541, -0.0993329, -0.0918664", \
-                  "-0.0116653, -0.0258307, -0.0387365, -0.0556703, -0.0682462, -0.0776736, -0.0843949, -0.0869103, -0.0798989", \
-                  "-0.00591355, -0.0198071, -0.0323416, -0.0487055, -0.0607418, -0.0699189, -0.0764712, -0.0789716, -0.0721273", \
-                  "-0.00194913, -0.0154242, -0.0276691, -0.0436043, -0.0552603, -0.064149, -0.0705438, -0.0730559, -0.0665681", \
-                  "-0.00337235, -0.0164838, -0.0284282, -0.0442073, -0.0556662, -0.06437, -0.0706625, -0.0732171, -0.0670573", \
-                  "-0.0128732, -0.025563, -0.0372765, -0.0529395, -0.0642085, -0.0727759, -0.0789506, -0.0815279, -0.0757388", \
-                  "-0.043042, -0.055426, -0.0666971, -0.0823539, -0.0933473, -0.101709, -0.107703, -0.110159, -0.104586");
+          values ("-0.0210251, -0.0353175, -0.0487191, -0.0667381, -0.0799577, -0.0897812, -0.0967415, -0.0993127, -0.0918668", \
+                  "-0.0116026, -0.025803, -0.0387109, -0.0556327, -0.0682256, -0.0776594, -0.0843703, -0.0869021, -0.0798565", \
+                  "-0.00591134, -0.0197954, -0.0323216, -0.0486743, -0.0607202, -0.0699139, -0.0764477, -0.0789706, -0.0721209", \
+                  "-0.00193999, -0.0153885, -0.0276274, -0.0435655, -0.0552397, -0.0641419, -0.0705188, -0.0730545, -0.0665481", \
+                  "-0.00331381, -0.0164419, -0.0283966, -0.0441872, -0.0556439, -0.0643548, -0.07065, -0.0732135, -0.0670577", \
+                  "-0.0128381, -0.0255242, -0.0372416, -0.0529251, -0.0641823, -0.0727429, -0.0789412, -0.0814885, -0.075711", \
+                  "-0.0430412, -0.0553642, -0.0666047, -0.0823089, -0.0933036, -0.101654, -0.107662, -0.110143, -0.104559");
         }
         fall_constraint ("constraint_8x9") {
           index_1 ("0.01, 0.06611, 0.1411, 0.2996, 0.5, 0.7126, 1.009, 1.5");
           index_2 ("0.01, 0.1477, 0.2274, 0.308, 0.5, 0.7345, 1.044, 1.253, 1.5");
-          values ("-0.0406469, -0.103768, -0.138421, -0.16919, -0.231408, -0.29522, -0.36693, -0.410768, -0.459087", \
-                  "-0.0242765, -0.0870101, -0.121871, -0.152933, -0.216338, -0.281639, -0.355936, -0.401177, -0.450782", \
-                  "-0.0099402, -0.0727755, -0.107292, -0.13819, -0.20214, -0.268686, -0.345018, -0.391566, -0.442995", \
-                  "0.00927328, -0.0539676, -0.0882861, -0.119277, -0.183234, -0.250505, -0.327995, -0.375487, -0.428097", \
-                  "0.0235075, -0.0406825, -0.0745168, -0.105527, -0.169386, -0.236903, -0.315171, -0.363144, -0.416341", \
-                  "0.0316552, -0.0327605, -0.0666383, -0.0974404, -0.161334, -0.228891, -0.307485, -0.355869, -0.409504", \
-                  "0.0358414, -0.0282821, -0.0619128, -0.09269, -0.156661, -0.224267, -0.303081, -0.351714, -0.405695", \
-                  "0.0322667, -0.0310062, -0.064188, -0.0947492, -0.158772, -0.226506, -0.305521, -0.354416, -0.408798");
+          values ("-0.0406667, -0.103698, -0.138431, -0.169209, -0.23134, -0.295199, -0.366943, -0.410735, -0.459073", \
+                  "-0.0242223, -0.0870124, -0.12187, -0.152931, -0.216331, -0.281626, -0.355935, -0.401159, -0.450842", \
+                  "-0.00992599, -0.0727126, -0.1073, -0.138206, -0.202133, -0.268679, -0.345017, -0.391559, -0.442993", \
+                  "0.0093098, -0.0539657, -0.088264, -0.119266, -0.183226, -0.250482, -0.327994, -0.375494, -0.428094", \
+                  "0.0235605, -0.040673, -0.0745392, -0.105513, -0.169389, -0.2369, -0.315103, -0.363141, -0.416336", \
+                  "0.0316864, -0.0327493, -0.0666273, -0.0974248, -0.161343, -0.228889, -0.307471, -0.355864, -0.409491", \
+                  "0.035835, -0.0282529, -0.0619082, -0.0926772, -0.156644, -0.224256, -0.303083, -0.351698, -0.405736", \
+                  "0.0322751, -0.0310056, -0.064199, -0.0947379, -0.158755, -0.226486, -0.305501, -0.354397, -0.408787");
         }
       }
     }

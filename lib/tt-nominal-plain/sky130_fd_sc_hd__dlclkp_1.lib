@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T044930Z-3274299a1e90 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T084032Z-aacedf93bebb of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -30,11 +30,11 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
     tree_type : "balanced_tree";
   }
   default_operating_conditions : "tt_025C_1v80";
-  lu_table_template ("constraint_10x7") {
+  lu_table_template ("constraint_10x8") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-    index_2 ("1, 2, 3, 4, 5, 6, 7");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
   lu_table_template ("constraint_8x8") {
     variable_1 : related_pin_transition;
@@ -107,29 +107,29 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
         rise_constraint ("constraint_9x9") {
           index_1 ("0.01, 0.07417, 0.109, 0.149, 0.2387, 0.3507, 0.5, 0.839, 1.5");
           index_2 ("0.01, 0.07493, 0.1446, 0.2202, 0.3041, 0.5, 0.724, 1.027, 1.5");
-          values ("0.0916, 0.109358, 0.126671, 0.141685, 0.15507, 0.177694, 0.194792, 0.209177, 0.219704", \
-                  "0.0713493, 0.0894168, 0.106886, 0.121984, 0.135408, 0.157888, 0.174611, 0.188741, 0.198652", \
-                  "0.0658132, 0.0838902, 0.101143, 0.11612, 0.129223, 0.151455, 0.168057, 0.181703, 0.191105", \
-                  "0.0637016, 0.0814778, 0.0983847, 0.113267, 0.125919, 0.147732, 0.163965, 0.177269, 0.186189", \
-                  "0.0652702, 0.0828107, 0.098985, 0.11301, 0.125587, 0.146717, 0.162341, 0.175042, 0.18299", \
-                  "0.0725237, 0.0899621, 0.105815, 0.119415, 0.13126, 0.152261, 0.167555, 0.179788, 0.187035", \
-                  "0.0863398, 0.103577, 0.119006, 0.132129, 0.144094, 0.164565, 0.179633, 0.191157, 0.198223", \
-                  "0.12442, 0.141363, 0.156545, 0.169234, 0.180841, 0.201295, 0.215562, 0.227487, 0.234061", \
-                  "0.207868, 0.224514, 0.239132, 0.25199, 0.263131, 0.282937, 0.297854, 0.309351, 0.315801");
+          values ("0.0914187, 0.109362, 0.12673, 0.141696, 0.155067, 0.177715, 0.194754, 0.209238, 0.21971", \
+                  "0.0713632, 0.0893837, 0.106884, 0.121977, 0.135404, 0.157892, 0.174635, 0.18864, 0.198635", \
+                  "0.0658967, 0.0839562, 0.101147, 0.116092, 0.129269, 0.151458, 0.168053, 0.181688, 0.191147", \
+                  "0.0637027, 0.0814972, 0.0984009, 0.11316, 0.125919, 0.14775, 0.163966, 0.177235, 0.186178", \
+                  "0.0651554, 0.0827877, 0.0989857, 0.113011, 0.125587, 0.146717, 0.162348, 0.175103, 0.182989", \
+                  "0.0725403, 0.0899632, 0.105818, 0.11935, 0.131227, 0.152394, 0.167527, 0.179625, 0.187124", \
+                  "0.0864883, 0.103735, 0.119005, 0.132133, 0.144107, 0.164607, 0.179551, 0.19116, 0.198228", \
+                  "0.124343, 0.141314, 0.156176, 0.169237, 0.180831, 0.201273, 0.215606, 0.227484, 0.2341", \
+                  "0.207827, 0.224516, 0.239132, 0.25199, 0.263127, 0.282939, 0.297854, 0.309352, 0.315801");
         }
-        fall_constraint ("constraint_10x7") {
+        fall_constraint ("constraint_10x8") {
           index_1 ("0.01, 0.04714, 0.1053, 0.2149, 0.3437, 0.5, 0.7094, 1.003, 1.243, 1.5");
-          index_2 ("0.01, 0.1505, 0.3115, 0.5, 0.7445, 1.059, 1.5");
-          values ("0.115557, 0.164619, 0.2152, 0.266044, 0.324198, 0.392191, 0.477291", \
-                  "0.106247, 0.155212, 0.205851, 0.256611, 0.314222, 0.380171, 0.464592", \
-                  "0.0951254, 0.144044, 0.194828, 0.245824, 0.30372, 0.369693, 0.452405", \
-                  "0.0814104, 0.130234, 0.181138, 0.232467, 0.290833, 0.357358, 0.440577", \
-                  "0.0705827, 0.119685, 0.170873, 0.222505, 0.281077, 0.347849, 0.4314", \
-                  "0.0619396, 0.111336, 0.162786, 0.214437, 0.273485, 0.340666, 0.424428", \
-                  "0.0548882, 0.105041, 0.157062, 0.208893, 0.268146, 0.335352, 0.419158", \
-                  "0.0512189, 0.102484, 0.155101, 0.207004, 0.266401, 0.333765, 0.417559", \
-                  "0.0516806, 0.103638, 0.156452, 0.208013, 0.267723, 0.335427, 0.419552", \
-                  "0.0553695, 0.106943, 0.160357, 0.212358, 0.271716, 0.33889, 0.42321");
+          index_2 ("0.01, 0.07319, 0.1505, 0.3115, 0.5, 0.7445, 1.059, 1.5");
+          values ("0.115648, 0.138769, 0.164672, 0.215288, 0.266066, 0.324198, 0.392191, 0.477291", \
+                  "0.106335, 0.129435, 0.155304, 0.20588, 0.256646, 0.314343, 0.380253, 0.464592", \
+                  "0.0951415, 0.118301, 0.144054, 0.194844, 0.245841, 0.303718, 0.369763, 0.452506", \
+                  "0.0814156, 0.104455, 0.130342, 0.181149, 0.232478, 0.290841, 0.357371, 0.440593", \
+                  "0.0705224, 0.0936909, 0.119694, 0.170878, 0.222515, 0.281078, 0.347854, 0.43141", \
+                  "0.0619418, 0.0853744, 0.111357, 0.1628, 0.214508, 0.273501, 0.340671, 0.424433", \
+                  "0.0548969, 0.0787763, 0.105045, 0.157034, 0.208899, 0.268153, 0.335443, 0.419159", \
+                  "0.0513269, 0.0755871, 0.102493, 0.15505, 0.207004, 0.266408, 0.333765, 0.417556", \
+                  "0.0516687, 0.0766346, 0.103647, 0.15635, 0.208017, 0.26773, 0.335417, 0.419551", \
+                  "0.055345, 0.0802825, 0.106945, 0.160367, 0.212355, 0.271709, 0.338921, 0.423216");
         }
       }
       timing () {
@@ -152,14 +152,14 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
         fall_constraint ("constraint_8x8") {
           index_1 ("0.01, 0.142, 0.2159, 0.3008, 0.5, 0.7156, 1.014, 1.5");
           index_2 ("0.01, 0.1505, 0.3115, 0.5, 0.7446, 1.059, 1.272, 1.5");
-          values ("-0.104923, -0.153917, -0.203624, -0.252843, -0.308634, -0.371307, -0.410218, -0.449534", \
-                  "-0.0752237, -0.124123, -0.176515, -0.229501, -0.287196, -0.352418, -0.39281, -0.43366", \
-                  "-0.0637307, -0.11303, -0.165624, -0.218815, -0.279202, -0.345316, -0.386132, -0.427414", \
-                  "-0.0542333, -0.103633, -0.156429, -0.209822, -0.270512, -0.338885, -0.379965, -0.421527", \
+          values ("-0.104919, -0.153913, -0.203549, -0.252843, -0.308598, -0.371297, -0.410218, -0.449523", \
+                  "-0.0752237, -0.124123, -0.176515, -0.229501, -0.287194, -0.352415, -0.392807, -0.433658", \
+                  "-0.0637307, -0.11303, -0.165624, -0.218815, -0.279202, -0.345314, -0.386131, -0.427411", \
+                  "-0.0542333, -0.103633, -0.156429, -0.209822, -0.270512, -0.338884, -0.379964, -0.421524", \
                   "-0.0398351, -0.0900349, -0.142932, -0.196228, -0.257321, -0.326511, -0.369503, -0.412028", \
                   "-0.0316345, -0.0827343, -0.135932, -0.189129, -0.250123, -0.319415, -0.362409, -0.405902", \
                   "-0.0274319, -0.0796318, -0.133129, -0.186327, -0.247122, -0.316415, -0.359509, -0.403002", \
-                  "-0.0321259, -0.0849257, -0.138523, -0.191621, -0.252216, -0.321409, -0.364502, -0.407439");
+                  "-0.0321259, -0.0849257, -0.138523, -0.191621, -0.252216, -0.321409, -0.364502, -0.407428");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T044930Z-3274299a1e90 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T084032Z-aacedf93bebb of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlxtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -96,28 +96,28 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlxtp_1") {
         rise_constraint ("constraint_9x9") {
           index_1 ("0.01, 0.04881, 0.09118, 0.1368, 0.1906, 0.3189, 0.5, 0.839, 1.5");
           index_2 ("0.01, 0.04928, 0.1012, 0.208, 0.337, 0.5, 0.839, 1.122, 1.5");
-          values ("0.140834, 0.152692, 0.162744, 0.174522, 0.18211, 0.186562, 0.186969, 0.182263, 0.171871", \
-                  "0.125549, 0.137479, 0.14747, 0.159145, 0.166897, 0.171294, 0.171762, 0.167059, 0.156693", \
-                  "0.112125, 0.124039, 0.134006, 0.145752, 0.153317, 0.157707, 0.158223, 0.153646, 0.143388", \
-                  "0.101584, 0.113546, 0.12336, 0.135285, 0.142619, 0.14717, 0.14763, 0.143028, 0.132787", \
-                  "0.0928456, 0.104372, 0.114201, 0.125808, 0.133235, 0.137548, 0.137999, 0.133441, 0.123264", \
-                  "0.0789668, 0.0904652, 0.0998859, 0.11107, 0.118224, 0.122317, 0.122475, 0.117829, 0.107665", \
-                  "0.0675484, 0.0785233, 0.0875061, 0.0983528, 0.10503, 0.108742, 0.108327, 0.103424, 0.0930746", \
-                  "0.0529653, 0.0632467, 0.0716285, 0.0818843, 0.0877887, 0.0908207, 0.0894769, 0.0842184, 0.0735006", \
-                  "0.0312679, 0.0403521, 0.0473659, 0.0561738, 0.0611923, 0.0637921, 0.0613866, 0.0553914, 0.0439825");
+          values ("0.140835, 0.15273, 0.162742, 0.174531, 0.182126, 0.186565, 0.186966, 0.182272, 0.171881", \
+                  "0.125553, 0.137486, 0.147477, 0.159151, 0.166898, 0.171298, 0.171737, 0.167061, 0.156696", \
+                  "0.112127, 0.124041, 0.134006, 0.145758, 0.153322, 0.157714, 0.158226, 0.15365, 0.143391", \
+                  "0.101583, 0.113573, 0.123369, 0.13529, 0.142625, 0.147173, 0.147632, 0.143028, 0.132786", \
+                  "0.0928061, 0.104392, 0.114203, 0.12581, 0.133235, 0.13755, 0.137999, 0.133429, 0.123268", \
+                  "0.0789703, 0.0904676, 0.0998872, 0.111071, 0.118228, 0.122317, 0.122474, 0.117834, 0.107665", \
+                  "0.0675254, 0.0784953, 0.0875668, 0.0983596, 0.105032, 0.108745, 0.108333, 0.10343, 0.0930948", \
+                  "0.0529715, 0.0631288, 0.071625, 0.0818821, 0.0877919, 0.090821, 0.0894931, 0.0842192, 0.0734862", \
+                  "0.0314196, 0.0405165, 0.0473459, 0.0561788, 0.0611792, 0.0637901, 0.0613584, 0.0553697, 0.0439829");
         }
         fall_constraint ("constraint_9x8") {
           index_1 ("0.01, 0.1053, 0.1595, 0.2148, 0.3437, 0.5, 0.7092, 1.003, 1.5");
           index_2 ("0.01, 0.1035, 0.2119, 0.3409, 0.5, 0.7075, 1, 1.5");
-          values ("0.0391107, 0.0787865, 0.115489, 0.149805, 0.18559, 0.226281, 0.27687, 0.35345", \
-                  "-0.00171912, 0.0375696, 0.0738543, 0.107774, 0.143228, 0.183438, 0.233606, 0.309717", \
-                  "-0.0241372, 0.0153625, 0.0515549, 0.0854617, 0.120808, 0.160948, 0.210976, 0.286899", \
-                  "-0.0439193, -0.00421529, 0.0319355, 0.0657702, 0.100975, 0.141006, 0.191022, 0.266728", \
-                  "-0.082158, -0.0423361, -0.00620916, 0.0274858, 0.0625487, 0.102435, 0.152097, 0.227467", \
-                  "-0.119998, -0.0800573, -0.0441301, -0.0105447, 0.0242778, 0.0638299, 0.113181, 0.188159", \
-                  "-0.162487, -0.122627, -0.0868816, -0.0534829, -0.018861, 0.0203247, 0.069289, 0.143781", \
-                  "-0.213703, -0.173891, -0.138499, -0.105274, -0.0710337, -0.0320765, 0.0164789, 0.0904794", \
-                  "-0.288605, -0.249093, -0.214063, -0.181202, -0.147254, -0.108743, -0.0605958, 0.0127287");
+          values ("0.0391334, 0.0787447, 0.115508, 0.149815, 0.185635, 0.226289, 0.2769, 0.353446", \
+                  "-0.00181403, 0.0375617, 0.0738536, 0.107821, 0.143243, 0.183447, 0.233603, 0.309709", \
+                  "-0.0241437, 0.0154122, 0.051574, 0.0854759, 0.120819, 0.160961, 0.210976, 0.286894", \
+                  "-0.0439577, -0.00425497, 0.0319377, 0.0657732, 0.100972, 0.141007, 0.191021, 0.266722", \
+                  "-0.0821534, -0.0423325, -0.00618127, 0.0274971, 0.0625245, 0.102412, 0.152099, 0.227463", \
+                  "-0.119998, -0.080058, -0.0441268, -0.0105441, 0.0242807, 0.0638127, 0.113189, 0.188161", \
+                  "-0.162493, -0.122606, -0.0868801, -0.0534798, -0.0188683, 0.0203266, 0.0692854, 0.143773", \
+                  "-0.213712, -0.173888, -0.138483, -0.105284, -0.0710374, -0.0320823, 0.0164675, 0.0904692", \
+                  "-0.28863, -0.249093, -0.214064, -0.181207, -0.147264, -0.108746, -0.0606038, 0.0127081");
         }
       }
       timing () {
@@ -127,13 +127,13 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlxtp_1") {
         rise_constraint ("constraint_7x9") {
           index_1 ("0.01, 0.08994, 0.1883, 0.3164, 0.5, 0.839, 1.5");
           index_2 ("0.01, 0.04949, 0.1012, 0.2081, 0.3372, 0.5, 0.839, 1.122, 1.5");
-          values ("-0.136116, -0.148305, -0.158441, -0.170322, -0.178172, -0.182598, -0.183092, -0.178319, -0.167751", \
-                  "-0.107267, -0.119458, -0.129624, -0.141434, -0.149242, -0.15371, -0.154267, -0.149612, -0.139152", \
-                  "-0.085043, -0.0972154, -0.107355, -0.119297, -0.127055, -0.131564, -0.131971, -0.127209, -0.116675", \
-                  "-0.0655657, -0.0778084, -0.087931, -0.0998531, -0.107512, -0.111816, -0.111971, -0.106966, -0.096145", \
-                  "-0.0448728, -0.0570727, -0.0672075, -0.0790372, -0.086486, -0.0905141, -0.0901452, -0.0847435, -0.0733935", \
-                  "-0.0123784, -0.0247199, -0.0348919, -0.0466153, -0.0537633, -0.057719, -0.0567884, -0.0509402, -0.0389566", \
-                  "0.0479368, 0.0358337, 0.0257221, 0.0137972, 0.00636081, 0.00237209, 0.00319866, 0.00916215, 0.0213622");
+          values ("-0.136116, -0.148305, -0.158441, -0.170322, -0.178172, -0.182321, -0.183092, -0.178319, -0.167471", \
+                  "-0.107267, -0.119117, -0.129284, -0.141434, -0.149242, -0.153411, -0.154267, -0.149275, -0.139152", \
+                  "-0.085043, -0.0972154, -0.107355, -0.119297, -0.127055, -0.13122, -0.131938, -0.127209, -0.116411", \
+                  "-0.0653452, -0.0776571, -0.0878705, -0.0997293, -0.107285, -0.111666, -0.111948, -0.10694, -0.096145", \
+                  "-0.0447699, -0.0570727, -0.0670733, -0.0790372, -0.0863147, -0.0903504, -0.0900517, -0.0846046, -0.0732537", \
+                  "-0.0122539, -0.0246112, -0.0348014, -0.046488, -0.0536251, -0.0575912, -0.0566604, -0.050886, -0.0389173", \
+                  "0.0479541, 0.0358786, 0.0258012, 0.0138449, 0.00652923, 0.0024385, 0.00329822, 0.00923405, 0.0214961");
         }
         fall_constraint ("constraint_8x8") {
           index_1 ("0.01, 0.1053, 0.2149, 0.3437, 0.5, 0.7093, 1.003, 1.5");
@@ -142,10 +142,10 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlxtp_1") {
                   "0.00949539, -0.0312017, -0.0683026, -0.102904, -0.139003, -0.179704, -0.2304, -0.307004", \
                   "0.0502978, 0.00959818, -0.0272574, -0.0616022, -0.0974032, -0.137801, -0.188104, -0.264402", \
                   "0.0875973, 0.0469958, 0.0101988, -0.0239035, -0.0594044, -0.0996002, -0.149604, -0.225402", \
-                  "0.124934, 0.0842974, 0.0477968, 0.0138081, -0.0214031, -0.0613006, -0.110937, -0.186302", \
+                  "0.124934, 0.0842974, 0.0477968, 0.0138081, -0.0214031, -0.0613006, -0.110583, -0.186302", \
                   "0.167299, 0.126746, 0.0904674, 0.0566647, 0.0216978, -0.0178849, -0.0671744, -0.142042", \
-                  "0.218599, 0.178114, 0.142084, 0.108475, 0.0737084, 0.0344808, -0.0144172, -0.0887943", \
-                  "0.294194, 0.253804, 0.218026, 0.184662, 0.150181, 0.111279, 0.0627752, -0.0109921");
+                  "0.218599, 0.178114, 0.142485, 0.108475, 0.0737084, 0.0344808, -0.0144172, -0.0887943", \
+                  "0.294194, 0.253804, 0.218117, 0.184662, 0.150181, 0.111279, 0.0627752, -0.0109717");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T044930Z-3274299a1e90 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T084032Z-aacedf93bebb of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__edfxtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -123,29 +123,29 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__edfxtp_1") {
         rise_constraint ("constraint_9x9") {
           index_1 ("0.01, 0.04696, 0.09756, 0.2019, 0.3309, 0.5, 0.839, 1.123, 1.5");
           index_2 ("0.01, 0.1081, 0.2194, 0.3479, 0.5, 0.7208, 1.022, 1.238, 1.5");
-          values ("0.0720747, 0.10518, 0.135875, 0.161681, 0.184576, 0.208485, 0.230588, 0.241375, 0.250486", \
-                  "0.0607368, 0.0938357, 0.124505, 0.14989, 0.17242, 0.196063, 0.217819, 0.228463, 0.237478", \
-                  "0.0547716, 0.0876908, 0.117026, 0.141175, 0.162644, 0.185331, 0.206228, 0.216482, 0.225118", \
-                  "0.0504138, 0.0830618, 0.111342, 0.134214, 0.154588, 0.176129, 0.195903, 0.20553, 0.21356", \
-                  "0.0495286, 0.0819822, 0.109661, 0.131752, 0.151406, 0.172262, 0.191468, 0.200798, 0.208525", \
-                  "0.0516944, 0.084094, 0.111355, 0.132808, 0.151833, 0.172063, 0.190769, 0.199894, 0.207477", \
-                  "0.0619659, 0.0941511, 0.121174, 0.142016, 0.160216, 0.17961, 0.197607, 0.20644, 0.213827", \
-                  "0.0739739, 0.106059, 0.132972, 0.153605, 0.171473, 0.19037, 0.207882, 0.216501, 0.223746", \
-                  "0.0929211, 0.124748, 0.151632, 0.172164, 0.189725, 0.208208, 0.225232, 0.233596, 0.240624");
+          values ("0.0720811, 0.105207, 0.135864, 0.16172, 0.184612, 0.208533, 0.230604, 0.241385, 0.250506", \
+                  "0.0607865, 0.0938622, 0.124562, 0.149908, 0.172456, 0.196071, 0.217821, 0.228476, 0.237488", \
+                  "0.0548083, 0.087744, 0.117033, 0.141202, 0.162684, 0.185347, 0.206258, 0.216507, 0.225129", \
+                  "0.0504855, 0.0830809, 0.111402, 0.134268, 0.154645, 0.176161, 0.195916, 0.205568, 0.213595", \
+                  "0.0495869, 0.0819832, 0.109698, 0.131783, 0.15146, 0.172303, 0.19151, 0.200822, 0.20856", \
+                  "0.0517309, 0.0841298, 0.111426, 0.132828, 0.151848, 0.172081, 0.19079, 0.199904, 0.207517", \
+                  "0.0619623, 0.0942143, 0.121246, 0.142024, 0.160285, 0.179666, 0.197664, 0.206508, 0.213854", \
+                  "0.0739683, 0.106098, 0.132966, 0.153669, 0.171547, 0.190451, 0.207893, 0.216564, 0.22378", \
+                  "0.0929007, 0.124758, 0.151683, 0.172256, 0.189759, 0.20829, 0.225319, 0.23366, 0.240683");
         }
         fall_constraint ("constraint_10x11") {
           index_1 ("0.01, 0.04929, 0.104, 0.2127, 0.3417, 0.5, 0.7075, 1, 1.234, 1.5");
           index_2 ("0.01, 0.05435, 0.1341, 0.2568, 0.3739, 0.5, 0.6183, 0.7556, 1.007, 1.256, 1.5");
-          values ("0.169205, 0.183826, 0.215371, 0.266698, 0.314163, 0.35925, 0.397334, 0.438155, 0.505414, 0.565364, 0.619323", \
-                  "0.151818, 0.166403, 0.197995, 0.2494, 0.297132, 0.34232, 0.380708, 0.421634, 0.489266, 0.549362, 0.603409", \
-                  "0.136543, 0.151126, 0.182683, 0.234165, 0.282007, 0.327282, 0.36558, 0.406562, 0.474117, 0.534278, 0.588432", \
-                  "0.120568, 0.135111, 0.166664, 0.218203, 0.265962, 0.311176, 0.3495, 0.390507, 0.45831, 0.518804, 0.573365", \
-                  "0.108452, 0.123017, 0.154649, 0.206324, 0.25379, 0.298994, 0.337374, 0.378361, 0.446369, 0.507174, 0.562085", \
-                  "0.0985651, 0.113136, 0.144807, 0.196563, 0.243928, 0.289045, 0.327318, 0.368306, 0.436488, 0.497589, 0.552835", \
-                  "0.0916714, 0.106322, 0.138054, 0.189614, 0.236722, 0.281509, 0.319645, 0.360583, 0.428867, 0.490181, 0.545699", \
-                  "0.0890978, 0.103881, 0.135747, 0.187086, 0.233812, 0.278423, 0.31617, 0.35699, 0.425109, 0.486354, 0.541981", \
-                  "0.0912125, 0.106095, 0.138062, 0.189429, 0.235736, 0.280287, 0.317731, 0.358335, 0.426179, 0.487377, 0.542978", \
-                  "0.0970546, 0.112025, 0.144111, 0.195291, 0.241372, 0.28579, 0.322805, 0.363066, 0.430668, 0.491707, 0.547211");
+          values ("0.169203, 0.183804, 0.215296, 0.266705, 0.314174, 0.359257, 0.397338, 0.438139, 0.50543, 0.565389, 0.619345", \
+                  "0.151826, 0.166406, 0.197996, 0.249401, 0.297108, 0.342315, 0.380694, 0.421644, 0.489258, 0.549356, 0.603419", \
+                  "0.136539, 0.151128, 0.182685, 0.234169, 0.282008, 0.327266, 0.365586, 0.406565, 0.474121, 0.534284, 0.588444", \
+                  "0.120543, 0.135102, 0.166626, 0.21821, 0.265963, 0.311182, 0.349506, 0.390502, 0.45831, 0.518809, 0.573366", \
+                  "0.108448, 0.123017, 0.154648, 0.206321, 0.253792, 0.298995, 0.337372, 0.378361, 0.446373, 0.507175, 0.562086", \
+                  "0.0985738, 0.113142, 0.144813, 0.196542, 0.24393, 0.289047, 0.327327, 0.368315, 0.436496, 0.497598, 0.552837", \
+                  "0.0916772, 0.106333, 0.138056, 0.189621, 0.236725, 0.281544, 0.319655, 0.360593, 0.428871, 0.490185, 0.545705", \
+                  "0.0890963, 0.103883, 0.135752, 0.187088, 0.233816, 0.278427, 0.316173, 0.35699, 0.425056, 0.486356, 0.541981", \
+                  "0.0912214, 0.106098, 0.138064, 0.189416, 0.235746, 0.280309, 0.317734, 0.358339, 0.426178, 0.487377, 0.542979", \
+                  "0.0970555, 0.112026, 0.144113, 0.195302, 0.241378, 0.285788, 0.322818, 0.363069, 0.430671, 0.491709, 0.547212");
         }
       }
       timing () {
@@ -155,26 +155,26 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__edfxtp_1") {
         rise_constraint ("constraint_7x9") {
           index_1 ("0.01, 0.05796, 0.1324, 0.2876, 0.5, 0.839, 1.5");
           index_2 ("0.01, 0.1072, 0.2179, 0.3465, 0.5, 0.7169, 1.016, 1.236, 1.5");
-          values ("-0.0546313, -0.0864152, -0.114007, -0.136174, -0.155004, -0.172974, -0.188217, -0.194655, -0.199048", \
-                  "-0.0449128, -0.0765142, -0.103325, -0.124872, -0.143329, -0.161245, -0.176364, -0.182823, -0.187079", \
-                  "-0.0393763, -0.0708233, -0.0969074, -0.11788, -0.136019, -0.153776, -0.168867, -0.175385, -0.179583", \
-                  "-0.0358154, -0.0669719, -0.0925761, -0.113007, -0.130946, -0.148919, -0.164687, -0.171739, -0.17656", \
-                  "-0.0372877, -0.0681899, -0.0936561, -0.113668, -0.131344, -0.149275, -0.165455, -0.173019, -0.178573", \
-                  "-0.0465223, -0.077093, -0.102525, -0.122262, -0.139673, -0.157446, -0.173793, -0.181688, -0.187796", \
-                  "-0.0757273, -0.105784, -0.131311, -0.151003, -0.168121, -0.185634, -0.20184, -0.209843, -0.216349");
+          values ("-0.0546068, -0.0863802, -0.114005, -0.136161, -0.155004, -0.172973, -0.188173, -0.194685, -0.199043", \
+                  "-0.0448906, -0.0764689, -0.103297, -0.124866, -0.143311, -0.161232, -0.176368, -0.182815, -0.187077", \
+                  "-0.0393381, -0.0707949, -0.0968941, -0.117866, -0.136018, -0.153761, -0.16886, -0.175367, -0.179569", \
+                  "-0.0357846, -0.0669673, -0.09254, -0.113006, -0.13094, -0.148911, -0.164665, -0.17172, -0.176541", \
+                  "-0.0372587, -0.0681727, -0.0936225, -0.113637, -0.131316, -0.149255, -0.165428, -0.173018, -0.178553", \
+                  "-0.0464698, -0.0770807, -0.102485, -0.122234, -0.139642, -0.157413, -0.173772, -0.181663, -0.187778", \
+                  "-0.075643, -0.105737, -0.131262, -0.151003, -0.168101, -0.185586, -0.201814, -0.209818, -0.216313");
         }
         fall_constraint ("constraint_9x10") {
           index_1 ("0.01, 0.03389, 0.06527, 0.1418, 0.3005, 0.5, 0.7149, 1.013, 1.5");
           index_2 ("0.01, 0.05504, 0.1284, 0.2448, 0.3673, 0.5, 0.7198, 0.9575, 1.216, 1.5");
-          values ("-0.106626, -0.121462, -0.150792, -0.199512, -0.245912, -0.289546, -0.351473, -0.409125, -0.464846, -0.520304", \
-                  "-0.0999381, -0.114801, -0.144102, -0.192856, -0.239454, -0.282778, -0.344852, -0.402422, -0.45853, -0.513992", \
-                  "-0.0937999, -0.108551, -0.137876, -0.187155, -0.233337, -0.27738, -0.33972, -0.397958, -0.454078, -0.51029", \
-                  "-0.0826654, -0.0973211, -0.126769, -0.176116, -0.223411, -0.267873, -0.331749, -0.391338, -0.448816, -0.50613", \
-                  "-0.0668285, -0.0815148, -0.111187, -0.16068, -0.208751, -0.253811, -0.31914, -0.380724, -0.440232, -0.499372", \
-                  "-0.0555679, -0.0703208, -0.100092, -0.149296, -0.197376, -0.242891, -0.309136, -0.371856, -0.432728, -0.493344", \
-                  "-0.0492478, -0.0641261, -0.0939394, -0.142972, -0.190862, -0.236407, -0.302982, -0.36633, -0.428034, -0.489637", \
-                  "-0.0461892, -0.06129, -0.0912514, -0.140099, -0.187852, -0.233485, -0.299996, -0.363759, -0.426059, -0.488403", \
-                  "-0.0497994, -0.0651773, -0.0954118, -0.144238, -0.191884, -0.237458, -0.303993, -0.367868, -0.430632, -0.493671");
+          values ("-0.106631, -0.121432, -0.150745, -0.199394, -0.245909, -0.289509, -0.351465, -0.409116, -0.464795, -0.520331", \
+                  "-0.0999762, -0.11471, -0.144077, -0.192944, -0.239391, -0.28276, -0.34486, -0.402422, -0.458531, -0.513992", \
+                  "-0.0937834, -0.108541, -0.137865, -0.187153, -0.233297, -0.277363, -0.339723, -0.397956, -0.454078, -0.510258", \
+                  "-0.0826614, -0.0973033, -0.126753, -0.176105, -0.223403, -0.267884, -0.331737, -0.391321, -0.448827, -0.506123", \
+                  "-0.0668042, -0.0814932, -0.111178, -0.160649, -0.20874, -0.253791, -0.319135, -0.380709, -0.440221, -0.499358", \
+                  "-0.0555434, -0.0703001, -0.100085, -0.149275, -0.197357, -0.242888, -0.309127, -0.371846, -0.432712, -0.49333", \
+                  "-0.0492345, -0.0641172, -0.093934, -0.142969, -0.190847, -0.236387, -0.302981, -0.366313, -0.428033, -0.489624", \
+                  "-0.0461734, -0.0612727, -0.0912432, -0.140088, -0.187839, -0.233446, -0.299996, -0.363746, -0.426056, -0.488389", \
+                  "-0.0497814, -0.0651593, -0.0953954, -0.144216, -0.19187, -0.237435, -0.303993, -0.367859, -0.430622, -0.493664");
         }
       }
     }
@@ -192,16 +192,16 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__edfxtp_1") {
         rise_constraint ("constraint_10x11") {
           index_1 ("0.01, 0.04949, 0.104, 0.2127, 0.3416, 0.5, 0.7075, 1, 1.233, 1.5");
           index_2 ("0.01, 0.05084, 0.1066, 0.2169, 0.3456, 0.5, 0.7143, 1.012, 1.259, 1.41, 1.5");
-          values ("0.192176, 0.205583, 0.216517, 0.229078, 0.236709, 0.241367, 0.243337, 0.240739, 0.235741, 0.233438, 0.236375", \
-                  "0.174737, 0.188173, 0.199207, 0.211686, 0.219254, 0.223935, 0.225952, 0.22336, 0.218346, 0.220554, 0.223415", \
-                  "0.159525, 0.172944, 0.183931, 0.196356, 0.204057, 0.208768, 0.210663, 0.208112, 0.204547, 0.210158, 0.212957", \
-                  "0.143474, 0.15699, 0.167907, 0.180412, 0.187901, 0.192705, 0.194613, 0.192041, 0.196571, 0.201904, 0.204565", \
-                  "0.131484, 0.144904, 0.15587, 0.168352, 0.175801, 0.180645, 0.182606, 0.182707, 0.194084, 0.199356, 0.201983", \
-                  "0.121597, 0.135155, 0.146056, 0.158645, 0.166185, 0.170851, 0.172833, 0.183659, 0.1949, 0.200136, 0.202759", \
-                  "0.11486, 0.128256, 0.139307, 0.15186, 0.159591, 0.164154, 0.169202, 0.18834, 0.199437, 0.204626, 0.207234", \
-                  "0.112375, 0.1259, 0.136915, 0.149372, 0.157371, 0.161936, 0.179929, 0.198754, 0.209677, 0.214801, 0.217383", \
-                  "0.114646, 0.128116, 0.139194, 0.151727, 0.159675, 0.171168, 0.190461, 0.209115, 0.219924, 0.224992, 0.227549", \
-                  "0.120489, 0.134032, 0.145169, 0.157841, 0.165892, 0.184736, 0.203983, 0.22253, 0.233217, 0.238233, 0.24076");
+          values ("0.192177, 0.20557, 0.216524, 0.229076, 0.236679, 0.241375, 0.243262, 0.240731, 0.235734, 0.233435, 0.236392", \
+                  "0.174741, 0.18818, 0.199195, 0.21165, 0.219268, 0.223937, 0.225942, 0.22336, 0.218357, 0.220549, 0.223438", \
+                  "0.159528, 0.172945, 0.183932, 0.196363, 0.204062, 0.208772, 0.210669, 0.208114, 0.204576, 0.210176, 0.21296", \
+                  "0.143515, 0.156989, 0.167912, 0.180352, 0.187889, 0.192659, 0.194581, 0.192042, 0.19661, 0.201915, 0.204601", \
+                  "0.131456, 0.144795, 0.155869, 0.168357, 0.175865, 0.180607, 0.182565, 0.18275, 0.194103, 0.199397, 0.201985", \
+                  "0.12165, 0.13522, 0.14606, 0.15865, 0.16619, 0.170968, 0.172798, 0.183696, 0.194911, 0.200164, 0.202783", \
+                  "0.114867, 0.128282, 0.139317, 0.151862, 0.159567, 0.164158, 0.169258, 0.18839, 0.199485, 0.204662, 0.207277", \
+                  "0.112407, 0.125854, 0.136911, 0.149374, 0.157365, 0.161932, 0.179932, 0.19878, 0.20971, 0.214821, 0.217439", \
+                  "0.114664, 0.128124, 0.1392, 0.151731, 0.15968, 0.17123, 0.190537, 0.209157, 0.219932, 0.224993, 0.227606", \
+                  "0.120492, 0.134039, 0.145161, 0.157844, 0.165887, 0.184762, 0.203982, 0.222599, 0.23328, 0.238298, 0.240789");
         }
         fall_constraint ("constraint_10x9") {
           index_1 ("0.01, 0.04842, 0.1028, 0.2108, 0.3398, 0.4163, 0.5, 0.7075, 1, 1.5");
@@ -240,15 +240,15 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__edfxtp_1") {
         fall_constraint ("constraint_9x11") {
           index_1 ("0.01, 0.03217, 0.06257, 0.1427, 0.3017, 0.5, 0.7179, 1.018, 1.5");
           index_2 ("0.01, 0.1164, 0.2323, 0.3593, 0.5, 0.6877, 0.7924, 0.8512, 0.9069, 1.17, 1.5");
-          values ("-0.0987943, -0.144688, -0.182897, -0.216017, -0.247454, -0.284469, -0.303449, -0.313684, -0.323254, -0.365874, -0.415555", \
-                  "-0.0927063, -0.138641, -0.176877, -0.209965, -0.241401, -0.278327, -0.297259, -0.307547, -0.31706, -0.359857, -0.409489", \
-                  "-0.0880671, -0.133956, -0.17211, -0.205307, -0.236682, -0.273673, -0.292647, -0.302929, -0.312415, -0.355053, -0.404659", \
-                  "-0.0820021, -0.12793, -0.166091, -0.199141, -0.23053, -0.267475, -0.286438, -0.296699, -0.306213, -0.348806, -0.398355", \
-                  "-0.0780423, -0.123239, -0.162107, -0.195222, -0.226595, -0.263525, -0.282483, -0.292748, -0.302251, -0.344823, -0.394354", \
-                  "-0.0699401, -0.110707, -0.153402, -0.196181, -0.227563, -0.26449, -0.28344, -0.293705, -0.303208, -0.345797, -0.395343", \
-                  "-0.0626029, -0.103644, -0.146241, -0.190889, -0.232384, -0.269302, -0.288269, -0.298532, -0.308038, -0.350611, -0.400152", \
-                  "-0.058844, -0.100295, -0.142937, -0.187468, -0.232315, -0.279648, -0.298618, -0.308879, -0.318387, -0.360937, -0.410486", \
-                  "-0.0617731, -0.103751, -0.146634, -0.191134, -0.235893, -0.289517, -0.31736, -0.330743, -0.340241, -0.382749, -0.432298");
+          values ("-0.0987531, -0.144657, -0.18289, -0.216015, -0.247418, -0.28441, -0.303408, -0.313689, -0.323227, -0.365845, -0.415474", \
+                  "-0.0926753, -0.138656, -0.176852, -0.209955, -0.241372, -0.278285, -0.297252, -0.307529, -0.317059, -0.359822, -0.409426", \
+                  "-0.0880613, -0.133922, -0.172097, -0.205255, -0.236673, -0.273641, -0.292607, -0.302917, -0.312379, -0.355046, -0.40462", \
+                  "-0.0820023, -0.127924, -0.166068, -0.199125, -0.230489, -0.267434, -0.28641, -0.29667, -0.306198, -0.348778, -0.39832", \
+                  "-0.0780419, -0.123223, -0.162097, -0.195203, -0.226564, -0.263485, -0.282443, -0.292717, -0.302224, -0.344798, -0.394325", \
+                  "-0.0699358, -0.110683, -0.153376, -0.196162, -0.227524, -0.264453, -0.283404, -0.293673, -0.303185, -0.34577, -0.395307", \
+                  "-0.062572, -0.103618, -0.146224, -0.190884, -0.232346, -0.26927, -0.288239, -0.298491, -0.308033, -0.350571, -0.400133", \
+                  "-0.058829, -0.100269, -0.142929, -0.187437, -0.232284, -0.279598, -0.298571, -0.308857, -0.318343, -0.360925, -0.410439", \
+                  "-0.0617453, -0.103724, -0.146601, -0.191117, -0.235884, -0.28949, -0.317334, -0.330691, -0.340199, -0.382698, -0.43225");
         }
       }
     }

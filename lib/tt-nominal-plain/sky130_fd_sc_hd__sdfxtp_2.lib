@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T044930Z-3274299a1e90 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T084032Z-aacedf93bebb of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__sdfxtp_2") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -60,12 +60,6 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__sdfxtp_2") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
-  lu_table_template ("constraint_8x7") {
-    variable_1 : related_pin_transition;
-    variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
-    index_2 ("1, 2, 3, 4, 5, 6, 7");
-  }
   lu_table_template ("constraint_9x10") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
@@ -77,6 +71,12 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__sdfxtp_2") {
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  lu_table_template ("constraint_9x7") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    index_2 ("1, 2, 3, 4, 5, 6, 7");
   }
   lu_table_template ("constraint_9x8") {
     variable_1 : related_pin_transition;
@@ -135,29 +135,29 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__sdfxtp_2") {
         rise_constraint ("constraint_10x10") {
           index_1 ("0.01, 0.04821, 0.0973, 0.1422, 0.2014, 0.3304, 0.5, 0.839, 1.119, 1.5");
           index_2 ("0.01, 0.1078, 0.1618, 0.2189, 0.3475, 0.5, 0.7195, 1.02, 1.241, 1.5");
-          values ("0.0656203, 0.0973075, 0.112356, 0.125154, 0.148278, 0.168544, 0.189248, 0.207726, 0.21645, 0.223135", \
-                  "0.0525663, 0.0843248, 0.099387, 0.112076, 0.134764, 0.154748, 0.175038, 0.193051, 0.201634, 0.208156", \
-                  "0.0451826, 0.0767175, 0.0909089, 0.102784, 0.124215, 0.143066, 0.162413, 0.1798, 0.187869, 0.193953", \
-                  "0.0416653, 0.072941, 0.0866524, 0.0982354, 0.118779, 0.136836, 0.155393, 0.171865, 0.179628, 0.185357", \
-                  "0.0389939, 0.0700681, 0.0834119, 0.0946765, 0.11456, 0.131995, 0.149834, 0.165608, 0.172942, 0.178208", \
-                  "0.0366146, 0.0673252, 0.0803109, 0.0912264, 0.110126, 0.126724, 0.143747, 0.158666, 0.165475, 0.170317", \
-                  "0.037326, 0.0677685, 0.0804811, 0.091205, 0.109341, 0.125282, 0.141625, 0.155944, 0.162499, 0.167032", \
-                  "0.0454196, 0.0755612, 0.0880724, 0.0985323, 0.11584, 0.130941, 0.146417, 0.160029, 0.166236, 0.170527", \
-                  "0.0559757, 0.0857677, 0.0982364, 0.108652, 0.125627, 0.140287, 0.155272, 0.168442, 0.174463, 0.178622", \
-                  "0.0735899, 0.103034, 0.115425, 0.125816, 0.142558, 0.156888, 0.171374, 0.184039, 0.189805, 0.193797");
+          values ("0.0656607, 0.0972884, 0.112404, 0.12513, 0.148288, 0.168582, 0.189263, 0.207673, 0.216518, 0.223142", \
+                  "0.0525932, 0.0844207, 0.0994158, 0.112094, 0.134774, 0.154759, 0.175042, 0.193057, 0.201643, 0.208148", \
+                  "0.0452127, 0.0767397, 0.0909165, 0.1028, 0.124233, 0.143071, 0.162429, 0.179793, 0.187877, 0.193954", \
+                  "0.0417028, 0.0729551, 0.0866908, 0.0982659, 0.118805, 0.136851, 0.155422, 0.171878, 0.179641, 0.185367", \
+                  "0.0389947, 0.0700988, 0.0834548, 0.0947129, 0.114601, 0.131995, 0.149821, 0.16559, 0.172942, 0.178208", \
+                  "0.0366689, 0.0673925, 0.080379, 0.0912693, 0.110156, 0.126764, 0.14378, 0.158712, 0.165558, 0.170352", \
+                  "0.0374028, 0.0678074, 0.0805466, 0.0912481, 0.109404, 0.125336, 0.141651, 0.155948, 0.162531, 0.167036", \
+                  "0.045558, 0.075637, 0.088115, 0.0985851, 0.115852, 0.130946, 0.146485, 0.160039, 0.166294, 0.170553", \
+                  "0.055964, 0.0857526, 0.0983517, 0.108688, 0.125668, 0.140374, 0.155346, 0.168487, 0.174504, 0.178652", \
+                  "0.0736212, 0.103074, 0.115539, 0.125775, 0.142619, 0.156859, 0.171475, 0.184063, 0.189807, 0.193804");
         }
         fall_constraint ("constraint_9x10") {
           index_1 ("0.01, 0.04792, 0.1038, 0.2124, 0.3414, 0.5, 0.7075, 1, 1.5");
           index_2 ("0.01, 0.0573, 0.1268, 0.2436, 0.3657, 0.5, 0.7166, 0.9526, 1.212, 1.5");
-          values ("0.131596, 0.147086, 0.174852, 0.223749, 0.271325, 0.316483, 0.380252, 0.440991, 0.500456, 0.560157", \
-                  "0.116777, 0.132295, 0.160055, 0.208859, 0.256845, 0.302233, 0.366105, 0.426797, 0.486304, 0.546079", \
-                  "0.103282, 0.11876, 0.146593, 0.195931, 0.243598, 0.28883, 0.352601, 0.413494, 0.473252, 0.533304", \
-                  "0.0873437, 0.10283, 0.130682, 0.179943, 0.227493, 0.272754, 0.336628, 0.398034, 0.458554, 0.5196", \
-                  "0.0747789, 0.0902769, 0.118306, 0.167651, 0.215077, 0.260259, 0.324191, 0.385877, 0.446907, 0.508641", \
-                  "0.064784, 0.0803319, 0.108443, 0.157639, 0.204851, 0.249918, 0.313833, 0.375699, 0.437097, 0.499297", \
-                  "0.0571301, 0.0728163, 0.101027, 0.149985, 0.196888, 0.241739, 0.305553, 0.367483, 0.42912, 0.491733", \
-                  "0.0526536, 0.068549, 0.0968829, 0.14565, 0.192212, 0.236918, 0.300518, 0.362417, 0.424157, 0.486987", \
-                  "0.0554928, 0.0716666, 0.100244, 0.148845, 0.194978, 0.239436, 0.302796, 0.364642, 0.426429, 0.489493");
+          values ("0.131617, 0.14709, 0.174852, 0.223781, 0.271358, 0.316499, 0.380268, 0.440994, 0.500465, 0.560175", \
+                  "0.116802, 0.132295, 0.160055, 0.208874, 0.256862, 0.302226, 0.366152, 0.426826, 0.486352, 0.546141", \
+                  "0.103296, 0.118822, 0.146651, 0.19592, 0.243613, 0.288825, 0.352606, 0.413476, 0.473225, 0.533314", \
+                  "0.0873558, 0.102837, 0.13069, 0.179948, 0.227506, 0.272753, 0.336638, 0.398035, 0.458561, 0.519607", \
+                  "0.074788, 0.090288, 0.11831, 0.167665, 0.215089, 0.26026, 0.324182, 0.38588, 0.446911, 0.508644", \
+                  "0.0647886, 0.0803279, 0.108463, 0.157635, 0.204856, 0.249921, 0.313845, 0.375704, 0.437099, 0.499303", \
+                  "0.0571248, 0.0728362, 0.101025, 0.149986, 0.196894, 0.241752, 0.305563, 0.367482, 0.429119, 0.49174", \
+                  "0.0526786, 0.0685684, 0.0968924, 0.145689, 0.192212, 0.236921, 0.300512, 0.36242, 0.424153, 0.486987", \
+                  "0.055497, 0.0716622, 0.10024, 0.148857, 0.194979, 0.239437, 0.302801, 0.364633, 0.426443, 0.489505");
         }
       }
       timing () {
@@ -167,25 +167,25 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__sdfxtp_2") {
         rise_constraint ("constraint_7x9") {
           index_1 ("0.01, 0.06013, 0.1364, 0.2933, 0.5, 0.839, 1.5");
           index_2 ("0.01, 0.1057, 0.2155, 0.3443, 0.5, 0.7108, 1.006, 1.232, 1.5");
-          values ("-0.0434211, -0.0743533, -0.0985533, -0.117553, -0.132987, -0.146366, -0.156454, -0.15987, -0.160443", \
-                  "-0.034478, -0.0652935, -0.088514, -0.10703, -0.122433, -0.13622, -0.146955, -0.150803, -0.151763", \
-                  "-0.0297897, -0.0600765, -0.0827687, -0.100644, -0.11588, -0.129721, -0.14101, -0.145333, -0.147029", \
-                  "-0.0273379, -0.0572219, -0.0793635, -0.0965578, -0.111315, -0.124995, -0.136462, -0.141157, -0.143445", \
-                  "-0.02993, -0.0594466, -0.081445, -0.0981349, -0.112533, -0.125948, -0.137382, -0.142219, -0.144785", \
-                  "-0.0407276, -0.0698894, -0.0917974, -0.108029, -0.122068, -0.135172, -0.146446, -0.151339, -0.154106", \
-                  "-0.0724065, -0.100934, -0.123107, -0.139074, -0.152656, -0.165312, -0.176194, -0.18096, -0.183783");
+          values ("-0.0433839, -0.0743552, -0.0985656, -0.11752, -0.132986, -0.146384, -0.156445, -0.159873, -0.160474", \
+                  "-0.0344421, -0.0651916, -0.0885055, -0.107026, -0.122417, -0.13621, -0.146957, -0.150773, -0.151764", \
+                  "-0.0297619, -0.0600711, -0.0827594, -0.100627, -0.115873, -0.129706, -0.14101, -0.145321, -0.147028", \
+                  "-0.0273155, -0.0572048, -0.0793398, -0.096536, -0.111298, -0.124994, -0.136446, -0.141153, -0.143431", \
+                  "-0.0299182, -0.05941, -0.0814162, -0.0981276, -0.112513, -0.125946, -0.137357, -0.142203, -0.144777", \
+                  "-0.0406856, -0.0698762, -0.0917754, -0.108027, -0.122065, -0.135156, -0.146429, -0.151326, -0.154097", \
+                  "-0.0723717, -0.100915, -0.123113, -0.139074, -0.152624, -0.165288, -0.176185, -0.180955, -0.183774");
         }
         fall_constraint ("constraint_8x10") {
           index_1 ("0.01, 0.06613, 0.1414, 0.3, 0.5, 0.7136, 1.01, 1.5");
           index_2 ("0.01, 0.07982, 0.1539, 0.2297, 0.3156, 0.5, 0.6191, 0.7569, 1.077, 1.5");
-          values ("-0.0758463, -0.10011, -0.130448, -0.161806, -0.193208, -0.249402, -0.280375, -0.312595, -0.379193, -0.454274", \
-                  "-0.0613003, -0.0856151, -0.116268, -0.147433, -0.180112, -0.237854, -0.270181, -0.304277, -0.373687, -0.452003", \
-                  "-0.0487116, -0.0729903, -0.103864, -0.135437, -0.167675, -0.227122, -0.260445, -0.295936, -0.368494, -0.45127", \
-                  "-0.0318741, -0.0561615, -0.0870857, -0.118748, -0.151654, -0.21088, -0.244785, -0.280912, -0.3557, -0.441566", \
-                  "-0.0197743, -0.0444062, -0.0751704, -0.106586, -0.139338, -0.198602, -0.232853, -0.269258, -0.345198, -0.43242", \
-                  "-0.012439, -0.0373579, -0.0683102, -0.0997933, -0.132332, -0.191369, -0.225655, -0.262236, -0.338662, -0.427026", \
-                  "-0.00831964, -0.0337226, -0.064867, -0.0962595, -0.128748, -0.187754, -0.2218, -0.258573, -0.335336, -0.424569", \
-                  "-0.0115162, -0.0370788, -0.068407, -0.0997141, -0.132111, -0.191116, -0.225196, -0.261952, -0.339054, -0.428986");
+          values ("-0.0758407, -0.100071, -0.13048, -0.161785, -0.193207, -0.249457, -0.280342, -0.312545, -0.379169, -0.4549", \
+                  "-0.0613072, -0.0856082, -0.116077, -0.147467, -0.180107, -0.237861, -0.270281, -0.304283, -0.373565, -0.452003", \
+                  "-0.0487055, -0.0729856, -0.103871, -0.135467, -0.16767, -0.227137, -0.260438, -0.295934, -0.368488, -0.45126", \
+                  "-0.0318565, -0.0561557, -0.0870851, -0.118727, -0.151644, -0.210873, -0.244769, -0.280909, -0.355697, -0.44156", \
+                  "-0.0197393, -0.0444019, -0.0752226, -0.106656, -0.139334, -0.198601, -0.232854, -0.269251, -0.345085, -0.432412", \
+                  "-0.012431, -0.0373741, -0.0683303, -0.0997787, -0.132348, -0.191355, -0.225651, -0.262227, -0.338653, -0.427025", \
+                  "-0.00831607, -0.0337159, -0.0648618, -0.0962451, -0.128742, -0.187746, -0.221778, -0.258551, -0.335381, -0.424545", \
+                  "-0.0114964, -0.0370763, -0.0683797, -0.0997025, -0.132104, -0.191121, -0.225199, -0.261949, -0.339051, -0.428985");
         }
       }
     }
@@ -251,29 +251,29 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__sdfxtp_2") {
         rise_constraint ("constraint_10x9") {
           index_1 ("0.01, 0.04768, 0.09698, 0.141, 0.2009, 0.3298, 0.5, 0.839, 1.125, 1.5");
           index_2 ("0.01, 0.1481, 0.2275, 0.3085, 0.5, 0.736, 1.046, 1.259, 1.5");
-          values ("0.0870199, 0.1264, 0.145967, 0.162726, 0.194315, 0.223385, 0.251005, 0.265085, 0.277785", \
-                  "0.0740539, 0.113368, 0.132846, 0.149546, 0.18096, 0.210006, 0.237421, 0.251509, 0.263928", \
-                  "0.0664228, 0.105582, 0.124469, 0.140666, 0.171203, 0.199221, 0.225818, 0.239514, 0.251581", \
-                  "0.0628722, 0.102019, 0.12068, 0.136666, 0.166572, 0.193807, 0.21964, 0.232886, 0.244621", \
-                  "0.060152, 0.0992163, 0.117836, 0.133616, 0.163075, 0.189783, 0.214981, 0.227896, 0.239286", \
-                  "0.0578169, 0.0967578, 0.115333, 0.130866, 0.159877, 0.186014, 0.210624, 0.223166, 0.234211", \
-                  "0.0586048, 0.0974921, 0.115965, 0.131556, 0.160125, 0.185835, 0.20997, 0.222287, 0.233184", \
-                  "0.0667601, 0.105566, 0.123984, 0.139518, 0.167856, 0.193086, 0.216696, 0.228738, 0.239368", \
-                  "0.0775355, 0.116227, 0.134644, 0.150203, 0.17846, 0.203529, 0.226864, 0.238731, 0.249207", \
-                  "0.0948497, 0.133431, 0.151828, 0.167428, 0.195642, 0.220602, 0.243736, 0.25546, 0.265772");
+          values ("0.0870221, 0.12638, 0.145969, 0.162736, 0.194293, 0.223364, 0.251008, 0.265097, 0.277754", \
+                  "0.0740556, 0.113398, 0.132854, 0.149578, 0.180962, 0.210006, 0.237445, 0.251535, 0.263921", \
+                  "0.0664604, 0.105631, 0.124509, 0.140706, 0.171225, 0.19924, 0.225881, 0.239525, 0.251607", \
+                  "0.0628995, 0.102023, 0.12072, 0.136713, 0.166599, 0.193822, 0.219664, 0.232899, 0.244644", \
+                  "0.0601991, 0.0992542, 0.117846, 0.133649, 0.163089, 0.189793, 0.214983, 0.227907, 0.239274", \
+                  "0.0578349, 0.0968097, 0.115396, 0.130887, 0.159896, 0.186017, 0.210659, 0.223213, 0.234266", \
+                  "0.0586428, 0.0975752, 0.115969, 0.131615, 0.160162, 0.185851, 0.209972, 0.222362, 0.233183", \
+                  "0.0667609, 0.105634, 0.12398, 0.139577, 0.167863, 0.193127, 0.216738, 0.228772, 0.239441", \
+                  "0.0776045, 0.116337, 0.134682, 0.150309, 0.178536, 0.203592, 0.226865, 0.238758, 0.249282", \
+                  "0.0947622, 0.133547, 0.151778, 0.167537, 0.195657, 0.220636, 0.243735, 0.255547, 0.265772");
         }
         fall_constraint ("constraint_9x8") {
           index_1 ("0.01, 0.04732, 0.1034, 0.2118, 0.3407, 0.5, 0.7075, 1, 1.5");
           index_2 ("0.01, 0.2453, 0.3714, 0.5, 0.6417, 0.7988, 1.13, 1.5");
-          values ("0.177524, 0.265809, 0.310039, 0.351629, 0.393327, 0.435881, 0.516286, 0.59604", \
-                  "0.161976, 0.250415, 0.294939, 0.336308, 0.37819, 0.420623, 0.501074, 0.580719", \
-                  "0.148638, 0.237131, 0.281645, 0.323217, 0.365018, 0.407622, 0.488237, 0.568105", \
-                  "0.134787, 0.223308, 0.267986, 0.310023, 0.352255, 0.395359, 0.477066, 0.55821", \
-                  "0.12409, 0.212847, 0.257737, 0.300138, 0.342645, 0.3862, 0.468803, 0.551058", \
-                  "0.115146, 0.204112, 0.249133, 0.291917, 0.334757, 0.378677, 0.461996, 0.545075", \
-                  "0.108602, 0.197656, 0.242679, 0.285586, 0.328716, 0.372898, 0.456873, 0.540745", \
-                  "0.10547, 0.194681, 0.239682, 0.282588, 0.325912, 0.370245, 0.454649, 0.539084", \
-                  "0.110247, 0.199773, 0.244585, 0.287471, 0.330803, 0.375254, 0.460048, 0.545016");
+          values ("0.177484, 0.265836, 0.310038, 0.351638, 0.393343, 0.435884, 0.51629, 0.596029", \
+                  "0.161976, 0.250395, 0.294927, 0.33633, 0.378155, 0.42063, 0.501075, 0.580732", \
+                  "0.148659, 0.237144, 0.281653, 0.323235, 0.365018, 0.407642, 0.488228, 0.568101", \
+                  "0.134798, 0.223312, 0.267986, 0.310023, 0.352253, 0.395369, 0.477069, 0.558225", \
+                  "0.124093, 0.212849, 0.25773, 0.300124, 0.34265, 0.386197, 0.468816, 0.551059", \
+                  "0.115151, 0.204105, 0.249135, 0.291924, 0.334769, 0.378684, 0.461996, 0.545079", \
+                  "0.108609, 0.197636, 0.242684, 0.285595, 0.328729, 0.372901, 0.456878, 0.540747", \
+                  "0.105483, 0.194701, 0.239676, 0.282598, 0.325916, 0.370237, 0.454647, 0.539088", \
+                  "0.110217, 0.199787, 0.244596, 0.287475, 0.330814, 0.375253, 0.460051, 0.545021");
         }
       }
       timing () {
@@ -283,27 +283,28 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__sdfxtp_2") {
         rise_constraint ("constraint_9x8") {
           index_1 ("0.01, 0.03013, 0.05973, 0.136, 0.2927, 0.5, 0.7075, 1, 1.5");
           index_2 ("0.01, 0.1474, 0.2268, 0.3077, 0.5, 0.7338, 1.043, 1.5");
-          values ("-0.0635137, -0.102427, -0.120477, -0.135938, -0.164237, -0.188343, -0.209761, -0.228326", \
-                  "-0.058709, -0.0976355, -0.115677, -0.131159, -0.159436, -0.183816, -0.205248, -0.22384", \
-                  "-0.0548877, -0.0936107, -0.111614, -0.126978, -0.15533, -0.179783, -0.201783, -0.220953", \
-                  "-0.0501928, -0.0888747, -0.106858, -0.122091, -0.150278, -0.17484, -0.197377, -0.217668", \
-                  "-0.0479928, -0.086478, -0.104446, -0.11958, -0.147466, -0.171853, -0.194522, -0.215605", \
-                  "-0.0507124, -0.0891184, -0.107142, -0.1222, -0.149921, -0.174146, -0.196714, -0.217985", \
-                  "-0.0566708, -0.0950623, -0.113119, -0.128172, -0.155783, -0.179913, -0.2024, -0.223681", \
-                  "-0.0682826, -0.106601, -0.124714, -0.139826, -0.16743, -0.191386, -0.213751, -0.234971", \
-                  "-0.0932201, -0.131333, -0.149471, -0.164699, -0.192325, -0.216283, -0.238494, -0.259532");
+          values ("-0.0634904, -0.102406, -0.120457, -0.13593, -0.164164, -0.188348, -0.209774, -0.228306", \
+                  "-0.0586995, -0.0976006, -0.115678, -0.131189, -0.15942, -0.183801, -0.205245, -0.223866", \
+                  "-0.0547583, -0.0935793, -0.111529, -0.126976, -0.155293, -0.179745, -0.201727, -0.220947", \
+                  "-0.0502091, -0.0888552, -0.106838, -0.122082, -0.150256, -0.174826, -0.197362, -0.217649", \
+                  "-0.0479913, -0.0864434, -0.104419, -0.119551, -0.147442, -0.17184, -0.1945, -0.215584", \
+                  "-0.0506735, -0.0891126, -0.107142, -0.122188, -0.149909, -0.174131, -0.196697, -0.217984", \
+                  "-0.0566692, -0.0950672, -0.113123, -0.128167, -0.15576, -0.179899, -0.202378, -0.223659", \
+                  "-0.0682958, -0.106561, -0.12467, -0.139806, -0.167398, -0.191351, -0.213724, -0.234967", \
+                  "-0.0932344, -0.131315, -0.149432, -0.164652, -0.192298, -0.216266, -0.238461, -0.259502");
         }
-        fall_constraint ("constraint_8x7") {
-          index_1 ("0.01, 0.06773, 0.1435, 0.3027, 0.5, 0.8575, 1.141, 1.5");
+        fall_constraint ("constraint_9x7") {
+          index_1 ("0.01, 0.03334, 0.06773, 0.1435, 0.3027, 0.5, 0.8575, 1.141, 1.5");
           index_2 ("0.01, 0.1543, 0.316, 0.5, 0.7582, 1.078, 1.5");
-          values ("-0.104717, -0.159385, -0.215558, -0.270263, -0.33516, -0.40417, -0.484198", \
-                  "-0.0932997, -0.148043, -0.205618, -0.261046, -0.327805, -0.39936, -0.481978", \
-                  "-0.0844426, -0.139471, -0.197199, -0.254846, -0.323917, -0.39789, -0.48352", \
-                  "-0.0717126, -0.126613, -0.185, -0.244129, -0.315309, -0.392002, -0.48108", \
-                  "-0.062672, -0.117664, -0.175997, -0.23584, -0.30823, -0.386514, -0.477674", \
-                  "-0.0564685, -0.111685, -0.169977, -0.22993, -0.303208, -0.382974, -0.476352", \
-                  "-0.0567612, -0.112422, -0.170841, -0.231026, -0.304259, -0.384741, -0.478951", \
-                  "-0.0615749, -0.117676, -0.176348, -0.236676, -0.310387, -0.390789, -0.485717");
+          values ("-0.104725, -0.159338, -0.215555, -0.270191, -0.335131, -0.40439, -0.484695", \
+                  "-0.0989931, -0.15379, -0.210583, -0.265462, -0.330864, -0.400924, -0.482181", \
+                  "-0.0933124, -0.148042, -0.205465, -0.261046, -0.327867, -0.399356, -0.481957", \
+                  "-0.0845281, -0.139464, -0.197173, -0.254836, -0.323915, -0.397888, -0.483515", \
+                  "-0.0716919, -0.126656, -0.185, -0.244127, -0.315306, -0.392002, -0.481078", \
+                  "-0.0627646, -0.11764, -0.175997, -0.235827, -0.308223, -0.386504, -0.477667", \
+                  "-0.0564579, -0.111696, -0.169978, -0.229928, -0.3032, -0.382973, -0.47634", \
+                  "-0.0567621, -0.112479, -0.170865, -0.231026, -0.30426, -0.384729, -0.478948", \
+                  "-0.0615994, -0.117699, -0.176309, -0.236702, -0.31037, -0.390787, -0.485725");
         }
       }
     }
@@ -322,29 +323,29 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__sdfxtp_2") {
         rise_constraint ("constraint_10x11") {
           index_1 ("0.01, 0.05122, 0.101, 0.1477, 0.2077, 0.3367, 0.5, 0.7075, 1, 1.5");
           index_2 ("0.01, 0.05612, 0.107, 0.1566, 0.2176, 0.3463, 0.5, 0.7162, 1.015, 1.245, 1.5");
-          values ("0.172758, 0.186987, 0.196094, 0.202096, 0.207534, 0.213677, 0.217376, 0.218467, 0.238208, 0.250986, 0.261314", \
-                  "0.157033, 0.171304, 0.180416, 0.186393, 0.191583, 0.197887, 0.201647, 0.20267, 0.222477, 0.23512, 0.24526", \
-                  "0.14531, 0.159562, 0.168616, 0.174617, 0.180021, 0.186123, 0.189737, 0.19083, 0.210014, 0.22221, 0.231937", \
-                  "0.137609, 0.151941, 0.160972, 0.166871, 0.172198, 0.178349, 0.182048, 0.183102, 0.202528, 0.214211, 0.223464", \
-                  "0.129808, 0.144084, 0.153161, 0.158965, 0.164329, 0.170463, 0.174085, 0.175688, 0.19684, 0.208149, 0.217043", \
-                  "0.117445, 0.131725, 0.140705, 0.146604, 0.152034, 0.158116, 0.161704, 0.170317, 0.190753, 0.201566, 0.210058", \
-                  "0.107165, 0.121408, 0.130356, 0.136282, 0.14173, 0.147802, 0.151406, 0.168697, 0.188517, 0.199021, 0.207259", \
-                  "0.0995448, 0.113793, 0.122775, 0.128746, 0.13418, 0.140382, 0.150758, 0.170952, 0.190251, 0.200509, 0.208504", \
-                  "0.0952101, 0.109565, 0.118564, 0.124679, 0.130146, 0.140314, 0.159226, 0.178826, 0.197556, 0.20753, 0.2153", \
-                  "0.098677, 0.112961, 0.122085, 0.128271, 0.140939, 0.162164, 0.180539, 0.199506, 0.217493, 0.227042, 0.2345");
+          values ("0.172754, 0.186983, 0.196083, 0.202092, 0.207532, 0.213669, 0.217348, 0.218455, 0.238201, 0.250985, 0.26127", \
+                  "0.157037, 0.171366, 0.180424, 0.1864, 0.191587, 0.19789, 0.201642, 0.202686, 0.22251, 0.235126, 0.245234", \
+                  "0.145333, 0.159591, 0.168646, 0.174639, 0.180019, 0.186132, 0.189769, 0.190834, 0.210015, 0.222201, 0.231938", \
+                  "0.137592, 0.15196, 0.160973, 0.166872, 0.172192, 0.178353, 0.182046, 0.183094, 0.202545, 0.214236, 0.223482", \
+                  "0.129824, 0.144083, 0.153161, 0.158964, 0.164328, 0.17047, 0.174077, 0.175714, 0.196845, 0.208152, 0.217047", \
+                  "0.117472, 0.131747, 0.14073, 0.146597, 0.152041, 0.158105, 0.16172, 0.170361, 0.190769, 0.201597, 0.210042", \
+                  "0.107157, 0.121402, 0.130346, 0.136272, 0.141736, 0.147829, 0.151421, 0.16872, 0.188579, 0.199028, 0.207271", \
+                  "0.0995363, 0.1138, 0.12277, 0.128776, 0.134191, 0.14038, 0.150795, 0.170956, 0.190301, 0.200556, 0.20855", \
+                  "0.0952001, 0.109564, 0.118585, 0.124709, 0.13014, 0.140392, 0.159298, 0.17884, 0.197603, 0.207578, 0.215377", \
+                  "0.0986806, 0.112966, 0.122084, 0.128287, 0.140902, 0.162278, 0.180603, 0.199576, 0.217567, 0.227066, 0.234559");
         }
         fall_constraint ("constraint_9x11") {
           index_1 ("0.01, 0.04767, 0.1027, 0.2106, 0.3396, 0.5, 0.7075, 1, 1.5");
           index_2 ("0.01, 0.1083, 0.1665, 0.2197, 0.3482, 0.5, 0.7216, 0.8675, 1.024, 1.203, 1.5");
-          values ("0.140959, 0.177252, 0.19848, 0.217617, 0.261956, 0.307957, 0.366996, 0.402053, 0.437221, 0.475101, 0.533359", \
-                  "0.126205, 0.162683, 0.183873, 0.202938, 0.247304, 0.293364, 0.352481, 0.387522, 0.422823, 0.460544, 0.51895", \
-                  "0.1128, 0.149185, 0.170441, 0.18973, 0.23409, 0.280268, 0.339407, 0.37463, 0.409972, 0.447869, 0.506555", \
-                  "0.0968494, 0.133213, 0.154484, 0.173794, 0.218203, 0.264753, 0.324299, 0.359798, 0.39547, 0.433839, 0.493221", \
-                  "0.0842198, 0.120698, 0.142112, 0.161501, 0.205997, 0.252788, 0.312594, 0.348304, 0.384187, 0.422829, 0.48275", \
-                  "0.075729, 0.118856, 0.140046, 0.15679, 0.195876, 0.242787, 0.302801, 0.338651, 0.374719, 0.413603, 0.473913", \
-                  "0.0799008, 0.123007, 0.144193, 0.160942, 0.195472, 0.235163, 0.295241, 0.331153, 0.367297, 0.406313, 0.466945", \
-                  "0.0894691, 0.132546, 0.153738, 0.170419, 0.204911, 0.239376, 0.290952, 0.326851, 0.363046, 0.402153, 0.46295", \
-                  "0.111798, 0.154802, 0.175986, 0.192607, 0.227002, 0.261465, 0.304976, 0.330898, 0.366213, 0.405331, 0.46633");
+          values ("0.140949, 0.177264, 0.19849, 0.217627, 0.261961, 0.307959, 0.366997, 0.402051, 0.43721, 0.475071, 0.533389", \
+                  "0.126207, 0.162655, 0.183857, 0.202925, 0.247332, 0.293417, 0.352466, 0.38752, 0.422806, 0.460539, 0.518944", \
+                  "0.112819, 0.149199, 0.170466, 0.189774, 0.234074, 0.280263, 0.339402, 0.374635, 0.409974, 0.447902, 0.506534", \
+                  "0.0968424, 0.133225, 0.154491, 0.173808, 0.218208, 0.26475, 0.324311, 0.359801, 0.395472, 0.433842, 0.493236", \
+                  "0.0842331, 0.120712, 0.142098, 0.161513, 0.205998, 0.252786, 0.312634, 0.348294, 0.384176, 0.422832, 0.482756", \
+                  "0.0757732, 0.118886, 0.140069, 0.156831, 0.195879, 0.242782, 0.302806, 0.338664, 0.374731, 0.413609, 0.473913", \
+                  "0.0799019, 0.123011, 0.144281, 0.160937, 0.195552, 0.235165, 0.295242, 0.331133, 0.367298, 0.406313, 0.466947", \
+                  "0.0895682, 0.132608, 0.153753, 0.170519, 0.204914, 0.23948, 0.290954, 0.326853, 0.363045, 0.402147, 0.462953", \
+                  "0.111721, 0.154742, 0.175974, 0.192635, 0.227004, 0.261572, 0.304956, 0.330841, 0.366218, 0.405366, 0.466343");
         }
       }
       timing () {
@@ -354,28 +355,29 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__sdfxtp_2") {
         rise_constraint ("constraint_10x10") {
           index_1 ("0.01, 0.06415, 0.1417, 0.3004, 0.5, 0.7147, 0.8563, 0.937, 1.012, 1.5");
           index_2 ("0.01, 0.05258, 0.1065, 0.2168, 0.3455, 0.5, 0.6001, 0.7141, 1.011, 1.5");
-          values ("-0.0505571, -0.0644985, -0.0820473, -0.109177, -0.130703, -0.148872, -0.157719, -0.160026, -0.157038, -0.145348", \
-                  "-0.0411962, -0.0550909, -0.0724597, -0.09876, -0.11975, -0.13787, -0.146814, -0.147079, -0.144028, -0.132336", \
-                  "-0.036802, -0.0506634, -0.0678065, -0.0934614, -0.113851, -0.131547, -0.134588, -0.134751, -0.13173, -0.120013", \
-                  "-0.0346765, -0.0485244, -0.0654502, -0.0906111, -0.110344, -0.117166, -0.118157, -0.11832, -0.115341, -0.103674", \
-                  "-0.0373115, -0.0511045, -0.0678689, -0.0929315, -0.102017, -0.105761, -0.106755, -0.106916, -0.103906, -0.092176", \
-                  "-0.0435141, -0.0572055, -0.0738622, -0.0891413, -0.0954548, -0.0992307, -0.100209, -0.100387, -0.0973798, -0.0856665", \
-                  "-0.0487695, -0.0624728, -0.0755787, -0.086958, -0.0934083, -0.0971451, -0.0981355, -0.0982858, -0.0952669, -0.0835966", \
-                  "-0.0515013, -0.0649221, -0.0748429, -0.0863215, -0.0927117, -0.0964605, -0.0974799, -0.0976336, -0.0946506, -0.0829579", \
-                  "-0.0510842, -0.0645773, -0.0745392, -0.0860131, -0.092298, -0.0961488, -0.0971438, -0.097304, -0.0943253, -0.082652", \
-                  "-0.0550653, -0.0685605, -0.0784317, -0.0899012, -0.0963476, -0.100244, -0.101181, -0.101411, -0.0984777, -0.0868492");
+          values ("-0.0505018, -0.0644542, -0.0820436, -0.109188, -0.130726, -0.148873, -0.157717, -0.16003, -0.157041, -0.145328", \
+                  "-0.0411759, -0.055079, -0.0724317, -0.0987337, -0.119703, -0.137803, -0.146831, -0.147079, -0.144029, -0.132299", \
+                  "-0.0367869, -0.0506449, -0.0677919, -0.0934454, -0.113849, -0.131538, -0.134578, -0.134745, -0.131723, -0.120013", \
+                  "-0.0346444, -0.048492, -0.0654135, -0.0905855, -0.110322, -0.11716, -0.118152, -0.118307, -0.115327, -0.103653", \
+                  "-0.0372883, -0.0511001, -0.0678464, -0.0929201, -0.102017, -0.105754, -0.106748, -0.10691, -0.103903, -0.092171", \
+                  "-0.0434813, -0.0572062, -0.0738434, -0.0891299, -0.0954369, -0.0992164, -0.100196, -0.100352, -0.097358, -0.0856473", \
+                  "-0.0487605, -0.0624328, -0.0755681, -0.0869573, -0.0934148, -0.0971382, -0.0981295, -0.0982769, -0.0952962, -0.0835863", \
+                  "-0.0514851, -0.0649515, -0.0747733, -0.0863125, -0.0927039, -0.0964601, -0.0974662, -0.0976206, -0.0946382, -0.0829556", \
+                  "-0.0510884, -0.0646003, -0.0745119, -0.0860123, -0.0922888, -0.0961386, -0.0971441, -0.0972768, -0.0942982, -0.0826449", \
+                  "-0.0550143, -0.0685302, -0.0784155, -0.0898962, -0.0963406, -0.100191, -0.10116, -0.101373, -0.098453, -0.0868381");
         }
-        fall_constraint ("constraint_8x10") {
-          index_1 ("0.01, 0.0664, 0.1426, 0.3016, 0.5, 0.7176, 1.017, 1.5");
+        fall_constraint ("constraint_9x10") {
+          index_1 ("0.01, 0.03576, 0.0664, 0.1426, 0.3016, 0.5, 0.7176, 1.017, 1.5");
           index_2 ("0.01, 0.1068, 0.2173, 0.2844, 0.346, 0.5, 0.7155, 1.013, 1.237, 1.5");
-          values ("-0.0811738, -0.11907, -0.158677, -0.180054, -0.195664, -0.230443, -0.272565, -0.323779, -0.358986, -0.39803", \
-                  "-0.0690196, -0.104369, -0.144469, -0.166761, -0.185782, -0.220961, -0.263054, -0.31425, -0.349506, -0.388548", \
-                  "-0.0561508, -0.0916996, -0.131845, -0.154969, -0.174027, -0.216559, -0.258635, -0.309772, -0.345074, -0.384098", \
-                  "-0.0396443, -0.0751834, -0.115146, -0.138182, -0.157928, -0.202518, -0.256424, -0.307573, -0.342843, -0.3819", \
-                  "-0.027927, -0.0637158, -0.103599, -0.126552, -0.146041, -0.191099, -0.246708, -0.310082, -0.345386, -0.384449", \
-                  "-0.0207175, -0.0569314, -0.0970125, -0.119943, -0.139532, -0.184364, -0.24018, -0.308387, -0.351556, -0.390627", \
-                  "-0.0169012, -0.0535568, -0.093863, -0.116951, -0.136736, -0.181529, -0.237233, -0.305807, -0.352942, -0.402509", \
-                  "-0.0201805, -0.0571647, -0.0976563, -0.120828, -0.140821, -0.185768, -0.241618, -0.310193, -0.357599, -0.409881");
+          values ("-0.0811571, -0.119077, -0.158648, -0.180048, -0.195651, -0.230399, -0.272555, -0.323765, -0.358985, -0.398029", \
+                  "-0.0753082, -0.112074, -0.151583, -0.173356, -0.189642, -0.224436, -0.26666, -0.317963, -0.353102, -0.392207", \
+                  "-0.0690192, -0.10453, -0.144375, -0.166745, -0.185777, -0.220949, -0.26305, -0.314235, -0.349479, -0.388522", \
+                  "-0.0561467, -0.0916549, -0.131848, -0.154967, -0.174029, -0.21653, -0.258621, -0.309758, -0.345061, -0.384105", \
+                  "-0.0396396, -0.0751169, -0.11517, -0.138172, -0.157927, -0.202514, -0.256399, -0.307544, -0.342824, -0.381886", \
+                  "-0.0279358, -0.0636969, -0.103602, -0.126542, -0.146039, -0.191096, -0.2467, -0.310074, -0.34536, -0.384419", \
+                  "-0.020708, -0.056926, -0.0970119, -0.119942, -0.139516, -0.184357, -0.240183, -0.308377, -0.351528, -0.390596", \
+                  "-0.016855, -0.0535164, -0.0938576, -0.116952, -0.136757, -0.181512, -0.237229, -0.30579, -0.352938, -0.40247", \
+                  "-0.0201955, -0.0571581, -0.0976456, -0.120816, -0.140815, -0.185757, -0.241603, -0.310181, -0.357576, -0.409874");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T044232Z-3595e27257c1 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T083014Z-aacedf93bebb of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -106,28 +106,28 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
         rise_constraint ("constraint_9x9") {
           index_1 ("0.01, 0.08105, 0.1616, 0.2547, 0.3649, 0.5, 0.7075, 1, 1.5");
           index_2 ("0.01, 0.1097, 0.222, 0.3503, 0.5, 0.7275, 1.033, 1.25, 1.5");
-          values ("0.0764538, 0.110194, 0.140673, 0.166717, 0.190278, 0.217294, 0.2428, 0.255981, 0.267517", \
-                  "0.0498327, 0.0837773, 0.114042, 0.139931, 0.163279, 0.189811, 0.214952, 0.227814, 0.238984", \
-                  "0.031079, 0.065266, 0.0943178, 0.11873, 0.140773, 0.166076, 0.190037, 0.202321, 0.212982", \
-                  "0.0187691, 0.0527173, 0.0810296, 0.104589, 0.125644, 0.149704, 0.172393, 0.184027, 0.193996", \
-                  "0.00954859, 0.043188, 0.0710231, 0.0941441, 0.11461, 0.137785, 0.159518, 0.170504, 0.179814", \
-                  "0.00218288, 0.0353633, 0.0628703, 0.0857481, 0.105777, 0.128376, 0.149444, 0.160005, 0.168844", \
-                  "-0.00449863, 0.0281012, 0.0552101, 0.0779308, 0.0976019, 0.119616, 0.140061, 0.150248, 0.158715", \
-                  "-0.00796671, 0.0240087, 0.0506713, 0.0732832, 0.0927109, 0.114323, 0.134162, 0.144026, 0.152187", \
-                  "-0.00436936, 0.0267488, 0.0528504, 0.0753214, 0.0946548, 0.11582, 0.135099, 0.14462, 0.152449");
+          values ("0.0764587, 0.110201, 0.140681, 0.166707, 0.190278, 0.217238, 0.242801, 0.255978, 0.267503", \
+                  "0.0498327, 0.0838154, 0.114042, 0.139933, 0.163284, 0.189809, 0.214952, 0.227824, 0.238986", \
+                  "0.0310787, 0.0652775, 0.0943279, 0.11874, 0.140777, 0.166078, 0.190038, 0.202325, 0.212982", \
+                  "0.0187913, 0.0527203, 0.081031, 0.104588, 0.125653, 0.149711, 0.172414, 0.184028, 0.193997", \
+                  "0.00955016, 0.04319, 0.0710239, 0.0941441, 0.114609, 0.137787, 0.159522, 0.170511, 0.179818", \
+                  "0.00216646, 0.0353716, 0.0628713, 0.0857544, 0.105782, 0.128383, 0.14945, 0.160005, 0.168847", \
+                  "-0.00449488, 0.0281046, 0.0552194, 0.0779326, 0.0976075, 0.119623, 0.140064, 0.150253, 0.15872", \
+                  "-0.00794679, 0.0240091, 0.0506743, 0.07329, 0.0927145, 0.114329, 0.134166, 0.144027, 0.15219", \
+                  "-0.00435897, 0.0267553, 0.0528518, 0.0753246, 0.094656, 0.115822, 0.13511, 0.144622, 0.152452");
         }
         fall_constraint ("constraint_9x10") {
           index_1 ("0.01, 0.1077, 0.2187, 0.3473, 0.5, 0.719, 1.019, 1.24, 1.5");
           index_2 ("0.01, 0.1286, 0.2494, 0.375, 0.5, 0.6143, 0.733, 0.9767, 1.232, 1.5");
-          values ("0.112584, 0.165192, 0.222063, 0.279957, 0.334244, 0.380676, 0.425608, 0.51013, 0.590539, 0.668066", \
-                  "0.0808268, 0.133346, 0.190545, 0.248167, 0.301567, 0.347416, 0.391748, 0.475395, 0.555018, 0.63214", \
-                  "0.053772, 0.105785, 0.162464, 0.219183, 0.272041, 0.317473, 0.361546, 0.444771, 0.524209, 0.601212", \
-                  "0.0307345, 0.0827233, 0.138954, 0.194924, 0.247162, 0.292199, 0.336049, 0.418916, 0.498174, 0.57517", \
-                  "0.0096413, 0.0621127, 0.117852, 0.173113, 0.224816, 0.26958, 0.313193, 0.395658, 0.474695, 0.551569", \
-                  "-0.0134253, 0.0398311, 0.0952551, 0.149782, 0.200902, 0.24528, 0.288553, 0.370632, 0.449416, 0.526147", \
-                  "-0.0357994, 0.0180163, 0.0733371, 0.127263, 0.177855, 0.221831, 0.264791, 0.346344, 0.424719, 0.501191", \
-                  "-0.0475264, 0.00634037, 0.0616775, 0.115268, 0.165537, 0.20932, 0.25216, 0.333346, 0.41147, 0.487739", \
-                  "-0.0574406, -0.00369023, 0.0515201, 0.104762, 0.154816, 0.198395, 0.241023, 0.321962, 0.399826, 0.475897");
+          values ("0.112559, 0.165171, 0.222062, 0.279958, 0.334269, 0.380687, 0.425621, 0.510133, 0.590518, 0.66807", \
+                  "0.0808356, 0.133371, 0.190537, 0.248177, 0.301604, 0.347408, 0.391737, 0.475386, 0.555019, 0.632154", \
+                  "0.0537715, 0.105788, 0.162476, 0.219185, 0.272041, 0.317479, 0.361551, 0.444775, 0.52421, 0.601211", \
+                  "0.0307203, 0.0827095, 0.138951, 0.194915, 0.247173, 0.292212, 0.33605, 0.418917, 0.498184, 0.575179", \
+                  "0.00964182, 0.0621231, 0.117848, 0.173119, 0.224812, 0.269577, 0.313195, 0.395694, 0.474687, 0.551562", \
+                  "-0.0134385, 0.03982, 0.095256, 0.149786, 0.200904, 0.24528, 0.288558, 0.370637, 0.44942, 0.526156", \
+                  "-0.035801, 0.0180171, 0.0733424, 0.127264, 0.177851, 0.221825, 0.264803, 0.346347, 0.424712, 0.501193", \
+                  "-0.0475171, 0.00635434, 0.0616758, 0.115262, 0.165548, 0.209324, 0.252168, 0.333358, 0.411481, 0.487733", \
+                  "-0.0574513, -0.00368567, 0.0515192, 0.104769, 0.154819, 0.198387, 0.241023, 0.321963, 0.399827, 0.475897");
         }
       }
       timing () {
@@ -137,29 +137,29 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
         rise_constraint ("constraint_9x9") {
           index_1 ("0.01, 0.05253, 0.1022, 0.2098, 0.3388, 0.5, 0.7075, 1, 1.5");
           index_2 ("0.01, 0.1075, 0.2185, 0.3471, 0.5, 0.7184, 1.018, 1.241, 1.5");
-          values ("-0.0372324, -0.0701355, -0.0972319, -0.119358, -0.138606, -0.158029, -0.175077, -0.182944, -0.188357", \
-                  "-0.0243402, -0.0577625, -0.0842619, -0.105798, -0.124631, -0.14376, -0.160631, -0.168464, -0.173858", \
-                  "-0.0133831, -0.0468263, -0.0728564, -0.0938371, -0.11221, -0.13093, -0.147518, -0.155219, -0.160561", \
-                  "0.00140703, -0.0314293, -0.0572829, -0.0778913, -0.0957993, -0.114003, -0.130159, -0.137706, -0.142961", \
-                  "0.0122457, -0.0200289, -0.0457619, -0.066285, -0.0840104, -0.101965, -0.117918, -0.125383, -0.130626", \
-                  "0.0206609, -0.0109715, -0.0366453, -0.0571703, -0.0748096, -0.092631, -0.108447, -0.115872, -0.121112", \
-                  "0.0266115, -0.00446691, -0.029905, -0.0505204, -0.0681609, -0.08591, -0.101647, -0.109049, -0.114305", \
-                  "0.0293821, -0.000998832, -0.0262503, -0.0470223, -0.064742, -0.0824781, -0.09816, -0.105546, -0.110827", \
-                  "0.0249791, -0.00485513, -0.0295172, -0.0504536, -0.0683576, -0.0862167, -0.101908, -0.109288, -0.114585");
+          values ("-0.0372191, -0.0701291, -0.0972407, -0.119346, -0.138595, -0.158029, -0.175072, -0.182942, -0.188338", \
+                  "-0.0243233, -0.0577352, -0.0842451, -0.105785, -0.124618, -0.143742, -0.160599, -0.168442, -0.173851", \
+                  "-0.0133474, -0.0468014, -0.0728422, -0.093828, -0.112211, -0.130927, -0.14751, -0.155215, -0.160556", \
+                  "0.00141825, -0.0314046, -0.0572636, -0.0778802, -0.0957861, -0.114003, -0.130155, -0.137688, -0.142956", \
+                  "0.0122719, -0.0200269, -0.0457394, -0.0662707, -0.0840098, -0.101962, -0.117912, -0.125382, -0.130616", \
+                  "0.0206938, -0.0109664, -0.0366227, -0.0571619, -0.0747979, -0.0926144, -0.108435, -0.115867, -0.121109", \
+                  "0.0266453, -0.00442167, -0.0298919, -0.050499, -0.0681562, -0.0859014, -0.101629, -0.109046, -0.114292", \
+                  "0.0294115, -0.000998367, -0.0262391, -0.0470214, -0.0647212, -0.0824623, -0.098157, -0.105536, -0.110815", \
+                  "0.0249883, -0.00482448, -0.0294949, -0.0504339, -0.0683412, -0.0862126, -0.101899, -0.109279, -0.114571");
         }
         fall_constraint ("constraint_10x8") {
           index_1 ("0.01, 0.05394, 0.1094, 0.2214, 0.3498, 0.5, 0.7261, 1.031, 1.247, 1.5");
           index_2 ("0.01, 0.1597, 0.3223, 0.5, 0.7051, 0.935, 1.197, 1.5");
-          values ("-0.026658, -0.0927482, -0.161258, -0.224081, -0.285827, -0.345253, -0.40371, -0.463575", \
-                  "-0.01305, -0.0780838, -0.146668, -0.210042, -0.272513, -0.333046, -0.39297, -0.453916", \
-                  "0.00360783, -0.0613382, -0.129858, -0.193853, -0.25746, -0.319976, -0.382806, -0.446977", \
-                  "0.0319943, -0.034424, -0.102796, -0.167408, -0.232269, -0.296849, -0.362916, -0.431975", \
-                  "0.0557856, -0.0118721, -0.0802579, -0.145118, -0.210591, -0.276091, -0.343432, -0.414344", \
-                  "0.0767543, 0.00851137, -0.059995, -0.124972, -0.190733, -0.256666, -0.324759, -0.396688", \
-                  "0.0993745, 0.0313043, -0.0372993, -0.102566, -0.168509, -0.234755, -0.303397, -0.376158", \
-                  "0.120093, 0.0527742, -0.0156538, -0.0809452, -0.147095, -0.213594, -0.282569, -0.355816", \
-                  "0.130151, 0.063413, -0.004704, -0.0699161, -0.136014, -0.20262, -0.271763, -0.345239", \
-                  "0.138527, 0.0724847, 0.00475344, -0.0601977, -0.126187, -0.192787, -0.262028, -0.33567");
+          values ("-0.0266114, -0.092747, -0.161251, -0.224087, -0.285756, -0.345286, -0.403737, -0.463489", \
+                  "-0.0130763, -0.0780828, -0.146669, -0.210055, -0.27253, -0.333048, -0.392971, -0.45392", \
+                  "0.00359125, -0.0613323, -0.129851, -0.193852, -0.25751, -0.319976, -0.382804, -0.446977", \
+                  "0.0319944, -0.0344181, -0.102792, -0.167383, -0.232266, -0.296847, -0.362915, -0.431974", \
+                  "0.0557901, -0.0118699, -0.0802533, -0.145114, -0.210624, -0.27609, -0.343429, -0.414337", \
+                  "0.076746, 0.00854844, -0.0599949, -0.124972, -0.19073, -0.256663, -0.324756, -0.396685", \
+                  "0.0994078, 0.0313112, -0.0372976, -0.102558, -0.168506, -0.234752, -0.303394, -0.376156", \
+                  "0.120094, 0.0527775, -0.0156502, -0.0809437, -0.147093, -0.21359, -0.282565, -0.355814", \
+                  "0.130159, 0.0634204, -0.00470178, -0.0699139, -0.136014, -0.202616, -0.27176, -0.34523", \
+                  "0.138531, 0.0724914, 0.00475841, -0.0601941, -0.126188, -0.192784, -0.262028, -0.335667");
         }
       }
     }

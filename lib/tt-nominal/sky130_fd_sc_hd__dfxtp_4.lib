@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T044232Z-3595e27257c1 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T083014Z-aacedf93bebb of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dfxtp_4") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -93,28 +93,28 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfxtp_4") {
         rise_constraint ("constraint_9x9") {
           index_1 ("0.01, 0.0804, 0.1605, 0.2533, 0.3637, 0.5, 0.7075, 1, 1.5");
           index_2 ("0.01, 0.1093, 0.2212, 0.3496, 0.5, 0.7255, 1.03, 1.247, 1.5");
-          values ("0.0727008, 0.106067, 0.135758, 0.160666, 0.183342, 0.208581, 0.232274, 0.244278, 0.254508", \
-                  "0.045769, 0.0793684, 0.108756, 0.133573, 0.155866, 0.180649, 0.203895, 0.215592, 0.225595", \
-                  "0.0274203, 0.0610601, 0.0890809, 0.112408, 0.133497, 0.157001, 0.179108, 0.190209, 0.199685", \
-                  "0.0155214, 0.04891, 0.0761367, 0.0985809, 0.118525, 0.140849, 0.161643, 0.172053, 0.180803", \
-                  "0.00667085, 0.0396369, 0.0664135, 0.0883449, 0.107728, 0.129136, 0.148947, 0.158719, 0.166778", \
-                  "-0.000395607, 0.0321121, 0.0584859, 0.0801023, 0.0989988, 0.119821, 0.13896, 0.14831, 0.155901", \
-                  "-0.006664, 0.0253063, 0.0511668, 0.0725229, 0.091002, 0.111188, 0.129658, 0.138619, 0.14583", \
-                  "-0.00973859, 0.0215685, 0.0470244, 0.0681558, 0.0861724, 0.105913, 0.12368, 0.132298, 0.139172", \
-                  "-0.00610167, 0.0243137, 0.0492067, 0.0701248, 0.0878291, 0.106809, 0.123879, 0.132035, 0.138477");
+          values ("0.0727036, 0.106068, 0.135765, 0.160663, 0.183337, 0.208584, 0.232277, 0.244253, 0.254516", \
+                  "0.045753, 0.0794345, 0.108737, 0.133573, 0.155867, 0.180655, 0.20389, 0.215616, 0.225599", \
+                  "0.0274416, 0.0610624, 0.0891048, 0.112412, 0.133501, 0.157001, 0.179083, 0.190213, 0.199686", \
+                  "0.0155248, 0.0489089, 0.0761387, 0.0985839, 0.118527, 0.14085, 0.161644, 0.172054, 0.180794", \
+                  "0.00665654, 0.0396324, 0.0664166, 0.088357, 0.107741, 0.129134, 0.148948, 0.158726, 0.166784", \
+                  "-0.000405966, 0.0321119, 0.058481, 0.0801016, 0.0989988, 0.11982, 0.138959, 0.148309, 0.1559", \
+                  "-0.00671397, 0.0252331, 0.0511661, 0.0725202, 0.091002, 0.111185, 0.129659, 0.138615, 0.14583", \
+                  "-0.00973181, 0.0215618, 0.0470245, 0.0681556, 0.0861718, 0.105913, 0.123676, 0.132292, 0.13917", \
+                  "-0.0061063, 0.0243162, 0.0492347, 0.0701263, 0.0878298, 0.10681, 0.12388, 0.132035, 0.138477");
         }
         fall_constraint ("constraint_9x9") {
           index_1 ("0.01, 0.1074, 0.2182, 0.3468, 0.5, 0.7176, 1.017, 1.24, 1.5");
           index_2 ("0.01, 0.1661, 0.3292, 0.5, 0.6097, 0.7253, 0.9656, 1.223, 1.5");
-          values ("0.109911, 0.180685, 0.25694, 0.331107, 0.374843, 0.417732, 0.499606, 0.57893, 0.657069", \
-                  "0.0779354, 0.148762, 0.225039, 0.298177, 0.341391, 0.383782, 0.464853, 0.54367, 0.621636", \
-                  "0.0513041, 0.121639, 0.197009, 0.269331, 0.312227, 0.354409, 0.435133, 0.513783, 0.591771", \
-                  "0.029088, 0.0993595, 0.173967, 0.245501, 0.288073, 0.329969, 0.410411, 0.489014, 0.567064", \
-                  "0.00873323, 0.0794189, 0.153191, 0.224035, 0.266364, 0.308117, 0.388216, 0.46657, 0.544532", \
-                  "-0.0130616, 0.0584003, 0.131473, 0.201507, 0.243477, 0.284966, 0.364704, 0.442859, 0.520714", \
-                  "-0.0338621, 0.038155, 0.110748, 0.180108, 0.221734, 0.262894, 0.342116, 0.419899, 0.497528", \
-                  "-0.0445377, 0.0275693, 0.0998874, 0.168844, 0.210277, 0.251313, 0.330216, 0.407739, 0.48518", \
-                  "-0.0532268, 0.0188248, 0.0907962, 0.1594, 0.200637, 0.241469, 0.320094, 0.397389, 0.474634");
+          values ("0.109912, 0.180714, 0.256946, 0.331111, 0.374861, 0.417753, 0.499608, 0.578943, 0.657071", \
+                  "0.0779441, 0.148782, 0.225032, 0.298185, 0.341393, 0.383789, 0.464852, 0.543685, 0.621644", \
+                  "0.0513146, 0.12166, 0.19701, 0.269344, 0.312236, 0.354417, 0.435136, 0.513785, 0.591774", \
+                  "0.0290915, 0.0993731, 0.173967, 0.245506, 0.288074, 0.32997, 0.410423, 0.489014, 0.567066", \
+                  "0.00873445, 0.0794216, 0.153179, 0.224036, 0.26637, 0.30812, 0.388228, 0.466568, 0.54453", \
+                  "-0.0130587, 0.0584136, 0.131484, 0.201521, 0.243492, 0.284967, 0.364711, 0.442856, 0.520718", \
+                  "-0.0338682, 0.0381627, 0.11076, 0.180111, 0.22174, 0.262898, 0.34212, 0.419901, 0.497534", \
+                  "-0.0445319, 0.0275855, 0.0998925, 0.168851, 0.210287, 0.251319, 0.330222, 0.407749, 0.485186", \
+                  "-0.0532148, 0.0188329, 0.0908054, 0.1594, 0.200638, 0.241484, 0.320097, 0.397397, 0.474641");
         }
       }
       timing () {
@@ -124,29 +124,29 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfxtp_4") {
         rise_constraint ("constraint_9x9") {
           index_1 ("0.01, 0.05226, 0.1023, 0.21, 0.339, 0.5, 0.7075, 1, 1.5");
           index_2 ("0.01, 0.107, 0.2175, 0.3462, 0.5, 0.7159, 1.014, 1.237, 1.5");
-          values ("-0.0321677, -0.0649099, -0.0904803, -0.111207, -0.129041, -0.146177, -0.16063, -0.166737, -0.170248", \
-                  "-0.0196434, -0.0526064, -0.0776614, -0.097883, -0.115252, -0.132252, -0.146654, -0.15283, -0.156412", \
-                  "-0.00891743, -0.0417091, -0.0663613, -0.0860854, -0.103116, -0.119798, -0.134054, -0.140232, -0.143912", \
-                  "0.00517311, -0.0269126, -0.0514071, -0.0708042, -0.0874667, -0.103742, -0.117746, -0.123863, -0.127594", \
-                  "0.0153162, -0.016182, -0.0405509, -0.0598361, -0.076353, -0.0924638, -0.106347, -0.112449, -0.116232", \
-                  "0.0229138, -0.00791886, -0.032272, -0.0515385, -0.0679693, -0.0839817, -0.097797, -0.103902, -0.107737", \
-                  "0.0280289, -0.00239729, -0.0265391, -0.0458586, -0.0622753, -0.0782362, -0.0920172, -0.0981387, -0.102035", \
-                  "0.0295796, -0.000200095, -0.0241894, -0.0436014, -0.0600882, -0.0760535, -0.0898078, -0.0959461, -0.0999052", \
-                  "0.0233699, -0.00572731, -0.0294021, -0.0489533, -0.0655832, -0.0816445, -0.0954264, -0.101585, -0.105598");
+          values ("-0.0321657, -0.064888, -0.0904389, -0.111185, -0.129037, -0.146163, -0.160622, -0.166724, -0.17022", \
+                  "-0.0195914, -0.0525655, -0.0776294, -0.0978663, -0.115232, -0.132222, -0.146635, -0.152816, -0.156392", \
+                  "-0.00890338, -0.0416595, -0.066328, -0.0860867, -0.103106, -0.11978, -0.134051, -0.140218, -0.143906", \
+                  "0.0052041, -0.0269035, -0.0513734, -0.0707827, -0.0874353, -0.103731, -0.117739, -0.123862, -0.127588", \
+                  "0.0153528, -0.0161647, -0.0405145, -0.0598153, -0.0763238, -0.092438, -0.106328, -0.112429, -0.116218", \
+                  "0.0229246, -0.00790594, -0.0322483, -0.0515046, -0.0679653, -0.0839796, -0.0977856, -0.103892, -0.107727", \
+                  "0.0280341, -0.00232337, -0.0264985, -0.0458354, -0.0622532, -0.0782179, -0.0920161, -0.0981274, -0.102033", \
+                  "0.0296104, -0.000219559, -0.0241689, -0.0435586, -0.0600803, -0.0760505, -0.0897849, -0.0959396, -0.0998937", \
+                  "0.0234122, -0.00571759, -0.0293633, -0.0489434, -0.0655387, -0.0816016, -0.0953985, -0.101546, -0.105563");
         }
         fall_constraint ("constraint_10x8") {
           index_1 ("0.01, 0.07484, 0.1454, 0.2202, 0.3052, 0.5, 0.7269, 1.032, 1.247, 1.5");
           index_2 ("0.01, 0.1574, 0.3196, 0.5, 0.6979, 0.9237, 1.186, 1.5");
-          values ("-0.035713, -0.102228, -0.172183, -0.237534, -0.299216, -0.361141, -0.425272, -0.493753", \
-                  "-0.0160727, -0.08143, -0.151559, -0.217825, -0.280447, -0.343634, -0.409305, -0.48004", \
-                  "0.00237187, -0.0628326, -0.132644, -0.199494, -0.263233, -0.327912, -0.395465, -0.4687", \
-                  "0.0188513, -0.0471335, -0.116852, -0.183786, -0.247971, -0.313425, -0.382076, -0.45679", \
-                  "0.0337177, -0.0331067, -0.102696, -0.169872, -0.234373, -0.30028, -0.369656, -0.445409", \
-                  "0.0597347, -0.00830384, -0.0778001, -0.144978, -0.209803, -0.276298, -0.34652, -0.423384", \
-                  "0.0802899, 0.0119882, -0.0575416, -0.124854, -0.189749, -0.256455, -0.327097, -0.404673", \
-                  "0.0984899, 0.0305833, -0.0386466, -0.106002, -0.170951, -0.237729, -0.308565, -0.386481", \
-                  "0.106967, 0.0395646, -0.0294293, -0.0966137, -0.161532, -0.228385, -0.299262, -0.377313", \
-                  "0.113542, 0.0467134, -0.0219084, -0.088835, -0.153649, -0.220506, -0.291376, -0.36956");
+          values ("-0.0356476, -0.102246, -0.172175, -0.237671, -0.299255, -0.361089, -0.425233, -0.493594", \
+                  "-0.0160687, -0.0814265, -0.151552, -0.217809, -0.280456, -0.343641, -0.409287, -0.480041", \
+                  "0.00239923, -0.062836, -0.13265, -0.19949, -0.263233, -0.327889, -0.395463, -0.468693", \
+                  "0.0188525, -0.0471314, -0.116849, -0.183785, -0.247971, -0.313423, -0.382075, -0.456788", \
+                  "0.0337552, -0.0331049, -0.102691, -0.169869, -0.234367, -0.300274, -0.369656, -0.445407", \
+                  "0.0597354, -0.00830045, -0.0777972, -0.144978, -0.209749, -0.276296, -0.346517, -0.423382", \
+                  "0.0802963, 0.0119884, -0.0575337, -0.124851, -0.189745, -0.256452, -0.327096, -0.404671", \
+                  "0.0984903, 0.0305899, -0.0386481, -0.106002, -0.17095, -0.237726, -0.308563, -0.386478", \
+                  "0.106967, 0.0395695, -0.029422, -0.0966085, -0.161526, -0.228383, -0.29926, -0.377311", \
+                  "0.113566, 0.0467162, -0.0218992, -0.0888329, -0.153646, -0.220504, -0.291374, -0.369558");
         }
       }
     }

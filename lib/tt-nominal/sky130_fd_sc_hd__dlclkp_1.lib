@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T044232Z-3595e27257c1 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T083014Z-aacedf93bebb of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -35,6 +35,12 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
+  }
+  lu_table_template ("constraint_10x9") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
   lu_table_template ("constraint_8x9") {
     variable_1 : related_pin_transition;
@@ -98,31 +104,31 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
         related_pin : "CLK";
         timing_type : setup_rising;
         /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint glitch bound (10 % of swing) */
-        rise_constraint ("constraint_10x8") {
+        rise_constraint ("constraint_10x9") {
           index_1 ("0.01, 0.04177, 0.07826, 0.1566, 0.2484, 0.3595, 0.5, 0.7075, 1, 1.5");
-          index_2 ("0.01, 0.149, 0.2257, 0.3096, 0.5, 0.7391, 1.051, 1.5");
-          values ("0.144802, 0.184363, 0.203229, 0.220615, 0.251662, 0.279799, 0.305605, 0.330145", \
-                  "0.131982, 0.171565, 0.190404, 0.207654, 0.238705, 0.266864, 0.293049, 0.317252", \
-                  "0.120402, 0.159962, 0.178785, 0.196157, 0.227136, 0.25511, 0.280792, 0.304813", \
-                  "0.104137, 0.144333, 0.163391, 0.180789, 0.211658, 0.239491, 0.264948, 0.288473", \
-                  "0.0971651, 0.137367, 0.156083, 0.173198, 0.20349, 0.230895, 0.255833, 0.27872", \
-                  "0.0973516, 0.137319, 0.155778, 0.172628, 0.202471, 0.229398, 0.253853, 0.276101", \
-                  "0.104326, 0.143914, 0.161959, 0.178606, 0.208241, 0.234905, 0.259014, 0.280821", \
-                  "0.120762, 0.159889, 0.177501, 0.193919, 0.222866, 0.249181, 0.272895, 0.294357", \
-                  "0.149026, 0.187815, 0.205401, 0.221425, 0.250171, 0.276164, 0.299705, 0.320692", \
-                  "0.204941, 0.243296, 0.260606, 0.276569, 0.305128, 0.330684, 0.353842, 0.374505");
+          index_2 ("0.01, 0.149, 0.2257, 0.3096, 0.5, 0.7391, 1.051, 1.26, 1.5");
+          values ("0.14479, 0.184347, 0.203236, 0.220614, 0.251651, 0.279801, 0.305764, 0.318608, 0.330149", \
+                  "0.131982, 0.171594, 0.190473, 0.207691, 0.238702, 0.266882, 0.29305, 0.305882, 0.317295", \
+                  "0.120404, 0.159962, 0.17887, 0.196184, 0.227139, 0.255146, 0.280897, 0.293541, 0.30484", \
+                  "0.104141, 0.144346, 0.163486, 0.180792, 0.211662, 0.239496, 0.264949, 0.27743, 0.288475", \
+                  "0.0971626, 0.137369, 0.156083, 0.1732, 0.2035, 0.230897, 0.255836, 0.267994, 0.278726", \
+                  "0.0974347, 0.13737, 0.155779, 0.172588, 0.202471, 0.229399, 0.253855, 0.265715, 0.276103", \
+                  "0.104331, 0.143918, 0.161958, 0.178612, 0.208246, 0.234906, 0.259024, 0.270627, 0.2808", \
+                  "0.120754, 0.15988, 0.177504, 0.19392, 0.222819, 0.249178, 0.272897, 0.284378, 0.294356", \
+                  "0.149017, 0.187815, 0.205403, 0.221432, 0.250176, 0.276188, 0.299624, 0.31096, 0.3207", \
+                  "0.204939, 0.243297, 0.260607, 0.27657, 0.305103, 0.330685, 0.353843, 0.364935, 0.374512");
         }
         fall_constraint ("constraint_8x9") {
           index_1 ("0.01, 0.06767, 0.142, 0.3008, 0.5, 0.7155, 1.014, 1.5");
           index_2 ("0.01, 0.1196, 0.2428, 0.3651, 0.5, 0.6379, 0.7904, 1.12, 1.5");
-          values ("0.171399, 0.21127, 0.252236, 0.291957, 0.33252, 0.370779, 0.410166, 0.488028, 0.569017", \
-                  "0.154889, 0.194777, 0.235732, 0.275475, 0.315975, 0.354303, 0.393744, 0.47146, 0.552531", \
-                  "0.13863, 0.17839, 0.21932, 0.259005, 0.29966, 0.338116, 0.377638, 0.455828, 0.537063", \
-                  "0.117396, 0.156829, 0.197318, 0.23681, 0.277711, 0.316235, 0.355997, 0.434379, 0.516233", \
-                  "0.0992039, 0.138872, 0.17994, 0.219574, 0.260746, 0.299301, 0.339284, 0.417989, 0.499637", \
-                  "0.0863481, 0.126397, 0.1676, 0.207307, 0.248722, 0.287511, 0.327649, 0.406654, 0.488563", \
-                  "0.0749565, 0.115512, 0.15722, 0.197103, 0.238771, 0.277684, 0.318025, 0.397388, 0.479656", \
-                  "0.0677916, 0.108692, 0.150571, 0.190489, 0.232466, 0.27194, 0.312332, 0.391714, 0.474434");
+          values ("0.171435, 0.211285, 0.252284, 0.291967, 0.332539, 0.370792, 0.410188, 0.488033, 0.569018", \
+                  "0.154895, 0.194797, 0.235747, 0.275521, 0.315976, 0.354321, 0.393757, 0.47153, 0.552515", \
+                  "0.138645, 0.178398, 0.219327, 0.259006, 0.299747, 0.338118, 0.377667, 0.455833, 0.537066", \
+                  "0.117409, 0.156831, 0.197309, 0.236817, 0.27772, 0.31624, 0.355997, 0.43443, 0.51624", \
+                  "0.0992743, 0.138908, 0.179942, 0.219585, 0.260753, 0.299307, 0.339289, 0.417989, 0.499639", \
+                  "0.0863545, 0.126402, 0.167605, 0.207315, 0.248729, 0.287514, 0.32765, 0.406655, 0.488564", \
+                  "0.0749559, 0.11564, 0.157084, 0.197106, 0.238776, 0.277685, 0.318026, 0.397388, 0.479654", \
+                  "0.0677903, 0.108718, 0.150578, 0.190496, 0.232472, 0.27194, 0.312329, 0.391735, 0.474435");
         }
       }
       timing () {
@@ -145,7 +151,7 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
         fall_constraint ("constraint_10x8") {
           index_1 ("0.01, 0.1061, 0.1589, 0.2161, 0.3448, 0.5, 0.7123, 1.008, 1.234, 1.5");
           index_2 ("0.01, 0.1127, 0.2445, 0.5, 0.6438, 0.7959, 1.126, 1.5");
-          values ("-0.144222, -0.181622, -0.225621, -0.307114, -0.348608, -0.389161, -0.464418, -0.541085", \
+          values ("-0.144222, -0.181622, -0.225621, -0.307114, -0.348608, -0.389161, -0.464481, -0.541084", \
                   "-0.109331, -0.146831, -0.190831, -0.272429, -0.313926, -0.354623, -0.435515, -0.518201", \
                   "-0.0946344, -0.131434, -0.175534, -0.257233, -0.298731, -0.33963, -0.420625, -0.503517", \
                   "-0.082336, -0.119136, -0.162836, -0.244335, -0.285834, -0.326833, -0.40793, -0.490825", \

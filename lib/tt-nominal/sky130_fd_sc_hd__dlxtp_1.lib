@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T044232Z-3595e27257c1 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T083014Z-aacedf93bebb of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dlxtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -90,29 +90,29 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlxtp_1") {
         rise_constraint ("constraint_8x8") {
           index_1 ("0.01, 0.09592, 0.147, 0.199, 0.3279, 0.5, 0.839, 1.5");
           index_2 ("0.01, 0.103, 0.2111, 0.34, 0.5, 0.7075, 1, 1.5");
-          values ("0.201004, 0.229378, 0.248803, 0.263117, 0.274502, 0.283302, 0.289075, 0.288719", \
-                  "0.167487, 0.195813, 0.215235, 0.229638, 0.241001, 0.249776, 0.255551, 0.255221", \
-                  "0.151651, 0.18012, 0.199241, 0.213817, 0.225104, 0.233859, 0.239593, 0.239266", \
-                  "0.139551, 0.16754, 0.186762, 0.20115, 0.212228, 0.220893, 0.226552, 0.226147", \
-                  "0.117858, 0.145276, 0.164278, 0.178272, 0.189041, 0.197319, 0.202617, 0.201878", \
-                  "0.0986359, 0.125456, 0.144104, 0.157547, 0.167838, 0.175685, 0.180477, 0.179263", \
-                  "0.0723008, 0.097652, 0.115897, 0.128634, 0.138103, 0.145216, 0.14937, 0.147565", \
-                  "0.0323095, 0.0562437, 0.0731619, 0.0851828, 0.0937601, 0.100089, 0.103423, 0.100829");
+          values ("0.201004, 0.229378, 0.248802, 0.263118, 0.274506, 0.283302, 0.289072, 0.288718", \
+                  "0.167489, 0.195813, 0.215237, 0.229642, 0.241001, 0.249778, 0.255549, 0.255215", \
+                  "0.151697, 0.180123, 0.199252, 0.21382, 0.225104, 0.23386, 0.239598, 0.239273", \
+                  "0.139552, 0.167645, 0.186763, 0.201067, 0.21223, 0.220888, 0.226554, 0.226148", \
+                  "0.117901, 0.145276, 0.16428, 0.178245, 0.189041, 0.197322, 0.202617, 0.201878", \
+                  "0.0986657, 0.125448, 0.144106, 0.157528, 0.167839, 0.175684, 0.180478, 0.179264", \
+                  "0.0720861, 0.0976529, 0.115898, 0.128592, 0.138104, 0.145272, 0.149372, 0.147569", \
+                  "0.0323753, 0.0562276, 0.0731737, 0.0851412, 0.093761, 0.100091, 0.103425, 0.100828");
         }
         fall_constraint ("constraint_11x8") {
           index_1 ("0.01, 0.1505, 0.2293, 0.3115, 0.3993, 0.5, 0.6131, 0.7446, 1.059, 1.261, 1.5");
           index_2 ("0.01, 0.1087, 0.2204, 0.3488, 0.5, 0.7233, 1.026, 1.5");
-          values ("0.0313262, 0.0731904, 0.118759, 0.161178, 0.203141, 0.25645, 0.318833, 0.403634", \
-                  "-0.0309092, 0.0119565, 0.057819, 0.0998936, 0.141665, 0.194661, 0.25678, 0.34131", \
-                  "-0.0651243, -0.022508, 0.0234061, 0.0656257, 0.107273, 0.160038, 0.221854, 0.306007", \
-                  "-0.0967814, -0.0541837, -0.00821854, 0.0339219, 0.0755123, 0.128109, 0.189652, 0.27343", \
-                  "-0.126724, -0.0842865, -0.0382604, 0.00385178, 0.0453365, 0.097794, 0.159121, 0.242583", \
-                  "-0.157565, -0.115256, -0.0692377, -0.027167, 0.0142228, 0.0665577, 0.127674, 0.210872", \
-                  "-0.188967, -0.146716, -0.10079, -0.0587502, -0.0174366, 0.0347484, 0.0956936, 0.178634", \
-                  "-0.222294, -0.180079, -0.134305, -0.0922776, -0.0510301, 0.00100907, 0.0618095, 0.144494", \
-                  "-0.292564, -0.250439, -0.204975, -0.162997, -0.121805, -0.0699648, -0.00953209, 0.0727401", \
-                  "-0.332942, -0.290865, -0.245542, -0.203623, -0.162425, -0.11067, -0.0503502, 0.0316846", \
-                  "-0.377451, -0.335394, -0.290175, -0.248342, -0.20713, -0.15543, -0.0952303, -0.0133868");
+          values ("0.0313014, 0.0731852, 0.118775, 0.161169, 0.203139, 0.256443, 0.31882, 0.403615", \
+                  "-0.030916, 0.0119607, 0.0578207, 0.0998915, 0.14166, 0.194655, 0.256771, 0.3413", \
+                  "-0.0651219, -0.0224903, 0.0234002, 0.0656197, 0.107274, 0.160037, 0.221849, 0.306007", \
+                  "-0.096737, -0.0542117, -0.00821946, 0.0339214, 0.075506, 0.128108, 0.189642, 0.27342", \
+                  "-0.126709, -0.084301, -0.0382587, 0.00384717, 0.0453305, 0.0977871, 0.159118, 0.242571", \
+                  "-0.157562, -0.115256, -0.0692405, -0.0271716, 0.0142184, 0.0665482, 0.127665, 0.210866", \
+                  "-0.188967, -0.146713, -0.100791, -0.0587543, -0.0174432, 0.0347329, 0.0956842, 0.178623", \
+                  "-0.222293, -0.18008, -0.134308, -0.0922822, -0.0510312, 0.00100913, 0.061799, 0.144478", \
+                  "-0.292574, -0.250439, -0.204975, -0.162997, -0.121809, -0.0699654, -0.0095414, 0.072731", \
+                  "-0.332944, -0.290864, -0.245545, -0.203625, -0.162431, -0.110679, -0.0503584, 0.0316751", \
+                  "-0.377439, -0.335396, -0.290171, -0.248345, -0.207133, -0.155424, -0.0952258, -0.0133975");
         }
       }
       timing () {
@@ -122,13 +122,13 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlxtp_1") {
         rise_constraint ("constraint_7x9") {
           index_1 ("0.01, 0.09725, 0.2013, 0.3303, 0.5, 0.839, 1.5");
           index_2 ("0.01, 0.103, 0.1536, 0.211, 0.34, 0.5, 0.7075, 1, 1.5");
-          values ("-0.192279, -0.221303, -0.23197, -0.241059, -0.255696, -0.267238, -0.276176, -0.282053, -0.281693", \
-                  "-0.158056, -0.187071, -0.197759, -0.206857, -0.221573, -0.233117, -0.242031, -0.247928, -0.247591", \
-                  "-0.126989, -0.156017, -0.166597, -0.175929, -0.190592, -0.202053, -0.210918, -0.216742, -0.216301", \
-                  "-0.0991817, -0.128289, -0.139063, -0.148265, -0.162903, -0.1742, -0.182842, -0.188413, -0.187617", \
-                  "-0.0702803, -0.0995676, -0.110474, -0.119698, -0.134183, -0.14534, -0.153754, -0.159051, -0.157868", \
-                  "-0.0218544, -0.0513698, -0.0621663, -0.0716308, -0.0861938, -0.0973661, -0.10565, -0.110839, -0.109348", \
-                  "0.0602866, 0.0317365, 0.0206274, 0.0112816, -0.00386564, -0.0153986, -0.0240794, -0.029566, -0.0283227");
+          values ("-0.19222, -0.221235, -0.23196, -0.241047, -0.255622, -0.26719, -0.276134, -0.282041, -0.281642", \
+                  "-0.158044, -0.187056, -0.197701, -0.206817, -0.221504, -0.233086, -0.242024, -0.247905, -0.247527", \
+                  "-0.126987, -0.156013, -0.166517, -0.175897, -0.190529, -0.202044, -0.210891, -0.216678, -0.216237", \
+                  "-0.0991466, -0.128245, -0.139043, -0.148225, -0.162877, -0.17417, -0.182805, -0.188356, -0.187559", \
+                  "-0.0702531, -0.0995061, -0.110417, -0.119631, -0.134158, -0.145286, -0.153696, -0.159043, -0.157829", \
+                  "-0.021827, -0.0512736, -0.0621351, -0.0715627, -0.0861623, -0.0973143, -0.105588, -0.110794, -0.109302", \
+                  "0.0603623, 0.031775, 0.0206881, 0.0113481, -0.00379486, -0.0153439, -0.0240627, -0.0294982, -0.0282689");
         }
         fall_constraint ("constraint_11x8") {
           index_1 ("0.01, 0.1503, 0.2288, 0.3112, 0.3989, 0.5, 0.6129, 0.7437, 1.058, 1.26, 1.5");

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T044232Z-3595e27257c1 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T083014Z-aacedf93bebb of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__sdfxtp_2") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -48,11 +48,11 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__sdfxtp_2") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
-  lu_table_template ("constraint_12x12") {
+  lu_table_template ("constraint_12x13") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
   }
   lu_table_template ("constraint_8x7") {
     variable_1 : related_pin_transition;
@@ -129,30 +129,30 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__sdfxtp_2") {
         rise_constraint ("constraint_10x9") {
           index_1 ("0.01, 0.08067, 0.1231, 0.161, 0.2539, 0.3642, 0.5, 0.7075, 1, 1.5");
           index_2 ("0.01, 0.1126, 0.2264, 0.3542, 0.5, 0.6744, 0.884, 1.147, 1.5");
-          values ("0.134537, 0.170026, 0.205867, 0.23993, 0.270334, 0.300263, 0.329032, 0.357753, 0.387464", \
-                  "0.105882, 0.141357, 0.177329, 0.21143, 0.242086, 0.271955, 0.300563, 0.329176, 0.358644", \
-                  "0.0927737, 0.128229, 0.164136, 0.197684, 0.228038, 0.257454, 0.28582, 0.314148, 0.343207", \
-                  "0.0842167, 0.119654, 0.155258, 0.18824, 0.218076, 0.247046, 0.275162, 0.303163, 0.331968", \
-                  "0.0708792, 0.106321, 0.141363, 0.173131, 0.201798, 0.229744, 0.257038, 0.284284, 0.312241", \
-                  "0.0618786, 0.0973012, 0.131948, 0.162882, 0.190637, 0.217666, 0.24393, 0.270257, 0.297372", \
-                  "0.0551592, 0.0904893, 0.124915, 0.155318, 0.182406, 0.208674, 0.23427, 0.259806, 0.285963", \
-                  "0.0496248, 0.0848009, 0.11894, 0.148956, 0.175458, 0.201086, 0.225995, 0.250859, 0.27629", \
-                  "0.0474099, 0.0823803, 0.116233, 0.145914, 0.172028, 0.19709, 0.221388, 0.245612, 0.270505", \
-                  "0.052362, 0.0869699, 0.120503, 0.149903, 0.17568, 0.200177, 0.223852, 0.247403, 0.271556");
+          values ("0.134566, 0.170032, 0.205874, 0.239932, 0.270359, 0.300276, 0.329038, 0.357758, 0.387423", \
+                  "0.10588, 0.141349, 0.177339, 0.211432, 0.242087, 0.271956, 0.300564, 0.329184, 0.358643", \
+                  "0.092759, 0.128241, 0.164139, 0.1977, 0.228039, 0.257459, 0.285821, 0.314152, 0.343228", \
+                  "0.0842201, 0.119677, 0.1553, 0.188238, 0.218099, 0.247046, 0.275164, 0.303165, 0.331957", \
+                  "0.070921, 0.106327, 0.14137, 0.173134, 0.201801, 0.229748, 0.257038, 0.284279, 0.312243", \
+                  "0.061885, 0.0973021, 0.13195, 0.162887, 0.190662, 0.217673, 0.243934, 0.270255, 0.297357", \
+                  "0.0551593, 0.0904907, 0.124906, 0.155319, 0.182406, 0.208682, 0.234272, 0.259807, 0.285963", \
+                  "0.049623, 0.0847976, 0.11894, 0.148957, 0.175462, 0.20109, 0.225995, 0.250857, 0.276289", \
+                  "0.0473998, 0.0823803, 0.11623, 0.145914, 0.172027, 0.197088, 0.221387, 0.245618, 0.270494", \
+                  "0.052354, 0.0869701, 0.120496, 0.14986, 0.175675, 0.200176, 0.223893, 0.247399, 0.27156");
         }
         fall_constraint ("constraint_10x9") {
           index_1 ("0.01, 0.0561, 0.1074, 0.2183, 0.3469, 0.5, 0.7179, 1.018, 1.244, 1.5");
           index_2 ("0.01, 0.1189, 0.2599, 0.5, 0.634, 0.7657, 1.02, 1.265, 1.5");
-          values ("0.206999, 0.247196, 0.305654, 0.406808, 0.460266, 0.508899, 0.593766, 0.667472, 0.732317", \
-                  "0.188982, 0.229168, 0.287673, 0.389093, 0.442485, 0.491089, 0.575968, 0.649658, 0.714566", \
-                  "0.17248, 0.212661, 0.271222, 0.372701, 0.42588, 0.474301, 0.558828, 0.632418, 0.697349", \
-                  "0.144228, 0.184305, 0.24298, 0.344365, 0.397325, 0.445531, 0.52989, 0.603587, 0.668861", \
-                  "0.120482, 0.160595, 0.219271, 0.320318, 0.373056, 0.421224, 0.505516, 0.579217, 0.644689", \
-                  "0.0990435, 0.139177, 0.197952, 0.298754, 0.351217, 0.399247, 0.483308, 0.557035, 0.622617", \
-                  "0.0761761, 0.116484, 0.175282, 0.275582, 0.327779, 0.375715, 0.459575, 0.533185, 0.598751", \
-                  "0.0538307, 0.0945129, 0.153457, 0.253246, 0.305069, 0.352719, 0.436315, 0.509738, 0.575283", \
-                  "0.0416638, 0.0826473, 0.141686, 0.24126, 0.292868, 0.34036, 0.423703, 0.496993, 0.562438", \
-                  "0.0313928, 0.0726196, 0.131824, 0.231231, 0.28266, 0.330052, 0.413144, 0.486293, 0.551632");
+          values ("0.206999, 0.247199, 0.305664, 0.406825, 0.460266, 0.508916, 0.593743, 0.667463, 0.732314", \
+                  "0.188982, 0.229171, 0.287671, 0.389097, 0.442485, 0.491089, 0.575968, 0.649659, 0.714557", \
+                  "0.172488, 0.212666, 0.271219, 0.372709, 0.425884, 0.474312, 0.558846, 0.632422, 0.69736", \
+                  "0.144235, 0.184317, 0.24298, 0.344371, 0.397336, 0.445536, 0.529891, 0.603584, 0.66886", \
+                  "0.120488, 0.1606, 0.219277, 0.320325, 0.373063, 0.421229, 0.50552, 0.579222, 0.64469", \
+                  "0.0990446, 0.13918, 0.197952, 0.298754, 0.351221, 0.39925, 0.48331, 0.557035, 0.62261", \
+                  "0.0761838, 0.116495, 0.17529, 0.275604, 0.327773, 0.375718, 0.459582, 0.533192, 0.598752", \
+                  "0.0538313, 0.0945247, 0.153463, 0.25325, 0.305068, 0.35272, 0.436319, 0.509735, 0.575261", \
+                  "0.0416723, 0.0826314, 0.141703, 0.241244, 0.292863, 0.340363, 0.423704, 0.496993, 0.562445", \
+                  "0.0313917, 0.0726389, 0.131824, 0.231239, 0.282675, 0.330054, 0.413141, 0.48629, 0.551625");
         }
       }
       timing () {
@@ -162,27 +162,27 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__sdfxtp_2") {
         rise_constraint ("constraint_8x9") {
           index_1 ("0.01, 0.06382, 0.1386, 0.2962, 0.5, 0.7075, 1, 1.5");
           index_2 ("0.01, 0.1113, 0.2245, 0.3525, 0.5, 0.7343, 1.044, 1.253, 1.5");
-          values ("-0.0773069, -0.112379, -0.147263, -0.177065, -0.203349, -0.233986, -0.261632, -0.27494, -0.286698", \
-                  "-0.062608, -0.0975165, -0.132381, -0.161814, -0.187914, -0.218666, -0.246708, -0.260219, -0.272246", \
-                  "-0.0504264, -0.0854185, -0.119762, -0.148574, -0.174344, -0.205139, -0.233787, -0.247828, -0.260396", \
-                  "-0.0364988, -0.0713243, -0.10519, -0.133599, -0.158819, -0.189286, -0.218211, -0.23275, -0.246112", \
-                  "-0.0272989, -0.0619477, -0.0955208, -0.123746, -0.148626, -0.178732, -0.207531, -0.22219, -0.235864", \
-                  "-0.0230556, -0.0575756, -0.0909471, -0.119181, -0.143829, -0.173691, -0.202309, -0.216959, -0.230715", \
-                  "-0.0223782, -0.0565898, -0.0897464, -0.118048, -0.142557, -0.172187, -0.200607, -0.215194, -0.228966", \
-                  "-0.029648, -0.0634403, -0.0962932, -0.124677, -0.14914, -0.178564, -0.20675, -0.221229, -0.234942");
+          values ("-0.0772877, -0.112332, -0.147269, -0.177062, -0.203342, -0.233976, -0.26162, -0.274943, -0.286704", \
+                  "-0.0626271, -0.0974737, -0.132376, -0.161789, -0.187899, -0.218661, -0.246693, -0.260212, -0.272241", \
+                  "-0.0504066, -0.0853985, -0.119741, -0.148548, -0.174326, -0.205135, -0.233772, -0.247829, -0.260383", \
+                  "-0.0364711, -0.0713122, -0.105191, -0.133573, -0.158802, -0.189273, -0.218205, -0.232733, -0.246109", \
+                  "-0.0272887, -0.0619346, -0.0955058, -0.123716, -0.148605, -0.178707, -0.207515, -0.222187, -0.235854", \
+                  "-0.0230658, -0.0575417, -0.0909344, -0.119181, -0.143804, -0.173658, -0.202298, -0.216956, -0.230691", \
+                  "-0.0223669, -0.056561, -0.0897077, -0.118054, -0.14253, -0.172187, -0.200576, -0.215191, -0.228959", \
+                  "-0.0295879, -0.0634233, -0.0963025, -0.124621, -0.149156, -0.178532, -0.206712, -0.22123, -0.234926");
         }
         fall_constraint ("constraint_9x11") {
           index_1 ("0.01, 0.03395, 0.06543, 0.1457, 0.3055, 0.5, 0.7278, 1.033, 1.5");
           index_2 ("0.01, 0.06362, 0.1356, 0.2561, 0.3776, 0.5, 0.6187, 0.7536, 1.005, 1.254, 1.5");
-          values ("-0.0925939, -0.11111, -0.139376, -0.190016, -0.237669, -0.279731, -0.315488, -0.351893, -0.411307, -0.463815, -0.511343", \
-                  "-0.0848508, -0.103469, -0.131714, -0.182058, -0.230452, -0.272986, -0.309832, -0.345994, -0.406181, -0.458828, -0.506439", \
-                  "-0.0758578, -0.094435, -0.12286, -0.173527, -0.222062, -0.265672, -0.30333, -0.34106, -0.402182, -0.455697, -0.504027", \
-                  "-0.058081, -0.0763437, -0.104787, -0.155232, -0.204754, -0.250106, -0.289513, -0.330413, -0.397118, -0.45469, -0.505836", \
-                  "-0.0316218, -0.0500118, -0.0784227, -0.128579, -0.178224, -0.225308, -0.266155, -0.309222, -0.380854, -0.443914, -0.500432", \
-                  "-0.0080239, -0.0267765, -0.0553394, -0.105347, -0.15517, -0.202706, -0.244224, -0.288043, -0.361606, -0.4269, -0.485871", \
-                  "0.0125333, -0.0066316, -0.0355438, -0.0856948, -0.135699, -0.183274, -0.225258, -0.269247, -0.343916, -0.410457, -0.470811", \
-                  "0.0321257, 0.0127523, -0.0167105, -0.0670789, -0.117199, -0.164932, -0.207022, -0.2514, -0.326551, -0.393575, -0.454776", \
-                  "0.0504828, 0.0310185, 0.00137045, -0.0493515, -0.0997334, -0.147568, -0.189948, -0.23429, -0.309721, -0.377444, -0.439237");
+          values ("-0.0925159, -0.111111, -0.139412, -0.190015, -0.237903, -0.279794, -0.315727, -0.352233, -0.411353, -0.463921, -0.511298", \
+                  "-0.0848405, -0.10346, -0.13174, -0.182083, -0.230492, -0.272985, -0.309862, -0.345991, -0.406209, -0.45884, -0.506502", \
+                  "-0.0758565, -0.0943917, -0.122867, -0.173506, -0.222061, -0.265665, -0.303221, -0.341065, -0.402178, -0.4557, -0.504028", \
+                  "-0.0580808, -0.07634, -0.104795, -0.155229, -0.204751, -0.250039, -0.289546, -0.330401, -0.397122, -0.454688, -0.505835", \
+                  "-0.0316204, -0.0500118, -0.0784199, -0.128576, -0.178222, -0.225314, -0.266176, -0.30922, -0.380852, -0.443913, -0.500428", \
+                  "-0.00802333, -0.0267568, -0.0553353, -0.105346, -0.155168, -0.202703, -0.244196, -0.288042, -0.361603, -0.426899, -0.48587", \
+                  "0.0125426, -0.00662649, -0.0355404, -0.0856861, -0.135691, -0.183265, -0.225234, -0.269226, -0.343915, -0.410454, -0.470809", \
+                  "0.0321358, 0.0127519, -0.0166429, -0.0670745, -0.117192, -0.16493, -0.207022, -0.251389, -0.326546, -0.393572, -0.454774", \
+                  "0.0504832, 0.0310221, 0.00137266, -0.0493731, -0.0997365, -0.147558, -0.189949, -0.234312, -0.309724, -0.377441, -0.439235");
         }
       }
     }
@@ -248,30 +248,30 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__sdfxtp_2") {
         rise_constraint ("constraint_10x9") {
           index_1 ("0.01, 0.07953, 0.123, 0.1589, 0.2513, 0.362, 0.5, 0.7075, 1, 1.5");
           index_2 ("0.01, 0.1565, 0.3186, 0.5, 0.624, 0.7664, 1.089, 1.284, 1.5");
-          values ("0.16285, 0.205481, 0.248177, 0.287492, 0.309959, 0.332545, 0.375016, 0.396184, 0.416374", \
-                  "0.134467, 0.177045, 0.21984, 0.25915, 0.281667, 0.304356, 0.34694, 0.368103, 0.388439", \
-                  "0.120931, 0.163451, 0.206056, 0.244965, 0.267295, 0.289856, 0.33214, 0.353106, 0.373246", \
-                  "0.112631, 0.155146, 0.197567, 0.236136, 0.258197, 0.280545, 0.322483, 0.343273, 0.363236", \
-                  "0.0990058, 0.141536, 0.183465, 0.221201, 0.242779, 0.264509, 0.305423, 0.325713, 0.345245", \
-                  "0.0896391, 0.132259, 0.173975, 0.211245, 0.232489, 0.253854, 0.293518, 0.313202, 0.332157", \
-                  "0.0826303, 0.125258, 0.166949, 0.20402, 0.225025, 0.24606, 0.285056, 0.304328, 0.322818", \
-                  "0.0769305, 0.119586, 0.161267, 0.198272, 0.219143, 0.239968, 0.278441, 0.297394, 0.315537", \
-                  "0.0745865, 0.117122, 0.158874, 0.195905, 0.216715, 0.2374, 0.275495, 0.294187, 0.312071", \
-                  "0.0793295, 0.121677, 0.163421, 0.200672, 0.221408, 0.242088, 0.27989, 0.298385, 0.316025");
+          values ("0.162854, 0.205501, 0.248197, 0.287473, 0.309949, 0.332541, 0.375015, 0.39624, 0.416397", \
+                  "0.134482, 0.177051, 0.219853, 0.25915, 0.281666, 0.304355, 0.346943, 0.368094, 0.388432", \
+                  "0.12093, 0.163476, 0.206058, 0.244966, 0.267297, 0.289859, 0.332142, 0.353108, 0.373249", \
+                  "0.112695, 0.155187, 0.197568, 0.236138, 0.258205, 0.280531, 0.322486, 0.343276, 0.363263", \
+                  "0.0990059, 0.14154, 0.183471, 0.221202, 0.242776, 0.264525, 0.305427, 0.325702, 0.345249", \
+                  "0.0896281, 0.132242, 0.173976, 0.211238, 0.232484, 0.253849, 0.293496, 0.313193, 0.332156", \
+                  "0.0826135, 0.125249, 0.166949, 0.20402, 0.225025, 0.246062, 0.285058, 0.30433, 0.32282", \
+                  "0.0769327, 0.119584, 0.161271, 0.198273, 0.219146, 0.239968, 0.278438, 0.29739, 0.315541", \
+                  "0.0745841, 0.117121, 0.158875, 0.195903, 0.216714, 0.237398, 0.275513, 0.29419, 0.312072", \
+                  "0.0793228, 0.121678, 0.163421, 0.200663, 0.221402, 0.242086, 0.279886, 0.29838, 0.316025");
         }
         fall_constraint ("constraint_10x7") {
           index_1 ("0.01, 0.0549, 0.1059, 0.2158, 0.3446, 0.5, 0.7116, 1.007, 1.236, 1.5");
           index_2 ("0.01, 0.2695, 0.5, 0.7061, 0.8896, 1.217, 1.5");
-          values ("0.270993, 0.367238, 0.4507, 0.522004, 0.58075, 0.676075, 0.751158", \
-                  "0.25255, 0.348848, 0.432307, 0.503787, 0.562549, 0.657888, 0.733057", \
-                  "0.235431, 0.331743, 0.415335, 0.486611, 0.545233, 0.640539, 0.715715", \
-                  "0.208184, 0.30457, 0.388323, 0.459617, 0.518389, 0.614122, 0.689856", \
-                  "0.185636, 0.281895, 0.365667, 0.437067, 0.496118, 0.59224, 0.668374", \
-                  "0.16495, 0.261335, 0.345076, 0.416528, 0.475752, 0.572182, 0.648599", \
-                  "0.14385, 0.240194, 0.323894, 0.395425, 0.454759, 0.551449, 0.628087", \
-                  "0.123079, 0.219548, 0.303, 0.374411, 0.433791, 0.530634, 0.607456", \
-                  "0.111668, 0.208287, 0.291607, 0.3629, 0.42226, 0.519085, 0.595975", \
-                  "0.102155, 0.199005, 0.282233, 0.353397, 0.412733, 0.509483, 0.586407");
+          values ("0.270993, 0.367251, 0.450664, 0.522004, 0.580753, 0.67608, 0.751161", \
+                  "0.252561, 0.348855, 0.432305, 0.50381, 0.562532, 0.657891, 0.733048", \
+                  "0.235438, 0.331743, 0.415353, 0.486616, 0.545217, 0.640541, 0.715707", \
+                  "0.208194, 0.304576, 0.388331, 0.45962, 0.518395, 0.614124, 0.689852", \
+                  "0.185637, 0.281895, 0.365671, 0.437068, 0.496118, 0.592243, 0.668367", \
+                  "0.164951, 0.261337, 0.345073, 0.416525, 0.475751, 0.572198, 0.648596", \
+                  "0.143856, 0.240189, 0.323894, 0.395426, 0.454762, 0.551454, 0.628092", \
+                  "0.123081, 0.21955, 0.302999, 0.374422, 0.433794, 0.530631, 0.607459", \
+                  "0.111672, 0.208287, 0.291618, 0.362916, 0.422265, 0.51909, 0.595973", \
+                  "0.102157, 0.199005, 0.282237, 0.353398, 0.412732, 0.509495, 0.586406");
         }
       }
       timing () {
@@ -281,26 +281,26 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__sdfxtp_2") {
         rise_constraint ("constraint_8x7") {
           index_1 ("0.01, 0.063, 0.1381, 0.2955, 0.5, 0.7075, 1, 1.5");
           index_2 ("0.01, 0.1547, 0.3166, 0.5, 0.7599, 1.081, 1.5");
-          values ("-0.103413, -0.145525, -0.186555, -0.222623, -0.261944, -0.29803, -0.331359", \
-                  "-0.0888518, -0.130856, -0.17189, -0.208016, -0.24733, -0.283505, -0.317207", \
-                  "-0.0766975, -0.118654, -0.159629, -0.19562, -0.234843, -0.271203, -0.30558", \
-                  "-0.0629876, -0.104726, -0.145821, -0.181721, -0.220743, -0.257034, -0.29184", \
-                  "-0.0537323, -0.0955812, -0.13662, -0.172601, -0.211548, -0.247739, -0.282587", \
-                  "-0.049428, -0.0912398, -0.132485, -0.168434, -0.207403, -0.243543, -0.278366", \
-                  "-0.0484727, -0.0902296, -0.131599, -0.167822, -0.206719, -0.242863, -0.277655", \
-                  "-0.0554719, -0.0969414, -0.13835, -0.174906, -0.214008, -0.250143, -0.284918");
+          values ("-0.103394, -0.145501, -0.186555, -0.222597, -0.261937, -0.298036, -0.331334", \
+                  "-0.0888298, -0.130835, -0.171877, -0.208014, -0.24732, -0.283473, -0.317202", \
+                  "-0.076671, -0.118621, -0.159599, -0.195591, -0.234821, -0.271192, -0.305555", \
+                  "-0.0629854, -0.104697, -0.145799, -0.181696, -0.220717, -0.257034, -0.291829", \
+                  "-0.0537009, -0.0955503, -0.136589, -0.172574, -0.211522, -0.247714, -0.282569", \
+                  "-0.0494031, -0.091241, -0.132456, -0.168411, -0.20739, -0.243513, -0.278346", \
+                  "-0.0484826, -0.0902369, -0.131559, -0.167788, -0.206681, -0.242837, -0.277621", \
+                  "-0.0554194, -0.0969136, -0.138348, -0.174866, -0.214011, -0.250157, -0.284891");
         }
         fall_constraint ("constraint_8x8") {
           index_1 ("0.01, 0.06135, 0.1436, 0.3028, 0.5, 0.7207, 1.022, 1.5");
           index_2 ("0.01, 0.247, 0.3747, 0.5, 0.6424, 0.8047, 1.136, 1.5");
-          values ("-0.127667, -0.214828, -0.259036, -0.29855, -0.339022, -0.381758, -0.458269, -0.532425", \
-                  "-0.113208, -0.200389, -0.245269, -0.285234, -0.327216, -0.370195, -0.448449, -0.524005", \
-                  "-0.097849, -0.185274, -0.230731, -0.271976, -0.315306, -0.360596, -0.443309, -0.523034", \
-                  "-0.0770873, -0.163881, -0.209538, -0.252276, -0.296993, -0.344455, -0.431252, -0.516272", \
-                  "-0.0581497, -0.144653, -0.190304, -0.233495, -0.279169, -0.327704, -0.417231, -0.505169", \
-                  "-0.0422144, -0.12894, -0.174495, -0.217789, -0.264118, -0.313129, -0.404376, -0.49429", \
-                  "-0.0262382, -0.113761, -0.15933, -0.202697, -0.249273, -0.298766, -0.390863, -0.482178", \
-                  "-0.0106337, -0.0991063, -0.144887, -0.188471, -0.235444, -0.285037, -0.377922, -0.470357");
+          values ("-0.127645, -0.214731, -0.259059, -0.298428, -0.339047, -0.381694, -0.458252, -0.532425", \
+                  "-0.113193, -0.200455, -0.245256, -0.285247, -0.327202, -0.370416, -0.448405, -0.524004", \
+                  "-0.0978456, -0.185274, -0.230728, -0.271965, -0.315302, -0.360593, -0.443307, -0.523033", \
+                  "-0.0770879, -0.16388, -0.209536, -0.25226, -0.296993, -0.344445, -0.431251, -0.516271", \
+                  "-0.0581487, -0.144667, -0.190274, -0.233491, -0.279169, -0.327702, -0.41723, -0.505167", \
+                  "-0.0422287, -0.128938, -0.174485, -0.217782, -0.264118, -0.31314, -0.404373, -0.494287", \
+                  "-0.0262197, -0.113753, -0.159321, -0.202695, -0.249255, -0.298758, -0.390862, -0.482177", \
+                  "-0.0105619, -0.0991104, -0.144883, -0.188461, -0.235436, -0.285039, -0.377921, -0.470354");
         }
       }
     }
@@ -316,36 +316,36 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__sdfxtp_2") {
         related_pin : "CLK";
         timing_type : setup_rising;
         /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint pushout (1.10 x relaxed delay) */
-        rise_constraint ("constraint_12x12") {
+        rise_constraint ("constraint_12x13") {
           index_1 ("0.01, 0.0827, 0.1646, 0.2584, 0.368, 0.5, 0.7075, 0.7744, 0.845, 1, 1.228, 1.5");
-          index_2 ("0.01, 0.1081, 0.2193, 0.3478, 0.5, 0.7205, 0.7888, 0.8621, 1.022, 1.133, 1.241, 1.5");
-          values ("0.275386, 0.307575, 0.329153, 0.345326, 0.357955, 0.369767, 0.37252, 0.375057, 0.379197, 0.384351, 0.395823, 0.419777", \
-                  "0.248134, 0.280271, 0.301878, 0.317989, 0.330625, 0.34247, 0.345261, 0.347722, 0.351887, 0.35525, 0.366647, 0.390273", \
-                  "0.224769, 0.256892, 0.278484, 0.294548, 0.307197, 0.319086, 0.321845, 0.324298, 0.328471, 0.330525, 0.340493, 0.363809", \
-                  "0.204194, 0.236259, 0.257819, 0.273895, 0.286569, 0.29848, 0.301148, 0.303667, 0.307863, 0.310948, 0.321861, 0.344642", \
-                  "0.185627, 0.217686, 0.239176, 0.255299, 0.267938, 0.279847, 0.282509, 0.284995, 0.289204, 0.297776, 0.308377, 0.330485", \
-                  "0.167537, 0.199627, 0.22108, 0.23722, 0.24989, 0.261784, 0.264475, 0.266964, 0.276744, 0.288322, 0.298625, 0.320068", \
-                  "0.145862, 0.178017, 0.199461, 0.215657, 0.228335, 0.240225, 0.242903, 0.250502, 0.268838, 0.280117, 0.290146, 0.311015", \
-                  "0.140138, 0.172309, 0.193743, 0.209985, 0.222668, 0.234524, 0.239943, 0.249158, 0.267354, 0.278556, 0.288525, 0.309274", \
-                  "0.134655, 0.16682, 0.188318, 0.204529, 0.21726, 0.229845, 0.23899, 0.248134, 0.266193, 0.277341, 0.287266, 0.307925", \
-                  "0.124155, 0.15638, 0.177936, 0.194217, 0.206934, 0.228748, 0.237818, 0.246902, 0.264724, 0.275728, 0.285526, 0.305955", \
-                  "0.112055, 0.144282, 0.165888, 0.182239, 0.195521, 0.229488, 0.238477, 0.247423, 0.265032, 0.275874, 0.28555, 0.305688", \
-                  "0.101453, 0.13378, 0.155464, 0.171877, 0.19919, 0.232894, 0.241837, 0.250648, 0.268024, 0.278734, 0.288258, 0.308069");
+          index_2 ("0.01, 0.1081, 0.2193, 0.3478, 0.5, 0.7205, 0.7888, 0.8621, 1.022, 1.101, 1.133, 1.241, 1.5");
+          values ("0.275388, 0.307575, 0.329149, 0.345346, 0.357952, 0.369776, 0.372527, 0.375078, 0.379205, 0.38075, 0.384375, 0.395812, 0.419774", \
+                  "0.248138, 0.280277, 0.30188, 0.317989, 0.330639, 0.342476, 0.345261, 0.347717, 0.351888, 0.353415, 0.355136, 0.36664, 0.390277", \
+                  "0.224775, 0.256909, 0.278499, 0.29456, 0.307206, 0.319089, 0.321841, 0.324308, 0.328487, 0.329995, 0.330538, 0.340497, 0.363814", \
+                  "0.20419, 0.236253, 0.257807, 0.27389, 0.286554, 0.298489, 0.301148, 0.303669, 0.307858, 0.309373, 0.310948, 0.321865, 0.344643", \
+                  "0.185634, 0.217687, 0.239184, 0.255305, 0.267938, 0.279846, 0.282518, 0.284995, 0.289209, 0.294468, 0.297793, 0.308387, 0.330494", \
+                  "0.167534, 0.199628, 0.221082, 0.237224, 0.24989, 0.261781, 0.264478, 0.266964, 0.276746, 0.285092, 0.288325, 0.298627, 0.320069", \
+                  "0.145877, 0.178017, 0.199472, 0.215667, 0.228338, 0.24023, 0.242905, 0.250503, 0.268835, 0.27697, 0.280118, 0.290149, 0.311015", \
+                  "0.140159, 0.17232, 0.193741, 0.209985, 0.222667, 0.23454, 0.239944, 0.24916, 0.267353, 0.275432, 0.278559, 0.28853, 0.309275", \
+                  "0.134663, 0.166818, 0.188321, 0.204536, 0.217261, 0.229846, 0.23899, 0.248147, 0.266194, 0.274232, 0.277344, 0.287265, 0.307923", \
+                  "0.124162, 0.156388, 0.177934, 0.194215, 0.206934, 0.228748, 0.237815, 0.246903, 0.264735, 0.272662, 0.275733, 0.285531, 0.305955", \
+                  "0.112056, 0.144317, 0.165889, 0.182244, 0.195516, 0.229484, 0.238472, 0.247419, 0.265016, 0.272847, 0.275873, 0.285542, 0.305671", \
+                  "0.10145, 0.133778, 0.15547, 0.171879, 0.199185, 0.232891, 0.241834, 0.250643, 0.268024, 0.275742, 0.278727, 0.288257, 0.308068");
         }
         fall_constraint ("constraint_11x9") {
           index_1 ("0.01, 0.09021, 0.1776, 0.2737, 0.3803, 0.5, 0.6338, 0.7889, 0.9735, 1.202, 1.5");
           index_2 ("0.01, 0.1496, 0.2274, 0.3104, 0.5, 0.7414, 1.054, 1.265, 1.5");
-          values ("0.218286, 0.273216, 0.306187, 0.336951, 0.396342, 0.475657, 0.566581, 0.622646, 0.681091", \
-                  "0.188869, 0.24099, 0.274011, 0.304743, 0.366673, 0.445972, 0.536809, 0.592748, 0.651182", \
-                  "0.164405, 0.219492, 0.252498, 0.283266, 0.342577, 0.421604, 0.512464, 0.568509, 0.627103", \
-                  "0.145289, 0.206737, 0.239776, 0.270552, 0.329906, 0.40108, 0.492084, 0.54824, 0.60698", \
-                  "0.137089, 0.198484, 0.231546, 0.262376, 0.321736, 0.38491, 0.474204, 0.530461, 0.589336", \
-                  "0.131148, 0.192479, 0.225544, 0.256381, 0.315764, 0.378942, 0.45773, 0.514015, 0.572955", \
-                  "0.126962, 0.188199, 0.221249, 0.252087, 0.311465, 0.374669, 0.44487, 0.498912, 0.557892", \
-                  "0.124128, 0.185333, 0.218355, 0.249187, 0.308572, 0.371733, 0.441946, 0.484615, 0.54359", \
-                  "0.122927, 0.184092, 0.217077, 0.2479, 0.307247, 0.370396, 0.440632, 0.483329, 0.529744", \
-                  "0.123708, 0.184843, 0.217785, 0.248609, 0.307906, 0.371024, 0.441276, 0.483987, 0.528421", \
-                  "0.127539, 0.188636, 0.221533, 0.252329, 0.311528, 0.374661, 0.444898, 0.487599, 0.532054");
+          values ("0.218283, 0.273166, 0.306185, 0.336953, 0.396317, 0.47566, 0.566611, 0.622638, 0.681093", \
+                  "0.188871, 0.24099, 0.274011, 0.304768, 0.366683, 0.445972, 0.536807, 0.592755, 0.651194", \
+                  "0.16441, 0.219502, 0.252509, 0.283286, 0.342583, 0.421623, 0.512457, 0.568505, 0.627109", \
+                  "0.145311, 0.206753, 0.239788, 0.270586, 0.329908, 0.401083, 0.492085, 0.548247, 0.60698", \
+                  "0.137091, 0.198498, 0.231567, 0.262376, 0.321744, 0.384913, 0.4742, 0.530465, 0.589337", \
+                  "0.131148, 0.192479, 0.225545, 0.256381, 0.315766, 0.378942, 0.457743, 0.514016, 0.572955", \
+                  "0.126961, 0.188192, 0.22124, 0.252084, 0.311485, 0.374673, 0.44487, 0.498922, 0.557903", \
+                  "0.124128, 0.185336, 0.218352, 0.249184, 0.308566, 0.371734, 0.441949, 0.48461, 0.543588", \
+                  "0.122924, 0.184091, 0.217076, 0.247898, 0.307245, 0.370393, 0.440629, 0.483325, 0.529744", \
+                  "0.123702, 0.184838, 0.217781, 0.2486, 0.307903, 0.371023, 0.441273, 0.483986, 0.52842", \
+                  "0.127533, 0.188637, 0.221529, 0.252329, 0.311545, 0.374661, 0.444902, 0.487595, 0.532053");
         }
       }
       timing () {
@@ -355,26 +355,26 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__sdfxtp_2") {
         rise_constraint ("constraint_8x9") {
           index_1 ("0.01, 0.06541, 0.1427, 0.3017, 0.5, 0.7178, 1.017, 1.5");
           index_2 ("0.01, 0.1115, 0.2248, 0.3528, 0.5, 0.6709, 0.878, 1.141, 1.5");
-          values ("-0.0866437, -0.121005, -0.157641, -0.189511, -0.218011, -0.243838, -0.252522, -0.258553, -0.261196", \
-                  "-0.0719272, -0.106139, -0.142568, -0.173987, -0.202249, -0.228062, -0.23692, -0.242856, -0.245709", \
-                  "-0.0602511, -0.094557, -0.130259, -0.161131, -0.18884, -0.213118, -0.221084, -0.227032, -0.229935", \
-                  "-0.0472094, -0.0814835, -0.116861, -0.147333, -0.174427, -0.188283, -0.196406, -0.202259, -0.205082", \
-                  "-0.038837, -0.0731344, -0.108397, -0.138781, -0.156325, -0.166409, -0.174334, -0.180111, -0.182848", \
-                  "-0.0349881, -0.0691344, -0.104348, -0.126253, -0.138523, -0.148619, -0.156605, -0.1624, -0.165076", \
-                  "-0.0349432, -0.068911, -0.0921181, -0.108564, -0.120957, -0.13103, -0.139104, -0.144926, -0.147622", \
-                  "-0.0191828, -0.0524031, -0.0744927, -0.0908814, -0.103419, -0.113589, -0.121813, -0.127732, -0.1305");
+          values ("-0.0865969, -0.121005, -0.157642, -0.189474, -0.21801, -0.243804, -0.252513, -0.258548, -0.26119", \
+                  "-0.071914, -0.106131, -0.142509, -0.173985, -0.202241, -0.228061, -0.236917, -0.242854, -0.245708", \
+                  "-0.0602369, -0.0945332, -0.130245, -0.161125, -0.188827, -0.213114, -0.221083, -0.227032, -0.229934", \
+                  "-0.0472089, -0.0814531, -0.116837, -0.147319, -0.17441, -0.18833, -0.196401, -0.20225, -0.20508", \
+                  "-0.0388137, -0.0731382, -0.108383, -0.138756, -0.156323, -0.166405, -0.174331, -0.18011, -0.182847", \
+                  "-0.0349837, -0.0691418, -0.104332, -0.126246, -0.138514, -0.148616, -0.156601, -0.162396, -0.165078", \
+                  "-0.0349192, -0.0688776, -0.0920791, -0.108503, -0.120958, -0.13103, -0.139102, -0.144925, -0.147618", \
+                  "-0.0191805, -0.052397, -0.0744816, -0.0908858, -0.103429, -0.113648, -0.121811, -0.127728, -0.130495");
         }
-        fall_constraint ("constraint_8x7") {
+        fall_constraint ("constraint_8x8") {
           index_1 ("0.01, 0.06697, 0.145, 0.3047, 0.5, 0.7255, 1.03, 1.5");
-          index_2 ("0.01, 0.2415, 0.3713, 0.5, 0.786, 1.114, 1.5");
-          values ("-0.100214, -0.184658, -0.228419, -0.267201, -0.341535, -0.413283, -0.486643", \
-                  "-0.0825499, -0.167259, -0.211698, -0.251034, -0.32779, -0.401646, -0.476837", \
-                  "-0.0649498, -0.149012, -0.194181, -0.234902, -0.314936, -0.393047, -0.473106", \
-                  "-0.0382025, -0.121747, -0.167115, -0.209179, -0.29159, -0.373981, -0.459575", \
-                  "-0.0144409, -0.0981809, -0.143547, -0.186116, -0.269765, -0.353905, -0.44201", \
-                  "0.00602185, -0.078582, -0.124107, -0.16677, -0.250826, -0.336077, -0.425655", \
-                  "0.0260737, -0.0597405, -0.105446, -0.148154, -0.232785, -0.318307, -0.408763", \
-                  "0.0449277, -0.0416554, -0.0874651, -0.130425, -0.215494, -0.301359, -0.392451");
+          index_2 ("0.01, 0.2415, 0.3713, 0.5, 0.6304, 0.786, 1.114, 1.5");
+          values ("-0.100377, -0.184906, -0.228367, -0.267017, -0.303055, -0.341533, -0.413318, -0.486637", \
+                  "-0.0825478, -0.167257, -0.211699, -0.251038, -0.287832, -0.327783, -0.401664, -0.476841", \
+                  "-0.0649484, -0.149012, -0.194253, -0.234899, -0.272955, -0.314935, -0.393047, -0.473106", \
+                  "-0.0382004, -0.121745, -0.167115, -0.209177, -0.248441, -0.291593, -0.373981, -0.459572", \
+                  "-0.0144356, -0.0981785, -0.143548, -0.186115, -0.225707, -0.269755, -0.353904, -0.44201", \
+                  "0.00602265, -0.0785707, -0.124059, -0.166763, -0.206515, -0.250836, -0.336076, -0.425652", \
+                  "0.0260782, -0.0597324, -0.105438, -0.148169, -0.188132, -0.232778, -0.318305, -0.408761", \
+                  "0.0449317, -0.0416479, -0.0874534, -0.130426, -0.170643, -0.215484, -0.301355, -0.392447");
         }
       }
     }
