@@ -190,11 +190,18 @@ def test_grids_file_round_trip_with_creases(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["tt-nominal", "tt-nominal-plain"])
-def test_a_grids_file_without_creases_saves_unchanged(tmp_path, name):
+def test_a_committed_grids_file_saves_unchanged(tmp_path, name):
     found = grids.load(name)
-    assert found and not any(key in entry for entry in found.values() for key in grids.CREASES)
+    assert found
     grids.save(name, found, tmp_path)
     assert grids.path_of(name, tmp_path).read_bytes() == grids.path_of(name).read_bytes()
+
+
+def test_a_grids_file_without_creases_gains_none(tmp_path):
+    found = grids.load("tt-nominal-plain")
+    assert found and not any(key in entry for entry in found.values() for key in grids.CREASES)
+    grids.save("tt-nominal-plain", found, tmp_path)
+    assert "creases" not in grids.path_of("tt-nominal-plain", tmp_path).read_text()
 
 
 @pytest.mark.parametrize("creases", ["[0.7]", '"0.7143"', "[1.5, 0.7143]", "[]", "[true]"],
