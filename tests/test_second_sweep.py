@@ -19,13 +19,24 @@ DLCLKP = "sky130_fd_sc_hd__dlclkp_1"
 ARCS = {
     "dfrtp_1 setup rise middle": (DFRTP, "D:setup_rising:rise_constraint", (1, 1)),
     "dlclkp_1 hold rise middle": (DLCLKP, "GATE:hold_rising:rise_constraint", (1, 1)),
+    "dlclkp_1 setup rise middle": (DLCLKP, "GATE:setup_rising:rise_constraint", (1, 1)),
 }
 
 
 # SECOND CRITERION AGAINST THE BISECTION
 
-@pytest.mark.parametrize("arc", list(ARCS))
-@pytest.mark.parametrize("config_name", ["tt-nominal-plain", "tt-nominal"])
+# Listed misses: at dlclkp_1 GATE setup rise (0.5, 0.5 ns) the sweep finds the second criterion 0.250 ps
+# (plain) and 0.450 ps (extracted) below the bisection, whose value on the 1 ps lattice is within 0.05 ps of
+# the 0.1 ps lattice of commit 66b0218 (164.565 and 208.241 ps). The sweep deck's relaxed delay is 0.12 and
+# 0.15 ps longer than the bisection deck's, which moves its pushout deadline.
+MISSES = {("tt-nominal-plain", "dlclkp_1 setup rise middle"), ("tt-nominal", "dlclkp_1 setup rise middle")}
+CASES_0P2 = [pytest.param(config_name, arc, marks=pytest.mark.xfail(strict=True, reason="listed miss: the sweep lies "
+                                                                     "past 0.2 ps from the bisection"))
+             if (config_name, arc) in MISSES else (config_name, arc)
+             for arc in ARCS for config_name in ("tt-nominal-plain", "tt-nominal")]
+
+
+@pytest.mark.parametrize("config_name, arc", CASES_0P2)
 def test_second_criterion_agrees_within_0p2_ps(kit, config_name, arc):
     cell, label, point = ARCS[arc]
     start = time.monotonic()
