@@ -9,7 +9,9 @@ sweep (issue 5), made before that part was built, and V1 to V6 from a review of 
 sample that the refined grids forced. W1, W4 and L1 to L7 belong to the lattice search (issue 17),
 W2, W3 and M1 to M11 to the point-timed transients and the point cache (issue 18, M11 found in the
 runs of issue 19), and W5 and G1 to G8 to the grids placed by the measured error (issue 19).
-Each row gives the failing case, how serious it is, what the design does about it, and the test or
+X1 and X2, with G7 and G8 again and H1 to H5, belong to the falling-clock fault, one value a point
+and the crease rule (issue 24), and P1 to P6 to a review of that step's change of the second
+criterion to the 1 ps lattice, given only the plan, the issue and the change. Each row gives the failing case, how serious it is, what the design does about it, and the test or
 run that covers it. "Not built yet" means the part is not in the repository; its row in
 signoff/pending says so too.
 
@@ -811,7 +813,8 @@ are cases found while refine was rebuilt and its rounds were run.
        fall (1.71 ps) hold the gate but not the target.
      - medium
      - Not changed: the cap stays. edfxtp_1 is left out of tt-nominal and stands in signoff/pending
-       with its miss, and the other two tables are written with less margin than W5 asks.
+       with its miss, and the other two tables are written with less margin than W5 asks. (The
+       crease rule of issue 24, below, brought all three within 1.5 ps.)
      - Run 20261221T044232Z-3595e27257c1 and reports/unseen-tt-nominal.md.
    * - G8
      - A point should give the same written value whatever bracket its search starts from (W1), and
@@ -824,6 +827,203 @@ are cases found while refine was rebuilt and its rounds were run.
      - medium
      - Not found yet. The differences lie within signoff's 1 % for ``[[rebuilt]]``, and the plain
        libraries are written from the run from an empty cache, as CI builds its sample. The cause
-       is open.
+       is open. (Found and removed in issue 24, below.)
      - Not covered by a test; tests/test_point_cache.py holds the one case of a path-dependent
        settling figure, as an expected failure.
+
+The falling-clock fault, one value a point and the crease rule
+--------------------------------------------------------------
+
+X1 and X2 come from the plan's review of the repairs, the other corners and the cluster runner.
+G7 and G8 are the open rows of the step before. H1 to H5 were found while this step was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Timed from the only falling CLK edge of the deck (the initialising pulse's fall at 0.7 ns),
+       dfrtp_1's setup data edge lies about 1.2 ns ahead of the capturing rise, the wide bracket's
+       tight end passes, and the fault build crashes, which signoff counts as no catch.
+     - high
+     - tests/faults/setup_on_falling_clock.patch keeps CLK high from the initialising rise, drops it
+       200 ps ahead of the capturing rise and times the data edge from that fall. Where the clock
+       ramp is too slow for a full swing in 200 ps (clock transitions from about 0.27 ns), the low
+       pulse is made just long enough for CLK to reach 0 before it rises. The search brackets and
+       the build writes its library. The patched setup tables are 150 to 200 ps too small up to
+       clock transitions of 0.2 ns and far more above, and the unseen-point gate leaves dfrtp_1 out
+       (12.17 ps at 0.2672, 1.5 ns in the patched build), so the ``[[fault]]`` names the presence
+       item of signoff's liberty check. A second entry on the same patch needs "fine sweep
+       disagrees" (bisection -353.5 ps, while every offset of the sweep from -369.7 to -329.7 ps
+       fails). The patched run's dfrtp_1 was also written without the gate, in a copy, and
+       signoff's arcs check failed both its setup items (294.8 ps written where the cell still
+       fails at 309.5 ps, and -558.3 ps where it fails at -530.4 ps) while the committed library
+       passes them, so no 'tool:' row is needed.
+     - signoff's faults check on every CI run (setup_on_falling_clock and
+       setup_on_falling_clock_sweep). The ungated library and its arcs run were a probe in a copy
+       (patched run 20261221T074613Z-2eb7ba7e2694-dirty), not kept.
+   * - X2
+     - edfxtp_1 DE hold fall at tt-nominal already holds 12 values on its data axis, so a cut at
+       the crossing of its two stored levels would be a 13th and refine would keep the old grid.
+     - high
+     - refine cuts an interval at the crossing of the two levels, read from their own tables on the
+       grid line of the missing point, before it splits the interval by its miss, and a creased
+       interval is not split by its miss in the same round. Crease cuts stand in the grids file
+       (``creases_1``, ``creases_2``) and the cap counts an axis without them.
+     - tests/test_crease.py (the cut on the crossing of two planes with either level the larger on
+       either side, a crossing just outside the interval, a table at its cap, a later round's cap,
+       a missing level exiting 2). Round 4 at tt-nominal (run 20261221T073300Z-4ee81c1ce2cd) cut
+       edfxtp_1 DE hold fall at 1.187 ns.
+   * - G7
+     - As in the step before: three tables of tt-nominal at the cap, edfxtp_1 DE hold fall 2.36 ps
+       off at 1.5, 1.196 ns on the 1 ps lattice (run 20261221T073300Z-4ee81c1ce2cd).
+     - medium
+     - The crease rule (X2). Round 4 cut edfxtp_1 DE hold fall at 1.187 ns, edfxtp_1 DE setup fall
+       at 0.4706 and 0.779 ns of clock and 0.7376 ns of data, and sdfxtp_2 SCE setup rise at
+       1.101 ns. edfxtp_1 is written at tt-nominal and its pending row is gone.
+     - Run 20261221T083014Z-aacedf93bebb and reports/unseen-tt-nominal.md: DE hold fall -1.43 ps,
+       DE setup fall -1.35 ps, SCE setup rise +1.48 ps, and refine changes nothing.
+   * - G8
+     - As in the step before: 3 of the written values of tt-nominal-plain differed by 0.13 to
+       0.30 ps between a run through the cache of the rounds and a run from an empty cache.
+     - medium
+     - Cause: on the 0.1 ps lattice the second criterion's quantity is not monotonic. The
+       transient's 10 ps largest step makes the output at the deadline ripple by a few mV from one
+       0.1 ps step to the next, as much as the quantity's own change, so a start from below and a
+       start from above end on different crossings (edfxtp_1 D hold fall: -8.1, +4.0, +3.5, -2.8,
+       +1.7 mV from -100.3 to -99.9 ps, written -100.233 or -99.938 ps). The transient at one
+       lattice point gives the same quantity whatever ran before it in the deck. Fix: above the
+       passing pass-fail point the second criterion ends on the 1 ps lattice, where the quantity
+       changed by 8 to 47 mV a step, always in one direction, at the three points. A root in the
+       1 ps below the passing point is still found on the 0.1 ps lattice.
+     - tests/test_one_value.py (each point from a cold start, three hinted starts and the values
+       both earlier runs wrote: one value to the last digit). Runs 20261221T081954Z-80add9c80ff3-dirty
+       (through the cache of run 20261221T073127Z-b93aeda44d31-dirty) and
+       20261221T084032Z-aacedf93bebb (empty cache): 0 of 3,398 written values differ.
+       Run 20261221T095450Z-0d81d7657304-dirty ran with the cache entries of 1,894 grid points of
+       run 20261221T084032Z-aacedf93bebb removed at random (seed 2412), so that 1,179 of them started
+       from their cached neighbours where that run started them from the row or the column: 0 of
+       3,398 written values differ.
+   * - H1
+     - The 1 ps lattice moves written values by up to 0.63 ps against the libraries it replaces
+       (sdfxtp_2 D hold fall at 0.01, 1.5 ns), and some tables that held 1.5 ps no longer do.
+     - low
+     - Both tt configs were refined again until refine changed nothing: round 4 added a point to
+       four tables of tt-nominal-plain and two of tt-nominal, beside the crease cuts.
+     - Runs 20261221T073127Z-b93aeda44d31-dirty and 20261221T073300Z-4ee81c1ce2cd, grids/.
+   * - H2
+     - A crease cut is placed where the straight line through the two levels' difference at the
+       interval's ends meets zero. Where the levels bend, the cut lands beside the crossing, and
+       since crease cuts lie outside the cap, nothing bounds how many later rounds cut again
+       beside it.
+     - low
+     - Not changed. Each such cut lands closer to the crossing than the one before. Round 5 at
+       tt-nominal added none.
+     - Not covered by a test.
+   * - H3
+     - The interior unseen point lies off both axes. Its miss on one axis could be the crease of
+       the other.
+     - low
+     - It reads the crossing on the line through itself, each level taken linearly between the
+       grid lines either side, and its miss on the other axis is not split in the same round when
+       its interval on this axis is cut at a crossing. A real bend on the other axis then waits a
+       round.
+     - tests/test_crease.py (the interior point reads the line through itself).
+   * - H4
+     - Both build faults, setup_data_early and setup_on_falling_clock, are caught by the same
+       presence item of signoff's liberty check, because the unseen-point gate leaves dfrtp_1 out
+       first. No planted fault reaches signoff's arcs check.
+     - medium
+     - Not changed. X1's probe shows the arcs check failing the patched cell when it is written.
+       A patch shaped for the arcs check alone was not made.
+     - signoff's faults check.
+   * - H5
+     - A cell with more than two side states has no single crossing of two levels.
+     - low
+     - refine stops with exit 2 on such an arc. Every cell today has at most two.
+     - tests/test_crease.py (missing levels exit 2).
+
+The second criterion on the 1 ps lattice
+----------------------------------------
+
+A review of the change, given only the plan, the issue and the change with the sweeps behind it,
+looked for cases where a point could still depend on its start, or lose accuracy or cost. It ran
+seven whole tables at tt-nominal-plain and tt-nominal on the new template, each with its row
+predictions and with every point hinted at four pairs of shifted starts, and the dlclkp_1 table
+with ten starts in all: no point differed (the old template differed at 2 of 114 points of the
+dlclkp_1 table, one of them the point of G8). Every probe sweep of the quantity in 1 ps steps, at
+about 40 points, changed sign once, with slopes of 5.9 to 33 mV/ps and 3.1 mV/ps at a slow corner
+made up for the probe. Those runs were the review's own, in a folder outside the project, and are
+not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The second-criterion sweep at dlclkp_1 GATE setup rise (0.5, 0.5 ns) finds its one transition
+       0.250 ps (tt-nominal-plain) and 0.450 ps (tt-nominal) below the bisection, past the test's
+       0.2 ps. At the point of G8 the deck's own 0.1 ps sweep changes sign three times.
+     - medium
+     - Not changed. The 0.1 ps lattice of commit 66b0218 gave 164.565 and 208.241 ps there, within
+       0.05 ps of the 1 ps lattice's 164.607 and 208.246 ps, so it misses the same way, and the
+       sweep's own relaxed delay is 0.12 and 0.15 ps longer than the bisection deck's. The case
+       stands as a listed miss, and the test's 0.2 ps stays.
+     - tests/test_second_sweep.py, two expected failures (dlclkp_1 setup rise middle).
+   * - P2
+     - The written value's error against a smooth curve is larger than 0.35 ps in places: single
+       lattice points lie up to 0.40 ps off a cubic through 17 points at dlclkp_1 GATE
+       setup_rising rise_constraint (0.839, 0.01 ns), and near the pass-fail knee the line through two points 1 ps apart lands
+       0.134 ps late at dlxtp_1 D hold_falling rise_constraint (1.5, 1.5 ns) and 0.082 ps late
+       at dlclkp_1 GATE setup_rising fall_constraint (0.04714, 1.059 ns), 0.34 ps in a case made by moving the lattice 0.4 ps. An
+       unseen point and the table around it carry such errors each, so the 0.5 ps between the
+       1.5 ps refine target and the 2 ps gate can be used up.
+     - medium
+     - Not changed in this step. The gate stays at 2 ps and the target at 1.5 ps. The review
+       proposes a lower target from a measured precision, or a fixed 0.1 ps bisection of the final
+       pair where its lower end is the passing pass-fail point, which stays independent of the
+       start because the pair is. Either reruns every point.
+     - Not covered. Listed in the closing note of issue 24.
+   * - P3
+     - The passing points of the pass-fail bisection can show the quantity out of order (a passing
+       point with a positive quantity below one with a negative quantity), which is the case the
+       1 ps lattice rules out. The search then grows from the negative one and says nothing.
+     - low
+     - Not changed. A flag on the point line would let the runner list such points. The template
+       text is part of every key, so any change to it reruns every point.
+     - Not covered.
+   * - P4
+     - The template says a root below the passing point lies where the quantity jumps from the
+       pass-fail margin. At dlxtp_1 D hold_falling rise_constraint (0.01, 0.01 ns) the root (-136.116 ps) lies
+       0.5 ps above the jump, on a smooth part of the curve.
+     - low
+     - The method note says that the bracket below the passing point is fixed by pass-fail and
+       searched on the 0.1 ps lattice from its own ends, so it does not depend on the start
+       whatever the signs inside it. The template's comment stays until the template next
+       changes, for the reason of P3.
+     - doc/method.md, Search.
+   * - P5
+     - At dlclkp_1 (0.5, 0.1446 ns) the quantity at 119 ps is -0.05 mV, so another CPU's rounding
+       could move that point to the next pair and the written value with it.
+     - low
+     - Not changed. It bears on the Dask runner's promise of byte-identical Liberty across
+       machines (X4), which is not built yet.
+     - Not covered.
+   * - P6
+     - A point solved on the 0.1 ps lattice below its passing point hands a slope of about 1.8 V per
+       0.1 ps to the next point of its row, whose first step on the 1 ps lattice is then only one
+       lattice step.
+     - low
+     - Not changed. dlxtp_1 D hold_falling rise_constraint, with 27 of 92 points on the 0.1 ps branch, took 5.92
+       transients a point in the review's run.
+     - Not covered.

@@ -129,8 +129,10 @@ edge's threshold crossing:
    estimated root as seen from the last point, so that a good estimate closes the bracket at once.
    A bracket that two steps have not halved is bisected. The search ends at two adjacent lattice
    points of opposite sign and reports the root of the line through them. Where the passing
-   pass-fail point already meets the second criterion, the root lies in the 1 ps below it, where
-   the quantity jumps from the pass-fail margin, and that bracket is searched on a 0.1 ps lattice.
+   pass-fail point already meets the second criterion, the root lies in the 1 ps between it and the
+   failing point below, where the quantity rises from the pass-fail margin, and that bracket is
+   searched on a 0.1 ps lattice. Pass-fail fixes the bracket and the search starts from its own
+   ends, so the result does not depend on the start whatever the signs inside it.
 
 The bisection is bounded by ceil(log2(bracket / 1 ps)) + 2 steps, the root search by 24 and each
 bracket search by 64. The bisection fallback was added after the secant, fed the previous point's
@@ -154,8 +156,10 @@ removed it at 4.5 times the CPU of a transient. Over 1 ps the same quantities ch
 always in one direction, at the three points of G8 (probe sweeps at commit 66b0218, not kept as
 runs). On the 1 ps lattice every start ends on the same pair (tests/test_one_value.py). The
 written value still carries the ripple over the local slope, up to about 0.35 ps where the slope is
-14 mV/ps (dlclkp_1 GATE setup rise at 0.5, 0.1446 ns), which the 0.5 ps between the 1.5 ps refine
-target and the 2 ps gate covers.
+14 mV/ps (dlclkp_1 GATE setup rise at 0.5, 0.1446 ns), and the review of the change found single
+lattice points up to 0.40 ps off a smooth curve and the line through the last pair up to 0.13 ps
+late near the pass-fail knee (P2 in the design review). The 0.5 ps between the 1.5 ps refine
+target and the 2 ps gate is meant to hold such errors, and P2 shows that it can be used up.
 
 Every step prints its last simulated time, its stop time, its window, a defined-flag for its
 measurements, the undecided flag and the quantity. The runner fails the unit on any error, abort or
@@ -306,8 +310,17 @@ end curvatures is held within 1/16 to 16, a miss below 0.1 ps counts as 0.1 ps, 
 whose edge rows hold (only the interior point misses) is cut evenly. New index values keep four
 significant figures.
 
-An axis stops at 12 points. A table that would pass the cap keeps its grid, and refine prints it
-with its cell's pending row when it also misses the 2 ps gate. Splitting every missing interval in
+SCE and DE are written as the larger of two stored levels, and where the two cross inside an
+interval the table has a crease, whose error under a straight line falls only with the first power
+of the interval's width. Before an interval of such a table is split by its miss, refine reads the
+two levels' own values at the interval's ends on the grid line of the missing point (the interior
+point reads the line through itself, each level taken linearly between the grid lines either side),
+and where their difference changes sign it cuts the interval at the crossing of the straight line
+through the two differences, and does not split it further that round.
+
+An axis stops at 12 points, crease cuts aside, which the grids file lists under `creases_1` and
+`creases_2`. A table that would pass the cap keeps its grid but for its crease cuts, and refine
+prints it with its cell's pending row when it also misses the 2 ps gate. Splitting every missing interval in
 one round gives the grid that splitting the worst interval round by round would reach, because the
 error inside one interval of an edge row does not depend on points added in another. The kit's
 constraint index at tt holds only the three values that every table starts from, so every point
@@ -398,6 +411,69 @@ on their data axis: sdfxtp_2 SCE setup rise and edfxtp_1 DE setup fall hold the 
 and 1.71 ps, and edfxtp_1 DE hold fall misses it by 2.38 ps at CLK 1.5 ns, where the table bends
 near 1.2 ns of data transition (G7 in the design review). edfxtp_1 is therefore left out of
 tt-nominal and stands in signoff/pending with that miss; the other five cells are written.
+
+## One value a point and the crease rule
+
+The second criterion moved to the 1 ps lattice at commit b93aeda (see Search), so every point ran
+again. Both tt configs ran from an empty cache, were refined once more, and ran the new points
+through the cache until refine changed nothing:
+
+| config | run judged | grids it ran on | tables | points a table, mean | largest | what refine did |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt-nominal-plain | 20261221T073127Z-b93aeda44d31-dirty | round 3 | 36 | 81.9 | 121 | round 4, a point in 4 tables past 1.5 ps |
+| tt-nominal-plain | 20261221T081954Z-80add9c80ff3-dirty | round 4 | 36 | 82.9 | 121 | nothing |
+| tt-nominal-plain | 20261221T084032Z-aacedf93bebb, empty cache | round 4 | 36 | 82.9 | 121 | nothing |
+| tt-nominal | 20261221T073300Z-4ee81c1ce2cd | round 3 | 36 | 86.1 | 144 | round 4, crease cuts in 3 tables, a point in 2 |
+| tt-nominal | 20261221T083014Z-aacedf93bebb | round 4 | 36 | 88.1 | 156 | nothing |
+
+The runs marked dirty ran with uncommitted changes to files that `run` does not read (the refine
+code of commit 00b0f01 and this note), so their decks are those of the commits named. Round 4 at tt-nominal cut edfxtp_1 DE hold
+fall at the crossing of its two levels at 1.187 ns of data transition, which made 13 values on that
+axis, 12 of them counted against the cap. edfxtp_1 DE setup fall gained crease cuts at 0.4706 and
+0.779 ns of clock and 0.7376 ns of data, and sdfxtp_2 SCE setup rise one at 1.101 ns. The three
+tables that sat at the cap (G7) then held 1.5 ps, and edfxtp_1 is written at tt-nominal again.
+
+| cell | tt-nominal-plain tables | points a table, mean | largest | tt-nominal tables | points a table, mean | largest |
+| --- | --- | --- | --- | --- | --- | --- |
+| dfxtp_4 | 4 | 76.8 | 100 | 4 | 80.8 | 81 |
+| dfrtp_1 | 4 | 76.8 | 100 | 4 | 83.0 | 90 |
+| sdfxtp_2 | 12 | 85.8 | 110 | 12 | 85.2 | 156 |
+| edfxtp_1 | 8 | 95.5 | 121 | 8 | 108.6 | 144 |
+| dlxtp_1 | 4 | 70.0 | 81 | 4 | 75.8 | 88 |
+| dlclkp_1 | 4 | 74.2 | 81 | 4 | 80.8 | 90 |
+
+The worst unseen point of each cell, direct run less the written table, in runs
+20261221T084032Z-aacedf93bebb (tt-nominal-plain, from an empty cache) and
+20261221T083014Z-aacedf93bebb (tt-nominal):
+
+| cell | config | unseen points | worst (ps) | table | at (ns) |
+| --- | --- | --- | --- | --- | --- |
+| dfxtp_4 | tt-nominal-plain | 128 | -1.44 | D hold_rising fall | 0.01, 0.404 |
+| dfrtp_1 | tt-nominal-plain | 128 | +1.49 | D setup_rising fall | 0.01, 0.4087 |
+| sdfxtp_2 | tt-nominal-plain | 408 | -1.49 | SCD hold_rising rise | 0.01, 1.272 |
+| edfxtp_1 | tt-nominal-plain | 288 | +1.42 | D hold_rising rise | 0.03398, 0.01 |
+| dlxtp_1 | tt-nominal-plain | 122 | +1.50 | D hold_falling fall | 0.1601, 1.5 |
+| dlclkp_1 | tt-nominal-plain | 126 | -1.46 | GATE setup_rising fall | 0.07622, 1.5 |
+| dfxtp_4 | tt-nominal | 132 | +1.48 | D setup_rising rise | 1.5, 0.05965 |
+| dfrtp_1 | tt-nominal | 134 | -1.38 | D setup_rising rise | 1.25, 1.5 |
+| sdfxtp_2 | tt-nominal | 404 | -1.50 | SCD hold_rising rise | 0.01, 1.29 |
+| edfxtp_1 | tt-nominal | 308 | +1.48 | D hold_rising fall | 1.265, 1.5 |
+| dlxtp_1 | tt-nominal | 128 | -1.50 | D hold_falling fall | 0.01, 1.262 |
+| dlclkp_1 | tt-nominal | 132 | -1.47 | GATE hold_rising rise | 0.01, 1.272 |
+
+The libraries of tt-nominal-plain come from run 20261221T084032Z-aacedf93bebb and those of
+tt-nominal from run 20261221T083014Z-aacedf93bebb. Run 20261221T081954Z-80add9c80ff3-dirty took
+most of its points from the cache of the run before it and started the points of round 4 from
+their cached neighbours, and run 20261221T084032Z-aacedf93bebb took every point afresh. All 3,398
+written values of the two (2,984 of them setup and hold) are equal to the last digit. The two cut
+their tables into the same units, so outside the four tables of round 4 their searches took the
+same path. Run 20261221T095450Z-0d81d7657304-dirty therefore ran with the cache entries of 1,894
+grid points of run 20261221T084032Z-aacedf93bebb removed at random (seed 2412). 1,179 of those
+points started from their cached neighbours where the run from an empty cache had started them from
+the row (1,102) or the column (77), and every written value is again equal to the last digit. A run
+into a build folder of its own (20261221T090201Z-b7e8a4184880, no earlier run to read and five
+jobs) also gave the same values, but with one unit a table its searches differed only at the 44
+points that had read the earlier run.
 
 ## Unseen-point figures
 
@@ -711,6 +787,26 @@ each, not kept as runs). Without the initialising clock pulse the second stays a
 transient can afford. The written values carry the history that the 1 ns gap gives (case M2 of
 doc/design_review.rst).
 
+### The second criterion on the 1 ps lattice
+
+With the second criterion on the 1 ps lattice (commit b93aeda), the six cells on their placed grids
+took the following, against the runs before it on the 0.1 ps lattice:
+
+| config | run | transients a point | CPU a transient | CPU a table, mean | largest |
+| --- | --- | --- | --- | --- | --- |
+| tt-nominal-plain | 20261221T044930Z-3274299a1e90, 0.1 ps, empty cache, alone | 8.0 | 0.291 s | 339 s | 1072 s |
+| tt-nominal-plain | 20261221T084032Z-aacedf93bebb, 1 ps, empty cache, one probe beside | 6.9 | 0.191 s | 193 s | 650 s |
+| tt-nominal | 20261221T044232Z-3595e27257c1, 0.1 ps, rounds' cache | 8.2 | 0.395 s | 490 s | 1653 s |
+| tt-nominal | 20261221T073300Z-4ee81c1ce2cd and 20261221T083014Z-aacedf93bebb, 1 ps, beside other runs | 7.1 | 0.234 s | 253 s | 1130 s |
+
+The fewer transients come from the root search, which closes a 1 ps bracket in fewer steps than a
+0.1 ps one. The CPU of a transient fell further than that explains, by about a third at
+tt-nominal-plain, and the rest of the difference was not traced. The earlier runs ran in another
+session, possibly on another host, and loading the models alone took 6.6 to 7.2 s of CPU in three
+probes of this session. The plan's targets of 7 transients a point, 0.25 s a transient and 250 s a
+table are met at tt-nominal-plain. At tt-nominal only the 0.25 s is met, with 7.1 transients a
+point and 253 s a table (signoff/pending).
+
 ## Figures at tt-nominal-plain on the kit's grids
 
 These figures come from the runs that made the six-cell libraries of commit 403efb2, on the kit's
@@ -897,6 +993,13 @@ time is their own.
 | round-3 grids, tt-nominal-plain (run 20261221T041943Z-41cf1eed8be4), 4 jobs, beside | 43 | 3 min 59 s | 11 min 30 s | 6 min |
 | round-3 grids, tt-nominal (run 20261221T044232Z-3595e27257c1), 8 jobs | 5 | 4 min 39 s | 14 min 25 s | 7 min |
 | one config of six cells on their placed grids, tt-nominal-plain, from an empty cache (run 20261221T044930Z-3274299a1e90), 8 jobs, alone | 68 | 29 min 29 s | 3 h 31 min | 1 h 46 min |
+| the second criterion on the 1 ps lattice, six cells, tt-nominal-plain, from an empty cache (run 20261221T073127Z-b93aeda44d31-dirty), 8 jobs, beside | 68 | 43 min 38 s | 2 h 10 min | 65 min |
+| the same at tt-nominal, from an empty cache (run 20261221T073300Z-4ee81c1ce2cd), 8 jobs, beside | 68 | 48 min 47 s | 2 h 38 min | 79 min |
+| round 4, tt-nominal-plain (run 20261221T081954Z-80add9c80ff3-dirty), 4 jobs, beside | 5 | 2 min 4 s | 3 min 16 s | 2 min |
+| round 4, tt-nominal (run 20261221T083014Z-aacedf93bebb), 8 jobs | 9 | 2 min 52 s | 7 min 55 s | 4 min |
+| one config of six cells on their placed grids, tt-nominal-plain, from an empty cache (run 20261221T084032Z-aacedf93bebb), 8 jobs, one probe process beside | 68 | 19 min 12 s | 2 h 1 min | 60 min |
+| the same into a build folder of its own with no earlier run (run 20261221T090201Z-b7e8a4184880), 5 jobs, beside | 68 | 28 min 5 s | 2 h 12 min | 66 min |
+| the same with the entries of 1,894 grid points removed from the cache (run 20261221T095450Z-0d81d7657304-dirty), 8 jobs, alone | 68 | 7 min 29 s | 48 min 7 s | 24 min |
 
 Rounds 2 and 3 reran more decks than the points they added, because a deck's title names its row
 and an inserted row renumbers every later row of the table, so their decks miss the cache. Round 1
