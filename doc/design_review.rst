@@ -896,10 +896,11 @@ G7 and G8 are the open rows of the step before. H1 to H5 were found while this s
        transient's 10 ps largest step makes the output at the deadline ripple by a few mV from one
        0.1 ps step to the next, as much as the quantity's own change, so a start from below and a
        start from above end on different crossings (edfxtp_1 D hold fall: -8.1, +4.0, +3.5, -2.8,
-       +1.7 mV from -100.3 to -99.9 ps, written -100.233 or -99.938 ps). The transient at one
-       lattice point gives the same quantity whatever ran before it in the deck. Fix: above the
-       passing pass-fail point the second criterion ends on the 1 ps lattice, where the quantity
-       changed by 8 to 47 mV a step, always in one direction, at the three points. A root in the
+       +1.7 mV from -100.3 to -99.9 ps, written -100.233 or -99.938 ps, in probe sweeps at commit
+       66b0218 that were not kept as runs). The transient at one lattice point gives the same
+       quantity whatever ran before it in the deck. Fix: above the passing pass-fail point the
+       second criterion ends on the 1 ps lattice, where the quantity changed by 8 to 47 mV a step,
+       always in one direction, at the three points (the same probes). A root in the
        1 ps below the passing point is still found on the 0.1 ps lattice.
      - tests/test_one_value.py (each point from a cold start, three hinted starts and the values
        both earlier runs wrote: one value to the last digit). Runs 20261221T081954Z-80add9c80ff3-dirty
@@ -911,7 +912,9 @@ G7 and G8 are the open rows of the step before. H1 to H5 were found while this s
        3,398 written values differ.
    * - H1
      - The 1 ps lattice moves written values by up to 0.63 ps against the libraries it replaces
-       (sdfxtp_2 D hold fall at 0.01, 1.5 ns), and some tables that held 1.5 ps no longer do.
+       (sdfxtp_2 D hold fall at 0.01, 1.5 ns, run 20261221T081954Z-80add9c80ff3-dirty against
+       the library of run 20261221T044930Z-3274299a1e90), and some tables that held 1.5 ps no
+       longer do.
      - low
      - Both tt configs were refined again until refine changed nothing: round 4 added a point to
        four tables of tt-nominal-plain and two of tt-nominal, beside the crease cuts.
@@ -975,7 +978,8 @@ not kept.
        0.250 ps (tt-nominal-plain) and 0.450 ps (tt-nominal) below the bisection, past the test's
        0.2 ps. At the point of G8 the deck's own 0.1 ps sweep changes sign three times.
      - medium
-     - Not changed. The 0.1 ps lattice of commit 66b0218 gave 164.565 and 208.241 ps there, within
+     - Not changed. The 0.1 ps lattice of commit 66b0218 gave 164.565 and 208.241 ps there (a probe
+       of that one point at each config, not kept as a run), within
        0.05 ps of the 1 ps lattice's 164.607 and 208.246 ps, so it misses the same way, and the
        sweep's own relaxed delay is 0.12 and 0.15 ps longer than the bisection deck's. The case
        stands as a listed miss, and the test's 0.2 ps stays.

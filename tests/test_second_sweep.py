@@ -27,8 +27,8 @@ ARCS = {
 
 # Listed misses: at dlclkp_1 GATE setup rise (0.5, 0.5 ns) the sweep finds the second criterion 0.250 ps
 # (plain) and 0.450 ps (extracted) below the bisection, whose value on the 1 ps lattice is within 0.05 ps of
-# the 0.1 ps lattice of commit 66b0218 (164.565 and 208.241 ps). The sweep deck's relaxed delay is 0.12 and
-# 0.15 ps longer than the bisection deck's, which moves its pushout deadline.
+# the 0.1 ps lattice of commit 66b0218 (164.565 and 208.241 ps in a probe). The sweep deck's relaxed delay
+# is 0.12 and 0.15 ps longer than the bisection deck's, which moves its pushout deadline.
 MISSES = {("tt-nominal-plain", "dlclkp_1 setup rise middle"), ("tt-nominal", "dlclkp_1 setup rise middle")}
 CASES_0P2 = [pytest.param(config_name, arc, marks=pytest.mark.xfail(strict=True, reason="listed miss: the sweep lies "
                                                                      "past 0.2 ps from the bisection"))
