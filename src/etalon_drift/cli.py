@@ -84,6 +84,15 @@ def command_refine(args):
         print(f"every table of run {run['run_id']} holds its unseen points")
 
 
+def command_grids(args):
+    from . import grids
+    kit = Kit()
+    config = load_config(args.config, kit)
+    base = load_config(args.base, kit)
+    found = grids.seed(config, base)
+    print(f"wrote {grids.path_of(config.name)}: {len(found)} tables from {grids.path_of(base.name)}")
+
+
 def command_report(args):
     from .cache import write_atomic
     from .report import plain_vs_extracted
@@ -137,6 +146,12 @@ def main(argv=None):
     refine.add_argument("--config", required=True)
     refine.add_argument("--cells", type=Path, help="refine only these cells of the run")
     refine.set_defaults(handler=command_refine)
+
+    seed = commands.add_parser("grids", help="start a config's grids file from those of another config of its "
+                                             "corner and netlist kind")
+    seed.add_argument("--config", required=True)
+    seed.add_argument("--from", dest="base", required=True, help="the config whose grids are copied")
+    seed.set_defaults(handler=command_grids)
 
     report = commands.add_parser("report", help="every arc of a plain and an extracted run side by side, as Markdown")
     report.add_argument("--plain", required=True)
