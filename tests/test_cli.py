@@ -25,9 +25,17 @@ def run(capsys, *args):
       "--point", "40,0"], "is outside the"),
     (["run", "--config", "tt-nominal-plain", "--cells", str(ONE_CELL), "--arc", "D:setup_rising",
       "--point", "0,40"], "is outside the"),
+    # dfxtp_4 D setup fall at tt-gear is 9 by 9: 8,8 is its last point
+    (["run", "--config", "tt-gear", "--cells", str(CASES / "dfxtp_4.txt"), "--arc", "D:setup_rising:fall_constraint",
+      "--point", "9,8"], "outside the 9 by 9 grid"),
+    (["run", "--config", "tt-gear", "--cells", str(CASES / "dfxtp_4.txt"), "--arc", "D:setup_rising:fall_constraint",
+      "--point", "8,9"], "outside the 9 by 9 grid"),
+    (["run", "--config", "tt-gear", "--cells", str(CASES / "dfxtp_4.txt"), "--arc", "D:setup_rising:fall_constraint",
+      "--point=-1,0"], "outside the 9 by 9 grid"),
     (["liberty", "--config", "nokit", "-o", "build/nokit"], "nokit"),
 ], ids=["unknown config", "unknown config key", "missing cell list", "arc with two cells", "unknown arc",
-        "unknown table", "point past the first axis", "point past the second axis", "liberty unknown config"])
+        "unknown table", "point past the first axis", "point past the second axis", "point just past the first axis",
+        "point just past the second axis", "point below the first axis", "liberty unknown config"])
 def test_unusable_input_exits_2(capsys, args, words):
     code, err = run(capsys, *args)
     assert code == 2
@@ -52,3 +60,30 @@ def test_liberty_refuses_a_config_without_runs(capsys, tmp_path):
     code, err = run(capsys, "--build", str(tmp_path), "liberty", "--config", "tt-nominal-plain",
                     "-o", str(tmp_path / "lib"))
     assert code == 2 and "no complete run" in err
+
+
+def test_garbled_point_exits_2(capsys):
+    with pytest.raises(SystemExit) as exit:
+        main(["run", "--config", "tt-gear", "--cells", str(CASES / "dfxtp_4.txt"), "--point", "4"])
+    assert exit.value.code == 2
+
+
+def test_grids_start_from_a_config_of_the_same_corner_and_netlist_only(kit, tmp_path):
+    from etalon_drift import grids
+    from etalon_drift.config import load_config
+    from etalon_drift.errors import InputError
+    (tmp_path / "grids").mkdir()
+    (tmp_path / "grids" / "tt-nominal.toml").write_text((CASES.parent.parent / "grids" / "tt-nominal.toml").read_text())
+    gear, nominal, plain = (load_config(name, kit) for name in ("tt-gear", "tt-nominal", "tt-nominal-plain"))
+    found = grids.seed(gear, nominal, tmp_path)
+    assert grids.load("tt-gear", tmp_path) == found == grids.load("tt-nominal", tmp_path)
+    with pytest.raises(InputError, match="exists"):
+        grids.seed(gear, nominal, tmp_path)
+    with pytest.raises(InputError, match="differ in netlist"):
+        grids.seed(plain, nominal, tmp_path)
+    for name in ("tt-gear", "tt-nominal"):
+        grids.path_of(name, tmp_path).unlink()
+    with pytest.raises(InputError, match="no grids"):
+        grids.seed(gear, nominal, tmp_path)
+    with pytest.raises(InputError, match="its own grids"):
+        grids.seed(nominal, nominal, tmp_path)

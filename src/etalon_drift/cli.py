@@ -24,7 +24,7 @@ def command_run(args):
     config = load_config(args.config, kit)
     cells = read_cell_list(args.cells)
     folder = characterize(kit, config, cells, args.build, jobs=args.jobs, arc_label=args.arc,
-                          point=args.point)
+                          point=args.point, use_cache=not args.no_cache)
     print(f"results in {folder}")
 
 
@@ -114,6 +114,30 @@ def command_unseen(args):
     print(f"wrote {args.output}")
 
 
+def command_diff(args):
+    from .cache import write_atomic
+    from .diff import compare, draw, parse_tolerance, png_name, read_side, render
+    tolerance = parse_tolerance(args.tolerance) if args.tolerance is not None else None
+    base = read_side(args.base, args.build)
+    head = read_side(args.head, args.build)
+    comparison = compare(base, head, *([tolerance] if tolerance else []))
+    command = "etalon-drift diff --base {} --head {}{}{}".format(
+        args.base, args.head, f" --tolerance {args.tolerance}" if args.tolerance is not None else "",
+        f" -o {args.output}" if args.output else "")
+    text = render(comparison, command if args.output else None)
+    print(text)
+    if comparison.points:
+        print(f"wrote {draw(comparison, args.build / 'reports' / png_name(args.base, args.head))}")
+    if args.output:
+        write_atomic(args.output, text)
+        print(f"wrote {args.output}")
+    if comparison.failed:
+        print(f"etalon-drift: {len(comparison.past)} points past tolerance, {len(comparison.one_side)} tables on "
+              f"one side only, {len(comparison.no_common)} tables with no grid point in both", file=sys.stderr)
+        return 1
+    return 0
+
+
 def command_merge(args):
     from .merge import merge
     print(f"wrote {merge(args.folder, args.target)}")
@@ -130,6 +154,7 @@ def main(argv=None):
     run.add_argument("--arc", help="PIN:TIMING_TYPE[:TABLE] of one cell")
     run.add_argument("--point", type=_point, help="grid point I,J")
     run.add_argument("-j", "--jobs", type=int)
+    run.add_argument("--no-cache", action="store_true", help="run every unit, reading no cache entry")
     run.set_defaults(handler=command_run)
 
     extract = commands.add_parser("extract", help="extract cells from the kit GDS and LVS them against the CDL")
@@ -166,6 +191,14 @@ def main(argv=None):
     unseen.add_argument("-o", "--output", type=Path, required=True)
     unseen.set_defaults(handler=command_unseen)
 
+    diff = commands.add_parser("diff", help="drift of head against base, arc by arc and grid point by grid point")
+    diff.add_argument("--base", required=True, help="a config (its latest run), a run folder, a Liberty file we "
+                                                    "wrote or a folder of them")
+    diff.add_argument("--head", required=True, help="as --base")
+    diff.add_argument("--tolerance", help="P%%, Nps or P%%,Nps, tighter than the specification's 5%%,2ps")
+    diff.add_argument("-o", "--output", type=Path, help="also write the drift as Markdown to this file")
+    diff.set_defaults(handler=command_diff)
+
     merge = commands.add_parser("merge", help="merge one-cell libraries into one library")
     merge.add_argument("folder", type=Path)
     merge.add_argument("target", type=Path)
@@ -173,14 +206,14 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     try:
-        args.handler(args)
+        status = args.handler(args)
     except InputError as error:
         print(f"etalon-drift: {error}", file=sys.stderr)
         return 2
     except UnitError as error:
         print(f"etalon-drift: failed:\n{error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

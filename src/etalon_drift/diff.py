@@ -1,0 +1,471 @@
+"""Drift of one run or library against another, arc by arc and grid point by grid point.
+
+Each side is a config (its latest complete run), a run folder, a Liberty file that etalon-drift wrote,
+or a folder of such files. Drift is head minus base. The tolerance is the specification's:
+max(5 %, 2 ps) for delays and slews, 2 ps for setup, hold, recovery and removal."""
+
+import json
+import math
+import re
+import statistics
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .cells import CONSTRAINT_TYPES, ROOT
+from .config import config_path
+from .errors import InputError
+
+PS_PER_NS = 1000.0
+DELAY_TABLES = ("cell_rise", "cell_fall")
+SLEW_TABLES = ("rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+TYPES = ("delay", "slew", "setup", "hold", "recovery", "removal")
+SPEC_PERCENT = 5.0      # delays and slews: max(5 %, 2 ps)
+SPEC_PS = 2.0           # the picosecond floor of delays and slews, and the whole bound of constraints
+WRITERS = ("/* Written by etalon-drift liberty ", "/* Merged by etalon-drift merge ")
+RUN_OF_LIBRARY = re.compile(r"from run (\S+) of config (\S+)\.")
+BINS = 10
+
+
+@dataclass(frozen=True)
+class Tolerance:
+    percent: float = SPEC_PERCENT
+    ps: float = SPEC_PS
+
+    def bound(self, kind, base_ps):
+        """The largest drift in ps that passes at a point whose base value is base_ps."""
+        if kind in ("delay", "slew"):
+            return max(self.percent / 100.0 * abs(base_ps), self.ps)
+        return self.ps
+
+    def words(self):
+        return (f"max({self.percent:g} %, {self.ps:g} ps) for delays and slews, {self.ps:g} ps for setup, hold, "
+                "recovery and removal")
+
+
+def parse_tolerance(text):
+    """--tolerance: '3%', '1ps' or '3%,1ps'; each part may only tighten the specification's bound."""
+    percent, ps = SPEC_PERCENT, SPEC_PS
+    parts = [part.strip() for part in str(text).split(",")]
+    if not 1 <= len(parts) <= 2 or any(not part for part in parts):
+        raise InputError(f"--tolerance {text!r}: expected P%, Nps or P%,Nps")
+    seen = set()
+    for part in parts:
+        match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*(%|ps)", part)
+        if match is None:
+            raise InputError(f"--tolerance {text!r}: {part!r} is not a percentage (3%) or picoseconds (1ps)")
+        value, unit = float(match.group(1)), match.group(2)
+        if unit in seen:
+            raise InputError(f"--tolerance {text!r}: {unit} is given twice")
+        seen.add(unit)
+        limit = SPEC_PERCENT if unit == "%" else SPEC_PS
+        if not math.isfinite(value) or value > limit:
+            raise InputError(f"--tolerance {text!r}: {value:g} {unit} is looser than the specification's "
+                             f"{limit:g} {unit}; the tolerance may only tighten")
+        if unit == "%":
+            percent = value
+        else:
+            ps = value
+    return Tolerance(percent, ps)
+
+
+def table_type(timing_type, table, where):
+    if timing_type in CONSTRAINT_TYPES:
+        if table not in CONSTRAINT_TABLES:
+            raise InputError(f"{where}: a {timing_type} arc holds a {table} table")
+        return timing_type.split("_")[0]
+    if table in DELAY_TABLES:
+        return "delay"
+    if table in SLEW_TABLES:
+        return "slew"
+    raise InputError(f"{where}: table {table} is not a delay, slew or constraint table")
+
+
+def figures(value):
+    """A value as the Liberty writer prints it, 6 significant digits, so a run and its library compare equal."""
+    return float(f"{value:.6g}")
+
+
+@dataclass
+class Table:
+    kind: str
+    index_1: list
+    index_2: list
+    values: dict          # (x1, x2) in ns: value in ns, the points measured
+
+
+@dataclass
+class Side:
+    label: str            # how the side was named
+    source: str           # what was read: the run or the files
+    tables: dict = field(default_factory=dict)   # (cell, pin, related_pin, timing_type, table): Table
+
+
+# READING
+
+def _finite(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def _add(side, key, kind, index_1, index_2, rows, where, partial):
+    if key in side.tables:
+        raise InputError(f"{where}: {' '.join(key)} appears twice")
+    for name, index in (("index_1", index_1), ("index_2", index_2)):
+        if not isinstance(index, list) or not index or any(not _finite(value) for value in index):
+            raise InputError(f"{where}: {name} {index!r} is not a list of finite numbers")
+    if not isinstance(rows, list) or len(rows) != len(index_1) \
+            or any(not isinstance(row, list) or len(row) != len(index_2) for row in rows):
+        raise InputError(f"{where}: {key[-1]} is not a {len(index_1)} by {len(index_2)} table")
+    values = {}
+    for x1, row in zip(index_1, rows):
+        for x2, value in zip(index_2, row):
+            if value is None and partial:
+                continue
+            if not _finite(value):
+                raise InputError(f"{where}: {key[-1]} holds {value!r} at {x1:g}, {x2:g} ns")
+            values[(figures(x1), figures(x2))] = figures(value)
+    side.tables[key] = Table(kind, [figures(x) for x in index_1], [figures(x) for x in index_2], values)
+
+
+def _read_json(path, what):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise InputError(f"{path}: {what} not found") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise InputError(f"{path}: not a readable {what} ({error})") from None
+
+
+def read_run(folder, label):
+    folder = Path(folder)
+    run = _read_json(folder / "run.json", "run record")
+    if not isinstance(run, dict) or not isinstance(run.get("run_id"), str) \
+            or not isinstance(run.get("cells"), list) or not isinstance(run.get("partial"), bool):
+        raise InputError(f"{folder / 'run.json'}: not a run record (run_id, cells and partial expected)")
+    source = f"run {run['run_id']}" + (f" of config {run['config']}" if isinstance(run.get("config"), str) else "")
+    if run["partial"]:
+        source += f", partial ({run.get('arc')} at point {run.get('point')})"
+    side = Side(label, source)
+    for cell in run["cells"]:
+        path = folder / f"{cell}.json"
+        result = _read_json(path, "result file")
+        if not isinstance(result, dict) or result.get("cell") != cell or not isinstance(result.get("arcs"), list):
+            raise InputError(f"{path}: not the result file of {cell} (cell and a list of arcs expected)")
+        for arc in result["arcs"]:
+            if not isinstance(arc, dict) or any(not isinstance(arc.get(key), str)
+                                                for key in ("pin", "related_pin", "timing_type")):
+                raise InputError(f"{path}: an arc without pin, related_pin and timing_type")
+            tables = arc.get("tables")
+            if not isinstance(tables, dict):
+                raise InputError(f"{path}: {arc['pin']} {arc['timing_type']} has no tables")
+            for table, rows in tables.items():
+                key = (cell, arc["pin"], arc["related_pin"], arc["timing_type"], table)
+                kind = table_type(arc["timing_type"], table, path)
+                grid = (arc.get("grids") or {}).get(table) or arc
+                _add(side, key, kind, grid.get("index_1"), grid.get("index_2"), rows, path, run["partial"])
+    return side
+
+
+def _group_name(group):
+    from .kit import _as_text
+    if len(group.args) != 1:
+        raise InputError(f"{group.group_name} group with {len(group.args)} names")
+    return _as_text(group.args[0], group.group_name, Path("."))
+
+
+def read_liberty(path, label=None):
+    from liberty.parser import parse_liberty
+    from .kit import _as_text, _index, _plain
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise InputError(f"{path}: Liberty file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{path}: Liberty file cannot be read ({error})") from None
+    first = text.split("\n", 1)[0]
+    if not first.startswith(WRITERS):
+        raise InputError(f"{path}: not a Liberty file that etalon-drift wrote (its first line is {first[:60]!r})")
+    try:
+        library = parse_liberty(text)
+    except Exception as error:      # the parser raises its own and lark's errors
+        raise InputError(f"{path}: Liberty does not parse ({type(error).__name__}: {str(error)[:200]})") from None
+    time_unit = [_plain(value) for value in library.get_attributes("time_unit")]
+    if time_unit != ["1ns"]:
+        raise InputError(f"{path}: time_unit is {time_unit!r}, and diff reads 1ns libraries only")
+    found = RUN_OF_LIBRARY.search(first)
+    source = f"{path.name} (from run {found.group(1)} of config {found.group(2)})" if found else path.name
+    side = Side(label or str(path), source)
+    try:
+        for cell in library.get_groups("cell"):
+            cell_name = _group_name(cell)
+            for pin in cell.get_groups("pin"):
+                pin_name = _group_name(pin)
+                for timing in pin.get_groups("timing"):
+                    where = f"{path}: cell {cell_name} pin {pin_name}"
+                    related = timing.get_attributes("related_pin")
+                    if len(related) != 1:
+                        raise InputError(f"{where}: a timing group with {len(related)} related_pin attributes")
+                    related = _as_text(related[0], "related_pin", path)
+                    types = timing.get_attributes("timing_type")
+                    timing_type = _as_text(types[0], "timing_type", path) if types else "combinational"
+                    for table in timing.groups:
+                        name = table.group_name
+                        kind = table_type(timing_type, name, where)
+                        index_1 = _index(_one(table, "index_1", where), f"{name} index_1", path)
+                        index_2 = _index(_one(table, "index_2", where), f"{name} index_2", path)
+                        values = table.get_attributes("values")
+                        if len(values) != 1:
+                            raise InputError(f"{where}: {name} has {len(values)} values attributes")
+                        rows = values[0] if isinstance(values[0], list) else [values[0]]
+                        rows = [_index(row, f"{name} values", path) for row in rows]
+                        _add(side, (cell_name, pin_name, related, timing_type, name), kind, index_1, index_2,
+                             rows, where, partial=False)
+    except (AttributeError, TypeError, ValueError) as error:
+        raise InputError(f"{path}: unexpected Liberty structure ({error})") from None
+    if not side.tables:
+        raise InputError(f"{path}: holds no timing table")
+    return side
+
+
+def _one(group, name, where):
+    values = group.get_attributes(name)
+    if len(values) != 1:
+        raise InputError(f"{where}: {group.group_name} has {len(values)} {name} attributes")
+    return values[0]
+
+
+def read_side(ref, build, root=ROOT):
+    """A config name, a run folder, a Liberty file we wrote or a folder of them."""
+    text = str(ref)
+    path = Path(text)
+    if path.is_file():
+        return read_liberty(path, text)
+    if path.is_dir():
+        if (path / "run.json").is_file():
+            return read_run(path, text)
+        # a folder of one-cell libraries; a merged library beside them repeats their cells
+        files = sorted(p for p in path.glob("*.lib") if not p.read_text().startswith(WRITERS[1]))
+        if not files:
+            raise InputError(f"{path}: neither a run folder (run.json) nor a folder of one-cell libraries")
+        side = Side(text, "")
+        runs = set()
+        for file in files:
+            one = read_liberty(file)
+            for key, table in one.tables.items():
+                if key in side.tables:
+                    raise InputError(f"{file}: {' '.join(key)} is in another file of {path} too")
+                side.tables[key] = table
+            runs.add(one.source.split(" (", 1)[1].rstrip(")") if " (" in one.source else "files of no named run")
+        side.source = f"{len(files)} libraries in {path} ({'; '.join(sorted(runs))})"
+        return side
+    config = config_path(text, root)
+    if "/" not in text and not text.endswith(".toml") and config.is_file():
+        latest = Path(build) / "results" / text / "latest"
+        if not latest.exists():
+            raise InputError(f"config {text} has no complete run under {latest.parent}")
+        return read_run(latest.resolve(), text)
+    raise InputError(f"{text}: neither a config of {root / 'configs'}, a run folder nor a Liberty file")
+
+
+# COMPARING
+
+@dataclass
+class Point:
+    key: tuple
+    kind: str
+    x1: float
+    x2: float
+    base: float           # ns
+    head: float           # ns
+    drift: float          # ps, head minus base
+    percent: float | None
+    bound: float          # ps
+    past: bool
+
+
+@dataclass
+class Comparison:
+    base: Side
+    head: Side
+    tolerance: Tolerance
+    points: list          # Point, in key and grid order
+    one_side: list        # (key, "base" or "head")
+    no_common: list       # keys of tables in both with no grid point in both
+    unmatched: dict       # key: points of the table measured on one side only
+
+    @property
+    def past(self):
+        return [point for point in self.points if point.past]
+
+    @property
+    def failed(self):
+        return bool(self.past or self.one_side or self.no_common)
+
+
+def compare(base, head, tolerance=Tolerance()):
+    points, one_side, no_common, unmatched = [], [], [], {}
+    for key in sorted(set(base.tables) | set(head.tables)):
+        if key not in head.tables:
+            one_side.append((key, "base"))
+            continue
+        if key not in base.tables:
+            one_side.append((key, "head"))
+            continue
+        old, new = base.tables[key], head.tables[key]
+        if old.kind != new.kind:
+            raise InputError(f"{' '.join(key)} is a {old.kind} table in the base and a {new.kind} table in the head")
+        common = sorted(set(old.values) & set(new.values))
+        unmatched[key] = len(set(old.values) ^ set(new.values))
+        if not common:
+            no_common.append(key)
+            continue
+        for x1, x2 in common:
+            b, h = old.values[(x1, x2)], new.values[(x1, x2)]
+            drift = round((h - b) * PS_PER_NS, 6)
+            percent = None if b == 0 else round(100.0 * (h - b) / abs(b), 6)
+            bound = tolerance.bound(old.kind, b * PS_PER_NS)
+            points.append(Point(key, old.kind, x1, x2, b, h, drift, percent, bound, abs(drift) > bound))
+    return Comparison(base, head, tolerance, points, one_side, no_common,
+                      {key: count for key, count in unmatched.items() if count})
+
+
+# WRITING
+
+def _arc(key):
+    cell, pin, related, timing_type, table = key
+    return f"{cell} {pin} {timing_type} from {related} {table}"
+
+
+def _signed(value, digits=3):
+    return f"{value:+.{digits}f}"
+
+
+def _percent(value):
+    return "n/a (base 0)" if value is None else f"{value:+.2f} %"
+
+
+def render(comparison, command=None):
+    """The drift as Markdown: tables past tolerance, tables on one side, a summary per cell and arc type,
+    and a text histogram of drift per arc type."""
+    c = comparison
+    lines = ["# Drift", ""]
+    if command:
+        lines += [f"Written by `{command}` (src/etalon_drift/diff.py).", ""]
+    lines += [f"- base: {c.base.label}, {c.base.source}", f"- head: {c.head.label}, {c.head.source}",
+              "- drift: head minus base, in ps and in % of the base value",
+              f"- tolerance: {c.tolerance.words()}", ""]
+    tables = sorted({point.key for point in c.points})
+    past_tables = sorted({point.key for point in c.past})
+    lines += [f"{len(c.points)} grid points compared on {len(tables)} tables of "
+              f"{len({key[0] for key in tables})} cells; {len(c.past)} points on {len(past_tables)} tables past "
+              f"tolerance; {len(c.one_side)} tables on one side only; {len(c.no_common)} tables with no grid "
+              f"point in both; {sum(c.unmatched.values())} points measured on one side only, not compared.", ""]
+
+    lines += ["## Past tolerance", ""]
+    if past_tables:
+        lines += ["| arc and table | points past | worst at (index_1, index_2) ns | base ns | head ns | drift ps "
+                  "| drift | tolerance ps |", "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+        rows = []
+        for key in past_tables:
+            mine = [point for point in c.points if point.key == key]
+            past = [point for point in mine if point.past]
+            worst = max(past, key=lambda point: (abs(point.drift) - point.bound, point.x1, point.x2))
+            rows.append((-(abs(worst.drift) - worst.bound), key, len(past), len(mine), worst))
+        for _, key, count, total, worst in sorted(rows, key=lambda row: (row[0], row[1])):
+            lines.append(f"| {_arc(key)} | {count} of {total} | {worst.x1:g}, {worst.x2:g} | {worst.base:g} | "
+                         f"{worst.head:g} | {_signed(worst.drift)} | {_percent(worst.percent)} | "
+                         f"{worst.bound:.3f} |")
+    else:
+        lines.append("None.")
+    lines.append("")
+
+    lines += ["## On one side only", ""]
+    if c.one_side or c.no_common:
+        lines += [f"- {_arc(key)}: in the {where} only" for key, where in c.one_side]
+        lines += [f"- {_arc(key)}: no grid point in both" for key in c.no_common]
+    else:
+        lines.append("None.")
+    lines.append("")
+
+    lines += ["## Summary per cell and arc type", "",
+              "| cell | arc type | tables | points | past | median drift ps | largest drift ps | at |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    groups = {}
+    for point in c.points:
+        groups.setdefault((point.key[0], point.kind), []).append(point)
+    for cell, kind in sorted(groups, key=lambda group: (group[0], TYPES.index(group[1]))):
+        mine = groups[(cell, kind)]
+        largest = max(mine, key=lambda point: (abs(point.drift), point.drift))
+        lines.append(f"| {cell} | {kind} | {len({point.key for point in mine})} | {len(mine)} | "
+                     f"{sum(point.past for point in mine)} | {_signed(statistics.median(p.drift for p in mine))} | "
+                     f"{_signed(largest.drift)} ({_percent(largest.percent)}) | "
+                     f"{largest.key[1]} {largest.key[3]} {largest.key[4]} at {largest.x1:g}, {largest.x2:g} |")
+    lines.append("")
+
+    lines += ["## Drift per arc type", ""]
+    for kind, drifts in by_kind(c).items():
+        lines += [f"{kind}: {len(drifts)} points, drift ps", "", "```"]
+        lines += text_histogram(drifts)
+        lines += ["```", ""]
+    return "\n".join(lines)
+
+
+def by_kind(comparison):
+    found = {}
+    for point in comparison.points:
+        found.setdefault(point.kind, []).append(point.drift)
+    return {kind: found[kind] for kind in TYPES if kind in found}
+
+
+def histogram(drifts, bins=BINS):
+    """Counts of drift (ps) in equal bins from the least to the greatest; one bin when all are equal."""
+    low, high = min(drifts), max(drifts)
+    if high == low:
+        return [(low, high, len(drifts))]
+    width = (high - low) / bins
+    counts = [0] * bins
+    for drift in drifts:
+        counts[min(int((drift - low) / width), bins - 1)] += 1
+    return [(low + n * width, low + (n + 1) * width if n < bins - 1 else high, count)
+            for n, count in enumerate(counts)]
+
+
+def text_histogram(drifts, width=40):
+    rows = histogram(drifts)
+    most = max(count for _, _, count in rows)
+    return [f"{low:+10.3f} to {high:+10.3f} | {'#' * max(1 if count else 0, round(width * count / most)):<{width}} "
+            f"{count}" for low, high, count in rows]
+
+
+def draw(comparison, path):
+    """The histograms of drift per arc type as one PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    kinds = by_kind(comparison)
+    if not kinds:
+        raise InputError("no grid point in both sides to draw")
+    figure, axes = plt.subplots(1, len(kinds), figsize=(4 * len(kinds), 3.2), squeeze=False)
+    for axis, (kind, drifts) in zip(axes[0], kinds.items()):
+        rows = histogram(drifts)
+        edges = [rows[0][0]] + [high for _, high, _ in rows]
+        if len(rows) == 1:
+            edges = [rows[0][0] - 0.5, rows[0][0] + 0.5]
+        axis.hist(drifts, bins=edges, color="0.35")
+        axis.set_title(f"{kind} ({len(drifts)} points)")
+        axis.set_xlabel("drift, head - base (ps)")
+        axis.set_ylabel("points")
+    figure.suptitle(f"{comparison.head.label} against {comparison.base.label}")
+    figure.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100, metadata={"Software": None})
+    plt.close(figure)
+    return path
+
+
+def png_name(base_label, head_label):
+    def short(label):
+        return re.sub(r"[^A-Za-z0-9_.-]+", "_", Path(label).name.removesuffix(".lib")).strip("_") or "side"
+    return f"drift-{short(head_label)}-vs-{short(base_label)}.png"

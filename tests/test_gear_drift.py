@@ -1,0 +1,81 @@
+"""tt-nominal against tt-gear on one setup point of dfxtp_4 and its clock-to-Q, through the cache and with
+the cache off: the drift diff reports from the cached runs must be the drift of the uncached runs.
+
+A cache key that left out the options line would give tt-gear the cached tt-nominal values, and diff
+would read 0 where the uncached runs differ (the fault tests/faults/cache_key_drops_options.patch)."""
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from etalon_drift import grids
+from etalon_drift.diff import compare, read_run
+from etalon_drift.extract import netlist_path
+
+from helpers import CASES, ROOT
+
+CELL = "sky130_fd_sc_hd__dfxtp_4"
+SETUP = "D:setup_rising:fall_constraint"
+KIT_MIDDLE = (0.5, 0.5)        # ns, CLK and D transitions: the middle point of the kit's 3 by 3 constraint grid
+CLOCK_TO_Q = ("Q:rising_edge", (1, 1))    # the middle point of the 3 by 3 delay grid
+CONFIGS = ("tt-nominal", "tt-gear")
+
+
+def middle_point(config):
+    entry = grids.load(config)[(CELL, SETUP.rsplit(":", 1)[0], SETUP.rsplit(":", 1)[1])]
+    return entry["index_1"].index(KIT_MIDDLE[0]), entry["index_2"].index(KIT_MIDDLE[1])
+
+
+def run(build, config, arc, point, cached):
+    command = [sys.executable, "-m", "etalon_drift.cli", "--build", str(build), "run", "--config", config,
+               "--cells", str(CASES / "dfxtp_4.txt"), "--arc", arc, "--point", f"{point[0]},{point[1]}", "-j", "1"]
+    result = subprocess.run(command + ([] if cached else ["--no-cache"]), cwd=ROOT, capture_output=True, text=True,
+                            env={**os.environ, "PYTHONPATH": str(ROOT / "src")}, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout.strip().rsplit(" ", 1)[-1]
+
+
+def runs(build, cached):
+    """Both arcs of one config at once, one process each; the configs one after the other."""
+    folders = {}
+    for config in CONFIGS:
+        arcs = {SETUP: middle_point(config), CLOCK_TO_Q[0]: CLOCK_TO_Q[1]}
+        with ThreadPoolExecutor(len(arcs)) as pool:
+            found = {arc: pool.submit(run, build, config, arc, point, cached) for arc, point in arcs.items()}
+        folders.update({(config, arc): future.result() for arc, future in found.items()})
+    return folders
+
+
+def drifts(folders, arc):
+    comparison = compare(read_run(folders[("tt-nominal", arc)], "tt-nominal"),
+                         read_run(folders[("tt-gear", arc)], "tt-gear"))
+    assert not comparison.one_side and not comparison.no_common
+    return {(point.key, point.x1, point.x2): point.drift for point in comparison.points}
+
+
+def test_drift_through_the_cache_is_the_uncached_drift(tmp_path):
+    source = netlist_path(ROOT / "build", CELL)
+    assert source.is_file(), f"{source} is missing; run `make extract` first"
+    netlist_path(tmp_path, CELL).parent.mkdir(parents=True)
+    shutil.copy(source, netlist_path(tmp_path, CELL))
+
+    cached = runs(tmp_path, cached=True)
+    uncached = runs(tmp_path, cached=False)
+    for arc in (SETUP, CLOCK_TO_Q[0]):
+        through, direct = drifts(cached, arc), drifts(uncached, arc)
+        assert set(through) == set(direct) and direct, f"{arc}: cached points {sorted(through)}, uncached {sorted(direct)}"
+        # method=gear moves every arc of this point, so a drift of 0 through the cache would be the cache's
+        assert any(direct.values()), f"{arc}: the uncached runs give no drift at all, {direct}"
+        differing = {f"{key[4]} at {x1:g}, {x2:g} ns": (through[(key, x1, x2)], drift)
+                     for (key, x1, x2), drift in direct.items() if through[(key, x1, x2)] != drift}
+        assert not differing, (f"diff's drift through the cache differs from the uncached drift on {arc} "
+                               f"(ps, cached then uncached): {differing}")
+
+    # the command itself, on the cached setup runs: inside tolerance, so exit 0
+    result = subprocess.run([sys.executable, "-m", "etalon_drift.cli", "--build", str(tmp_path), "diff", "--base",
+                             cached[("tt-nominal", SETUP)], "--head", cached[("tt-gear", SETUP)]],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120,
+                            env={**os.environ, "PYTHONPATH": str(ROOT / "src")})
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "1 grid points compared on 1 tables" in result.stdout
