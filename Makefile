@@ -7,7 +7,7 @@ ETALON = $(PYTHON) -m etalon_drift.cli
 SAMPLE_PLAIN = tests/cases/sample.txt
 SAMPLE_EXTRACTED = tests/cases/sample.txt
 
-.PHONY: run extract lib test check sample signoff pending unseen refine
+.PHONY: run extract lib test check sample signoff pending unseen refine drift
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -33,6 +33,10 @@ unseen: $(VENV)/installed
 # one round: grid points where the latest run's unseen points miss, into grids/$(CONFIG).toml
 refine: $(VENV)/installed
 	$(ETALON) refine --config $(CONFIG) $(if $(REFINE),--cells $(REFINE))
+
+# the drift of HEAD's latest run against BASE's, written as reports/HEAD-drift.md even when it fails
+drift: $(VENV)/installed
+	$(ETALON) diff --base $(BASE) --head $(HEAD) -o reports/$(HEAD)-drift.md
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider

@@ -75,10 +75,21 @@ def test_grids_start_from_a_config_of_the_same_corner_and_netlist_only(kit, tmp_
     (tmp_path / "grids").mkdir()
     (tmp_path / "grids" / "tt-nominal.toml").write_text((CASES.parent.parent / "grids" / "tt-nominal.toml").read_text())
     gear, nominal, plain = (load_config(name, kit) for name in ("tt-gear", "tt-nominal", "tt-nominal-plain"))
-    found = grids.seed(gear, nominal, tmp_path)
-    assert grids.load("tt-gear", tmp_path) == found == grids.load("tt-nominal", tmp_path)
-    with pytest.raises(InputError, match="exists"):
-        grids.seed(gear, nominal, tmp_path)
+    added = grids.seed(gear, nominal, tmp_path)
+    assert grids.load("tt-gear", tmp_path) == grids.load("tt-nominal", tmp_path) and len(added) == 36
+    assert grids.seed(gear, nominal, tmp_path) == {}
+
+    # a point that only tt-gear's refine added stays, and one that tt-nominal gains later is added
+    key = ("sky130_fd_sc_hd__dfxtp_4", "D:setup_rising", "fall_constraint")
+    gear_grids, nominal_grids = grids.load("tt-gear", tmp_path), grids.load("tt-nominal", tmp_path)
+    gear_grids[key]["index_1"] = sorted(gear_grids[key]["index_1"] + [0.05])
+    gear_grids[key]["runs"].append("gear-run")
+    nominal_grids[key]["index_2"] = sorted(nominal_grids[key]["index_2"] + [0.06])
+    grids.save("tt-gear", gear_grids, tmp_path)
+    grids.save("tt-nominal", nominal_grids, tmp_path)
+    assert grids.seed(gear, nominal, tmp_path) == {key: [[], [0.06]]}
+    entry = grids.load("tt-gear", tmp_path)[key]
+    assert 0.05 in entry["index_1"] and 0.06 in entry["index_2"] and "gear-run" in entry["runs"]
     with pytest.raises(InputError, match="differ in netlist"):
         grids.seed(plain, nominal, tmp_path)
     for name in ("tt-gear", "tt-nominal"):

@@ -50,9 +50,9 @@ def test_one_drift_by_hand_from_two_result_files(capsys, tmp_path):
                    "--head", str(CASES / "diff_head")])
     out = capsys.readouterr().out
     assert status == 1
-    assert "| sky130_fd_sc_hd__dfxtp_4 D setup_rising from CLK rise_constraint | 1 of 4 | 0.5, 0.5 | 0.0712 | " \
+    assert "| sky130_fd_sc_hd__dfxtp_4 D setup_rising from CLK rise_constraint | 1 of 4 | 0.5 ns, 0.5 ns | 0.0712 | " \
            "0.0735 | +2.300 | +3.23 % | 2.000 |" in out
-    assert list((tmp_path / "reports").glob("drift-diff_head-vs-diff_base.png"))
+    assert (tmp_path / "reports" / "drift-tt-nominal-20261221T000000Z-head-vs-tt-nominal-20261221T000000Z-base.png").is_file()
 
 
 def test_a_run_and_its_library_read_alike(capsys, tmp_path):
@@ -61,7 +61,7 @@ def test_a_run_and_its_library_read_alike(capsys, tmp_path):
         {key: table.values for key, table in library.tables.items()}
     assert main(["--build", str(tmp_path), "diff", "--base", str(CASES / "diff_head"),
                  "--head", str(CASES / "diff_head.lib")]) == 0
-    assert "0 points on 0 tables past tolerance" in capsys.readouterr().out
+    assert "and 0 points on 0 tables past tolerance" in capsys.readouterr().out
 
 
 def test_committed_library_against_itself_reads_zero(tmp_path):
@@ -86,8 +86,12 @@ def test_committed_library_against_itself_reads_zero(tmp_path):
     ("setup", SETUP_RISE, 0.3, 0.30199, False),
     ("hold", HOLD_FALL, -0.1, -0.10201, True),
     ("hold", HOLD_FALL, -0.1, -0.10199, False),
+    # exactly at the bound passes, where the float sums of 5 % and of the drift would differ in the last bit
+    ("delay", CELL_RISE, 0.04448, 0.046704, False),
+    ("setup", SETUP_RISE, 0.3, 0.302, False),
 ], ids=["delay 5% over", "delay 5% inside", "delay 5% under", "delay 5% inside below", "slew 2ps over",
-        "slew 2ps inside", "setup 2ps over", "setup 2ps inside", "hold 2ps under", "hold 2ps inside"])
+        "slew 2ps inside", "setup 2ps over", "setup 2ps inside", "hold 2ps under", "hold 2ps inside",
+        "delay at 5%", "setup at 2ps"])
 def test_tolerance_edges(kind, key, base, head, past):
     assert one(kind, key, base, head).past is past
 
@@ -111,8 +115,8 @@ def test_worst_point_and_largest_drift_in_both_orders(order):
     head = side("head", {SETUP_RISE: ("setup", {(x1, 0.5): h for x1, _, h in values})})
     text = render(compare(base, head))
     worst_x1 = values[0][0] if order == "larger first" else values[1][0]
-    assert f"| 2 of 2 | {worst_x1:g}, 0.5 | 0.05 | 0.04 | -10.000 | -20.00 % |" in text
-    assert f"| -10.000 (-20.00 %) | D setup_rising rise_constraint at {worst_x1:g}, 0.5 |" in text
+    assert f"| 2 of 2 | {worst_x1:g} ns, 0.5 ns | 0.05 | 0.04 | -10.000 | -20.00 % |" in text
+    assert f"| -10.000 (-20.00 %) | D setup_rising rise_constraint at {worst_x1:g} ns, 0.5 ns |" in text
 
 
 def test_tighter_tolerance_is_taken_and_looser_refused():
@@ -148,7 +152,8 @@ def test_points_on_one_side_are_counted_not_compared():
     base = side("base", {SETUP_RISE: ("setup", {(0.01, 0.5): 0.05, (0.5, 0.5): 0.06})})
     head = side("head", {SETUP_RISE: ("setup", {(0.01, 0.5): 0.05, (0.25, 0.5): 0.07, (0.5, 0.5): 0.06})})
     comparison = compare(base, head)
-    assert len(comparison.points) == 2 and comparison.unmatched == {SETUP_RISE: 1} and not comparison.failed
+    assert len(comparison.points) == 2 and comparison.unmatched == {SETUP_RISE: (0, 1)} and not comparison.failed
+    assert "| sky130_fd_sc_hd__dfxtp_4 D setup_rising from CLK rise_constraint | 2 | 0 | 1 |" in render(comparison)
     disjoint = compare(base, side("head", {SETUP_RISE: ("setup", {(0.25, 0.5): 0.07})}))
     assert disjoint.no_common == [SETUP_RISE] and disjoint.failed
 
@@ -206,3 +211,62 @@ def test_histogram_bins_hold_every_drift():
     assert [count for _, _, count in rows] == [1, 3, 0, 0, 1]
     assert rows[0][0] == -3.0 and rows[-1][1] == 7.0
     assert histogram([0.0, 0.0]) == [(0.0, 0.0, 2)]
+
+
+def test_merged_library_and_a_folder_of_libraries_read_as_their_cells(tmp_path):
+    from etalon_drift.merge import merge
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    shutil.copy(CASES / "diff_head.lib", folder / f"{CELL}.lib")
+    merged = merge(folder, folder / "etalon_diff_head.lib")
+    one = read_liberty(CASES / "diff_head.lib")
+    for found in (read_side(merged, tmp_path), read_side(folder, tmp_path)):
+        assert {key: table.values for key, table in found.tables.items()} == \
+            {key: table.values for key, table in one.tables.items()}
+
+
+def test_a_partial_run_is_compared_on_what_it_selected(capsys, tmp_path):
+    head = tmp_path / "head"
+    shutil.copytree(CASES / "diff_head", head)
+    run = json.loads((head / "run.json").read_text())
+    run.update(partial=True, arc="D:setup_rising:rise_constraint", point=[1, 1])
+    (head / "run.json").write_text(json.dumps(run))
+    result = json.loads((head / f"{CELL}.json").read_text())
+    setup = result["arcs"][1]
+    result["arcs"] = [setup]
+    setup["tables"] = {"rise_constraint": [[None, None], [None, 0.0735]]}
+    (head / f"{CELL}.json").write_text(json.dumps(result))
+    comparison = compare(read_liberty(CASES / "diff_head.lib"), read_run(head, "head"))
+    assert [(p.key, p.drift) for p in comparison.points] == [(SETUP_RISE, 0.0)]
+    assert comparison.unselected == 3 and not comparison.failed and not comparison.unmatched
+    assert main(["--build", str(tmp_path), "diff", "--base", str(CASES / "diff_head.lib"), "--head", str(head)]) == 0
+    assert "3 tables were not selected by the partial run" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("timing_type,kind", [("recovery_rising", "recovery"), ("removal_falling", "removal"),
+                                              ("setup_falling", "setup"), ("hold_falling", "hold")])
+def test_every_constraint_type_has_its_bound(tmp_path, timing_type, kind):
+    path = tmp_path / "head.lib"
+    path.write_text((CASES / "diff_head.lib").read_text().replace("timing_type : setup_rising;",
+                                                                  f"timing_type : {timing_type};"))
+    found = read_liberty(path)
+    assert found.tables[(CELL, "D", "CLK", timing_type, "rise_constraint")].kind == kind
+
+
+def test_a_timing_type_without_a_tolerance_exits_2(tmp_path):
+    path = tmp_path / "head.lib"
+    path.write_text((CASES / "diff_head.lib").read_text().replace("timing_type : setup_rising;",
+                                                                  "timing_type : min_pulse_width;"))
+    assert main(["--build", str(tmp_path), "diff", "--base", str(path), "--head", str(path)]) == 2
+
+
+def test_unreadable_folder_or_build_exits_2(tmp_path):
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    shutil.copy(CASES / "diff_head.lib", folder / "a.lib")
+    (folder / "b.lib").write_bytes(bytes(range(256)))
+    assert main(["--build", str(tmp_path), "diff", "--base", str(folder), "--head", str(CASES / "diff_head")]) == 2
+    build = tmp_path / "file"
+    build.write_text("not a folder\n")
+    assert main(["--build", str(build), "diff", "--base", str(CASES / "diff_head"),
+                 "--head", str(CASES / "diff_head")]) == 2

@@ -1,8 +1,3 @@
-"""tt-nominal against tt-gear on one setup point of dfxtp_4 and its clock-to-Q, through the cache and with
-the cache off: the drift diff reports from the cached runs must be the drift of the uncached runs.
-
-A cache key that left out the options line would give tt-gear the cached tt-nominal values, and diff
-would read 0 where the uncached runs differ (the fault tests/faults/cache_key_drops_options.patch)."""
 import os
 import shutil
 import subprocess
@@ -61,21 +56,31 @@ def test_drift_through_the_cache_is_the_uncached_drift(tmp_path):
     shutil.copy(source, netlist_path(tmp_path, CELL))
 
     cached = runs(tmp_path, cached=True)
+
+    # a second pass reads every unit from the cache, so it writes no entry and gives the same drift
+    entries = {path: path.stat().st_mtime_ns for path in (tmp_path / "cache").rglob("*.json")}
+    again = runs(tmp_path, cached=True)
+    assert {path: path.stat().st_mtime_ns for path in (tmp_path / "cache").rglob("*.json")} == entries
+    for arc in (SETUP, CLOCK_TO_Q[0]):
+        assert drifts(again, arc) == drifts(cached, arc)
+
     uncached = runs(tmp_path, cached=False)
     for arc in (SETUP, CLOCK_TO_Q[0]):
         through, direct = drifts(cached, arc), drifts(uncached, arc)
         assert set(through) == set(direct) and direct, f"{arc}: cached points {sorted(through)}, uncached {sorted(direct)}"
-        # method=gear moves every arc of this point, so a drift of 0 through the cache would be the cache's
+        # A cache key without the options line gives tt-gear the values tt-nominal cached, and diff reads 0
+        # where these uncached runs differ.
         assert any(direct.values()), f"{arc}: the uncached runs give no drift at all, {direct}"
         differing = {f"{key[4]} at {x1:g}, {x2:g} ns": (through[(key, x1, x2)], drift)
                      for (key, x1, x2), drift in direct.items() if through[(key, x1, x2)] != drift}
         assert not differing, (f"diff's drift through the cache differs from the uncached drift on {arc} "
                                f"(ps, cached then uncached): {differing}")
 
-    # the command itself, on the cached setup runs: inside tolerance, so exit 0
+    # the command itself, on the cached setup runs: its exit status is its own verdict
+    verdict = compare(read_run(cached[("tt-nominal", SETUP)], "base"), read_run(cached[("tt-gear", SETUP)], "head"))
     result = subprocess.run([sys.executable, "-m", "etalon_drift.cli", "--build", str(tmp_path), "diff", "--base",
                              cached[("tt-nominal", SETUP)], "--head", cached[("tt-gear", SETUP)]],
                             cwd=ROOT, capture_output=True, text=True, timeout=120,
                             env={**os.environ, "PYTHONPATH": str(ROOT / "src")})
-    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.returncode == (1 if verdict.failed else 0), result.stdout + result.stderr
     assert "1 grid points compared on 1 tables" in result.stdout

@@ -89,8 +89,15 @@ def command_grids(args):
     kit = Kit()
     config = load_config(args.config, kit)
     base = load_config(args.base, kit)
-    found = grids.seed(config, base)
-    print(f"wrote {grids.path_of(config.name)}: {len(found)} tables from {grids.path_of(base.name)}")
+    added = grids.seed(config, base)
+    for (cell, arc, table), gains in sorted(added.items()):
+        said = [f"{axis} gains {', '.join(f'{value:g}' for value in values)}"
+                for axis, values in zip(("index_1", "index_2"), gains) if values]
+        print(f"{cell} {arc} {table}: {'; '.join(said)}")
+    if added:
+        print(f"wrote {grids.path_of(config.name)} from {grids.path_of(base.name)}")
+    else:
+        print(f"{grids.path_of(config.name)} holds every grid point of {grids.path_of(base.name)}")
 
 
 def command_report(args):
@@ -126,11 +133,14 @@ def command_diff(args):
         f" -o {args.output}" if args.output else "")
     text = render(comparison, command if args.output else None)
     print(text)
-    if comparison.points:
-        print(f"wrote {draw(comparison, args.build / 'reports' / png_name(args.base, args.head))}")
     if args.output:
-        write_atomic(args.output, text)
-        print(f"wrote {args.output}")
+        try:
+            write_atomic(args.output, text)
+        except OSError as error:
+            raise InputError(f"{args.output}: cannot be written ({error})") from None
+        print(f"wrote {args.output}", file=sys.stderr)
+    if comparison.points:
+        print(f"wrote {draw(comparison, args.build / 'reports' / png_name(base, head))}", file=sys.stderr)
     if comparison.failed:
         print(f"etalon-drift: {len(comparison.past)} points past tolerance, {len(comparison.one_side)} tables on "
               f"one side only, {len(comparison.no_common)} tables with no grid point in both", file=sys.stderr)
@@ -172,7 +182,7 @@ def main(argv=None):
     refine.add_argument("--cells", type=Path, help="refine only these cells of the run")
     refine.set_defaults(handler=command_refine)
 
-    seed = commands.add_parser("grids", help="start a config's grids file from those of another config of its "
+    seed = commands.add_parser("grids", help="add to a config's grids the points of another config of its "
                                              "corner and netlist kind")
     seed.add_argument("--config", required=True)
     seed.add_argument("--from", dest="base", required=True, help="the config whose grids are copied")

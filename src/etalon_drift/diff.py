@@ -1,9 +1,3 @@
-"""Drift of one run or library against another, arc by arc and grid point by grid point.
-
-Each side is a config (its latest complete run), a run folder, a Liberty file that etalon-drift wrote,
-or a folder of such files. Drift is head minus base. The tolerance is the specification's:
-max(5 %, 2 ps) for delays and slews, 2 ps for setup, hold, recovery and removal."""
-
 import json
 import math
 import re
@@ -11,7 +5,7 @@ import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .cells import CONSTRAINT_TYPES, ROOT
+from .cells import ROOT
 from .config import config_path
 from .errors import InputError
 
@@ -20,6 +14,9 @@ DELAY_TABLES = ("cell_rise", "cell_fall")
 SLEW_TABLES = ("rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 TYPES = ("delay", "slew", "setup", "hold", "recovery", "removal")
+CONSTRAINTS = {f"{kind}_{edge}": kind for kind in ("setup", "hold", "recovery", "removal")
+               for edge in ("rising", "falling")}
+DELAYS = {"rising_edge", "falling_edge", "combinational", "clear", "preset"}
 SPEC_PERCENT = 5.0      # delays and slews: max(5 %, 2 ps)
 SPEC_PS = 2.0           # the picosecond floor of delays and slews, and the whole bound of constraints
 WRITERS = ("/* Written by etalon-drift liberty ", "/* Merged by etalon-drift merge ")
@@ -33,9 +30,9 @@ class Tolerance:
     ps: float = SPEC_PS
 
     def bound(self, kind, base_ps):
-        """The largest drift in ps that passes at a point whose base value is base_ps."""
+        """The largest drift in ps that passes at a point whose base value is base_ps, to 1e-6 ps as drift is."""
         if kind in ("delay", "slew"):
-            return max(self.percent / 100.0 * abs(base_ps), self.ps)
+            return round(max(self.percent / 100.0 * abs(base_ps), self.ps), 6)
         return self.ps
 
     def words(self):
@@ -70,10 +67,12 @@ def parse_tolerance(text):
 
 
 def table_type(timing_type, table, where):
-    if timing_type in CONSTRAINT_TYPES:
+    if timing_type in CONSTRAINTS:
         if table not in CONSTRAINT_TABLES:
             raise InputError(f"{where}: a {timing_type} arc holds a {table} table")
-        return timing_type.split("_")[0]
+        return CONSTRAINTS[timing_type]
+    if timing_type not in DELAYS:
+        raise InputError(f"{where}: diff has no tolerance for timing_type {timing_type}")
     if table in DELAY_TABLES:
         return "delay"
     if table in SLEW_TABLES:
@@ -99,6 +98,10 @@ class Side:
     label: str            # how the side was named
     source: str           # what was read: the run or the files
     tables: dict = field(default_factory=dict)   # (cell, pin, related_pin, timing_type, table): Table
+    partial: bool = False                        # a run of selected arcs or points
+    name: str = ""                               # config and run id, for file names
+    netlists: dict = field(default_factory=dict)  # cell: sha256 of the netlist a run read
+    setup: dict = field(default_factory=dict)     # commit and ngspice of a run
 
 
 # READING
@@ -145,12 +148,17 @@ def read_run(folder, label):
     source = f"run {run['run_id']}" + (f" of config {run['config']}" if isinstance(run.get("config"), str) else "")
     if run["partial"]:
         source += f", partial ({run.get('arc')} at point {run.get('point')})"
-    side = Side(label, source)
+    side = Side(label, source, partial=run["partial"], name=f"{run.get('config', 'run')}-{run['run_id']}",
+                setup={"commit": f"{run.get('commit')}{' dirty' if run.get('dirty') else ''}",
+                       "ngspice": run.get("ngspice")})
     for cell in run["cells"]:
         path = folder / f"{cell}.json"
         result = _read_json(path, "result file")
         if not isinstance(result, dict) or result.get("cell") != cell or not isinstance(result.get("arcs"), list):
             raise InputError(f"{path}: not the result file of {cell} (cell and a list of arcs expected)")
+        netlist = result.get("netlist")
+        if isinstance(netlist, dict) and isinstance(netlist.get("sha256"), str):
+            side.netlists[cell] = netlist["sha256"]
         for arc in result["arcs"]:
             if not isinstance(arc, dict) or any(not isinstance(arc.get(key), str)
                                                 for key in ("pin", "related_pin", "timing_type")):
@@ -195,7 +203,7 @@ def read_liberty(path, label=None):
         raise InputError(f"{path}: time_unit is {time_unit!r}, and diff reads 1ns libraries only")
     found = RUN_OF_LIBRARY.search(first)
     source = f"{path.name} (from run {found.group(1)} of config {found.group(2)})" if found else path.name
-    side = Side(label or str(path), source)
+    side = Side(label or str(path), source, name=f"{found.group(2)}-{found.group(1)}" if found else path.stem)
     try:
         for cell in library.get_groups("cell"):
             cell_name = _group_name(cell)
@@ -245,11 +253,19 @@ def read_side(ref, build, root=ROOT):
         if (path / "run.json").is_file():
             return read_run(path, text)
         # a folder of one-cell libraries; a merged library beside them repeats their cells
-        files = sorted(p for p in path.glob("*.lib") if not p.read_text().startswith(WRITERS[1]))
+        files = []
+        for file in sorted(path.glob("*.lib")):
+            try:
+                with open(file, "rb") as stream:
+                    merged = stream.read(len(WRITERS[1])) == WRITERS[1].encode()
+            except OSError as error:
+                raise InputError(f"{file}: cannot be read ({error})") from None
+            if not merged:
+                files.append(file)
         if not files:
             raise InputError(f"{path}: neither a run folder (run.json) nor a folder of one-cell libraries")
         side = Side(text, "")
-        runs = set()
+        runs, names = set(), set()
         for file in files:
             one = read_liberty(file)
             for key, table in one.tables.items():
@@ -257,7 +273,9 @@ def read_side(ref, build, root=ROOT):
                     raise InputError(f"{file}: {' '.join(key)} is in another file of {path} too")
                 side.tables[key] = table
             runs.add(one.source.split(" (", 1)[1].rstrip(")") if " (" in one.source else "files of no named run")
+            names.add(one.name)
         side.source = f"{len(files)} libraries in {path} ({'; '.join(sorted(runs))})"
+        side.name = names.pop() if len(names) == 1 else path.name
         return side
     config = config_path(text, root)
     if "/" not in text and not text.endswith(".toml") and config.is_file():
@@ -292,7 +310,8 @@ class Comparison:
     points: list          # Point, in key and grid order
     one_side: list        # (key, "base" or "head")
     no_common: list       # keys of tables in both with no grid point in both
-    unmatched: dict       # key: points of the table measured on one side only
+    unmatched: dict       # key: (points in the base only, points in the head only)
+    unselected: int = 0   # tables of a whole side that a partial side did not select
 
     @property
     def past(self):
@@ -304,19 +323,25 @@ class Comparison:
 
 
 def compare(base, head, tolerance=Tolerance()):
-    points, one_side, no_common, unmatched = [], [], [], {}
+    """Every grid point of every table in both sides. A partial run holds the tables and points it selected,
+    so the other side's tables and points that it lacks are not compared, and are no failure."""
+    points, one_side, no_common, unmatched, unselected = [], [], [], {}, 0
     for key in sorted(set(base.tables) | set(head.tables)):
-        if key not in head.tables:
-            one_side.append((key, "base"))
-            continue
-        if key not in base.tables:
-            one_side.append((key, "head"))
+        if key not in head.tables or key not in base.tables:
+            lacking = head if key not in head.tables else base
+            if lacking.partial:
+                unselected += 1
+            else:
+                one_side.append((key, "base" if lacking is head else "head"))
             continue
         old, new = base.tables[key], head.tables[key]
         if old.kind != new.kind:
             raise InputError(f"{' '.join(key)} is a {old.kind} table in the base and a {new.kind} table in the head")
         common = sorted(set(old.values) & set(new.values))
-        unmatched[key] = len(set(old.values) ^ set(new.values))
+        counts = (0 if head.partial else len(set(old.values) - set(new.values)),
+                  0 if base.partial else len(set(new.values) - set(old.values)))
+        if any(counts):
+            unmatched[key] = counts
         if not common:
             no_common.append(key)
             continue
@@ -326,8 +351,7 @@ def compare(base, head, tolerance=Tolerance()):
             percent = None if b == 0 else round(100.0 * (h - b) / abs(b), 6)
             bound = tolerance.bound(old.kind, b * PS_PER_NS)
             points.append(Point(key, old.kind, x1, x2, b, h, drift, percent, bound, abs(drift) > bound))
-    return Comparison(base, head, tolerance, points, one_side, no_common,
-                      {key: count for key, count in unmatched.items() if count})
+    return Comparison(base, head, tolerance, points, one_side, no_common, unmatched, unselected)
 
 
 # WRITING
@@ -335,6 +359,11 @@ def compare(base, head, tolerance=Tolerance()):
 def _arc(key):
     cell, pin, related, timing_type, table = key
     return f"{cell} {pin} {timing_type} from {related} {table}"
+
+
+def _at(point):
+    second = "pF" if point.kind in ("delay", "slew") else "ns"
+    return f"{point.x1:g} ns, {point.x2:g} {second}"
 
 
 def _signed(value, digits=3):
@@ -352,19 +381,33 @@ def render(comparison, command=None):
     lines = ["# Drift", ""]
     if command:
         lines += [f"Written by `{command}` (src/etalon_drift/diff.py).", ""]
-    lines += [f"- base: {c.base.label}, {c.base.source}", f"- head: {c.head.label}, {c.head.source}",
-              "- drift: head minus base, in ps and in % of the base value",
-              f"- tolerance: {c.tolerance.words()}", ""]
+    lines += [f"- base: {c.base.label}, {c.base.source}", f"- head: {c.head.label}, {c.head.source}"]
+    for name, side in (("base", c.base), ("head", c.head)):
+        if side.setup:
+            lines.append(f"- {name} run: commit {side.setup['commit']}, {side.setup['ngspice']}")
+    lines += ["- drift: head minus base, in ps and in % of the base value",
+              f"- tolerance: {c.tolerance.words()}"]
+    if c.base.setup and c.head.setup and c.base.setup["ngspice"] != c.head.setup["ngspice"]:
+        lines.append("- note: the two runs used different ngspice versions")
+    for cell in sorted(set(c.base.netlists) & set(c.head.netlists)):
+        if c.base.netlists[cell] != c.head.netlists[cell]:
+            lines.append(f"- note: {cell} ran on different netlists (sha256 {c.base.netlists[cell][:12]} in the "
+                         f"base, {c.head.netlists[cell][:12]} in the head)")
+    lines.append("")
     tables = sorted({point.key for point in c.points})
     past_tables = sorted({point.key for point in c.past})
+    base_only = sum(counts[0] for counts in c.unmatched.values())
+    head_only = sum(counts[1] for counts in c.unmatched.values())
     lines += [f"{len(c.points)} grid points compared on {len(tables)} tables of "
-              f"{len({key[0] for key in tables})} cells; {len(c.past)} points on {len(past_tables)} tables past "
-              f"tolerance; {len(c.one_side)} tables on one side only; {len(c.no_common)} tables with no grid "
-              f"point in both; {sum(c.unmatched.values())} points measured on one side only, not compared.", ""]
+              f"{len({key[0] for key in tables})} cells, and {len(c.past)} points on {len(past_tables)} tables "
+              f"past tolerance. {len(c.one_side)} tables are on one side only and {len(c.no_common)} have no grid "
+              f"point in both. {base_only} points of the base's grids and {head_only} of the head's are not on the "
+              "other side's grid and were not compared."
+              + (f" {c.unselected} tables were not selected by the partial run." if c.unselected else ""), ""]
 
     lines += ["## Past tolerance", ""]
     if past_tables:
-        lines += ["| arc and table | points past | worst at (index_1, index_2) ns | base ns | head ns | drift ps "
+        lines += ["| arc and table | points past | worst at index_1, index_2 | base ns | head ns | drift ps "
                   "| drift | tolerance ps |", "| --- | --- | --- | --- | --- | --- | --- | --- |"]
         rows = []
         for key in past_tables:
@@ -373,7 +416,7 @@ def render(comparison, command=None):
             worst = max(past, key=lambda point: (abs(point.drift) - point.bound, point.x1, point.x2))
             rows.append((-(abs(worst.drift) - worst.bound), key, len(past), len(mine), worst))
         for _, key, count, total, worst in sorted(rows, key=lambda row: (row[0], row[1])):
-            lines.append(f"| {_arc(key)} | {count} of {total} | {worst.x1:g}, {worst.x2:g} | {worst.base:g} | "
+            lines.append(f"| {_arc(key)} | {count} of {total} | {_at(worst)} | {worst.base:g} | "
                          f"{worst.head:g} | {_signed(worst.drift)} | {_percent(worst.percent)} | "
                          f"{worst.bound:.3f} |")
     else:
@@ -387,6 +430,15 @@ def render(comparison, command=None):
     else:
         lines.append("None.")
     lines.append("")
+    if c.unmatched:
+        lines += ["## Grid points not compared", "", "| arc and table | compared | base only | head only |",
+                  "| --- | --- | --- | --- |"]
+        compared = {}
+        for point in c.points:
+            compared[point.key] = compared.get(point.key, 0) + 1
+        lines += [f"| {_arc(key)} | {compared.get(key, 0)} | {base} | {head} |"
+                  for key, (base, head) in sorted(c.unmatched.items())]
+        lines.append("")
 
     lines += ["## Summary per cell and arc type", "",
               "| cell | arc type | tables | points | past | median drift ps | largest drift ps | at |",
@@ -400,7 +452,7 @@ def render(comparison, command=None):
         lines.append(f"| {cell} | {kind} | {len({point.key for point in mine})} | {len(mine)} | "
                      f"{sum(point.past for point in mine)} | {_signed(statistics.median(p.drift for p in mine))} | "
                      f"{_signed(largest.drift)} ({_percent(largest.percent)}) | "
-                     f"{largest.key[1]} {largest.key[3]} {largest.key[4]} at {largest.x1:g}, {largest.x2:g} |")
+                     f"{largest.key[1]} {largest.key[3]} {largest.key[4]} at {_at(largest)} |")
     lines.append("")
 
     lines += ["## Drift per arc type", ""]
@@ -459,13 +511,18 @@ def draw(comparison, path):
     figure.suptitle(f"{comparison.head.label} against {comparison.base.label}")
     figure.tight_layout()
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100, metadata={"Software": None})
-    plt.close(figure)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        figure.savefig(path, dpi=100, metadata={"Software": None})
+    except OSError as error:
+        raise InputError(f"{path}: the histograms cannot be written ({error})") from None
+    finally:
+        plt.close(figure)
     return path
 
 
-def png_name(base_label, head_label):
-    def short(label):
-        return re.sub(r"[^A-Za-z0-9_.-]+", "_", Path(label).name.removesuffix(".lib")).strip("_") or "side"
-    return f"drift-{short(head_label)}-vs-{short(base_label)}.png"
+def png_name(base, head):
+    def short(side):
+        name = side.name or Path(side.label).name.removesuffix(".lib")
+        return re.sub(r"[^A-Za-z0-9_.-]+", "_", name).strip("_") or "side"
+    return f"drift-{short(head)}-vs-{short(base)}.png"

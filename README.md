@@ -35,6 +35,7 @@ etalon_tt-nominal-plain.lib. Another config or cell list is given as
 | --- | --- | --- |
 | tt-nominal-plain | the cell's subcircuit in the kit SPICE | tt, 1.80 V, 25 C |
 | tt-nominal | extracted from the kit GDS, wiring capacitance only | tt, 1.80 V, 25 C |
+| tt-gear | as tt-nominal, with `.options method=gear` | tt, 1.80 V, 25 C |
 
 The tests are run with
 
@@ -47,14 +48,25 @@ on the committed libraries.
 | command | what it does |
 | --- | --- |
 | `etalon-drift extract [CELL ...] [--cells FILE]` | extracts the cells with Magic, compares each with the kit CDL by netgen LVS, and writes build/extracted/CELL.spice for a unique match |
-| `etalon-drift run --config C [--cells FILE] [--arc PIN:TIMING_TYPE[:TABLE]] [--point I,J] [-j N]` | characterises into build/results/C/<run id>/, on the grids of grids/C.toml, with the unseen points of every constraint table unless a point is selected |
+| `etalon-drift run --config C [--cells FILE] [--arc PIN:TIMING_TYPE[:TABLE]] [--point I,J] [-j N] [--no-cache]` | characterises into build/results/C/<run id>/, on the grids of grids/C.toml, with the unseen points of every constraint table unless a point is selected; `--no-cache` reads no cache entry |
 | `etalon-drift liberty --config C -o DIR` | writes DIR/C/<cell>.lib from the latest complete run of C, leaving out and naming every cell whose unseen points miss 2 ps |
 | `etalon-drift unseen --config C [--cells FILE] -o FILE` | writes the unseen-point verdict of each cell and the worst point of each constraint table, as in reports/unseen-C.md |
 | `etalon-drift refine --config C [--cells FILE]` | adds grid points to grids/C.toml where the latest run's unseen points miss (one round) |
+| `etalon-drift grids --config C --from B` | adds to grids/C.toml every grid point of grids/B.toml that it lacks, for a config that changes only options or models at B's corner and netlist kind, so that diff compares like points |
+| `etalon-drift diff --base X --head Y [--tolerance T] [-o FILE]` | the drift of Y against X at every arc and grid point in both, where each is a config (its latest complete run), a run folder, a Liberty file written by etalon-drift or a folder of them |
 | `etalon-drift report --plain C --extracted C [--cells FILE] -o FILE` | writes every arc of both runs side by side, with the second criterion of each constraint, as in reports/ |
 
 Each exits 2 on unusable input (naming the file, key or line) and 1 when a simulation unit or an
-LVS fails. `run` refuses an extracted netlist that is missing or was made from other kit files
+LVS fails.
+
+`diff` is the regression answer. Drift is head minus base, in ps and in % of the base value, and
+the tolerance is max(5 %, 2 ps) for delays and slews and 2 ps for setup and hold. `--tolerance`
+can only tighten it (`1ps`, `3%` or `3%,1ps`). It prints the tables past tolerance with their worst
+point, the tables found on one side only, a summary per cell and arc type, and a histogram of drift
+per arc type, which also goes to build/reports/ as a PNG. It exits 1 when a point is past tolerance
+or a table is on one side only, and 2 on unusable input. Grid points held by one side only are
+counted and not compared. Pin capacitances are not compared. reports/tt-gear-drift.md is
+`make drift BASE=tt-nominal HEAD=tt-gear`. `run` refuses an extracted netlist that is missing or was made from other kit files
 than the ones installed.
 
 ## signoff
