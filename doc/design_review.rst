@@ -11,7 +11,9 @@ W2, W3 and M1 to M11 to the point-timed transients and the point cache (issue 18
 runs of issue 19), and W5 and G1 to G8 to the grids placed by the measured error (issue 19).
 X1 and X2, with G7 and G8 again and H1 to H5, belong to the falling-clock fault, one value a point
 and the crease rule (issue 24), and P1 to P6 to a review of that step's change of the second
-criterion to the 1 ps lattice, given only the plan, the issue and the change. Each row gives the failing case, how serious it is, what the design does about it, and the test or
+criterion to the 1 ps lattice, given only the plan, the issue and the change. Y1 to Y12 come from a
+review of tt-gear, the diff engine and the cache fault (issue 6), given the plan, the issue and the
+design as first built, and Z1 to Z3 were found while that step was run. Each row gives the failing case, how serious it is, what the design does about it, and the test or
 run that covers it. "Not built yet" means the part is not in the repository; its row in
 signoff/pending says so too.
 
@@ -1031,3 +1033,118 @@ not kept.
      - Not changed. dlxtp_1 D hold_falling rise_constraint, with 27 of 92 points on the 0.1 ps branch, took 5.92
        transients a point in the review's run.
      - Not covered.
+
+tt-gear, the diff engine and the cache fault
+--------------------------------------------
+
+Y1 to Y12 come from a fresh reviewer given the plan, the issue and the design as first built. It
+ran the diff command on committed libraries, on the result folders of earlier runs and on inputs
+of its own, and started no simulation. Every row below was changed or is stated as open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - A run of one arc (``run --arc D:setup_rising``) diffed against the committed one-cell
+       library exits 1 with zero drift, because the library's other tables count as on one side
+       only. The healthy and the faulty build of the dfxtp_4 fault would both exit 1.
+     - medium
+     - A run that selected an arc or a point holds only what it selected, so the tables and
+       points of the other side that it lacks are counted as not selected and are no failure. A
+       table that the partial run holds and the other side lacks still fails.
+     - tests/test_diff.py (a one-point partial run against the library it came from exits 0).
+   * - Y2
+     - A binary file in a folder of libraries, or ``--build`` naming a plain file, ends in a
+       traceback with exit 1, the status that means drift, and ``-o`` was written after the PNG,
+       so not at all.
+     - medium
+     - A folder's files are told apart by their first bytes, so an unreadable one reaches the
+       Liberty reader and exits 2. ``-o`` is written before the PNG, and a PNG or report that
+       cannot be written exits 2. An unforeseen exception still ends in Python's traceback and
+       exit 1. That is open.
+     - tests/test_diff.py (a binary library in a folder, a build path that is a file).
+   * - Y3
+     - 5,448 of 6,216 points of lib/tt-nominal-plain against lib/tt-nominal were not compared,
+       and the report did not say which tables lost them. ``grids --from`` refused to run a
+       second time, so when the base config was refined again no command brought the pair's
+       grids back together.
+     - medium
+     - The report lists, for each table, the points compared and the points of either side that
+       the other lacks. ``grids --config C --from B`` adds to C every grid point of B that C lacks,
+       keeps C's own points, and can be rerun after either config is refined. diff does not fail
+       on points held by one side, because two configs of different netlists (plain and
+       extracted) are refined apart on purpose.
+     - tests/test_diff.py, tests/test_cli.py (a point that only tt-gear holds stays, one that
+       tt-nominal gains later is added).
+   * - Y4
+     - A recovery_rising table is refused with exit 2, and a min_pulse_width arc would have
+       crashed the summary.
+     - medium
+     - diff keeps its own map of timing types: setup, hold, recovery and removal at either edge
+       take the 2 ps bound, the delay types take max(5 %, 2 ps), and any other timing type exits
+       2 naming it (min_pulse_width has no bound in the specification).
+     - tests/test_diff.py (each constraint type, min_pulse_width exiting 2).
+   * - Y5
+     - The gear test required diff to exit 0 on the cached setup runs and a nonzero drift on each
+       arc, before any tt-gear result had been measured.
+     - medium
+     - The test requires diff's exit status to be its own verdict. The nonzero drift stays,
+       because where gear moves nothing the fault cannot show, and the test must then fail rather
+       than pass. Measured: D setup fall at 0.5, 0.5 ns moves by +0.242 ps and the clock-to-Q
+       tables by -0.0196 to +0.2067 ps.
+     - tests/test_gear_drift.py.
+   * - Y6
+     - The fault's test needs build/extracted/sky130_fd_sc_hd__dfxtp_4.spice in signoff's copy of
+       the project.
+     - medium
+     - signoff copies the build folder with the project. The fault was run by signoff with
+       ``--only faults`` and caught (111 s).
+     - signoff's faults check on every CI run.
+   * - Y7
+     - The clock-to-Q is taken at the delay grid's middle point (CLK 0.1225 ns, 0.0165 pF), not at
+       the setup point's CLK 0.5 ns, which the delay grid does not hold.
+     - low
+     - Not changed. "The same point" is read as the middle point of each table's own grid. The
+       setup point's own relaxed clock-to-Q is in the result but is not a Liberty table, and
+       diff does not read it.
+     - Stated in tests/test_gear_drift.py.
+   * - Y8
+     - In the healthy gear test every cache lookup missed, so a fault that reads a wrong entry
+       would pass.
+     - low
+     - The cached pair runs a second time, must write no cache entry, and must give the same
+       drift.
+     - tests/test_gear_drift.py.
+   * - Y9
+     - diff of two configs takes each one's latest run whatever its commit, ngspice or netlist,
+       so a re-extracted netlist would be reported as gear's drift.
+     - low
+     - The report names each run's commit and ngspice, and notes a different ngspice or a cell
+       whose netlist digest differs. A run of a subset of cells still becomes the latest run, and
+       its missing cells show as tables on one side only.
+     - Not covered by a test.
+   * - Y10
+     - At exactly 5 %, 26 of 429 delays were judged past by the last bit of the float bound.
+     - low
+     - The bound is rounded to 1e-6 ps as the drift is.
+     - tests/test_diff.py (a delay at exactly 5 % and a setup at exactly 2 ps pass).
+   * - Y11
+     - Two ``latest`` folders, or two configs' libraries of one cell, gave the same PNG name.
+     - low
+     - The PNG is named by each side's config and run id. A name that exists as a path is read as
+       that path before it is read as a config.
+     - tests/test_diff.py (the PNG name of the hand-calculation case).
+   * - Y12
+     - The worst point's column said ns for a load in pF, stdout mixed a "wrote" line into the
+       Markdown, and grids/tt-gear.toml names tt-nominal's runs.
+     - low
+     - Units follow the arc type, and "wrote" lines go to standard error. The runs in
+       grids/tt-gear.toml are the tt-nominal runs that showed the need for its points, and the
+       file's header names ``grids --from`` as one of its generators.
+     - tests/test_diff.py.

@@ -13,7 +13,9 @@ from helpers import CASES, ROOT
 CELL = "sky130_fd_sc_hd__dfxtp_4"
 SETUP = "D:setup_rising:fall_constraint"
 KIT_MIDDLE = (0.5, 0.5)        # ns, CLK and D transitions: the middle point of the kit's 3 by 3 constraint grid
-CLOCK_TO_Q = ("Q:rising_edge", (1, 1))    # the middle point of the 3 by 3 delay grid
+# The clock-to-Q is taken at the middle of its own 3 by 3 grid (CLK 0.1225 ns, 0.0165 pF), because the delay
+# grid holds no 0.5 ns clock transition.
+CLOCK_TO_Q = ("Q:rising_edge", (1, 1))
 CONFIGS = ("tt-nominal", "tt-gear")
 
 
