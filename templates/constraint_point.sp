@@ -65,39 +65,57 @@ while phase < 6
   if lead < pclk * rc
     let lead = pclk * rc
   end
-  let tc = tready + lead
-  let te = tc - direction * t
-  let pwl_data[6] = te - pin * ramp
-  let pwl_data[8] = te
-  let pwl_data[10] = te + (1 - pin) * ramp
-  let pwl_clock[{{clock_at}}] = tc - pclk * rc
-  let pwl_clock[{{clock_cross}}] = tc
-  let pwl_clock[{{clock_end}}] = tc + (1 - pclk) * rc
-  alter @V{{data_source}}[pwl] = pwl_data
-  alter @V{{clock_source}}[pwl] = pwl_clock
 
-  * settling window from the end of both ramps, a multiple of the relaxed delay once that is known,
-  * never longer than the long window
-  let tedges = tc + (1 - pclk) * rc
-  if te + (1 - pin) * ramp > tedges
-    let tedges = te + (1 - pin) * ramp
-  end
-  let window = wlong
-  if phase > 0
-    if long = 0
-      if multiple > 0
-        if multiple * relaxed < wlong
-          let window = multiple * relaxed
+  * ngspice can abort a transient at a breakpoint (timestep too small, seen with method=gear at a data
+  * edge a few fs from where a step lands), so an aborted transient is run once more with both edges
+  * 1 ps later, which keeps their spacing
+  let shift = 0
+  let tries = 0
+  while tries < 2
+    let tc = tready + shift + lead
+    let te = tc - direction * t
+    let pwl_data[6] = te - pin * ramp
+    let pwl_data[8] = te
+    let pwl_data[10] = te + (1 - pin) * ramp
+    let pwl_clock[{{clock_at}}] = tc - pclk * rc
+    let pwl_clock[{{clock_cross}}] = tc
+    let pwl_clock[{{clock_end}}] = tc + (1 - pclk) * rc
+    alter @V{{data_source}}[pwl] = pwl_data
+    alter @V{{clock_source}}[pwl] = pwl_clock
+
+    * settling window from the end of both ramps, a multiple of the relaxed delay once that is known,
+    * never longer than the long window
+    let tedges = tc + (1 - pclk) * rc
+    if te + (1 - pin) * ramp > tedges
+      let tedges = te + (1 - pin) * ramp
+    end
+    let window = wlong
+    if phase > 0
+      if long = 0
+        if multiple > 0
+          if multiple * relaxed < wlong
+            let window = multiple * relaxed
+          end
         end
       end
     end
+    * half a step past a whole number of steps, where ngspice 45 can end just short and abort
+    let tstop = (ceil((tedges + window) / tstep - 1e-6) + 0.5) * tstep
+    let tend = tstop - 1e-12
+    let ttrig = {{trigger_start}} - 1e-12
+    tran $&tstep $&tstop
+    let tlast = time[length(time) - 1]
+    let tries = tries + 1
+    if tlast < tstop * (1 - 1e-6)
+      if tries < 2
+        echo "retry point={{index}} phase=$&phase t=$&t tlast=$&tlast tstop=$&tstop"
+        destroy all
+        let shift = 1e-12
+      end
+    else
+      let tries = 2
+    end
   end
-  * half a step past a whole number of steps, where ngspice 45 can end just short and abort
-  let tstop = (ceil((tedges + window) / tstep - 1e-6) + 0.5) * tstep
-  let tend = tstop - 1e-12
-  let ttrig = {{trigger_start}} - 1e-12
-  tran $&tstep $&tstop
-  let tlast = time[length(time) - 1]
   if phase = 0
     meas tran delay_relaxed trig v({{trigger_pin}}) val={{v_trigger}} {{trigger_dir}}=1 td=$&ttrig targ v({{output}}) val=$&vout_th {{relaxed_output_dir}}=1 td=$&ttrig
     let relaxed = delay_relaxed

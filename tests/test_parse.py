@@ -390,3 +390,37 @@ def test_a_delay_log_drops_the_same_abort():
     assert len(parse_delay("unit", good, 1, EVENTS, VDD)) == 1
     with pytest.raises(UnitError, match="Timestep too small"):
         parse_delay("unit", good.replace("time = 8e-09", "time = 7e-09"), 1, EVENTS, VDD)
+
+
+# ABORTS THAT THE DECK RAN AGAIN
+
+def retried_log(retry=True, tlast="3.575e-09", second_retry=False, aborted=True, point_of_retry=0):
+    abort = " Reference value :  3.1e-10" + ABORT.format(at="3.575e-09", step="1.25e-23")
+    lines = [step(0, phase=0), step(0), abort, ""]
+    lines += ["tran simulation(s) aborted"] if aborted else []
+    if retry:
+        lines.append(f"retry point={point_of_retry} phase=1 t=1e-09 tlast={tlast} tstop=6e-09")
+    if second_retry:
+        lines += [abort, "tran simulation(s) aborted", "retry point=0 phase=1 t=1e-09 tlast=4e-09 tstop=6e-09"]
+    lines += [step(0), point(0, start="0")]
+    return constraint_log(*lines)
+
+
+def test_an_abort_that_the_deck_ran_again_is_dropped_and_counted():
+    points, steps = parse_constraint("unit", retried_log(), 1, wides(1))
+    assert steps == 3 and points[0]["retries"] == 1
+    points, _ = parse_constraint("unit", GOOD_CONSTRAINT, 2, wides(2))
+    assert "retries" not in points[0]
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"retry": False}, "Timestep too small"),
+    ({"aborted": False}, "Timestep too small"),
+    ({"tlast": "6e-09"}, "reached its stop time"),
+    ({"second_retry": True}, "second retry"),
+    ({"point_of_retry": 1}, "retry of point 1 while point 0 is open"),
+], ids=["no retry", "no aborted line", "retry of a whole transient", "two retries of one transient",
+        "retry of another point"])
+def test_a_retry_out_of_place_fails(changes, words):
+    with pytest.raises(UnitError, match=words):
+        parse_constraint("unit", retried_log(**changes), 1, wides(1))

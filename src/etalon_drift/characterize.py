@@ -197,7 +197,7 @@ def assemble(cell, units, values, grids, keys):
             record.update({"output": arc.output, "event": dict(arc.event), "criterion": {},
                            "delay_from": {}, "pass_fail": {}, "relaxed_delay": {}, "grids": {},
                            "unseen": {}, "transients": {}, "starts": {}, "unseen_transients": {},
-                           "cpu_seconds": {}, "load_seconds": {}, "settle": {}, "reruns": {}})
+                           "cpu_seconds": {}, "load_seconds": {}, "settle": {}, "reruns": {}, "retries": {}})
             per_state = [{"state": dict(state), "stores": {}, "tables": {}, "pass_fail": {}, "relaxed_delay": {},
                           "transients": {}, "starts": {}, "unseen": {}, "unseen_transients": {}}
                          for state in arc.states]
@@ -232,6 +232,7 @@ def assemble(cell, units, values, grids, keys):
                 load[table] = round(load.get(table, 0.0) + result["load_seconds"], 4)
                 record["settle"][table] = max(record["settle"].get(table, 0.0), result["settle"])
                 record["reruns"][table] = record["reruns"].get(table, 0) + result["reruns"]
+                record["retries"][table] = record["retries"].get(table, 0) + result.get("retries", 0)
                 if point.row is None:
                     target["unseen"].setdefault(table, {})[(point.related_slew, point.data_slew)] = \
                         result["second"] / SECONDS_PER_NS

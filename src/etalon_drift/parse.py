@@ -6,6 +6,7 @@ from .errors import UnitError
 FAILURE = re.compile(r"error|abort|failed|timestep too small|singular|no convergence", re.IGNORECASE)
 FIELD = re.compile(r"(\w+)=(\S*)")
 STOP_ABORT = re.compile(r"doAnalyses: TRAN:\s+Timestep too small; time = (\S+), timestep = 0:")
+MID_ABORT = re.compile(r"doAnalyses: TRAN:\s+Timestep too small; time = (\S+), timestep = ")
 RESOLUTION = 1e-12
 SETTLED_SHARE = 0.10
 STARTS = {0: "wide", 1: "row", 2: "table", 3: "column"}  # how a point's search found its first bracket
@@ -69,6 +70,22 @@ def without_stop_aborts(text):
     return "\n".join(line for index, line in enumerate(lines) if index not in dropped)
 
 
+def without_retried_aborts(text):
+    """The log less every mid-transient abort that the deck ran again: an abort, then ngspice's "aborted"
+    line, then the deck's retry line. The retry line stays, and an abort that is not retried stays and
+    fails the unit."""
+    lines = text.splitlines()
+    dropped = set()
+    for at_line, line in enumerate(lines):
+        if not MID_ABORT.search(line):
+            continue
+        later = [index for index in range(at_line + 1, len(lines)) if lines[index].strip()][:2]
+        if len(later) == 2 and lines[later[0]].strip() == "tran simulation(s) aborted" \
+                and lines[later[1]].startswith("retry "):
+            dropped.update((at_line, later[0]))
+    return "\n".join(line for index, line in enumerate(lines) if index not in dropped)
+
+
 def _index(unit, line, fields):
     value = number(unit, line, "index", fields["index"])
     if value != int(value) or value < 0:
@@ -109,15 +126,30 @@ def parse_points(unit, text, points, wides, edge=True):
     steps = 0
     counts = {}
     reruns = {}
-    lines = without_stop_aborts(text).splitlines()
+    retries = {}
+    retried = False     # the transient under way has been run again
+    lines = without_retried_aborts(without_stop_aborts(text)).splitlines()
     try:
         for line in lines:
             if FAILURE.search(line):
                 raise UnitError(f"{unit}: ngspice reported: {line.strip()}")
+            if line.startswith("retry "):
+                fields = _fields(unit, line, ["point", "phase", "t", "tlast", "tstop"])
+                point = _index(unit, line, {"index": fields["point"]})
+                if point != len(results):
+                    raise UnitError(f"{unit}: a retry of point {point} while point {len(results)} is open")
+                if number(unit, line, "tlast", fields["tlast"]) >= number(unit, line, "tstop", fields["tstop"]):
+                    raise UnitError(f"{unit}: a retry of a transient that reached its stop time: {line.strip()}")
+                if retried:
+                    raise UnitError(f"{unit}: a second retry of one transient of point {point}")
+                retried = True
+                retries[point] = retries.get(point, 0) + 1
+                continue
             if line.startswith("step "):
                 fields = _fields(unit, line, ["point", "phase", "t", "tlast", "tstop", "window", "defined",
                                               "undecided", "pass", "q", "qend", "settle"])
                 _check_step_end(unit, line, fields)
+                retried = False
                 for key in ("phase", "t", "q", "qend", "settle", "window"):
                     number(unit, line, key, fields[key])
                 _flag(unit, line, "pass", fields["pass"])
@@ -143,6 +175,8 @@ def parse_points(unit, text, points, wides, edge=True):
                     raise UnitError(f"{unit}: point {index} is reported without a step")
                 results.append(_point(unit, line, fields, index, wides[index], edge, counts[index],
                                       reruns[index]))
+                if index in retries:
+                    results[-1]["retries"] = retries[index]
         if len(results) < points:
             raise UnitError(f"{unit}: no result for point {', '.join(map(str, range(len(results), points)))}")
     except UnitError as error:
