@@ -1148,3 +1148,26 @@ of its own, and started no simulation. Every row below was changed or is stated 
        grids/tt-gear.toml are the tt-nominal runs that showed the need for its points, and the
        file's header names ``grids --from`` as one of its generators.
      - tests/test_diff.py.
+   * - Z1
+     - With method=gear, ngspice 45 aborted one transient of dlclkp_1 GATE setup fall and the same
+       transient of GATE hold fall (timestep too small at the GATE edge, 3.575 ns): the relaxed run
+       at CLK 0.5 ns and GATE 0.01 ns. Both units failed and the first tt-gear run
+       (20261221T110704Z-831aed80aedd) wrote nothing. Rebuilt alone, the transient aborts again
+       in the same place, and with both edges moved by 3 fs or more it runs through (probes at
+       commit bcf9bd8, not kept). The abort is a property of where the edge falls against
+       ngspice's steps, not of the cell.
+     - high
+     - A constraint transient that stops short of its stop time is run once more with the clock
+       and data edges 1 ps later, which keeps their spacing, and the deck prints a retry line. The
+       parser drops an abort only when ngspice's "aborted" line and the retry line follow it,
+       counts the retries of each point, and fails a second abort of the same transient, a retry
+       of a transient that reached its stop time, or a retry of another point. Under trap no
+       transient of either tt config aborted, so their values must not move.
+     - tests/test_parse.py (a retried abort and each misplaced retry), tests/test_gear_drift.py
+       (dlclkp_1 GATE setup fall at 0.5, 0.01 ns at tt-gear is retried and written).
+   * - Z2
+     - Delay, capacitance and fine-sweep decks have no retry, so an abort there still fails the
+       unit.
+     - low
+     - Not changed. None aborted in the tt-gear runs.
+     - Not covered by a test.

@@ -1,8 +1,10 @@
+import json
 import os
 import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from etalon_drift import grids
 from etalon_drift.diff import compare, read_run
@@ -24,9 +26,9 @@ def middle_point(config):
     return entry["index_1"].index(KIT_MIDDLE[0]), entry["index_2"].index(KIT_MIDDLE[1])
 
 
-def run(build, config, arc, point, cached):
+def run(build, config, arc, point, cached, cells="dfxtp_4.txt"):
     command = [sys.executable, "-m", "etalon_drift.cli", "--build", str(build), "run", "--config", config,
-               "--cells", str(CASES / "dfxtp_4.txt"), "--arc", arc, "--point", f"{point[0]},{point[1]}", "-j", "1"]
+               "--cells", str(CASES / cells), "--arc", arc, "--point", f"{point[0]},{point[1]}", "-j", "1"]
     result = subprocess.run(command + ([] if cached else ["--no-cache"]), cwd=ROOT, capture_output=True, text=True,
                             env={**os.environ, "PYTHONPATH": str(ROOT / "src")}, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -86,3 +88,21 @@ def test_drift_through_the_cache_is_the_uncached_drift(tmp_path):
                             env={**os.environ, "PYTHONPATH": str(ROOT / "src")})
     assert result.returncode == (1 if verdict.failed else 0), result.stdout + result.stderr
     assert "1 grid points compared on 1 tables" in result.stdout
+
+
+def test_a_transient_that_gear_aborts_is_run_again(tmp_path):
+    # With method=gear, ngspice 45 aborts the relaxed run of dlclkp_1 GATE setup fall at CLK 0.5 ns and
+    # GATE 0.01 ns (timestep too small at the GATE edge); the deck runs it again 1 ps later.
+    cell = "sky130_fd_sc_hd__dlclkp_1"
+    source = netlist_path(ROOT / "build", cell)
+    assert source.is_file(), f"{source} is missing; run `make extract` first"
+    netlist_path(tmp_path, cell).parent.mkdir(parents=True)
+    shutil.copy(source, netlist_path(tmp_path, cell))
+    entry = grids.load("tt-gear")[(cell, "GATE:setup_rising", "fall_constraint")]
+    point = (entry["index_1"].index(0.5), entry["index_2"].index(0.01))
+    folder = run(tmp_path, "tt-gear", "GATE:setup_rising:fall_constraint", point, cached=False, cells="dlclkp_1.txt")
+    result = json.loads((Path(folder) / f"{cell}.json").read_text())
+    [arc] = result["arcs"]
+    assert arc["retries"]["fall_constraint"] >= 1
+    value = arc["tables"]["fall_constraint"][point[0]][point[1]]
+    assert value is not None and 0 < value < 0.5

@@ -306,6 +306,7 @@ def unseen_report(build, config_name, cells, command):
     load = []
     settle = []
     reruns = 0
+    retries = 0
     for cell in cells:
         result = read_result(folder, run, cell)
         miss = unseen_miss(result, run)
@@ -337,6 +338,7 @@ def unseen_report(build, config_name, cells, command):
             settle += [(ratio, f"{cell} {arc['pin']} {arc['timing_type']} {table}")
                        for table, ratio in arc.get("settle", {}).items()]
             reruns += sum(arc.get("reruns", {}).values())
+            retries += sum(arc.get("retries", {}).values())
     lines += ["", "| cell | pin | timing_type | table | grid | unseen points | worst error (ps) | at (ns) | |",
               "| --- | --- | --- | --- | --- | --- | --- | --- | --- |", *tables, ""]
     if sizes:
@@ -368,5 +370,6 @@ def unseen_report(build, config_name, cells, command):
     if settle:
         ratio, where = max(settle)
         lines += ["", f"Largest settling past the ramps in a judged step: {ratio:.2f} relaxed delays "
-                  f"({where}). Steps rerun with the long window: {reruns}."]
+                  f"({where}). Steps rerun with the long window: {reruns}. Transients that ngspice aborted "
+                  f"and that ran again 1 ps later: {retries}."]
     return "\n".join(lines) + "\n"
