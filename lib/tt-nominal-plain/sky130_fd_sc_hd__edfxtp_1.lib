@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T084032Z-aacedf93bebb of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T114906Z-8612a01e2945 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__edfxtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
