@@ -1104,7 +1104,7 @@ of its own, and started no simulation. Every row below was changed or is stated 
        the project.
      - medium
      - signoff copies the build folder with the project. The fault was run by signoff with
-       ``--only faults`` and caught (111 s).
+       ``--only faults`` at commit d54a5e1 and caught (111 s).
      - signoff's faults check on every CI run.
    * - Y7
      - The clock-to-Q is taken at the delay grid's middle point (CLK 0.1225 ns, 0.0165 pF), not at
@@ -1152,19 +1152,30 @@ of its own, and started no simulation. Every row below was changed or is stated 
      - With method=gear, ngspice 45 aborted one transient of dlclkp_1 GATE setup fall and the same
        transient of GATE hold fall (timestep too small at the GATE edge, 3.575 ns): the relaxed run
        at CLK 0.5 ns and GATE 0.01 ns. Both units failed and the first tt-gear run
-       (20261221T110704Z-831aed80aedd) wrote nothing. Rebuilt alone, the transient aborts again
-       in the same place, and with both edges moved by 3 fs or more it runs through (probes at
-       commit bcf9bd8, not kept). The abort is a property of where the edge falls against
-       ngspice's steps, not of the cell.
+       (20261221T110704Z-831aed80aedd) wrote nothing. Cut from the failed deck and run alone, the
+       transient aborts again in the same place, and with the GATE edge moved by 3 fs, 0.1 ps,
+       1 ps or 2 ps it runs through (probes at commit 74c7070, not kept). The abort depends on
+       where the edge falls against ngspice's steps, not on the cell.
      - high
      - A constraint transient that stops short of its stop time is run once more with the clock
        and data edges 1 ps later, which keeps their spacing, and the deck prints a retry line. The
        parser drops an abort only when ngspice's "aborted" line and the retry line follow it,
        counts the retries of each point, and fails a second abort of the same transient, a retry
-       of a transient that reached its stop time, or a retry of another point. Under trap no
-       transient of either tt config aborted, so their values must not move.
+       of a transient that reached its stop time, or a retry of another point. Four transients of
+       tt-gear ran again (run 20261221T130406Z-90dc169501cf).
      - tests/test_parse.py (a retried abort and each misplaced retry), tests/test_gear_drift.py
-       (dlclkp_1 GATE setup fall at 0.5, 0.01 ns at tt-gear is retried and written).
+       (dlclkp_1 GATE setup fall at 0.5, 0.01 ns at tt-gear is retried and written). Both tt
+       configs were run again from an empty cache with the retrying template (runs
+       20261221T114906Z-8612a01e2945 and 20261221T114908Z-8612a01e2945): no transient aborted, and
+       their libraries equal the ones they replace but for the line that names the run.
+   * - Z3
+     - One value a point (W1) was shown under trap. Under gear a point could depend on the
+       transients run before it in its deck.
+     - low
+     - Not changed. At dfxtp_4 D setup fall (0.5, 0.5 ns) and its clock-to-Q at the delay grid's
+       middle point, the whole tt-gear run (20261221T114910Z-8612a01e2945) and single-point runs
+       from a cold start give the same values to the last digit. No other point was compared.
+     - tests/test_gear_drift.py compares single-point runs only.
    * - Z2
      - Delay, capacitance and fine-sweep decks have no retry, so an abort there still fails the
        unit.

@@ -939,6 +939,89 @@ goes from 0.01 ns to 0.5 ns and 1.5 ns, and that of hold from -37.4 ps to 20.7 p
 now move the way the kit's tables do (the plan gives the kit's hold as rising over the same
 range), where the plain netlist's setup rose and its hold fell.
 
+## Drift and tt-gear
+
+`etalon-drift diff` answers the regression question: did timing move, on which arc, and by how
+much. Each side is a config (its latest complete run), a run folder, a Liberty file that
+etalon-drift wrote, or a folder of one-cell libraries. Every table is read into its grid points,
+and values and index values are taken to the 6 significant digits that the Liberty writer prints,
+so a run and the library written from it compare equal (lib/tt-nominal against run 20261221T083014Z-aacedf93bebb,
+which wrote it, read 0 at 3,586 points).
+
+Points are matched by their index values. Drift is head minus base, in ps and in % of the base
+value, and the bound is the specification's:
+
+| arc type | timing_type and table | bound |
+| --- | --- | --- |
+| delay | cell_rise, cell_fall of rising_edge, falling_edge, combinational, clear, preset | max(5 % of the base, 2 ps) |
+| slew | rise_transition, fall_transition of the same | max(5 % of the base, 2 ps) |
+| setup, hold, recovery, removal | rise_constraint, fall_constraint | 2 ps |
+
+A point is past tolerance when its drift is larger than the bound, both taken to 1e-6 ps. Points
+held by one side only are listed per table and not compared, because two configs of one corner may
+be refined apart. A table held by one side only fails, unless that side is a run of selected arcs
+or points, which is compared on what it selected. The exit status is 1 for any point past tolerance
+or any table on one side, and 2 for unusable input. Pin capacitances are not compared.
+
+The PNG of the histograms goes to build/reports/ under the config and run id of each side.
+`make drift BASE=tt-nominal HEAD=tt-gear` writes reports/tt-gear-drift.md.
+
+### tt-gear
+
+tt-gear is tt-nominal with `.options method=gear`. Its grids started as a copy of tt-nominal's
+(`etalon-drift grids --config tt-gear --from tt-nominal`), so that the two configs share every grid
+point, and were then refined on their own. The first run from an empty cache (run
+20261221T114910Z-8612a01e2945) wrote all six cells, but 14 tables had an unseen point past the
+1.5 ps target of refine (the largest 1.84 ps, dlxtp_1 D setup fall at 0.08025, 1.5 ns), as W5 of
+the design review expected. Round 1 added 18 index values to those tables (run
+20261221T125845Z-fdbc75565523), round 2 a crease cut in sdfxtp_2 SCE setup fall (run
+20261221T130406Z-90dc169501cf), and refine then changed nothing. sdfxtp_2 SCE setup rise stands
+at its cap of 12 values with 1.53 ps, inside the 2 ps gate. The 173 points that tt-gear gained are
+not on tt-nominal's grids and are listed as not compared.
+
+Against tt-nominal (run 20261221T114908Z-8612a01e2945) every one of the 3,586 shared points is
+inside tolerance, and diff exits 0. The largest drifts of each arc type are:
+
+| arc type | points | median drift | largest drift | at |
+| --- | --- | --- | --- | --- |
+| delay | 207 | +0.181 ps | +0.806 ps (+0.22 %) | dlxtp_1 GATE to Q cell_fall, 0.2823 ns, 8.95 fF |
+| slew | 207 | +0.032 ps | +0.911 ps (+2.71 %) | edfxtp_1 CLK to Q rise_transition, 0.6507 ns, 0.5 fF |
+| setup | 1,653 | +0.158 ps | -1.953 ps (-2.88 %) | dlclkp_1 GATE setup fall, CLK 1.5 ns, GATE 0.01 ns |
+| hold | 1,519 | -0.358 ps | -1.966 ps (-0.38 %) | sdfxtp_2 SCD hold fall, CLK 0.06135 ns, SCD 1.5 ns |
+
+Gear makes delays longer (169 of 207 points) and setup larger (1,182 of 1,653) by a fraction of a
+picosecond, and hold smaller (1,336 of 1,519). Two constraint points come within 0.05 ps of the
+2 ps bound, so a tighter tolerance or a slower corner could put them past it.
+
+Under gear, ngspice 45 aborted the relaxed transient of dlclkp_1 GATE setup fall and GATE hold
+fall at CLK 0.5 ns and GATE 0.01 ns (timestep too small at the GATE edge, 3.575 ns), and the first
+tt-gear run (20261221T110704Z-831aed80aedd) failed on those two units. A deck of that transient
+alone, cut from the failed deck, aborts at the same place, and with the GATE edge moved by 3 fs,
+0.1 ps, 1 ps or 2 ps it runs through (probes at commit 74c7070, not kept). A constraint transient that stops short of its stop time is therefore run once more
+with both edges 1 ps later, which keeps their spacing, and the deck prints a retry line that the
+parser counts. Four transients of tt-gear were run again, three in GATE setup fall and one in GATE
+hold fall of dlclkp_1. None of tt-nominal-plain or tt-nominal aborted: both were run again from an
+empty cache with the retrying template (runs 20261221T114906Z-8612a01e2945 and
+20261221T114908Z-8612a01e2945), and their libraries equal the ones they replace but for the line
+that names the run.
+
+At dfxtp_4 D setup fall, CLK and D 0.5 ns, and at its clock-to-Q at the delay grid's middle point,
+the whole tt-gear run (20261221T114910Z-8612a01e2945) and the gear test's single-point runs (in a
+temporary build folder, not kept) give the same values to the last digit (setup 224.278 ps against
+224.036 ps at tt-nominal, +0.242 ps).
+
+### The cache fault
+
+The cache key holds the options line, so tt-gear never reads tt-nominal's entries.
+tests/faults/cache_key_drops_options.patch removes it from the key, and tests/test_gear_drift.py
+then fails: it runs tt-nominal and tt-gear through one cache on dfxtp_4 D setup fall at the kit's
+middle point and Q rising_edge at the delay grid's middle point, reads them a second time from the
+cache, runs them again with `--no-cache`, and requires diff's drift through the cache to equal the
+uncached drift. With the patch, tt-gear reads tt-nominal's entries and diff reports 0.000 ps where
+the uncached drift is +0.242 ps. signoff's faults check on seq-extracted printed
+"pass cache_key_drops_options: the command exited with 1 and printed "diff's drift through the cache
+differs from the uncached drift"" (a run with `--only faults` at commit d54a5e1).
+
 ## Run times
 
 Measured on this machine (8 cores) from an empty cache.
@@ -1001,6 +1084,11 @@ time is their own.
 | one config of six cells on their placed grids, tt-nominal-plain, from an empty cache (run 20261221T084032Z-aacedf93bebb), 8 jobs, one probe process beside | 68 | 19 min 12 s | 2 h 1 min | 60 min |
 | the same into a build folder of its own with no earlier run (run 20261221T090201Z-b7e8a4184880), 5 jobs, beside | 68 | 28 min 5 s | 2 h 12 min | 66 min |
 | the same with the entries of 1,894 grid points removed from the cache (run 20261221T095450Z-0d81d7657304-dirty), 8 jobs, alone | 68 | 7 min 29 s | 48 min 7 s | 24 min |
+| the retrying template, six cells, tt-nominal-plain, from an empty cache (run 20261221T114906Z-8612a01e2945), 3 jobs, beside the two below | 44 | 47 min 13 s | 2 h 0 min of constraint decks | 60 min |
+| the same at tt-nominal (run 20261221T114908Z-8612a01e2945), 3 jobs, beside | 44 | 65 min 52 s | 2 h 51 min of constraint decks | 86 min |
+| the same at tt-gear on tt-nominal's grids (run 20261221T114910Z-8612a01e2945), 3 jobs, beside | 44 | 69 min 3 s | 3 h 0 min of constraint decks | 90 min |
+| tt-gear round 1 (run 20261221T125845Z-fdbc75565523), 8 jobs, alone | 17 | 2 min 52 s | not recorded | |
+| tt-gear round 2 (run 20261221T130406Z-90dc169501cf), 8 jobs, alone | the new points of one table | 1 min 39 s | 1 min 53 s of user time | 1 min |
 
 Rounds 2 and 3 reran more decks than the points they added, because a deck's title names its row
 and an inserted row renumbers every later row of the table, so their decks miss the cache. Round 1
