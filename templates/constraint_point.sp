@@ -66,8 +66,8 @@ while phase < 6
     let lead = pclk * rc
   end
 
-  * ngspice can abort a transient at a breakpoint (timestep too small, seen with method=gear at a data
-  * edge a few fs from where a step lands), so an aborted transient is run once more with both edges
+  * ngspice can abort a transient with timestep too small at a data edge (seen with method=gear, where
+  * moving that edge by a few fs avoids it), so an aborted transient is run once more with both edges
   * 1 ps later, which keeps their spacing
   let shift = 0
   let tries = 0

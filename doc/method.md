@@ -1003,7 +1003,8 @@ parser counts. Four transients of tt-gear were run again, three in GATE setup fa
 hold fall of dlclkp_1. None of tt-nominal-plain or tt-nominal aborted: both were run again from an
 empty cache with the retrying template (runs 20261221T114906Z-8612a01e2945 and
 20261221T114908Z-8612a01e2945), and their libraries equal the ones they replace but for the line
-that names the run.
+that names the run. The comment above the retry in templates/constraint_point.sp was reworded after
+these runs, which changes every cache key but no command of the deck.
 
 At dfxtp_4 D setup fall, CLK and D 0.5 ns, and at its clock-to-Q at the delay grid's middle point,
 the whole tt-gear run (20261221T114910Z-8612a01e2945) and the gear test's single-point runs (in a
