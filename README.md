@@ -57,7 +57,8 @@ on the committed libraries.
 | `etalon-drift report --plain C --extracted C [--cells FILE] -o FILE` | writes every arc of both runs side by side, with the second criterion of each constraint, as in reports/ |
 
 Each exits 2 on unusable input (naming the file, key or line) and 1 when a simulation unit or an
-LVS fails.
+LVS fails. `run` refuses an extracted netlist that is missing or was made from other kit files than
+the ones installed.
 
 `diff` is the regression answer. Drift is head minus base, in ps and in % of the base value, and
 the tolerance is max(5 %, 2 ps) for delays and slews and 2 ps for setup and hold. `--tolerance`
@@ -65,9 +66,9 @@ can only tighten it (`1ps`, `3%` or `3%,1ps`). It prints the tables past toleran
 point, the tables found on one side only, a summary per cell and arc type, and a histogram of drift
 per arc type, which also goes to build/reports/ as a PNG. It exits 1 when a point is past tolerance
 or a table is on one side only, and 2 on unusable input. Grid points held by one side only are
-counted and not compared. Pin capacitances are not compared. reports/tt-gear-drift.md is
-`make drift BASE=tt-nominal HEAD=tt-gear`. `run` refuses an extracted netlist that is missing or was made from other kit files
-than the ones installed.
+counted and not compared, and a run of selected arcs or points is compared on what it selected.
+Pin capacitances are not compared. reports/tt-gear-drift.md is written by
+`make drift BASE=tt-nominal HEAD=tt-gear`.
 
 ## signoff
 
