@@ -391,6 +391,7 @@ def reported(judged_rise, judged_fall, cell="sky130_fd_sc_hd__dfrtp_1", settle=3
             arc["load_seconds"] = {"rise_constraint": 6.0, "fall_constraint": 4.0}
             arc["settle"] = {"rise_constraint": settle, "fall_constraint": 1.25}
             arc["reruns"] = {"rise_constraint": 1, "fall_constraint": 0}
+            arc["retries"] = {"rise_constraint": 0, "fall_constraint": 2}
     return result
 
 
@@ -427,7 +428,8 @@ def test_report_names_the_longest_settling(tmp_path, first, second, where):
     text = unseen_report(build, "tt-nominal", ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dlclkp_1"], "cmd")
     line = next(line for line in text.splitlines() if line.startswith("Largest settling"))
     assert line.startswith("Largest settling past the ramps in a judged step: 4.25 relaxed delays (" + where)
-    assert line.endswith("Steps rerun with the long window: 2.")
+    assert line.endswith("Steps rerun with the long window: 2. Transients that ngspice aborted and that ran again "
+                         "1 ps later: 4.")
 
 
 @pytest.mark.parametrize("cells", [{}, {"sky130_fd_sc_hd__dfrtp_1": {"cell": "sky130_fd_sc_hd__dlclkp_1", "arcs": []}}],
