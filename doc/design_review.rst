@@ -13,7 +13,7 @@ X1 and X2, with G7 and G8 again and H1 to H5, belong to the falling-clock fault,
 and the crease rule (issue 24), and P1 to P6 to a review of that step's change of the second
 criterion to the 1 ps lattice, given only the plan, the issue and the change. Y1 to Y12 come from a
 review of tt-gear, the diff engine and the cache fault (issue 6), given the plan, the issue and the
-design as first built, and Z1 to Z3 were found while that step was run. Each row gives the failing case, how serious it is, what the design does about it, and the test or
+design as first built, and Z1 to Z4 were found while that step was run and read. Each row gives the failing case, how serious it is, what the design does about it, and the test or
 run that covers it. "Not built yet" means the part is not in the repository; its row in
 signoff/pending says so too.
 
@@ -1070,8 +1070,9 @@ of its own, and started no simulation. Every row below was changed or is stated 
        exit 1. That is open.
      - tests/test_diff.py (a binary library in a folder, a build path that is a file).
    * - Y3
-     - 5,448 of 6,216 points of lib/tt-nominal-plain against lib/tt-nominal were not compared,
-       and the report did not say which tables lost them. ``grids --from`` refused to run a
+     - 5,448 of 6,216 points of lib/tt-nominal-plain against lib/tt-nominal (the libraries of runs
+       20261221T084032Z-aacedf93bebb and 20261221T083014Z-aacedf93bebb) were not compared, and the
+       report did not say which tables lost them. ``grids --from`` refused to run a
        second time, so when the base config was refined again no command brought the pair's
        grids back together.
      - medium
@@ -1097,7 +1098,9 @@ of its own, and started no simulation. Every row below was changed or is stated 
      - The test requires diff's exit status to be its own verdict. The nonzero drift stays,
        because where gear moves nothing the fault cannot show, and the test must then fail rather
        than pass. Measured: D setup fall at 0.5, 0.5 ns moves by +0.242 ps and the clock-to-Q
-       tables by -0.0196 to +0.2067 ps.
+       tables by -0.0196 to +0.2067 ps, the same in the single-point runs of the test and in the
+       whole runs 20261221T114908Z-8612a01e2945 (tt-nominal) and 20261221T114910Z-8612a01e2945
+       (tt-gear).
      - tests/test_gear_drift.py.
    * - Y6
      - The fault's test needs build/extracted/sky130_fd_sc_hd__dfxtp_4.spice in signoff's copy of
@@ -1130,7 +1133,8 @@ of its own, and started no simulation. Every row below was changed or is stated 
        its missing cells show as tables on one side only.
      - Not covered by a test.
    * - Y10
-     - At exactly 5 %, 26 of 429 delays were judged past by the last bit of the float bound.
+     - At exactly 5 %, 26 of 429 made-up delays (40 to 100 ps, head 1.05 times base) were judged
+       past by the last bit of the float bound.
      - low
      - The bound is rounded to 1e-6 ps as the drift is.
      - tests/test_diff.py (a delay at exactly 5 % and a setup at exactly 2 ps pass).
@@ -1168,6 +1172,12 @@ of its own, and started no simulation. Every row below was changed or is stated 
        configs were run again from an empty cache with the retrying template (runs
        20261221T114906Z-8612a01e2945 and 20261221T114908Z-8612a01e2945): no transient aborted, and
        their libraries equal the ones they replace but for the line that names the run.
+   * - Z2
+     - Delay, capacitance and fine-sweep decks have no retry, so an abort there still fails the
+       unit.
+     - low
+     - Not changed. None aborted in the tt-gear runs.
+     - Not covered by a test.
    * - Z3
      - One value a point (W1) was shown under trap. Under gear a point could depend on the
        transients run before it in its deck.
@@ -1176,9 +1186,12 @@ of its own, and started no simulation. Every row below was changed or is stated 
        middle point, the whole tt-gear run (20261221T114910Z-8612a01e2945) and single-point runs
        from a cold start give the same values to the last digit. No other point was compared.
      - tests/test_gear_drift.py compares single-point runs only.
-   * - Z2
-     - Delay, capacitance and fine-sweep decks have no retry, so an abort there still fails the
-       unit.
-     - low
-     - Not changed. None aborted in the tt-gear runs.
-     - Not covered by a test.
+   * - Z4
+     - Found in the final reading: two partial runs of different tables compared nothing and diff
+       exited 0, and a run.json that lists no cell read as an empty run.
+     - medium
+     - diff fails when no point was compared, and a run that holds no timing table exits 2. The
+       result reader and the latest-run reader of the project, which diff now calls, exit 2 on a
+       file that is not text or not JSON.
+     - tests/test_diff.py (nothing compared, no cells, no grid, a garbled latest run, a binary
+       result file).

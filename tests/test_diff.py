@@ -164,11 +164,14 @@ def garble(folder, text):
     (folder / f"{CELL}.json").write_text(text)
 
 
-@pytest.mark.parametrize("damage", ["garbled json", "missing result", "empty entry", "short row", "no run record"])
+@pytest.mark.parametrize("damage", ["garbled json", "missing result", "empty entry", "short row", "no run record",
+                                    "binary result"])
 def test_unusable_run_exits_2(tmp_path, damage):
     head = tmp_path / "head"
     shutil.copytree(CASES / "diff_head", head)
-    if damage == "garbled json":
+    if damage == "binary result":
+        (head / f"{CELL}.json").write_bytes(bytes(range(256)))
+    elif damage == "garbled json":
         garble(head, '{"cell": "sky130_fd_sc_hd__dfxtp_4", "arcs": [')
     elif damage == "missing result":
         (head / f"{CELL}.json").unlink()
@@ -270,3 +273,39 @@ def test_unreadable_folder_or_build_exits_2(tmp_path):
     build.write_text("not a folder\n")
     assert main(["--build", str(build), "diff", "--base", str(CASES / "diff_head"),
                  "--head", str(CASES / "diff_head")]) == 2
+
+
+def test_nothing_compared_fails(capsys, tmp_path):
+    # two partial runs of different tables: each lacks the other's, so no point is in both
+    base, head = side("base", {SETUP_RISE: ("setup", {(0.5, 0.5): 0.07})}), side("head", {HOLD_FALL: ("hold", {(0.5, 0.5): -0.1})})
+    base.partial = head.partial = True
+    comparison = compare(base, head)
+    assert comparison.points == [] and comparison.unselected == 2 and comparison.failed
+    assert "No grid point was compared" in render(comparison)
+
+
+@pytest.mark.parametrize("damage", ["no cells", "no grid", "garbled latest"])
+def test_a_run_without_tables_or_grid_exits_2(tmp_path, damage):
+    head = tmp_path / "head"
+    shutil.copytree(CASES / "diff_head", head)
+    if damage == "no cells":
+        run = json.loads((head / "run.json").read_text())
+        run["cells"] = []
+        (head / "run.json").write_text(json.dumps(run))
+    elif damage == "no grid":
+        result = json.loads((head / f"{CELL}.json").read_text())
+        del result["arcs"][0]["index_1"]
+        (head / f"{CELL}.json").write_text(json.dumps(result))
+    else:
+        results = tmp_path / "build" / "results" / "tt-gear"
+        (results / "run1").mkdir(parents=True)
+        (results / "run1" / "run.json").write_text('{"run_id": ')
+        (results / "latest").symlink_to("run1")
+        head = "tt-gear"
+    assert main(["--build", str(tmp_path / "build"), "diff", "--base", str(CASES / "diff_base"),
+                 "--head", str(head)]) == 2
+
+
+def test_histogram_does_not_depend_on_order():
+    drifts = [-3.0, -1.0, 0.0, 0.5, 7.0]
+    assert histogram(drifts, bins=5) == histogram(list(reversed(drifts)), bins=5)

@@ -143,7 +143,8 @@ def command_diff(args):
         print(f"wrote {draw(comparison, args.build / 'reports' / png_name(base, head))}", file=sys.stderr)
     if comparison.failed:
         print(f"etalon-drift: {len(comparison.past)} points past tolerance, {len(comparison.one_side)} tables on "
-              f"one side only, {len(comparison.no_common)} tables with no grid point in both", file=sys.stderr)
+              f"one side only, {len(comparison.no_common)} tables with no grid point in both, "
+              f"{len(comparison.points)} points compared", file=sys.stderr)
         return 1
     return 0
 

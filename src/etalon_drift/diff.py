@@ -8,6 +8,8 @@ from pathlib import Path
 from .cells import ROOT
 from .config import config_path
 from .errors import InputError
+from .liberty import latest_run, number, table_grid
+from .report import read_result
 
 PS_PER_NS = 1000.0
 DELAY_TABLES = ("cell_rise", "cell_fall")
@@ -81,8 +83,8 @@ def table_type(timing_type, table, where):
 
 
 def figures(value):
-    """A value as the Liberty writer prints it, 6 significant digits, so a run and its library compare equal."""
-    return float(f"{value:.6g}")
+    """A value as the Liberty writer prints it, so a run and its library compare equal."""
+    return float(number(value))
 
 
 @dataclass
@@ -153,9 +155,7 @@ def read_run(folder, label):
                        "ngspice": run.get("ngspice")})
     for cell in run["cells"]:
         path = folder / f"{cell}.json"
-        result = _read_json(path, "result file")
-        if not isinstance(result, dict) or result.get("cell") != cell or not isinstance(result.get("arcs"), list):
-            raise InputError(f"{path}: not the result file of {cell} (cell and a list of arcs expected)")
+        result = read_result(folder, run, cell)
         netlist = result.get("netlist")
         if isinstance(netlist, dict) and isinstance(netlist.get("sha256"), str):
             side.netlists[cell] = netlist["sha256"]
@@ -169,8 +169,13 @@ def read_run(folder, label):
             for table, rows in tables.items():
                 key = (cell, arc["pin"], arc["related_pin"], arc["timing_type"], table)
                 kind = table_type(arc["timing_type"], table, path)
-                grid = (arc.get("grids") or {}).get(table) or arc
-                _add(side, key, kind, grid.get("index_1"), grid.get("index_2"), rows, path, run["partial"])
+                try:
+                    index_1, index_2 = table_grid(arc, table)
+                except (KeyError, TypeError, AttributeError):
+                    raise InputError(f"{path}: {arc['pin']} {arc['timing_type']} {table} has no grid") from None
+                _add(side, key, kind, index_1, index_2, rows, path, run["partial"])
+    if not side.tables:
+        raise InputError(f"{folder}: run {run['run_id']} holds no timing table")
     return side
 
 
@@ -279,10 +284,8 @@ def read_side(ref, build, root=ROOT):
         return side
     config = config_path(text, root)
     if "/" not in text and not text.endswith(".toml") and config.is_file():
-        latest = Path(build) / "results" / text / "latest"
-        if not latest.exists():
-            raise InputError(f"config {text} has no complete run under {latest.parent}")
-        return read_run(latest.resolve(), text)
+        folder, _ = latest_run(build, text)
+        return read_run(folder, text)
     raise InputError(f"{text}: neither a config of {root / 'configs'}, a run folder nor a Liberty file")
 
 
@@ -319,7 +322,8 @@ class Comparison:
 
     @property
     def failed(self):
-        return bool(self.past or self.one_side or self.no_common)
+        """Past tolerance, a table on one side, or nothing compared at all."""
+        return bool(self.past or self.one_side or self.no_common or not self.points)
 
 
 def compare(base, head, tolerance=Tolerance()):
@@ -405,6 +409,8 @@ def render(comparison, command=None):
               "other side's grid and were not compared."
               + (f" {c.unselected} tables were not selected by the partial run." if c.unselected else ""), ""]
 
+    if not c.points:
+        lines += ["No grid point was compared, so nothing is judged and diff fails.", ""]
     lines += ["## Past tolerance", ""]
     if past_tables:
         lines += ["| arc and table | points past | worst at index_1, index_2 | base ns | head ns | drift ps "

@@ -41,7 +41,12 @@ def latest_run(build, config_name):
     if not latest.exists():
         raise InputError(f"{config_name} has no complete run under {latest.parent}")
     folder = latest.resolve()
-    run = json.loads((folder / "run.json").read_text())
+    try:
+        run = json.loads((folder / "run.json").read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise InputError(f"{folder / 'run.json'}: not a readable run record ({error})") from None
+    if not isinstance(run, dict) or not isinstance(run.get("run_id"), str):
+        raise InputError(f"{folder / 'run.json'}: not a run record (no run_id)")
     if run.get("partial"):
         raise InputError(f"{folder}: run {run['run_id']} is partial and cannot make a library")
     return folder, run

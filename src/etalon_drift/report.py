@@ -21,7 +21,7 @@ def read_result(folder, run, cell):
         raise InputError(f"run {run['run_id']} has no result for {cell}")
     try:
         result = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         raise InputError(f"{path}: not a result file ({error})") from None
     if not isinstance(result, dict) or not isinstance(result.get("arcs"), list):
         raise InputError(f"{path}: not a result file (no list of arcs)")

@@ -945,8 +945,9 @@ range), where the plain netlist's setup rose and its hold fell.
 much. Each side is a config (its latest complete run), a run folder, a Liberty file that
 etalon-drift wrote, or a folder of one-cell libraries. Every table is read into its grid points,
 and values and index values are taken to the 6 significant digits that the Liberty writer prints,
-so a run and the library written from it compare equal (lib/tt-nominal against run 20261221T083014Z-aacedf93bebb,
-which wrote it, read 0 at 3,586 points).
+so a run and the library written from it compare equal (lib/tt-nominal against run
+20261221T114908Z-8612a01e2945, which wrote it, reads 0 at 3,586 points). A comparison with no
+point in both sides fails, so two partial runs of different tables never pass by saying nothing.
 
 Points are matched by their index values. Drift is head minus base, in ps and in % of the base
 value, and the bound is the specification's:
@@ -961,7 +962,7 @@ A point is past tolerance when its drift is larger than the bound, both taken to
 held by one side only are listed per table and not compared, because two configs of one corner may
 be refined apart. A table held by one side only fails, unless that side is a run of selected arcs
 or points, which is compared on what it selected. The exit status is 1 for any point past tolerance
-or any table on one side, and 2 for unusable input. Pin capacitances are not compared.
+or any table on one side or when nothing was compared, and 2 for unusable input. Pin capacitances are not compared.
 
 The PNG of the histograms goes to build/reports/ under the config and run id of each side.
 `make drift BASE=tt-nominal HEAD=tt-gear` writes reports/tt-gear-drift.md.
