@@ -201,7 +201,8 @@ def test_a_grids_file_without_creases_gains_none(tmp_path):
     found = grids.load("tt-nominal-plain")
     assert found and not any(key in entry for entry in found.values() for key in grids.CREASES)
     grids.save("tt-nominal-plain", found, tmp_path)
-    assert "creases" not in grids.path_of("tt-nominal-plain", tmp_path).read_text()
+    text = grids.path_of("tt-nominal-plain", tmp_path).read_text()
+    assert "\ncreases_" not in text and "\nstart_" not in text
 
 
 @pytest.mark.parametrize("creases", ["[0.7]", '"0.7143"', "[1.5, 0.7143]", "[]", "[true]"],

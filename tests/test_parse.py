@@ -42,9 +42,19 @@ def test_constraint_good():
     points, steps = parse_constraint("unit", GOOD_CONSTRAINT, 2, wides(2))
     assert steps == 6
     assert points == [{"pass_fail": -5e-11, "second": -4e-11, "relaxed_delay": 3e-10, "scale": 3e-10,
-                       "start": "wide", "settle": 0.6, "transients": 3, "reruns": 1},
+                       "start": "wide", "settle": 0.6, "transients": 3, "reruns": 1,
+                       "simulated": pytest.approx(18e-9), "windows": pytest.approx(0.99e-9)},
                       {"pass_fail": -6e-11, "second": -6e-11, "relaxed_delay": 3.1e-10, "scale": 3.1e-10,
-                       "start": "column", "settle": 0.0, "transients": 3, "reruns": 0}]
+                       "start": "column", "settle": 0.0, "transients": 3, "reruns": 0,
+                       "simulated": pytest.approx(18e-9), "windows": pytest.approx(0.99e-9)}]
+
+
+def test_simulated_time_sums_each_points_own_steps():
+    log = constraint_log(step(0, phase=0, tlast="9e-09", tstop="9e-09", window="4e-09"), step(0), point(0),
+                         step(1, tlast="7e-09", tstop="7e-09", window="1e-09"), point(1))
+    points, _ = parse_constraint("unit", log, 2, wides(2))
+    assert [(p["simulated"], p["windows"]) for p in points] == [(pytest.approx(15e-9), pytest.approx(4.33e-9)),
+                                                                (pytest.approx(7e-9), pytest.approx(1e-9))]
 
 
 def test_each_point_has_its_own_bracket():
@@ -424,3 +434,20 @@ def test_an_abort_that_the_deck_ran_again_is_dropped_and_counted():
 def test_a_retry_out_of_place_fails(changes, words):
     with pytest.raises(UnitError, match=words):
         parse_constraint("unit", retried_log(**changes), 1, wides(1))
+
+
+# SIMULATED TIME SPLIT
+
+def test_simulated_split_against_a_hand_count():
+    from etalon_drift.characterize import simulated_split
+    # two transients of 15 ns and 7 ns, lead-in 1.92 ns each, windows 4 ns and 1 ns
+    split = simulated_split({"transients": 2, "simulated": 22e-9, "windows": 5e-9}, 1.92e-9)
+    assert split == {"points": 1, "transients": 2, "lead_in": pytest.approx(3.84),
+                     "ramps": pytest.approx(22 - 3.84 - 5), "window": pytest.approx(5.0)}
+
+
+def test_simulated_split_refuses_time_shorter_than_its_parts():
+    from etalon_drift.characterize import simulated_split
+    from etalon_drift.errors import InputError
+    with pytest.raises(InputError, match="shorter than its lead-in"):
+        simulated_split({"transients": 2, "simulated": 8e-9, "windows": 5e-9}, 1.92e-9)

@@ -47,6 +47,43 @@ def arc_grid(kit, lib, cell, arc):
             _take(index_2, arc.kit_points_2, default, cell, arc, 2))
 
 
+SIMULATED_PARTS = ("points", "transients", "lead_in", "ramps", "window")
+
+
+def simulated_split(result, t_ready):
+    """A point's simulated transient time in ns: the lead-in up to t_ready (the initialising cycle and the gap
+    after it), the ramps and the spacing of the two measured edges, and the settling windows. The ramps take
+    the rounding of each stop time to half a step past the step grid."""
+    transients = result["transients"]
+    lead_in = transients * t_ready
+    window = result["windows"]
+    ramps = result["simulated"] - lead_in - window
+    if ramps < 0 or window < 0:
+        raise InputError(f"a point's simulated time {result['simulated']:.6g} s is shorter than its lead-in "
+                         f"{lead_in:.6g} s and windows {window:.6g} s")
+    return {"points": 1, "transients": transients, "lead_in": lead_in / SECONDS_PER_NS,
+            "ramps": ramps / SECONDS_PER_NS, "window": window / SECONDS_PER_NS}
+
+
+def transition_index(kit, lib, cell):
+    """The kit's input transition index of the cell's first delay arc, which every delay table of the cell
+    shares at one corner."""
+    arc = next((arc for arc in cell.arcs if not arc.is_constraint), None)
+    if arc is None:
+        raise InputError(f"{cell.path}: no delay arc to read the kit's transition index from")
+    timing = kit_timing(kit, lib, cell, arc)
+    return list(timing.index_1[timing.tables[0]])
+
+
+def corner_map(kit, base_lib, lib, cells):
+    """A CornerMap from the corner of base_lib to that of lib, for the constraint tables of cells."""
+    transitions = {cell.name: (transition_index(kit, base_lib, cell), transition_index(kit, lib, cell))
+                   for cell in cells}
+    kit_values = {(cell.name, arc.label, table): arc_grid(kit, lib, cell, arc)
+                  for cell in cells for arc in cell.arcs if arc.is_constraint for table in grids_file.TABLES}
+    return grids_file.CornerMap(transitions, kit_values)
+
+
 def _take(values, positions, default, cell, arc, axis):
     if positions is None:
         return default(values)
@@ -197,7 +234,8 @@ def assemble(cell, units, values, grids, keys):
             record.update({"output": arc.output, "event": dict(arc.event), "criterion": {},
                            "delay_from": {}, "pass_fail": {}, "relaxed_delay": {}, "grids": {},
                            "unseen": {}, "transients": {}, "starts": {}, "unseen_transients": {},
-                           "cpu_seconds": {}, "load_seconds": {}, "settle": {}, "reruns": {}, "retries": {}})
+                           "cpu_seconds": {}, "load_seconds": {}, "settle": {}, "reruns": {}, "retries": {},
+                           "simulated_ns": {}})
             per_state = [{"state": dict(state), "stores": {}, "tables": {}, "pass_fail": {}, "relaxed_delay": {},
                           "transients": {}, "starts": {}, "unseen": {}, "unseen_transients": {}}
                          for state in arc.states]
@@ -233,6 +271,10 @@ def assemble(cell, units, values, grids, keys):
                 record["settle"][table] = max(record["settle"].get(table, 0.0), result["settle"])
                 record["reruns"][table] = record["reruns"].get(table, 0) + result["reruns"]
                 record["retries"][table] = record["retries"].get(table, 0) + result.get("retries", 0)
+                if "simulated" in result:
+                    split = record["simulated_ns"].setdefault(table, dict.fromkeys(SIMULATED_PARTS, 0))
+                    for part, value in simulated_split(result, unit.meta["t_ready"]).items():
+                        split[part] = round(split[part] + value, 6)
                 if point.row is None:
                     target["unseen"].setdefault(table, {})[(point.related_slew, point.data_slew)] = \
                         result["second"] / SECONDS_PER_NS

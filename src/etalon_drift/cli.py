@@ -89,7 +89,13 @@ def command_grids(args):
     kit = Kit()
     config = load_config(args.config, kit)
     base = load_config(args.base, kit)
-    added = grids.seed(config, base)
+    corner = None
+    if (config.section, config.vdd, config.temp) != (base.section, base.vdd, base.temp):
+        from .characterize import corner_map
+        from .cells import load_cell
+        cells = [load_cell(name) for name in sorted({key[0] for key in grids.load(base.name)})]
+        corner = corner_map(kit, kit.reference_liberty(base), kit.reference_liberty(config), cells)
+    added = grids.seed(config, base, corner=corner)
     for (cell, arc, table), gains in sorted(added.items()):
         said = [f"{axis} gains {', '.join(f'{value:g}' for value in values)}"
                 for axis, values in zip(("index_1", "index_2"), gains) if values]
@@ -184,7 +190,8 @@ def main(argv=None):
     refine.set_defaults(handler=command_refine)
 
     seed = commands.add_parser("grids", help="add to a config's grids the points of another config of its "
-                                             "corner and netlist kind")
+                                             "netlist kind, mapped through the kit's transition index when the "
+                                             "corners differ")
     seed.add_argument("--config", required=True)
     seed.add_argument("--from", dest="base", required=True, help="the config whose grids are copied")
     seed.set_defaults(handler=command_grids)

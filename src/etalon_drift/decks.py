@@ -595,7 +595,7 @@ def constraint_table(bench, cell, arc, index_1, index_2, load, data_rising, stat
     meta = {"arc": arc.label, "table": f"{edge}_constraint", "load": load,
             "criterion": "glitch" if still else "pushout",
             "delay_from": arc.pin if from_data and not still else arc.related_pin,
-            "state": state_number, "state_levels": dict(state), "stores": plan.out_after}
+            "state": state_number, "state_levels": dict(state), "stores": plan.out_after, "t_ready": t_ready}
     return ConstraintTable(name=name, cell=cell.name, head=head, points=tuple(points), index_1=tuple(index_1),
                            index_2=tuple(index_2), options_line=head["options_line"], includes=bench.includes(),
                            meta=meta)

@@ -127,6 +127,8 @@ def parse_points(unit, text, points, wides, edge=True):
     counts = {}
     reruns = {}
     retries = {}
+    simulated = {}      # seconds of transient time a point, and of its settling windows
+    windows = {}
     retried = False     # the transient under way has been run again
     lines = without_retried_aborts(without_stop_aborts(text)).splitlines()
     try:
@@ -162,6 +164,8 @@ def parse_points(unit, text, points, wides, edge=True):
                     raise UnitError(f"{unit}: a step of point {point} while point {len(results)} is open")
                 steps += 1
                 counts[point] = counts.get(point, 0) + 1
+                simulated[point] = simulated.get(point, 0.0) + float(fields["tstop"])
+                windows[point] = windows.get(point, 0.0) + float(fields["window"])
                 reruns[point] = reruns.get(point, 0) + _flag(unit, line, "undecided", fields["undecided"])
             elif line.startswith("point "):
                 fields = _fields(unit, line, ["index", "pass_fail", "second", "relaxed_delay", "scale", "start",
@@ -175,6 +179,7 @@ def parse_points(unit, text, points, wides, edge=True):
                     raise UnitError(f"{unit}: point {index} is reported without a step")
                 results.append(_point(unit, line, fields, index, wides[index], edge, counts[index],
                                       reruns[index]))
+                results[-1].update({"simulated": simulated[index], "windows": windows[index]})
                 if index in retries:
                     results[-1]["retries"] = retries[index]
         if len(results) < points:

@@ -307,6 +307,7 @@ def unseen_report(build, config_name, cells, command):
     settle = []
     reruns = 0
     retries = 0
+    simulated = {}
     for cell in cells:
         result = read_result(folder, run, cell)
         miss = unseen_miss(result, run)
@@ -339,6 +340,9 @@ def unseen_report(build, config_name, cells, command):
                        for table, ratio in arc.get("settle", {}).items()]
             reruns += sum(arc.get("reruns", {}).values())
             retries += sum(arc.get("retries", {}).values())
+            for split in arc.get("simulated_ns", {}).values():
+                for part, value in split.items():
+                    simulated[part] = simulated.get(part, 0) + value
     lines += ["", "| cell | pin | timing_type | table | grid | unseen points | worst error (ps) | at (ns) | |",
               "| --- | --- | --- | --- | --- | --- | --- | --- | --- |", *tables, ""]
     if sizes:
@@ -372,4 +376,11 @@ def unseen_report(build, config_name, cells, command):
         lines += ["", f"Largest settling past the ramps in a judged step: {ratio:.2f} relaxed delays "
                   f"({where}). Steps rerun with the long window: {reruns}. Transients that ngspice aborted "
                   f"and that ran again 1 ps later: {retries}."]
+    if simulated.get("transients"):
+        count = simulated["transients"]
+        total = simulated["lead_in"] + simulated["ramps"] + simulated["window"]
+        lines += ["", f"Simulated time a transient, over {count} transients of {simulated['points']} points: "
+                  f"{total / count:.2f} ns, of which {simulated['lead_in'] / count:.2f} ns lead-in, "
+                  f"{simulated['ramps'] / count:.2f} ns ramps and {simulated['window'] / count:.2f} ns settling "
+                  "window. Points from cache entries made before this split was recorded are not counted."]
     return "\n".join(lines) + "\n"

@@ -269,14 +269,15 @@ def _interval_of(index, x):
 
 # REFINEMENT
 
-MAX_POINTS = 12                       # per axis, crease cuts aside; a table at its cap stays a miss
+MAX_POINTS = 12                       # per axis, crease cuts and mapped start aside; a table at its cap stays a miss
 
 
 def refine_run(results, run_id, found, root=ROOT):
     """New grids for every table of a run whose unseen points miss the target.
 
     Returns (changes, capped). A change is (key, old grid, new grid, worst point, crease cuts by axis),
-    and found gains the new grid with its crease cuts. Crease cuts do not count against the cap. A
+    and found gains the new grid with its crease cuts. Crease cuts and the values a table started from at
+    another corner's grids (start_1 and start_2 of the grids file) do not count against the cap. A
     table at its cap keeps its grid but for its crease cuts, and its cell's pending row (the miss that
     leaves it out of the library) comes with it."""
     from .liberty import unseen_miss
@@ -298,7 +299,9 @@ def refine_run(results, run_id, found, root=ROOT):
                 key = (result["cell"], label, table)
                 old = {axis: _creases_of(found.get(key, {}), grid, axis, where) for axis in (1, 2)}
                 creases = {axis: sorted(old[axis] + list(cuts[axis].values())) for axis in (1, 2)}
-                if any(len(new[axis - 1]) - len(creases[axis]) > MAX_POINTS for axis in (1, 2)):
+                starts = {axis: found.get(key, {}).get(f"start_{axis}", []) for axis in (1, 2)}
+                if any(len(set(new[axis - 1]) - set(creases[axis]) - set(starts[axis])) > MAX_POINTS
+                       for axis in (1, 2)):
                     row = unseen_miss(result, {"run_id": run_id}) if not judged["passed"] else None
                     capped.append((key, judged["worst"], row))
                     if not cuts[1] and not cuts[2]:
@@ -307,6 +310,7 @@ def refine_run(results, run_id, found, root=ROOT):
                 runs = found.get(key, {}).get("runs", []) + [run_id]
                 found[key] = {"index_1": new[0], "index_2": new[1], "runs": runs}
                 found[key].update({f"creases_{axis}": creases[axis] for axis in (1, 2) if creases[axis]})
+                found[key].update({f"start_{axis}": starts[axis] for axis in (1, 2) if starts[axis]})
                 changes.append((key, grid, new, judged["worst"],
                                 {axis: sorted(cuts[axis].values()) for axis in (1, 2)}))
     return changes, capped
