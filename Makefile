@@ -1,13 +1,14 @@
 CONFIG ?= tt-nominal-plain
 CELLS ?= tests/cases/seq6.txt
 JOBS ?=
+CORNER ?= tt_025C_1v80
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 ETALON = $(PYTHON) -m etalon_drift.cli
 SAMPLE_PLAIN = tests/cases/sample.txt
 SAMPLE_EXTRACTED = tests/cases/sample.txt
 
-.PHONY: run extract lib test check sample signoff pending unseen refine drift
+.PHONY: run extract lib test check sample signoff pending unseen refine drift kitcheck
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -37,6 +38,10 @@ refine: $(VENV)/installed
 # the drift of HEAD's latest run against BASE's, written as reports/HEAD-drift.md even when it fails
 drift: $(VENV)/installed
 	$(ETALON) diff --base $(BASE) --head $(HEAD) -o reports/$(HEAD)-drift.md
+
+# signoff's reference items at one kit corner, plain beside extracted, written as reports/kitcheck-CORNER.md
+kitcheck: $(VENV)/installed
+	$(ETALON) kitcheck --corner $(CORNER) -o reports/kitcheck-$(CORNER).md
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider

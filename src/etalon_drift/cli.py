@@ -149,6 +149,11 @@ def command_diff(args):
     return 0
 
 
+def command_kitcheck(args):
+    from .kitcheck import kitcheck
+    return kitcheck(args.corner, args.build, args.output)
+
+
 def command_merge(args):
     from .merge import merge
     print(f"wrote {merge(args.folder, args.target)}")
@@ -209,6 +214,12 @@ def main(argv=None):
     diff.add_argument("--tolerance", help="P%%, Nps or P%%,Nps, tighter than the specification's 5%%,2ps")
     diff.add_argument("-o", "--output", type=Path, help="also write the drift as Markdown to this file")
     diff.set_defaults(handler=command_diff)
+
+    kitcheck = commands.add_parser("kitcheck", help="signoff's reference check at one kit corner, with histograms "
+                                                    "of the error of the plain and the extracted config")
+    kitcheck.add_argument("--corner", required=True, help="a kit corner, as tt_025C_1v80")
+    kitcheck.add_argument("-o", "--output", type=Path, help="also write the result as Markdown to this file")
+    kitcheck.set_defaults(handler=command_kitcheck)
 
     merge = commands.add_parser("merge", help="merge one-cell libraries into one library")
     merge.add_argument("folder", type=Path)

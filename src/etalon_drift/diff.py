@@ -7,7 +7,9 @@ from pathlib import Path
 
 from .cells import ROOT
 from .config import config_path
+from . import histograms
 from .errors import InputError
+from .histograms import histogram, text_histogram
 from .liberty import latest_run, number, table_grid
 from .report import read_result
 
@@ -23,7 +25,6 @@ SPEC_PERCENT = 5.0      # delays and slews: max(5 %, 2 ps)
 SPEC_PS = 2.0           # the picosecond floor of delays and slews, and the whole bound of constraints
 WRITERS = ("/* Written by etalon-drift liberty ", "/* Merged by etalon-drift merge ")
 RUN_OF_LIBRARY = re.compile(r"from run (\S+) of config (\S+)\.")
-BINS = 10
 
 
 @dataclass(frozen=True)
@@ -476,55 +477,14 @@ def by_kind(comparison):
     return {kind: found[kind] for kind in TYPES if kind in found}
 
 
-def histogram(drifts, bins=BINS):
-    """Counts of drift (ps) in equal bins from the least to the greatest; one bin when all are equal."""
-    low, high = min(drifts), max(drifts)
-    if high == low:
-        return [(low, high, len(drifts))]
-    width = (high - low) / bins
-    counts = [0] * bins
-    for drift in drifts:
-        counts[min(int((drift - low) / width), bins - 1)] += 1
-    return [(low + n * width, low + (n + 1) * width if n < bins - 1 else high, count)
-            for n, count in enumerate(counts)]
-
-
-def text_histogram(drifts, width=40):
-    rows = histogram(drifts)
-    most = max(count for _, _, count in rows)
-    return [f"{low:+10.3f} to {high:+10.3f} | {'#' * max(1 if count else 0, round(width * count / most)):<{width}} "
-            f"{count}" for low, high, count in rows]
-
-
 def draw(comparison, path):
     """The histograms of drift per arc type as one PNG."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     kinds = by_kind(comparison)
     if not kinds:
         raise InputError("no grid point in both sides to draw")
-    figure, axes = plt.subplots(1, len(kinds), figsize=(4 * len(kinds), 3.2), squeeze=False)
-    for axis, (kind, drifts) in zip(axes[0], kinds.items()):
-        rows = histogram(drifts)
-        edges = [rows[0][0]] + [high for _, high, _ in rows]
-        if len(rows) == 1:
-            edges = [rows[0][0] - 0.5, rows[0][0] + 0.5]
-        axis.hist(drifts, bins=edges, color="0.35")
-        axis.set_title(f"{kind} ({len(drifts)} points)")
-        axis.set_xlabel("drift, head - base (ps)")
-        axis.set_ylabel("points")
-    figure.suptitle(f"{comparison.head.label} against {comparison.base.label}")
-    figure.tight_layout()
-    path = Path(path)
-    try:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        figure.savefig(path, dpi=100, metadata={"Software": None})
-    except OSError as error:
-        raise InputError(f"{path}: the histograms cannot be written ({error})") from None
-    finally:
-        plt.close(figure)
-    return path
+    panels = [(f"{kind} ({len(drifts)} points)", [(kind, histogram(drifts))]) for kind, drifts in kinds.items()]
+    return histograms.draw(panels, f"{comparison.head.label} against {comparison.base.label}",
+                           "drift, head - base (ps)", path)
 
 
 def png_name(base, head):

@@ -12,13 +12,13 @@ SETTLED_SHARE = 0.10
 STARTS = {0: "wide", 1: "row", 2: "table", 3: "column"}  # how a point's search found its first bracket
 
 
-def number(unit, line, key, text):
+def number(unit, line, key, text, error=UnitError):
     try:
         value = float(text)
     except ValueError:
-        raise UnitError(f"{unit}: {key}={text!r} is not a number in: {line.strip()}") from None
+        raise error(f"{unit}: {key}={text!r} is not a number in: {line.strip()}") from None
     if not math.isfinite(value):
-        raise UnitError(f"{unit}: {key} is not finite in: {line.strip()}")
+        raise error(f"{unit}: {key} is not finite in: {line.strip()}")
     return value
 
 

@@ -55,6 +55,7 @@ on the committed libraries.
 | `etalon-drift grids --config C --from B` | adds to grids/C.toml every grid point of grids/B.toml that it lacks, for a config that changes only options or models at B's corner and netlist kind, so that diff compares like points |
 | `etalon-drift diff --base X --head Y [--tolerance T] [-o FILE]` | the drift of Y against X at every arc and grid point in both, where each is a config (its latest complete run), a run folder, a Liberty file written by etalon-drift or a folder of them |
 | `etalon-drift report --plain C --extracted C [--cells FILE] -o FILE` | writes every arc of both runs side by side, with the second criterion of each constraint, as in reports/ |
+| `etalon-drift kitcheck --corner K [-o FILE]` | runs signoff's reference check at kit corner K (as tt_025C_1v80) on the plain and the extracted config that signoff reads there, after writing their Liberty to build/lib again where it is older than the latest run, and prints signoff's medians and histograms of the per-point error against the kit, as in reports/kitcheck-K.md |
 
 Each exits 2 on unusable input (naming the file, key or line) and 1 when a simulation unit or an
 LVS fails. `run` refuses an extracted netlist that is missing or was made from other kit files than
@@ -69,6 +70,11 @@ or a table is on one side only, and 2 on unusable input. Grid points held by one
 counted and not compared, and a run of selected arcs or points is compared on what it selected.
 Pin capacitances are not compared. reports/tt-gear-drift.md is written by
 `make drift BASE=tt-nominal HEAD=tt-gear`.
+
+`kitcheck` takes its exit status from signoff's reference items of corner K alone: 0 when they
+pass, 1 when one fails, and 2 when K is not a kit corner, a config or run is missing, or signoff's
+report or CSV cannot be read. reports/kitcheck-tt_025C_1v80.md is written by
+`make kitcheck CORNER=tt_025C_1v80`.
 
 ## signoff
 

@@ -939,6 +939,33 @@ goes from 0.01 ns to 0.5 ns and 1.5 ns, and that of hold from -37.4 ps to 20.7 p
 now move the way the kit's tables do (the plan gives the kit's hold as rising over the same
 range), where the plain netlist's setup rose and its hold fell.
 
+## Kit check
+
+`etalon-drift kitcheck --corner K` has signoff judge the plain and the extracted libraries of one
+kit corner against the kit's own tables, and shows how the error of each grid point is spread.
+It compares nothing itself. It runs `signoff run signoff/NAME.toml --only reference -D
+libroot=build/lib` for seq-plain and seq-extracted, reads report.json and
+models/reference.K.csv from signoff's output folder, and takes its exit status from the reference
+items of corner K alone.
+
+- The configs are those whose libraries the [[corner]] of K in each signoff file reads
+  (`$libroot/<config>/*.lib`). Each must be a config of that netlist kind whose reference
+  Liberty is K. At tt_025C_1v80 these are tt-nominal-plain and tt-nominal. tt-gear is extracted at
+  tt as well, but signoff does not read it.
+- A config's Liberty is written to build/lib again when one of its libraries there is missing or
+  older than the latest run, and every library in the folder must then name that run.
+- The medians are signoff's figures. The histograms bin (own_ps - kit_ps) / |kit_ps| of every row
+  of the CSV per arc type, with errors beyond 100 % either way in open end bins.
+
+At tt_025C_1v80 both reference items pass (reports/kitcheck-tt_025C_1v80.md, made by
+`make kitcheck`). signoff gives a median error of delays and slews of 20.145 % for tt-nominal-plain
+(run 20261221T114906Z-8612a01e2945, limit 25 %) and 5.680 % for tt-nominal (run
+20261221T114908Z-8612a01e2945, limit 10 %). The plain delays lie from 54 % below the kit's to 10 %
+above, and the extracted ones from 6 % below to 20 % above. The constraints, which signoff does not
+judge, are 25.9 % and 11.5 % from the kit's at the median. 236 of the 2,984 plain constraint points
+and 150 of the 3,172 extracted ones are more than 100 % off. There the kit's value is small (a
+median of 26 ps and 17 ps in magnitude, against about 205 ps at the other points).
+
 ## Drift and tt-gear
 
 `etalon-drift diff` answers the regression question: did timing move, on which arc, and by how
