@@ -123,6 +123,17 @@ def test_corner_outside_the_kit_exits_2_and_runs_nothing(project):
     assert project.commands == []
 
 
+def test_kit_corner_without_configs_exits_2(project):
+    assert main(["--build", str(project.build), "kitcheck", "--corner", "tt_100C_1v80"]) == 2
+    assert project.commands == []
+
+
+def test_config_without_a_run_exits_2(project):
+    (project.build / "results" / "tt-nominal" / "latest").unlink()
+    assert project.check() == 2
+    assert project.commands == []
+
+
 def test_signoff_file_naming_a_config_of_the_other_netlist_exits_2(project):
     path = project.root / "signoff" / "seq-extracted.toml"
     path.write_text(path.read_text().replace("$libroot/tt-nominal/", "$libroot/tt-nominal-plain/"))
