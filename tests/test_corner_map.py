@@ -50,16 +50,24 @@ def test_a_value_outside_the_kit_index_stops(value):
 # KIT VALUES OF THE CORNER
 
 def test_a_mapped_value_near_a_kit_value_gives_way():
-    # 2.49 lies 0.01 ns from 2.5 in an interval 2.51 ns wide, and 1.306 is far from both
+    # 2.49 lies 0.01 ns from 2.5, against 1.184 ns to 1.306 on its other side
     assert grids.with_kit_values([0.01, 1.306, 2.49, 5.0], [0.01, 2.5, 5.0]) == [0.01, 1.306, 2.5, 5.0]
     assert grids.with_kit_values([0.01, 2.51, 1.306, 5.0], [0.01, 2.5, 5.0]) == [0.01, 1.306, 2.5, 5.0]
 
 
-def test_a_mapped_value_just_past_a_quarter_of_its_interval_stays():
-    # the interval 2.0 to 4.0 around 2.5 is 2 ns wide, so 0.5 ns is its quarter
-    assert grids.with_kit_values([0.01, 2.0, 4.0, 5.0], [0.01, 2.5, 5.0]) == [0.01, 2.0, 2.5, 4.0, 5.0]
-    assert grids.with_kit_values([0.01, 2.0, 2.99, 5.0], [0.01, 2.5, 5.0]) == [0.01, 2.0, 2.5, 2.99, 5.0]
-    assert grids.with_kit_values([0.01, 2.01, 4.0, 5.0], [0.01, 2.5, 5.0]) == [0.01, 2.5, 4.0, 5.0]
+@pytest.mark.parametrize("values, kept", [([0.01, 1.0, 2.18, 5.0], True), ([0.01, 1.0, 2.3, 5.0], False),
+                                          ([0.01, 2.9, 4.0, 5.0], True), ([0.01, 2.7, 4.0, 5.0], False)],
+                         ids=["below, past a quarter", "below, inside", "above, past a quarter", "above, inside"])
+def test_a_mapped_value_gives_way_only_inside_a_quarter_of_its_far_interval(values, kept):
+    # 2.18 lies 0.32 ns from 2.5 against a quarter of 1.18 ns (0.295 ns), 2.3 lies 0.2 ns against 0.325 ns,
+    # 2.9 lies 0.4 ns against a quarter of 1.1 ns, 2.7 lies 0.2 ns against a quarter of 1.3 ns
+    near = values[1] if values[1] > 2.5 else values[2]
+    assert (near in grids.with_kit_values(values, [0.01, 2.5, 5.0])) == kept
+
+
+def test_an_end_value_and_a_kit_value_never_give_way():
+    assert grids.with_kit_values([2.49, 5.0], [2.5]) == [2.49, 2.5, 5.0]
+    assert grids.with_kit_values([0.01, 2.5, 2.51, 5.0], [0.01, 2.5, 5.0]) == [0.01, 2.5, 2.51, 5.0]
 
 
 # THE GRIDS FILE
@@ -78,6 +86,17 @@ def test_grids_of_another_corner_are_mapped_and_marked(kit, corners, tmp_path):
     entry = grids.load("ss-hot-plain", tmp_path)[key]
     assert entry["start_1"] == entry["index_1"] and entry["start_2"] == entry["index_2"]
     assert entry["runs"] == ["tt-run"]
+
+
+def test_crease_cuts_of_the_base_corner_arrive_as_plain_start_values(kit, corners, tmp_path):
+    plain, hot, tt_lib, ss_lib = corners
+    (tmp_path / "grids").mkdir()
+    key = (DFRTP, "D:setup_rising", "rise_constraint")
+    grids.save("tt-nominal-plain", {key: {"index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 0.7143, 1.5],
+                                          "creases_2": [0.7143], "runs": ["tt-run"]}}, tmp_path)
+    grids.seed(hot, plain, tmp_path, corner_map(kit, tt_lib, ss_lib, [load_cell(DFRTP)]))
+    entry = grids.load("ss-hot-plain", tmp_path)[key]
+    assert "creases_2" not in entry and 2.016 in entry["start_2"]
 
 
 def test_an_index_outside_the_kit_range_exits_2(kit, corners, tmp_path):
