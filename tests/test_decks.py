@@ -2,7 +2,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from etalon_drift import decks
+from etalon_drift import decks, kit_liberty
 from etalon_drift.characterize import constraint_load, first_middle_last
 from etalon_drift.errors import InputError
 
@@ -54,19 +54,21 @@ def test_first_middle_last():
     assert first_middle_last([1, 2, 3]) == [1, 2, 3]
 
 
-def _kit_with_loads(loads):
+def _kit_loads(monkeypatch, loads):
     timing = SimpleNamespace(pin="Q", tables=("cell_rise",), index_2={"cell_rise": loads})
-    return SimpleNamespace(cell_timing=lambda lib, cell: [timing])
+    monkeypatch.setattr(kit_liberty, "cell_timing", lambda lib, cell: [timing])
 
 
 @pytest.mark.parametrize("loads", [[0.0005, 0.0093, 0.17], [0.17, 0.0093, 0.0005]], ids=["rising", "falling"])
-def test_constraint_load_is_the_least_kit_load(loads):
+def test_constraint_load_is_the_least_kit_load(monkeypatch, loads):
+    _kit_loads(monkeypatch, loads)
     cell = SimpleNamespace(name="nokit_cell", path="nokit_cell.toml")
     arc = SimpleNamespace(output="Q")
-    assert constraint_load(_kit_with_loads(loads), None, cell, arc) == 0.0005
+    assert constraint_load(None, cell, arc) == 0.0005
 
 
-def test_constraint_load_needs_a_delay_table():
+def test_constraint_load_needs_a_delay_table(monkeypatch):
+    _kit_loads(monkeypatch, [])
     cell = SimpleNamespace(name="nokit_cell", path="nokit_cell.toml")
     with pytest.raises(InputError, match="no delay table"):
-        constraint_load(_kit_with_loads([]), SimpleNamespace(name="nokit.lib"), cell, SimpleNamespace(output="Q"))
+        constraint_load(SimpleNamespace(name="nokit.lib"), cell, SimpleNamespace(output="Q"))

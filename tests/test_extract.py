@@ -7,6 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from etalon_drift import kit_spice
 from etalon_drift.cells import read_cell_list
 from etalon_drift.characterize import netlist_record
 from etalon_drift.cli import main
@@ -14,6 +15,7 @@ from etalon_drift.errors import InputError, UnitError
 from etalon_drift.extract import (canonical_capacitors, capacitance_ff, checked_netlist, extract_cells,
                                   lvs_verdict, netgen_schematic, run_magic, subckt_lines, tool_versions,
                                   written_netlist)
+from etalon_drift.kit_files import file_sha256
 
 from helpers import CASES
 
@@ -146,14 +148,14 @@ def test_port_order(kit, extracted, cell):
     subckt = [line.split() for line in lines if line.lower().startswith(".subckt")]
     assert len(subckt) == 1
     assert subckt[0][1] == cell
-    assert subckt[0][2:] == kit.subckt(cell).ports
+    assert subckt[0][2:] == kit_spice.subckt(kit.spice_file, cell).ports
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_device_models(kit, extracted, cell):
     models = device_models(netlist(extracted.build, cell).read_text())
     assert models
-    assert models == device_models(kit.subckt(cell).text)
+    assert models == device_models(kit_spice.subckt(kit.spice_file, cell).text)
 
 
 # LVS FAILURES
@@ -209,7 +211,7 @@ def test_unknown_kit_cell_exits_2(capsys, tmp_path):
 def test_checked_fresh(kit, extracted, cell):
     path, ports = checked_netlist(kit, cell, extracted.build)
     assert path == netlist(extracted.build, cell)
-    assert list(ports) == kit.subckt(cell).ports
+    assert list(ports) == kit_spice.subckt(kit.spice_file, cell).ports
 
 
 def test_checked_missing(kit, tmp_path):
@@ -321,7 +323,7 @@ def test_results_name_the_netlist(kit, extracted):
     path = netlist(extracted.build, DFRTP)
     record_ = netlist_record([SimpleNamespace(includes=(str(path), str(kit.spice_file)))])
     assert record_["sha256"] == hashlib.sha256(path.read_bytes()).hexdigest()
-    assert record_["records"]["gds_sha256"] == kit.sha256(kit.gds_file)
+    assert record_["records"]["gds_sha256"] == file_sha256(kit.gds_file)
     assert float(record_["records"]["wiring_fF"]) > 0
 
 

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from etalon_drift import kit_lef, kit_liberty
 from etalon_drift.cells import load_cell
 from etalon_drift.config import load_config
 from etalon_drift.errors import InputError
@@ -20,8 +21,9 @@ DELAY_ORDER = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
 def setting():
     kit = Kit()
     config = load_config("tt-nominal-plain", kit)
-    width, height = kit.lef_size(DFRTP)
-    return {"header": kit.header(kit.reference_liberty(config)), "config": config, "cell": load_cell(DFRTP),
+    width, height = kit_lef.cell_size(kit.lef_file, DFRTP)
+    header = kit_liberty.header(kit.reference_liberty(config.section, config.vdd, config.temp))
+    return {"header": header, "config": config, "cell": load_cell(DFRTP),
             "area": width * height, "kit": kit}
 
 
@@ -36,7 +38,7 @@ def write(result, setting):
 
 def write_other(short, setting):
     name = f"sky130_fd_sc_hd__{short}"
-    width, height = setting["kit"].lef_size(name)
+    width, height = kit_lef.cell_size(setting["kit"].lef_file, name)
     result = json.loads((CASES / f"result_{short}.json").read_text())
     return cell_library(result, RUN, setting["header"], setting["config"], load_cell(name), width * height)
 

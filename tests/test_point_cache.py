@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from etalon_drift import decks, runner
+from etalon_drift import decks, kit_liberty, runner
 from etalon_drift.cache import Cache
 from etalon_drift.cells import load_cell
 from etalon_drift.characterize import assemble
@@ -340,11 +340,11 @@ def test_partly_cached_run_assembles_the_same_tables(partly_cached):
     assert partly_cached.records[1]["unit_keys"] == partly_cached.records[0]["unit_keys"]
 
 
-def test_partly_cached_run_writes_the_same_liberty(partly_cached, kit, typical):
+def test_partly_cached_run_writes_the_same_liberty(partly_cached, typical):
     # the ideal cell has no LEF and its clock draws no charge, so both records take the same made-up area and
     # pin capacitance, which only the writer reads
     pins = {pin: {"rise_capacitance": 0.001, "fall_capacitance": 0.001} for pin in ("CLK", "D")}
-    header = kit.header(typical)
+    header = kit_liberty.header(typical)
     config = SimpleNamespace(name="ideal", vdd=1.8)
     run = {"run_id": "partly-cached"}
     written = [cell_library({**record, "pins": pins}, run, header, config, partly_cached.cell, 1.0)

@@ -7,7 +7,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from . import decks
+from . import decks, kit_liberty, kit_models, kit_spice
 from . import grids as grids_file
 from .cache import Cache, write_atomic
 from .cells import ROOT, load_cell
@@ -28,17 +28,17 @@ def first_middle_last(values):
     return [values[0], values[len(values) // 2], values[-1]]
 
 
-def kit_timing(kit, lib, cell, arc):
-    for timing in kit.cell_timing(lib, cell.name):
+def kit_timing(lib, cell, arc):
+    for timing in kit_liberty.cell_timing(lib, cell.name):
         if (timing.pin, timing.related_pin, timing.timing_type) == (arc.pin, arc.related_pin, arc.timing_type):
             return timing
     raise InputError(f"{cell.path}: the reference Liberty {lib.name} has no {arc.timing_type} group "
                      f"on {arc.pin} related to {arc.related_pin}")
 
 
-def arc_grid(kit, lib, cell, arc):
+def arc_grid(lib, cell, arc):
     """Index values of our table: the kit's own index of this arc, thinned for delays."""
-    timing = kit_timing(kit, lib, cell, arc)
+    timing = kit_timing(lib, cell, arc)
     table = timing.tables[0]
     index_1 = timing.index_1[table]
     index_2 = timing.index_2[table]
@@ -56,9 +56,9 @@ def _take(values, positions, default, cell, arc, axis):
     return [values[position] for position in positions]
 
 
-def constraint_load(kit, lib, cell, arc):
+def constraint_load(lib, cell, arc):
     """The smallest load of the kit's delay index on the observed output."""
-    for timing in kit.cell_timing(lib, cell.name):
+    for timing in kit_liberty.cell_timing(lib, cell.name):
         if timing.pin == arc.output and timing.index_2.get(timing.tables[0]):
             return min(timing.index_2[timing.tables[0]])
     raise InputError(f"{cell.path}: no delay table on {arc.output} in {lib.name} to take a load from")
@@ -73,7 +73,7 @@ def rest_state(cell):
 
 
 def plain_netlist(kit, cell_name, build):
-    subckt = kit.subckt(cell_name)
+    subckt = kit_spice.subckt(kit.spice_file, cell_name)
     path = Path(build) / "netlists" / "plain" / f"{cell_name}.spice"
     text = (f"* {cell_name} from {subckt.source} sha256 {subckt.sha256}\n"
             + subckt.text.rstrip("\n") + "\n")
@@ -94,15 +94,18 @@ def build_work(kit, config, cell, build, arc_label=None, point=None, netlist=Non
     """The delay and capacitance decks of one cell at one config, and its constraint tables, each with the
     points to run: the grid and unseen points, or one grid point when selected."""
     refined = {} if refined is None else refined
-    lib = kit.reference_liberty(config) if _has_reference(kit, config) else kit.typical_liberty()
-    header = kit.header(lib)
+    if _has_reference(kit, config):
+        lib = kit.reference_liberty(config.section, config.vdd, config.temp)
+    else:
+        lib = kit.typical_liberty()
+    header = kit_liberty.header(lib)
     if netlist is None and config.netlist == "plain":
         netlist, ports = plain_netlist(kit, cell.name, build)
     elif netlist is None:
         netlist, ports = checked_netlist(kit, cell.name, build)
     levels = decks.Levels.from_header(header, config.vdd)
     bench = decks.Bench(config=config, levels=levels, netlist=Path(netlist), ports=tuple(ports),
-                        model_files=tuple(kit.model_files(config.models_path, config.section)))
+                        model_files=tuple(kit_models.model_files(config.models_path, config.section)))
 
     table = None
     arcs = list(cell.arcs)
@@ -117,10 +120,10 @@ def build_work(kit, config, cell, build, arc_label=None, point=None, netlist=Non
         raise InputError(f"--arc {arc_label}: {table} is not rise_constraint or fall_constraint")
     units, tables, grids = [], [], {}
     for arc in arcs:
-        index_1, index_2 = arc_grid(kit, lib, cell, arc)
+        index_1, index_2 = arc_grid(lib, cell, arc)
         grids[arc.label] = (index_1, index_2)
         if arc.is_constraint:
-            load = constraint_load(kit, lib, cell, arc)
+            load = constraint_load(lib, cell, arc)
             for name, data_rising in (("rise_constraint", True), ("fall_constraint", False)):
                 if table is not None and table != name:
                     continue
@@ -142,7 +145,7 @@ def build_work(kit, config, cell, build, arc_label=None, point=None, netlist=Non
 
     if arc_label is None and point is None:
         state = rest_state(cell)
-        slew = _capacitance_slew(kit, lib, cell)
+        slew = _capacitance_slew(lib, cell)
         for pin in cell.inputs:
             unit = decks.capacitance_unit(bench, cell, pin, slew, state)
             units.append(unit)
@@ -160,16 +163,16 @@ def _selected(point, index_1, index_2, where):
 
 def _has_reference(kit, config):
     try:
-        kit.reference_liberty(config)
+        kit.reference_liberty(config.section, config.vdd, config.temp)
     except InputError:
         return False
     return True
 
 
-def _capacitance_slew(kit, lib, cell):
+def _capacitance_slew(lib, cell):
     for arc in cell.arcs:
         if not arc.is_constraint:
-            index_1, _ = arc_grid(kit, lib, cell, arc)
+            index_1, _ = arc_grid(lib, cell, arc)
             return index_1[len(index_1) // 2]
     raise InputError(f"{cell.path}: no delay arc to take a capacitance slew from")
 

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from etalon_drift.errors import InputError
-from etalon_drift.kit import Kit, find_section
+from etalon_drift.kit import Kit
+from etalon_drift.kit_models import find_section
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 

@@ -180,15 +180,15 @@ def read_run(folder, label):
 
 
 def _group_name(group):
-    from .kit import _as_text
+    from .kit_files import as_text
     if len(group.args) != 1:
         raise InputError(f"{group.group_name} group with {len(group.args)} names")
-    return _as_text(group.args[0], group.group_name, Path("."))
+    return as_text(group.args[0], group.group_name, Path("."))
 
 
 def read_liberty(path, label=None):
     from liberty.parser import parse_liberty
-    from .kit import _as_text, _index, _plain
+    from .kit_files import as_text, index_values, plain
     path = Path(path)
     try:
         text = path.read_text()
@@ -203,7 +203,7 @@ def read_liberty(path, label=None):
         library = parse_liberty(text)
     except Exception as error:      # the parser raises its own and lark's errors
         raise InputError(f"{path}: Liberty does not parse ({type(error).__name__}: {str(error)[:200]})") from None
-    time_unit = [_plain(value) for value in library.get_attributes("time_unit")]
+    time_unit = [plain(value) for value in library.get_attributes("time_unit")]
     if time_unit != ["1ns"]:
         raise InputError(f"{path}: time_unit is {time_unit!r}, and diff reads 1ns libraries only")
     found = RUN_OF_LIBRARY.search(first)
@@ -219,19 +219,19 @@ def read_liberty(path, label=None):
                     related = timing.get_attributes("related_pin")
                     if len(related) != 1:
                         raise InputError(f"{where}: a timing group with {len(related)} related_pin attributes")
-                    related = _as_text(related[0], "related_pin", path)
+                    related = as_text(related[0], "related_pin", path)
                     types = timing.get_attributes("timing_type")
-                    timing_type = _as_text(types[0], "timing_type", path) if types else "combinational"
+                    timing_type = as_text(types[0], "timing_type", path) if types else "combinational"
                     for table in timing.groups:
                         name = table.group_name
                         kind = table_type(timing_type, name, where)
-                        index_1 = _index(_one(table, "index_1", where), f"{name} index_1", path)
-                        index_2 = _index(_one(table, "index_2", where), f"{name} index_2", path)
+                        index_1 = index_values(_one(table, "index_1", where), f"{name} index_1", path)
+                        index_2 = index_values(_one(table, "index_2", where), f"{name} index_2", path)
                         values = table.get_attributes("values")
                         if len(values) != 1:
                             raise InputError(f"{where}: {name} has {len(values)} values attributes")
                         rows = values[0] if isinstance(values[0], list) else [values[0]]
-                        rows = [_index(row, f"{name} values", path) for row in rows]
+                        rows = [index_values(row, f"{name} values", path) for row in rows]
                         _add(side, (cell_name, pin_name, related, timing_type, name), kind, index_1, index_2,
                              rows, where, partial=False)
     except (AttributeError, TypeError, ValueError) as error:

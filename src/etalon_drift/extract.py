@@ -7,9 +7,11 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from . import kit_spice
 from .cache import write_atomic
 from .cells import ROOT
 from .errors import InputError, UnitError
+from .kit_files import file_sha256
 
 TCL = ROOT / "tcl"
 RECORD = re.compile(r"^\* etalon-drift (\w+) (\S+)$", re.M)
@@ -153,7 +155,7 @@ def lvs_verdict(report):
 
 def written_netlist(kit, cell, cap_lines, lvs_lines, records):
     """The extracted subcircuit in the kit SPICE's port order, with the records that run checks."""
-    kit_subckt = kit.subckt(cell)
+    kit_subckt = kit_spice.subckt(kit.spice_file, cell)
     ports = ports_of(cap_lines)
     if sorted(ports) != sorted(kit_subckt.ports):
         raise UnitError(f"{cell}: extracted ports {' '.join(ports)} are not the kit's "
@@ -200,7 +202,7 @@ def checked_netlist(kit, cell, build):
                         ("spice_sha256", kit.spice_file)):
         if key not in records:
             raise InputError(f"{path}: no {key} record; run `etalon-drift extract {cell}` again")
-        if records[key] != kit.sha256(source):
+        if records[key] != file_sha256(source):
             raise InputError(f"{path}: made from another {source.name} (its {key} differs from the kit's); "
                              f"run `etalon-drift extract {cell}` again")
     lines = subckt_lines(text, cell)
@@ -241,7 +243,7 @@ def extract_cells(kit, cells, build, cdl=None, work=None):
     once all are done. A work folder given by the caller is kept.
     """
     for cell in cells:
-        kit.subckt(cell)
+        kit_spice.subckt(kit.spice_file, cell)
     cdl = Path(cdl) if cdl is not None else kit.cdl_file
     cdl_text = cdl.read_text(errors="replace") if cdl.is_file() else None
     if cdl_text is None:
@@ -253,8 +255,8 @@ def extract_cells(kit, cells, build, cdl=None, work=None):
     work.mkdir(parents=True)
 
     magic, netgen = tool_versions()
-    records = {"gds_sha256": kit.sha256(kit.gds_file), "cdl_sha256": kit.sha256(cdl),
-               "spice_sha256": kit.sha256(kit.spice_file), "magic": magic, "netgen": netgen}
+    records = {"gds_sha256": file_sha256(kit.gds_file), "cdl_sha256": file_sha256(cdl),
+               "spice_sha256": file_sha256(kit.spice_file), "magic": magic, "netgen": netgen}
     log = run_magic(kit, cells, work)
 
     done, failures = [], []
@@ -294,4 +296,5 @@ def _one_cell(kit, cell, cdl, cdl_text, work, log, records, target):
         raise UnitError(f"{cell}: Magic's netlists hold no subcircuit {cell}")
     text, wiring = written_netlist(kit, cell, cap_lines, lvs_lines, records)
     write_atomic(target, text)
-    return Extracted(cell=cell, path=target, ports=tuple(kit.subckt(cell).ports), wiring_ff=wiring)
+    ports = tuple(kit_spice.subckt(kit.spice_file, cell).ports)
+    return Extracted(cell=cell, path=target, ports=ports, wiring_ff=wiring)

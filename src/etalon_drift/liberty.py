@@ -2,6 +2,7 @@ import json
 import math
 from pathlib import Path
 
+from . import kit_lef, kit_liberty
 from .cache import write_atomic
 from .cells import CONSTRAINT_TYPES, DELAY_TYPES, ROOT, load_cell
 from .decks import GLITCH_SHARE, PUSHOUT_RATIO
@@ -326,9 +327,9 @@ def write_libraries(kit, config, build, out_dir, cells=None, root=ROOT):
         result = json.loads(path.read_text())
         if result.get("cell") != name:
             raise InputError(f"{path}: holds cell {result.get('cell')!r}, expected {name}")
-        header = kit.header(kit.reference_liberty(config))
+        header = kit_liberty.header(kit.reference_liberty(config.section, config.vdd, config.temp))
         cell = load_cell(name, root)
-        width, height = kit.lef_size(name)
+        width, height = kit_lef.cell_size(kit.lef_file, name)
         check_grids(result, run, refined, cell)
         target = Path(out_dir) / config.name / f"{name}.lib"
         miss = unseen_miss(result, run)

@@ -5,7 +5,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import decks
+from . import decks, kit_liberty, kit_spice
 from .cells import ROOT, load_cell
 from .characterize import build_units
 from .errors import InputError, UnitError
@@ -179,14 +179,14 @@ def _gate_levels(cell, arc, kind, clock_rising, data_rising):
 
 def _liberty(kit, config):
     try:
-        return kit.reference_liberty(config)
+        return kit.reference_liberty(config.section, config.vdd, config.temp)
     except InputError:
         return kit.typical_liberty()
 
 
-def kit_point(kit, lib, cell, arc, table, point):
+def kit_point(lib, cell, arc, table, point):
     """Related and constrained transitions in ns at a grid point of the kit's table, and the smallest load in pF."""
-    timings = [timing for timing in kit.cell_timing(lib, cell.name)
+    timings = [timing for timing in kit_liberty.cell_timing(lib, cell.name)
                if (timing.pin, timing.related_pin, timing.timing_type)
                == (arc.pin, arc.related_pin, arc.timing_type)]
     if not timings or table not in timings[0].tables:
@@ -201,7 +201,7 @@ def kit_point(kit, lib, cell, arc, table, point):
     if not (0 <= i < len(index_1) and 0 <= j < len(index_2)):
         raise InputError(f"point {i},{j} is outside the {len(index_1)} by {len(index_2)} grid of {arc.label}")
 
-    loads = [min(timing.index_2[timing.tables[0]]) for timing in kit.cell_timing(lib, cell.name)
+    loads = [min(timing.index_2[timing.tables[0]]) for timing in kit_liberty.cell_timing(lib, cell.name)
              if timing.pin == arc.output and timing.tables and timing.index_2.get(timing.tables[0])]
     if not loads:
         raise InputError(f"{lib.name}: no delay table on {arc.output} of {cell.name} to take a load from")
@@ -231,12 +231,12 @@ def sweep_deck(kit, config, cell, arc_label, point, offsets, build):
     data_rising = table == "rise_constraint"
     plan = arc_levels(cell, arc, data_rising)
     lib = _liberty(kit, config)
-    levels = decks.Levels.from_header(kit.header(lib), config.vdd)
-    related_slew, data_slew, load = kit_point(kit, lib, cell, arc, table, point)
+    levels = decks.Levels.from_header(kit_liberty.header(lib), config.vdd)
+    related_slew, data_slew, load = kit_point(lib, cell, arc, table, point)
     vdd = levels.vdd
 
     if config.netlist == "plain":
-        subckt = kit.subckt(cell.name)
+        subckt = kit_spice.subckt(kit.spice_file, cell.name)
         netlist_line, ports = subckt.text.rstrip("\n"), subckt.ports
         netlist_path = subckt.source
     else:
