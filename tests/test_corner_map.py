@@ -18,7 +18,7 @@ DFRTP = "sky130_fd_sc_hd__dfrtp_1"
 @pytest.fixture(scope="module")
 def corners(kit):
     plain, hot = (load_config(name, kit) for name in ("tt-nominal-plain", "ss-hot-plain"))
-    return plain, hot, kit.reference_liberty(plain), kit.reference_liberty(hot)
+    return plain, hot, *(kit.reference_liberty(config.section, config.vdd, config.temp) for config in (plain, hot))
 
 
 # ONE VALUE
@@ -26,7 +26,7 @@ def corners(kit):
 def test_the_kit_indexes_read_from_both_corners(kit, corners):
     _, _, tt_lib, ss_lib = corners
     cell = load_cell(DFRTP)
-    assert transition_index(kit, tt_lib, cell) == TT and transition_index(kit, ss_lib, cell) == SS
+    assert transition_index(tt_lib, cell) == TT and transition_index(ss_lib, cell) == SS
 
 
 @pytest.mark.parametrize("value, image", list(zip(TT, SS)))
@@ -80,7 +80,7 @@ def test_grids_of_another_corner_are_mapped_and_marked(kit, corners, tmp_path):
                                           "runs": ["tt-run"]}}, tmp_path)
     with pytest.raises(InputError, match="mapped only through"):
         grids.seed(hot, plain, tmp_path)
-    corner = corner_map(kit, tt_lib, ss_lib, [load_cell(DFRTP)])
+    corner = corner_map(tt_lib, ss_lib, [load_cell(DFRTP)])
     assert grids.seed(hot, plain, tmp_path, corner) == {key: [[0.01, 0.0793701, 1.306, 2.5, 5.0],
                                                               [0.01, 1.306, 2.5, 5.0]]}
     entry = grids.load("ss-hot-plain", tmp_path)[key]
@@ -94,7 +94,7 @@ def test_crease_cuts_of_the_base_corner_arrive_as_plain_start_values(kit, corner
     key = (DFRTP, "D:setup_rising", "rise_constraint")
     grids.save("tt-nominal-plain", {key: {"index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 0.7143, 1.5],
                                           "creases_2": [0.7143], "runs": ["tt-run"]}}, tmp_path)
-    grids.seed(hot, plain, tmp_path, corner_map(kit, tt_lib, ss_lib, [load_cell(DFRTP)]))
+    grids.seed(hot, plain, tmp_path, corner_map(tt_lib, ss_lib, [load_cell(DFRTP)]))
     entry = grids.load("ss-hot-plain", tmp_path)[key]
     assert "creases_2" not in entry and 2.016 in entry["start_2"]
 
@@ -105,7 +105,7 @@ def test_an_index_outside_the_kit_range_exits_2(kit, corners, tmp_path):
     key = (DFRTP, "D:setup_rising", "rise_constraint")
     grids.save("tt-nominal-plain", {key: {"index_1": [0.01, 0.5, 1.6], "index_2": [0.01, 0.5, 1.5],
                                           "runs": ["tt-run"]}}, tmp_path)
-    corner = corner_map(kit, tt_lib, ss_lib, [load_cell(DFRTP)])
+    corner = corner_map(tt_lib, ss_lib, [load_cell(DFRTP)])
     with pytest.raises(InputError, match="1.6 ns lies outside"):
         grids.seed(hot, plain, tmp_path, corner)
     assert not grids.path_of("ss-hot-plain", tmp_path).exists()
@@ -113,7 +113,7 @@ def test_an_index_outside_the_kit_range_exits_2(kit, corners, tmp_path):
 
 def test_a_table_with_no_kit_index_at_the_corner_stops(kit, corners):
     plain, hot, tt_lib, ss_lib = corners
-    corner = corner_map(kit, tt_lib, ss_lib, [load_cell(DFRTP)])
+    corner = corner_map(tt_lib, ss_lib, [load_cell(DFRTP)])
     with pytest.raises(InputError, match="no kit index at the corner"):
         corner.entry(("sky130_fd_sc_hd__nokit_1", "D:setup_rising", "rise_constraint"),
                      {"index_1": [0.5], "index_2": [0.5], "runs": ["r"]})

@@ -65,21 +65,21 @@ def simulated_split(result, t_ready):
             "ramps": ramps / SECONDS_PER_NS, "window": window / SECONDS_PER_NS}
 
 
-def transition_index(kit, lib, cell):
+def transition_index(lib, cell):
     """The kit's input transition index of the cell's first delay arc, which every delay table of the cell
     shares at one corner."""
     arc = next((arc for arc in cell.arcs if not arc.is_constraint), None)
     if arc is None:
         raise InputError(f"{cell.path}: no delay arc to read the kit's transition index from")
-    timing = kit_timing(kit, lib, cell, arc)
+    timing = kit_timing(lib, cell, arc)
     return list(timing.index_1[timing.tables[0]])
 
 
-def corner_map(kit, base_lib, lib, cells):
+def corner_map(base_lib, lib, cells):
     """A CornerMap from the corner of base_lib to that of lib, for the constraint tables of cells."""
-    transitions = {cell.name: (transition_index(kit, base_lib, cell), transition_index(kit, lib, cell))
+    transitions = {cell.name: (transition_index(base_lib, cell), transition_index(lib, cell))
                    for cell in cells}
-    kit_values = {(cell.name, arc.label, table): arc_grid(kit, lib, cell, arc)
+    kit_values = {(cell.name, arc.label, table): arc_grid(lib, cell, arc)
                   for cell in cells for arc in cell.arcs if arc.is_constraint for table in grids_file.TABLES}
     return grids_file.CornerMap(transitions, kit_values)
 

@@ -58,7 +58,8 @@ def kit_corners(root):
     configs = {}
     for path in sorted((root / "configs").glob("*.toml")):
         config = load_config(path.stem, kit, root)
-        configs[config.name] = (config.netlist, kit.reference_liberty(config).stem.removeprefix(prefix))
+        reference = kit.reference_liberty(config.section, config.vdd, config.temp)
+        configs[config.name] = (config.netlist, reference.stem.removeprefix(prefix))
     return corners, configs
 
 
