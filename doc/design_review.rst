@@ -1195,3 +1195,166 @@ of its own, and started no simulation. Every row below was changed or is stated 
        file that is not text or not JSON.
      - tests/test_diff.py (nothing compared, no cells, no grid, a garbled latest run, a binary
        result file).
+
+kitcheck, the kit split and the ss corner on plain netlists
+-----------------------------------------------------------
+
+V1 to V15 come from a fresh reviewer given only the plan and the issue, before the design was
+built. It read no code and ran nothing. K1 to K5 were found while the kit module was split, and
+Q1 to Q4 while kitcheck and the ss runs were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Mapping "the placed grids" through the transition index would move a delay table's load
+       axis (0.0005 pF lies below the index's first value and stops the map).
+     - high
+     - Only the grids file is mapped, and it holds constraint tables alone (rise_constraint and
+       fall_constraint, refused otherwise). Delay tables take the first, middle and last of the
+       reference Liberty's own seven values at each corner, loads included.
+     - tests/test_crease.py (a grids file entry of another table is refused);
+       tests/test_corner_map.py.
+   * - V2
+     - The pass-fail settling multiple is measured at tt. Taken to ss, a window of a few relaxed
+       delays could end before a slow output decides, and a `still` arc's late flip would be
+       missed.
+     - high
+     - decks.py states no multiple for the ss section, so every ss step runs the 4 ns long window,
+       counted from the end of both ramps. An output between 10 % and 90 % of the swing at the end
+       of the long window fails the unit. The largest settling past the ramps is reported per run
+       (see the ss figures in Method, "The ss corner on plain netlists").
+     - tests/test_window.py (a section with no stated multiple gets 0, the long window).
+   * - V3
+     - ``-D libroot=build/lib`` moves every corner of the signoff file, so kitcheck at tt would
+       meet a missing ss library, and a stale models/reference.K.csv could be read after a
+       signoff that wrote nothing.
+     - high
+     - signoff empties build/signoff/NAME before each run, and kitcheck requires a report.json
+       written by the run it started, K's own item and K's median figure. A missing library at
+       another corner is an error item of that corner, which does not set the status (signoff
+       1.6c on a probe file naming lib/ss-hot-plain before it existed: exit 1, the tt item passed;
+       not kept).
+     - tests/test_kitcheck.py (a report older than the run, a missing CSV, another corner's
+       failing item in both orders).
+   * - V4
+     - tt-nominal and tt-gear are both extracted at tt_025C_1v80, so a scan of configs/ could
+       pick tt-gear while signoff reads lib/tt-nominal.
+     - high
+     - kitcheck takes each config from the corner's lib pattern in signoff/seq-plain.toml and
+       signoff/seq-extracted.toml and exits 2 when the pattern names a config of another kind or
+       corner. kitcheck at ss_100C_1v60 exits 2 until an extracted config is built there, so the
+       ss plain median comes from signoff run whole on seq-plain.
+     - tests/test_kitcheck.py (tt-gear present, a config of the wrong kind).
+   * - V5
+     - The images of 0.01 and 1.5 ns meet the corner's own 0.01 and 5.0 ns, and a tt value of
+       0.84 ns lands 6.5 ps from the added 2.5 ns.
+     - high
+     - Images are rounded to 4 significant figures before they are merged, and a mapped value
+       next to a kit value gives way when the two lie closer than a quarter of the mapped value's
+       interval on its other side.
+     - tests/test_corner_map.py (2.49 and 2.51 ns give way, values just past and just inside a
+       quarter on both sides, end values and kit values stay).
+   * - V6
+     - The cap counts only values added at ss, so a table could reach the mapped start plus 12
+       values an axis.
+     - high
+     - Not changed: the plan lets the cap count only values refine adds at the corner. Points a
+       table at ss stand beside tt's in Method and in the points-a-table row of signoff/pending.
+     - tests/test_corner_map.py (the cap with and without a start).
+   * - V7
+     - Map points taken from both the transition index and the constraint index would not be
+       monotone (0.5 ns to 2.5 ns beside 0.651 ns to 1.775 ns).
+     - medium
+     - The map uses the seven-value transition index of the cell's first delay arc at each corner,
+       and the corner's constraint values are added afterwards.
+     - tests/test_corner_map.py (every index value to its image, 0.5 to 1.306 ns, 1.0 to 3.101 ns
+       in the last interval, values outside the index).
+   * - V8
+     - A 4 ns rerun window counted from the clock's threshold would end before an 8.33 ns clock
+       ramp reaches its rail.
+     - medium
+     - The window is counted from the end of both ramps in the point template, so it does not
+       apply.
+     - Not by a test of its own. The ss runs' windows were 4 ns past the later ramp's end.
+   * - V9
+     - Two signoff runs writing one CSV would show one side twice.
+     - medium
+     - signoff writes build/signoff/seq-plain and build/signoff/seq-extracted apart.
+     - tests/test_kitcheck.py (the two real fixtures give different medians).
+   * - V10
+     - A library newer than the run but written from an older one, a partial run as latest, and
+       the merged etalon_C.lib beside the cell files would each feed signoff the wrong library.
+     - medium
+     - kitcheck rebuilds when a library is missing or older than the run, and then requires the
+       first line of every library in the folder to name the latest run and config, so a merged
+       or foreign library exits 2. Partial runs never become latest.
+     - tests/test_kitcheck.py (a stale library rebuilt, a foreign library refused).
+   * - V11
+     - A cache of cell groups keyed by cell name alone would give tt's tables at ss.
+     - medium
+     - Cell groups are keyed by file and cell.
+     - tests/test_corner_map.py reads dfrtp_1's transition index at both corners in one process,
+       and the ss grid gains the ss value 2.5 ns.
+   * - V12
+     - Moving the model walk could change every cache key, or miss a nested include.
+     - medium
+     - One constraint point (tt-nominal-plain dfrtp_1 D setup rise at point 4,4) was run at commit
+       94500fd and then at the split (71c044e) into one build folder, and the second run was
+       served from the first's cache entry (probe, not kept). The splitting helper compared 91
+       reader outputs and error messages before and after the split and found them equal.
+     - tests/test_kit.py and tests/test_cache.py, unchanged.
+   * - V13
+     - Crease cuts carried from tt would be taken for ss crease cuts.
+     - medium
+     - They arrive as start values without a crease mark, and ss finds its own crossings.
+     - tests/test_corner_map.py.
+   * - V14
+     - A split of simulated time into lead-in, ramps and window could overlap, and one table
+       leaves out the two-level and `still` tables.
+     - medium
+     - The parts are disjoint by construction (lead-in to the end of the initialising gap, the
+       ramps and their spacing, then the window, which sum to the stop time) and are recorded for
+       every point of every run, so the whole ss run gives them per table beside CPU a transient.
+     - tests/test_parse.py (a hand count of the split, a time shorter than its parts).
+   * - V15
+     - Relative error of constraints near 0 ps blows up.
+     - low
+     - Constraints are shown but not judged, and a kit value of 0 is counted and named, not
+       divided by. The histograms still bin constraints in %, and beyond ±100 % they fall in open
+       bins.
+     - tests/test_kitcheck.py (a kit value of 0).
+   * - K1
+     - characterize and the fine sweep take the typical Liberty when no reference Liberty matches
+       a config, while ``liberty`` fails, so a corner that fails to match would run on tt's
+       thresholds and grids.
+     - medium
+     - Not changed: the plan lets ``run`` work without a reference. Every run records the
+       reference Liberty it used, and ss-hot-plain matches sky130_fd_sc_hd__ss_100C_1v60.lib.
+     - tests/test_corner_map.py (both corners matched).
+   * - K2
+     - A Liberty ``cell (...)`` is found only with its brace on the same line.
+     - low
+     - Not changed. The kit's files are written so.
+     - Not covered.
+   * - K3
+     - diff's group reader names its file ``.`` in errors.
+     - low
+     - Not changed.
+     - Not covered.
+   * - K4
+     - A garbled LEF SIZE is reported as "attribute SIZE".
+     - low
+     - Not changed, to keep the messages.
+     - Not covered.
+   * - K5
+     - config.py reads the model file for its section apart from the model walk's cache.
+     - low
+     - Not changed.
+     - Not covered.

@@ -36,6 +36,7 @@ etalon_tt-nominal-plain.lib. Another config or cell list is given as
 | tt-nominal-plain | the cell's subcircuit in the kit SPICE | tt, 1.80 V, 25 C |
 | tt-nominal | extracted from the kit GDS, wiring capacitance only | tt, 1.80 V, 25 C |
 | tt-gear | as tt-nominal, with `.options method=gear` | tt, 1.80 V, 25 C |
+| ss-hot-plain | the cell's subcircuit in the kit SPICE | ss, 1.60 V, 100 C |
 
 The tests are run with
 
@@ -52,7 +53,7 @@ on the committed libraries.
 | `etalon-drift liberty --config C -o DIR` | writes DIR/C/<cell>.lib from the latest complete run of C, leaving out and naming every cell whose unseen points miss 2 ps |
 | `etalon-drift unseen --config C [--cells FILE] -o FILE` | writes the unseen-point verdict of each cell and the worst point of each constraint table, as in reports/unseen-C.md |
 | `etalon-drift refine --config C [--cells FILE]` | adds grid points to grids/C.toml where the latest run's unseen points miss (one round) |
-| `etalon-drift grids --config C --from B` | adds to grids/C.toml every grid point of grids/B.toml that it lacks, for a config that changes only options or models at B's corner and netlist kind, so that diff compares like points |
+| `etalon-drift grids --config C --from B` | adds to grids/C.toml every grid point of grids/B.toml that it lacks, for a config of B's netlist kind. At B's corner the points are taken as they are, so that diff compares like points. At another corner each index value is mapped piecewise-linearly through the kit's seven-value transition index of both corners, the corner's kit constraint values are added, and the result is marked as the table's start, which the refine cap leaves aside |
 | `etalon-drift diff --base X --head Y [--tolerance T] [-o FILE]` | the drift of Y against X at every arc and grid point in both, where each is a config (its latest complete run), a run folder, a Liberty file written by etalon-drift or a folder of them |
 | `etalon-drift report --plain C --extracted C [--cells FILE] -o FILE` | writes every arc of both runs side by side, with the second criterion of each constraint, as in reports/ |
 | `etalon-drift kitcheck --corner K [-o FILE]` | runs signoff's reference check at kit corner K (as tt_025C_1v80) on the plain and the extracted config that signoff reads there, after writing their Liberty to build/lib again where it is older than the latest run, and prints signoff's medians and histograms of the per-point error against the kit, as in reports/kitcheck-K.md |
