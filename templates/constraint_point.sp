@@ -80,6 +80,17 @@ while phase < 6
     let pwl_clock[{{clock_at}}] = tc - pclk * rc
     let pwl_clock[{{clock_cross}}] = tc
     let pwl_clock[{{clock_end}}] = tc + (1 - pclk) * rc
+
+    * a data breakpoint within 1 fs of a clock breakpoint is moved onto it, because ngspice 45 aborts
+    * with timestep too small between two breakpoints 1.5e-17 s apart (seen at ss_100C_1v60, where the
+    * data ramp's lead equalled the clock ramp's share before its threshold to the deck's six digits)
+    foreach data_point 6 8 10
+      foreach clock_point {{clock_at}} {{clock_cross}} {{clock_end}}
+        if abs(pwl_data[$data_point] - pwl_clock[$clock_point]) < 1e-15
+          let pwl_data[$data_point] = pwl_clock[$clock_point]
+        end
+      end
+    end
     alter @V{{data_source}}[pwl] = pwl_data
     alter @V{{clock_source}}[pwl] = pwl_clock
 

@@ -374,8 +374,9 @@ def aborted_log(at="6e-09", zero_step="0", aborted=True, tlast="6e-09", after=Tr
     return constraint_log(*lines)
 
 
-def test_an_abort_at_the_stop_time_with_a_step_of_zero_is_dropped():
-    points, steps = parse_constraint("unit", aborted_log(), 1, wides(1))
+@pytest.mark.parametrize("zero_step", ["0", "1.25e-23", "1e-20"])
+def test_an_abort_at_the_stop_time_with_a_step_of_zero_is_dropped(zero_step):
+    points, steps = parse_constraint("unit", aborted_log(zero_step=zero_step), 1, wides(1))
     assert steps == 3 and points[0]["transients"] == 3
 
 
@@ -383,10 +384,12 @@ def test_an_abort_at_the_stop_time_with_a_step_of_zero_is_dropped():
     ({"at": "5.99e-09"}, "Timestep too small"),
     ({"at": "6.01e-09"}, "Timestep too small"),
     ({"zero_step": "1.25e-16"}, "Timestep too small"),
+    ({"zero_step": "1.1e-20"}, "Timestep too small"),
     ({"aborted": False}, "Timestep too small"),
     ({"tlast": "5.98e-09"}, "Timestep too small"),
     ({"after": False}, "Timestep too small"),
-], ids=["before the stop time", "past the stop time", "a step above zero", "no aborted line", "short of the stop",
+], ids=["before the stop time", "past the stop time", "a step above zero", "a step just past the limit",
+        "no aborted line", "short of the stop",
         "no step after it"])
 def test_every_other_abort_fails(changes, words):
     with pytest.raises(UnitError, match=words):

@@ -5,7 +5,8 @@ from .errors import UnitError
 
 FAILURE = re.compile(r"error|abort|failed|timestep too small|singular|no convergence", re.IGNORECASE)
 FIELD = re.compile(r"(\w+)=(\S*)")
-STOP_ABORT = re.compile(r"doAnalyses: TRAN:\s+Timestep too small; time = (\S+), timestep = 0:")
+STOP_ABORT = re.compile(r"doAnalyses: TRAN:\s+Timestep too small; time = (\S+), timestep = (\S+):")
+STOP_STEP = 1e-20           # s, the largest step of an abort at the stop time
 MID_ABORT = re.compile(r"doAnalyses: TRAN:\s+Timestep too small; time = (\S+), timestep = ")
 RESOLUTION = 1e-12
 SETTLED_SHARE = 0.10
@@ -45,9 +46,10 @@ def without_stop_aborts(text):
     """The log less every abort that ngspice 45 makes at a transient's own stop time.
 
     Its last natural step can land about 1e-22 s short of the stop time, and it then takes a step of 0
-    and aborts. Such an abort is dropped only when it reports a step of 0 at a time equal to the stop
-    time of the next reported step, is followed by ngspice's "aborted" line, and that step's last time
-    point reaches its stop time. Every other abort stays and fails the unit."""
+    (1.25e-23 s at the 14.255 ns and 52.345 ns stop times of the ss decks) and aborts. Such an abort is
+    dropped only when it reports a step of at most STOP_STEP at a time equal to the stop time of the
+    next reported step, is followed by ngspice's "aborted" line, and that step's last time point
+    reaches its stop time. Every other abort stays and fails the unit."""
     lines = text.splitlines()
     dropped = set()
     for at_line, line in enumerate(lines):
@@ -63,9 +65,10 @@ def without_stop_aborts(text):
         fields = dict(FIELD.findall(step))
         try:
             at, tstop, tlast = float(found.group(1)), float(fields["tstop"]), float(fields["tlast"])
+            step_size = float(found.group(2))
         except (KeyError, ValueError):
             continue
-        if abs(at - tstop) <= 1e-5 * tstop and tlast >= tstop * (1 - 1e-6):
+        if step_size <= STOP_STEP and abs(at - tstop) <= 1e-5 * tstop and tlast >= tstop * (1 - 1e-6):
             dropped.update((at_line, later[0][0]))
     return "\n".join(line for index, line in enumerate(lines) if index not in dropped)
 
