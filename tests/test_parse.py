@@ -1,7 +1,8 @@
 import pytest
 
 from etalon_drift.errors import UnitError
-from etalon_drift.parse import parse_capacitance, parse_constraint, parse_delay, parse_points
+from etalon_drift.parse import (BATCH_END, parse_capacitance, parse_constraint, parse_delay, parse_points,
+                                 without_batch_end)
 
 WIDE = (-1e-9, 1e-9)
 VDD = 1.8
@@ -454,3 +455,32 @@ def test_simulated_split_refuses_time_shorter_than_its_parts():
     from etalon_drift.errors import InputError
     with pytest.raises(InputError, match="shorter than its lead-in"):
         simulated_split({"transients": 2, "simulated": 8e-9, "windows": 5e-9}, 1.92e-9)
+
+
+# THE BATCH-MODE COMPLAINT AFTER A LAST TRANSIENT THAT ABORTED AT ITS STOP TIME
+
+def batch_ended(log):
+    return log + "\n".join(BATCH_END) + "\n"
+
+
+def test_a_last_stop_abort_takes_the_batch_end_off():
+    log = aborted_log(zero_step="1.25e-23")
+    kept = without_batch_end(batch_ended(log))
+    assert kept is not None and "no simulations run" not in kept
+    points, steps = parse_constraint("unit", kept, 1, wides(1))
+    assert steps == 3 and points[0]["transients"] == 3
+
+
+@pytest.mark.parametrize("log", [
+    constraint_log(step(0), point(0)),
+    aborted_log(at="5.99e-09"),
+    aborted_log(zero_step="1.25e-16"),
+    aborted_log() + constraint_log(" Reference value :  3.1e-10" + ABORT.format(at="3.575e-09", step="1.25e-23"),
+                                   "tran simulation(s) aborted", step(0), point(0)),
+], ids=["no abort", "an abort before the stop time", "a step above the limit", "a later abort mid-run"])
+def test_every_other_batch_end_stays(log):
+    assert without_batch_end(batch_ended(log)) is None
+
+
+def test_a_batch_end_inside_the_log_stays():
+    assert without_batch_end(batch_ended(aborted_log()) + "step point=0\n") is None

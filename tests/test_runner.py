@@ -1,4 +1,5 @@
 import dataclasses
+import os
 import subprocess
 import time
 from pathlib import Path
@@ -203,3 +204,29 @@ def test_two_runs_at_once_share_a_build_folder(tmp_path):
         failures, values = results[pin]
         assert failures == []
         assert values["rise_capacitance"] == pytest.approx(farads, rel=0.01)
+
+
+@pytest.mark.parametrize("log, status, kept", [
+    ("LAST\n" + "\n".join(["Error: incomplete or empty netlist",
+                           'or no ".plot", ".print", or ".fourier" lines in batch mode;', "no simulations run!"]),
+     1, True),
+    ("LAST\n", 1, False),
+    ("LAST\n", 2, False),
+], ids=["batch end after a stop abort", "exit 1 alone", "another exit"])
+def test_exit_1_passes_only_with_the_batch_end_after_a_stop_abort(tmp_path, monkeypatch, log, status, kept):
+    from etalon_drift.errors import UnitError
+    from etalon_drift.runner import run_deck
+    from test_parse import aborted_log
+    text = log.replace("LAST\n", aborted_log(zero_step="1.25e-23"))
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    (tmp_path / "log").write_text(text)
+    fake.write_text(f"#!/bin/sh\ncat {tmp_path / 'log'}\nexit {status}\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    unit = decks.Unit(name="unit", cell="cell", kind="constraint", deck="* deck\n", options_line="", includes=())
+    if kept:
+        assert "no simulations run" not in run_deck(unit, tmp_path / "run", "")
+    else:
+        with pytest.raises(UnitError, match=f"ngspice exited {status}"):
+            run_deck(unit, tmp_path / "run", "")

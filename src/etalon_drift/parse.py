@@ -51,6 +51,12 @@ def without_stop_aborts(text):
     next reported step, is followed by ngspice's "aborted" line, and that step's last time point
     reaches its stop time. Every other abort stays and fails the unit."""
     lines = text.splitlines()
+    dropped = _stop_aborts(lines)
+    return "\n".join(line for index, line in enumerate(lines) if index not in dropped)
+
+
+def _stop_aborts(lines):
+    """Line numbers of the stop-time aborts and their "aborted" lines."""
     dropped = set()
     for at_line, line in enumerate(lines):
         found = STOP_ABORT.search(line)
@@ -70,7 +76,29 @@ def without_stop_aborts(text):
             continue
         if step_size <= STOP_STEP and abs(at - tstop) <= 1e-5 * tstop and tlast >= tstop * (1 - 1e-6):
             dropped.update((at_line, later[0][0]))
-    return "\n".join(line for index, line in enumerate(lines) if index not in dropped)
+    return dropped
+
+
+BATCH_END = ["Error: incomplete or empty netlist",
+             'or no ".plot", ".print", or ".fourier" lines in batch mode;',
+             "no simulations run!"]
+
+
+def without_batch_end(text):
+    """The log less ngspice's batch-mode complaint when the deck's last transient aborted at its own stop
+    time, else None.
+
+    ngspice 45 ends such a deck with the three lines of BATCH_END and exits 1 (seen at ss_100C_1v60),
+    although the transient reached its stop time. The complaint is taken off only when it closes the
+    log and the log's last abort is one that without_stop_aborts drops."""
+    lines = text.rstrip().splitlines()
+    if [line.strip() for line in lines[-len(BATCH_END):]] != BATCH_END:
+        return None
+    lines = lines[:-len(BATCH_END)]
+    aborts = [number for number, line in enumerate(lines) if MID_ABORT.search(line)]
+    if not aborts or aborts[-1] not in _stop_aborts(lines):
+        return None
+    return "\n".join(lines) + "\n"
 
 
 def without_retried_aborts(text):

@@ -64,6 +64,8 @@ def run_deck(unit, folder, spiceinit):
         result = subprocess.run([stdbuf, "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, env=env, check=False)
     text = (folder / "ngspice.log").read_text(errors="replace")
+    if result.returncode == 1 and parse.without_batch_end(text) is not None:
+        return parse.without_batch_end(text)
     if result.returncode != 0:
         raise UnitError(f"{unit.name}: ngspice exited {result.returncode}")
     return text

@@ -1051,6 +1051,100 @@ the uncached drift is +0.242 ps. signoff's faults check on seq-extracted printed
 "pass cache_key_drops_options: the command exited with 1 and printed "diff's drift through the cache
 differs from the uncached drift"" (a run with `--only faults` at commit d54a5e1).
 
+## The ss corner on plain netlists
+
+ss-hot-plain runs the plain netlists at the kit's ss_100C_1v60 corner (ss models, 1.60 V, 100 C),
+whose reference Liberty is sky130_fd_sc_hd__ss_100C_1v60.lib. Its delay tables take the first,
+middle and last of that file's own seven transition and load values. Its constraint grids start
+from the placed grids of tt-nominal-plain (`etalon-drift grids --config ss-hot-plain --from
+tt-nominal-plain`).
+
+### Grids mapped from tt
+
+Each index value of a tt grid is carried piecewise-linearly through the kit's seven-value input
+transition index of the cell at both corners and rounded to 4 significant figures.
+
+| tt (ns) | 0.01 | 0.0230506 | 0.0531329 | 0.122474 | 0.282311 | 0.650743 | 1.5 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_100C_1v60 (ns) | 0.01 | 0.0281727 | 0.0793701 | 0.223607 | 0.629961 | 1.77477 | 5.0 |
+
+tt's constraint value 0.5 ns lands at 1.306 ns, and 1.0 ns at 3.101 ns. The corner's own
+constraint values (0.01, 2.5 and 5.0 ns) are then added. A mapped value next to an added kit value
+gives way to it when the two lie closer than a quarter of the mapped value's interval on its other
+side. All 72 axes of the 36 tables gained 2.5 ns, and 19 mapped values gave way, 14 of them 2.49 ns
+(the image of tt's 0.839 ns). The values a table starts from are listed as start_1 and start_2 in
+grids/ss-hot-plain.toml, and the cap of 12 values an axis counts only the values that refine adds
+at ss. Crease cuts of tt arrive as plain start values, because the two stored levels cross
+elsewhere at ss.
+
+The start grids hold 96.8 points a table on average (largest 132), against 82.9 for the placed
+grids of tt-nominal-plain.
+
+### One table first
+
+dfrtp_1 D setup_rising rise_constraint was run alone before the rest (run
+20261221T152433Z-3eb791970735, 6 jobs, 5 decks, one table on its 11 by 11 start grid with 41 unseen
+points). Every constraint point records its simulated time in three disjoint parts that add up to
+the stop time of each transient: the lead-in up to the end of the gap after the initialising cycle
+(t_ready), the two measured ramps with their spacing, and the settling window.
+
+| | tt-nominal-plain | ss-hot-plain |
+| --- | --- | --- |
+| run | @@TTRUN | 20261221T152433Z-3eb791970735 |
+| grid points and unseen points | @@TTPOINTS | 121 and 41 |
+| transients a point | @@TTTRAN | 9.3 |
+| CPU of the table | @@TTCPU | 371 s |
+| CPU a transient | @@TTCPUT | 0.246 s |
+| simulated time a transient | @@TTSIM | 10.83 ns |
+| lead-in | @@TTLEAD | 1.92 ns (18 %) |
+| ramps | @@TTRAMP | 4.92 ns (45 %) |
+| settling window | @@TTWIN | 4.00 ns (37 %) |
+| wall time | @@TTWALL | 2 min 36 s |
+
+By hand, the lead-in is 0.3 ns to the initialising edge, 0.6 ns to the early data level, the
+fastest ramp (0.01 ns / 0.6 = 0.0167 ns) and the 1 ns gap, 1.9167 ns, which is what the run gives
+per transient (2,896 ns over 1,511 transients). decks.py states no settling multiple for the ss
+section, so every step at ss runs the 4 ns long window past the end of both ramps, and the window
+column is 4.00 ns exactly. The ramps part grows with the corner's transition index (a 5 ns index
+value is a ramp of 8.33 ns).
+
+From that table a whole config was projected at about 2.5 times the CPU of tt-nominal-plain's
+(371 s against 148 s for this table), about 5 h of CPU, or 40 minutes on 8 cores, so the whole
+config was run.
+
+### Aborts at ss
+
+The first whole run (commit 3eb7919, 33 min 5 s on 7 jobs, 12,315 s of user CPU) failed 13 of its
+67 units and wrote no run folder, for two faults of ngspice 45 that tt had not shown.
+
+- Twelve units, delay decks among them, aborted at their own stop time (14.255 ns, and 52.345 ns
+  for the delay decks) with a step of 1.25e-23 s, where tt's stop-time aborts report a step of 0.
+  The parser now drops an abort at the stop time with a step of at most 1e-20 s, under the same
+  conditions as before.
+- One unit (edfxtp_1 D setup_rising fall_constraint) aborted at 1.91667 ns, where the data ramp
+  and the clock ramp start. With a 0.01 ns data transition (ramp 16.6667 ps), a 0.1852 ns clock
+  transition (ramp 308.667 ps) and t = 146 ps, the data ramp's lead (t plus half its ramp) equals
+  half the clock ramp to the deck's six digits, and the two breakpoints came out 1.5e-17 s apart.
+  The retry 1 ps later kept that spacing and aborted again. A data breakpoint within 1 fs of a
+  clock breakpoint is now moved onto it in the point template.
+
+The template change gives every constraint point a new cache key, so the config was run again from
+an empty cache.
+
+### The whole config
+
+| run | grids | points | transients a point | CPU a table | CPU a transient | 8 cores, wall | CPU | 2 cores (CPU / 2) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 20261221T160807Z-0ff059983446, from an empty cache, 8 jobs, a test run at nice 10 beside it for 20 min | start | 4,432 grid, 1,630 unseen | 7.5 | 382 s (largest 1,154 s) | 0.302 s | 32 min 2 s | 3 h 52 min | 1 h 56 min |
+@@RUNS
+
+In the first of these runs a transient simulated 10.40 ns on average: 1.92 ns lead-in, 4.48 ns of
+ramps and 4.00 ns of window. Model loading took 2.1 % of the constraint decks' CPU, no step was
+rerun with the long window and no transient was retried. The largest settling past the ramps was
+9.72 relaxed delays (dlclkp_1 GATE hold_rising rise_constraint), against 7.27 at tt-nominal.
+
+@@REFINE
+
 ## Run times
 
 Measured on this machine (8 cores) from an empty cache.
