@@ -95,9 +95,10 @@ def test_a_crossing_just_outside_the_interval_cuts_nothing(crossing):
 
 @pytest.mark.parametrize("crossing, cut", [(0.50002, 0.5001), (1.49997, 1.499)], ids=["low end", "high end"])
 def test_a_cut_rounded_onto_an_end_moves_inside(crossing, cut):
-    planes = (RISING, falling_through(crossing))
-    judged = judged_on(KIT, KIT, planes, {(0.01, 1.0): 3.0})
-    assert crease_cuts(KIT, KIT, judged, levels_on(KIT, KIT, planes))[2] == {(0.5, 1.5): cut}
+    # crease_cuts makes no cut this near an end of a wide interval, but rounding to 4 figures can still
+    # land a cut on an end of a narrow one
+    from etalon_drift.unseen import _strictly_inside
+    assert _strictly_inside(crossing, 0.5, 1.5, 2) == cut
 
 
 # THE CAP
@@ -215,3 +216,21 @@ def test_a_garbled_crease_entry_fails(tmp_path, creases):
                     'runs = ["a"]\n')
     with pytest.raises(InputError, match=f"{path} table 1"):
         grids.load("tt-nominal", tmp_path)
+
+
+# A CROSSING NEXT TO A GRID LINE
+
+@pytest.mark.parametrize("crossing, cut", [(0.515, False), (0.525, True), (1.485, False), (1.475, True)],
+                         ids=["low end, inside the edge", "low end, past it", "high end, inside the edge",
+                              "high end, past it"])
+def test_a_crossing_within_the_edge_share_of_an_end_is_not_cut(crossing, cut):
+    # the interval 0.5 to 1.5 ns is 1 ns wide, so the edge share is 0.02 ns at either end
+    planes = (RISING, falling_through(crossing))
+    judged = judged_on(KIT, KIT, planes, {(0.01, 1.0): 3.0})
+    assert bool(crease_cuts(KIT, KIT, judged, levels_on(KIT, KIT, planes))[2]) == cut
+
+
+@pytest.mark.parametrize("low, high, middle", [(0.01, 0.5, 0.255), (3.749, 3.75, 3.7495), (1.0, 1.0001, 1.00005)])
+def test_a_midpoint_keeps_the_figures_that_put_it_inside(low, high, middle):
+    from etalon_drift.unseen import midpoint
+    assert midpoint(low, high) == middle

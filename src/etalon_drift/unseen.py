@@ -11,8 +11,17 @@ BEND_FLOOR_NS = 0.0001                # a miss below this reads as this when com
 BEND_RATIO = 16.0                     # largest curvature ratio across one interval
 
 
+CREASE_EDGE = 0.02                    # of an interval's width: a crossing this near an end is cut nowhere
+
+
 def midpoint(low, high):
-    return float(f"{(low + high) / 2:.{FIGURES}g}")
+    """The middle of an interval at FIGURES significant figures, or at more where that lands on an end
+    (3.7495 ns between 3.749 and 3.75 ns)."""
+    for figures in range(FIGURES, 13):
+        value = float(f"{(low + high) / 2:.{figures}g}")
+        if low < value < high:
+            return value
+    raise InputError(f"interval {low:g} to {high:g} is too narrow to hold a point")
 
 
 def _intervals(index):
@@ -152,8 +161,9 @@ def crease_cuts(index_1, index_2, judged, levels, where="the table"):
     linearly between the grid lines either side of it. A line crosses when the levels' difference
     changes sign strictly between the interval's two ends, and the crossing is where the straight line
     through those two differences meets zero. Of the lines that cross, the one of the largest miss gives
-    the cut, rounded to FIGURES significant figures and kept strictly inside the interval. Every line
-    of a missing point is read, and an empty entry on one is an InputError."""
+    the cut, rounded to FIGURES significant figures and kept strictly inside the interval, unless it lies
+    within CREASE_EDGE of the interval's width from an end. Every line of a missing point is read, and
+    an empty entry on one is an InputError."""
     cuts = {1: {}, 2: {}}
     for axis, found in _missing({1: list(index_1), 2: list(index_2)}, judged).items():
         for (low, high), points in sorted(found.items()):
@@ -168,7 +178,9 @@ def crease_cuts(index_1, index_2, judged, levels, where="the table"):
                     ends.append(first - second)
                 if ends[0] < 0 < ends[1] or ends[1] < 0 < ends[0]:
                     crossing.append((abs(point["error"]), low + (high - low) * ends[0] / (ends[0] - ends[1])))
-            if crossing:
+            # a crossing next to a grid line already has a node at its crease, and a cut there would
+            # leave an interval too narrow for its own unseen point
+            if crossing and CREASE_EDGE * (high - low) <= max(crossing)[1] - low <= (1 - CREASE_EDGE) * (high - low):
                 cuts[axis][low, high] = _strictly_inside(max(crossing)[1], low, high, axis)
     return cuts
 
