@@ -1084,29 +1084,32 @@ grids of tt-nominal-plain.
 
 dfrtp_1 D setup_rising rise_constraint was run alone before the rest (run
 20261221T152433Z-3eb791970735, 6 jobs, 5 decks, one table on its 11 by 11 start grid with 41 unseen
-points). Every constraint point records its simulated time in three disjoint parts that add up to
+points). The same table on tt-nominal-plain's placed grid was run later with the same template
+for the split at tt. Every constraint point records its simulated time in three disjoint parts that add up to
 the stop time of each transient: the lead-in up to the end of the gap after the initialising cycle
 (t_ready), the two measured ramps with their spacing, and the settling window.
 
 | | tt-nominal-plain | ss-hot-plain |
 | --- | --- | --- |
-| run | @@TTRUN | 20261221T152433Z-3eb791970735 |
-| grid points and unseen points | @@TTPOINTS | 121 and 41 |
-| transients a point | @@TTTRAN | 9.3 |
-| CPU of the table | @@TTCPU | 371 s |
-| CPU a transient | @@TTCPUT | 0.246 s |
-| simulated time a transient | @@TTSIM | 10.83 ns |
-| lead-in | @@TTLEAD | 1.92 ns (18 %) |
-| ramps | @@TTRAMP | 4.92 ns (45 %) |
-| settling window | @@TTWIN | 4.00 ns (37 %) |
-| wall time | @@TTWALL | 2 min 36 s |
+| run | 20261221T174137Z-cd81b012fcbc | 20261221T152433Z-3eb791970735 |
+| grid points and unseen points | 100 and 37 | 121 and 41 |
+| transients a point | 6.9 | 9.3 |
+| CPU of the table | 167 s | 371 s |
+| CPU a transient | 167 sT | 0.246 s |
+| simulated time a transient | 5.78 ns | 10.83 ns |
+| lead-in | 1.92 ns (33 %) | 1.92 ns (18 %) |
+| ramps | 1.37 ns (24 %) | 4.92 ns (45 %) |
+| settling window | 2.49 ns (43 %) | 4.00 ns (37 %) |
+| wall time | 1 min 2 s, 3 jobs, beside an ss run | 2 min 36 s |
 
 By hand, the lead-in is 0.3 ns to the initialising edge, 0.6 ns to the early data level, the
 fastest ramp (0.01 ns / 0.6 = 0.0167 ns) and the 1 ns gap, 1.9167 ns, which is what the run gives
-per transient (2,896 ns over 1,511 transients). decks.py states no settling multiple for the ss
-section, so every step at ss runs the 4 ns long window past the end of both ramps, and the window
-column is 4.00 ns exactly. The ramps part grows with the corner's transition index (a 5 ns index
-value is a ramp of 8.33 ns).
+per transient at both corners (2,896 ns over 1,511 transients at ss). decks.py states no settling
+multiple for the ss section, so every step at ss runs the 4 ns long window past the end of both
+ramps, and the window column is 4.00 ns exactly, where tt's multiple of 11 relaxed delays gives
+2.49 ns on average. The ramps part grows with the corner's transition index (a 5 ns index value is
+a ramp of 8.33 ns), so a transient at ss simulates 1.9 times as long as at tt, and its CPU is 1.4
+times as much.
 
 From that table a whole config was projected at about 2.5 times the CPU of tt-nominal-plain's
 (371 s against 148 s for this table), about 5 h of CPU, or 40 minutes on 8 cores, so the whole
