@@ -1228,8 +1228,9 @@ Q1 to Q4 while kitcheck and the ss runs were built.
      - high
      - decks.py states no multiple for the ss section, so every ss step runs the 4 ns long window,
        counted from the end of both ramps. An output between 10 % and 90 % of the swing at the end
-       of the long window fails the unit. The largest settling past the ramps is reported per run
-       (see the ss figures in Method, "The ss corner on plain netlists").
+       of the long window fails the unit. In the ss runs the largest settling past the ramps was
+       9.72 relaxed delays (dlclkp_1 GATE hold rise), well inside the 4 ns, and no step was
+       undecided (run 20261221T175558Z-5261b0a28541).
      - tests/test_window.py (a section with no stated multiple gets 0, the long window).
    * - V3
      - ``-D libroot=build/lib`` moves every corner of the signoff file, so kitcheck at tt would
@@ -1265,8 +1266,10 @@ Q1 to Q4 while kitcheck and the ss runs were built.
      - The cap counts only values added at ss, so a table could reach the mapped start plus 12
        values an axis.
      - high
-     - Not changed: the plan lets the cap count only values refine adds at the corner. Points a
-       table at ss stand beside tt's in Method and in the points-a-table row of signoff/pending.
+     - Not changed: the plan lets the cap count only values refine adds at the corner. The ss
+       tables grew from 96.8 to 271.4 points on average (largest 380) in three rounds, and no axis
+       reached the cap (at most 10 values added). Points a table at ss stand beside tt's in Method
+       and in the points-a-table row of signoff/pending.
      - tests/test_corner_map.py (the cap with and without a start).
    * - V7
      - Map points taken from both the transition index and the constraint index would not be
@@ -1358,3 +1361,52 @@ Q1 to Q4 while kitcheck and the ss runs were built.
      - low
      - Not changed.
      - Not covered.
+   * - Q1
+     - At ss, ngspice 45 aborted twelve units at their own stop time (14.255 ns, and 52.345 ns in
+       two delay decks) with a step of 1.25e-23 s, where the parser dropped such an abort only with
+       a step of 0. The first whole ss run failed.
+     - high
+     - An abort at the stop time with a step of at most 1e-20 s is dropped under the same
+       conditions as before.
+     - tests/test_parse.py (steps of 0, 1.25e-23 s and 1e-20 s dropped, 1.1e-20 s and 1.25e-16 s
+       kept).
+   * - Q2
+     - edfxtp_1 D setup fall at ss aborted at 1.91667 ns where the data ramp and the clock ramp
+       start 1.5e-17 s apart (data 0.01 ns, clock 0.1852 ns, t = 146 ps, equal to the deck's six
+       digits), and the retry 1 ps later kept the spacing and aborted again.
+     - high
+     - The point template moves a data breakpoint within 1 fs of a clock breakpoint onto it. Every
+       cache key changed, so ss-hot-plain was run again from an empty cache. The committed tt
+       libraries come from the template before it, and CI's sample, rebuilt with it, is compared
+       with them.
+     - The ss runs after it had no such abort. Not covered by a test of its own: a nutmeg probe
+       of the loop (not kept) moved 1.5e-17 s and 3e-16 s gaps to 0 and left a point with no clock
+       breakpoint near it alone.
+   * - Q3
+     - A deck whose last transient aborted at its stop time ends with ngspice's batch-mode
+       complaint ("no simulations run!") and exit status 1, so the runner failed a unit whose
+       points had all come through (edfxtp_1 DE setup rise, state 0, at ss).
+     - high
+     - The runner takes the exit status 1 and the three lines of the complaint off only when they
+       close the log and the log's last abort is one that the parser drops at the stop time.
+     - tests/test_parse.py (the complaint after a stop abort, after none, after an abort before the
+       stop, after a larger step, after a later abort mid-run, and inside the log), tests/test_runner.py
+       (exit 1 with and without the complaint, exit 2).
+   * - Q4
+     - A crease cut rounded inward (3.75 ns beside 3.749 ns) left an interval 1 ps wide whose unseen
+       point rounded onto its end at 4 figures, and refine stopped on it.
+     - medium
+     - An unseen point keeps the figures that put it inside its interval, and a crossing within 2 %
+       of an interval's width from an end is not cut. The grids file keeps the narrow intervals it
+       had (edfxtp_1 DE hold fall at ss).
+     - tests/test_crease.py (crossings just inside and past the edge share at both ends, midpoints
+       of narrow intervals).
+   * - Q5
+     - The plain netlists miss signoff's kit median at ss_100C_1v60 (30.756 % against 25 %, 46.5 %
+       on our own grid points), and the delay tables, on the kit's first, middle and last
+       transition values, miss 5 % between grid points in 4 items at ss.
+     - high
+     - The ss corner is left out of the written libraries and listed in signoff/pending with both
+       misses. The delay index at ss was not given more of the kit's values.
+     - signoff's reference and arcs checks (run on a working copy with the ss corner, not
+       committed); tests/test_pending.py (a corner with no library has its row).

@@ -38,6 +38,9 @@ etalon_tt-nominal-plain.lib. Another config or cell list is given as
 | tt-gear | as tt-nominal, with `.options method=gear` | tt, 1.80 V, 25 C |
 | ss-hot-plain | the cell's subcircuit in the kit SPICE | ss, 1.60 V, 100 C |
 
+ss-hot-plain is characterised but its Liberty is not committed: the plain netlists miss signoff's
+kit median at ss_100C_1v60, so the corner stands in signoff/pending with its measured errors.
+
 The tests are run with
 
     make test
@@ -75,7 +78,8 @@ Pin capacitances are not compared. reports/tt-gear-drift.md is written by
 `kitcheck` takes its exit status from signoff's reference items of corner K alone: 0 when they
 pass, 1 when one fails, and 2 when K is not a kit corner, a config or run is missing, or signoff's
 report or CSV cannot be read. reports/kitcheck-tt_025C_1v80.md is written by
-`make kitcheck CORNER=tt_025C_1v80`.
+`make kitcheck CORNER=tt_025C_1v80`. At ss_100C_1v60 it exits 2, because signoff reads no library
+there yet and no extracted config is built there.
 
 ## signoff
 

@@ -1138,15 +1138,67 @@ an empty cache.
 
 | run | grids | points | transients a point | CPU a table | CPU a transient | 8 cores, wall | CPU | 2 cores (CPU / 2) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 20261221T160807Z-0ff059983446, from an empty cache, 8 jobs, a test run at nice 10 beside it for 20 min | start | 4,432 grid, 1,630 unseen | 7.5 | 382 s (largest 1,154 s) | 0.302 s | 32 min 2 s | 3 h 52 min | 1 h 56 min |
-@@RUNS
+| start grids from an empty cache (run 20261221T160807Z-0ff059983446), 8 jobs, a test run at nice 10 beside it for 20 min | start | 96.8 a table (4,432 grid and 1,630 unseen points) | 7.5 | 382 s (largest 1,154 s) | 0.302 s | 32 min 2 s | 3 h 52 min | 1 h 56 min |
+| round 1 (run 20261221T164443Z-828a73d12454), 8 jobs, alone | round 1 | 251.4 a table | 7.0 | 818 s (largest 2,174 s) | 0.299 s | 43 min 43 s | 5 h 2 min | 2 h 31 min |
+| round 2, first try (commit dd7747d, no run folder), 8 jobs | round 2 | | | | | 7 min 13 s | 40 min | 20 min |
+| round 2 (run 20261221T174134Z-cd81b012fcbc), the one unit that had failed, 8 jobs | round 2 | 269.0 a table | 7.0 | 875 s | 0.299 s | 2 min 59 s | 3 min | 2 min |
+| round 2 again after the midpoint rule (run 20261221T175357Z-3ef733389aa6, and a run of a dirty tree thrown away before it), 8 jobs | round 2 | 269.0 a table | 7.0 | 875 s | 0.299 s | 4 min 23 s | 5 min | 3 min |
+| round 3 (run 20261221T175558Z-5261b0a28541), 8 jobs, alone | round 3 | 271.4 a table (largest 380) | 7.02 | 886 s (largest 2,491 s) | 0.299 s | 3 min 55 s | 10 min | 5 min |
+| all of the above | | | | | | 94 min 15 s | 9 h 51 min | 4 h 55 min |
 
 In the first of these runs a transient simulated 10.40 ns on average: 1.92 ns lead-in, 4.48 ns of
 ramps and 4.00 ns of window. Model loading took 2.1 % of the constraint decks' CPU, no step was
 rerun with the long window and no transient was retried. The largest settling past the ramps was
 9.72 relaxed delays (dlclkp_1 GATE hold_rising rise_constraint), against 7.27 at tt-nominal.
 
-@@REFINE
+Each run's wall time and CPU are those of its whole process as /usr/bin/time gave them, and each
+was timed once. The CPU of a table counts, for a point from the cache, its share of the run that
+made its entry. The plan allows 40 minutes on 8 cores for an ss config, and ss-hot-plain took 32
+minutes for its start grids alone and 94 minutes with its refinement, so the budget row stays in
+signoff/pending.
+
+Refinement took three rounds, where tt-nominal-plain took four from the kit's 3x3 grids. Round 1
+split most intervals, because the unseen points of all 36 start tables missed, the worst of each
+by 3.9 to 12.7 ps, in most intervals of each axis and not only in the last one, which the map
+stretched most. The 2 ps bound is the same at both corners, while the tables span far more at ss
+(dfrtp_1 D setup rise runs from -47 ps to 597 ps over its table at ss, and from 11 ps to 160 ps at
+tt), so an interval whose straight line was good enough at tt is not at ss. Round 1 took the tables from 96.8 to 251.4 points on average, round 2 to 269.0 and
+round 3 to 271.4, and a fourth refine found every table holding (run
+20261221T175558Z-5261b0a28541). No axis reached the cap: the most values refine added to an axis
+was 10. All six cells hold their unseen points at ss (reports/unseen-ss-hot-plain.md).
+
+Two faults of the grids themselves showed in round 2. A crease cut of round 1 (3.749 ns) next to a
+mapped value (3.747 ns), and a second cut rounded inward to 3.75 ns, left edfxtp_1 DE hold
+fall_constraint with intervals 2 ps and 1 ps wide, and the unseen point of the narrower one rounded
+onto its end at 4 figures, which refine refused. An unseen point now keeps the figures that put it
+inside its interval (3.7495 ns), and a crossing within 2 % of an interval's width from an end is
+cut nowhere, because the grid line there already gives the crease a node. The grids file keeps the
+narrow intervals it had.
+
+### Against the kit
+
+signoff's reference check at ss_100C_1v60, on the libraries of run 20261221T175558Z-5261b0a28541
+(signoff 1.6c on signoff/seq-plain.toml with an ss corner reading them, a working copy that was not
+committed), gives a median error of delays and slews of 30.756 % over 414 entries, against the 25 %
+allowed for plain netlists, with edfxtp_1 furthest at 39.3 %. At tt the same check gives 20.145 %.
+The miss is the plain netlist's, not the grid's: at the 54 entries on our own grid points, where
+the value is a simulation and no lookup, the error is 46.5 % at ss and 32.8 % at tt. By table the
+medians at ss are 40.4 % for cell_rise, 36.8 % for cell_fall, 9.3 % for rise_transition and 28.1 %
+for fall_transition, our cells being faster than the kit's throughout. The constraints, which the
+check does not judge, are 35 % from the kit's at the median.
+
+The same signoff run found 4 of the corner's delay and slew items past 5 % between grid points,
+where the delay tables take only the kit's first, middle and last transition values (0.01, 0.2236
+and 5 ns) and the check's point at 2.6 to 3.4 ns lies in an interval 4.8 ns wide: dfrtp_1 RESET_B
+to Q fall (delay -15.4 %, slew -14.8 %), dfxtp_4 CLK to Q rise (-13.1 %) and dlclkp_1 CLK to GCLK
+rise (-7.4 %). At tt the same rule leaves intervals of 0.11 and 1.38 ns and every such item passes.
+The delay index at ss needs more of the kit's values, which this work did not add.
+
+So the ss corner is left out of the written libraries. Its Liberty is written to build/lib only,
+signoff/seq-plain.toml gives the corner no lib, and signoff/pending lists the corner with both
+misses. kitcheck at ss_100C_1v60 exits 2, because signoff/seq-plain.toml gives the corner no lib and no
+extracted config is built at ss.
+
 
 ## Run times
 
