@@ -9,8 +9,6 @@ FIGURES = 4                           # significant figures of a new index value
 TARGET_NS = 0.0015                    # the bound less the written values' precision
 BEND_FLOOR_NS = 0.0001                # a miss below this reads as this when comparing curvatures
 BEND_RATIO = 16.0                     # largest curvature ratio across one interval
-
-
 CREASE_EDGE = 0.02                    # of an interval's width: a crossing this near an end is cut nowhere
 
 
