@@ -1377,8 +1377,8 @@ Q1 to Q4 while kitcheck and the ss runs were built.
      - high
      - The point template moves a data breakpoint within 1 fs of a clock breakpoint onto it. Every
        cache key changed, so ss-hot-plain was run again from an empty cache. The committed tt
-       libraries come from the template before it, and CI's sample, rebuilt with it, is compared
-       with them.
+       libraries come from the template before it. CI's sample, rebuilt with it, equals them but
+       for the line that names the run (runs 20261221T181534Z-05ae844b4587).
      - The ss runs after it had no such abort. Not covered by a test of its own: a nutmeg probe
        of the loop (not kept) moved 1.5e-17 s and 3e-16 s gaps to 0 and left a point with no clock
        breakpoint near it alone.

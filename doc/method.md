@@ -1222,6 +1222,7 @@ Measured on this machine (8 cores) from an empty cache.
 | the same with the grids placed by the measured error and half-step stop times | 18 min 25 s at commit d9d8e5c (1 h 54 min of CPU), of which signoff's faults took 3 min 54 s; 817 tests passed and 7 are expected failures | 57 min |
 | the same with the second criterion on the 1 ps lattice, the crease rule and the falling-clock fault | 13 min 28 s at commit 405c939 (1 h 13 min of CPU), of which signoff's faults took 3 min 22 s; 844 tests passed and 9 are expected failures. The sample's four libraries equal the committed ones but for the line that names the run (runs 20261221T100415Z-405c93961dbd) | 37 min |
 | the same with diff, the gear test and the cache fault | 15 min 37 s at commit 89c27d3 (1 h 11 min of CPU), of which signoff's faults took 3 min 27 s on seq-plain and 2 min 14 s on seq-extracted; 898 tests passed and 9 are expected failures. The sample's four libraries equal the committed ones but for the line that names the run (runs 20261221T135527Z-89c27d3884e8). An untimed run of the same commit took 16 min 32 s | 36 min |
+| the same with kitcheck, the kit split, the ss grid map and the fixes for ngspice's aborts at ss | 16 min 35 s at commit 05ae844 (1 h 19 min of CPU), of which signoff's faults took 3 min 14 s on seq-plain and 1 min 54 s on seq-extracted; 973 tests passed and 9 are expected failures. The sample's four libraries, built with the point template that moves near breakpoints together, equal the committed ones but for the line that names the run (runs 20261221T181534Z-05ae844b4587) | 40 min |
 
 The unseen points and the refinement of issues 5 and 19 took the following, each run with the cache
 of the ones before, so that a row counts only the decks it ran, except where a row says it started
