@@ -1085,8 +1085,8 @@ grids of tt-nominal-plain.
 dfrtp_1 D setup_rising rise_constraint was run alone before the rest (run
 20261221T152433Z-3eb791970735, 6 jobs, 5 decks, one table on its 11 by 11 start grid with 41 unseen
 points). The same table on tt-nominal-plain's placed grid was run later with the same template
-for the split at tt. Every constraint point records its simulated time in three disjoint parts that add up to
-the stop time of each transient: the lead-in up to the end of the gap after the initialising cycle
+for the split at tt. Every constraint point records its simulated time in three disjoint parts
+that add up to the stop time of each transient: the lead-in up to the end of the gap after the initialising cycle
 (t_ready), the two measured ramps with their spacing, and the settling window.
 
 | | tt-nominal-plain | ss-hot-plain |
@@ -1095,7 +1095,7 @@ the stop time of each transient: the lead-in up to the end of the gap after the 
 | grid points and unseen points | 100 and 37 | 121 and 41 |
 | transients a point | 6.9 | 9.3 |
 | CPU of the table | 167 s | 371 s |
-| CPU a transient | 167 sT | 0.246 s |
+| CPU a transient | 0.176 s | 0.246 s |
 | simulated time a transient | 5.78 ns | 10.83 ns |
 | lead-in | 1.92 ns (33 %) | 1.92 ns (18 %) |
 | ramps | 1.37 ns (24 %) | 4.92 ns (45 %) |
@@ -1112,8 +1112,8 @@ a ramp of 8.33 ns), so a transient at ss simulates 1.9 times as long as at tt, a
 times as much.
 
 From that table a whole config was projected at about 2.5 times the CPU of tt-nominal-plain's
-(371 s against 148 s for this table), about 5 h of CPU, or 40 minutes on 8 cores, so the whole
-config was run.
+(371 s against 148 s for this table in run 20261221T114906Z-8612a01e2945), about 5 h of CPU, or
+40 minutes on 8 cores, so the whole config was run. It took 3 h 52 min of CPU on its start grids.
 
 ### Aborts at ss
 
@@ -1162,9 +1162,9 @@ split most intervals, because the unseen points of all 36 start tables missed, t
 by 3.9 to 12.7 ps, in most intervals of each axis and not only in the last one, which the map
 stretched most. The 2 ps bound is the same at both corners, while the tables span far more at ss
 (dfrtp_1 D setup rise runs from -47 ps to 597 ps over its table at ss, and from 11 ps to 160 ps at
-tt), so an interval whose straight line was good enough at tt is not at ss. Round 1 took the tables from 96.8 to 251.4 points on average, round 2 to 269.0 and
-round 3 to 271.4, and a fourth refine found every table holding (run
-20261221T175558Z-5261b0a28541). No axis reached the cap: the most values refine added to an axis
+tt), so an interval whose straight line was good enough at tt is not at ss. Round 1 took the
+tables from 96.8 to 251.4 points on average, round 2 to 269.0 and round 3 to 271.4, and a fourth
+refine found every table holding (run 20261221T175558Z-5261b0a28541). No axis reached the cap: the most values refine added to an axis
 was 10. All six cells hold their unseen points at ss (reports/unseen-ss-hot-plain.md).
 
 Two faults of the grids themselves showed in round 2. A crease cut of round 1 (3.749 ns) next to a
@@ -1184,7 +1184,7 @@ allowed for plain netlists, with edfxtp_1 furthest at 39.3 %. At tt the same che
 The miss is the plain netlist's, not the grid's: at the 54 entries on our own grid points, where
 the value is a simulation and no lookup, the error is 46.5 % at ss and 32.8 % at tt. By table the
 medians at ss are 40.4 % for cell_rise, 36.8 % for cell_fall, 9.3 % for rise_transition and 28.1 %
-for fall_transition, our cells being faster than the kit's throughout. The constraints, which the
+for fall_transition, and our value lies below the kit's at 403 of the 414 entries. The constraints, which the
 check does not judge, are 35 % from the kit's at the median.
 
 The same signoff run found 4 of the corner's delay and slew items past 5 % between grid points,
@@ -1196,9 +1196,8 @@ The delay index at ss needs more of the kit's values, which this work did not ad
 
 So the ss corner is left out of the written libraries. Its Liberty is written to build/lib only,
 signoff/seq-plain.toml gives the corner no lib, and signoff/pending lists the corner with both
-misses. kitcheck at ss_100C_1v60 exits 2, because signoff/seq-plain.toml gives the corner no lib and no
-extracted config is built at ss.
-
+misses. kitcheck at ss_100C_1v60 exits 2, because signoff/seq-plain.toml gives the corner no lib
+and no extracted config is built at ss.
 
 ## Run times
 
