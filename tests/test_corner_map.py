@@ -3,7 +3,7 @@ import pytest
 from etalon_drift import grids
 from etalon_drift.characterize import corner_map, transition_index
 from etalon_drift.cells import load_cell
-from etalon_drift.config import load_config
+from etalon_drift.config import load_config, reference_liberty
 from etalon_drift.errors import InputError
 from etalon_drift.unseen import MAX_POINTS, refine_run
 
@@ -18,7 +18,7 @@ DFRTP = "sky130_fd_sc_hd__dfrtp_1"
 @pytest.fixture(scope="module")
 def corners(kit):
     plain, hot = (load_config(name, kit) for name in ("tt-nominal-plain", "ss-hot-plain"))
-    return plain, hot, *(kit.reference_liberty(config.section, config.vdd, config.temp) for config in (plain, hot))
+    return plain, hot, *(reference_liberty(kit, config) for config in (plain, hot))
 
 
 # ONE VALUE

@@ -6,7 +6,7 @@ from liberty.parser import parse_liberty
 
 from etalon_drift import kit_lef, kit_liberty
 from etalon_drift.cells import load_cell
-from etalon_drift.config import load_config
+from etalon_drift.config import load_config, reference_liberty
 from etalon_drift.errors import InputError
 from etalon_drift.kit import Kit
 from etalon_drift.liberty import cell_library
@@ -22,7 +22,7 @@ def setting():
     kit = Kit()
     config = load_config("tt-nominal-plain", kit)
     width, height = kit_lef.cell_size(kit.lef_file, DFRTP)
-    header = kit_liberty.header(kit.reference_liberty(config.section, config.vdd, config.temp))
+    header = kit_liberty.header(reference_liberty(kit, config))
     return {"header": header, "config": config, "cell": load_cell(DFRTP),
             "area": width * height, "kit": kit}
 

@@ -11,6 +11,7 @@ from . import decks, kit_liberty, kit_models, kit_spice
 from . import grids as grids_file
 from .cache import Cache, write_atomic
 from .cells import ROOT, load_cell
+from .config import reference_liberty
 from .errors import InputError, UnitError
 from .extract import checked_netlist, read_records
 from .interpolate import lookup
@@ -132,7 +133,7 @@ def build_work(kit, config, cell, build, arc_label=None, point=None, netlist=Non
     points to run: the grid and unseen points, or one grid point when selected."""
     refined = {} if refined is None else refined
     if _has_reference(kit, config):
-        lib = kit.reference_liberty(config.section, config.vdd, config.temp)
+        lib = reference_liberty(kit, config)
     else:
         lib = kit.typical_liberty()
     header = kit_liberty.header(lib)
@@ -200,7 +201,7 @@ def _selected(point, index_1, index_2, where):
 
 def _has_reference(kit, config):
     try:
-        kit.reference_liberty(config.section, config.vdd, config.temp)
+        reference_liberty(kit, config)
     except InputError:
         return False
     return True

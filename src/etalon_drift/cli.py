@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from .cells import ROOT, read_cell_list
-from .config import load_config
+from .config import load_config, reference_liberty
 from .errors import InputError, UnitError
 from .kit import Kit
 
@@ -94,8 +94,8 @@ def command_grids(args):
         from .characterize import corner_map
         from .cells import load_cell
         cells = [load_cell(name) for name in sorted({key[0] for key in grids.load(base.name)})]
-        corner = corner_map(kit.reference_liberty(base.section, base.vdd, base.temp),
-                            kit.reference_liberty(config.section, config.vdd, config.temp), cells)
+        corner = corner_map(reference_liberty(kit, base),
+                            reference_liberty(kit, config), cells)
     added = grids.seed(config, base, corner=corner)
     for (cell, arc, table), gains in sorted(added.items()):
         said = [f"{axis} gains {', '.join(f'{value:g}' for value in values)}"

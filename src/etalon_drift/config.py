@@ -39,6 +39,11 @@ class Config:
     models_path: Path
 
 
+def reference_liberty(kit: Kit, config: Config) -> Path:
+    """The kit Liberty whose process letters, voltage and temperature are the config's."""
+    return kit.reference_liberty(config.section, config.vdd, config.temp)
+
+
 def config_path(ref: str | Path, root: Path | None = None) -> Path:
     text = str(ref)
     if isinstance(ref, Path) or text.endswith(".toml") or os.sep in text:

@@ -12,7 +12,7 @@ from pathlib import Path
 from . import histograms
 from .cache import write_atomic
 from .cells import ROOT
-from .config import NETLISTS, load_config
+from .config import NETLISTS, load_config, reference_liberty
 from .diff import RUN_OF_LIBRARY, TYPES, _read_json, table_type
 from .errors import InputError
 from .kit import Kit
@@ -58,7 +58,7 @@ def kit_corners(root):
     configs = {}
     for path in sorted((root / "configs").glob("*.toml")):
         config = load_config(path.stem, kit, root)
-        reference = kit.reference_liberty(config.section, config.vdd, config.temp)
+        reference = reference_liberty(kit, config)
         configs[config.name] = (config.netlist, reference.stem.removeprefix(prefix))
     return corners, configs
 

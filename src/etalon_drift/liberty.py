@@ -5,6 +5,7 @@ from pathlib import Path
 from . import kit_lef, kit_liberty
 from .cache import write_atomic
 from .cells import CONSTRAINT_TYPES, DELAY_TYPES, ROOT, load_cell
+from .config import reference_liberty
 from .decks import GLITCH_SHARE, PUSHOUT_RATIO
 from .errors import InputError
 
@@ -327,7 +328,7 @@ def write_libraries(kit, config, build, out_dir, cells=None, root=ROOT):
         result = json.loads(path.read_text())
         if result.get("cell") != name:
             raise InputError(f"{path}: holds cell {result.get('cell')!r}, expected {name}")
-        header = kit_liberty.header(kit.reference_liberty(config.section, config.vdd, config.temp))
+        header = kit_liberty.header(reference_liberty(kit, config))
         cell = load_cell(name, root)
         width, height = kit_lef.cell_size(kit.lef_file, name)
         check_grids(result, run, refined, cell)

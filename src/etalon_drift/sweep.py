@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import decks, kit_liberty, kit_spice
 from .cells import ROOT, load_cell
+from .config import reference_liberty
 from .characterize import build_units
 from .errors import InputError, UnitError
 from .extract import checked_netlist
@@ -179,7 +180,7 @@ def _gate_levels(cell, arc, kind, clock_rising, data_rising):
 
 def _liberty(kit, config):
     try:
-        return kit.reference_liberty(config.section, config.vdd, config.temp)
+        return reference_liberty(kit, config)
     except InputError:
         return kit.typical_liberty()
 

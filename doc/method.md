@@ -1149,7 +1149,8 @@ an empty cache.
 In the first of these runs a transient simulated 10.40 ns on average: 1.92 ns lead-in, 4.48 ns of
 ramps and 4.00 ns of window. Model loading took 2.1 % of the constraint decks' CPU, no step was
 rerun with the long window and no transient was retried. The largest settling past the ramps was
-9.72 relaxed delays (dlclkp_1 GATE hold_rising rise_constraint), against 7.27 at tt-nominal.
+9.72 relaxed delays (dlclkp_1 GATE hold_rising rise_constraint), against 7.27 at tt-nominal (run
+20261220T224346Z-07c50c525b41).
 
 Each run's wall time and CPU are those of its whole process as /usr/bin/time gave them, and each
 was timed once. The CPU of a table counts, for a point from the cache, its share of the run that
@@ -1157,12 +1158,14 @@ made its entry. The plan allows 40 minutes on 8 cores for an ss config, and ss-h
 minutes for its start grids alone and 94 minutes with its refinement, so the budget row stays in
 signoff/pending.
 
-Refinement took three rounds, where tt-nominal-plain took four from the kit's 3x3 grids. Round 1
+Refinement took three rounds, where tt-nominal-plain took four from the kit's 3x3 grids (runs
+20261221T031152Z-ece8c2f43224 to 20261221T081954Z-80add9c80ff3-dirty in Grids placed by the measured
+error). Round 1
 split most intervals, because the unseen points of all 36 start tables missed, the worst of each
 by 3.9 to 12.7 ps, in most intervals of each axis and not only in the last one, which the map
 stretched most. The 2 ps bound is the same at both corners, while the tables span far more at ss
-(dfrtp_1 D setup rise runs from -47 ps to 597 ps over its table at ss, and from 11 ps to 160 ps at
-tt), so an interval whose straight line was good enough at tt is not at ss. Round 1 took the
+(dfrtp_1 D setup rise runs from -47 ps to 597 ps over its table at ss in run
+20261221T175558Z-5261b0a28541, and from 11 ps to 160 ps at tt in run 20261221T114906Z-8612a01e2945), so an interval whose straight line was good enough at tt is not at ss. Round 1 took the
 tables from 96.8 to 251.4 points on average, round 2 to 269.0 and round 3 to 271.4, and a fourth
 refine found every table holding (run 20261221T175558Z-5261b0a28541). No axis reached the cap: the most values refine added to an axis
 was 10. All six cells hold their unseen points at ss (reports/unseen-ss-hot-plain.md).
@@ -1180,7 +1183,8 @@ narrow intervals it had.
 signoff's reference check at ss_100C_1v60, on the libraries of run 20261221T175558Z-5261b0a28541
 (signoff 1.6c on signoff/seq-plain.toml with an ss corner reading them, a working copy that was not
 committed), gives a median error of delays and slews of 30.756 % over 414 entries, against the 25 %
-allowed for plain netlists, with edfxtp_1 furthest at 39.3 %. At tt the same check gives 20.145 %.
+allowed for plain netlists, with edfxtp_1 furthest at 39.3 %. At tt the same check gives 20.145 %
+(run 20261221T114906Z-8612a01e2945).
 The miss is the plain netlist's, not the grid's: at the 54 entries on our own grid points, where
 the value is a simulation and no lookup, the error is 46.5 % at ss and 32.8 % at tt. By table the
 medians at ss are 40.4 % for cell_rise, 36.8 % for cell_fall, 9.3 % for rise_transition and 28.1 %
