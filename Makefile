@@ -23,9 +23,15 @@ run: extract
 	$(ETALON) run --config $(CONFIG) --cells $(CELLS) $(if $(JOBS),-j $(JOBS))
 	$(MAKE) lib CONFIG=$(CONFIG)
 
+# The kit check judges the staged run first. On a miss (exit 1) liberty leaves the corner out and says so,
+# and the merged library, beside the per-cell folder, follows whatever that folder then holds.
 lib: $(VENV)/installed
-	$(ETALON) liberty --config $(CONFIG) -o build/lib
-	$(ETALON) merge build/lib/$(CONFIG) build/lib/$(CONFIG)/etalon_$(CONFIG).lib
+	$(ETALON) kitcheck --config $(CONFIG) || test $$? -eq 1
+	status=0; $(ETALON) liberty --config $(CONFIG) -o build/lib || status=$$?; \
+	if ls build/lib/$(CONFIG)/*.lib >/dev/null 2>&1; then \
+	  $(ETALON) merge build/lib/$(CONFIG) build/lib/etalon_$(CONFIG).lib || status=2; \
+	else rm -f build/lib/etalon_$(CONFIG).lib; fi; \
+	exit $$status
 
 # the unseen-point verdict of the config's latest run, committed with its libraries
 unseen: $(VENV)/installed
@@ -46,12 +52,14 @@ kitcheck: $(VENV)/installed
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
-# CI: the sample afresh and its Liberty, the tests, then signoff whole on the committed libraries.
-# The two configs run side by side, so that the last long units of one overlap the other's.
+# CI: the sample afresh, its kit check and its Liberty, the tests, then signoff whole on the committed libraries.
+# The two configs run side by side, so that the last long units of one overlap the other's. The sample's
+# corner is tt, whose kit check must pass, so a miss there stops CI.
 sample: extract
 	$(ETALON) run --config tt-nominal-plain --cells $(SAMPLE_PLAIN) $(if $(JOBS),-j $(JOBS)) & plain=$$!; \
 	$(ETALON) run --config tt-nominal --cells $(SAMPLE_EXTRACTED) $(if $(JOBS),-j $(JOBS)) & extracted=$$!; \
 	status=0; wait $$plain || status=1; wait $$extracted || status=1; exit $$status
+	$(ETALON) kitcheck --corner tt_025C_1v80
 	$(ETALON) liberty --config tt-nominal-plain -o build/lib
 	$(ETALON) liberty --config tt-nominal -o build/lib
 

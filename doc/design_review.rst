@@ -13,7 +13,9 @@ X1 and X2, with G7 and G8 again and H1 to H5, belong to the falling-clock fault,
 and the crease rule (issue 24), and P1 to P6 to a review of that step's change of the second
 criterion to the 1 ps lattice, given only the plan, the issue and the change. Y1 to Y12 come from a
 review of tt-gear, the diff engine and the cache fault (issue 6), given the plan, the issue and the
-design as first built, and Z1 to Z4 were found while that step was run and read. Each row gives the failing case, how serious it is, what the design does about it, and the test or
+design as first built, and Z1 to Z4 were found while that step was run and read. V1 to V15, K1
+to K5 and Q1 to Q5 belong to kitcheck and the ss corner on plain netlists (issue 25), and D1 to D3
+with A1 to A12 to kitcheck at any corner and Liberty past its kit check (issue 33). Each row gives the failing case, how serious it is, what the design does about it, and the test or
 run that covers it. "Not built yet" means the part is not in the repository; its row in
 signoff/pending says so too.
 
@@ -1410,3 +1412,135 @@ Q1 to Q4 while kitcheck and the ss runs were built.
        misses. The delay index at ss was not given more of the kit's values.
      - signoff's reference and arcs checks (run on a working copy with the ss corner, not
        committed); tests/test_pending.py (a corner with no library has its row).
+
+kitcheck at any corner, and Liberty past its kit check
+------------------------------------------------------
+
+D1 to D3 come from the review of the plan's fifth change (the corner finding, the second model
+library and the kit-points drift), and stand here beside the tests that cover them. A1 to A12 come
+from a fresh reviewer given the issue and the change as first built, who ran the unit tests, the
+real signoff on made-up runs and short probes against a copy, and no characterisation run. V4 and
+V10 above are replaced by D2 and A2: kitcheck no longer reads the committed signoff files or
+build/lib.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ``make lib`` wrote the merged etalon_C.lib into build/lib/C/, which kitcheck and signoff
+       read whole, so kitcheck exited 2 after an ordinary ``make run``.
+     - high
+     - The merged library goes to build/lib/etalon_C.lib beside the per-cell folder, and kitcheck
+       judges build/stage/C/, which only ``liberty`` writes.
+     - tests/test_kitcheck.py (kitcheck runs with a per-cell folder and a merged library in
+       build/lib, and ``make -n lib`` names the merged file beside the folder).
+   * - D2
+     - kitcheck found its configs through the corner's lib pattern in the committed signoff files,
+       and signoff stops with an error on a pattern that finds no file, so a corner left out of
+       lib/ (ss_100C_1v60) could never be judged.
+     - high
+     - kitcheck writes its own signoff configuration for each config under build/kitcheck/K/: the
+       locked limits file of the kind, the staged libraries at K alone and, for extracted netlists,
+       the netlist key of signoff/seq-extracted.toml. It takes the configs of record at K (one a
+       kind, combined/sky130.lib.spice with no options at K's section, supply and temperature) or
+       the one that ``--config`` names, and names a kind that has no such config or no complete
+       run.
+     - tests/test_kitcheck.py (ss_100C_1v60 with only ss-hot-plain built and a config at no kit
+       corner beside it, a config of record with no run, two of one kind, tt-gear by name, a
+       configuration that ``signoff validate`` reads); reports/kitcheck-ss_100C_1v60.md from a clean
+       checkout.
+   * - D3
+     - ``liberty -o`` wrote a corner whose kit median missed, and a drift config with no kit check
+       at all.
+     - high
+     - ``liberty`` stages the cells that pass their unseen points in build/stage/C/. kitcheck keeps
+       a verdict with the run id and the sha256 of every staged file, and ``-o`` copies the staged
+       bytes only under a passing verdict of that very run and those bytes. A miss prints the
+       corner with its median, writes nothing of it and exits 1 unless signoff/pending lists it.
+     - tests/test_liberty_gate.py (no verdict, a verdict of another run or other bytes, a missed
+       verdict with and without its pending row, a passing one that writes the writer's own bytes).
+   * - A1
+     - After a passing run and ``make lib``, a run that misses its kit check left
+       build/lib/etalon_C.lib from the earlier run, because make stopped at liberty's exit 1
+       before the merge.
+     - high
+     - The lib recipe merges, or removes the merged file, after ``liberty -o`` whatever its status,
+       and then exits with liberty's status.
+     - Not by a test of its own: no test runs ``make lib``.
+   * - A2
+     - ``liberty -o`` removed only the cells it staged, so after a miss the cells of an older run
+       stayed in DIR/C/ and were merged for a corner that was just left out.
+     - high
+     - A miss leaves DIR/C/ with no library and removes the folder. A pass writes the staged cells
+       and removes the left-out ones, and cells of other runs stay, each naming its run on its
+       first line, as a run of one cell needs. When the unseen gate leaves every cell out, only
+       those cells are removed, which is what the planted setup faults rely on.
+     - tests/test_liberty_gate.py (a miss with a cell of an earlier run in the folder, a pass beside
+       one, a run whose only cell is left out).
+   * - A3
+     - kitcheck exited 2 when the unseen gate left every cell of a run out, which stopped
+       ``make lib`` and left the other netlist kind unjudged.
+     - medium
+     - Such a config is named as not judged and the other kind is still judged. The exit status is
+       1, because nothing of the config passed.
+     - tests/test_kitcheck.py (nothing staged for either kind and for both).
+   * - A4
+     - The sample target stops at kitcheck's exit 1, where ``make lib`` goes on to liberty.
+     - medium
+     - Not changed. The sample's corner is tt, whose kit check must pass for CI.
+     - CI.
+   * - A5
+     - A CSV that the load split cannot use (no row at the kit's largest load) lost signoff's
+       verdict too.
+     - medium
+     - The verdict is written as soon as signoff's report is read, and the load split is added to
+       it after. The command still exits 2 on such a CSV.
+     - tests/test_kitcheck.py (the verdict stands after each unusable CSV, and not after an
+       unusable report).
+   * - A6
+     - ``liberty -o`` hashed the staged files and read them again to copy them, so a staging in
+       between could publish bytes that were never judged.
+     - medium
+     - The bytes that are hashed are the bytes written.
+     - Not by a test of its own: a race.
+   * - A7
+     - A work tree of the former layout holds build/lib/C/etalon_C.lib, which the merge would read
+       as a second copy of every cell.
+     - low
+     - ``liberty -o`` removes DIR/C/etalon_C.lib when it writes the folder.
+     - tests/test_liberty_gate.py (a pass with a merged file in the folder).
+   * - A8
+     - signoff lets ``*`` stand in the name and item of a pending row, and liberty compared rows
+       letter for letter.
+     - low
+     - Rows are matched as signoff's patterns.
+     - tests/test_liberty_gate.py (any cell, any kind, another corner, the other kind).
+   * - A9
+     - An output path that is a file, or a folder named like a library in the stage, ended in a
+       traceback.
+     - low
+     - Both are exit 2 with the path.
+     - tests/test_liberty_gate.py.
+   * - A10
+     - ``kitcheck --config PATH`` staged configs/NAME.toml instead of the file named.
+     - low
+     - The staging command is given the path as it was named.
+     - tests/test_kitcheck.py (a config named by path).
+   * - A11
+     - Two kitchecks of one config at once share build/signoff/kitcheck-K-C/, which signoff empties
+       at the start of a run.
+     - low
+     - Not changed. kitcheck then finds no report of its own run and exits 2.
+     - Not covered.
+   * - A12
+     - Method, the report of tt_025C_1v80 and a Makefile comment still described the former
+       kitcheck.
+     - low
+     - Rewritten with the runs of this step.
+     - Read with the change.

@@ -37,14 +37,32 @@ def command_extract(args):
 
 
 def command_liberty(args):
-    from .liberty import write_libraries
+    from .config import corner_of
+    from .liberty import stage_libraries, unlisted, write_libraries
     kit = Kit()
     config = load_config(args.config, kit)
-    written, left_out = write_libraries(kit, config, args.build, args.output)
+    if args.output is None:
+        _, staged, left_out = stage_libraries(kit, config, args.build)
+        for path in staged:
+            print(f"staged {path}")
+        for name, miss in left_out:
+            print(f"left out {name} at {config.name}: {miss}")
+        return 0
+
+    written, left_out, missed = write_libraries(kit, config, args.build, args.output)
     for path in written:
         print(f"wrote {path}")
     for name, miss in left_out:
         print(f"left out {name} at {config.name}: {miss}")
+    if missed:
+        print(f"left out the corner {corner_of(kit, config)} of {config.name}: its kit check of run "
+              f"{missed['run_id']} missed, with a median error of delays and slews of {missed['median_pct']:.3f} % "
+              f"({missed.get('text', '')})")
+    found = unlisted(kit, config, left_out, missed)
+    if found:
+        print(f"etalon-drift: left out and not in signoff/pending: {', '.join(found)}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def command_refine(args):
@@ -158,7 +176,7 @@ def command_diff(args):
 
 def command_kitcheck(args):
     from .kitcheck import kitcheck
-    return kitcheck(args.corner, args.build, args.output)
+    return kitcheck(args.corner, args.build, args.output, args.config)
 
 
 def command_merge(args):
@@ -185,9 +203,11 @@ def main(argv=None):
     extract.add_argument("--cells", type=Path, default=DEFAULT_CELLS)
     extract.set_defaults(handler=command_extract)
 
-    liberty = commands.add_parser("liberty", help="write Liberty from the latest run of a config")
+    liberty = commands.add_parser("liberty", help="stage Liberty from the latest run of a config in build/stage, "
+                                                  "and write it to a folder once its kit check passed")
     liberty.add_argument("--config", required=True)
-    liberty.add_argument("-o", "--output", type=Path, required=True)
+    liberty.add_argument("-o", "--output", type=Path, help="write OUTPUT/<config>/<cell>.lib; without it the "
+                                                           "cells are only staged")
     liberty.set_defaults(handler=command_liberty)
 
     refine = commands.add_parser("refine", help="add grid points where the latest run's unseen points miss")
@@ -225,7 +245,8 @@ def main(argv=None):
 
     kitcheck = commands.add_parser("kitcheck", help="signoff's reference check at one kit corner, with histograms "
                                                     "of the error of the plain and the extracted config")
-    kitcheck.add_argument("--corner", required=True, help="a kit corner, as tt_025C_1v80")
+    kitcheck.add_argument("--corner", help="a kit corner, as tt_025C_1v80; the config's own corner by default")
+    kitcheck.add_argument("--config", help="judge this config alone, instead of the configs of record at the corner")
     kitcheck.add_argument("-o", "--output", type=Path, help="also write the result as Markdown to this file")
     kitcheck.set_defaults(handler=command_kitcheck)
 

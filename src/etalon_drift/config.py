@@ -21,6 +21,8 @@ KEYS = {
     "netlist": (str, "plain or extracted"),
 }
 NETLISTS = ("plain", "extracted")
+SIGNOFF = {"plain": "seq-plain", "extracted": "seq-extracted"}    # the signoff configuration of each kind
+RECORD_MODELS = "combined/sky130.lib.spice"    # the model file of every config of record
 VDD_RANGE = (0.0, 5.0)        # V, above the low end and up to the high end
 TEMP_RANGE = (-55.0, 175.0)   # C, both ends included
 
@@ -42,6 +44,16 @@ class Config:
 def reference_liberty(kit: Kit, config: Config) -> Path:
     """The kit Liberty whose process letters, voltage and temperature are the config's."""
     return kit.reference_liberty(config.section, config.vdd, config.temp)
+
+
+def corner_of(kit: Kit, config: Config) -> str:
+    """The kit corner of the config's reference Liberty, as tt_025C_1v80."""
+    return reference_liberty(kit, config).stem.removeprefix(f"{kit.library}__")
+
+
+def of_record(config: Config) -> bool:
+    """A config on the continuous models with no options; its corner is checked where it is matched."""
+    return Path(os.path.normpath(config.models)) == Path(RECORD_MODELS) and config.options.strip() == ""
 
 
 def config_path(ref: str | Path, root: Path | None = None) -> Path:

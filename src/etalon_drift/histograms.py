@@ -58,15 +58,33 @@ def text_histogram(values, width=40):
     return text_columns([histogram(values)], width)
 
 
-def draw(panels, title, xlabel, path):
+def grouped(axis, name, groups, series):
+    width = 0.8 / max(len(series), 1)
+    for number, (label, values) in enumerate(series):
+        for position, value in enumerate(values):
+            if value is not None:
+                axis.bar(position + number * width, value, width=width, align="edge",
+                         color=SHADES[number % len(SHADES)], hatch="//" if number % 2 else None, edgecolor="0.1",
+                         label=label if position == 0 else None)
+    axis.axhline(0.0, color="0.1", linewidth=0.8)
+    axis.set_xticks([position + 0.4 for position in range(len(groups))], groups, rotation=20, fontsize="small")
+    axis.set_title(name)
+    axis.legend(fontsize="x-small")
+
+
+def draw(panels, title, xlabel, path, bars=None):
     """Histograms as one PNG, a panel each: panels are (name, [(label, rows)]) with the rows of every label
-    on the same bins. Open end bins are drawn hatched, one bin wide, beyond the others."""
+    on the same bins. Open end bins are drawn hatched, one bin wide, beyond the others. bars, when given, is
+    (name, groups, [(label, [value or None a group])]), drawn as grouped bars in a last panel."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     if not panels:
         raise InputError("no histogram to draw")
-    figure, axes = plt.subplots(1, len(panels), figsize=(4 * len(panels), 3.2), squeeze=False)
+    count = len(panels) + (1 if bars else 0)
+    figure, axes = plt.subplots(1, count, figsize=(4 * count, 3.2), squeeze=False)
+    if bars:
+        grouped(axes[0][-1], *bars)
     for axis, (name, series) in zip(axes[0], panels):
         finite = [(low, high) for low, high, _ in series[0][1] if not math.isinf(low + high)]
         step = max((high - low for low, high in finite), default=0.0) or 1.0

@@ -1,7 +1,8 @@
 import csv
+import json
 import math
 import os
-import re
+import statistics
 import subprocess
 import sys
 import time
@@ -9,20 +10,19 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import histograms
+from . import histograms, kit_liberty
 from .cache import write_atomic
 from .cells import ROOT
-from .config import NETLISTS, load_config, reference_liberty
-from .diff import RUN_OF_LIBRARY, TYPES, _read_json, table_type
+from .config import NETLISTS, SIGNOFF, corner_of, load_config, of_record
+from .diff import DELAY_TABLES, RUN_OF_LIBRARY, SLEW_TABLES, TYPES, _read_json, figures, read_liberty, table_type
 from .errors import InputError
 from .kit import Kit
-from .liberty import latest_run
+from .liberty import digest, latest_run, verdict_path
 from .parse import number
 
-SIGNOFF = {"plain": "seq-plain", "extracted": "seq-extracted"}
-LIBRARIES = re.compile(r"\$libroot/([^/*]+)/\*\.lib")
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
-INDEX = re.compile(r"\d+( \d+)?")
+LOAD_TABLES = DELAY_TABLES + SLEW_TABLES
+LOADS = ("smallest", "largest")
 BINS = 20
 LIMIT_PCT = 100.0       # errors beyond this go into the open end bins
 REPORT = "reports/kitcheck-{}.md"
@@ -34,82 +34,85 @@ class Side:
     netlist: str
     config: str
     run_id: str
-    signoff: str = ""
-    items: list = field(default_factory=list)       # (name, status, text) of the corner's reference items
-    others: int = 0                                  # reference items of other corners
+    ref: str = ""                                    # the config as named on the command line
+    signoff: str = ""                                # name of the signoff configuration written for this side
+    items: list = field(default_factory=list)        # (name, status, text) of the corner's reference items
     median: float = math.nan                         # %, signoff's median error of delays and slews
     constraints: float | None = None                 # %, the same of constraints, not judged
     errors: dict = field(default_factory=dict)       # arc type: [error in %]
     zero: int = 0                                    # rows whose kit value is 0
+    rows: list = field(default_factory=list)         # (cell, arc, timing_type, table, i, j, error in %) of tables
+    split: dict = field(default_factory=dict)        # table: {smallest, largest: [error in %]}
+    libraries: dict = field(default_factory=dict)    # staged file name: sha256
 
     @property
     def failed(self):
         return any(status == "fail" for _, status, _ in self.items)
 
 
-# KIT AND CONFIGS
+# CONFIGS OF RECORD
 
-def kit_corners(root):
-    """Every call into the kit: its corners, and each config of root/configs with the corner of its
-    reference Liberty."""
-    kit = Kit()
+def corner_liberty(kit, corner):
+    """The kit Liberty of a corner named as tt_025C_1v80."""
     prefix = f"{kit.library}__"
-    corners = [path.stem.removeprefix(prefix) for path in kit.liberty_files()]
-    configs = {}
+    files = {path.stem.removeprefix(prefix): path for path in kit.liberty_files()}
+    if corner not in files:
+        raise InputError(f"{corner} is not a corner of the kit, whose corners are {', '.join(files)}")
+    return files[corner]
+
+
+def records_at(kit, corner, root):
+    """{netlist: [config]} of the configs of record in root/configs whose corner is this one. A config at
+    another corner, or at none, is passed over; one that cannot be read stops the command."""
+    lib = corner_liberty(kit, corner)
+    conditions = kit_liberty.header(lib).operating_conditions
+    process = kit.process_letters(lib)
+    found = {netlist: [] for netlist in NETLISTS}
     for path in sorted((root / "configs").glob("*.toml")):
-        config = load_config(path.stem, kit, root)
-        reference = reference_liberty(kit, config)
-        configs[config.name] = (config.netlist, reference.stem.removeprefix(prefix))
-    return corners, configs
+        config = load_config(path, kit, root)
+        if not of_record(config) or config.section.lower() != (process or "").lower() \
+                or not math.isclose(config.vdd, conditions.voltage, abs_tol=1e-6) \
+                or not math.isclose(config.temp, conditions.temperature, abs_tol=1e-6):
+            continue
+        if corner_of(kit, config) != corner:
+            raise InputError(f"{path}: has the conditions of {corner}, but its reference Liberty is another")
+        found[config.netlist].append(config)
+    return found
 
 
-def signoff_config(root, name, corner):
-    """The config whose libraries signoff/NAME.toml reads at the corner."""
-    path = root / "signoff" / f"{name}.toml"
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise InputError(f"{path}: signoff configuration not found") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise InputError(f"{path}: not a readable signoff configuration ({error})") from None
-    entries = table.get("corner", [])
-    if not isinstance(entries, list):
-        raise InputError(f"{path}: corner is not a list of [[corner]] tables")
-    found = [entry for entry in entries if isinstance(entry, dict) and entry.get("name") == corner]
-    if len(found) != 1:
-        raise InputError(f"{path}: {len(found)} [[corner]] tables named {corner}, expected one")
-    patterns = found[0].get("lib")
-    if not isinstance(patterns, list) or not patterns:
-        raise InputError(f"{path}: corner {corner} names no lib")
-    names = set()
-    for pattern in patterns:
-        match = LIBRARIES.fullmatch(pattern) if isinstance(pattern, str) else None
-        if match is None:
-            raise InputError(f"{path}: corner {corner} reads {pattern!r}, not $libroot/<config>/*.lib")
-        names.add(match.group(1))
-    if len(names) != 1:
-        raise InputError(f"{path}: corner {corner} reads the libraries of {len(names)} configs, expected one")
-    return names.pop()
+def choose(kit, corner, root, build, config_name=None):
+    """The sides to judge at the corner, and what is said of each netlist kind that is not judged."""
+    corner_liberty(kit, corner)
+    if config_name is not None:
+        config = load_config(config_name, kit, root)
+        at = corner_of(kit, config)
+        if at != corner:
+            raise InputError(f"config {config.name} has its reference Liberty at {at}, not at {corner}")
+        folder, run = latest_run(build, config.name)
+        return [Side(config.netlist, config.name, run["run_id"], ref=str(config_name))], []
+
+    sides, notes = [], []
+    for netlist, configs in records_at(kit, corner, root).items():
+        if len(configs) > 1:
+            raise InputError(f"{len(configs)} {netlist} configs of record at {corner} "
+                             f"({', '.join(config.name for config in configs)}); name one with --config")
+        if not configs:
+            notes.append(f"no {netlist} config of record at {corner} is in configs/, so the {netlist} kind is "
+                         "not judged")
+            continue
+        [config] = configs
+        if not (Path(build) / "results" / config.name / "latest").exists():
+            notes.append(f"{config.name}, the {netlist} config of record at {corner}, has no complete run, so "
+                         f"the {netlist} kind is not judged")
+            continue
+        folder, run = latest_run(build, config.name)
+        sides.append(Side(netlist, config.name, run["run_id"], ref=config.name))
+    if not sides:
+        raise InputError(f"nothing to judge at {corner}: " + "; ".join(notes))
+    return sides, notes
 
 
-def choose(corner, corners, configs, root):
-    """The plain and the extracted config at the corner, each the one that its signoff file reads there."""
-    if corner not in corners:
-        raise InputError(f"{corner} is not a corner of the kit, whose corners are {', '.join(corners)}")
-    chosen = {}
-    for netlist in NETLISTS:
-        here = sorted(name for name, (kind, at) in configs.items() if kind == netlist and at == corner)
-        if not here:
-            raise InputError(f"no {netlist} config in {root / 'configs'} has its reference Liberty at {corner}")
-        named = signoff_config(root, SIGNOFF[netlist], corner)
-        if named not in here:
-            raise InputError(f"signoff/{SIGNOFF[netlist]}.toml reads the libraries of {named} at {corner}, which "
-                             f"is not one of the {netlist} configs there ({', '.join(here)})")
-        chosen[netlist] = named
-    return chosen
-
-
-# LIBERTY
+# STAGED LIBERTY
 
 def run_command(command, root):
     """Runs a command from the project's root with its output on stderr, so that stdout holds the histograms."""
@@ -123,27 +126,15 @@ def run_command(command, root):
         raise InputError(f"{command[0]} cannot be run ({error})") from None
 
 
-def built_libraries(build, name, runner, root):
-    """The run id of the config's latest run, after writing its Liberty into build/lib again when a library
-    there is missing or older than the run."""
-    folder, run = latest_run(build, name)
-    cells = run.get("cells")
-    if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
-        raise InputError(f"{folder / 'run.json'}: not a run record (no list of cells)")
-    finished = (folder / "run.json").stat().st_mtime
-    libraries = build / "lib" / name
-
-    wanted = {libraries / f"{cell}.lib" for cell in cells} | set(libraries.glob("*.lib"))
-    if any(not path.is_file() or path.stat().st_mtime < finished for path in wanted):
-        status = runner([sys.executable, "-m", "etalon_drift.cli", "--build", str(build), "liberty",
-                         "--config", name, "-o", str(build / "lib")], root)
-        if status != 0:
-            raise InputError(f"etalon-drift liberty --config {name} exited {status}")
-
-    # signoff reads every .lib of the folder, so a merged or foreign library there would count twice
-    found = sorted(libraries.glob("*.lib"))
-    if not found:
-        raise InputError(f"{libraries}: no library of run {run['run_id']}")
+def staged_libraries(build, side, runner, root):
+    """Stages the latest run of the side's config, and returns the staged files, each a one-cell library of
+    that run; none when the unseen points left every cell out."""
+    status = runner([sys.executable, "-m", "etalon_drift.cli", "--build", str(build), "liberty",
+                     "--config", side.ref or side.config], root)
+    if status != 0:
+        raise InputError(f"etalon-drift liberty --config {side.ref or side.config} exited {status}")
+    stage = build / "stage" / side.config
+    found = sorted(stage.glob("*.lib"))
     for path in found:
         try:
             with open(path) as stream:
@@ -151,16 +142,47 @@ def built_libraries(build, name, runner, root):
         except (OSError, UnicodeDecodeError) as error:
             raise InputError(f"{path}: cannot be read ({error})") from None
         match = RUN_OF_LIBRARY.search(first)
-        if match is None or match.groups() != (run["run_id"], name):
-            raise InputError(f"{path}: not a one-cell library of run {run['run_id']} of config {name}, and "
-                             f"signoff would read it with them")
-    return run["run_id"]
+        if match is None or match.groups() != (side.run_id, side.config):
+            raise InputError(f"{path}: not a one-cell library of run {side.run_id} of config {side.config}")
+    side.libraries = {path.name: digest(path) for path in found}
+    return found
+
+
+def signoff_file(root, build, corner, side):
+    """Writes build/kitcheck/CORNER/CONFIG.toml: the locked limits of the side's kind, its staged libraries
+    at the corner alone and, for extracted netlists, the netlist key of signoff/seq-extracted.toml."""
+    kind = SIGNOFF[side.netlist]
+    limits = f"signoff/{kind}.limits.toml"
+    if not (root / limits).is_file():
+        raise InputError(f"{root / limits}: signoff's limits file not found")
+    side.signoff = f"kitcheck-{corner}-{side.config}"
+    stage = build / "stage" / side.config
+    shown = stage.relative_to(root) if stage.is_relative_to(root) else stage
+    lines = [f"# Written by etalon-drift kitcheck (src/etalon_drift/kitcheck.py) for run {side.run_id} of "
+             f"config {side.config}. Do not edit.",
+             f'include = "{limits}"', f'name = "{side.signoff}"', ""]
+    if side.netlist == "extracted":
+        path = root / "signoff" / f"{kind}.toml"
+        try:
+            library = tomllib.loads(path.read_text()).get("library", {})
+        except FileNotFoundError:
+            raise InputError(f"{path}: signoff configuration not found") from None
+        except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+            raise InputError(f"{path}: not a readable signoff configuration ({error})") from None
+        if not isinstance(library, dict) or not isinstance(library.get("extracted"), str):
+            raise InputError(f"{path}: no [library] extracted key, the netlist that signoff simulates")
+        lines += ["[library]", f"extracted = {json.dumps(library['extracted'])}", ""]
+    lines += ["[[corner]]", f'name = "{corner}"', f"lib = [{json.dumps(str(shown / '*.lib'))}]", ""]
+    target = build / "kitcheck" / corner / f"{side.config}.toml"
+    write_atomic(target, "\n".join(lines))
+    return target
 
 
 # SIGNOFF
 
 def read_errors(path, side):
-    """Per-point error of our value against the kit's, in % of the kit's, by arc type."""
+    """Per-point error of our value against the kit's, in % of the kit's, by arc type, and each delay and
+    slew row with its table indices."""
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
@@ -181,7 +203,9 @@ def read_errors(path, side):
         where = f"{path}:{line}"
         if len(row) != len(header):
             raise InputError(f"{where}: {len(row)} fields where the header has {len(header)}")
-        if any(not row[at[column]] for column in COLUMNS[:4]) or not INDEX.fullmatch(row[at["index"]]):
+        index = row[at["index"]].split(" ")
+        if any(not row[at[column]] for column in COLUMNS[:4]) or len(index) not in (1, 2) \
+                or not all(part.isdigit() for part in index):
             raise InputError(f"{where}: not a row of cell, arc, timing_type, table and index: {','.join(row)}")
         kind = table_type(row[at["timing_type"]], row[at["table"]], where)
         own, kit = (number(where, ",".join(row), column, row[at[column]], InputError)
@@ -190,13 +214,66 @@ def read_errors(path, side):
         if kit == 0:
             side.zero += 1
             continue
-        side.errors.setdefault(kind, []).append(100.0 * (own - kit) / abs(kit))
+        error = 100.0 * (own - kit) / abs(kit)
+        side.errors.setdefault(kind, []).append(error)
+        if row[at["table"]] in LOAD_TABLES:
+            if len(index) != 2:
+                raise InputError(f"{where}: a {row[at['table']]} row with one index, where a load is expected")
+            side.rows.append((*(row[at[column]] for column in COLUMNS[:4]), int(index[0]), int(index[1]), error))
     if not count:
         raise InputError(f"{path}: holds a header and no row")
 
 
+def split_by_load(rows, own_loads, kit_loads):
+    """{table: {smallest, largest: [error in %]}} over the delay and slew rows. own_loads gives each table's
+    load index as written, by (cell, pin, related_pin, timing_type, table), and kit_loads the kit's smallest
+    and largest load of the same table. Every table compared must hold a row at both."""
+    split, seen = {}, {}
+    for cell, arc, timing_type, table, i, j, error in rows:
+        related, _, pin = arc.partition("-")
+        key = (cell, pin, related, timing_type, table)
+        where = f"{cell} {arc} {timing_type} {table}"
+        if key not in own_loads:
+            raise InputError(f"signoff compared {where}, which the staged Liberty does not hold")
+        if key not in kit_loads:
+            raise InputError(f"signoff compared {where}, which the kit's Liberty does not hold")
+        loads = own_loads[key]
+        if j >= len(loads):
+            raise InputError(f"signoff compared {where} at load index {j}, past its {len(loads)} loads")
+        found = seen.setdefault(key, set())
+        for name, kit_load in zip(LOADS, kit_loads[key]):
+            if figures(loads[j]) == figures(kit_load):
+                split.setdefault(table, {name: [] for name in LOADS})[name].append(error)
+                found.add(name)
+    for key, found in seen.items():
+        for name, kit_load in zip(LOADS, kit_loads[key]):
+            if name not in found:
+                raise InputError(f"signoff compared {' '.join(key)} at no row of the kit's {name} load, "
+                                 f"{kit_load:g} pF")
+    return split
+
+
+def table_loads(side, stage, kit_lib):
+    """The load index of each delay and slew table, as staged and as the kit has it."""
+    own, kit = {}, {}
+    for name in side.libraries:
+        for key, table in read_liberty(stage / name).tables.items():
+            if key[-1] in LOAD_TABLES:
+                own[key] = table.index_2
+    for cell in sorted({key[0] for key in own}):
+        for timing in kit_liberty.cell_timing(kit_lib, cell):
+            for table in timing.tables:
+                if table not in LOAD_TABLES or not timing.index_2.get(table):
+                    continue
+                key = (cell, timing.pin, timing.related_pin, timing.timing_type, table)
+                ends = (min(timing.index_2[table]), max(timing.index_2[table]))
+                if kit.setdefault(key, ends) != ends:
+                    raise InputError(f"{kit_lib}: {' '.join(key)} has two load indices")
+    return own, kit
+
+
 def read_report(folder, side, corner, since=None):
-    """The reference items of the corner and signoff's medians there, from report.json."""
+    """The reference item of the side at the corner and signoff's medians there, from report.json."""
     path = folder / "report.json"
     report = _read_json(path, "signoff report")
     if since is not None and path.stat().st_mtime < since - CLOCK_SLACK:
@@ -212,38 +289,66 @@ def read_report(folder, side, corner, since=None):
         if not isinstance(item, dict) or not all(isinstance(item.get(key), str) for key in ("name", "status")):
             raise InputError(f"{path}: a reference item without a name and a status: {item!r}")
         if item["name"].split("/", 1)[0] != corner:
-            side.others += 1
-            continue
+            raise InputError(f"{path}: reference item {item['name']} is of another corner than {corner}")
         if item["status"] not in ("pass", "fail"):
             raise InputError(f"{path}: reference item {item['name']} is {item['status']!r}, neither pass nor fail")
         side.items.append((item["name"], item["status"], str(item.get("text", ""))))
-    if f"{corner}/{side.netlist}" not in [name for name, _, _ in side.items]:
-        raise InputError(f"{path}: no reference item {corner}/{side.netlist}")
+    if [name for name, _, _ in side.items] != [f"{corner}/{side.netlist}"]:
+        raise InputError(f"{path}: the reference items are {[name for name, _, _ in side.items]}, expected "
+                         f"{corner}/{side.netlist} alone")
 
-    figures = report.get("figures")
-    if not isinstance(figures, dict):
+    figures_found = report.get("figures")
+    if not isinstance(figures_found, dict):
         raise InputError(f"{path}: no figures")
-    median = figures.get(f"kit_median_error_{corner}_{side.netlist}_pct")
+    median = figures_found.get(f"kit_median_error_{corner}_{side.netlist}_pct")
     if isinstance(median, bool) or not isinstance(median, (int, float)) or not math.isfinite(median):
         raise InputError(f"{path}: figure kit_median_error_{corner}_{side.netlist}_pct is {median!r}")
     side.median = float(median)
-    constraints = figures.get(f"kit_median_error_{corner}_constraints_pct")
+    constraints = figures_found.get(f"kit_median_error_{corner}_constraints_pct")
     if isinstance(constraints, (int, float)) and not isinstance(constraints, bool) and math.isfinite(constraints):
         side.constraints = float(constraints)
 
 
-def run_signoff(side, corner, libroot, runner, root):
+def judge(side, corner, kit, build, runner, root):
+    """Has signoff judge the side's staged run and keeps its verdict; False when nothing was staged."""
+    stage = build / "stage" / side.config
+    if not staged_libraries(build, side, runner, root):
+        return False
+    configuration = signoff_file(root, build, corner, side)
+    shown = configuration.relative_to(root) if configuration.is_relative_to(root) else configuration
     started = time.time()
-    status = runner(["signoff", "run", f"signoff/{side.signoff}.toml", "--only", "reference",
-                     "-D", f"libroot={libroot}"], root)
+    status = runner(["signoff", "run", str(shown), "--only", "reference"], root)
     if status not in (0, 1):
-        raise InputError(f"signoff run signoff/{side.signoff}.toml exited {status}, so nothing was judged")
+        raise InputError(f"signoff run {shown} exited {status}, so nothing was judged")
     folder = root / "build" / "signoff" / side.signoff
     read_report(folder, side, corner, started)
+
+    # the verdict stands on signoff's item alone; the table below it only explains it
+    print(f"wrote {write_verdict(build, corner, side)}", file=sys.stderr)
     read_errors(folder / "models" / f"reference.{corner}.csv", side)
+    own, kits = table_loads(side, stage, corner_liberty(kit, corner))
+    side.split = split_by_load(side.rows, own, kits)
+    write_verdict(build, corner, side)
+    return True
+
+
+def write_verdict(build, corner, side):
+    verdict = {"corner": corner, "config": side.config, "netlist": side.netlist, "run_id": side.run_id,
+               "status": "miss" if side.failed else "pass", "median_pct": side.median,
+               "constraints_pct": side.constraints, "text": "; ".join(text for _, _, text in side.items),
+               "signoff": side.signoff, "libraries": side.libraries,
+               "load_split_pct": {table: {name: signed_median(errors) for name, errors in loads.items()}
+                                  for table, loads in side.split.items()}}
+    path = verdict_path(build, corner, side.config)
+    write_atomic(path, json.dumps(verdict, indent=1, sort_keys=True) + "\n")
+    return path
 
 
 # WRITING
+
+def signed_median(errors):
+    return statistics.median(errors) if errors else None
+
 
 def error_bins(sides):
     """Per arc type, the errors of every side on common bins."""
@@ -255,43 +360,69 @@ def error_bins(sides):
     return found
 
 
-def _percent(value):
-    return "not reported" if value is None else f"{value:.3f} %"
+def _percent(value, signed=False):
+    if value is None:
+        return "not reported"
+    return f"{value:+.3f} %" if signed else f"{value:.3f} %"
 
 
-def render(corner, sides, command=None):
+def split_lines(sides):
+    lines = ["| netlist | config | table | points at the smallest load | signed median there | points at the "
+             "largest load | signed median there |", "| --- | --- | --- | --- | --- | --- | --- |"]
+    for side in sides:
+        for table in LOAD_TABLES:
+            loads = side.split.get(table, {name: [] for name in LOADS})
+            lines.append(f"| {side.netlist} | {side.config} | {table} | {len(loads['smallest'])} | "
+                         f"{_percent(signed_median(loads['smallest']), True)} | {len(loads['largest'])} | "
+                         f"{_percent(signed_median(loads['largest']), True)} |")
+    return lines
+
+
+def render(corner, sides, notes, command=None, unstaged=False):
     lines = [f"# Kit check at {corner}", ""]
     if command:
         made = command.endswith(f" -o {REPORT.format(corner)}")
         target = f" `make kitcheck CORNER={corner}` runs it." if made else ""
         lines += [f"Generated by `{command}` (src/etalon_drift/kitcheck.py). Do not edit.{target}", ""]
-    lines += ["signoff's reference check compares our Liberty with the kit's tables of the corner. The medians "
-              "are signoff's figures, of the absolute error of delays and slews. The status is taken from the "
-              f"reference items of {corner} alone.", "",
-              "| netlist | config | run | signoff | item | status | median, delays and slews | median, constraints "
-              "(not judged) |", "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    lines += ["signoff's reference check compares our staged Liberty with the kit's tables of the corner, through "
+              "a signoff configuration that kitcheck writes for each config under build/kitcheck/. The medians "
+              "are signoff's figures, of the absolute error of delays and slews. The status of a config is that "
+              "of its reference item, and it decides whether `etalon-drift liberty -o` writes the config's "
+              "Liberty.", "",
+              "| netlist | config | run | item | status | median, delays and slews | median, constraints "
+              "(not judged) |", "| --- | --- | --- | --- | --- | --- | --- |"]
     for side in sides:
         for name, status, _ in side.items:
-            lines.append(f"| {side.netlist} | {side.config} | {side.run_id} | {side.signoff} | {name} | {status} | "
+            lines.append(f"| {side.netlist} | {side.config} | {side.run_id} | {name} | {status} | "
                          f"{side.median:.3f} % | {_percent(side.constraints)} |")
     lines.append("")
-    lines += [f"- {side.signoff} {name}: {text}" for side in sides for name, _, text in side.items]
+    lines += [f"- {side.config} {name}: {text}" for side in sides for name, _, text in side.items]
+    lines += [f"- {note}" for note in notes]
     for side in sides:
-        if side.others:
-            lines.append(f"- {side.signoff}: other corners hold {side.others} of its reference items, which do not "
-                         "set the status")
         if side.zero:
-            lines.append(f"- {side.signoff}: {side.zero} rows with a kit value of 0, which have no error in % "
-                         "and are left out of the histograms")
-    failed = any(side.failed for side in sides)
-    lines += ["", f"Status: {'fail (exit 1)' if failed else 'pass (exit 0)'}.", ""]
+            lines.append(f"- {side.config}: {side.zero} rows with a kit value of 0, which have no error in % "
+                         "and are left out of the histograms and the load split")
+    failed = unstaged or any(side.failed for side in sides)
+    lines += ["", f"Status: {'miss (exit 1)' if failed else 'pass (exit 0)'}.", ""]
+    if not sides:
+        return "\n".join(lines)
+
+    lines += ["## Error by load", "",
+              "The signed median of (own_ps - kit_ps) / |kit_ps| over the rows of signoff's "
+              f"models/reference.{corner}.csv at the kit's smallest and at its largest load of each table. A "
+              "negative error means that our cell is faster than the kit's table. A gap that stays the same from "
+              "the smallest to the largest load comes from the devices' drive, and one that shrinks as the load "
+              "grows comes from the netlist's own capacitance.", ""]
+    lines += split_lines(sides)
+    lines.append("")
 
     lines += ["## Error per arc type", "",
               f"The error of a point is (own_ps - kit_ps) / |kit_ps| in %, over every row of signoff's "
               f"models/reference.{corner}.csv. Constraints are shown but not judged. Errors beyond "
               f"{LIMIT_PCT:g} % either way are counted in the open end bins. Columns, left to right: "
               + ", ".join(f"{side.netlist} ({side.config})" for side in sides)
-              + f". The PNG of the same histograms is build/reports/{png_name(corner, sides)}.", ""]
+              + f". The PNG of the same histograms and of the load split is build/reports/"
+              f"{png_name(corner, sides)}.", ""]
     for kind, columns in error_bins(sides).items():
         counts = ", ".join(f"{len(side.errors.get(kind, []))} {side.netlist}" for side in sides)
         lines += [f"{kind}: {counts} points, error %", "", "```"]
@@ -305,31 +436,42 @@ def png_name(corner, sides):
 
 
 def draw(corner, sides, path):
-    panels = [(kind, [(side.netlist, column) for side, column in zip(sides, columns)])
+    panels = [(kind, [(side.config, column) for side, column in zip(sides, columns)])
               for kind, columns in error_bins(sides).items()]
+    bars = [(f"{side.config} {name}", [signed_median(side.split.get(table, {}).get(name, [])) for table in LOAD_TABLES])
+            for side in sides for name in LOADS]
     title = f"{corner}: " + ", ".join(f"{side.config} run {side.run_id}" for side in sides)
-    return histograms.draw(panels, title, f"error against the kit (%), hatched beyond ±{LIMIT_PCT:g} %", path)
+    return histograms.draw(panels, title, f"error against the kit (%), hatched beyond ±{LIMIT_PCT:g} %", path,
+                           bars=("signed median by load (%)", LOAD_TABLES, bars))
 
 
 # COMMAND
 
-def kitcheck(corner, build, output=None, root=None, runner=None):
-    """Exit status 0 when the corner's reference items pass, 1 when one fails; unusable input raises."""
-    root = Path(root or ROOT)
+def kitcheck(corner, build, output=None, config=None, root=None, runner=None):
+    """Exit status 0 when every config chosen passes its reference item, 1 when one misses or staged
+    nothing to judge; unusable input raises."""
+    root = Path(root or ROOT).resolve()
     runner = runner or run_command
     build = Path(build).resolve()
-    corners, configs = kit_corners(root)
-    chosen = choose(corner, corners, configs, root)
+    kit = Kit()
+    if corner is None:
+        if config is None:
+            raise InputError("kitcheck needs --corner, --config or both")
+        corner = corner_of(kit, load_config(config, kit, root))
+    chosen, notes = choose(kit, corner, root, build, config)
 
-    sides = [Side(netlist, name, built_libraries(build, name, runner, root), SIGNOFF[netlist])
-             for netlist, name in chosen.items()]
-    libraries = build / "lib"
-    libroot = libraries.relative_to(root.resolve()) if libraries.is_relative_to(root.resolve()) else libraries
-    for side in sides:
-        run_signoff(side, corner, libroot, runner, root)
+    sides, empty = [], []
+    for side in chosen:
+        if judge(side, corner, kit, build, runner, root):
+            sides.append(side)
+        else:
+            empty.append(side.config)
+            notes.append(f"no cell of run {side.run_id} of {side.config} passed its unseen points, so nothing "
+                         "of it was staged or judged")
 
-    command = f"etalon-drift kitcheck --corner {corner}" + (f" -o {output}" if output else "")
-    text = render(corner, sides, command if output else None)
+    shown = " ".join(filter(None, (f"--corner {corner}", config and f"--config {config}",
+                                   output and f"-o {output}")))
+    text = render(corner, sides, notes, f"etalon-drift kitcheck {shown}" if output else None, bool(empty))
     print(text)
     if output:
         try:
@@ -337,9 +479,12 @@ def kitcheck(corner, build, output=None, root=None, runner=None):
         except OSError as error:
             raise InputError(f"{output}: cannot be written ({error})") from None
         print(f"wrote {output}", file=sys.stderr)
-    print(f"wrote {draw(corner, sides, build / 'reports' / png_name(corner, sides))}", file=sys.stderr)
-    failed = [f"{side.signoff} {name}" for side in sides for name, status, _ in side.items if status == "fail"]
+    if sides:
+        print(f"wrote {draw(corner, sides, build / 'reports' / png_name(corner, sides))}", file=sys.stderr)
+
+    failed = [f"{side.config} {name}" for side in sides for name, status, _ in side.items if status == "fail"]
+    failed += [f"{name} (nothing staged)" for name in empty]
     if failed:
-        print(f"etalon-drift: reference items failed at {corner}: {', '.join(failed)}", file=sys.stderr)
+        print(f"etalon-drift: not passed at {corner}: {', '.join(failed)}", file=sys.stderr)
         return 1
     return 0

@@ -1,3 +1,5 @@
+import fnmatch
+import hashlib
 import json
 import math
 from pathlib import Path
@@ -5,7 +7,7 @@ from pathlib import Path
 from . import kit_lef, kit_liberty
 from .cache import write_atomic
 from .cells import CONSTRAINT_TYPES, DELAY_TYPES, ROOT, load_cell
-from .config import reference_liberty
+from .config import SIGNOFF, corner_of, of_record, reference_liberty
 from .decks import GLITCH_SHARE, PUSHOUT_RATIO
 from .errors import InputError
 
@@ -313,14 +315,18 @@ def check_grids(result, run, refined, cell):
                                  "the grids file gives; run the config again")
 
 
-def write_libraries(kit, config, build, out_dir, cells=None, root=ROOT):
-    """Write OUT/<config>/<cell>.lib for every cell of the config's latest complete run whose unseen
-    points hold; return the files written and the cells left out with their miss."""
+def stage_libraries(kit, config, build, cells=None, root=None):
+    """Write build/stage/<config>/<cell>.lib for every cell of the config's latest complete run whose unseen
+    points hold, and clear the folder of every other library; return the run, the files staged and the cells
+    left out with their miss."""
     from . import grids as grids_file
+    root = root or ROOT
     folder, run = latest_run(build, config.name)
     names = cells or run["cells"]
     refined = grids_file.load(config.name, root)
-    written, left_out = [], []
+    header = kit_liberty.header(reference_liberty(kit, config))
+    stage = Path(build) / "stage" / config.name
+    texts, left_out = {}, []
     for name in names:
         path = folder / f"{name}.json"
         if not path.is_file():
@@ -328,17 +334,144 @@ def write_libraries(kit, config, build, out_dir, cells=None, root=ROOT):
         result = json.loads(path.read_text())
         if result.get("cell") != name:
             raise InputError(f"{path}: holds cell {result.get('cell')!r}, expected {name}")
-        header = kit_liberty.header(reference_liberty(kit, config))
         cell = load_cell(name, root)
         width, height = kit_lef.cell_size(kit.lef_file, name)
         check_grids(result, run, refined, cell)
-        target = Path(out_dir) / config.name / f"{name}.lib"
         miss = unseen_miss(result, run)
         if miss is not None:
-            target.unlink(missing_ok=True)
             left_out.append((name, miss))
             continue
-        text = cell_library(result, run, header, config, cell, width * height)
-        write_atomic(target, text)
-        written.append(target)
-    return written, left_out
+        texts[stage / f"{name}.lib"] = cell_library(result, run, header, config, cell, width * height)
+
+    # kitcheck judges the whole folder, so nothing of another run may stay in it
+    clear(stage, keep=texts)
+    try:
+        for path, text in texts.items():
+            write_atomic(path, text)
+    except OSError as error:
+        raise InputError(f"{stage}: the Liberty cannot be staged ({error})") from None
+    return run, list(texts), left_out
+
+
+def clear(folder, keep=()):
+    """Removes every library of a folder but those kept."""
+    try:
+        for path in Path(folder).glob("*.lib"):
+            if path not in keep:
+                path.unlink()
+    except OSError as error:
+        raise InputError(f"{folder}: its libraries cannot be cleared ({error})") from None
+
+
+def verdict_path(build, corner, config_name):
+    return Path(build) / "kitcheck" / corner / f"{config_name}.json"
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def read_verdict(build, corner, config, run_id, staged):
+    """The kit check of this very run and staged Liberty at the config's corner, or an error that says why
+    there is none. staged maps each staged file to the bytes read from it."""
+    path = verdict_path(build, corner, config.name)
+    again = f"etalon-drift kitcheck --corner {corner} --config {config.name}"
+    try:
+        verdict = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise InputError(f"run {run_id} of {config.name} has no kit check at {corner} ({path} is missing), so "
+                         f"its Liberty cannot be written; run `{again}` first") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise InputError(f"{path}: not a readable kit verdict ({error})") from None
+    fields = {"corner": str, "config": str, "netlist": str, "run_id": str, "status": str, "median_pct": float,
+              "libraries": dict}
+    if not isinstance(verdict, dict) or any(not isinstance(verdict.get(key), kind) for key, kind in fields.items()) \
+            or verdict["status"] not in ("pass", "miss"):
+        raise InputError(f"{path}: not a kit verdict ({', '.join(fields)} expected, status pass or miss)")
+    if (verdict["corner"], verdict["config"], verdict["netlist"]) != (corner, config.name, config.netlist):
+        raise InputError(f"{path}: judges {verdict['config']} ({verdict['netlist']}) at {verdict['corner']}, "
+                         f"not {config.name} ({config.netlist}) at {corner}")
+    if verdict["run_id"] != run_id:
+        raise InputError(f"{path}: judges run {verdict['run_id']}, not the latest run {run_id} of "
+                         f"{config.name}; run `{again}` again")
+    found = {path.name: hashlib.sha256(data).hexdigest() for path, data in staged.items()}
+    if verdict["libraries"] != found:
+        raise InputError(f"{path}: the staged Liberty of run {run_id} is not the one that was judged; run "
+                         f"`{again}` again")
+    return verdict
+
+
+def write_libraries(kit, config, build, out_dir, cells=None, root=None):
+    """Stage the latest run of the config, and copy its staged cells to OUT/<config>/ when the kit check of
+    that run at the config's corner passed. Cells left out by their unseen points are removed there; a
+    corner that missed its kit check leaves no library there at all. Cells of other runs stay, each naming
+    its run. Returns the files written, the cells left out with their miss and the verdict of the corner
+    when it missed."""
+    run, staged, left_out = stage_libraries(kit, config, build, cells, root)
+    target = Path(out_dir) / config.name
+    remove(target / f"{name}.lib" for name, _ in left_out)
+    if not staged:
+        return [], left_out, None
+
+    # the bytes judged are the bytes written, whatever a later staging does to the folder
+    try:
+        texts = {path: path.read_bytes() for path in staged}
+    except OSError as error:
+        raise InputError(f"the staged Liberty of {config.name} cannot be read ({error})") from None
+    verdict = read_verdict(build, corner_of(kit, config), config, run["run_id"], texts)
+    if verdict["status"] != "pass":
+        clear(target)
+        try:
+            if target.is_dir() and not any(target.iterdir()):
+                target.rmdir()
+        except OSError as error:
+            raise InputError(f"{target}: cannot be removed ({error})") from None
+        return [], left_out, verdict
+
+    # a merged library of the former layout would be read as a second copy of every cell
+    remove([target / f"etalon_{config.name}.lib"])
+    written = []
+    try:
+        for path, data in texts.items():
+            write_atomic(target / path.name, data.decode())
+            written.append(target / path.name)
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{target}: the Liberty cannot be written ({error})") from None
+    return written, left_out, None
+
+
+def remove(paths):
+    try:
+        for path in paths:
+            path.unlink(missing_ok=True)
+    except OSError as error:
+        raise InputError(f"{error.filename}: cannot be removed ({error.strerror})") from None
+
+
+def pending_keys(root=None):
+    """The keys of signoff/pending; a missing list holds none."""
+    path = Path(root or ROOT) / "signoff" / "pending"
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        return set()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{path}: cannot be read ({error})") from None
+    return {line.split(None, 1)[0] for line in text.splitlines() if line.strip() and not line.startswith("#")}
+
+
+def listed(key, keys):
+    """Whether a pending row stands for the key; signoff lets * stand in a row's name and item."""
+    return any(fnmatch.fnmatchcase(key, row) for row in keys)
+
+
+def unlisted(kit, config, left_out, corner_missed, root=None):
+    """What a gate left out that signoff/pending does not list. Only a config of record has rows there."""
+    corner = corner_of(kit, config)
+    keys = pending_keys(root) if of_record(config) else set()
+    name = SIGNOFF[config.netlist]
+    found = [f"{cell} at {corner}" for cell, _ in left_out
+             if not listed(f"{name}:liberty:{cell}/{corner}/present", keys)]
+    if corner_missed and not listed(f"{name}:liberty:{corner}/present", keys):
+        found.append(f"the corner {corner}")
+    return found

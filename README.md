@@ -17,10 +17,11 @@ On a fresh machine of the project's kind (ngspice 45, Magic and netgen on PATH, 
     make run
 
 which makes a virtual environment in build/venv, extracts the six cells of tests/cases/seq6.txt
-from the kit GDS, characterises them at the default config (configs/tt-nominal-plain.toml), and
-writes their Liberty to build/lib/tt-nominal-plain/, one library a cell and a merged
-etalon_tt-nominal-plain.lib. Another config or cell list is given as
-`make run CONFIG=NAME CELLS=FILE`.
+from the kit GDS, characterises them at the default config (configs/tt-nominal-plain.toml), stages
+their Liberty in build/stage/tt-nominal-plain/, has `kitcheck` judge it against the kit's tables
+and, when it passes, writes it to build/lib/tt-nominal-plain/, one library a cell, and merges it
+into build/lib/etalon_tt-nominal-plain.lib beside that folder. Another config or cell list is given
+as `make run CONFIG=NAME CELLS=FILE`.
 
 | cell | storage | arcs |
 | --- | --- | --- |
@@ -38,28 +39,29 @@ etalon_tt-nominal-plain.lib. Another config or cell list is given as
 | tt-gear | as tt-nominal, with `.options method=gear` | tt, 1.80 V, 25 C |
 | ss-hot-plain | the cell's subcircuit in the kit SPICE | ss, 1.60 V, 100 C |
 
-ss-hot-plain is characterised but its Liberty is not committed: the plain netlists miss signoff's
-kit median at ss_100C_1v60, so the corner stands in signoff/pending with its measured errors.
+ss-hot-plain is characterised but its Liberty is not written: the plain netlists miss signoff's
+kit median at ss_100C_1v60 (reports/kitcheck-ss_100C_1v60.md), so the corner stands in
+signoff/pending with its measured errors.
 
 The tests are run with
 
     make test
 
 `make check` is what CI runs (.ci/run): extraction, a sample characterised afresh with its unseen
-points (dfrtp_1 and dlclkp_1 at both tt configs), the tests beside it, and signoff
-on the committed libraries.
+points (dfrtp_1 and dlclkp_1 at both tt configs) and judged by `kitcheck` before its Liberty is
+written, the tests beside it, and signoff on the committed libraries.
 
 | command | what it does |
 | --- | --- |
 | `etalon-drift extract [CELL ...] [--cells FILE]` | extracts the cells with Magic, compares each with the kit CDL by netgen LVS, and writes build/extracted/CELL.spice for a unique match |
 | `etalon-drift run --config C [--cells FILE] [--arc PIN:TIMING_TYPE[:TABLE]] [--point I,J] [-j N] [--no-cache]` | characterises into build/results/C/<run id>/, on the grids of grids/C.toml, with the unseen points of every constraint table unless a point is selected; `--no-cache` reads no cache entry |
-| `etalon-drift liberty --config C -o DIR` | writes DIR/C/<cell>.lib from the latest complete run of C, leaving out and naming every cell whose unseen points miss 2 ps |
+| `etalon-drift liberty --config C [-o DIR]` | stages build/stage/C/<cell>.lib from the latest complete run of C, leaving out and naming every cell whose unseen points miss 2 ps; with `-o`, copies the staged cells to DIR/C/ only when the kit check of that run passed, and otherwise names the corner with its median and writes nothing of it |
 | `etalon-drift unseen --config C [--cells FILE] -o FILE` | writes the unseen-point verdict of each cell and the worst point of each constraint table, as in reports/unseen-C.md |
 | `etalon-drift refine --config C [--cells FILE]` | adds grid points to grids/C.toml where the latest run's unseen points miss (one round) |
 | `etalon-drift grids --config C --from B` | adds to grids/C.toml every grid point of grids/B.toml that it lacks, for a config of B's netlist kind. At B's corner the points are taken as they are, so that diff compares like points. At another corner each index value is mapped piecewise-linearly through the kit's seven-value transition index of both corners, the corner's kit constraint values are added, and the result is marked as the table's start, which the refine cap leaves aside |
 | `etalon-drift diff --base X --head Y [--tolerance T] [-o FILE]` | the drift of Y against X at every arc and grid point in both, where each is a config (its latest complete run), a run folder, a Liberty file written by etalon-drift or a folder of them |
 | `etalon-drift report --plain C --extracted C [--cells FILE] -o FILE` | writes every arc of both runs side by side, with the second criterion of each constraint, as in reports/ |
-| `etalon-drift kitcheck --corner K [-o FILE]` | runs signoff's reference check at kit corner K (as tt_025C_1v80) on the plain and the extracted config that signoff reads there, after writing their Liberty to build/lib again where it is older than the latest run, and prints signoff's medians and histograms of the per-point error against the kit, as in reports/kitcheck-K.md |
+| `etalon-drift kitcheck --corner K [--config C] [-o FILE]` | stages the latest run of each config of record at kit corner K (as tt_025C_1v80), or of C alone, writes a signoff configuration for it under build/kitcheck/K/, runs signoff's reference check on it, keeps the verdict there, and prints signoff's medians, the signed median error at the kit's smallest and largest load, and histograms of the per-point error against the kit, as in reports/kitcheck-K.md |
 
 Each exits 2 on unusable input (naming the file, key or line) and 1 when a simulation unit or an
 LVS fails. `run` refuses an extracted netlist that is missing or was made from other kit files than
@@ -75,11 +77,16 @@ counted and not compared, and a run of selected arcs or points is compared on wh
 Pin capacitances are not compared. reports/tt-gear-drift.md is written by
 `make drift BASE=tt-nominal HEAD=tt-gear`.
 
-`kitcheck` takes its exit status from signoff's reference items of corner K alone: 0 when they
-pass, 1 when one fails, and 2 when K is not a kit corner, a config or run is missing, or signoff's
-report or CSV cannot be read. reports/kitcheck-tt_025C_1v80.md is written by
-`make kitcheck CORNER=tt_025C_1v80`. At ss_100C_1v60 it exits 2, because signoff reads no library
-there yet and no extracted config is built there.
+A config of record is one on combined/sky130.lib.spice with an empty options line at a kit
+corner's own section, supply and temperature. `kitcheck --corner K` judges the one of each netlist
+kind at K and names a kind that has no such config or no complete run. A config elsewhere in
+configs/, at another corner or at none, is passed over, and a drift config such as tt-gear is judged
+by name with `--config`. The exit status is 0 when every judged config passes signoff's reference
+item, 1 when one misses, and 2 when K is not a kit corner, nothing can be judged, or signoff's
+report or CSV cannot be read. The verdict, build/kitcheck/K/C.json, names the run and the sha256 of
+every staged library, and `liberty -o` writes only what that verdict passed. A corner that misses
+is printed by name with its median, and `liberty -o` exits 1 unless signoff/pending lists it.
+reports/kitcheck-K.md is written by `make kitcheck CORNER=K`.
 
 ## signoff
 

@@ -941,30 +941,42 @@ range), where the plain netlist's setup rose and its hold fell.
 
 ## Kit check
 
-`etalon-drift kitcheck --corner K` has signoff judge the plain and the extracted libraries of one
-kit corner against the kit's own tables, and shows how the error of each grid point is spread.
-It compares nothing itself. It runs `signoff run signoff/NAME.toml --only reference -D
-libroot=build/lib` for seq-plain and seq-extracted, reads report.json and
-models/reference.K.csv from signoff's output folder, and takes its exit status from the reference
-items of corner K alone.
+`etalon-drift kitcheck --corner K` has signoff judge our Liberty of one kit corner against the
+kit's own tables, and shows how the error of each grid point is spread. It compares nothing itself.
+For each config it judges, it stages the latest run (`etalon-drift liberty --config C`, which writes
+build/stage/C/ with the cells whose unseen points hold), writes a signoff configuration
+build/kitcheck/K/C.toml, runs `signoff run build/kitcheck/K/C.toml --only reference`, and reads
+report.json and models/reference.K.csv from signoff's output folder.
 
-- The configs are those whose libraries the [[corner]] of K in each signoff file reads
-  (`$libroot/<config>/*.lib`). Each must be a config of that netlist kind whose reference
-  Liberty is K. At tt_025C_1v80 these are tt-nominal-plain and tt-nominal. tt-gear is extracted at
-  tt as well, but signoff does not read it.
-- A config's Liberty is written to build/lib again when one of its libraries there is missing or
-  older than the latest run, and every library in the folder must then name that run.
+- The configs are the configs of record at K: combined/sky130.lib.spice, an empty options line, and
+  K's own process letters, supply and temperature, one of each netlist kind. `--config C` judges C
+  alone, which is how a drift config such as tt-gear is judged. A config at another corner, or at
+  none, is passed over. A kind with no config of record, or whose config has no complete run, is
+  named in the output and not judged.
+- The signoff configuration includes the locked limits file of the kind
+  (signoff/seq-plain.limits.toml or signoff/seq-extracted.limits.toml), names the staged libraries
+  at K alone, and for extracted netlists takes the netlist key of signoff/seq-extracted.toml. So a
+  corner that lib/ leaves out can be judged, and signoff's other corners play no part.
+- The verdict, build/kitcheck/K/C.json, holds the status of signoff's reference item (pass or
+  miss), signoff's medians, the run id and the sha256 of every staged library. `liberty -o DIR`
+  copies the staged bytes to DIR/C/ only under a passing verdict of the same run and bytes, and
+  leaves the cells of other runs there. A miss is printed with its median, DIR/C/ is removed, and
+  the command exits 1 unless signoff/pending lists the corner.
 - The medians are signoff's figures. The histograms bin (own_ps - kit_ps) / |kit_ps| of every row
   of the CSV per arc type, with errors beyond 100 % either way in open end bins.
+- The load split takes the signed median of the same error over the delay and slew rows at the
+  kit's smallest and at its largest load of each table. The CSV's index is into our own table, so
+  each row's load is read from the staged library and compared with the first and last load of
+  the kit's table at 6 significant digits. A gap that is the same at both loads comes from the
+  devices' drive. One that shrinks as the load grows comes from the capacitance of the cell's own
+  netlist, which the largest load swamps.
 
-At tt_025C_1v80 both reference items pass (reports/kitcheck-tt_025C_1v80.md, made by
-`make kitcheck`). signoff gives a median error of delays and slews of 20.145 % for tt-nominal-plain
-(run 20261221T114906Z-8612a01e2945, limit 25 %) and 5.680 % for tt-nominal (run
-20261221T114908Z-8612a01e2945, limit 10 %). The plain delays lie from 54 % below the kit's to 10 %
-above, and the extracted ones from 6 % below to 20 % above. The constraints, which signoff does not
-judge, are 25.9 % and 11.5 % from the kit's at the median. 236 of the 2,984 plain constraint points
-and 150 of the 3,172 extracted ones are more than 100 % off. There the kit's value is small (a
-median of 26 ps and 17 ps in magnitude, against about 205 ps at the other points).
+One hand calculation fixes the sign: dfxtp_4 CLK to Q cell_rise at 0.01 ns and 0.5 fF is 199.237 ps
+in lib/tt-nominal-plain and 303.675 ps in the kit's tt_025C_1v80 table, so the error is
+(199.237 - 303.675) / 303.675 = -34.39 %, our plain netlist being the faster, and kitcheck prints
+that value for signoff's row alone (tests/test_kitcheck.py).
+
+KITCHECK_FIGURES
 
 ## Drift and tt-gear
 
