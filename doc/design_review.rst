@@ -177,7 +177,7 @@ plan.
        black boxes with unlike pins, and dfrtp_1 failed pin matching on RESET_B although its
        devices and nets agree.
      - high
-     - Each M line of the CDL cell is rewritten as an X call of its sky130_fd_pr__ model with its
+     - Each M line of the CDL cell is rewritten as an X call of its ``sky130_fd_pr__`` model with its
        parameters unchanged, the form that the kit's setup pairs and permutes. Nothing else in the
        cell changes, and only a unique match with no property error counts.
      - tests/test_extract.py: the rewrite, all six cells matching, and a CDL copy with one width
@@ -1419,7 +1419,8 @@ kitcheck at any corner, and Liberty past its kit check
 D1 to D3 come from the review of the plan's fifth change (the corner finding, the second model
 library and the kit-points drift), and stand here beside the tests that cover them. A1 to A12 come
 from a fresh reviewer given the issue and the change as first built, who ran the unit tests, the
-real signoff on made-up runs and short probes against a copy, and no characterisation run. V4 and
+real signoff on made-up runs and short probes against a copy, and no characterisation run. B1 was
+found in the first CI run of the change. V4 and
 V10 above are replaced by D2 and A2: kitcheck no longer reads the committed signoff files or
 build/lib.
 
@@ -1544,3 +1545,12 @@ build/lib.
      - low
      - Rewritten with the runs of this step.
      - Read with the change.
+   * - B1
+     - signoff runs a fault build under ``bash -eo pipefail``, so kitcheck's exit 1 (nothing staged,
+       because the planted fault left dfrtp_1 out) ended the build inside its brace group, and
+       both setup faults counted as no catch.
+     - high
+     - Each step of the two builds takes exit 1, and only exit 1, with ``|| test $? -eq 1``, so an
+       exit 2 still fails the build.
+     - signoff's faults check (4 of 4 caught on a clean clone, both setup faults by
+       liberty:sky130_fd_sc_hd__dfrtp_1/tt_025C_1v80/present).

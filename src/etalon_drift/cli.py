@@ -56,8 +56,8 @@ def command_liberty(args):
         print(f"left out {name} at {config.name}: {miss}")
     if missed:
         print(f"left out the corner {corner_of(kit, config)} of {config.name}: its kit check of run "
-              f"{missed['run_id']} missed, with a median error of delays and slews of {missed['median_pct']:.3f} % "
-              f"({missed.get('text', '')})")
+              f"{missed['run_id']} missed, with signoff's median error of delays and slews at "
+              f"{missed['median_pct']:.3f} % ({missed.get('text') or 'no text'})")
     found = unlisted(kit, config, left_out, missed)
     if found:
         print(f"etalon-drift: left out and not in signoff/pending: {', '.join(found)}", file=sys.stderr)

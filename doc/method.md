@@ -976,7 +976,27 @@ in lib/tt-nominal-plain and 303.675 ps in the kit's tt_025C_1v80 table, so the e
 (199.237 - 303.675) / 303.675 = -34.39 %, our plain netlist being the faster, and kitcheck prints
 that value for signoff's row alone (tests/test_kitcheck.py).
 
-KITCHECK_FIGURES
+At tt_025C_1v80 both reference items pass (reports/kitcheck-tt_025C_1v80.md, made by
+`make kitcheck CORNER=tt_025C_1v80` on runs 20261221T214828Z-93b0ce721165 of tt-nominal-plain and
+of tt-nominal, each from an empty cache). The libraries of both runs equal those in lib/ but for
+the line that names the run. signoff gives a median error of delays and slews of 20.145 % for
+tt-nominal-plain (limit 25 %) and 5.680 % for tt-nominal (limit 10 %). The plain delays lie from
+54 % below the kit's to 10 % above, and the extracted ones from 6 % below to 20 % above. The
+constraints, which signoff does not judge, are 25.9 % and 11.5 % from the kit's at the median. 236
+of the 2,984 plain constraint points and 150 of the 3,172 extracted ones are more than 100 % off.
+There the kit's value is small (a median of 26 ps and 17 ps in magnitude).
+
+| table | plain, smallest load | plain, largest load | extracted, smallest load | extracted, largest load |
+| --- | --- | --- | --- | --- |
+| cell_rise | -35.1 % | +2.2 % | +1.9 % | +10.7 % |
+| cell_fall | -35.6 % | -14.8 % | +3.6 % | -0.4 % |
+| rise_transition | -33.0 % | +12.7 % | +13.6 % | +13.2 % |
+| fall_transition | -29.9 % | -6.0 % | +10.5 % | -5.4 % |
+
+The load split says where the plain netlist's gap comes from. At the kit's smallest load the plain
+cells are about a third faster than the kit's tables, and at the largest load the gap has mostly
+closed, so it is the capacitance that the plain netlist lacks (no wiring and no diffusion terms),
+which a large load swamps. The extracted netlist closes it at the smallest load as well.
 
 ## Drift and tt-gear
 
@@ -1192,28 +1212,49 @@ narrow intervals it had.
 
 ### Against the kit
 
-signoff's reference check at ss_100C_1v60, on the libraries of run 20261221T175558Z-5261b0a28541
-(signoff 1.6c on signoff/seq-plain.toml with an ss corner reading them, a working copy that was not
-committed), gives a median error of delays and slews of 30.756 % over 414 entries, against the 25 %
-allowed for plain netlists, with edfxtp_1 furthest at 39.3 %. At tt the same check gives 20.145 %
-(run 20261221T114906Z-8612a01e2945).
-The miss is the plain netlist's, not the grid's: at the 54 entries on our own grid points, where
-the value is a simulation and no lookup, the error is 46.5 % at ss and 32.8 % at tt. By table the
-medians at ss are 40.4 % for cell_rise, 36.8 % for cell_fall, 9.3 % for rise_transition and 28.1 %
-for fall_transition, and our value lies below the kit's at 403 of the 414 entries. The constraints, which the
-check does not judge, are 35 % from the kit's at the median.
+kitcheck at ss_100C_1v60 (reports/kitcheck-ss_100C_1v60.md, `make kitcheck CORNER=ss_100C_1v60`)
+judges ss-hot-plain, the plain config of record there, on run 20261221T214828Z-93b0ce721165 from an
+empty cache, and names the extracted kind as not judged, because no extracted config of record is
+built at ss yet. signoff gives a median error of delays and slews of 30.756 % over 414 entries,
+against the 25 % allowed for plain netlists, with edfxtp_1 furthest at 39.3 %, so the verdict is a
+miss and `liberty -o` leaves the corner out:
 
-The same signoff run found 4 of the corner's delay and slew items past 5 % between grid points,
-where the delay tables take only the kit's first, middle and last transition values (0.01, 0.2236
-and 5 ns) and the check's point at 2.6 to 3.4 ns lies in an interval 4.8 ns wide: dfrtp_1 RESET_B
-to Q fall (delay -15.4 %, slew -14.8 %), dfxtp_4 CLK to Q rise (-13.1 %) and dlclkp_1 CLK to GCLK
-rise (-7.4 %). At tt the same rule leaves intervals of 0.11 and 1.38 ns and every such item passes.
-The delay index at ss needs more of the kit's values, which this work did not add.
+    left out the corner ss_100C_1v60 of ss-hot-plain: its kit check of run 20261221T214828Z-93b0ce721165 missed, with signoff's median error of delays and slews at 30.756 % (30.756 % (at most 25), the median of 414 entries; sky130_fd_sc_hd__edfxtp_1 is furthest, at 39.3%)
 
-So the ss corner is left out of the written libraries. Its Liberty is written to build/lib only,
-signoff/seq-plain.toml gives the corner no lib, and signoff/pending lists the corner with both
-misses. kitcheck at ss_100C_1v60 exits 2, because signoff/seq-plain.toml gives the corner no lib
-and no extracted config is built at ss.
+The same check gave 30.756 % on run 20261221T175558Z-5261b0a28541, before kitcheck could judge a
+corner that lib/ leaves out (signoff 1.6c on signoff/seq-plain.toml with an ss corner, in a working
+copy that was not committed). By table the absolute medians are 40.4 % for cell_rise, 36.8 % for
+cell_fall, 9.3 % for rise_transition and 28.1 % for fall_transition, and our value lies below the
+kit's at 403 of the 414 entries. The constraints, which the check does not judge, are 35.1 % from
+the kit's at the median.
+
+| table | ss, smallest load | ss, largest load | tt, smallest load | tt, largest load |
+| --- | --- | --- | --- | --- |
+| cell_rise | -46.6 % | -9.4 % | -35.1 % | +2.2 % |
+| cell_fall | -46.1 % | -27.0 % | -35.6 % | -14.8 % |
+| rise_transition | -43.5 % | -1.7 % | -33.0 % | +12.7 % |
+| fall_transition | -45.8 % | -23.0 % | -29.9 % | -6.0 % |
+
+The signed medians of the plain netlists (tt from run 20261221T214828Z-93b0ce721165 of
+tt-nominal-plain) show two parts. Most of the gap shrinks with load at both corners, which is the
+capacitance that the plain netlist lacks. At the largest load, where the cell's own capacitance no
+longer counts, ss still lies 12 to 17 points below tt in every table, which is a gap of the
+devices: the kit's ss models drive harder than its ss tables say. The architecture's section
+"Corners whose kit tables disagree with the kit's models" reports the same from a deck held outside
+the project (11 to 19 % on dfxtp_4, not run here). The miss at ss is therefore partly the
+netlist's and partly the corner's, and an extracted config at ss would keep the second part.
+
+The same signoff run of the working copy found 4 of the corner's delay and slew items past 5 %
+between grid points, where the delay tables take only the kit's first, middle and last transition
+values (0.01, 0.2236 and 5 ns) and the check's point at 2.6 to 3.4 ns lies in an interval 4.8 ns
+wide: dfrtp_1 RESET_B to Q fall (delay -15.4 %, slew -14.8 %), dfxtp_4 CLK to Q rise (-13.1 %) and
+dlclkp_1 CLK to GCLK rise (-7.4 %). At tt the same rule leaves intervals of 0.11 and 1.38 ns and
+every such item passes. The delay index at ss needs more of the kit's values, which this work did
+not add.
+
+So the ss corner is left out of the written libraries. Its Liberty stands in build/stage only,
+signoff/seq-plain.toml gives the corner no lib, and signoff/pending lists the corner with
+kitcheck's figures and the arcs misses.
 
 ## Run times
 
