@@ -1279,6 +1279,7 @@ Measured on this machine (8 cores) from an empty cache.
 | the same with the second criterion on the 1 ps lattice, the crease rule and the falling-clock fault | 13 min 28 s at commit 405c939 (1 h 13 min of CPU), of which signoff's faults took 3 min 22 s; 844 tests passed and 9 are expected failures. The sample's four libraries equal the committed ones but for the line that names the run (runs 20261221T100415Z-405c93961dbd) | 37 min |
 | the same with diff, the gear test and the cache fault | 15 min 37 s at commit 89c27d3 (1 h 11 min of CPU), of which signoff's faults took 3 min 27 s on seq-plain and 2 min 14 s on seq-extracted; 898 tests passed and 9 are expected failures. The sample's four libraries equal the committed ones but for the line that names the run (runs 20261221T135527Z-89c27d3884e8). An untimed run of the same commit took 16 min 32 s | 36 min |
 | the same with kitcheck, the kit split, the ss grid map and the fixes for ngspice's aborts at ss | 16 min 35 s at commit 05ae844 (1 h 19 min of CPU), of which signoff's faults took 3 min 14 s on seq-plain and 1 min 54 s on seq-extracted; 973 tests passed and 9 are expected failures. The sample's four libraries, built with the point template that moves near breakpoints together, equal the committed ones but for the line that names the run (runs 20261221T181534Z-05ae844b4587) | 40 min |
+| the same with kitcheck at any corner, whose kit check of the sample now stands before its Liberty is written | 10 min 44 s at commit 2dba44c (51 min of CPU as /usr/bin/time counted it), of which signoff's faults took 2 min 12 s on seq-plain and 1 min 24 s on seq-extracted; 1018 tests passed and 9 are expected failures. The sample's kit check passed at 19.428 % (plain) and 5.680 % (extracted), and its four libraries passed signoff's rebuilt check (runs 20261221T232344Z-2dba44cf171a) | 26 min |
 
 The unseen points and the refinement of issues 5 and 19 took the following, each run with the cache
 of the ones before, so that a row counts only the decks it ran, except where a row says it started
@@ -1325,6 +1326,9 @@ time is their own.
 | the same at tt-gear on tt-nominal's grids (run 20261221T114910Z-8612a01e2945), 3 jobs, beside | 44 | 69 min 3 s | 3 h 0 min of constraint decks | 90 min |
 | tt-gear round 1 (run 20261221T125845Z-fdbc75565523), 8 jobs, alone | 17 | 2 min 52 s | not recorded | |
 | tt-gear round 2 (run 20261221T130406Z-90dc169501cf), 8 jobs, alone | the new points of one table | 1 min 39 s | 1 min 53 s of user time | 1 min |
+| six cells at tt-nominal-plain on its refined grids, from an empty cache (run 20261221T214828Z-93b0ce721165), 3 jobs, beside the two below | 68 | 50 min 1 s | 1 h 31 min as /usr/bin/time counted it | 46 min |
+| the same at tt-nominal (run 20261221T214828Z-93b0ce721165), 3 jobs, beside | 68 | 78 min 19 s | 2 h 7 min as /usr/bin/time counted it | 64 min |
+| six cells at ss-hot-plain on its refined grids, from an empty cache (run 20261221T214828Z-93b0ce721165), 6 jobs, beside | 68 | 81 min 12 s | 6 h 9 min as /usr/bin/time counted it | 3 h 5 min |
 
 Rounds 2 and 3 reran more decks than the points they added, because a deck's title names its row
 and an inserted row renumbers every later row of the table, so their decks miss the cache. Round 1
