@@ -1420,7 +1420,7 @@ D1 to D3 come from the review of the plan's fifth change (the corner finding, th
 library and the kit-points drift), and stand here beside the tests that cover them. A1 to A12 come
 from a fresh reviewer given the issue and the change as first built, who ran the unit tests, the
 real signoff on made-up runs and short probes against a copy, and no characterisation run. B1 was
-found in the first CI run of the change. V4 and
+found in the first CI run of the change, and B2 in a last read of it. V4 and
 V10 above are replaced by D2 and A2: kitcheck no longer reads the committed signoff files or
 build/lib.
 
@@ -1552,5 +1552,11 @@ build/lib.
      - high
      - Each step of the two builds takes exit 1, and only exit 1, with ``|| test $? -eq 1``, so an
        exit 2 still fails the build.
-     - signoff's faults check (4 of 4 caught on a clean clone, both setup faults by
+     - signoff's faults check (4 of 4 caught by CI on a clean clone at commit 2dba44c, both setup faults by
        liberty:sky130_fd_sc_hd__dfrtp_1/tt_025C_1v80/present).
+   * - B2
+     - A delay or slew table that both Liberty files hold but signoff's CSV lacks altogether gave
+       the load split no row to check, so it passed on missing input.
+     - medium
+     - Every such table must have a row at the kit's smallest and at its largest load, else exit 2.
+     - tests/test_kitcheck.py (a table with no row, through the command and by hand).

@@ -279,13 +279,14 @@ def _other_corner(report):
     ("csv", lambda text: text.splitlines()[0]),
     ("csv", lambda text: text + "sky130_fd_sc_hd__dfrtp_1,CLK-Q,rising_edge,cell_fall\n"),
     ("csv", lambda text: "\n".join(line for line in text.splitlines() if ",0 2," not in line)),
+    ("csv", lambda text: "\n".join(line for line in text.splitlines() if ",fall_transition," not in line)),
     ("report.json", lambda report: None),
     ("report.json", lambda report: {**report, "checks": {}}),
     ("report.json", lambda report: {**report, "figures": {}}),
     ("report.json", lambda report: {**report, "name": "kitcheck-nokit"}),
     ("report.json", _other_corner),
 ], ids=["missing csv", "not a number", "missing column", "empty csv", "header only", "short row",
-        "no row at the largest load", "missing report", "no reference check", "no median", "report of another run",
+        "no row at the largest load", "a table with no row", "missing report", "no reference check", "no median", "report of another run",
         "item of another corner"])
 def test_unusable_signoff_output_exits_2(project, file, change):
     project.outputs["plain"][file] = change(project.outputs["plain"][file])
@@ -369,6 +370,13 @@ def test_load_split_refuses_unusable_rows(tmp_path, change):
         split_of(change((CASES / "kitcheck_loads.csv").read_text()), tmp_path=tmp_path)
 
 
+def test_load_split_refuses_a_table_with_no_row(tmp_path):
+    text = "\n".join(line for line in (CASES / "kitcheck_loads.csv").read_text().splitlines()
+                     if ",cell_fall," not in line) + "\n"
+    with pytest.raises(InputError, match="cell_fall at no row"):
+        split_of(text, tmp_path=tmp_path)
+
+
 def test_load_split_refuses_a_table_the_liberty_lacks(tmp_path):
     with pytest.raises(InputError, match="staged Liberty"):
         split_of((CASES / "kitcheck_loads.csv").read_text(), own={}, tmp_path=tmp_path)
@@ -389,12 +397,16 @@ def test_printed_error_is_own_less_kit_over_kit(project, capsys, kit):
     expected = 100 * (own - kit_value) / kit_value
     assert expected < -30      # our plain netlist is the faster
 
-    header = FIXTURES.joinpath(f"seq-plain.{CSV}").read_text().splitlines()[0]
-    rows = [line for line in FIXTURES.joinpath(f"seq-plain.{CSV}").read_text().splitlines()
-            if line.startswith(f"{DFXTP},CLK-Q,rising_edge,cell_rise,0 ")]
-    assert rows[0].startswith(f"{DFXTP},CLK-Q,rising_edge,cell_rise,0 0,")
-    project.outputs["plain"]["csv"] = "\r\n".join([header, rows[0], rows[-1]]) + "\r\n"
-    assert project.check() == 0
+    # dfxtp_4 alone, with its cell_rise rows cut to the two ends of the first row
+    run = project.build / "results" / "tt-nominal-plain" / "latest" / "run.json"
+    run.write_text(json.dumps({**json.loads(run.read_text()), "cells": [DFXTP]}))
+    header, *rows = FIXTURES.joinpath(f"seq-plain.{CSV}").read_text().splitlines()
+    rows = [line for line in rows if line.startswith(f"{DFXTP},")]
+    rise = [line for line in rows if line.startswith(f"{DFXTP},CLK-Q,rising_edge,cell_rise,0 ")]
+    assert rise[0].startswith(f"{DFXTP},CLK-Q,rising_edge,cell_rise,0 0,")
+    kept = [line for line in rows if line not in rise] + [rise[0], rise[-1]]
+    project.outputs["plain"]["csv"] = "\r\n".join([header, *kept]) + "\r\n"
+    assert project.check("--corner", TT, "--config", "tt-nominal-plain") == 0
     out = capsys.readouterr().out
     line = next(line for line in out.splitlines() if line.startswith("| plain | tt-nominal-plain | cell_rise |"))
     assert line.split(" | ")[4] == f"{expected:+.3f} %"

@@ -227,7 +227,7 @@ def read_errors(path, side):
 def split_by_load(rows, own_loads, kit_loads):
     """{table: {smallest, largest: [error in %]}} over the delay and slew rows. own_loads gives each table's
     load index as written, by (cell, pin, related_pin, timing_type, table), and kit_loads the kit's smallest
-    and largest load of the same table. Every table compared must hold a row at both."""
+    and largest load of the same table. Every table that both hold must have a row at both loads."""
     split, seen = {}, {}
     for cell, arc, timing_type, table, i, j, error in rows:
         related, _, pin = arc.partition("-")
@@ -245,7 +245,9 @@ def split_by_load(rows, own_loads, kit_loads):
             if figures(loads[j]) == figures(kit_load):
                 split.setdefault(table, {name: [] for name in LOADS})[name].append(error)
                 found.add(name)
-    for key, found in seen.items():
+    # a table of both Liberty files that signoff left out of its CSV is no pass either
+    for key in sorted(set(own_loads) & set(kit_loads)):
+        found = seen.get(key, set())
         for name, kit_load in zip(LOADS, kit_loads[key]):
             if name not in found:
                 raise InputError(f"signoff compared {' '.join(key)} at no row of the kit's {name} load, "

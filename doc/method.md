@@ -972,7 +972,7 @@ report.json and models/reference.K.csv from signoff's output folder.
   netlist, which the largest load swamps.
 
 One hand calculation fixes the sign: dfxtp_4 CLK to Q cell_rise at 0.01 ns and 0.5 fF is 199.237 ps
-in lib/tt-nominal-plain and 303.675 ps in the kit's tt_025C_1v80 table, so the error is
+in lib/tt-nominal-plain (run 20261221T114906Z-8612a01e2945) and 303.675 ps in the kit's tt_025C_1v80 table, so the error is
 (199.237 - 303.675) / 303.675 = -34.39 %, our plain netlist being the faster, and kitcheck prints
 that value for signoff's row alone (tests/test_kitcheck.py).
 
