@@ -36,6 +36,16 @@ def test_nominal_by_name(kit):
     assert config.models_path == kit.libs_tech / "combined" / "sky130.lib.spice"
 
 
+def test_delay_index_defaults_to_thinned(kit):
+    assert load_config("tt-nominal-plain", kit).delay_index == "thinned"
+
+
+def test_ss_hot_takes_every_kit_value(kit):
+    config = load_config("ss-hot", kit)
+    assert (config.section, config.vdd, config.temp, config.netlist) == ("ss", 1.60, 100.0, "extracted")
+    assert config.delay_index == "kit"
+
+
 def test_nominal_by_path(kit):
     assert load_config(NOMINAL, kit).name == "tt-nominal-plain"
 
@@ -59,6 +69,8 @@ def test_name_under_other_root(kit):
     ("config_netlist_nokit.toml", ["'netlist'", "plain or extracted", "nokit"]),
     ("config_section_nokit.toml", ["'section'", "nokit", "sky130.lib.spice"]),
     ("config_models_missing.toml", ["'models'", "nokit.lib.spice"]),
+    ("config_delay_index_nokit.toml", ["'delay_index'", "thinned or kit", "nokit"]),
+    ("config_number_delay_index.toml", ["'delay_index'", "string", "int"]),
 ])
 def test_bad_file(kit, case, words):
     with pytest.raises(InputError) as error:

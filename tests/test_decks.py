@@ -3,7 +3,7 @@ from types import SimpleNamespace
 import pytest
 
 from etalon_drift import decks, kit_liberty
-from etalon_drift.characterize import constraint_load, first_middle_last
+from etalon_drift.characterize import arc_grid, constraint_load, first_middle_last
 from etalon_drift.errors import InputError
 
 from helpers import kit_like_header
@@ -52,6 +52,42 @@ def test_stop_time_is_half_a_step_past_a_whole_number(time, expected):
 def test_first_middle_last():
     assert first_middle_last([1, 2, 3, 4, 5, 6, 7]) == [1, 4, 7]
     assert first_middle_last([1, 2, 3]) == [1, 2, 3]
+
+
+SEVEN_1 = [0.01, 0.0282, 0.0794, 0.2236, 0.63, 1.775, 5.0]
+SEVEN_2 = [0.0005, 0.0016, 0.0047, 0.0138, 0.0404, 0.1184, 0.347]
+
+
+def _kit_index(monkeypatch, constraint=False):
+    table = "rise_constraint" if constraint else "cell_rise"
+    timing = SimpleNamespace(pin="Q", related_pin="CLK", timing_type="setup_rising" if constraint else "rising_edge",
+                             tables=(table,), index_1={table: SEVEN_1}, index_2={table: SEVEN_2})
+    monkeypatch.setattr(kit_liberty, "cell_timing", lambda lib, cell: [timing])
+    arc = SimpleNamespace(pin="Q", related_pin="CLK", timing_type=timing.timing_type, is_constraint=constraint,
+                          kit_points_1=(0, 3, 4, 5, 6), kit_points_2=None, label="Q:x")
+    return SimpleNamespace(name="cell", path="cell.toml"), arc
+
+
+def test_delay_grid_thinned_takes_the_arc_positions(monkeypatch):
+    cell, arc = _kit_index(monkeypatch)
+    assert arc_grid(None, cell, arc) == ([0.01, 0.2236, 0.63, 1.775, 5.0], [0.0005, 0.0138, 0.347])
+
+
+def test_delay_grid_kit_takes_every_value_on_both_axes(monkeypatch):
+    cell, arc = _kit_index(monkeypatch)
+    assert arc_grid(None, cell, arc, "kit") == (SEVEN_1, SEVEN_2)
+
+
+def test_constraint_grid_is_the_kit_index_either_way(monkeypatch):
+    cell, arc = _kit_index(monkeypatch, constraint=True)
+    arc = SimpleNamespace(**{**vars(arc), "kit_points_1": None})
+    assert arc_grid(None, cell, arc) == arc_grid(None, cell, arc, "kit") == (SEVEN_1, SEVEN_2)
+
+
+def test_delay_grid_refuses_an_unknown_rule(monkeypatch):
+    cell, arc = _kit_index(monkeypatch)
+    with pytest.raises(InputError, match="nokit"):
+        arc_grid(None, cell, arc, "nokit")
 
 
 def _kit_loads(monkeypatch, loads):

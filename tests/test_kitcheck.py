@@ -21,8 +21,10 @@ SS = "ss_100C_1v60"
 DFXTP = "sky130_fd_sc_hd__dfxtp_4"
 CELLS = [f"sky130_fd_sc_hd__{name}" for name in ("dfrtp_1", "dfxtp_4", "dlclkp_1", "dlxtp_1", "edfxtp_1", "sdfxtp_2")]
 RUNS = {"tt-nominal-plain": "20261221T000000Z-plain", "tt-nominal": "20261221T000000Z-extracted",
-        "tt-gear": "20261221T000000Z-gear", "ss-hot-plain": "20261221T000000Z-ss"}
-NETLIST = {"tt-nominal-plain": "plain", "tt-nominal": "extracted", "tt-gear": "extracted", "ss-hot-plain": "plain"}
+        "tt-gear": "20261221T000000Z-gear", "ss-hot-plain": "20261221T000000Z-ss",
+        "ss-hot": "20261221T000000Z-ssx"}
+NETLIST = {"tt-nominal-plain": "plain", "tt-nominal": "extracted", "tt-gear": "extracted", "ss-hot-plain": "plain",
+           "ss-hot": "extracted"}
 # the committed Liberty that a made-up run stages, relabelled with the run
 COMMITTED = {"plain": "tt-nominal-plain", "extracted": "tt-nominal"}
 FIXTURE_OF = {"plain": "seq-plain", "extracted": "seq-extracted"}
@@ -144,6 +146,7 @@ def test_signoff_configuration_names_the_stage_and_the_locked_limits(project):
 
 def test_ss_with_only_the_plain_config_built(make_project, monkeypatch, capsys):
     project = make_project(["ss-hot-plain"])
+    (project.root / "configs" / "ss-hot.toml").unlink()
     # a config at no kit corner, elsewhere in configs/, is passed over
     (project.root / "configs" / "tt-low.toml").write_text(
         (ROOT / "configs" / "tt-nominal-plain.toml").read_text().replace("1.80", "1.70"))
@@ -158,6 +161,30 @@ def test_ss_with_only_the_plain_config_built(make_project, monkeypatch, capsys):
     assert [command[2] for command in project.commands if command[0] == "signoff"] == \
         [f"build/kitcheck/{SS}/ss-hot-plain.toml"]
     assert project.verdict(SS, "ss-hot-plain")["status"] == "pass"
+
+
+def test_ss_judges_both_kinds(make_project, monkeypatch, capsys):
+    project = make_project(["ss-hot-plain", "ss-hot"])
+    real = kitcheck.table_loads
+    typical = kitcheck.corner_liberty(kitcheck.Kit(), TT)
+    monkeypatch.setattr(kitcheck, "table_loads", lambda side, stage, lib: real(side, stage, typical))
+    assert project.check("--corner", SS) == 0
+    out = capsys.readouterr().out
+    assert f"| plain | ss-hot-plain | {RUNS['ss-hot-plain']} | {SS}/plain | pass |" in out
+    assert f"| extracted | ss-hot | {RUNS['ss-hot']} | {SS}/extracted | pass |" in out
+    assert sorted(command[2] for command in project.commands if command[0] == "signoff") == \
+        [f"build/kitcheck/{SS}/ss-hot-plain.toml", f"build/kitcheck/{SS}/ss-hot.toml"]
+
+
+def test_ss_extracted_config_without_a_run_is_named(make_project, monkeypatch, capsys):
+    project = make_project(["ss-hot-plain"])
+    real = kitcheck.table_loads
+    typical = kitcheck.corner_liberty(kitcheck.Kit(), TT)
+    monkeypatch.setattr(kitcheck, "table_loads", lambda side, stage, lib: real(side, stage, typical))
+    assert project.check("--corner", SS) == 0
+    out = capsys.readouterr().out
+    assert f"ss-hot, the extracted config of record at {SS}, has no complete run" in out
+    assert not (project.build / "kitcheck" / SS / "ss-hot.json").exists()
 
 
 def test_a_config_of_record_without_a_run_is_named_and_not_judged(project, capsys):

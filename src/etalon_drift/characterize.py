@@ -37,12 +37,17 @@ def kit_timing(lib, cell, arc):
                      f"on {arc.pin} related to {arc.related_pin}")
 
 
-def arc_grid(lib, cell, arc):
-    """Index values of our table: the kit's own index of this arc, thinned for delays."""
+def arc_grid(lib, cell, arc, delay_index="thinned"):
+    """Index values of our table: the kit's own index of this arc, thinned for delays unless the config's
+    delay_index is kit, which takes every value of a delay table on both axes."""
+    if delay_index not in ("thinned", "kit"):
+        raise InputError(f"delay_index {delay_index!r} is neither thinned nor kit")
     timing = kit_timing(lib, cell, arc)
     table = timing.tables[0]
     index_1 = timing.index_1[table]
     index_2 = timing.index_2[table]
+    if delay_index == "kit" and not arc.is_constraint:
+        return list(index_1), list(index_2)
     default = (lambda values: list(values)) if arc.is_constraint else first_middle_last
     return (_take(index_1, arc.kit_points_1, default, cell, arc, 1),
             _take(index_2, arc.kit_points_2, default, cell, arc, 2))
@@ -158,7 +163,7 @@ def build_work(kit, config, cell, build, arc_label=None, point=None, netlist=Non
         raise InputError(f"--arc {arc_label}: {table} is not rise_constraint or fall_constraint")
     units, tables, grids = [], [], {}
     for arc in arcs:
-        index_1, index_2 = arc_grid(lib, cell, arc)
+        index_1, index_2 = arc_grid(lib, cell, arc, config.delay_index)
         grids[arc.label] = (index_1, index_2)
         if arc.is_constraint:
             load = constraint_load(lib, cell, arc)
@@ -208,6 +213,8 @@ def _has_reference(kit, config):
 
 
 def _capacitance_slew(lib, cell):
+    """The middle of the first delay arc's thinned transition index, whatever the config's delay index, so
+    that a config that takes the kit's every value keeps the capacitance decks of one that thins them."""
     for arc in cell.arcs:
         if not arc.is_constraint:
             index_1, _ = arc_grid(lib, cell, arc)

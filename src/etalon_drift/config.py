@@ -20,7 +20,14 @@ KEYS = {
     "options": (str, "the body of the .options line, or an empty string"),
     "netlist": (str, "plain or extracted"),
 }
+# Keys a config may leave out, with the value that stands when it does.
+OPTIONAL = {
+    "delay_index": (str, "thinned or kit", "thinned"),
+}
 NETLISTS = ("plain", "extracted")
+# Index values of delay tables: "thinned" takes the first, middle and last of the kit's values on each axis,
+# or the positions that the cell's arc names; "kit" takes every value of the kit's index on both axes.
+DELAY_INDEXES = ("thinned", "kit")
 SIGNOFF = {"plain": "seq-plain", "extracted": "seq-extracted"}    # the signoff configuration of each kind
 RECORD_MODELS = "combined/sky130.lib.spice"    # the model file of every config of record
 VDD_RANGE = (0.0, 5.0)        # V, above the low end and up to the high end
@@ -39,6 +46,7 @@ class Config:
     options: str          # body of the .options line, "" for none
     netlist: str
     models_path: Path
+    delay_index: str = "thinned"
 
 
 def reference_liberty(kit: Kit, config: Config) -> Path:
@@ -80,8 +88,11 @@ def load_config(ref: str | Path, kit: Kit, root: Path | None = None) -> Config:
 
     # Keys and types
     for key in table:
-        if key not in KEYS:
-            raise InputError(f"{path}: unknown key {key!r}, the keys are {', '.join(KEYS)}")
+        if key not in KEYS and key not in OPTIONAL:
+            raise InputError(f"{path}: unknown key {key!r}, the keys are {', '.join([*KEYS, *OPTIONAL])}")
+    for key, (kind, expected, _) in OPTIONAL.items():
+        if key in table and not isinstance(table[key], kind):
+            raise InputError(f"{path}: key {key!r} must be a string ({expected}), not {type(table[key]).__name__}")
     for key, (kind, expected) in KEYS.items():
         if key not in table:
             raise InputError(f"{path}: key {key!r} missing, {expected} is expected")
@@ -102,6 +113,9 @@ def load_config(ref: str | Path, kit: Kit, root: Path | None = None) -> Config:
     if table["netlist"] not in NETLISTS:
         raise InputError(f"{path}: key 'netlist' must be plain or extracted, "
                          f"not {table['netlist']!r}")
+    delay_index = table.get("delay_index", OPTIONAL["delay_index"][2])
+    if delay_index not in DELAY_INDEXES:
+        raise InputError(f"{path}: key 'delay_index' must be thinned or kit, not {delay_index!r}")
     if not VDD_RANGE[0] < vdd <= VDD_RANGE[1]:
         raise InputError(f"{path}: key 'vdd' must be above {VDD_RANGE[0]:g} V and at most "
                          f"{VDD_RANGE[1]:g} V, not {vdd:g} V")
@@ -137,4 +151,5 @@ def load_config(ref: str | Path, kit: Kit, root: Path | None = None) -> Config:
         options=table["options"],
         netlist=table["netlist"],
         models_path=models_path,
+        delay_index=delay_index,
     )
