@@ -49,6 +49,7 @@ def test_left_out_cells_match_the_libraries(name):
         corner_row = f"{name}:liberty:{corner}/present"
         if not folder.is_dir():
             assert corner_row in found, f"corner {corner} has no library and no pending row"
+            left_out_at_unwritten_corner(name, corner, config, cells, found)
             continue
         assert corner_row not in found, f"{corner_row} is pending, but {folder} exists"
         verdicts = unseen_verdicts(ROOT / "reports" / f"unseen-{config}.md")
@@ -62,6 +63,23 @@ def test_left_out_cells_match_the_libraries(name):
             else:
                 assert verdicts[cell] == f"left out: {found[row]}", \
                     f"{row} does not give the miss of reports/unseen-{config}.md"
+
+
+def left_out_at_unwritten_corner(name, corner, config, cells, found):
+    """A corner left out by its kit check still lists each cell that its unseen points leave out, with the
+    miss of its committed report, once that report exists."""
+    report = ROOT / "reports" / f"unseen-{config}.md"
+    if not report.is_file():
+        return
+    verdicts = unseen_verdicts(report)
+    for cell in cells:
+        row = f"{name}:liberty:{cell}/{corner}/present"
+        assert cell in verdicts, f"{report.name} gives no verdict for {cell}"
+        if verdicts[cell] == "written":
+            assert row not in found, f"{row} is pending, but {report.name} writes {cell}"
+        else:
+            assert found.get(row) == verdicts[cell].removeprefix("left out: "), \
+                f"{row} does not give the miss of {report.name}"
 
 
 def unseen_verdicts(path):

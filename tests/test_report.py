@@ -1,4 +1,5 @@
 import json
+import math
 from pathlib import Path
 
 import pytest
@@ -193,3 +194,135 @@ def test_report_refuses_incomplete_arcs(tmp_path, short, cell, change, message):
     write_case(tmp_path, cell, short, change)
     with pytest.raises(InputError, match=message):
         plain_vs_extracted(tmp_path, "plain", "extracted", [cell], "etalon-drift report")
+
+
+def delay_arc(index_1, index_2, scale):
+    """A clock-to-Q arc whose delays follow its index values, so that a point read from the wrong
+    position shows another change."""
+    table = [[(0.1 + first + 2 * second) * scale for second in index_2] for first in index_1]
+    return {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "index_1": index_1,
+            "index_2": index_2, "tables": {"cell_rise": table, "cell_fall": [row[:] for row in table]}}
+
+
+def write_delay_runs(build, plain_arc, extracted_arc):
+    write_run(build, "plain", "run-plain", {"cell": CELL, "arcs": [plain_arc]})
+    write_run(build, "extracted", "run-extracted",
+              {"cell": CELL, "arcs": [extracted_arc], "netlist": {"records": RECORDS}})
+
+
+SLEWS = [0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.5]
+LOADS = [0.0005, 0.001, 0.003, 0.008, 0.02, 0.05, 0.16]
+SLEWS_3 = [0.01, 0.1, 1.5]
+LOADS_3 = [0.0005, 0.008, 0.16]
+
+
+@pytest.mark.parametrize("plain, extracted, sentence", [
+    ((SLEWS_3, LOADS_3), (SLEWS, LOADS),
+     "The extracted run holds 7 by 7 points, of which the 3 by 3 that the plain run also holds are shown."),
+    ((SLEWS, LOADS), (SLEWS_3, LOADS_3),
+     "The plain run holds 7 by 7 points, of which the 3 by 3 that the extracted run also holds are shown."),
+    ((sorted(SLEWS_3 + [0.5]), LOADS_3), (SLEWS_3, sorted(LOADS_3 + [0.02])),
+     "The plain run holds 4 by 3 points and the extracted run 3 by 4, of which the 3 by 3 that both hold "
+     "are shown."),
+], ids=["extracted-holds-more", "plain-holds-more", "each-holds-more"])
+def test_report_delays_at_common_points(tmp_path, plain, extracted, sentence):
+    write_delay_runs(tmp_path, delay_arc(*plain, 1.0), delay_arc(*extracted, 1.25))
+    text = plain_vs_extracted(tmp_path, "plain", "extracted", [CELL], "etalon-drift report")
+    assert f"## {CELL} clock-to-Q (Q rising_edge from CLK)\n\n{sentence}\n\n|" in text
+
+    # every common point, each 25 % slower, and no other
+    shown = rows(text, "clock-to-Q")
+    assert [row.split(" | ")[:2] for row in shown] == [[f"| {first:g}", f"{second:g}"]
+                                                       for first in SLEWS_3 for second in LOADS_3]
+    assert all(row.endswith(" | +25.0 |") and row.count("+25.0") == 2 for row in shown)
+
+
+def test_report_same_grids_need_no_sentence(build):
+    text = plain_vs_extracted(build, "plain", "extracted", [CELL], "etalon-drift report")
+    assert " points, of which " not in text
+
+
+@pytest.mark.parametrize("index", ["index_1", "index_2"])
+def test_report_refuses_delays_without_a_common_value(tmp_path, index):
+    plain = delay_arc([0.01, 1.5], [0.0005, 0.16], 1.0)
+    extracted = delay_arc([0.01, 1.5], [0.0005, 0.16], 1.25)
+
+    # one value in common is enough, a value one float step away is not the same value
+    plain[index] = plain[index][:1] + [7.0]
+    write_delay_runs(tmp_path / "one", plain, extracted)
+    text = plain_vs_extracted(tmp_path / "one", "plain", "extracted", [CELL], "etalon-drift report")
+    assert len(rows(text, "clock-to-Q")) == 2
+    plain[index][0] = math.nextafter(plain[index][0], 1.0)
+    write_delay_runs(tmp_path / "none", plain, extracted)
+    with pytest.raises(InputError, match=f"dfrtp_1 Q rising_edge from CLK: the two runs share no {index} value"):
+        plain_vs_extracted(tmp_path / "none", "plain", "extracted", [CELL], "etalon-drift report")
+
+
+def test_report_refuses_constraint_grids_that_differ(build):
+    """A constraint arc whose extracted grid holds every plain point and one more still fails."""
+    path = build / "results" / "extracted" / "run-extracted" / f"{CELL}.json"
+    result = json.loads(path.read_text())
+    setup = result["arcs"][1]
+    setup["index_2"] = [0.01, 0.5, 1.5]
+    for table in setup["tables"].values():
+        for row in table:
+            row.insert(1, 0.06)
+    path.write_text(json.dumps(result))
+    with pytest.raises(InputError, match="D setup_rising from CLK: the two runs have different grids"):
+        plain_vs_extracted(build, "plain", "extracted", [CELL], "etalon-drift report")
+
+
+def test_report_summary(tmp_path):
+    write_case(tmp_path, CELL, "summary")
+    text = plain_vs_extracted(tmp_path, "plain", "extracted", [CELL], "etalon-drift report")
+    assert text.index("## Wiring capacitance") < text.index("## Summary") < text.index(f"## {CELL} clock-to-Q")
+
+    # cell_fall changes less at the smallest load than at the largest in the clock arc, and more in the clear
+    # arc. The extracted third load (+500 %) is not shown and must count nowhere.
+    assert section(text, "Summary") == [[
+        "| table | unit | median | points | median at smallest load | points | median at largest load | points |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+        "| cell_rise | % | +7.0 | 4 | +15.0 | 2 | +3.0 | 2 |",
+        "| cell_fall | % | +6.0 | 8 | +5.0 | 4 | +7.0 | 4 |",
+        "| setup rise_constraint | ps | +2.5 | 4 |  |  |  |  |",
+        "| setup fall_constraint | ps | +6.0 | 4 |  |  |  |  |",
+        "| hold rise_constraint | ps | -1.0 | 4 |  |  |  |  |",
+        "| hold fall_constraint | ps | -3.0 | 4 |  |  |  |  |"]]
+
+
+def test_report_summary_without_delays(tmp_path):
+    write_case(tmp_path, ENABLE, "edfxtp_1")
+    text = plain_vs_extracted(tmp_path, "plain", "extracted", [ENABLE], "etalon-drift report")
+    summary = section(text, "Summary")[0]
+    assert summary[2] == "| cell_rise | % | none | 0 | none | 0 | none | 0 |"
+    assert summary[6] == "| hold rise_constraint | ps | none | 0 |  |  |  |  |"
+
+
+def drop_cell_fall(arc):
+    del arc["tables"]["cell_fall"]
+
+
+def garble_unshown_value(arc):
+    arc["tables"]["cell_rise"][1][1] = "n/a"
+
+
+def repeat_load(arc):
+    arc["index_2"][1] = arc["index_2"][0]
+
+
+def garble_load(arc):
+    arc["index_2"][1] = "0.001"
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop_cell_fall, "run run-extracted: .* has no cell_fall table"),
+    (garble_unshown_value, "cell_rise has no value at 0.02, 0.001 \\(found 'n/a'\\)"),
+    (repeat_load, "index_2 holds a value twice"),
+    (garble_load, "index_2 is not a list of numbers"),
+], ids=["missing-table", "non-numeric-value", "repeated-load", "non-numeric-load"])
+def test_report_refuses_garbled_delays(tmp_path, change, message):
+    extracted = delay_arc(SLEWS, LOADS, 1.25)
+    change(extracted)
+    write_delay_runs(tmp_path, delay_arc(SLEWS_3, LOADS_3, 1.0), extracted)
+    with pytest.raises(InputError, match=message):
+        plain_vs_extracted(tmp_path, "plain", "extracted", [CELL], "etalon-drift report")

@@ -1,5 +1,6 @@
 import json
 import math
+import statistics
 
 from .decks import GLITCH_SHARE, PUSHOUT_RATIO
 from .errors import InputError
@@ -13,6 +14,9 @@ KINDS = {"rising_edge": "clock-to-Q", "falling_edge": "clock-to-Q", "clear": "cl
          "combinational": "combinational delay", "setup_rising": "setup", "setup_falling": "setup",
          "hold_rising": "hold", "hold_falling": "hold"}
 ARC_KEYS = ("pin", "related_pin", "timing_type")
+SUMMARY_ROWS = (("cell_rise", "%"), ("cell_fall", "%"),
+                ("setup rise_constraint", "ps"), ("setup fall_constraint", "ps"),
+                ("hold rise_constraint", "ps"), ("hold fall_constraint", "ps"))
 
 
 def read_result(folder, run, cell):
@@ -94,11 +98,12 @@ def _ps(value):
 
 
 def _change(plain, extracted, constraint, where):
+    """Extracted less plain, in ps for a constraint and in % of plain for a delay."""
     if constraint:
-        return f"{(extracted - plain) * PS_PER_NS:+.1f}"
+        return (extracted - plain) * PS_PER_NS
     if plain == 0:
         raise InputError(f"{where}: a plain delay of zero has no change in %")
-    return f"{100 * (extracted - plain) / plain:+.1f}"
+    return 100 * (extracted - plain) / plain
 
 
 def _netlist_records(result, run):
@@ -174,21 +179,62 @@ def _table(axes, headings, rows):
     return lines + ["| " + " | ".join(row) + " |" for row in rows]
 
 
+def _index(arc, index, where):
+    values = arc.get(index)
+    if not isinstance(values, list) or not values or any(not _number(value) for value in values):
+        raise InputError(f"{where}: {index} is not a list of numbers")
+    if len(set(values)) != len(values):
+        raise InputError(f"{where}: {index} holds a value twice")
+    return values
+
+
+def _common(plain_values, extracted_values):
+    """The values both runs hold on one axis, each with its position in either run."""
+    return [(number, extracted_values.index(value), value) for number, value in enumerate(plain_values)
+            if value in extracted_values]
+
+
+def _shown_sentence(plain_size, extracted_size, shown):
+    def size(rows, columns):
+        return f"{rows} by {columns}"
+
+    if plain_size == shown:
+        return (f"The extracted run holds {size(*extracted_size)} points, of which the {size(*shown)} that the "
+                "plain run also holds are shown.")
+    if extracted_size == shown:
+        return (f"The plain run holds {size(*plain_size)} points, of which the {size(*shown)} that the "
+                "extracted run also holds are shown.")
+    return (f"The plain run holds {size(*plain_size)} points and the extracted run {size(*extracted_size)}, "
+            f"of which the {size(*shown)} that both hold are shown.")
+
+
 def _section(cell, plain_arc, extracted_arc, plain_run, extracted_run):
+    """The section's lines, and each change it shows as (summary row, change, at smallest load, at
+    largest load)."""
     label = _label(cell, plain_arc)
     kind = KINDS.get(plain_arc["timing_type"])
     if kind is None:
         raise InputError(f"{label}: timing_type {plain_arc['timing_type']} is not reported")
-    if (plain_arc.get("index_1"), plain_arc.get("index_2")) != (extracted_arc.get("index_1"),
-                                                                extracted_arc.get("index_2")):
-        raise InputError(f"{label}: the two runs have different grids")
-    for index in ("index_1", "index_2"):
-        values = plain_arc.get(index)
-        if not isinstance(values, list) or not values or any(not _number(value) for value in values):
-            raise InputError(f"{label}: {index} is not a list of numbers")
     plain_where = f"run {plain_run['run_id']}: {label}"
     extracted_where = f"run {extracted_run['run_id']}: {label}"
     constraint = kind in ("setup", "hold")
+
+    # points both runs hold
+    common = {}
+    sizes = {"plain": [], "extracted": []}
+    for index in ("index_1", "index_2"):
+        plain_values = _index(plain_arc, index, plain_where)
+        extracted_values = _index(extracted_arc, index, extracted_where)
+        if constraint and plain_values != extracted_values:
+            raise InputError(f"{label}: the two runs have different grids")
+        common[index] = _common(plain_values, extracted_values)
+        if not common[index]:
+            raise InputError(f"{label}: the two runs share no {index} value")
+        sizes["plain"].append(len(plain_values))
+        sizes["extracted"].append(len(extracted_values))
+    points = [(row, column) for row in common["index_1"] for column in common["index_2"]]
+    loads = [value for _, _, value in common["index_2"]]
+
     if constraint:
         tables = CONSTRAINT_TABLES
     else:
@@ -198,10 +244,11 @@ def _section(cell, plain_arc, extracted_arc, plain_run, extracted_run):
                         for table in tables}
     axes = [f"{plain_arc['related_pin']} transition (ns)",
             f"{plain_arc['pin']} transition (ns)" if constraint else "load (pF)"]
-    points = [(i, j, first, second) for i, first in enumerate(plain_arc["index_1"])
-              for j, second in enumerate(plain_arc["index_2"])]
     lines = ["", f"## {cell} {kind} ({plain_arc['pin']} {plain_arc['timing_type']} from "
              f"{plain_arc['related_pin']})", ""]
+    shown = [len(common["index_1"]), len(common["index_2"])]
+    if sizes["plain"] != shown or sizes["extracted"] != shown:
+        lines += [_shown_sentence(sizes["plain"], sizes["extracted"], shown), ""]
 
     # second criterion, the same in both runs
     if constraint:
@@ -216,11 +263,17 @@ def _section(cell, plain_arc, extracted_arc, plain_run, extracted_run):
     for table in tables:
         headings += [f"{table} plain", f"{table} extracted", f"change {unit}"]
     rows = []
-    for i, j, first, second in points:
+    changes = []
+    for (plain_i, extracted_i, first), (plain_j, extracted_j, second) in points:
         row = [f"{first:g}", f"{second:g}"]
         for table in tables:
-            before, after = plain_tables[table][i][j], extracted_tables[table][i][j]
-            row += [_ps(before), _ps(after), _change(before, after, constraint, label)]
+            before, after = plain_tables[table][plain_i][plain_j], extracted_tables[table][extracted_i][extracted_j]
+            change = _change(before, after, constraint, label)
+            row += [_ps(before), _ps(after), f"{change:+.1f}"]
+            if constraint:
+                changes.append((f"{kind} {table}", change, False, False))
+            else:
+                changes.append((table, change, second == min(loads), second == max(loads)))
         rows.append(row)
     lines += _table(axes, headings, rows)
 
@@ -239,7 +292,7 @@ def _section(cell, plain_arc, extracted_arc, plain_run, extracted_run):
             headings += [f"{table} {_levels(state)} stores {state['stores'][table]}" for state in states]
             headings.append(f"{table} written")
         rows = []
-        for i, j, first, second in points:
+        for (_, i, first), (_, j, second) in points:
             row = [f"{first:g}", f"{second:g}"]
             for table in tables:
                 row += [_ps(state["tables"][table][i][j]) for state in states]
@@ -248,11 +301,35 @@ def _section(cell, plain_arc, extracted_arc, plain_run, extracted_run):
         lines += ["", f"The extracted run holds {len(states)} side states. The written value is the larger "
                   "of the states at each point.", ""]
         lines += _table(axes, headings, rows)
+    return lines, changes
+
+
+def _summary(changes):
+    """Median change of each summary row, over every point shown and, for delays, at each arc's smallest
+    and largest load shown."""
+    def median(values):
+        return (f"{statistics.median(values):+.1f}" if values else "none"), str(len(values))
+
+    lines = ["", "## Summary", "",
+             "The median change over every point shown, and for delays also over the points at the smallest and "
+             "at the largest load shown of each arc.", "",
+             "| table | unit | median | points | median at smallest load | points | median at largest load | "
+             "points |", "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for name, unit in SUMMARY_ROWS:
+        found = [change for row, change, _, _ in changes if row == name]
+        cells = [name, unit, *median(found)]
+        if name in DELAY_TABLES:
+            cells += median([change for row, change, smallest, _ in changes if row == name and smallest])
+            cells += median([change for row, change, _, largest in changes if row == name and largest])
+        else:
+            cells += ["", "", "", ""]
+        lines.append("| " + " | ".join(cells) + " |")
     return lines
 
 
 def plain_vs_extracted(build, plain_name, extracted_name, cells, command):
-    """Markdown tables of every arc, plain and extracted, at every grid point."""
+    """Markdown tables of every arc, plain and extracted, at every grid point that both runs hold, after a
+    summary of the changes."""
     plain_folder, plain_run = latest_run(build, plain_name)
     extracted_folder, extracted_run = latest_run(build, extracted_name)
     lines = [f"# Plain against extracted netlists, {plain_name} and {extracted_name}", "",
@@ -260,7 +337,8 @@ def plain_vs_extracted(build, plain_name, extracted_name, cells, command):
              f"{extracted_run['run_id']} ({extracted_name}). Do not edit.", "",
              "Values are in ps, as characterised by etalon-drift. The change is extracted less plain, in % "
              "for delays and in ps for setup and hold. Setup and hold are shown at the kit's grid points, which "
-             "every config's table holds, also where a table has refined points of its own.",
+             "every config's table holds, also where a table has refined points of its own. Delays are shown at "
+             "the points that both runs hold.",
              "", "## Wiring capacitance", "",
              "| cell | wiring capacitance (fF) | GDS sha256 |", "| --- | --- | --- |"]
 
@@ -273,17 +351,21 @@ def plain_vs_extracted(build, plain_name, extracted_name, cells, command):
         pairs.append((cell, plain, extracted))
 
     # every arc of the plain run, matched by pin, related pin and timing type
+    sections = []
+    changes = []
     for cell, plain, extracted in pairs:
         plain_arcs = _arcs(plain, plain_run, cell)
         extracted_arcs = _arcs(extracted, extracted_run, cell)
         for key, arc in plain_arcs.items():
             if key not in extracted_arcs:
                 raise InputError(f"run {extracted_run['run_id']} ({extracted_name}) has no {_label(cell, arc)} arc")
-            lines += _section(cell, arc, extracted_arcs[key], plain_run, extracted_run)
+            section, shown = _section(cell, arc, extracted_arcs[key], plain_run, extracted_run)
+            sections += section
+            changes += shown
         for key, arc in extracted_arcs.items():
             if key not in plain_arcs:
                 raise InputError(f"run {plain_run['run_id']} ({plain_name}) has no {_label(cell, arc)} arc")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + _summary(changes) + sections) + "\n"
 
 
 # UNSEEN POINTS
