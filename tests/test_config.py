@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from etalon_drift.config import load_config
+from etalon_drift.config import corner_of, load_config
 from etalon_drift.errors import InputError
 from etalon_drift.kit import Kit
 
@@ -44,6 +44,16 @@ def test_ss_hot_takes_every_kit_value(kit):
     config = load_config("ss-hot", kit)
     assert (config.section, config.vdd, config.temp, config.netlist) == ("ss", 1.60, 100.0, "extracted")
     assert config.delay_index == "kit"
+
+
+def test_configs_at_one_corner_share_their_delay_index(kit):
+    # configs of one corner compare point for point only on the same delay grids
+    found = {}
+    for path in sorted((REPOSITORY / "configs").glob("*.toml")):
+        config = load_config(path, kit)
+        found.setdefault(corner_of(kit, config), set()).add(config.delay_index)
+    assert found["tt_025C_1v80"] == {"thinned"}
+    assert all(len(indexes) == 1 for indexes in found.values()), found
 
 
 def test_nominal_by_path(kit):

@@ -126,6 +126,25 @@ def test_both_kinds_pass_with_signoff_medians_and_verdicts(project, capsys):
             ).is_file()
 
 
+def test_a_cell_left_out_of_the_stage_is_named(project, capsys):
+    stage = project.stage
+
+    def stage_all_but_edfxtp(config):
+        stage(config)
+        if config == "tt-nominal":
+            (project.build / "stage" / config / "sky130_fd_sc_hd__edfxtp_1.lib").unlink()
+    project.stage = stage_all_but_edfxtp
+    csv = project.outputs["extracted"]["csv"]
+    project.outputs["extracted"]["csv"] = "".join(line for line in csv.splitlines(keepends=True)
+                                                  if "edfxtp_1" not in line)
+    assert project.check() == 0
+    out = capsys.readouterr().out
+    assert f"| 5.680 % | 11.458 % | 5 of 6 |" in out and f"| 20.145 % | 25.884 % | 6 of 6 |" in out
+    assert ("- tt-nominal: the median covers 5 of the run's 6 cells; sky130_fd_sc_hd__edfxtp_1 left out by "
+            "their unseen points") in out
+    assert "tt-nominal-plain: the median covers" not in out
+
+
 def test_signoff_configuration_names_the_stage_and_the_locked_limits(project):
     assert project.check() == 0
     plain, extracted = project.configurations["tt-nominal-plain"], project.configurations["tt-nominal"]

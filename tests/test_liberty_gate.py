@@ -5,8 +5,10 @@ import pytest
 
 from etalon_drift import kit_lef, kit_liberty, liberty
 from etalon_drift.cells import CONSTRAINT_TYPES, load_cell
+from etalon_drift.characterize import arc_grid
 from etalon_drift.cli import main
 from etalon_drift.config import load_config, reference_liberty
+from etalon_drift.kit import Kit
 
 from helpers import CASES, ROOT
 
@@ -28,7 +30,12 @@ class Setup:
         self.pending("")
         self.run_id = RUN_ID
         self.result = json.loads((CASES / "result_dfrtp_1.json").read_text())
+        lib = reference_liberty(Kit(), load_config(CONFIG, Kit()))
+        cell = load_cell(DFRTP)
         for arc in self.result["arcs"]:
+            if arc["timing_type"] not in CONSTRAINT_TYPES:
+                # the case's delay index is made up; staging wants the config's own
+                arc["index_1"], arc["index_2"] = arc_grid(lib, cell, cell.arc(f"{arc['pin']}:{arc['timing_type']}"))
             if arc["timing_type"] in CONSTRAINT_TYPES:
                 error = 0.0005 if passed else 0.0031
                 arc["unseen"] = {table: {"passed": passed, "bound": 0.002, "missing": [],
@@ -158,6 +165,17 @@ def test_a_cell_left_out_by_its_unseen_points_needs_no_verdict(tmp_path, monkeyp
     assert list((setup.build / "stage" / CONFIG).glob("*.lib")) == []
 
 
+@pytest.mark.parametrize("corner_row, expected", [(True, []), (False, [f"the corner {CORNER}"])])
+def test_a_missed_corner_row_stands_for_its_cells(tmp_path, monkeypatch, kit, corner_row, expected):
+    setup = Setup(tmp_path)
+    monkeypatch.setattr(liberty, "ROOT", setup.root)
+    setup.pending(f"seq-plain:liberty:{CORNER}/present  left out, and {DFRTP} by its unseen points\n"
+                  if corner_row else "")
+    plain = load_config(CONFIG, kit)
+    assert liberty.unlisted(kit, plain, [(DFRTP, "unseen points")], {"status": "miss"}) == expected
+    assert liberty.unlisted(kit, plain, [(DFRTP, "unseen points")], None) == [f"{DFRTP} at {CORNER}"]
+
+
 def test_a_drift_config_has_no_pending_rows(tmp_path, monkeypatch, kit):
     # the rows of signoff/pending name the configs of record; a drift config's miss always exits 1
     setup = Setup(tmp_path)
@@ -216,3 +234,15 @@ def test_an_output_that_is_a_file_exits_2(setup, tmp_path):
 def test_a_stage_entry_that_is_a_folder_exits_2(setup):
     (setup.build / "stage" / CONFIG / "odd.lib").mkdir(parents=True)
     assert setup.liberty() == 2
+
+
+def test_a_run_on_another_delay_grid_is_not_staged(tmp_path, monkeypatch, capsys):
+    setup = Setup(tmp_path)
+    monkeypatch.setattr(liberty, "ROOT", setup.root)
+    arc = next(arc for arc in setup.result["arcs"] if arc["timing_type"] == "rising_edge")
+    arc["index_1"] = arc["index_1"][:2] + [arc["index_1"][-1] * 2, *arc["index_1"][3:]]
+    setup.run_id = "20261221T000001Z-gate"
+    setup.make_run()
+    assert setup.liberty() == 2
+    assert "another delay grid" in capsys.readouterr().err
+    assert not (setup.build / "stage" / CONFIG / f"{DFRTP}.lib").exists()

@@ -66,20 +66,21 @@ def test_left_out_cells_match_the_libraries(name):
 
 
 def left_out_at_unwritten_corner(name, corner, config, cells, found):
-    """A corner left out by its kit check still lists each cell that its unseen points leave out, with the
-    miss of its committed report, once that report exists."""
+    """signoff judges no cell of a corner without a library, so a cell row there would cover nothing. The
+    corner's row quotes the miss of each cell that the committed unseen-point report leaves out."""
+    corner_row = found[f"{name}:liberty:{corner}/present"]
+    for cell in cells:
+        assert f"{name}:liberty:{cell}/{corner}/present" not in found, \
+            f"{cell} has a row at {corner}, which has no library"
     report = ROOT / "reports" / f"unseen-{config}.md"
     if not report.is_file():
         return
     verdicts = unseen_verdicts(report)
     for cell in cells:
-        row = f"{name}:liberty:{cell}/{corner}/present"
         assert cell in verdicts, f"{report.name} gives no verdict for {cell}"
-        if verdicts[cell] == "written":
-            assert row not in found, f"{row} is pending, but {report.name} writes {cell}"
-        else:
-            assert found.get(row) == verdicts[cell].removeprefix("left out: "), \
-                f"{row} does not give the miss of {report.name}"
+        if verdicts[cell] != "written":
+            assert verdicts[cell].removeprefix("left out: ") in corner_row, \
+                f"the row of {corner} does not give the miss of {cell} in {report.name}"
 
 
 def unseen_verdicts(path):

@@ -290,6 +290,21 @@ def test_liberty_refuses_a_run_on_a_stale_grid():
     check_grids(result, RUN, {}, cell)
 
 
+def test_liberty_refuses_a_run_on_another_delay_grid():
+    cell = load_cell("sky130_fd_sc_hd__dfrtp_1")
+    result = result_with(None, KIT)
+    result["arcs"][0]["grids"]["fall_constraint"] = {"index_1": KIT, "index_2": KIT}
+    thinned = ([0.01, 0.2236, 5.0], [0.0005, 0.0138, 0.347])
+    seven = ([0.01, 0.0282, 0.0794, 0.2236, 0.63, 1.775, 5.0], [0.0005, 0.0016, 0.0047, 0.0138, 0.0404, 0.1184, 0.347])
+    result["arcs"].insert(0, {"pin": "Q", "timing_type": "rising_edge", "index_1": thinned[0], "index_2": thinned[1]})
+    check_grids(result, RUN, {}, cell, {"Q:rising_edge": thinned})
+    for expected in (seven, (thinned[0], seven[1]), (seven[0], thinned[1])):
+        with pytest.raises(InputError, match="another delay grid"):
+            check_grids(result, RUN, {}, cell, {"Q:rising_edge": expected})
+    with pytest.raises(KeyError):
+        check_grids(result, RUN, {}, cell, {})
+
+
 # LIBERTY GATE
 
 def gated(rise, fall):

@@ -44,6 +44,7 @@ class Side:
     rows: list = field(default_factory=list)         # (cell, arc, timing_type, table, i, j, error in %) of tables
     split: dict = field(default_factory=dict)        # table: {smallest, largest: [error in %]}
     libraries: dict = field(default_factory=dict)    # staged file name: sha256
+    cells: list = field(default_factory=list)        # the cells of the judged run
 
     @property
     def failed(self):
@@ -89,7 +90,8 @@ def choose(kit, corner, root, build, config_name=None):
         if at != corner:
             raise InputError(f"config {config.name} has its reference Liberty at {at}, not at {corner}")
         folder, run = latest_run(build, config.name)
-        return [Side(config.netlist, config.name, run["run_id"], ref=str(config_name))], []
+        return [Side(config.netlist, config.name, run["run_id"], ref=str(config_name),
+                     cells=list(run.get("cells", [])))], []
 
     sides, notes = [], []
     for netlist, configs in records_at(kit, corner, root).items():
@@ -106,7 +108,7 @@ def choose(kit, corner, root, build, config_name=None):
                          f"the {netlist} kind is not judged")
             continue
         folder, run = latest_run(build, config.name)
-        sides.append(Side(netlist, config.name, run["run_id"], ref=config.name))
+        sides.append(Side(netlist, config.name, run["run_id"], ref=config.name, cells=list(run.get("cells", []))))
     if not sides:
         raise InputError(f"nothing to judge at {corner}: " + "; ".join(notes))
     return sides, notes
@@ -392,13 +394,21 @@ def render(corner, sides, notes, command=None, unstaged=False):
               "of its reference item, and it decides whether `etalon-drift liberty -o` writes the config's "
               "Liberty.", "",
               "| netlist | config | run | item | status | median, delays and slews | median, constraints "
-              "(not judged) |", "| --- | --- | --- | --- | --- | --- | --- |"]
+              "(not judged) | cells judged |", "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for side in sides:
         for name, status, _ in side.items:
             lines.append(f"| {side.netlist} | {side.config} | {side.run_id} | {name} | {status} | "
-                         f"{side.median:.3f} % | {_percent(side.constraints)} |")
+                         f"{side.median:.3f} % | {_percent(side.constraints)} | "
+                         f"{len(side.libraries)} of {len(side.cells)} |")
     lines.append("")
     lines += [f"- {side.config} {name}: {text}" for side in sides for name, _, text in side.items]
+
+    # a median over fewer cells than the run holds is not the same figure
+    for side in sides:
+        missing = [cell for cell in side.cells if f"{cell}.lib" not in side.libraries]
+        if missing:
+            lines.append(f"- {side.config}: the median covers {len(side.libraries)} of the run's "
+                         f"{len(side.cells)} cells; {', '.join(missing)} left out by their unseen points")
     lines += [f"- {note}" for note in notes]
     for side in sides:
         if side.zero:

@@ -301,12 +301,17 @@ def unseen_miss(result, run):
             f"{point['index_1']:g} ns, {point['index_2']:g} ns, past {bound * 1000:g} ps (run {run['run_id']})")
 
 
-def check_grids(result, run, refined, cell):
-    """The run's constraint grids are those of the grids file, so a library is never written on a stale grid."""
+def check_grids(result, run, refined, cell, delay_grids=None):
+    """The run's constraint grids are those of the grids file, and its delay grids those that the config's
+    delay index gives (delay_grids, by arc label), so a library is never written on a stale grid."""
     for arc in result["arcs"]:
-        if arc["timing_type"] not in CONSTRAINT_TYPES:
-            continue
         label = f"{arc['pin']}:{arc['timing_type']}"
+        if arc["timing_type"] not in CONSTRAINT_TYPES:
+            if delay_grids is not None and (arc.get("index_1"), arc.get("index_2")) != \
+                    tuple(list(values) for values in delay_grids[label]):
+                raise InputError(f"run {run['run_id']}: {cell.name} {label} ran on another delay grid than the "
+                                 "config's delay index gives; run the config again")
+            continue
         for table in CONSTRAINT_ORDER:
             entry = refined.get((cell.name, label, table))
             expected = (arc["index_1"], arc["index_2"]) if entry is None else (entry["index_1"], entry["index_2"])
@@ -320,6 +325,7 @@ def stage_libraries(kit, config, build, cells=None, root=None):
     points hold, and clear the folder of every other library; return the run, the files staged and the cells
     left out with their miss."""
     from . import grids as grids_file
+    from .characterize import arc_grid
     root = root or ROOT
     folder, run = latest_run(build, config.name)
     names = cells or run["cells"]
@@ -336,7 +342,10 @@ def stage_libraries(kit, config, build, cells=None, root=None):
             raise InputError(f"{path}: holds cell {result.get('cell')!r}, expected {name}")
         cell = load_cell(name, root)
         width, height = kit_lef.cell_size(kit.lef_file, name)
-        check_grids(result, run, refined, cell)
+        lib = reference_liberty(kit, config)
+        delay_grids = {arc.label: arc_grid(lib, cell, arc, config.delay_index)
+                       for arc in cell.arcs if not arc.is_constraint}
+        check_grids(result, run, refined, cell, delay_grids)
         miss = unseen_miss(result, run)
         if miss is not None:
             left_out.append((name, miss))
@@ -466,12 +475,13 @@ def listed(key, keys):
 
 
 def unlisted(kit, config, left_out, corner_missed, root=None):
-    """What a gate left out that signoff/pending does not list. Only a config of record has rows there."""
+    """What a gate left out that signoff/pending does not list. Only a config of record has rows there.
+    signoff judges no cell of a corner that has no library, so a cell row there would cover nothing and
+    fail; the corner's row stands for its cells then, and carries their misses."""
     corner = corner_of(kit, config)
     keys = pending_keys(root) if of_record(config) else set()
     name = SIGNOFF[config.netlist]
-    found = [f"{cell} at {corner}" for cell, _ in left_out
-             if not listed(f"{name}:liberty:{cell}/{corner}/present", keys)]
-    if corner_missed and not listed(f"{name}:liberty:{corner}/present", keys):
-        found.append(f"the corner {corner}")
-    return found
+    if corner_missed:
+        return [] if listed(f"{name}:liberty:{corner}/present", keys) else [f"the corner {corner}"]
+    return [f"{cell} at {corner}" for cell, _ in left_out
+            if not listed(f"{name}:liberty:{cell}/{corner}/present", keys)]
