@@ -4,6 +4,7 @@ import pytest
 
 from etalon_drift import decks, kit_liberty
 from etalon_drift.characterize import arc_grid, constraint_load, first_middle_last
+from etalon_drift.cells import load_cell
 from etalon_drift.errors import InputError
 
 from helpers import kit_like_header
@@ -108,3 +109,40 @@ def test_constraint_load_needs_a_delay_table(monkeypatch):
     cell = SimpleNamespace(name="nokit_cell", path="nokit_cell.toml")
     with pytest.raises(InputError, match="no delay table"):
         constraint_load(SimpleNamespace(name="nokit.lib"), cell, SimpleNamespace(output="Q"))
+
+
+# INITIALISING PULSE
+
+def _clock_fall(wave, vdd=VDD):
+    """The time at which the clock's first falling edge crosses half the supply."""
+    for (t0, v0), (t1, v1) in zip(wave.points, wave.points[1:]):
+        if v0 > vdd / 2 >= v1:
+            return t0 + (v0 - vdd / 2) / (v0 - v1) * (t1 - t0)
+    raise AssertionError("no falling clock edge")
+
+
+@pytest.mark.parametrize("section, high", [("tt", 0.4), ("ff", 0.4), ("ss", 1.0), ("nokit", 1.0)])
+def test_initialising_pulse_by_section(section, high):
+    assert decks.init_high(section) == pytest.approx(high * 1e-9)
+
+
+@pytest.mark.parametrize("high", [0.4e-9, 1e-9])
+def test_delay_stimulus_holds_the_clock_high_for_the_initialising_pulse(high):
+    cell = load_cell("sky130_fd_sc_hd__dfxtp_4")
+    arc = cell.arc("Q:rising_edge")
+    fast = levels().ramp(0.01, True)
+    waves, _, events, _ = decks._delay_stimulus(cell, arc, cell.clock, 0.01, 1e-9, fast, levels(), high)
+    assert _clock_fall(waves[cell.clock]) == pytest.approx(decks.T_INIT + high, abs=1e-15)
+    # the data edge and the first measured clock edge move with the pulse
+    data = waves["D"].points
+    assert data[2][0] == pytest.approx(decks.T_INIT + high + 0.2e-9, abs=1e-15)
+    assert events[0]["start_at"] > decks.T_INIT + high + 0.2e-9 + decks.DATA_LEAD
+
+
+def test_clear_stimulus_waits_for_the_initialising_pulse():
+    cell = load_cell("sky130_fd_sc_hd__dfrtp_1")
+    arc = cell.arc("Q:clear")
+    fast = levels().ramp(0.01, True)
+    short = decks._delay_stimulus(cell, arc, cell.clock, 0.01, 0.1e-9, fast, levels(), 0.4e-9)[2][0]["start_at"]
+    long = decks._delay_stimulus(cell, arc, cell.clock, 0.01, 0.1e-9, fast, levels(), 1e-9)[2][0]["start_at"]
+    assert long - short == pytest.approx(0.6e-9, abs=1e-15)

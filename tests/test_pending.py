@@ -65,6 +65,40 @@ def test_left_out_cells_match_the_libraries(name):
                     f"{row} does not give the miss of reports/unseen-{config}.md"
 
 
+def kitcheck_rows(path):
+    """Config to (run, median of delays and slews), from the first table of a committed kitcheck report."""
+    found = {}
+    if not path.is_file():
+        return found
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\| (plain|extracted) \| ([\w-]+) \| (\S+) \| \S+ \| (pass|fail) \| ([\d.]+ %) \|.*", line)
+        if match:
+            found[match.group(2)] = (match.group(3), match.group(5))
+    return found
+
+
+def test_corner_rows_quote_their_kit_check():
+    found = rows(PENDING.read_text())
+    for name, corners in CORNER_CONFIGS.items():
+        for corner, config in corners.items():
+            row = found.get(f"{name}:liberty:{corner}/present")
+            judged = kitcheck_rows(ROOT / "reports" / f"kitcheck-{corner}.md").get(config)
+            if row is None or judged is None:
+                continue
+            run, median = judged
+            assert run in row and median in row, f"the row of {config} at {corner} does not quote run {run} " \
+                                                  f"and median {median} of reports/kitcheck-{corner}.md"
+
+
+def test_kitcheck_rows_are_read(tmp_path):
+    text = ("| plain | ss-hot-plain | 20261221T214828Z-93b0ce721165 | ss_100C_1v60/plain | fail | 30.756 % | "
+            "35.108 % | 6 of 6 |\n| extracted | ss-hot | x | y | maybe | 1 % |\n")
+    path = tmp_path / "kitcheck.md"
+    path.write_text(text)
+    assert kitcheck_rows(path) == {"ss-hot-plain": ("20261221T214828Z-93b0ce721165", "30.756 %")}
+    assert kitcheck_rows(tmp_path / "nokit.md") == {}
+
+
 def left_out_at_unwritten_corner(name, corner, config, cells, found):
     """signoff judges no cell of a corner without a library, so a cell row there would cover nothing. The
     corner's row quotes the miss of each cell that the committed unseen-point report leaves out."""

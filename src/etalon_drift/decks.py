@@ -15,6 +15,11 @@ NS = 1e-9
 PS = 1e-12
 T_STEP = 10 * PS                      # largest transient step
 T_INIT = 0.3 * NS                     # initialising clock edge
+# High time of the initialising clock pulse, by model section. At ss the extracted edfxtp_1 captures
+# nothing with 0.5 ns high and does with 0.6 ns, and the kit's own minimum pulse widths at
+# ss_100C_1v60 reach 0.85 ns (edfxtp_1 CLK high), so the slow and skewed sections take 1 ns.
+INIT_HIGH = {"tt": 0.4 * NS, "ff": 0.4 * NS}
+INIT_HIGH_OTHER = 1 * NS
 WINDOW_LONG = 4 * NS                  # settling window of a relaxed run and of a rerun
 DECIDED_SHARE = 0.10                  # an output this near a rail at the window's end is decided
 # Pass-fail window over the relaxed delay, by model section: 1.5 times the longest settling past the
@@ -50,6 +55,10 @@ def render(name, values):
 
 def spice_number(value):
     return f"{value:.6g}"
+
+
+def init_high(section):
+    return INIT_HIGH.get(section, INIT_HIGH_OTHER)
 
 
 def lattice_count(t):
@@ -233,7 +242,8 @@ def delay_unit(bench, cell, arc, slews, loads, fastest=None):
         for j, load in enumerate(loads):
             index = i * len(loads) + j
             window = WINDOW_BASE + 2 * levels.ramp(slew, True) + WINDOW_PER_PF * load
-            waves, dc, events, t_stop = _delay_stimulus(cell, arc, clock, slew, window, fast, levels)
+            waves, dc, events, t_stop = _delay_stimulus(cell, arc, clock, slew, window, fast, levels,
+                                                        init_high(bench.config.section))
             events_all = events
             measures, report = _delay_measures(arc, output, events, levels)
             alters = "\n".join(f"alter @V{pin}[pwl] = [ {wave.pwl()} ]" for pin, wave in waves.items())
@@ -258,7 +268,7 @@ def delay_unit(bench, cell, arc, slews, loads, fastest=None):
                 cost=len(slews) * len(loads) + 20)
 
 
-def _delay_stimulus(cell, arc, clock, slew, window, fast, levels):
+def _delay_stimulus(cell, arc, clock, slew, window, fast, levels, high=INIT_HIGH["tt"]):
     vdd = levels.vdd
     ramp = levels.ramp(slew, True)
     events = []
@@ -269,10 +279,10 @@ def _delay_stimulus(cell, arc, clock, slew, window, fast, levels):
         clk = Wave(0.0)
         d = Wave(0.0)
         clk.edge(T_INIT, vdd, fast, levels.crossing(True))
-        clk.edge(T_INIT + 0.4 * NS, 0.0, fast, levels.crossing(False))
+        clk.edge(T_INIT + high, 0.0, fast, levels.crossing(False))
         # data settles DATA_LEAD before each measured edge, far outside any setup window
-        d.edge(T_INIT + 0.6 * NS, vdd, fast, levels.crossing(True))
-        t_first = T_INIT + 0.6 * NS + max(DATA_LEAD, window - 0.3 * NS) + ramp
+        d.edge(T_INIT + high + 0.2 * NS, vdd, fast, levels.crossing(True))
+        t_first = T_INIT + high + 0.2 * NS + max(DATA_LEAD, window - 0.3 * NS) + ramp
         clk.edge(t_first, vdd, ramp, levels.crossing(True))
         clk.edge(t_first + window, 0.0, fast, levels.crossing(False))
         d.edge(t_first + window + 0.1 * NS, 0.0, fast, levels.crossing(False))
@@ -296,8 +306,8 @@ def _delay_stimulus(cell, arc, clock, slew, window, fast, levels):
         reset = Wave(vdd)
         dc = side_levels(cell, arc, {clock, arc.related_pin}, vdd)
         clk.edge(T_INIT, vdd, fast, levels.crossing(True))
-        clk.edge(T_INIT + 0.4 * NS, 0.0, fast, levels.crossing(False))
-        t_first = T_INIT + max(0.8 * NS, window) + ramp
+        clk.edge(T_INIT + high, 0.0, fast, levels.crossing(False))
+        t_first = T_INIT + max(high + 0.4 * NS, window) + ramp
         reset.edge(t_first, 0.0, ramp, levels.crossing(False))
         t_stop = stop_time(t_first + window)
         start = levels.crossing(False) * ramp
@@ -501,7 +511,8 @@ def constraint_table(bench, cell, arc, index_1, index_2, load, data_rising, stat
     out_end = vdd * plan.out_after
     out_rail = vdd * plan.out_before
     fast = levels.ramp(min(index_1), True)
-    t_early = T_INIT + 0.6 * NS
+    high = init_high(bench.config.section)
+    t_early = T_INIT + high + 0.2 * NS
     # the levels that the initialising cycle leaves, the level that a hold captures among them, stand 1 ns
     # ahead of both measured ramps, because 0.4 ns moved the extracted dfrtp_1's hold by 3.7 ps
     t_ready = t_early + fast + READY_GAP
@@ -510,7 +521,7 @@ def constraint_table(bench, cell, arc, index_1, index_2, load, data_rising, stat
     clk = Wave(0.0)
     clk.edge(T_INIT, vdd, fast, levels.crossing(True))
     if clock_rising:
-        clk.edge(T_INIT + 0.4 * NS, 0.0, fast, levels.crossing(False))
+        clk.edge(T_INIT + high, 0.0, fast, levels.crossing(False))
         clk.edge(t_ready + fast, vdd, fast, levels.crossing(True))
     else:
         clk.edge(t_ready + fast, 0.0, fast, levels.crossing(False))
@@ -526,7 +537,7 @@ def constraint_table(bench, cell, arc, index_1, index_2, load, data_rising, stat
         if plan.initial[pin] == level:
             dc[pin] = vdd * level
         else:
-            waves[pin] = Wave(vdd * plan.initial[pin]).edge(T_INIT + 0.5 * NS, vdd * level, fast,
+            waves[pin] = Wave(vdd * plan.initial[pin]).edge(T_INIT + high + 0.1 * NS, vdd * level, fast,
                                                              levels.crossing(level == 1))
 
     out_rising = out_end > out_rail or (still and out_end > vdd / 2)

@@ -38,10 +38,16 @@ as `make run CONFIG=NAME CELLS=FILE`.
 | tt-nominal | extracted from the kit GDS, wiring capacitance only | tt, 1.80 V, 25 C |
 | tt-gear | as tt-nominal, with `.options method=gear` | tt, 1.80 V, 25 C |
 | ss-hot-plain | the cell's subcircuit in the kit SPICE | ss, 1.60 V, 100 C |
+| ss-hot | extracted from the kit GDS, wiring capacitance only | ss, 1.60 V, 100 C |
 
-ss-hot-plain is characterised but its Liberty is not written: the plain netlists miss signoff's
-kit median at ss_100C_1v60 (reports/kitcheck-ss_100C_1v60.md), so the corner stands in
-signoff/pending with its measured errors.
+A config names its model file, section, supply, temperature, `.options` line and netlist kind.
+Delay tables take the first, middle and last of the kit's seven index values on each axis (or the
+positions that the cell file lists), unless the config sets `delay_index = "kit"`, which takes all
+seven on both axes. The ss configs set it, and every config of one kit corner must agree.
+
+Both ss configs are characterised but their Liberty is not written: they miss signoff's kit
+median at ss_100C_1v60 (reports/kitcheck-ss_100C_1v60.md), so the corner stands in signoff/pending
+with its measured errors.
 
 The tests are run with
 
