@@ -146,3 +146,8 @@ def test_clear_stimulus_waits_for_the_initialising_pulse():
     short = decks._delay_stimulus(cell, arc, cell.clock, 0.01, 0.1e-9, fast, levels(), 0.4e-9)[2][0]["start_at"]
     long = decks._delay_stimulus(cell, arc, cell.clock, 0.01, 0.1e-9, fast, levels(), 1e-9)[2][0]["start_at"]
     assert long - short == pytest.approx(0.6e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("section, gap", [("tt", 0.4), ("ff", 0.4), ("ss", 1.0), ("nokit", 1.0)])
+def test_wide_bracket_by_section(section, gap):
+    assert decks.relaxed_gap(section) == pytest.approx(gap * 1e-9)

@@ -33,7 +33,11 @@ WINDOW_PER_PF = 40 * NS               # and its growth with load
 DATA_LEAD = 1 * NS                    # clock-to-Q decks: data edge to clock edge
 GLITCH_SHARE = 0.10                   # still arcs: bound on the output's excursion
 PUSHOUT_RATIO = 1.10                  # edge arcs: delay bound against the relaxed delay
-RELAXED_GAP = 0.4 * NS                # relaxed end: data this far outside both ramps
+# Relaxed end: data this far outside both ramps, by model section. The wide bracket must hold every setup
+# and hold, and at ss the extracted edfxtp_1 still captured nothing at the tight end of DE hold rise with
+# 0.4 ns (DE 434 ps ahead of the clock), where the kit's own DE setup fall is 0.48 ns at ss_100C_1v60.
+RELAXED_GAP = {"tt": 0.4 * NS, "ff": 0.4 * NS}
+RELAXED_GAP_OTHER = 1 * NS
 READY_GAP = 1 * NS                    # last initialising edge to the earliest measured ramp
 LATTICE = 1 * PS                      # pass-fail lattice
 ROOT_STEPS = 24                       # bound of the second criterion's root search
@@ -59,6 +63,10 @@ def spice_number(value):
 
 def init_high(section):
     return INIT_HIGH.get(section, INIT_HIGH_OTHER)
+
+
+def relaxed_gap(section):
+    return RELAXED_GAP.get(section, RELAXED_GAP_OTHER)
 
 
 def lattice_count(t):
@@ -570,6 +578,7 @@ def constraint_table(bench, cell, arc, index_1, index_2, load, data_rising, stat
     # the relaxed delay from the clock is measured once a clock transition, at the table's fastest data edge;
     # the latch's D to Q at each point's own edge; a still arc's at the tight end, where the output switches
     fastest = levels.ramp(min(index_2), data_rising)
+    gap = relaxed_gap(bench.config.section)
     common = {
         "data_source": arc.pin.lower(), "clock_source": clock.lower(), "output": arc.output.lower(),
         "event": arc.event[edge], "still": int(still), "delay_base": "te" if from_data and not still else "tc",
@@ -589,11 +598,11 @@ def constraint_table(bench, cell, arc, index_1, index_2, load, data_rising, stat
     for x1, x2, row, column in located:
         clock_ramp = levels.ramp(x1, clock_rising)
         ramp = levels.ramp(x2, data_rising)
-        n_wide = lattice_count(RELAXED_GAP + clock_ramp + ramp)
+        n_wide = lattice_count(gap + clock_ramp + ramp)
         if from_data and not still:
             n_relaxed, r_relaxed, group = n_wide, ramp, (x1, x2)
         else:
-            n_relaxed, r_relaxed, group = lattice_count(RELAXED_GAP + clock_ramp + fastest), fastest, (x1,)
+            n_relaxed, r_relaxed, group = lattice_count(gap + clock_ramp + fastest), fastest, (x1,)
         values = {**common, "r_data": spice_number(ramp), "r_clock": spice_number(clock_ramp), "n_wide": n_wide,
                   "n_relaxed": n_relaxed, "r_relaxed": spice_number(r_relaxed)}
         at_end = not still and n_relaxed == n_wide and spice_number(r_relaxed) == spice_number(ramp)
