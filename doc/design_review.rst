@@ -15,7 +15,8 @@ criterion to the 1 ps lattice, given only the plan, the issue and the change. Y1
 review of tt-gear, the diff engine and the cache fault (issue 6), given the plan, the issue and the
 design as first built, and Z1 to Z4 were found while that step was run and read. V1 to V15, K1
 to K5 and Q1 to Q5 belong to kitcheck and the ss corner on plain netlists (issue 25), and D1 to D3
-with A1 to A12 to kitcheck at any corner and Liberty past its kit check (issue 33). Each row gives the failing case, how serious it is, what the design does about it, and the test or
+with A1 to A12 to kitcheck at any corner and Liberty past its kit check (issue 33), and I1 to I9
+with J1 to J4 to the ss corner on extracted netlists (issue 34). Each row gives the failing case, how serious it is, what the design does about it, and the test or
 run that covers it. "Not built yet" means the part is not in the repository; its row in
 signoff/pending says so too.
 
@@ -1560,3 +1561,138 @@ build/lib.
      - medium
      - Every such table must have a row at the kit's smallest and at its largest load, else exit 2.
      - tests/test_kitcheck.py (a table with no row, through the command and by hand).
+
+The ss corner on extracted netlists
+-----------------------------------
+
+I1 to I9 come from a fresh reviewer given the plan and the issue, who read the repository as
+first changed for it (ss-hot, the delay index and the report at common points) and signoff's own
+source, and ran no characterisation. J1 to J4 were found in the runs of ss-hot and its arcs check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - The kit's seven delay values keep its last interval, 1.775 to 5.0 ns, where signoff's arcs
+       check missed at ss with three and five values (dlclkp_1 CLK to GCLK rise -7.4 % at
+       3.39 ns), so the seven values alone need not cure the between-points misses once a corner
+       is written.
+     - high
+     - Not changed here. The check is signoff's and stays its own. With the seven values,
+       signoff's arcs check, run alone on each kind's staged ss libraries through a copy of
+       kitcheck's configuration, passes every delay and slew item of both kinds: 112 of 112 items
+       on ss-hot-plain, where the thinned tables missed 4, and 111 of 112 on ss-hot, whose one
+       miss is a hold (J3). By signoff's source as read in the review, the check draws one seeded
+       interval on each axis, so an interval it did not draw is not judged.
+     - signoff 1.6c's arcs check on the staged libraries of
+       run 20261222T011346Z-cf643fc874fa of ss-hot-plain and run 20261222T023929Z-d8094e9b87fc
+       of ss-hot, recorded in the corner rows of signoff/pending.
+   * - I2
+     - signoff judges no cell of a corner without a library, so a pending row for a cell left out
+       at such a corner covers nothing, and signoff fails on a row under which nothing fails.
+     - high
+     - At a corner left out whole, the corner's own row carries the miss of each cell that its
+       unseen points leave out, no cell row stands, and ``liberty`` takes the corner row for its
+       cells.
+     - tests/test_pending.py (no cell row at a corner without a library, the corner row quotes
+       each miss of the committed unseen report); tests/test_liberty_gate.py (a missed corner's
+       row stands for a left-out cell, with and without that row).
+   * - I3
+     - ss-hot-plain thinned its delay tables (3 by 3, or 5 by 3) and ss-hot took all seven
+       values, so the two kinds' kit medians and load splits at ss would be taken over different
+       points, while at tt both are thinned alike.
+     - medium
+     - ss-hot-plain takes the seven values too, as the plan has it for ss, and both kinds are
+       judged again on runs with the same delay grids.
+     - tests/test_config.py (configs of one corner share their delay index, tt's are thinned);
+       kitcheck at ss_100C_1v60 on run 20261222T011346Z-cf643fc874fa
+       of ss-hot-plain and run 20261222T023929Z-d8094e9b87fc of ss-hot, 1,470 entries each.
+   * - I4
+     - The delay index is a key of each config, so a drift config at ss that leaves it out would
+       compare 9 to 15 of 49 points a table with its base.
+     - medium
+     - Kept as a key, because a config's file is what a run records. Every config of one kit
+       corner must give the same value.
+     - tests/test_config.py.
+   * - I5
+     - A run made before a change of the delay index was staged and judged without complaint,
+       because only constraint grids were compared with the grids file.
+     - medium
+     - Staging compares each delay arc's index with the one the config's delay index gives, and
+       refuses the run otherwise ("run the config again").
+     - tests/test_unseen.py (each axis changed alone); tests/test_liberty_gate.py (the command
+       exits 2 and stages nothing).
+   * - I6
+     - A median taken after a cell was left out by its unseen points covers fewer cells than the
+       other kind's, and nothing said so.
+     - medium
+     - kitcheck gives the cells judged of the run's cells for each config and names those left
+       out.
+     - tests/test_kitcheck.py (edfxtp_1 left out of one kind's stage).
+   * - I7
+     - One table on its start grid does not project a refined config, whose tables grew 2.8-fold
+       at ss-hot-plain, and the 40-minute budget for an ss config was not met there.
+     - medium
+     - The whole config is timed on 8 cores for its start grids and each refine round, and the
+       budget row keeps the figures.
+     - doc/method.md, section "The ss corner on extracted
+       netlists" (runs 20261222T011346Z-cf643fc874fa to 20261222T023929Z-d8094e9b87fc of
+       ss-hot); the budget row in signoff/pending.
+   * - I8
+     - signoff compares every refined constraint entry with a bilinear read of the kit's 3 by 3
+       table, so "the constraints against the kit" is mostly the kit's own interpolation.
+     - low
+     - Not changed. The figure is shown as signoff's, and not judged.
+     - Not covered.
+   * - I9
+     - The pending row of ss-hot's corner still read "not built yet", the row of the ss-hot
+       config stood after the config landed, and the header of signoff/pending did not say that
+       a corner left out by a gate stands there with its miss.
+     - low
+     - The rows are rewritten from kitcheck's report, and the header says it.
+     - tests/test_pending.py (each corner row without a library quotes the run and the median
+       of the committed kit check report, and the report is read).
+   * - J1
+     - The initialising clock pulse was 0.4 ns high at every corner. At ss the extracted edfxtp_1
+       kept the level of its DC solution (Q high) through it, so every unit of the cell failed on a
+       measurement out of interval. By probe it captures with 0.6 ns and not with 0.5 ns, and the
+       kit's own minimum pulse widths at ss_100C_1v60 reach 0.85 ns (edfxtp_1 CLK high).
+     - high
+     - The pulse stays high 1 ns outside the tt and ff sections. Every deck at tt is unchanged,
+       text and cache key alike (23,295 decks and points of the four configs compared before and
+       after).
+     - tests/test_decks.py (the pulse by section, the delay and clear stimuli after it);
+       the whole config, whose six cells all ran (run
+       20261222T011346Z-cf643fc874fa of ss-hot).
+   * - J2
+     - With the longer pulse, the extracted edfxtp_1 at ss still failed DE hold_rising
+       rise_constraint, side state D=0 Q=1: the wide bracket's tight end put DE 434 ps ahead of the
+       clock (0.4 ns past both ramps), and the flop did not take DE there, so the still arc's
+       relaxed run found no switching output. The kit's own DE setup fall at ss_100C_1v60 is
+       0.48 ns at its fastest edges.
+     - high
+     - The wide bracket reaches 1 ns past both ramps outside the tt and ff sections. tt's decks
+       are unchanged, and the three fault patches apply as before.
+     - tests/test_decks.py (the gap by section); a single-point run of that table at ss-hot
+       (-235 ps, run 20261222T011242Z-cf643fc874fa) and the whole config.
+   * - J3
+     - signoff's arcs check on ss-hot's staged libraries finds edfxtp_1 DE hold rise at CLK
+       1693 ps and DE 1009 ps failing at -254.8 ps in its own ngspice run from CLK=0 D=0 DE=0 Q=1,
+       where our table gives -271.9 ps, 17 ps on the optimistic side, while our own unseen points
+       of that table hold within 2 ps of our decks.
+     - medium
+     - Not found yet. The corner is not written, and the row of ss_100C_1v60 in signoff/pending
+       names the item. The two decks' side states, ramps and criteria are still to be compared.
+     - Not covered.
+   * - J4
+     - The fine sweep builds its own deck with a 0.4 ns initialising pulse (its INIT_RISE and
+       INIT_FALL) and a 0.5 ns relaxed gap, so a sweep of edfxtp_1 at ss would fail as J1 and J2 did.
+     - low
+     - Not changed. The sweep runs at tt only.
+     - Not covered.

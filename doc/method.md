@@ -1086,8 +1086,9 @@ differs from the uncached drift"" (a run with `--only faults` at commit d54a5e1)
 ## The ss corner on plain netlists
 
 ss-hot-plain runs the plain netlists at the kit's ss_100C_1v60 corner (ss models, 1.60 V, 100 C),
-whose reference Liberty is sky130_fd_sc_hd__ss_100C_1v60.lib. Its delay tables take the first,
-middle and last of that file's own seven transition and load values. Its constraint grids start
+whose reference Liberty is sky130_fd_sc_hd__ss_100C_1v60.lib. Its delay tables took the first,
+middle and last of that file's own seven transition and load values until "Delay tables on the
+kit's seven values" below gave them all seven. Its constraint grids start
 from the placed grids of tt-nominal-plain (`etalon-drift grids --config ss-hot-plain --from
 tt-nominal-plain`).
 
@@ -1212,49 +1213,222 @@ narrow intervals it had.
 
 ### Against the kit
 
-kitcheck at ss_100C_1v60 (reports/kitcheck-ss_100C_1v60.md, `make kitcheck CORNER=ss_100C_1v60`)
-judges ss-hot-plain, the plain config of record there, on run 20261221T214828Z-93b0ce721165 from an
-empty cache, and names the extracted kind as not judged, because no extracted config of record is
-built at ss yet. signoff gives a median error of delays and slews of 30.756 % over 414 entries,
-against the 25 % allowed for plain netlists, with edfxtp_1 furthest at 39.3 %, so the verdict is a
-miss and `liberty -o` leaves the corner out:
+kitcheck at ss_100C_1v60 first judged ss-hot-plain on its thinned delay tables (the first, middle
+and last of the kit's seven values, or five transition values where the cell file lists them), on
+run 20261221T214828Z-93b0ce721165 from an empty cache. signoff gave a median error of delays and
+slews of 30.756 % over 414 entries, against the 25 % allowed for plain netlists, with edfxtp_1
+furthest at 39.3 %. By table the absolute medians were 40.4 % for cell_rise, 36.8 % for cell_fall,
+9.3 % for rise_transition and 28.1 % for fall_transition, and our value lay below the kit's at 403
+of the 414 entries. signoff's arcs check, run whole on the same libraries in a working copy with
+the corner added, found 4 delay and slew items past 5 % between grid points, each at a clock
+transition of 2.6 to 3.4 ns inside the 4.8 ns interval that the thinned index leaves: dfrtp_1
+RESET_B to Q fall (delay -15.4 %, slew -14.8 %), dfxtp_4 CLK to Q rise (-13.1 %) and dlclkp_1 CLK
+to GCLK rise (-7.4 %).
 
-    left out the corner ss_100C_1v60 of ss-hot-plain: its kit check of run 20261221T214828Z-93b0ce721165 missed, with signoff's median error of delays and slews at 30.756 % (30.756 % (at most 25), the median of 414 entries; sky130_fd_sc_hd__edfxtp_1 is furthest, at 39.3%)
+Both ss configs now take all seven values (next section), and ss-hot-plain was run again whole
+(run 20261222T011346Z-cf643fc874fa of ss-hot-plain, from an empty cache). kitcheck then gives
+32.170 % over 1,470 entries, edfxtp_1 furthest at 37.9 %, and the constraints, which signoff does
+not judge, 35.083 % from the kit's at the median. The arcs check passes all 112 of its items on the
+new libraries (run alone through a copy of kitcheck's configuration). The verdict is still a miss,
+so `liberty -o` leaves the corner out:
 
-The same check gave 30.756 % on run 20261221T175558Z-5261b0a28541, before kitcheck could judge a
-corner that lib/ leaves out (signoff 1.6c on signoff/seq-plain.toml with an ss corner, in a working
-copy that was not committed). By table the absolute medians are 40.4 % for cell_rise, 36.8 % for
-cell_fall, 9.3 % for rise_transition and 28.1 % for fall_transition, and our value lies below the
-kit's at 403 of the 414 entries. The constraints, which the check does not judge, are 35.1 % from
-the kit's at the median.
+    left out the corner ss_100C_1v60 of ss-hot-plain: its kit check of run 20261222T011346Z-cf643fc874fa missed, with signoff's median error of delays and slews at 32.170 % (32.17 % (at most 25), the median of 1470 entries; sky130_fd_sc_hd__edfxtp_1 is furthest, at 37.9%)
 
 | table | ss, smallest load | ss, largest load | tt, smallest load | tt, largest load |
 | --- | --- | --- | --- | --- |
-| cell_rise | -46.6 % | -9.4 % | -35.1 % | +2.2 % |
-| cell_fall | -46.1 % | -27.0 % | -35.6 % | -14.8 % |
+| cell_rise | -46.6 % | -9.0 % | -35.1 % | +2.2 % |
+| cell_fall | -45.7 % | -26.7 % | -35.6 % | -14.8 % |
 | rise_transition | -43.5 % | -1.7 % | -33.0 % | +12.7 % |
-| fall_transition | -45.8 % | -23.0 % | -29.9 % | -6.0 % |
+| fall_transition | -45.7 % | -23.0 % | -29.9 % | -6.0 % |
 
 The signed medians of the plain netlists (tt from run 20261221T214828Z-93b0ce721165 of
 tt-nominal-plain) show two parts. Most of the gap shrinks with load at both corners, which is the
 capacitance that the plain netlist lacks. At the largest load, where the cell's own capacitance no
-longer counts, ss still lies 12 to 17 points below tt in every table, which is a gap of the
-devices: the kit's ss models drive harder than its ss tables say. The architecture's section
-"Corners whose kit tables disagree with the kit's models" reports the same from a deck held outside
-the project (11 to 19 % on dfxtp_4, not run here). The miss at ss is therefore partly the
-netlist's and partly the corner's, and an extracted config at ss would keep the second part.
-
-The same signoff run of the working copy found 4 of the corner's delay and slew items past 5 %
-between grid points, where the delay tables take only the kit's first, middle and last transition
-values (0.01, 0.2236 and 5 ns) and the check's point at 2.6 to 3.4 ns lies in an interval 4.8 ns
-wide: dfrtp_1 RESET_B to Q fall (delay -15.4 %, slew -14.8 %), dfxtp_4 CLK to Q rise (-13.1 %) and
-dlclkp_1 CLK to GCLK rise (-7.4 %). At tt the same rule leaves intervals of 0.11 and 1.38 ns and
-every such item passes. The delay index at ss needs more of the kit's values, which this work did
-not add.
+longer counts, ss still lies 11 to 17 points below tt in every table, which is a gap of the
+devices: the kit's ss models drive harder than its ss tables say. The extracted config at ss keeps
+that second part (next section).
 
 So the ss corner is left out of the written libraries. Its Liberty stands in build/stage only,
 signoff/seq-plain.toml gives the corner no lib, and signoff/pending lists the corner with
-kitcheck's figures and the arcs misses.
+kitcheck's figures and the arcs result.
+
+## The ss corner on extracted netlists
+
+ss-hot runs the extracted netlists at ss_100C_1v60 as ss-hot-plain runs the plain ones. Its
+constraint grids start from the placed grids of tt-nominal, mapped to ss as in "Grids mapped from
+tt" (`etalon-drift grids --config ss-hot --from tt-nominal`), and are refined at ss until refine
+changes nothing, so that the corner can be written once the kit's tables and models agree. The
+start grids hold 102.9 points a table on average (largest 156), against 96.8 for ss-hot-plain's.
+
+### Delay tables on the kit's seven values
+
+Both ss configs set `delay_index = "kit"`, so every delay table takes all seven of the kit's
+transition and load values on each axis (49 points), where the thinned tables of tt take three, or
+five transition values for the arcs that the cell files list. Configs of one kit corner must agree
+on it, so that the two kinds and a drift config compare the same points. The capacitance decks
+keep the middle of the thinned transition index, so their cache entries do not depend on it.
+ss-hot-plain was run again for this, and its figures in "The ss corner on plain netlists" are those
+of the seven values.
+
+### One table first
+
+dfrtp_1 D setup_rising rise_constraint was run alone on its ss-hot start grid before the rest
+(run 20261222T001947Z-06083e211980, 6 jobs, on the deck template of that commit, whose initialising
+pulse the next section lengthens).
+
+| | ss-hot-plain | ss-hot |
+| --- | --- | --- |
+| run | 20261221T152433Z-3eb791970735 | 20261222T001947Z-06083e211980 |
+| grid points and unseen points | 121 and 41 | 100 and 37 |
+| transients a point | 9.3 | 9.0 |
+| CPU of the table | 371 s | 287 s |
+| CPU a transient | 0.246 s | 0.233 s |
+| simulated time a transient | 10.83 ns | 10.38 ns |
+| lead-in, ramps, settling window | 1.92, 4.92, 4.00 ns | 1.92, 4.47, 4.00 ns |
+| wall time | 2 min 36 s | 1 min 23 s (284 s of user CPU) |
+
+A transient of the extracted netlist costs no more than one of the plain netlist at ss, where at
+tt it costs 1.4 times as much (0.259 s against 0.191 s, runs 20261221T114908Z-8612a01e2945 and
+20261221T084032Z-aacedf93bebb). The ss window is the fixed 4 ns long window at both kinds, and the
+extracted table's start grid is smaller. Scaled by the start grids' points (102.9 against 96.8 a
+table) and the CPU a transient, ss-hot-plain's 3 h 52 min on its start grids projected about 3 h
+55 min of CPU for ss-hot's, about 30 minutes on 8 cores, and about 6 h more for its refinement
+if the tables grow as ss-hot-plain's did (from 96.8 to 271.4 points, 5 h 59 min over three rounds).
+
+### Initialising pulse and wide bracket at ss
+
+The first whole run (commit 06083e2, 8 jobs, 24 min 2 s and 2 h 55 min of user CPU) failed the
+nine units of edfxtp_1 and wrote no run folder. Every one ended on a measurement out of interval:
+Q never left the high level of its DC solution. The initialising clock pulse was 0.4 ns high at
+every corner, and the extracted edfxtp_1 at ss takes nothing through a pulse that short. A probe of
+that netlist (D low, DE high, Q high from DC, one clock pulse) leaves Q high with 0.4 and 0.5 ns
+and brings it low with 0.6, 0.7, 0.8 and 1.0 ns. The kit's own minimum pulse widths at
+ss_100C_1v60 reach 0.85 ns (edfxtp_1 CLK high, against 0.38 ns at tt), and dfxtp_4's is 0.41 ns
+there, so the pulse now stays high 1 ns in every section but tt and ff. The decks' later edges
+move with it, and a transient's lead-in at ss grows from 1.92 to 2.52 ns.
+
+The second run (commit 302ff5b) was stopped after 12 minutes, when edfxtp_1 DE hold_rising
+rise_constraint, side state D=0 Q=1, failed again: a still arc's relaxed run lies at the wide
+bracket's tight end, which put DE 434 ps ahead of the clock (0.4 ns past both ramps), and the flop
+did not take DE there. The kit's DE setup fall at ss_100C_1v60 is 0.48 ns at its fastest edges.
+The wide bracket now reaches 1 ns past both ramps outside tt and ff, and one point of that table
+then gives -235 ps (run 20261222T011242Z-cf643fc874fa). Both changes leave every deck of tt as it
+was, text and cache key alike: the 23,295 decks and points of tt-nominal-plain, tt-nominal, tt-gear
+and ss-hot were keyed before and after, and only ss-hot's changed (all but its 18 capacitance
+decks). ss-hot-plain's cache entries were made with the old pulse, so it was run again whole.
+
+### The whole config
+
+Each run was timed once with /usr/bin/time, 8 jobs, with ss-hot-plain's run again from an empty
+cache beside it at nice 19, which took little of the machine until ss-hot's last round ended. The
+CPU is user and system time of the whole process.
+
+| run | grids | points a table | transients a point | CPU a table | CPU a transient | 8 cores, wall | CPU | 2 cores (CPU / 2) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| first try (commit 06083e2, no run folder, edfxtp_1 failed) | start | | | | | 24 min 2 s | 2 h 59 min | 1 h 29 min |
+| second try (commit 302ff5b, stopped) | start | | | | | about 12 min | | |
+| start grids from an empty cache (run 20261222T011346Z-cf643fc874fa) | start | 102.9 (largest 156) | 7.6 | 354 s (largest 1,033 s) | 0.263 s | 29 min 16 s | 3 h 37 min | 1 h 49 min |
+| round 1 (run 20261222T014422Z-d6f7d8a83b7d) | round 1 | 287.4 (largest 399) | 7.0 | 815 s (largest 2,362 s) | 0.262 s | 45 min 51 s | 5 h 16 min | 2 h 38 min |
+| round 2, first run (a dirty tree, thrown away) | round 2 | | | | | 6 min 42 s | 35 min | 18 min |
+| round 2 again from the cache (run 20261222T023714Z-f842e0e8963b) | round 2 | 301.9 (largest 420) | 7.0 | 865 s (largest 2,515 s) | 0.264 s | 2 min 9 s | 2 min | 1 min |
+| round 3 (run 20261222T023929Z-d8094e9b87fc) | round 3 | 303.0 (largest 441) | 7.1 | 874 s (largest 2,727 s) | 0.265 s | 5 min 22 s | 8 min | 4 min |
+| the runs that made the grids (start grids to round 3) | | | | | | 89 min 20 s | 9 h 38 min | 4 h 49 min |
+
+A transient at ss-hot simulated 11.18 ns on the start grids: 2.52 ns lead-in, 4.66 ns of ramps and
+4.00 ns of window. Model loading took 1.6 % of the constraint decks' CPU, no step was rerun with the
+long window and no transient was retried. The largest settling past the ramps was 11.80 relaxed
+delays (dlclkp_1 GATE hold_rising rise_constraint).
+
+The plan allows 40 minutes on 8 cores for an ss config. ss-hot took 29 minutes for its start grids
+and 89 minutes with its refinement, so the budget row stays in signoff/pending. No run of ss-hot on
+its placed grids from an empty cache was made. By the CPU a table of the last run (874 s over 36
+tables, 8 h 44 min) and the 5 minutes that the start grids' run spent outside its constraint decks,
+such a run would take about 8 h 50 min of CPU, 71 minutes on 8 cores at the 743 % share that the
+start grids' run reached, and 4 h 25 min on 2.
+
+Refinement took three rounds, as at ss-hot-plain. All 36 start tables missed, the worst point of
+each by 4.3 to 15.8 ps (3.9 to 12.7 ps at ss-hot-plain). Round 1 took the tables from 102.9 to 287.4
+points and left nine tables past 2 ps in edfxtp_1, sdfxtp_2 and dlxtp_1 (edfxtp_1 DE setup fall by
+6.97 ps at 2.747 ns and 2.987 ns, beside a crease), round 2 left edfxtp_1 DE setup fall alone
+(3.04 ps), and round 3 held every table, after which refine found nothing to add. All six cells
+hold their unseen points at ss-hot (reports/unseen-ss-hot.md).
+
+| cell | worst unseen point, direct run less the written table | table | at (ns) | grid |
+| --- | --- | --- | --- | --- |
+| dfxtp_4 | -1.50 ps | D hold_rising rise_constraint | 0.01, 2.827 | 15 by 17 |
+| dfrtp_1 | -1.47 ps | D hold_rising fall_constraint | 0.01, 0.8841 | 20 by 15 |
+| sdfxtp_2 | -1.48 ps | D hold_rising fall_constraint | 0.8263, 5 | 20 by 19 |
+| edfxtp_1 | +1.49 ps | DE hold_rising fall_constraint | 0.3748, 0.01 | 18 by 21 |
+| dlxtp_1 | +1.48 ps | D hold_falling fall_constraint | 1.149, 5 | 20 by 18 |
+| dlclkp_1 | -1.47 ps | GATE hold_rising fall_constraint | 0.01, 1.53 | 18 by 15 |
+
+### Against the kit
+
+kitcheck at ss_100C_1v60 (reports/kitcheck-ss_100C_1v60.md, `make kitcheck CORNER=ss_100C_1v60`)
+judges both kinds on their seven-value delay tables: ss-hot on run 20261222T023929Z-d8094e9b87fc
+and ss-hot-plain on run 20261222T011346Z-cf643fc874fa, each with every cell staged. Both miss, so `liberty -o` leaves the
+corner out of lib/ and signoff/pending lists it for each kind with kitcheck's figures.
+
+| config | run | median, delays and slews | limit | entries | furthest cell | constraints (not judged) |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss-hot-plain | 20261222T011346Z-cf643fc874fa | 32.170 % | 25 % | 1,470 | edfxtp_1, 37.9 % | 35.083 % |
+| ss-hot | 20261222T023929Z-d8094e9b87fc | 13.983 % | 10 % | 1,470 | dfxtp_4, 17.3 % | 18.736 % |
+| tt-nominal-plain | 20261221T214828Z-93b0ce721165 | 20.145 % | 25 % | | | 25.884 % |
+| tt-nominal | 20261221T214828Z-93b0ce721165 | 5.680 % | 10 % | | | 11.458 % |
+
+The signed median error at the kit's smallest and largest load of each table, with tt's from
+"Kit check":
+
+| table | ss plain, smallest | ss plain, largest | ss extracted, smallest | ss extracted, largest | tt extracted, smallest | tt extracted, largest |
+| --- | --- | --- | --- | --- | --- | --- |
+| cell_rise | -46.6 % | -9.0 % | -17.3 % | -4.8 % | +1.9 % | +10.7 % |
+| cell_fall | -45.7 % | -26.7 % | -10.8 % | -19.1 % | +3.6 % | -0.4 % |
+| rise_transition | -43.5 % | -1.7 % | -6.9 % | -1.4 % | +13.6 % | +13.2 % |
+| fall_transition | -45.7 % | -23.0 % | -8.8 % | -22.8 % | +10.5 % | -5.4 % |
+
+The extracted netlist closes most of the plain netlist's gap at the smallest load at ss, as at tt,
+which is the capacitance that the plain netlist lacks. What stays is a gap of the devices. At the
+largest load, where the cell's own capacitance no longer counts, ss-hot lies 15 to 19 points below
+tt-nominal in every table, so the kit's ss models drive harder than its ss tables say, most of all
+on falling outputs (-19.1 % and -22.8 %).
+The architecture's section "Corners whose kit tables disagree with the kit's models" reports 11 to
+19 % on dfxtp_4 from a deck held outside the project, and the runs here find the same on all six
+cells: ss-hot's furthest cell is dfxtp_4 at 17.3 %, and its median is 13.983 % against 10 %. No
+model, section, supply or temperature was chosen to narrow it.
+
+### Plain against extracted at ss
+
+reports/ss-plain-vs-extracted.md sets the two ss runs side by side at every point both hold, as
+reports/tt-plain-vs-extracted.md does at tt. Delays change in % of the plain value, constraints in
+ps, each the median over the points shown (the seven-value delay tables at ss, the thinned ones at
+tt, and the kit's 3 by 3 constraint points at both).
+
+| table | ss, all points | ss, smallest load | ss, largest load | tt, all points | tt, smallest load | tt, largest load |
+| --- | --- | --- | --- | --- | --- | --- |
+| cell_rise | +39.0 % | +53.0 % | +5.6 % | +41.0 % | +54.3 % | +9.3 % |
+| cell_fall | +40.7 % | +56.6 % | +12.5 % | +34.0 % | +61.4 % | +19.5 % |
+| setup rise_constraint | +111.3 ps | | | +58.7 ps | | |
+| setup fall_constraint | +96.4 ps | | | +50.0 ps | | |
+| hold rise_constraint | -72.5 ps | | | -38.9 ps | | |
+| hold fall_constraint | +2.0 ps | | | -4.1 ps | | |
+
+The extracted netlist's capacitance slows the delays by about the same share at both corners, half
+again at the smallest load and a few % at the largest. In ps the constraints move about twice as
+far at ss as at tt, as the cells themselves are about twice as slow there. The ss runs are
+20261222T011346Z-cf643fc874fa of ss-hot-plain and 20261222T023929Z-d8094e9b87fc of ss-hot, the tt
+runs 20261221T214828Z-93b0ce721165 of both tt configs.
+
+### The pulse change on ss-hot-plain
+
+The longer initialising pulse and wide bracket changed ss-hot-plain's deck text, so its new run
+also measures what they did to the values. `etalon-drift diff` of run
+20261222T011346Z-cf643fc874fa against run 20261221T214828Z-93b0ce721165 of ss-hot-plain
+(reports/ss-hot-plain-pulse-drift.md) compares 10,186 grid points and exits 1 on one of them:
+dlxtp_1 D setup_falling rise_constraint at 3.437 ns and 0.01 ns drifts by -2.014 ps against the
+2 ps allowed. Per cell and arc type the median drift lies within 0.25 ps and the largest elsewhere
+is 1.94 ps (dfrtp_1 D hold fall). The delays and slews move by at most 0.58 ps. A change of the
+stimulus before the measured edges therefore reaches a constraint by up to 2 ps at ss, where the
+latch's GATE now stays high 0.6 ns longer before the measured cycle.
 
 ## Run times
 
