@@ -163,16 +163,20 @@ def test_signoff_configuration_names_the_stage_and_the_locked_limits(project):
 
 # WHICH CONFIGS
 
+def tt_loads(monkeypatch):
+    """The staged libraries are tt's under an ss run's name, so their loads are looked up at tt."""
+    real = kitcheck.table_loads
+    typical = kitcheck.corner_liberty(kitcheck.Kit(), TT)
+    monkeypatch.setattr(kitcheck, "table_loads", lambda side, stage, lib: real(side, stage, typical))
+
+
 def test_ss_with_only_the_plain_config_built(make_project, monkeypatch, capsys):
     project = make_project(["ss-hot-plain"])
     (project.root / "configs" / "ss-hot.toml").unlink()
     # a config at no kit corner, elsewhere in configs/, is passed over
     (project.root / "configs" / "tt-low.toml").write_text(
         (ROOT / "configs" / "tt-nominal-plain.toml").read_text().replace("1.80", "1.70"))
-    # the staged libraries are tt's under the ss run's name, so their loads are looked up at tt
-    real = kitcheck.table_loads
-    typical = kitcheck.corner_liberty(kitcheck.Kit(), TT)
-    monkeypatch.setattr(kitcheck, "table_loads", lambda side, stage, lib: real(side, stage, typical))
+    tt_loads(monkeypatch)
     assert project.check("--corner", SS) == 0
     out = capsys.readouterr().out
     assert f"| plain | ss-hot-plain | {RUNS['ss-hot-plain']} | {SS}/plain | pass |" in out
@@ -184,9 +188,7 @@ def test_ss_with_only_the_plain_config_built(make_project, monkeypatch, capsys):
 
 def test_ss_judges_both_kinds(make_project, monkeypatch, capsys):
     project = make_project(["ss-hot-plain", "ss-hot"])
-    real = kitcheck.table_loads
-    typical = kitcheck.corner_liberty(kitcheck.Kit(), TT)
-    monkeypatch.setattr(kitcheck, "table_loads", lambda side, stage, lib: real(side, stage, typical))
+    tt_loads(monkeypatch)
     assert project.check("--corner", SS) == 0
     out = capsys.readouterr().out
     assert f"| plain | ss-hot-plain | {RUNS['ss-hot-plain']} | {SS}/plain | pass |" in out
@@ -197,9 +199,7 @@ def test_ss_judges_both_kinds(make_project, monkeypatch, capsys):
 
 def test_ss_extracted_config_without_a_run_is_named(make_project, monkeypatch, capsys):
     project = make_project(["ss-hot-plain"])
-    real = kitcheck.table_loads
-    typical = kitcheck.corner_liberty(kitcheck.Kit(), TT)
-    monkeypatch.setattr(kitcheck, "table_loads", lambda side, stage, lib: real(side, stage, typical))
+    tt_loads(monkeypatch)
     assert project.check("--corner", SS) == 0
     out = capsys.readouterr().out
     assert f"ss-hot, the extracted config of record at {SS}, has no complete run" in out
