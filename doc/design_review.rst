@@ -1591,7 +1591,7 @@ source, and ran no characterisation. J1 to J4 were found in the runs of ss-hot a
        miss is a hold (J3). By signoff's source as read in the review, the check draws one seeded
        interval on each axis, so an interval it did not draw is not judged.
      - signoff 1.6c's arcs check on the staged libraries of
-       run 20261222T011346Z-cf643fc874fa of ss-hot-plain and run 20261222T023929Z-d8094e9b87fc
+       run 20261222T032813Z-5cc94be3b01a of ss-hot-plain and run 20261222T023929Z-d8094e9b87fc
        of ss-hot, recorded in the corner rows of signoff/pending.
    * - I2
      - signoff judges no cell of a corner without a library, so a pending row for a cell left out
@@ -1611,7 +1611,7 @@ source, and ran no characterisation. J1 to J4 were found in the runs of ss-hot a
      - ss-hot-plain takes the seven values too, as the plan has it for ss, and both kinds are
        judged again on runs with the same delay grids.
      - tests/test_config.py (configs of one corner share their delay index, tt's are thinned);
-       kitcheck at ss_100C_1v60 on run 20261222T011346Z-cf643fc874fa
+       kitcheck at ss_100C_1v60 on run 20261222T032813Z-5cc94be3b01a
        of ss-hot-plain and run 20261222T023929Z-d8094e9b87fc of ss-hot, 1,470 entries each.
    * - I4
      - The delay index is a key of each config, so a drift config at ss that leaves it out would

@@ -1226,13 +1226,16 @@ RESET_B to Q fall (delay -15.4 %, slew -14.8 %), dfxtp_4 CLK to Q rise (-13.1 %)
 to GCLK rise (-7.4 %).
 
 Both ss configs now take all seven values (next section), and ss-hot-plain was run again whole
-(run 20261222T011346Z-cf643fc874fa of ss-hot-plain, from an empty cache). kitcheck then gives
+(run 20261222T011346Z-cf643fc874fa of ss-hot-plain, from an empty cache). The pulse change of the next
+section moved five of its tables' worst unseen points past refine's 1.5 ps target (at most
+1.55 ps, dlclkp_1 GATE hold rise), so a fourth refine round added a value to each (run
+20261222T032813Z-5cc94be3b01a), after which refine found nothing to add. kitcheck then gives
 32.170 % over 1,470 entries, edfxtp_1 furthest at 37.9 %, and the constraints, which signoff does
-not judge, 35.083 % from the kit's at the median. The arcs check passes all 112 of its items on the
+not judge, 35.148 % from the kit's at the median. The arcs check passes all 112 of its items on the
 new libraries (run alone through a copy of kitcheck's configuration). The verdict is still a miss,
 so `liberty -o` leaves the corner out:
 
-    left out the corner ss_100C_1v60 of ss-hot-plain: its kit check of run 20261222T011346Z-cf643fc874fa missed, with signoff's median error of delays and slews at 32.170 % (32.17 % (at most 25), the median of 1470 entries; sky130_fd_sc_hd__edfxtp_1 is furthest, at 37.9%)
+    left out the corner ss_100C_1v60 of ss-hot-plain: its kit check of run 20261222T032813Z-5cc94be3b01a missed, with signoff's median error of delays and slews at 32.170 % (32.17 % (at most 25), the median of 1470 entries; sky130_fd_sc_hd__edfxtp_1 is furthest, at 37.9%)
 
 | table | ss, smallest load | ss, largest load | tt, smallest load | tt, largest load |
 | --- | --- | --- | --- | --- |
@@ -1327,7 +1330,7 @@ CPU is user and system time of the whole process.
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | first try (commit 06083e2, no run folder, edfxtp_1 failed) | start | | | | | 24 min 2 s | 2 h 59 min | 1 h 29 min |
 | second try (commit 302ff5b, stopped) | start | | | | | about 12 min | | |
-| start grids from an empty cache (run 20261222T011346Z-cf643fc874fa) | start | 102.9 (largest 156) | 7.6 | 354 s (largest 1,033 s) | 0.263 s | 29 min 16 s | 3 h 37 min | 1 h 49 min |
+| start grids from an empty cache (run 20261222T011346Z-cf643fc874fa of ss-hot) | start | 102.9 (largest 156) | 7.6 | 354 s (largest 1,033 s) | 0.263 s | 29 min 16 s | 3 h 37 min | 1 h 49 min |
 | round 1 (run 20261222T014422Z-d6f7d8a83b7d) | round 1 | 287.4 (largest 399) | 7.0 | 815 s (largest 2,362 s) | 0.262 s | 45 min 51 s | 5 h 16 min | 2 h 38 min |
 | round 2, first run (a dirty tree, thrown away) | round 2 | | | | | 6 min 42 s | 35 min | 18 min |
 | round 2 again from the cache (run 20261222T023714Z-f842e0e8963b) | round 2 | 301.9 (largest 420) | 7.0 | 865 s (largest 2,515 s) | 0.264 s | 2 min 9 s | 2 min | 1 min |
@@ -1366,12 +1369,12 @@ hold their unseen points at ss-hot (reports/unseen-ss-hot.md).
 
 kitcheck at ss_100C_1v60 (reports/kitcheck-ss_100C_1v60.md, `make kitcheck CORNER=ss_100C_1v60`)
 judges both kinds on their seven-value delay tables: ss-hot on run 20261222T023929Z-d8094e9b87fc
-and ss-hot-plain on run 20261222T011346Z-cf643fc874fa, each with every cell staged. Both miss, so `liberty -o` leaves the
+and ss-hot-plain on run 20261222T032813Z-5cc94be3b01a, each with every cell staged. Both miss, so `liberty -o` leaves the
 corner out of lib/ and signoff/pending lists it for each kind with kitcheck's figures.
 
 | config | run | median, delays and slews | limit | entries | furthest cell | constraints (not judged) |
 | --- | --- | --- | --- | --- | --- | --- |
-| ss-hot-plain | 20261222T011346Z-cf643fc874fa | 32.170 % | 25 % | 1,470 | edfxtp_1, 37.9 % | 35.083 % |
+| ss-hot-plain | 20261222T032813Z-5cc94be3b01a | 32.170 % | 25 % | 1,470 | edfxtp_1, 37.9 % | 35.148 % |
 | ss-hot | 20261222T023929Z-d8094e9b87fc | 13.983 % | 10 % | 1,470 | dfxtp_4, 17.3 % | 18.736 % |
 | tt-nominal-plain | 20261221T214828Z-93b0ce721165 | 20.145 % | 25 % | | | 25.884 % |
 | tt-nominal | 20261221T214828Z-93b0ce721165 | 5.680 % | 10 % | | | 11.458 % |
@@ -1415,14 +1418,14 @@ tt, and the kit's 3 by 3 constraint points at both).
 The extracted netlist's capacitance slows the delays by about the same share at both corners, half
 again at the smallest load and a few % at the largest. In ps the constraints move about twice as
 far at ss as at tt, as the cells themselves are about twice as slow there. The ss runs are
-20261222T011346Z-cf643fc874fa of ss-hot-plain and 20261222T023929Z-d8094e9b87fc of ss-hot, the tt
+20261222T032813Z-5cc94be3b01a of ss-hot-plain and 20261222T023929Z-d8094e9b87fc of ss-hot, the tt
 runs 20261221T214828Z-93b0ce721165 of both tt configs.
 
 ### The pulse change on ss-hot-plain
 
 The longer initialising pulse and wide bracket changed ss-hot-plain's deck text, so its new run
 also measures what they did to the values. `etalon-drift diff` of run
-20261222T011346Z-cf643fc874fa against run 20261221T214828Z-93b0ce721165 of ss-hot-plain
+20261222T032813Z-5cc94be3b01a against run 20261221T214828Z-93b0ce721165 of ss-hot-plain
 (reports/ss-hot-plain-pulse-drift.md) compares 10,186 grid points and exits 1 on one of them:
 dlxtp_1 D setup_falling rise_constraint at 3.437 ns and 0.01 ns drifts by -2.014 ps against the
 2 ps allowed. Per cell and arc type the median drift lies within 0.25 ps and the largest elsewhere

@@ -1,15 +1,15 @@
 # Drift
 
-Written by `etalon-drift diff --base build/results/ss-hot-plain/20261221T214828Z-93b0ce721165 --head build/results/ss-hot-plain/20261222T011346Z-cf643fc874fa -o reports/ss-hot-plain-pulse-drift.md` (src/etalon_drift/diff.py).
+Written by `etalon-drift diff --base build/results/ss-hot-plain/20261221T214828Z-93b0ce721165 --head build/results/ss-hot-plain/20261222T032813Z-5cc94be3b01a -o reports/ss-hot-plain-pulse-drift.md` (src/etalon_drift/diff.py).
 
 - base: build/results/ss-hot-plain/20261221T214828Z-93b0ce721165, run 20261221T214828Z-93b0ce721165 of config ss-hot-plain
-- head: build/results/ss-hot-plain/20261222T011346Z-cf643fc874fa, run 20261222T011346Z-cf643fc874fa of config ss-hot-plain
+- head: build/results/ss-hot-plain/20261222T032813Z-5cc94be3b01a, run 20261222T032813Z-5cc94be3b01a of config ss-hot-plain
 - base run: commit 93b0ce721165, ngspice-45 : Circuit level simulation program
-- head run: commit cf643fc874fa, ngspice-45 : Circuit level simulation program
+- head run: commit 5cc94be3b01a, ngspice-45 : Circuit level simulation program
 - drift: head minus base, in ps and in % of the base value
 - tolerance: max(5 %, 2 ps) for delays and slews, 2 ps for setup, hold, recovery and removal
 
-10186 grid points compared on 66 tables of 6 cells, and 1 points on 1 tables past tolerance. 0 tables are on one side only and 0 have no grid point in both. 0 points of the base's grids and 1056 of the head's are not on the other side's grid and were not compared.
+10186 grid points compared on 66 tables of 6 cells, and 1 points on 1 tables past tolerance. 0 tables are on one side only and 0 have no grid point in both. 0 points of the base's grids and 1148 of the head's are not on the other side's grid and were not compared.
 
 ## Past tolerance
 
@@ -25,6 +25,7 @@ None.
 
 | arc and table | compared | base only | head only |
 | --- | --- | --- | --- |
+| sky130_fd_sc_hd__dfrtp_1 D hold_rising from CLK rise_constraint | 204 | 0 | 12 |
 | sky130_fd_sc_hd__dfrtp_1 Q rising_edge from CLK cell_fall | 15 | 0 | 34 |
 | sky130_fd_sc_hd__dfrtp_1 Q rising_edge from CLK cell_rise | 15 | 0 | 34 |
 | sky130_fd_sc_hd__dfrtp_1 Q rising_edge from CLK fall_transition | 15 | 0 | 34 |
@@ -35,6 +36,9 @@ None.
 | sky130_fd_sc_hd__dfxtp_4 Q rising_edge from CLK cell_rise | 9 | 0 | 40 |
 | sky130_fd_sc_hd__dfxtp_4 Q rising_edge from CLK fall_transition | 9 | 0 | 40 |
 | sky130_fd_sc_hd__dfxtp_4 Q rising_edge from CLK rise_transition | 9 | 0 | 40 |
+| sky130_fd_sc_hd__dlclkp_1 GATE hold_rising from CLK rise_constraint | 225 | 0 | 30 |
+| sky130_fd_sc_hd__dlclkp_1 GATE setup_rising from CLK fall_constraint | 224 | 0 | 16 |
+| sky130_fd_sc_hd__dlclkp_1 GATE setup_rising from CLK rise_constraint | 225 | 0 | 15 |
 | sky130_fd_sc_hd__dlclkp_1 GCLK combinational from CLK cell_fall | 15 | 0 | 34 |
 | sky130_fd_sc_hd__dlclkp_1 GCLK combinational from CLK cell_rise | 15 | 0 | 34 |
 | sky130_fd_sc_hd__dlclkp_1 GCLK combinational from CLK fall_transition | 15 | 0 | 34 |
@@ -55,6 +59,7 @@ None.
 | sky130_fd_sc_hd__sdfxtp_2 Q rising_edge from CLK cell_rise | 15 | 0 | 34 |
 | sky130_fd_sc_hd__sdfxtp_2 Q rising_edge from CLK fall_transition | 15 | 0 | 34 |
 | sky130_fd_sc_hd__sdfxtp_2 Q rising_edge from CLK rise_transition | 15 | 0 | 34 |
+| sky130_fd_sc_hd__sdfxtp_2 SCE setup_rising from CLK rise_constraint | 361 | 0 | 19 |
 
 ## Summary per cell and arc type
 
