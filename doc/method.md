@@ -1457,6 +1457,7 @@ Measured on this machine (8 cores) from an empty cache.
 | the same with diff, the gear test and the cache fault | 15 min 37 s at commit 89c27d3 (1 h 11 min of CPU), of which signoff's faults took 3 min 27 s on seq-plain and 2 min 14 s on seq-extracted; 898 tests passed and 9 are expected failures. The sample's four libraries equal the committed ones but for the line that names the run (runs 20261221T135527Z-89c27d3884e8). An untimed run of the same commit took 16 min 32 s | 36 min |
 | the same with kitcheck, the kit split, the ss grid map and the fixes for ngspice's aborts at ss | 16 min 35 s at commit 05ae844 (1 h 19 min of CPU), of which signoff's faults took 3 min 14 s on seq-plain and 1 min 54 s on seq-extracted; 973 tests passed and 9 are expected failures. The sample's four libraries, built with the point template that moves near breakpoints together, equal the committed ones but for the line that names the run (runs 20261221T181534Z-05ae844b4587) | 40 min |
 | the same with kitcheck at any corner, whose kit check of the sample now stands before its Liberty is written | 10 min 44 s at commit 2dba44c (51 min of CPU as /usr/bin/time counted it), of which signoff's faults took 2 min 12 s on seq-plain and 1 min 24 s on seq-extracted; 1018 tests passed and 9 are expected failures. The sample's kit check passed at 19.428 % (plain) and 5.680 % (extracted), and its four libraries passed signoff's rebuilt check (runs 20261221T232344Z-2dba44cf171a) | 26 min |
+| the same with the ss configs on seven-value delay tables and the longer initialising pulse outside tt and ff | 12 min 25 s at commit 8c0a327 (55 min of CPU as /usr/bin/time counted it), of which signoff's faults took 2 min 20 s on seq-plain and 1 min 42 s on seq-extracted; 1062 tests passed and 9 are expected failures. The sample's decks at tt are those of the commit before, and its four libraries passed signoff's rebuilt check | 28 min |
 
 The unseen points and the refinement of issues 5 and 19 took the following, each run with the cache
 of the ones before, so that a row counts only the decks it ran, except where a row says it started
