@@ -16,7 +16,7 @@ review of tt-gear, the diff engine and the cache fault (issue 6), given the plan
 design as first built, and Z1 to Z4 were found while that step was run and read. V1 to V15, K1
 to K5 and Q1 to Q5 belong to kitcheck and the ss corner on plain netlists (issue 25), and D1 to D3
 with A1 to A12 to kitcheck at any corner and Liberty past its kit check (issue 33), and I1 to I9
-with J1 to J4 to the ss corner on extracted netlists (issue 34). Each row gives the failing case, how serious it is, what the design does about it, and the test or
+with J1 to J4 and N1 to N4 to the ss corner on extracted netlists (issue 34). Each row gives the failing case, how serious it is, what the design does about it, and the test or
 run that covers it. "Not built yet" means the part is not in the repository; its row in
 signoff/pending says so too.
 
@@ -1567,7 +1567,8 @@ The ss corner on extracted netlists
 
 I1 to I9 come from a fresh reviewer given the plan and the issue, who read the repository as
 first changed for it (ss-hot, the delay index and the report at common points) and signoff's own
-source, and ran no characterisation. J1 to J4 were found in the runs of ss-hot and its arcs check.
+source, and ran no characterisation. J1 to J4 were found in the runs of ss-hot and its arcs check, and N1 to N4 in a last read of
+the change.
 
 .. list-table::
    :header-rows: 1
@@ -1696,3 +1697,28 @@ source, and ran no characterisation. J1 to J4 were found in the runs of ss-hot a
      - low
      - Not changed. The sweep runs at tt only.
      - Not covered.
+   * - N1
+     - The delay-grid comparison of staging ran only when its caller passed the grids, and an arc
+       of the run that the cell file lacks ended in a KeyError.
+     - medium
+     - The grids are a required argument, and such an arc is an input error that names it.
+     - tests/test_unseen.py (each axis changed alone, an arc with no grid).
+   * - N2
+     - kitcheck took a run record without a list of cells as a run of no cells, and printed
+       "6 of 0" with no cell named as left out.
+     - low
+     - A record without a non-empty list of cell names is exit 2.
+     - tests/test_kitcheck.py (the list missing, empty, or a string).
+   * - N3
+     - The check that a corner row quotes its kit check passed when the report was missing or no
+       line of it parsed, and a config that failed its kit check needed no row.
+     - medium
+     - A row that cites kitcheck needs the report's figure for its config, and a failed config
+       needs its corner row.
+     - tests/test_pending.py (the committed rows, and a row with a changed median fails).
+   * - N4
+     - Method gave the pulse probe's figures (0.5 ns fails, 0.6 ns captures) as if from a run,
+       though the probe deck was run outside the bench and kept nowhere.
+     - low
+     - Method says so, and names the whole config's run on the 1 ns pulse as the record.
+     - Read with the change.

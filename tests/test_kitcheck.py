@@ -214,6 +214,16 @@ def test_a_config_of_record_without_a_run_is_named_and_not_judged(project, capsy
     assert not (project.build / "kitcheck" / TT / "tt-nominal.json").exists()
 
 
+@pytest.mark.parametrize("cells", [None, [], "sky130_fd_sc_hd__dfxtp_4"])
+def test_a_run_record_without_its_cells_exits_2(project, capsys, cells):
+    record = project.build / "results" / "tt-nominal" / RUNS["tt-nominal"] / "run.json"
+    run = json.loads(record.read_text())
+    run.pop("cells") if cells is None else run.update(cells=cells)
+    record.write_text(json.dumps(run))
+    assert project.check() == 2
+    assert "names no list of cells" in capsys.readouterr().err
+
+
 def test_nothing_to_judge_exits_2(project):
     for config in ("tt-nominal-plain", "tt-nominal"):
         (project.build / "results" / config / "latest").unlink()

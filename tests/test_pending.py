@@ -66,14 +66,15 @@ def test_left_out_cells_match_the_libraries(name):
 
 
 def kitcheck_rows(path):
-    """Config to (run, median of delays and slews), from the first table of a committed kitcheck report."""
+    """Config to (run, status, median of delays and slews), from the first table of a committed kitcheck
+    report; a missing report holds none."""
     found = {}
     if not path.is_file():
         return found
     for line in path.read_text().splitlines():
         match = re.fullmatch(r"\| (plain|extracted) \| ([\w-]+) \| (\S+) \| \S+ \| (pass|fail) \| ([\d.]+ %) \|.*", line)
         if match:
-            found[match.group(2)] = (match.group(3), match.group(5))
+            found[match.group(2)] = (match.group(3), match.group(4), match.group(5))
     return found
 
 
@@ -81,21 +82,30 @@ def test_corner_rows_quote_their_kit_check():
     found = rows(PENDING.read_text())
     for name, corners in CORNER_CONFIGS.items():
         for corner, config in corners.items():
-            row = found.get(f"{name}:liberty:{corner}/present")
+            key = f"{name}:liberty:{corner}/present"
+            row = found.get(key)
             judged = kitcheck_rows(ROOT / "reports" / f"kitcheck-{corner}.md").get(config)
-            if row is None or judged is None:
+            if judged is None:
+                # a row that rests on a kit check needs the report that gives it
+                assert row is None or "kitcheck" not in row, f"{key} cites kitcheck, but " \
+                    f"reports/kitcheck-{corner}.md gives no figure for {config}"
                 continue
-            run, median = judged
-            assert run in row and median in row, f"the row of {config} at {corner} does not quote run {run} " \
-                                                  f"and median {median} of reports/kitcheck-{corner}.md"
+            run, status, median = judged
+            if status == "fail":
+                assert row is not None, f"{config} misses its kit check at {corner}, and {key} is not pending"
+            if row is not None:
+                assert run in row and median in row, f"the row of {config} at {corner} does not quote run " \
+                                                      f"{run} and median {median} of reports/kitcheck-{corner}.md"
 
 
 def test_kitcheck_rows_are_read(tmp_path):
     text = ("| plain | ss-hot-plain | 20261221T214828Z-93b0ce721165 | ss_100C_1v60/plain | fail | 30.756 % | "
-            "35.108 % | 6 of 6 |\n| extracted | ss-hot | x | y | maybe | 1 % |\n")
+            "35.108 % | 6 of 6 |\n| extracted | ss-hot | x | y | maybe | 1 % |\n"
+            "| extracted | tt-nominal | r | tt_025C_1v80/extracted | pass | 5.680 % | 11.458 % | 6 of 6 |\n")
     path = tmp_path / "kitcheck.md"
     path.write_text(text)
-    assert kitcheck_rows(path) == {"ss-hot-plain": ("20261221T214828Z-93b0ce721165", "30.756 %")}
+    assert kitcheck_rows(path) == {"ss-hot-plain": ("20261221T214828Z-93b0ce721165", "fail", "30.756 %"),
+                                   "tt-nominal": ("r", "pass", "5.680 %")}
     assert kitcheck_rows(tmp_path / "nokit.md") == {}
 
 

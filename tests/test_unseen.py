@@ -286,8 +286,8 @@ def test_liberty_refuses_a_run_on_a_stale_grid():
     found = {(cell.name, "D:setup_rising", "rise_constraint"):
              {"index_1": [0.01, 0.255, 0.5, 1.5], "index_2": KIT, "runs": ["a"]}}
     with pytest.raises(InputError, match="another grid"):
-        check_grids(result, RUN, found, cell)
-    check_grids(result, RUN, {}, cell)
+        check_grids(result, RUN, found, cell, {})
+    check_grids(result, RUN, {}, cell, {})
 
 
 def test_liberty_refuses_a_run_on_another_delay_grid():
@@ -301,7 +301,7 @@ def test_liberty_refuses_a_run_on_another_delay_grid():
     for expected in (seven, (thinned[0], seven[1]), (seven[0], thinned[1])):
         with pytest.raises(InputError, match="another delay grid"):
             check_grids(result, RUN, {}, cell, {"Q:rising_edge": expected})
-    with pytest.raises(KeyError):
+    with pytest.raises(InputError, match="no delay arc"):
         check_grids(result, RUN, {}, cell, {})
 
 

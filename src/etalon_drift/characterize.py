@@ -11,7 +11,7 @@ from . import decks, kit_liberty, kit_models, kit_spice
 from . import grids as grids_file
 from .cache import Cache, write_atomic
 from .cells import ROOT, load_cell
-from .config import reference_liberty
+from .config import DELAY_INDEXES, reference_liberty
 from .errors import InputError, UnitError
 from .extract import checked_netlist, read_records
 from .interpolate import lookup
@@ -40,7 +40,7 @@ def kit_timing(lib, cell, arc):
 def arc_grid(lib, cell, arc, delay_index="thinned"):
     """Index values of our table: the kit's own index of this arc, thinned for delays unless the config's
     delay_index is kit, which takes every value of a delay table on both axes."""
-    if delay_index not in ("thinned", "kit"):
+    if delay_index not in DELAY_INDEXES:
         raise InputError(f"delay_index {delay_index!r} is neither thinned nor kit")
     timing = kit_timing(lib, cell, arc)
     table = timing.tables[0]

@@ -17,7 +17,8 @@ T_STEP = 10 * PS                      # largest transient step
 T_INIT = 0.3 * NS                     # initialising clock edge
 # High time of the initialising clock pulse, by model section. At ss the extracted edfxtp_1 captures
 # nothing with 0.5 ns high and does with 0.6 ns, and the kit's own minimum pulse widths at
-# ss_100C_1v60 reach 0.85 ns (edfxtp_1 CLK high), so the slow and skewed sections take 1 ns.
+# ss_100C_1v60 reach 0.85 ns (edfxtp_1 CLK high), so the slow and skewed sections take 1 ns. ff keeps tt's
+# 0.4 ns, which no ff run has tried yet.
 INIT_HIGH = {"tt": 0.4 * NS, "ff": 0.4 * NS}
 INIT_HIGH_OTHER = 1 * NS
 WINDOW_LONG = 4 * NS                  # settling window of a relaxed run and of a rerun
@@ -35,7 +36,8 @@ GLITCH_SHARE = 0.10                   # still arcs: bound on the output's excurs
 PUSHOUT_RATIO = 1.10                  # edge arcs: delay bound against the relaxed delay
 # Relaxed end: data this far outside both ramps, by model section. The wide bracket must hold every setup
 # and hold, and at ss the extracted edfxtp_1 still captured nothing at the tight end of DE hold rise with
-# 0.4 ns (DE 434 ps ahead of the clock), where the kit's own DE setup fall is 0.48 ns at ss_100C_1v60.
+# 0.4 ns (DE 434 ps ahead of the clock), where the kit's own DE setup fall is 0.48 ns at ss_100C_1v60. ff keeps
+# tt's 0.4 ns, which no ff run has tried yet.
 RELAXED_GAP = {"tt": 0.4 * NS, "ff": 0.4 * NS}
 RELAXED_GAP_OTHER = 1 * NS
 READY_GAP = 1 * NS                    # last initialising edge to the earliest measured ramp

@@ -53,6 +53,13 @@ class Side:
 
 # CONFIGS OF RECORD
 
+def run_cells(run):
+    cells = run.get("cells")
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
+        raise InputError(f"run {run['run_id']}: run.json names no list of cells")
+    return list(cells)
+
+
 def corner_liberty(kit, corner):
     """The kit Liberty of a corner named as tt_025C_1v80."""
     prefix = f"{kit.library}__"
@@ -91,7 +98,7 @@ def choose(kit, corner, root, build, config_name=None):
             raise InputError(f"config {config.name} has its reference Liberty at {at}, not at {corner}")
         folder, run = latest_run(build, config.name)
         return [Side(config.netlist, config.name, run["run_id"], ref=str(config_name),
-                     cells=list(run.get("cells", [])))], []
+                     cells=run_cells(run))], []
 
     sides, notes = [], []
     for netlist, configs in records_at(kit, corner, root).items():
@@ -108,7 +115,7 @@ def choose(kit, corner, root, build, config_name=None):
                          f"the {netlist} kind is not judged")
             continue
         folder, run = latest_run(build, config.name)
-        sides.append(Side(netlist, config.name, run["run_id"], ref=config.name, cells=list(run.get("cells", []))))
+        sides.append(Side(netlist, config.name, run["run_id"], ref=config.name, cells=run_cells(run)))
     if not sides:
         raise InputError(f"nothing to judge at {corner}: " + "; ".join(notes))
     return sides, notes

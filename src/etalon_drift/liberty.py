@@ -301,14 +301,15 @@ def unseen_miss(result, run):
             f"{point['index_1']:g} ns, {point['index_2']:g} ns, past {bound * 1000:g} ps (run {run['run_id']})")
 
 
-def check_grids(result, run, refined, cell, delay_grids=None):
+def check_grids(result, run, refined, cell, delay_grids):
     """The run's constraint grids are those of the grids file, and its delay grids those that the config's
     delay index gives (delay_grids, by arc label), so a library is never written on a stale grid."""
     for arc in result["arcs"]:
         label = f"{arc['pin']}:{arc['timing_type']}"
         if arc["timing_type"] not in CONSTRAINT_TYPES:
-            if delay_grids is not None and (arc.get("index_1"), arc.get("index_2")) != \
-                    tuple(list(values) for values in delay_grids[label]):
+            if label not in delay_grids:
+                raise InputError(f"run {run['run_id']}: {cell.name} {label} is no delay arc of the cell file")
+            if (arc.get("index_1"), arc.get("index_2")) != tuple(list(values) for values in delay_grids[label]):
                 raise InputError(f"run {run['run_id']}: {cell.name} {label} ran on another delay grid than the "
                                  "config's delay index gives; run the config again")
             continue
@@ -330,7 +331,8 @@ def stage_libraries(kit, config, build, cells=None, root=None):
     folder, run = latest_run(build, config.name)
     names = cells or run["cells"]
     refined = grids_file.load(config.name, root)
-    header = kit_liberty.header(reference_liberty(kit, config))
+    lib = reference_liberty(kit, config)
+    header = kit_liberty.header(lib)
     stage = Path(build) / "stage" / config.name
     texts, left_out = {}, []
     for name in names:
@@ -342,7 +344,6 @@ def stage_libraries(kit, config, build, cells=None, root=None):
             raise InputError(f"{path}: holds cell {result.get('cell')!r}, expected {name}")
         cell = load_cell(name, root)
         width, height = kit_lef.cell_size(kit.lef_file, name)
-        lib = reference_liberty(kit, config)
         delay_grids = {arc.label: arc_grid(lib, cell, arc, config.delay_index)
                        for arc in cell.arcs if not arc.is_constraint}
         check_grids(result, run, refined, cell, delay_grids)

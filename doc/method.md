@@ -1294,20 +1294,26 @@ A transient of the extracted netlist costs no more than one of the plain netlist
 tt it costs 1.4 times as much (0.259 s against 0.191 s, runs 20261221T114908Z-8612a01e2945 and
 20261221T084032Z-aacedf93bebb). The ss window is the fixed 4 ns long window at both kinds, and the
 extracted table's start grid is smaller. Scaled by the start grids' points (102.9 against 96.8 a
-table) and the CPU a transient, ss-hot-plain's 3 h 52 min on its start grids projected about 3 h
-55 min of CPU for ss-hot's, about 30 minutes on 8 cores, and about 6 h more for its refinement
-if the tables grow as ss-hot-plain's did (from 96.8 to 271.4 points, 5 h 59 min over three rounds).
+table) and the CPU a transient, ss-hot-plain's 3 h 52 min on its start grids (run
+20261221T160807Z-0ff059983446) projected about 3 h 55 min of CPU for ss-hot's, about 30 minutes on
+8 cores, and about 6 h more for its refinement if the tables grow as ss-hot-plain's did (from 96.8
+to 271.4 points, 5 h 59 min over the runs of its three rounds, 20261221T164443Z-828a73d12454 to
+20261221T175558Z-5261b0a28541).
 
 ### Initialising pulse and wide bracket at ss
 
 The first whole run (commit 06083e2, 8 jobs, 24 min 2 s and 2 h 55 min of user CPU) failed the
 nine units of edfxtp_1 and wrote no run folder. Every one ended on a measurement out of interval:
 Q never left the high level of its DC solution. The initialising clock pulse was 0.4 ns high at
-every corner, and the extracted edfxtp_1 at ss takes nothing through a pulse that short. A probe of
-that netlist (D low, DE high, Q high from DC, one clock pulse) leaves Q high with 0.4 and 0.5 ns
-and brings it low with 0.6, 0.7, 0.8 and 1.0 ns. The kit's own minimum pulse widths at
+every corner, and the extracted edfxtp_1 at ss takes nothing through a pulse that short. A probe
+deck of that netlist (D low, DE high, Q high from DC, one clock pulse), run with ngspice outside the
+bench and kept neither in the repository nor under a run id, left Q high with 0.4 and 0.5 ns and
+brought it low with 0.6, 0.7, 0.8 and 1.0 ns. The whole config's run on the 1 ns pulse (run
+20261222T011346Z-cf643fc874fa of ss-hot) is the record that edfxtp_1 now starts from its known
+state. The kit's own minimum pulse widths at
 ss_100C_1v60 reach 0.85 ns (edfxtp_1 CLK high, against 0.38 ns at tt), and dfxtp_4's is 0.41 ns
-there, so the pulse now stays high 1 ns in every section but tt and ff. The decks' later edges
+there, so the pulse now stays high 1 ns in every section but tt and ff. ff keeps tt's 0.4 ns, which
+no ff run has tried yet. The decks' later edges
 move with it, and a transient's lead-in at ss grows from 1.92 to 2.52 ns.
 
 The second run (commit 302ff5b) was stopped after 12 minutes, when edfxtp_1 DE hold_rising
@@ -1337,7 +1343,8 @@ CPU is user and system time of the whole process.
 | round 3 (run 20261222T023929Z-d8094e9b87fc) | round 3 | 303.0 (largest 441) | 7.1 | 874 s (largest 2,727 s) | 0.265 s | 5 min 22 s | 8 min | 4 min |
 | the runs that made the grids (start grids to round 3) | | | | | | 89 min 20 s | 9 h 38 min | 4 h 49 min |
 
-A transient at ss-hot simulated 11.18 ns on the start grids: 2.52 ns lead-in, 4.66 ns of ramps and
+A transient at ss-hot simulated 11.18 ns on the start grids (run 20261222T011346Z-cf643fc874fa of
+ss-hot): 2.52 ns lead-in, 4.66 ns of ramps and
 4.00 ns of window. Model loading took 1.6 % of the constraint decks' CPU, no step was rerun with the
 long window and no transient was retried. The largest settling past the ramps was 11.80 relaxed
 delays (dlclkp_1 GATE hold_rising rise_constraint).
@@ -1350,10 +1357,11 @@ such a run would take about 8 h 50 min of CPU, 71 minutes on 8 cores at the 743 
 start grids' run reached, and 4 h 25 min on 2.
 
 Refinement took three rounds, as at ss-hot-plain. All 36 start tables missed, the worst point of
-each by 4.3 to 15.8 ps (3.9 to 12.7 ps at ss-hot-plain). Round 1 took the tables from 102.9 to 287.4
+each by 4.3 to 15.8 ps in run 20261222T011346Z-cf643fc874fa of ss-hot (3.9 to 12.7 ps at
+ss-hot-plain in run 20261221T160807Z-0ff059983446). Round 1 (run 20261222T014422Z-d6f7d8a83b7d) took the tables from 102.9 to 287.4
 points and left nine tables past 2 ps in edfxtp_1, sdfxtp_2 and dlxtp_1 (edfxtp_1 DE setup fall by
 6.97 ps at 2.747 ns and 2.987 ns, beside a crease), round 2 left edfxtp_1 DE setup fall alone
-(3.04 ps), and round 3 held every table, after which refine found nothing to add. All six cells
+(3.04 ps, run 20261222T023714Z-f842e0e8963b), and round 3 held every table, after which refine found nothing to add. All six cells
 hold their unseen points at ss-hot (reports/unseen-ss-hot.md).
 
 | cell | worst unseen point, direct run less the written table | table | at (ns) | grid |
