@@ -14,6 +14,10 @@ PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 NS = 1e-9
 PS = 1e-12
 T_STEP = 10 * PS                      # largest transient step
+# Largest step of a still arc's constraint deck. The glitch that its second criterion bounds is sampled
+# at the step's time points: dlclkp_1 GATE setup fall at (1.243, 0.01 ns) on the plain netlist gave
+# 51.67 ps at 10 ps, 53.96 ps at 2 ps and 54.0 ps at 1 ps.
+STILL_STEP = 2 * PS
 T_INIT = 0.3 * NS                     # initialising clock edge
 # High time of the initialising clock pulse, by model section. At ss the extracted edfxtp_1 captures
 # nothing with 0.5 ns high and does with 0.6 ns, and the kit's own minimum pulse widths at
@@ -69,6 +73,11 @@ def init_high(section):
 
 def relaxed_gap(section):
     return RELAXED_GAP.get(section, RELAXED_GAP_OTHER)
+
+
+def largest_step(still):
+    """Largest transient step of a constraint deck: the still arcs' glitch needs the finer one."""
+    return min(T_STEP, STILL_STEP) if still else T_STEP
 
 
 def lattice_count(t):
@@ -397,6 +406,7 @@ class Plan:
     after: int
     out_before: int               # output just before and after the measured edge
     out_after: int
+    after_data: tuple = ()        # side pins that take their level after the data pin's first move
 
 
 def constraint_plan(cell, arc, kind, data_rising, state):
@@ -431,10 +441,47 @@ def constraint_plan(cell, arc, kind, data_rising, state):
                          "before the edge in its state")
     (out_before, out_after), stored = next(iter(found.items()))
     initial = dict(levels_before)
+    after_data = ()
     if cell.storage == "ff":
         initial = _initialising_levels(cell, levels_before, stored)
+        after_data = _side_order(cell, initial, levels_before, arc.pin, stored)
     return Plan(initial=initial, side=side, before=before, after=after, out_before=out_before,
-                out_after=out_after)
+                out_after=out_after, after_data=after_data)
+
+
+def _side_order(cell, initial, final, data, stored):
+    """Side pins that must move after the data pin, so that no level set between the initialising edge and
+    the measurement's own levels writes into the open master a level other than the stored one.
+
+    Side pins move together 0.1 ns after the clock falls, the data pin 0.1 ns later, and the pins returned
+    here 0.1 ns after that. Every level set on the way but the last must store the stored level, and pins
+    that move together must do so whichever crosses its threshold first. The fewest pins after the data pin
+    win, and among those the first in the cell's pin order.
+    """
+    moving = [pin for pin in cell.inputs if pin != data and pin in final and initial[pin] != final[pin]]
+    data_moves = initial[data] != final[data]
+
+    def holds(groups):
+        levels = dict(initial)
+        for number, group in enumerate(groups):
+            for size in range(1, len(group) + 1):
+                for subset in itertools.combinations(group, size):
+                    trial = {**levels, **{pin: final[pin] for pin in subset}}
+                    if trial == final:
+                        continue
+                    if cell.next_state(trial, stored) != stored:
+                        return False
+            levels.update({pin: final[pin] for pin in group})
+        return True
+
+    for count in range(len(moving) + 1):
+        for later in itertools.combinations(moving, count):
+            earlier = [pin for pin in moving if pin not in later]
+            groups = [earlier, [data] if data_moves else [], list(later)]
+            if holds([group for group in groups if group]):
+                return later
+    raise InputError(f"{cell.path}: no order of the side pins {', '.join(moving)} and {data} keeps the stored "
+                     f"level {stored} in the open master")
 
 
 def _initialising_levels(cell, wanted, stored):
@@ -547,8 +594,8 @@ def constraint_table(bench, cell, arc, index_1, index_2, load, data_rising, stat
         if plan.initial[pin] == level:
             dc[pin] = vdd * level
         else:
-            waves[pin] = Wave(vdd * plan.initial[pin]).edge(T_INIT + high + 0.1 * NS, vdd * level, fast,
-                                                             levels.crossing(level == 1))
+            t_move = t_early + 0.1 * NS if pin in plan.after_data else T_INIT + high + 0.1 * NS
+            waves[pin] = Wave(vdd * plan.initial[pin]).edge(t_move, vdd * level, fast, levels.crossing(level == 1))
 
     out_rising = out_end > out_rail or (still and out_end > vdd / 2)
     v_out_threshold = levels.output_volts(out_end > vdd / 2)
@@ -557,8 +604,8 @@ def constraint_table(bench, cell, arc, index_1, index_2, load, data_rising, stat
         "kind": kind, "pin": arc.pin, "data_edge": edge, "related_pin": arc.related_pin,
         "clock_edge": clock_edge, "supplies": bench.supplies(), "sources": source_lines(waves, dc),
         "output": arc.output.lower(), "load": spice_number(load * 1e-12),
-        "t_early": spice_number(t_early), "t_ready": spice_number(t_ready), "t_step": spice_number(T_STEP),
-        "root_steps": ROOT_STEPS, "direction": 1 if kind == "setup" else -1,
+        "t_early": spice_number(t_early), "t_ready": spice_number(t_ready),
+        "t_step": spice_number(largest_step(still)), "root_steps": ROOT_STEPS, "direction": 1 if kind == "setup" else -1,
         "p_in": spice_number(levels.crossing(data_rising)), "p_clock": spice_number(levels.crossing(clock_rising)),
         "v_start": spice_number(start), "v_before": spice_number(vdd * plan.before),
         "v_after": spice_number(vdd * plan.after), "r_fast": spice_number(fast),
