@@ -37,7 +37,17 @@ def direct_at(errors_ps):
 def test_points_of_a_three_by_three_grid():
     assert unseen_points(KIT, KIT) == [
         (0.01, 0.255, 2), (0.01, 1.0, 2), (1.5, 0.255, 2), (1.5, 1.0, 2),
-        (0.255, 0.01, 1), (1.0, 0.01, 1), (0.255, 1.5, 1), (1.0, 1.5, 1), (1.0, 1.0, 0)]
+        (0.255, 0.01, 1), (1.0, 0.01, 1), (0.255, 1.5, 1), (1.0, 1.5, 1),
+        (0.255, 0.255, 0), (0.255, 1.0, 0), (1.0, 0.255, 0), (1.0, 1.0, 0)]
+
+
+def test_every_grid_cell_holds_a_point_off_both_axes():
+    index_1, index_2 = [0.01, 0.1, 0.5, 1.5], [0.01, 0.7, 1.5]
+    inside = [(x1, x2) for x1, x2, axis in unseen_points(index_1, index_2) if axis == 0]
+    cells = {(i, j) for i in range(3) for j in range(2)}
+    found = {(next(i for i in range(3) if index_1[i] < x1 < index_1[i + 1]),
+              next(j for j in range(2) if index_2[j] < x2 < index_2[j + 1])) for x1, x2 in inside}
+    assert len(inside) == 6 and found == cells
 
 
 def test_a_refined_axis_keeps_its_middle_intervals():
@@ -375,7 +385,8 @@ def test_unseen_decks_group_points_by_related_transition():
     located = [(x1, x2) for x1, x2, _ in unseen_points(KIT, KIT)]
     units = decks.unseen_units(bench, cell, cell.arc("D:setup_rising"), KIT, 0.0005, True, located)
     assert [(unit.meta["related_slew"], unit.meta["data_slews"]) for unit in units] == [
-        (0.01, [0.255, 1.0]), (0.255, [0.01, 1.5]), (1.0, [0.01, 1.0, 1.5]), (1.5, [0.255, 1.0])]
+        (0.01, [0.255, 1.0]), (0.255, [0.01, 0.255, 1.0, 1.5]), (1.0, [0.01, 0.255, 1.0, 1.5]),
+        (1.5, [0.255, 1.0])]
     assert all(unit.meta["unseen"] and unit.name.endswith(f".unseen{n}") for n, unit in enumerate(units))
     assert len({unit.name for unit in units}) == 4
 

@@ -27,18 +27,9 @@ def _intervals(index):
     return [midpoint(low, high) for low, high in zip(index, index[1:])]
 
 
-def _interior(index):
-    """Midpoint of the interval that holds the middle of the axis's range."""
-    centre = (index[0] + index[-1]) / 2
-    for low, high in zip(index, index[1:]):
-        if low <= centre <= high:
-            return midpoint(low, high)
-    raise InputError(f"index {index} holds no interval")
-
-
 def unseen_points(index_1, index_2):
-    """Points off the grid one axis at a time along the edge rows and columns, in every interval, plus
-    one interior point.
+    """Points off the grid one axis at a time along the edge rows and columns, in every interval, and the
+    middle of every grid cell, off both axes at once.
 
     Each point is (x1, x2, axis), where axis names the index it lies off: 1, 2 or 0 for both."""
     _check_index(index_1, 1)
@@ -48,8 +39,7 @@ def unseen_points(index_1, index_2):
         points += [(x1, x2, 2) for x2 in _intervals(index_2)]
     for x2 in sorted({index_2[0], index_2[-1]}):
         points += [(x1, x2, 1) for x1 in _intervals(index_1)]
-    if len(index_1) > 1 and len(index_2) > 1:
-        points.append((_interior(index_1), _interior(index_2), 0))
+    points += [(x1, x2, 0) for x1 in _intervals(index_1) for x2 in _intervals(index_2)]
     seen, unique = set(), []
     for point in points:
         if point[:2] not in seen:
@@ -93,8 +83,8 @@ def refined(index_1, index_2, judged, kit_1=(), kit_2=(), creases=None):
     """A grid that splits every interval whose unseen points miss the target, on the axis each point lies off.
 
     An interval of creases ({axis: {(low, high): cut}}, from crease_cuts) is cut at the crossing of its
-    two stored levels alone, and the next round's unseen points judge the two parts. The interior
-    point, which lies off both axes, splits neither axis when its interval on the other axis is cut at
+    two stored levels alone, and the next round's unseen points judge the two parts. A point inside a
+    grid cell, which lies off both axes, splits neither axis when its interval on the other axis is cut at
     a crossing, since the crease explains its miss. Kit index values inside an interval come next.
     Otherwise an interval that misses by e is cut into ceil(sqrt(e / target)) parts, because a straight
     line's error falls with the square of its width, and the parts are shortened toward the end where
@@ -133,8 +123,8 @@ def refined(index_1, index_2, judged, kit_1=(), kit_2=(), creases=None):
 
 
 def _missing(grids, judged):
-    """The points that miss the target in each interval, by the axis they lie off (both for the interior
-    point)."""
+    """The points that miss the target in each interval, by the axis they lie off (both for a point
+    inside a grid cell)."""
     found = {1: {}, 2: {}}
     for point in judged["points"]:
         if point["direct"] is None:
@@ -155,7 +145,7 @@ def crease_cuts(index_1, index_2, judged, levels, where="the table"):
     straight line's error there falls only with the first power of the interval's width. Each missing
     point of the interval is read on the line through it along the axis it lies off, from the two
     levels' own tables (levels[k][i][j] at index_1[i] and index_2[j]): a point of an edge row or column
-    reads that grid line, and the interior point reads the line through itself, each level taken
+    reads that grid line, and a point inside a grid cell reads the line through itself, each level taken
     linearly between the grid lines either side of it. A line crosses when the levels' difference
     changes sign strictly between the interval's two ends, and the crossing is where the straight line
     through those two differences meets zero. Of the lines that cross, the one of the largest miss gives
@@ -237,7 +227,7 @@ def _end_bends(index, misses, low, high):
     interval centres around it.
 
     An interval at the end of its axis takes the trend of its one neighbour. One alone, or one whose
-    edge rows do not miss (only the interior point does), bends evenly."""
+    edge rows do not miss (only points inside grid cells do), bends evenly."""
     if misses.get((low, high), 0.0) <= BEND_FLOOR_NS:
         return 1.0, 1.0
     centres = [((a + b) / 2, math.log(8 * max(misses[a, b], BEND_FLOOR_NS) / (b - a) ** 2))
