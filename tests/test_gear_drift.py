@@ -6,7 +6,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from etalon_drift import grids
+from etalon_drift import decks, grids
+from etalon_drift.cells import load_cell
+from etalon_drift.characterize import build_units
+from etalon_drift.config import load_config
+from etalon_drift.runner import run_units
 from etalon_drift.diff import compare, read_run
 from etalon_drift.extract import netlist_path
 
@@ -90,19 +94,20 @@ def test_drift_through_the_cache_is_the_uncached_drift(tmp_path):
     assert "1 grid points compared on 1 tables" in result.stdout
 
 
-def test_a_transient_that_gear_aborts_is_run_again(tmp_path):
-    # With method=gear, ngspice 45 aborts the relaxed run of dlclkp_1 GATE setup fall at CLK 0.5 ns and
-    # GATE 0.01 ns (timestep too small at the GATE edge); the deck runs it again 1 ps later.
+def test_a_transient_that_gear_aborts_is_run_again(kit, tmp_path, monkeypatch):
+    # With method=gear and a 10 ps largest step, ngspice 45 aborts the relaxed run of dlclkp_1 GATE setup fall at
+    # CLK 0.5 ns and GATE 0.01 ns (timestep too small at the GATE edge); the deck runs it again 1 ps later. The
+    # still arcs now run at 2 ps, where this point does not abort, so the test keeps the 10 ps step.
+    monkeypatch.setattr(decks, "STILL_STEP", decks.T_STEP)
     cell = "sky130_fd_sc_hd__dlclkp_1"
-    source = netlist_path(ROOT / "build", cell)
-    assert source.is_file(), f"{source} is missing; run `make extract` first"
-    netlist_path(tmp_path, cell).parent.mkdir(parents=True)
-    shutil.copy(source, netlist_path(tmp_path, cell))
+    config = load_config("tt-gear", kit)
     entry = grids.load("tt-gear")[(cell, "GATE:setup_rising", "fall_constraint")]
     point = (entry["index_1"].index(0.5), entry["index_2"].index(0.01))
-    folder = run(tmp_path, "tt-gear", "GATE:setup_rising:fall_constraint", point, cached=False, cells="dlclkp_1.txt")
-    result = json.loads((Path(folder) / f"{cell}.json").read_text())
-    [arc] = result["arcs"]
-    assert arc["retries"]["fall_constraint"] >= 1
-    value = arc["tables"]["fall_constraint"][point[0]][point[1]]
-    assert value is not None and 0 < value < 0.5
+    units, _, _ = build_units(kit, config, load_cell(cell), ROOT / "build", arc_label="GATE:setup_rising:fall_constraint",
+                              point=point, refined=grids.load("tt-gear"))
+    assert len(units) == 1 and f"let tstep = {decks.spice_number(decks.T_STEP)}" in units[0].deck
+    values, _, failures = run_units(units, kit, tmp_path, use_cache=False)
+    assert failures == []
+    found = values[units[0].name]["points"][0]
+    assert found["retries"] >= 1
+    assert 0 < found["second"] * 1e9 < 0.5

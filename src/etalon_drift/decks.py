@@ -247,30 +247,34 @@ def data_pin(cell, arc):
 
 # DELAY
 
-def delay_unit(bench, cell, arc, slews, loads, fastest=None):
-    """One deck over the slew-by-load grid of a delay arc; the initialising cycle runs at the fastest slew."""
+def delay_unit(bench, cell, arc, slews, loads, fastest=None, points=None):
+    """One deck over the slew-by-load grid of a delay arc; the initialising cycle runs at the fastest slew.
+
+    With points, a list of (slew, load) off the grid, the deck runs those alone as the arc's unseen points,
+    its initialising cycle still at the grid's fastest slew."""
     levels = bench.levels
     vdd = levels.vdd
     clock = cell.clock
     fast = levels.ramp(min(slews) if fastest is None else fastest, True)
     output = arc.pin
 
+    pairs = [(slew, load) for slew in slews for load in loads] if points is None else list(points)
+    if not pairs:
+        raise InputError(f"{cell.path}: arc {arc.label} has no delay point to run")
     blocks = []
     events_all = None
-    for i, slew in enumerate(slews):
-        for j, load in enumerate(loads):
-            index = i * len(loads) + j
-            window = WINDOW_BASE + 2 * levels.ramp(slew, True) + WINDOW_PER_PF * load
-            waves, dc, events, t_stop = _delay_stimulus(cell, arc, clock, slew, window, fast, levels,
-                                                        init_high(bench.config.section))
-            events_all = events
-            measures, report = _delay_measures(arc, output, events, levels)
-            alters = "\n".join(f"alter @V{pin}[pwl] = [ {wave.pwl()} ]" for pin, wave in waves.items())
-            blocks.append(render("delay_point.sp", {
-                "index": index, "related_pin": arc.related_pin, "slew": spice_number(slew),
-                "load": spice_number(load), "alters": alters,
-                "load_farad": spice_number(load * 1e-12), "t_step": spice_number(T_STEP),
-                "t_stop": spice_number(t_stop), "measures": measures, "report": report}))
+    for index, (slew, load) in enumerate(pairs):
+        window = WINDOW_BASE + 2 * levels.ramp(slew, True) + WINDOW_PER_PF * load
+        waves, dc, events, t_stop = _delay_stimulus(cell, arc, clock, slew, window, fast, levels,
+                                                    init_high(bench.config.section))
+        events_all = events
+        measures, report = _delay_measures(arc, output, events, levels)
+        alters = "\n".join(f"alter @V{pin}[pwl] = [ {wave.pwl()} ]" for pin, wave in waves.items())
+        blocks.append(render("delay_point.sp", {
+            "index": index, "related_pin": arc.related_pin, "slew": spice_number(slew),
+            "load": spice_number(load), "alters": alters,
+            "load_farad": spice_number(load * 1e-12), "t_step": spice_number(T_STEP),
+            "t_stop": spice_number(t_stop), "measures": measures, "report": report}))
 
     values = bench.common(cell)
     values.update({"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
@@ -278,13 +282,14 @@ def delay_unit(bench, cell, arc, slews, loads, fastest=None):
                    "output": output.lower(), "points": "".join(blocks)})
     deck = render("delay.sp", values)
     tables = sorted({event["table"] for event in events_all} | {event["slew_table"] for event in events_all})
-    return Unit(name=f"{cell.name}.{arc.pin}.{arc.timing_type}.delay", cell=cell.name, kind="delay", deck=deck,
-                options_line=values["options_line"], includes=bench.includes(),
-                meta={"arc": arc.label, "slews": list(slews), "loads": list(loads), "tables": tables,
-                      "vdd": vdd,
-                      "events": [{k: v for k, v in e.items() if k in ("table", "slew_table", "rising")}
-                                 for e in events_all]},
-                cost=len(slews) * len(loads) + 20)
+    meta = {"arc": arc.label, "slews": list(slews), "loads": list(loads), "tables": tables, "vdd": vdd,
+            "events": [{k: v for k, v in e.items() if k in ("table", "slew_table", "rising")} for e in events_all]}
+    name = f"{cell.name}.{arc.pin}.{arc.timing_type}.delay"
+    if points is not None:
+        name += ".unseen"
+        meta.update({"unseen": True, "points": [list(pair) for pair in pairs]})
+    return Unit(name=name, cell=cell.name, kind="delay", deck=deck, options_line=values["options_line"],
+                includes=bench.includes(), meta=meta, cost=len(pairs) + 20)
 
 
 def _delay_stimulus(cell, arc, clock, slew, window, fast, levels, high=INIT_HIGH["tt"]):

@@ -40,7 +40,7 @@ def point_key(table_or_unit, point, version, spiceinit):
 def parse_unit(unit, text):
     meta = unit.meta
     if unit.kind == "delay":
-        count = len(meta["slews"]) * len(meta["loads"])
+        count = len(meta["points"]) if meta.get("unseen") else len(meta["slews"]) * len(meta["loads"])
         return {"points": parse.parse_delay(unit.name, text, count, meta["events"], meta["vdd"])}
     if unit.kind == "capacitance":
         return parse.parse_capacitance(unit.name, text, meta["pin"], meta["swing"])
