@@ -1722,3 +1722,99 @@ the change.
      - low
      - Method says so, and names the whole config's run on the 1 ns pulse as the record.
      - Read with the change.
+
+Tables between their points and the constraint decks
+----------------------------------------------------
+
+R1 to R12 come from a fresh reviewer given the plan, the three issues on delay tables between their
+points, constraint tables inside their grid cells and the two deck errors, and the proposed change,
+who read no source and ran nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R0
+     - Libraries written with a 10 ps step on still arcs, with edfxtp_1's D moved ahead of DE, and
+       with no unseen point inside a grid cell or between delay grid points passed every gate.
+     - high
+     - Still arcs at 2.5 ps, side pins ordered by the master's level, points in every cell and on delay tables.
+     - tests/test_deck_faults.py, tests/test_cell_interiors.py, tests/test_delay_between_points.py.
+   * - R1
+     - A cell's point lies at the arithmetic middle, where a bend like 1/x on 0.01 to 0.1074 ns
+       shows about 78 % of the error at the geometric middle, so the gate can pass a cell that
+       misses 2 ps at the geometric middle (dfxtp_4 D setup fall at 0.0328, 0.0408 ns).
+     - high
+     - Not changed. The edge points are arithmetic too, and the 1.5 ps target leaves a quarter
+       of the bound for it.
+     - tests/test_cell_interiors.py runs eight geometric middles of the old grids against 2 ps.
+   * - R2
+     - A crease that runs diagonally through a cell (extracted edfxtp_1 DE setup rise, last cell)
+       is not followed by cuts along the axes, and crease cuts stand outside the 12-value cap, so
+       refinement need not end.
+     - high
+     - Not changed. Each round's crease cuts are printed, and a table that still misses leaves
+       its cell out with its error.
+     - Not covered. The rounds of this change are in Method.
+   * - R3
+     - The side-pin rule reads next_state only, so it cannot see charge left on internal nodes,
+       and ignores clear and preset; the final levels still write the other level into the open
+       master on every edge hold arc, as the measurement needs.
+     - medium
+     - Not changed. The issue's figures put the value within 0.5 ps whether both pins move 0.8 ns
+       later, together or DE first.
+     - tests/test_deck_faults.py (one point, the order checked on the rendered deck).
+   * - R4
+     - The change named none of the rows that each issue asks for first.
+     - high
+     - The rows were written before the mends, each from a deck that differs from the product's in
+       the suspect respect (a 1 ps step, an order checked on the deck's own sources).
+     - The three test files of R0.
+   * - R5
+     - The still step rests on one point, and edge arcs keep 10 ps with no comparison.
+     - medium
+     - Still arcs measured at 2.5, 2, 1 and 0.5 ps at the issue's point (Method).
+     - Edge arcs not covered.
+   * - R6
+     - A cache key that left out the step or the move times would return stale values.
+     - medium
+     - Both are in the deck head, which is part of every point's key.
+     - tests/test_decks.py (each changes every key of its tables and no other).
+   * - R7
+     - The plan's Checks say signoff alone runs delays and slews off the grid, and the change adds
+       our own runs and gate.
+     - medium
+     - Ours place our grids and gate our own Liberty at every interval. signoff's arcs check stays
+       its own and is not rerun or judged here.
+     - Read with the change.
+   * - R8
+     - A cell left out at tt drops its signoff rows and the sample cells of CI.
+     - medium
+     - A left-out cell stands in signoff/pending with its miss, as before.
+     - tests/test_pending.py.
+   * - R9
+     - ss and ff take the kit's seven delay values, and same-corner configs need the base's delay
+       grids for diff to compare like points.
+     - medium
+     - The seven values stay at ss. grids --from copies delay grids within a corner.
+     - tests/test_delay_unseen.py (the grids file keeps a delay grid per arc label).
+   * - R10
+     - A miss inside a cell splits both axes, though one may be at fault.
+     - medium
+     - Not changed.
+     - Not covered. Costs points, not accuracy.
+   * - R11
+     - Points in every cell and a finer still step add CPU, in CI too.
+     - medium
+     - Measured in the runs of this change (Method, Run times), and the budget rows carry them.
+     - signoff/pending budget rows.
+   * - R12
+     - A deck offset shared by grid and unseen points hides from our own gate.
+     - low
+     - Not changed. The rows of R0 that use other decks stand beside it.
+     - Partly: the 1 ps step and the side-pin order.

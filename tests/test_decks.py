@@ -7,7 +7,7 @@ from etalon_drift.characterize import arc_grid, constraint_load, first_middle_la
 from etalon_drift.cells import load_cell
 from etalon_drift.errors import InputError
 
-from helpers import kit_like_header
+from helpers import ideal_bench, kit_like_header
 
 VDD = 1.8
 
@@ -151,3 +151,21 @@ def test_clear_stimulus_waits_for_the_initialising_pulse():
 @pytest.mark.parametrize("section, gap", [("tt", 0.4), ("ff", 0.4), ("ss", 1.0), ("nokit", 1.0)])
 def test_wide_bracket_by_section(section, gap):
     assert decks.relaxed_gap(section) == pytest.approx(gap * 1e-9)
+
+
+def test_the_still_step_and_the_side_order_enter_every_key(monkeypatch):
+    cell = load_cell("sky130_fd_sc_hd__edfxtp_1")
+    bench = ideal_bench("ideal_sampler.spice")
+    arc = cell.arc("DE:setup_rising")
+    grid = [0.01, 0.5, 1.5]
+
+    def keys(data_rising):
+        table = decks.constraint_table(bench, cell, arc, grid, grid, 0.0005, data_rising, 0, arc.states[0])
+        return [point.key_text for point in table.points]
+
+    still, edge = keys(False), keys(True)
+    assert "let tstep = 2.5e-12" in still[0] and "let tstep = 1e-11" in edge[0]
+    monkeypatch.setattr(decks, "STILL_STEP", 1e-12)
+    assert all(a != b for a, b in zip(still, keys(False))) and keys(True) == edge
+    monkeypatch.setattr(decks, "_side_order", lambda *args: ())
+    assert all(a != b for a, b in zip(edge, keys(True)))

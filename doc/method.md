@@ -144,7 +144,7 @@ the same result from any starting bracket and in any unit (tests/test_search.py,
 tests/test_point_cache.py).
 
 The second criterion's lattice was 0.1 ps until commit b93aeda, and there the quantity does not
-change sign once. A transient's largest step is 10 ps, and the output's value at the deadline
+change sign once. An `edge` arc's transient has a largest step of 10 ps, and the output's value at the deadline
 ripples by a few mV as the data edge moves in 0.1 ps steps, which is as much as the quantity's
 own change over a step. At edfxtp_1 D hold fall (0.03389, 0.01 ns) on the plain netlist the
 quantity was -8.1, +4.0, +3.5, -2.8, +1.7 and +16.2 mV from -100.3 to -99.8 ps, so a cold start
@@ -160,6 +160,16 @@ written value still carries the ripple over the local slope, up to about 0.35 ps
 lattice points up to 0.40 ps off a smooth curve and the line through the last pair up to 0.13 ps
 late near the pass-fail knee (P2 in the design review). The 0.5 ps between the 1.5 ps refine
 target and the 2 ps gate is meant to hold such errors, and P2 shows that it can be used up.
+
+A `still` arc's transient has a largest step of 2.5 ps. Its second criterion is the output's largest
+excursion from its rail, which is read at the transient's time points, and at 10 ps the peak of a
+broad glitch falls between them. dlclkp_1 GATE setup fall at (1.243, 0.01 ns) on the plain netlist
+gave 51.67 ps at 10 ps (the library of run 20261221T214828Z-93b0ce721165), and 53.93, 53.96, 54.07
+and 54.09 ps at 2.5, 2, 1 and 0.5 ps (probes at commit 95c379a, not kept as runs), so the written
+value lies 0.16 ps below the converged one there. tests/test_deck_faults.py holds the committed value
+within 0.5 ps of a 1 ps run. At 2 ps ngspice aborts at one point of extracted edfxtp_1 DE hold
+rise whether or not the edges move 1 ps later, and 2.5 ps runs it. The fine sweep runs still arcs at the same 2.5 ps. Edge arcs stay at 10 ps, and no point of an
+edge arc has been compared with a finer step since G8.
 
 Every step prints its last simulated time, its stop time, its window, a defined-flag for its
 measurements, the undecided flag and the quantity. The runner fails the unit on any error, abort or
@@ -207,9 +217,14 @@ after the measured edge, and the arc's declared event must agree (an output that
 
 For a flip-flop the initialising clock edge must store the output's level before the measured edge
 whatever the cell held at power-up. The inputs nearest the measurement's own levels that do so are
-found by trying every combination, and any side pin that differs from its measurement level moves
-there 0.1 ns after the clock falls. For edfxtp_1 DE with D high and Q low, the initialising edge
-runs with D low and DE high, and D rises after it. The latch is open from the initialising edge to
+found by trying every combination. A side pin that differs from its measurement level moves there
+0.1 ns after the clock falls, and the data pin takes its level 0.1 ns later. The master is open
+from the clock's fall, so every level set on the way must store the stored level, or the master
+takes the other one and the cell is measured from another internal state. Where moving a side pin
+first breaks that, the pin moves 0.1 ns after the data pin instead. For edfxtp_1 DE rising with D
+high and Q low, the initialising edge runs with D low and DE high, then DE falls and D rises after
+it, because D rising while DE is still high writes a 1 into the master. In the opposite order the
+plain cell's DE setup rise at (0.01, 1.5 ns) is 3.3 ps lower (tests/test_deck_faults.py runs it). The latch is open from the initialising edge to
 the measured one, so Q follows D throughout.
 
 The clock gate carries clock_gating_integrated_cell "latch_posedge", clock_gate_clock_pin on CLK,
@@ -254,9 +269,9 @@ and every result lies within 1 ps at both steps.
 
 ## Grids
 
-Delay tables take the first, middle and last of the kit's seven index values on each axis,
-constraint tables the kit's three. A table gains kit points where signoff's between-points run
-misses.
+Delay tables start from the first, middle and last of the kit's seven index values on each axis,
+constraint tables from the kit's three. A delay table starts from more kit points where signoff's
+between-points run missed, as the cell file's kit_points_1 gives.
 
 | cell | table | index_1 | index_2 | why |
 | --- | --- | --- | --- | --- |
@@ -267,10 +282,8 @@ misses.
 | dlclkp_1 | combinational (CLK to GCLK) | kit points 1, 4, 5, 6, 7 | kit points 1, 4, 7 | missed by 16.6 % (cell_rise) and 12.6 % (cell_fall) at 811 ps (same libraries) |
 | all six | setup and hold, rising or falling | 0.01, 0.5, 1.5 ns | 0.01, 0.5, 1.5 ns | |
 
-With the five kit points every between-points item of signoff passes on both tt libraries.
-
-Constraint tables start from the kit's three index values on both axes and gain points where
-their unseen points miss (next section). grids/CONFIG.toml holds each refined table with the runs
+Both kinds gain points where their unseen points miss (next section), delay tables the kit's
+other values first. grids/CONFIG.toml holds each refined table with the runs
 that showed the need, and every run and CI take those grids as they stand.
 
 ## Unseen points and refinement
@@ -279,11 +292,24 @@ Every full run also simulates each constraint table at points it does not hold, 
 decks and bisection, and compares the result with the written table read as OpenSTA reads it
 (bilinear inside the grid, linear from the edge interval outside it). The points lie off the grid
 one axis at a time, in the middle of every interval of both axes along the first and last row and
-column, plus one interior point in the middle of the interval that holds the centre of each axis.
-A 3x3 grid gets nine. For SCE and DE each point runs at both stored levels and the larger value is
-compared, as it is written.
+column, and in the middle of every grid cell, off both axes at once. A 3x3 grid gets twelve. For SCE
+and DE each point runs at both stored levels and the larger value is compared, as it is written.
+tests/test_cell_interiors.py also runs eight points inside grid cells at their geometric middles,
+where the tables of run 20261221T214828Z-93b0ce721165 missed 2 ps by up to 6.1 ps, and holds the
+committed tables to 2 ps there.
 
-A table holds when every point lies within 2 ps of the written table. A cell with any table that
+Every delay arc also runs one more delay deck at points its tables do not hold: on each axis the
+kit's index values that the grid lacks inside its range and the geometric middle of each of its
+intervals, crossed with each other and with the grid's own values. A 3x3 grid of the kit's first,
+middle and last values gets 72. Each delay and slew table holds when every point lies within
+max(5 %, 2 ps) of the direct run, the bound of delays and slews at points that the tables never
+held. The four tables of an arc share one grid, which refine splits where any of them misses. A
+point's error is first scaled by its own bound to the 2 ps of the constraint tables, so that the
+1.5 ps target and the rule of parts below apply unchanged (three quarters of the bound), and kit
+values come first. tests/test_delay_between_points.py runs the same points on every delay and
+slew table of both committed tt libraries and holds them to the same bound.
+
+A constraint table holds when every point lies within 2 ps of the written table. A cell with any table that
 misses is left out of its Liberty by `etalon-drift liberty`, which prints the worst miss, and
 stands in signoff/pending as `seq-KIND:liberty:CELL/CORNER/present` with that miss.
 `etalon-drift unseen` writes the verdicts and each table's worst point to reports/unseen-CONFIG.md,
