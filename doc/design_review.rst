@@ -1743,7 +1743,7 @@ who read no source and ran nothing.
      - Libraries written with a 10 ps step on still arcs, with edfxtp_1's D moved ahead of DE, and
        with no unseen point inside a grid cell or between delay grid points passed every gate.
      - high
-     - Still arcs at 2.5 ps, side pins ordered by the master's level, points in every cell and on delay tables.
+     - Still arcs at 3 ps, side pins ordered by the master's level, points in every cell and on delay tables.
      - tests/test_deck_faults.py, tests/test_cell_interiors.py, tests/test_delay_between_points.py.
    * - R1
      - A cell's point lies at the arithmetic middle, where a bend like 1/x on 0.01 to 0.1074 ns
@@ -1778,7 +1778,7 @@ who read no source and ran nothing.
    * - R5
      - The still step rests on one point, and edge arcs keep 10 ps with no comparison.
      - medium
-     - Still arcs measured at 2.5, 2, 1 and 0.5 ps at the issue's point (Method).
+     - Still arcs measured at 4, 3, 2.5, 2, 1 and 0.5 ps at the issue's point (Method).
      - Edge arcs not covered.
    * - R6
      - A cache key that left out the step or the move times would return stale values.

@@ -164,8 +164,17 @@ def test_the_still_step_and_the_side_order_enter_every_key(monkeypatch):
         return [point.key_text for point in table.points]
 
     still, edge = keys(False), keys(True)
-    assert "let tstep = 2.5e-12" in still[0] and "let tstep = 1e-11" in edge[0]
+    assert "let tstep = 3e-12" in still[0] and "let tstep = 1e-11" in edge[0]
     monkeypatch.setattr(decks, "STILL_STEP", 1e-12)
     assert all(a != b for a, b in zip(still, keys(False))) and keys(True) == edge
     monkeypatch.setattr(decks, "_side_order", lambda *args: ())
     assert all(a != b for a, b in zip(edge, keys(True)))
+
+
+@pytest.mark.parametrize("still", [True, False])
+def test_stop_times_print_in_six_digits(still):
+    # the deck hands its stop time, half a step past a whole number of steps, to tran through $&
+    step = decks.largest_step(still)
+    for count in range(100, 33000, 7):
+        stop = (count + 0.5) * step
+        assert float(f"{stop:.6g}") == pytest.approx(stop, rel=1e-12, abs=0)

@@ -16,10 +16,11 @@ PS = 1e-12
 T_STEP = 10 * PS                      # largest transient step
 # Largest step of a still arc's constraint deck. The glitch that its second criterion bounds is sampled
 # at the step's time points: dlclkp_1 GATE setup fall at (1.243, 0.01 ns) on the plain netlist gives
-# 51.67 ps at 10 ps, 53.93 ps at 2.5 ps, 53.96 ps at 2 ps, 54.07 ps at 1 ps and 54.09 ps at 0.5 ps. At
-# 2 ps ngspice 45 aborted with timestep too small at the same point of extracted edfxtp_1 DE hold rise
-# whether or not both edges moved 1 ps later, and at 2.5 ps and 1 ps it did not.
-STILL_STEP = 2.5 * PS
+# 51.67 ps at 10 ps, 53.72 at 4 ps, 53.82 at 3 ps, 53.93 at 2.5 ps, 53.96 at 2 ps, 54.07 at 1 ps and
+# 54.09 ps at 0.5 ps. At 2 ps ngspice 45 aborts with timestep too small at one point of extracted
+# edfxtp_1 DE hold rise whether or not both edges move 1 ps later. At 2.5 ps the stop time, half a step
+# past a whole number of steps, needs seven digits past 10 ns, and the deck passes it to tran with six.
+STILL_STEP = 3 * PS
 T_INIT = 0.3 * NS                     # initialising clock edge
 # High time of the initialising clock pulse, by model section. At ss the extracted edfxtp_1 captures
 # nothing with 0.5 ns high and does with 0.6 ns, and the kit's own minimum pulse widths at

@@ -161,15 +161,17 @@ lattice points up to 0.40 ps off a smooth curve and the line through the last pa
 late near the pass-fail knee (P2 in the design review). The 0.5 ps between the 1.5 ps refine
 target and the 2 ps gate is meant to hold such errors, and P2 shows that it can be used up.
 
-A `still` arc's transient has a largest step of 2.5 ps. Its second criterion is the output's largest
+A `still` arc's transient has a largest step of 3 ps. Its second criterion is the output's largest
 excursion from its rail, which is read at the transient's time points, and at 10 ps the peak of a
 broad glitch falls between them. dlclkp_1 GATE setup fall at (1.243, 0.01 ns) on the plain netlist
-gave 51.67 ps at 10 ps (the library of run 20261221T214828Z-93b0ce721165), and 53.93, 53.96, 54.07
-and 54.09 ps at 2.5, 2, 1 and 0.5 ps (probes at commit 95c379a, not kept as runs), so the written
-value lies 0.16 ps below the converged one there. tests/test_deck_faults.py holds the committed value
-within 0.5 ps of a 1 ps run. At 2 ps ngspice aborts at one point of extracted edfxtp_1 DE hold
-rise whether or not the edges move 1 ps later, and 2.5 ps runs it. The fine sweep runs still arcs at the same 2.5 ps. Edge arcs stay at 10 ps, and no point of an
-edge arc has been compared with a finer step since G8.
+gave 51.67 ps at 10 ps (the library of run 20261221T214828Z-93b0ce721165), and 53.72, 53.82, 53.93,
+53.96, 54.07 and 54.09 ps at 4, 3, 2.5, 2, 1 and 0.5 ps (probes at commits 95c379a and a290fae, not
+kept as runs), so the written value lies 0.27 ps below the converged one there.
+tests/test_deck_faults.py holds the committed value within 0.5 ps of a 1 ps run. At 2 ps ngspice
+aborts at one point of extracted edfxtp_1 DE hold rise whether or not the edges move 1 ps later, and
+at 2.5 ps the stop time needs seven digits where the deck passes six to `tran`. The fine sweep runs
+still arcs at the same 3 ps. Edge arcs stay at 10 ps, and no point of an edge arc has been compared
+with a finer step since G8.
 
 Every step prints its last simulated time, its stop time, its window, a defined-flag for its
 measurements, the undecided flag and the quantity. The runner fails the unit on any error, abort or
