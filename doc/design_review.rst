@@ -1727,8 +1727,10 @@ Tables between their points and the constraint decks
 ----------------------------------------------------
 
 R1 to R12 come from a fresh reviewer given the plan, the three issues on delay tables between their
-points, constraint tables inside their grid cells and the two deck errors, and the proposed change,
-who read no source and ran nothing.
+points, constraint tables inside their grid cells and the two deck errors, and the change then
+proposed for all three, who read no source and ran nothing. Of that change the still step and the
+side-pin order stand. Points inside every cell and between delay grid points, with their gates and
+delay refinement, were run once and are not in the project (Method, Unseen points and refinement).
 
 .. list-table::
    :header-rows: 1
@@ -1740,40 +1742,36 @@ who read no source and ran nothing.
      - Fix
      - Covered by
    * - R0
-     - Libraries written with a 10 ps step on still arcs, with edfxtp_1's D moved ahead of DE, and
-       with no unseen point inside a grid cell or between delay grid points passed every gate.
+     - Libraries written with a 10 ps step on still arcs and with edfxtp_1's D moved ahead of DE
+       passed every gate, and so did tables that miss inside grid cells and between delay points.
      - high
-     - Still arcs at 3 ps, side pins ordered by the master's level, points in every cell and on delay tables.
+     - Still arcs at 3 ps and side pins ordered by the master's level. The other two stay misses.
      - tests/test_deck_faults.py, tests/test_cell_interiors.py, tests/test_delay_between_points.py.
    * - R1
-     - A cell's point lies at the arithmetic middle, where a bend like 1/x on 0.01 to 0.1074 ns
-       shows about 78 % of the error at the geometric middle, so the gate can pass a cell that
-       misses 2 ps at the geometric middle (dfxtp_4 D setup fall at 0.0328, 0.0408 ns).
+     - A cell's point at the arithmetic middle sees about 78 % of the error at the geometric middle
+       for a bend like 1/x on 0.01 to 0.1074 ns (dfxtp_4 D setup fall at 0.0328, 0.0408 ns).
      - high
-     - Not changed. The edge points are arithmetic too, and the 1.5 ps target leaves a quarter
-       of the bound for it.
-     - tests/test_cell_interiors.py runs eight geometric middles of the old grids against 2 ps.
+     - Open with the points inside grid cells.
+     - tests/test_cell_interiors.py runs the geometric middles.
    * - R2
-     - A crease that runs diagonally through a cell (extracted edfxtp_1 DE setup rise, last cell)
-       is not followed by cuts along the axes, and crease cuts stand outside the 12-value cap, so
-       refinement need not end.
+     - A crease that runs diagonally through a cell (extracted edfxtp_1 DE setup rise, last cell) is
+       not followed by cuts along the axes, and crease cuts stand outside the 12-value cap.
      - high
-     - Not changed. Each round's crease cuts are printed, and a table that still misses leaves
-       its cell out with its error.
-     - Not covered. The rounds of this change are in Method.
+     - Open. One round with points in every cell cut up to eight creases an axis on the DE and SCE
+       tables and left the largest misses at 3.3 to 6.4 ps.
+     - Not covered.
    * - R3
-     - The side-pin rule reads next_state only, so it cannot see charge left on internal nodes,
-       and ignores clear and preset; the final levels still write the other level into the open
-       master on every edge hold arc, as the measurement needs.
+     - The side-pin rule reads next_state only, so it cannot see charge left on internal nodes, and
+       it ignores clear and preset.
      - medium
-     - Not changed. The issue's figures put the value within 0.5 ps whether both pins move 0.8 ns
-       later, together or DE first.
+     - Not changed. The issue's figures agree within 0.5 ps whether both pins move 0.8 ns later,
+       together or DE first.
      - tests/test_deck_faults.py (one point, the order checked on the rendered deck).
    * - R4
      - The change named none of the rows that each issue asks for first.
      - high
-     - The rows were written before the mends, each from a deck that differs from the product's in
-       the suspect respect (a 1 ps step, an order checked on the deck's own sources).
+     - Each row runs a deck that differs from the product's in the suspect respect (a 1 ps step, an
+       order checked on the deck's own sources, the geometric middles, the kit's delay points).
      - The three test files of R0.
    * - R5
      - The still step rests on one point, and edge arcs keep 10 ps with no comparison.
@@ -1786,32 +1784,33 @@ who read no source and ran nothing.
      - Both are in the deck head, which is part of every point's key.
      - tests/test_decks.py (each changes every key of its tables and no other).
    * - R7
-     - The plan's Checks say signoff alone runs delays and slews off the grid, and the change adds
+     - The plan's Checks say signoff alone runs delays and slews off the grid, and the change added
        our own runs and gate.
      - medium
-     - Ours place our grids and gate our own Liberty at every interval. signoff's arcs check stays
-       its own and is not rerun or judged here.
+     - Open with the delay points. tests/test_delay_between_points.py runs our own decks on our own
+       libraries and judges no signoff item.
      - Read with the change.
    * - R8
      - A cell left out at tt drops its signoff rows and the sample cells of CI.
      - medium
-     - A left-out cell stands in signoff/pending with its miss, as before.
+     - One round of the wider gates left out all six cells of tt-nominal, which is why they are not
+       in the project.
      - tests/test_pending.py.
    * - R9
      - ss and ff take the kit's seven delay values, and same-corner configs need the base's delay
        grids for diff to compare like points.
      - medium
-     - The seven values stay at ss. grids --from copies delay grids within a corner.
-     - tests/test_delay_unseen.py (the grids file keeps a delay grid per arc label).
+     - Open with the delay points.
+     - Not covered.
    * - R10
      - A miss inside a cell splits both axes, though one may be at fault.
      - medium
-     - Not changed.
-     - Not covered. Costs points, not accuracy.
+     - Open with the points inside grid cells.
+     - Not covered.
    * - R11
      - Points in every cell and a finer still step add CPU, in CI too.
      - medium
-     - Measured in the runs of this change (Method, Run times), and the budget rows carry them.
+     - The still step's cost is in the budget rows of signoff/pending.
      - signoff/pending budget rows.
    * - R12
      - A deck offset shared by grid and unseen points hides from our own gate.

@@ -40,3 +40,16 @@ def run_sta(script, environment, folder):
     assert result.returncode == 0, text
     assert not re.search(r"^(Error|Warning)", text, re.M), text
     return text
+
+
+def left_out_row(config_name, cell):
+    """The pending row of a cell that a committed tt library leaves out, else None when the library holds it.
+
+    A table that no committed library holds reaches no user, so a check of its values stands on the row."""
+    kinds = {"tt-nominal-plain": "seq-plain", "tt-nominal": "seq-extracted"}
+    if (ROOT / "lib" / config_name / f"{cell}.lib").is_file():
+        return None
+    row = f"{kinds[config_name]}:liberty:{cell}/tt_025C_1v80/present"
+    pending = (ROOT / "signoff" / "pending").read_text()
+    assert re.search(rf"^{re.escape(row)}\s", pending, re.M), f"{cell} is not written and has no row {row}"
+    return row

@@ -74,12 +74,12 @@ def test_the_cut_lands_on_the_crossing(planes):
     assert found[KEY]["creases_2"] == [figures(CROSSING)] and "creases_1" not in found[KEY]
 
 
-def test_a_point_inside_a_grid_cell_reads_the_line_through_itself():
+def test_the_interior_point_reads_the_line_through_itself():
     # the levels differ by 0.02 (2.2 - x1 - 1.5 x2), which is 0 at x2 = 0.8 on x1 = 1.0 and at x1 = 0.7 on x2 = 1.0
     planes = (RISING, (RISING[0] - 0.044, RISING[1] + 0.02, RISING[2] + 0.03))
     written = larger(*levels_on(KIT, KIT, planes))
-    # only the point (1.0, 1.0) inside the last grid cell misses, by 3 ps
-    direct = [(x1, x2, axis, lookup(KIT, KIT, written, x1, x2) + (0.003 if (x1, x2) == (1.0, 1.0) else 0.0))
+    # only the interior point (1.0, 1.0) misses, by 3 ps
+    direct = [(x1, x2, axis, lookup(KIT, KIT, written, x1, x2) + (0.003 if axis == 0 else 0.0))
               for x1, x2, axis in unseen_points(KIT, KIT)]
     judged = judge(KIT, KIT, written, direct)
     assert crease_cuts(KIT, KIT, judged, levels_on(KIT, KIT, planes)) == {1: {(0.5, 1.5): 0.7}, 2: {(0.5, 1.5): 0.8}}

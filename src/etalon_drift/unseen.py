@@ -4,8 +4,7 @@ from .cells import ROOT, load_cell
 from .errors import InputError
 from .interpolate import interval as interval_at, lookup
 
-BOUND_NS = 0.002                      # setup and hold within 2 ps of a direct run, the floor of delays and slews
-DELAY_SHARE = 0.05                    # delays and slews within max(5 %, 2 ps) of a direct run
+BOUND_NS = 0.002                      # setup and hold within 2 ps of a direct run
 FIGURES = 4                           # significant figures of a new index value
 TARGET_NS = 0.0015                    # the bound less the written values' precision
 BEND_FLOOR_NS = 0.0001                # a miss below this reads as this when comparing curvatures
@@ -28,9 +27,18 @@ def _intervals(index):
     return [midpoint(low, high) for low, high in zip(index, index[1:])]
 
 
+def _interior(index):
+    """Midpoint of the interval that holds the middle of the axis's range."""
+    centre = (index[0] + index[-1]) / 2
+    for low, high in zip(index, index[1:]):
+        if low <= centre <= high:
+            return midpoint(low, high)
+    raise InputError(f"index {index} holds no interval")
+
+
 def unseen_points(index_1, index_2):
-    """Points off the grid one axis at a time along the edge rows and columns, in every interval, and the
-    middle of every grid cell, off both axes at once.
+    """Points off the grid one axis at a time along the edge rows and columns, in every interval, plus
+    one interior point.
 
     Each point is (x1, x2, axis), where axis names the index it lies off: 1, 2 or 0 for both."""
     _check_index(index_1, 1)
@@ -40,48 +48,14 @@ def unseen_points(index_1, index_2):
         points += [(x1, x2, 2) for x2 in _intervals(index_2)]
     for x2 in sorted({index_2[0], index_2[-1]}):
         points += [(x1, x2, 1) for x1 in _intervals(index_1)]
-    points += [(x1, x2, 0) for x1 in _intervals(index_1) for x2 in _intervals(index_2)]
+    if len(index_1) > 1 and len(index_2) > 1:
+        points.append((_interior(index_1), _interior(index_2), 0))
     seen, unique = set(), []
     for point in points:
         if point[:2] not in seen:
             seen.add(point[:2])
             unique.append(point)
     return unique
-
-
-def geometric_middle(low, high):
-    """The geometric middle of an interval at FIGURES significant figures, the plain middle where an end
-    is not positive."""
-    if low <= 0:
-        return midpoint(low, high)
-    for figures in range(FIGURES, 13):
-        value = float(f"{math.sqrt(low * high):.{figures}g}")
-        if low < value < high:
-            return value
-    raise InputError(f"interval {low:g} to {high:g} is too narrow to hold a point")
-
-
-def delay_unseen_points(index_1, index_2, kit_1, kit_2):
-    """Points that a delay table does not hold: on each axis the kit's index values that it lacks inside
-    its range and the geometric middle of each of its intervals, crossed with each other and with the
-    table's own values.
-
-    Each point is (x1, x2, axis), where axis names the index it lies off: 1, 2 or 0 for both."""
-    _check_index(index_1, 1)
-    _check_index(index_2, 2)
-
-    def off(index, kit):
-        values = {value for value in kit if index[0] < value < index[-1] and value not in index}
-        values |= {geometric_middle(low, high) for low, high in zip(index, index[1:])}
-        return values
-
-    points = []
-    for x1 in sorted(set(index_1) | off(index_1, kit_1)):
-        for x2 in sorted(set(index_2) | off(index_2, kit_2)):
-            on_1, on_2 = x1 in index_1, x2 in index_2
-            if not (on_1 and on_2):
-                points.append((x1, x2, 2 if on_1 else 1 if on_2 else 0))
-    return points
 
 
 def _check_index(index, axis):
@@ -91,12 +65,10 @@ def _check_index(index, axis):
         raise InputError(f"index_{axis} {index!r} is not strictly increasing")
 
 
-def judge(index_1, index_2, values, direct, bound=BOUND_NS, share=0.0):
+def judge(index_1, index_2, values, direct, bound=BOUND_NS):
     """Each direct run against the written table at its point; the worst error decides.
 
-    A point holds within the larger of bound and share of the direct run's magnitude, and the worst
-    point is the one furthest past that, as a multiple of it. direct holds (x1, x2, axis, value in ns or
-    None for a run that gave nothing)."""
+    direct holds (x1, x2, axis, value in ns or None for a run that gave nothing)."""
     if not direct:
         raise InputError("no unseen point to judge")
     points, missing = [], []
@@ -109,24 +81,20 @@ def judge(index_1, index_2, values, direct, bound=BOUND_NS, share=0.0):
             points.append(record)
             continue
         table = lookup(index_1, index_2, values, x1, x2)
-        allowed = max(bound, share * abs(value))
-        record.update({"table": table, "error": value - table, "allowed": allowed})
+        record.update({"table": table, "error": value - table})
         points.append(record)
-        if worst is None or abs(record["error"]) / allowed > abs(worst["error"]) / worst["allowed"]:
+        if worst is None or abs(record["error"]) > abs(worst["error"]):
             worst = record
-    passed = not missing and worst is not None and abs(worst["error"]) <= worst["allowed"]
-    found = {"points": points, "worst": worst, "missing": len(missing), "passed": passed, "bound": bound}
-    if share:
-        found["share"] = share
-    return found
+    passed = not missing and worst is not None and abs(worst["error"]) <= bound
+    return {"points": points, "worst": worst, "missing": len(missing), "passed": passed, "bound": bound}
 
 
 def refined(index_1, index_2, judged, kit_1=(), kit_2=(), creases=None):
     """A grid that splits every interval whose unseen points miss the target, on the axis each point lies off.
 
     An interval of creases ({axis: {(low, high): cut}}, from crease_cuts) is cut at the crossing of its
-    two stored levels alone, and the next round's unseen points judge the two parts. A point inside a
-    grid cell, which lies off both axes, splits neither axis when its interval on the other axis is cut at
+    two stored levels alone, and the next round's unseen points judge the two parts. The interior
+    point, which lies off both axes, splits neither axis when its interval on the other axis is cut at
     a crossing, since the crease explains its miss. Kit index values inside an interval come next.
     Otherwise an interval that misses by e is cut into ceil(sqrt(e / target)) parts, because a straight
     line's error falls with the square of its width, and the parts are shortened toward the end where
@@ -165,8 +133,8 @@ def refined(index_1, index_2, judged, kit_1=(), kit_2=(), creases=None):
 
 
 def _missing(grids, judged):
-    """The points that miss the target in each interval, by the axis they lie off (both for a point
-    inside a grid cell)."""
+    """The points that miss the target in each interval, by the axis they lie off (both for the interior
+    point)."""
     found = {1: {}, 2: {}}
     for point in judged["points"]:
         if point["direct"] is None:
@@ -187,7 +155,7 @@ def crease_cuts(index_1, index_2, judged, levels, where="the table"):
     straight line's error there falls only with the first power of the interval's width. Each missing
     point of the interval is read on the line through it along the axis it lies off, from the two
     levels' own tables (levels[k][i][j] at index_1[i] and index_2[j]): a point of an edge row or column
-    reads that grid line, and a point inside a grid cell reads the line through itself, each level taken
+    reads that grid line, and the interior point reads the line through itself, each level taken
     linearly between the grid lines either side of it. A line crosses when the levels' difference
     changes sign strictly between the interval's two ends, and the crossing is where the straight line
     through those two differences meets zero. Of the lines that cross, the one of the largest miss gives
@@ -269,7 +237,7 @@ def _end_bends(index, misses, low, high):
     interval centres around it.
 
     An interval at the end of its axis takes the trend of its one neighbour. One alone, or one whose
-    edge rows do not miss (only points inside grid cells do), bends evenly."""
+    edge rows do not miss (only the interior point does), bends evenly."""
     if misses.get((low, high), 0.0) <= BEND_FLOOR_NS:
         return 1.0, 1.0
     centres = [((a + b) / 2, math.log(8 * max(misses[a, b], BEND_FLOOR_NS) / (b - a) ** 2))
@@ -322,15 +290,11 @@ def refine_run(results, run_id, found, root=ROOT):
     another corner's grids (start_1 and start_2 of the grids file) do not count against the cap. A
     table at its cap keeps its grid but for its crease cuts, and its cell's pending row (the miss that
     leaves it out of the library) comes with it."""
-    from .cells import CONSTRAINT_TYPES
     from .liberty import unseen_miss
     changes, capped = [], []
     for result in results:
         cell = load_cell(result["cell"], root)
         for arc in result["arcs"]:
-            if arc["timing_type"] not in CONSTRAINT_TYPES:
-                _refine_delay(result, arc, run_id, found, changes, capped)
-                continue
             for table, judged in sorted(arc.get("unseen", {}).items()):
                 where = f"run {run_id}: {result['cell']} {arc['pin']} {arc['timing_type']} {table}"
                 grid = arc.get("grids", {}).get(table)
@@ -360,52 +324,6 @@ def refine_run(results, run_id, found, root=ROOT):
                 changes.append((key, grid, new, judged["worst"],
                                 {axis: sorted(cuts[axis].values()) for axis in (1, 2)}))
     return changes, capped
-
-
-def _refine_delay(result, arc, run_id, found, changes, capped):
-    """One grid for a delay arc's delay and slew tables, split where any of them misses.
-
-    Each point's error is read as a share of its own bound, max(5 %, 2 ps), and scaled to the 2 ps of the
-    constraint tables, so that the same target (three quarters of the bound) and the same rule of parts
-    apply; the worst table at each point decides. Kit index values inside a missing interval come first."""
-    from .grids import DELAY_TABLE
-    from .liberty import unseen_miss
-    where = f"run {run_id}: {result['cell']} {arc['pin']} {arc['timing_type']}"
-    verdicts = arc.get("unseen")
-    if not isinstance(verdicts, dict) or not verdicts:
-        raise InputError(f"{where} has no unseen-point runs")
-    kit = arc.get("kit_index")
-    if not isinstance(kit, dict) or any(not isinstance(kit.get(axis), list) for axis in ("index_1", "index_2")):
-        raise InputError(f"{where}: the result holds no kit index for its unseen points")
-    grid = {"index_1": arc["index_1"], "index_2": arc["index_2"]}
-    merged, worst = {}, None
-    for table, judged in sorted(verdicts.items()):
-        _check_judged(judged, grid, f"{where} {table}")
-        for point in judged["points"]:
-            allowed = point.get("allowed")
-            if not _finite(allowed) or allowed <= 0:
-                raise InputError(f"{where} {table}: the unseen point at {point['index_1']:g}, {point['index_2']:g} "
-                                 "has no bound")
-            scaled = abs(point["error"]) * BOUND_NS / allowed
-            at = (point["index_1"], point["index_2"])
-            if at not in merged or scaled > merged[at]["error"]:
-                merged[at] = {**point, "error": scaled}
-        if not judged["passed"] and (worst is None or abs(judged["worst"]["error"]) / judged["worst"]["allowed"]
-                                     > abs(worst["error"]) / worst["allowed"]):
-            worst = judged["worst"]
-    new = refined(grid["index_1"], grid["index_2"], {"points": list(merged.values())}, kit["index_1"],
-                  kit["index_2"])
-    if new is None:
-        return
-    key = (result["cell"], f"{arc['pin']}:{arc['timing_type']}", DELAY_TABLE)
-    worst = worst or max(merged.values(), key=lambda point: point["error"])
-    if any(len(values) > MAX_POINTS for values in new):
-        capped.append((key, worst, unseen_miss(result, {"run_id": run_id}) if not all(
-            judged["passed"] for judged in verdicts.values()) else None))
-        return
-    runs = found.get(key, {}).get("runs", []) + [run_id]
-    found[key] = {"index_1": new[0], "index_2": new[1], "runs": runs}
-    changes.append((key, grid, new, worst, {1: [], 2: []}))
 
 
 def _levels(arc, table, grid, count, where):

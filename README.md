@@ -60,11 +60,11 @@ written, the tests beside it, and signoff on the committed libraries.
 | command | what it does |
 | --- | --- |
 | `etalon-drift extract [CELL ...] [--cells FILE]` | extracts the cells with Magic, compares each with the kit CDL by netgen LVS, and writes build/extracted/CELL.spice for a unique match |
-| `etalon-drift run --config C [--cells FILE] [--arc PIN:TIMING_TYPE[:TABLE]] [--point I,J] [-j N] [--no-cache]` | characterises into build/results/C/<run id>/, on the grids of grids/C.toml, with the unseen points of every constraint table and delay arc unless a point is selected; `--no-cache` reads no cache entry |
-| `etalon-drift liberty --config C [-o DIR]` | stages build/stage/C/<cell>.lib from the latest complete run of C, leaving out and naming every cell whose unseen points miss 2 ps on a constraint table or max(5 %, 2 ps) on a delay or slew table; with `-o`, copies the staged cells to DIR/C/ only when the kit check of that run passed, and otherwise names the corner with its median and writes nothing of it |
-| `etalon-drift unseen --config C [--cells FILE] -o FILE` | writes the unseen-point verdict of each cell and the worst point of each constraint, delay and slew table, as in reports/unseen-C.md |
+| `etalon-drift run --config C [--cells FILE] [--arc PIN:TIMING_TYPE[:TABLE]] [--point I,J] [-j N] [--no-cache]` | characterises into build/results/C/<run id>/, on the grids of grids/C.toml, with the unseen points of every constraint table unless a point is selected; `--no-cache` reads no cache entry |
+| `etalon-drift liberty --config C [-o DIR]` | stages build/stage/C/<cell>.lib from the latest complete run of C, leaving out and naming every cell whose unseen points miss 2 ps; with `-o`, copies the staged cells to DIR/C/ only when the kit check of that run passed, and otherwise names the corner with its median and writes nothing of it |
+| `etalon-drift unseen --config C [--cells FILE] -o FILE` | writes the unseen-point verdict of each cell and the worst point of each constraint table, as in reports/unseen-C.md |
 | `etalon-drift refine --config C [--cells FILE]` | adds grid points to grids/C.toml where the latest run's unseen points miss (one round) |
-| `etalon-drift grids --config C --from B` | adds to grids/C.toml every grid point of grids/B.toml that it lacks, for a config of B's netlist kind. At B's corner the points are taken as they are, so that diff compares like points. At another corner each index value is mapped piecewise-linearly through the kit's seven-value transition index of both corners, the corner's kit constraint values are added, and the result is marked as the table's start, which the refine cap leaves aside. Delay grids are copied only at B's corner |
+| `etalon-drift grids --config C --from B` | adds to grids/C.toml every grid point of grids/B.toml that it lacks, for a config of B's netlist kind. At B's corner the points are taken as they are, so that diff compares like points. At another corner each index value is mapped piecewise-linearly through the kit's seven-value transition index of both corners, the corner's kit constraint values are added, and the result is marked as the table's start, which the refine cap leaves aside |
 | `etalon-drift diff --base X --head Y [--tolerance T] [-o FILE]` | the drift of Y against X at every arc and grid point in both, where each is a config (its latest complete run), a run folder, a Liberty file written by etalon-drift or a folder of them |
 | `etalon-drift report --plain C --extracted C [--cells FILE] -o FILE` | writes every arc of both runs side by side, with the second criterion of each constraint, as in reports/ |
 | `etalon-drift kitcheck --corner K [--config C] [-o FILE]` | stages the latest run of each config of record at kit corner K (as tt_025C_1v80), or of C alone, writes a signoff configuration for it under build/kitcheck/K/, runs signoff's reference check on it, keeps the verdict there, and prints signoff's medians, the signed median error at the kit's smallest and largest load, and histograms of the per-point error against the kit, as in reports/kitcheck-K.md |

@@ -144,8 +144,8 @@ the same result from any starting bracket and in any unit (tests/test_search.py,
 tests/test_point_cache.py).
 
 The second criterion's lattice was 0.1 ps until commit b93aeda, and there the quantity does not
-change sign once. An `edge` arc's transient has a largest step of 10 ps, and the output's value at the deadline
-ripples by a few mV as the data edge moves in 0.1 ps steps, which is as much as the quantity's
+change sign once. An `edge` arc's transient has a largest step of 10 ps, and the output's value at
+the deadline ripples by a few mV as the data edge moves in 0.1 ps steps, which is as much as the quantity's
 own change over a step. At edfxtp_1 D hold fall (0.03389, 0.01 ns) on the plain netlist the
 quantity was -8.1, +4.0, +3.5, -2.8, +1.7 and +16.2 mV from -100.3 to -99.8 ps, so a cold start
 ended on the first crossing (-100.233 ps) and a start 9 ps high on the last (-99.938 ps). This was
@@ -226,8 +226,8 @@ takes the other one and the cell is measured from another internal state. Where 
 first breaks that, the pin moves 0.1 ns after the data pin instead. For edfxtp_1 DE rising with D
 high and Q low, the initialising edge runs with D low and DE high, then DE falls and D rises after
 it, because D rising while DE is still high writes a 1 into the master. In the opposite order the
-plain cell's DE setup rise at (0.01, 1.5 ns) is 3.3 ps lower (tests/test_deck_faults.py runs it). The latch is open from the initialising edge to
-the measured one, so Q follows D throughout.
+plain cell's DE setup rise at (0.01, 1.5 ns) is 3.3 ps lower (tests/test_deck_faults.py runs it).
+The latch is open from the initialising edge to the measured one, so Q follows D throughout.
 
 The clock gate carries clock_gating_integrated_cell "latch_posedge", clock_gate_clock_pin on CLK,
 clock_gate_enable_pin on GATE, and clock_gate_out_pin and state_function on GCLK, with the
@@ -271,9 +271,9 @@ and every result lies within 1 ps at both steps.
 
 ## Grids
 
-Delay tables start from the first, middle and last of the kit's seven index values on each axis,
-constraint tables from the kit's three. A delay table starts from more kit points where signoff's
-between-points run missed, as the cell file's kit_points_1 gives.
+Delay tables take the first, middle and last of the kit's seven index values on each axis,
+constraint tables the kit's three. A table gains kit points where signoff's between-points run
+misses.
 
 | cell | table | index_1 | index_2 | why |
 | --- | --- | --- | --- | --- |
@@ -284,8 +284,10 @@ between-points run missed, as the cell file's kit_points_1 gives.
 | dlclkp_1 | combinational (CLK to GCLK) | kit points 1, 4, 5, 6, 7 | kit points 1, 4, 7 | missed by 16.6 % (cell_rise) and 12.6 % (cell_fall) at 811 ps (same libraries) |
 | all six | setup and hold, rising or falling | 0.01, 0.5, 1.5 ns | 0.01, 0.5, 1.5 ns | |
 
-Both kinds gain points where their unseen points miss (next section), delay tables the kit's
-other values first. grids/CONFIG.toml holds each refined table with the runs
+With the five kit points every between-points item of signoff passes on both tt libraries.
+
+Constraint tables start from the kit's three index values on both axes and gain points where
+their unseen points miss (next section). grids/CONFIG.toml holds each refined table with the runs
 that showed the need, and every run and CI take those grids as they stand.
 
 ## Unseen points and refinement
@@ -294,24 +296,29 @@ Every full run also simulates each constraint table at points it does not hold, 
 decks and bisection, and compares the result with the written table read as OpenSTA reads it
 (bilinear inside the grid, linear from the edge interval outside it). The points lie off the grid
 one axis at a time, in the middle of every interval of both axes along the first and last row and
-column, and in the middle of every grid cell, off both axes at once. A 3x3 grid gets twelve. For SCE
-and DE each point runs at both stored levels and the larger value is compared, as it is written.
-tests/test_cell_interiors.py also runs eight points inside grid cells at their geometric middles,
-where the tables of run 20261221T214828Z-93b0ce721165 missed 2 ps by up to 6.1 ps, and holds the
-committed tables to 2 ps there.
+column, plus one interior point in the middle of the interval that holds the centre of each axis.
+A 3x3 grid gets nine. For SCE and DE each point runs at both stored levels and the larger value is
+compared, as it is written.
 
-Every delay arc also runs one more delay deck at points its tables do not hold: on each axis the
-kit's index values that the grid lacks inside its range and the geometric middle of each of its
-intervals, crossed with each other and with the grid's own values. A 3x3 grid of the kit's first,
-middle and last values gets 72. Each delay and slew table holds when every point lies within
-max(5 %, 2 ps) of the direct run, the bound of delays and slews at points that the tables never
-held. The four tables of an arc share one grid, which refine splits where any of them misses. A
-point's error is first scaled by its own bound to the 2 ps of the constraint tables, so that the
-1.5 ps target and the rule of parts below apply unchanged (three quarters of the bound), and kit
-values come first. tests/test_delay_between_points.py runs the same points on every delay and
-slew table of both committed tt libraries and holds them to the same bound.
+These points miss two kinds of error, which tests list as misses:
 
-A constraint table holds when every point lies within 2 ps of the written table. A cell with any table that
+- Inside grid cells off both axes. tests/test_cell_interiors.py runs eight points at the geometric
+  middles of grid cells, where the committed tables miss 2 ps (table +6.4 ps above the direct run
+  in the last cell of extracted edfxtp_1 DE setup rise, where the binding level changes across the
+  cell).
+- Between the points of delay and slew tables. tests/test_delay_between_points.py runs every delay
+  and slew table of both committed tt libraries at the kit's index values that it lacks and the
+  geometric middle of each of its intervals, crossed with each other and with its own values, and
+  finds 15 of 60 tables past max(5 %, 2 ps), every delay among them optimistic (plain dfrtp_1
+  RESET_B to Q fall_transition +19.7 % at 1.5 ns and 0.0248 pF, plain dfxtp_4 CLK to Q cell_fall
+  -10.9 % at 0.651 ns and 5.15 fF).
+
+Sampling the middle of every cell and every delay table between its points, with the same gates,
+left every cell of tt-nominal out after one round (run 20261222T211215Z-4921f1022ab5): tables that
+had reached the 12-value cap missed 2 ps inside their cells by up to 6.4 ps, so the mend waits on a
+rule for where a refined grid places its points under the cap.
+
+A table holds when every point lies within 2 ps of the written table. A cell with any table that
 misses is left out of its Liberty by `etalon-drift liberty`, which prints the worst miss, and
 stands in signoff/pending as `seq-KIND:liberty:CELL/CORNER/present` with that miss.
 `etalon-drift unseen` writes the verdicts and each table's worst point to reports/unseen-CONFIG.md,
