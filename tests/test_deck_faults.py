@@ -49,8 +49,6 @@ def second_ns(kit, units, folder):
     return [values[unit.name]["points"][0]["second"] * 1e9 for unit in units]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the committed lib/tt-nominal-plain was written with a 10 ps "
-                                       "largest step on still arcs, 2.3 ps optimistic at this point")
 def test_still_arc_at_converged_step(kit, tmp_path, monkeypatch):
     cell = "sky130_fd_sc_hd__dlclkp_1"
     if left_out_row("tt-nominal-plain", cell):
@@ -81,8 +79,6 @@ def _moves(deck, data):
     return sorted(moves)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the committed lib/tt-nominal-plain was written from decks that "
-                                       "moved D ahead of DE, so the open master took D=1 before DE fell")
 def test_side_pins_keep_the_stored_level(kit, tmp_path):
     cell_name = "sky130_fd_sc_hd__edfxtp_1"
     cell = load_cell(cell_name)

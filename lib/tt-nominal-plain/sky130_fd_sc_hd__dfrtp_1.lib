@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T114906Z-8612a01e2945 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -36,16 +36,16 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
+  lu_table_template ("constraint_12x10") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+  }
   lu_table_template ("constraint_7x9") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
-  }
-  lu_table_template ("constraint_8x9") {
-    variable_1 : related_pin_transition;
-    variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
   lu_table_template ("constraint_9x8") {
@@ -152,17 +152,21 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
                   "-0.0142481, -0.0271399, -0.0387913, -0.0546563, -0.0661888, -0.0750192, -0.0814721, -0.0844353, -0.079223", \
                   "-0.0444598, -0.0570693, -0.0682539, -0.0841426, -0.0953043, -0.103896, -0.11016, -0.112958, -0.107875");
         }
-        fall_constraint ("constraint_8x9") {
-          index_1 ("0.01, 0.06656, 0.1412, 0.2997, 0.5, 0.713, 1.009, 1.5");
-          index_2 ("0.01, 0.1099, 0.2222, 0.3505, 0.5, 0.7281, 1.034, 1.25, 1.5");
-          values ("-0.0356952, -0.0809382, -0.129527, -0.17489, -0.219395, -0.277459, -0.343207, -0.385095, -0.430418", \
-                  "-0.019585, -0.0646571, -0.113405, -0.160014, -0.206457, -0.267311, -0.337769, -0.382038, -0.429707", \
-                  "-0.0059678, -0.0511223, -0.100094, -0.146751, -0.194128, -0.256599, -0.329539, -0.376, -0.426299", \
-                  "0.0133077, -0.0328473, -0.0815958, -0.128586, -0.176366, -0.239986, -0.314654, -0.362454, -0.414182", \
-                  "0.0276807, -0.0192713, -0.0678349, -0.114864, -0.162608, -0.226613, -0.302109, -0.350573, -0.4031", \
-                  "0.0359874, -0.0110003, -0.0596486, -0.106585, -0.154138, -0.218303, -0.29416, -0.342974, -0.395955", \
-                  "0.0405974, -0.00609299, -0.0542355, -0.10124, -0.148736, -0.212832, -0.288835, -0.337885, -0.391196", \
-                  "0.0379308, -0.00803649, -0.055168, -0.10171, -0.149059, -0.212984, -0.2889, -0.338005, -0.391545");
+        fall_constraint ("constraint_12x10") {
+          index_1 ("0.01, 0.03661, 0.06656, 0.1007, 0.1412, 0.2097, 0.2997, 0.5, 0.713, 1.009, 1.235, 1.5");
+          index_2 ("0.01, 0.06116, 0.1099, 0.2222, 0.3505, 0.5, 0.7281, 1.034, 1.25, 1.5");
+          values ("-0.0356952, -0.0581141, -0.0809382, -0.129527, -0.17489, -0.219395, -0.277459, -0.343207, -0.385095, -0.430418", \
+                  "-0.0271511, -0.049718, -0.0727332, -0.121469, -0.167812, -0.21313, -0.27264, -0.340589, -0.38336, -0.429574", \
+                  "-0.019585, -0.0417682, -0.0646571, -0.113405, -0.160014, -0.206457, -0.267311, -0.337769, -0.382038, -0.429707", \
+                  "-0.0123867, -0.0346898, -0.0576347, -0.106379, -0.153098, -0.199969, -0.261841, -0.333539, -0.379078, -0.428143", \
+                  "-0.0059678, -0.0283396, -0.0511223, -0.100094, -0.146751, -0.194128, -0.256599, -0.329539, -0.376, -0.426299", \
+                  "0.00369222, -0.0191379, -0.0419135, -0.0909092, -0.137753, -0.185255, -0.248375, -0.322317, -0.369551, -0.420626", \
+                  "0.0133077, -0.0100529, -0.0328473, -0.0815958, -0.128586, -0.176366, -0.239986, -0.314654, -0.362454, -0.414182", \
+                  "0.0276807, 0.00392366, -0.0192713, -0.0678349, -0.114864, -0.162608, -0.226613, -0.302109, -0.350573, -0.4031", \
+                  "0.0359874, 0.0121716, -0.0110003, -0.0596486, -0.106585, -0.154138, -0.218303, -0.29416, -0.342974, -0.395955", \
+                  "0.0405974, 0.0170664, -0.00609299, -0.0542355, -0.10124, -0.148736, -0.212832, -0.288835, -0.337885, -0.391196", \
+                  "0.0406084, 0.0172638, -0.00575805, -0.0535218, -0.100355, -0.147824, -0.211869, -0.287853, -0.336969, -0.390429", \
+                  "0.0379308, 0.0148071, -0.00803649, -0.055168, -0.10171, -0.149059, -0.212984, -0.2889, -0.338005, -0.391545");
         }
       }
     }

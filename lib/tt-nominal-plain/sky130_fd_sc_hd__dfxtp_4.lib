@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T114906Z-8612a01e2945 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfxtp_4") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -36,16 +36,16 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfxtp_4") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
+  lu_table_template ("constraint_11x10") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+  }
   lu_table_template ("constraint_7x9") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
-  }
-  lu_table_template ("constraint_8x9") {
-    variable_1 : related_pin_transition;
-    variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
   lu_table_template ("constraint_9x8") {
@@ -145,17 +145,20 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfxtp_4") {
                   "-0.0128381, -0.0255242, -0.0372416, -0.0529251, -0.0641823, -0.0727429, -0.0789412, -0.0814885, -0.075711", \
                   "-0.0430412, -0.0553642, -0.0666047, -0.0823089, -0.0933036, -0.101654, -0.107662, -0.110143, -0.104559");
         }
-        fall_constraint ("constraint_8x9") {
-          index_1 ("0.01, 0.06611, 0.1411, 0.2996, 0.5, 0.7126, 1.009, 1.5");
-          index_2 ("0.01, 0.1477, 0.2274, 0.308, 0.5, 0.7345, 1.044, 1.253, 1.5");
-          values ("-0.0406667, -0.103698, -0.138431, -0.169209, -0.23134, -0.295199, -0.366943, -0.410735, -0.459073", \
-                  "-0.0242223, -0.0870124, -0.12187, -0.152931, -0.216331, -0.281626, -0.355935, -0.401159, -0.450842", \
-                  "-0.00992599, -0.0727126, -0.1073, -0.138206, -0.202133, -0.268679, -0.345017, -0.391559, -0.442993", \
-                  "0.0093098, -0.0539657, -0.088264, -0.119266, -0.183226, -0.250482, -0.327994, -0.375494, -0.428094", \
-                  "0.0235605, -0.040673, -0.0745392, -0.105513, -0.169389, -0.2369, -0.315103, -0.363141, -0.416336", \
-                  "0.0316864, -0.0327493, -0.0666273, -0.0974248, -0.161343, -0.228889, -0.307471, -0.355864, -0.409491", \
-                  "0.035835, -0.0282529, -0.0619082, -0.0926772, -0.156644, -0.224256, -0.303083, -0.351698, -0.405736", \
-                  "0.0322751, -0.0310056, -0.064199, -0.0947379, -0.158755, -0.226486, -0.305501, -0.354397, -0.408787");
+        fall_constraint ("constraint_11x10") {
+          index_1 ("0.01, 0.03688, 0.06611, 0.1007, 0.1411, 0.2089, 0.2996, 0.5, 0.7126, 1.009, 1.5");
+          index_2 ("0.01, 0.09016, 0.1477, 0.2274, 0.308, 0.5, 0.7345, 1.044, 1.253, 1.5");
+          values ("-0.0406667, -0.07661, -0.103698, -0.138431, -0.169209, -0.23134, -0.295199, -0.366943, -0.410735, -0.459073", \
+                  "-0.0320107, -0.0680521, -0.0951548, -0.129948, -0.160918, -0.223777, -0.288444, -0.361589, -0.405854, -0.455012", \
+                  "-0.0242223, -0.0598823, -0.0870124, -0.12187, -0.152931, -0.216331, -0.281626, -0.355935, -0.401159, -0.450842", \
+                  "-0.016492, -0.0523428, -0.0792362, -0.114015, -0.144904, -0.208696, -0.274713, -0.350197, -0.396195, -0.446942", \
+                  "-0.00992599, -0.0458337, -0.0727126, -0.1073, -0.138206, -0.202133, -0.268679, -0.345017, -0.391559, -0.442993", \
+                  "-0.000427051, -0.0366449, -0.0633902, -0.0978748, -0.128812, -0.192644, -0.259473, -0.33644, -0.383578, -0.435674", \
+                  "0.0093098, -0.0273574, -0.0539657, -0.088264, -0.119266, -0.183226, -0.250482, -0.327994, -0.375494, -0.428094", \
+                  "0.0235605, -0.0139609, -0.040673, -0.0745392, -0.105513, -0.169389, -0.2369, -0.315103, -0.363141, -0.416336", \
+                  "0.0316864, -0.00604216, -0.0327493, -0.0666273, -0.0974248, -0.161343, -0.228889, -0.307471, -0.355864, -0.409491", \
+                  "0.035835, -0.00156936, -0.0282529, -0.0619082, -0.0926772, -0.156644, -0.224256, -0.303083, -0.351698, -0.405736", \
+                  "0.0322751, -0.00479084, -0.0310056, -0.064199, -0.0947379, -0.158755, -0.226486, -0.305501, -0.354397, -0.408787");
         }
       }
     }

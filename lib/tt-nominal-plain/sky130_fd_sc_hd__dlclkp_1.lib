@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T114906Z-8612a01e2945 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -120,16 +120,16 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
         fall_constraint ("constraint_10x8") {
           index_1 ("0.01, 0.04714, 0.1053, 0.2149, 0.3437, 0.5, 0.7094, 1.003, 1.243, 1.5");
           index_2 ("0.01, 0.07319, 0.1505, 0.3115, 0.5, 0.7445, 1.059, 1.5");
-          values ("0.115648, 0.138769, 0.164672, 0.215288, 0.266066, 0.324198, 0.392191, 0.477291", \
-                  "0.106335, 0.129435, 0.155304, 0.20588, 0.256646, 0.314343, 0.380253, 0.464592", \
-                  "0.0951415, 0.118301, 0.144054, 0.194844, 0.245841, 0.303718, 0.369763, 0.452506", \
-                  "0.0814156, 0.104455, 0.130342, 0.181149, 0.232478, 0.290841, 0.357371, 0.440593", \
-                  "0.0705224, 0.0936909, 0.119694, 0.170878, 0.222515, 0.281078, 0.347854, 0.43141", \
-                  "0.0619418, 0.0853744, 0.111357, 0.1628, 0.214508, 0.273501, 0.340671, 0.424433", \
-                  "0.0548969, 0.0787763, 0.105045, 0.157034, 0.208899, 0.268153, 0.335443, 0.419159", \
-                  "0.0513269, 0.0755871, 0.102493, 0.15505, 0.207004, 0.266408, 0.333765, 0.417556", \
-                  "0.0516687, 0.0766346, 0.103647, 0.15635, 0.208017, 0.26773, 0.335417, 0.419551", \
-                  "0.055345, 0.0802825, 0.106945, 0.160367, 0.212355, 0.271709, 0.338921, 0.423216");
+          values ("0.115627, 0.138765, 0.164625, 0.215295, 0.266026, 0.324198, 0.392191, 0.477291", \
+                  "0.106333, 0.12947, 0.155327, 0.205902, 0.25664, 0.314264, 0.380117, 0.464492", \
+                  "0.0953228, 0.11846, 0.144291, 0.194997, 0.245976, 0.303856, 0.369824, 0.452519", \
+                  "0.0819918, 0.105052, 0.130805, 0.181546, 0.232821, 0.29109, 0.357562, 0.440699", \
+                  "0.0713839, 0.0945255, 0.120339, 0.171395, 0.222961, 0.28152, 0.348175, 0.43158", \
+                  "0.0629777, 0.086467, 0.112464, 0.163669, 0.215381, 0.274152, 0.341084, 0.424763", \
+                  "0.056505, 0.0803938, 0.106709, 0.158155, 0.210164, 0.269003, 0.336077, 0.419866", \
+                  "0.0532512, 0.0776177, 0.104204, 0.156121, 0.20831, 0.267429, 0.334589, 0.418414", \
+                  "0.053824, 0.0785686, 0.105518, 0.157574, 0.209843, 0.269103, 0.336375, 0.420242", \
+                  "0.0570139, 0.0819601, 0.108984, 0.161241, 0.213655, 0.27295, 0.340333, 0.42427");
         }
       }
       timing () {
@@ -139,15 +139,15 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
         rise_constraint ("constraint_9x8") {
           index_1 ("0.01, 0.04743, 0.09834, 0.2032, 0.3322, 0.5, 0.839, 1.123, 1.5");
           index_2 ("0.01, 0.1077, 0.2187, 0.3472, 0.5, 0.7189, 1.019, 1.5");
-          values ("-0.0389095, -0.0655095, -0.0882095, -0.106409, -0.121409, -0.135709, -0.146909, -0.152909", \
-                  "-0.0312099, -0.0575099, -0.0788099, -0.0962099, -0.11061, -0.12451, -0.13521, -0.14101", \
-                  "-0.0291099, -0.0539099, -0.0734099, -0.0897099, -0.10341, -0.11641, -0.12661, -0.13171", \
-                  "-0.0293099, -0.0528099, -0.0704099, -0.0851099, -0.0977099, -0.10981, -0.11911, -0.12331", \
-                  "-0.0326099, -0.0553099, -0.0718099, -0.0853099, -0.0970099, -0.10831, -0.11701, -0.12051", \
-                  "-0.0392099, -0.0614099, -0.0772099, -0.0898099, -0.10061, -0.11111, -0.11911, -0.12211", \
-                  "-0.05681, -0.07831, -0.09371, -0.10541, -0.11501, -0.12431, -0.13131, -0.13361", \
-                  "-0.0742099, -0.09511, -0.11051, -0.12181, -0.13091, -0.13941, -0.14571, -0.14751", \
-                  "-0.09931, -0.11961, -0.13491, -0.14611, -0.15491, -0.16271, -0.16831, -0.16951");
+          values ("-0.0390095, -0.0656095, -0.0883095, -0.106509, -0.121609, -0.135809, -0.147009, -0.153009", \
+                  "-0.0312099, -0.0573099, -0.0787099, -0.0960099, -0.11051, -0.12431, -0.13511, -0.14091", \
+                  "-0.0291099, -0.0537099, -0.0732099, -0.0894099, -0.10321, -0.11621, -0.12631, -0.13141", \
+                  "-0.0293099, -0.0527099, -0.0703099, -0.0849099, -0.0975099, -0.10961, -0.11891, -0.12311", \
+                  "-0.0326099, -0.0553099, -0.0717099, -0.0852099, -0.0969099, -0.10821, -0.11681, -0.12031", \
+                  "-0.0392099, -0.0613099, -0.0772099, -0.0897099, -0.10051, -0.11101, -0.11901, -0.12201", \
+                  "-0.05691, -0.07821, -0.09361, -0.10531, -0.11491, -0.12421, -0.13121, -0.13351", \
+                  "-0.07421, -0.09501, -0.11041, -0.12171, -0.13091, -0.13931, -0.14571, -0.14741", \
+                  "-0.09931, -0.11951, -0.13491, -0.14611, -0.15491, -0.16271, -0.16821, -0.16941");
         }
         fall_constraint ("constraint_8x8") {
           index_1 ("0.01, 0.142, 0.2159, 0.3008, 0.5, 0.7156, 1.014, 1.5");

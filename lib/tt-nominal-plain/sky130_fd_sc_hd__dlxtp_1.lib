@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T114906Z-8612a01e2945 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlxtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -30,23 +30,23 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlxtp_1") {
     tree_type : "balanced_tree";
   }
   default_operating_conditions : "tt_025C_1v80";
+  lu_table_template ("constraint_10x10") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+  }
+  lu_table_template ("constraint_10x9") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+  }
   lu_table_template ("constraint_7x9") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
-  }
-  lu_table_template ("constraint_8x8") {
-    variable_1 : related_pin_transition;
-    variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
-  }
-  lu_table_template ("constraint_9x8") {
-    variable_1 : related_pin_transition;
-    variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
   lu_table_template ("constraint_9x9") {
     variable_1 : related_pin_transition;
@@ -106,18 +106,19 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlxtp_1") {
                   "0.0529715, 0.0631288, 0.071625, 0.0818821, 0.0877919, 0.090821, 0.0894931, 0.0842192, 0.0734862", \
                   "0.0314196, 0.0405165, 0.0473459, 0.0561788, 0.0611792, 0.0637901, 0.0613584, 0.0553697, 0.0439829");
         }
-        fall_constraint ("constraint_9x8") {
-          index_1 ("0.01, 0.1053, 0.1595, 0.2148, 0.3437, 0.5, 0.7092, 1.003, 1.5");
-          index_2 ("0.01, 0.1035, 0.2119, 0.3409, 0.5, 0.7075, 1, 1.5");
-          values ("0.0391334, 0.0787447, 0.115508, 0.149815, 0.185635, 0.226289, 0.2769, 0.353446", \
-                  "-0.00181403, 0.0375617, 0.0738536, 0.107821, 0.143243, 0.183447, 0.233603, 0.309709", \
-                  "-0.0241437, 0.0154122, 0.051574, 0.0854759, 0.120819, 0.160961, 0.210976, 0.286894", \
-                  "-0.0439577, -0.00425497, 0.0319377, 0.0657732, 0.100972, 0.141007, 0.191021, 0.266722", \
-                  "-0.0821534, -0.0423325, -0.00618127, 0.0274971, 0.0625245, 0.102412, 0.152099, 0.227463", \
-                  "-0.119998, -0.080058, -0.0441268, -0.0105441, 0.0242807, 0.0638127, 0.113189, 0.188161", \
-                  "-0.162493, -0.122606, -0.0868801, -0.0534798, -0.0188683, 0.0203266, 0.0692854, 0.143773", \
-                  "-0.213712, -0.173888, -0.138483, -0.105284, -0.0710374, -0.0320823, 0.0164675, 0.0904692", \
-                  "-0.28863, -0.249093, -0.214064, -0.181207, -0.147264, -0.108746, -0.0606038, 0.0127081");
+        fall_constraint ("constraint_10x9") {
+          index_1 ("0.01, 0.06228, 0.1053, 0.1595, 0.2148, 0.3437, 0.5, 0.7092, 1.003, 1.5");
+          index_2 ("0.01, 0.1035, 0.1592, 0.2119, 0.3409, 0.5, 0.7075, 1, 1.5");
+          values ("0.0391334, 0.0787447, 0.0988127, 0.115508, 0.149815, 0.185635, 0.226289, 0.2769, 0.353446", \
+                  "0.0173656, 0.0567593, 0.0767118, 0.0931921, 0.12719, 0.162695, 0.203068, 0.253376, 0.329684", \
+                  "-0.00181403, 0.0375617, 0.0573488, 0.0738536, 0.107821, 0.143243, 0.183447, 0.233603, 0.309709", \
+                  "-0.0241437, 0.0154122, 0.0351527, 0.051574, 0.0854759, 0.120819, 0.160961, 0.210976, 0.286894", \
+                  "-0.0439577, -0.00425497, 0.0156274, 0.0319377, 0.0657732, 0.100972, 0.141007, 0.191021, 0.266722", \
+                  "-0.0821534, -0.0423325, -0.0225075, -0.00618127, 0.0274971, 0.0625245, 0.102412, 0.152099, 0.227463", \
+                  "-0.119998, -0.080058, -0.0602703, -0.0441268, -0.0105441, 0.0242807, 0.0638127, 0.113189, 0.188161", \
+                  "-0.162493, -0.122606, -0.102908, -0.0868801, -0.0534798, -0.0188683, 0.0203266, 0.0692854, 0.143773", \
+                  "-0.213712, -0.173888, -0.154351, -0.138483, -0.105284, -0.0710374, -0.0320823, 0.0164675, 0.0904692", \
+                  "-0.28863, -0.249093, -0.229782, -0.214064, -0.181207, -0.147264, -0.108746, -0.0606038, 0.0127081");
         }
       }
       timing () {
@@ -127,25 +128,27 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlxtp_1") {
         rise_constraint ("constraint_7x9") {
           index_1 ("0.01, 0.08994, 0.1883, 0.3164, 0.5, 0.839, 1.5");
           index_2 ("0.01, 0.04949, 0.1012, 0.2081, 0.3372, 0.5, 0.839, 1.122, 1.5");
-          values ("-0.136116, -0.148305, -0.158441, -0.170322, -0.178172, -0.182321, -0.183092, -0.178319, -0.167471", \
-                  "-0.107267, -0.119117, -0.129284, -0.141434, -0.149242, -0.153411, -0.154267, -0.149275, -0.139152", \
-                  "-0.085043, -0.0972154, -0.107355, -0.119297, -0.127055, -0.13122, -0.131938, -0.127209, -0.116411", \
-                  "-0.0653452, -0.0776571, -0.0878705, -0.0997293, -0.107285, -0.111666, -0.111948, -0.10694, -0.096145", \
-                  "-0.0447699, -0.0570727, -0.0670733, -0.0790372, -0.0863147, -0.0903504, -0.0900517, -0.0846046, -0.0732537", \
-                  "-0.0122539, -0.0246112, -0.0348014, -0.046488, -0.0536251, -0.0575912, -0.0566604, -0.050886, -0.0389173", \
-                  "0.0479541, 0.0358786, 0.0258012, 0.0138449, 0.00652923, 0.0024385, 0.00329822, 0.00923405, 0.0214961");
+          values ("-0.136141, -0.14837, -0.15816, -0.170096, -0.178087, -0.18228, -0.182964, -0.178209, -0.167339", \
+                  "-0.106672, -0.119097, -0.129226, -0.141235, -0.148636, -0.153394, -0.153634, -0.149129, -0.13835", \
+                  "-0.0846519, -0.0970908, -0.107229, -0.119208, -0.126567, -0.131296, -0.131422, -0.126842, -0.11613", \
+                  "-0.0652658, -0.0776885, -0.0879158, -0.0997069, -0.107111, -0.111477, -0.111598, -0.106611, -0.0959161", \
+                  "-0.0446383, -0.057067, -0.0671556, -0.0790742, -0.0861957, -0.0902888, -0.0900085, -0.0844271, -0.0731269", \
+                  "-0.0121994, -0.0245824, -0.0347393, -0.0464332, -0.053614, -0.0575002, -0.056519, -0.0506722, -0.0387105", \
+                  "0.0479625, 0.0357879, 0.0256998, 0.013829, 0.00657509, 0.00256509, 0.00345775, 0.00942035, 0.0216407");
         }
-        fall_constraint ("constraint_8x8") {
-          index_1 ("0.01, 0.1053, 0.2149, 0.3437, 0.5, 0.7093, 1.003, 1.5");
-          index_2 ("0.01, 0.1032, 0.2114, 0.3404, 0.5, 0.7075, 1, 1.5");
-          values ("-0.0315028, -0.0724024, -0.109903, -0.144905, -0.181404, -0.222376, -0.273403, -0.350604", \
-                  "0.00949539, -0.0312017, -0.0683026, -0.102904, -0.139003, -0.179704, -0.2304, -0.307004", \
-                  "0.0502978, 0.00959818, -0.0272574, -0.0616022, -0.0974032, -0.137801, -0.188104, -0.264402", \
-                  "0.0875973, 0.0469958, 0.0101988, -0.0239035, -0.0594044, -0.0996002, -0.149604, -0.225402", \
-                  "0.124934, 0.0842974, 0.0477968, 0.0138081, -0.0214031, -0.0613006, -0.110583, -0.186302", \
-                  "0.167299, 0.126746, 0.0904674, 0.0566647, 0.0216978, -0.0178849, -0.0671744, -0.142042", \
-                  "0.218599, 0.178114, 0.142485, 0.108475, 0.0737084, 0.0344808, -0.0144172, -0.0887943", \
-                  "0.294194, 0.253804, 0.218117, 0.184662, 0.150181, 0.111279, 0.0627752, -0.0109717");
+        fall_constraint ("constraint_10x10") {
+          index_1 ("0.01, 0.06058, 0.1053, 0.1598, 0.2149, 0.3437, 0.5, 0.7093, 1.003, 1.5");
+          index_2 ("0.01, 0.1032, 0.1604, 0.2114, 0.3404, 0.5, 0.7075, 1, 1.222, 1.5");
+          values ("-0.0314027, -0.0724016, -0.0935049, -0.109803, -0.144804, -0.181204, -0.222204, -0.273204, -0.3087, -0.350403", \
+                  "-0.0104004, -0.0510035, -0.0719049, -0.0881, -0.122902, -0.159104, -0.200001, -0.250705, -0.286004, -0.327603", \
+                  "0.00959541, -0.0311032, -0.0519049, -0.0680026, -0.102664, -0.138802, -0.179504, -0.230182, -0.265305, -0.306803", \
+                  "0.0314405, -0.0093019, -0.0300051, -0.0460041, -0.080504, -0.116502, -0.157101, -0.207569, -0.242604, -0.284002", \
+                  "0.050496, 0.00979522, -0.0109513, -0.0269021, -0.0612626, -0.0971008, -0.137504, -0.187805, -0.222804, -0.264101", \
+                  "0.0876995, 0.0469976, 0.0263966, 0.0105955, -0.0236023, -0.0591038, -0.0992613, -0.149276, -0.184004, -0.2251", \
+                  "0.124998, 0.084298, 0.0637973, 0.0480724, 0.0140977, -0.0212004, -0.0610021, -0.110603, -0.145202, -0.186002", \
+                  "0.167323, 0.126698, 0.106298, 0.0905997, 0.0568986, 0.0218981, -0.0176021, -0.0669013, -0.101224, -0.141788", \
+                  "0.218599, 0.178154, 0.157742, 0.142169, 0.108667, 0.0738996, 0.0346901, -0.0142048, -0.0483002, -0.0885659", \
+                  "0.294138, 0.253703, 0.233552, 0.21836, 0.184809, 0.150333, 0.111448, 0.0629506, 0.0291399, -0.0108136");
         }
       }
     }

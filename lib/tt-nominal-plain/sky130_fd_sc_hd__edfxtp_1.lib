@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T114906Z-8612a01e2945 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__edfxtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -36,17 +36,29 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__edfxtp_1") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
-  lu_table_template ("constraint_10x9") {
+  lu_table_template ("constraint_13x12") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
   }
-  lu_table_template ("constraint_11x11") {
+  lu_table_template ("constraint_13x15") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15");
+  }
+  lu_table_template ("constraint_14x16") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16");
+  }
+  lu_table_template ("constraint_17x19") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19");
   }
   lu_table_template ("constraint_7x9") {
     variable_1 : related_pin_transition;
@@ -59,12 +71,6 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__edfxtp_1") {
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-  }
-  lu_table_template ("constraint_9x11") {
-    variable_1 : related_pin_transition;
-    variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
   lu_table_template ("constraint_9x9") {
     variable_1 : related_pin_transition;
@@ -189,66 +195,83 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__edfxtp_1") {
         related_pin : "CLK";
         timing_type : setup_rising;
         /* second criterion: rise_constraint pushout (1.10 x relaxed delay), fall_constraint glitch bound (10 % of swing) */
-        rise_constraint ("constraint_10x11") {
-          index_1 ("0.01, 0.04949, 0.104, 0.2127, 0.3416, 0.5, 0.7075, 1, 1.233, 1.5");
-          index_2 ("0.01, 0.05084, 0.1066, 0.2169, 0.3456, 0.5, 0.7143, 1.012, 1.259, 1.41, 1.5");
-          values ("0.192177, 0.20557, 0.216524, 0.229076, 0.236679, 0.241375, 0.243262, 0.240731, 0.235734, 0.233435, 0.236392", \
-                  "0.174741, 0.18818, 0.199195, 0.21165, 0.219268, 0.223937, 0.225942, 0.22336, 0.218357, 0.220549, 0.223438", \
-                  "0.159528, 0.172945, 0.183932, 0.196363, 0.204062, 0.208772, 0.210669, 0.208114, 0.204576, 0.210176, 0.21296", \
-                  "0.143515, 0.156989, 0.167912, 0.180352, 0.187889, 0.192659, 0.194581, 0.192042, 0.19661, 0.201915, 0.204601", \
-                  "0.131456, 0.144795, 0.155869, 0.168357, 0.175865, 0.180607, 0.182565, 0.18275, 0.194103, 0.199397, 0.201985", \
-                  "0.12165, 0.13522, 0.14606, 0.15865, 0.16619, 0.170968, 0.172798, 0.183696, 0.194911, 0.200164, 0.202783", \
-                  "0.114867, 0.128282, 0.139317, 0.151862, 0.159567, 0.164158, 0.169258, 0.18839, 0.199485, 0.204662, 0.207277", \
-                  "0.112407, 0.125854, 0.136911, 0.149374, 0.157365, 0.161932, 0.179932, 0.19878, 0.20971, 0.214821, 0.217439", \
-                  "0.114664, 0.128124, 0.1392, 0.151731, 0.15968, 0.17123, 0.190537, 0.209157, 0.219932, 0.224993, 0.227606", \
-                  "0.120492, 0.134039, 0.145161, 0.157844, 0.165887, 0.184762, 0.203982, 0.222599, 0.23328, 0.238298, 0.240789");
+        rise_constraint ("constraint_14x16") {
+          index_1 ("0.01, 0.04949, 0.104, 0.172, 0.2127, 0.3416, 0.4428, 0.5, 0.7075, 0.8036, 1, 1.2, 1.233, 1.5");
+          index_2 ("0.01, 0.05084, 0.1066, 0.2169, 0.3456, 0.455, 0.5, 0.5802, 0.7143, 0.8834, 1.012, 1.15, 1.259, 1.335, 1.41, 1.5");
+          values ("0.191946, 0.205484, 0.216375, 0.229004, 0.236574, 0.240258, 0.241282, 0.242509, 0.243219, 0.242296, 0.24065, 0.238072, 0.235655, 0.233782, 0.236627, 0.239635", \
+                  "0.174698, 0.188187, 0.199149, 0.211661, 0.219279, 0.223007, 0.223948, 0.225218, 0.225915, 0.225068, 0.223372, 0.22083, 0.218369, 0.220736, 0.223551, 0.226534", \
+                  "0.159444, 0.172946, 0.183891, 0.196371, 0.204064, 0.2078, 0.208779, 0.209997, 0.210674, 0.209799, 0.208123, 0.205584, 0.206855, 0.209888, 0.212605, 0.215474", \
+                  "0.148316, 0.161797, 0.172904, 0.185312, 0.192951, 0.196706, 0.1977, 0.198955, 0.199592, 0.198701, 0.197031, 0.195686, 0.200445, 0.203361, 0.205931, 0.208719", \
+                  "0.143436, 0.156989, 0.167955, 0.180346, 0.187889, 0.19167, 0.192658, 0.193943, 0.194573, 0.193682, 0.192042, 0.193695, 0.198385, 0.201251, 0.203797, 0.206529", \
+                  "0.131432, 0.144843, 0.155874, 0.168357, 0.175874, 0.17962, 0.18066, 0.181774, 0.182545, 0.181731, 0.184304, 0.19116, 0.195773, 0.198614, 0.201085, 0.203768", \
+                  "0.12481, 0.13826, 0.149264, 0.161703, 0.169263, 0.173007, 0.174031, 0.17523, 0.175962, 0.17694, 0.184545, 0.191347, 0.195882, 0.19872, 0.201202, 0.203845", \
+                  "0.121655, 0.135222, 0.146052, 0.158646, 0.166195, 0.169961, 0.170904, 0.172155, 0.172838, 0.177688, 0.185207, 0.191946, 0.196544, 0.199341, 0.201798, 0.204478", \
+                  "0.11486, 0.128285, 0.139307, 0.151861, 0.159566, 0.163041, 0.164183, 0.165215, 0.170635, 0.182484, 0.189835, 0.196555, 0.200989, 0.203784, 0.206277, 0.208867", \
+                  "0.113403, 0.126805, 0.137807, 0.150353, 0.158087, 0.161709, 0.162615, 0.163789, 0.173767, 0.185559, 0.192855, 0.199544, 0.203951, 0.206745, 0.20919, 0.211805", \
+                  "0.112454, 0.125889, 0.136954, 0.149393, 0.157383, 0.160777, 0.16195, 0.169903, 0.181394, 0.192956, 0.200291, 0.206813, 0.211271, 0.213943, 0.216437, 0.218968", \
+                  "0.114228, 0.127681, 0.138739, 0.151289, 0.159141, 0.165913, 0.170905, 0.178912, 0.190365, 0.201847, 0.209047, 0.215616, 0.219919, 0.222668, 0.225028, 0.227662", \
+                  "0.114668, 0.128149, 0.13921, 0.15174, 0.159688, 0.167589, 0.172571, 0.180572, 0.191855, 0.203488, 0.210646, 0.217116, 0.221531, 0.224205, 0.226621, 0.229167", \
+                  "0.120597, 0.13406, 0.145177, 0.157857, 0.167271, 0.181167, 0.186119, 0.194093, 0.205476, 0.216864, 0.223992, 0.230513, 0.234776, 0.2375, 0.239813, 0.24242");
         }
-        fall_constraint ("constraint_10x9") {
-          index_1 ("0.01, 0.04842, 0.1028, 0.2108, 0.3398, 0.4163, 0.5, 0.7075, 1, 1.5");
-          index_2 ("0.01, 0.1082, 0.2195, 0.348, 0.5, 0.721, 1.023, 1.246, 1.5");
-          values ("0.13839, 0.17599, 0.21669, 0.26199, 0.31019, 0.37229, 0.44709, 0.49719, 0.55069", \
-                  "0.12659, 0.16429, 0.20509, 0.25029, 0.29839, 0.36029, 0.43509, 0.48529, 0.53859", \
-                  "0.11469, 0.15229, 0.19329, 0.23839, 0.28719, 0.34939, 0.42449, 0.47489, 0.52849", \
-                  "0.0990901, 0.13659, 0.17749, 0.22299, 0.27199, 0.33479, 0.41049, 0.46129, 0.51539", \
-                  "0.0865901, 0.12419, 0.16519, 0.21089, 0.26009, 0.32309, 0.39919, 0.45029, 0.50479", \
-                  "0.0812901, 0.123591, 0.161191, 0.20569, 0.25489, 0.31799, 0.39419, 0.44539, 0.49999", \
-                  "0.0816906, 0.124391, 0.162091, 0.20109, 0.25029, 0.31359, 0.38989, 0.44129, 0.49599", \
-                  "0.0860907, 0.128791, 0.166491, 0.200491, 0.24299, 0.30629, 0.38289, 0.43439, 0.48929", \
-                  "0.0957906, 0.138491, 0.176091, 0.210191, 0.244291, 0.30239, 0.37909, 0.43069, 0.48569", \
-                  "0.118091, 0.160691, 0.198391, 0.232391, 0.266391, 0.309491, 0.38249, 0.43419, 0.48939");
+        fall_constraint ("constraint_13x12") {
+          index_1 ("0.01, 0.04842, 0.1028, 0.2108, 0.3398, 0.4163, 0.4852, 0.5, 0.7075, 0.7239, 1, 1.13, 1.5");
+          index_2 ("0.01, 0.1082, 0.2195, 0.2649, 0.348, 0.4851, 0.5, 0.6594, 0.721, 1.023, 1.246, 1.5");
+          values ("0.13839, 0.17589, 0.21669, 0.23309, 0.26209, 0.30569, 0.31019, 0.35569, 0.37219, 0.44709, 0.49729, 0.55059", \
+                  "0.12659, 0.16419, 0.20499, 0.22139, 0.25029, 0.29389, 0.29829, 0.34379, 0.36029, 0.43499, 0.48519, 0.53849", \
+                  "0.11459, 0.15219, 0.19309, 0.20959, 0.23859, 0.28239, 0.28689, 0.33259, 0.34919, 0.42419, 0.47459, 0.52809", \
+                  "0.0987901, 0.13629, 0.17729, 0.19369, 0.22299, 0.26719, 0.27169, 0.31769, 0.33449, 0.41019, 0.46099, 0.51499", \
+                  "0.0862901, 0.12389, 0.16499, 0.18149, 0.21079, 0.25519, 0.25969, 0.30589, 0.32269, 0.39879, 0.44989, 0.50439", \
+                  "0.0809901, 0.123591, 0.161091, 0.17619, 0.20549, 0.24999, 0.25449, 0.30079, 0.31769, 0.39389, 0.44509, 0.49969", \
+                  "0.0814906, 0.124291, 0.161691, 0.174591, 0.20169, 0.24619, 0.25069, 0.29709, 0.31399, 0.39029, 0.44159, 0.49619", \
+                  "0.0816906, 0.124491, 0.161891, 0.174791, 0.20089, 0.24539, 0.24999, 0.29639, 0.31319, 0.38959, 0.44089, 0.49559", \
+                  "0.0860905, 0.128791, 0.166291, 0.179091, 0.200391, 0.23809, 0.24269, 0.28909, 0.30599, 0.38259, 0.43399, 0.48899", \
+                  "0.0864906, 0.129291, 0.166791, 0.179591, 0.200791, 0.23779, 0.24229, 0.28879, 0.30559, 0.38219, 0.43369, 0.48859", \
+                  "0.0957905, 0.138491, 0.175991, 0.188791, 0.210091, 0.240991, 0.244191, 0.28519, 0.30209, 0.37879, 0.43029, 0.48539", \
+                  "0.100991, 0.143691, 0.181191, 0.193991, 0.215291, 0.246191, 0.249391, 0.28519, 0.30209, 0.37869, 0.43029, 0.48539", \
+                  "0.117991, 0.160791, 0.198191, 0.210991, 0.232291, 0.263291, 0.266391, 0.297991, 0.309391, 0.38219, 0.43389, 0.48909");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         /* second criterion: rise_constraint glitch bound (10 % of swing), fall_constraint pushout (1.10 x relaxed delay) */
-        rise_constraint ("constraint_11x11") {
-          index_1 ("0.01, 0.04887, 0.105, 0.2143, 0.3432, 0.5, 0.708, 1.001, 1.255, 1.401, 1.5");
-          index_2 ("0.01, 0.05622, 0.1194, 0.2367, 0.3631, 0.5, 0.6569, 0.8305, 1.025, 1.245, 1.5");
-          values ("-0.0655098, -0.0789098, -0.0962098, -0.12261, -0.14401, -0.16241, -0.17901, -0.19331, -0.20571, -0.202509, -0.195609", \
-                  "-0.0563098, -0.0696098, -0.0869098, -0.11291, -0.13401, -0.15201, -0.16841, -0.18261, -0.194309, -0.189809, -0.182809", \
-                  "-0.0513098, -0.0648098, -0.0819098, -0.10751, -0.12811, -0.14561, -0.16141, -0.17511, -0.18191, -0.17751, -0.17061", \
-                  "-0.0479099, -0.0613099, -0.0783099, -0.10361, -0.12381, -0.14081, -0.15631, -0.16841, -0.16601, -0.16161, -0.15471", \
-                  "-0.0475099, -0.0609099, -0.0780099, -0.10311, -0.12301, -0.13981, -0.15501, -0.15591, -0.15361, -0.14921, -0.14231", \
-                  "-0.0499099, -0.0632099, -0.0802099, -0.10531, -0.12511, -0.14181, -0.14631, -0.14601, -0.14371, -0.13931, -0.13241", \
-                  "-0.0557099, -0.0690099, -0.0860099, -0.11111, -0.13081, -0.13691, -0.13871, -0.13851, -0.13621, -0.13171, -0.12491", \
-                  "-0.0671099, -0.0803099, -0.0972099, -0.12191, -0.12881, -0.13271, -0.13451, -0.13421, -0.13191, -0.12751, -0.12071", \
-                  "-0.0790099, -0.0922099, -0.10901, -0.12201, -0.12911, -0.13301, -0.13481, -0.13451, -0.13221, -0.12781, -0.12091", \
-                  "-0.0846097, -0.0994098, -0.11101, -0.12331, -0.13041, -0.13431, -0.13611, -0.13591, -0.13351, -0.12911, -0.12231", \
-                  "-0.0858098, -0.10061, -0.11231, -0.12451, -0.13161, -0.13561, -0.13741, -0.13721, -0.13491, -0.13041, -0.12361");
+        rise_constraint ("constraint_17x19") {
+          index_1 ("0.01, 0.04887, 0.105, 0.2143, 0.2588, 0.3432, 0.4269, 0.5, 0.6186, 0.708, 0.8414, 1.001, 1.099, 1.255, 1.299, 1.401, 1.5");
+          index_2 ("0.01, 0.01981, 0.05622, 0.07248, 0.1194, 0.1662, 0.2367, 0.293, 0.3631, 0.4416, 0.5, 0.5831, 0.6569, 0.722, 0.8305, 0.9593, 1.025, 1.245, 1.5");
+          values ("-0.0670098, -0.0700098, -0.0805098, -0.0850098, -0.0977098, -0.10931, -0.12421, -0.13451, -0.14581, -0.15701, -0.16441, -0.17381, -0.18121, -0.18711, -0.19581, -0.20441, -0.206909, -0.202409, -0.195509", \
+                  "-0.0573098, -0.0603098, -0.0708098, -0.0753098, -0.0880098, -0.0993098, -0.11401, -0.12411, -0.13531, -0.14621, -0.15351, -0.16281, -0.17011, -0.17591, -0.18451, -0.19311, -0.194109, -0.189609, -0.182709", \
+                  "-0.0524098, -0.0554098, -0.0659098, -0.0704098, -0.0829098, -0.0941098, -0.10841, -0.11831, -0.12911, -0.13971, -0.14681, -0.15571, -0.16271, -0.16841, -0.17661, -0.18261, -0.18161, -0.17721, -0.17031", \
+                  "-0.0489099, -0.0520099, -0.0624099, -0.0669099, -0.0794099, -0.0905099, -0.10461, -0.11431, -0.12491, -0.13521, -0.14201, -0.15071, -0.15761, -0.16301, -0.16801, -0.16671, -0.16571, -0.16121, -0.15431", \
+                  "-0.0485099, -0.0516099, -0.0620099, -0.0665099, -0.0789099, -0.0900099, -0.10411, -0.11381, -0.12431, -0.13451, -0.14131, -0.14991, -0.15671, -0.16221, -0.16311, -0.16181, -0.16081, -0.15641, -0.14951", \
+                  "-0.0487099, -0.0518099, -0.0622099, -0.0666099, -0.0790099, -0.0901099, -0.10421, -0.11381, -0.12421, -0.13431, -0.14101, -0.14961, -0.15581, -0.15591, -0.15551, -0.15421, -0.15321, -0.14881, -0.14191", \
+                  "-0.0497099, -0.0528099, -0.0631099, -0.0676099, -0.0800099, -0.0911099, -0.10511, -0.11471, -0.12501, -0.13511, -0.14181, -0.14941, -0.15001, -0.15011, -0.14971, -0.14831, -0.14731, -0.14291, -0.13611", \
+                  "-0.0510099, -0.0541099, -0.0645099, -0.0690099, -0.0814099, -0.0924099, -0.10651, -0.11601, -0.12641, -0.13641, -0.14301, -0.14541, -0.14591, -0.14611, -0.14561, -0.14431, -0.14331, -0.13891, -0.13201", \
+                  "-0.0541099, -0.0572099, -0.0675099, -0.0720099, -0.0844099, -0.0954099, -0.10951, -0.11901, -0.12931, -0.13801, -0.13931, -0.14051, -0.14111, -0.14121, -0.14071, -0.13941, -0.13841, -0.13401, -0.12711", \
+                  "-0.05691, -0.06001, -0.07031, -0.07481, -0.08721, -0.09821, -0.11231, -0.12181, -0.13211, -0.13531, -0.13661, -0.13791, -0.13841, -0.13851, -0.13811, -0.13681, -0.13581, -0.13141, -0.12451", \
+                  "-0.06181, -0.06491, -0.07521, -0.07961, -0.09201, -0.10301, -0.11711, -0.12661, -0.13011, -0.13271, -0.13401, -0.13521, -0.13581, -0.13591, -0.13551, -0.13411, -0.13321, -0.12881, -0.12191", \
+                  "-0.06841, -0.07151, -0.08181, -0.08621, -0.09851, -0.10961, -0.12161, -0.12521, -0.12861, -0.13111, -0.13251, -0.13371, -0.13421, -0.13431, -0.13391, -0.13261, -0.13161, -0.12721, -0.12031", \
+                  "-0.07281, -0.07591, -0.08621, -0.09061, -0.10291, -0.11391, -0.12141, -0.12501, -0.12831, -0.13091, -0.13221, -0.13351, -0.13401, -0.13411, -0.13371, -0.13231, -0.13141, -0.12701, -0.12011", \
+                  "-0.08031, -0.08341, -0.09361, -0.09811, -0.10971, -0.11551, -0.12181, -0.12541, -0.12881, -0.13141, -0.13271, -0.13401, -0.13451, -0.13461, -0.13421, -0.13281, -0.13191, -0.12751, -0.12061", \
+                  "-0.08251, -0.08561, -0.09581, -0.10031, -0.11001, -0.11581, -0.12211, -0.12571, -0.12911, -0.13171, -0.13301, -0.13431, -0.13481, -0.13491, -0.13451, -0.13321, -0.13221, -0.12781, -0.12091", \
+                  "-0.0843098, -0.0880098, -0.0993098, -0.10301, -0.11101, -0.11681, -0.12311, -0.12671, -0.13011, -0.13271, -0.13401, -0.13531, -0.13581, -0.13591, -0.13551, -0.13421, -0.13321, -0.12881, -0.12201", \
+                  "-0.0856097, -0.0893098, -0.10061, -0.10421, -0.11221, -0.11801, -0.12441, -0.12801, -0.13131, -0.13401, -0.13531, -0.13661, -0.13711, -0.13731, -0.13681, -0.13551, -0.13451, -0.13011, -0.12331");
         }
-        fall_constraint ("constraint_9x11") {
-          index_1 ("0.01, 0.03217, 0.06257, 0.1427, 0.3017, 0.5, 0.7179, 1.018, 1.5");
-          index_2 ("0.01, 0.1164, 0.2323, 0.3593, 0.5, 0.6877, 0.7924, 0.8512, 0.9069, 1.17, 1.5");
-          values ("-0.0987531, -0.144657, -0.18289, -0.216015, -0.247418, -0.28441, -0.303408, -0.313689, -0.323227, -0.365845, -0.415474", \
-                  "-0.0926753, -0.138656, -0.176852, -0.209955, -0.241372, -0.278285, -0.297252, -0.307529, -0.317059, -0.359822, -0.409426", \
-                  "-0.0880613, -0.133922, -0.172097, -0.205255, -0.236673, -0.273641, -0.292607, -0.302917, -0.312379, -0.355046, -0.40462", \
-                  "-0.0820023, -0.127924, -0.166068, -0.199125, -0.230489, -0.267434, -0.28641, -0.29667, -0.306198, -0.348778, -0.39832", \
-                  "-0.0780419, -0.123223, -0.162097, -0.195203, -0.226564, -0.263485, -0.282443, -0.292717, -0.302224, -0.344798, -0.394325", \
-                  "-0.0699358, -0.110683, -0.153376, -0.196162, -0.227524, -0.264453, -0.283404, -0.293673, -0.303185, -0.34577, -0.395307", \
-                  "-0.062572, -0.103618, -0.146224, -0.190884, -0.232346, -0.26927, -0.288239, -0.298491, -0.308033, -0.350571, -0.400133", \
-                  "-0.058829, -0.100269, -0.142929, -0.187437, -0.232284, -0.279598, -0.298571, -0.308857, -0.318343, -0.360925, -0.410439", \
-                  "-0.0617453, -0.103724, -0.146601, -0.191117, -0.235884, -0.28949, -0.317334, -0.330691, -0.340199, -0.382698, -0.43225");
+        fall_constraint ("constraint_13x15") {
+          index_1 ("0.01, 0.03217, 0.06257, 0.1427, 0.3017, 0.4441, 0.5, 0.6583, 0.7179, 0.9758, 1.018, 1.304, 1.5");
+          index_2 ("0.01, 0.1164, 0.2323, 0.2635, 0.3593, 0.4012, 0.5, 0.5383, 0.6877, 0.7199, 0.7924, 0.8512, 0.9069, 1.17, 1.5");
+          values ("-0.0987531, -0.144657, -0.18289, -0.191549, -0.216015, -0.225831, -0.247418, -0.255329, -0.28441, -0.29038, -0.303408, -0.313689, -0.323227, -0.365845, -0.415474", \
+                  "-0.0926753, -0.138656, -0.176852, -0.185489, -0.209955, -0.219795, -0.241372, -0.24931, -0.278285, -0.284222, -0.297252, -0.307529, -0.317059, -0.359822, -0.409426", \
+                  "-0.0880613, -0.133922, -0.172097, -0.180853, -0.205255, -0.215027, -0.236673, -0.244614, -0.273641, -0.279606, -0.292607, -0.302917, -0.312379, -0.355046, -0.40462", \
+                  "-0.0820023, -0.127924, -0.166068, -0.174722, -0.199125, -0.208915, -0.230489, -0.238411, -0.267434, -0.273397, -0.28641, -0.29667, -0.306198, -0.348778, -0.39832", \
+                  "-0.0780419, -0.123223, -0.162097, -0.170785, -0.195203, -0.204977, -0.226564, -0.234479, -0.263485, -0.269412, -0.282443, -0.292717, -0.302224, -0.344798, -0.394325", \
+                  "-0.0727504, -0.113442, -0.156214, -0.167512, -0.195448, -0.20524, -0.226857, -0.234758, -0.263764, -0.269699, -0.282713, -0.293008, -0.302475, -0.345086, -0.394594", \
+                  "-0.0699358, -0.110683, -0.153376, -0.164653, -0.196162, -0.20596, -0.227524, -0.235452, -0.264453, -0.270384, -0.283404, -0.293673, -0.303185, -0.34577, -0.395307", \
+                  "-0.0641399, -0.105078, -0.147698, -0.158996, -0.192378, -0.206334, -0.230765, -0.238675, -0.267684, -0.273623, -0.286636, -0.296925, -0.306404, -0.349009, -0.398512", \
+                  "-0.062572, -0.103618, -0.146224, -0.157494, -0.190884, -0.204819, -0.232346, -0.240279, -0.26927, -0.275229, -0.288239, -0.298491, -0.308033, -0.350571, -0.400133", \
+                  "-0.0590673, -0.100419, -0.143072, -0.154298, -0.187587, -0.201484, -0.232444, -0.243888, -0.278006, -0.28394, -0.296974, -0.307202, -0.31671, -0.359261, -0.40882", \
+                  "-0.058829, -0.100269, -0.142929, -0.154167, -0.187437, -0.201331, -0.232284, -0.243711, -0.279598, -0.285546, -0.298571, -0.308857, -0.318343, -0.360925, -0.410439", \
+                  "-0.059519, -0.101328, -0.144104, -0.155362, -0.188592, -0.20245, -0.233405, -0.244763, -0.287095, -0.295803, -0.310959, -0.321208, -0.330698, -0.373243, -0.422803", \
+                  "-0.0617453, -0.103724, -0.146601, -0.15789, -0.191117, -0.204972, -0.235884, -0.247209, -0.28949, -0.298201, -0.317334, -0.330691, -0.340199, -0.382698, -0.43225");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T114908Z-8612a01e2945 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -121,14 +121,14 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
         fall_constraint ("constraint_8x9") {
           index_1 ("0.01, 0.06767, 0.142, 0.3008, 0.5, 0.7155, 1.014, 1.5");
           index_2 ("0.01, 0.1196, 0.2428, 0.3651, 0.5, 0.6379, 0.7904, 1.12, 1.5");
-          values ("0.171435, 0.211285, 0.252284, 0.291967, 0.332539, 0.370792, 0.410188, 0.488033, 0.569018", \
-                  "0.154895, 0.194797, 0.235747, 0.275521, 0.315976, 0.354321, 0.393757, 0.47153, 0.552515", \
-                  "0.138645, 0.178398, 0.219327, 0.259006, 0.299747, 0.338118, 0.377667, 0.455833, 0.537066", \
-                  "0.117409, 0.156831, 0.197309, 0.236817, 0.27772, 0.31624, 0.355997, 0.43443, 0.51624", \
-                  "0.0992743, 0.138908, 0.179942, 0.219585, 0.260753, 0.299307, 0.339289, 0.417989, 0.499639", \
-                  "0.0863545, 0.126402, 0.167605, 0.207315, 0.248729, 0.287514, 0.32765, 0.406655, 0.488564", \
-                  "0.0749559, 0.11564, 0.157084, 0.197106, 0.238776, 0.277685, 0.318026, 0.397388, 0.479654", \
-                  "0.0677903, 0.108718, 0.150578, 0.190496, 0.232472, 0.27194, 0.312329, 0.391735, 0.474435");
+          values ("0.171491, 0.211318, 0.252327, 0.292061, 0.332601, 0.370838, 0.410288, 0.488083, 0.569013", \
+                  "0.155129, 0.19498, 0.23597, 0.275657, 0.31623, 0.354499, 0.39392, 0.471715, 0.552637", \
+                  "0.138885, 0.178721, 0.219644, 0.259263, 0.3, 0.338422, 0.377994, 0.456072, 0.537278", \
+                  "0.117828, 0.157269, 0.197818, 0.237203, 0.278069, 0.316629, 0.356398, 0.434908, 0.516579", \
+                  "0.100099, 0.139734, 0.180564, 0.22009, 0.261199, 0.299917, 0.3398, 0.418417, 0.500136", \
+                  "0.0872172, 0.127244, 0.168256, 0.207941, 0.249233, 0.288145, 0.328216, 0.407197, 0.489247", \
+                  "0.0761392, 0.116657, 0.158024, 0.197869, 0.239435, 0.278516, 0.31875, 0.397975, 0.480284", \
+                  "0.0687031, 0.109853, 0.151557, 0.191734, 0.233483, 0.272778, 0.31318, 0.392779, 0.475313");
         }
       }
       timing () {
@@ -138,15 +138,15 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
         rise_constraint ("constraint_9x9") {
           index_1 ("0.01, 0.0497, 0.1011, 0.2079, 0.337, 0.5, 0.7075, 1, 1.5");
           index_2 ("0.01, 0.07581, 0.1479, 0.2237, 0.3083, 0.5, 0.7354, 1.045, 1.5");
-          values ("-0.0569094, -0.0765094, -0.0966094, -0.114809, -0.131909, -0.161609, -0.187109, -0.210009, -0.230309", \
-                  "-0.0449099, -0.0647099, -0.0851099, -0.10321, -0.12001, -0.14901, -0.17421, -0.19681, -0.21691", \
-                  "-0.0368099, -0.0571099, -0.0765099, -0.0937099, -0.10971, -0.13751, -0.16191, -0.18381, -0.20341", \
-                  "-0.02941, -0.04941, -0.06801, -0.08421, -0.09911, -0.12521, -0.14821, -0.16911, -0.18761", \
-                  "-0.02591, -0.04551, -0.06351, -0.07911, -0.09341, -0.11831, -0.14031, -0.16031, -0.17801", \
-                  "-0.02541, -0.04451, -0.06201, -0.07731, -0.09111, -0.11501, -0.13601, -0.15521, -0.17221", \
-                  "-0.02811, -0.04691, -0.06391, -0.07891, -0.09241, -0.11551, -0.13571, -0.15411, -0.17041", \
-                  "-0.03601, -0.05421, -0.07071, -0.08551, -0.09881, -0.12151, -0.14091, -0.15841, -0.17381", \
-                  "-0.05581, -0.07341, -0.08921, -0.10371, -0.11701, -0.13931, -0.15811, -0.17461, -0.18901");
+          values ("-0.0571094, -0.0767094, -0.0967094, -0.115009, -0.132109, -0.161809, -0.187309, -0.210109, -0.230409", \
+                  "-0.0446099, -0.0645099, -0.0849099, -0.10301, -0.11971, -0.14881, -0.17401, -0.19661, -0.21671", \
+                  "-0.0368099, -0.0570099, -0.0764099, -0.0936099, -0.10951, -0.13741, -0.16171, -0.18371, -0.20321", \
+                  "-0.02951, -0.04941, -0.06791, -0.08411, -0.09891, -0.12511, -0.14811, -0.16901, -0.18741", \
+                  "-0.02601, -0.04561, -0.06351, -0.07911, -0.09331, -0.11821, -0.14021, -0.16021, -0.17791", \
+                  "-0.02541, -0.04461, -0.06201, -0.07721, -0.09101, -0.11491, -0.13591, -0.15511, -0.17221", \
+                  "-0.02821, -0.04691, -0.06381, -0.07881, -0.09231, -0.11551, -0.13571, -0.15401, -0.17031", \
+                  "-0.03601, -0.05421, -0.07071, -0.08541, -0.09881, -0.12141, -0.14081, -0.15831, -0.17381", \
+                  "-0.05581, -0.07341, -0.08921, -0.10361, -0.11691, -0.13921, -0.15801, -0.17461, -0.18901");
         }
         fall_constraint ("constraint_10x8") {
           index_1 ("0.01, 0.1061, 0.1589, 0.2161, 0.3448, 0.5, 0.7123, 1.008, 1.234, 1.5");

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T114908Z-8612a01e2945 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dlxtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -122,28 +122,28 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlxtp_1") {
         rise_constraint ("constraint_7x9") {
           index_1 ("0.01, 0.09725, 0.2013, 0.3303, 0.5, 0.839, 1.5");
           index_2 ("0.01, 0.103, 0.1536, 0.211, 0.34, 0.5, 0.7075, 1, 1.5");
-          values ("-0.19222, -0.221235, -0.23196, -0.241047, -0.255622, -0.26719, -0.276134, -0.282041, -0.281642", \
-                  "-0.158044, -0.187056, -0.197701, -0.206817, -0.221504, -0.233086, -0.242024, -0.247905, -0.247527", \
-                  "-0.126987, -0.156013, -0.166517, -0.175897, -0.190529, -0.202044, -0.210891, -0.216678, -0.216237", \
-                  "-0.0991466, -0.128245, -0.139043, -0.148225, -0.162877, -0.17417, -0.182805, -0.188356, -0.187559", \
-                  "-0.0702531, -0.0995061, -0.110417, -0.119631, -0.134158, -0.145286, -0.153696, -0.159043, -0.157829", \
-                  "-0.021827, -0.0512736, -0.0621351, -0.0715627, -0.0861623, -0.0973143, -0.105588, -0.110794, -0.109302", \
-                  "0.0603623, 0.031775, 0.0206881, 0.0113481, -0.00379486, -0.0153439, -0.0240627, -0.0294982, -0.0282689");
+          values ("-0.192216, -0.221263, -0.231715, -0.240945, -0.25555, -0.267095, -0.276062, -0.281964, -0.281554", \
+                  "-0.15789, -0.186963, -0.197362, -0.206554, -0.221332, -0.232843, -0.241775, -0.24767, -0.247342", \
+                  "-0.126727, -0.155833, -0.166292, -0.175541, -0.19033, -0.201752, -0.210608, -0.216436, -0.216048", \
+                  "-0.0990456, -0.128207, -0.13872, -0.148061, -0.162677, -0.173971, -0.182582, -0.188191, -0.187392", \
+                  "-0.0701734, -0.0995147, -0.110185, -0.119466, -0.134037, -0.145122, -0.153534, -0.158894, -0.157681", \
+                  "-0.0216254, -0.0510938, -0.0619603, -0.0713426, -0.0860445, -0.0971409, -0.105428, -0.110637, -0.109196", \
+                  "0.0604203, 0.0317364, 0.0208868, 0.0114069, -0.00363835, -0.0152313, -0.0239536, -0.0293944, -0.0281806");
         }
         fall_constraint ("constraint_11x8") {
           index_1 ("0.01, 0.1503, 0.2288, 0.3112, 0.3989, 0.5, 0.6129, 0.7437, 1.058, 1.26, 1.5");
           index_2 ("0.01, 0.1084, 0.2199, 0.3484, 0.5, 0.7221, 1.024, 1.5");
-          values ("-0.0232041, -0.0656681, -0.111904, -0.154867, -0.197401, -0.250901, -0.313604, -0.399404", \
-                  "0.0393975, -0.00410455, -0.0508034, -0.0936027, -0.136002, -0.189303, -0.251802, -0.337303", \
-                  "0.073498, 0.0300988, -0.016603, -0.0594042, -0.101703, -0.1548, -0.217003, -0.302104", \
-                  "0.105223, 0.0619969, 0.0151972, -0.027601, -0.0698028, -0.122703, -0.184703, -0.269503", \
-                  "0.135296, 0.092137, 0.0453951, 0.00259593, -0.0396019, -0.0923828, -0.154193, -0.238703", \
-                  "0.166448, 0.123396, 0.0765968, 0.0337999, -0.00828175, -0.0609037, -0.122591, -0.20685", \
-                  "0.198096, 0.154997, 0.108297, 0.0654999, 0.0234967, -0.029102, -0.0906015, -0.174604", \
-                  "0.2316, 0.188498, 0.141898, 0.0990976, 0.0570966, 0.00459772, -0.0567917, -0.140603", \
-                  "0.302897, 0.259698, 0.213297, 0.170397, 0.1283, 0.0759648, 0.0147994, -0.0687019", \
-                  "0.343897, 0.300698, 0.254298, 0.211397, 0.169298, 0.1169, 0.0558971, -0.0275012", \
-                  "0.389297, 0.346097, 0.299657, 0.256797, 0.214598, 0.162199, 0.101198, 0.017998");
+          values ("-0.0230044, -0.0655031, -0.111802, -0.154504, -0.197104, -0.250604, -0.313404, -0.399204", \
+                  "0.0394032, -0.0041023, -0.0508002, -0.0935032, -0.135904, -0.189204, -0.251704, -0.337203", \
+                  "0.0736971, 0.0303957, -0.016404, -0.0592012, -0.101503, -0.154602, -0.216804, -0.302003", \
+                  "0.1054, 0.0621998, 0.0153972, -0.0273037, -0.0696008, -0.122502, -0.184502, -0.269303", \
+                  "0.135399, 0.0923043, 0.045497, 0.00279692, -0.0394024, -0.0922016, -0.154002, -0.238504", \
+                  "0.166596, 0.123526, 0.0767199, 0.0341021, -0.00810147, -0.0607814, -0.122402, -0.206702", \
+                  "0.198197, 0.155196, 0.10842, 0.0656987, 0.0236186, -0.0289035, -0.0904033, -0.174501", \
+                  "0.231697, 0.188696, 0.14213, 0.0992968, 0.0571989, 0.00473196, -0.056603, -0.140501", \
+                  "0.302897, 0.259829, 0.213397, 0.170502, 0.128445, 0.0760968, 0.0149245, -0.0686008", \
+                  "0.343898, 0.300799, 0.254398, 0.211511, 0.169398, 0.117, 0.0559972, -0.0274007", \
+                  "0.389297, 0.346197, 0.299731, 0.256898, 0.214698, 0.162298, 0.101298, 0.0180979");
         }
       }
     }

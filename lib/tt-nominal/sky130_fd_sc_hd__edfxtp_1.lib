@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261221T114908Z-8612a01e2945 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__edfxtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -201,34 +201,34 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__edfxtp_1") {
         rise_constraint ("constraint_11x8") {
           index_1 ("0.01, 0.06184, 0.1141, 0.1681, 0.2288, 0.3563, 0.5, 0.6798, 0.8934, 1.157, 1.5");
           index_2 ("0.01, 0.1068, 0.2173, 0.346, 0.5, 0.7153, 1.013, 1.5");
-          values ("0.347139, 0.378264, 0.398991, 0.414205, 0.426247, 0.436776, 0.444254, 0.446118", \
-                  "0.324329, 0.355478, 0.376156, 0.391384, 0.403473, 0.413999, 0.42141, 0.423332", \
-                  "0.304334, 0.335444, 0.35617, 0.371284, 0.383456, 0.393962, 0.401317, 0.403263", \
-                  "0.288099, 0.319251, 0.339936, 0.355154, 0.367225, 0.377771, 0.385198, 0.387107", \
-                  "0.273675, 0.304829, 0.325516, 0.340723, 0.352799, 0.363378, 0.370759, 0.372674", \
-                  "0.250597, 0.28174, 0.302409, 0.317571, 0.329624, 0.340179, 0.347599, 0.349511", \
-                  "0.230308, 0.261404, 0.282029, 0.297235, 0.309318, 0.319865, 0.3273, 0.329208", \
-                  "0.210002, 0.241119, 0.261702, 0.276842, 0.288939, 0.299478, 0.306891, 0.308813", \
-                  "0.190968, 0.222146, 0.242741, 0.257907, 0.269882, 0.280427, 0.287919, 0.289773", \
-                  "0.17339, 0.204575, 0.225203, 0.240369, 0.252389, 0.26284, 0.27026, 0.28902", \
-                  "0.157171, 0.188388, 0.209064, 0.224308, 0.23638, 0.246908, 0.254253, 0.293552");
+          values ("0.347097, 0.378277, 0.398995, 0.414209, 0.426261, 0.436782, 0.444261, 0.446136", \
+                  "0.324279, 0.355456, 0.376125, 0.391354, 0.403453, 0.413971, 0.421382, 0.423315", \
+                  "0.304306, 0.335458, 0.356194, 0.37131, 0.383481, 0.393992, 0.401347, 0.403289", \
+                  "0.288067, 0.319238, 0.339922, 0.355141, 0.367213, 0.377759, 0.385188, 0.387099", \
+                  "0.273644, 0.304816, 0.325502, 0.34071, 0.352787, 0.363375, 0.370757, 0.372665", \
+                  "0.2506, 0.281727, 0.302397, 0.317558, 0.32962, 0.340167, 0.347589, 0.349503", \
+                  "0.230307, 0.261398, 0.282014, 0.297222, 0.309315, 0.319853, 0.32729, 0.329199", \
+                  "0.209977, 0.24111, 0.261691, 0.276829, 0.288926, 0.299476, 0.306891, 0.308804", \
+                  "0.190999, 0.222149, 0.242742, 0.257907, 0.269881, 0.280416, 0.287909, 0.289775", \
+                  "0.173399, 0.204569, 0.225195, 0.240361, 0.252379, 0.262829, 0.27025, 0.289314", \
+                  "0.15717, 0.188383, 0.209057, 0.2243, 0.236372, 0.2469, 0.254244, 0.293701");
         }
         fall_constraint ("constraint_13x11") {
           index_1 ("0.01, 0.108, 0.2192, 0.3477, 0.4204, 0.4706, 0.5, 0.6594, 0.7535, 0.779, 0.8572, 1.118, 1.5");
           index_2 ("0.01, 0.1113, 0.2245, 0.3525, 0.5, 0.6702, 0.7376, 0.7691, 0.8767, 1.139, 1.5");
-          values ("0.22859, 0.26799, 0.30949, 0.35639, 0.40999, 0.46969, 0.49219, 0.50249, 0.53689, 0.61539, 0.71409", \
-                  "0.19779, 0.23719, 0.27869, 0.32569, 0.37939, 0.43909, 0.46169, 0.47199, 0.50639, 0.58489, 0.68359", \
-                  "0.16919, 0.20869, 0.25019, 0.29729, 0.35109, 0.41099, 0.43369, 0.44409, 0.47869, 0.55769, 0.65699", \
-                  "0.14459, 0.18389, 0.22539, 0.27249, 0.32629, 0.38629, 0.40909, 0.41959, 0.45429, 0.53359, 0.63329", \
-                  "0.13319, 0.17289, 0.220691, 0.26469, 0.31489, 0.37489, 0.39769, 0.40819, 0.44289, 0.52229, 0.62219", \
-                  "0.126091, 0.170391, 0.21829, 0.262191, 0.30779, 0.36779, 0.39059, 0.40109, 0.43589, 0.51529, 0.61529", \
-                  "0.124891, 0.169191, 0.216991, 0.26099, 0.30389, 0.36389, 0.38679, 0.39719, 0.43199, 0.51139, 0.61149", \
-                  "0.119691, 0.16399, 0.211791, 0.255691, 0.298491, 0.34549, 0.36829, 0.37879, 0.41369, 0.49319, 0.59339", \
-                  "0.11769, 0.16199, 0.209791, 0.25369, 0.296491, 0.339691, 0.35919, 0.36969, 0.40449, 0.48409, 0.58439", \
-                  "0.11729, 0.16159, 0.20939, 0.25329, 0.29609, 0.33929, 0.35689, 0.36739, 0.40219, 0.48179, 0.58219", \
-                  "0.11619, 0.16049, 0.20829, 0.25219, 0.29499, 0.33819, 0.35399, 0.36119, 0.39559, 0.47529, 0.57559", \
-                  "0.114991, 0.159291, 0.20709, 0.25099, 0.29379, 0.33699, 0.35279, 0.35999, 0.38369, 0.45729, 0.55779", \
-                  "0.11829, 0.16259, 0.21029, 0.25419, 0.29699, 0.340091, 0.35599, 0.363091, 0.38689, 0.44029, 0.53969");
+          values ("0.22849, 0.26789, 0.30939, 0.35629, 0.40989, 0.46959, 0.49219, 0.50249, 0.53679, 0.61529, 0.71399", \
+                  "0.19779, 0.23729, 0.27879, 0.32579, 0.37939, 0.43909, 0.46169, 0.47209, 0.50639, 0.58489, 0.68369", \
+                  "0.16909, 0.20849, 0.25009, 0.29719, 0.35089, 0.41079, 0.43359, 0.44399, 0.47849, 0.55749, 0.65689", \
+                  "0.14449, 0.18379, 0.22529, 0.27239, 0.32619, 0.38619, 0.40899, 0.41939, 0.45409, 0.53339, 0.63319", \
+                  "0.13299, 0.172691, 0.22059, 0.264491, 0.31479, 0.37469, 0.39759, 0.40799, 0.44269, 0.52209, 0.62209", \
+                  "0.12609, 0.170291, 0.21819, 0.262091, 0.30769, 0.36769, 0.39049, 0.40099, 0.43569, 0.51509, 0.61519", \
+                  "0.124791, 0.168991, 0.21689, 0.260791, 0.30379, 0.36379, 0.38659, 0.39709, 0.43179, 0.51129, 0.61129", \
+                  "0.11969, 0.16389, 0.211691, 0.255591, 0.298391, 0.34529, 0.36819, 0.37869, 0.41349, 0.49309, 0.59329", \
+                  "0.11769, 0.16189, 0.209691, 0.253591, 0.296391, 0.339591, 0.35909, 0.36949, 0.40429, 0.48399, 0.58429", \
+                  "0.117191, 0.161391, 0.20929, 0.25319, 0.29599, 0.33919, 0.35679, 0.36719, 0.40209, 0.48169, 0.58199", \
+                  "0.11619, 0.16039, 0.20819, 0.252091, 0.29489, 0.33809, 0.353891, 0.361091, 0.39549, 0.47509, 0.57549", \
+                  "0.11499, 0.159191, 0.206991, 0.250891, 0.293691, 0.33689, 0.352691, 0.359891, 0.38369, 0.45719, 0.55759", \
+                  "0.11829, 0.16249, 0.21029, 0.254091, 0.296891, 0.34009, 0.35589, 0.36309, 0.386791, 0.44029, 0.53959");
         }
       }
       timing () {
@@ -238,18 +238,18 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__edfxtp_1") {
         rise_constraint ("constraint_12x12") {
           index_1 ("0.01, 0.07019, 0.1456, 0.216, 0.3054, 0.5, 0.7275, 0.7968, 0.8712, 1.033, 1.249, 1.5");
           index_2 ("0.01, 0.1517, 0.3129, 0.4043, 0.4538, 0.5, 0.7487, 0.8226, 0.8988, 1.065, 1.271, 1.5");
-          values ("-0.11551, -0.15661, -0.19831, -0.21801, -0.22781, -0.23631, -0.27601, -0.28601, -0.29561, -0.31461, -0.33461, -0.35331", \
-                  "-0.0984098, -0.13931, -0.18061, -0.20021, -0.20981, -0.21841, -0.25761, -0.26751, -0.27711, -0.29581, -0.31571, -0.33431", \
-                  "-0.0864098, -0.12731, -0.16821, -0.18761, -0.19711, -0.20551, -0.24411, -0.25391, -0.26331, -0.28171, -0.30121, -0.31961", \
-                  "-0.0790098, -0.11981, -0.16071, -0.18001, -0.18951, -0.19781, -0.23621, -0.24591, -0.25521, -0.27351, -0.29291, -0.31111", \
-                  "-0.0722098, -0.11301, -0.15381, -0.17311, -0.18261, -0.19091, -0.22911, -0.23871, -0.24801, -0.26621, -0.28561, -0.29651", \
-                  "-0.0628098, -0.10361, -0.14451, -0.16381, -0.17331, -0.18161, -0.21961, -0.22921, -0.23841, -0.25651, -0.26691, -0.26661", \
-                  "-0.0575098, -0.0982098, -0.13911, -0.15851, -0.16801, -0.17631, -0.21431, -0.22381, -0.23301, -0.24021, -0.24171, -0.24141", \
-                  "-0.0566098, -0.0974098, -0.13831, -0.15771, -0.16721, -0.17551, -0.21351, -0.22301, -0.23121, -0.23401, -0.23551, -0.23521", \
-                  "-0.0561098, -0.0968098, -0.13771, -0.15721, -0.16671, -0.17501, -0.21301, -0.22251, -0.22511, -0.22791, -0.22941, -0.22911", \
-                  "-0.0558098, -0.0965098, -0.13741, -0.15701, -0.16651, -0.17481, -0.20951, -0.21171, -0.21361, -0.21641, -0.21791, -0.21761", \
-                  "-0.0573098, -0.0979098, -0.13881, -0.15841, -0.16801, -0.17631, -0.19721, -0.19941, -0.20131, -0.20411, -0.20561, -0.20531", \
-                  "-0.0609098, -0.10141, -0.14241, -0.16201, -0.17131, -0.17451, -0.18621, -0.18851, -0.19041, -0.19321, -0.19461, -0.19431");
+          values ("-0.11581, -0.15691, -0.19851, -0.21831, -0.22801, -0.23671, -0.27621, -0.28631, -0.29591, -0.31491, -0.33491, -0.35361", \
+                  "-0.0984098, -0.13941, -0.18061, -0.20021, -0.20991, -0.21841, -0.25761, -0.26761, -0.27711, -0.29591, -0.31581, -0.33451", \
+                  "-0.0865098, -0.12741, -0.16821, -0.18761, -0.19721, -0.20561, -0.24421, -0.25401, -0.26331, -0.28181, -0.30131, -0.31971", \
+                  "-0.0791098, -0.11991, -0.16071, -0.18001, -0.18961, -0.19791, -0.23631, -0.24601, -0.25531, -0.27361, -0.29301, -0.31121", \
+                  "-0.0722098, -0.11311, -0.15391, -0.17321, -0.18271, -0.19101, -0.22921, -0.23881, -0.24811, -0.26631, -0.28571, -0.29631", \
+                  "-0.0629098, -0.10371, -0.14461, -0.16391, -0.17341, -0.18171, -0.21971, -0.22931, -0.23851, -0.25661, -0.26671, -0.26651", \
+                  "-0.0575098, -0.0983098, -0.13921, -0.15861, -0.16811, -0.17651, -0.21441, -0.22401, -0.23311, -0.24011, -0.24161, -0.24131", \
+                  "-0.0567098, -0.0975098, -0.13841, -0.15781, -0.16731, -0.17561, -0.21361, -0.22321, -0.23101, -0.23391, -0.23541, -0.23511", \
+                  "-0.0561098, -0.0969098, -0.13781, -0.15731, -0.16681, -0.17511, -0.21311, -0.22261, -0.22491, -0.22781, -0.22931, -0.22901", \
+                  "-0.0559098, -0.0966098, -0.13751, -0.15711, -0.16661, -0.17491, -0.20931, -0.21151, -0.21341, -0.21631, -0.21781, -0.21751", \
+                  "-0.0573098, -0.0980098, -0.13891, -0.15851, -0.16811, -0.17641, -0.19701, -0.19921, -0.20111, -0.20391, -0.20541, -0.20511", \
+                  "-0.0610098, -0.10151, -0.14251, -0.16211, -0.17121, -0.17431, -0.18611, -0.18831, -0.19021, -0.19301, -0.19451, -0.19421");
         }
         fall_constraint ("constraint_11x13") {
           index_1 ("0.01, 0.06677, 0.1453, 0.305, 0.3968, 0.5, 0.6642, 0.7606, 0.8659, 1.127, 1.5");

@@ -382,6 +382,14 @@ unseen points placed the next round:
 | tt-nominal | 20261221T041302Z-153fe9907454 | round 1 | 36 | 59.9 | 81 | round 2, 36 tables |
 | tt-nominal | 20261221T041943Z-41cf1eed8be4 | round 2 | 36 | 83.6 | 132 | round 3, 3 tables; 2 tables of edfxtp_1 at the cap |
 | tt-nominal | 20261221T044232Z-3595e27257c1 | round 3 | 36 | 86.1 | 144 | nothing, but 3 tables at the cap (G7) |
+| tt-nominal-plain | 20261222T200226Z-a290faee3304 | round 3 | 36 | 82.9 | 121 | round 4 from a point inside every grid cell, 31 tables, crease cuts on every SCE and DE table |
+
+The last row's unseen points also sampled every grid cell, a set that the project no longer runs
+(Unseen points and refinement), and its refine round is kept because every later run of
+tt-nominal-plain ran on it. The written tt libraries come from run 20261222T215936Z-e279d83390b2 of
+each config, on these grids with still arcs at the 3 ps step, from a cache that runs of both
+configs at commits 4921f10 and e279d83 had filled: tt-nominal-plain then holds 110.8 points a
+table on average (largest 323, edfxtp_1 DE hold rise) and tt-nominal 88.1 (largest 156).
 
 Run 20261220T232855Z-9e130575f403 ran with whole-step stop times, and every later run with stop
 times half a step past them (M11 in the design review). At the grid points that it shares with
@@ -389,9 +397,9 @@ the next run of each config, the written values are equal at tt-nominal-plain (4
 differ by at most 0.40 ps at tt-nominal (dfxtp_4 D hold fall at 0.01, 1.5 ns). The plain and
 extracted runs of 20261221T041943Z share an id because both started in the same second from the
 same commit, and their results lie in separate folders. grids/CONFIG.toml lists every table's
-index values with these runs. The tt-nominal-plain libraries come from run
-20261221T044930Z-3274299a1e90 on the final grids from an empty cache, and the tt-nominal ones
-from run 20261221T044232Z-3595e27257c1.
+index values with these runs. The libraries of these grids came from run
+20261221T044930Z-3274299a1e90 of tt-nominal-plain from an empty cache and run
+20261221T044232Z-3595e27257c1 of tt-nominal.
 
 Round 1 cut the first clock interval (0.01 to 0.5 ns) into four parts for misses of 13 to 27 ps,
 at about 0.1, 0.2 and 0.33 ns. The grading from two intervals cannot see that most of the bend
@@ -1012,12 +1020,13 @@ in lib/tt-nominal-plain (run 20261221T114906Z-8612a01e2945) and 303.675 ps in th
 that value for signoff's row alone (tests/test_kitcheck.py).
 
 At tt_025C_1v80 both reference items pass (reports/kitcheck-tt_025C_1v80.md, made by
-`make kitcheck CORNER=tt_025C_1v80` on runs 20261221T214828Z-93b0ce721165 of tt-nominal-plain and
-of tt-nominal, each from an empty cache). The libraries of both runs equal those in lib/ but for
-the line that names the run. signoff gives a median error of delays and slews of 20.145 % for
-tt-nominal-plain (limit 25 %) and 5.680 % for tt-nominal (limit 10 %). The plain delays lie from
-54 % below the kit's to 10 % above, and the extracted ones from 6 % below to 20 % above. The
-constraints, which signoff does not judge, are 25.9 % and 11.5 % from the kit's at the median. 236
+`make kitcheck CORNER=tt_025C_1v80` on runs 20261222T215936Z-e279d83390b2 of tt-nominal-plain and
+of tt-nominal, whose libraries are those in lib/). signoff gives a median error of delays and slews
+of 20.145 % for tt-nominal-plain (limit 25 %) and 5.680 % for tt-nominal (limit 10 %), as it did on
+runs 20261221T214828Z-93b0ce721165 from an empty cache, whose delay tables are the same. The plain
+delays lie from 54 % below the kit's to 10 % above, and the extracted ones from 6 % below to 20 %
+above. The constraints, which signoff does not judge, are 24.9 % and 11.5 % from the kit's at the
+median (25.9 % and 11.5 % on the earlier runs). The counts that follow are of the earlier runs. 236
 of the 2,984 plain constraint points and 150 of the 3,172 extracted ones are more than 100 % off.
 There the kit's value is small (a median of 26 ps and 17 ps in magnitude).
 
