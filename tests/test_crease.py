@@ -171,6 +171,8 @@ def test_a_missing_level_exits_2(tmp_path, capsys, monkeypatch, garble):
 
 def test_refine_prints_the_crease_cut(tmp_path, capsys, monkeypatch):
     saved = []
+    # the made-up run holds the kit's grid, so the config's grids file must hold none of its tables
+    monkeypatch.setattr(grids, "load", lambda name, root=None: {})
     monkeypatch.setattr(grids, "save", lambda name, found: saved.append(found[KEY]))
     assert main(refine_build(tmp_path, result_on(KIT, (RISING, FALLING)))) == 0
     lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith(f"{CELL} DE:hold_rising")]
@@ -199,7 +201,8 @@ def test_a_committed_grids_file_saves_unchanged(tmp_path, name):
 
 
 def test_a_grids_file_without_creases_gains_none(tmp_path):
-    found = grids.load("tt-nominal-plain")
+    found = {key: {name: value for name, value in entry.items() if name not in grids.CREASES}
+             for key, entry in grids.load("tt-nominal-plain").items()}
     assert found and not any(key in entry for entry in found.values() for key in grids.CREASES)
     grids.save("tt-nominal-plain", found, tmp_path)
     text = grids.path_of("tt-nominal-plain", tmp_path).read_text()
