@@ -60,7 +60,8 @@ def test_still_arc_at_converged_step(kit, tmp_path, monkeypatch):
     assert f"let tstep = {decks.spice_number(CONVERGED_STEP)}" in units[0].deck
     (direct,) = second_ns(kit, units, tmp_path)
     written = committed("tt-nominal-plain", cell, "GATE", "setup_rising", "fall_constraint", 1.243, 0.01)
-    assert abs(written - direct) * 1e3 <= PRECISION_PS, f"committed {written * 1e3:.2f} ps, 1 ps step {direct * 1e3:.2f} ps"
+    assert abs(written - direct) * 1e3 <= PRECISION_PS, \
+        f"committed {written * 1e3:.2f} ps, 1 ps step {direct * 1e3:.2f} ps"
 
 
 def _moves(deck, data):

@@ -95,16 +95,16 @@ def test_drift_through_the_cache_is_the_uncached_drift(tmp_path):
 
 
 def test_a_transient_that_gear_aborts_is_run_again(kit, tmp_path, monkeypatch):
-    # With method=gear and a 10 ps largest step, ngspice 45 aborts the relaxed run of dlclkp_1 GATE setup fall at
-    # CLK 0.5 ns and GATE 0.01 ns (timestep too small at the GATE edge); the deck runs it again 1 ps later. The
-    # still arcs now run at 2 ps, where this point does not abort, so the test keeps the 10 ps step.
+    # With method=gear and a 10 ps largest step, ngspice 45 aborts the relaxed run of dlclkp_1 GATE setup fall
+    # at CLK 0.5 ns and GATE 0.01 ns (timestep too small at the GATE edge); the deck runs it again 1 ps later.
+    # At a 2 ps step this point ran without an abort, so the test keeps the 10 ps step that reproduces it.
     monkeypatch.setattr(decks, "STILL_STEP", decks.T_STEP)
     cell = "sky130_fd_sc_hd__dlclkp_1"
     config = load_config("tt-gear", kit)
     entry = grids.load("tt-gear")[(cell, "GATE:setup_rising", "fall_constraint")]
     point = (entry["index_1"].index(0.5), entry["index_2"].index(0.01))
-    units, _, _ = build_units(kit, config, load_cell(cell), ROOT / "build", arc_label="GATE:setup_rising:fall_constraint",
-                              point=point, refined=grids.load("tt-gear"))
+    units, _, _ = build_units(kit, config, load_cell(cell), ROOT / "build",
+                              arc_label="GATE:setup_rising:fall_constraint", point=point, refined=grids.load("tt-gear"))
     assert len(units) == 1 and f"let tstep = {decks.spice_number(decks.T_STEP)}" in units[0].deck
     values, _, failures = run_units(units, kit, tmp_path, use_cache=False)
     assert failures == []

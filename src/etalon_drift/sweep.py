@@ -23,7 +23,7 @@ AGREEMENT = 1 * PS                # largest distance of a sweep transition from 
 SECOND_STEP = 0.1 * PS            # second-criterion sweep on the bisection's 0.1 ps lattice
 SECOND_AGREEMENT = 0.2 * PS
 SHARED_LIMIT = 36 * PS            # both criteria in one window up to this distance apart
-MAX_STEP = 10 * PS                # largest transient step, and the decks' finer one on still arcs
+MAX_STEP = 10 * PS                # largest transient step of an edge arc; still arcs take the decks' own
 SETTLE = 4 * NS                   # pass-fail is read this long after the last edge
 INIT_RAMP = 20 * PS               # edges of the initialising cycle
 INIT_RISE = 0.2 * NS              # initialising clock edges
@@ -299,7 +299,8 @@ def sweep_deck(kit, config, cell, arc_label, point, offsets, build):
         "glitch": number(GLITCH_SHARE * vdd), "pushout": number(PUSHOUT_RATIO),
         "output_edge": "rise" if high_end else "fall", "data_prefix": data_prefix,
         "edge_first": len(data_prefix.split()),
-        "max_step": number(min(MAX_STEP, decks.STILL_STEP) if plan.still else MAX_STEP), "offsets": " ".join(f"{offset:.9e}" for offset in every)})
+        "max_step": number(decks.largest_step(True) if plan.still else MAX_STEP),
+        "offsets": " ".join(f"{offset:.9e}" for offset in every)})
     text = decks.render("fine_sweep.sp", values)
     name = f"{config.name}.{cell.name}.{arc.pin}.{arc.timing_type}.{table}.point{point[0]}_{point[1]}.sweep"
     return SweepDeck(name=name, deck=text, offsets=tuple(every), t_stop=t_stop,

@@ -226,7 +226,9 @@ takes the other one and the cell is measured from another internal state. Where 
 first breaks that, the pin moves 0.1 ns after the data pin instead. For edfxtp_1 DE rising with D
 high and Q low, the initialising edge runs with D low and DE high, then DE falls and D rises after
 it, because D rising while DE is still high writes a 1 into the master. In the opposite order the
-plain cell's DE setup rise at (0.01, 1.5 ns) is 3.3 ps lower (tests/test_deck_faults.py runs it).
+plain cell's DE setup rise at (0.01, 1.5 ns) was 236.39 ps (library of run 20261221T114906Z-8612a01e2945),
+against 239.64 ps in this order (run 20261222T215936Z-e279d83390b2), and tests/test_deck_faults.py
+checks the order on the deck and the value.
 The latch is open from the initialising edge to the measured one, so Q follows D throughout.
 
 The clock gate carries clock_gating_integrated_cell "latch_posedge", clock_gate_clock_pin on CLK,
@@ -303,13 +305,15 @@ compared, as it is written.
 These points miss two kinds of error, which tests list as misses:
 
 - Inside grid cells off both axes. tests/test_cell_interiors.py runs eight points at the geometric
-  middles of grid cells, where the committed tables miss 2 ps (table +6.4 ps above the direct run
-  in the last cell of extracted edfxtp_1 DE setup rise, where the binding level changes across the
-  cell).
+  middles of grid cells, where the libraries of run 20261222T215936Z-e279d83390b2 miss 2 ps at
+  every point (table +6.2 ps above the direct run in the last cell of extracted edfxtp_1 DE setup
+  rise, where the binding level changes across the cell).
 - Between the points of delay and slew tables. tests/test_delay_between_points.py runs every delay
   and slew table of both committed tt libraries at the kit's index values that it lacks and the
-  geometric middle of each of its intervals, crossed with each other and with its own values, and
-  finds 15 of 60 tables past max(5 %, 2 ps), every delay among them optimistic (plain dfrtp_1
+  geometric middle of each of its intervals, crossed with each other and with its own values. On the
+  libraries of runs 20261221T114906Z-8612a01e2945 and 20261221T114908Z-8612a01e2945, whose delay
+  tables those of run 20261222T215936Z-e279d83390b2 repeat, it finds 15 of 60 tables past
+  max(5 %, 2 ps), every delay among them optimistic (plain dfrtp_1
   RESET_B to Q fall_transition +19.7 % at 1.5 ns and 0.0248 pF, plain dfxtp_4 CLK to Q cell_fall
   -10.9 % at 0.651 ns and 5.15 fF).
 
@@ -382,7 +386,7 @@ unseen points placed the next round:
 | tt-nominal | 20261221T041302Z-153fe9907454 | round 1 | 36 | 59.9 | 81 | round 2, 36 tables |
 | tt-nominal | 20261221T041943Z-41cf1eed8be4 | round 2 | 36 | 83.6 | 132 | round 3, 3 tables; 2 tables of edfxtp_1 at the cap |
 | tt-nominal | 20261221T044232Z-3595e27257c1 | round 3 | 36 | 86.1 | 144 | nothing, but 3 tables at the cap (G7) |
-| tt-nominal-plain | 20261222T200226Z-a290faee3304 | round 3 | 36 | 82.9 | 121 | round 4 from a point inside every grid cell, 31 tables, crease cuts on every SCE and DE table |
+| tt-nominal-plain | 20261222T200226Z-a290faee3304 | round 3 | 36 | 82.9 | 121 | round 4 from a point inside every grid cell, 13 tables, crease cuts on all eight SCE and DE tables |
 
 The last row's unseen points also sampled every grid cell, a set that the project no longer runs
 (Unseen points and refinement), and its refine round is kept because every later run of
