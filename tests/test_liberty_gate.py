@@ -36,6 +36,10 @@ class Setup:
             if arc["timing_type"] not in CONSTRAINT_TYPES:
                 # the case's delay index is made up; staging wants the config's own
                 arc["index_1"], arc["index_2"] = arc_grid(lib, cell, cell.arc(f"{arc['pin']}:{arc['timing_type']}"))
+                arc["unseen"] = {table: {"passed": True, "bound": 0.002, "share": 0.05, "missing": 0,
+                                         "worst": {"error": 0.0005, "allowed": 0.002, "index_1": 0.3,
+                                                   "index_2": 0.01}}
+                                 for table in arc["tables"]}
             if arc["timing_type"] in CONSTRAINT_TYPES:
                 error = 0.0005 if passed else 0.0031
                 arc["unseen"] = {table: {"passed": passed, "bound": 0.002, "missing": [],

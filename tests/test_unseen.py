@@ -307,9 +307,16 @@ def test_liberty_refuses_a_run_on_another_delay_grid():
 
 # LIBERTY GATE
 
-def gated(rise, fall):
+def delay_holds():
+    """A delay arc's one table whose unseen points hold."""
+    return {"cell_rise": judge(KIT, KIT, PLANE, direct_at({}), share=0.05)}
+
+
+def gated(rise, fall, delay=None):
     return {"cell": "sky130_fd_sc_hd__dfrtp_1", "arcs": [
-        {"pin": "Q", "timing_type": "rising_edge"},
+        {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "index_1": KIT, "index_2": KIT,
+         "tables": {"cell_rise": PLANE},
+         "unseen": delay_holds() if delay is None else delay},
         {"pin": "D", "timing_type": "setup_rising", "unseen": {"rise_constraint": rise, "fall_constraint": fall}}]}
 
 
@@ -396,7 +403,7 @@ def reported(judged_rise, judged_fall, cell="sky130_fd_sc_hd__dfrtp_1", settle=3
     result = gated(judged_rise, judged_fall)
     result["cell"] = cell
     for arc in result["arcs"]:
-        if "unseen" in arc:
+        if arc["timing_type"] != "rising_edge":
             arc["grids"] = {table: {"index_1": KIT, "index_2": KIT} for table in ("rise_constraint", "fall_constraint")}
             arc["transients"] = {"rise_constraint": [[[21, 14, 15]] * 3], "fall_constraint": [[[None] * 3] * 3]}
             arc["starts"] = {"rise_constraint": [[["wide", "row", "row"]] * 3],

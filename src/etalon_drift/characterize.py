@@ -1,3 +1,4 @@
+import dataclasses
 import datetime
 import hashlib
 import json
@@ -16,7 +17,7 @@ from .errors import InputError, UnitError
 from .extract import checked_netlist, read_records
 from .interpolate import lookup
 from .runner import ngspice_version, point_key, run_units, spiceinit_text
-from .unseen import judge, unseen_points
+from .unseen import DELAY_SHARE, delay_unseen_points, judge, unseen_points
 
 SECONDS_PER_NS = 1e-9
 FARADS_PER_PF = 1e-12
@@ -35,6 +36,13 @@ def kit_timing(lib, cell, arc):
             return timing
     raise InputError(f"{cell.path}: the reference Liberty {lib.name} has no {arc.timing_type} group "
                      f"on {arc.pin} related to {arc.related_pin}")
+
+
+def kit_index(lib, cell, arc):
+    """The kit's whole index of an arc's first table, on both axes."""
+    timing = kit_timing(lib, cell, arc)
+    table = timing.tables[0]
+    return list(timing.index_1[table]), list(timing.index_2[table])
 
 
 def arc_grid(lib, cell, arc, delay_index="thinned"):
@@ -181,10 +189,17 @@ def build_work(kit, config, cell, build, arc_label=None, point=None, netlist=Non
                               if point is None or (p.row in rows and p.column in columns)]
                     tables.append((found, chosen))
         else:
+            kit_1, kit_2 = kit_index(lib, cell, arc)
+            index_1, index_2 = grids_file.table_grid(refined, cell, arc, grids_file.DELAY_TABLE, index_1, index_2)
+            grids[arc.label] = (index_1, index_2)
             rows, columns = _selected(point, index_1, index_2, arc.label)
             slews = index_1 if rows is None else [index_1[i] for i in rows]
             loads = index_2 if columns is None else [index_2[j] for j in columns]
             units.append(decks.delay_unit(bench, cell, arc, slews, loads, fastest=min(index_1)))
+            if point is None:
+                located = [(x1, x2) for x1, x2, _ in delay_unseen_points(index_1, index_2, kit_1, kit_2)]
+                unit = decks.delay_unit(bench, cell, arc, index_1, index_2, fastest=min(index_1), points=located)
+                units.append(dataclasses.replace(unit, meta={**unit.meta, "kit_index": [kit_1, kit_2]}))
 
     if arc_label is None and point is None:
         state = rest_state(cell)
@@ -250,8 +265,12 @@ def assemble(cell, units, values, grids, keys):
             per_state = [{"state": dict(state), "stores": {}, "tables": {}, "pass_fail": {}, "relaxed_delay": {},
                           "transients": {}, "starts": {}, "unseen": {}, "unseen_transients": {}}
                          for state in arc.states]
+        delay_direct = None
         for unit in units:
             if unit.meta.get("arc") != arc.label:
+                continue
+            if unit.kind == "delay" and unit.meta.get("unseen"):
+                delay_direct = (unit.meta, values[unit.name]["points"])
                 continue
             if unit.kind == "delay":
                 result = values[unit.name]
@@ -300,6 +319,8 @@ def assemble(cell, units, values, grids, keys):
                     if field not in ("transients", "start") and value is not None:
                         value /= SECONDS_PER_NS
                     grid[point.row][point.column] = value
+        if not arc.is_constraint and delay_direct is not None:
+            record["kit_index"], record["unseen"] = _judge_delay(record, *delay_direct)
         if arc.is_constraint:
             # every side state must hold, so each entry takes the larger value of the states
             for name in ("tables", "pass_fail"):
@@ -344,6 +365,26 @@ def _judge_table(record, per_state, table, grid):
         value = None if any(value is None for value in values) else max(values)
         direct.append((x1, x2, axis, value))
     return judge(index_1, index_2, record["tables"][table], direct)
+
+
+def _judge_delay(record, meta, points):
+    """Unseen points of every delay and slew table of one arc, against max(5 %, 2 ps) of the direct run.
+
+    Returns the kit's index that placed them and the verdict of each table."""
+    index_1, index_2 = record["index_1"], record["index_2"]
+    kit_1, kit_2 = meta["kit_index"]
+    if len(meta["points"]) != len(points):
+        raise InputError(f"{record['pin']} {record['timing_type']}: {len(points)} unseen delay results for "
+                         f"{len(meta['points'])} points")
+    by_pair = {tuple(pair): point for pair, point in zip(meta["points"], points)}
+    verdicts = {}
+    for table, written in record["tables"].items():
+        direct = []
+        for x1, x2, axis in delay_unseen_points(index_1, index_2, kit_1, kit_2):
+            found = by_pair.get((x1, x2))
+            direct.append((x1, x2, axis, None if found is None else found[table] / SECONDS_PER_NS))
+        verdicts[table] = judge(index_1, index_2, written, direct, share=DELAY_SHARE)
+    return {"index_1": list(kit_1), "index_2": list(kit_2)}, verdicts
 
 
 def _empty(index_1, index_2):

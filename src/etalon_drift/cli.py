@@ -88,11 +88,13 @@ def command_refine(args):
                 + ([f"cuts at the crossing {', '.join(f'{value:g}' for value in cuts[n + 1])}"] if cuts[n + 1] else [])
             if said:
                 axes.append(f"{axis} {' and '.join(said)}")
-        print(f"{cell} {arc} {table}: {abs(worst['error']) * 1000:.2f} ps at {worst['index_1']:g}, "
-              f"{worst['index_2']:g} ns; {'; '.join(axes)}")
+        second = "pF" if table == grids.DELAY_TABLE else "ns"
+        print(f"{cell} {arc} {table}: {abs(worst['error']) * 1000:.2f} ps at {worst['index_1']:g} ns, "
+              f"{worst['index_2']:g} {second}; {'; '.join(axes)}")
     for (cell, arc, table), worst, row in capped:
-        print(f"{cell} {arc} {table}: {abs(worst['error']) * 1000:.2f} ps at {worst['index_1']:g}, "
-              f"{worst['index_2']:g} ns, and the grid is at its cap of {MAX_POINTS} points an axis, crease cuts aside")
+        second = "pF" if table == grids.DELAY_TABLE else "ns"
+        print(f"{cell} {arc} {table}: {abs(worst['error']) * 1000:.2f} ps at {worst['index_1']:g} ns, "
+              f"{worst['index_2']:g} {second}, and the grid is at its cap of {MAX_POINTS} points an axis, crease cuts aside")
         if row:
             print(f"  pending for {cell} at {config.name}: {row}")
     if changes:

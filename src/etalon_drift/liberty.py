@@ -277,14 +277,17 @@ def table_grid(arc, table):
 
 
 def unseen_miss(result, run):
-    """None when every constraint table holds its unseen points, else the worst miss in words.
+    """None when every table holds its unseen points, else the worst miss in words: constraint tables
+    within 2 ps, delay and slew tables within max(5 %, 2 ps) of each direct run.
 
     A table whose direct runs are missing cannot be judged, and stops the library."""
     worst = None
     for arc in result["arcs"]:
-        if arc["timing_type"] not in CONSTRAINT_TYPES:
-            continue
-        for table in CONSTRAINT_ORDER:
+        constraint = arc["timing_type"] in CONSTRAINT_TYPES
+        if not constraint and not isinstance(arc.get("tables"), dict):
+            raise InputError(f"run {run['run_id']}: {result['cell']} {arc['pin']} {arc['timing_type']} holds no tables")
+        tables = CONSTRAINT_ORDER if constraint else [table for table in DELAY_ORDER if table in arc["tables"]]
+        for table in tables:
             judged = arc.get("unseen", {}).get(table)
             where = f"{result['cell']} {arc['pin']} {arc['timing_type']} {table}"
             if not isinstance(judged, dict) or judged.get("missing") or judged.get("worst") is None:
@@ -292,13 +295,19 @@ def unseen_miss(result, run):
             point = judged["worst"]
             if judged["passed"]:
                 continue
-            if worst is None or abs(point["error"]) > abs(worst[1]["error"]):
-                worst = (where, point, judged["bound"])
+            allowed = point.get("allowed", judged["bound"])
+            if worst is None or abs(point["error"]) / allowed > abs(worst[1]["error"]) / worst[2]:
+                worst = (where, point, allowed, judged)
     if worst is None:
         return None
-    where, point, bound = worst
+    where, point, allowed, judged = worst
+    if judged.get("share"):
+        bound = f"max({judged['share'] * 100:g} %, {judged['bound'] * 1000:g} ps)"
+        return (f"unseen points: {where} is {abs(point['error']) * 1000:.2f} ps "
+                f"({abs(point['error']) / abs(point['direct']) * 100:.1f} %) off a direct run at "
+                f"{point['index_1']:g} ns, {point['index_2']:g} pF, past {bound} (run {run['run_id']})")
     return (f"unseen points: {where} is {abs(point['error']) * 1000:.2f} ps off a direct run at "
-            f"{point['index_1']:g} ns, {point['index_2']:g} ns, past {bound * 1000:g} ps (run {run['run_id']})")
+            f"{point['index_1']:g} ns, {point['index_2']:g} ns, past {judged['bound'] * 1000:g} ps (run {run['run_id']})")
 
 
 def check_grids(result, run, refined, cell, delay_grids):
@@ -344,7 +353,8 @@ def stage_libraries(kit, config, build, cells=None, root=None):
             raise InputError(f"{path}: holds cell {result.get('cell')!r}, expected {name}")
         cell = load_cell(name, root)
         width, height = kit_lef.cell_size(kit.lef_file, name)
-        delay_grids = {arc.label: arc_grid(lib, cell, arc, config.delay_index)
+        delay_grids = {arc.label: grids_file.table_grid(refined, cell, arc, grids_file.DELAY_TABLE,
+                                                        *arc_grid(lib, cell, arc, config.delay_index))
                        for arc in cell.arcs if not arc.is_constraint}
         check_grids(result, run, refined, cell, delay_grids)
         miss = unseen_miss(result, run)

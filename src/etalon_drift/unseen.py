@@ -4,7 +4,8 @@ from .cells import ROOT, load_cell
 from .errors import InputError
 from .interpolate import interval as interval_at, lookup
 
-BOUND_NS = 0.002                      # setup and hold within 2 ps of a direct run
+BOUND_NS = 0.002                      # setup and hold within 2 ps of a direct run, the floor of delays and slews
+DELAY_SHARE = 0.05                    # delays and slews within max(5 %, 2 ps) of a direct run
 FIGURES = 4                           # significant figures of a new index value
 TARGET_NS = 0.0015                    # the bound less the written values' precision
 BEND_FLOOR_NS = 0.0001                # a miss below this reads as this when comparing curvatures
@@ -58,6 +59,41 @@ def unseen_points(index_1, index_2):
     return unique
 
 
+def geometric_middle(low, high):
+    """The geometric middle of an interval at FIGURES significant figures, the plain middle where an end
+    is not positive."""
+    if low <= 0:
+        return midpoint(low, high)
+    for figures in range(FIGURES, 13):
+        value = float(f"{math.sqrt(low * high):.{figures}g}")
+        if low < value < high:
+            return value
+    raise InputError(f"interval {low:g} to {high:g} is too narrow to hold a point")
+
+
+def delay_unseen_points(index_1, index_2, kit_1, kit_2):
+    """Points that a delay table does not hold: on each axis the kit's index values that it lacks inside
+    its range and the geometric middle of each of its intervals, crossed with each other and with the
+    table's own values.
+
+    Each point is (x1, x2, axis), where axis names the index it lies off: 1, 2 or 0 for both."""
+    _check_index(index_1, 1)
+    _check_index(index_2, 2)
+
+    def off(index, kit):
+        values = {value for value in kit if index[0] < value < index[-1] and value not in index}
+        values |= {geometric_middle(low, high) for low, high in zip(index, index[1:])}
+        return values
+
+    points = []
+    for x1 in sorted(set(index_1) | off(index_1, kit_1)):
+        for x2 in sorted(set(index_2) | off(index_2, kit_2)):
+            on_1, on_2 = x1 in index_1, x2 in index_2
+            if not (on_1 and on_2):
+                points.append((x1, x2, 2 if on_1 else 1 if on_2 else 0))
+    return points
+
+
 def _check_index(index, axis):
     if not index or any(not isinstance(value, (int, float)) or not math.isfinite(value) for value in index):
         raise InputError(f"index_{axis} {index!r} is not a list of finite numbers")
@@ -65,10 +101,12 @@ def _check_index(index, axis):
         raise InputError(f"index_{axis} {index!r} is not strictly increasing")
 
 
-def judge(index_1, index_2, values, direct, bound=BOUND_NS):
+def judge(index_1, index_2, values, direct, bound=BOUND_NS, share=0.0):
     """Each direct run against the written table at its point; the worst error decides.
 
-    direct holds (x1, x2, axis, value in ns or None for a run that gave nothing)."""
+    A point holds within the larger of bound and share of the direct run's magnitude, and the worst
+    point is the one furthest past that, as a multiple of it. direct holds (x1, x2, axis, value in ns or
+    None for a run that gave nothing)."""
     if not direct:
         raise InputError("no unseen point to judge")
     points, missing = [], []
@@ -81,12 +119,16 @@ def judge(index_1, index_2, values, direct, bound=BOUND_NS):
             points.append(record)
             continue
         table = lookup(index_1, index_2, values, x1, x2)
-        record.update({"table": table, "error": value - table})
+        allowed = max(bound, share * abs(value))
+        record.update({"table": table, "error": value - table, "allowed": allowed})
         points.append(record)
-        if worst is None or abs(record["error"]) > abs(worst["error"]):
+        if worst is None or abs(record["error"]) / allowed > abs(worst["error"]) / worst["allowed"]:
             worst = record
-    passed = not missing and worst is not None and abs(worst["error"]) <= bound
-    return {"points": points, "worst": worst, "missing": len(missing), "passed": passed, "bound": bound}
+    passed = not missing and worst is not None and abs(worst["error"]) <= worst["allowed"]
+    found = {"points": points, "worst": worst, "missing": len(missing), "passed": passed, "bound": bound}
+    if share:
+        found["share"] = share
+    return found
 
 
 def refined(index_1, index_2, judged, kit_1=(), kit_2=(), creases=None):
@@ -290,11 +332,15 @@ def refine_run(results, run_id, found, root=ROOT):
     another corner's grids (start_1 and start_2 of the grids file) do not count against the cap. A
     table at its cap keeps its grid but for its crease cuts, and its cell's pending row (the miss that
     leaves it out of the library) comes with it."""
+    from .cells import CONSTRAINT_TYPES
     from .liberty import unseen_miss
     changes, capped = [], []
     for result in results:
         cell = load_cell(result["cell"], root)
         for arc in result["arcs"]:
+            if arc["timing_type"] not in CONSTRAINT_TYPES:
+                _refine_delay(result, arc, run_id, found, changes, capped)
+                continue
             for table, judged in sorted(arc.get("unseen", {}).items()):
                 where = f"run {run_id}: {result['cell']} {arc['pin']} {arc['timing_type']} {table}"
                 grid = arc.get("grids", {}).get(table)
@@ -324,6 +370,52 @@ def refine_run(results, run_id, found, root=ROOT):
                 changes.append((key, grid, new, judged["worst"],
                                 {axis: sorted(cuts[axis].values()) for axis in (1, 2)}))
     return changes, capped
+
+
+def _refine_delay(result, arc, run_id, found, changes, capped):
+    """One grid for a delay arc's delay and slew tables, split where any of them misses.
+
+    Each point's error is read as a share of its own bound, max(5 %, 2 ps), and scaled to the 2 ps of the
+    constraint tables, so that the same target (three quarters of the bound) and the same rule of parts
+    apply; the worst table at each point decides. Kit index values inside a missing interval come first."""
+    from .grids import DELAY_TABLE
+    from .liberty import unseen_miss
+    where = f"run {run_id}: {result['cell']} {arc['pin']} {arc['timing_type']}"
+    verdicts = arc.get("unseen")
+    if not isinstance(verdicts, dict) or not verdicts:
+        raise InputError(f"{where} has no unseen-point runs")
+    kit = arc.get("kit_index")
+    if not isinstance(kit, dict) or any(not isinstance(kit.get(axis), list) for axis in ("index_1", "index_2")):
+        raise InputError(f"{where}: the result holds no kit index for its unseen points")
+    grid = {"index_1": arc["index_1"], "index_2": arc["index_2"]}
+    merged, worst = {}, None
+    for table, judged in sorted(verdicts.items()):
+        _check_judged(judged, grid, f"{where} {table}")
+        for point in judged["points"]:
+            allowed = point.get("allowed")
+            if not _finite(allowed) or allowed <= 0:
+                raise InputError(f"{where} {table}: the unseen point at {point['index_1']:g}, {point['index_2']:g} "
+                                 "has no bound")
+            scaled = abs(point["error"]) * BOUND_NS / allowed
+            at = (point["index_1"], point["index_2"])
+            if at not in merged or scaled > merged[at]["error"]:
+                merged[at] = {**point, "error": scaled}
+        if not judged["passed"] and (worst is None or abs(judged["worst"]["error"]) / judged["worst"]["allowed"]
+                                     > abs(worst["error"]) / worst["allowed"]):
+            worst = judged["worst"]
+    new = refined(grid["index_1"], grid["index_2"], {"points": list(merged.values())}, kit["index_1"],
+                  kit["index_2"])
+    if new is None:
+        return
+    key = (result["cell"], f"{arc['pin']}:{arc['timing_type']}", DELAY_TABLE)
+    worst = worst or max(merged.values(), key=lambda point: point["error"])
+    if any(len(values) > MAX_POINTS for values in new):
+        capped.append((key, worst, unseen_miss(result, {"run_id": run_id}) if not all(
+            judged["passed"] for judged in verdicts.values()) else None))
+        return
+    runs = found.get(key, {}).get("runs", []) + [run_id]
+    found[key] = {"index_1": new[0], "index_2": new[1], "runs": runs}
+    changes.append((key, grid, new, worst, {1: [], 2: []}))
 
 
 def _levels(arc, table, grid, count, where):
