@@ -178,3 +178,17 @@ def test_stop_times_print_in_six_digits(still):
     for count in range(100, 33000, 7):
         stop = (count + 0.5) * step
         assert float(f"{stop:.6g}") == pytest.approx(stop, rel=1e-12, abs=0)
+
+
+def test_the_delay_deck_runs_an_aborted_point_again_at_the_smaller_step(kit):
+    from etalon_drift.characterize import build_units
+    from etalon_drift.config import load_config
+    from helpers import ROOT
+    cell = load_cell("sky130_fd_sc_hd__dlclkp_1")
+    units, _, _ = build_units(kit, load_config("tt-nominal-plain", kit), cell, ROOT / "build",
+                              arc_label="GCLK:combinational", point=(0, 0))
+    deck = units[0].deck
+    assert decks.RETRY_STEP < decks.T_STEP
+    assert deck.count(f"tran {decks.spice_number(decks.RETRY_STEP)} ") == 1
+    assert deck.index("retry point=0") < deck.index(f"tran {decks.spice_number(decks.RETRY_STEP)} ") \
+        < deck.index("point index=0")

@@ -440,6 +440,37 @@ def test_a_retry_out_of_place_fails(changes, words):
         parse_constraint("unit", retried_log(**changes), 1, wides(1))
 
 
+def delay_retried_log(retry=True, tlast="3.755e-09", second_abort=False, aborted=True, point_of_retry=1):
+    abort = ABORT.format(at="3.755e-09", step="1.25e-23")
+    lines = [delay_line(0), abort, ""]
+    lines += ["tran simulation(s) aborted"] if aborted else []
+    if retry:
+        lines.append(f"retry point={point_of_retry} tlast={tlast} tstop=8e-09")
+    if second_abort:
+        lines += [abort, "tran simulation(s) aborted"]
+    lines.append(delay_line(1, cell_rise="4e-10"))
+    return delay_log(*lines)
+
+
+def test_a_delay_abort_that_the_deck_ran_again_is_dropped():
+    points = parse_delay("unit", delay_retried_log(), 2, EVENTS, VDD)
+    assert [point["cell_rise"] for point in points] == [3e-10, 4e-10]
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"retry": False}, "Timestep too small"),
+    ({"aborted": False}, "Timestep too small"),
+    ({"tlast": "8e-09"}, "reached its stop time"),
+    ({"second_abort": True}, "Timestep too small"),
+    ({"point_of_retry": 0}, "retry of point 0 while point 1 is open"),
+    ({"point_of_retry": 2}, "retry of point 2 while point 1 is open"),
+], ids=["no retry", "no aborted line", "retry of a whole transient", "abort of the retry", "retry of a done point",
+        "retry of a later point"])
+def test_a_delay_retry_out_of_place_fails(changes, words):
+    with pytest.raises(UnitError, match=words):
+        parse_delay("unit", delay_retried_log(**changes), 2, EVENTS, VDD)
+
+
 # SIMULATED TIME SPLIT
 
 def test_simulated_split_against_a_hand_count():

@@ -38,6 +38,10 @@ MIN_POINTS_A_UNIT = 32                # model loading under 10 % of a unit's CPU
 START_WIDE, START_ROW, START_TABLE, START_COLUMN = 0, 1, 2, 3
 WINDOW_BASE = 1 * NS                  # delay decks: settling window at no load
 WINDOW_PER_PF = 40 * NS               # and its growth with load
+# Largest step of a delay transient run again after an abort. ngspice 45 aborted extracted dlclkp_1 CLK to
+# GCLK at 0.3481 ns and 3.37 fF with a step of 1.25e-23 s at the falling CLK ramp's middle breakpoint, and
+# ran the same transient through at 9 ps, and with the ramp 1 ps later at 10 ps.
+RETRY_STEP = 9 * PS
 DATA_LEAD = 1 * NS                    # clock-to-Q decks: data edge to clock edge
 GLITCH_SHARE = 0.10                   # still arcs: bound on the output's excursion
 PUSHOUT_RATIO = 1.10                  # edge arcs: delay bound against the relaxed delay
@@ -277,7 +281,8 @@ def delay_unit(bench, cell, arc, slews, loads, fastest=None, points=None):
             "index": index, "related_pin": arc.related_pin, "slew": spice_number(slew),
             "load": spice_number(load), "alters": alters,
             "load_farad": spice_number(load * 1e-12), "t_step": spice_number(T_STEP),
-            "t_stop": spice_number(t_stop), "measures": measures, "report": report}))
+            "retry_step": spice_number(RETRY_STEP), "t_stop": spice_number(t_stop), "measures": measures,
+            "report": report}))
 
     values = bench.common(cell)
     values.update({"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,

@@ -259,14 +259,30 @@ def parse_constraint(unit, text, points, wides, edge=True):
 
 
 def parse_delay(unit, text, points, events, vdd):
-    """Per point: each event's delay and transition (seconds), with the output's levels checked."""
+    """Per point: each event's delay and transition (seconds), with the output's levels checked.
+
+    A point whose transient aborted before its stop time reports a retry line, its abort and ngspice's
+    "aborted" line before it, and is run once more at the smaller step; an abort not followed by its
+    retry fails the unit, and so does a retry that is not of the next point or of a transient that
+    reached its stop time."""
+    text = without_retried_aborts(text)
     check_log(unit, text)
     results = {}
+    retried = set()
     keys = ["index", "tlast", "tstop"]
     for event in events:
         name = event["table"]
         keys += [name, event["slew_table"], f"{name}_start", f"{name}_settled"]
     for line in text.splitlines():
+        if line.startswith("retry "):
+            fields = _fields(unit, line, ["point", "tlast", "tstop"])
+            point = _index(unit, line, {"index": fields["point"]})
+            if point in results or point in retried or point != len(results):
+                raise UnitError(f"{unit}: a retry of point {point} while point {len(results)} is open")
+            if number(unit, line, "tlast", fields["tlast"]) >= number(unit, line, "tstop", fields["tstop"]):
+                raise UnitError(f"{unit}: a retry of a transient that reached its stop time: {line.strip()}")
+            retried.add(point)
+            continue
         if not line.startswith("point "):
             continue
         fields = _fields(unit, line, keys)
