@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from etalon_drift import characterize, decks, kit_liberty, kit_models
+from etalon_drift import characterize, decks, grids, kit_liberty, kit_models
 from etalon_drift.cells import load_cell, read_cell_list
 from etalon_drift.config import load_config, reference_liberty
 from etalon_drift.extract import checked_netlist
@@ -52,11 +52,13 @@ def between_points(index, kit_values):
 
 
 def delay_units(kit, config_name):
-    """A delay deck of every delay arc of the cells written at the points its grid does not hold, the
-    initialising cycle at the grid's fastest slew as in the config's own deck."""
+    """A delay deck of every delay arc of the cells written at the points its grid does not hold, on the
+    grid that the config's grids file gives, the initialising cycle at the grid's fastest slew as in the
+    config's own deck."""
     config = load_config(config_name, kit)
     lib = reference_liberty(kit, config)
     levels = decks.Levels.from_header(kit_liberty.header(lib), config.vdd)
+    refined = grids.load(config_name)
     units = []
     for name in written_cells(config_name):
         cell = load_cell(name)
@@ -69,7 +71,8 @@ def delay_units(kit, config_name):
         for arc in cell.arcs:
             if arc.is_constraint:
                 continue
-            index_1, index_2 = characterize.arc_grid(lib, cell, arc, config.delay_index)
+            index_1, index_2 = grids.table_grid(refined, cell, arc, grids.DELAY_TABLE,
+                                                *characterize.arc_grid(lib, cell, arc, config.delay_index))
             timing = characterize.kit_timing(lib, cell, arc)
             kit_1, kit_2 = timing.index_1[timing.tables[0]], timing.index_2[timing.tables[0]]
             points = [(x1, x2) for x1 in sorted(set(index_1) | between_points(index_1, kit_1))
@@ -80,8 +83,6 @@ def delay_units(kit, config_name):
     return units
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the committed delay tables of three kit values a load miss "
-                                       "max(5 %, 2 ps) between their grid points, by up to 19.7 %")
 @pytest.mark.parametrize("config_name", ["tt-nominal-plain", "tt-nominal"])
 def test_delay_tables_between_their_points(kit, tmp_path, config_name):
     units = delay_units(kit, config_name)

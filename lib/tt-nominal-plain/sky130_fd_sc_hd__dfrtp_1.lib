@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T232940Z-27d1beb4f029 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -54,17 +54,17 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
-  lu_table_template ("delay_3x3") {
+  lu_table_template ("delay_10x5") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1, 2, 3");
-    index_2 ("1, 2, 3");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    index_2 ("1, 2, 3, 4, 5");
   }
-  lu_table_template ("delay_5x3") {
+  lu_table_template ("delay_7x8") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1, 2, 3, 4, 5");
-    index_2 ("1, 2, 3");
+    index_1 ("1, 2, 3, 4, 5, 6, 7");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
   cell ("sky130_fd_sc_hd__dfrtp_1") {
     area : 25.024;
@@ -180,60 +180,88 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.163079, 0.238041, 1.45814", \
-                  "0.198873, 0.273815, 1.49396", \
-                  "0.227106, 0.302008, 1.52221", \
-                  "0.259432, 0.334336, 1.55459", \
-                  "0.280849, 0.355712, 1.57608");
+        cell_rise ("delay_10x5") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1918, 0.282311, 0.4365, 0.650743, 0.9833, 1.5");
+          index_2 ("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.174876");
+          values ("0.163079, 0.172542, 0.192525, 0.238041, 1.45814", \
+                  "0.167685, 0.177076, 0.197089, 0.242626, 1.46277", \
+                  "0.178472, 0.187927, 0.207919, 0.253396, 1.47353", \
+                  "0.198873, 0.208244, 0.228269, 0.273815, 1.49396", \
+                  "0.213241, 0.222632, 0.242616, 0.28815, 1.50835", \
+                  "0.227106, 0.236417, 0.256391, 0.302008, 1.52221", \
+                  "0.243902, 0.253357, 0.273362, 0.318857, 1.5391", \
+                  "0.259432, 0.268767, 0.288774, 0.334336, 1.55459", \
+                  "0.273188, 0.282569, 0.302578, 0.348108, 1.56838", \
+                  "0.280849, 0.290202, 0.310186, 0.355712, 1.57608");
         }
-        rise_transition ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.0200177, 0.107668, 1.84195", \
-                  "0.0201541, 0.107823, 1.84195", \
-                  "0.0198123, 0.107847, 1.84195", \
-                  "0.0201733, 0.107841, 1.84195", \
-                  "0.0195006, 0.107851, 1.84195");
+        rise_transition ("delay_10x5") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1918, 0.282311, 0.4365, 0.650743, 0.9833, 1.5");
+          index_2 ("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.174876");
+          values ("0.0200177, 0.0284172, 0.0495875, 0.107668, 1.84195", \
+                  "0.020159, 0.0283614, 0.0496794, 0.107651, 1.84195", \
+                  "0.0200725, 0.0284101, 0.049623, 0.107718, 1.84195", \
+                  "0.0201541, 0.0283574, 0.0496743, 0.107823, 1.84195", \
+                  "0.0195212, 0.0283174, 0.0494357, 0.107779, 1.84195", \
+                  "0.0198123, 0.0282399, 0.0493761, 0.107847, 1.84195", \
+                  "0.0201233, 0.0284133, 0.0496282, 0.107662, 1.84195", \
+                  "0.0201733, 0.028158, 0.049758, 0.107841, 1.84195", \
+                  "0.0195059, 0.0283397, 0.0496498, 0.10785, 1.84195", \
+                  "0.0195006, 0.0283853, 0.0497235, 0.107851, 1.84195");
         }
-        cell_fall ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.181805, 0.232195, 0.770966", \
-                  "0.216974, 0.267398, 0.806257", \
-                  "0.243217, 0.293711, 0.832516", \
-                  "0.27174, 0.322353, 0.861191", \
-                  "0.284652, 0.33527, 0.874121");
+        cell_fall ("delay_10x5") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1918, 0.282311, 0.4365, 0.650743, 0.9833, 1.5");
+          index_2 ("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.174876");
+          values ("0.181805, 0.189906, 0.20502, 0.232195, 0.770966", \
+                  "0.186312, 0.194501, 0.209466, 0.23674, 0.775653", \
+                  "0.19697, 0.205238, 0.220335, 0.247508, 0.786347", \
+                  "0.216974, 0.225109, 0.240119, 0.267398, 0.806257", \
+                  "0.23045, 0.238591, 0.25364, 0.280872, 0.8197", \
+                  "0.243217, 0.251403, 0.266428, 0.293711, 0.832516", \
+                  "0.258424, 0.266701, 0.281748, 0.309035, 0.847861", \
+                  "0.27174, 0.280019, 0.295057, 0.322353, 0.861191", \
+                  "0.28221, 0.290493, 0.305544, 0.332832, 0.871673", \
+                  "0.284652, 0.292925, 0.307978, 0.33527, 0.874121");
         }
-        fall_transition ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.0188356, 0.0567222, 0.744291", \
-                  "0.0189689, 0.0567602, 0.744277", \
-                  "0.019136, 0.0566512, 0.744299", \
-                  "0.019382, 0.0565542, 0.744285", \
-                  "0.0193686, 0.0566002, 0.744299");
+        fall_transition ("delay_10x5") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1918, 0.282311, 0.4365, 0.650743, 0.9833, 1.5");
+          index_2 ("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.174876");
+          values ("0.0188356, 0.0234996, 0.0334103, 0.0567222, 0.744291", \
+                  "0.0192355, 0.0234979, 0.0335335, 0.0566723, 0.74428", \
+                  "0.0194344, 0.0237314, 0.0333749, 0.0566255, 0.7443", \
+                  "0.0189689, 0.0236086, 0.0335608, 0.0567602, 0.744277", \
+                  "0.0189769, 0.0239329, 0.0333991, 0.0566834, 0.744291", \
+                  "0.019136, 0.023522, 0.0334936, 0.0566512, 0.744299", \
+                  "0.0193782, 0.0236738, 0.0334734, 0.0565521, 0.744298", \
+                  "0.019382, 0.0236809, 0.0334802, 0.0565542, 0.744285", \
+                  "0.0193938, 0.0236946, 0.0334806, 0.056552, 0.7443", \
+                  "0.0193686, 0.023659, 0.0335136, 0.0566002, 0.744299");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall ("delay_3x3") {
-          index_1 ("0.01, 0.122474, 1.5");
-          index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.104766, 0.159647, 0.695652", \
-                  "0.156185, 0.210753, 0.746959", \
-                  "0.579842, 0.667247, 1.20485");
+        cell_fall ("delay_7x8") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.01551, 0.0248204, 0.0658824, 0.174876");
+          values ("0.104766, 0.11384, 0.130129, 0.159647, 0.182801, 0.213847, 0.345807, 0.695652", \
+                  "0.11013, 0.119172, 0.135569, 0.165047, 0.188235, 0.219272, 0.351269, 0.701131", \
+                  "0.123542, 0.132504, 0.148979, 0.178403, 0.201622, 0.232638, 0.364644, 0.714528", \
+                  "0.156185, 0.165123, 0.181367, 0.210753, 0.233969, 0.265002, 0.39703, 0.746959", \
+                  "0.230596, 0.239968, 0.256339, 0.285813, 0.308982, 0.340038, 0.472117, 0.82212", \
+                  "0.363028, 0.375351, 0.396307, 0.430098, 0.453883, 0.485035, 0.617093, 0.966985", \
+                  "0.579842, 0.596416, 0.624885, 0.667247, 0.691844, 0.723158, 0.854819, 1.20485");
         }
-        fall_transition ("delay_3x3") {
-          index_1 ("0.01, 0.122474, 1.5");
-          index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.0210205, 0.0588452, 0.742693", \
-                  "0.0209718, 0.0587682, 0.742677", \
-                  "0.049914, 0.0809014, 0.743261");
+        fall_transition ("delay_7x8") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.01551, 0.0248204, 0.0658824, 0.174876");
+          values ("0.0210205, 0.0264556, 0.0370982, 0.0588452, 0.0799701, 0.114212, 0.282615, 0.742693", \
+                  "0.0211942, 0.0263068, 0.037019, 0.0587735, 0.0799504, 0.114188, 0.28259, 0.742699", \
+                  "0.0210649, 0.026032, 0.0370309, 0.0588075, 0.0799549, 0.114166, 0.282615, 0.742689", \
+                  "0.0209718, 0.0263577, 0.0369238, 0.0587682, 0.0799903, 0.114113, 0.282624, 0.742677", \
+                  "0.0227487, 0.0276088, 0.0377318, 0.0591786, 0.0800335, 0.11417, 0.282596, 0.742702", \
+                  "0.0332181, 0.0391053, 0.049909, 0.0665479, 0.0840929, 0.115952, 0.282871, 0.742702", \
+                  "0.049914, 0.0576298, 0.0710657, 0.0809014, 0.0921814, 0.119302, 0.283563, 0.743261");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T232940Z-27d1beb4f029 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfxtp_4") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -54,11 +54,11 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfxtp_4") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
-  lu_table_template ("delay_3x3") {
+  lu_table_template ("delay_7x7") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1, 2, 3");
-    index_2 ("1, 2, 3");
+    index_1 ("1, 2, 3, 4, 5, 6, 7");
+    index_2 ("1, 2, 3, 4, 5, 6, 7");
   }
   cell ("sky130_fd_sc_hd__dfxtp_4") {
     area : 23.7728;
@@ -172,33 +172,49 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfxtp_4") {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise ("delay_3x3") {
-          index_1 ("0.01, 0.122474, 1.5");
-          index_2 ("0.0005, 0.0165315, 0.54658");
-          values ("0.199237, 0.23784, 1.21639", \
-                  "0.235244, 0.273771, 1.25243", \
-                  "0.318205, 0.356783, 1.3356");
+        cell_rise ("delay_7x7") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00160479, 0.00515068, 0.0165315, 0.053059, 0.170297, 0.54658");
+          values ("0.199237, 0.203315, 0.213325, 0.23784, 0.306897, 0.523779, 1.21639", \
+                  "0.203889, 0.207926, 0.217889, 0.242487, 0.311476, 0.528377, 1.22105", \
+                  "0.214658, 0.21867, 0.228684, 0.253206, 0.322355, 0.539124, 1.23184", \
+                  "0.235244, 0.239233, 0.249245, 0.273771, 0.342906, 0.559726, 1.25243", \
+                  "0.263671, 0.267609, 0.277608, 0.302161, 0.371278, 0.588132, 1.28089", \
+                  "0.295879, 0.299906, 0.309925, 0.334496, 0.403607, 0.62046, 1.31327", \
+                  "0.318205, 0.322183, 0.332207, 0.356783, 0.425913, 0.642762, 1.3356");
         }
-        rise_transition ("delay_3x3") {
-          index_1 ("0.01, 0.122474, 1.5");
-          index_2 ("0.0005, 0.0165315, 0.54658");
-          values ("0.0166727, 0.0549297, 1.44134", \
-                  "0.0169772, 0.0549013, 1.44134", \
-                  "0.016432, 0.0549296, 1.44134");
+        rise_transition ("delay_7x7") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00160479, 0.00515068, 0.0165315, 0.053059, 0.170297, 0.54658");
+          values ("0.0166727, 0.0192292, 0.0277194, 0.0549297, 0.14794, 0.454713, 1.44134", \
+                  "0.0170549, 0.0191792, 0.0277404, 0.0549193, 0.147839, 0.454714, 1.44134", \
+                  "0.0165481, 0.0191949, 0.0277415, 0.0549159, 0.147855, 0.454739, 1.44133", \
+                  "0.0169772, 0.0193167, 0.0277006, 0.0549013, 0.147844, 0.454712, 1.44134", \
+                  "0.0165884, 0.019218, 0.0277466, 0.0548676, 0.14794, 0.454721, 1.44134", \
+                  "0.0171185, 0.0193927, 0.0277462, 0.0548938, 0.147943, 0.454718, 1.44134", \
+                  "0.016432, 0.0193704, 0.0277643, 0.0549296, 0.147948, 0.454744, 1.44134");
         }
-        cell_fall ("delay_3x3") {
-          index_1 ("0.01, 0.122474, 1.5");
-          index_2 ("0.0005, 0.0165315, 0.54658");
-          values ("0.196473, 0.229477, 0.671284", \
-                  "0.231692, 0.264743, 0.706541", \
-                  "0.300437, 0.333502, 0.775297");
+        cell_fall ("delay_7x7") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00160479, 0.00515068, 0.0165315, 0.053059, 0.170297, 0.54658");
+          values ("0.196473, 0.200425, 0.209985, 0.229477, 0.26952, 0.368674, 0.671284", \
+                  "0.201094, 0.205016, 0.214499, 0.234092, 0.274042, 0.37334, 0.6758", \
+                  "0.21182, 0.215808, 0.225393, 0.244872, 0.284883, 0.384105, 0.686669", \
+                  "0.231692, 0.235671, 0.245246, 0.264743, 0.304743, 0.403986, 0.706541", \
+                  "0.258115, 0.262106, 0.271672, 0.291156, 0.33116, 0.430355, 0.732955", \
+                  "0.286919, 0.290863, 0.300492, 0.319936, 0.359937, 0.459176, 0.761732", \
+                  "0.300437, 0.304418, 0.314039, 0.333502, 0.373505, 0.472743, 0.775297");
         }
-        fall_transition ("delay_3x3") {
-          index_1 ("0.01, 0.122474, 1.5");
-          index_2 ("0.0005, 0.0165315, 0.54658");
-          values ("0.019011, 0.0393248, 0.584789", \
-                  "0.0191235, 0.0393355, 0.584784", \
-                  "0.019275, 0.0392915, 0.584776");
+        fall_transition ("delay_7x7") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00160479, 0.00515068, 0.0165315, 0.053059, 0.170297, 0.54658");
+          values ("0.019011, 0.0211756, 0.0264726, 0.0393248, 0.0746923, 0.19081, 0.584789", \
+                  "0.0189653, 0.0211896, 0.0264079, 0.0391205, 0.0747438, 0.19082, 0.584789", \
+                  "0.0191656, 0.021211, 0.0265205, 0.0392849, 0.0747077, 0.190892, 0.584775", \
+                  "0.0191235, 0.0212733, 0.0264335, 0.0393355, 0.0746637, 0.190886, 0.584784", \
+                  "0.0187668, 0.0211163, 0.0264654, 0.0391535, 0.0747827, 0.190913, 0.584768", \
+                  "0.0191867, 0.0211806, 0.0265361, 0.0392811, 0.0747215, 0.190882, 0.584785", \
+                  "0.019275, 0.0212192, 0.026513, 0.0392915, 0.074678, 0.190894, 0.584776");
         }
       }
     }

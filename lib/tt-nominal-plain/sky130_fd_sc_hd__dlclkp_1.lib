@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T232940Z-27d1beb4f029 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -54,11 +54,11 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
-  lu_table_template ("delay_5x3") {
+  lu_table_template ("delay_8x7") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1, 2, 3, 4, 5");
-    index_2 ("1, 2, 3");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
+    index_2 ("1, 2, 3, 4, 5, 6, 7");
   }
   cell ("sky130_fd_sc_hd__dlclkp_1") {
     area : 17.5168;
@@ -174,41 +174,53 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
         related_pin : "CLK";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00874366, 0.152903");
-          values ("0.061759, 0.129184, 1.19143", \
-                  "0.0899186, 0.157567, 1.2203", \
-                  "0.115135, 0.184707, 1.24807", \
-                  "0.142459, 0.217057, 1.28098", \
-                  "0.15183, 0.239848, 1.30443");
+        cell_rise ("delay_8x7") {
+          index_1 ("0.01, 0.122474, 0.1974, 0.282311, 0.4361, 0.650743, 0.9747, 1.5");
+          index_2 ("0.0005, 0.00129781, 0.00336862, 0.00874366, 0.0226952, 0.0589081, 0.152903");
+          values ("0.061759, 0.069951, 0.0877862, 0.129184, 0.232777, 0.499628, 1.19143", \
+                  "0.0899186, 0.0983368, 0.116247, 0.157567, 0.261306, 0.528392, 1.2203", \
+                  "0.103379, 0.112153, 0.130423, 0.172057, 0.275893, 0.543065, 1.23506", \
+                  "0.115135, 0.124236, 0.142898, 0.184707, 0.288781, 0.55601, 1.24807", \
+                  "0.129984, 0.139869, 0.159331, 0.201495, 0.305611, 0.573086, 1.2652", \
+                  "0.142459, 0.153517, 0.174243, 0.217057, 0.321062, 0.588834, 1.28098", \
+                  "0.151131, 0.16393, 0.186738, 0.230823, 0.334846, 0.602492, 1.29495", \
+                  "0.15183, 0.166828, 0.193087, 0.239848, 0.344231, 0.611664, 1.30443");
         }
-        rise_transition ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00874366, 0.152903");
-          values ("0.0171791, 0.100203, 1.61148", \
-                  "0.0180821, 0.1003, 1.61148", \
-                  "0.0210179, 0.101507, 1.61148", \
-                  "0.0281346, 0.10388, 1.61148", \
-                  "0.04013, 0.111332, 1.61229");
+        rise_transition ("delay_8x7") {
+          index_1 ("0.01, 0.122474, 0.1974, 0.282311, 0.4361, 0.650743, 0.9747, 1.5");
+          index_2 ("0.0005, 0.00129781, 0.00336862, 0.00874366, 0.0226952, 0.0589081, 0.152903");
+          values ("0.0171791, 0.0246019, 0.0453972, 0.100203, 0.245886, 0.625629, 1.61148", \
+                  "0.0180821, 0.0259267, 0.0459459, 0.1003, 0.245913, 0.625642, 1.61148", \
+                  "0.0195047, 0.0270572, 0.046891, 0.100909, 0.246026, 0.625623, 1.61148", \
+                  "0.0210179, 0.0285617, 0.0481111, 0.101507, 0.24635, 0.625639, 1.61148", \
+                  "0.0241411, 0.0313306, 0.0501526, 0.102492, 0.246768, 0.625921, 1.61148", \
+                  "0.0281346, 0.0351839, 0.0530963, 0.10388, 0.247134, 0.626298, 1.61148", \
+                  "0.033126, 0.0406253, 0.0581255, 0.10647, 0.247649, 0.626692, 1.61186", \
+                  "0.04013, 0.0487715, 0.0659382, 0.111332, 0.248988, 0.626987, 1.61229");
         }
-        cell_fall ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00874366, 0.152903");
-          values ("0.0652177, 0.102209, 0.567291", \
-                  "0.115969, 0.152876, 0.618271", \
-                  "0.177026, 0.217573, 0.683884", \
-                  "0.274405, 0.323937, 0.793397", \
-                  "0.43128, 0.496377, 0.972047");
+        cell_fall ("delay_8x7") {
+          index_1 ("0.01, 0.122474, 0.1974, 0.282311, 0.4361, 0.650743, 0.9747, 1.5");
+          index_2 ("0.0005, 0.00129781, 0.00336862, 0.00874366, 0.0226952, 0.0589081, 0.152903");
+          values ("0.0652177, 0.0707103, 0.0813293, 0.102209, 0.148725, 0.265367, 0.567291", \
+                  "0.115969, 0.121407, 0.131934, 0.152876, 0.199535, 0.316267, 0.618271", \
+                  "0.147175, 0.153141, 0.164227, 0.185553, 0.232353, 0.349133, 0.651162", \
+                  "0.177026, 0.183514, 0.195377, 0.217573, 0.265054, 0.381853, 0.683884", \
+                  "0.222126, 0.229779, 0.243003, 0.266575, 0.314969, 0.432328, 0.73429", \
+                  "0.274405, 0.283246, 0.298386, 0.323937, 0.373456, 0.491154, 0.793397", \
+                  "0.340607, 0.350883, 0.36843, 0.396821, 0.448243, 0.566163, 0.868913", \
+                  "0.43128, 0.443387, 0.463934, 0.496377, 0.551007, 0.669637, 0.972047");
         }
-        fall_transition ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00874366, 0.152903");
-          values ("0.0125239, 0.0455238, 0.650494", \
-                  "0.01242, 0.0456498, 0.650488", \
-                  "0.0171022, 0.0482566, 0.650506", \
-                  "0.0249254, 0.0552574, 0.65109", \
-                  "0.0379902, 0.0704514, 0.653065");
+        fall_transition ("delay_8x7") {
+          index_1 ("0.01, 0.122474, 0.1974, 0.282311, 0.4361, 0.650743, 0.9747, 1.5");
+          index_2 ("0.0005, 0.00129781, 0.00336862, 0.00874366, 0.0226952, 0.0589081, 0.152903");
+          values ("0.0125239, 0.0157242, 0.0242124, 0.0455238, 0.101997, 0.253632, 0.650494", \
+                  "0.01242, 0.0159297, 0.0244211, 0.0456498, 0.101944, 0.253621, 0.650488", \
+                  "0.0147355, 0.0176588, 0.0258956, 0.0464393, 0.102249, 0.253605, 0.650512", \
+                  "0.0171022, 0.0202082, 0.0280919, 0.0482566, 0.103153, 0.253766, 0.650506", \
+                  "0.0204955, 0.0242132, 0.031905, 0.0512371, 0.105105, 0.254553, 0.65057", \
+                  "0.0249254, 0.0292586, 0.0368961, 0.0552574, 0.107416, 0.255702, 0.65109", \
+                  "0.0304341, 0.0355639, 0.0437298, 0.0613417, 0.110808, 0.256848, 0.651981", \
+                  "0.0379902, 0.0433928, 0.0527688, 0.0704514, 0.116851, 0.258684, 0.653065");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T232940Z-27d1beb4f029 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlxtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -59,6 +59,12 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlxtp_1") {
     variable_2 : total_output_net_capacitance;
     index_1 ("1, 2, 3, 4, 5");
     index_2 ("1, 2, 3");
+  }
+  lu_table_template ("delay_5x5") {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1, 2, 3, 4, 5");
+    index_2 ("1, 2, 3, 4, 5");
   }
   cell ("sky130_fd_sc_hd__dlxtp_1") {
     area : 15.0144;
@@ -212,41 +218,41 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlxtp_1") {
         related_pin : "D";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise ("delay_5x3") {
+        cell_rise ("delay_5x5") {
           index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00895062, 0.160227");
-          values ("0.211099, 0.277396, 1.39236", \
-                  "0.236587, 0.302823, 1.41783", \
-                  "0.250765, 0.317053, 1.43202", \
-                  "0.259416, 0.32579, 1.44078", \
-                  "0.243634, 0.309939, 1.42494");
+          index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.160227");
+          values ("0.211099, 0.218523, 0.235424, 0.277396, 1.39236", \
+                  "0.236587, 0.24387, 0.260878, 0.302823, 1.41783", \
+                  "0.250765, 0.258213, 0.275144, 0.317053, 1.43202", \
+                  "0.259416, 0.266858, 0.283858, 0.32579, 1.44078", \
+                  "0.243634, 0.250959, 0.26801, 0.309939, 1.42494");
         }
-        rise_transition ("delay_5x3") {
+        rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00895062, 0.160227");
-          values ("0.0158553, 0.101065, 1.68712", \
-                  "0.0152911, 0.101134, 1.68713", \
-                  "0.0156352, 0.101079, 1.68712", \
-                  "0.0157888, 0.101128, 1.68713", \
-                  "0.0157875, 0.101135, 1.68713");
+          index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.160227");
+          values ("0.0158553, 0.0229537, 0.043924, 0.101065, 1.68712", \
+                  "0.0152911, 0.0230519, 0.0437545, 0.101134, 1.68713", \
+                  "0.0156352, 0.0231014, 0.0437858, 0.101079, 1.68712", \
+                  "0.0157888, 0.0230672, 0.0437773, 0.101128, 1.68713", \
+                  "0.0157875, 0.022906, 0.0437751, 0.101135, 1.68713");
         }
-        cell_fall ("delay_5x3") {
+        cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00895062, 0.160227");
-          values ("0.138373, 0.174908, 0.662313", \
-                  "0.186649, 0.223191, 0.710618", \
-                  "0.236359, 0.272842, 0.760298", \
-                  "0.317298, 0.353869, 0.841369", \
-                  "0.45531, 0.491884, 0.979388");
+          index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.160227");
+          values ("0.138373, 0.143705, 0.154058, 0.174908, 0.662313", \
+                  "0.186649, 0.191937, 0.202307, 0.223191, 0.710618", \
+                  "0.236359, 0.241611, 0.252011, 0.272842, 0.760298", \
+                  "0.317298, 0.32263, 0.333029, 0.353869, 0.841369", \
+                  "0.45531, 0.46062, 0.471011, 0.491884, 0.979388");
         }
-        fall_transition ("delay_5x3") {
+        fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00895062, 0.160227");
-          values ("0.0111568, 0.0449758, 0.680486", \
-                  "0.0110221, 0.0449755, 0.680489", \
-                  "0.0108692, 0.0450342, 0.680507", \
-                  "0.0108211, 0.044956, 0.680502", \
-                  "0.0108963, 0.0449529, 0.680502");
+          index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.160227");
+          values ("0.0111568, 0.0143052, 0.0231079, 0.0449758, 0.680486", \
+                  "0.0110221, 0.0144636, 0.0230933, 0.0449755, 0.680489", \
+                  "0.0108692, 0.0143227, 0.0231101, 0.0450342, 0.680507", \
+                  "0.0108211, 0.0144462, 0.0230757, 0.044956, 0.680502", \
+                  "0.0108963, 0.0145294, 0.0231378, 0.0449529, 0.680502");
         }
       }
     }

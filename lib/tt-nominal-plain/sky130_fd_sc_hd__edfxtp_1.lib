@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T232940Z-27d1beb4f029 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__edfxtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -78,11 +78,11 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__edfxtp_1") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
-  lu_table_template ("delay_5x3") {
+  lu_table_template ("delay_10x7") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1, 2, 3, 4, 5");
-    index_2 ("1, 2, 3");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    index_2 ("1, 2, 3, 4, 5, 6, 7");
   }
   cell ("sky130_fd_sc_hd__edfxtp_1") {
     area : 30.0288;
@@ -285,41 +285,61 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__edfxtp_1") {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00925239, 0.171214");
-          values ("0.141623, 0.216751, 1.41159", \
-                  "0.177229, 0.252369, 1.44722", \
-                  "0.204181, 0.279289, 1.47421", \
-                  "0.233357, 0.308498, 1.50346", \
-                  "0.247335, 0.32253, 1.51761");
+        cell_rise ("delay_10x7") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1925, 0.282311, 0.4367, 0.650743, 0.9782, 1.5");
+          index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
+          values ("0.141623, 0.15103, 0.17098, 0.216751, 0.330654, 0.627617, 1.41159", \
+                  "0.146278, 0.155603, 0.175547, 0.221373, 0.335247, 0.632216, 1.41615", \
+                  "0.157051, 0.166421, 0.186396, 0.232211, 0.346056, 0.643034, 1.42697", \
+                  "0.177229, 0.186613, 0.206563, 0.252369, 0.366277, 0.663238, 1.44722", \
+                  "0.191246, 0.200573, 0.220525, 0.266338, 0.38023, 0.677217, 1.46122", \
+                  "0.204181, 0.213454, 0.233486, 0.279289, 0.393204, 0.690194, 1.47421", \
+                  "0.219773, 0.229038, 0.249011, 0.29487, 0.408767, 0.7058, 1.48984", \
+                  "0.233357, 0.242693, 0.26266, 0.308498, 0.422402, 0.719417, 1.50346", \
+                  "0.244139, 0.253436, 0.27343, 0.319296, 0.433241, 0.730267, 1.51431", \
+                  "0.247335, 0.256722, 0.276697, 0.32253, 0.436505, 0.733535, 1.51761");
         }
-        rise_transition ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00925239, 0.171214");
-          values ("0.0200385, 0.108013, 1.8036", \
-                  "0.0201398, 0.108061, 1.80359", \
-                  "0.0195242, 0.108032, 1.8036", \
-                  "0.0194668, 0.108175, 1.8036", \
-                  "0.0202217, 0.108047, 1.80359");
+        rise_transition ("delay_10x7") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1925, 0.282311, 0.4367, 0.650743, 0.9782, 1.5");
+          index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
+          values ("0.0200385, 0.0284193, 0.0497206, 0.108013, 0.265393, 0.686785, 1.8036", \
+                  "0.0195449, 0.0282928, 0.0497298, 0.108179, 0.265428, 0.686802, 1.80359", \
+                  "0.0201286, 0.0282241, 0.0497062, 0.108161, 0.265371, 0.686801, 1.80359", \
+                  "0.0201398, 0.0284111, 0.0495397, 0.108061, 0.265413, 0.686801, 1.80359", \
+                  "0.0193905, 0.0281987, 0.0496503, 0.10805, 0.265414, 0.686791, 1.8036", \
+                  "0.0195242, 0.0279732, 0.0498248, 0.108032, 0.265412, 0.686793, 1.8036", \
+                  "0.0200606, 0.0279829, 0.0495848, 0.108127, 0.265382, 0.686801, 1.8036", \
+                  "0.0194668, 0.0283326, 0.0497065, 0.108175, 0.265426, 0.686781, 1.8036", \
+                  "0.0201762, 0.0281937, 0.0497304, 0.108113, 0.265424, 0.686794, 1.80359", \
+                  "0.0202217, 0.0284634, 0.0496215, 0.108047, 0.265404, 0.686798, 1.80359");
         }
-        cell_fall ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00925239, 0.171214");
-          values ("0.21624, 0.295642, 0.854206", \
-                  "0.248483, 0.327706, 0.886333", \
-                  "0.274397, 0.353643, 0.912292", \
-                  "0.304482, 0.383663, 0.942343", \
-                  "0.325554, 0.404758, 0.963548");
+        cell_fall ("delay_10x7") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1925, 0.282311, 0.4367, 0.650743, 0.9782, 1.5");
+          index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
+          values ("0.21624, 0.229561, 0.253892, 0.295642, 0.367071, 0.509525, 0.854206", \
+                  "0.220596, 0.234017, 0.25827, 0.299914, 0.371307, 0.51387, 0.858579", \
+                  "0.230305, 0.243608, 0.267892, 0.309482, 0.380964, 0.523465, 0.868202", \
+                  "0.248483, 0.261853, 0.286147, 0.327706, 0.399097, 0.541637, 0.886333", \
+                  "0.261588, 0.275103, 0.299215, 0.34087, 0.412311, 0.554832, 0.899552", \
+                  "0.274397, 0.287786, 0.312033, 0.353643, 0.425078, 0.567546, 0.912292", \
+                  "0.289957, 0.303437, 0.327608, 0.369325, 0.440692, 0.583237, 0.92796", \
+                  "0.304482, 0.317741, 0.341986, 0.383663, 0.455047, 0.597606, 0.942343", \
+                  "0.317317, 0.330716, 0.354995, 0.396609, 0.467987, 0.610597, 0.955319", \
+                  "0.325554, 0.338898, 0.363138, 0.404758, 0.47617, 0.618786, 0.963548");
         }
-        fall_transition ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00925239, 0.171214");
-          values ("0.0358504, 0.0852102, 0.734797", \
-                  "0.0356536, 0.0852821, 0.734808", \
-                  "0.0357587, 0.0852796, 0.734807", \
-                  "0.0356558, 0.0853218, 0.73482", \
-                  "0.0357412, 0.0854739, 0.734819");
+        fall_transition ("delay_10x7") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1925, 0.282311, 0.4367, 0.650743, 0.9782, 1.5");
+          index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
+          values ("0.0358504, 0.0434459, 0.0579552, 0.0852102, 0.143149, 0.297306, 0.734797", \
+                  "0.0356227, 0.043428, 0.0579285, 0.0851422, 0.143135, 0.297312, 0.734798", \
+                  "0.0355687, 0.0434246, 0.0579478, 0.0851902, 0.143128, 0.297308, 0.734798", \
+                  "0.0356536, 0.0435041, 0.0578113, 0.0852821, 0.14315, 0.297306, 0.734808", \
+                  "0.0360146, 0.0434183, 0.0577735, 0.0852058, 0.143161, 0.297313, 0.734802", \
+                  "0.0357587, 0.0434932, 0.0577382, 0.0852796, 0.143153, 0.297315, 0.734807", \
+                  "0.0360362, 0.0434659, 0.0579462, 0.0852127, 0.143062, 0.297299, 0.734788", \
+                  "0.0356558, 0.0435723, 0.0580566, 0.0853218, 0.143129, 0.297346, 0.73482", \
+                  "0.0360325, 0.0435767, 0.0578723, 0.0854033, 0.143244, 0.297376, 0.734836", \
+                  "0.0357412, 0.0435936, 0.0581649, 0.0854739, 0.143245, 0.297358, 0.734819");
         }
       }
     }

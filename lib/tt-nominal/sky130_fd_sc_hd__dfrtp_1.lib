@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T232940Z-27d1beb4f029 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -48,17 +48,17 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
-  lu_table_template ("delay_3x3") {
+  lu_table_template ("delay_7x5") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1, 2, 3");
-    index_2 ("1, 2, 3");
+    index_1 ("1, 2, 3, 4, 5, 6, 7");
+    index_2 ("1, 2, 3, 4, 5");
   }
-  lu_table_template ("delay_5x3") {
+  lu_table_template ("delay_7x8") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1, 2, 3, 4, 5");
-    index_2 ("1, 2, 3");
+    index_1 ("1, 2, 3, 4, 5, 6, 7");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
   cell ("sky130_fd_sc_hd__dfrtp_1") {
     area : 25.024;
@@ -173,60 +173,76 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.300428, 0.377236, 1.59909", \
-                  "0.341557, 0.41841, 1.64017", \
-                  "0.388004, 0.46486, 1.68659", \
-                  "0.451273, 0.528137, 1.7498", \
-                  "0.524095, 0.600952, 1.82262");
+        cell_rise ("delay_7x5") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.174876");
+          values ("0.300428, 0.309635, 0.330375, 0.377236, 1.59909", \
+                  "0.305068, 0.314378, 0.334987, 0.381912, 1.60384", \
+                  "0.316167, 0.325469, 0.346121, 0.393027, 1.61486", \
+                  "0.341557, 0.350841, 0.371544, 0.41841, 1.64017", \
+                  "0.388004, 0.397288, 0.417993, 0.46486, 1.68659", \
+                  "0.451273, 0.460568, 0.481279, 0.528137, 1.7498", \
+                  "0.524095, 0.533374, 0.554088, 0.600952, 1.82262");
         }
-        rise_transition ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.0333779, 0.119187, 1.85057", \
-                  "0.0334538, 0.119131, 1.85057", \
-                  "0.0337476, 0.11927, 1.85057", \
-                  "0.0335696, 0.119289, 1.85057", \
-                  "0.0339038, 0.119365, 1.85056");
+        rise_transition ("delay_7x5") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.174876");
+          values ("0.0333779, 0.041746, 0.0625783, 0.119187, 1.85057", \
+                  "0.0335846, 0.0417288, 0.0622597, 0.119298, 1.85057", \
+                  "0.0336157, 0.0415794, 0.0625817, 0.119191, 1.85057", \
+                  "0.0334538, 0.0417444, 0.0625317, 0.119131, 1.85057", \
+                  "0.0337476, 0.0414801, 0.0623476, 0.11927, 1.85057", \
+                  "0.0335696, 0.04169, 0.0623701, 0.119289, 1.85057", \
+                  "0.0339038, 0.0414595, 0.0624755, 0.119365, 1.85056");
         }
-        cell_fall ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.347222, 0.403038, 0.951045", \
-                  "0.387716, 0.443394, 0.991465", \
-                  "0.432651, 0.488428, 1.03646", \
-                  "0.493495, 0.549206, 1.09724", \
-                  "0.561874, 0.617596, 1.16566");
+        cell_fall ("delay_7x5") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.174876");
+          values ("0.347222, 0.355395, 0.371929, 0.403038, 0.951045", \
+                  "0.351848, 0.360037, 0.376454, 0.407659, 0.955734", \
+                  "0.362741, 0.37091, 0.387383, 0.418559, 0.966576", \
+                  "0.387716, 0.395791, 0.412204, 0.443394, 0.991465", \
+                  "0.432651, 0.440847, 0.457231, 0.488428, 1.03646", \
+                  "0.493495, 0.501491, 0.517981, 0.549206, 1.09724", \
+                  "0.561874, 0.569887, 0.586428, 0.617596, 1.16566");
         }
-        fall_transition ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.0302722, 0.0699497, 0.748683", \
-                  "0.031049, 0.069901, 0.748683", \
-                  "0.0308835, 0.0699198, 0.748684", \
-                  "0.0310015, 0.0699223, 0.748667", \
-                  "0.030952, 0.0699866, 0.748661");
+        fall_transition ("delay_7x5") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.174876");
+          values ("0.0302722, 0.0353578, 0.0459839, 0.0699497, 0.748683", \
+                  "0.0308018, 0.0353341, 0.0459028, 0.0699192, 0.74867", \
+                  "0.0306837, 0.0354533, 0.045947, 0.0699451, 0.748681", \
+                  "0.031049, 0.0352271, 0.0457167, 0.069901, 0.748683", \
+                  "0.0308835, 0.0352983, 0.0458819, 0.0699198, 0.748684", \
+                  "0.0310015, 0.0354526, 0.0460472, 0.0699223, 0.748667", \
+                  "0.030952, 0.0354715, 0.0459951, 0.0699866, 0.748661");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall ("delay_3x3") {
-          index_1 ("0.01, 0.122474, 1.5");
-          index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.159799, 0.220126, 0.766971", \
-                  "0.208127, 0.268413, 0.815364", \
-                  "0.691141, 0.782021, 1.33839");
+        cell_fall ("delay_7x8") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.0248204, 0.04092, 0.0658824, 0.174876");
+          values ("0.159799, 0.168386, 0.186165, 0.220126, 0.283489, 0.336991, 0.417251, 0.766971", \
+                  "0.164545, 0.173225, 0.190847, 0.224888, 0.288325, 0.341815, 0.422039, 0.771763", \
+                  "0.176914, 0.185516, 0.203182, 0.23726, 0.300671, 0.35419, 0.434446, 0.784165", \
+                  "0.208127, 0.216831, 0.234373, 0.268413, 0.331828, 0.38536, 0.465626, 0.815364", \
+                  "0.283646, 0.292199, 0.309776, 0.343697, 0.407099, 0.460645, 0.540946, 0.890727", \
+                  "0.43782, 0.448117, 0.468557, 0.506192, 0.571116, 0.624615, 0.704857, 1.05456", \
+                  "0.691141, 0.705171, 0.732611, 0.782021, 0.854112, 0.908171, 0.988447, 1.33839");
         }
-        fall_transition ("delay_3x3") {
-          index_1 ("0.01, 0.122474, 1.5");
-          index_2 ("0.0005, 0.00935082, 0.174876");
-          values ("0.0324741, 0.0760135, 0.746415", \
-                  "0.0325182, 0.0759715, 0.746432", \
-                  "0.0621913, 0.108595, 0.747169");
+        fall_transition ("delay_7x8") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.0248204, 0.04092, 0.0658824, 0.174876");
+          values ("0.0324741, 0.0378692, 0.0496046, 0.0760135, 0.130347, 0.189141, 0.288724, 0.746415", \
+                  "0.0325512, 0.0378801, 0.0493888, 0.0760165, 0.130457, 0.189274, 0.28871, 0.746424", \
+                  "0.0326291, 0.0379122, 0.04957, 0.076028, 0.130471, 0.189243, 0.288692, 0.746431", \
+                  "0.0325182, 0.037821, 0.0494949, 0.0759715, 0.130456, 0.189312, 0.288705, 0.746432", \
+                  "0.0323401, 0.0379056, 0.0497172, 0.0761345, 0.130238, 0.189168, 0.288711, 0.746413", \
+                  "0.0422818, 0.0480816, 0.0592887, 0.0837378, 0.13306, 0.189967, 0.288753, 0.746436", \
+                  "0.0621913, 0.0693538, 0.0841841, 0.108595, 0.145238, 0.195117, 0.291194, 0.747169");
         }
       }
     }

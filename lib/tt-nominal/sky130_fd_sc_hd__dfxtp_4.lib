@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T232940Z-27d1beb4f029 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dfxtp_4") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -42,11 +42,11 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfxtp_4") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
-  lu_table_template ("delay_3x3") {
+  lu_table_template ("delay_5x7") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1, 2, 3");
-    index_2 ("1, 2, 3");
+    index_1 ("1, 2, 3, 4, 5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7");
   }
   cell ("sky130_fd_sc_hd__dfxtp_4") {
     area : 23.7728;
@@ -160,33 +160,41 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfxtp_4") {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise ("delay_3x3") {
-          index_1 ("0.01, 0.122474, 1.5");
-          index_2 ("0.0005, 0.0165315, 0.54658");
-          values ("0.302411, 0.34143, 1.32167", \
-                  "0.342922, 0.382034, 1.36217", \
-                  "0.515818, 0.554818, 1.53486");
+        cell_rise ("delay_5x7") {
+          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00160479, 0.00515068, 0.0165315, 0.053059, 0.170297, 0.54658");
+          values ("0.302411, 0.306053, 0.315994, 0.34143, 0.411328, 0.628578, 1.32167", \
+                  "0.342922, 0.346672, 0.35669, 0.382034, 0.451954, 0.669169, 1.36217", \
+                  "0.387478, 0.391219, 0.401247, 0.426573, 0.496462, 0.713654, 1.40666", \
+                  "0.447634, 0.451301, 0.461309, 0.486647, 0.556469, 0.773691, 1.4667", \
+                  "0.515818, 0.519492, 0.529475, 0.554818, 0.624663, 0.841841, 1.53486");
         }
-        rise_transition ("delay_3x3") {
-          index_1 ("0.01, 0.122474, 1.5");
-          index_2 ("0.0005, 0.0165315, 0.54658");
-          values ("0.0264826, 0.0629465, 1.44678", \
-                  "0.0259343, 0.0627641, 1.44678", \
-                  "0.0266282, 0.0628684, 1.44678");
+        rise_transition ("delay_5x7") {
+          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00160479, 0.00515068, 0.0165315, 0.053059, 0.170297, 0.54658");
+          values ("0.0264826, 0.0283026, 0.0363266, 0.0629465, 0.154226, 0.460319, 1.44678", \
+                  "0.0259343, 0.0283817, 0.0363715, 0.0627641, 0.154222, 0.460294, 1.44678", \
+                  "0.0261395, 0.0283268, 0.036334, 0.0627275, 0.154262, 0.460291, 1.44678", \
+                  "0.0261177, 0.0281703, 0.0364667, 0.062915, 0.154326, 0.460323, 1.44678", \
+                  "0.0266282, 0.0285818, 0.0366047, 0.0628684, 0.154319, 0.46031, 1.44678");
         }
-        cell_fall ("delay_3x3") {
-          index_1 ("0.01, 0.122474, 1.5");
-          index_2 ("0.0005, 0.0165315, 0.54658");
-          values ("0.324757, 0.358327, 0.807251", \
-                  "0.36511, 0.398602, 0.847628", \
-                  "0.52945, 0.563033, 1.01203");
+        cell_fall ("delay_5x7") {
+          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00160479, 0.00515068, 0.0165315, 0.053059, 0.170297, 0.54658");
+          values ("0.324757, 0.328289, 0.337589, 0.358327, 0.401439, 0.504007, 0.807251", \
+                  "0.36511, 0.36862, 0.377921, 0.398602, 0.441745, 0.544345, 0.847628", \
+                  "0.408597, 0.412108, 0.421376, 0.442078, 0.485266, 0.587792, 0.891104", \
+                  "0.466291, 0.46988, 0.479162, 0.499863, 0.543019, 0.645592, 0.948867", \
+                  "0.52945, 0.532996, 0.542317, 0.563033, 0.60617, 0.708756, 1.01203");
         }
-        fall_transition ("delay_3x3") {
-          index_1 ("0.01, 0.122474, 1.5");
-          index_2 ("0.0005, 0.0165315, 0.54658");
-          values ("0.0273434, 0.0478591, 0.588894", \
-                  "0.0279054, 0.0478201, 0.588894", \
-                  "0.0272416, 0.0479138, 0.58888");
+        fall_transition ("delay_5x7") {
+          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00160479, 0.00515068, 0.0165315, 0.053059, 0.170297, 0.54658");
+          values ("0.0273434, 0.0293765, 0.0345445, 0.0478591, 0.0836143, 0.197948, 0.588894", \
+                  "0.0279054, 0.0294588, 0.0346065, 0.0478201, 0.0836901, 0.197958, 0.588894", \
+                  "0.0279551, 0.0294849, 0.0346159, 0.0478115, 0.0836405, 0.197965, 0.588891", \
+                  "0.0273956, 0.0293744, 0.0345705, 0.0477465, 0.0836999, 0.197893, 0.588902", \
+                  "0.0272416, 0.0294263, 0.0345282, 0.0479138, 0.0836574, 0.197946, 0.58888");
         }
       }
     }

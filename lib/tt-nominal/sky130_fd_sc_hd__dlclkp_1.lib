@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T232940Z-27d1beb4f029 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -54,11 +54,11 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
-  lu_table_template ("delay_5x3") {
+  lu_table_template ("delay_7x7") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1, 2, 3, 4, 5");
-    index_2 ("1, 2, 3");
+    index_1 ("1, 2, 3, 4, 5, 6, 7");
+    index_2 ("1, 2, 3, 4, 5, 6, 7");
   }
   cell ("sky130_fd_sc_hd__dlclkp_1") {
     area : 17.5168;
@@ -175,41 +175,49 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
         related_pin : "CLK";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00874366, 0.152903");
-          values ("0.0930692, 0.16109, 1.22426", \
-                  "0.123629, 0.191463, 1.255", \
-                  "0.155946, 0.225554, 1.28966", \
-                  "0.198691, 0.271899, 1.33718", \
-                  "0.234327, 0.317873, 1.38435");
+        cell_rise ("delay_7x7") {
+          index_1 ("0.01, 0.122474, 0.282311, 0.4292, 0.650743, 0.9793, 1.5");
+          index_2 ("0.0005, 0.00129781, 0.00336862, 0.00874366, 0.0226952, 0.0589081, 0.152903");
+          values ("0.0930692, 0.101002, 0.118999, 0.16109, 0.26516, 0.532302, 1.22426", \
+                  "0.123629, 0.131542, 0.14954, 0.191463, 0.295592, 0.562957, 1.255", \
+                  "0.155946, 0.16432, 0.183008, 0.225554, 0.329911, 0.597435, 1.28966", \
+                  "0.176758, 0.185556, 0.204783, 0.247672, 0.352453, 0.620118, 1.31243", \
+                  "0.198691, 0.208191, 0.228364, 0.271899, 0.376611, 0.644841, 1.33718", \
+                  "0.218934, 0.229513, 0.251206, 0.295933, 0.400774, 0.668942, 1.36171", \
+                  "0.234327, 0.246541, 0.270822, 0.317873, 0.423216, 0.691027, 1.38435");
         }
-        rise_transition ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00874366, 0.152903");
-          values ("0.0295906, 0.110573, 1.62081", \
-                  "0.0297604, 0.110639, 1.62082", \
-                  "0.0326473, 0.112284, 1.62082", \
-                  "0.0389295, 0.115039, 1.62082", \
-                  "0.0527873, 0.123339, 1.62206");
+        rise_transition ("delay_7x7") {
+          index_1 ("0.01, 0.122474, 0.282311, 0.4292, 0.650743, 0.9793, 1.5");
+          index_2 ("0.0005, 0.00129781, 0.00336862, 0.00874366, 0.0226952, 0.0589081, 0.152903");
+          values ("0.0295906, 0.0369541, 0.0565013, 0.110573, 0.255416, 0.635004, 1.62081", \
+                  "0.0297604, 0.0371339, 0.056678, 0.110639, 0.255413, 0.635005, 1.62082", \
+                  "0.0326473, 0.0394154, 0.0593353, 0.112284, 0.255909, 0.63501, 1.62082", \
+                  "0.0347619, 0.0419913, 0.0611735, 0.113438, 0.25672, 0.635244, 1.62082", \
+                  "0.0389295, 0.0459335, 0.0644353, 0.115039, 0.257459, 0.635922, 1.62082", \
+                  "0.0446051, 0.0515281, 0.0690517, 0.11807, 0.258129, 0.636568, 1.62135", \
+                  "0.0527873, 0.0599635, 0.0774572, 0.123339, 0.259856, 0.636946, 1.62206");
         }
-        cell_fall ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00874366, 0.152903");
-          values ("0.09527, 0.134795, 0.602551", \
-                  "0.145079, 0.184479, 0.652467", \
-                  "0.214234, 0.25555, 0.724128", \
-                  "0.329339, 0.379088, 0.852447", \
-                  "0.512542, 0.577619, 1.06162");
+        cell_fall ("delay_7x7") {
+          index_1 ("0.01, 0.122474, 0.282311, 0.4292, 0.650743, 0.9793, 1.5");
+          index_2 ("0.0005, 0.00129781, 0.00336862, 0.00874366, 0.0226952, 0.0589081, 0.152903");
+          values ("0.09527, 0.100782, 0.112086, 0.134795, 0.183278, 0.300569, 0.602551", \
+                  "0.145079, 0.150494, 0.161725, 0.184479, 0.233048, 0.350399, 0.652467", \
+                  "0.214234, 0.220047, 0.232154, 0.25555, 0.304521, 0.421996, 0.724128", \
+                  "0.265475, 0.271931, 0.285208, 0.310122, 0.360597, 0.478419, 0.780476", \
+                  "0.329339, 0.337009, 0.351922, 0.379088, 0.431345, 0.550366, 0.852447", \
+                  "0.408266, 0.417111, 0.434345, 0.464687, 0.519641, 0.639521, 0.942346", \
+                  "0.512542, 0.522836, 0.542838, 0.577619, 0.637112, 0.75883, 1.06162");
         }
-        fall_transition ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00874366, 0.152903");
-          values ("0.0208081, 0.0539396, 0.654951", \
-                  "0.0204305, 0.0539683, 0.654973", \
-                  "0.0242159, 0.055665, 0.654976", \
-                  "0.0339789, 0.0648771, 0.655304", \
-                  "0.0500478, 0.0842221, 0.658093");
+        fall_transition ("delay_7x7") {
+          index_1 ("0.01, 0.122474, 0.282311, 0.4292, 0.650743, 0.9793, 1.5");
+          index_2 ("0.0005, 0.00129781, 0.00336862, 0.00874366, 0.0226952, 0.0589081, 0.152903");
+          values ("0.0208081, 0.0241316, 0.0325717, 0.0539396, 0.109019, 0.258659, 0.654951", \
+                  "0.0204305, 0.0241893, 0.0328491, 0.0539683, 0.109119, 0.258653, 0.654973", \
+                  "0.0242159, 0.0271851, 0.0355098, 0.055665, 0.109713, 0.258772, 0.654976", \
+                  "0.0287243, 0.0316417, 0.0396896, 0.0596218, 0.112309, 0.259416, 0.655013", \
+                  "0.0339789, 0.0377192, 0.0459264, 0.0648771, 0.116063, 0.261295, 0.655304", \
+                  "0.0411067, 0.0455623, 0.0541627, 0.0726757, 0.121494, 0.263781, 0.656517", \
+                  "0.0500478, 0.0553722, 0.0650597, 0.0842221, 0.130278, 0.267287, 0.658093");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T232940Z-27d1beb4f029 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dlxtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -48,11 +48,17 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlxtp_1") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
-  lu_table_template ("delay_5x3") {
+  lu_table_template ("delay_8x5") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1, 2, 3, 4, 5");
-    index_2 ("1, 2, 3");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
+    index_2 ("1, 2, 3, 4, 5");
+  }
+  lu_table_template ("delay_9x5") {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    index_2 ("1, 2, 3, 4, 5");
   }
   cell ("sky130_fd_sc_hd__dlxtp_1") {
     area : 15.0144;
@@ -166,82 +172,110 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlxtp_1") {
         related_pin : "GATE";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00895062, 0.160227");
-          values ("0.284076, 0.350166, 1.46611", \
-                  "0.322036, 0.388268, 1.50409", \
-                  "0.358191, 0.424491, 1.54022", \
-                  "0.404963, 0.471243, 1.5869", \
-                  "0.453511, 0.519805, 1.63549");
+        cell_rise ("delay_8x5") {
+          index_1 ("0.01, 0.122474, 0.1953, 0.282311, 0.4361, 0.650743, 0.9734, 1.5");
+          index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.160227");
+          values ("0.284076, 0.291274, 0.308273, 0.350166, 1.46611", \
+                  "0.322036, 0.329287, 0.346362, 0.388268, 1.50409", \
+                  "0.340772, 0.347954, 0.365002, 0.406943, 1.52275", \
+                  "0.358191, 0.365477, 0.382552, 0.424491, 1.54022", \
+                  "0.381366, 0.388702, 0.405726, 0.447704, 1.56343", \
+                  "0.404963, 0.412258, 0.429237, 0.471243, 1.5869", \
+                  "0.429325, 0.43657, 0.453616, 0.495493, 1.61123", \
+                  "0.453511, 0.460813, 0.477875, 0.519805, 1.63549");
         }
-        rise_transition ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00895062, 0.160227");
-          values ("0.0272336, 0.1103, 1.69572", \
-                  "0.0267037, 0.110301, 1.69572", \
-                  "0.0272643, 0.110265, 1.69571", \
-                  "0.0273605, 0.110284, 1.69572", \
-                  "0.0273307, 0.110268, 1.69572");
+        rise_transition ("delay_8x5") {
+          index_1 ("0.01, 0.122474, 0.1953, 0.282311, 0.4361, 0.650743, 0.9734, 1.5");
+          index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.160227");
+          values ("0.0272336, 0.0341223, 0.0540129, 0.1103, 1.69572", \
+                  "0.0267037, 0.0336268, 0.0541758, 0.110301, 1.69572", \
+                  "0.0265525, 0.0337696, 0.0540879, 0.110291, 1.69572", \
+                  "0.0272643, 0.0340512, 0.0541497, 0.110265, 1.69571", \
+                  "0.0264985, 0.0340898, 0.054021, 0.110318, 1.69572", \
+                  "0.0273605, 0.0340856, 0.0538623, 0.110284, 1.69572", \
+                  "0.0265012, 0.0335874, 0.0541941, 0.110286, 1.69572", \
+                  "0.0273307, 0.0341653, 0.0541562, 0.110268, 1.69572");
         }
-        cell_fall ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00895062, 0.160227");
-          values ("0.25939, 0.297955, 0.786872", \
-                  "0.298304, 0.336855, 0.825746", \
-                  "0.333946, 0.372451, 0.861318", \
-                  "0.378369, 0.416868, 0.905752", \
-                  "0.418979, 0.457493, 0.946378");
+        cell_fall ("delay_8x5") {
+          index_1 ("0.01, 0.122474, 0.1953, 0.282311, 0.4361, 0.650743, 0.9734, 1.5");
+          index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.160227");
+          values ("0.25939, 0.264698, 0.27563, 0.297955, 0.786872", \
+                  "0.298304, 0.303566, 0.314525, 0.336855, 0.825746", \
+                  "0.31689, 0.322115, 0.333059, 0.355408, 0.844312", \
+                  "0.333946, 0.339192, 0.350106, 0.372451, 0.861318", \
+                  "0.356269, 0.361534, 0.372432, 0.39479, 0.883669", \
+                  "0.378369, 0.383618, 0.39452, 0.416868, 0.905752", \
+                  "0.400104, 0.405345, 0.416283, 0.438621, 0.9275", \
+                  "0.418979, 0.424224, 0.435144, 0.457493, 0.946378");
         }
-        fall_transition ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00895062, 0.160227");
-          values ("0.0184642, 0.0521104, 0.684206", \
-                  "0.0183962, 0.0519154, 0.684188", \
-                  "0.0185012, 0.0520966, 0.684213", \
-                  "0.018487, 0.052078, 0.684215", \
-                  "0.0185374, 0.0521193, 0.684214");
+        fall_transition ("delay_8x5") {
+          index_1 ("0.01, 0.122474, 0.1953, 0.282311, 0.4361, 0.650743, 0.9734, 1.5");
+          index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.160227");
+          values ("0.0184642, 0.0219254, 0.0305558, 0.0521104, 0.684206", \
+                  "0.0183962, 0.0219411, 0.0304665, 0.0519154, 0.684188", \
+                  "0.0184158, 0.0219277, 0.0306295, 0.0519587, 0.684217", \
+                  "0.0185012, 0.0219483, 0.0305558, 0.0520966, 0.684213", \
+                  "0.0182916, 0.0218732, 0.0304516, 0.052039, 0.684194", \
+                  "0.018487, 0.0219916, 0.0305575, 0.052078, 0.684215", \
+                  "0.0185422, 0.0220347, 0.0306052, 0.0521205, 0.684214", \
+                  "0.0185374, 0.021982, 0.0305682, 0.0521193, 0.684214");
         }
       }
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00895062, 0.160227");
-          values ("0.310662, 0.376858, 1.49251", \
-                  "0.344309, 0.410419, 1.52609", \
-                  "0.368616, 0.434806, 1.55049", \
-                  "0.393278, 0.459481, 1.57514", \
-                  "0.401129, 0.467298, 1.58297");
+        cell_rise ("delay_9x5") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1935, 0.282311, 0.650743, 0.9601, 1.5");
+          index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.160227");
+          values ("0.310662, 0.31788, 0.334886, 0.376858, 1.49251", \
+                  "0.314967, 0.322187, 0.339178, 0.381161, 1.49682", \
+                  "0.325423, 0.332609, 0.34964, 0.39155, 1.50724", \
+                  "0.344309, 0.351477, 0.368423, 0.410419, 1.52609", \
+                  "0.357057, 0.364223, 0.381169, 0.423165, 1.53884", \
+                  "0.368616, 0.37584, 0.392813, 0.434806, 1.55049", \
+                  "0.393278, 0.400508, 0.417448, 0.459481, 1.57514", \
+                  "0.400858, 0.408059, 0.425097, 0.467015, 1.58269", \
+                  "0.401129, 0.408341, 0.425375, 0.467298, 1.58297");
         }
-        rise_transition ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00895062, 0.160227");
-          values ("0.0272098, 0.110274, 1.69572", \
-                  "0.0272002, 0.110171, 1.69571", \
-                  "0.0272495, 0.110221, 1.69572", \
-                  "0.0272416, 0.110271, 1.69572", \
-                  "0.0270779, 0.110293, 1.69572");
+        rise_transition ("delay_9x5") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1935, 0.282311, 0.650743, 0.9601, 1.5");
+          index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.160227");
+          values ("0.0272098, 0.0338766, 0.0539546, 0.110274, 1.69572", \
+                  "0.0272391, 0.0339705, 0.0538821, 0.110238, 1.69571", \
+                  "0.0268002, 0.0336485, 0.0541096, 0.110261, 1.69572", \
+                  "0.0272002, 0.0341753, 0.0537738, 0.110171, 1.69571", \
+                  "0.0271929, 0.0341735, 0.0537766, 0.11017, 1.69571", \
+                  "0.0272495, 0.0340318, 0.0538137, 0.110221, 1.69572", \
+                  "0.0272416, 0.0341234, 0.0536826, 0.110271, 1.69572", \
+                  "0.0269956, 0.0337839, 0.0541207, 0.110288, 1.69572", \
+                  "0.0270779, 0.0334843, 0.0541191, 0.110293, 1.69572");
         }
-        cell_fall ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00895062, 0.160227");
-          values ("0.211036, 0.249572, 0.738632", \
-                  "0.260571, 0.299068, 0.788172", \
-                  "0.323157, 0.361659, 0.850741", \
-                  "0.425278, 0.463767, 0.952865", \
-                  "0.592525, 0.631061, 1.12016");
+        cell_fall ("delay_9x5") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1935, 0.282311, 0.650743, 0.9601, 1.5");
+          index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.160227");
+          values ("0.211036, 0.216303, 0.227228, 0.249572, 0.738632", \
+                  "0.215761, 0.220979, 0.231946, 0.25424, 0.743337", \
+                  "0.228741, 0.233934, 0.244892, 0.26724, 0.756327", \
+                  "0.260571, 0.265799, 0.276736, 0.299068, 0.788172", \
+                  "0.290821, 0.296059, 0.306976, 0.329302, 0.818385", \
+                  "0.323157, 0.328419, 0.339352, 0.361659, 0.850741", \
+                  "0.425278, 0.430455, 0.441415, 0.463767, 0.952865", \
+                  "0.492684, 0.497909, 0.508849, 0.531188, 1.02029", \
+                  "0.592525, 0.597762, 0.60871, 0.631061, 1.12016");
         }
-        fall_transition ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00895062, 0.160227");
-          values ("0.0183693, 0.0519722, 0.684193", \
-                  "0.0181656, 0.0518979, 0.684204", \
-                  "0.0183636, 0.0519663, 0.684216", \
-                  "0.0182901, 0.0520429, 0.684195", \
-                  "0.0182955, 0.0519646, 0.684191");
+        fall_transition ("delay_9x5") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1935, 0.282311, 0.650743, 0.9601, 1.5");
+          index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.160227");
+          values ("0.0183693, 0.0217015, 0.0302339, 0.0519722, 0.684193", \
+                  "0.0182958, 0.0217163, 0.0302359, 0.0518978, 0.684202", \
+                  "0.0183076, 0.0216687, 0.0304168, 0.052001, 0.684217", \
+                  "0.0181656, 0.0216761, 0.0303459, 0.0518979, 0.684204", \
+                  "0.0184, 0.0217116, 0.0302401, 0.0519071, 0.68421", \
+                  "0.0183636, 0.0216895, 0.0303807, 0.0519663, 0.684216", \
+                  "0.0182901, 0.0216741, 0.0304334, 0.0520429, 0.684195", \
+                  "0.0182569, 0.0216798, 0.0304128, 0.0519853, 0.684191", \
+                  "0.0182955, 0.0217567, 0.0304405, 0.0519646, 0.684191");
         }
       }
     }

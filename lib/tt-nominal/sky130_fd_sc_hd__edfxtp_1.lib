@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T232940Z-27d1beb4f029 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__edfxtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -78,11 +78,11 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__edfxtp_1") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
-  lu_table_template ("delay_5x3") {
+  lu_table_template ("delay_10x7") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1, 2, 3, 4, 5");
-    index_2 ("1, 2, 3");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    index_2 ("1, 2, 3, 4, 5, 6, 7");
   }
   cell ("sky130_fd_sc_hd__edfxtp_1") {
     area : 30.0288;
@@ -278,41 +278,61 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__edfxtp_1") {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00925239, 0.171214");
-          values ("0.303742, 0.380409, 1.5787", \
-                  "0.344374, 0.421047, 1.61935", \
-                  "0.391461, 0.468092, 1.66637", \
-                  "0.456695, 0.533339, 1.73163", \
-                  "0.532975, 0.609701, 1.80806");
+        cell_rise ("delay_10x7") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1988, 0.282311, 0.4396, 0.650743, 0.9807, 1.5");
+          index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
+          values ("0.303742, 0.312702, 0.33315, 0.380409, 0.496844, 0.794548, 1.5787", \
+                  "0.308321, 0.3174, 0.337771, 0.385034, 0.501411, 0.799151, 1.58339", \
+                  "0.319365, 0.32835, 0.348798, 0.396035, 0.512462, 0.810157, 1.59433", \
+                  "0.344374, 0.353384, 0.373835, 0.421047, 0.537495, 0.835181, 1.61935", \
+                  "0.369261, 0.378233, 0.398678, 0.445888, 0.562317, 0.859993, 1.64416", \
+                  "0.391461, 0.400424, 0.420887, 0.468092, 0.584517, 0.882203, 1.66637", \
+                  "0.423948, 0.432939, 0.453404, 0.500609, 0.617051, 0.914731, 1.69889", \
+                  "0.456695, 0.465669, 0.486122, 0.533339, 0.649778, 0.947463, 1.73163", \
+                  "0.493863, 0.502862, 0.523327, 0.570552, 0.687001, 0.98471, 1.76887", \
+                  "0.532975, 0.541998, 0.562479, 0.609701, 0.726162, 1.02389, 1.80806");
         }
-        rise_transition ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00925239, 0.171214");
-          values ("0.0337449, 0.121152, 1.81281", \
-                  "0.0336473, 0.121168, 1.81281", \
-                  "0.0336339, 0.121183, 1.81281", \
-                  "0.0335925, 0.121277, 1.81281", \
-                  "0.0338404, 0.1212, 1.81281");
+        rise_transition ("delay_10x7") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1988, 0.282311, 0.4396, 0.650743, 0.9807, 1.5");
+          index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
+          values ("0.0337449, 0.0417859, 0.0630768, 0.121152, 0.277821, 0.696546, 1.81281", \
+                  "0.0336048, 0.0416471, 0.0630266, 0.121142, 0.277821, 0.696539, 1.81281", \
+                  "0.0337363, 0.0413103, 0.0631936, 0.121158, 0.277821, 0.696544, 1.81281", \
+                  "0.0336473, 0.041645, 0.0630648, 0.121168, 0.277819, 0.696539, 1.81281", \
+                  "0.0335335, 0.0415659, 0.0632354, 0.121166, 0.277815, 0.696544, 1.81281", \
+                  "0.0336339, 0.0414137, 0.0632362, 0.121183, 0.277819, 0.696545, 1.81281", \
+                  "0.0333925, 0.0417377, 0.0631939, 0.121173, 0.277806, 0.696557, 1.81281", \
+                  "0.0335925, 0.0415661, 0.0632595, 0.121277, 0.277783, 0.696565, 1.81281", \
+                  "0.0338275, 0.0416224, 0.0631546, 0.121161, 0.27781, 0.69654, 1.81281", \
+                  "0.0338404, 0.0418413, 0.0631793, 0.1212, 0.277831, 0.69655, 1.81281");
         }
-        cell_fall ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00925239, 0.171214");
-          values ("0.324572, 0.412414, 1.01114", \
-                  "0.364853, 0.452647, 1.0513", \
-                  "0.410918, 0.498637, 1.09732", \
-                  "0.476584, 0.564377, 1.16313", \
-                  "0.555955, 0.64382, 1.24269");
+        cell_fall ("delay_10x7") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1988, 0.282311, 0.4396, 0.650743, 0.9807, 1.5");
+          index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
+          values ("0.324572, 0.337225, 0.363258, 0.412414, 0.501094, 0.659691, 1.01114", \
+                  "0.32926, 0.341981, 0.368058, 0.41711, 0.50568, 0.664401, 1.01583", \
+                  "0.340234, 0.352867, 0.378984, 0.428046, 0.516703, 0.675308, 1.02671", \
+                  "0.364853, 0.377567, 0.403572, 0.452647, 0.541308, 0.699934, 1.0513", \
+                  "0.389161, 0.401798, 0.427897, 0.476949, 0.565586, 0.724156, 1.07562", \
+                  "0.410918, 0.423544, 0.449608, 0.498637, 0.587273, 0.74586, 1.09732", \
+                  "0.443456, 0.45611, 0.482186, 0.531214, 0.619829, 0.778427, 1.12989", \
+                  "0.476584, 0.489224, 0.51534, 0.564377, 0.65307, 0.811709, 1.16313", \
+                  "0.514689, 0.527327, 0.5534, 0.602444, 0.691144, 0.849807, 1.2013", \
+                  "0.555955, 0.568611, 0.594758, 0.64382, 0.732506, 0.891196, 1.24269");
         }
-        fall_transition ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.00925239, 0.171214");
-          values ("0.0542667, 0.113381, 0.746904", \
-                  "0.0543136, 0.113379, 0.746905", \
-                  "0.0541899, 0.113317, 0.746898", \
-                  "0.0543566, 0.113488, 0.746904", \
-                  "0.0546842, 0.113747, 0.746954");
+        fall_transition ("delay_10x7") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1988, 0.282311, 0.4396, 0.650743, 0.9807, 1.5");
+          index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
+          values ("0.0542667, 0.0621261, 0.0789006, 0.113381, 0.178266, 0.32463, 0.746904", \
+                  "0.0543245, 0.0621138, 0.0789539, 0.113388, 0.178358, 0.324619, 0.746918", \
+                  "0.0542355, 0.062047, 0.078924, 0.113331, 0.178274, 0.324628, 0.746902", \
+                  "0.0543136, 0.0621164, 0.0789124, 0.113379, 0.178374, 0.324623, 0.746905", \
+                  "0.0542428, 0.0620599, 0.0788718, 0.113341, 0.178266, 0.324629, 0.746908", \
+                  "0.0541899, 0.0620057, 0.0789118, 0.113317, 0.178294, 0.324627, 0.746898", \
+                  "0.0542111, 0.0620562, 0.0788398, 0.113348, 0.178273, 0.324631, 0.74691", \
+                  "0.0543566, 0.0621726, 0.078971, 0.113488, 0.178457, 0.324648, 0.746904", \
+                  "0.0543901, 0.0622855, 0.0791826, 0.113575, 0.178496, 0.324692, 0.74695", \
+                  "0.0546842, 0.0625362, 0.0793723, 0.113747, 0.178505, 0.324734, 0.746954");
         }
       }
     }

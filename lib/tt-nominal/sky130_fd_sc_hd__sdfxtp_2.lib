@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T215936Z-e279d83390b2 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T232940Z-27d1beb4f029 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__sdfxtp_2") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -78,11 +78,11 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__sdfxtp_2") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
-  lu_table_template ("delay_5x3") {
+  lu_table_template ("delay_10x5") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1, 2, 3, 4, 5");
-    index_2 ("1, 2, 3");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    index_2 ("1, 2, 3, 4, 5");
   }
   cell ("sky130_fd_sc_hd__sdfxtp_2") {
     area : 27.5264;
@@ -196,41 +196,61 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__sdfxtp_2") {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.0124206, 0.308543");
-          values ("0.279465, 0.329968, 1.42285", \
-                  "0.320359, 0.370871, 1.46362", \
-                  "0.366273, 0.416787, 1.50948", \
-                  "0.428999, 0.479488, 1.57214", \
-                  "0.501046, 0.551606, 1.64424");
+        cell_rise ("delay_10x5") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1913, 0.282311, 0.4302, 0.650743, 0.9776, 1.5");
+          index_2 ("0.0005, 0.0124206, 0.036241, 0.105744, 0.308543");
+          values ("0.279465, 0.329968, 0.419235, 0.676141, 1.42285", \
+                  "0.284197, 0.334609, 0.423886, 0.680847, 1.42745", \
+                  "0.295114, 0.345669, 0.434953, 0.691802, 1.43852", \
+                  "0.320359, 0.370871, 0.460078, 0.716939, 1.46362", \
+                  "0.342596, 0.393126, 0.482344, 0.739172, 1.48583", \
+                  "0.366273, 0.416787, 0.506007, 0.762838, 1.50948", \
+                  "0.396163, 0.446536, 0.535751, 0.792591, 1.53924", \
+                  "0.428999, 0.479488, 0.568661, 0.825481, 1.57214", \
+                  "0.464009, 0.514526, 0.603681, 0.860462, 1.60714", \
+                  "0.501046, 0.551606, 0.640784, 0.89758, 1.64424");
         }
-        rise_transition ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.0124206, 0.308543");
-          values ("0.0225433, 0.0790763, 1.62976", \
-                  "0.0225771, 0.0790508, 1.62975", \
-                  "0.0227369, 0.0792335, 1.62975", \
-                  "0.0225676, 0.0791279, 1.62976", \
-                  "0.0228722, 0.0792626, 1.62976");
+        rise_transition ("delay_10x5") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1913, 0.282311, 0.4302, 0.650743, 0.9776, 1.5");
+          index_2 ("0.0005, 0.0124206, 0.036241, 0.105744, 0.308543");
+          values ("0.0225433, 0.0790763, 0.202352, 0.566375, 1.62976", \
+                  "0.0222794, 0.0792229, 0.202297, 0.566378, 1.62976", \
+                  "0.0226977, 0.0792321, 0.202363, 0.566381, 1.62976", \
+                  "0.0225771, 0.0790508, 0.202349, 0.566382, 1.62975", \
+                  "0.0228654, 0.0792472, 0.202321, 0.566369, 1.62976", \
+                  "0.0227369, 0.0792335, 0.202364, 0.566382, 1.62975", \
+                  "0.02258, 0.0792415, 0.202358, 0.566378, 1.62975", \
+                  "0.0225676, 0.0791279, 0.202385, 0.566376, 1.62976", \
+                  "0.0228671, 0.0792784, 0.202294, 0.566348, 1.62976", \
+                  "0.0228722, 0.0792626, 0.202354, 0.56638, 1.62976");
         }
-        cell_fall ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.0124206, 0.308543");
-          values ("0.299808, 0.335572, 0.819987", \
-                  "0.340131, 0.376069, 0.860367", \
-                  "0.384934, 0.420857, 0.90519", \
-                  "0.445307, 0.481104, 0.96548", \
-                  "0.512751, 0.548597, 1.03297");
+        cell_fall ("delay_10x5") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1913, 0.282311, 0.4302, 0.650743, 0.9776, 1.5");
+          index_2 ("0.0005, 0.0124206, 0.036241, 0.105744, 0.308543");
+          values ("0.299808, 0.335572, 0.380548, 0.494271, 0.819987", \
+                  "0.304331, 0.340306, 0.385138, 0.498907, 0.824549", \
+                  "0.315266, 0.351174, 0.396122, 0.509789, 0.835483", \
+                  "0.340131, 0.376069, 0.420974, 0.534625, 0.860367", \
+                  "0.361941, 0.397824, 0.442776, 0.556443, 0.882221", \
+                  "0.384934, 0.420857, 0.465796, 0.579487, 0.90519", \
+                  "0.413651, 0.449436, 0.49441, 0.608086, 0.933827", \
+                  "0.445307, 0.481104, 0.526065, 0.639726, 0.96548", \
+                  "0.478472, 0.514388, 0.559317, 0.67301, 0.998749", \
+                  "0.512751, 0.548597, 0.593547, 0.707222, 1.03297");
         }
-        fall_transition ("delay_5x3") {
-          index_1 ("0.01, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.0005, 0.0124206, 0.308543");
-          values ("0.0190632, 0.0450068, 0.658931", \
-                  "0.019609, 0.0450403, 0.65892", \
-                  "0.0196633, 0.0450149, 0.658917", \
-                  "0.01907, 0.0450063, 0.658907", \
-                  "0.0192211, 0.0449357, 0.658908");
+        fall_transition ("delay_10x5") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1913, 0.282311, 0.4302, 0.650743, 0.9776, 1.5");
+          index_2 ("0.0005, 0.0124206, 0.036241, 0.105744, 0.308543");
+          values ("0.0190632, 0.0450068, 0.0910602, 0.232163, 0.658931", \
+                  "0.0198179, 0.0449194, 0.0910941, 0.232119, 0.658925", \
+                  "0.0196866, 0.0450007, 0.0910972, 0.232098, 0.65893", \
+                  "0.019609, 0.0450403, 0.0910234, 0.232163, 0.65892", \
+                  "0.0195105, 0.045021, 0.0910246, 0.232124, 0.65893", \
+                  "0.0196633, 0.0450149, 0.0911019, 0.232157, 0.658917", \
+                  "0.0189798, 0.0450391, 0.091034, 0.232119, 0.658931", \
+                  "0.01907, 0.0450063, 0.0909847, 0.232157, 0.658907", \
+                  "0.0196258, 0.0450242, 0.0910287, 0.232168, 0.658912", \
+                  "0.0192211, 0.0449357, 0.0910219, 0.232131, 0.658908");
         }
       }
     }

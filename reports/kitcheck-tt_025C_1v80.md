@@ -6,11 +6,11 @@ signoff's reference check compares our staged Liberty with the kit's tables of t
 
 | netlist | config | run | item | status | median, delays and slews | median, constraints (not judged) | cells judged |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| plain | tt-nominal-plain | 20261222T215936Z-e279d83390b2 | tt_025C_1v80/plain | pass | 20.145 % | 24.877 % | 6 of 6 |
-| extracted | tt-nominal | 20261222T215936Z-e279d83390b2 | tt_025C_1v80/extracted | pass | 5.680 % | 11.464 % | 6 of 6 |
+| plain | tt-nominal-plain | 20261222T232940Z-27d1beb4f029 | tt_025C_1v80/plain | pass | 20.943 % | 24.877 % | 6 of 6 |
+| extracted | tt-nominal | 20261222T232940Z-27d1beb4f029 | tt_025C_1v80/extracted | pass | 5.089 % | 11.464 % | 6 of 6 |
 
-- tt-nominal-plain tt_025C_1v80/plain: 20.145 % (at most 25), the median of 414 entries; sky130_fd_sc_hd__edfxtp_1 is furthest, at 23.6%
-- tt-nominal tt_025C_1v80/extracted: 5.6801 % (at most 10), the median of 414 entries; sky130_fd_sc_hd__dfrtp_1 is furthest, at 7.09%
+- tt-nominal-plain tt_025C_1v80/plain: 20.943 % (at most 25), the median of 1232 entries; sky130_fd_sc_hd__dfxtp_4 is furthest, at 24.6%
+- tt-nominal tt_025C_1v80/extracted: 5.0891 % (at most 10), the median of 1408 entries; sky130_fd_sc_hd__edfxtp_1 is furthest, at 7.47%
 
 Status: pass (exit 0).
 
@@ -20,67 +20,67 @@ The signed median of (own_ps - kit_ps) / |kit_ps| over the rows of signoff's mod
 
 | netlist | config | table | points at the smallest load | signed median there | points at the largest load | signed median there |
 | --- | --- | --- | --- | --- | --- | --- |
-| plain | tt-nominal-plain | cell_rise | 33 | -35.126 % | 33 | +2.226 % |
-| plain | tt-nominal-plain | cell_fall | 36 | -35.606 % | 36 | -14.811 % |
-| plain | tt-nominal-plain | rise_transition | 33 | -33.037 % | 33 | +12.665 % |
-| plain | tt-nominal-plain | fall_transition | 36 | -29.931 % | 36 | -5.991 % |
-| extracted | tt-nominal | cell_rise | 33 | +1.928 % | 33 | +10.691 % |
-| extracted | tt-nominal | cell_fall | 36 | +3.593 % | 36 | -0.401 % |
-| extracted | tt-nominal | rise_transition | 33 | +13.605 % | 33 | +13.238 % |
-| extracted | tt-nominal | fall_transition | 36 | +10.503 % | 36 | -5.394 % |
+| plain | tt-nominal-plain | cell_rise | 50 | -36.961 % | 50 | +2.600 % |
+| plain | tt-nominal-plain | cell_fall | 57 | -33.972 % | 57 | -14.948 % |
+| plain | tt-nominal-plain | rise_transition | 50 | -33.042 % | 50 | +12.791 % |
+| plain | tt-nominal-plain | fall_transition | 57 | -27.701 % | 57 | -6.309 % |
+| extracted | tt-nominal | cell_rise | 56 | +1.951 % | 56 | +10.706 % |
+| extracted | tt-nominal | cell_fall | 63 | +4.049 % | 63 | -0.208 % |
+| extracted | tt-nominal | rise_transition | 56 | +10.239 % | 56 | +13.253 % |
+| extracted | tt-nominal | fall_transition | 63 | +10.567 % | 63 | -5.263 % |
 
 ## Error per arc type
 
-The error of a point is (own_ps - kit_ps) / |kit_ps| in %, over every row of signoff's models/reference.tt_025C_1v80.csv. Constraints are shown but not judged. Errors beyond 100 % either way are counted in the open end bins. Columns, left to right: plain (tt-nominal-plain), extracted (tt-nominal). The PNG of the same histograms and of the load split is build/reports/kitcheck-tt_025C_1v80-20261222T215936Z-e279d83390b2-20261222T215936Z-e279d83390b2.png.
+The error of a point is (own_ps - kit_ps) / |kit_ps| in %, over every row of signoff's models/reference.tt_025C_1v80.csv. Constraints are shown but not judged. Errors beyond 100 % either way are counted in the open end bins. Columns, left to right: plain (tt-nominal-plain), extracted (tt-nominal). The PNG of the same histograms and of the load split is build/reports/kitcheck-tt_025C_1v80-20261222T232940Z-27d1beb4f029-20261222T232940Z-27d1beb4f029.png.
 
-delay: 207 plain, 207 extracted points, error %
-
-```
-   -53.602 to    -49.913 | #                                        1  |                                          0
-   -49.913 to    -46.224 | ####                                     7  |                                          0
-   -46.224 to    -42.535 | ######                                   10 |                                          0
-   -42.535 to    -38.847 | ###########                              18 |                                          0
-   -38.847 to    -35.158 | #############                            21 |                                          0
-   -35.158 to    -31.469 | ###########                              18 |                                          0
-   -31.469 to    -27.780 | #############                            21 |                                          0
-   -27.780 to    -24.091 | ##########                               16 |                                          0
-   -24.091 to    -20.402 | ########                                 14 |                                          0
-   -20.402 to    -16.713 | #########                                15 |                                          0
-   -16.713 to    -13.024 | #############                            22 |                                          0
-   -13.024 to     -9.336 | #####                                    9  |                                          0
-    -9.336 to     -5.647 | ####                                     6  | ##                                       3
-    -5.647 to     -1.958 | ##                                       4  | ###########                              19
-    -1.958 to     +1.731 | #####                                    8  | ######################################## 67
-    +1.731 to     +5.420 | ########                                 14 | ############################             47
-    +5.420 to     +9.109 | #                                        2  | ##############################           50
-    +9.109 to    +12.798 | #                                        1  | #######                                  11
-   +12.798 to    +16.487 |                                          0  | ##                                       4
-   +16.487 to    +20.175 |                                          0  | ####                                     6
-```
-
-slew: 207 plain, 207 extracted points, error %
+delay: 616 plain, 704 extracted points, error %
 
 ```
-   -36.872 to    -33.833 | ##################                       16 |                                          0
-   -33.833 to    -30.794 | #####################                    19 |                                          0
-   -30.794 to    -27.754 | ##################                       16 |                                          0
-   -27.754 to    -24.715 | ####                                     4  |                                          0
-   -24.715 to    -21.675 | ################                         14 |                                          0
-   -21.675 to    -18.636 | #############                            12 |                                          0
-   -18.636 to    -15.597 | ###########                              10 |                                          0
-   -15.597 to    -12.557 | ###################                      17 |                                          0
-   -12.557 to     -9.518 |                                          0  |                                          0
-    -9.518 to     -6.478 | ##############                           13 | ############                             11
-    -6.478 to     -3.439 | ###################                      17 | ######################                   20
-    -3.439 to     -0.399 | #################                        15 | ##################################       31
-    -0.399 to     +2.640 | ##########                               9  | #############                            12
-    +2.640 to     +5.679 | ###########                              10 | ######                                   5
-    +5.679 to     +8.719 | ###########                              10 | #####################################    33
-    +8.719 to    +11.758 | ######                                   5  | ##################################       31
-   +11.758 to    +14.798 | ###########                              10 | ######################################## 36
-   +14.798 to    +17.837 |                                          0  | #########                                8
-   +17.837 to    +20.876 | ######                                   5  | ########                                 7
-   +20.876 to    +23.916 | ######                                   5  | ##############                           13
+   -53.602 to    -49.904 | #                                        3  |                                          0
+   -49.904 to    -46.207 | ###                                      16 |                                          0
+   -46.207 to    -42.509 | #####                                    30 |                                          0
+   -42.509 to    -38.811 | ##########                               55 |                                          0
+   -38.811 to    -35.113 | ##########                               58 |                                          0
+   -35.113 to    -31.415 | ###########                              61 |                                          0
+   -31.415 to    -27.718 | ############                             66 |                                          0
+   -27.718 to    -24.020 | ###########                              63 |                                          0
+   -24.020 to    -20.322 | ########                                 44 |                                          0
+   -20.322 to    -16.624 | #########                                53 |                                          0
+   -16.624 to    -12.927 | ############                             70 |                                          0
+   -12.927 to     -9.229 | ######                                   33 |                                          0
+    -9.229 to     -5.531 | ###                                      15 | #                                        6
+    -5.531 to     -1.833 | #                                        6  | #########                                50
+    -1.833 to     +1.864 | ##                                       14 | #####################################    207
+    +1.864 to     +5.562 | ####                                     22 | ######################################## 224
+    +5.562 to     +9.260 | #                                        4  | #############################            162
+    +9.260 to    +12.958 | #                                        3  | ######                                   33
+   +12.958 to    +16.656 |                                          0  | ##                                       11
+   +16.656 to    +20.353 |                                          0  | ##                                       11
+```
+
+slew: 616 plain, 704 extracted points, error %
+
+```
+   -36.872 to    -33.833 | ########                                 23 |                                          0
+   -33.833 to    -30.794 | ###########                              33 |                                          0
+   -30.794 to    -27.754 | ##############                           42 |                                          0
+   -27.754 to    -24.715 | ##############                           41 |                                          0
+   -24.715 to    -21.675 | ######################                   65 |                                          0
+   -21.675 to    -18.636 | #######################                  68 |                                          0
+   -18.636 to    -15.597 | ##############                           43 |                                          0
+   -15.597 to    -12.557 | #############                            40 |                                          0
+   -12.557 to     -9.518 | #####                                    15 |                                          0
+    -9.518 to     -6.478 | ########################                 71 | ###########                              33
+    -6.478 to     -3.439 | #############                            39 | #######################                  68
+    -3.439 to     -0.399 | ########                                 23 | ##########################               76
+    -0.399 to     +2.640 | #####                                    14 | ###########################              79
+    +2.640 to     +5.679 | ######                                   18 | ################                         49
+    +5.679 to     +8.719 | #######                                  21 | ######################################## 119
+    +8.719 to    +11.758 | ###                                      10 | ####################################     106
+   +11.758 to    +14.798 | #######                                  20 | #################################        99
+   +14.798 to    +17.837 |                                          0  | ####                                     11
+   +17.837 to    +20.876 | #######                                  20 | ############                             35
+   +20.876 to    +23.916 | ###                                      10 | ##########                               29
 ```
 
 setup: 1961 plain, 1653 extracted points, error %
