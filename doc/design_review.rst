@@ -1728,9 +1728,10 @@ Tables between their points and the constraint decks
 
 R1 to R12 come from a fresh reviewer given the plan, the three issues on delay tables between their
 points, constraint tables inside their grid cells and the two deck errors, and the change then
-proposed for all three, who read no source and ran nothing. Of that change the still step and the
-side-pin order stand. Points inside every cell and between delay grid points, with their gates and
-delay refinement, were run once and are not in the project (Method, Unseen points and refinement).
+proposed for all three, who read no source and ran nothing. Of that change the still step, the
+side-pin order and the delay points between grid points, with their gate and delay refinement,
+stand. Points inside every grid cell were run once and are not in the project (Method, Unseen
+points and refinement).
 
 .. list-table::
    :header-rows: 1
@@ -1745,8 +1746,10 @@ delay refinement, were run once and are not in the project (Method, Unseen point
      - Libraries written with a 10 ps step on still arcs and with edfxtp_1's D moved ahead of DE
        passed every gate, and so did tables that miss inside grid cells and between delay points.
      - high
-     - Still arcs at 3 ps and side pins ordered by the master's level. The other two stay misses.
-     - tests/test_deck_faults.py, tests/test_cell_interiors.py, tests/test_delay_between_points.py.
+     - Still arcs at 3 ps, side pins ordered by the master's level, and delay points with their gate
+       and refinement. Points inside grid cells stay a listed miss.
+     - tests/test_deck_faults.py, tests/test_delay_between_points.py; tests/test_cell_interiors.py
+       (listed miss).
    * - R1
      - A cell's point at the arithmetic middle sees about 78 % of the error at the geometric middle
        for a bend like 1/x on 0.01 to 0.1074 ns (dfxtp_4 D setup fall at 0.0328, 0.0408 ns).
@@ -1787,21 +1790,23 @@ delay refinement, were run once and are not in the project (Method, Unseen point
      - The plan's Checks say signoff alone runs delays and slews off the grid, and the change added
        our own runs and gate.
      - medium
-     - Open with the delay points. tests/test_delay_between_points.py runs our own decks on our own
-       libraries and judges no signoff item.
-     - Read with the change.
+     - Our delay points and gate stand beside signoff's arcs check, which keeps its own point between
+       grid points; ours judge no signoff item (Method, Unseen points and refinement).
+     - tests/test_delay_unseen.py, tests/test_delay_between_points.py.
    * - R8
      - A cell left out at tt drops its signoff rows and the sample cells of CI.
      - medium
-     - One round of the wider gates left out all six cells of tt-nominal, which is why they are not
-       in the project.
+     - Two delay refine rounds leave no cell out at either tt config (run
+       20261222T232940Z-27d1beb4f029). Points inside every cell left all six of tt-nominal out, so
+       they are not in the project.
      - tests/test_pending.py.
    * - R9
      - ss and ff take the kit's seven delay values, and same-corner configs need the base's delay
        grids for diff to compare like points.
      - medium
-     - Open with the delay points.
-     - Not covered.
+     - ss keeps the kit's seven values. `grids --from` copies delay grids within a corner (tt-gear
+       from tt-nominal) and maps none to another corner, which refines its own.
+     - tests/test_cli.py, tests/test_corner_map.py.
    * - R10
      - A miss inside a cell splits both axes, though one may be at fault.
      - medium
@@ -1810,7 +1815,8 @@ delay refinement, were run once and are not in the project (Method, Unseen point
    * - R11
      - Points in every cell and a finer still step add CPU, in CI too.
      - medium
-     - The still step's cost is in the budget rows of signoff/pending.
+     - The still step's cost is in the budget rows of signoff/pending. A delay arc's points cost 84
+       to 177 transients at tt, each a single transient.
      - signoff/pending budget rows.
    * - R12
      - A deck offset shared by grid and unseen points hides from our own gate.

@@ -76,7 +76,8 @@ def test_grids_start_from_a_config_of_the_same_corner_and_netlist_only(kit, tmp_
     (tmp_path / "grids" / "tt-nominal.toml").write_text((CASES.parent.parent / "grids" / "tt-nominal.toml").read_text())
     gear, nominal, plain = (load_config(name, kit) for name in ("tt-gear", "tt-nominal", "tt-nominal-plain"))
     added = grids.seed(gear, nominal, tmp_path)
-    assert grids.load("tt-gear", tmp_path) == grids.load("tt-nominal", tmp_path) and len(added) == 36
+    assert grids.load("tt-gear", tmp_path) == grids.load("tt-nominal", tmp_path)
+    assert len(added) == len(grids.load("tt-nominal", tmp_path)) == 44
     assert grids.seed(gear, nominal, tmp_path) == {}
 
     # a point that only tt-gear's refine added stays, and one that tt-nominal gains later is added

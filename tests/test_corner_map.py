@@ -139,3 +139,15 @@ def test_the_cap_counts_only_values_added_at_the_corner(start, capped):
     assert bool(capped_tables) == capped and bool(changes) != capped
     if not capped:
         assert len(found[KEY]["index_2"]) == MAX_POINTS + 1 and found[KEY]["start_2"] == start
+
+
+def test_delay_grids_are_not_mapped_to_another_corner(kit, corners, tmp_path):
+    plain, hot, tt_lib, ss_lib = corners
+    (tmp_path / "grids").mkdir()
+    constraint = (DFRTP, "D:setup_rising", "rise_constraint")
+    delay = (DFRTP, "Q:rising_edge", grids.DELAY_TABLE)
+    grids.save("tt-nominal-plain", {
+        constraint: {"index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 1.5], "runs": ["tt-run"]},
+        delay: {"index_1": [0.01, 0.0531329, 1.5], "index_2": [0.0005, 0.0165, 0.17], "runs": ["tt-run"]}}, tmp_path)
+    added = grids.seed(hot, plain, tmp_path, corner_map(tt_lib, ss_lib, [load_cell(DFRTP)]))
+    assert set(added) == {constraint} and set(grids.load("ss-hot-plain", tmp_path)) == {constraint}

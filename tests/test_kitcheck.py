@@ -116,8 +116,8 @@ def project(make_project):
 def test_both_kinds_pass_with_signoff_medians_and_verdicts(project, capsys):
     assert project.check() == 0
     out = capsys.readouterr().out
-    assert f"| plain | tt-nominal-plain | {RUNS['tt-nominal-plain']} | {TT}/plain | pass | 20.145 % | 25.884 % |" in out
-    assert f"| extracted | tt-nominal | {RUNS['tt-nominal']} | {TT}/extracted | pass | 5.680 % | 11.458 % |" in out
+    assert f"| plain | tt-nominal-plain | {RUNS['tt-nominal-plain']} | {TT}/plain | pass | 20.943 % | 24.877 % |" in out
+    assert f"| extracted | tt-nominal | {RUNS['tt-nominal']} | {TT}/extracted | pass | 5.089 % | 11.464 % |" in out
     for config in ("tt-nominal-plain", "tt-nominal"):
         verdict = project.verdict(TT, config)
         assert (verdict["status"], verdict["run_id"], verdict["netlist"]) == ("pass", RUNS[config], NETLIST[config])
@@ -139,7 +139,7 @@ def test_a_cell_left_out_of_the_stage_is_named(project, capsys):
                                                   if "edfxtp_1" not in line)
     assert project.check() == 0
     out = capsys.readouterr().out
-    assert f"| 5.680 % | 11.458 % | 5 of 6 |" in out and f"| 20.145 % | 25.884 % | 6 of 6 |" in out
+    assert f"| 5.089 % | 11.464 % | 5 of 6 |" in out and f"| 20.943 % | 24.877 % | 6 of 6 |" in out
     assert ("- tt-nominal: the median covers 5 of the run's 6 cells; sky130_fd_sc_hd__edfxtp_1 left out by "
             "their unseen points") in out
     assert "tt-nominal-plain: the median covers" not in out

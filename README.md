@@ -41,9 +41,10 @@ as `make run CONFIG=NAME CELLS=FILE`.
 | ss-hot | extracted from the kit GDS, wiring capacitance only | ss, 1.60 V, 100 C |
 
 A config names its model file, section, supply, temperature, `.options` line and netlist kind.
-Delay tables take the first, middle and last of the kit's seven index values on each axis (or the
-positions that the cell file lists), unless the config sets `delay_index = "kit"`, which takes all
-seven on both axes. The ss configs set it, and every config of one kit corner must agree.
+Delay tables start from the first, middle and last of the kit's seven index values on each axis (or
+the positions that the cell file lists), unless the config sets `delay_index = "kit"`, which takes
+all seven on both axes. The ss configs set it, and every config of one kit corner must agree. Delay
+and constraint tables then gain points where their unseen points miss, as grids/CONFIG.toml lists.
 
 Both ss configs are characterised but their Liberty is not written: they miss signoff's kit
 median at ss_100C_1v60 (reports/kitcheck-ss_100C_1v60.md), so the corner stands in signoff/pending
@@ -60,9 +61,9 @@ written, the tests beside it, and signoff on the committed libraries.
 | command | what it does |
 | --- | --- |
 | `etalon-drift extract [CELL ...] [--cells FILE]` | extracts the cells with Magic, compares each with the kit CDL by netgen LVS, and writes build/extracted/CELL.spice for a unique match |
-| `etalon-drift run --config C [--cells FILE] [--arc PIN:TIMING_TYPE[:TABLE]] [--point I,J] [-j N] [--no-cache]` | characterises into build/results/C/<run id>/, on the grids of grids/C.toml, with the unseen points of every constraint table unless a point is selected; `--no-cache` reads no cache entry |
-| `etalon-drift liberty --config C [-o DIR]` | stages build/stage/C/<cell>.lib from the latest complete run of C, leaving out and naming every cell whose unseen points miss 2 ps; with `-o`, copies the staged cells to DIR/C/ only when the kit check of that run passed, and otherwise names the corner with its median and writes nothing of it |
-| `etalon-drift unseen --config C [--cells FILE] -o FILE` | writes the unseen-point verdict of each cell and the worst point of each constraint table, as in reports/unseen-C.md |
+| `etalon-drift run --config C [--cells FILE] [--arc PIN:TIMING_TYPE[:TABLE]] [--point I,J] [-j N] [--no-cache]` | characterises into build/results/C/<run id>/, on the grids of grids/C.toml, with the unseen points of every table unless a point is selected; `--no-cache` reads no cache entry |
+| `etalon-drift liberty --config C [-o DIR]` | stages build/stage/C/<cell>.lib from the latest complete run of C, leaving out and naming every cell whose unseen points miss 2 ps (constraint tables) or max(5 %, 2 ps) (delay and slew tables); with `-o`, copies the staged cells to DIR/C/ only when the kit check of that run passed, and otherwise names the corner with its median and writes nothing of it |
+| `etalon-drift unseen --config C [--cells FILE] -o FILE` | writes the unseen-point verdict of each cell and the worst point of each table, as in reports/unseen-C.md |
 | `etalon-drift refine --config C [--cells FILE]` | adds grid points to grids/C.toml where the latest run's unseen points miss (one round) |
 | `etalon-drift grids --config C --from B` | adds to grids/C.toml every grid point of grids/B.toml that it lacks, for a config of B's netlist kind. At B's corner the points are taken as they are, so that diff compares like points. At another corner each index value is mapped piecewise-linearly through the kit's seven-value transition index of both corners, the corner's kit constraint values are added, and the result is marked as the table's start, which the refine cap leaves aside |
 | `etalon-drift diff --base X --head Y [--tolerance T] [-o FILE]` | the drift of Y against X at every arc and grid point in both, where each is a config (its latest complete run), a run folder, a Liberty file written by etalon-drift or a folder of them |

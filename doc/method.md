@@ -41,6 +41,13 @@ point about 1e-22 s short of the stop time and then a step of 0 and an abort the
 waveform complete. The parser drops exactly that abort, at the stop time of the step that
 follows it and with a step of 0, and fails a unit on any other (M11 in the design review).
 
+A transient that ends short of its stop time runs once more at a 9 ps largest step, and the block
+prints a retry line before it. ngspice 45 aborted extracted dlclkp_1 CLK to GCLK at 0.3481 ns and
+3.37 fF, one of its unseen points, with a step of 1.25e-23 s at the middle breakpoint of the falling
+CLK ramp, and the same transient ran through at 9 ps, and at 10 ps with the ramp 1 ps later. The
+parser drops an abort that its retry line follows and fails a unit on an abort of the retry, on a
+retry of a point that is not the next and on a retry of a transient that reached its stop time.
+
 ## Setup and hold
 
 A constraint table of one pin, kind and data edge runs with its unseen points as one or a few ngspice
@@ -273,9 +280,15 @@ and every result lies within 1 ps at both steps.
 
 ## Grids
 
-Delay tables take the first, middle and last of the kit's seven index values on each axis,
-constraint tables the kit's three. A table gains kit points where signoff's between-points run
-misses.
+Delay and slew tables start from the first, middle and last of the kit's seven index values on
+each axis, or from the positions that the cell file lists, and constraint tables from the kit's
+three. The ss configs set `delay_index = "kit"`, which starts delay tables from all seven. Both
+kinds gain points where their unseen points miss (next section). grids/CONFIG.toml holds each
+refined table with the runs that showed the need; a delay arc is one entry, table `delay`, whose
+delay and slew tables share its grid. Every run and CI take those grids as they stand.
+
+The start positions of the cell files came from signoff's between-points run, before the project
+ran delay points of its own:
 
 | cell | table | index_1 | index_2 | why |
 | --- | --- | --- | --- | --- |
@@ -286,11 +299,35 @@ misses.
 | dlclkp_1 | combinational (CLK to GCLK) | kit points 1, 4, 5, 6, 7 | kit points 1, 4, 7 | missed by 16.6 % (cell_rise) and 12.6 % (cell_fall) at 811 ps (same libraries) |
 | all six | setup and hold, rising or falling | 0.01, 0.5, 1.5 ns | 0.01, 0.5, 1.5 ns | |
 
-With the five kit points every between-points item of signoff passes on both tt libraries.
+Refinement of the delay grids at tt took two rounds at each config, with every constraint table
+kept as it stood:
 
-Constraint tables start from the kit's three index values on both axes and gain points where
-their unseen points miss (next section). grids/CONFIG.toml holds each refined table with the runs
-that showed the need, and every run and CI take those grids as they stand.
+| config | run judged | delay grids it ran on | what refine did to delay grids |
+| --- | --- | --- | --- |
+| tt-nominal-plain | 20261222T232036Z-254c8942f107 | start | round 1, 6 of 8 arcs; worst miss dfxtp_4 CLK to Q 32.85 ps at 0.651 ns and 5.15 fF, dfrtp_1 RESET_B to Q 23.50 ps at 1.5 ns and 24.8 fF |
+| tt-nominal | 20261222T232037Z-254c8942f107 | start | round 1, all 8 arcs; worst miss dfxtp_4 CLK to Q 50.42 ps at 0.651 ns and 53.1 fF, edfxtp_1 CLK to Q 41.98 ps at 0.01 ns and 39.8 fF |
+| both | 20261222T232614Z-380ff3678401 | round 1 | round 2, dfrtp_1 RESET_B to Q gains one load at each config (1.72 and 1.51 ps of 2 ps scaled) |
+| both | 20261222T232940Z-27d1beb4f029 | round 2 | nothing: every delay and slew point within 0.75 of its bound |
+
+The grids of the written libraries (index_1 by index_2, slews by loads; the unseen points of the
+arc; the worst table of the arc, its error and its share of max(5 %, 2 ps), run
+20261222T232940Z-27d1beb4f029):
+
+| cell | arc | tt-nominal-plain | worst | tt-nominal | worst |
+| --- | --- | --- | --- | --- | --- |
+| dfxtp_4 | CLK to Q | 7x7, 120 | cell_fall +7.18 ps (+2.1 %), 0.41 | 5x7, 108 | fall_transition -0.70 ps (-2.6 %), 0.35 |
+| dfrtp_1 | CLK to Q | 10x5, 159 | fall_transition -4.20 ps (-3.6 %), 0.72 | 7x5, 108 | fall_transition -7.12 ps (-3.7 %), 0.75 |
+| dfrtp_1 | RESET_B to Q | 7x8, 139 | fall_transition +1.54 ps (+2.9 %), 0.59 | 7x8, 139 | fall_transition -1.40 ps (-3.4 %), 0.69 |
+| sdfxtp_2 | CLK to Q | 5x3, 84 | fall_transition -3.03 ps (-3.6 %), 0.71 | 10x5, 159 | rise_transition -1.46 ps (-3.7 %), 0.73 |
+| edfxtp_1 | CLK to Q | 10x7, 177 | fall_transition +1.31 ps (+1.9 %), 0.38 | 10x7, 177 | fall_transition +2.91 ps (+2.1 %), 0.41 |
+| dlxtp_1 | GATE to Q | 5x3, 84 | cell_fall +5.95 ps (+3.3 %), 0.67 | 8x5, 147 | fall_transition -3.26 ps (-3.0 %), 0.60 |
+| dlxtp_1 | D to Q | 5x5, 96 | fall_transition -2.09 ps (-2.0 %), 0.40 | 9x5, 142 | fall_transition -3.13 ps (-2.9 %), 0.57 |
+| dlclkp_1 | CLK to GCLK | 8x7, 165 | fall_transition +0.75 ps (+1.7 %), 0.35 | 7x7, 146 | fall_transition -1.01 ps (-4.1 %), 0.50 |
+
+The error here is the direct run less the table, as in the unseen reports. tt-gear takes
+tt-nominal's delay grids (`etalon-drift grids --config tt-gear --from tt-nominal`), so that diff
+compares like points. A config of another corner does not map delay grids: each corner refines its
+own.
 
 ## Unseen points and refinement
 
@@ -302,28 +339,29 @@ column, plus one interior point in the middle of the interval that holds the cen
 A 3x3 grid gets nine. For SCE and DE each point runs at both stored levels and the larger value is
 compared, as it is written.
 
-These points miss two kinds of error, which tests list as misses:
+Each delay arc runs in a second deck at the points its grid does not hold: on each axis the kit's
+index values that it lacks inside its range and the geometric middle of each of its intervals,
+crossed with each other and with the grid's own values (72 points on a 3x3 grid with the kit's
+seven values). Its initialising cycle runs at the grid's fastest slew, as in the grid's own deck.
+Each delay and slew table holds when every point lies within max(5 %, 2 ps) of the direct run,
+the bound of delays and slews at points a table never held.
 
-- Inside grid cells off both axes. tests/test_cell_interiors.py runs eight points at the geometric
-  middles of grid cells, where the libraries of run 20261222T215936Z-e279d83390b2 miss 2 ps at
-  every point (table +6.2 ps above the direct run in the last cell of extracted edfxtp_1 DE setup
-  rise, where the binding level changes across the cell).
-- Between the points of delay and slew tables. tests/test_delay_between_points.py runs every delay
-  and slew table of both committed tt libraries at the kit's index values that it lacks and the
-  geometric middle of each of its intervals, crossed with each other and with its own values. On the
-  libraries of runs 20261221T114906Z-8612a01e2945 and 20261221T114908Z-8612a01e2945, whose delay
-  tables those of run 20261222T215936Z-e279d83390b2 repeat, it finds 15 of 60 tables past
-  max(5 %, 2 ps), every delay among them optimistic (plain dfrtp_1
-  RESET_B to Q fall_transition +19.7 % at 1.5 ns and 0.0248 pF, plain dfxtp_4 CLK to Q cell_fall
-  -10.9 % at 0.651 ns and 5.15 fF).
+These points miss the error inside grid cells off both axes, which a test lists as a miss.
+tests/test_cell_interiors.py runs eight constraint points at the geometric middles of grid cells,
+where the libraries of run 20261222T215936Z-e279d83390b2 miss 2 ps at every point (table +6.2 ps
+above the direct run in the last cell of extracted edfxtp_1 DE setup rise, where the binding level
+changes across the cell). Their constraint tables are those of the libraries written now. Sampling
+the middle of every cell with the same gate left every cell of tt-nominal out after one round (run
+20261222T211215Z-4921f1022ab5): tables that had reached the 12-value cap missed 2 ps inside their
+cells by up to 6.4 ps, so that mend waits on a rule for where a refined grid places its points
+under the cap.
 
-Sampling the middle of every cell and every delay table between its points, with the same gates,
-left every cell of tt-nominal out after one round (run 20261222T211215Z-4921f1022ab5): tables that
-had reached the 12-value cap missed 2 ps inside their cells by up to 6.4 ps, so the mend waits on a
-rule for where a refined grid places its points under the cap.
+tests/test_delay_between_points.py runs the delay points again, in decks of its own, on every delay
+and slew table of both committed tt libraries and on the grids that the grids files give, and
+judges the committed tables against max(5 %, 2 ps).
 
-A table holds when every point lies within 2 ps of the written table. A cell with any table that
-misses is left out of its Liberty by `etalon-drift liberty`, which prints the worst miss, and
+A constraint table holds when every point lies within 2 ps of the written table. A cell with any
+table that misses, constraint or delay, is left out of its Liberty by `etalon-drift liberty`, which prints the worst miss, and
 stands in signoff/pending as `seq-KIND:liberty:CELL/CORNER/present` with that miss.
 `etalon-drift unseen` writes the verdicts and each table's worst point to reports/unseen-CONFIG.md,
 and tests/test_pending.py requires the rows, the libraries and the report to agree. A table
@@ -338,7 +376,10 @@ interior point). The 1.5 ps target is the 2 ps bound less the written values' pr
 gate itself stays at 2 ps, so that a table which passes keeps room for a change of options that
 moves it by a fraction of a picosecond. A kit index value inside the interval is added first.
 Otherwise an interval that misses by e is cut into ceil(sqrt(e / 1.5 ps)) parts, because the error
-of a straight line falls with the square of its width.
+of a straight line falls with the square of its width. A delay arc's one grid is refined from the
+points of its four tables: each point's error is read as a share of its own bound, max(5 %, 2 ps),
+and scaled to 2 ps, so that the same target (three quarters of the bound) and the same rule of
+parts apply, and the worst of the four tables at each point decides.
 
 The parts are not equal. Each interval's curvature is taken as 8 e / h² from its largest miss off
 that axis (width h), and the curvature at the ends of a missing interval is read log-linearly
@@ -390,10 +431,12 @@ unseen points placed the next round:
 
 The last row's unseen points also sampled every grid cell, a set that the project no longer runs
 (Unseen points and refinement), and its refine round is kept because every later run of
-tt-nominal-plain ran on it. The written tt libraries come from run 20261222T215936Z-e279d83390b2 of
-each config, on these grids with still arcs at the 3 ps step, from a cache that runs of both
-configs at commits 4921f10 and e279d83 had filled: tt-nominal-plain then holds 110.8 points a
-table on average (largest 323, edfxtp_1 DE hold rise) and tt-nominal 88.1 (largest 156).
+tt-nominal-plain ran on it. The constraint tables of the written tt libraries come from run
+20261222T215936Z-e279d83390b2 of each config, on these grids with still arcs at the 3 ps step, from
+a cache that runs of both configs at commits 4921f10 and e279d83 had filled: tt-nominal-plain then
+holds 110.8 points a table on average (largest 323, edfxtp_1 DE hold rise) and tt-nominal 88.1
+(largest 156). Run 20261222T232940Z-27d1beb4f029 of each config, which wrote the libraries with the
+refined delay grids (Grids), took every constraint point from the cache and gives the same values.
 
 Run 20261220T232855Z-9e130575f403 ran with whole-step stop times, and every later run with stop
 times half a step past them (M11 in the design review). At the grid points that it shares with
@@ -1024,22 +1067,27 @@ in lib/tt-nominal-plain (run 20261221T114906Z-8612a01e2945) and 303.675 ps in th
 that value for signoff's row alone (tests/test_kitcheck.py).
 
 At tt_025C_1v80 both reference items pass (reports/kitcheck-tt_025C_1v80.md, made by
-`make kitcheck CORNER=tt_025C_1v80` on runs 20261222T215936Z-e279d83390b2 of tt-nominal-plain and
+`make kitcheck CORNER=tt_025C_1v80` on runs 20261222T232940Z-27d1beb4f029 of tt-nominal-plain and
 of tt-nominal, whose libraries are those in lib/). signoff gives a median error of delays and slews
-of 20.145 % for tt-nominal-plain (limit 25 %) and 5.680 % for tt-nominal (limit 10 %), as it did on
-runs 20261221T214828Z-93b0ce721165 from an empty cache, whose delay tables are the same. The plain
-delays lie from 54 % below the kit's to 10 % above, and the extracted ones from 6 % below to 20 %
+of 20.943 % over 1232 entries for tt-nominal-plain (limit 25 %) and 5.089 % over 1408 entries for
+tt-nominal (limit 10 %). On the delay tables of three kit values a load (runs
+20261222T215936Z-e279d83390b2) they were 20.145 % and 5.680 % over 414 entries each, and
+20.15 % and 5.68 % on runs 20261221T214828Z-93b0ce721165 from an empty cache. The plain
+delays lie from 54 % below the kit's to 13 % above, and the extracted ones from 9 % below to 20 %
 above. The constraints, which signoff does not judge, are 24.9 % and 11.5 % from the kit's at the
 median (25.9 % and 11.5 % on the earlier runs). The counts that follow are of the earlier runs. 236
 of the 2,984 plain constraint points and 150 of the 3,172 extracted ones are more than 100 % off.
 There the kit's value is small (a median of 26 ps and 17 ps in magnitude).
 
+The signed median error at the kit's smallest and largest load (runs
+20261222T232940Z-27d1beb4f029, as the report gives it):
+
 | table | plain, smallest load | plain, largest load | extracted, smallest load | extracted, largest load |
 | --- | --- | --- | --- | --- |
-| cell_rise | -35.1 % | +2.2 % | +1.9 % | +10.7 % |
-| cell_fall | -35.6 % | -14.8 % | +3.6 % | -0.4 % |
-| rise_transition | -33.0 % | +12.7 % | +13.6 % | +13.2 % |
-| fall_transition | -29.9 % | -6.0 % | +10.5 % | -5.4 % |
+| cell_rise | -37.0 % | +2.6 % | +2.0 % | +10.7 % |
+| cell_fall | -34.0 % | -14.9 % | +4.0 % | -0.2 % |
+| rise_transition | -33.0 % | +12.8 % | +10.2 % | +13.3 % |
+| fall_transition | -27.7 % | -6.3 % | +10.6 % | -5.3 % |
 
 The load split says where the plain netlist's gap comes from. At the kit's smallest load the plain
 cells are about a third faster than the kit's tables, and at the largest load the gap has mostly
