@@ -49,11 +49,12 @@ def judged_on(index_1, index_2, planes, extra=None):
 def result_on(index_2, planes, extra=None):
     """An edfxtp_1 result whose DE hold fall table is the larger of two levels; its rise table holds."""
     arc = {"pin": "DE", "timing_type": "hold_rising", "index_1": KIT, "index_2": KIT, "grids": {}, "unseen": {},
-           "states": [{"tables": {}}, {"tables": {}}]}
+           "tables": {}, "states": [{"tables": {}}, {"tables": {}}]}
     for table, index, used, off in (("fall_constraint", index_2, planes, extra),
                                     ("rise_constraint", KIT, (RISING, RISING), None)):
         arc["grids"][table] = {"index_1": KIT, "index_2": index}
         arc["unseen"][table] = judged_on(KIT, index, used, off)
+        arc["tables"][table] = larger(*levels_on(KIT, index, used))
         for state, values in zip(arc["states"], levels_on(KIT, index, used)):
             state["tables"][table] = values
     return {"cell": CELL, "arcs": [arc]}
@@ -74,15 +75,17 @@ def test_the_cut_lands_on_the_crossing(planes):
     assert found[KEY]["creases_2"] == [figures(CROSSING)] and "creases_1" not in found[KEY]
 
 
-def test_the_interior_point_reads_the_line_through_itself():
-    # the levels differ by 0.02 (2.2 - x1 - 1.5 x2), which is 0 at x2 = 0.8 on x1 = 1.0 and at x1 = 0.7 on x2 = 1.0
+def test_a_point_inside_a_grid_cell_reads_the_line_through_itself():
+    # the levels differ by 0.02 (2.2 - x1 - 1.5 x2), which is 0 at x2 = 0.8893 on x1 = 0.866 and at x1 = 0.901
+    # on x2 = 0.866
     planes = (RISING, (RISING[0] - 0.044, RISING[1] + 0.02, RISING[2] + 0.03))
     written = larger(*levels_on(KIT, KIT, planes))
-    # only the interior point (1.0, 1.0) misses, by 3 ps
-    direct = [(x1, x2, axis, lookup(KIT, KIT, written, x1, x2) + (0.003 if axis == 0 else 0.0))
+    # only the middle (0.866, 0.866) of the last grid cell misses, by 3 ps
+    direct = [(x1, x2, axis, lookup(KIT, KIT, written, x1, x2) + (0.003 if (x1, x2) == (0.866, 0.866) else 0.0))
               for x1, x2, axis in unseen_points(KIT, KIT)]
     judged = judge(KIT, KIT, written, direct)
-    assert crease_cuts(KIT, KIT, judged, levels_on(KIT, KIT, planes)) == {1: {(0.5, 1.5): 0.7}, 2: {(0.5, 1.5): 0.8}}
+    assert crease_cuts(KIT, KIT, judged, levels_on(KIT, KIT, planes)) == {1: {(0.5, 1.5): 0.901},
+                                                                         2: {(0.5, 1.5): 0.8893}}
 
 
 @pytest.mark.parametrize("crossing", [0.49, 1.51], ids=["below", "above"])
@@ -176,7 +179,7 @@ def test_refine_prints_the_crease_cut(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(grids, "save", lambda name, found: saved.append(found[KEY]))
     assert main(refine_build(tmp_path, result_on(KIT, (RISING, FALLING)))) == 0
     lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith(f"{CELL} DE:hold_rising")]
-    assert len(lines) == 1 and lines[0].startswith(f"{CELL} DE:hold_rising fall_constraint: 7.50 ps at ")
+    assert len(lines) == 1 and lines[0].startswith(f"{CELL} DE:hold_rising fall_constraint: 9.51 ps at ")
     assert lines[0].endswith(f" ns; index_2 cuts at the crossing {figures(CROSSING):g}")
     assert saved[0]["creases_2"] == [figures(CROSSING)]
 

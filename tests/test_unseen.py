@@ -10,7 +10,8 @@ from etalon_drift.cli import main
 from etalon_drift.errors import InputError
 from etalon_drift.liberty import check_grids, unseen_miss
 from etalon_drift.report import unseen_report
-from etalon_drift.unseen import MAX_POINTS, judge, parts_for, refine_run, refined, unseen_points
+from etalon_drift.interpolate import lookup
+from etalon_drift.unseen import MAX_POINTS, axis_errors, judge, parts_for, refine_run, refined, unseen_points
 
 from helpers import ideal_bench
 
@@ -37,7 +38,16 @@ def direct_at(errors_ps):
 def test_points_of_a_three_by_three_grid():
     assert unseen_points(KIT, KIT) == [
         (0.01, 0.255, 2), (0.01, 1.0, 2), (1.5, 0.255, 2), (1.5, 1.0, 2),
-        (0.255, 0.01, 1), (1.0, 0.01, 1), (0.255, 1.5, 1), (1.0, 1.5, 1), (1.0, 1.0, 0)]
+        (0.255, 0.01, 1), (1.0, 0.01, 1), (0.255, 1.5, 1), (1.0, 1.5, 1),
+        (0.07071, 0.07071, 0), (0.07071, 0.866, 0), (0.866, 0.07071, 0), (0.866, 0.866, 0)]
+
+
+def test_every_grid_cell_holds_its_geometric_middle():
+    index_1, index_2 = [0.01, 0.1, 0.5, 1.5], [0.01, 0.7, 1.5]
+    inside = [(x1, x2) for x1, x2, axis in unseen_points(index_1, index_2) if axis == 0]
+    middles = [[float(f"{(low * high) ** 0.5:.4g}") for low, high in zip(index, index[1:])]
+               for index in (index_1, index_2)]
+    assert inside == [(x1, x2) for x1 in middles[0] for x2 in middles[1]] and len(inside) == 6
 
 
 def test_a_refined_axis_keeps_its_middle_intervals():
@@ -152,9 +162,67 @@ def test_an_axis_of_one_interval_is_split_evenly():
     assert refined(index, index, judge(index, index, values, direct)) == (index, [0.01, 0.755, 1.5])
 
 
-def test_an_interior_miss_splits_both_axes():
-    judged = judge(KIT, KIT, PLANE, direct_at({(1.0, 1.0): 3.0}))
+def test_a_miss_inside_a_cell_splits_both_axes_of_a_table_that_does_not_bend():
+    judged = judge(KIT, KIT, PLANE, direct_at({(0.866, 0.866): 3.0}))
     assert refined(KIT, KIT, judged, KIT, KIT) == ([0.01, 0.5, 1.0, 1.5], [0.01, 0.5, 1.0, 1.5])
+    assert refined(KIT, KIT, judged, KIT, KIT, values=PLANE) == ([0.01, 0.5, 1.0, 1.5], [0.01, 0.5, 1.0, 1.5])
+
+
+FINE = [0.01, 0.5, 1.0, 1.5]
+
+
+def bent(bend_1, bend_2):
+    """The plane with a bend along each axis, x**2 times its factor, in ns."""
+    return lambda x1, x2: plane(x1, x2) + bend_1 * x1 ** 2 + bend_2 * x2 ** 2
+
+
+def inside_miss(table, error_ps, at=(0.7071, 0.7071)):
+    """A judged table whose unseen points lie on its surface but for one inside a grid cell."""
+    values = [[table(x1, x2) for x2 in FINE] for x1 in FINE]
+    direct = [(x1, x2, axis, lookup(FINE, FINE, values, x1, x2) + (error_ps / 1000 if (x1, x2) == at else 0.0))
+              for x1, x2, axis in unseen_points(FINE, FINE)]
+    return values, judge(FINE, FINE, values, direct)
+
+
+@pytest.mark.parametrize("bends, split", [((0.02, 0.0), 1), ((0.0, 0.02), 2)], ids=["bends along 1", "along 2"])
+def test_a_miss_inside_a_cell_splits_the_axis_that_bends(bends, split):
+    values, judged = inside_miss(bent(*bends), 3.0)
+    new = refined(FINE, FINE, judged, values=values)
+    assert len(new[split - 1]) == 5 and new[2 - split] == FINE
+    assert [value for value in new[split - 1] if value not in FINE][0] == pytest.approx(0.75, abs=0.05)
+
+
+def test_a_miss_inside_a_cell_splits_an_axis_for_twice_its_share():
+    # the bend along 1 is three times that along 2: 3 ps gives 4.5 ps to axis 1 (two parts) and 1.5 to axis 2
+    values, judged = inside_miss(bent(0.03, 0.01), 3.0)
+    assert axis_errors(FINE, FINE, values, judged["worst"]) == pytest.approx((0.0045, 0.0015))
+    new = refined(FINE, FINE, judged, values=values)
+    assert len(new[0]) == 5 and new[1] == FINE
+
+
+@pytest.mark.parametrize("predicted, attributed", [(0.000101, True), (0.000099, False)], ids=["just past", "just under"])
+def test_predictions_under_a_tenth_of_a_ps_split_both_axes(predicted, attributed):
+    # the second difference of a * x**2 is 2 a, so the error predicted in a 0.5 ns interval is a / 16
+    values, judged = inside_miss(bent(16 * predicted, 0.0), 3.0)
+    errors = axis_errors(FINE, FINE, values, judged["worst"])
+    if attributed:
+        assert errors == (pytest.approx(0.006), pytest.approx(0.0, abs=1e-12))
+    else:
+        assert errors == (pytest.approx(0.003), pytest.approx(0.003))
+
+
+def test_an_axis_of_two_values_splits_both_axes():
+    index = [0.01, 1.5]
+    values = [[bent(0.02, 0.0)(x1, x2) for x2 in index] for x1 in FINE]
+    point = {"index_1": 0.7071, "index_2": 0.1225, "error": 0.003}
+    assert axis_errors(FINE, index, values, point) == (0.003, 0.003)
+
+
+def test_a_written_table_with_a_hole_stops_the_share():
+    values, judged = inside_miss(bent(0.02, 0.0), 3.0)
+    values[3][1] = None
+    with pytest.raises(InputError, match="no value"):
+        refined(FINE, FINE, judged, values=values)
 
 
 def test_refinement_needs_every_direct_run():
@@ -168,6 +236,7 @@ def result_with(judged, index):
     return {"cell": "sky130_fd_sc_hd__dfrtp_1", "arcs": [{
         "pin": "D", "timing_type": "setup_rising", "index_1": KIT, "index_2": KIT,
         "grids": {"rise_constraint": {"index_1": index, "index_2": KIT}},
+        "tables": {"rise_constraint": [[plane(x1, x2) for x2 in KIT] for x1 in index]},
         "unseen": {"rise_constraint": judged}}]}
 
 
@@ -179,6 +248,7 @@ def test_a_grid_at_its_cap_keeps_its_grid_and_gives_its_pending_row(error_ns, ro
     found = {}
     result = result_with(judged, index)
     result["arcs"][0]["grids"]["fall_constraint"] = {"index_1": KIT, "index_2": KIT}
+    result["arcs"][0]["tables"]["fall_constraint"] = PLANE
     result["arcs"][0]["unseen"]["fall_constraint"] = judge(KIT, KIT, PLANE, direct_at({}))
     changes, capped = refine_run([result], RUN["run_id"], found)
     assert changes == [] and found == {} and len(capped) == 1
@@ -237,7 +307,7 @@ def test_refine_exits_2_on_a_missing_or_garbled_result(tmp_path, capsys, garble)
 
 def test_refine_records_the_run_that_showed_the_need():
     found = {}
-    judged = judge(KIT, KIT, PLANE, direct_at({(1.0, 1.0): 3.0}))
+    judged = judge(KIT, KIT, PLANE, direct_at({(0.866, 0.866): 3.0}))
     changes, capped = refine_run([result_with(judged, KIT)], RUN["run_id"], found)
     assert capped == [] and len(changes) == 1
     assert found == {("sky130_fd_sc_hd__dfrtp_1", "D:setup_rising", "rise_constraint"):
@@ -283,6 +353,7 @@ def test_liberty_refuses_a_run_on_a_stale_grid():
     cell = load_cell("sky130_fd_sc_hd__dfrtp_1")
     result = result_with(None, KIT)
     result["arcs"][0]["grids"]["fall_constraint"] = {"index_1": KIT, "index_2": KIT}
+    result["arcs"][0]["tables"]["fall_constraint"] = PLANE
     found = {(cell.name, "D:setup_rising", "rise_constraint"):
              {"index_1": [0.01, 0.255, 0.5, 1.5], "index_2": KIT, "runs": ["a"]}}
     with pytest.raises(InputError, match="another grid"):
@@ -294,6 +365,7 @@ def test_liberty_refuses_a_run_on_another_delay_grid():
     cell = load_cell("sky130_fd_sc_hd__dfrtp_1")
     result = result_with(None, KIT)
     result["arcs"][0]["grids"]["fall_constraint"] = {"index_1": KIT, "index_2": KIT}
+    result["arcs"][0]["tables"]["fall_constraint"] = PLANE
     thinned = ([0.01, 0.2236, 5.0], [0.0005, 0.0138, 0.347])
     seven = ([0.01, 0.0282, 0.0794, 0.2236, 0.63, 1.775, 5.0], [0.0005, 0.0016, 0.0047, 0.0138, 0.0404, 0.1184, 0.347])
     result["arcs"].insert(0, {"pin": "Q", "timing_type": "rising_edge", "index_1": thinned[0], "index_2": thinned[1]})
@@ -382,9 +454,10 @@ def test_unseen_decks_group_points_by_related_transition():
     located = [(x1, x2) for x1, x2, _ in unseen_points(KIT, KIT)]
     units = decks.unseen_units(bench, cell, cell.arc("D:setup_rising"), KIT, 0.0005, True, located)
     assert [(unit.meta["related_slew"], unit.meta["data_slews"]) for unit in units] == [
-        (0.01, [0.255, 1.0]), (0.255, [0.01, 1.5]), (1.0, [0.01, 1.0, 1.5]), (1.5, [0.255, 1.0])]
+        (0.01, [0.255, 1.0]), (0.07071, [0.07071, 0.866]), (0.255, [0.01, 1.5]), (0.866, [0.07071, 0.866]),
+        (1.0, [0.01, 1.5]), (1.5, [0.255, 1.0])]
     assert all(unit.meta["unseen"] and unit.name.endswith(f".unseen{n}") for n, unit in enumerate(units))
-    assert len({unit.name for unit in units}) == 4
+    assert len({unit.name for unit in units}) == 6
 
 
 # REPORT

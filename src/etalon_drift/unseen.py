@@ -28,18 +28,9 @@ def _intervals(index):
     return [midpoint(low, high) for low, high in zip(index, index[1:])]
 
 
-def _interior(index):
-    """Midpoint of the interval that holds the middle of the axis's range."""
-    centre = (index[0] + index[-1]) / 2
-    for low, high in zip(index, index[1:]):
-        if low <= centre <= high:
-            return midpoint(low, high)
-    raise InputError(f"index {index} holds no interval")
-
-
 def unseen_points(index_1, index_2):
-    """Points off the grid one axis at a time along the edge rows and columns, in every interval, plus
-    one interior point.
+    """Points off the grid one axis at a time along the edge rows and columns, in every interval, and
+    the geometric middle of every grid cell, off both axes at once.
 
     Each point is (x1, x2, axis), where axis names the index it lies off: 1, 2 or 0 for both."""
     _check_index(index_1, 1)
@@ -49,14 +40,17 @@ def unseen_points(index_1, index_2):
         points += [(x1, x2, 2) for x2 in _intervals(index_2)]
     for x2 in sorted({index_2[0], index_2[-1]}):
         points += [(x1, x2, 1) for x1 in _intervals(index_1)]
-    if len(index_1) > 1 and len(index_2) > 1:
-        points.append((_interior(index_1), _interior(index_2), 0))
+    points += [(x1, x2, 0) for x1 in _middles(index_1) for x2 in _middles(index_2)]
     seen, unique = set(), []
     for point in points:
         if point[:2] not in seen:
             seen.add(point[:2])
             unique.append(point)
     return unique
+
+
+def _middles(index):
+    return [geometric_middle(low, high) for low, high in zip(index, index[1:])]
 
 
 def geometric_middle(low, high):
@@ -131,24 +125,31 @@ def judge(index_1, index_2, values, direct, bound=BOUND_NS, share=0.0):
     return found
 
 
-def refined(index_1, index_2, judged, kit_1=(), kit_2=(), creases=None):
+def refined(index_1, index_2, judged, kit_1=(), kit_2=(), creases=None, values=None):
     """A grid that splits every interval whose unseen points miss the target, on the axis each point lies off.
 
     An interval of creases ({axis: {(low, high): cut}}, from crease_cuts) is cut at the crossing of its
-    two stored levels alone, and the next round's unseen points judge the two parts. The interior
-    point, which lies off both axes, splits neither axis when its interval on the other axis is cut at
-    a crossing, since the crease explains its miss. Kit index values inside an interval come next.
-    Otherwise an interval that misses by e is cut into ceil(sqrt(e / target)) parts, because a straight
-    line's error falls with the square of its width, and the parts are shortened toward the end where
-    the table bends most. Returns None when every interval holds."""
+    two stored levels alone, and the next round's unseen points judge the two parts. A point inside a
+    grid cell, which lies off both axes, splits neither axis when its interval on the other axis is cut
+    at a crossing, since the crease explains its miss. Otherwise, with the written table in values, its
+    miss is shared between the axes as axis_errors gives; without values each axis takes the whole
+    miss. Kit index values inside an interval come next. Otherwise an interval
+    that misses by e is cut into ceil(sqrt(e / target)) parts, because a straight line's error falls
+    with the square of its width, and the parts are shortened toward the end where the table bends
+    most. Returns None when every interval holds."""
     grids = {1: list(index_1), 2: list(index_2)}
     creases = creases or {1: {}, 2: {}}
     misses = {1: {}, 2: {}}
     for axis, found in _missing(grids, judged).items():
         for interval, points in found.items():
-            errors = [abs(point["error"]) for point in points if point["axis"] != 0
-                      or _interval_of(grids[3 - axis], point[f"index_{3 - axis}"]) not in creases[3 - axis]]
-            if errors:
+            errors = []
+            for point in points:
+                if point["axis"] != 0:
+                    errors.append(abs(point["error"]))
+                elif _interval_of(grids[3 - axis], point[f"index_{3 - axis}"]) not in creases[3 - axis]:
+                    errors.append(abs(point["error"]) if values is None else
+                                  axis_errors(grids[1], grids[2], values, point)[axis - 1])
+            if errors and parts_for(max(errors)) > 1:
                 misses[axis][interval] = max(errors)
     if not any(misses[axis] or creases[axis] for axis in (1, 2)):
         return None
@@ -172,6 +173,53 @@ def refined(index_1, index_2, judged, kit_1=(), kit_2=(), creases=None):
                 added.append(rounded)
         grids[axis] = sorted(set(grids[axis] + added))
     return grids[1], grids[2]
+
+
+def axis_errors(index_1, index_2, values, point):
+    """The miss that each axis is split for, from a point inside a grid cell.
+
+    A straight line's error at the middle of an interval of width h is h**2 / 8 times the second
+    derivative, and bilinear lookup reproduces the cross term exactly, so each axis is predicted to give
+    that error along itself. The second derivative along an axis is twice the second divided difference
+    of the written table through the interval and the grid line beyond each of its ends that the axis
+    holds, averaged over those triples and over the cell's two grid lines of the other axis. Each axis
+    takes its prediction's share of the miss, doubled, so that the parts that each axis is then cut into
+    leave half the target each. An axis of two values has no second difference, and where both
+    predictions lie under BEND_FLOOR_NS each axis takes the whole miss."""
+    x1, x2, error = point["index_1"], point["index_2"], abs(point["error"])
+    i, j = _index_of(index_1, x1), _index_of(index_2, x2)
+    predicted = [_straight_line_error(index_1, [[row[k] for row in values] for k in (j, j + 1)], i),
+                 _straight_line_error(index_2, [values[k] for k in (i, i + 1)], j)]
+    if None in predicted or sum(predicted) <= BEND_FLOOR_NS:
+        return error, error
+    total = sum(predicted)
+    return 2 * error * predicted[0] / total, 2 * error * predicted[1] / total
+
+
+def _index_of(index, x):
+    low, high = _interval_of(index, x)
+    return index.index(low)
+
+
+def _straight_line_error(index, lines, number):
+    """Predicted error at the middle of interval number of an axis, from its grid lines (each a list of
+    written values along the axis); None where the axis holds no three values."""
+    if len(index) < 3:
+        return None
+    starts = [start for start in (number - 1, number) if 0 <= start and start + 2 < len(index)]
+    width = index[number + 1] - index[number]
+    found = []
+    for line in lines:
+        for start in starts:
+            x = index[start:start + 3]
+            y = line[start:start + 3]
+            if any(not _finite(value) for value in y):
+                raise InputError(f"the written table has no value at {', '.join(f'{value:g}' for value in x)} ns "
+                                 "along an axis whose share of a miss is read")
+            first = (y[1] - y[0]) / (x[1] - x[0])
+            second = (y[2] - y[1]) / (x[2] - x[1])
+            found.append(abs(2 * (second - first) / (x[2] - x[0])))
+    return width ** 2 / 8 * sum(found) / len(found)
 
 
 def _missing(grids, judged):
@@ -349,7 +397,8 @@ def refine_run(results, run_id, found, root=ROOT):
                 levels = _levels(arc, table, grid, len(cell.arc(label).states), where)
                 cuts = crease_cuts(grid["index_1"], grid["index_2"], judged, levels, where) if levels \
                     else {1: {}, 2: {}}
-                new = refined(grid["index_1"], grid["index_2"], judged, arc["index_1"], arc["index_2"], cuts)
+                new = refined(grid["index_1"], grid["index_2"], judged, arc["index_1"], arc["index_2"], cuts,
+                              _written(arc, table, grid, where))
                 if new is None:
                     continue
                 key = (result["cell"], label, table)
@@ -416,6 +465,15 @@ def _refine_delay(result, arc, run_id, found, changes, capped):
     runs = found.get(key, {}).get("runs", []) + [run_id]
     found[key] = {"index_1": new[0], "index_2": new[1], "runs": runs}
     changes.append((key, grid, new, worst, {1: [], 2: []}))
+
+
+def _written(arc, table, grid, where):
+    """The written table of a constraint arc, which must fill its grid."""
+    values = arc.get("tables", {}).get(table)
+    if not isinstance(values, list) or len(values) != len(grid["index_1"]) \
+            or any(not isinstance(row, list) or len(row) != len(grid["index_2"]) for row in values):
+        raise InputError(f"{where}: the written table does not fill its grid")
+    return values
 
 
 def _levels(arc, table, grid, count, where):
