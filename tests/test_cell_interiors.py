@@ -30,6 +30,12 @@ CASES = {
     "extracted dfrtp_1 D setup fall": ("tt-nominal", "dfrtp_1", "D:setup_rising:fall_constraint", 0.0328, 0.0359),
     "extracted dlxtp_1 D setup fall": ("tt-nominal", "dlxtp_1", "D:setup_falling:fall_constraint", 0.0388, 1.241),
     "plain sdfxtp_2 D hold fall": ("tt-nominal-plain", "sdfxtp_2", "D:hold_rising:fall_constraint", 1.231, 0.0283),
+    "extracted edfxtp_1 DE hold fall": ("tt-nominal", "edfxtp_1", "DE:hold_rising:fall_constraint", 0.445, 0.0348),
+    "plain sdfxtp_2 D setup fall": ("tt-nominal-plain", "sdfxtp_2", "D:setup_rising:fall_constraint", 1.225, 0.0239),
+    "extracted sdfxtp_2 D setup fall": ("tt-nominal", "sdfxtp_2", "D:setup_rising:fall_constraint", 0.0237, 0.0345),
+    "extracted sdfxtp_2 SCE setup fall": ("tt-nominal", "sdfxtp_2", "SCE:setup_rising:fall_constraint", 0.436,
+                                          0.0387),
+    "extracted sdfxtp_2 D hold fall": ("tt-nominal", "sdfxtp_2", "D:hold_rising:fall_constraint", 1.245, 0.0252),
 }
 MISSES = {name: "listed miss: the committed table's grid cell holds no unseen point off both axes"
           for name in CASES}

@@ -10,8 +10,7 @@ from etalon_drift.cli import main
 from etalon_drift.errors import InputError
 from etalon_drift.liberty import check_grids, unseen_miss
 from etalon_drift.report import unseen_report
-from etalon_drift.interpolate import lookup
-from etalon_drift.unseen import MAX_POINTS, axis_errors, judge, parts_for, refine_run, refined, unseen_points
+from etalon_drift.unseen import MAX_POINTS, axis_shares, judge, parts_for, refine_run, refined, unseen_points
 
 from helpers import ideal_bench
 
@@ -165,64 +164,61 @@ def test_an_axis_of_one_interval_is_split_evenly():
 def test_a_miss_inside_a_cell_splits_both_axes_of_a_table_that_does_not_bend():
     judged = judge(KIT, KIT, PLANE, direct_at({(0.866, 0.866): 3.0}))
     assert refined(KIT, KIT, judged, KIT, KIT) == ([0.01, 0.5, 1.0, 1.5], [0.01, 0.5, 1.0, 1.5])
-    assert refined(KIT, KIT, judged, KIT, KIT, values=PLANE) == ([0.01, 0.5, 1.0, 1.5], [0.01, 0.5, 1.0, 1.5])
+    assert refined(KIT, KIT, judged, KIT, KIT, shared=True) == ([0.01, 0.5, 1.0, 1.5], [0.01, 0.5, 1.0, 1.5])
 
 
 FINE = [0.01, 0.5, 1.0, 1.5]
+FINE_VALUES = [[plane(x1, x2) for x2 in FINE] for x1 in FINE]
 
 
-def bent(bend_1, bend_2):
-    """The plane with a bend along each axis, x**2 times its factor, in ns."""
-    return lambda x1, x2: plane(x1, x2) + bend_1 * x1 ** 2 + bend_2 * x2 ** 2
+def fine_judged(misses_ps, edges_ps=None):
+    """The plane judged at FINE's unseen points, each off by its miss in ps; edges_ps gives a miss to every
+    point off one axis in an interval, {(axis, low): ps}."""
+    edges_ps = edges_ps or {}
+    direct = []
+    for x1, x2, axis in unseen_points(FINE, FINE):
+        error = misses_ps.get((x1, x2), 0.0)
+        if axis:
+            x = (x1, x2)[axis - 1]
+            error += next((ps for (on, low), ps in edges_ps.items()
+                           if on == axis and low < x < FINE[FINE.index(low) + 1]), 0.0)
+        direct.append((x1, x2, axis, plane(x1, x2) + error / 1000))
+    return judge(FINE, FINE, FINE_VALUES, direct)
 
 
-def inside_miss(table, error_ps, at=(0.7071, 0.7071)):
-    """A judged table whose unseen points lie on its surface but for one inside a grid cell."""
-    values = [[table(x1, x2) for x2 in FINE] for x1 in FINE]
-    direct = [(x1, x2, axis, lookup(FINE, FINE, values, x1, x2) + (error_ps / 1000 if (x1, x2) == at else 0.0))
-              for x1, x2, axis in unseen_points(FINE, FINE)]
-    return values, judge(FINE, FINE, values, direct)
+@pytest.mark.parametrize("bent", [1, 2], ids=["axis 1 bends", "axis 2 bends"])
+def test_a_miss_inside_a_cell_splits_the_axis_whose_edges_bend(bent):
+    # 1.2 ps along the bending axis and 0.2 ps along the other, both under the target on their own
+    edges = {(bent, 0.5): 1.2, (3 - bent, 0.5): 0.2}
+    judged = fine_judged({(0.7071, 0.7071): 2.8}, edges)
+    shares = axis_shares(FINE, FINE, judged["points"], judged["worst"])
+    assert shares[bent - 1] == pytest.approx(6 / 7) and shares[2 - bent] == pytest.approx(1 / 7)
+    new = refined(FINE, FINE, judged, shared=True)
+    added = [value for value in new[bent - 1] if value not in FINE]
+    assert len(added) == 1 and 0.5 < added[0] < 1.0 and new[2 - bent] == FINE
 
 
-@pytest.mark.parametrize("bends, split", [((0.02, 0.0), 1), ((0.0, 0.02), 2)], ids=["bends along 1", "along 2"])
-def test_a_miss_inside_a_cell_splits_the_axis_that_bends(bends, split):
-    values, judged = inside_miss(bent(*bends), 3.0)
-    new = refined(FINE, FINE, judged, values=values)
-    assert len(new[split - 1]) == 5 and new[2 - split] == FINE
-    assert [value for value in new[split - 1] if value not in FINE][0] == pytest.approx(0.75, abs=0.05)
+def test_a_row_of_missing_cells_shares_one_split():
+    # each cell of the first row of axis 2 misses 2.0 ps, half of it from each axis: one extra part of the
+    # shared axis 2 interval brings all three to 1.25 ps, where splitting axis 1 would take three values
+    edges = {(1, 0.01): 0.9, (1, 0.5): 0.9, (1, 1.0): 0.9, (2, 0.01): 0.9}
+    misses = {(x1, 0.07071): 2.0 for x1 in (0.07071, 0.7071, 1.225)}
+    new = refined(FINE, FINE, fine_judged(misses, edges), shared=True)
+    added = [value for value in new[1] if value not in FINE]
+    assert new[0] == FINE and len(added) == 1 and 0.01 < added[0] < 0.5
 
 
-def test_a_miss_inside_a_cell_splits_an_axis_for_twice_its_share():
-    # the bend along 1 is three times that along 2: 3 ps gives 4.5 ps to axis 1 (two parts) and 1.5 to axis 2
-    values, judged = inside_miss(bent(0.03, 0.01), 3.0)
-    assert axis_errors(FINE, FINE, values, judged["worst"]) == pytest.approx((0.0045, 0.0015))
-    new = refined(FINE, FINE, judged, values=values)
-    assert len(new[0]) == 5 and new[1] == FINE
+@pytest.mark.parametrize("edge_ps, shares", [(0.11, (1.0, 0.0)), (0.09, (0.5, 0.5))], ids=["just past", "just under"])
+def test_edges_under_a_tenth_of_a_ps_share_a_miss_evenly(edge_ps, shares):
+    judged = fine_judged({(0.7071, 0.7071): 3.0}, {(1, 0.5): edge_ps})
+    assert axis_shares(FINE, FINE, judged["points"], judged["worst"]) == pytest.approx(shares)
 
 
-@pytest.mark.parametrize("predicted, attributed", [(0.000101, True), (0.000099, False)], ids=["just past", "just under"])
-def test_predictions_under_a_tenth_of_a_ps_split_both_axes(predicted, attributed):
-    # the second difference of a * x**2 is 2 a, so the error predicted in a 0.5 ns interval is a / 16
-    values, judged = inside_miss(bent(16 * predicted, 0.0), 3.0)
-    errors = axis_errors(FINE, FINE, values, judged["worst"])
-    if attributed:
-        assert errors == (pytest.approx(0.006), pytest.approx(0.0, abs=1e-12))
-    else:
-        assert errors == (pytest.approx(0.003), pytest.approx(0.003))
-
-
-def test_an_axis_of_two_values_splits_both_axes():
-    index = [0.01, 1.5]
-    values = [[bent(0.02, 0.0)(x1, x2) for x2 in index] for x1 in FINE]
-    point = {"index_1": 0.7071, "index_2": 0.1225, "error": 0.003}
-    assert axis_errors(FINE, index, values, point) == (0.003, 0.003)
-
-
-def test_a_written_table_with_a_hole_stops_the_share():
-    values, judged = inside_miss(bent(0.02, 0.0), 3.0)
-    values[3][1] = None
-    with pytest.raises(InputError, match="no value"):
-        refined(FINE, FINE, judged, values=values)
+def test_a_cell_without_its_edge_points_cannot_be_shared():
+    judged = fine_judged({(0.7071, 0.7071): 3.0})
+    judged["points"] = [point for point in judged["points"] if (point["index_1"], point["axis"]) != (1.5, 2)]
+    with pytest.raises(InputError, match="cannot be shared"):
+        refined(FINE, FINE, judged, shared=True)
 
 
 def test_refinement_needs_every_direct_run():

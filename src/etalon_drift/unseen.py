@@ -125,48 +125,52 @@ def judge(index_1, index_2, values, direct, bound=BOUND_NS, share=0.0):
     return found
 
 
-def refined(index_1, index_2, judged, kit_1=(), kit_2=(), creases=None, values=None):
-    """A grid that splits every interval whose unseen points miss the target, on the axis each point lies off.
+def refined(index_1, index_2, judged, kit_1=(), kit_2=(), creases=None, shared=False):
+    """A grid that splits every interval whose unseen points miss the target.
 
     An interval of creases ({axis: {(low, high): cut}}, from crease_cuts) is cut at the crossing of its
-    two stored levels alone, and the next round's unseen points judge the two parts. A point inside a
-    grid cell, which lies off both axes, splits neither axis when its interval on the other axis is cut
-    at a crossing, since the crease explains its miss. Otherwise, with the written table in values, its
-    miss is shared between the axes as axis_errors gives; without values each axis takes the whole
-    miss. Kit index values inside an interval come next. Otherwise an interval
-    that misses by e is cut into ceil(sqrt(e / target)) parts, because a straight line's error falls
-    with the square of its width, and the parts are shortened toward the end where the table bends
-    most. Returns None when every interval holds."""
+    two stored levels alone, and the next round's unseen points judge the two parts. A point off one
+    axis asks its interval on that axis for ceil(sqrt(e / target)) parts, because a straight line's
+    error falls with the square of its width. A point inside a grid cell, off both axes, splits neither
+    axis when its interval on the other axis is cut at a crossing, since the crease explains its miss.
+    Otherwise, where shared is set, its miss is shared between the axes as axis_shares gives and
+    joint_parts places the parts of both axes together; else each axis takes the whole miss. Kit index
+    values inside an interval that needs parts come first; otherwise the parts are shortened toward the
+    end where the table bends most. Returns None when every interval holds."""
     grids = {1: list(index_1), 2: list(index_2)}
     creases = creases or {1: {}, 2: {}}
-    misses = {1: {}, 2: {}}
+    parts = {1: {}, 2: {}}
+    cells = []
     for axis, found in _missing(grids, judged).items():
         for interval, points in found.items():
-            errors = []
             for point in points:
-                if point["axis"] != 0:
-                    errors.append(abs(point["error"]))
-                elif _interval_of(grids[3 - axis], point[f"index_{3 - axis}"]) not in creases[3 - axis]:
-                    errors.append(abs(point["error"]) if values is None else
-                                  axis_errors(grids[1], grids[2], values, point)[axis - 1])
-            if errors and parts_for(max(errors)) > 1:
-                misses[axis][interval] = max(errors)
-    if not any(misses[axis] or creases[axis] for axis in (1, 2)):
+                if point["axis"] == 0:
+                    if _interval_of(grids[3 - axis], point[f"index_{3 - axis}"]) in creases[3 - axis]:
+                        continue
+                    if shared:
+                        if axis == 1:
+                            cells.append(point)
+                        continue
+                _ask(parts[axis], interval, parts_for(abs(point["error"])))
+    if cells:
+        joint_parts(grids, judged["points"], cells, parts)
+    for axis in (1, 2):
+        parts[axis] = {interval: count for interval, count in parts[axis].items() if count > 1}
+    if not any(parts[axis] or creases[axis] for axis in (1, 2)):
         return None
 
     for axis, kit in ((1, kit_1), (2, kit_2)):
         bends = _misses_off(grids[axis], judged["points"], axis)
         added = []
-        for low, high in sorted(set(misses[axis]) | set(creases[axis])):
+        for low, high in sorted(set(parts[axis]) | set(creases[axis])):
             if (low, high) in creases[axis]:
                 added.append(creases[axis][low, high])
                 continue
-            error = misses[axis][low, high]
             inside = [value for value in kit if low < value < high and value not in grids[axis]]
             if inside:
                 added += inside
                 continue
-            for value in _cuts(low, high, parts_for(error), *_end_bends(grids[axis], bends, low, high)):
+            for value in _cuts(low, high, parts[axis][low, high], *_end_bends(grids[axis], bends, low, high)):
                 rounded = float(f"{value:.{FIGURES}g}")
                 if not low < rounded < high or rounded in added:
                     raise InputError(f"index_{axis} interval {low:g} to {high:g} is too narrow to split")
@@ -175,51 +179,69 @@ def refined(index_1, index_2, judged, kit_1=(), kit_2=(), creases=None, values=N
     return grids[1], grids[2]
 
 
-def axis_errors(index_1, index_2, values, point):
-    """The miss that each axis is split for, from a point inside a grid cell.
-
-    A straight line's error at the middle of an interval of width h is h**2 / 8 times the second
-    derivative, and bilinear lookup reproduces the cross term exactly, so each axis is predicted to give
-    that error along itself. The second derivative along an axis is twice the second divided difference
-    of the written table through the interval and the grid line beyond each of its ends that the axis
-    holds, averaged over those triples and over the cell's two grid lines of the other axis. Each axis
-    takes its prediction's share of the miss, doubled, so that the parts that each axis is then cut into
-    leave half the target each. An axis of two values has no second difference, and where both
-    predictions lie under BEND_FLOOR_NS each axis takes the whole miss."""
-    x1, x2, error = point["index_1"], point["index_2"], abs(point["error"])
-    i, j = _index_of(index_1, x1), _index_of(index_2, x2)
-    predicted = [_straight_line_error(index_1, [[row[k] for row in values] for k in (j, j + 1)], i),
-                 _straight_line_error(index_2, [values[k] for k in (i, i + 1)], j)]
-    if None in predicted or sum(predicted) <= BEND_FLOOR_NS:
-        return error, error
-    total = sum(predicted)
-    return 2 * error * predicted[0] / total, 2 * error * predicted[1] / total
+def _ask(parts, interval, count):
+    parts[interval] = max(parts.get(interval, 1), count)
 
 
-def _index_of(index, x):
-    low, high = _interval_of(index, x)
-    return index.index(low)
+def axis_shares(index_1, index_2, points, point):
+    """Shares of a miss inside a grid cell that each axis gives.
 
-
-def _straight_line_error(index, lines, number):
-    """Predicted error at the middle of interval number of an axis, from its grid lines (each a list of
-    written values along the axis); None where the axis holds no three values."""
-    if len(index) < 3:
-        return None
-    starts = [start for start in (number - 1, number) if 0 <= start and start + 2 < len(index)]
-    width = index[number + 1] - index[number]
+    A bilinear table's error inside a cell is about the sum of the straight-line errors along each axis,
+    and the edge rows and columns measure those in every interval. Each axis's error at the point is
+    read from the unseen points that lie off that axis alone in the same interval, on the first and the
+    last grid line of the other axis, taken linearly between the two by the point's place on that other
+    axis, and each axis's share is its part of the sum. Where the sum lies under BEND_FLOOR_NS both
+    axes take half."""
+    grids = {1: index_1, 2: index_2}
     found = []
-    for line in lines:
-        for start in starts:
-            x = index[start:start + 3]
-            y = line[start:start + 3]
-            if any(not _finite(value) for value in y):
-                raise InputError(f"the written table has no value at {', '.join(f'{value:g}' for value in x)} ns "
-                                 "along an axis whose share of a miss is read")
-            first = (y[1] - y[0]) / (x[1] - x[0])
-            second = (y[2] - y[1]) / (x[2] - x[1])
-            found.append(abs(2 * (second - first) / (x[2] - x[0])))
-    return width ** 2 / 8 * sum(found) / len(found)
+    for axis in (1, 2):
+        other = 3 - axis
+        interval = _interval_of(grids[axis], point[f"index_{axis}"])
+        edges = {}
+        for edge in points:
+            if edge["axis"] == axis and edge["direct"] is not None \
+                    and _interval_of(grids[axis], edge[f"index_{axis}"]) == interval:
+                edges[edge[f"index_{other}"]] = abs(edge["error"])
+        first, last = grids[other][0], grids[other][-1]
+        if first not in edges or last not in edges:
+            raise InputError(f"no unseen point off axis {axis} in {interval[0]:g} to {interval[1]:g} ns on both "
+                             "edges, so a miss inside a cell cannot be shared")
+        place = (point[f"index_{other}"] - first) / (last - first)
+        found.append(edges[first] * (1 - place) + edges[last] * place)
+    if sum(found) <= BEND_FLOOR_NS:
+        return 0.5, 0.5
+    return found[0] / sum(found), found[1] / sum(found)
+
+
+def joint_parts(grids, points, cells, parts):
+    """Parts for each interval of both axes that bring every missing point inside a cell to the target.
+
+    A cell's miss e splits into e1 and e2 by axis_shares, and with its intervals cut into p1 and p2 parts
+    it is taken to fall to e1 / p1**2 + e2 / p2**2. Starting from the parts that the points off one
+    axis ask for, one part is added at a time to the interval whose extra part most lowers the sum, over
+    every cell, of its excess over the target, the lower axis and then the lower interval first on a tie,
+    until no cell exceeds it. An interval that rows of cells share is then split once for all of them."""
+    found = []
+    for point in cells:
+        share_1, share_2 = axis_shares(grids[1], grids[2], points, point)
+        error = abs(point["error"])
+        found.append(((_interval_of(grids[1], point["index_1"]), error * share_1),
+                      (_interval_of(grids[2], point["index_2"]), error * share_2)))
+
+    def excess(changed=None):
+        total = 0.0
+        for (interval_1, error_1), (interval_2, error_2) in found:
+            count_1 = parts[1].get(interval_1, 1) + (changed == (1, interval_1))
+            count_2 = parts[2].get(interval_2, 1) + (changed == (2, interval_2))
+            total += max(0.0, error_1 / count_1 ** 2 + error_2 / count_2 ** 2 - TARGET_NS * (1 + 1e-9))
+        return total
+
+    now = excess()
+    while now > 0:
+        candidates = sorted({(1, cell[0][0]) for cell in found} | {(2, cell[1][0]) for cell in found})
+        best = max(candidates, key=lambda candidate: (now - excess(candidate), -candidates.index(candidate)))
+        parts[best[0]][best[1]] = parts[best[0]].get(best[1], 1) + 1
+        now = excess()
 
 
 def _missing(grids, judged):
@@ -398,7 +420,7 @@ def refine_run(results, run_id, found, root=ROOT):
                 cuts = crease_cuts(grid["index_1"], grid["index_2"], judged, levels, where) if levels \
                     else {1: {}, 2: {}}
                 new = refined(grid["index_1"], grid["index_2"], judged, arc["index_1"], arc["index_2"], cuts,
-                              _written(arc, table, grid, where))
+                              shared=True)
                 if new is None:
                     continue
                 key = (result["cell"], label, table)
@@ -465,15 +487,6 @@ def _refine_delay(result, arc, run_id, found, changes, capped):
     runs = found.get(key, {}).get("runs", []) + [run_id]
     found[key] = {"index_1": new[0], "index_2": new[1], "runs": runs}
     changes.append((key, grid, new, worst, {1: [], 2: []}))
-
-
-def _written(arc, table, grid, where):
-    """The written table of a constraint arc, which must fill its grid."""
-    values = arc.get("tables", {}).get(table)
-    if not isinstance(values, list) or len(values) != len(grid["index_1"]) \
-            or any(not isinstance(row, list) or len(row) != len(grid["index_2"]) for row in values):
-        raise InputError(f"{where}: the written table does not fill its grid")
-    return values
 
 
 def _levels(arc, table, grid, count, where):
