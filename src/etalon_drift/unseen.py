@@ -391,15 +391,16 @@ def _interval_of(index, x):
 
 # REFINEMENT
 
-MAX_POINTS = 12                       # per axis, crease cuts and mapped start aside; a table at its cap stays a miss
+MAX_POINTS = 12                       # values refine adds an axis; a table at its cap stays a miss
 
 
 def refine_run(results, run_id, found, root=ROOT):
     """New grids for every table of a run whose unseen points miss the target.
 
     Returns (changes, capped). A change is (key, old grid, new grid, worst point, crease cuts by axis),
-    and found gains the new grid with its crease cuts. Crease cuts and the values a table started from at
-    another corner's grids (start_1 and start_2 of the grids file) do not count against the cap. A
+    and found gains the new grid with its crease cuts. The cap counts the values that refine added at the
+    corner: the kit's own index values, crease cuts and the values a table started from at another
+    corner's grids (start_1 and start_2 of the grids file) do not count against it. A
     table at its cap keeps its grid but for its crease cuts, and its cell's pending row (the miss that
     leaves it out of the library) comes with it."""
     from .cells import CONSTRAINT_TYPES
@@ -427,8 +428,8 @@ def refine_run(results, run_id, found, root=ROOT):
                 old = {axis: _creases_of(found.get(key, {}), grid, axis, where) for axis in (1, 2)}
                 creases = {axis: sorted(old[axis] + list(cuts[axis].values())) for axis in (1, 2)}
                 starts = {axis: found.get(key, {}).get(f"start_{axis}", []) for axis in (1, 2)}
-                if any(len(set(new[axis - 1]) - set(creases[axis]) - set(starts[axis])) > MAX_POINTS
-                       for axis in (1, 2)):
+                if any(len(set(new[axis - 1]) - set(creases[axis]) - set(starts[axis]) - set(arc[f"index_{axis}"]))
+                       > MAX_POINTS for axis in (1, 2)):
                     row = unseen_miss(result, {"run_id": run_id}) if not judged["passed"] else None
                     capped.append((key, judged["worst"], row))
                     if not cuts[1] and not cuts[2]:
