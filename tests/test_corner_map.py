@@ -127,18 +127,20 @@ def test_the_grids_command_exits_2_across_netlist_kinds(capsys):
 
 # THE CAP AT ANOTHER CORNER
 
-@pytest.mark.parametrize("start, capped", [([0.01, 0.5, 1.5], False), ([], True)], ids=["start aside", "no start"])
+@pytest.mark.parametrize("start, capped", [([0.01, 0.1, 0.2, 0.5, 1.5], False), ([], True)],
+                         ids=["start aside", "no start"])
 def test_the_cap_counts_only_values_added_at_the_corner(start, capped):
-    index_2 = [0.01, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 1.5]
-    assert len(index_2) == MAX_POINTS
+    index_2 = [0.01, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 1.5]
+    assert len(set(index_2) - {0.01, 0.5, 1.5}) == MAX_POINTS
     found = {KEY: {"index_1": [0.01, 0.5, 1.5], "index_2": index_2, "runs": ["tt-run"]}}
     if start:
         found[KEY]["start_2"] = start
-    # a miss of 3 ps splits 0.01 to 0.05 once more: 13 values, 10 of them added at the corner
+    # a miss of 3 ps splits 0.01 to 0.05 once more: 16 values, 11 of them added at the corner past the
+    # start, 13 past the kit's own three
     changes, capped_tables = refine_run([result_on(index_2, (RISING, RISING), {(0.01, 0.03): 3.0})], RUN, found)
     assert bool(capped_tables) == capped and bool(changes) != capped
     if not capped:
-        assert len(found[KEY]["index_2"]) == MAX_POINTS + 1 and found[KEY]["start_2"] == start
+        assert len(found[KEY]["index_2"]) == len(index_2) + 1 and found[KEY]["start_2"] == start
 
 
 def test_delay_grids_are_not_mapped_to_another_corner(kit, corners, tmp_path):

@@ -107,8 +107,9 @@ def test_a_cut_rounded_onto_an_end_moves_inside(crossing, cut):
 # THE CAP
 
 def test_a_table_at_its_cap_gains_its_crease_cut_alone():
-    index_2 = [0.01, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 1.5]
-    assert len(index_2) == MAX_POINTS
+    index_2 = [0.01, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 1.5]
+    # the kit's own three values stand outside the cap
+    assert len(set(index_2) - set(KIT)) == MAX_POINTS
     # a second miss of 3 ps off the crease would split 0.01 to 0.05 past the cap
     result = result_on(index_2, (RISING, FALLING), {(0.01, 0.03): 3.0})
     found = {}
@@ -120,19 +121,19 @@ def test_a_table_at_its_cap_gains_its_crease_cut_alone():
 
 @pytest.mark.parametrize("recorded", [True, False], ids=["crease recorded", "crease dropped"])
 def test_a_later_round_counts_the_cap_without_the_crease(tmp_path, recorded):
-    index_2 = [0.01, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 1.5]
+    index_2 = [0.01, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 1.5]
     found = {}
     refine_run([result_on(index_2, (RISING, FALLING))], RUN, found)
     grids.save("tt-nominal", found, tmp_path)
     found = grids.load("tt-nominal", tmp_path)
     creased = found[KEY]["index_2"]
-    assert len(creased) == MAX_POINTS and found[KEY]["creases_2"] == [figures(CROSSING)]
+    assert len(set(creased) - set(KIT)) == MAX_POINTS and found[KEY]["creases_2"] == [figures(CROSSING)]
     if not recorded:
         del found[KEY]["creases_2"]
     # the crossing now lies within an interval that holds; a miss of 3 ps splits 0.01 to 0.05 in two
     changes, capped = refine_run([result_on(creased, (RISING, FALLING), {(0.01, 0.03): 3.0})], RUN, found)
     if recorded:
-        assert capped == [] and len(changes[0][2][1]) == MAX_POINTS + 1
+        assert capped == [] and len(set(changes[0][2][1]) - set(KIT)) == MAX_POINTS + 1
         assert found[KEY]["creases_2"] == [figures(CROSSING)] and found[KEY]["runs"] == [RUN, RUN]
     else:
         assert changes == [] and [entry[0] for entry in capped] == [KEY]
