@@ -1,7 +1,7 @@
 """Committed constraint tables against direct runs inside their grid cells, off both axes at once.
 
-Each point lies in the geometric middle of one grid cell of the libraries committed before the unseen
-points sampled every cell. The direct run uses the configs' own decks, and the error is the committed
+Each point lies inside one grid cell of the libraries committed before the unseen points sampled the
+middle of every cell, where those libraries missed 2 ps or came within 0.2 ps of it. The direct run uses the configs' own decks, and the error is the committed
 table read as OpenSTA reads it (bilinear) less the run, against the 2 ps bound of setup and hold. SCE
 and DE run at both stored levels and the larger counts, as it is written.
 """
@@ -37,8 +37,6 @@ CASES = {
                                           0.0387),
     "extracted sdfxtp_2 D hold fall": ("tt-nominal", "sdfxtp_2", "D:hold_rising:fall_constraint", 1.245, 0.0252),
 }
-MISSES = {name: "listed miss: the committed table's grid cell holds no unseen point off both axes"
-          for name in CASES}
 
 
 def committed_at(config_name, cell, pin, timing_type, table, x1, x2):
@@ -66,8 +64,7 @@ def direct_ns(kit, folder, monkeypatch, config_name, cell, label, x1, x2):
     return max(values[unit.name]["points"][0]["second"] * 1e9 for unit in units)
 
 
-@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name]))
-                                  if name in MISSES else name for name in CASES])
+@pytest.mark.parametrize("name", CASES)
 def test_inside_a_grid_cell(kit, tmp_path, monkeypatch, name):
     config_name, cell, label, x1, x2 = CASES[name]
     cell = HD + cell

@@ -1,10 +1,14 @@
 import pytest
 
+from etalon_drift import grids
 from etalon_drift.cli import main
 
 from helpers import CASES
 
 ONE_CELL = CASES / "dfrtp_1.txt"
+GEAR_SIZE = tuple(len(grids.load("tt-gear")[("sky130_fd_sc_hd__dfxtp_4", "D:setup_rising", "fall_constraint")][axis])
+                  for axis in ("index_1", "index_2"))
+GEAR_WORDS = f"outside the {GEAR_SIZE[0]} by {GEAR_SIZE[1]} grid"
 
 
 def run(capsys, *args):
@@ -25,13 +29,13 @@ def run(capsys, *args):
       "--point", "40,0"], "is outside the"),
     (["run", "--config", "tt-nominal-plain", "--cells", str(ONE_CELL), "--arc", "D:setup_rising",
       "--point", "0,40"], "is outside the"),
-    # dfxtp_4 D setup fall at tt-gear is 9 by 9: 8,8 is its last point
+    # one past the last point of dfxtp_4 D setup fall at tt-gear, on each axis
     (["run", "--config", "tt-gear", "--cells", str(CASES / "dfxtp_4.txt"), "--arc", "D:setup_rising:fall_constraint",
-      "--point", "9,8"], "outside the 9 by 9 grid"),
+      "--point", f"{GEAR_SIZE[0]},{GEAR_SIZE[1] - 1}"], GEAR_WORDS),
     (["run", "--config", "tt-gear", "--cells", str(CASES / "dfxtp_4.txt"), "--arc", "D:setup_rising:fall_constraint",
-      "--point", "8,9"], "outside the 9 by 9 grid"),
+      "--point", f"{GEAR_SIZE[0] - 1},{GEAR_SIZE[1]}"], GEAR_WORDS),
     (["run", "--config", "tt-gear", "--cells", str(CASES / "dfxtp_4.txt"), "--arc", "D:setup_rising:fall_constraint",
-      "--point=-1,0"], "outside the 9 by 9 grid"),
+      "--point=-1,0"], GEAR_WORDS),
     (["liberty", "--config", "nokit", "-o", "build/nokit"], "nokit"),
 ], ids=["unknown config", "unknown config key", "missing cell list", "arc with two cells", "unknown arc",
         "unknown table", "point past the first axis", "point past the second axis", "point just past the first axis",

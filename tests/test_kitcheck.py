@@ -19,7 +19,11 @@ FIXTURES = ROOT / "tests" / "fixtures" / "kitcheck"
 TT = "tt_025C_1v80"
 SS = "ss_100C_1v60"
 DFXTP = "sky130_fd_sc_hd__dfxtp_4"
-CELLS = [f"sky130_fd_sc_hd__{name}" for name in ("dfrtp_1", "dfxtp_4", "dlclkp_1", "dlxtp_1", "edfxtp_1", "sdfxtp_2")]
+# the made-up runs hold the cells that both committed tt libraries hold
+CELLS = [f"sky130_fd_sc_hd__{name}" for name in ("dfrtp_1", "dfxtp_4", "dlclkp_1", "dlxtp_1", "edfxtp_1", "sdfxtp_2")
+         if all((ROOT / "lib" / config / f"sky130_fd_sc_hd__{name}.lib").is_file()
+                for config in ("tt-nominal-plain", "tt-nominal"))]
+DROPPED = "sky130_fd_sc_hd__dlxtp_1"
 RUNS = {"tt-nominal-plain": "20261221T000000Z-plain", "tt-nominal": "20261221T000000Z-extracted",
         "tt-gear": "20261221T000000Z-gear", "ss-hot-plain": "20261221T000000Z-ss",
         "ss-hot": "20261221T000000Z-ssx"}
@@ -116,8 +120,8 @@ def project(make_project):
 def test_both_kinds_pass_with_signoff_medians_and_verdicts(project, capsys):
     assert project.check() == 0
     out = capsys.readouterr().out
-    assert f"| plain | tt-nominal-plain | {RUNS['tt-nominal-plain']} | {TT}/plain | pass | 20.943 % | 24.877 % |" in out
-    assert f"| extracted | tt-nominal | {RUNS['tt-nominal']} | {TT}/extracted | pass | 5.089 % | 11.464 % |" in out
+    assert f"| plain | tt-nominal-plain | {RUNS['tt-nominal-plain']} | {TT}/plain | pass | 20.243 % | 25.040 % |" in out
+    assert f"| extracted | tt-nominal | {RUNS['tt-nominal']} | {TT}/extracted | pass | 4.808 % | 14.678 % |" in out
     for config in ("tt-nominal-plain", "tt-nominal"):
         verdict = project.verdict(TT, config)
         assert (verdict["status"], verdict["run_id"], verdict["netlist"]) == ("pass", RUNS[config], NETLIST[config])
@@ -129,18 +133,20 @@ def test_both_kinds_pass_with_signoff_medians_and_verdicts(project, capsys):
 def test_a_cell_left_out_of_the_stage_is_named(project, capsys):
     stage = project.stage
 
-    def stage_all_but_edfxtp(config):
+    def stage_all_but_one(config):
         stage(config)
         if config == "tt-nominal":
-            (project.build / "stage" / config / "sky130_fd_sc_hd__edfxtp_1.lib").unlink()
-    project.stage = stage_all_but_edfxtp
+            (project.build / "stage" / config / f"{DROPPED}.lib").unlink()
+    project.stage = stage_all_but_one
     csv = project.outputs["extracted"]["csv"]
     project.outputs["extracted"]["csv"] = "".join(line for line in csv.splitlines(keepends=True)
-                                                  if "edfxtp_1" not in line)
+                                                  if DROPPED not in line)
     assert project.check() == 0
     out = capsys.readouterr().out
-    assert f"| 5.089 % | 11.464 % | 5 of 6 |" in out and f"| 20.943 % | 24.877 % | 6 of 6 |" in out
-    assert ("- tt-nominal: the median covers 5 of the run's 6 cells; sky130_fd_sc_hd__edfxtp_1 left out by "
+    count = len(CELLS)
+    assert f"| 4.808 % | 14.678 % | {count - 1} of {count} |" in out
+    assert f"| 20.243 % | 25.040 % | {count} of {count} |" in out
+    assert (f"- tt-nominal: the median covers {count - 1} of the run's {count} cells; {DROPPED} left out by "
             "their unseen points") in out
     assert "tt-nominal-plain: the median covers" not in out
 

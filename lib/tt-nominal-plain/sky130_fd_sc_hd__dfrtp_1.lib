@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T232940Z-27d1beb4f029 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T015558Z-b0b13d7aeeb7 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -36,10 +36,16 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
-  lu_table_template ("constraint_12x10") {
+  lu_table_template ("constraint_10x9") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+  }
+  lu_table_template ("constraint_13x10") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
   lu_table_template ("constraint_7x9") {
@@ -47,12 +53,6 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
-  }
-  lu_table_template ("constraint_9x8") {
-    variable_1 : related_pin_transition;
-    variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
   lu_table_template ("delay_10x5") {
     variable_1 : input_net_transition;
@@ -123,18 +123,19 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
                   "0.0230675, 0.0366652, 0.0484902, 0.0655924, 0.0781283, 0.0881868, 0.0967935, 0.102088, 0.102677, 0.100626", \
                   "0.0441867, 0.0573784, 0.0689024, 0.0857032, 0.0977811, 0.10734, 0.115315, 0.119929, 0.120136, 0.117802");
         }
-        fall_constraint ("constraint_9x8") {
-          index_1 ("0.01, 0.04903, 0.1044, 0.2134, 0.3422, 0.5, 0.7075, 1, 1.5");
-          index_2 ("0.01, 0.1554, 0.3174, 0.5, 0.6922, 0.9143, 1.177, 1.5");
-          values ("0.0843017, 0.150827, 0.221994, 0.289357, 0.350437, 0.413019, 0.479409, 0.553133", \
-                  "0.0698556, 0.136418, 0.207814, 0.274813, 0.335755, 0.398334, 0.464792, 0.538637", \
-                  "0.0566882, 0.123366, 0.194303, 0.260924, 0.321761, 0.384345, 0.450952, 0.525073", \
-                  "0.0399888, 0.106904, 0.177085, 0.243598, 0.304485, 0.367347, 0.434479, 0.509455", \
-                  "0.0276611, 0.0945474, 0.163997, 0.230357, 0.291236, 0.354188, 0.421703, 0.497212", \
-                  "0.0177206, 0.0846894, 0.153414, 0.219533, 0.280326, 0.343422, 0.41113, 0.486994", \
-                  "0.00976529, 0.0770248, 0.145184, 0.210962, 0.271619, 0.334697, 0.402512, 0.478663", \
-                  "0.00495001, 0.0724535, 0.140101, 0.20563, 0.266168, 0.329147, 0.396975, 0.473295", \
-                  "0.00798239, 0.0752134, 0.142363, 0.207682, 0.267944, 0.33085, 0.398787, 0.475236");
+        fall_constraint ("constraint_10x9") {
+          index_1 ("0.01, 0.04903, 0.1044, 0.2134, 0.3422, 0.5, 0.7075, 1, 1.228, 1.5");
+          index_2 ("0.01, 0.08405, 0.1554, 0.3174, 0.5, 0.6922, 0.9143, 1.177, 1.5");
+          values ("0.0843017, 0.117293, 0.150827, 0.221994, 0.289357, 0.350437, 0.413019, 0.479409, 0.553133", \
+                  "0.0698556, 0.102845, 0.136418, 0.207814, 0.274813, 0.335755, 0.398334, 0.464792, 0.538637", \
+                  "0.0566882, 0.0895329, 0.123366, 0.194303, 0.260924, 0.321761, 0.384345, 0.450952, 0.525073", \
+                  "0.0399888, 0.0730691, 0.106904, 0.177085, 0.243598, 0.304485, 0.367347, 0.434479, 0.509455", \
+                  "0.0276611, 0.0609145, 0.0945474, 0.163997, 0.230357, 0.291236, 0.354188, 0.421703, 0.497212", \
+                  "0.0177206, 0.0512418, 0.0846894, 0.153414, 0.219533, 0.280326, 0.343422, 0.41113, 0.486994", \
+                  "0.00976529, 0.043719, 0.0770248, 0.145184, 0.210962, 0.271619, 0.334697, 0.402512, 0.478663", \
+                  "0.00495001, 0.039209, 0.0724535, 0.140101, 0.20563, 0.266168, 0.329147, 0.396975, 0.473295", \
+                  "0.00496764, 0.0392417, 0.0724153, 0.139811, 0.205228, 0.265654, 0.328611, 0.396475, 0.472851", \
+                  "0.00798239, 0.0421709, 0.0752134, 0.142363, 0.207682, 0.267944, 0.33085, 0.398787, 0.475236");
         }
       }
       timing () {
@@ -152,13 +153,14 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
                   "-0.0142481, -0.0271399, -0.0387913, -0.0546563, -0.0661888, -0.0750192, -0.0814721, -0.0844353, -0.079223", \
                   "-0.0444598, -0.0570693, -0.0682539, -0.0841426, -0.0953043, -0.103896, -0.11016, -0.112958, -0.107875");
         }
-        fall_constraint ("constraint_12x10") {
-          index_1 ("0.01, 0.03661, 0.06656, 0.1007, 0.1412, 0.2097, 0.2997, 0.5, 0.713, 1.009, 1.235, 1.5");
+        fall_constraint ("constraint_13x10") {
+          index_1 ("0.01, 0.03661, 0.06656, 0.1007, 0.1214, 0.1412, 0.2097, 0.2997, 0.5, 0.713, 1.009, 1.235, 1.5");
           index_2 ("0.01, 0.06116, 0.1099, 0.2222, 0.3505, 0.5, 0.7281, 1.034, 1.25, 1.5");
           values ("-0.0356952, -0.0581141, -0.0809382, -0.129527, -0.17489, -0.219395, -0.277459, -0.343207, -0.385095, -0.430418", \
                   "-0.0271511, -0.049718, -0.0727332, -0.121469, -0.167812, -0.21313, -0.27264, -0.340589, -0.38336, -0.429574", \
                   "-0.019585, -0.0417682, -0.0646571, -0.113405, -0.160014, -0.206457, -0.267311, -0.337769, -0.382038, -0.429707", \
                   "-0.0123867, -0.0346898, -0.0576347, -0.106379, -0.153098, -0.199969, -0.261841, -0.333539, -0.379078, -0.428143", \
+                  "-0.00907983, -0.0313593, -0.0543432, -0.103224, -0.149943, -0.197043, -0.259399, -0.331923, -0.377952, -0.427694", \
                   "-0.0059678, -0.0283396, -0.0511223, -0.100094, -0.146751, -0.194128, -0.256599, -0.329539, -0.376, -0.426299", \
                   "0.00369222, -0.0191379, -0.0419135, -0.0909092, -0.137753, -0.185255, -0.248375, -0.322317, -0.369551, -0.420626", \
                   "0.0133077, -0.0100529, -0.0328473, -0.0815958, -0.128586, -0.176366, -0.239986, -0.314654, -0.362454, -0.414182", \

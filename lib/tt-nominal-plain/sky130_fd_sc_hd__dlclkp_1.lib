@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T232940Z-27d1beb4f029 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T015558Z-b0b13d7aeeb7 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -40,12 +40,6 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
-  }
-  lu_table_template ("constraint_9x8") {
-    variable_1 : related_pin_transition;
-    variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
   lu_table_template ("constraint_9x9") {
@@ -136,10 +130,11 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlclkp_1") {
         related_pin : "CLK";
         timing_type : hold_rising;
         /* second criterion: rise_constraint glitch bound (10 % of swing), fall_constraint pushout (1.10 x relaxed delay) */
-        rise_constraint ("constraint_9x8") {
-          index_1 ("0.01, 0.04743, 0.09834, 0.2032, 0.3322, 0.5, 0.839, 1.123, 1.5");
+        rise_constraint ("constraint_10x8") {
+          index_1 ("0.01, 0.02627, 0.04743, 0.09834, 0.2032, 0.3322, 0.5, 0.839, 1.123, 1.5");
           index_2 ("0.01, 0.1077, 0.2187, 0.3472, 0.5, 0.7189, 1.019, 1.5");
           values ("-0.0390095, -0.0656095, -0.0883095, -0.106509, -0.121609, -0.135809, -0.147009, -0.153009", \
+                  "-0.0341098, -0.0609098, -0.0833098, -0.10111, -0.11601, -0.13021, -0.14131, -0.14731", \
                   "-0.0312099, -0.0573099, -0.0787099, -0.0960099, -0.11051, -0.12431, -0.13511, -0.14091", \
                   "-0.0291099, -0.0537099, -0.0732099, -0.0894099, -0.10321, -0.11621, -0.12631, -0.13141", \
                   "-0.0293099, -0.0527099, -0.0703099, -0.0849099, -0.0975099, -0.10961, -0.11891, -0.12311", \

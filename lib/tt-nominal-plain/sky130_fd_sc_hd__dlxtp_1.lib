@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T232940Z-27d1beb4f029 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T015558Z-b0b13d7aeeb7 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlxtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -30,16 +30,16 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlxtp_1") {
     tree_type : "balanced_tree";
   }
   default_operating_conditions : "tt_025C_1v80";
-  lu_table_template ("constraint_10x10") {
+  lu_table_template ("constraint_11x10") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
-  lu_table_template ("constraint_10x9") {
+  lu_table_template ("constraint_11x9") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
   lu_table_template ("constraint_7x9") {
@@ -112,10 +112,11 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlxtp_1") {
                   "0.0529715, 0.0631288, 0.071625, 0.0818821, 0.0877919, 0.090821, 0.0894931, 0.0842192, 0.0734862", \
                   "0.0314196, 0.0405165, 0.0473459, 0.0561788, 0.0611792, 0.0637901, 0.0613584, 0.0553697, 0.0439829");
         }
-        fall_constraint ("constraint_10x9") {
-          index_1 ("0.01, 0.06228, 0.1053, 0.1595, 0.2148, 0.3437, 0.5, 0.7092, 1.003, 1.5");
+        fall_constraint ("constraint_11x9") {
+          index_1 ("0.01, 0.03559, 0.06228, 0.1053, 0.1595, 0.2148, 0.3437, 0.5, 0.7092, 1.003, 1.5");
           index_2 ("0.01, 0.1035, 0.1592, 0.2119, 0.3409, 0.5, 0.7075, 1, 1.5");
           values ("0.0391334, 0.0787447, 0.0988127, 0.115508, 0.149815, 0.185635, 0.226289, 0.2769, 0.353446", \
+                  "0.0288551, 0.0683562, 0.0883866, 0.104975, 0.139144, 0.174843, 0.215272, 0.265728, 0.34226", \
                   "0.0173656, 0.0567593, 0.0767118, 0.0931921, 0.12719, 0.162695, 0.203068, 0.253376, 0.329684", \
                   "-0.00181403, 0.0375617, 0.0573488, 0.0738536, 0.107821, 0.143243, 0.183447, 0.233603, 0.309709", \
                   "-0.0241437, 0.0154122, 0.0351527, 0.051574, 0.0854759, 0.120819, 0.160961, 0.210976, 0.286894", \
@@ -142,8 +143,8 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlxtp_1") {
                   "-0.0121994, -0.0245824, -0.0347393, -0.0464332, -0.053614, -0.0575002, -0.056519, -0.0506722, -0.0387105", \
                   "0.0479625, 0.0357879, 0.0256998, 0.013829, 0.00657509, 0.00256509, 0.00345775, 0.00942035, 0.0216407");
         }
-        fall_constraint ("constraint_10x10") {
-          index_1 ("0.01, 0.06058, 0.1053, 0.1598, 0.2149, 0.3437, 0.5, 0.7093, 1.003, 1.5");
+        fall_constraint ("constraint_11x10") {
+          index_1 ("0.01, 0.06058, 0.1053, 0.1598, 0.2149, 0.3437, 0.5, 0.7093, 1.003, 1.224, 1.5");
           index_2 ("0.01, 0.1032, 0.1604, 0.2114, 0.3404, 0.5, 0.7075, 1, 1.222, 1.5");
           values ("-0.0314027, -0.0724016, -0.0935049, -0.109803, -0.144804, -0.181204, -0.222204, -0.273204, -0.3087, -0.350403", \
                   "-0.0104004, -0.0510035, -0.0719049, -0.0881, -0.122902, -0.159104, -0.200001, -0.250705, -0.286004, -0.327603", \
@@ -154,6 +155,7 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlxtp_1") {
                   "0.124998, 0.084298, 0.0637973, 0.0480724, 0.0140977, -0.0212004, -0.0610021, -0.110603, -0.145202, -0.186002", \
                   "0.167323, 0.126698, 0.106298, 0.0905997, 0.0568986, 0.0218981, -0.0176021, -0.0669013, -0.101224, -0.141788", \
                   "0.218599, 0.178154, 0.157742, 0.142169, 0.108667, 0.0738996, 0.0346901, -0.0142048, -0.0483002, -0.0885659", \
+                  "0.253456, 0.212959, 0.192725, 0.1772, 0.143819, 0.1092, 0.0701556, 0.0214613, -0.0124812, -0.0526076", \
                   "0.294138, 0.253703, 0.233552, 0.21836, 0.184809, 0.150333, 0.111448, 0.0629506, 0.0291399, -0.0108136");
         }
       }

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T232940Z-27d1beb4f029 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T002853Z-cfd3667d9279 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -30,12 +30,6 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
     tree_type : "balanced_tree";
   }
   default_operating_conditions : "tt_025C_1v80";
-  lu_table_template ("constraint_10x8") {
-    variable_1 : related_pin_transition;
-    variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
-  }
   lu_table_template ("constraint_10x9") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
@@ -48,11 +42,11 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
-  lu_table_template ("constraint_9x9") {
+  lu_table_template ("constraint_9x10") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
   lu_table_template ("delay_7x7") {
     variable_1 : input_net_transition;
@@ -135,32 +129,32 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
         related_pin : "CLK";
         timing_type : hold_rising;
         /* second criterion: rise_constraint glitch bound (10 % of swing), fall_constraint pushout (1.10 x relaxed delay) */
-        rise_constraint ("constraint_9x9") {
+        rise_constraint ("constraint_9x10") {
           index_1 ("0.01, 0.0497, 0.1011, 0.2079, 0.337, 0.5, 0.7075, 1, 1.5");
-          index_2 ("0.01, 0.07581, 0.1479, 0.2237, 0.3083, 0.5, 0.7354, 1.045, 1.5");
-          values ("-0.0571094, -0.0767094, -0.0967094, -0.115009, -0.132109, -0.161809, -0.187309, -0.210109, -0.230409", \
-                  "-0.0446099, -0.0645099, -0.0849099, -0.10301, -0.11971, -0.14881, -0.17401, -0.19661, -0.21671", \
-                  "-0.0368099, -0.0570099, -0.0764099, -0.0936099, -0.10951, -0.13741, -0.16171, -0.18371, -0.20321", \
-                  "-0.02951, -0.04941, -0.06791, -0.08411, -0.09891, -0.12511, -0.14811, -0.16901, -0.18741", \
-                  "-0.02601, -0.04561, -0.06351, -0.07911, -0.09331, -0.11821, -0.14021, -0.16021, -0.17791", \
-                  "-0.02541, -0.04461, -0.06201, -0.07721, -0.09101, -0.11491, -0.13591, -0.15511, -0.17221", \
-                  "-0.02821, -0.04691, -0.06381, -0.07881, -0.09231, -0.11551, -0.13571, -0.15401, -0.17031", \
-                  "-0.03601, -0.05421, -0.07071, -0.08541, -0.09881, -0.12141, -0.14081, -0.15831, -0.17381", \
-                  "-0.05581, -0.07341, -0.08921, -0.10361, -0.11691, -0.13921, -0.15801, -0.17461, -0.18901");
+          index_2 ("0.01, 0.07581, 0.1479, 0.2237, 0.3083, 0.5, 0.7354, 1.045, 1.256, 1.5");
+          values ("-0.0571094, -0.0767094, -0.0967094, -0.115009, -0.132109, -0.161809, -0.187309, -0.210109, -0.221109, -0.230409", \
+                  "-0.0446099, -0.0645099, -0.0849099, -0.10301, -0.11971, -0.14881, -0.17401, -0.19661, -0.20751, -0.21671", \
+                  "-0.0368099, -0.0570099, -0.0764099, -0.0936099, -0.10951, -0.13741, -0.16171, -0.18371, -0.19421, -0.20321", \
+                  "-0.02951, -0.04941, -0.06791, -0.08411, -0.09891, -0.12511, -0.14811, -0.16901, -0.17901, -0.18741", \
+                  "-0.02601, -0.04561, -0.06351, -0.07911, -0.09331, -0.11821, -0.14021, -0.16021, -0.16981, -0.17791", \
+                  "-0.02541, -0.04461, -0.06201, -0.07721, -0.09101, -0.11491, -0.13591, -0.15511, -0.16441, -0.17221", \
+                  "-0.02821, -0.04691, -0.06381, -0.07881, -0.09231, -0.11551, -0.13571, -0.15401, -0.16281, -0.17031", \
+                  "-0.03601, -0.05421, -0.07071, -0.08541, -0.09881, -0.12141, -0.14081, -0.15831, -0.16671, -0.17381", \
+                  "-0.05581, -0.07341, -0.08921, -0.10361, -0.11691, -0.13921, -0.15801, -0.17461, -0.18241, -0.18901");
         }
-        fall_constraint ("constraint_10x8") {
+        fall_constraint ("constraint_10x9") {
           index_1 ("0.01, 0.1061, 0.1589, 0.2161, 0.3448, 0.5, 0.7123, 1.008, 1.234, 1.5");
-          index_2 ("0.01, 0.1127, 0.2445, 0.5, 0.6438, 0.7959, 1.126, 1.5");
-          values ("-0.144222, -0.181622, -0.225621, -0.307114, -0.348608, -0.389161, -0.464481, -0.541084", \
-                  "-0.109331, -0.146831, -0.190831, -0.272429, -0.313926, -0.354623, -0.435515, -0.518201", \
-                  "-0.0946344, -0.131434, -0.175534, -0.257233, -0.298731, -0.33963, -0.420625, -0.503517", \
-                  "-0.082336, -0.119136, -0.162836, -0.244335, -0.285834, -0.326833, -0.40793, -0.490825", \
-                  "-0.0609383, -0.0979387, -0.141738, -0.223138, -0.264537, -0.305337, -0.386135, -0.469033", \
-                  "-0.0423402, -0.0797398, -0.12364, -0.20504, -0.246439, -0.287239, -0.368138, -0.450737", \
-                  "-0.0244407, -0.0624407, -0.106641, -0.187941, -0.229341, -0.27004, -0.35094, -0.433639", \
-                  "-0.00834114, -0.0473412, -0.0918411, -0.173141, -0.214341, -0.255041, -0.33574, -0.41824", \
-                  "-0.00114136, -0.0405412, -0.085141, -0.166441, -0.207541, -0.248141, -0.32864, -0.41104", \
-                  "0.00355944, -0.0362406, -0.0808408, -0.162041, -0.203041, -0.243541, -0.32384, -0.40614");
+          index_2 ("0.01, 0.1127, 0.2445, 0.5, 0.6438, 0.7959, 0.9465, 1.126, 1.5");
+          values ("-0.144222, -0.181622, -0.225621, -0.307114, -0.348608, -0.389161, -0.424597, -0.464481, -0.541084", \
+                  "-0.109331, -0.146831, -0.190831, -0.272429, -0.313926, -0.354623, -0.39272, -0.435515, -0.518201", \
+                  "-0.0946344, -0.131434, -0.175534, -0.257233, -0.298731, -0.33963, -0.377728, -0.420625, -0.503517", \
+                  "-0.082336, -0.119136, -0.162836, -0.244335, -0.285834, -0.326833, -0.364931, -0.40793, -0.490825", \
+                  "-0.0609383, -0.0979387, -0.141738, -0.223138, -0.264537, -0.305337, -0.343336, -0.386135, -0.469033", \
+                  "-0.0423402, -0.0797398, -0.12364, -0.20504, -0.246439, -0.287239, -0.325339, -0.368138, -0.450737", \
+                  "-0.0244407, -0.0624407, -0.106641, -0.187941, -0.229341, -0.27004, -0.30804, -0.35094, -0.433639", \
+                  "-0.00834114, -0.0473412, -0.0918411, -0.173141, -0.214341, -0.255041, -0.292941, -0.33574, -0.41824", \
+                  "-0.00114136, -0.0405412, -0.085141, -0.166441, -0.207541, -0.248141, -0.285941, -0.32864, -0.41104", \
+                  "0.00355944, -0.0362406, -0.0808408, -0.162041, -0.203041, -0.243541, -0.28124, -0.32384, -0.40614");
         }
       }
     }

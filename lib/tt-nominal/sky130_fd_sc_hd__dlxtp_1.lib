@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261222T232940Z-27d1beb4f029 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T002853Z-cfd3667d9279 of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dlxtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -30,11 +30,17 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlxtp_1") {
     tree_type : "balanced_tree";
   }
   default_operating_conditions : "tt_025C_1v80";
-  lu_table_template ("constraint_11x8") {
+  lu_table_template ("constraint_13x11") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  lu_table_template ("constraint_14x10") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
   lu_table_template ("constraint_7x9") {
     variable_1 : related_pin_transition;
@@ -105,20 +111,23 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlxtp_1") {
                   "0.0720861, 0.0976529, 0.115898, 0.128592, 0.138104, 0.145272, 0.149372, 0.147569", \
                   "0.0323753, 0.0562276, 0.0731737, 0.0851412, 0.093761, 0.100091, 0.103425, 0.100828");
         }
-        fall_constraint ("constraint_11x8") {
-          index_1 ("0.01, 0.1505, 0.2293, 0.3115, 0.3993, 0.5, 0.6131, 0.7446, 1.059, 1.261, 1.5");
-          index_2 ("0.01, 0.1087, 0.2204, 0.3488, 0.5, 0.7233, 1.026, 1.5");
-          values ("0.0313014, 0.0731852, 0.118775, 0.161169, 0.203139, 0.256443, 0.31882, 0.403615", \
-                  "-0.030916, 0.0119607, 0.0578207, 0.0998915, 0.14166, 0.194655, 0.256771, 0.3413", \
-                  "-0.0651219, -0.0224903, 0.0234002, 0.0656197, 0.107274, 0.160037, 0.221849, 0.306007", \
-                  "-0.096737, -0.0542117, -0.00821946, 0.0339214, 0.075506, 0.128108, 0.189642, 0.27342", \
-                  "-0.126709, -0.084301, -0.0382587, 0.00384717, 0.0453305, 0.0977871, 0.159118, 0.242571", \
-                  "-0.157562, -0.115256, -0.0692405, -0.0271716, 0.0142184, 0.0665482, 0.127665, 0.210866", \
-                  "-0.188967, -0.146713, -0.100791, -0.0587543, -0.0174432, 0.0347329, 0.0956842, 0.178623", \
-                  "-0.222293, -0.18008, -0.134308, -0.0922822, -0.0510312, 0.00100913, 0.061799, 0.144478", \
-                  "-0.292574, -0.250439, -0.204975, -0.162997, -0.121809, -0.0699654, -0.0095414, 0.072731", \
-                  "-0.332944, -0.290864, -0.245545, -0.203625, -0.162431, -0.110679, -0.0503584, 0.0316751", \
-                  "-0.377439, -0.335396, -0.290171, -0.248345, -0.207133, -0.155424, -0.0952258, -0.0133975");
+        fall_constraint ("constraint_14x10") {
+          index_1 ("0.01, 0.05755, 0.1044, 0.1505, 0.2293, 0.3115, 0.3993, 0.5, 0.6131, 0.7446, 0.8909, 1.059, 1.261, 1.5");
+          index_2 ("0.01, 0.05819, 0.1087, 0.2204, 0.3488, 0.5, 0.7233, 1.026, 1.241, 1.5");
+          values ("0.0313014, 0.0506325, 0.0731852, 0.118775, 0.161169, 0.203139, 0.256443, 0.31882, 0.358749, 0.403615", \
+                  "0.0119889, 0.0314135, 0.0540963, 0.0995776, 0.141956, 0.183876, 0.237075, 0.299315, 0.339215, 0.384047", \
+                  "-0.00975732, 0.0102571, 0.0330088, 0.0786567, 0.121009, 0.162867, 0.215986, 0.278174, 0.318013, 0.362767", \
+                  "-0.030916, -0.0111021, 0.0119607, 0.0578207, 0.0998915, 0.14166, 0.194655, 0.256771, 0.296552, 0.3413", \
+                  "-0.0651219, -0.0456116, -0.0224903, 0.0234002, 0.0656197, 0.107274, 0.160037, 0.221849, 0.261451, 0.306007", \
+                  "-0.096737, -0.0772805, -0.0542117, -0.00821946, 0.0339214, 0.075506, 0.128108, 0.189642, 0.229098, 0.27342", \
+                  "-0.126709, -0.107283, -0.084301, -0.0382587, 0.00384717, 0.0453305, 0.0977871, 0.159118, 0.198398, 0.242571", \
+                  "-0.157562, -0.138134, -0.115256, -0.0692405, -0.0271716, 0.0142184, 0.0665482, 0.127665, 0.166833, 0.210866", \
+                  "-0.188967, -0.169549, -0.146713, -0.100791, -0.0587543, -0.0174432, 0.0347329, 0.0956842, 0.134739, 0.178623", \
+                  "-0.222293, -0.202893, -0.18008, -0.134308, -0.0922822, -0.0510312, 0.00100913, 0.061799, 0.100718, 0.144478", \
+                  "-0.256377, -0.237006, -0.214187, -0.168571, -0.126566, -0.0853602, -0.0334257, 0.0271742, 0.0660255, 0.10965", \
+                  "-0.292574, -0.273216, -0.250439, -0.204975, -0.162997, -0.121809, -0.0699654, -0.0095414, 0.0291946, 0.072731", \
+                  "-0.332944, -0.313614, -0.290864, -0.245545, -0.203625, -0.162431, -0.110679, -0.0503584, -0.011742, 0.0316751", \
+                  "-0.377439, -0.358114, -0.335396, -0.290171, -0.248345, -0.207133, -0.155424, -0.0952258, -0.0567087, -0.0133975");
         }
       }
       timing () {
@@ -136,20 +145,22 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlxtp_1") {
                   "-0.0216254, -0.0510938, -0.0619603, -0.0713426, -0.0860445, -0.0971409, -0.105428, -0.110637, -0.109196", \
                   "0.0604203, 0.0317364, 0.0208868, 0.0114069, -0.00363835, -0.0152313, -0.0239536, -0.0293944, -0.0281806");
         }
-        fall_constraint ("constraint_11x8") {
-          index_1 ("0.01, 0.1503, 0.2288, 0.3112, 0.3989, 0.5, 0.6129, 0.7437, 1.058, 1.26, 1.5");
-          index_2 ("0.01, 0.1084, 0.2199, 0.3484, 0.5, 0.7221, 1.024, 1.5");
-          values ("-0.0230044, -0.0655031, -0.111802, -0.154504, -0.197104, -0.250604, -0.313404, -0.399204", \
-                  "0.0394032, -0.0041023, -0.0508002, -0.0935032, -0.135904, -0.189204, -0.251704, -0.337203", \
-                  "0.0736971, 0.0303957, -0.016404, -0.0592012, -0.101503, -0.154602, -0.216804, -0.302003", \
-                  "0.1054, 0.0621998, 0.0153972, -0.0273037, -0.0696008, -0.122502, -0.184502, -0.269303", \
-                  "0.135399, 0.0923043, 0.045497, 0.00279692, -0.0394024, -0.0922016, -0.154002, -0.238504", \
-                  "0.166596, 0.123526, 0.0767199, 0.0341021, -0.00810147, -0.0607814, -0.122402, -0.206702", \
-                  "0.198197, 0.155196, 0.10842, 0.0656987, 0.0236186, -0.0289035, -0.0904033, -0.174501", \
-                  "0.231697, 0.188696, 0.14213, 0.0992968, 0.0571989, 0.00473196, -0.056603, -0.140501", \
-                  "0.302897, 0.259829, 0.213397, 0.170502, 0.128445, 0.0760968, 0.0149245, -0.0686008", \
-                  "0.343898, 0.300799, 0.254398, 0.211511, 0.169398, 0.117, 0.0559972, -0.0274007", \
-                  "0.389297, 0.346197, 0.299731, 0.256898, 0.214698, 0.162298, 0.101298, 0.0180979");
+        fall_constraint ("constraint_13x11") {
+          index_1 ("0.01, 0.08174, 0.1503, 0.2288, 0.3112, 0.3989, 0.5, 0.6129, 0.7437, 0.8896, 1.058, 1.26, 1.5");
+          index_2 ("0.01, 0.05907, 0.1084, 0.1621, 0.2199, 0.3484, 0.5, 0.7221, 1.024, 1.24, 1.5");
+          values ("-0.0230044, -0.0431031, -0.0655031, -0.0891032, -0.111802, -0.154504, -0.197104, -0.250604, -0.313404, -0.353902, -0.399204", \
+                  "0.00799603, -0.012802, -0.0355018, -0.0592037, -0.0819041, -0.124604, -0.167104, -0.220503, -0.283104, -0.323503, -0.368802", \
+                  "0.0394032, 0.0188567, -0.0041023, -0.0280019, -0.0508002, -0.0935032, -0.135904, -0.189204, -0.251704, -0.292003, -0.337203", \
+                  "0.0736971, 0.0533957, 0.0303957, 0.00639631, -0.016404, -0.0592012, -0.101503, -0.154602, -0.216804, -0.257001, -0.302003", \
+                  "0.1054, 0.0851957, 0.0621998, 0.0381977, 0.0153972, -0.0273037, -0.0696008, -0.122502, -0.184502, -0.2245, -0.269303", \
+                  "0.135399, 0.115196, 0.0923043, 0.0682978, 0.045497, 0.00279692, -0.0394024, -0.0922016, -0.154002, -0.193804, -0.238504", \
+                  "0.166596, 0.146298, 0.123526, 0.0995962, 0.0767199, 0.0341021, -0.00810147, -0.0607814, -0.122402, -0.162103, -0.206702", \
+                  "0.198197, 0.177898, 0.155196, 0.131296, 0.10842, 0.0656987, 0.0236186, -0.0289035, -0.0904033, -0.130004, -0.174501", \
+                  "0.231697, 0.211398, 0.188696, 0.164844, 0.14213, 0.0992968, 0.0571989, 0.00473196, -0.056603, -0.0961036, -0.140501", \
+                  "0.266098, 0.245799, 0.223096, 0.199297, 0.176513, 0.133699, 0.0916966, 0.0392482, -0.0220015, -0.0614031, -0.105696", \
+                  "0.302897, 0.282598, 0.259829, 0.236097, 0.213397, 0.170502, 0.128445, 0.0760968, 0.0149245, -0.0244029, -0.0686008", \
+                  "0.343898, 0.323598, 0.300799, 0.277138, 0.254398, 0.211511, 0.169398, 0.117, 0.0559972, 0.0166979, -0.0274007", \
+                  "0.389297, 0.368997, 0.346197, 0.322397, 0.299731, 0.256898, 0.214698, 0.162298, 0.101298, 0.0620971, 0.0180979");
         }
       }
     }
