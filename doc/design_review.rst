@@ -1730,8 +1730,7 @@ R1 to R12 come from a fresh reviewer given the plan, the three issues on delay t
 points, constraint tables inside their grid cells and the two deck errors, and the change then
 proposed for all three, who read no source and ran nothing. Of that change the still step, the
 side-pin order and the delay points between grid points, with their gate and delay refinement,
-stand. Points inside every grid cell were run once and are not in the project (Method, Unseen
-points and refinement).
+stand. Points inside every grid cell came in later, with the changes of S1 to S14 below.
 
 .. list-table::
    :header-rows: 1
@@ -1754,15 +1753,15 @@ points and refinement).
      - A cell's point at the arithmetic middle sees about 78 % of the error at the geometric middle
        for a bend like 1/x on 0.01 to 0.1074 ns (dfxtp_4 D setup fall at 0.0328, 0.0408 ns).
      - high
-     - Open with the points inside grid cells.
+     - The unseen points hold the geometric middle of every grid cell (S1 to S14 below).
      - tests/test_cell_interiors.py runs the geometric middles.
    * - R2
      - A crease that runs diagonally through a cell (extracted edfxtp_1 DE setup rise, last cell) is
        not followed by cuts along the axes, and crease cuts stand outside the 12-value cap.
      - high
-     - Open. One round with points in every cell cut up to eight creases an axis on the DE and SCE
-       tables and left the largest misses at 3.3 to 6.4 ps.
-     - Not covered.
+     - Open. Two rounds from the middle of every cell cut 4 to 8 creases an axis a round on the SCE
+       and DE tables and left misses of 2.0 to 4.1 ps, so edfxtp_1 and sdfxtp_2 are left out (S4).
+     - tests/test_pending.py.
    * - R3
      - The side-pin rule reads next_state only, so it cannot see charge left on internal nodes, and
        it ignores clear and preset.
@@ -1796,9 +1795,9 @@ points and refinement).
    * - R8
      - A cell left out at tt drops its signoff rows and the sample cells of CI.
      - medium
-     - Two delay refine rounds leave no cell out at either tt config (run
-       20261222T232940Z-27d1beb4f029). Points inside every cell left all six of tt-nominal out, so
-       they are not in the project.
+     - The delay points leave no cell out. The points inside every cell, after two rounds, leave
+       edfxtp_1 and sdfxtp_2 out of both tt libraries; the sample cells dfrtp_1 and dlclkp_1 are
+       written.
      - tests/test_pending.py.
    * - R9
      - ss and ff take the kit's seven delay values, and same-corner configs need the base's delay
@@ -1810,8 +1809,8 @@ points and refinement).
    * - R10
      - A miss inside a cell splits both axes, though one may be at fault.
      - medium
-     - Open with the points inside grid cells.
-     - Not covered.
+     - refine shares each miss by the edge points' misses and places both axes' parts together (S3).
+     - tests/test_unseen.py.
    * - R11
      - Points in every cell and a finer still step add CPU, in CI too.
      - medium
@@ -1823,3 +1822,106 @@ points and refinement).
      - low
      - Not changed. The rows of R0 that use other decks stand beside it.
      - Partly: the 1 ps step and the side-pin order.
+
+Points inside every grid cell
+-----------------------------
+
+S1 to S14 come from a fresh reviewer given the plan, the issue on constraint tables inside their
+grid cells and the change then proposed, who read no source and ran nothing. The change put the
+geometric middle of every grid cell among the unseen points under the 2 ps gate, had refine split
+the axis at fault by the written table's second differences, and kept the crease cuts and the cap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A crease that clips a cell's corner reads small at the cell's middle, and no crease cut is
+       made because neither line through the middle crosses it.
+     - high
+     - Not changed. Cells whose corners differ in the sign of the two levels' difference are not
+       flagged.
+     - Not covered.
+   * - S2
+     - A crease cut on one axis moves the miss onto the new grid line, where no unseen point lies.
+     - high
+     - Not changed. The next round's cell middles either side of the cut read it at their own
+       middles only.
+     - Not covered.
+   * - S3
+     - Shares of a miss that each stay under 1.5 ps leave a failing cell with no cut.
+     - high
+     - refine places the parts of both axes together: a cell is taken to miss by e1 / p1² + e2 / p2²
+       and one part at a time goes where it most lowers the excess summed over every missing cell.
+     - tests/test_unseen.py (both orders, a row of cells, the 0.1 ps floor).
+   * - S4
+     - Axis cuts cannot bring a diagonal crease within 2 ps at the cap, so edfxtp_1 and sdfxtp_2
+       would be left out.
+     - high
+     - Kept as the issue words it: edfxtp_1 and sdfxtp_2 are left out of both tt libraries after two
+       rounds (SCE and DE tables 2.0 to 4.1 ps off, runs 20261223T015558Z-b0b13d7aeeb7 and
+       20261223T002853Z-cfd3667d9279). Writing each stored level as its own timing group is not built.
+     - tests/test_pending.py, tests/test_cell_interiors.py.
+   * - S5
+     - One point a cell does not bound the cell: on a saddle the middle reads 0 while the cell's
+       grid lines miss, and a 1/x bend on D 0.01 to 0.1661 ns shows 63 % at the geometric middle.
+     - high
+     - Not changed. Points on interior grid lines are not run.
+     - Not covered.
+   * - S6
+     - The middles add about 70 % to the points of CI's sample and of every config.
+     - high
+     - Not met. A table with its unseen points takes 670 s and 726 s of CPU at the two tt configs,
+       against 280 to 292 s before, and stands in the budget rows.
+     - signoff/pending budget rows.
+   * - S7
+     - The forecast grids pass the cap on D tables (extracted dlxtp_1 D setup fall 21x15).
+     - medium
+     - With the joint parts rule the D and GATE tables gain one or two values an axis a round. The
+       cap counts the values that refine adds at the corner, as the plan states, so the kit's three
+       stand outside it (12 at most, 15 with the kit's own).
+     - tests/test_crease.py, tests/test_corner_map.py (the cap).
+   * - S8
+     - A prediction from the table's second differences is low by up to 4.4x at an axis end and
+       wrong across a crease.
+     - medium
+     - The shares come from the edge points' measured misses, not from second differences, which
+       gave four fifths of each miss on extracted dfxtp_4 D setup fall to the clock axis.
+     - tests/test_unseen.py.
+   * - S9
+     - ss grids mapped from tt carry tt's crease cuts to where ss has no crease.
+     - medium
+     - Not changed. The ss configs were not run again.
+     - Not covered.
+   * - S10
+     - If tt-gear refined on its own middles its grids would leave tt-nominal's.
+     - medium
+     - tt-gear takes tt-nominal's grids through `grids --from` and is not refined.
+     - tests/test_cli.py.
+   * - S11
+     - A split moves every middle, so cached middles are lost each round.
+     - medium
+     - Not changed. Middles keep four significant figures, as every unseen point does.
+     - tests/test_point_cache.py.
+   * - S12
+     - The change named no failing test row.
+     - medium
+     - tests/test_cell_interiors.py holds the issue's eight points and its five at the edge of the
+       bound.
+     - tests/test_cell_interiors.py.
+   * - S13
+     - The change's sign was the reverse of the issue's.
+     - low
+     - The reports keep the direct run less the table, as before. Method says which sign a figure
+       uses.
+     - Read with the change.
+   * - S14
+     - h²/8 times a second divided difference is half the straight-line error.
+     - low
+     - Moot: the second differences are no longer used.
+     - Read with the change.

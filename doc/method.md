@@ -335,9 +335,10 @@ Every full run also simulates each constraint table at points it does not hold, 
 decks and bisection, and compares the result with the written table read as OpenSTA reads it
 (bilinear inside the grid, linear from the edge interval outside it). The points lie off the grid
 one axis at a time, in the middle of every interval of both axes along the first and last row and
-column, plus one interior point in the middle of the interval that holds the centre of each axis.
-A 3x3 grid gets nine. For SCE and DE each point runs at both stored levels and the larger value is
-compared, as it is written.
+column, and at the geometric middle of every grid cell, off both axes at once. A 3x3 grid gets
+twelve. The geometric middle is taken because the tables bend most toward the fast end of each
+axis, where an arithmetic middle would see less of the bend. For SCE and DE each point runs at both
+stored levels and the larger value is compared, as it is written.
 
 Each delay arc runs in a second deck at the points its grid does not hold: on each axis the kit's
 index values that it lacks inside its range and the geometric middle of each of its intervals,
@@ -346,15 +347,11 @@ seven values). Its initialising cycle runs at the grid's fastest slew, as in the
 Each delay and slew table holds when every point lies within max(5 %, 2 ps) of the direct run,
 the bound of delays and slews at points a table never held.
 
-These points miss the error inside grid cells off both axes, which a test lists as a miss.
-tests/test_cell_interiors.py runs eight constraint points at the geometric middles of grid cells,
-where the libraries of run 20261222T215936Z-e279d83390b2 miss 2 ps at every point (table +6.2 ps
-above the direct run in the last cell of extracted edfxtp_1 DE setup rise, where the binding level
-changes across the cell). Their constraint tables are those of the libraries written now. Sampling
-the middle of every cell with the same gate left every cell of tt-nominal out after one round (run
-20261222T211215Z-4921f1022ab5): tables that had reached the 12-value cap missed 2 ps inside their
-cells by up to 6.4 ps, so that mend waits on a rule for where a refined grid places its points
-under the cap.
+tests/test_cell_interiors.py runs thirteen constraint points inside grid cells of the committed
+libraries, the eight of issue 44 and five that missed by 2.0 to 2.2 ps, against 2 ps, in decks of
+its own. On the libraries of runs 20261223T015558Z-b0b13d7aeeb7 and 20261223T002853Z-cfd3667d9279
+the four points on written cells (dfxtp_4, dfrtp_1 and two of dlxtp_1) hold. The other nine lie
+on edfxtp_1 and sdfxtp_2, which no tt library holds, so they stand on those cells' pending rows.
 
 tests/test_delay_between_points.py runs the delay points again, in decks of its own, on every delay
 and slew table of both committed tt libraries and on the grids that the grids files give, and
@@ -371,12 +368,24 @@ ripple over the quantity's slope (up to about 0.35 ps, see Search), where the mi
 bisection added up to 0.5 ps.
 
 `etalon-drift refine` makes one round from a config's latest run. Every interval whose unseen
-points miss by more than 1.5 ps is split, on the axis that each point lies off (both axes for the
-interior point). The 1.5 ps target is the 2 ps bound less the written values' precision, and the
-gate itself stays at 2 ps, so that a table which passes keeps room for a change of options that
-moves it by a fraction of a picosecond. A kit index value inside the interval is added first.
-Otherwise an interval that misses by e is cut into ceil(sqrt(e / 1.5 ps)) parts, because the error
-of a straight line falls with the square of its width. A delay arc's one grid is refined from the
+points miss by more than 1.5 ps is split. The 1.5 ps target is the 2 ps bound less the written
+values' precision, and the gate itself stays at 2 ps, so that a table which passes keeps room for a
+change of options that moves it by a fraction of a picosecond. A point off one axis asks its
+interval for ceil(sqrt(e / 1.5 ps)) parts, because the error of a straight line falls with the
+square of its width. A kit index value inside the interval is added first.
+
+A point inside a grid cell misses by about the sum of the straight-line errors along its two axes,
+and the edge rows and columns measure each of them in every interval. Its miss is shared between
+the axes by the edge points' misses in its two intervals, each read between the first and last
+grid line of the other axis by the point's place. With its intervals cut into p1 and p2 parts the
+cell is taken to miss by e1 / p1² + e2 / p2². One part at a time then goes to the interval whose
+extra part most lowers the excess over 1.5 ps summed over every missing cell, so that a row of
+cells that misses along one axis takes one split of the interval it shares. On extracted dfxtp_4 D
+setup fall the cells of the first D interval miss by up to 2.6 ps across every clock interval
+(run 20261222T211215Z-4921f1022ab5, arithmetic middles), and the edge points give about half of
+each miss to each axis. The table's own second differences gave four fifths to the clock axis,
+because the D bend inside the first interval does not show at the grid points, so they are not
+used. A delay arc's one grid is refined from the
 points of its four tables: each point's error is read as a share of its own bound, max(5 %, 2 ps),
 and scaled to 2 ps, so that the same target (three quarters of the bound) and the same rule of
 parts apply, and the worst of the four tables at each point decides.
@@ -387,19 +396,20 @@ through the centres of the intervals beside it. The parts then share the interva
 would for a curvature that changes geometrically between the two ends, so their widths go as the
 curvature to the power -1/2 and are shortest toward the end that bends most. The ratio of the two
 end curvatures is held within 1/16 to 16, a miss below 0.1 ps counts as 0.1 ps, and an interval
-whose edge rows hold (only the interior point misses) is cut evenly. New index values keep four
+whose edge rows hold (only points inside cells miss) is cut evenly. New index values keep four
 significant figures.
 
 SCE and DE are written as the larger of two stored levels, and where the two cross inside an
 interval the table has a crease, whose error under a straight line falls only with the first power
 of the interval's width. Before an interval of such a table is split by its miss, refine reads the
-two levels' own values at the interval's ends on the grid line of the missing point (the interior
-point reads the line through itself, each level taken linearly between the grid lines either side),
+two levels' own values at the interval's ends on the grid line of the missing point (a point inside
+a grid cell reads the line through itself, each level taken linearly between the grid lines either side),
 and where their difference changes sign it cuts the interval at the crossing of the straight line
 through the two differences, and does not split it further that round.
 
-An axis stops at 12 points, crease cuts aside, which the grids file lists under `creases_1` and
-`creases_2`. A table that would pass the cap keeps its grid but for its crease cuts, and refine
+An axis takes at most 12 values that refine added at the corner. The kit's own index values and
+the crease cuts, which the grids file lists under `creases_1` and `creases_2`, stand outside the
+cap. A table that would pass the cap keeps its grid but for its crease cuts, and refine
 prints it with its cell's pending row when it also misses the 2 ps gate. Splitting every missing interval in
 one round gives the grid that splitting the worst interval round by round would reach, because the
 error inside one interval of an edge row does not depend on points added in another. The kit's
@@ -428,15 +438,24 @@ unseen points placed the next round:
 | tt-nominal | 20261221T041943Z-41cf1eed8be4 | round 2 | 36 | 83.6 | 132 | round 3, 3 tables; 2 tables of edfxtp_1 at the cap |
 | tt-nominal | 20261221T044232Z-3595e27257c1 | round 3 | 36 | 86.1 | 144 | nothing, but 3 tables at the cap (G7) |
 | tt-nominal-plain | 20261222T200226Z-a290faee3304 | round 3 | 36 | 82.9 | 121 | round 4 from a point inside every grid cell, 13 tables, crease cuts on all eight SCE and DE tables |
+| tt-nominal-plain | 20261222T235225Z-a2ba70aeabe7 | round 4 | 36 | 110.8 | 323 | round 5 from the middle of every grid cell, 18 tables; 12 tables missed 2 ps |
+| tt-nominal | 20261222T235225Z-a2ba70aeabe7 | round 3 | 36 | 88.1 | 156 | round 4 from the middle of every grid cell, 26 tables; 15 tables missed 2 ps |
+| tt-nominal | 20261223T002853Z-cfd3667d9279 | round 4 | 36 | 119.8 | 380 | not refined further; 7 SCE and DE tables miss 2 ps |
+| tt-nominal-plain | 20261223T015558Z-b0b13d7aeeb7 | round 5, edfxtp_1 DE hold rise at round 4 | 36 | 152.5 | 506 | not refined further; 4 tables miss 2 ps |
 
-The last row's unseen points also sampled every grid cell, a set that the project no longer runs
-(Unseen points and refinement), and its refine round is kept because every later run of
-tt-nominal-plain ran on it. The constraint tables of the written tt libraries come from run
-20261222T215936Z-e279d83390b2 of each config, on these grids with still arcs at the 3 ps step, from
-a cache that runs of both configs at commits 4921f10 and e279d83 had filled: tt-nominal-plain then
-holds 110.8 points a table on average (largest 323, edfxtp_1 DE hold rise) and tt-nominal 88.1
-(largest 156). Run 20261222T232940Z-27d1beb4f029 of each config, which wrote the libraries with the
-refined delay grids (Grids), took every constraint point from the cache and gives the same values.
+The runs from 20261222T235225Z-a2ba70aeabe7 on put the geometric middle of every grid cell among
+the unseen points, and refine placed the parts of both axes together (Unseen points and
+refinement). Round 5 of tt-nominal-plain ran its first time on a 25x27 grid for edfxtp_1 DE hold
+rise, where ngspice 45 aborted at one new crease point with a step of 3.75e-24 s at 3.623 ns and
+again 1 ps later on the deck's retry, so that table keeps its round-4 grid. The written libraries
+come from run 20261223T015558Z-b0b13d7aeeb7 (tt-nominal-plain) and 20261223T002853Z-cfd3667d9279
+(tt-nominal). Every D, SCD and GATE table holds 2 ps at both configs but sdfxtp_2 D hold fall at
+tt-nominal-plain (2.39 ps at 0.08197, 1.271 ns). The SCE and DE tables, where the two stored levels
+cross along a diagonal of the table, still miss by 2.0 to 2.9 ps at tt-nominal-plain and 2.1 to
+4.1 ps at tt-nominal after 4 to 8 crease cuts an axis a round, because a bilinear cell that a
+diagonal crease crosses misses by a quarter of the larger of the two levels' differences across
+it, which falls only when both axes are cut. edfxtp_1 and sdfxtp_2 are left out of both tt
+libraries and stand in signoff/pending with their misses.
 
 Run 20261220T232855Z-9e130575f403 ran with whole-step stop times, and every later run with stop
 times half a step past them (M11 in the design review). At the grid points that it shares with
