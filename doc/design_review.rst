@@ -1815,7 +1815,7 @@ stand. Points inside every grid cell came in later, with the changes of S1 to S1
      - Points in every cell and a finer still step add CPU, in CI too.
      - medium
      - The still step's cost is in the budget rows of signoff/pending. A delay arc's points cost 84
-       to 177 transients at tt, each a single transient.
+       to 177 transients at tt (runs 20261222T232940Z-27d1beb4f029), one a point.
      - signoff/pending budget rows.
    * - R12
      - A deck offset shared by grid and unseen points hides from our own gate.
@@ -1876,13 +1876,15 @@ the axis at fault by the written table's second differences, and kept the crease
    * - S6
      - The middles add about 70 % to the points of CI's sample and of every config.
      - high
-     - Not met. A table with its unseen points takes 670 s and 726 s of CPU at the two tt configs,
-       against 280 to 292 s before, and stands in the budget rows.
+     - Not met. A table with its unseen points takes 670 s and 726 s of CPU at the two tt configs
+       (runs 20261223T015558Z-b0b13d7aeeb7 and 20261223T002853Z-cfd3667d9279), against 280 to 292 s
+       (runs 20261222T215936Z-e279d83390b2), and stands in the budget rows.
      - signoff/pending budget rows.
    * - S7
      - The forecast grids pass the cap on D tables (extracted dlxtp_1 D setup fall 21x15).
      - medium
-     - With the joint parts rule the D and GATE tables gain one or two values an axis a round. The
+     - With the joint parts rule the D and GATE tables gained one to three values an axis in the
+       round from runs 20261222T235225Z-a2ba70aeabe7. The
        cap counts the values that refine adds at the corner, as the plan states, so the kit's three
        stand outside it (12 at most, 15 with the kit's own).
      - tests/test_crease.py, tests/test_corner_map.py (the cap).
@@ -1891,7 +1893,8 @@ the axis at fault by the written table's second differences, and kept the crease
        wrong across a crease.
      - medium
      - The shares come from the edge points' measured misses, not from second differences, which
-       gave four fifths of each miss on extracted dfxtp_4 D setup fall to the clock axis.
+       gave four fifths of each miss on extracted dfxtp_4 D setup fall to the clock axis (run
+       20261222T211215Z-4921f1022ab5).
      - tests/test_unseen.py.
    * - S9
      - ss grids mapped from tt carry tt's crease cuts to where ss has no crease.

@@ -131,6 +131,7 @@ def test_both_kinds_pass_with_signoff_medians_and_verdicts(project, capsys):
 
 
 def test_a_cell_left_out_of_the_stage_is_named(project, capsys):
+    assert DROPPED in CELLS and len(CELLS) > 1, "the committed libraries hold too few cells for this case"
     stage = project.stage
 
     def stage_all_but_one(config):

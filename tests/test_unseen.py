@@ -214,6 +214,15 @@ def test_edges_under_a_tenth_of_a_ps_share_a_miss_evenly(edge_ps, shares):
     assert axis_shares(FINE, FINE, judged["points"], judged["worst"]) == pytest.approx(shares)
 
 
+@pytest.mark.parametrize("creased", [1, 2], ids=["crease on axis 1", "crease on axis 2"])
+def test_a_cell_in_a_creased_interval_splits_no_axis(creased):
+    # the cell's miss is the crease's, so only the crossing is cut, whichever axis holds it
+    edges = {(1, 0.5): 1.0, (2, 0.5): 1.0}
+    creases = {creased: {(0.5, 1.0): 0.75}, 3 - creased: {}}
+    new = refined(FINE, FINE, fine_judged({(0.7071, 0.7071): 3.0}, edges), creases=creases, shared=True)
+    assert new[creased - 1] == [0.01, 0.5, 0.75, 1.0, 1.5] and new[2 - creased] == FINE
+
+
 def test_a_cell_without_its_edge_points_cannot_be_shared():
     judged = fine_judged({(0.7071, 0.7071): 3.0})
     judged["points"] = [point for point in judged["points"] if (point["index_1"], point["axis"]) != (1.5, 2)]

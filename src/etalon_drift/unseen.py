@@ -148,7 +148,8 @@ def refined(index_1, index_2, judged, kit_1=(), kit_2=(), creases=None, shared=F
                     if _interval_of(grids[3 - axis], point[f"index_{3 - axis}"]) in creases[3 - axis]:
                         continue
                     if shared:
-                        if axis == 1:
+                        # a cell takes joint parts once, and none where either of its intervals is creased
+                        if axis == 1 and interval not in creases[1]:
                             cells.append(point)
                         continue
                 _ask(parts[axis], interval, parts_for(abs(point["error"])))
@@ -245,8 +246,8 @@ def joint_parts(grids, points, cells, parts):
 
 
 def _missing(grids, judged):
-    """The points that miss the target in each interval, by the axis they lie off (both for the interior
-    point)."""
+    """The points that miss the target in each interval, by the axis they lie off (both for a point
+    inside a grid cell)."""
     found = {1: {}, 2: {}}
     for point in judged["points"]:
         if point["direct"] is None:
@@ -267,7 +268,7 @@ def crease_cuts(index_1, index_2, judged, levels, where="the table"):
     straight line's error there falls only with the first power of the interval's width. Each missing
     point of the interval is read on the line through it along the axis it lies off, from the two
     levels' own tables (levels[k][i][j] at index_1[i] and index_2[j]): a point of an edge row or column
-    reads that grid line, and the interior point reads the line through itself, each level taken
+    reads that grid line, and a point inside a cell reads the line through itself, each level taken
     linearly between the grid lines either side of it. A line crosses when the levels' difference
     changes sign strictly between the interval's two ends, and the crossing is where the straight line
     through those two differences meets zero. Of the lines that cross, the one of the largest miss gives
@@ -349,7 +350,7 @@ def _end_bends(index, misses, low, high):
     interval centres around it.
 
     An interval at the end of its axis takes the trend of its one neighbour. One alone, or one whose
-    edge rows do not miss (only the interior point does), bends evenly."""
+    edge rows do not miss (only points inside cells do), bends evenly."""
     if misses.get((low, high), 0.0) <= BEND_FLOOR_NS:
         return 1.0, 1.0
     centres = [((a + b) / 2, math.log(8 * max(misses[a, b], BEND_FLOOR_NS) / (b - a) ** 2))

@@ -309,9 +309,10 @@ kept as it stood:
 | both | 20261222T232614Z-380ff3678401 | round 1 | round 2, dfrtp_1 RESET_B to Q gains one load at each config (1.72 and 1.51 ps of 2 ps scaled) |
 | both | 20261222T232940Z-27d1beb4f029 | round 2 | nothing: every delay and slew point within 0.75 of its bound |
 
-The grids of the written libraries (index_1 by index_2, slews by loads; the unseen points of the
-arc; the worst table of the arc, its error and its share of max(5 %, 2 ps), run
-20261222T232940Z-27d1beb4f029):
+The delay grids (index_1 by index_2, slews by loads; the unseen points of the arc; the worst table
+of the arc, its error and its share of max(5 %, 2 ps), run 20261222T232940Z-27d1beb4f029). The runs
+that wrote the libraries in lib/ took every delay point of these grids from the cache and give the
+same values, and edfxtp_1 and sdfxtp_2 are not written for their constraint tables:
 
 | cell | arc | tt-nominal-plain | worst | tt-nominal | worst |
 | --- | --- | --- | --- | --- | --- |
@@ -1086,27 +1087,30 @@ in lib/tt-nominal-plain (run 20261221T114906Z-8612a01e2945) and 303.675 ps in th
 that value for signoff's row alone (tests/test_kitcheck.py).
 
 At tt_025C_1v80 both reference items pass (reports/kitcheck-tt_025C_1v80.md, made by
-`make kitcheck CORNER=tt_025C_1v80` on runs 20261222T232940Z-27d1beb4f029 of tt-nominal-plain and
-of tt-nominal, whose libraries are those in lib/). signoff gives a median error of delays and slews
-of 20.943 % over 1232 entries for tt-nominal-plain (limit 25 %) and 5.089 % over 1408 entries for
-tt-nominal (limit 10 %). On the delay tables of three kit values a load (runs
-20261222T215936Z-e279d83390b2) they were 20.145 % and 5.680 % over 414 entries each, and
-20.15 % and 5.68 % on runs 20261221T214828Z-93b0ce721165 from an empty cache. The plain
-delays lie from 54 % below the kit's to 13 % above, and the extracted ones from 9 % below to 20 %
-above. The constraints, which signoff does not judge, are 24.9 % and 11.5 % from the kit's at the
-median (25.9 % and 11.5 % on the earlier runs). The counts that follow are of the earlier runs. 236
+`make kitcheck CORNER=tt_025C_1v80` on run 20261223T015558Z-b0b13d7aeeb7 of tt-nominal-plain and
+run 20261223T002853Z-cfd3667d9279 of tt-nominal, whose libraries are those in lib/). They judge the
+four cells written, edfxtp_1 and sdfxtp_2 being left out by their unseen points. signoff gives a
+median error of delays and slews of 20.243 % over 892 entries for tt-nominal-plain (limit 25 %) and
+4.808 % over 928 entries for tt-nominal (limit 10 %). With all six cells on the same delay grids
+(runs 20261222T232940Z-27d1beb4f029) they were 20.943 % over 1232 entries and 5.089 % over 1408, on
+the delay tables of three kit values a load (runs 20261222T215936Z-e279d83390b2) 20.145 % and
+5.680 % over 414 entries each, and 20.15 % and 5.68 % on runs 20261221T214828Z-93b0ce721165 from an
+empty cache. On the four cells the plain delays lie from 49 % below the kit's to 10 % above, and the
+extracted ones from 7 % below to 20 % above. The constraints, which signoff does not judge, are
+25.0 % and 14.7 % from the kit's at the median (25.9 % and 11.5 % on the six cells of runs
+20261221T214828Z-93b0ce721165). The counts that follow are of those runs. 236
 of the 2,984 plain constraint points and 150 of the 3,172 extracted ones are more than 100 % off.
 There the kit's value is small (a median of 26 ps and 17 ps in magnitude).
 
 The signed median error at the kit's smallest and largest load (runs
-20261222T232940Z-27d1beb4f029, as the report gives it):
+20261223T015558Z-b0b13d7aeeb7 and 20261223T002853Z-cfd3667d9279, as the report gives it):
 
 | table | plain, smallest load | plain, largest load | extracted, smallest load | extracted, largest load |
 | --- | --- | --- | --- | --- |
-| cell_rise | -37.0 % | +2.6 % | +2.0 % | +10.7 % |
-| cell_fall | -34.0 % | -14.9 % | +4.0 % | -0.2 % |
-| rise_transition | -33.0 % | +12.8 % | +10.2 % | +13.3 % |
-| fall_transition | -27.7 % | -6.3 % | +10.6 % | -5.3 % |
+| cell_rise | -33.9 % | +2.9 % | +2.1 % | +10.7 % |
+| cell_fall | -34.0 % | -14.7 % | +4.0 % | -0.9 % |
+| rise_transition | -32.8 % | +12.7 % | +14.3 % | +13.3 % |
+| fall_transition | -30.2 % | -7.8 % | +10.3 % | -5.9 % |
 
 The load split says where the plain netlist's gap comes from. At the kit's smallest load the plain
 cells are about a third faster than the kit's tables, and at the largest load the gap has mostly
