@@ -11,6 +11,7 @@ TARGET_NS = 0.0015                    # the bound less the written values' preci
 BEND_FLOOR_NS = 0.0001                # a miss below this reads as this when comparing curvatures
 BEND_RATIO = 16.0                     # largest curvature ratio across one interval
 CREASE_EDGE = 0.02                    # of an interval's width: a crossing this near an end is cut nowhere
+CREASE_ROUNDS = 48                    # parts that one crease cell may add, both axes
 
 
 def midpoint(low, high):
@@ -125,33 +126,41 @@ def judge(index_1, index_2, values, direct, bound=BOUND_NS, share=0.0):
     return found
 
 
-def refined(index_1, index_2, judged, kit_1=(), kit_2=(), creases=None, shared=False):
+def refined(index_1, index_2, judged, kit_1=(), kit_2=(), creases=None, shared=False, levels=None):
     """A grid that splits every interval whose unseen points miss the target.
 
     An interval of creases ({axis: {(low, high): cut}}, from crease_cuts) is cut at the crossing of its
-    two stored levels alone, and the next round's unseen points judge the two parts. A point off one
-    axis asks its interval on that axis for ceil(sqrt(e / target)) parts, because a straight line's
-    error falls with the square of its width. A point inside a grid cell, off both axes, splits neither
-    axis when its interval on the other axis is cut at a crossing, since the crease explains its miss.
-    Otherwise, where shared is set, its miss is shared between the axes as axis_shares gives and
+    two stored levels first. A point off one axis asks its interval on that axis for
+    ceil(sqrt(e / target)) parts, because a straight line's error falls with the square of its width,
+    but one in a creased interval asks for none, since the crossing gives its line a node at the
+    crease. A point inside a grid cell whose corners' two levels (levels, the two tables on the grid)
+    cross is a crease cell, and its intervals take the parts that crease_parts gives. Any other point
+    inside a cell, where shared is set, has its miss shared between the axes as axis_shares gives, and
     joint_parts places the parts of both axes together; else each axis takes the whole miss. Kit index
-    values inside an interval that needs parts come first; otherwise the parts are shortened toward the
-    end where the table bends most. Returns None when every interval holds."""
+    values inside an interval that needs parts come first; a creased interval or one of a crease cell
+    is then cut evenly, so that no part is wider than its share, and any other interval has its parts
+    shortened toward the end where the table bends most. Returns None when every interval holds."""
     grids = {1: list(index_1), 2: list(index_2)}
     creases = creases or {1: {}, 2: {}}
     parts = {1: {}, 2: {}}
+    even = {1: set(), 2: set()}
     cells = []
     for axis, found in _missing(grids, judged).items():
         for interval, points in found.items():
             for point in points:
                 if point["axis"] == 0:
-                    if _interval_of(grids[3 - axis], point[f"index_{3 - axis}"]) in creases[3 - axis]:
+                    crease = _crease_cell(grids, levels, point) if levels else None
+                    if crease is not None:
+                        asked = crease_parts(*crease, creases)
+                        _ask(parts[axis], interval, asked[axis - 1])
+                        even[axis].add(interval)
                         continue
                     if shared:
-                        # a cell takes joint parts once, and none where either of its intervals is creased
-                        if axis == 1 and interval not in creases[1]:
+                        if axis == 1:
                             cells.append(point)
                         continue
+                elif interval in creases[axis]:
+                    continue
                 _ask(parts[axis], interval, parts_for(abs(point["error"])))
     if cells:
         joint_parts(grids, judged["points"], cells, parts)
@@ -164,20 +173,112 @@ def refined(index_1, index_2, judged, kit_1=(), kit_2=(), creases=None, shared=F
         bends = _misses_off(grids[axis], judged["points"], axis)
         added = []
         for low, high in sorted(set(parts[axis]) | set(creases[axis])):
-            if (low, high) in creases[axis]:
-                added.append(creases[axis][low, high])
-                continue
+            count = parts[axis].get((low, high), 1)
             inside = [value for value in kit if low < value < high and value not in grids[axis]]
-            if inside:
+            if (low, high) in creases[axis]:
+                values = crease_split(low, high, creases[axis][low, high], count)
+            elif inside:
                 added += inside
                 continue
-            for value in _cuts(low, high, parts[axis][low, high], *_end_bends(grids[axis], bends, low, high)):
-                rounded = float(f"{value:.{FIGURES}g}")
+            elif (low, high) in even[axis]:
+                values = crease_split(low, high, None, count)
+            else:
+                values = _cuts(low, high, count, *_end_bends(grids[axis], bends, low, high))
+            for number, value in enumerate(values):
+                rounded = value if number == 0 and (low, high) in creases[axis] else float(f"{value:.{FIGURES}g}")
                 if not low < rounded < high or rounded in added:
                     raise InputError(f"index_{axis} interval {low:g} to {high:g} is too narrow to split")
                 added.append(rounded)
         grids[axis] = sorted(set(grids[axis] + added))
     return grids[1], grids[2]
+
+
+# CREASE CELLS
+
+def _crease_cell(grids, levels, point):
+    """A cell whose corners' two levels cross, as (interval_1, interval_2, corners), where corners[n][a][b]
+    is level n at the cell's corner a on axis 1 and b on axis 2; None where they do not."""
+    intervals = [_interval_of(grids[axis], point[f"index_{axis}"]) for axis in (1, 2)]
+    i, k = (grids[axis].index(intervals[axis - 1][0]) for axis in (1, 2))
+    corners = []
+    for number, table in enumerate(levels):
+        values = [[table[i + a][k + b] for b in (0, 1)] for a in (0, 1)]
+        if not all(_finite(value) for row in values for value in row):
+            raise InputError(f"side state {number} has no value at a corner of the cell "
+                             f"{intervals[0][0]:g}-{intervals[0][1]:g} x {intervals[1][0]:g}-{intervals[1][1]:g} ns")
+        corners.append(values)
+    differences = [corners[0][a][b] - corners[1][a][b] for a in (0, 1) for b in (0, 1)]
+    if not min(differences) < 0 < max(differences):
+        return None
+    return intervals[0], intervals[1], corners
+
+
+def crease_parts(interval_1, interval_2, corners, creases):
+    """Parts of both intervals of a crease cell that bring the larger of its two levels to the target.
+
+    Each level is taken bilinear over the cell from its corners, and the table of the larger one is
+    judged at the geometric middle of every part, where the gate's unseen points will lie. One part at
+    a time goes to the axis that lowers the worst error most, axis 1 on a tie. A crossing cut of creases
+    stays in place, so a crease that runs along a grid line needs nothing more. At most CREASE_ROUNDS
+    parts are added, and a cell that still misses then keeps what it has, which the cap then judges."""
+    cuts = (creases[1].get(interval_1), creases[2].get(interval_2))
+    counts = [1, 1]
+
+    def error(count_1, count_2):
+        return crease_error(interval_1, interval_2, corners, crease_split(*interval_1, cuts[0], count_1),
+                            crease_split(*interval_2, cuts[1], count_2))
+
+    now = error(*counts)
+    for _ in range(CREASE_ROUNDS):
+        if now <= TARGET_NS * (1 + 1e-9):
+            break
+        trials = [error(counts[0] + 1, counts[1]), error(counts[0], counts[1] + 1)]
+        axis = 0 if trials[0] <= trials[1] else 1
+        counts[axis] += 1
+        now = trials[axis]
+    return tuple(counts)
+
+
+def crease_error(interval_1, interval_2, corners, cuts_1, cuts_2):
+    """Largest error at the parts' geometric middles of the table of the larger level, each level
+    bilinear over the cell, with the cell's intervals cut at cuts_1 and cuts_2."""
+    (low_1, high_1), (low_2, high_2) = interval_1, interval_2
+
+    def level(number, x1, x2):
+        u, v = (x1 - low_1) / (high_1 - low_1), (x2 - low_2) / (high_2 - low_2)
+        c = corners[number]
+        return (c[0][0] * (1 - u) * (1 - v) + c[1][0] * u * (1 - v) + c[0][1] * (1 - u) * v + c[1][1] * u * v)
+
+    def larger(x1, x2):
+        return max(level(0, x1, x2), level(1, x1, x2))
+
+    worst = 0.0
+    edges_1 = [low_1] + sorted(cuts_1) + [high_1]
+    edges_2 = [low_2] + sorted(cuts_2) + [high_2]
+    for a, b in zip(edges_1, edges_1[1:]):
+        for c, d in zip(edges_2, edges_2[1:]):
+            x1, x2 = _exact_middle(a, b), _exact_middle(c, d)
+            u, v = (x1 - a) / (b - a), (x2 - c) / (d - c)
+            table = (larger(a, c) * (1 - u) * (1 - v) + larger(b, c) * u * (1 - v)
+                     + larger(a, d) * (1 - u) * v + larger(b, d) * u * v)
+            worst = max(worst, abs(table - larger(x1, x2)))
+    return worst
+
+
+def crease_split(low, high, cut, count):
+    """Inner ends of the parts of an interval cut at its crossing cut (None for none) first, then evenly
+    on each side so that no part is wider than 1/count of the interval. The crossing comes first."""
+    if cut is None:
+        return [low + (high - low) * step / count for step in range(1, count)]
+    values = [cut]
+    for start, end in ((low, cut), (cut, high)):
+        pieces = math.ceil(round(count * (end - start) / (high - low), 9))
+        values += [start + (end - start) * step / pieces for step in range(1, pieces)]
+    return values
+
+
+def _exact_middle(low, high):
+    return math.sqrt(low * high) if low > 0 else (low + high) / 2
 
 
 def _ask(parts, interval, count):
@@ -401,9 +502,9 @@ def refine_run(results, run_id, found, root=ROOT):
     Returns (changes, capped). A change is (key, old grid, new grid, worst point, crease cuts by axis),
     and found gains the new grid with its crease cuts. The cap counts the values that refine added at the
     corner: the kit's own index values, crease cuts and the values a table started from at another
-    corner's grids (start_1 and start_2 of the grids file) do not count against it. A
-    table at its cap keeps its grid but for its crease cuts, and its cell's pending row (the miss that
-    leaves it out of the library) comes with it."""
+    corner's grids (start_1 and start_2 of the grids file) do not count against it, and the parts
+    beside a crossing do. A table that would pass its cap keeps its grid, crossing cuts and all, and its
+    cell's pending row (the miss that leaves it out of the library) comes with it."""
     from .cells import CONSTRAINT_TYPES
     from .liberty import unseen_miss
     changes, capped = [], []
@@ -422,7 +523,7 @@ def refine_run(results, run_id, found, root=ROOT):
                 cuts = crease_cuts(grid["index_1"], grid["index_2"], judged, levels, where) if levels \
                     else {1: {}, 2: {}}
                 new = refined(grid["index_1"], grid["index_2"], judged, arc["index_1"], arc["index_2"], cuts,
-                              shared=True)
+                              shared=True, levels=levels)
                 if new is None:
                     continue
                 key = (result["cell"], label, table)
@@ -433,9 +534,7 @@ def refine_run(results, run_id, found, root=ROOT):
                        > MAX_POINTS for axis in (1, 2)):
                     row = unseen_miss(result, {"run_id": run_id}) if not judged["passed"] else None
                     capped.append((key, judged["worst"], row))
-                    if not cuts[1] and not cuts[2]:
-                        continue
-                    new = tuple(sorted(grid[f"index_{axis}"] + list(cuts[axis].values())) for axis in (1, 2))
+                    continue
                 runs = found.get(key, {}).get("runs", []) + [run_id]
                 found[key] = {"index_1": new[0], "index_2": new[1], "runs": runs}
                 found[key].update({f"creases_{axis}": creases[axis] for axis in (1, 2) if creases[axis]})
