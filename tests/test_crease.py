@@ -106,17 +106,18 @@ def test_a_cut_rounded_onto_an_end_moves_inside(crossing, cut):
 
 # THE CAP
 
-def test_a_table_at_its_cap_gains_its_crease_cut_alone():
+def test_a_table_past_its_cap_keeps_its_whole_grid():
     index_2 = [0.01, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 1.5]
     # the kit's own three values stand outside the cap
     assert len(set(index_2) - set(KIT)) == MAX_POINTS
-    # a second miss of 3 ps off the crease would split 0.01 to 0.05 past the cap
+    # a second miss of 3 ps off the crease would split 0.01 to 0.05 past the cap, so the crossing is not
+    # cut either: it alone would not bring the table within the gate
     result = result_on(index_2, (RISING, FALLING), {(0.01, 0.03): 3.0})
     found = {}
     changes, capped = refine_run([result], RUN, found)
     assert [entry[0] for entry in capped] == [KEY] and capped[0][2].startswith(f"unseen points: {CELL} DE hold_rising")
-    assert len(changes) == 1 and changes[0][2] == (KIT, sorted(index_2 + [figures(CROSSING)]))
-    assert found[KEY]["creases_2"] == [figures(CROSSING)]
+    assert all(change[2] == (KIT, index_2) for change in changes if change[0] == KEY)
+    assert "creases_2" not in found.get(KEY, {})
 
 
 @pytest.mark.parametrize("recorded", [True, False], ids=["crease recorded", "crease dropped"])

@@ -215,12 +215,15 @@ def test_edges_under_a_tenth_of_a_ps_share_a_miss_evenly(edge_ps, shares):
 
 
 @pytest.mark.parametrize("creased", [1, 2], ids=["crease on axis 1", "crease on axis 2"])
-def test_a_cell_in_a_creased_interval_splits_no_axis(creased):
-    # the cell's miss is the crease's, so only the crossing is cut, whichever axis holds it
+def test_a_cell_in_a_creased_interval_shares_its_miss(creased):
+    # with no levels to show a crease inside the cell, its miss is shared between the axes as any other,
+    # and the creased interval takes its crossing as the cut that gives it two parts
     edges = {(1, 0.5): 1.0, (2, 0.5): 1.0}
     creases = {creased: {(0.5, 1.0): 0.75}, 3 - creased: {}}
     new = refined(FINE, FINE, fine_judged({(0.7071, 0.7071): 3.0}, edges), creases=creases, shared=True)
-    assert new[creased - 1] == [0.01, 0.5, 0.75, 1.0, 1.5] and new[2 - creased] == FINE
+    assert new[creased - 1] == [0.01, 0.5, 0.75, 1.0, 1.5]
+    added = [value for value in new[2 - creased] if value not in FINE]
+    assert len(added) == 1 and 0.5 < added[0] < 1.0
 
 
 def test_a_cell_without_its_edge_points_cannot_be_shared():

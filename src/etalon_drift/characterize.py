@@ -17,7 +17,7 @@ from .errors import InputError, UnitError
 from .extract import checked_netlist, read_records
 from .interpolate import lookup
 from .runner import ngspice_version, point_key, run_units, spiceinit_text
-from .unseen import DELAY_SHARE, delay_unseen_points, judge, unseen_points
+from .unseen import DELAY_SHARE, crease_points, delay_unseen_points, judge, unseen_points
 
 SECONDS_PER_NS = 1e-9
 FARADS_PER_PF = 1e-12
@@ -179,9 +179,12 @@ def build_work(kit, config, cell, build, arc_label=None, point=None, netlist=Non
                 if table is not None and table != name:
                     continue
                 table_1, table_2 = grids_file.table_grid(refined, cell, arc, name, index_1, index_2)
+                crease = grids_file.table_crease_points(refined, cell, arc, name)
                 grids[(arc.label, name)] = (table_1, table_2)
+                grids[(arc.label, name, grids_file.POINTS)] = crease
                 rows, columns = _selected(point, table_1, table_2, f"{arc.label} {name}")
-                located = [] if point is not None else [(x1, x2) for x1, x2, _ in unseen_points(table_1, table_2)]
+                located = [] if point is not None else [(x1, x2) for x1, x2, _ in unseen_points(table_1, table_2,
+                                                                                                  crease)]
                 for number, state in enumerate(arc.states):
                     found = decks.constraint_table(bench, cell, arc, table_1, table_2, load, data_rising,
                                                    number if len(arc.states) > 1 else None, state, unseen=located)
@@ -287,6 +290,9 @@ def assemble(cell, units, values, grids, keys):
             table = unit.meta["table"]
             table_1, table_2 = grids.get((arc.label, table), grids[arc.label])
             record["grids"][table] = {"index_1": table_1, "index_2": table_2}
+            crease = grids.get((arc.label, table, grids_file.POINTS))
+            if crease:
+                record["grids"][table][grids_file.POINTS] = [list(pair) for pair in crease]
             record["load"] = unit.meta["load"]
             record["criterion"][table] = unit.meta["criterion"]
             record["delay_from"][table] = unit.meta["delay_from"]
@@ -337,7 +343,8 @@ def assemble(cell, units, values, grids, keys):
             for table in record["tables"]:
                 ran = any(table in state["unseen"] for state in per_state)
                 grid = grids.get((arc.label, table), grids[arc.label])
-                record["unseen"][table] = _judge_table(record, per_state, table, grid) if ran else None
+                crease = grids.get((arc.label, table, grids_file.POINTS)) or []
+                record["unseen"][table] = _judge_table(record, per_state, table, grid, crease) if ran else None
             for state in per_state:
                 del state["transients"], state["starts"], state["unseen"], state["unseen_transients"]
             if len(per_state) > 1:
@@ -356,15 +363,20 @@ def assemble(cell, units, values, grids, keys):
             "unit_keys": {name: keys[name] for name in names if name in keys}}
 
 
-def _judge_table(record, per_state, table, grid):
-    """Unseen points of one written table; every side state must have run each point."""
+def _judge_table(record, per_state, table, grid, crease=()):
+    """Unseen points of one written table; every side state must have run each point. A table of two
+    stored levels must also have run the crease points that its own levels give."""
     index_1, index_2 = grid
     direct = []
-    for x1, x2, axis in unseen_points(index_1, index_2):
+    for x1, x2, axis in unseen_points(index_1, index_2, crease):
         values = [state["unseen"].get(table, {}).get((x1, x2)) for state in per_state]
         value = None if any(value is None for value in values) else max(values)
         direct.append((x1, x2, axis, value))
-    return judge(index_1, index_2, record["tables"][table], direct)
+    unsampled = []
+    if len(per_state) == 2:
+        levels = [state["tables"][table] for state in per_state]
+        unsampled = [point for point in crease_points(index_1, index_2, levels) if point not in set(map(tuple, crease))]
+    return judge(index_1, index_2, record["tables"][table], direct, unsampled=unsampled)
 
 
 def _judge_delay(record, meta, points):

@@ -88,6 +88,9 @@ def command_refine(args):
                 + ([f"cuts at the crossing {', '.join(f'{value:g}' for value in cuts[n + 1])}"] if cuts[n + 1] else [])
             if said:
                 axes.append(f"{axis} {' and '.join(said)}")
+        points = found.get((cell, arc, table), {}).get(grids.POINTS, [])
+        if table != grids.DELAY_TABLE and [tuple(pair) for pair in old.get(grids.POINTS, [])] != points:
+            axes.append(f"{len(points)} crease point{'s' * (len(points) != 1)}")
         second = "pF" if table == grids.DELAY_TABLE else "ns"
         print(f"{cell} {arc} {table}: {abs(worst['error']) * 1000:.2f} ps at {worst['index_1']:g} ns, "
               f"{worst['index_2']:g} {second}; {'; '.join(axes)}")

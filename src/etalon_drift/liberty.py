@@ -280,8 +280,9 @@ def unseen_miss(result, run):
     """None when every table holds its unseen points, else the worst miss in words: constraint tables
     within 2 ps, delay and slew tables within max(5 %, 2 ps) of each direct run.
 
-    A table whose direct runs are missing cannot be judged, and stops the library."""
-    worst = None
+    A table whose direct runs are missing cannot be judged, and stops the library. A table that lacks
+    crease points that its own levels give is a miss, named after every table that misses by error."""
+    worst = unsampled = None
     for arc in result["arcs"]:
         constraint = arc["timing_type"] in CONSTRAINT_TYPES
         if not constraint and not isinstance(arc.get("tables"), dict):
@@ -296,8 +297,17 @@ def unseen_miss(result, run):
             if judged["passed"]:
                 continue
             allowed = point.get("allowed", judged["bound"])
+            if abs(point["error"]) <= allowed:
+                if judged.get("unsampled") and unsampled is None:
+                    unsampled = (where, judged["unsampled"])
+                continue
             if worst is None or abs(point["error"]) / allowed > abs(worst[1]["error"]) / worst[2]:
                 worst = (where, point, allowed, judged)
+    if worst is None and unsampled is not None:
+        where, points = unsampled
+        x1, x2 = points[0]
+        return (f"unseen points: {where} has not run {len(points)} crease point{'s' * (len(points) > 1)} that its "
+                f"own levels give, the first at {x1:g} ns, {x2:g} ns (run {run['run_id']})")
     if worst is None:
         return None
     where, point, allowed, judged = worst
@@ -327,6 +337,10 @@ def check_grids(result, run, refined, cell, delay_grids):
             expected = (arc["index_1"], arc["index_2"]) if entry is None else (entry["index_1"], entry["index_2"])
             if tuple(table_grid(arc, table)) != tuple(expected):
                 raise InputError(f"run {run['run_id']}: {cell.name} {label} {table} ran on another grid than "
+                                 "the grids file gives; run the config again")
+            ran = [tuple(pair) for pair in arc.get("grids", {}).get(table, {}).get("crease_points", [])]
+            if ran != [tuple(pair) for pair in (entry or {}).get("crease_points", [])]:
+                raise InputError(f"run {run['run_id']}: {cell.name} {label} {table} ran other crease points than "
                                  "the grids file gives; run the config again")
 
 

@@ -11,7 +11,8 @@ TARGET_NS = 0.0015                    # the bound less the written values' preci
 BEND_FLOOR_NS = 0.0001                # a miss below this reads as this when comparing curvatures
 BEND_RATIO = 16.0                     # largest curvature ratio across one interval
 CREASE_EDGE = 0.02                    # of an interval's width: a crossing this near an end is cut nowhere
-CREASE_ROUNDS = 48                    # parts that one crease cell may add, both axes
+CREASE_ROUNDS = 24                    # parts that one crease cell may add, both axes: twice the cap
+CREASE_SAMPLES = 32                   # places an axis where a cell's crease is searched
 
 
 def midpoint(low, high):
@@ -29,9 +30,10 @@ def _intervals(index):
     return [midpoint(low, high) for low, high in zip(index, index[1:])]
 
 
-def unseen_points(index_1, index_2):
-    """Points off the grid one axis at a time along the edge rows and columns, in every interval, and
-    the geometric middle of every grid cell, off both axes at once.
+def unseen_points(index_1, index_2, crease=()):
+    """Points off the grid one axis at a time along the edge rows and columns, in every interval, the
+    geometric middle of every grid cell, off both axes at once, and the crease points of a table of two
+    stored levels (crease_points).
 
     Each point is (x1, x2, axis), where axis names the index it lies off: 1, 2 or 0 for both."""
     _check_index(index_1, 1)
@@ -42,6 +44,10 @@ def unseen_points(index_1, index_2):
     for x2 in sorted({index_2[0], index_2[-1]}):
         points += [(x1, x2, 1) for x1 in _intervals(index_1)]
     points += [(x1, x2, 0) for x1 in _middles(index_1) for x2 in _middles(index_2)]
+    for x1, x2 in crease:
+        if x1 in index_1 or x2 in index_2 or not (index_1[0] < x1 < index_1[-1] and index_2[0] < x2 < index_2[-1]):
+            raise InputError(f"crease point {x1:g}, {x2:g} ns lies on no grid cell's inside")
+        points.append((x1, x2, 0))
     seen, unique = set(), []
     for point in points:
         if point[:2] not in seen:
@@ -96,12 +102,14 @@ def _check_index(index, axis):
         raise InputError(f"index_{axis} {index!r} is not strictly increasing")
 
 
-def judge(index_1, index_2, values, direct, bound=BOUND_NS, share=0.0):
+def judge(index_1, index_2, values, direct, bound=BOUND_NS, share=0.0, unsampled=()):
     """Each direct run against the written table at its point; the worst error decides.
 
     A point holds within the larger of bound and share of the direct run's magnitude, and the worst
     point is the one furthest past that, as a multiple of it. direct holds (x1, x2, axis, value in ns or
-    None for a run that gave nothing)."""
+    None for a run that gave nothing). unsampled lists the crease points that the table's own levels
+    give and the run lacks, and any of them fails the table, which has not been judged where its error
+    is largest."""
     if not direct:
         raise InputError("no unseen point to judge")
     points, missing = [], []
@@ -119,8 +127,10 @@ def judge(index_1, index_2, values, direct, bound=BOUND_NS, share=0.0):
         points.append(record)
         if worst is None or abs(record["error"]) / allowed > abs(worst["error"]) / worst["allowed"]:
             worst = record
-    passed = not missing and worst is not None and abs(worst["error"]) <= worst["allowed"]
+    passed = not missing and not unsampled and worst is not None and abs(worst["error"]) <= worst["allowed"]
     found = {"points": points, "worst": worst, "missing": len(missing), "passed": passed, "bound": bound}
+    if unsampled:
+        found["unsampled"] = [list(point) for point in unsampled]
     if share:
         found["share"] = share
     return found
@@ -151,7 +161,7 @@ def refined(index_1, index_2, judged, kit_1=(), kit_2=(), creases=None, shared=F
                 if point["axis"] == 0:
                     crease = _crease_cell(grids, levels, point) if levels else None
                     if crease is not None:
-                        asked = crease_parts(*crease, creases)
+                        asked = crease_parts(*crease, creases, point)
                         _ask(parts[axis], interval, asked[axis - 1])
                         even[axis].add(interval)
                         continue
@@ -196,37 +206,35 @@ def refined(index_1, index_2, judged, kit_1=(), kit_2=(), creases=None, shared=F
 # CREASE CELLS
 
 def _crease_cell(grids, levels, point):
-    """A cell whose corners' two levels cross, as (interval_1, interval_2, corners), where corners[n][a][b]
-    is level n at the cell's corner a on axis 1 and b on axis 2; None where they do not."""
+    """(interval_1, interval_2, corners) of the cell that holds a point inside it, when its two levels
+    cross at its corners, else None."""
     intervals = [_interval_of(grids[axis], point[f"index_{axis}"]) for axis in (1, 2)]
     i, k = (grids[axis].index(intervals[axis - 1][0]) for axis in (1, 2))
-    corners = []
-    for number, table in enumerate(levels):
-        values = [[table[i + a][k + b] for b in (0, 1)] for a in (0, 1)]
-        if not all(_finite(value) for row in values for value in row):
-            raise InputError(f"side state {number} has no value at a corner of the cell "
-                             f"{intervals[0][0]:g}-{intervals[0][1]:g} x {intervals[1][0]:g}-{intervals[1][1]:g} ns")
-        corners.append(values)
-    differences = [corners[0][a][b] - corners[1][a][b] for a in (0, 1) for b in (0, 1)]
-    if not min(differences) < 0 < max(differences):
-        return None
-    return intervals[0], intervals[1], corners
+    corners = _corners(levels, i, k, *intervals)
+    return None if corners is None else (intervals[0], intervals[1], corners)
 
 
-def crease_parts(interval_1, interval_2, corners, creases):
-    """Parts of both intervals of a crease cell that bring the larger of its two levels to the target.
+def crease_parts(interval_1, interval_2, corners, creases, point=None):
+    """Parts of both intervals of a crease cell that bring its every part within the target.
 
-    Each level is taken bilinear over the cell from its corners, and the table of the larger one is
-    judged at the geometric middle of every part, where the gate's unseen points will lie. One part at
-    a time goes to the axis that lowers the worst error most, axis 1 on a tie. A crossing cut of creases
-    stays in place, so a crease that runs along a grid line needs nothing more. At most CREASE_ROUNDS
-    parts are added, and a cell that still misses then keeps what it has, which the cap then judges."""
+    Each part's error is the crease's, from _crease_worst at the part's geometric middle and along the
+    crease, plus the rest of the point's measured miss (its miss less the crease's own error there),
+    which falls with the square of the narrower part. One part at a time goes to the axis that lowers
+    the worst error most, axis 1 on a tie. A crossing cut of creases stays in place, so a crease that
+    runs along a grid line needs nothing more. At most CREASE_ROUNDS parts are added; a cell that still
+    misses keeps what it has, and the cap then judges the table."""
     cuts = (creases[1].get(interval_1), creases[2].get(interval_2))
+    rest = 0.0
+    if point is not None:
+        at = tuple((point[f"index_{axis}"] - low) / (high - low)
+                   for axis, (low, high) in ((1, interval_1), (2, interval_2)))
+        rest = max(0.0, abs(point["error"]) - _crease_error_at(corners, *at))
     counts = [1, 1]
 
     def error(count_1, count_2):
-        return crease_error(interval_1, interval_2, corners, crease_split(*interval_1, cuts[0], count_1),
-                            crease_split(*interval_2, cuts[1], count_2))
+        worst = crease_error(interval_1, interval_2, corners, crease_split(*interval_1, cuts[0], count_1),
+                             crease_split(*interval_2, cuts[1], count_2))
+        return worst + rest / min(count_1, count_2) ** 2
 
     now = error(*counts)
     for _ in range(CREASE_ROUNDS):
@@ -240,29 +248,23 @@ def crease_parts(interval_1, interval_2, corners, creases):
 
 
 def crease_error(interval_1, interval_2, corners, cuts_1, cuts_2):
-    """Largest error at the parts' geometric middles of the table of the larger level, each level
-    bilinear over the cell, with the cell's intervals cut at cuts_1 and cuts_2."""
-    (low_1, high_1), (low_2, high_2) = interval_1, interval_2
-
-    def level(number, x1, x2):
-        u, v = (x1 - low_1) / (high_1 - low_1), (x2 - low_2) / (high_2 - low_2)
-        c = corners[number]
-        return (c[0][0] * (1 - u) * (1 - v) + c[1][0] * u * (1 - v) + c[0][1] * (1 - u) * v + c[1][1] * u * v)
-
-    def larger(x1, x2):
-        return max(level(0, x1, x2), level(1, x1, x2))
-
+    """Largest error of the parts of a crease cell cut at cuts_1 and cuts_2, each part's at its
+    geometric middle and along the crease."""
     worst = 0.0
-    edges_1 = [low_1] + sorted(cuts_1) + [high_1]
-    edges_2 = [low_2] + sorted(cuts_2) + [high_2]
-    for a, b in zip(edges_1, edges_1[1:]):
-        for c, d in zip(edges_2, edges_2[1:]):
-            x1, x2 = _exact_middle(a, b), _exact_middle(c, d)
-            u, v = (x1 - a) / (b - a), (x2 - c) / (d - c)
-            table = (larger(a, c) * (1 - u) * (1 - v) + larger(b, c) * u * (1 - v)
-                     + larger(a, d) * (1 - u) * v + larger(b, d) * u * v)
-            worst = max(worst, abs(table - larger(x1, x2)))
+    edges = []
+    for (low, high), cuts in ((interval_1, cuts_1), (interval_2, cuts_2)):
+        values = [low] + sorted(cuts) + [high]
+        edges.append([((first - low) / (high - low), (second - low) / (high - low),
+                       (_exact_middle(first, second) - low) / (high - low)) for first, second in zip(values, values[1:])])
+    for a, b, middle_1 in edges[0]:
+        for c, d, middle_2 in edges[1]:
+            worst = max(worst, _crease_worst(corners, ((a, b), (c, d)), (middle_1, middle_2))[0])
     return worst
+
+
+def _crease_error_at(corners, u, v):
+    """The crease's own error at (u, v) of the whole cell."""
+    return _crease_worst(corners, ((0.0, 1.0), (0.0, 1.0)), (u, v), along=False)[0]
 
 
 def crease_split(low, high, cut, count):
@@ -275,6 +277,90 @@ def crease_split(low, high, cut, count):
         pieces = math.ceil(round(count * (end - start) / (high - low), 9))
         values += [start + (end - start) * step / pieces for step in range(1, pieces)]
     return values
+
+
+def crease_points(index_1, index_2, levels):
+    """The point of every crease cell where the written table stands furthest from the larger of its two
+    levels, each level bilinear over the cell from its corners: [(x1, x2)], at FIGURES significant figures.
+
+    The largest error of a crease lies on the crease, which the cell's middle can miss by most of the
+    cell (one that clips a corner), so the gate runs this point too. It is searched along the crease at
+    CREASE_SAMPLES places an axis. A cell whose point rounds onto its middle or its edges gives none."""
+    points = []
+    for i, (low_1, high_1) in enumerate(zip(index_1, index_1[1:])):
+        for k, (low_2, high_2) in enumerate(zip(index_2, index_2[1:])):
+            corners = _corners(levels, i, k, (low_1, high_1), (low_2, high_2))
+            if corners is None:
+                continue
+            _, place = _crease_worst(corners)
+            if place is None:
+                continue
+            u, v = place
+            x1 = float(f"{low_1 + u * (high_1 - low_1):.{FIGURES}g}")
+            x2 = float(f"{low_2 + v * (high_2 - low_2):.{FIGURES}g}")
+            middle = (geometric_middle(low_1, high_1), geometric_middle(low_2, high_2))
+            if low_1 < x1 < high_1 and low_2 < x2 < high_2 and (x1, x2) != middle:
+                points.append((x1, x2))
+    return points
+
+
+def _corners(levels, i, k, interval_1, interval_2):
+    """The two levels at the corners of cell (i, k), corners[n][a][b], when they cross there, else None."""
+    corners = []
+    for number, table in enumerate(levels):
+        values = [[table[i + a][k + b] for b in (0, 1)] for a in (0, 1)]
+        if not all(_finite(value) for row in values for value in row):
+            raise InputError(f"side state {number} has no value at a corner of the cell "
+                             f"{interval_1[0]:g}-{interval_1[1]:g} x {interval_2[0]:g}-{interval_2[1]:g} ns")
+        corners.append(values)
+    differences = [corners[0][a][b] - corners[1][a][b] for a in (0, 1) for b in (0, 1)]
+    if not min(differences) < 0 < max(differences):
+        return None
+    return corners
+
+
+def _crease_worst(corners, box=((0.0, 1.0), (0.0, 1.0)), middle=None, along=True):
+    """Largest error of a part (box, in the cell's own units) of a crease cell, and where: the part's
+    own bilinear table of the larger level against the larger of the two bilinear levels, at middle
+    (none for none) and, where along is set, on the crease."""
+    (a, b), (c, d) = box
+
+    def level(number, u, v):
+        table = corners[number]
+        return (table[0][0] * (1 - u) * (1 - v) + table[1][0] * u * (1 - v) + table[0][1] * (1 - u) * v
+                + table[1][1] * u * v)
+
+    # a part that one level holds throughout is that level's own bilinear table, exactly
+    differences = [level(0, u, v) - level(1, u, v) for u in (a, b) for v in (c, d)]
+    if not min(differences) < 0 < max(differences):
+        return 0.0, None
+
+    def larger(u, v):
+        return max(level(0, u, v), level(1, u, v))
+
+    ends = [[larger(a, c), larger(a, d)], [larger(b, c), larger(b, d)]]
+
+    def error(u, v):
+        s, t = (u - a) / (b - a), (v - c) / (d - c)
+        table = (ends[0][0] * (1 - s) * (1 - t) + ends[1][0] * s * (1 - t) + ends[0][1] * (1 - s) * t
+                 + ends[1][1] * s * t)
+        return abs(table - larger(u, v))
+
+    places = [middle] if middle is not None else []
+    for step in range(CREASE_SAMPLES if along else 0):
+        share = (step + 0.5) / CREASE_SAMPLES
+        for axis in (1, 2):
+            fixed = a + (b - a) * share if axis == 1 else c + (d - c) * share
+            # the levels' difference is straight along the other axis at a fixed place on this one
+            if axis == 1:
+                low, high = (level(0, fixed, y) - level(1, fixed, y) for y in (c, d))
+            else:
+                low, high = (level(0, y, fixed) - level(1, y, fixed) for y in (a, b))
+            if low * high < 0:
+                other = low / (low - high)
+                other = c + (d - c) * other if axis == 1 else a + (b - a) * other
+                places.append((fixed, other) if axis == 1 else (other, fixed))
+    return max(((error(u, v), (u, v)) for u, v in places), default=(0.0, None))
 
 
 def _exact_middle(low, high):
@@ -500,7 +586,8 @@ def refine_run(results, run_id, found, root=ROOT):
     """New grids for every table of a run whose unseen points miss the target.
 
     Returns (changes, capped). A change is (key, old grid, new grid, worst point, crease cuts by axis),
-    and found gains the new grid with its crease cuts. The cap counts the values that refine added at the
+    and found gains the new grid with its crease cuts. A table of two stored levels also gains the crease
+    points of its grid, from its levels read on it, and a table whose grid holds changes when they do. The cap counts the values that refine added at the
     corner: the kit's own index values, crease cuts and the values a table started from at another
     corner's grids (start_1 and start_2 of the grids file) do not count against it, and the parts
     beside a crossing do. A table that would pass its cap keeps its grid, crossing cuts and all, and its
@@ -524,24 +611,43 @@ def refine_run(results, run_id, found, root=ROOT):
                     else {1: {}, 2: {}}
                 new = refined(grid["index_1"], grid["index_2"], judged, arc["index_1"], arc["index_2"], cuts,
                               shared=True, levels=levels)
-                if new is None:
-                    continue
                 key = (result["cell"], label, table)
-                old = {axis: _creases_of(found.get(key, {}), grid, axis, where) for axis in (1, 2)}
-                creases = {axis: sorted(old[axis] + list(cuts[axis].values())) for axis in (1, 2)}
-                starts = {axis: found.get(key, {}).get(f"start_{axis}", []) for axis in (1, 2)}
-                if any(len(set(new[axis - 1]) - set(creases[axis]) - set(starts[axis]) - set(arc[f"index_{axis}"]))
-                       > MAX_POINTS for axis in (1, 2)):
-                    row = unseen_miss(result, {"run_id": run_id}) if not judged["passed"] else None
-                    capped.append((key, judged["worst"], row))
+                ran = [tuple(pair) for pair in grid.get("crease_points", [])]
+                if new is not None:
+                    old = {axis: _creases_of(found.get(key, {}), grid, axis, where) for axis in (1, 2)}
+                    creases = {axis: sorted(old[axis] + list(cuts[axis].values())) for axis in (1, 2)}
+                    starts = {axis: found.get(key, {}).get(f"start_{axis}", []) for axis in (1, 2)}
+                    if any(len(set(new[axis - 1]) - set(creases[axis]) - set(starts[axis])
+                               - set(arc[f"index_{axis}"])) > MAX_POINTS for axis in (1, 2)):
+                        row = unseen_miss(result, {"run_id": run_id}) if not judged["passed"] else None
+                        capped.append((key, judged["worst"], row))
+                        new = None
+                points = []
+                if levels:
+                    on = new or (grid["index_1"], grid["index_2"])
+                    points = crease_points(*on, [_on_grid(grid, level, *on) for level in levels])
+                if new is None and points == ran:
                     continue
-                runs = found.get(key, {}).get("runs", []) + [run_id]
-                found[key] = {"index_1": new[0], "index_2": new[1], "runs": runs}
-                found[key].update({f"creases_{axis}": creases[axis] for axis in (1, 2) if creases[axis]})
-                found[key].update({f"start_{axis}": starts[axis] for axis in (1, 2) if starts[axis]})
-                changes.append((key, grid, new, judged["worst"],
-                                {axis: sorted(cuts[axis].values()) for axis in (1, 2)}))
+                entry = found.setdefault(key, {"index_1": list(grid["index_1"]), "index_2": list(grid["index_2"]),
+                                               "runs": []})
+                entry["runs"] = entry["runs"] + [run_id]
+                if new is not None:
+                    entry.update({"index_1": new[0], "index_2": new[1]})
+                    entry.update({f"creases_{axis}": creases[axis] for axis in (1, 2) if creases[axis]})
+                    entry.update({f"start_{axis}": starts[axis] for axis in (1, 2) if starts[axis]})
+                entry.pop("crease_points", None)
+                if points:
+                    entry["crease_points"] = points
+                changes.append((key, grid, new or (grid["index_1"], grid["index_2"]), judged["worst"],
+                                {axis: sorted(cuts[axis].values()) if new else [] for axis in (1, 2)}))
     return changes, capped
+
+
+def _on_grid(grid, level, index_1, index_2):
+    """A level's table read on another grid, linear between the run's own points."""
+    if (index_1, index_2) == (grid["index_1"], grid["index_2"]):
+        return level
+    return [[lookup(grid["index_1"], grid["index_2"], level, x1, x2) for x2 in index_2] for x1 in index_1]
 
 
 def _refine_delay(result, arc, run_id, found, changes, capped):
