@@ -99,6 +99,16 @@ def test_crease_cuts_of_the_base_corner_arrive_as_plain_start_values(kit, corner
     assert "creases_2" not in entry and 2.016 in entry["start_2"]
 
 
+def test_crease_points_of_the_base_corner_are_not_mapped(kit, corners, tmp_path):
+    plain, hot, tt_lib, ss_lib = corners
+    (tmp_path / "grids").mkdir()
+    key = ("sky130_fd_sc_hd__sdfxtp_2", "SCE:setup_rising", "rise_constraint")
+    grids.save("tt-nominal-plain", {key: {"index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 1.5],
+                                          "crease_points": [(1.25, 1.25)], "runs": ["tt-run"]}}, tmp_path)
+    grids.seed(hot, plain, tmp_path, corner_map(tt_lib, ss_lib, [load_cell(key[0])]))
+    assert "crease_points" not in grids.load("ss-hot-plain", tmp_path)[key]
+
+
 def test_an_index_outside_the_kit_range_exits_2(kit, corners, tmp_path):
     plain, hot, tt_lib, ss_lib = corners
     (tmp_path / "grids").mkdir()

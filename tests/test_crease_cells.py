@@ -308,3 +308,19 @@ def test_crease_points_on_an_arc_of_one_side_state_fail():
 def test_math_of_the_clipped_cell():
     values = [round((clipped(x1, x2, 1.0) - 0.1) * 1000, 9) for x1 in (0.5, 1.5) for x2 in (0.5, 1.5)]
     assert values == [-12.0, -4.0, -4.0, 4.0] and math.isclose(sum(values), -16.0)
+
+
+def test_crease_points_follow_their_grid_within_a_corner_only(kit, tmp_path):
+    from etalon_drift.config import load_config
+    gear, nominal = load_config("tt-gear", kit), load_config("tt-nominal", kit)
+    (tmp_path / "grids").mkdir()
+    grids.save("tt-nominal", {KEY: {"index_1": KIT, "index_2": KIT, "runs": [RUN], "crease_points": [(1.25, 1.25)]}},
+               tmp_path)
+    grids.seed(gear, nominal, tmp_path)
+    assert grids.load("tt-gear", tmp_path)[KEY]["crease_points"] == [(1.25, 1.25)]
+    # a grid of tt-gear's own that holds another value reads other levels, so it takes none
+    own = grids.load("tt-gear", tmp_path)
+    own[KEY]["index_1"] = [0.01, 0.3, 0.5, 1.5]
+    grids.save("tt-gear", own, tmp_path)
+    grids.seed(gear, nominal, tmp_path)
+    assert "crease_points" not in grids.load("tt-gear", tmp_path)[KEY]

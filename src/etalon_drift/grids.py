@@ -182,7 +182,7 @@ def seed(config, base, root=ROOT, corner=None):
     if not source:
         raise InputError(f"{path_of(base.name, root)} holds no grids to start from")
     found = load(config.name, root)
-    added = {}
+    added, changed = {}, False
     for key, entry in source.items():
         if moved and key[2] == DELAY_TABLE:
             # a delay grid's loads do not map through the transition index; each corner refines its own
@@ -197,14 +197,16 @@ def seed(config, base, root=ROOT, corner=None):
                 own[axis] = merged
         own["runs"] = own["runs"] + [run for run in entry["runs"] if run not in own["runs"]]
         # crease points come from the levels on one grid, so they carry over only onto that grid
+        before = own.get(POINTS)
         if not moved and entry.get(POINTS) and (own["index_1"], own["index_2"]) == (entry["index_1"], entry["index_2"]):
-            gains.append(sorted(set(entry[POINTS]) - set(own.get(POINTS, []))))
             own[POINTS] = list(entry[POINTS])
         else:
             own.pop(POINTS, None)
+        if own.get(POINTS) != before:
+            changed = True
         if any(gains):
             added[key] = gains
-    if added:
+    if added or changed:
         save(config.name, found, root)
     return added
 

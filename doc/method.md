@@ -341,6 +341,16 @@ twelve. The geometric middle is taken because the tables bend most toward the fa
 axis, where an arithmetic middle would see less of the bend. For SCE and DE each point runs at both
 stored levels and the larger value is compared, as it is written.
 
+Where the two stored levels cross inside a grid cell, the cell's middle can lie far from the crease
+and read little of its error (a crease that clips a corner). Every such cell of an SCE or DE table
+therefore holds one more point, its crease point. The two levels are taken bilinear over the cell
+from their values at its corners, and the crease point is where the table of the larger level
+stands furthest from the larger of the two, searched on the crease at 32 places an axis and kept
+to four significant figures. A point that rounds onto the middle is not added. `refine` places the
+crease points from the run's own levels into the grids file (`crease_points`), and a run takes them
+from there. A table whose run lacks a crease point that its own levels give fails the gate, so a
+library is only written once its crease points were run on the grid they belong to.
+
 Each delay arc runs in a second deck at the points its grid does not hold: on each axis the kit's
 index values that it lacks inside its range and the geometric middle of each of its intervals,
 crossed with each other and with the grid's own values (72 points on a 3x3 grid with the kit's
@@ -406,12 +416,24 @@ of the interval's width. Before an interval of such a table is split by its miss
 two levels' own values at the interval's ends on the grid line of the missing point (a point inside
 a grid cell reads the line through itself, each level taken linearly between the grid lines either side),
 and where their difference changes sign it cuts the interval at the crossing of the straight line
-through the two differences, and does not split it further that round.
+through the two differences. A point off one axis in such an interval asks for nothing more, since
+the cut gives its line a node on the crease.
+
+A missing point inside a cell whose two levels differ in sign at its corners is a crease cell. Its
+parts are chosen on a model of the cell, each level bilinear from its corners. Each part of the
+cell is judged at its geometric middle and on its crease, the rest of the point's measured miss
+(the miss less the crease's own error at the point) is taken to fall with the square of the
+narrower part, and one part at a time goes to the axis that lowers the worst part most, until every
+part lies within 1.5 ps. A crossing cut of the same round stays in place, so a crease that runs along
+a grid line needs nothing more, while a diagonal one needs parts on both axes. A creased interval is
+cut at its crossing first and then evenly on each side, so that no part is wider than its share.
+Every other missing point inside a cell takes the joint parts above.
 
 An axis takes at most 12 values that refine added at the corner. The kit's own index values and
-the crease cuts, which the grids file lists under `creases_1` and `creases_2`, stand outside the
-cap. A table that would pass the cap keeps its grid but for its crease cuts, and refine
-prints it with its cell's pending row when it also misses the 2 ps gate. Splitting every missing interval in
+the crossing cuts, which the grids file lists under `creases_1` and `creases_2`, stand outside the
+cap, and the parts beside a crossing count against it. A table that would pass the cap keeps its
+whole grid, crossing cuts too, and refine prints it with its cell's pending row when it also misses
+the 2 ps gate. Its crease points are still placed on the grid it keeps. Splitting every missing interval in
 one round gives the grid that splitting the worst interval round by round would reach, because the
 error inside one interval of an edge row does not depend on points added in another. The kit's
 constraint index at tt holds only the three values that every table starts from, so every point
