@@ -324,3 +324,36 @@ def test_crease_points_follow_their_grid_within_a_corner_only(kit, tmp_path):
     grids.save("tt-gear", own, tmp_path)
     grids.seed(gear, nominal, tmp_path)
     assert "crease_points" not in grids.load("tt-gear", tmp_path)[KEY]
+
+
+def test_a_saddle_cell_takes_parts():
+    # differences of -6, +6, +6 and -6 ps at the corners cancel in any mean across an edge, but the
+    # table of the larger level still stands 3 ps above it in the middle
+    saddle = [[[0.1 - 0.006, 0.1 + 0.006], [0.1 + 0.006, 0.1 - 0.006]], [[0.1, 0.1], [0.1, 0.1]]]
+    assert crease_error(CELL_1, CELL_2, saddle, [], []) == pytest.approx(0.003, rel=2e-2)
+    counts = crease_parts(CELL_1, CELL_2, saddle, NO_CREASES)
+    assert counts != (1, 1)
+    cuts = [crease_split(*interval, None, count) for interval, count in zip((CELL_1, CELL_2), counts)]
+    assert crease_error(CELL_1, CELL_2, saddle, *cuts) <= TARGET_NS
+
+
+@pytest.mark.parametrize("steeper", [0, 1], ids=["lower cell steeper", "upper cell steeper"])
+def test_two_crease_cells_of_one_interval_take_the_larger_ask(steeper):
+    # along index_1 the difference runs from -a to +3a over 0.5 to 1.5 ns, with a of 4 and 1 ps at the
+    # grid lines of the column's two cells, in either order
+    node = [0.004, 0.004, 0.001] if steeper == 0 else [0.001, 0.004, 0.004]
+    moving = [[0.0] * 3, [0.1 - n for n in node], [0.1 + 3 * n for n in node]]
+    levels = [moving, [[0.1] * 3] * 3]
+    written = larger(*levels)
+    middles = [(0.866, 0.07071), (0.866, 0.866)]
+    direct = [(x1, x2, axis, lookup(KIT, KIT, written, x1, x2) - (0.003 if (x1, x2) in middles else 0.0))
+              for x1, x2, axis in unseen_points(KIT, KIT)]
+    judged = judge(KIT, KIT, written, direct)
+    asks = []
+    for k, (x1, x2) in enumerate(middles):
+        corners = [[[level[i][k + b] for b in (0, 1)] for i in (1, 2)] for level in levels]
+        asks.append(crease_parts(CELL_1, (KIT[k], KIT[k + 1]), corners, NO_CREASES,
+                                 {"index_1": x1, "index_2": x2, "error": -0.003})[0])
+    assert asks[0] != asks[1]
+    new = refined(KIT, KIT, judged, KIT, KIT, shared=True, levels=levels)
+    assert len([value for value in new[0] if 0.5 < value < 1.5]) == max(asks) - 1
