@@ -1844,9 +1844,8 @@ the axis at fault by the written table's second differences, and kept the crease
      - A crease that clips a cell's corner reads small at the cell's middle, and no crease cut is
        made because neither line through the middle crosses it.
      - high
-     - Not changed. Cells whose corners differ in the sign of the two levels' difference are not
-       flagged.
-     - Not covered.
+     - Such a cell holds a crease point on its crease (C1 below).
+     - tests/test_crease_cells.py.
    * - S2
      - A crease cut on one axis moves the miss onto the new grid line, where no unseen point lies.
      - high
@@ -1928,3 +1927,97 @@ the axis at fault by the written table's second differences, and kept the crease
      - low
      - Moot: the second differences are no longer used.
      - Read with the change.
+
+
+Crease cells and crease points
+------------------------------
+
+C1 to C12 come from a fresh reviewer given the plan, issue 44 and the change then proposed, who
+read no source and ran nothing. The change gave a missing cell middle whose corners' two levels
+differ in sign ceil(Dk / 6 ps) parts on each axis, Dk being the change of the levels' difference
+across the cell, dropped the rule that kept such cells from splitting, and made a table past its
+cap keep its whole grid. The change as built differs where the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A crease that clips a cell's corner (differences of -12, -4, -4 and +4 ps at the corners)
+       errs 2.25 ps on the crease and about 0.5 ps at the middle, so the gate passes it.
+     - high
+     - Every crease cell holds a crease point where the levels' bilinear model puts the table
+       furthest from them. refine places it from the run's own levels, and a table that lacks one
+       that its levels give fails the gate.
+     - tests/test_crease_cells.py (the clipped corner, the gate, refine's fixed point).
+   * - C2
+     - max(D1, D2) / 4 is no bound and leaves out the smooth error (measured up to 1.59 times it).
+     - high
+     - No such estimate is used. Each part of a crease cell is judged on a model of the cell at its
+       middle and on its crease, and the rest of the measured miss falls with the square of the
+       narrower part. The levels' own bend past that is not modelled.
+     - tests/test_crease_cells.py (the rest of a measured miss).
+   * - C3
+     - A saddle (differences -6, +6, +6, -6 ps) gives D1 = D2 = 0 and no parts.
+     - high
+     - The model reads the saddle's 3 ps and splits it.
+     - tests/test_crease_cells.py (a saddle cell).
+   * - C4
+     - A table past its cap loses crossing cuts that X2 allowed and that might have brought it in.
+     - high
+     - Not taken. A table that needs only crossing cuts never passes the cap, because they do not
+       count against it. A table past it keeps its grid, and its cell stays out with its miss.
+     - tests/test_crease.py (the cap).
+   * - C5
+     - Uncounted crossing cuts have no limit, and p = 2 with a crossing is undefined.
+     - medium
+     - The parts beside a crossing count against the cap, so a crease that keeps missing reaches
+       it. A creased interval is cut at its crossing and then evenly, no part wider than its share.
+     - tests/test_crease_cells.py (splits).
+   * - C6
+     - A crossing rounded onto or next to another value makes a sliver or a repeated value.
+     - medium
+     - A crossing within 2 % of an interval from an end is cut nowhere, a cut rounded onto an end
+       moves inside, and a split value that rounds onto another stops refine.
+     - tests/test_crease.py.
+   * - C7
+     - The sign test reads the corners only, so a double crossing inside a cell is missed.
+     - medium
+     - Not changed. The results keep the larger level at unseen points, not each level, so the
+       middle's own difference is not read.
+     - Not covered.
+   * - C8
+     - A crossing found on a straight line between an interval's ends is off where the difference
+       bends.
+     - medium
+     - Not changed. The next round's points either side judge the cut.
+     - Not covered.
+   * - C9
+     - Grids mapped to ss carry tt's crease work, about 80,000 s of CPU for the SCE and DE tables.
+     - medium
+     - Crossing cuts arrive at ss as plain start values and crease points are not mapped. The ss
+       configs were not run again.
+     - tests/test_corner_map.py (crease points not mapped).
+   * - C10
+     - tt-gear refining on its own would move its grids away from tt-nominal's.
+     - low
+     - tt-gear takes tt-nominal's grids and crease points through `grids --from` and is not refined.
+     - tests/test_crease_cells.py (crease points follow their grid).
+   * - C11
+     - A crease nearly along a grid line is split evenly where one crossing cut would do.
+     - low
+     - The model keeps the round's crossing cut, so such a crease asks nothing more.
+     - tests/test_crease_cells.py (a crossing cut alone, the axis that the crease crosses).
+   * - C12
+     - Tests a maintainer wants: each limit, both orders, garbled input, a fixed point.
+     - low
+     - 6.0 and 6.02 ps swings, p of 1 and 2 with a crossing, both level orders, both axes, two
+       cells asking one interval in both orders, a missing level, garbled crease points, the fixed
+       point and the cap. Running refine twice byte for byte is not tested.
+     - tests/test_crease_cells.py.
+

@@ -51,7 +51,7 @@ def committed_at(config_name, cell, pin, timing_type, table, x1, x2):
 def direct_ns(kit, folder, monkeypatch, config_name, cell, label, x1, x2):
     """The direct run at one point off the grid, the larger of the stored levels where there are two."""
     config = load_config(config_name, kit)
-    monkeypatch.setattr(characterize, "unseen_points", lambda index_1, index_2: [(x1, x2, 0)])
+    monkeypatch.setattr(characterize, "unseen_points", lambda index_1, index_2, crease=(): [(x1, x2, 0)])
     _, tables, _, _ = characterize.build_work(kit, config, load_cell(cell), ROOT / "build", arc_label=label,
                                               refined=grids.load(config.name))
     units = []
