@@ -357,3 +357,15 @@ def test_two_crease_cells_of_one_interval_take_the_larger_ask(steeper):
     assert asks[0] != asks[1]
     new = refined(KIT, KIT, judged, KIT, KIT, shared=True, levels=levels)
     assert len([value for value in new[0] if 0.5 < value < 1.5]) == max(asks) - 1
+
+
+def test_crease_points_of_a_diagonal_come_in_the_grids_file_order(tmp_path):
+    index = [0.01, 0.3, 0.5, 0.9, 1.5]
+
+    def falling(x1, x2):
+        return 0.1 + 0.01 * (x1 - 0.8) + 0.006 * (x2 - 0.7)
+    points = crease_points(index, index, levels_on(index, index, (falling, flat)))
+    assert len(points) > 2 and points == sorted(points)
+    found = {KEY: {"index_1": index, "index_2": index, "runs": [RUN], "crease_points": points}}
+    grids.save("tt-nominal", found, tmp_path)
+    assert grids.load("tt-nominal", tmp_path) == found

@@ -301,7 +301,7 @@ def crease_points(index_1, index_2, levels):
             middle = (geometric_middle(low_1, high_1), geometric_middle(low_2, high_2))
             if low_1 < x1 < high_1 and low_2 < x2 < high_2 and (x1, x2) != middle:
                 points.append((x1, x2))
-    return points
+    return sorted(points)
 
 
 def _corners(levels, i, k, interval_1, interval_2):

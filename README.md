@@ -68,7 +68,7 @@ written, the tests beside it, and signoff on the committed libraries.
 | `etalon-drift run --config C [--cells FILE] [--arc PIN:TIMING_TYPE[:TABLE]] [--point I,J] [-j N] [--no-cache]` | characterises into build/results/C/<run id>/, on the grids of grids/C.toml, with the unseen points of every table unless a point is selected; `--no-cache` reads no cache entry |
 | `etalon-drift liberty --config C [-o DIR]` | stages build/stage/C/<cell>.lib from the latest complete run of C, leaving out and naming every cell whose unseen points miss 2 ps (constraint tables) or max(5 %, 2 ps) (delay and slew tables); with `-o`, copies the staged cells to DIR/C/ only when the kit check of that run passed, and otherwise names the corner with its median and writes nothing of it |
 | `etalon-drift unseen --config C [--cells FILE] -o FILE` | writes the unseen-point verdict of each cell and the worst point of each table, as in reports/unseen-C.md |
-| `etalon-drift refine --config C [--cells FILE]` | adds grid points to grids/C.toml where the latest run's unseen points miss (one round) |
+| `etalon-drift refine --config C [--cells FILE]` | adds grid points to grids/C.toml where the latest run's unseen points miss, and the crease points of every SCE and DE table from that run's two stored levels (one round) |
 | `etalon-drift grids --config C --from B` | adds to grids/C.toml every grid point of grids/B.toml that it lacks, for a config of B's netlist kind. At B's corner the points are taken as they are, so that diff compares like points. At another corner each index value is mapped piecewise-linearly through the kit's seven-value transition index of both corners, the corner's kit constraint values are added, and the result is marked as the table's start, which the refine cap leaves aside |
 | `etalon-drift diff --base X --head Y [--tolerance T] [-o FILE]` | the drift of Y against X at every arc and grid point in both, where each is a config (its latest complete run), a run folder, a Liberty file written by etalon-drift or a folder of them |
 | `etalon-drift report --plain C --extracted C [--cells FILE] -o FILE` | writes every arc of both runs side by side, with the second criterion of each constraint, as in reports/ |
