@@ -2018,6 +2018,6 @@ cap keep its whole grid. The change as built differs where the table says so.
      - low
      - 6.0 and 6.02 ps swings, p of 1 and 2 with a crossing, both level orders, both axes, two
        cells asking one interval in both orders, a missing level, garbled crease points, the fixed
-       point and the cap. Running refine twice byte for byte is not tested.
+       point, the cap and refine run twice on one run.
      - tests/test_crease_cells.py.
 

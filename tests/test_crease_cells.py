@@ -369,3 +369,17 @@ def test_crease_points_of_a_diagonal_come_in_the_grids_file_order(tmp_path):
     found = {KEY: {"index_1": index, "index_2": index, "runs": [RUN], "crease_points": points}}
     grids.save("tt-nominal", found, tmp_path)
     assert grids.load("tt-nominal", tmp_path) == found
+
+
+def test_refine_twice_on_one_run_writes_the_same_grids_file(tmp_path):
+    for attempt in range(2):
+        (tmp_path / str(attempt) / "grids").mkdir(parents=True)
+    def steep(x1, x2):
+        return 0.1 + 0.016 * (x1 - 1.0) + 0.016 * (x2 - 1.0)
+    texts = []
+    for attempt in range(2):
+        found = {}
+        refine_run([two_level_result(KIT, KIT, [], (steep, flat))], RUN, found)
+        grids.save("tt-nominal", found, tmp_path / str(attempt))
+        texts.append(grids.path_of("tt-nominal", tmp_path / str(attempt)).read_bytes())
+    assert texts[0] == texts[1] and b"crease_points" in texts[0]
