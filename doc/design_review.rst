@@ -1745,10 +1745,9 @@ stand. Points inside every grid cell came in later, with the changes of S1 to S1
      - Libraries written with a 10 ps step on still arcs and with edfxtp_1's D moved ahead of DE
        passed every gate, and so did tables that miss inside grid cells and between delay points.
      - high
-     - Still arcs at 3 ps, side pins ordered by the master's level, and delay points with their gate
-       and refinement. Points inside grid cells stay a listed miss.
-     - tests/test_deck_faults.py, tests/test_delay_between_points.py; tests/test_cell_interiors.py
-       (listed miss).
+     - Still arcs at 3 ps, side pins ordered by the master's level, delay points with their gate
+       and refinement, and the middle and crease point of every grid cell under the 2 ps gate.
+     - tests/test_deck_faults.py, tests/test_delay_between_points.py, tests/test_cell_interiors.py.
    * - R1
      - A cell's point at the arithmetic middle sees about 78 % of the error at the geometric middle
        for a bend like 1/x on 0.01 to 0.1074 ns (dfxtp_4 D setup fall at 0.0328, 0.0408 ns).
@@ -1759,9 +1758,9 @@ stand. Points inside every grid cell came in later, with the changes of S1 to S1
      - A crease that runs diagonally through a cell (extracted edfxtp_1 DE setup rise, last cell) is
        not followed by cuts along the axes, and crease cuts stand outside the 12-value cap.
      - high
-     - Open. Two rounds from the middle of every cell cut 4 to 8 creases an axis a round on the SCE
-       and DE tables and left misses of 2.0 to 4.1 ps, so edfxtp_1 and sdfxtp_2 are left out (S4).
-     - tests/test_pending.py.
+     - Crease cells take parts from a model of their two levels, and crease points put the gate on
+       the crease (C1 to C12). sdfxtp_2 is written at both tt configs. edfxtp_1 stays out (S4).
+     - tests/test_crease_cells.py, tests/test_pending.py.
    * - R3
      - The side-pin rule reads next_state only, so it cannot see charge left on internal nodes, and
        it ignores clear and preset.
@@ -1862,9 +1861,11 @@ the axis at fault by the written table's second differences, and kept the crease
      - Axis cuts cannot bring a diagonal crease within 2 ps at the cap, so edfxtp_1 and sdfxtp_2
        would be left out.
      - high
-     - Kept as the issue words it: edfxtp_1 and sdfxtp_2 are left out of both tt libraries after two
-       rounds (SCE and DE tables 2.0 to 4.1 ps off, runs 20261223T015558Z-b0b13d7aeeb7 and
-       20261223T002853Z-cfd3667d9279). Writing each stored level as its own timing group is not built.
+     - Kept as the issue words it for edfxtp_1, which is left out of both tt libraries. At tt-nominal
+       three DE tables pass their cap (4.11 ps off, run 20261223T055634Z-6b2cf4b2f9ca). At
+       tt-nominal-plain the refined DE hold rise grid meets an ngspice abort at one cell middle, so
+       the cell keeps its grids (2.91 ps off, run 20261223T054358Z-dad223da92b6). sdfxtp_2 is written
+       at both. Writing each stored level as its own timing group is not built.
      - tests/test_pending.py, tests/test_cell_interiors.py.
    * - S5
      - One point a cell does not bound the cell: on a saddle the middle reads 0 while the cell's
@@ -1875,9 +1876,10 @@ the axis at fault by the written table's second differences, and kept the crease
    * - S6
      - The middles add about 70 % to the points of CI's sample and of every config.
      - high
-     - Not met. A table with its unseen points takes 670 s and 726 s of CPU at the two tt configs
-       (runs 20261223T015558Z-b0b13d7aeeb7 and 20261223T002853Z-cfd3667d9279), against 280 to 292 s
-       (runs 20261222T215936Z-e279d83390b2), and stands in the budget rows.
+     - Not met. A table with its unseen points takes 797 s and 1032 s of CPU at the two tt configs
+       (runs 20261223T054358Z-dad223da92b6 and 20261223T055634Z-6b2cf4b2f9ca), with the crease
+       points, against 280 to 292 s (runs 20261222T215936Z-e279d83390b2), and stands in the budget
+       rows.
      - signoff/pending budget rows.
    * - S7
      - The forecast grids pass the cap on D tables (extracted dlxtp_1 D setup fall 21x15).
@@ -2006,7 +2008,7 @@ cap keep its whole grid. The change as built differs where the table says so.
    * - C10
      - tt-gear refining on its own would move its grids away from tt-nominal's.
      - low
-     - tt-gear takes tt-nominal's grids and crease points through `grids --from` and is not refined.
+     - tt-gear takes tt-nominal's grids and crease points through ``grids --from`` and is not refined.
      - tests/test_crease_cells.py (crease points follow their grid).
    * - C11
      - A crease nearly along a grid line is split evenly where one crossing cut would do.

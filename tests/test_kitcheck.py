@@ -120,8 +120,8 @@ def project(make_project):
 def test_both_kinds_pass_with_signoff_medians_and_verdicts(project, capsys):
     assert project.check() == 0
     out = capsys.readouterr().out
-    assert f"| plain | tt-nominal-plain | {RUNS['tt-nominal-plain']} | {TT}/plain | pass | 20.243 % | 25.040 % |" in out
-    assert f"| extracted | tt-nominal | {RUNS['tt-nominal']} | {TT}/extracted | pass | 4.808 % | 14.678 % |" in out
+    assert f"| plain | tt-nominal-plain | {RUNS['tt-nominal-plain']} | {TT}/plain | pass | 20.275 % | 22.794 % |" in out
+    assert f"| extracted | tt-nominal | {RUNS['tt-nominal']} | {TT}/extracted | pass | 4.644 % | 10.440 % |" in out
     for config in ("tt-nominal-plain", "tt-nominal"):
         verdict = project.verdict(TT, config)
         assert (verdict["status"], verdict["run_id"], verdict["netlist"]) == ("pass", RUNS[config], NETLIST[config])
@@ -145,8 +145,8 @@ def test_a_cell_left_out_of_the_stage_is_named(project, capsys):
     assert project.check() == 0
     out = capsys.readouterr().out
     count = len(CELLS)
-    assert f"| 4.808 % | 14.678 % | {count - 1} of {count} |" in out
-    assert f"| 20.243 % | 25.040 % | {count} of {count} |" in out
+    assert f"| 4.644 % | 10.440 % | {count - 1} of {count} |" in out
+    assert f"| 20.275 % | 22.794 % | {count} of {count} |" in out
     assert (f"- tt-nominal: the median covers {count - 1} of the run's {count} cells; {DROPPED} left out by "
             "their unseen points") in out
     assert "tt-nominal-plain: the median covers" not in out

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T015558Z-b0b13d7aeeb7 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T054358Z-dad223da92b6 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -36,10 +36,10 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
-  lu_table_template ("constraint_10x9") {
+  lu_table_template ("constraint_11x9") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
   lu_table_template ("constraint_13x10") {
@@ -123,12 +123,13 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfrtp_1") {
                   "0.0230675, 0.0366652, 0.0484902, 0.0655924, 0.0781283, 0.0881868, 0.0967935, 0.102088, 0.102677, 0.100626", \
                   "0.0441867, 0.0573784, 0.0689024, 0.0857032, 0.0977811, 0.10734, 0.115315, 0.119929, 0.120136, 0.117802");
         }
-        fall_constraint ("constraint_10x9") {
-          index_1 ("0.01, 0.04903, 0.1044, 0.2134, 0.3422, 0.5, 0.7075, 1, 1.228, 1.5");
+        fall_constraint ("constraint_11x9") {
+          index_1 ("0.01, 0.04903, 0.1044, 0.1513, 0.2134, 0.3422, 0.5, 0.7075, 1, 1.228, 1.5");
           index_2 ("0.01, 0.08405, 0.1554, 0.3174, 0.5, 0.6922, 0.9143, 1.177, 1.5");
           values ("0.0843017, 0.117293, 0.150827, 0.221994, 0.289357, 0.350437, 0.413019, 0.479409, 0.553133", \
                   "0.0698556, 0.102845, 0.136418, 0.207814, 0.274813, 0.335755, 0.398334, 0.464792, 0.538637", \
                   "0.0566882, 0.0895329, 0.123366, 0.194303, 0.260924, 0.321761, 0.384345, 0.450952, 0.525073", \
+                  "0.0485731, 0.0815664, 0.115308, 0.185963, 0.252545, 0.313401, 0.376091, 0.442972, 0.517557", \
                   "0.0399888, 0.0730691, 0.106904, 0.177085, 0.243598, 0.304485, 0.367347, 0.434479, 0.509455", \
                   "0.0276611, 0.0609145, 0.0945474, 0.163997, 0.230357, 0.291236, 0.354188, 0.421703, 0.497212", \
                   "0.0177206, 0.0512418, 0.0846894, 0.153414, 0.219533, 0.280326, 0.343422, 0.41113, 0.486994", \

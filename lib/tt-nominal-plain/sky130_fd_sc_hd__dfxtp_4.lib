@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T015558Z-b0b13d7aeeb7 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T054358Z-dad223da92b6 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfxtp_4") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -36,16 +36,16 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfxtp_4") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
-  lu_table_template ("constraint_10x9") {
+  lu_table_template ("constraint_11x9") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
   }
-  lu_table_template ("constraint_13x10") {
+  lu_table_template ("constraint_14x10") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
   lu_table_template ("constraint_7x9") {
@@ -116,12 +116,13 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfxtp_4") {
                   "0.0258793, 0.0391113, 0.0507985, 0.0676099, 0.0797165, 0.0894274, 0.0972975, 0.101829, 0.101894, 0.0992528", \
                   "0.0427626, 0.0557295, 0.067487, 0.0838377, 0.0957744, 0.105273, 0.11272, 0.116932, 0.116847, 0.114112");
         }
-        fall_constraint ("constraint_10x9") {
-          index_1 ("0.01, 0.04986, 0.1047, 0.2138, 0.3427, 0.5, 0.7075, 1, 1.233, 1.5");
+        fall_constraint ("constraint_11x9") {
+          index_1 ("0.01, 0.04986, 0.1047, 0.1514, 0.2138, 0.3427, 0.5, 0.7075, 1, 1.233, 1.5");
           index_2 ("0.01, 0.08392, 0.1549, 0.3167, 0.5, 0.6906, 0.9117, 1.175, 1.5");
           values ("0.0813416, 0.11425, 0.147572, 0.218444, 0.285214, 0.345122, 0.406635, 0.472254, 0.545493", \
                   "0.0668266, 0.0998366, 0.133228, 0.204023, 0.270489, 0.330242, 0.391763, 0.4575, 0.530803", \
                   "0.0537464, 0.086535, 0.12019, 0.19059, 0.256775, 0.316479, 0.378115, 0.444097, 0.517729", \
+                  "0.0455456, 0.0784389, 0.112027, 0.18217, 0.248384, 0.308081, 0.369873, 0.436184, 0.510311", \
                   "0.0369011, 0.0699511, 0.103559, 0.173283, 0.239359, 0.299176, 0.361169, 0.427757, 0.502374", \
                   "0.0243015, 0.0574882, 0.0909103, 0.159954, 0.225935, 0.285747, 0.347882, 0.414883, 0.490113", \
                   "0.0141343, 0.0476703, 0.0809024, 0.149253, 0.214951, 0.274722, 0.336998, 0.404265, 0.479897", \
@@ -146,11 +147,12 @@ library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dfxtp_4") {
                   "-0.0128381, -0.0255242, -0.0372416, -0.0529251, -0.0641823, -0.0727429, -0.0789412, -0.0814885, -0.075711", \
                   "-0.0430412, -0.0553642, -0.0666047, -0.0823089, -0.0933036, -0.101654, -0.107662, -0.110143, -0.104559");
         }
-        fall_constraint ("constraint_13x10") {
-          index_1 ("0.01, 0.02549, 0.03688, 0.06611, 0.1007, 0.1411, 0.2089, 0.2996, 0.5, 0.7126, 1.009, 1.232, 1.5");
+        fall_constraint ("constraint_14x10") {
+          index_1 ("0.01, 0.02549, 0.03118, 0.03688, 0.06611, 0.1007, 0.1411, 0.2089, 0.2996, 0.5, 0.7126, 1.009, 1.232, 1.5");
           index_2 ("0.01, 0.09016, 0.1477, 0.2274, 0.308, 0.5, 0.7345, 1.044, 1.253, 1.5");
           values ("-0.0406667, -0.07661, -0.103698, -0.138431, -0.169209, -0.23134, -0.295199, -0.366943, -0.410735, -0.459073", \
                   "-0.0357876, -0.0715114, -0.0988976, -0.133495, -0.164204, -0.22677, -0.29118, -0.363852, -0.40825, -0.456141", \
+                  "-0.0336493, -0.069782, -0.0971159, -0.13163, -0.162491, -0.225193, -0.289602, -0.362606, -0.407058, -0.455338", \
                   "-0.0320107, -0.0680521, -0.0951548, -0.129948, -0.160918, -0.223777, -0.288444, -0.361589, -0.405854, -0.455012", \
                   "-0.0242223, -0.0598823, -0.0870124, -0.12187, -0.152931, -0.216331, -0.281626, -0.355935, -0.401159, -0.450842", \
                   "-0.016492, -0.0523428, -0.0792362, -0.114015, -0.144904, -0.208696, -0.274713, -0.350197, -0.396195, -0.446942", \

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T015558Z-b0b13d7aeeb7 of config tt-nominal-plain. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T054358Z-dad223da92b6 of config tt-nominal-plain. Do not edit. */
 library ("etalon_tt_nominal_plain_sky130_fd_sc_hd__dlxtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";

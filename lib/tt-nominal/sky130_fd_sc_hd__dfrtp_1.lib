@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T002853Z-cfd3667d9279 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T055634Z-6b2cf4b2f9ca of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -30,17 +30,17 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
     tree_type : "balanced_tree";
   }
   default_operating_conditions : "tt_025C_1v80";
-  lu_table_template ("constraint_10x11") {
+  lu_table_template ("constraint_10x10") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
-  lu_table_template ("constraint_10x9") {
+  lu_table_template ("constraint_10x12") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
   }
   lu_table_template ("constraint_9x9") {
     variable_1 : related_pin_transition;
@@ -116,19 +116,19 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
                   "-0.00794679, 0.0240091, 0.0506743, 0.07329, 0.0927145, 0.114329, 0.134166, 0.144027, 0.15219", \
                   "-0.00435897, 0.0267553, 0.0528518, 0.0753246, 0.094656, 0.115822, 0.13511, 0.144622, 0.152452");
         }
-        fall_constraint ("constraint_10x11") {
+        fall_constraint ("constraint_10x12") {
           index_1 ("0.01, 0.05785, 0.1077, 0.2187, 0.3473, 0.5, 0.719, 1.019, 1.24, 1.5");
-          index_2 ("0.01, 0.06071, 0.1286, 0.2494, 0.375, 0.5, 0.6143, 0.733, 0.9767, 1.232, 1.5");
-          values ("0.112559, 0.133804, 0.165171, 0.222062, 0.279958, 0.334269, 0.380687, 0.425621, 0.510133, 0.590518, 0.66807", \
-                  "0.0957145, 0.116935, 0.148292, 0.205441, 0.263326, 0.31718, 0.363286, 0.407827, 0.491889, 0.571967, 0.649428", \
-                  "0.0808356, 0.102041, 0.133371, 0.190537, 0.248177, 0.301604, 0.347408, 0.391737, 0.475386, 0.555019, 0.632154", \
-                  "0.0537715, 0.0746746, 0.105788, 0.162476, 0.219185, 0.272041, 0.317479, 0.361551, 0.444775, 0.52421, 0.601211", \
-                  "0.0307203, 0.0517208, 0.0827095, 0.138951, 0.194915, 0.247173, 0.292212, 0.33605, 0.418917, 0.498184, 0.575179", \
-                  "0.00964182, 0.0310207, 0.0621231, 0.117848, 0.173119, 0.224812, 0.269577, 0.313195, 0.395694, 0.474687, 0.551562", \
-                  "-0.0134385, 0.00846683, 0.03982, 0.095256, 0.149786, 0.200904, 0.24528, 0.288558, 0.370637, 0.44942, 0.526156", \
-                  "-0.035801, -0.0137139, 0.0180171, 0.0733424, 0.127264, 0.177851, 0.221825, 0.264803, 0.346347, 0.424712, 0.501193", \
-                  "-0.0475171, -0.0253624, 0.00635434, 0.0616758, 0.115262, 0.165548, 0.209324, 0.252168, 0.333358, 0.411481, 0.487733", \
-                  "-0.0574513, -0.0353383, -0.00368567, 0.0515192, 0.104769, 0.154819, 0.198387, 0.241023, 0.321963, 0.399827, 0.475897");
+          index_2 ("0.01, 0.03043, 0.06071, 0.1286, 0.2494, 0.375, 0.5, 0.6143, 0.733, 0.9767, 1.232, 1.5");
+          values ("0.112559, 0.120533, 0.133804, 0.165171, 0.222062, 0.279958, 0.334269, 0.380687, 0.425621, 0.510133, 0.590518, 0.66807", \
+                  "0.0957145, 0.103752, 0.116935, 0.148292, 0.205441, 0.263326, 0.31718, 0.363286, 0.407827, 0.491889, 0.571967, 0.649428", \
+                  "0.0808356, 0.088794, 0.102041, 0.133371, 0.190537, 0.248177, 0.301604, 0.347408, 0.391737, 0.475386, 0.555019, 0.632154", \
+                  "0.0537715, 0.0616114, 0.0746746, 0.105788, 0.162476, 0.219185, 0.272041, 0.317479, 0.361551, 0.444775, 0.52421, 0.601211", \
+                  "0.0307203, 0.0386483, 0.0517208, 0.0827095, 0.138951, 0.194915, 0.247173, 0.292212, 0.33605, 0.418917, 0.498184, 0.575179", \
+                  "0.00964182, 0.0177462, 0.0310207, 0.0621231, 0.117848, 0.173119, 0.224812, 0.269577, 0.313195, 0.395694, 0.474687, 0.551562", \
+                  "-0.0134385, -0.00514141, 0.00846683, 0.03982, 0.095256, 0.149786, 0.200904, 0.24528, 0.288558, 0.370637, 0.44942, 0.526156", \
+                  "-0.035801, -0.0274154, -0.0137139, 0.0180171, 0.0733424, 0.127264, 0.177851, 0.221825, 0.264803, 0.346347, 0.424712, 0.501193", \
+                  "-0.0475171, -0.0391229, -0.0253624, 0.00635434, 0.0616758, 0.115262, 0.165548, 0.209324, 0.252168, 0.333358, 0.411481, 0.487733", \
+                  "-0.0574513, -0.0490877, -0.0353383, -0.00368567, 0.0515192, 0.104769, 0.154819, 0.198387, 0.241023, 0.321963, 0.399827, 0.475897");
         }
       }
       timing () {
@@ -148,19 +148,19 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfrtp_1") {
                   "0.0294115, -0.000998367, -0.0262391, -0.0470214, -0.0647212, -0.0824623, -0.098157, -0.105536, -0.110815", \
                   "0.0249883, -0.00482448, -0.0294949, -0.0504339, -0.0683412, -0.0862126, -0.101899, -0.109279, -0.114571");
         }
-        fall_constraint ("constraint_10x9") {
+        fall_constraint ("constraint_10x10") {
           index_1 ("0.01, 0.05394, 0.1094, 0.2214, 0.3498, 0.5, 0.7261, 1.031, 1.247, 1.5");
-          index_2 ("0.01, 0.08617, 0.1597, 0.3223, 0.5, 0.7051, 0.935, 1.197, 1.5");
-          values ("-0.0266114, -0.0593422, -0.092747, -0.161251, -0.224087, -0.285756, -0.345286, -0.403737, -0.463489", \
-                  "-0.0130763, -0.0447714, -0.0780828, -0.146669, -0.210055, -0.27253, -0.333048, -0.392971, -0.45392", \
-                  "0.00359125, -0.0283769, -0.0613323, -0.129851, -0.193852, -0.25751, -0.319976, -0.382804, -0.446977", \
-                  "0.0319944, -0.0015513, -0.0344181, -0.102792, -0.167383, -0.232266, -0.296847, -0.362915, -0.431974", \
-                  "0.0557901, 0.0213553, -0.0118699, -0.0802533, -0.145114, -0.210624, -0.27609, -0.343429, -0.414337", \
-                  "0.076746, 0.0420504, 0.00854844, -0.0599949, -0.124972, -0.19073, -0.256663, -0.324756, -0.396685", \
-                  "0.0994078, 0.0649083, 0.0313112, -0.0372976, -0.102558, -0.168506, -0.234752, -0.303394, -0.376156", \
-                  "0.120094, 0.0861408, 0.0527775, -0.0156502, -0.0809437, -0.147093, -0.21359, -0.282565, -0.355814", \
-                  "0.130159, 0.0965776, 0.0634204, -0.00470178, -0.0699139, -0.136014, -0.202616, -0.27176, -0.34523", \
-                  "0.138531, 0.105368, 0.0724914, 0.00475841, -0.0601941, -0.126188, -0.192784, -0.262028, -0.335667");
+          index_2 ("0.01, 0.04001, 0.08617, 0.1597, 0.3223, 0.5, 0.7051, 0.935, 1.197, 1.5");
+          values ("-0.0266114, -0.038557, -0.0593422, -0.092747, -0.161251, -0.224087, -0.285756, -0.345286, -0.403737, -0.463489", \
+                  "-0.0130763, -0.0245832, -0.0447714, -0.0780828, -0.146669, -0.210055, -0.27253, -0.333048, -0.392971, -0.45392", \
+                  "0.00359125, -0.00837624, -0.0283769, -0.0613323, -0.129851, -0.193852, -0.25751, -0.319976, -0.382804, -0.446977", \
+                  "0.0319944, 0.0192908, -0.0015513, -0.0344181, -0.102792, -0.167383, -0.232266, -0.296847, -0.362915, -0.431974", \
+                  "0.0557901, 0.0427532, 0.0213553, -0.0118699, -0.0802533, -0.145114, -0.210624, -0.27609, -0.343429, -0.414337", \
+                  "0.076746, 0.0636146, 0.0420504, 0.00854844, -0.0599949, -0.124972, -0.19073, -0.256663, -0.324756, -0.396685", \
+                  "0.0994078, 0.0863621, 0.0649083, 0.0313112, -0.0372976, -0.102558, -0.168506, -0.234752, -0.303394, -0.376156", \
+                  "0.120094, 0.107229, 0.0861408, 0.0527775, -0.0156502, -0.0809437, -0.147093, -0.21359, -0.282565, -0.355814", \
+                  "0.130159, 0.11745, 0.0965776, 0.0634204, -0.00470178, -0.0699139, -0.136014, -0.202616, -0.27176, -0.34523", \
+                  "0.138531, 0.126003, 0.105368, 0.0724914, 0.00475841, -0.0601941, -0.126188, -0.192784, -0.262028, -0.335667");
         }
       }
     }

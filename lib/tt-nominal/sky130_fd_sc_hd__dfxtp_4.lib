@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T002853Z-cfd3667d9279 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T055634Z-6b2cf4b2f9ca of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dfxtp_4") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -30,17 +30,17 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfxtp_4") {
     tree_type : "balanced_tree";
   }
   default_operating_conditions : "tt_025C_1v80";
-  lu_table_template ("constraint_10x11") {
+  lu_table_template ("constraint_10x10") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
-  lu_table_template ("constraint_10x9") {
+  lu_table_template ("constraint_11x11") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
   lu_table_template ("constraint_9x9") {
     variable_1 : related_pin_transition;
@@ -109,12 +109,13 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfxtp_4") {
                   "-0.00973181, 0.0215618, 0.0470245, 0.0681556, 0.0861718, 0.105913, 0.123676, 0.132292, 0.13917", \
                   "-0.0061063, 0.0243162, 0.0492347, 0.0701263, 0.0878298, 0.10681, 0.12388, 0.132035, 0.138477");
         }
-        fall_constraint ("constraint_10x11") {
-          index_1 ("0.01, 0.05733, 0.1074, 0.2182, 0.3468, 0.5, 0.7176, 1.017, 1.24, 1.5");
+        fall_constraint ("constraint_11x11") {
+          index_1 ("0.01, 0.05733, 0.1074, 0.1585, 0.2182, 0.3468, 0.5, 0.7176, 1.017, 1.24, 1.5");
           index_2 ("0.01, 0.06007, 0.1121, 0.1661, 0.3292, 0.5, 0.6097, 0.7253, 0.9656, 1.223, 1.5");
           values ("0.109912, 0.131246, 0.1553, 0.180714, 0.256946, 0.331111, 0.374861, 0.417753, 0.499608, 0.578943, 0.657071", \
                   "0.0929315, 0.114235, 0.13832, 0.163833, 0.240248, 0.313911, 0.357313, 0.399954, 0.481465, 0.560654, 0.638812", \
                   "0.0779441, 0.0992421, 0.123266, 0.148782, 0.225032, 0.298185, 0.341393, 0.383789, 0.464852, 0.543685, 0.621644", \
+                  "0.0645655, 0.0856266, 0.109547, 0.134984, 0.210871, 0.283653, 0.326668, 0.368917, 0.449763, 0.528483, 0.606439", \
                   "0.0513146, 0.0723801, 0.0963049, 0.12166, 0.19701, 0.269344, 0.312236, 0.354417, 0.435136, 0.513785, 0.591774", \
                   "0.0290915, 0.0502844, 0.0741328, 0.0993731, 0.173967, 0.245506, 0.288074, 0.32997, 0.410423, 0.489014, 0.567066", \
                   "0.00873445, 0.0302953, 0.0542816, 0.0794216, 0.153179, 0.224036, 0.26637, 0.30812, 0.388228, 0.466568, 0.54453", \
@@ -141,19 +142,19 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dfxtp_4") {
                   "0.0296104, -0.000219559, -0.0241689, -0.0435586, -0.0600803, -0.0760505, -0.0897849, -0.0959396, -0.0998937", \
                   "0.0234122, -0.00571759, -0.0293633, -0.0489434, -0.0655387, -0.0816016, -0.0953985, -0.101546, -0.105563");
         }
-        fall_constraint ("constraint_10x9") {
+        fall_constraint ("constraint_10x10") {
           index_1 ("0.01, 0.07484, 0.1454, 0.2202, 0.3052, 0.5, 0.7269, 1.032, 1.247, 1.5");
-          index_2 ("0.01, 0.08365, 0.1574, 0.3196, 0.5, 0.6979, 0.9237, 1.186, 1.5");
-          values ("-0.0356476, -0.0677982, -0.102246, -0.172175, -0.237671, -0.299255, -0.361089, -0.425233, -0.493594", \
-                  "-0.0160687, -0.0473341, -0.0814265, -0.151552, -0.217809, -0.280456, -0.343641, -0.409287, -0.480041", \
-                  "0.00239923, -0.0292282, -0.062836, -0.13265, -0.19949, -0.263233, -0.327889, -0.395463, -0.468693", \
-                  "0.0188525, -0.0135932, -0.0471314, -0.116849, -0.183785, -0.247971, -0.313423, -0.382075, -0.456788", \
-                  "0.0337552, 0.00063627, -0.0331049, -0.102691, -0.169869, -0.234367, -0.300274, -0.369656, -0.445407", \
-                  "0.0597354, 0.0258827, -0.00830045, -0.0777972, -0.144978, -0.209749, -0.276296, -0.346517, -0.423382", \
-                  "0.0802963, 0.0464155, 0.0119884, -0.0575337, -0.124851, -0.189745, -0.256452, -0.327096, -0.404671", \
-                  "0.0984903, 0.0648939, 0.0305899, -0.0386481, -0.106002, -0.17095, -0.237726, -0.308563, -0.386478", \
-                  "0.106967, 0.0737077, 0.0395695, -0.029422, -0.0966085, -0.161526, -0.228383, -0.29926, -0.377311", \
-                  "0.113566, 0.0805964, 0.0467162, -0.0218992, -0.0888329, -0.153646, -0.220504, -0.291374, -0.369558");
+          index_2 ("0.01, 0.0383, 0.08365, 0.1574, 0.3196, 0.5, 0.6979, 0.9237, 1.186, 1.5");
+          values ("-0.0356476, -0.0472809, -0.0677982, -0.102246, -0.172175, -0.237671, -0.299255, -0.361089, -0.425233, -0.493594", \
+                  "-0.0160687, -0.0272811, -0.0473341, -0.0814265, -0.151552, -0.217809, -0.280456, -0.343641, -0.409287, -0.480041", \
+                  "0.00239923, -0.0092173, -0.0292282, -0.062836, -0.13265, -0.19949, -0.263233, -0.327889, -0.395463, -0.468693", \
+                  "0.0188525, 0.00690027, -0.0135932, -0.0471314, -0.116849, -0.183785, -0.247971, -0.313423, -0.382075, -0.456788", \
+                  "0.0337552, 0.021496, 0.00063627, -0.0331049, -0.102691, -0.169869, -0.234367, -0.300274, -0.369656, -0.445407", \
+                  "0.0597354, 0.0472127, 0.0258827, -0.00830045, -0.0777972, -0.144978, -0.209749, -0.276296, -0.346517, -0.423382", \
+                  "0.0802963, 0.0677311, 0.0464155, 0.0119884, -0.0575337, -0.124851, -0.189745, -0.256452, -0.327096, -0.404671", \
+                  "0.0984903, 0.0860735, 0.0648939, 0.0305899, -0.0386481, -0.106002, -0.17095, -0.237726, -0.308563, -0.386478", \
+                  "0.106967, 0.0947079, 0.0737077, 0.0395695, -0.029422, -0.0966085, -0.161526, -0.228383, -0.29926, -0.377311", \
+                  "0.113566, 0.101398, 0.0805964, 0.0467162, -0.0218992, -0.0888329, -0.153646, -0.220504, -0.291374, -0.369558");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T002853Z-cfd3667d9279 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T055634Z-6b2cf4b2f9ca of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dlclkp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T002853Z-cfd3667d9279 of config tt-nominal. Do not edit. */
+/* Written by etalon-drift liberty (src/etalon_drift/liberty.py) from run 20261223T055634Z-6b2cf4b2f9ca of config tt-nominal. Do not edit. */
 library ("etalon_tt_nominal_sky130_fd_sc_hd__dlxtp_1") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -30,16 +30,16 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlxtp_1") {
     tree_type : "balanced_tree";
   }
   default_operating_conditions : "tt_025C_1v80";
-  lu_table_template ("constraint_13x11") {
-    variable_1 : related_pin_transition;
-    variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
-  }
-  lu_table_template ("constraint_14x10") {
+  lu_table_template ("constraint_14x11") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  lu_table_template ("constraint_15x10") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
   lu_table_template ("constraint_7x9") {
@@ -111,10 +111,11 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlxtp_1") {
                   "0.0720861, 0.0976529, 0.115898, 0.128592, 0.138104, 0.145272, 0.149372, 0.147569", \
                   "0.0323753, 0.0562276, 0.0731737, 0.0851412, 0.093761, 0.100091, 0.103425, 0.100828");
         }
-        fall_constraint ("constraint_14x10") {
-          index_1 ("0.01, 0.05755, 0.1044, 0.1505, 0.2293, 0.3115, 0.3993, 0.5, 0.6131, 0.7446, 0.8909, 1.059, 1.261, 1.5");
+        fall_constraint ("constraint_15x10") {
+          index_1 ("0.01, 0.02919, 0.05755, 0.1044, 0.1505, 0.2293, 0.3115, 0.3993, 0.5, 0.6131, 0.7446, 0.8909, 1.059, 1.261, 1.5");
           index_2 ("0.01, 0.05819, 0.1087, 0.2204, 0.3488, 0.5, 0.7233, 1.026, 1.241, 1.5");
           values ("0.0313014, 0.0506325, 0.0731852, 0.118775, 0.161169, 0.203139, 0.256443, 0.31882, 0.358749, 0.403615", \
+                  "0.0242961, 0.0434868, 0.0660229, 0.111565, 0.153948, 0.195879, 0.249147, 0.311462, 0.351381, 0.396225", \
                   "0.0119889, 0.0314135, 0.0540963, 0.0995776, 0.141956, 0.183876, 0.237075, 0.299315, 0.339215, 0.384047", \
                   "-0.00975732, 0.0102571, 0.0330088, 0.0786567, 0.121009, 0.162867, 0.215986, 0.278174, 0.318013, 0.362767", \
                   "-0.030916, -0.0111021, 0.0119607, 0.0578207, 0.0998915, 0.14166, 0.194655, 0.256771, 0.296552, 0.3413", \
@@ -145,10 +146,11 @@ library ("etalon_tt_nominal_sky130_fd_sc_hd__dlxtp_1") {
                   "-0.0216254, -0.0510938, -0.0619603, -0.0713426, -0.0860445, -0.0971409, -0.105428, -0.110637, -0.109196", \
                   "0.0604203, 0.0317364, 0.0208868, 0.0114069, -0.00363835, -0.0152313, -0.0239536, -0.0293944, -0.0281806");
         }
-        fall_constraint ("constraint_13x11") {
-          index_1 ("0.01, 0.08174, 0.1503, 0.2288, 0.3112, 0.3989, 0.5, 0.6129, 0.7437, 0.8896, 1.058, 1.26, 1.5");
+        fall_constraint ("constraint_14x11") {
+          index_1 ("0.01, 0.03665, 0.08174, 0.1503, 0.2288, 0.3112, 0.3989, 0.5, 0.6129, 0.7437, 0.8896, 1.058, 1.26, 1.5");
           index_2 ("0.01, 0.05907, 0.1084, 0.1621, 0.2199, 0.3484, 0.5, 0.7221, 1.024, 1.24, 1.5");
           values ("-0.0230044, -0.0431031, -0.0655031, -0.0891032, -0.111802, -0.154504, -0.197104, -0.250604, -0.313404, -0.353902, -0.399204", \
+                  "-0.012487, -0.0327044, -0.0552032, -0.0788039, -0.101503, -0.144204, -0.186704, -0.240203, -0.302904, -0.343363, -0.388701", \
                   "0.00799603, -0.012802, -0.0355018, -0.0592037, -0.0819041, -0.124604, -0.167104, -0.220503, -0.283104, -0.323503, -0.368802", \
                   "0.0394032, 0.0188567, -0.0041023, -0.0280019, -0.0508002, -0.0935032, -0.135904, -0.189204, -0.251704, -0.292003, -0.337203", \
                   "0.0736971, 0.0533957, 0.0303957, 0.00639631, -0.016404, -0.0592012, -0.101503, -0.154602, -0.216804, -0.257001, -0.302003", \

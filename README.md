@@ -46,9 +46,8 @@ the positions that the cell file lists), unless the config sets `delay_index = "
 all seven on both axes. The ss configs set it, and every config of one kit corner must agree. Delay
 and constraint tables then gain points where their unseen points miss, as grids/CONFIG.toml lists.
 
-At tt, edfxtp_1 and sdfxtp_2 are left out of both libraries: their SCE and DE setup and hold tables
-miss 2 ps inside grid cells, where the two stored levels cross, and signoff/pending names each
-with its miss.
+At tt, edfxtp_1 is left out of both libraries: its DE setup and hold tables miss 2 ps inside grid
+cells, where the two stored levels cross, and signoff/pending names it with its miss.
 
 Both ss configs are characterised but their Liberty is not written: they miss signoff's kit
 median at ss_100C_1v60 (reports/kitcheck-ss_100C_1v60.md), so the corner stands in signoff/pending

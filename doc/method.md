@@ -312,7 +312,7 @@ kept as it stood:
 The delay grids (index_1 by index_2, slews by loads; the unseen points of the arc; the worst table
 of the arc, its error and its share of max(5 %, 2 ps), run 20261222T232940Z-27d1beb4f029). The runs
 that wrote the libraries in lib/ took every delay point of these grids from the cache and give the
-same values, and edfxtp_1 and sdfxtp_2 are not written for their constraint tables:
+same values, and edfxtp_1 is not written for its constraint tables:
 
 | cell | arc | tt-nominal-plain | worst | tt-nominal | worst |
 | --- | --- | --- | --- | --- | --- |
@@ -360,9 +360,9 @@ the bound of delays and slews at points a table never held.
 
 tests/test_cell_interiors.py runs thirteen constraint points inside grid cells of the committed
 libraries, the eight of issue 44 and five that missed by 2.0 to 2.2 ps, against 2 ps, in decks of
-its own. On the libraries of runs 20261223T015558Z-b0b13d7aeeb7 and 20261223T002853Z-cfd3667d9279
-the four points on written cells (dfxtp_4, dfrtp_1 and two of dlxtp_1) hold. The other nine lie
-on edfxtp_1 and sdfxtp_2, which no tt library holds, so they stand on those cells' pending rows.
+its own. On the libraries of runs 20261223T054358Z-dad223da92b6 and 20261223T055634Z-6b2cf4b2f9ca
+the nine points on written cells (dfxtp_4, dfrtp_1, two of dlxtp_1 and five of sdfxtp_2) hold. The
+other four lie on edfxtp_1, which no tt library holds, so they stand on its pending rows.
 
 tests/test_delay_between_points.py runs the delay points again, in decks of its own, on every delay
 and slew table of both committed tt libraries and on the grids that the grids files give, and
@@ -463,22 +463,35 @@ unseen points placed the next round:
 | tt-nominal-plain | 20261222T200226Z-a290faee3304 | round 3 | 36 | 82.9 | 121 | round 4 from a point inside every grid cell, 13 tables, crease cuts on all eight SCE and DE tables |
 | tt-nominal-plain | 20261222T235225Z-a2ba70aeabe7 | round 4 | 36 | 110.8 | 323 | round 5 from the middle of every grid cell, 18 tables; 12 tables missed 2 ps |
 | tt-nominal | 20261222T235225Z-a2ba70aeabe7 | round 3 | 36 | 88.1 | 156 | round 4 from the middle of every grid cell, 26 tables; 15 tables missed 2 ps |
-| tt-nominal | 20261223T002853Z-cfd3667d9279 | round 4 | 36 | 119.8 | 380 | not refined further; 7 SCE and DE tables miss 2 ps |
-| tt-nominal-plain | 20261223T015558Z-b0b13d7aeeb7 | round 5, edfxtp_1 DE hold rise at round 4 | 36 | 152.5 | 506 | not refined further; 4 tables miss 2 ps |
+| tt-nominal | 20261223T002853Z-cfd3667d9279 | round 4 | 36 | 119.8 | 380 | round 5 by the crease cells' parts, without their crease points, 10 tables; 7 SCE and DE tables miss 2 ps, and edfxtp_1 is not refined further |
+| tt-nominal | 20261223T042054Z-6898ebab773a | round 5 | 36 | 144.8 | 528 | crease points on every SCE and DE table of sdfxtp_2 and round 6 of three; three DE tables of edfxtp_1 pass their cap |
+| tt-nominal | 20261223T050907Z-ffb632539587 | round 6 | 36 | 149.2 | 576 | round 7, three SCE tables, which missed 2.0 to 2.3 ps at their crease points |
+| tt-nominal | 20261223T051856Z-f6229da4f876 | round 7 | 36 | 178.0 | 1050 | crease points from the run's own levels, on the same grids |
+| tt-nominal-plain | 20261223T015558Z-b0b13d7aeeb7 | round 5, edfxtp_1 DE hold rise at round 4 | 36 | 152.5 | 506 | round 6 with the crease points, every cell but edfxtp_1 |
+| tt-nominal-plain | 20261223T050908Z-ffb632539587 | round 6 | 36 | 160.4 | 506 | round 7, four SCE tables of sdfxtp_2 (2.9 ps at a crease point of SCE setup fall) and its D hold fall |
+| tt-nominal-plain | 20261223T051603Z-e51b82289566 | round 7 | 36 | 182.4 | 725 | crease points from the run's own levels, on the same grids |
+| tt-nominal-plain | 20261223T054358Z-dad223da92b6 | round 7 with its crease points | 36 | 182.4 | 725 | nothing but two tables at their cap within 2 ps (dfxtp_4 D hold fall 1.65 ps, sdfxtp_2 SCD hold fall 2.00 ps) |
 
 The runs from 20261222T235225Z-a2ba70aeabe7 on put the geometric middle of every grid cell among
-the unseen points, and refine placed the parts of both axes together (Unseen points and
-refinement). Round 5 of tt-nominal-plain ran its first time on a 25x27 grid for edfxtp_1 DE hold
-rise, where ngspice 45 aborted at one new crease point with a step of 3.75e-24 s at 3.623 ns and
-again 1 ps later on the deck's retry, so that table keeps its round-4 grid. The written libraries
-come from run 20261223T015558Z-b0b13d7aeeb7 (tt-nominal-plain) and 20261223T002853Z-cfd3667d9279
-(tt-nominal). Every D, SCD and GATE table holds 2 ps at both configs but sdfxtp_2 D hold fall at
-tt-nominal-plain (2.39 ps at 0.08197, 1.271 ns). The SCE and DE tables, where the two stored levels
-cross along a diagonal of the table, still miss by 2.0 to 2.9 ps at tt-nominal-plain and 2.1 to
-4.1 ps at tt-nominal after 4 to 8 crease cuts an axis a round, because a bilinear cell that a
-diagonal crease crosses misses by a quarter of the larger of the two levels' differences across
-it, which falls only when both axes are cut. edfxtp_1 and sdfxtp_2 are left out of both tt
-libraries and stand in signoff/pending with their misses.
+the unseen points, and refine placed the parts of both axes together. From run
+20261223T042054Z-6898ebab773a of tt-nominal and 20261223T050908Z-ffb632539587 of tt-nominal-plain on,
+the SCE and DE tables also hold their crease points, and refine gave crease cells their parts from
+the model of the two levels (Unseen points and refinement). The crease points found what the
+middles had not: plain sdfxtp_2 SCE setup fall held 1.49 ps at every middle and missed by 2.92 ps
+at its crease point 1.031, 0.6292 ns, and the extracted SCE tables missed by 2.0 to 2.3 ps at
+theirs. Two more rounds of parts and one of crease points alone brought every SCE table within
+1.5 ps. The written libraries come from run 20261223T054358Z-dad223da92b6 (tt-nominal-plain) and
+20261223T055634Z-6b2cf4b2f9ca (tt-nominal), at which refine changes nothing but edfxtp_1 and two
+tables at their cap that hold the gate (plain dfxtp_4 D hold fall at 1.65 ps and sdfxtp_2 SCD hold
+fall at 2.00 ps). sdfxtp_2 is written at both configs, on SCE grids of 23x25 to 25x29 values
+(plain) and 25x26 to 30x35 (extracted).
+
+edfxtp_1 is left out of both tt libraries and stands in signoff/pending with its miss, and its
+grids are those of runs 20261223T015558Z-b0b13d7aeeb7 and 20261223T002853Z-cfd3667d9279.
+At tt-nominal three of its DE tables pass their cap (DE hold rise 4.11 ps off, 17x18 values). At
+tt-nominal-plain its refined DE hold rise grid holds the cell middle 1.024, 0.06383 ns, where
+ngspice 45 aborts at side state 1 with a step of 3.75e-24 s at 3.624 ns, in the point and in its
+retry 1 ps later alike, so refine was not applied to the cell there (DE setup rise 2.91 ps off).
 
 Run 20261220T232855Z-9e130575f403 ran with whole-step stop times, and every later run with stop
 times half a step past them (M11 in the design review). At the grid points that it shares with
@@ -1109,30 +1122,30 @@ in lib/tt-nominal-plain (run 20261221T114906Z-8612a01e2945) and 303.675 ps in th
 that value for signoff's row alone (tests/test_kitcheck.py).
 
 At tt_025C_1v80 both reference items pass (reports/kitcheck-tt_025C_1v80.md, made by
-`make kitcheck CORNER=tt_025C_1v80` on run 20261223T015558Z-b0b13d7aeeb7 of tt-nominal-plain and
-run 20261223T002853Z-cfd3667d9279 of tt-nominal, whose libraries are those in lib/). They judge the
-four cells written, edfxtp_1 and sdfxtp_2 being left out by their unseen points. signoff gives a
-median error of delays and slews of 20.243 % over 892 entries for tt-nominal-plain (limit 25 %) and
-4.808 % over 928 entries for tt-nominal (limit 10 %). With all six cells on the same delay grids
-(runs 20261222T232940Z-27d1beb4f029) they were 20.943 % over 1232 entries and 5.089 % over 1408, on
-the delay tables of three kit values a load (runs 20261222T215936Z-e279d83390b2) 20.145 % and
-5.680 % over 414 entries each, and 20.15 % and 5.68 % on runs 20261221T214828Z-93b0ce721165 from an
-empty cache. On the four cells the plain delays lie from 49 % below the kit's to 10 % above, and the
-extracted ones from 7 % below to 20 % above. The constraints, which signoff does not judge, are
-25.0 % and 14.7 % from the kit's at the median (25.9 % and 11.5 % on the six cells of runs
-20261221T214828Z-93b0ce721165). The counts that follow are of those runs. 236
-of the 2,984 plain constraint points and 150 of the 3,172 extracted ones are more than 100 % off.
-There the kit's value is small (a median of 26 ps and 17 ps in magnitude).
+`make kitcheck CORNER=tt_025C_1v80` on run 20261223T054358Z-dad223da92b6 of tt-nominal-plain and
+run 20261223T055634Z-6b2cf4b2f9ca of tt-nominal, whose libraries are those in lib/). They judge the
+five cells written, edfxtp_1 being left out by its unseen points. signoff gives a median error of
+delays and slews of 20.275 % over 952 entries for tt-nominal-plain (limit 25 %) and 4.644 % over
+1128 entries for tt-nominal (limit 10 %). With all six cells on the same delay grids (runs
+20261222T232940Z-27d1beb4f029) they were 20.943 % over 1232 entries and 5.089 % over 1408, on the
+delay tables of three kit values a load (runs 20261222T215936Z-e279d83390b2) 20.145 % and 5.680 %
+over 414 entries each, and 20.15 % and 5.68 % on runs 20261221T214828Z-93b0ce721165 from an empty
+cache. On the five cells the plain delays lie from 49 % below the kit's to 23 % above, and the
+extracted ones from 8 % below to 24 % above. The constraints, which signoff does not judge, are
+22.8 % and 10.4 % from the kit's at the median (25.9 % and 11.5 % on the six cells of runs
+20261221T214828Z-93b0ce721165). 290 of the 4,798 plain constraint points and 158 of the 4,914
+extracted ones are more than 100 % off, where the kit's value is small (a median of 25 ps and 14 ps
+in magnitude).
 
 The signed median error at the kit's smallest and largest load (runs
-20261223T015558Z-b0b13d7aeeb7 and 20261223T002853Z-cfd3667d9279, as the report gives it):
+20261223T054358Z-dad223da92b6 and 20261223T055634Z-6b2cf4b2f9ca, as the report gives it):
 
 | table | plain, smallest load | plain, largest load | extracted, smallest load | extracted, largest load |
 | --- | --- | --- | --- | --- |
-| cell_rise | -33.9 % | +2.9 % | +2.1 % | +10.7 % |
-| cell_fall | -34.0 % | -14.7 % | +4.0 % | -0.9 % |
-| rise_transition | -32.8 % | +12.7 % | +14.3 % | +13.3 % |
-| fall_transition | -30.2 % | -7.8 % | +10.3 % | -5.9 % |
+| cell_rise | -34.5 % | +2.4 % | +1.5 % | +9.0 % |
+| cell_fall | -35.1 % | -14.9 % | +4.5 % | -0.7 % |
+| rise_transition | -31.0 % | +10.6 % | +13.1 % | +13.1 % |
+| fall_transition | -29.8 % | -7.7 % | +10.4 % | -5.5 % |
 
 The load split says where the plain netlist's gap comes from. At the kit's smallest load the plain
 cells are about a third faster than the kit's tables, and at the largest load the gap has mostly
