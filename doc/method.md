@@ -464,23 +464,25 @@ unseen points placed the next round:
 | tt-nominal-plain | 20261222T235225Z-a2ba70aeabe7 | round 4 | 36 | 110.8 | 323 | round 5 from the middle of every grid cell, 18 tables; 12 tables missed 2 ps |
 | tt-nominal | 20261222T235225Z-a2ba70aeabe7 | round 3 | 36 | 88.1 | 156 | round 4 from the middle of every grid cell, 26 tables; 15 tables missed 2 ps |
 | tt-nominal | 20261223T002853Z-cfd3667d9279 | round 4 | 36 | 119.8 | 380 | round 5 by the crease cells' parts, without their crease points, 10 tables; 7 SCE and DE tables miss 2 ps, and edfxtp_1 is not refined further |
-| tt-nominal | 20261223T042054Z-6898ebab773a | round 5 | 36 | 144.8 | 528 | crease points on every SCE and DE table of sdfxtp_2 and round 6 of three; three DE tables of edfxtp_1 pass their cap |
-| tt-nominal | 20261223T050907Z-ffb632539587 | round 6 | 36 | 149.2 | 576 | round 7, three SCE tables, which missed 2.0 to 2.3 ps at their crease points |
+| tt-nominal | 20261223T042054Z-6898ebab773a | round 5 | 36 | 144.8 | 528 | round 6 of three SCE tables of sdfxtp_2, with the crease points of their new grids; three DE tables of edfxtp_1 pass their cap |
+| tt-nominal | 20261223T050907Z-ffb632539587 | round 6 | 36 | 149.2 | 576 | round 7, three SCE tables, which missed by up to 2.28 ps at their crease points |
 | tt-nominal | 20261223T051856Z-f6229da4f876 | round 7 | 36 | 178.0 | 1050 | crease points from the run's own levels, on the same grids |
+| tt-nominal | 20261223T055634Z-6b2cf4b2f9ca | round 7 with its crease points | 36 | 178.0 | 1050 | nothing but edfxtp_1, whose DE tables pass their cap |
 | tt-nominal-plain | 20261223T015558Z-b0b13d7aeeb7 | round 5, edfxtp_1 DE hold rise at round 4 | 36 | 152.5 | 506 | round 6 with the crease points, every cell but edfxtp_1 |
 | tt-nominal-plain | 20261223T050908Z-ffb632539587 | round 6 | 36 | 160.4 | 506 | round 7, four SCE tables of sdfxtp_2 (2.9 ps at a crease point of SCE setup fall) and its D hold fall |
 | tt-nominal-plain | 20261223T051603Z-e51b82289566 | round 7 | 36 | 182.4 | 725 | crease points from the run's own levels, on the same grids |
 | tt-nominal-plain | 20261223T054358Z-dad223da92b6 | round 7 with its crease points | 36 | 182.4 | 725 | nothing but two tables at their cap within 2 ps (dfxtp_4 D hold fall 1.65 ps, sdfxtp_2 SCD hold fall 2.00 ps) |
 
 The runs from 20261222T235225Z-a2ba70aeabe7 on put the geometric middle of every grid cell among
-the unseen points, and refine placed the parts of both axes together. From run
-20261223T042054Z-6898ebab773a of tt-nominal and 20261223T050908Z-ffb632539587 of tt-nominal-plain on,
-the SCE and DE tables also hold their crease points, and refine gave crease cells their parts from
-the model of the two levels (Unseen points and refinement). The crease points found what the
+the unseen points, and refine placed the parts of both axes together. The grids of run
+20261223T042054Z-6898ebab773a of tt-nominal on gave crease cells their parts from the model of the
+two levels, and from runs 20261223T050907Z-ffb632539587 (tt-nominal) and
+20261223T050908Z-ffb632539587 (tt-nominal-plain) on, the SCE tables of sdfxtp_2 also hold their
+crease points (Unseen points and refinement). The tables of edfxtp_1 hold none. The crease points found what the
 middles had not: plain sdfxtp_2 SCE setup fall held 1.49 ps at every middle and missed by 2.92 ps
-at its crease point 1.031, 0.6292 ns, and the extracted SCE tables missed by 2.0 to 2.3 ps at
-theirs. Two more rounds of parts and one of crease points alone brought every SCE table within
-1.5 ps. The written libraries come from run 20261223T054358Z-dad223da92b6 (tt-nominal-plain) and
+at its crease point 1.031, 0.6292 ns, and the extracted SCE setup tables missed by 2.23 and
+2.28 ps at theirs. One more round of parts and one of crease points alone then brought every SCE
+table within 1.5 ps at both configs. The written libraries come from run 20261223T054358Z-dad223da92b6 (tt-nominal-plain) and
 20261223T055634Z-6b2cf4b2f9ca (tt-nominal), at which refine changes nothing but edfxtp_1 and two
 tables at their cap that hold the gate (plain dfxtp_4 D hold fall at 1.65 ps and sdfxtp_2 SCD hold
 fall at 2.00 ps). sdfxtp_2 is written at both configs, on SCE grids of 23x25 to 25x29 values
