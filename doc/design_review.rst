@@ -2023,3 +2023,78 @@ cap keep its whole grid. The change as built differs where the table says so.
        point, the cap and refine run twice on one run.
      - tests/test_crease_cells.py.
 
+K1 to K10 come from a second fresh reviewer given the plan, issue 44 and the change as built above,
+who read no source and ran nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Crease points placed from levels read onto a new grid move once its nodes are run, so every
+       round that changes a grid needs one more run before the gate passes.
+     - high
+     - Not changed. The gate never passes a table on stale points, and the extra run holds only
+       crease points (3 min 44 s and 3 min 19 s for the last ones). Placing them inside ``run`` is
+       not built.
+     - tests/test_crease_cells.py (the gate, the fixed point).
+   * - K2
+     - Crossing cuts have no cap, and a crossing found linearly can miss and be cut again beside
+       itself, so a diagonal crease grows the grid (30x35 values on extracted sdfxtp_2).
+     - high
+     - Not changed (C5). The budget rows carry the grown tables.
+     - signoff/pending budget rows.
+   * - K3
+     - Interior grid lines hold no unseen point, so a miss along one (a crease on it, or bends of
+       opposite sign on the two axes) is not run.
+     - high
+     - Not changed (S5).
+     - Not covered.
+   * - K4
+     - A crease inside a cell whose corners share a sign gets no point, and a cell with two
+       branches of the crease gets one point, on the branch the model puts worst.
+     - medium
+     - Not changed (C7). The point is taken over both branches.
+     - Not covered.
+   * - K5
+     - tt-gear copies tt-nominal's crease points, and a level moved by method=gear moves them, so
+       its gate fails until its own refine places them.
+     - medium
+     - Not changed. Such a refine adds crease points only, which are unseen points, so tt-gear's
+       grid points still equal tt-nominal's. tt-gear was not run with them.
+     - tests/test_crease_cells.py (crease points follow their grid).
+   * - K6
+     - A crease point rounded to four figures can leave its narrow cell.
+     - medium
+     - A point that rounds outside its own cell, onto an edge or onto the middle is dropped.
+     - Not covered by a test of its own.
+   * - K7
+     - The rest of a miss is taken as its magnitude less the crease's, so a smooth error of the
+       other sign is lost and the parts fall short.
+     - medium
+     - Not changed. A shortfall costs a round; the gate judges the points as run.
+     - Not covered.
+   * - K8
+     - The 24-part limit can stop a crease cell above 1.5 ps, and its outcome is not stated.
+     - medium
+     - The parts that the search reached are placed, and the cap and the next round's points judge
+       the table.
+     - tests/test_crease_cells.py (a cell past every part).
+   * - K9
+     - edfxtp_1 at tt-nominal-plain is kept off refine by an ngspice abort.
+     - medium
+     - Not changed. Its pending row gives the miss on the grids it ran (2.91 ps). Curing the abort
+       changes constraint_point.sp, which every constraint point's cache key holds.
+     - tests/test_pending.py.
+   * - K10
+     - Tests a maintainer wants at each limit and in both orders.
+     - low
+     - Most stand in tests/test_crease_cells.py. A crease point one rounding step inside an edge,
+       and 24 against 25 parts, are not tested.
+     - tests/test_crease_cells.py.
+
