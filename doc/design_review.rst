@@ -1958,7 +1958,8 @@ cap keep its whole grid. The change as built differs where the table says so.
        that its levels give fails the gate.
      - tests/test_crease_cells.py (the clipped corner, the gate, refine's fixed point).
    * - C2
-     - max(D1, D2) / 4 is no bound and leaves out the smooth error (measured up to 1.59 times it).
+     - max(D1, D2) / 4 is no bound and leaves out the smooth error (measured up to 1.59 times it on
+       runs 20261223T015558Z-b0b13d7aeeb7 and 20261223T002853Z-cfd3667d9279).
      - high
      - No such estimate is used. Each part of a crease cell is judged on a model of the cell at its
        middle and on its crease, and the rest of the measured miss falls with the square of the
@@ -2040,12 +2041,14 @@ who read no source and ran nothing.
        round that changes a grid needs one more run before the gate passes.
      - high
      - Not changed. The gate never passes a table on stale points, and the extra run holds only
-       crease points (3 min 44 s and 3 min 19 s for the last ones). Placing them inside ``run`` is
+       crease points (3 min 44 s and 3 min 19 s for runs 20261223T054358Z-dad223da92b6 and
+       20261223T055634Z-6b2cf4b2f9ca). Placing them inside ``run`` is
        not built.
      - tests/test_crease_cells.py (the gate, the fixed point).
    * - K2
      - Crossing cuts have no cap, and a crossing found linearly can miss and be cut again beside
-       itself, so a diagonal crease grows the grid (30x35 values on extracted sdfxtp_2).
+       itself, so a diagonal crease grows the grid (30x35 values on extracted sdfxtp_2, run
+       20261223T055634Z-6b2cf4b2f9ca).
      - high
      - Not changed (C5). The budget rows carry the grown tables.
      - signoff/pending budget rows.

@@ -383,3 +383,11 @@ def test_refine_twice_on_one_run_writes_the_same_grids_file(tmp_path):
         grids.save("tt-nominal", found, tmp_path / str(attempt))
         texts.append(grids.path_of("tt-nominal", tmp_path / str(attempt)).read_bytes())
     assert texts[0] == texts[1] and b"crease_points" in texts[0]
+
+
+def test_a_table_that_fails_within_its_bound_for_no_stated_reason_is_still_a_miss():
+    judged = judge(KIT, KIT, [[0.1] * 3] * 3, [(x1, x2, axis, 0.1) for x1, x2, axis in unseen_points(KIT, KIT)])
+    garbled = dict(judged, passed=False)
+    result = {"cell": CELL, "arcs": [{"pin": "SCE", "timing_type": "setup_rising",
+                                      "unseen": {"rise_constraint": garbled, "fall_constraint": judged}}]}
+    assert unseen_miss(result, {"run_id": RUN}).startswith(f"unseen points: {CELL} SCE setup_rising rise_constraint")

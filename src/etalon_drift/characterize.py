@@ -375,7 +375,8 @@ def _judge_table(record, per_state, table, grid, crease=()):
     unsampled = []
     if len(per_state) == 2:
         levels = [state["tables"][table] for state in per_state]
-        unsampled = [point for point in crease_points(index_1, index_2, levels) if point not in set(map(tuple, crease))]
+        ran = {tuple(point) for point in crease}
+        unsampled = [point for point in crease_points(index_1, index_2, levels) if point not in ran]
     return judge(index_1, index_2, record["tables"][table], direct, unsampled=unsampled)
 
 

@@ -297,8 +297,8 @@ def unseen_miss(result, run):
             if judged["passed"]:
                 continue
             allowed = point.get("allowed", judged["bound"])
-            if abs(point["error"]) <= allowed:
-                if judged.get("unsampled") and unsampled is None:
+            if abs(point["error"]) <= allowed and judged.get("unsampled"):
+                if unsampled is None:
                     unsampled = (where, judged["unsampled"])
                 continue
             if worst is None or abs(point["error"]) / allowed > abs(worst[1]["error"]) / worst[2]:
